@@ -1,0 +1,140 @@
+"""Command line: `ensora corner` and `ensora characterize`.
+
+Every error is an EnsoraError: printed as `ensora: error: ...` with exit status 2.
+"""
+
+from __future__ import annotations
+
+import argparse
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from ensora import __version__
+from ensora.errors import EnsoraError
+from ensora.files import atomic_write, write_json
+from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, select_corner
+from ensora.liberty.writer import TABLES, write_library
+from ensora.ngspice import Runner
+from ensora.procedures import REGISTRY
+from ensora.procedures.common import Context
+from ensora.reference import arc_errors
+
+
+def cmd_corner(args) -> int:
+    kit = Kit.from_env()
+    c = select_corner(kit, args.corner)
+    print(f"corner        {c.name}")
+    print(f"library       {c.library}")
+    print(f"process       {c.process}")
+    print(f"voltage       {c.voltage:g} V")
+    print(f"temperature   {c.temperature:g} C")
+    print(f"operating_conditions {c.operating_conditions}")
+    print(f"liberty       {c.liberty}")
+    print(f"models        .lib {kit.model_lib} {c.model_section}")
+    return 0
+
+
+def _report(ctx: Context, results: dict, stats: dict) -> str:
+    lines = [f"# Ensora characterization at {ctx.corner.name}", "",
+             f"Corner {ctx.corner.name}: {ctx.corner.voltage:g} V, {ctx.corner.temperature:g} C, "
+             f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
+             "", f"ngspice: {stats['processes']} processes, {stats['points_run']} points run, "
+             f"{stats['points_cached']} from cache, {stats['cpu_s']:.0f} CPU s, {stats['wall_s']:.0f} s wall.",
+             "", "## Timing arcs against the shipped library (reference only)", "",
+             "Relative error (ours - shipped) / shipped at our index points; the shipped table is "
+             "interpolated bilinearly.", "",
+             "| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
+             "|---|---|---|" + "---|" * len(TABLES)]
+    every = []
+    for cell in ctx.cells.values():
+        for arc in results["cells"].get(cell.name, {}).get("arcs", []):
+            row = [cell.short, f"{arc['related_pin']}->{arc['pin']}", arc["timing_sense"]]
+            for t in TABLES:
+                e = arc_errors(cell, arc, t)
+                every += e
+                row.append(f"{100 * statistics.median(e):+.1f} % / {100 * max(e, key=abs):+.1f} %"
+                           if e else "n/a")
+            lines.append("| " + " | ".join(row) + " |")
+    if every:
+        lines += ["", f"Median absolute error over all timing points: "
+                      f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
+    kap = [c for c in ctx.cells.values() if "KAPWR" in c.pg_pins]
+    if kap:
+        lines += ["", "## KAPWR cells", ""]
+        for c in kap:
+            lines.append(f"- {c.short}: pull-up nets {sorted(c.pmos_source_nets() & set(c.pg_pins))}, "
+                         f"ports with no device: {c.unconnected_ports()}; "
+                         f"related_power_pin of {', '.join(c.pins)}: "
+                         f"{sorted({p.related_power_pin for p in c.pins.values()})}")
+    return "\n".join(lines) + "\n"
+
+
+def cmd_characterize(args) -> int:
+    kit = Kit.from_env()
+    corner = select_corner(kit, args.corner)
+    netlist = Path(args.netlist) if args.netlist else None
+    if netlist is not None and not netlist.is_file():
+        raise EnsoraError(f"netlist {netlist} does not exist")
+    names = args.cells or list(DEFAULT_CELLS)
+    cells = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
+    ctx = Context(kit, corner, cells, quick=args.quick)
+    runner = Runner(kit, jobs=args.jobs, use_cache=not args.no_cache, verbose=args.verbose,
+                    progress=not args.quiet)
+    t0 = time.monotonic()
+    results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
+               "units": "SI: s, F, V, ohm", "cells": {}}
+    for name, proc in REGISTRY.items():
+        got = runner.run(proc.build(ctx))
+        for cname, data in proc.collect(ctx, got).items():
+            results["cells"].setdefault(cname, {}).update(data)
+    stats = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}
+    results["ngspice"] = stats
+    for c in cells.values():
+        entry = results["cells"].setdefault(c.name, {})
+        entry["pg_pins"] = {p.name: {"pg_type": p.pg_type, "voltage_V": p.voltage} for p in c.pg_pins.values()}
+        entry["unconnected_ports"] = c.unconnected_ports()
+    out = Path(args.out)
+    lib = write_library(corner, list(cells.values()), results["cells"], kit.lef)
+    # results first, Liberty last: a library on disk always has its results beside it
+    write_json(out / "results.json", results)
+    atomic_write(out / "report.md", _report(ctx, results, stats))
+    path = atomic_write(out / f"ensora_{corner.name}.lib", lib)
+    print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
+    return 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
+    p.add_argument("--version", action="version", version=f"ensora {__version__}")
+    sub = p.add_subparsers(dest="command", required=True)
+
+    c = sub.add_parser("corner", help="print the corner read from the kit's Liberty headers")
+    c.add_argument("--corner", default="lowest", help="lowest (default) or a corner name")
+    c.set_defaults(func=cmd_corner)
+
+    ch = sub.add_parser("characterize", help="characterize cells into a Liberty, results.json, report.md")
+    ch.add_argument("--cells", nargs="+", metavar="NAME", help="cells, with or without sky130_fd_sc_hd__")
+    ch.add_argument("--corner", default="lowest")
+    ch.add_argument("--netlist", help="SPICE file whose subckts replace the kit's")
+    ch.add_argument("--out", default="build")
+    ch.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    ch.add_argument("--no-cache", action="store_true", help="rerun every point")
+    ch.add_argument("--quick", action="store_true", help="3x3 corners of each table only")
+    ch.add_argument("-v", "--verbose", action="store_true", help="print every external command")
+    ch.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    ch.set_defaults(func=cmd_characterize)
+    return p
+
+
+def main(argv=None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except EnsoraError as exc:
+        print(f"ensora: error: {exc}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("ensora: interrupted (finished points are cached)", file=sys.stderr)
+        return 130

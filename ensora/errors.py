@@ -1,0 +1,37 @@
+"""Errors raised by Ensora. Each names the input it is about; none is ever turned into a default value."""
+
+
+class EnsoraError(Exception):
+    """Base class: a clear, user-facing error (the CLI prints it and exits non-zero)."""
+
+
+class KitError(EnsoraError):
+    """The kit (PDK_ROOT, its Liberty or SPICE files) is missing or unreadable."""
+
+
+class LibertyError(KitError):
+    """A Liberty file could not be parsed; the message names the file and the line."""
+
+
+class UnknownCellError(EnsoraError):
+    """A cell name is not in the kit (the message lists near names)."""
+
+
+class NetlistError(EnsoraError):
+    """A SPICE netlist is missing, unreadable or lacks a subckt."""
+
+
+class TemplateError(EnsoraError):
+    """A deck template has an unfilled or unknown placeholder."""
+
+
+class ToolMissingError(EnsoraError):
+    """An external program (ngspice, sta, yosys) is not on PATH."""
+
+
+class SimulationError(EnsoraError):
+    """ngspice exited non-zero; the message names the deck and its last lines."""
+
+
+class MeasurementError(SimulationError):
+    """A `.meas` (or a numpy measurement) failed; names the deck and the measurement."""

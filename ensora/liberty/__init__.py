@@ -1,0 +1,1 @@
+"""Liberty output: number formatting (format.py) and the library writer (writer.py)."""

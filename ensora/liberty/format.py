@@ -1,0 +1,63 @@
+"""Liberty number and table formatting, pinned by doctests.
+
+Values arrive in SI (s, F, V); the library's units are 1ns and 1pf, as the kit's.
+"""
+
+from __future__ import annotations
+
+TIME_UNIT = 1e-9  # s per Liberty time unit ("1ns")
+CAP_UNIT = 1e-12  # F per Liberty capacitance unit (1, "pf")
+
+
+def num(x: float) -> str:
+    """A Liberty number: fixed point, 7 decimals, no exponent.
+
+    >>> num(0.2882)
+    '0.2882000'
+    >>> num(5e-4)
+    '0.0005000'
+    >>> num(-0.0123456789)
+    '-0.0123457'
+    >>> num(-0.0)
+    '0.0000000'
+    """
+    s = f"{x:.7f}"
+    return "0.0000000" if s == "-0.0000000" else s
+
+
+def ns(t: float) -> str:
+    """Seconds as ns.
+
+    >>> ns(2.882e-10)
+    '0.2882000'
+    """
+    return num(t / TIME_UNIT)
+
+
+def pf(c: float) -> str:
+    """Farads as pF.
+
+    >>> pf(1.305e-15)
+    '0.0013050'
+    """
+    return num(c / CAP_UNIT)
+
+
+def index(values, unit: float) -> str:
+    """An index_N attribute's value.
+
+    >>> index([1e-11, 5e-9], 1e-9)
+    '"0.0100000, 5.0000000"'
+    """
+    return '"' + ", ".join(num(v / unit) for v in values) + '"'
+
+
+def values(rows, unit: float, indent: str) -> str:
+    """A values(...) body, one quoted row per line.
+
+    >>> print(values([[1e-9, 2e-9], [3e-9, 4e-9]], 1e-9, "  "))
+    "1.0000000, 2.0000000", \\
+      "3.0000000, 4.0000000"
+    """
+    lines = ['"' + ", ".join(num(v / unit) for v in row) + '"' for row in rows]
+    return (", \\\n" + indent).join(lines)

@@ -1,0 +1,202 @@
+"""Writes the Liberty library ensora_<corner> from our measured results.
+
+Header: units as the kit's (1ns, 1pf, 1V, 1mA, 1kohm, 1nW), thresholds 50 % / 20-80 %,
+nom_* and operating_conditions from the corner, one voltage_map per supply.
+Cells: area from the kit LEF's SIZE, pg_pin groups, pins with direction, function,
+related_power_pin / related_ground_pin, the isolation and always-on attributes, the
+latch group, and timing groups with the tables measured by the procedures.
+
+Only classifications come from the kit Liberty (pin roles, isolation flags,
+power_down_function); every number written is ours. Input SI units (s, F, V).
+"""
+
+from __future__ import annotations
+
+import re
+from datetime import date
+from pathlib import Path
+
+from ensora import __version__
+from ensora.errors import KitError
+from ensora.kit import Cell, Corner
+from ensora.liberty.format import CAP_UNIT, TIME_UNIT, index, num, pf, values
+
+#: Pin and cell attributes carried from the kit Liberty: roles, not numbers.
+CELL_FLAGS = ("is_isolation_cell", "always_on", "cell_footprint")
+PIN_FLAGS = ("isolation_cell_enable_pin", "isolation_cell_data_pin", "clock", "power_down_function")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
+    """MACRO name -> (width µm, height µm) from a LEF file's SIZE statements."""
+    try:
+        text = Path(lef).read_text(errors="replace")
+    except OSError as exc:
+        raise KitError(f"cannot read LEF {lef}: {exc}") from exc
+    out = {}
+    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", text, re.M | re.S):
+        s = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(2))
+        if s:
+            out[m.group(1)] = (float(s.group(1)), float(s.group(2)))
+    return out
+
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+class _W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def __call__(self, line: str = "") -> None:
+        self.lines.append("    " * self.depth + line if line else "")
+
+    def open(self, head: str) -> None:
+        self(head + " {")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self("}")
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
+                  comment: str = "") -> str:
+    """The Liberty text of library ensora_<corner> for `cells` with `results` (results.json)."""
+    sizes = lef_sizes(lef)
+    w = _W()
+    w.open(f"library ({_q('ensora_' + corner.name)})")
+    w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs of the")
+    w(f"   kit's transistor netlists at {corner.name} (models: section {corner.model_section}).")
+    if comment:
+        for line in comment.splitlines():
+            w("   " + line)
+    w("*/")
+    w('technology ("cmos");')
+    w('delay_model : "table_lookup";')
+    w('time_unit : "1ns";')
+    w('voltage_unit : "1V";')
+    w('current_unit : "1mA";')
+    w('pulling_resistance_unit : "1kohm";')
+    w('leakage_power_unit : "1nW";')
+    w('capacitive_load_unit (1, "pf");')
+    for edge in ("rise", "fall"):
+        w(f"input_threshold_pct_{edge} : 50;")
+        w(f"output_threshold_pct_{edge} : 50;")
+        w(f"slew_lower_threshold_pct_{edge} : 20;")
+        w(f"slew_upper_threshold_pct_{edge} : 80;")
+    w("slew_derate_from_library : 1;")
+    w("default_max_transition : 5;")
+    w("default_input_pin_cap : 0;")
+    w("default_output_pin_cap : 0;")
+    w("default_inout_pin_cap : 0;")
+    w("default_fanout_load : 1;")
+    w("default_leakage_power_density : 0;")
+    w("default_cell_leakage_power : 0;")
+    w(f"nom_process : {num(corner.nom_process)};")
+    w(f"nom_temperature : {num(corner.temperature)};")
+    w(f"nom_voltage : {num(corner.voltage)};")
+    for net, v in sorted(corner.voltage_map.items()):
+        w(f"voltage_map ({_q(net)}, {num(v)});")
+    w.open(f"operating_conditions ({_q(corner.operating_conditions)})")
+    w(f"process : {num(corner.nom_process)};")
+    w(f"temperature : {num(corner.temperature)};")
+    w(f"voltage : {num(corner.voltage)};")
+    w('tree_type : "balanced_tree";')
+    w.close()
+    w(f"default_operating_conditions : {_q(corner.operating_conditions)};")
+
+    templates = {}
+    for cell in cells:
+        for arc in results.get(cell.name, {}).get("arcs", []):
+            key = f"ensora_del_{len(arc['index_1'])}_{len(arc['index_2'])}"
+            templates[key] = (len(arc["index_1"]), len(arc["index_2"]))
+    for key, (n1, n2) in sorted(templates.items()):
+        w.open(f"lu_table_template ({_q(key)})")
+        w('variable_1 : "input_net_transition";')
+        w('variable_2 : "total_output_net_capacitance";')
+        w(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}");')
+        w(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}");')
+        w.close()
+
+    for cell in cells:
+        _cell(w, cell, results.get(cell.name, {}), sizes)
+    w.close()
+    return w.text()
+
+
+def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
+    if cell.name not in sizes:
+        raise KitError(f"no MACRO {cell.name} with a SIZE in the kit LEF")
+    width, height = sizes[cell.name]
+    w()
+    w.open(f"cell ({_q(cell.name)})")
+    w(f"area : {num(width * height)};")
+    for flag in CELL_FLAGS:
+        if flag in cell.attributes:
+            w(f"{flag} : {_q(cell.attributes[flag])};")
+    for g in cell.reference.get_groups("latch"):
+        w.open(f"latch ({', '.join(str(a) for a in g.args)})")
+        for a in g.attributes:
+            w(f"{a.name} : {a.value};")
+        w.close()
+    for pg in sorted(cell.pg_pins.values(), key=lambda p: p.name):
+        w.open(f"pg_pin ({_q(pg.name)})")
+        w(f"pg_type : {_q(pg.pg_type)};")
+        w(f"voltage_name : {_q(pg.voltage_name)};")
+        if pg.related_bias_pin:
+            w(f"related_bias_pin : {_q(pg.related_bias_pin)};")
+        if pg.pg_type in ("nwell", "pwell"):
+            w('physical_connection : "device_layer";')
+        w.close()
+    caps = res.get("capacitance", {})
+    arcs = res.get("arcs", [])
+    for name in sorted(cell.pins):
+        pin = cell.pins[name]
+        w.open(f"pin ({_q(name)})")
+        w(f"direction : {_q(pin.direction)};")
+        if pin.function:
+            w(f"function : {_q(pin.function)};")
+        if pin.related_power_pin:
+            w(f"related_power_pin : {_q(pin.related_power_pin)};")
+        if pin.related_ground_pin:
+            w(f"related_ground_pin : {_q(pin.related_ground_pin)};")
+        for flag in PIN_FLAGS:
+            if flag in pin.attributes:
+                w(f"{flag} : {_q(pin.attributes[flag])};")
+        if name in caps:
+            c = caps[name]
+            w(f"capacitance : {pf(c['capacitance'])};")
+            w(f"rise_capacitance : {pf(c['rise_capacitance'])};")
+            w(f"fall_capacitance : {pf(c['fall_capacitance'])};")
+        mine = [a for a in arcs if a["pin"] == name]
+        if pin.direction == "input":
+            slews = [a["index_1"][-1] for a in arcs if a["related_pin"] == name]
+            if slews:
+                w(f"max_transition : {num(max(slews) / TIME_UNIT)};")
+        if mine:
+            w(f"max_capacitance : {num(max(a['index_2'][-1] for a in mine) / CAP_UNIT)};")
+        for arc in mine:
+            _timing(w, arc)
+        w.close()
+    w.close()
+
+
+def _timing(w: _W, arc: dict) -> None:
+    w.open("timing ()")
+    w(f"related_pin : {_q(arc['related_pin'])};")
+    w(f"timing_type : {_q(arc['timing_type'])};")
+    w(f"timing_sense : {_q(arc['timing_sense'])};")
+    tpl = f"ensora_del_{len(arc['index_1'])}_{len(arc['index_2'])}"
+    for table in TABLES:
+        w.open(f"{table} ({_q(tpl)})")
+        w(f"index_1 ({index(arc['index_1'], TIME_UNIT)});")
+        w(f"index_2 ({index(arc['index_2'], CAP_UNIT)});")
+        w(f"values ({values(arc[table], TIME_UNIT, '    ' * w.depth + '        ')});")
+        w.close()
+    w.close()

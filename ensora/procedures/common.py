@@ -1,0 +1,94 @@
+"""Pieces shared by the procedures: the model/cell preamble, DC sources, ports, and
+sensitization of an arc from the Liberty function.
+
+Voltages in V; the context carries the kit, corner and cells.
+"""
+
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ensora import decks
+from ensora.errors import EnsoraError
+from ensora.kit import Cell, Corner, Kit
+
+
+@dataclass
+class Context:
+    """What a procedure needs: kit, corner, cells by full name, and earlier results."""
+
+    kit: Kit
+    corner: Corner
+    cells: dict[str, Cell]
+    results: dict = field(default_factory=dict)
+    options: str = "method=gear reltol=1e-4"
+    quick: bool = False  # a reduced grid, for tests and the check
+
+
+def preamble(ctx: Context, title: str, cells) -> str:
+    """Models of the corner and the subckts of `cells` (a deck's first section)."""
+    return decks.render(
+        "models.sp",
+        title=title,
+        model_lib=ctx.kit.model_lib,
+        section=ctx.corner.model_section,
+        temperature=ctx.corner.temperature,
+        options=ctx.options,
+        subckts="\n".join(c.subckt.text for c in cells),
+    )
+
+
+def dc_sources(nodes: dict[str, float]) -> str:
+    """One DC source per node, node name -> V."""
+    return "\n".join(decks.render("dc_source.sp", node=n, volts=float(v)).rstrip("\n") for n, v in nodes.items())
+
+
+def ports(cell: Cell, rename: dict[str, str] | None = None) -> str:
+    """The subckt's ports in order, each optionally renamed to a deck node."""
+    rename = rename or {}
+    return " ".join(rename.get(p, p) for p in cell.subckt.ports)
+
+
+_TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def eval_function(function: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Liberty function for pin values.
+
+    >>> eval_function("(A&!SLEEP)", {"A": 1, "SLEEP": 0})
+    1
+    >>> eval_function("(A) | (SLEEP)", {"A": 0, "SLEEP": 0})
+    0
+    """
+    expr = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    names = set(_TOKEN.findall(expr)) - {"not", "and", "or"}
+    unknown = names - set(values)
+    if unknown:
+        raise EnsoraError(f"function {function!r} uses {', '.join(sorted(unknown))}, which have no value")
+    return int(bool(eval(expr, {"__builtins__": {}}, {n: bool(values[n]) for n in names})))
+
+
+def sensitize(function: str, inputs: list[str], related: str) -> tuple[dict[str, int], str]:
+    """Side-input values (0/1) that let `related` switch the output, and the timing_sense.
+
+    The first assignment (in input order, zeros first) under which the output follows
+    `related` is taken.
+
+    >>> sensitize("(A&!SLEEP)", ["A", "SLEEP"], "SLEEP")
+    ({'A': 1}, 'negative_unate')
+    >>> sensitize("(A) | (SLEEP)", ["A", "SLEEP"], "A")
+    ({'SLEEP': 0}, 'positive_unate')
+    """
+    sides = [p for p in inputs if p != related]
+    for combo in itertools.product((0, 1), repeat=len(sides)):
+        vals = dict(zip(sides, combo))
+        lo = eval_function(function, {**vals, related: 0})
+        hi = eval_function(function, {**vals, related: 1})
+        if lo != hi:
+            return vals, ("positive_unate" if hi > lo else "negative_unate")
+    raise EnsoraError(f"function {function!r}: no side-input values let {related} switch the output")
+
+

@@ -1,0 +1,171 @@
+"""NLDM delay and transition tables of combinational arcs (and the latch's transparent D->Q).
+
+For each arc the kit Liberty tells that it exists (related_pin, timing_type,
+timing_sense) and its index breakpoints (axes only). The values come from our runs:
+one deck per arc (templates arc.sp and arc_point.sp), one point per (input slew, load).
+Each point's transient has both input edges, so one run gives cell_rise, cell_fall,
+rise_transition and fall_transition. Delays 50 %→50 %, transitions 20→80 % as the
+kit header's thresholds; the input ramp's 20-80 % time is the index slew.
+
+Slews in s, loads in F, voltages in V.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from ensora import decks
+from ensora.errors import EnsoraError, MeasurementError
+from ensora.kit import Cell
+from ensora.ngspice import Deck, Point
+from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize
+
+#: The settling guess for the pulse width: a pull resistance no cell of ours exceeds at
+#: ss_n40C_1v28 (Ω). The run checks, per point, that the output did settle (see collect).
+R_GUESS = 60e3
+#: Intrinsic settling allowance (s): the latch's D->Q at 1.28 V takes about 1.6 ns.
+T_INTRINSIC = 3e-9
+TD = 0.2e-9  # s before the first edge
+MEASURES = ("delay1", "slew1", "delay2", "slew2")
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    sides: tuple[tuple[str, int], ...]
+    slews: tuple[float, ...]  # s (index_1)
+    loads: tuple[float, ...]  # F (index_2)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.related}->{self.output}"
+
+    @property
+    def out_edge1(self) -> str:
+        """Output edge caused by the first (rising) input edge."""
+        return "rise" if self.timing_sense == "positive_unate" else "fall"
+
+
+def _floats(value) -> tuple[float, ...]:
+    """Numbers of a Liberty index attribute.
+
+    >>> _floats('["0.01, 0.5"]')
+    (0.01, 0.5)
+    """
+    return tuple(float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value)))
+
+
+
+
+def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list[Arc]:
+    """The combinational arcs that the kit Liberty lists for `cell`, with our sensitization."""
+    out = []
+    latch = cell.reference.get_groups("latch")
+    for pin in cell.reference.get_groups("pin"):
+        pname = str(pin.args[0]).strip('"')
+        for t in pin.get_groups("timing"):
+            ttype = str(t["timing_type"] or "combinational").strip('"')
+            if ttype != "combinational":
+                continue
+            related = str(t["related_pin"]).strip('"')
+            sense = str(t["timing_sense"]).strip('"')
+            if latch:
+                enable = str(latch[0]["enable"]).strip('"')
+                sides, ours = {enable: 1}, "positive_unate"  # transparent: D passes through
+            else:
+                sides, ours = sensitize(cell.pins[pname].function, cell.inputs, related)
+            if ours != sense:
+                raise EnsoraError(f"{cell.name} {related}->{pname}: function says {ours}, "
+                                  f"the kit Liberty says {sense}")
+            table = t.groups[0]
+            out.append(Arc(cell.name, related, pname, ttype, sense, tuple(sorted(sides.items())),
+                           tuple(x * time_scale for x in _floats(table["index_1"])),
+                           tuple(x * cap_scale for x in _floats(table["index_2"]))))
+    return out
+
+
+def grid(arc: Arc, quick: bool) -> list[tuple[int, int]]:
+    n1, n2 = len(arc.slews), len(arc.loads)
+    if quick:
+        return [(i, j) for i in (0, n1 // 2, n1 - 1) for j in (0, n2 // 2, n2 - 1)]
+    return [(i, j) for i in range(n1) for j in range(n2)]
+
+
+def pulse_width(slew: float, load: float) -> float:
+    """Width (s) of the input pulse for a point: long enough for the output to settle."""
+    return T_INTRINSIC + 2 * slew / 0.6 + 4 * R_GUESS * load
+
+
+def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: float = 0.2,
+               upper: float = 0.8, save: str = "") -> str:
+    """The control lines of one (slew s, load F) point of `arc`."""
+    tramp = slew / (upper - lower)
+    pw = pulse_width(slew, load)
+    rise1 = arc.out_edge1 == "rise"
+    lo, hi = lower * vdd, upper * vdd
+    return decks.render(
+        "arc_point.sp", id=pid, slew=slew, load=load, inp=arc.related, out=arc.output,
+        v0=0.0, v1=vdd, td=TD, tramp=tramp, pw=pw,
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max(1e-12, min(tramp / 10, 2e-11)),
+        vmid=0.5 * vdd, in_edge1="rise", in_edge2="fall",
+        out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
+        from1=lo if rise1 else hi, to1=hi if rise1 else lo,
+        from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
+
+
+def circuit(ctx: Context, arc: Arc) -> str:
+    cell = ctx.cells[arc.cell]
+    vdd = ctx.corner.voltage
+    return preamble(ctx, f"{arc.name} ({arc.timing_sense}) at {ctx.corner.name}", [cell]) + decks.render(
+        "arc.sp",
+        supplies=dc_sources(cell.supply_voltages()),
+        inp=arc.related, v0=0.0, v1=vdd, td=TD,
+        sides=dc_sources({p: v * vdd for p, v in arc.sides}) or "* (none)",
+        ports=ports(cell), cell=cell.name, out=arc.output)
+
+
+def build(ctx: Context) -> list[Deck]:
+    out = []
+    for cell in ctx.cells.values():
+        for arc in arcs(cell):
+            pts = tuple(Point(f"s{i}l{j}", point_text(arc, ctx.corner.voltage, arc.slews[i], arc.loads[j],
+                                                      f"s{i}l{j}"), MEASURES)
+                        for i, j in grid(arc, ctx.quick))
+            out.append(Deck(arc.name, circuit(ctx, arc), pts))
+    return out
+
+
+def collect(ctx: Context, results: dict) -> dict:
+    """Tables per arc: {cell: {arcs: [ {related_pin, ..., cell_rise: [[s]], ...} ]}} in s."""
+    cells: dict = {}
+    for cell in ctx.cells.values():
+        for arc in arcs(cell):
+            pts = grid(arc, ctx.quick)
+            si = sorted({i for i, _ in pts})
+            lj = sorted({j for _, j in pts})
+            tables = {k: [[None] * len(lj) for _ in si] for k in
+                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            for i, j in pts:
+                r = results[(arc.name, f"s{i}l{j}")]
+                pw = pulse_width(arc.slews[i], arc.loads[j])
+                if r["delay1"] + 2 * r["slew1"] > pw:
+                    raise MeasurementError(
+                        f"deck {arc.name} point s{i}l{j}: output not settled within the {pw:.3g} s "
+                        f"pulse (delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s); raise R_GUESS or T_INTRINSIC")
+                first = ("cell_rise", "rise_transition") if arc.out_edge1 == "rise" else ("cell_fall", "fall_transition")
+                second = ("cell_fall", "fall_transition") if arc.out_edge1 == "rise" else ("cell_rise", "rise_transition")
+                a, b = si.index(i), lj.index(j)
+                tables[first[0]][a][b], tables[first[1]][a][b] = r["delay1"], r["slew1"]
+                tables[second[0]][a][b], tables[second[1]][a][b] = r["delay2"], r["slew2"]
+            cells.setdefault(arc.cell, {"arcs": []})["arcs"].append({
+                "related_pin": arc.related, "pin": arc.output, "timing_type": arc.timing_type,
+                "timing_sense": arc.timing_sense, "when_sides": dict(arc.sides),
+                "index_1": [arc.slews[i] for i in si], "index_2": [arc.loads[j] for j in lj],
+                "method": "ngspice transient, ramp input (20-80 % = index_1), 50 % delay, 20-80 % transition",
+                **tables})
+    return cells

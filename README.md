@@ -1,0 +1,81 @@
+# Ensora
+
+A cell characterizer for library and timing engineers: it re-characterizes the
+sky130_fd_sc_hd lpflow isolation and keep-alive clock cells from the kit's own
+transistor netlists with ngspice, at the lowest-voltage corner that the kit's Liberty
+headers ship (read, not assumed: today ss_n40C_1v28, 1.28 V), and writes a Liberty
+file that OpenSTA and Yosys read.
+
+## The two commands
+
+```sh
+make lib    # installs what is missing, then characterizes the six cells into build/
+make test   # installs test needs, runs pytest
+```
+
+`make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured
+value in SI units with the method that produced it) and `build/report.md` (errors
+against the shipped library, which is a reference only). An interrupted `make lib`
+resumes: finished points are cached by the hash of their deck text in
+`$ENSORA_CACHE` (default `~/.cache/ensora`).
+
+Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, and the sky130A kit at
+`$PDK_ROOT/$PDK` (`PDK` defaults to sky130A). Python packages: numpy, scipy,
+liberty-parser, matplotlib, pytest (installed by `make` from requirements.txt).
+
+## Command line
+
+```sh
+python -m ensora corner [--corner lowest|NAME]
+python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--netlist FILE]
+                              [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
+```
+
+After `pip install -e .` the same is the `ensora` console script. Cell names are taken
+with or without the `sky130_fd_sc_hd__` prefix. `--netlist FILE` is a SPICE file whose
+subckts replace the kit's for the cells it defines (planted faults, later extracted
+netlists). `-v` prints every ngspice command exactly as run; progress lines give
+points done/total, elapsed time and an estimate. Output files are written to a
+temporary name and renamed, so an earlier good library is never half-overwritten.
+
+## What is measured so far
+
+| what | how | where |
+|---|---|---|
+| corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit.py` |
+| pins, pg pins | Liberty pin classes and the subckt's devices; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit.py` |
+| NLDM tables of combinational arcs | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the index axes are the kit's breakpoints | `ensora/procedures/delay.py`, `ensora/decks/arc*.sp` |
+
+## Layout
+
+```
+ensora/kit.py          corners from Liberty headers, netlists, pins and pg pins
+ensora/decks.py        renders ensora/decks/*.sp ({{name}} placeholders; unfilled -> error)
+ensora/ngspice.py      the only caller of ngspice: scratch folders, pool, .meas parsing, cache
+ensora/measure.py      pure numpy: crossings, delays, transitions, wrdata reader
+ensora/procedures/     one file per characterization procedure, registered by name
+ensora/liberty/        Liberty writer and number formatting (doctests)
+ensora/reference.py    comparison with the shipped Liberty (reference only)
+bench/                 benchmarks that print figures (no timed tests)
+tests/                 pytest; tests/cases/ holds inputs written for the tests
+docs/references/       the reference documents, copied by `make refs`
+```
+
+## Batching (model loading)
+
+Loading the models and cells costs about 3 s of CPU per ngspice process. A deck runs
+a batch of points in one process: the `.control` block `alter`s the input source and
+the load capacitor and reruns `tran`, with no `reset`. `bench/bench_batching.py`
+measures the loading share for a 7x7 table; see `docs/bench.md` for the figures.
+Each process is pinned to one thread (`set num_threads=1` in its `.spiceinit`): the
+default OpenMP threading used more CPU for the same wall time here.
+
+## Tests
+
+`make test` runs pytest with doctests. Tests that need ngspice, sta or yosys carry
+the markers `ngspice`, `sta`, `yosys` and are skipped where the tool is missing
+(CI checks that all three are on PATH before it starts).
+
+## Reference documents
+
+`make refs` copies `../shared/seeds/` (with its INDEX.md) into `docs/references/`.
