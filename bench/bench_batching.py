@@ -1,6 +1,7 @@
-"""Benchmark: model-loading share of ngspice CPU time for one 7x7 table, by batch size.
+"""Benchmark: model-loading share of ngspice CPU time for 7x7 tables, by batch size.
 
-Prints, for lpflow_isobufsrc_4 A->X (49 points): the CPU seconds of a load-only
+Prints, for lpflow_isobufsrc_4 (its deck holds both arcs, A->X and SLEEP->X: 2 x 49
+points, one circuit) and for the A->X table alone: the CPU seconds of a load-only
 process (models and cell, no analysis), and for each batch size the processes, total
 ngspice CPU s, wall s and the loading share = processes x load CPU / total CPU. The
 target of the foundation issue is a share under 20 %. Batch 1 is the naive way (one
@@ -26,15 +27,16 @@ from ensora.procedures.common import Context
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
-    ap.add_argument("--batches", type=int, nargs="+", default=[7, 13, 25])
+    ap.add_argument("--batches", type=int, nargs="+", default=[13, 25, 49, 98])
     ap.add_argument("--naive-sample", type=int, default=6)
     args = ap.parse_args()
     kit = Kit.from_env()
     corner = select_corner(kit)
     cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
     ctx = Context(kit, corner, {cell.name: cell})
-    deck = [d for d in delay.build(ctx) if d.name.endswith("A->X")][0]
-    print(f"table: {deck.name}, {len(deck.points)} points, corner {corner.name}, {args.jobs} workers")
+    deck = delay.build(ctx)[0]
+    one = Deck(deck.name + " (A only)", deck.circuit, tuple(p for p in deck.points if p.id.startswith("A:")))
+    print(f"deck: {deck.name}, {len(deck.points)} points, corner {corner.name}, {args.jobs} workers")
 
     r = Runner(kit, jobs=1, use_cache=False, progress=False)
     loads = []
@@ -45,18 +47,20 @@ def main() -> None:
     load = min(loads)
     print(f"load-only process: {load:.2f} CPU s (min of 3: {', '.join(f'{x:.2f}' for x in loads)})")
     print(f"{'batch':>6} {'procs':>6} {'cpu_s':>8} {'wall_s':>7} {'analysis_s':>10} {'load_share':>10}")
-    for b in args.batches:
+    runs = [(b, deck) for b in args.batches] + [(49, one)]
+    for b, d in runs:
         r = Runner(kit, jobs=args.jobs, batch=b, use_cache=False, progress=False)
         t0 = time.monotonic()
-        r.run([deck])
+        r.run([d])
         wall = time.monotonic() - t0
         s = r.stats
         share = s.processes * load / s.cpu_s
         print(f"{b:>6} {s.processes:>6} {s.cpu_s:>8.1f} {wall:>7.1f} {s.cpu_s - s.processes * load:>10.1f} "
-              f"{100 * share:>9.1f}%")
+              f"{100 * share:>9.1f}%   {d.name}, {len(d.points)} points")
     n = args.naive_sample
     step = max(1, len(deck.points) // n)
     sample = Deck(deck.name, deck.circuit, deck.points[::step][:n])
+    # naive: one process per point, as other open characterizers do
     r = Runner(kit, jobs=args.jobs, batch=1, use_cache=False, progress=False)
     r.run([sample])
     s = r.stats

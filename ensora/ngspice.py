@@ -158,7 +158,7 @@ def _log(msg: str) -> None:
 class Runner:
     """Runs decks in a pool of `jobs` ngspice processes, with a point cache."""
 
-    def __init__(self, kit, jobs: int | None = None, batch: int = 12, cache_dir: Path | None = None,
+    def __init__(self, kit, jobs: int | None = None, batch: int = 100, cache_dir: Path | None = None,
                  use_cache: bool = True, verbose: bool = False, progress: bool = True,
                  scratch: Path | None = None):
         self.kit = kit

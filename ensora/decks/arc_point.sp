@@ -2,6 +2,8 @@
 * ---- Point {{id}}: input slew {{slew}} s (20-80 %), load {{load}} F
 echo ENSORA_BEGIN {{id}}
 alter Cload = {{load}}
+* side inputs held at non-controlling values
+{{holds}}
 alter @V{{inp}}[pulse] = [ {{v0}} {{v1}} {{td}} {{tramp}} {{tramp}} {{pw}} 1 ]
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 * first input edge ({{in_edge1}}) and the output edge it causes ({{out_edge1}})

@@ -1,4 +1,5 @@
-"""NLDM delay and transition tables of combinational arcs (and the latch's transparent D->Q).
+"""NLDM delay and transition tables: combinational arcs, the latch's transparent D->Q,
+and the latch's enable edge (SLEEP_B->Q rising_edge, non_unate).
 
 For each arc the kit Liberty tells that it exists (related_pin, timing_type,
 timing_sense) and its index breakpoints (axes only). The values come from our runs:
@@ -6,6 +7,10 @@ one deck per arc (templates arc.sp and arc_point.sp), one point per (input slew,
 Each point's transient has both input edges, so one run gives cell_rise, cell_fall,
 rise_transition and fall_transition. Delays 50 %→50 %, transitions 20→80 % as the
 kit header's thresholds; the input ramp's 20-80 % time is the index slew.
+
+The enable arc has its own templates (latch_edge.sp, latch_edge_point.sp): the enable
+closes, the data changes, the enable reopens with the index slew; the first reopening
+raises Q (cell_rise), the second lowers it (cell_fall).
 
 Slews in s, loads in F, voltages in V.
 """
@@ -40,6 +45,11 @@ class Arc:
     sides: tuple[tuple[str, int], ...]
     slews: tuple[float, ...]  # s (index_1)
     loads: tuple[float, ...]  # F (index_2)
+    data: str | None = None  # the latch's data_in, for an enable (edge) arc
+
+    @property
+    def is_edge(self) -> bool:
+        return self.timing_type in ("rising_edge", "falling_edge")
 
     @property
     def name(self) -> str:
@@ -48,7 +58,7 @@ class Arc:
     @property
     def out_edge1(self) -> str:
         """Output edge caused by the first (rising) input edge."""
-        return "rise" if self.timing_sense == "positive_unate" else "fall"
+        return "rise" if self.timing_sense in ("positive_unate", "non_unate") else "fall"
 
 
 def _floats(value) -> tuple[float, ...]:
@@ -70,10 +80,17 @@ def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list
         pname = str(pin.args[0]).strip('"')
         for t in pin.get_groups("timing"):
             ttype = str(t["timing_type"] or "combinational").strip('"')
-            if ttype != "combinational":
-                continue
             related = str(t["related_pin"]).strip('"')
             sense = str(t["timing_sense"]).strip('"')
+            table = t.groups[0]
+            axes = (tuple(x * time_scale for x in _floats(table["index_1"])),
+                    tuple(x * cap_scale for x in _floats(table["index_2"])))
+            if ttype == "rising_edge" and latch and related == str(latch[0]["enable"]).strip('"'):
+                data = str(latch[0]["data_in"]).strip('"')
+                out.append(Arc(cell.name, related, pname, ttype, sense, (), *axes, data=data))
+                continue
+            if ttype != "combinational":
+                continue  # constraints: procedures/constraint (not yet)
             if latch:
                 enable = str(latch[0]["enable"]).strip('"')
                 sides, ours = {enable: 1}, "positive_unate"  # transparent: D passes through
@@ -82,10 +99,7 @@ def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list
             if ours != sense:
                 raise EnsoraError(f"{cell.name} {related}->{pname}: function says {ours}, "
                                   f"the kit Liberty says {sense}")
-            table = t.groups[0]
-            out.append(Arc(cell.name, related, pname, ttype, sense, tuple(sorted(sides.items())),
-                           tuple(x * time_scale for x in _floats(table["index_1"])),
-                           tuple(x * cap_scale for x in _floats(table["index_2"]))))
+            out.append(Arc(cell.name, related, pname, ttype, sense, tuple(sorted(sides.items())), *axes))
     return out
 
 
@@ -106,10 +120,13 @@ def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: 
     """The control lines of one (slew s, load F) point of `arc`."""
     tramp = slew / (upper - lower)
     pw = pulse_width(slew, load)
+    if arc.is_edge:
+        return _edge_point_text(arc, vdd, slew, load, pid, tramp, pw, lower, upper)
     rise1 = arc.out_edge1 == "rise"
     lo, hi = lower * vdd, upper * vdd
+    holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in arc.sides)
     return decks.render(
-        "arc_point.sp", id=pid, slew=slew, load=load, inp=arc.related, out=arc.output,
+        "arc_point.sp", id=pid, holds=holds or "* (none)", slew=slew, load=load, inp=arc.related, out=arc.output,
         v0=0.0, v1=vdd, td=TD, tramp=tramp, pw=pw,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max(1e-12, min(tramp / 10, 2e-11)),
         vmid=0.5 * vdd, in_edge1="rise", in_edge2="fall",
@@ -118,26 +135,58 @@ def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: 
         from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
 
 
+#: Enable edge arcs: fixed ramp (s) of the enable's closing edge and of data, the
+#: closed time (s) in which data changes (at its middle) and settles inside.
+T_FIX = 1e-10
+T_CLOSED = 3e-9
+
+
+def _edge_point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, tramp: float,
+                     high: float, lower: float, upper: float) -> str:
+    period = T_FIX + T_CLOSED + tramp + high
+    return decks.render(
+        "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
+        v0=0.0, v1=vdd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
+        td_d=TD + T_FIX + T_CLOSED / 3, period2=2 * period,
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max(1e-12, min(tramp / 10, 2e-11)),
+        vmid=0.5 * vdd, vlo=lower * vdd, vhi=upper * vdd)
+
+
 def circuit(ctx: Context, arc: Arc) -> str:
     cell = ctx.cells[arc.cell]
     vdd = ctx.corner.voltage
-    return preamble(ctx, f"{arc.name} ({arc.timing_sense}) at {ctx.corner.name}", [cell]) + decks.render(
-        "arc.sp",
-        supplies=dc_sources(cell.supply_voltages()),
-        inp=arc.related, v0=0.0, v1=vdd, td=TD,
-        sides=dc_sources({p: v * vdd for p, v in arc.sides}) or "* (none)",
+    if arc.is_edge:
+        return preamble(ctx, f"{arc.name} ({arc.timing_type}, {arc.timing_sense}) at {ctx.corner.name}",
+                        [cell]) + decks.render(
+            "latch_edge.sp", supplies=dc_sources(cell.supply_voltages()), en=arc.related, d=arc.data,
+            v0=0.0, v1=vdd, ports=ports(cell), cell=cell.name, out=arc.output)
+    sources = "\n".join(decks.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    return preamble(ctx, f"{cell.name} combinational arcs to {arc.output} at {ctx.corner.name}",
+                    [cell]) + decks.render(
+        "arc.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
         ports=ports(cell), cell=cell.name, out=arc.output)
 
 
+def deck_name(arc: Arc) -> str:
+    """Arcs of one cell into one output share a deck (and an ngspice process), but for
+    enable edges, which need their own circuit."""
+    return arc.name if arc.is_edge else f"{arc.cell} ->{arc.output}"
+
+
+def point_id(arc: Arc, i: int, j: int) -> str:
+    return f"{arc.related}:s{i}l{j}"
+
+
 def build(ctx: Context) -> list[Deck]:
-    out = []
+    decks_by_name: dict[str, tuple[str, list[Point]]] = {}
     for cell in ctx.cells.values():
         for arc in arcs(cell):
-            pts = tuple(Point(f"s{i}l{j}", point_text(arc, ctx.corner.voltage, arc.slews[i], arc.loads[j],
-                                                      f"s{i}l{j}"), MEASURES)
-                        for i, j in grid(arc, ctx.quick))
-            out.append(Deck(arc.name, circuit(ctx, arc), pts))
-    return out
+            name = deck_name(arc)
+            entry = decks_by_name.setdefault(name, (circuit(ctx, arc), []))
+            entry[1].extend(Point(point_id(arc, i, j), point_text(arc, ctx.corner.voltage, arc.slews[i],
+                                                                  arc.loads[j], point_id(arc, i, j)), MEASURES)
+                            for i, j in grid(arc, ctx.quick))
+    return [Deck(name, text, tuple(pts)) for name, (text, pts) in decks_by_name.items()]
 
 
 def collect(ctx: Context, results: dict) -> dict:
@@ -151,11 +200,11 @@ def collect(ctx: Context, results: dict) -> dict:
             tables = {k: [[None] * len(lj) for _ in si] for k in
                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             for i, j in pts:
-                r = results[(arc.name, f"s{i}l{j}")]
+                r = results[(deck_name(arc), point_id(arc, i, j))]
                 pw = pulse_width(arc.slews[i], arc.loads[j])
                 if r["delay1"] + 2 * r["slew1"] > pw:
                     raise MeasurementError(
-                        f"deck {arc.name} point s{i}l{j}: output not settled within the {pw:.3g} s "
+                        f"deck {deck_name(arc)} point {point_id(arc, i, j)}: output not settled within the {pw:.3g} s "
                         f"pulse (delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s); raise R_GUESS or T_INTRINSIC")
                 first = ("cell_rise", "rise_transition") if arc.out_edge1 == "rise" else ("cell_fall", "fall_transition")
                 second = ("cell_fall", "fall_transition") if arc.out_edge1 == "rise" else ("cell_rise", "rise_transition")

@@ -1,0 +1,1 @@
+V{{node}} {{node}} 0 pulse({{v}} {{v}} 0 1e-10 1e-10 1 2)
