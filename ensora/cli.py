@@ -60,6 +60,16 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     if every:
         lines += ["", f"Median absolute error over all timing points: "
                       f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
+    lines += ["", "## Input capacitance by delay matching (against the shipped values, reference only)", "",
+              "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in ctx.cells.values():
+        for pin, c in sorted(results["cells"].get(cell.name, {}).get("capacitance", {}).items()):
+            ref = c.get("shipped", {}).get("capacitance")
+            err = f"{100 * (c['capacitance'] - ref) / ref:+.1f} %" if ref else "n/a"
+            lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
+                         f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
+                         f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
     kap = [c for c in ctx.cells.values() if "KAPWR" in c.pg_pins]
     if kap:
         lines += ["", "## KAPWR cells", ""]

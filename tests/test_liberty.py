@@ -67,6 +67,11 @@ def test_arcs_match_shipped(kit, corner, quick_lib):
                                  str(t["timing_sense"]).strip('"')))
             return out
 
+        for pin in mine.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "input":
+                rc, fc = float(pin["rise_capacitance"]), float(pin["fall_capacitance"])
+                assert 0.0001 < rc < 0.02 and 0.0001 < fc < 0.02, f"{name} {pin.args}: {rc} / {fc} pF"
+                assert float(pin["capacitance"]) == pytest.approx((rc + fc) / 2, abs=2e-7), "average of rise/fall"
         kinds = {"combinational", "rising_edge"}
         assert arcs(mine, kinds) == arcs(cell.reference, kinds), f"{name}: delay arcs differ from the shipped set"
 

@@ -1,11 +1,13 @@
 """Characterization procedures, one file each, registered by name in REGISTRY.
 
 Each procedure module exposes `build(ctx) -> list[Deck]` and `collect(ctx, results) -> dict`
-(see procedures/delay.py). The CLI runs them in registry order.
+(per cell name, merged into results.json). The CLI runs them in registry order:
+capacitance first, so that later procedures (resistance) can use it.
 """
 
-from ensora.procedures import delay
+from ensora.procedures import capacitance, delay
 
 REGISTRY = {
+    "capacitance": capacitance,
     "delay": delay,
 }

@@ -1,0 +1,1 @@
+Xload {{load_ports}} {{load_cell}}

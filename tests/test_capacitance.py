@@ -1,0 +1,103 @@
+"""Input capacitance by delay matching: the method's own check on known loads, rise/fall
+order on an asymmetric load, and a planted fault (tests/cases/cap_fault.spice).
+
+All ngspice decks of this module run in one Runner call (in parallel), once per session.
+"""
+
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+KNOWN = 3.000e-15  # F
+#: Nonlinear test load C(V) = C0 + K V: smaller at low voltage, so the pin's rise (which
+#: charges it through the low half of the swing before the 50 % point) sees less than its fall.
+C0, K = 1.0e-15, 3.0e-15  # F, F/V
+#: A planted fault must move the pin's capacitance by more than this (relative);
+#: an untouched pin must stay within it.
+FAULT_TOL = 0.10
+CELL = "lpflow_isobufsrc_4"
+
+
+def _ctx(kit, corner, netlist=None):
+    from ensora.kit import load_cell
+    from ensora.procedures.common import Context
+
+    cell = load_cell(kit, corner, CELL, netlist=netlist)
+    return Context(kit, corner, {cell.name: cell})
+
+
+@pytest.fixture(scope="module")
+def runs(kit, corner):
+    """Every deck of this module run together; returns the collected figures."""
+    from ensora.ngspice import Runner
+    from ensora.procedures import capacitance as cap
+    from ensora.procedures.common import Context
+
+    bare = Context(kit, corner, {})
+    decks = [cap.match_deck(bare, f"known {e}", cap.known_dut(KNOWN), e) for e in cap.EDGES]
+    decks += [cap.match_deck(bare, f"nonlinear {e}", cap.nonlinear_dut(C0, K), e) for e in cap.EDGES]
+    clean = _ctx(kit, corner)
+    fault = _ctx(kit, corner, CASES / "cap_fault.spice")
+    clean_decks = cap.build(clean)
+    fault_decks = [replace(d, name="fault: " + d.name) for d in cap.build(fault)]
+    runner = Runner(kit, use_cache=False, progress=False)
+    res = runner.run(decks + clean_decks + fault_decks)
+    fault_res = {(n[len("fault: "):], p): v for (n, p), v in res.items() if n.startswith("fault: ")}
+    return {
+        "known": {e: cap.match_result(res[(f"known {e}", cap.POINT)]) for e in cap.EDGES},
+        "nonlinear": {e: cap.match_result(res[(f"nonlinear {e}", cap.POINT)]) for e in cap.EDGES},
+        "clean": cap.collect(clean, res)[next(iter(clean.cells))]["capacitance"],
+        "fault": cap.collect(fault, fault_res)[next(iter(fault.cells))]["capacitance"],
+        "stats": runner.stats.as_dict(),
+    }
+
+
+def test_loop_limit_covers_the_bracket():
+    from ensora.fit import max_iterations
+    from ensora.procedures import capacitance as cap
+
+    n = max_iterations(cap.C_LO, cap.C_HI, cap.CTOL, cap.GROW_STEPS)
+    # 1 check of the upper end + 4 doublings (to 160 fF) + 17 halvings of 80 fF to 1 aF + 1
+    assert n == 23, f"loop limit {n} transients for 0..10 fF grown 4x, 1 aF"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_known_capacitor_is_recovered(runs, edge):
+    got = runs["known"][edge]
+    assert got["capacitance"] == pytest.approx(KNOWN, rel=0.01), (
+        f"{edge}: bisection gave {got['capacitance'] * 1e15:.4f} fF for a {KNOWN * 1e15:.3f} fF capacitor")
+    assert got["delay_dut"] == pytest.approx(got["delay_match"], rel=2e-3), (
+        f"{edge}: delays at the match {got['delay_dut']:.4g} s vs {got['delay_match']:.4g} s")
+    assert got["transition_dut"] == pytest.approx(got["transition_match"], rel=0.01), (
+        f"{edge}: equal loads, equal transitions ({got['transition_dut']:.4g} s vs {got['transition_match']:.4g} s)")
+
+
+@pytest.mark.ngspice
+def test_rise_and_fall_are_not_swapped(runs):
+    vdd_half = 0.64  # V at ss_n40C_1v28; charge estimates below are rough guides
+    rise, fall = (runs["nonlinear"][e]["capacitance"] for e in ("rise", "fall"))
+    # charge to the 50 % point over the swing: rise over 0..vdd/2, fall over vdd..vdd/2
+    est_rise, est_fall = C0 + K * vdd_half / 2, C0 + K * vdd_half * 1.5
+    assert fall > rise * 1.3, f"fall {fall * 1e15:.3f} fF should exceed rise {rise * 1e15:.3f} fF by > 30 %"
+    assert rise == pytest.approx(est_rise, rel=0.15), (
+        f"rise {rise * 1e15:.3f} fF vs charge estimate {est_rise * 1e15:.3f} fF (C grows with V)")
+    assert fall == pytest.approx(est_fall, rel=0.15), (
+        f"fall {fall * 1e15:.3f} fF vs charge estimate {est_fall * 1e15:.3f} fF (C grows with V)")
+
+
+@pytest.mark.ngspice
+def test_planted_fault_moves_pin_a_only(runs):
+    clean, fault = runs["clean"], runs["fault"]
+    da = fault["A"]["capacitance"] / clean["A"]["capacitance"] - 1
+    ds = fault["SLEEP"]["capacitance"] / clean["SLEEP"]["capacitance"] - 1
+    assert da > FAULT_TOL, (f"A: doubled PMOS length should move C by > {FAULT_TOL:.0%}: "
+                            f"{clean['A']['capacitance'] * 1e15:.3f} -> {fault['A']['capacitance'] * 1e15:.3f} fF ({da:+.1%})")
+    assert abs(ds) < FAULT_TOL, (f"SLEEP is untouched, within {FAULT_TOL:.0%}: "
+                                 f"{clean['SLEEP']['capacitance'] * 1e15:.3f} -> {fault['SLEEP']['capacitance'] * 1e15:.3f} fF ({ds:+.1%})")
+    for edge in ("rise", "fall"):
+        t = clean["A"]["driver_transitions"][edge]
+        assert t["dut"] == pytest.approx(t["match"], rel=0.15), (
+            f"A {edge}: at the match both driver outputs switch alike ({t['dut']:.4g} s vs {t['match']:.4g} s)")

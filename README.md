@@ -44,7 +44,14 @@ temporary name and renamed, so an earlier good library is never half-overwritten
 |---|---|---|
 | corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit.py` |
 | pins, pg pins | Liberty pin classes and the subckt's devices; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit.py` |
+| rise/fall input capacitance | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF); kit inverters drive and shape | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
 | NLDM tables of combinational arcs | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the index axes are the kit's breakpoints | `ensora/procedures/delay.py`, `ensora/decks/arc*.sp` |
+
+Against the shipped ss_n40C_1v28 library (a reference only) the pre-layout netlists
+come out low: median 25 % on timing and about 30 % on pin capacitance. The kit's
+netlists carry no wiring capacitance; re-running capacitance on netlists extracted
+with Magic (outside the repository) brought the pins checked to within 0-9 %
+(see the capacitance issue's note). `build/report.md` has the tables.
 
 ## Layout
 

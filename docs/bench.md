@@ -1,0 +1,25 @@
+# Batching benchmark (bench/bench_batching.py)
+
+Run on 2026-12-16, 8-core machine, another characterization running beside it (wall times are noisy; CPU times are the children's own).
+
+```
+deck: sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points, corner ss_n40C_1v28, 8 workers
+load-only process: 3.22 CPU s (min of 3: 4.24, 4.09, 3.22)
+ batch  procs    cpu_s  wall_s analysis_s load_share
+    13      8     53.6    10.1       27.8      48.1%   sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points
+    25      4     42.5    13.1       29.6      30.4%   sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points
+    49      2     34.7    17.7       28.3      18.6%   sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points
+    98      1     38.3    78.6       35.0       8.4%   sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points
+    49      1     19.5    19.5       16.3      16.5%   sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X (A only), 49 points
+ naive     98    429.8              114.0      73.5%   (from 6 sampled points, scaled)
+```
+
+Reading: one ngspice process costs 3.2-4.2 CPU s before its first analysis (the combined
+model library's `ss` section). A 7x7 table costs 16-35 CPU s of analysis, so loading is
+under 20 % only when a process runs a whole table or more: the default batch (100 points)
+gives one process per deck, and a deck holds all combinational arcs of one cell (one
+circuit; each point re-holds the side inputs and ramps the related pin with `alter`).
+Measured: one 7x7 table in one process 16.5 %; the two-arc deck of isobufsrc_4 in one
+process 8.4 %; split into 13-point batches 48 %. The naive way (one process per point)
+spends 74 % of its CPU loading models, about 11x the batched CPU for the same deck; its
+analysis figure is scaled from 6 sampled points and over-weights the slow corner points.
