@@ -12,9 +12,9 @@ import time
 from pathlib import Path
 
 from ensora import __version__
-from ensora.errors import EnsoraError
+from ensora.errors import EnsoraError, NetlistError
 from ensora.files import atomic_write, write_json
-from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, select_corner
+from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, read_subckts, select_corner
 from ensora.liberty.writer import TABLES, write_library
 from ensora.ngspice import Runner
 from ensora.procedures import REGISTRY
@@ -88,6 +88,11 @@ def cmd_characterize(args) -> int:
     if netlist is not None and not netlist.is_file():
         raise EnsoraError(f"netlist {netlist} does not exist")
     names = args.cells or list(DEFAULT_CELLS)
+    if netlist is not None:
+        defined = set(read_subckts(netlist))
+        if not defined & {canonical_name(n) for n in names}:
+            raise NetlistError(f"netlist {netlist} defines none of the cells asked for "
+                               f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
     cells = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
     ctx = Context(kit, corner, cells, quick=args.quick)
     runner = Runner(kit, jobs=args.jobs, use_cache=not args.no_cache, verbose=args.verbose,

@@ -47,3 +47,10 @@ def test_missing_ngspice(kit, tmp_path):
                         "--out", str(tmp_path / "o")], capture_output=True, text=True, env=env, timeout=120)
     assert p.returncode == 2 and "ngspice is not on PATH" in p.stderr, p.stderr
     assert not (tmp_path / "o").exists(), "nothing written on failure"
+
+
+def test_netlist_without_the_cell(kit):
+    p = run("characterize", "--cells", "lpflow_isobufsrc_4", "--netlist", str(CASES / "no_cell.spice"),
+            "--out", "build/never")
+    assert p.returncode == 2, f"exit {p.returncode}"
+    assert "no_cell.spice defines none of the cells asked for" in p.stderr and "not_a_cell" in p.stderr, p.stderr
