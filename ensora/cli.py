@@ -6,7 +6,6 @@ Every error is an EnsoraError: printed as `ensora: error: ...` with exit status 
 from __future__ import annotations
 
 import argparse
-import statistics
 import sys
 import time
 from pathlib import Path
@@ -15,11 +14,10 @@ from ensora import __version__
 from ensora.errors import EnsoraError, NetlistError
 from ensora.files import atomic_write, write_json
 from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, read_subckts, select_corner
-from ensora.liberty.writer import TABLES, write_library
+from ensora.liberty.writer import write_library
 from ensora.ngspice import Runner
 from ensora.procedures import REGISTRY
 from ensora.procedures.common import Context
-from ensora.reference import arc_errors
 
 
 def cmd_corner(args) -> int:
@@ -42,34 +40,11 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
              f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
              "", f"ngspice: {stats['processes']} processes, {stats['points_run']} points run, "
              f"{stats['points_cached']} from cache, {stats['cpu_s']:.0f} CPU s, {stats['wall_s']:.0f} s wall.",
-             "", "## Timing arcs against the shipped library (reference only)", "",
-             "Relative error (ours - shipped) / shipped at our index points; the shipped table is "
-             "interpolated bilinearly.", "",
-             "| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
-             "|---|---|---|" + "---|" * len(TABLES)]
-    every = []
-    for cell in ctx.cells.values():
-        for arc in results["cells"].get(cell.name, {}).get("arcs", []):
-            row = [cell.short, f"{arc['related_pin']}->{arc['pin']}", arc["timing_sense"]]
-            for t in TABLES:
-                e = arc_errors(cell, arc, t)
-                every += e
-                row.append(f"{100 * statistics.median(e):+.1f} % / {100 * max(e, key=abs):+.1f} %"
-                           if e else "n/a")
-            lines.append("| " + " | ".join(row) + " |")
-    if every:
-        lines += ["", f"Median absolute error over all timing points: "
-                      f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
-    lines += ["", "## Input capacitance by delay matching (against the shipped values, reference only)", "",
-              "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
-              "|---|---|---|---|---|---|---|---|"]
-    for cell in ctx.cells.values():
-        for pin, c in sorted(results["cells"].get(cell.name, {}).get("capacitance", {}).items()):
-            ref = c.get("shipped", {}).get("capacitance")
-            err = f"{100 * (c['capacitance'] - ref) / ref:+.1f} %" if ref else "n/a"
-            lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
-                         f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
-                         f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
+             ""]
+    for proc in REGISTRY.values():
+        section = getattr(proc, "report", None)
+        if section is not None:
+            lines += section(ctx, results) + [""]
     kap = [c for c in ctx.cells.values() if "KAPWR" in c.pg_pins]
     if kap:
         lines += ["", "## KAPWR cells", ""]
@@ -102,8 +77,11 @@ def cmd_characterize(args) -> int:
                "units": "SI: s, F, V, ohm", "cells": {}}
     for name, proc in REGISTRY.items():
         got = runner.run(proc.build(ctx))
-        for cname, data in proc.collect(ctx, got).items():
-            results["cells"].setdefault(cname, {}).update(data)
+        for key, data in proc.collect(ctx, got).items():
+            if key == "devices":  # device-level results (C_g, R per µm) sit beside the cells
+                results.setdefault("devices", {}).update(data)
+            else:
+                results["cells"].setdefault(key, {}).update(data)
     stats = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}
     results["ngspice"] = stats
     for c in cells.values():

@@ -274,3 +274,18 @@ def device_gate_capacitance(ctx: Context, results: dict) -> dict:
                       "at_m": {f"m={m}": at[m] for m in DEVICE_MULT},
                       "w_um": DEVICE_W[model], "l_um": DEVICE_L, "method": "delay matching, inverter of kit devices, AS/AD/PS/PD = 0"}
     return out
+
+
+def report(ctx: Context, results: dict) -> list[str]:
+    """The report.md section: delay-matched pin capacitance against the shipped values."""
+    lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", "",
+             "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell in ctx.cells.values():
+        for pin, c in sorted(results["cells"].get(cell.name, {}).get("capacitance", {}).items()):
+            ref = c.get("shipped", {}).get("capacitance")
+            err = f"{100 * (c['capacitance'] - ref) / ref:+.1f} %" if ref else "n/a"
+            lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
+                         f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
+                         f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
+    return lines

@@ -218,3 +218,31 @@ def collect(ctx: Context, results: dict) -> dict:
                 "method": "ngspice transient, ramp input (20-80 % = index_1), 50 % delay, 20-80 % transition",
                 **tables})
     return cells
+
+
+def report(ctx: Context, results: dict) -> list[str]:
+    """The report.md section: each arc's tables against the shipped library (reference only)."""
+    import statistics
+
+    from ensora.liberty.writer import TABLES
+    from ensora.reference import arc_errors
+
+    lines = ["## Timing arcs against the shipped library (reference only)", "",
+             "Relative error (ours - shipped) / shipped at our index points; the shipped table is "
+             "interpolated bilinearly.", "",
+             "| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
+             "|---|---|---|" + "---|" * len(TABLES)]
+    every = []
+    for cell in ctx.cells.values():
+        for arc in results["cells"].get(cell.name, {}).get("arcs", []):
+            row = [cell.short, f"{arc['related_pin']}->{arc['pin']}", arc["timing_sense"]]
+            for t in TABLES:
+                e = arc_errors(cell, arc, t)
+                every += e
+                row.append(f"{100 * statistics.median(e):+.1f} % / {100 * max(e, key=abs):+.1f} %"
+                           if e else "n/a")
+            lines.append("| " + " | ".join(row) + " |")
+    if every:
+        lines += ["", f"Median absolute error over all timing points: "
+                      f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
+    return lines
