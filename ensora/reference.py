@@ -60,3 +60,26 @@ def arc_errors(cell: Cell, arc: dict, table: str) -> list[float]:
             r = bilinear(*ref, x, y)
             out.append((arc[table][a][b] - r) / r)
     return out
+
+
+def shipped_constraint(cell: Cell, c: dict):
+    """The shipped constraint table of the same (pin, related_pin, timing_type, table), in s,
+    at our index points (list of rows, or a list for a 1-D table); None if absent."""
+    for p in cell.reference.get_groups("pin"):
+        if str(p.args[0]).strip('"') != c["pin"]:
+            continue
+        for t in p.get_groups("timing"):
+            if (str(t["related_pin"]).strip('"'), str(t["timing_type"]).strip('"')) != \
+                    (c["related_pin"], c["timing_type"]):
+                continue
+            for g in t.groups:
+                if g.group_name != c["table"]:
+                    continue
+                i1 = _floats(g["index_1"]) * 1e-9
+                vals = _floats(g["values"]) * 1e-9
+                if not c["index_2"]:
+                    return [float(np.interp(x, i1, vals)) for x in c["index_1"]]
+                i2 = _floats(g["index_2"]) * 1e-9
+                vals = vals.reshape(len(i1), len(i2))
+                return [[bilinear(i1, i2, vals, x, y) for y in c["index_2"]] for x in c["index_1"]]
+    return None

@@ -72,8 +72,12 @@ def test_arcs_match_shipped(kit, corner, quick_lib):
                 rc, fc = float(pin["rise_capacitance"]), float(pin["fall_capacitance"])
                 assert 0.0001 < rc < 0.02 and 0.0001 < fc < 0.02, f"{name} {pin.args}: {rc} / {fc} pF"
                 assert float(pin["capacitance"]) == pytest.approx((rc + fc) / 2, abs=2e-7), "average of rise/fall"
-        kinds = {"combinational", "rising_edge"}
-        assert arcs(mine, kinds) == arcs(cell.reference, kinds), f"{name}: delay arcs differ from the shipped set"
+        kinds = {"combinational", "rising_edge", "setup_falling", "hold_falling", "min_pulse_width"}
+        assert arcs(mine, kinds) == arcs(cell.reference, kinds), f"{name}: arcs differ from the shipped set"
+        tables = lambda g: sorted((str(p.args[0]), str(t["timing_type"]), x.group_name)  # noqa: E731
+                                  for p in g.get_groups("pin") for t in p.get_groups("timing") for x in t.groups
+                                  if x.group_name.endswith("constraint"))
+        assert tables(mine) == tables(cell.reference), f"{name}: constraint tables differ from the shipped set"
 
 
 def test_table_point_matches_direct_run(kit, corner, quick_lib):

@@ -111,17 +111,20 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     w.close()
     w(f"default_operating_conditions : {_q(corner.operating_conditions)};")
 
-    templates = {}
+    variables = {}
     for cell in cells:
         for arc in results.get(cell.name, {}).get("arcs", []):
-            key = f"ensora_del_{len(arc['index_1'])}_{len(arc['index_2'])}"
-            templates[key] = (len(arc["index_1"]), len(arc["index_2"]))
-    for key, (n1, n2) in sorted(templates.items()):
+            variables[f"ensora_del_{len(arc['index_1'])}_{len(arc['index_2'])}"] = (
+                ("input_net_transition", len(arc["index_1"])), ("total_output_net_capacitance", len(arc["index_2"])))
+        for c in results.get(cell.name, {}).get("constraints", []):
+            variables[_constraint_template(c)] = (("related_pin_transition", len(c["index_1"])),) + (
+                (("constrained_pin_transition", len(c["index_2"])),) if c["index_2"] else ())
+    for key, axes in sorted(variables.items()):
         w.open(f"lu_table_template ({_q(key)})")
-        w('variable_1 : "input_net_transition";')
-        w('variable_2 : "total_output_net_capacitance";')
-        w(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}");')
-        w(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}");')
+        for n, (var, size) in enumerate(axes, 1):
+            w(f"variable_{n} : {_q(var)};")
+        for n, (var, size) in enumerate(axes, 1):
+            w(f'index_{n} ("{", ".join(str(i + 1) for i in range(size))}");')
         w.close()
 
     for cell in cells:
@@ -183,6 +186,7 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
             w(f"max_capacitance : {num(max(a['index_2'][-1] for a in mine) / CAP_UNIT)};")
         for arc in mine:
             _timing(w, arc)
+        _constraints(w, [c for c in res.get("constraints", []) if c["pin"] == name])
         w.close()
     w.close()
 
@@ -200,3 +204,30 @@ def _timing(w: _W, arc: dict) -> None:
         w(f"values ({values(arc[table], TIME_UNIT, '    ' * w.depth + '        ')});")
         w.close()
     w.close()
+
+
+def _constraint_template(c: dict) -> str:
+    if c["index_2"]:
+        return f"ensora_vio_{len(c['index_1'])}_{len(c['index_2'])}"
+    return f"ensora_constraint_{len(c['index_1'])}"
+
+
+def _constraints(w: _W, tables: list[dict]) -> None:
+    """One timing group per (related_pin, timing_type), its rise/fall_constraint tables."""
+    groups: dict[tuple[str, str], list[dict]] = {}
+    for c in tables:
+        groups.setdefault((c["related_pin"], c["timing_type"]), []).append(c)
+    for (related, ttype), tabs in groups.items():
+        w.open("timing ()")
+        w(f"related_pin : {_q(related)};")
+        w(f"timing_type : {_q(ttype)};")
+        for c in sorted(tabs, key=lambda c: c["table"]):
+            w.open(f"{c['table']} ({_q(_constraint_template(c))})")
+            w(f"index_1 ({index(c['index_1'], TIME_UNIT)});")
+            if c["index_2"]:
+                w(f"index_2 ({index(c['index_2'], TIME_UNIT)});")
+                w(f"values ({values(c['values'], TIME_UNIT, '    ' * w.depth + '        ')});")
+            else:
+                w(f"values ({values([c['values']], TIME_UNIT, '')});")
+            w.close()
+        w.close()

@@ -5,9 +5,10 @@ Each procedure module exposes `build(ctx) -> list[Deck]` and `collect(ctx, resul
 capacitance first, so that later procedures (resistance) can use it.
 """
 
-from ensora.procedures import capacitance, delay
+from ensora.procedures import capacitance, constraint, delay
 
 REGISTRY = {
     "capacitance": capacitance,
     "delay": delay,
+    "constraint": constraint,
 }

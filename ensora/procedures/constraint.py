@@ -1,0 +1,196 @@
+"""Latch constraints: setup and hold of data against the enable's closing edge, and the
+enable's minimum pulse width (lpflow_inputisolatch_1: setup_falling, hold_falling on D,
+min_pulse_width on SLEEP_B).
+
+Each table point is one bisection run inside one ngspice process, in the control
+language (template con_bisect.sp), on the swept time b_x:
+- setup (rise_constraint: data rising, fall_constraint: data falling): b_x = time from the
+  data's 50 % point to the enable's closing 50 % point. Pass = the new value is held after
+  the latch closed AND the data-to-Q delay is at most 1.10 x its value with the data far
+  ahead (10 % push-out, the kit's violation_delay_degrade_pct).
+- hold: b_x = time from the enable's closing 50 % point to the data's 50 % point. Pass =
+  Q keeps its old value within 10 % of VDD.
+- min_pulse_width (rise_constraint): b_x = width of a high enable pulse (50 % to 50 %)
+  that opens the closed latch once, data already changed. Pass = Q holds the new value.
+Each bisection first checks that its pass side passes and its fail side fails; it stops
+at a bracket of XTOL and reports the pass-side end (the conservative one).
+
+The axes (related_pin_transition, constrained_pin_transition) are the kit's
+breakpoints; input ramps are 20-80 % = index. Times in s, capacitances in F.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from ensora import decks
+from ensora.kit import Cell
+from ensora.ngspice import Deck, Point
+from ensora.procedures.common import Context, dc_sources, ports, preamble
+
+PUSH_OUT = 1.10  # setup: data-to-Q delay at most 10 % above its value with data far ahead
+GLITCH = 0.10  # hold: Q excursion at most 10 % of VDD
+LOAD = 5e-15  # F on Q (constraints are not indexed by load)
+XTOL = 2e-12  # s, bracket width at which a bisection stops
+MAX_ITER = 40
+SETTLE = 8e-9  # s allowed for Q after the last event (D->Q is about 1.6-5 ns here)
+MEASURES = ("constraint", "iterations", "reference")
+CRITERION = (f"setup: new value held and data-to-Q delay <= {PUSH_OUT:.2f} x its far-ahead value; "
+             f"hold: Q keeps its old value within {GLITCH:.0%} of VDD; min_pulse_width: the pulse "
+             f"captures and holds the new value; load {LOAD * 1e15:g} fF; bisection to {XTOL * 1e12:g} ps, "
+             f"pass-side end reported")
+
+
+@dataclass(frozen=True)
+class Table:
+    cell: str
+    pin: str  # constrained pin (D) or the enable for min_pulse_width
+    related: str  # the enable
+    out: str  # the latch output
+    data: str
+    timing_type: str  # setup_falling, hold_falling, min_pulse_width
+    table: str  # rise_constraint / fall_constraint
+    index_1: tuple[float, ...]  # s, related_pin_transition
+    index_2: tuple[float, ...]  # s, constrained_pin_transition (empty for min_pulse_width)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.pin} {self.timing_type} {self.table}"
+
+
+def _floats(value) -> tuple[float, ...]:
+    return tuple(float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value)))
+
+
+def tables(cell: Cell) -> list[Table]:
+    """The constraint tables that the kit Liberty lists for `cell` (axes only)."""
+    latch = cell.reference.get_groups("latch")
+    if not latch:
+        return []
+    data = str(latch[0]["data_in"]).strip('"')
+    out = [p for p in cell.outputs][0]
+    found = []
+    for pin in cell.reference.get_groups("pin"):
+        pname = str(pin.args[0]).strip('"')
+        for t in pin.get_groups("timing"):
+            ttype = str(t["timing_type"] or "").strip('"')
+            if ttype not in ("setup_falling", "hold_falling", "min_pulse_width"):
+                continue
+            related = str(t["related_pin"]).strip('"')
+            for g in t.groups:
+                if g.group_name in ("rise_constraint", "fall_constraint"):
+                    i2 = _floats(g["index_2"]) if g["index_2"] is not None else ()
+                    found.append(Table(cell.name, pname, related, out, data, ttype, g.group_name,
+                                       tuple(x * 1e-9 for x in _floats(g["index_1"])),
+                                       tuple(x * 1e-9 for x in i2)))
+    return found
+
+
+def grid(t: Table, quick: bool) -> list[tuple[int, int]]:
+    n1, n2 = len(t.index_1), max(1, len(t.index_2))
+    i_set = (0, n1 - 1) if quick else range(n1)
+    j_set = ((0, n2 - 1) if n2 > 1 else (0,)) if quick else range(n2)
+    return [(i, j) for i in i_set for j in j_set]
+
+
+def circuit(ctx: Context, t: Table) -> str:
+    cell = ctx.cells[t.cell]
+    vdd = ctx.corner.voltage
+    return preamble(ctx, f"{t.name} at {ctx.corner.name}", [cell]) + decks.render(
+        "latch_constraint.sp", supplies=dc_sources(cell.supply_voltages()), en=t.related, d=t.data,
+        v0=0.0, v1=vdd, ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
+
+
+def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
+    """One bisection: the control lines of table point (i, j)."""
+    vdd = ctx.corner.voltage
+    rising = t.table == "rise_constraint"
+    tc = t.index_1[i] / 0.6  # 0-100 % ramps
+    common = dict(id=pid, xtol=XTOL, max_iter=MAX_ITER)
+    if t.timing_type == "min_pulse_width":
+        t_c0, t_open = 0.5e-9, 2.5e-9
+        hi, lo = tc + 6e-9, 1e-12
+        t_end = t_open + hi + tc + SETTLE
+        stim = decks.render("con_mpw_step.sp", en=t.related, d=t.data, v0=0.0, v1=vdd, tramp=tc,
+                            t_c0=t_c0, t_c1=t_c0 + 1e-10, t_open=t_open, t_d0=1.0e-9, t_d1=1.1e-9)
+        meas = decks.render("con_measure_mpw.sp", out=t.out, t_end=t_end, vhigh=(1 - GLITCH) * vdd)
+        what = f"{t.related} min_pulse_width, enable slew {t.index_1[i]:.4g} s"
+        return decks.render("con_bisect.sp", what=what, hi=hi, lo=lo, ratio=1.0, stimulus=stim.rstrip(),
+                            measure=meas.rstrip(), tstep=1e-11, tstop=t_end + 1e-10,
+                            tmax=max(1e-12, min(tc / 10, 2e-11)), **common)
+    td = t.index_2[j] / 0.6
+    d0, d1 = (0.0, vdd) if rising else (vdd, 0.0)
+    edge = "rise" if rising else "fall"
+    if t.timing_type == "setup_falling":
+        hi, lo, sign = 1e-9 + tc + td + 3e-9, -(tc / 2 + td / 2 + 0.5e-9), "-"
+        t_c = 0.5e-9 + td / 2 + hi
+        t_end = t_c + tc + SETTLE
+        meas = decks.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end, vmid=0.5 * vdd,
+                            d_edge=edge, q_edge=edge,
+                            held_expr=f"q_end gt {decks.spice_num((1 - GLITCH) * vdd)}" if rising
+                            else f"q_end lt {decks.spice_num(GLITCH * vdd)}")
+        ratio = PUSH_OUT
+    else:
+        hi, lo, sign = tc / 2 + td / 2 + 2e-9, -(tc / 2 + td + 6e-9), "+"
+        t_c = 0.5e-9 + td / 2 - lo
+        t_end = t_c + hi + td + SETTLE
+        meas = decks.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
+                            glitch=GLITCH * vdd, ext="max" if rising else "min",
+                            kept_expr=f"q_ext lt {decks.spice_num(GLITCH * vdd)}" if rising
+                            else f"q_ext gt {decks.spice_num((1 - GLITCH) * vdd)}")
+        ratio = 1.0
+    stim = decks.render("con_data_step.sp", en=t.related, d=t.data, v1=vdd, t_c=t_c, tramp_c=tc,
+                        t_c0=t_c - tc / 2, t_c1=t_c + tc / 2, d0=d0, d1=d1, sign=sign, tramp_d=td)
+    what = (f"{t.pin} {t.timing_type} {t.table}, enable slew {t.index_1[i]:.4g} s, "
+            f"data slew {t.index_2[j]:.4g} s")
+    return decks.render("con_bisect.sp", what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim.rstrip(),
+                        measure=meas.rstrip(), tstep=1e-11, tstop=t_end + 1e-10,
+                        tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)), **common)
+
+
+def build(ctx: Context) -> list[Deck]:
+    out = []
+    for cell in ctx.cells.values():
+        for t in tables(cell):
+            pts = tuple(Point(f"s{i}d{j}", point_text(ctx, t, i, j, f"s{i}d{j}"), MEASURES)
+                        for i, j in grid(t, ctx.quick))
+            out.append(Deck(t.name, circuit(ctx, t), pts))
+    return out
+
+
+def collect(ctx: Context, results: dict) -> dict:
+    """{cell: {"constraints": [ {pin, related_pin, timing_type, table, index_1, index_2, values} ]}}."""
+    cells: dict = {}
+    for cell in ctx.cells.values():
+        for t in tables(cell):
+            pts = grid(t, ctx.quick)
+            si = sorted({i for i, _ in pts})
+            dj = sorted({j for _, j in pts})
+            values = [[results[(t.name, f"s{i}d{j}")]["constraint"] for j in dj] for i in si]
+            iters = [[int(results[(t.name, f"s{i}d{j}")]["iterations"]) for j in dj] for i in si]
+            cells.setdefault(t.cell, {"constraints": []})["constraints"].append({
+                "pin": t.pin, "related_pin": t.related, "related_output_pin": t.out,
+                "timing_type": t.timing_type, "table": t.table,
+                "index_1": [t.index_1[i] for i in si],
+                "index_2": [t.index_2[j] for j in dj] if t.index_2 else [],
+                "values": values if t.index_2 else [row[0] for row in values],
+                "iterations": iters, "criterion": CRITERION,
+                "method": "bisection in ngspice's control language, one process per table"})
+    return cells
+
+
+def report(ctx: Context, results: dict) -> list[str]:
+    """The report.md section: constraint tables with the pass criterion."""
+    from ensora.reference import shipped_constraint
+
+    lines = ["## Latch constraints", "", f"Criterion: {CRITERION}.", "",
+             "| cell | pin | type | table | ours (ns) | shipped (ns, reference only) |", "|---|---|---|---|---|---|"]
+    for cell in ctx.cells.values():
+        for c in results["cells"].get(cell.name, {}).get("constraints", []):
+            ours = c["values"]
+            ref = shipped_constraint(cell, c)
+            fmt = lambda v: (" / ".join(fmt(x) for x in v) if isinstance(v, list) else f"{v * 1e9:.3f}")  # noqa: E731
+            lines.append(f"| {cell.short} | {c['pin']} | {c['timing_type']} | {c['table']} | {fmt(ours)} | "
+                         f"{fmt(ref) if ref is not None else 'n/a'} |")
+    return lines
