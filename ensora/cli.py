@@ -75,11 +75,16 @@ def cmd_characterize(args) -> int:
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
+    ctx.results = results  # later procedures read earlier ones (resistance reads capacitance)
     for name, proc in REGISTRY.items():
         got = runner.run(proc.build(ctx))
-        for key, data in proc.collect(ctx, got).items():
+        collected = proc.collect(ctx, got)
+        if not ctx.quick and hasattr(proc, "refine"):
+            proc.refine(ctx, runner, collected)
+        for key, data in collected.items():
             if key == "devices":  # device-level results (C_g, R per µm) sit beside the cells
-                results.setdefault("devices", {}).update(data)
+                for dev, values in data.items():
+                    results.setdefault("devices", {}).setdefault(dev, {}).update(values)
             else:
                 results["cells"].setdefault(key, {}).update(data)
     stats = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}

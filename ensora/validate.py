@@ -51,3 +51,61 @@ def arc_against_direct(kit: Kit, corner: Corner, cell: Cell, arc: dict, toleranc
             if abs(value - ref) > tolerance * abs(ref):
                 bad.append((table, i, j, value, ref))
     return bad
+
+
+def heldout_points(arc: dict, which: str = "center") -> list[tuple[float, float]]:
+    """Points (slew s, load F) between breakpoints of an arc, where the table never ran.
+
+    which = "center": the geometric midpoint of every grid cell; "slew": geometric slew
+    midpoints on every load breakpoint; "load": load midpoints on every slew breakpoint.
+
+    >>> heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]})
+    [(2e-11, 3e-15)]
+    >>> heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]}, "slew")
+    [(2e-11, 1e-15), (2e-11, 9e-15)]
+    """
+    import math
+
+    s, c = arc["index_1"], arc["index_2"]
+    sm = [math.sqrt(s[i] * s[i + 1]) for i in range(len(s) - 1)]
+    cm = [math.sqrt(c[j] * c[j + 1]) for j in range(len(c) - 1)]
+    if which == "slew":
+        return [(x, y) for x in sm for y in c]
+    if which == "load":
+        return [(x, y) for x in s for y in cm]
+    return [(x, y) for x in sm for y in cm]
+
+
+def heldout_errors(kit: Kit, corner: Corner, cells: dict, results: dict, runner: Runner,
+                   which: str = "center") -> list[dict]:
+    """Direct runs at held-out points (see heldout_points) of every delay arc, against the
+    bilinear interpolation of the written tables; one row per (arc, table, point)."""
+    from ensora.ngspice import Deck
+    from ensora.reference import bilinear
+
+    ctx = Context(kit, corner, cells)
+    plan = []
+    deck_list = []
+    for cname, cell in cells.items():
+        known = delay.arcs(cell)
+        for arc in results["cells"].get(cname, {}).get("arcs", []):
+            a = [k for k in known if (k.related, k.output, k.timing_type) ==
+                 (arc["related_pin"], arc["pin"], arc["timing_type"])][0]
+            pts = []
+            for n, (s, c) in enumerate(heldout_points(arc, which)):
+                pid = f"h{n}"
+                pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
+                plan.append((cname, arc, a, pid, s, c))
+            deck_list.append(Deck(f"heldout {a.name}", delay.circuit(ctx, a), tuple(pts)))
+    got = runner.run(deck_list)
+    rows = []
+    for cname, arc, a, pid, s, c in plan:
+        r = got[(f"heldout {a.name}", pid)]
+        first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
+            if a.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
+        direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
+        for table, ref in direct.items():
+            est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
+            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table,
+                         "slew": s, "load": c, "liberty": est, "direct": ref, "error": (est - ref) / ref})
+    return rows

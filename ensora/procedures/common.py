@@ -26,6 +26,7 @@ class Context:
     results: dict = field(default_factory=dict)
     options: str = "method=gear reltol=1e-4"
     quick: bool = False  # a reduced grid, for tests and the check
+    axes: dict = field(default_factory=dict)  # arc name -> (slews s, loads F) refined by delay.refine
 
 
 def preamble(ctx: Context, title: str, cells) -> str:

@@ -17,6 +17,7 @@ Slews in s, loads in F, voltages in V.
 
 from __future__ import annotations
 
+import dataclasses
 import re
 from dataclasses import dataclass
 
@@ -103,6 +104,17 @@ def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list
     return out
 
 
+def ctx_arcs(ctx: Context, cell: Cell) -> list[Arc]:
+    """The arcs of `cell` with the axes refined so far (ctx.axes) in place of the kit's."""
+    out = []
+    for a in arcs(cell):
+        if a.name in ctx.axes:
+            slews, loads = ctx.axes[a.name]
+            a = dataclasses.replace(a, slews=tuple(slews), loads=tuple(loads))
+        out.append(a)
+    return out
+
+
 def grid(arc: Arc, quick: bool) -> list[tuple[int, int]]:
     n1, n2 = len(arc.slews), len(arc.loads)
     if quick:
@@ -180,7 +192,7 @@ def point_id(arc: Arc, i: int, j: int) -> str:
 def build(ctx: Context) -> list[Deck]:
     decks_by_name: dict[str, tuple[str, list[Point]]] = {}
     for cell in ctx.cells.values():
-        for arc in arcs(cell):
+        for arc in ctx_arcs(ctx, cell):
             name = deck_name(arc)
             entry = decks_by_name.setdefault(name, (circuit(ctx, arc), []))
             entry[1].extend(Point(point_id(arc, i, j), point_text(arc, ctx.corner.voltage, arc.slews[i],
@@ -193,7 +205,7 @@ def collect(ctx: Context, results: dict) -> dict:
     """Tables per arc: {cell: {arcs: [ {related_pin, ..., cell_rise: [[s]], ...} ]}} in s."""
     cells: dict = {}
     for cell in ctx.cells.values():
-        for arc in arcs(cell):
+        for arc in ctx_arcs(ctx, cell):
             pts = grid(arc, ctx.quick)
             si = sorted({i for i, _ in pts})
             lj = sorted({j for _, j in pts})
@@ -246,3 +258,57 @@ def report(ctx: Context, results: dict) -> list[str]:
         lines += ["", f"Median absolute error over all timing points: "
                       f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
     return lines
+
+
+#: Refinement: the tables are checked against direct runs between breakpoints, first along
+#: one axis at a time (slew midpoints on every load breakpoint, load midpoints on every
+#: slew breakpoint); a midpoint whose bilinear interpolation misses the direct run by more
+#: than REFINE_AT becomes a breakpoint of that axis only. 4 %, below the 5 % bound, leaves a
+#: margin for the two-axis cell centres, which are the held-out points finally reported.
+REFINE_AT = 0.04
+REFINE_ROUNDS = 3
+
+
+def refine(ctx: Context, runner, cells_results: dict) -> dict:
+    """Insert breakpoints where interpolation misses direct runs; report the held-out errors.
+
+    `cells_results` ({cell: {"arcs": [...]}}) is updated in place with the refined tables;
+    each arc gets "heldout": {worst, median, points, rounds, inserted_slews, inserted_loads}.
+    """
+    import statistics
+
+    from ensora.validate import heldout_errors
+
+    inserted: dict[str, tuple[set, set]] = {}
+    rounds = 0
+    for rounds in range(1, REFINE_ROUNDS + 1):
+        add: dict[str, tuple[set, set]] = {}
+        for axis, which in ((0, "slew"), (1, "load")):
+            for r in heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, which):
+                if abs(r["error"]) > REFINE_AT:
+                    add.setdefault(f"{r['cell']} {r['arc']}", (set(), set()))[axis].add(
+                        r["slew"] if axis == 0 else r["load"])
+        if not add:
+            break
+        for name, (slews, loads) in add.items():
+            cname, pair = name.rsplit(" ", 1)
+            arc = [a for a in cells_results[cname]["arcs"] if f"{a['related_pin']}->{a['pin']}" == pair][0]
+            ctx.axes[name] = (tuple(sorted(set(arc["index_1"]) | slews)), tuple(sorted(set(arc["index_2"]) | loads)))
+            ins = inserted.setdefault(name, (set(), set()))
+            ins[0].update(slews)
+            ins[1].update(loads)
+        for cname, data in collect(ctx, runner.run(build(ctx))).items():
+            cells_results[cname]["arcs"] = data["arcs"]
+    rows = heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, "center")
+    for cname, cres in cells_results.items():
+        for arc in cres.get("arcs", []):
+            name = f"{cname} {arc['related_pin']}->{arc['pin']}"
+            errs = [abs(r["error"]) for r in rows if f"{r['cell']} {r['arc']}" == name]
+            ins = inserted.get(name, (set(), set()))
+            arc["heldout"] = {
+                "worst": max(errs), "median": statistics.median(errs), "points": len(errs), "rounds": rounds,
+                "inserted_slews": sorted(ins[0]), "inserted_loads": sorted(ins[1]), "refine_at": REFINE_AT,
+                "worst_point": max((r for r in rows if f"{r['cell']} {r['arc']}" == name),
+                                   key=lambda r: abs(r["error"])),
+                "method": "direct runs at the geometric centres of the grid cells vs bilinear interpolation"}
+    return cells_results

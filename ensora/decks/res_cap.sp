@@ -1,0 +1,1 @@
+C{{inst}} {{node}} 0 {{cap}}

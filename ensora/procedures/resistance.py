@@ -1,0 +1,493 @@
+"""Effective pull-up and pull-down resistance from fanout-h chains, per cell and per device.
+
+Method (first reference document, Task 2; templates ``decks/res_*.sp``). For each cell a
+chain of copies of the cell: stage 1 (driven by an ideal ramp) drives h copies of the
+cell on the load pin (the data pin: A, or the latch's D); one of them is stage 2, which
+drives h copies; one of those is the stage under test, which drives h copies, the
+terminating stage. Every copy that drives no further stage carries what the cell carried
+when its pin capacitance was delay-matched (the input of one kit inv_1), so each load
+copy presents the delay-matched capacitance. Side inputs sit at non-controlling values
+(the capacitance procedure's own rule: latch transparent, SLEEP_B = 1), every pg pin at
+its voltage_map value (KAPWR included). Chains for h = 2, 3, 4, 5 stand side by side in
+one circuit, driven by one pulse source, so one transient in one ngspice process
+measures all four, both edges (an inverting cell's stage under test sees both edges
+too, whatever the parity of the chain).
+
+With t the 10-90 % transition of the stage under test's output and
+Δt = t(h=4) - t(h=3), the switch-level model t = R·(h·C_pin + C_self) gives
+
+    R_pull_down = Δt_f / C_fall(load pin),   R_pull_up = Δt_r / C_rise(load pin)
+
+in Ω (the document's convention: the resistance for which the 10-90 % time *is* R·C).
+For an exponential (single RC) edge the 10-90 % time is ln(9)·R_rc·C, so the resistor of
+an equivalent RC is R_rc = R / ln(9); both are written.
+
+Devices: the same chains of an inverter of kit devices (nfet_01v8 W_n = 1 µm,
+pfet_01v8_hvt W_p = 2 µm, L = 0.15 µm), whose input capacitance C_in is delay-matched
+here with the same twin-driver bisection. The document writes C_in = 3·C_g (a unit
+NMOS plus a PMOS twice as wide), so Δt_f = R_n·ΔC = 3·R_n·C_g and
+Δt_r = (R_p / 2)·3·C_g = 1.5·R_p·C_g, with R_n, R_p the resistance of a 1 µm device.
+Per unit width: R_n = Δt_f·W_n / C_in, R_p = Δt_r·W_p / C_in (Ω·µm).
+
+Played back: t(h) = R·(h·C + C_self) with C_self from the h = 3 point
+(C_self = t(3)/R - 3·C) predicts h = 2 and h = 5; the chains at those h are simulated
+in the same transient, and the relative error is reported.
+
+Liberty consistency: for an RC edge t20-80 = ln(4)·R_rc·C, so the document-convention
+R = ln(9)/ln(4) · d(t20-80)/dC = 1.585 · d(t20-80)/dC over the load axis of our own
+rise/fall_transition tables (R_rc = d(t20-80)/dC / 1.386).
+
+Times in s, capacitances in F, resistances in Ω (devices Ω·µm), voltages in V.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Callable
+
+from ensora import decks
+from ensora.errors import EnsoraError, MeasurementError
+from ensora.kit import Cell, load_cell
+from ensora.ngspice import Deck, Point
+from ensora.procedures import capacitance
+from ensora.procedures.common import Context, dc_sources, ports, preamble
+
+#: Fanouts in the one circuit: 3 and 4 give R; 2 and 5 are played back.
+H_LOW, H_HIGH = 3, 4
+H_PLAY = (2, 5)
+HS = (2, 3, 4, 5)
+EDGES = ("rise", "fall")  # of the stage under test's output (and of its load pins)
+LN9 = math.log(9.0)
+LN4 = math.log(4.0)
+#: The document-convention R from a 20-80 % load slope: ln(9)/ln(4).
+LIB_FACTOR = LN9 / LN4
+OFFLOAD_CELL = "inv_1"  # as in the capacitance procedure (its LOAD_CELL)
+#: Stimulus and transient (s). PW covers the slowest cell: in the latch chain (h = 5) the
+#: stage under test's output fall ended 5.6 ns after the falling input edge (its rise 2.6 ns
+#: after the rising one); 4 ns failed. chain_result checks that every measured edge ended
+#: before the next input edge.
+TD = 0.1e-9
+TRAMP = 0.1e-9
+PW = 8e-9
+#: Maximum time step (s). Measured on clkinvkapwr_2 (h = 2..5): 5 ps moved the 10-90 %
+#: times by at most 0.4 ps and dt = t(4) - t(3) by at most 0.05 ps (0.1 %) against 1 ps,
+#: at a third of the run time; 20 ps moved them by up to 5 ps.
+TMAX = 5e-12
+POINT = "chains"
+
+#: Devices (first reference document, Task 2): widths and length in µm.
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+WN = 1.0
+WP = 2.0
+LDEV = 0.15
+DEVICE_LOAD = 1e-15  # F on every device inverter copy that drives no further stage
+DEVICE_PW = 2e-9  # s
+DEVICE_NAME = "device inverter"
+
+METHOD = ("fanout-h chains of the cell (h = 2, 3, 4, 5 in one transient), 2 stages before the stage "
+          "under test, h copies on the load pin; R = [t10-90(h=4) - t10-90(h=3)] / C_pin(delay matching)")
+
+
+# --------------------------------------------------------------------------- chains
+
+
+@dataclass(frozen=True)
+class Stage:
+    """What a chain is made of: a subckt, its ports for (input node, output node), and the
+    lines that load a copy that drives no further stage."""
+
+    what: str
+    subckt: str
+    ports: Callable[[str, str], str]
+    offload: Callable[[str, str], str]  # (instance name, node) -> deck lines
+    offload_what: str
+
+
+def _inst(name: str, port_text: str, subckt: str) -> str:
+    return decks.render("res_inst.sp", inst=name, ports=port_text, subckt=subckt).rstrip("\n")
+
+
+def chain_text(stage: Stage, h: int) -> tuple[str, str, str]:
+    """Deck lines of the chain with fanout `h`; returns (text, SUT input node, SUT output node)."""
+    p = f"h{h}_"
+    s1, s2, sut = p + "s1", p + "s2", p + "sut"
+    lines = [_inst(p + "st1", stage.ports("in", s1), stage.subckt)]
+    for drv, nxt in ((s1, s2), (s2, sut), (sut, None)):
+        for k in range(h):
+            if k == 0 and nxt is not None:
+                lines.append(_inst(f"{drv}_c0", stage.ports(drv, nxt), stage.subckt))
+                continue
+            out = f"{drv}_d{k}"
+            lines.append(_inst(f"{drv}_c{k}", stage.ports(drv, out), stage.subckt))
+            lines.append(stage.offload(f"{drv}_o{k}", out).rstrip("\n"))
+    text = decks.render("res_chain.sp", h=h, sut=sut, offload_what=stage.offload_what,
+                        stages="\n".join(lines))
+    return text, s2, sut
+
+
+def measures(h: int) -> tuple[str, ...]:
+    return tuple(f"{m}_{h}" for m in ("tr", "tf", "tr2080", "tf2080", "sr", "sf",
+                                       "rbeg", "rend", "fbeg", "fend"))
+
+
+def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str, float],
+                sides: dict[str, float], side_rule: str, pw: float = PW,
+                hs: tuple[int, ...] = HS) -> Deck:
+    """One deck, one point: the chains of `stage` for each h of `hs`, side by side.
+
+    `supplies` and `sides` map node -> V; `pw` is the input pulse width (s).
+    """
+    vdd = ctx.corner.voltage
+    texts, meas = [], []
+    for h in hs:
+        text, inp, out = chain_text(stage, h)
+        texts.append(text)
+        meas.append(decks.render("res_meas.sp", h=h, out=out, inp=inp, v10=0.1 * vdd, v90=0.9 * vdd,
+                                 v20=0.2 * vdd, v80=0.8 * vdd).rstrip("\n"))
+    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(cells)) + decks.render(
+        "res_chains.sp", what=stage.what, supplies=dc_sources(supplies),
+        sides=dc_sources(sides) or "* (none)", side_rule=side_rule,
+        v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=pw, chains="\n".join(texts))
+    text = decks.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * pw, tmax=TMAX,
+                        measures="\n".join(meas))
+    return Deck(name, circuit, (Point(POINT, text, tuple(m for h in hs for m in measures(h))),))
+
+
+def chain_result(deck: str, r: dict, pw: float = PW, hs: tuple[int, ...] = HS) -> dict:
+    """Per h: {"rise", "fall" (10-90 %), "rise_2080", "fall_2080", "input_rise", "input_fall"} in s.
+
+    Raises MeasurementError if an edge of the stage under test did not finish before the
+    next input edge (the pulse was too short to settle).
+    """
+    out = {}
+    for h in hs:
+        starts = sorted((r[f"rbeg_{h}"], r[f"fbeg_{h}"]))
+        ends = sorted((r[f"rend_{h}"], r[f"fend_{h}"]))
+        if not (TD < starts[0] and ends[0] < TD + pw < starts[1] and ends[1] < TD + 2 * pw):
+            raise MeasurementError(
+                f"deck {deck}: chain h={h}: output edges at {starts} .. {ends} s do not settle between the "
+                f"input edges at {TD:.3g} s and {TD + pw:.3g} s (pulse width {pw:.3g} s); raise PW")
+        out[h] = {"rise": r[f"tr_{h}"], "fall": r[f"tf_{h}"], "rise_2080": r[f"tr2080_{h}"],
+                  "fall_2080": r[f"tf2080_{h}"], "input_rise": r[f"sr_{h}"], "input_fall": r[f"sf_{h}"]}
+    return out
+
+
+def extract(t: dict, c: dict[str, float]) -> dict:
+    """R (Ω, document convention) and C_self (F) per edge from the chain transitions `t`
+    ({h: {"rise": s, "fall": s}}) and the load pin's capacitance `c` ({"rise": F, "fall": F}),
+    and the h = 2, 5 play-back (predicted and simulated s, relative error).
+
+    >>> t = {h: {"rise": 1e3 * (h * 2e-15 + 1e-15), "fall": 2e3 * (h * 1e-15 + 1e-15)} for h in HS}
+    >>> r = extract(t, {"rise": 2e-15, "fall": 1e-15})
+    >>> round(r["rise"]["r"]), round(r["fall"]["r"]), round(r["rise"]["c_self"] * 1e15, 6)
+    (1000, 2000, 1.0)
+    >>> abs(r["fall"]["playback"]["h=5"]["error"]) < 1e-12
+    True
+    """
+    out = {}
+    for e in EDGES:
+        dt = t[H_HIGH][e] - t[H_LOW][e]
+        if dt <= 0:
+            raise MeasurementError(f"{e}: t(h={H_HIGH}) = {t[H_HIGH][e]:.4g} s is not above "
+                                   f"t(h={H_LOW}) = {t[H_LOW][e]:.4g} s; no resistance can be drawn")
+        r = dt / ((H_HIGH - H_LOW) * c[e])
+        c_self = t[H_LOW][e] / r - H_LOW * c[e]
+        play = {}
+        for h in H_PLAY:
+            if h not in t:
+                continue
+            pred = r * (h * c[e] + c_self)
+            play[f"h={h}"] = {"predicted": pred, "simulated": t[h][e], "error": (pred - t[h][e]) / t[h][e]}
+        out[e] = {"r": r, "dt": dt, "c": c[e], "c_self": c_self, "playback": play}
+    return out
+
+
+# --------------------------------------------------------------------------- cells
+
+
+def load_pin(cell: Cell) -> str:
+    """The arc's data pin: the latch's data_in, else A."""
+    latch = cell.reference.get_groups("latch")
+    if latch:
+        return str(latch[0]["data_in"]).strip('"')
+    if "A" not in cell.inputs:
+        raise EnsoraError(f"{cell.name}: no data pin A among {cell.inputs}")
+    return "A"
+
+
+def cell_stage(ctx: Context, cell: Cell) -> tuple[Stage, object]:
+    """The chain stage of `cell` (its load pin in, its output out) and the off-path load cell."""
+    pin, out = load_pin(cell), cell.outputs[0]
+    inv = load_cell(ctx.kit, ctx.corner, OFFLOAD_CELL)
+    inv_out = inv.outputs[0]
+    stage = Stage(
+        what=f"{cell.name} {pin}->{out}", subckt=cell.name,
+        ports=lambda a, y: ports(cell, {pin: a, out: y}),
+        offload=lambda name, node: _inst(name, ports(inv, {inv.inputs[0]: node, inv_out: node + "_oy"}),
+                                         inv.name),
+        offload_what=f"the input of one {inv.name}")
+    return stage, inv
+
+
+def deck_name(cell: str) -> str:
+    return f"{cell} resistance chains"
+
+
+def cell_deck(ctx: Context, cell: Cell) -> Deck:
+    pin = load_pin(cell)
+    setup = capacitance.pin_setup(cell, pin)
+    stage, inv = cell_stage(ctx, cell)
+    vdd = ctx.corner.voltage
+    return chains_deck(ctx, deck_name(cell.name), stage, {cell.name: cell, inv.name: inv}.values(),
+                       cell.supply_voltages(), {p: v * vdd for p, v in setup.sides}, setup.side_rule)
+
+
+def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
+    got = ctx.results.get("cells", {}).get(cell.name, {}).get("capacitance", {}).get(pin)
+    if got is None:
+        return None
+    return {"rise": got["rise_capacitance"], "fall": got["fall_capacitance"], "source": "results (capacitance)"}
+
+
+def _cap_decks(ctx: Context, cell: Cell, pin: str) -> list[Deck]:
+    """The capacitance procedure's own decks for `pin` (identical text: cache hits after it ran)."""
+    setup = capacitance.pin_setup(cell, pin)
+    dut = capacitance.cell_dut(ctx, cell, setup)
+    return [capacitance.match_deck(ctx, capacitance.deck_name(cell.name, pin, e), dut, e, setup.driver,
+                                   cells=(cell,)) for e in capacitance.EDGES]
+
+
+# --------------------------------------------------------------------------- devices and the synthetic cell
+
+
+def _cap_stage(what: str, subckt: str, port_fmt: str, definition: str, load: float, load_what: str) -> Stage:
+    return Stage(what=what, subckt=subckt, ports=lambda a, y: port_fmt.format(a=a, y=y),
+                 offload=lambda name, node: decks.render("res_cap.sp", inst=name, node=node, cap=float(load)),
+                 offload_what=load_what)
+
+
+def device_definition() -> str:
+    return decks.render("res_device_inv.sp", nmodel=NMOS, pmodel=PMOS, wn=WN, wp=WP, l=LDEV)
+
+
+def switch_definition(vdd: float, r: float, cin: float, cself: float, gain: float = 200.0) -> str:
+    """The synthetic switch-resistor inverter: R in Ω, C in F, gain of the switch in 1/V."""
+    return decks.render("res_switch_cell.sp", vdd=float(vdd), r=float(r), cin=float(cin),
+                        cself=float(cself), gain=float(gain), vmid=0.5 * vdd)
+
+
+def subckt_decks(ctx: Context, label: str, definition: str, subckt: str, port_fmt: str,
+                 supplies: dict[str, float], cap_port_fmt: str, load: float, pw: float) -> list[Deck]:
+    """Chains deck plus the rise/fall delay-matching decks for a subckt `definition`.
+
+    `port_fmt` gives its ports with {a} (input) and {y} (output) for the chains;
+    `cap_port_fmt` the same inside the capacitance deck (whose supply node is dvdd).
+    Every copy that drives no further stage, and the matched input's own output, carry
+    `load` F. Deck names: "<label> resistance chains", "<label> rise|fall capacitance".
+    """
+    load_what = f"a {load:.3g} F capacitor"
+    stage = _cap_stage(label, subckt, port_fmt, definition, load, load_what)
+    chains = chains_deck(ctx, deck_name(label), stage, (), supplies, {}, "no side inputs", pw=pw)
+    chains = Deck(chains.name, chains.circuit + definition, chains.points)
+    dut = decks.render("res_dut_subckt.sp", what=label, load_what=load_what, definition=definition.rstrip("\n"),
+                       ports=cap_port_fmt.format(a="pin", y="dut_y"), subckt=subckt,
+                       load=decks.render("res_cap.sp", inst="dut_y", node="dut_y", cap=float(load)).rstrip("\n"))
+    caps = [capacitance.match_deck(ctx, f"{label} {e} capacitance", dut, e) for e in capacitance.EDGES]
+    return [chains, *caps]
+
+
+def device_decks(ctx: Context) -> list[Deck]:
+    return subckt_decks(ctx, DEVICE_NAME, device_definition(), "res_dev_inv", "{a} {y} dvdd",
+                        {"dvdd": ctx.corner.voltage}, "{a} {y} dvdd", DEVICE_LOAD, DEVICE_PW)
+
+
+def switch_decks(ctx: Context, label: str, r: float, cin: float, cself: float, pw: float,
+                 load: float) -> list[Deck]:
+    """Decks of the synthetic switch-resistor cell (for the method's check): R in Ω, `cin`,
+    `cself` and the off-path `load` in F, pulse width `pw` in s."""
+    return subckt_decks(ctx, label, switch_definition(ctx.corner.voltage, r, cin, cself), "res_switch",
+                        "{a} {y}", {}, "{a} {y}", load, pw)
+
+
+def subckt_result(label: str, results: dict, pw: float) -> dict:
+    """{"c": {"rise","fall"} F, "t": chain transitions, "fit": extract(...)} of a subckt chain."""
+    c = {e: capacitance.match_result(results[(f"{label} {e} capacitance", capacitance.POINT)])["capacitance"]
+         for e in capacitance.EDGES}
+    # the inverter's input and output edges are opposite, but every load copy's input is the
+    # stage under test's output: its output rising charges the load pins rising
+    t = chain_result(deck_name(label), results[(deck_name(label), POINT)], pw)
+    return {"c": c, "t": t, "fit": extract(t, c)}
+
+
+# --------------------------------------------------------------------------- procedure
+
+
+def build(ctx: Context) -> list[Deck]:
+    """Per cell one chains deck (plus its load pin's delay-matching decks when the
+    capacitance results are not in ctx.results), and the device inverter's decks."""
+    out = []
+    for cell in ctx.cells.values():
+        out.append(cell_deck(ctx, cell))
+        if _cap_from_results(ctx, cell, load_pin(cell)) is None:
+            out += _cap_decks(ctx, cell, load_pin(cell))
+    return out + device_decks(ctx)
+
+
+def _arc(results_cells: dict, cell: str, pin: str) -> dict | None:
+    for a in results_cells.get(cell, {}).get("arcs", []):
+        if a["related_pin"] == pin and a.get("timing_type", "combinational") == "combinational":
+            return a
+    return None
+
+
+def liberty_slope_check(arc: dict, res: dict) -> dict:
+    """R from the load slope of our own transition tables, against the chain's R.
+
+    Row: the index_1 slew nearest the stage under test's input 20-80 % time at h = 4.
+    Slope: the index_2 segment that holds 3.5 times the pin capacitance (the chain's
+    loads lie between 3 and 4 times it). R_lib = ln(9)/ln(4) · d(t20-80)/dC.
+    """
+    out = {}
+    for e in EDGES:
+        table = arc[f"{e}_transition"]
+        slews, loads = arc["index_1"], arc["index_2"]
+        s_in = res["input_slew_h4"][e]
+        i = min(range(len(slews)), key=lambda k: abs(slews[k] - s_in))
+        c_mid = 3.5 * res[f"c_{e}"]
+        j = max(0, min(len(loads) - 2, max(k for k in range(len(loads)) if loads[k] <= c_mid)
+                       if loads[0] <= c_mid else 0))
+        slope = (table[i][j + 1] - table[i][j]) / (loads[j + 1] - loads[j])
+        r_lib = LIB_FACTOR * slope
+        r = res["pull_up" if e == "rise" else "pull_down"]
+        out[e] = {"slope_s_per_F": slope, "r_liberty": r_lib, "r_chain": r, "ratio": r / r_lib,
+                  "index_1": slews[i], "index_2": [loads[j], loads[j + 1]]}
+    out["rule"] = ("R_lib = ln(9)/ln(4) * d(t20-80)/dC = 1.585 * slope (document convention; "
+                   "the RC resistor is slope / ln(4) = slope / 1.386)")
+    return out
+
+
+def cell_resistance(ctx: Context, cell: Cell, results: dict) -> dict:
+    pin = load_pin(cell)
+    cap = _cap_from_results(ctx, cell, pin)
+    if cap is None:
+        got = {e: capacitance.match_result(results[(capacitance.deck_name(cell.name, pin, e), capacitance.POINT)])
+               for e in capacitance.EDGES}
+        cap = {"rise": got["rise"]["capacitance"], "fall": got["fall"]["capacitance"],
+               "source": "delay matching (the capacitance procedure's decks, run here)"}
+    name = deck_name(cell.name)
+    t = chain_result(name, results[(name, POINT)])
+    fit = extract(t, cap)
+    setup = capacitance.pin_setup(cell, pin)
+    res = {
+        "pull_up": fit["rise"]["r"], "pull_down": fit["fall"]["r"],
+        "pull_up_rc": fit["rise"]["r"] / LN9, "pull_down_rc": fit["fall"]["r"] / LN9,
+        "dt_rise": fit["rise"]["dt"], "dt_fall": fit["fall"]["dt"],
+        "c_rise": cap["rise"], "c_fall": cap["fall"], "c_source": cap["source"],
+        "c_self_rise": fit["rise"]["c_self"], "c_self_fall": fit["fall"]["c_self"],
+        "load_pin": pin, "output": cell.outputs[0], "sides": dict(setup.sides), "side_rule": setup.side_rule,
+        "method": METHOD,
+        "transitions": {f"h={h}": v for h, v in t.items()},
+        "input_slew_h4": {"rise": t[H_HIGH]["input_rise"], "fall": t[H_HIGH]["input_fall"]},
+        "playback": {e: fit[e]["playback"] for e in EDGES},
+        "playback_model": "t10-90(h) = R * (h * C_pin + C_self), C_self = t(h=3) / R - 3 * C_pin",
+    }
+    arc = _arc(ctx.results.get("cells", {}), cell.name, pin)
+    res["liberty_slope_check"] = liberty_slope_check(arc, res) if arc else {
+        "pending": "the delay tables are not in ctx.results when this procedure collects; see report.md"}
+    return res
+
+
+def device_resistance(results: dict) -> dict:
+    """{NMOS: {...r_ohm_um...}, PMOS: {...}} from the device inverter chains (Ω·µm)."""
+    d = subckt_result(DEVICE_NAME, results, DEVICE_PW)
+    c_in = {e: d["c"][e] for e in EDGES}
+    cg = {e: c_in[e] / (WN + WP) for e in EDGES}  # F per µm of gate width, this inverter
+    fall, rise = d["fit"]["fall"], d["fit"]["rise"]
+    common = {"inverter": f"{NMOS} W={WN:g}um + {PMOS} W={WP:g}um, L={LDEV:g}um, AS/AD/PS/PD=0",
+              "c_in_rise": c_in["rise"], "c_in_fall": c_in["fall"],
+              "transitions": {f"h={h}": v for h, v in d["t"].items()}}
+    return {
+        NMOS: {"r_ohm_um": fall["r"] * WN, "r_rc_ohm_um": fall["r"] * WN / LN9, "dt_s": fall["dt"],
+               "cg_per_um_used": cg["fall"], "w_um": WN, "l_um": LDEV,
+               "r_method": "R_n = dt_f / (3 C_g) with C_in = 3 C_g um (document: dt_f = 3 R_n C_g), "
+                           "i.e. R_n = dt_f * W_n / C_in_fall",
+               "playback": fall["playback"], **common},
+        PMOS: {"r_ohm_um": rise["r"] * WP, "r_rc_ohm_um": rise["r"] * WP / LN9, "dt_s": rise["dt"],
+               "cg_per_um_used": cg["rise"], "w_um": WP, "l_um": LDEV,
+               "r_method": "R_p = dt_r / (1.5 C_g) with C_in = 3 C_g um (document: dt_r = 1.5 R_p C_g), "
+                           "i.e. R_p = dt_r * W_p / C_in_rise",
+               "playback": rise["playback"], **common},
+    }
+
+
+def collect(ctx: Context, results: dict) -> dict:
+    """{cell: {"resistance": {pull_up, pull_down (Ω), dt_rise, dt_fall (s), c_rise, c_fall (F), ...}},
+    "devices": {model: {"r_ohm_um" (Ω·µm), ...}}}."""
+    out: dict = {cell.name: {"resistance": cell_resistance(ctx, cell, results)} for cell in ctx.cells.values()}
+    devices = device_resistance(results)
+    earlier = ctx.results.get("devices", {})
+    n_prev, p_prev = earlier.get(NMOS, {}), earlier.get(PMOS, {})
+    for m, edge, w in ((NMOS, "fall", WN), (PMOS, "rise", WP)):
+        cg_n = n_prev.get(f"cg_per_um_{edge}", n_prev.get("cg_per_um"))
+        cg_p = p_prev.get(f"cg_per_um_{edge}", p_prev.get("cg_per_um"))
+        if cg_n and cg_p:  # the capacitance procedure's C_g per µm (F/µm) of each device
+            c_in = WN * cg_n + WP * cg_p
+            devices[m]["c_in_from_devices_cg"] = c_in
+            devices[m]["r_ohm_um_with_devices_cg"] = devices[m]["dt_s"] * w / c_in
+    out["devices"] = {m: {**earlier.get(m, {}), **v} for m, v in devices.items()}
+    return out
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:+.1f} %"
+
+
+def report(ctx: Context, results: dict) -> list[str]:
+    """The report.md section: per-cell R, devices R_n/R_p, play-back errors, Liberty slope check."""
+    lines = ["## Effective resistance from fanout-h chains", "",
+             "R = [t10-90(h=4) - t10-90(h=3)] / C_pin (document convention: t10-90 = R C); "
+             "R_rc = R / ln 9 is the resistor of an equivalent single-RC edge. C_pin is the delay-matched "
+             "capacitance of the load pin for the same edge. Play-back: t(h) = R (h C_pin + C_self), "
+             "C_self from h = 3, against chains at h = 2 and 5 simulated in the same transient. "
+             "Liberty: R_lib = ln9/ln4 * d(t20-80)/dC = 1.585 * slope of our own transition tables.", "",
+             "| cell | pin | R_up kΩ | R_down kΩ | dt_r ps | dt_f ps | C_r fF | C_f fF | "
+             "h=2 rise / fall | h=5 rise / fall | R / R_lib rise / fall |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in ctx.cells.values():
+        r = results["cells"].get(cell.name, {}).get("resistance")
+        if not r:
+            continue
+        pb = r["playback"]
+        arc = _arc(results["cells"], cell.name, r["load_pin"])
+        chk = liberty_slope_check(arc, r) if arc else None
+        lib = f"{chk['rise']['ratio']:.2f} / {chk['fall']['ratio']:.2f}" if chk else "n/a"
+        lines.append(
+            f"| {cell.short} | {r['load_pin']} | {r['pull_up'] / 1e3:.2f} | {r['pull_down'] / 1e3:.2f} | "
+            f"{r['dt_rise'] * 1e12:.2f} | {r['dt_fall'] * 1e12:.2f} | {r['c_rise'] * 1e15:.3f} | "
+            f"{r['c_fall'] * 1e15:.3f} | {_pct(pb['rise']['h=2']['error'])} / {_pct(pb['fall']['h=2']['error'])} | "
+            f"{_pct(pb['rise']['h=5']['error'])} / {_pct(pb['fall']['h=5']['error'])} | {lib} |")
+    devs = results.get("devices", {})
+    if NMOS in devs and "r_ohm_um" in devs[NMOS]:
+        n, p = devs[NMOS], devs[PMOS]
+        lines += ["", "### Devices (first reference document, Task 2)", "",
+                  f"Inverter {n['inverter']}; input capacitance delay-matched: C_in rise "
+                  f"{n['c_in_rise'] * 1e15:.3f} fF, fall {n['c_in_fall'] * 1e15:.3f} fF.", "",
+                  "Derivation: the stage under test drives h copies, each of input C_in = (W_n + W_p) C_g = "
+                  "3 C_g (W_n = 1 µm). Falling, the 1 µm NMOS (R_n) discharges h C_in + C_d, so "
+                  "t_f(h) = R_n (3 h C_g + C_d) and dt_f = t_f(4) - t_f(3) = 3 R_n C_g. Rising, the 2 µm PMOS "
+                  "has R_p / 2, so dt_r = 1.5 R_p C_g. C_d cancels. Hence R_n = dt_f W_n / C_in and "
+                  "R_p = dt_r W_p / C_in (Ω·µm).", "",
+                  "| device | dt ps | C_g used fF/µm | R Ω·µm | R_rc Ω·µm | R with the devices' C_g Ω·µm | "
+                  "h=2 error | h=5 error |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for m in (NMOS, PMOS):
+            d = devs[m]
+            other = d.get("r_ohm_um_with_devices_cg")
+            lines.append(f"| {m} | {d['dt_s'] * 1e12:.2f} | {d['cg_per_um_used'] * 1e15:.3f} | "
+                         f"{d['r_ohm_um']:.0f} | {d['r_rc_ohm_um']:.0f} | {f'{other:.0f}' if other else 'n/a'} | "
+                         f"{_pct(d['playback']['h=2']['error'])} | {_pct(d['playback']['h=5']['error'])} |")
+        lines += ["", "The devices' C_g column uses C_in = W_n C_g,n + W_p C_g,p from the capacitance "
+                      "procedure's per-device figures (when ctx.results carries them)."]
+    return lines
