@@ -59,9 +59,9 @@ def heldout_points(arc: dict, which: str = "center") -> list[tuple[float, float]
     which = "center": the geometric midpoint of every grid cell; "slew": geometric slew
     midpoints on every load breakpoint; "load": load midpoints on every slew breakpoint.
 
-    >>> heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]})
+    >>> [(round(s, 20), round(c, 24)) for s, c in heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]})]
     [(2e-11, 3e-15)]
-    >>> heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]}, "slew")
+    >>> [(round(s, 20), c) for s, c in heldout_points({"index_1": [1e-11, 4e-11], "index_2": [1e-15, 9e-15]}, "slew")]
     [(2e-11, 1e-15), (2e-11, 9e-15)]
     """
     import math

@@ -1,5 +1,7 @@
 """Input capacitance by delay matching: the method's own check on known loads, rise/fall
-order on an asymmetric load, and a planted fault (tests/cases/cap_fault.spice).
+order on an asymmetric load, and a planted fault (tests/cases/cap_fault.spice); the
+charge (Q = CV) and small-signal (Im(Y)/omega) methods beside it, checked on the same
+known linear capacitor.
 
 All ngspice decks of this module run in one Runner call (in parallel), once per session.
 """
@@ -40,16 +42,20 @@ def runs(kit, corner):
     decks += [cap.match_deck(bare, f"nonlinear {e}", cap.nonlinear_dut(C0, K), e) for e in cap.EDGES]
     clean = _ctx(kit, corner)
     fault = _ctx(kit, corner, CASES / "cap_fault.spice")
-    clean_decks = cap.build(clean)
-    fault_decks = [replace(d, name="fault: " + d.name) for d in cap.build(fault)]
+    decks.append(cap.charge_deck(bare, "known charge", {"k": cap.known_copy("k", KNOWN)}))
+    # the cells' decks only: the device decks (gate C per µm) are not what these tests check
+    clean_decks = cap.cell_decks(clean)
+    fault_decks = [replace(d, name="fault: " + d.name) for d in cap.cell_decks(fault)]
     runner = Runner(kit, use_cache=False, progress=False)
     res = runner.run(decks + clean_decks + fault_decks)
     fault_res = {(n[len("fault: "):], p): v for (n, p), v in res.items() if n.startswith("fault: ")}
     return {
         "known": {e: cap.match_result(res[(f"known {e}", cap.POINT)]) for e in cap.EDGES},
+        "known_charge": cap.charge_result(bare, res, "known charge", "k"),
+        "known_small_signal": cap.small_signal_result(bare, res, "known charge", "k"),
         "nonlinear": {e: cap.match_result(res[(f"nonlinear {e}", cap.POINT)]) for e in cap.EDGES},
-        "clean": cap.collect(clean, res)[next(iter(clean.cells))]["capacitance"],
-        "fault": cap.collect(fault, fault_res)[next(iter(fault.cells))]["capacitance"],
+        "clean": cap.collect_cells(clean, res)[next(iter(clean.cells))]["capacitance"],
+        "fault": cap.collect_cells(fault, fault_res)[next(iter(fault.cells))]["capacitance"],
         "stats": runner.stats.as_dict(),
     }
 
@@ -101,3 +107,32 @@ def test_planted_fault_moves_pin_a_only(runs):
         t = clean["A"]["driver_transitions"][edge]
         assert t["dut"] == pytest.approx(t["match"], rel=0.15), (
             f"A {edge}: at the match both driver outputs switch alike ({t['dut']:.4g} s vs {t['match']:.4g} s)")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_method_recovers_known_capacitor(runs, edge):
+    got = runs["known_charge"]
+    for key in (edge, f"{edge}_20_80", f"{edge}_full"):
+        assert got[key] == pytest.approx(KNOWN, rel=0.01), (
+            f"charge {key}: Q/dV gave {got[key] * 1e15:.4f} fF for a {KNOWN * 1e15:.3f} fF capacitor")
+
+
+@pytest.mark.ngspice
+def test_small_signal_method_recovers_known_capacitor(runs):
+    got = runs["known_small_signal"]
+    assert got["capacitance"] == pytest.approx(KNOWN, rel=0.01), (
+        f"Im(Y)/omega at {got['bias_V']:g} V, {got['frequency_Hz']:g} Hz gave "
+        f"{got['capacitance'] * 1e15:.4f} fF for a {KNOWN * 1e15:.3f} fF capacitor")
+    for bias, c in got["at_bias_V"].items():
+        assert c == pytest.approx(KNOWN, rel=0.01), (
+            f"Im(Y)/omega with the pin at {bias} V gave {c * 1e15:.4f} fF for {KNOWN * 1e15:.3f} fF")
+
+
+@pytest.mark.ngspice
+def test_cell_pins_carry_all_three_methods(runs):
+    for pin, c in runs["clean"].items():
+        for key in ("rise", "fall"):
+            assert c["charge"][key] > 0, f"{CELL} {pin}: charge {key} {c['charge'][key]:.4g} F is not positive"
+        assert c["small_signal"]["capacitance"] > 0, (
+            f"{CELL} {pin}: small-signal {c['small_signal']['capacitance']:.4g} F is not positive")

@@ -13,6 +13,24 @@ for that edge: rise_capacitance with the pin rising, fall_capacitance with it fa
 
 One deck per (pin, edge); the Runner runs the decks in parallel. Capacitances in F,
 times in s, voltages in V. The shipped Liberty values are attached for reference only.
+
+Beside it, for comparison only (results.json and report.md, never the Liberty), one deck
+per cell (templates ``cap_charge*.sp``, ``cap_ac*.sp``) holds one copy of the cell per
+input pin, each pin driven directly by an ideal source, and runs two points in one
+ngspice process:
+
+- charge (the Q = CV method): an ideal ramp 0 -> VDD -> 0 (CHARGE_RAMP s each way); the
+  charge into the pin is the integral of the source current (ngspice ``meas ... integ``)
+  over a window of the swing, C = Q / dV: ``rise`` over 0 -> 50 %, ``fall`` over
+  100 -> 50 % (the cases of the wire lab's inverter), also 20-80 % and the full swing
+  including settling;
+- small signal: Im(Y)/omega from an AC analysis at the DC operating point, every pin
+  biased at VDD/2 (sides as for delay matching), at AC_FREQ Hz; also at 0 V and VDD and
+  at the frequencies of AC_SWEEP.
+
+Devices (reference 000, Task 1): gate capacitance per µm of width of DEVICES by the same
+delay matching on inverters of kit devices with AS/AD/PS/PD = 0, one deck (both edges)
+per (device, multiplier).
 """
 
 from __future__ import annotations
@@ -20,7 +38,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ensora import decks
-from ensora.errors import EnsoraError
+from ensora.errors import EnsoraError, MeasurementError
 from ensora.fit import max_iterations
 from ensora.kit import PREFIX, Cell, load_cell
 from ensora.ngspice import Deck, Point
@@ -126,32 +144,76 @@ def nonlinear_dut(c0: float, k: float) -> str:
     return decks.render("cap_dut_nonlinear.sp", c0=float(c0), k=float(k))
 
 
-def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVERS[0],
-               cells=()) -> Deck:
-    """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`."""
+def _edges(ctx: Context, edge: str) -> tuple[str, float, float]:
+    """Edge of node c for pin edge `edge` (the drivers invert), and the step's start and end (V)."""
     if edge not in EDGES:
         raise EnsoraError(f"edge must be rise or fall, not {edge!r}")
+    vdd = ctx.corner.voltage
+    # the drivers invert: the pin rises when c falls; c follows in (two inversions)
+    c_edge = "fall" if edge == "rise" else "rise"
+    v0, v1 = (vdd, 0.0) if c_edge == "fall" else (0.0, vdd)
+    return c_edge, v0, v1
+
+
+def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, cells,
+                   per_point: bool = False) -> str:
+    """The twin-branch circuit; with `per_point` each point sets the step's edge itself."""
     vdd = ctx.corner.voltage
     shaper = load_cell(ctx.kit, ctx.corner, SHAPER)
     drv = load_cell(ctx.kit, ctx.corner, driver)
     helpers = {c.name: c for c in (shaper, drv, load_cell(ctx.kit, ctx.corner, LOAD_CELL), *cells)}
-    # the drivers invert: the pin rises when c falls; c follows in (two inversions)
-    c_edge = "fall" if edge == "rise" else "rise"
-    v0, v1 = (vdd, 0.0) if c_edge == "fall" else (0.0, vdd)
-    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + decks.render(
-        "cap_match.sp", what=name, vdd=vdd, in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP,
-        c_edge=c_edge,
+    c_edge, v0, v1 = _edges(ctx, edge)
+    in_edge = f"{c_edge} at first; each point alters it to its own edge" if per_point else c_edge
+    return preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + decks.render(
+        "cap_match.sp", what=name, vdd=vdd, in_edge=in_edge,
+        v0=v0, v1=v1, td=TD, tramp=TRAMP,
+        c_edge="the same edge as node in" if per_point else c_edge,
         shape1_ports=_helper_ports(shaper, "in", "s1"), shape2_ports=_helper_ports(shaper, "s1", "c"),
         shaper=shaper.name,
         drv1_ports=_helper_ports(drv, "c", "pin"), drv2_ports=_helper_ports(drv, "c", "m"),
         driver=drv.name, dut=dut)
+
+
+def _bisect_text(ctx: Context, edge: str, point_id: str) -> str:
+    """The control lines of one bisection for pin edge `edge`."""
+    vdd = ctx.corner.voltage
+    c_edge, _, _ = _edges(ctx, edge)
     lo, hi = 0.2 * vdd, 0.8 * vdd
-    text = decks.render(
-        "cap_bisect.sp", id=POINT, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
+    return decks.render(
+        "cap_bisect.sp", id=point_id, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
         max_iter=max_iterations(C_LO, C_HI, CTOL, GROW_STEPS), c_lo=C_LO, c_hi=C_HI,
         tstep=10 * TMAX, tstop=TSTOP, tmax=TMAX, vmid=0.5 * vdd,
         v_from=lo if edge == "rise" else hi, v_to=hi if edge == "rise" else lo)
-    return Deck(name, circuit, (Point(POINT, text, MEASURES),))
+
+
+def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVERS[0],
+               cells=()) -> Deck:
+    """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`."""
+    circuit = _match_circuit(ctx, name, dut, edge, driver, cells)
+    return Deck(name, circuit, (Point(POINT, _bisect_text(ctx, edge, POINT), MEASURES),))
+
+
+def edge_point_id(edge: str) -> str:
+    return f"{POINT}_{edge}"
+
+
+def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVERS[0],
+                          cells=()) -> Deck:
+    """One deck, one ngspice process, two points (ids edge_point_id(edge)): the step source is
+    altered to each edge (template cap_edge.sp) before its bisection."""
+    circuit = _match_circuit(ctx, name, dut, EDGES[0], driver, cells, per_point=True)
+    points = []
+    for edge in EDGES:
+        c_edge, v0, v1 = _edges(ctx, edge)
+        pid = edge_point_id(edge)
+        alter = decks.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
+        # the alter goes after the block's opening echo, so that the block holds it
+        bisect = _bisect_text(ctx, edge, pid)
+        begin = f"echo ENSORA_BEGIN {pid}\n"
+        if begin not in bisect:
+            raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")
+        points.append(Point(pid, bisect.replace(begin, begin + alter, 1), MEASURES))
+    return Deck(name, circuit, tuple(points))
 
 
 def deck_name(cell: str, pin: str, edge: str) -> str:
@@ -159,7 +221,13 @@ def deck_name(cell: str, pin: str, edge: str) -> str:
 
 
 def build(ctx: Context) -> list[Deck]:
-    """One deck per (cell, input pin, edge)."""
+    """One delay-matching deck per (cell, input pin, edge); one charge/small-signal deck per
+    cell; the device decks (two per device)."""
+    return cell_decks(ctx) + device_decks(ctx)
+
+
+def cell_decks(ctx: Context) -> list[Deck]:
+    """The cells' decks of build(), without the device decks."""
     out = []
     for cell in ctx.cells.values():
         for pin in cell.inputs:
@@ -168,7 +236,180 @@ def build(ctx: Context) -> list[Deck]:
             for edge in EDGES:
                 out.append(match_deck(ctx, deck_name(cell.name, pin, edge), dut, edge,
                                       setup.driver, cells=(cell,)))
+        out.append(cell_charge_deck(ctx, cell))
     return out
+
+
+# --------------------------------------------------------------------------- charge and small signal
+
+#: Charge method: ideal ramp at the pin, 0 -> VDD in CHARGE_RAMP s from CHARGE_TD s, held
+#: CHARGE_HOLD s (the cell settles), back to 0 V in CHARGE_RAMP s, then CHARGE_HOLD s more.
+CHARGE_TD = 50e-12
+CHARGE_RAMP = 100e-12
+CHARGE_HOLD = 1e-9
+CHARGE_TMAX = 1e-12
+CHARGE_POINT = "charge"
+#: Windows of each edge as fractions of the swing (start, end); "full" runs to the end of
+#: the hold, so it includes the charge that flows while the cell settles.
+CHARGE_WINDOWS = {"half": (0.0, 0.5), "20_80": (0.2, 0.8), "full": (0.0, None)}
+#: Small signal: the pins' DC bias as fractions of VDD (the first one is the headline
+#: figure), the headline frequency (Hz) and the extra frequencies at the first bias.
+AC_BIAS = (0.5, 0.0, 1.0)
+AC_FREQ = 1e9
+AC_SWEEP = (1e6, 1e8, 1e10)
+AC_POINT = "small_signal"
+CHARGE_METHOD = ("charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 "
+                 "({ramp:g} ps each way), Q = -integral of the source current (ngspice meas integ); "
+                 "rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full "
+                 "swing with {hold:g} ns of settling")
+AC_METHOD = ("small signal: Im(Y)/omega, Y = I(pin)/V(pin) from an AC analysis at the DC operating "
+             "point, pin at {bias:g} V (VDD/2), other inputs as for delay matching, output loaded "
+             "as for delay matching, {freq:g} Hz")
+
+
+def _tag(text: str) -> str:
+    """A node/measurement-safe tag (lower case)."""
+    return "".join(ch if ch.isalnum() else "_" for ch in text).lower()
+
+
+def _src(tag: str) -> str:
+    return f"vq_{tag}"
+
+
+def _node(tag: str) -> str:
+    return f"q_{tag}"
+
+
+def charge_times(vdd: float) -> dict[str, tuple[float, float, float]]:
+    """(t0 s, t1 s, dV V) of every charge window, keyed "<window>_<edge>" (edge of the pin)."""
+    t_fall = CHARGE_TD + CHARGE_RAMP + CHARGE_HOLD
+    stop = t_fall + CHARGE_RAMP + CHARGE_HOLD
+    out = {}
+    for win, (a, b) in CHARGE_WINDOWS.items():
+        for edge, start, sign in (("rise", CHARGE_TD, 1.0), ("fall", t_fall, -1.0)):
+            t0 = start + a * CHARGE_RAMP
+            t1 = start + b * CHARGE_RAMP if b is not None else (t_fall if edge == "rise" else stop)
+            dv = sign * ((b if b is not None else 1.0) - a) * vdd
+            out[f"{win}_{edge}"] = (t0, t1, dv)
+    return out
+
+
+def charge_stop() -> float:
+    """End (s) of the charge transient."""
+    return CHARGE_TD + 2 * (CHARGE_RAMP + CHARGE_HOLD)
+
+
+def _charge_measures(tag: str) -> tuple[str, ...]:
+    return tuple(f"q_{tag}_{w}" for w in charge_times(1.0))
+
+
+def _ac_name(tag: str, bias: float, freq: float) -> str:
+    return f"y_{tag}_b{round(1000 * bias)}_f{freq:.0e}".replace("+", "")
+
+
+def _ac_runs() -> list[tuple[float, float]]:
+    """(bias fraction of VDD, frequency Hz) of every AC run."""
+    return [(b, AC_FREQ) for b in AC_BIAS] + [(AC_BIAS[0], f) for f in AC_SWEEP]
+
+
+def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=()) -> Deck:
+    """One deck with a charge point and a small-signal point for every measured pin.
+
+    `copies` maps a tag to the DUT lines of that pin's copy, which must put the pin on node
+    q_<tag> (the source Vq_<tag> drives it).
+    """
+    vdd = ctx.corner.voltage
+    supplies: dict[str, float] = {}
+    for c in cells:
+        supplies.update(c.supply_voltages())
+    sources = []
+    for tag, dut in copies.items():
+        sources.append(decks.render(
+            "cap_charge_source.sp", tag=tag, node=_node(tag), src=_src(tag), v1=vdd, td=CHARGE_TD,
+            tramp=CHARGE_RAMP, pw=CHARGE_HOLD, per=2 * charge_stop()) + dut)
+    loads = [load_cell(ctx.kit, ctx.corner, LOAD_CELL)] if cells else []
+    helpers = {c.name: c for c in (*loads, *cells)}
+    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + decks.render(
+        "cap_charge.sp", what=name, vdd=vdd, supplies=dc_sources(supplies) or "* (none)",
+        copies="".join(sources))
+
+    def set_dc(volts: float) -> str:
+        return "".join(decks.render("cap_dc_alter.sp", src=_src(t), volts=float(volts)) for t in copies)
+
+    windows = charge_times(vdd)
+    meas = "".join(decks.render("cap_charge_window.sp", meas_name=f"q_{t}_{w}", src=_src(t), t0=t0, t1=t1)
+                   for t in copies for w, (t0, t1, _) in windows.items())
+    charge = decks.render("cap_charge_point.sp", id=CHARGE_POINT, set_dc=set_dc(0.0).rstrip("\n"),
+                          tstep=10 * CHARGE_TMAX, tstop=charge_stop(), tmax=CHARGE_TMAX,
+                          meas=meas.rstrip("\n"))
+    runs = []
+    for bias, freq in _ac_runs():
+        ac_meas = "".join(decks.render("cap_ac_meas.sp", meas_name=_ac_name(t, bias, freq), src=_src(t))
+                          for t in copies)
+        runs.append(decks.render("cap_ac_run.sp", bias=float(bias * vdd), freq=float(freq),
+                                 set_dc=set_dc(bias * vdd).rstrip("\n"), meas=ac_meas.rstrip("\n")))
+    small = decks.render("cap_ac_point.sp", id=AC_POINT, runs="".join(runs).rstrip("\n"))
+    return Deck(name, circuit, (
+        Point(CHARGE_POINT, charge, tuple(m for t in copies for m in _charge_measures(t))),
+        Point(AC_POINT, small, tuple(_ac_name(t, b, f) for t in copies for b, f in _ac_runs()))))
+
+
+def known_copy(tag: str, cap: float) -> str:
+    """DUT lines of a known linear capacitor of `cap` F on node q_<tag> (the methods' check)."""
+    return decks.render("cap_charge_known.sp", inst=f"known_{tag}", node=_node(tag), cap=float(cap))
+
+
+def cell_copy(ctx: Context, cell: Cell, setup: PinSetup, tag: str) -> str:
+    """DUT lines of one copy of `cell` for pin setup.pin: sides, the cell, its output load."""
+    vdd = ctx.corner.voltage
+    load = load_cell(ctx.kit, ctx.corner, LOAD_CELL)
+    # every signal port of this copy gets its own node; pg ports stay on the shared supplies
+    rename = {p: f"{_node(tag)}_{_tag(p)}" for p in cell.subckt.ports if p not in cell.pg_pins}
+    rename[setup.pin] = _node(tag)
+    out = cell.outputs[0]
+    return decks.render(
+        "cap_charge_cell.sp", cell=cell.name, pin=setup.pin, side_rule=setup.side_rule,
+        sides=dc_sources({rename[p]: v * vdd for p, v in setup.sides}) or "* (none)",
+        inst=f"dut_{tag}", ports=ports(cell, rename),
+        load_what=f"the input of one {load.name}", load_inst=f"load_{tag}",
+        load_ports=_helper_ports(load, rename[out], f"{_node(tag)}_load_y"), load_cell=load.name)
+
+
+def charge_deck_name(cell: str) -> str:
+    return f"{cell} charge and small-signal capacitance"
+
+
+def cell_charge_deck(ctx: Context, cell: Cell) -> Deck:
+    """One deck for every input pin of `cell` (one copy of the cell per pin)."""
+    copies = {_tag(pin): cell_copy(ctx, cell, pin_setup(cell, pin), _tag(pin)) for pin in cell.inputs}
+    return charge_deck(ctx, charge_deck_name(cell.name), copies, cells=(cell,))
+
+
+def charge_result(ctx: Context, results: dict, deck: str, tag: str) -> dict:
+    """The charge figures (F) of pin `tag` from the charge point of `deck`."""
+    got = results[(deck, CHARGE_POINT)]
+    out = {}
+    for key, (_, _, dv) in charge_times(ctx.corner.voltage).items():
+        win, edge = key.rsplit("_", 1)
+        q = -got[f"q_{tag}_{key}"]  # charge into the pin (C)
+        name = edge if win == "half" else f"{edge}_{win}"
+        out[name] = q / dv
+    out["ramp_s"] = CHARGE_RAMP
+    out["method"] = CHARGE_METHOD.format(ramp=CHARGE_RAMP * 1e12, hold=CHARGE_HOLD * 1e9)
+    return out
+
+
+def small_signal_result(ctx: Context, results: dict, deck: str, tag: str) -> dict:
+    """The small-signal figures (F) of pin `tag` from the AC point of `deck`."""
+    got = results[(deck, AC_POINT)]
+    vdd = ctx.corner.voltage
+    bias = AC_BIAS[0] * vdd
+    return {"capacitance": got[_ac_name(tag, AC_BIAS[0], AC_FREQ)], "bias_V": bias,
+            "frequency_Hz": AC_FREQ,
+            "at_bias_V": {f"{b * vdd:g}": got[_ac_name(tag, b, AC_FREQ)] for b in AC_BIAS},
+            "at_frequency_Hz": {f"{f:g}": got[_ac_name(tag, AC_BIAS[0], f)]
+                                for f in sorted({AC_FREQ, *AC_SWEEP})},
+            "method": AC_METHOD.format(bias=bias, freq=AC_FREQ)}
 
 
 def _shipped(cell: Cell, pin: str) -> dict:
@@ -189,7 +430,13 @@ def match_result(r: dict) -> dict:
 
 
 def collect(ctx: Context, results: dict) -> dict:
-    """{cell: {"capacitance": {pin: {rise_capacitance, fall_capacitance, capacitance (F), ...}}}}."""
+    """{cell: {"capacitance": {pin: {rise_capacitance, fall_capacitance, capacitance (F), ...,
+    "charge": {...}, "small_signal": {...}}}}, "devices": {model: {... F/µm}}}."""
+    return {**collect_cells(ctx, results), "devices": device_gate_capacitance(ctx, results)}
+
+
+def collect_cells(ctx: Context, results: dict) -> dict:
+    """The cells' part of collect() (from the decks of cell_decks())."""
     if ctx.corner.cap_unit not in ("1pf", ""):
         raise EnsoraError(f"corner {ctx.corner.name}: capacitive_load_unit {ctx.corner.cap_unit} is not 1pf")
     cells: dict = {}
@@ -216,6 +463,8 @@ def collect(ctx: Context, results: dict) -> dict:
                            for e in EDGES},
                 "stopped_on": {e: got[e]["stopped_on"] for e in EDGES},
                 "shipped": _shipped(cell, pin),
+                "charge": charge_result(ctx, results, charge_deck_name(cell.name), _tag(pin)),
+                "small_signal": small_signal_result(ctx, results, charge_deck_name(cell.name), _tag(pin)),
             }
         cells[cell.name] = {"capacitance": pins}
     return cells
@@ -237,14 +486,14 @@ DEVICE_L = 0.15  # µm
 DEVICE_LOAD = 1e-15  # F on the inverter's output
 
 
-def device_deck_name(model: str, mult: int, edge: str) -> str:
-    return f"device {model} w={DEVICE_W[model]:g}um m={mult} {edge} capacitance"
+def device_deck_name(model: str, mult: int) -> str:
+    return f"device {model} w={DEVICE_W[model]:g}um m={mult} capacitance"
 
 
 def device_decks(ctx: Context) -> list[Deck]:
     """Decks for the gate capacitance of each of DEVICES: an inverter of kit devices whose
     device under study is DEVICE_W (µm) wide with each multiplier of DEVICE_MULT, its
-    partner PARTNER_W (µm) wide."""
+    partner PARTNER_W (µm) wide. One deck (one ngspice process, both edges) per multiplier."""
     out = []
     for model, kind in DEVICES.items():
         for m in DEVICE_MULT:
@@ -253,12 +502,19 @@ def device_decks(ctx: Context) -> list[Deck]:
             mn, mp = (m, 1) if kind == "n" else (1, m)
             dut = decks.render("cap_dut_inverter.sp", vdd=ctx.corner.voltage, nmodel=n, pmodel=p,
                                wn=float(wn), wp=float(wp), mn=mn, mp=mp, l=DEVICE_L, load=DEVICE_LOAD)
-            out += [match_deck(ctx, device_deck_name(model, m, e), dut, e) for e in EDGES]
+            out.append(match_deck_both_edges(ctx, device_deck_name(model, m), dut))
     return out
 
 
+DEVICE_METHOD = ("delay matching (reference 000, Task 1): inverter of kit devices, L = {l:g} um, "
+                 "AS/AD/PS/PD = 0, output load {load:g} fF, driven by a kit inv_1; per um = "
+                 "(C at m={m1} - C at m={m0}) / ((m1 - m0) * W), so the partner device drops out; "
+                 "the Miller coupling to the inverter's output is included")
+
+
 def device_gate_capacitance(ctx: Context, results: dict) -> dict:
-    """{model: {"rise_per_um", "fall_per_um", "per_um" (F per µm of width), "at_m": {...} (F)}}.
+    """{model: {"cg_per_um_rise", "cg_per_um_fall", "cg_per_um" (F per µm of width),
+    "width_um", "length_um", "at_m" (F), "method"}}.
 
     Per µm = (C with m devices - C with one) / ((m - 1) * W), so the partner device drops
     out; the inverter's Miller coupling to its output is included.
@@ -266,26 +522,137 @@ def device_gate_capacitance(ctx: Context, results: dict) -> dict:
     m0, m1 = DEVICE_MULT[0], DEVICE_MULT[-1]
     out = {}
     for model in DEVICES:
-        at = {m: {e: results[(device_deck_name(model, m, e), POINT)]["cap"] for e in EDGES}
+        at = {m: {e: results[(device_deck_name(model, m), edge_point_id(e))]["cap"] for e in EDGES}
               for m in DEVICE_MULT}
         per = {e: (at[m1][e] - at[m0][e]) / ((m1 - m0) * DEVICE_W[model]) for e in EDGES}
-        out[model] = {"rise_per_um": per["rise"], "fall_per_um": per["fall"],
-                      "per_um": 0.5 * (per["rise"] + per["fall"]),
+        for e in EDGES:
+            if per[e] <= 0:
+                raise MeasurementError(
+                    f"deck {device_deck_name(model, m1)}: gate capacitance ({e}) is not above the "
+                    f"m={m0} deck's: {at[m1][e]:.4g} F vs {at[m0][e]:.4g} F")
+        out[model] = {"cg_per_um_rise": per["rise"], "cg_per_um_fall": per["fall"],
+                      "cg_per_um": 0.5 * (per["rise"] + per["fall"]),
+                      "width_um": DEVICE_W[model], "length_um": DEVICE_L,
                       "at_m": {f"m={m}": at[m] for m in DEVICE_MULT},
-                      "w_um": DEVICE_W[model], "l_um": DEVICE_L, "method": "delay matching, inverter of kit devices, AS/AD/PS/PD = 0"}
+                      "units": "F/um (at_m: F)",
+                      "method": DEVICE_METHOD.format(l=DEVICE_L, load=DEVICE_LOAD * 1e15, m0=m0, m1=m1)}
     return out
 
 
+def _ff(x) -> str:
+    return f"{x * 1e15:.3f}" if x is not None else "n/a"
+
+
+def _median(xs: list[float]) -> float:
+    xs = sorted(xs)
+    n = len(xs)
+    if not n:
+        raise EnsoraError("median of no values")
+    return xs[n // 2] if n % 2 else 0.5 * (xs[n // 2 - 1] + xs[n // 2])
+
+
+def _pin_table(cell: Cell, pin: str, c: dict) -> list[str]:
+    """Rows of one pin's method table (fF), the shipped value last."""
+    q, ss, ref = c["charge"], c["small_signal"], c.get("shipped", {})
+    avg = lambda a, b: 0.5 * (a + b)  # noqa: E731
+    rows = [("delay matching (Liberty)", c["rise_capacitance"], c["fall_capacitance"], c["capacitance"]),
+            ("charge, 0->50 % / 100->50 %", q["rise"], q["fall"], avg(q["rise"], q["fall"])),
+            ("charge, 20-80 %", q["rise_20_80"], q["fall_20_80"], avg(q["rise_20_80"], q["fall_20_80"])),
+            ("charge, full swing + settling", q["rise_full"], q["fall_full"], avg(q["rise_full"], q["fall_full"]))]
+    for bias, val in ss["at_bias_V"].items():
+        rows.append((f"small signal, pin at {bias} V, {ss['frequency_Hz']:.0e} Hz", None, None, val))
+    rows.append(("shipped Liberty (reference only)", ref.get("rise"), ref.get("fall"), ref.get("capacitance")))
+    shipped = ref.get("capacitance")
+    lines = [f"### {cell.short} {pin}", "",
+             f"Sides: {c['side_rule']}; output load: {c['output_load']}; delay-matching driver "
+             f"{c['driver']}.", "",
+             "| method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |",
+             "|---|---|---|---|---|---|"]
+    for name, r, f, a in rows:
+        vs_dm = f"{100 * (a / c['capacitance'] - 1):+.1f} %" if a is not None else "n/a"
+        vs_ref = f"{100 * (a / shipped - 1):+.1f} %" if a is not None and shipped else "n/a"
+        lines.append(f"| {name} | {_ff(r)} | {_ff(f)} | {_ff(a)} | {vs_dm} | {vs_ref} |")
+    return lines + [""]
+
+
 def report(ctx: Context, results: dict) -> list[str]:
-    """The report.md section: delay-matched pin capacitance against the shipped values."""
+    """The report.md section: delay-matched pin capacitance against the shipped values, the
+    charge and small-signal methods beside it per pin, and the devices' gate capacitance."""
     lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", "",
              "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
              "|---|---|---|---|---|---|---|---|"]
+    errors, pins = [], []
     for cell in ctx.cells.values():
         for pin, c in sorted(results["cells"].get(cell.name, {}).get("capacitance", {}).items()):
+            pins.append((cell, pin, c))
             ref = c.get("shipped", {}).get("capacitance")
             err = f"{100 * (c['capacitance'] - ref) / ref:+.1f} %" if ref else "n/a"
+            if ref:
+                errors.append(abs(c["capacitance"] - ref) / ref)
             lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
                          f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
                          f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
+    if errors:
+        lines += ["", f"Median |error| against the shipped values: {100 * _median(errors):.1f} % over "
+                  f"{len(errors)} pins. Measured reason for the pre-layout netlists coming out low: the kit's "
+                  "transistor netlists carry no wiring capacitance; the same procedure on Magic-extracted "
+                  "netlists and the figures are in docs/capacitance.md (`python bench/extracted_capacitance.py`)."]
+    if not pins:
+        return lines
+    vdd = ctx.corner.voltage
+    ss0 = pins[0][2]["small_signal"]
+    lines += ["", "## Input capacitance: three methods side by side (comparison only, not in the Liberty)", "",
+              f"Charge: {pins[0][2]['charge']['method']}. Small signal: Im(Y)/omega at "
+              f"{ss0['frequency_Hz']:.0e} Hz with the pin biased at {ss0['bias_V']:g} V (VDD/2, VDD = "
+              f"{vdd:g} V) and the other inputs at the same non-controlling values as for delay matching; "
+              "also with the pin at 0 V and at VDD. Percentages are of the average.", ""]
+    for cell, pin, c in pins:
+        lines += _pin_table(cell, pin, c)
+    dm = [c["capacitance"] for _, _, c in pins]
+
+    def vs(xs: list[float]) -> float:
+        """Median of (x / delay matching - 1), in %."""
+        return 100 * _median([x / d - 1 for d, x in zip(dm, xs)])
+
+    def charge(key: str) -> list[float]:
+        return [0.5 * (c["charge"]["rise" + key] + c["charge"]["fall" + key]) for _, _, c in pins]
+
+    q50, q2080, qfull = vs(charge("")), vs(charge("_20_80")), vs(charge("_full"))
+    ss_mid = vs([c["small_signal"]["capacitance"] for _, _, c in pins])
+    ss_at = {b: vs([c["small_signal"]["at_bias_V"][b] for _, _, c in pins])
+             for b in pins[0][2]["small_signal"]["at_bias_V"] if float(b) != ss0["bias_V"]}
+    tr = [t for _, _, c in pins for e in EDGES for t in c["driver_transitions"][e].values()]
+    agree = "agrees with" if abs(q50) < 3 else "differs from"
+    lines += [
+        "Reading the tables (medians over these pins of each method against delay matching): the "
+        f"charge over 0->50 % / 100->50 % of an ideal ramp {agree} delay matching ({q50:+.1f} %): both "
+        "count the charge that enters the pin up to its 50 % point, which includes the charge of the "
+        "channels forming and the gate-drain (Miller) charge of the input stage's output moving the "
+        "other way while the pin switches. The same ramp's 20-80 % window gives "
+        f"{q2080:+.1f} % and the full swing with settling {qfull:+.1f} %: the effective capacitance "
+        "depends on which part of the swing is counted, and the charge that flows after the pin has "
+        "crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on "
+        f"where it is taken: {ss_mid:+.1f} % at VDD/2, where at this corner ({vdd:g} V, "
+        f"{ctx.corner.temperature:g} C) the input stage's devices sit near threshold with little "
+        "channel charge, and "
+        + ", ".join(f"{v:+.1f} % at {b} V" for b, v in ss_at.items())
+        + ", with one channel fully formed and nothing switching. No single bias stands for the "
+        "charge that a switching edge moves, the Miller part included; the twin-driver bisection "
+        "sees exactly that charge as extra delay, which is why delay "
+        "matching, not the small-signal figure, goes into the Liberty. The ideal ramp is "
+        f"{CHARGE_RAMP * 1e12:g} ps (0-100 %); the drivers' 20-80 % transitions at the match were "
+        f"{min(tr) * 1e12:.0f}-{max(tr) * 1e12:.0f} ps, so the partial-window charges depend on that choice.", ""]
+    devices = results.get("devices", {})
+    lines += ["## Gate capacitance per µm of width (reference 000, Task 1: delay matching)", "",
+              DEVICE_METHOD.format(l=DEVICE_L, load=DEVICE_LOAD * 1e15, m0=DEVICE_MULT[0],
+                                   m1=DEVICE_MULT[-1]) + ".", "",
+              "| device | W um | L um | rise fF/um | fall fF/um | average fF/um |", "|---|---|---|---|---|---|"]
+    for model in DEVICES:
+        d = devices.get(model, {})
+        if "cg_per_um" in d:
+            lines.append(f"| {model} | {d['width_um']:g} | {d['length_um']:g} | {d['cg_per_um_rise'] * 1e15:.3f} | "
+                         f"{d['cg_per_um_fall'] * 1e15:.3f} | {d['cg_per_um'] * 1e15:.3f} |")
+        else:
+            lines.append(f"| {model} | not in results.json: its devices entry lacks cg_per_um (replaced "
+                         "by a later procedure's entry for the same device?) | | | | |")
     return lines

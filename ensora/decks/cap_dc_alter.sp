@@ -1,0 +1,1 @@
+alter {{src}} dc = {{volts}}
