@@ -94,7 +94,12 @@ def cmd_characterize(args) -> int:
         entry["pg_pins"] = {p.name: {"pg_type": p.pg_type, "voltage_V": p.voltage} for p in c.pg_pins.values()}
         entry["unconnected_ports"] = c.unconnected_ports()
     out = Path(args.out)
-    lib = write_library(corner, list(cells.values()), results["cells"], kit.lef)
+    from ensora.procedures import constraint
+
+    comment = ""
+    if any(c.get("constraints") for c in results["cells"].values()):
+        comment = "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
+    lib = write_library(corner, list(cells.values()), results["cells"], kit.lef, comment=comment)
     # results first, Liberty last: a library on disk always has its results beside it
     write_json(out / "results.json", results)
     atomic_write(out / "report.md", _report(ctx, results, stats))

@@ -49,6 +49,7 @@ class Point:
     id: str
     text: str
     measures: tuple[str, ...]
+    cost: float = 1.0  # transients this point runs (a bisection runs many): sizes the batches
 
 
 @dataclass(frozen=True)
@@ -151,6 +152,40 @@ def parse_points(stdout: str, points, deck: str, tail: str = "") -> dict[str, di
     return out
 
 
+def batch_size(total: int, jobs: int, largest: int, smallest: int) -> int:
+    """Points per ngspice process for `total` points on `jobs` workers.
+
+    Two batches per worker keep the cores busy to the end; never more than `largest`
+    points, never fewer than `smallest` (below about 20 points model loading, ~3.3 CPU s
+    per process, passes 20 % of the CPU: bench/bench_batching.py).
+
+    >>> batch_size(6000, 8, 100, 20), batch_size(98, 8, 100, 20), batch_size(9, 8, 100, 20)
+    (100, 20, 20)
+    >>> batch_size(49, 1, 100, 20)
+    25
+    """
+    return max(smallest, min(largest, -(-total // (2 * jobs))))
+
+
+def split_by_cost(points, n: int) -> list[list]:
+    """`points` in order, cut into at most `n` runs of near-equal total cost.
+
+    >>> [len(c) for c in split_by_cost([Point(str(i), "", ()) for i in range(10)], 3)]
+    [4, 3, 3]
+    """
+    total = sum(p.cost for p in points)
+    out, chunk, acc = [], [], 0.0
+    for p in points:
+        chunk.append(p)
+        acc += p.cost
+        if len(out) < n - 1 and acc >= total * (len(out) + 1) / n - 1e-9:
+            out.append(chunk)
+            chunk = []
+    if chunk:
+        out.append(chunk)
+    return out
+
+
 def _log(msg: str) -> None:
     print(msg, file=sys.stderr, flush=True)
 
@@ -158,12 +193,14 @@ def _log(msg: str) -> None:
 class Runner:
     """Runs decks in a pool of `jobs` ngspice processes, with a point cache."""
 
-    def __init__(self, kit, jobs: int | None = None, batch: int = 100, cache_dir: Path | None = None,
+    def __init__(self, kit, jobs: int | None = None, batch: int = 100, min_batch: int = 20,
+                 cache_dir: Path | None = None,
                  use_cache: bool = True, verbose: bool = False, progress: bool = True,
                  scratch: Path | None = None):
         self.kit = kit
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.batch = max(1, batch)
+        self.min_batch = max(1, min(min_batch, self.batch))
         self.cache_dir = Path(cache_dir) if cache_dir else default_cache_dir()
         self.use_cache = use_cache
         self.verbose = verbose
@@ -241,7 +278,7 @@ class Runner:
     def run(self, deck_list) -> dict[tuple[str, str], dict[str, float]]:
         """Results of every point of every deck, keyed by (deck name, point id)."""
         results: dict[tuple[str, str], dict[str, float]] = {}
-        jobs = []
+        todos = []
         for deck in deck_list:
             todo = []
             for p in deck.points:
@@ -251,8 +288,12 @@ class Runner:
                     self.stats.points_cached += 1
                 else:
                     todo.append(p)
-            for i in range(0, len(todo), self.batch):
-                jobs.append((deck, todo[i: i + self.batch]))
+            todos.append((deck, todo))
+        size = batch_size(round(sum(p.cost for _, t in todos for p in t)), self.jobs, self.batch,
+                          self.min_batch)
+        jobs = [(deck, chunk) for deck, todo in todos if todo
+                for chunk in split_by_cost(todo, max(1, round(sum(p.cost for p in todo) / size)))]
+        jobs.sort(key=lambda j: -sum(p.cost for p in j[1]))  # costliest first: a shorter tail
         total = sum(len(pts) for _, pts in jobs)
         if not total:
             return results

@@ -77,9 +77,12 @@ def heldout_points(arc: dict, which: str = "center") -> list[tuple[float, float]
 
 
 def heldout_errors(kit: Kit, corner: Corner, cells: dict, results: dict, runner: Runner,
-                   which: str = "center") -> list[dict]:
-    """Direct runs at held-out points (see heldout_points) of every delay arc, against the
-    bilinear interpolation of the written tables; one row per (arc, table, point)."""
+                   which=("center",)) -> list[dict]:
+    """Direct runs at held-out points (see heldout_points; `which` names one or more kinds)
+    of every delay arc, against the bilinear interpolation of the written tables; one row
+    per (arc, table, point), all run in one Runner call."""
+    if isinstance(which, str):
+        which = (which,)
     from ensora.ngspice import Deck
     from ensora.reference import bilinear
 
@@ -92,20 +95,21 @@ def heldout_errors(kit: Kit, corner: Corner, cells: dict, results: dict, runner:
             a = [k for k in known if (k.related, k.output, k.timing_type) ==
                  (arc["related_pin"], arc["pin"], arc["timing_type"])][0]
             pts = []
-            for n, (s, c) in enumerate(heldout_points(arc, which)):
-                pid = f"h{n}"
-                pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
-                plan.append((cname, arc, a, pid, s, c))
+            for kind in which:
+                for n, (s, c) in enumerate(heldout_points(arc, kind)):
+                    pid = f"{kind}{n}"
+                    pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
+                    plan.append((cname, arc, a, pid, s, c, kind))
             deck_list.append(Deck(f"heldout {a.name}", delay.circuit(ctx, a), tuple(pts)))
     got = runner.run(deck_list)
     rows = []
-    for cname, arc, a, pid, s, c in plan:
+    for cname, arc, a, pid, s, c, kind in plan:
         r = got[(f"heldout {a.name}", pid)]
         first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
             if a.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
         direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
         for table, ref in direct.items():
             est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
-            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table,
+            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
                          "slew": s, "load": c, "liberty": est, "direct": ref, "error": (est - ref) / ref})
     return rows

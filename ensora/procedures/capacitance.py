@@ -62,6 +62,7 @@ TD = 50e-12
 TSTOP = 2.5e-9
 TMAX = 1e-12
 POINT = "match"
+BISECT_COST = 12  # transients of a typical bisection (7-12 measured): sizes the ngspice batches
 MEASURES = ("cap", "iterations", "delay_dut", "delay_match", "transition_dut",
             "transition_match", "bracket_lo", "bracket_hi", "stopped_on_delay")
 METHOD = ("delay matching: twin {driver} drivers from one shaped edge; Cmatch bisected until "
@@ -190,7 +191,7 @@ def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVE
                cells=()) -> Deck:
     """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`."""
     circuit = _match_circuit(ctx, name, dut, edge, driver, cells)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(ctx, edge, POINT), MEASURES),))
+    return Deck(name, circuit, (Point(POINT, _bisect_text(ctx, edge, POINT), MEASURES, cost=BISECT_COST),))
 
 
 def edge_point_id(edge: str) -> str:
@@ -212,7 +213,7 @@ def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVE
         begin = f"echo ENSORA_BEGIN {pid}\n"
         if begin not in bisect:
             raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")
-        points.append(Point(pid, bisect.replace(begin, begin + alter, 1), MEASURES))
+        points.append(Point(pid, bisect.replace(begin, begin + alter, 1), MEASURES, cost=BISECT_COST))
     return Deck(name, circuit, tuple(points))
 
 

@@ -36,6 +36,7 @@ XTOL = 2e-12  # s, bracket width at which a bisection stops
 MAX_ITER = 40
 SETTLE = 8e-9  # s allowed for Q after the last event (D->Q is about 1.6-5 ns here)
 MEASURES = ("constraint", "iterations", "reference")
+BISECT_COST = 16  # transients of one bisection (14-17 measured): sizes the ngspice batches
 CRITERION = (f"setup: new value held and data-to-Q delay <= {PUSH_OUT:.2f} x its far-ahead value; "
              f"hold: Q keeps its old value within {GLITCH:.0%} of VDD; min_pulse_width: the pulse "
              f"captures and holds the new value; load {LOAD * 1e15:g} fF; bisection to {XTOL * 1e12:g} ps, "
@@ -153,7 +154,7 @@ def build(ctx: Context) -> list[Deck]:
     out = []
     for cell in ctx.cells.values():
         for t in tables(cell):
-            pts = tuple(Point(f"s{i}d{j}", point_text(ctx, t, i, j, f"s{i}d{j}"), MEASURES)
+            pts = tuple(Point(f"s{i}d{j}", point_text(ctx, t, i, j, f"s{i}d{j}"), MEASURES, cost=BISECT_COST)
                         for i, j in grid(t, ctx.quick))
             out.append(Deck(t.name, circuit(ctx, t), pts))
     return out

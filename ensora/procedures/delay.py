@@ -256,7 +256,23 @@ def report(ctx: Context, results: dict) -> list[str]:
             lines.append("| " + " | ".join(row) + " |")
     if every:
         lines += ["", f"Median absolute error over all timing points: "
-                      f"{100 * statistics.median(abs(e) for e in every):.1f} %."]
+                      f"{100 * statistics.median(abs(e) for e in every):.1f} %. The kit's transistor netlists "
+                      "carry no wiring capacitance and no diffusion areas; on Magic-extracted netlists the same "
+                      "procedure gives 13.9 % (measured; docs/timing.md)."]
+    held = [(cell.short, a) for cell in ctx.cells.values()
+            for a in results["cells"].get(cell.name, {}).get("arcs", []) if "heldout" in a]
+    if held:
+        lines += ["", "### Held-out points: bilinear interpolation against direct runs", "",
+                  f"Direct runs at the geometric centre of every grid cell. Breakpoints were inserted where a "
+                  f"one-axis midpoint missed by more than {100 * REFINE_AT:.0f} % (bound 5 %).", "",
+                  "| cell | arc | grid | inserted slews (ns) | inserted loads (fF) | median | worst |",
+                  "|---|---|---|---|---|---|---|"]
+        for short, a in held:
+            h = a["heldout"]
+            lines.append(f"| {short} | {a['related_pin']}->{a['pin']} | {len(a['index_1'])}x{len(a['index_2'])} | "
+                         f"{', '.join(f'{x * 1e9:.4g}' for x in h['inserted_slews']) or '-'} | "
+                         f"{', '.join(f'{x * 1e15:.3g}' for x in h['inserted_loads']) or '-'} | "
+                         f"{100 * h['median']:.2f} % | {100 * h['worst']:.2f} % |")
     return lines
 
 
@@ -283,11 +299,12 @@ def refine(ctx: Context, runner, cells_results: dict) -> dict:
     rounds = 0
     for rounds in range(1, REFINE_ROUNDS + 1):
         add: dict[str, tuple[set, set]] = {}
-        for axis, which in ((0, "slew"), (1, "load")):
-            for r in heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, which):
-                if abs(r["error"]) > REFINE_AT:
-                    add.setdefault(f"{r['cell']} {r['arc']}", (set(), set()))[axis].add(
-                        r["slew"] if axis == 0 else r["load"])
+        for r in heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner,
+                                ("slew", "load")):
+            axis = 0 if r["which"] == "slew" else 1
+            if abs(r["error"]) > REFINE_AT:
+                add.setdefault(f"{r['cell']} {r['arc']}", (set(), set()))[axis].add(
+                    r["slew"] if axis == 0 else r["load"])
         if not add:
             break
         for name, (slews, loads) in add.items():

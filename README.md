@@ -38,20 +38,24 @@ netlists). `-v` prints every ngspice command exactly as run; progress lines give
 points done/total, elapsed time and an estimate. Output files are written to a
 temporary name and renamed, so an earlier good library is never half-overwritten.
 
-## What is measured so far
+## What is measured
 
 | what | how | where |
 |---|---|---|
 | corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit.py` |
 | pins, pg pins | Liberty pin classes and the subckt's devices; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit.py` |
-| rise/fall input capacitance | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF); kit inverters drive and shape | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
-| NLDM tables of combinational arcs | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the index axes are the kit's breakpoints | `ensora/procedures/delay.py`, `ensora/decks/arc*.sp` |
+| rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
+| capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching; gate C per µm of the kit devices | same |
+| NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
+| latch constraints | setup/hold against the closing edge (10 % push-out, 10 % glitch) and min_pulse_width, by bisection in ngspice's control language | `ensora/procedures/constraint.py`, `ensora/decks/con_*.sp` |
+| effective R | FO4 vs FO3 chains of each cell and of kit-device inverters; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |
 
-Against the shipped ss_n40C_1v28 library (a reference only) the pre-layout netlists
-come out low: median 25 % on timing and about 30 % on pin capacitance. The kit's
-netlists carry no wiring capacitance; re-running capacitance on netlists extracted
-with Magic (outside the repository) brought the pins checked to within 0-9 %
-(see the capacitance issue's note). `build/report.md` has the tables.
+Against the shipped ss_n40C_1v28 library (a reference only) the kit's pre-layout
+netlists come out low: median 25 % on timing and 30 % on pin capacitance. They carry
+no wiring capacitance and no diffusion areas. On netlists extracted with Magic (outside
+the repository) the same procedures give 13.9 % on timing and 3.0 % on capacitance:
+`docs/timing.md` and `docs/capacitance.md` have the figures and the commands.
+`docs/samples/` holds a Liberty and report.md as `make lib` writes them.
 
 ## Layout
 
@@ -63,6 +67,8 @@ ensora/measure.py      pure numpy: crossings, delays, transitions, wrdata reader
 ensora/procedures/     one file per characterization procedure, registered by name
 ensora/liberty/        Liberty writer and number formatting (doctests)
 ensora/reference.py    comparison with the shipped Liberty (reference only)
+ensora/validate.py     arcs against direct runs; held-out points between breakpoints
+ensora/sta.py, yosys.py  callers of OpenSTA (Tcl in ensora/tcl/) and Yosys
 bench/                 benchmarks that print figures (no timed tests)
 tests/                 pytest; tests/cases/ holds inputs written for the tests
 docs/references/       the reference documents, copied by `make refs`
