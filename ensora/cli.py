@@ -56,6 +56,16 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _merge(results: dict, collected: dict) -> None:
+    """Merge a procedure's collect() output into results.json's structure."""
+    for key, data in collected.items():
+        if key == "devices":  # device-level results (C_g, R per µm) sit beside the cells
+            for dev, values in data.items():
+                results.setdefault("devices", {}).setdefault(dev, {}).update(values)
+        else:
+            results["cells"].setdefault(key, {}).update(data)
+
+
 def cmd_characterize(args) -> int:
     kit = Kit.from_env()
     corner = select_corner(kit, args.corner)
@@ -76,17 +86,18 @@ def cmd_characterize(args) -> int:
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
     ctx.results = results  # later procedures read earlier ones (resistance reads capacitance)
-    for name, proc in REGISTRY.items():
-        got = runner.run(proc.build(ctx))
+    # Procedures that need no earlier result share one pool run, so that the long
+    # bisections overlap the tables instead of waiting for them; the rest follow in order.
+    first = [p for p in REGISTRY.values() if getattr(p, "INDEPENDENT", False)]
+    decks_of = {p: p.build(ctx) for p in first}
+    got = runner.run([d for ds in decks_of.values() for d in ds])
+    for proc in REGISTRY.values():
+        if proc not in decks_of:
+            got = runner.run(proc.build(ctx))
         collected = proc.collect(ctx, got)
         if not ctx.quick and hasattr(proc, "refine"):
             proc.refine(ctx, runner, collected)
-        for key, data in collected.items():
-            if key == "devices":  # device-level results (C_g, R per µm) sit beside the cells
-                for dev, values in data.items():
-                    results.setdefault("devices", {}).setdefault(dev, {}).update(values)
-            else:
-                results["cells"].setdefault(key, {}).update(data)
+        _merge(results, collected)
     stats = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}
     results["ngspice"] = stats
     for c in cells.values():

@@ -68,6 +68,9 @@ MEASURES = ("cap", "iterations", "delay_dut", "delay_match", "transition_dut",
 METHOD = ("delay matching: twin {driver} drivers from one shaped edge; Cmatch bisected until "
           "the 50 % delays are equal (0.1 % of the delay or 1 aF); pin {edge} -> {edge}_capacitance")
 
+#: Needs no other procedure's results: runs in the CLI's first, shared pool run.
+INDEPENDENT = True
+
 
 @dataclass(frozen=True)
 class PinSetup:

@@ -42,6 +42,9 @@ CRITERION = (f"setup: new value held and data-to-Q delay <= {PUSH_OUT:.2f} x its
              f"captures and holds the new value; load {LOAD * 1e15:g} fF; bisection to {XTOL * 1e12:g} ps, "
              f"pass-side end reported")
 
+#: Needs no other procedure's results: runs in the CLI's first, shared pool run.
+INDEPENDENT = True
+
 
 @dataclass(frozen=True)
 class Table:

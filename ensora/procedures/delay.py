@@ -35,6 +35,9 @@ T_INTRINSIC = 3e-9
 TD = 0.2e-9  # s before the first edge
 MEASURES = ("delay1", "slew1", "delay2", "slew2")
 
+#: Needs no other procedure's results: runs in the CLI's first, shared pool run.
+INDEPENDENT = True
+
 
 @dataclass(frozen=True)
 class Arc:
