@@ -23,3 +23,22 @@ Measured: one 7x7 table in one process 16.5 %; the two-arc deck of isobufsrc_4 i
 process 8.4 %; split into 13-point batches 48 %. The naive way (one process per point)
 spends 74 % of its CPU loading models, about 11x the batched CPU for the same deck; its
 analysis figure is scaled from 6 sampled points and over-weights the slow corner points.
+
+# Library benchmark (bench/bench_library.py)
+
+The six cells at ss_n40C_1v28, no cache, 8 workers, full grid with breakpoint refinement
+(6015 points: tables, held-out checks, refined rows, constraint and capacitance
+bisections, resistance chains). Two runs on 2026-12-16, the second after batches were sized
+by cost (a bisection weighs its transients) and ordered costliest first:
+
+```
+before: wall 525.1 s, ngspice CPU 2079.1 s in 153 processes, load-only 3.29 CPU s,
+        analysis 1576.0 s, wall x cores / analysis 2.67, naive speed-up 5.9x
+after:  wall 340.2 s, ngspice CPU 1784.5 s in 188 processes, load-only 2.27 CPU s,
+        analysis 1357.6 s, wall x cores / analysis 2.00, naive speed-up 6.0x
+```
+
+The naive figure times 8 random points, one ngspice process each, scaled to the same
+6015 points over the same 8 cores. Against the 1.5x target the distance to the limit is
+2.0: about a quarter of the CPU is model loading (188 processes x 2.3 s), and the phases
+(first pool run, three refinement rounds, resistance) each wait for their slowest batch.
