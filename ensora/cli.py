@@ -1,4 +1,4 @@
-"""Command line: `ensora corner` and `ensora characterize`.
+"""Command line: `ensora corner`, `ensora characterize` and `ensora validate`.
 
 Every error is an EnsoraError: printed as `ensora: error: ...` with exit status 2.
 """
@@ -119,6 +119,17 @@ def cmd_characterize(args) -> int:
     return 0
 
 
+def cmd_validate(args) -> int:
+    from ensora.validation import validate
+
+    status, summary = validate(Path(args.lib), Path(args.out), args.corner, args.jobs, args.sample,
+                               Path(args.designs) if args.designs else None, args.verbose, args.quiet)
+    print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
+    if status:
+        print(f"ensora validate: bounds exceeded, worst first:\n{summary}", file=sys.stderr)
+    return status
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
     p.add_argument("--version", action="version", version=f"ensora {__version__}")
@@ -139,6 +150,17 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("-v", "--verbose", action="store_true", help="print every external command")
     ch.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
     ch.set_defaults(func=cmd_characterize)
+
+    va = sub.add_parser("validate", help="check a Liberty against ngspice (held-out points, STA paths)")
+    va.add_argument("--lib", required=True, help="the Liberty to check")
+    va.add_argument("--corner", default="lowest")
+    va.add_argument("--out", required=True, help="folder for report.md, PNGs, decks")
+    va.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    va.add_argument("--sample", type=int, default=0, help="held-out points per table (0: every centre)")
+    va.add_argument("--designs", help="folder of Verilog designs with .sdc (default tests/cases/paths)")
+    va.add_argument("-v", "--verbose", action="store_true", help="print every external command")
+    va.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    va.set_defaults(func=cmd_validate)
     return p
 
 

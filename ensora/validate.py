@@ -113,3 +113,48 @@ def heldout_errors(kit: Kit, corner: Corner, cells: dict, results: dict, runner:
             rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
                          "slew": s, "load": c, "liberty": est, "direct": ref, "error": (est - ref) / ref})
     return rows
+
+
+def direct_errors_at(kit: Kit, corner: Corner, cells: dict, results: dict, runner: Runner,
+                     points_of, name: str = "validate") -> list[dict]:
+    """Like heldout_errors, at the points that `points_of(cell name, arc)` returns as
+    (kind, slew s, load F) triples: direct runs against the bilinear interpolation of the
+    arc's tables in `results` ({"cells": {cell: {"arcs": [...]}}}, SI units); one row per
+    (arc, table, point), all run in one Runner call."""
+    from ensora.ngspice import Deck
+    from ensora.reference import bilinear
+
+    ctx = Context(kit, corner, cells)
+    plan = []
+    deck_list = []
+    for cname, cell in cells.items():
+        known = delay.arcs(cell)
+        for arc in results["cells"].get(cname, {}).get("arcs", []):
+            found = [k for k in known if (k.related, k.output, k.timing_type) ==
+                     (arc["related_pin"], arc["pin"], arc["timing_type"])]
+            if not found:
+                raise EnsoraError(f"{cname}: the kit has no arc {arc['related_pin']}->{arc['pin']} "
+                                  f"({arc['timing_type']})")
+            a = found[0]
+            pts = []
+            for n, (kind, s, c) in enumerate(points_of(cname, arc)):
+                pid = f"{kind}{n}"
+                pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
+                plan.append((cname, arc, a, pid, s, c, kind))
+            if pts:
+                deck_list.append(Deck(f"{name} {a.name}", delay.circuit(ctx, a), tuple(pts)))
+    got = runner.run(deck_list)
+    rows = []
+    for cname, arc, a, pid, s, c, kind in plan:
+        r = got[(f"{name} {a.name}", pid)]
+        first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
+            if a.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
+        direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
+        for table, ref in direct.items():
+            if table not in arc:
+                continue
+            est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
+            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
+                         "timing_type": arc["timing_type"], "slew": s, "load": c, "liberty": est, "direct": ref,
+                         "error": (est - ref) / ref})
+    return rows

@@ -1,0 +1,114 @@
+"""`ensora validate`: the Tcl script drives OpenSTA on a small design with no warning, a
+stage driven by a ramp agrees with report_dcalc within its bound, and a Liberty with one
+table scaled by 1.2 fails validation, naming that table.
+
+The library under test is a full characterization of lpflow_clkinvkapwr_2 alone (about
+70 s on 8 cores with an empty cache) and the design is tests/cases/paths/inv/inv2.v.
+"""
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tests.conftest import CASES
+
+pytestmark = pytest.mark.ngspice
+
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+DESIGNS = CASES / "paths" / "inv"
+
+
+@pytest.fixture(scope="session")
+def inv_lib(kit, tmp_path_factory):
+    """A full characterization of clkinvkapwr_2, written by the CLI (Liberty path)."""
+    out = tmp_path_factory.mktemp("invlib")
+    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2", "-q",
+                        "--out", str(out)], capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0, p.stderr[-3000:]
+    return out / "ensora_ss_n40C_1v28.lib"
+
+
+def _validate(lib: Path, out: Path):
+    p = subprocess.run([sys.executable, "-m", "ensora", "validate", "--lib", str(lib), "--out", str(out),
+                        "--sample", "1", "--designs", str(DESIGNS), "-q"],
+                       capture_output=True, text=True, timeout=900)
+    assert p.returncode in (0, 1), f"validate crashed ({p.returncode}):\n{p.stderr[-3000:]}"
+    return p, json.loads((out / "validate.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def clean_run(inv_lib, tmp_path_factory):
+    return _validate(inv_lib, tmp_path_factory.mktemp("val_clean"))
+
+
+def _scale_table(text: str, cell: str, table: str, factor: float) -> str:
+    """`text` with the values of the first `table` group of `cell` multiplied by `factor`."""
+    start = text.index(f'cell ("{cell}")')
+    t = text.index(f"{table} (", start)
+    v0 = text.index("values (", t)
+    v1 = text.index(");", v0)
+    scaled = re.sub(r"[-+]?\d+\.\d+", lambda m: f"{float(m.group(0)) * factor:.7f}", text[v0:v1])
+    return text[:v0] + scaled + text[v1:]
+
+
+@pytest.mark.sta
+def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
+    """validate_paths.tcl: SPEF read, 4 paths, a report_dcalc per stage, SDF read back, no warning."""
+    from ensora import spef
+    from ensora.kit import load_cell
+    from ensora.sta import run_script
+    from ensora.validation import lib_subckt_text, parse_report, read_liberty
+
+    lib = read_liberty(inv_lib)
+    design = spef.read_verilog(DESIGNS / "inv2.v")
+    sp = tmp_path / "inv2.spef"
+    sp.write_text(spef.write_spef(design, lib["directions"], spef.read_layer_rc(spef.set_rc_file())))
+    (tmp_path / "cells.subckt").write_text(lib_subckt_text({INV: load_cell(kit, corner, INV)}))
+    log = run_script("validate_paths.tcl", {
+        "ENSORA_MODE": "report", "ENSORA_LIB": str(inv_lib), "ENSORA_VERILOG": str(DESIGNS / "inv2.v"),
+        "ENSORA_TOP": "inv2", "ENSORA_SDC": str(DESIGNS / "inv2.sdc"), "ENSORA_SPEF": str(sp),
+        "ENSORA_OUT": str(tmp_path), "ENSORA_SUBCKT": str(tmp_path / "cells.subckt"),
+        "ENSORA_MODEL": str(tmp_path / "none.sp"), "ENSORA_POWER": "VPWR", "ENSORA_GROUND": "VGND"})
+    bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    assert bad == [], "OpenSTA printed warnings/errors:\n" + "\n".join(bad)
+    paths, stages = parse_report(log)
+    assert len(paths) == 4, f"2 outputs x rise/fall = 4 paths expected, got {len(paths)}"
+    assert len(stages) == 8, f"2 stages per path = 8 report_dcalc blocks expected, got {len(stages)}"
+    m = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", log.split("ensora: read sdf")[-1], re.M)
+    assert m and m.group(1) == m.group(2) and m.group(3) == "0", f"SDF not fully annotated: {m and m.groups()}"
+
+
+@pytest.mark.sta
+def test_first_stage_matches_report_dcalc(clean_run):
+    """i1 is driven by the input port's ramp, the waveform NLDM assumes: delay and slew within 5 %."""
+    from ensora.validation import STAGE_BOUND
+
+    _, res = clean_run
+    first = [r for r in res["stages"] if r["arc"] == "i1/A->i1/Y"]
+    assert len(first) == 8, f"i1 on 4 paths x (delay, slew) expected, got {len(first)}"
+    for r in first:
+        assert abs(r["error"]) <= STAGE_BOUND, (f"path {r['path']} i1 {r['what']} ({r['edges']}): STA "
+                                                f"{r['sta']:.4g} s vs SPICE {r['spice']:.4g} s, bound 5 %")
+
+
+@pytest.mark.sta
+def test_scaled_table_fails_and_is_named(inv_lib, clean_run, tmp_path):
+    """cell_fall of clkinvkapwr_2 x 1.2: exit 1, the arc named, errors = 1.2 x (1 + clean) - 1 (±0.5 %)."""
+    _, clean = clean_run
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(_scale_table(inv_lib.read_text(), INV, "cell_fall", 1.2))
+    p, res = _validate(wrong, tmp_path / "val")
+    assert p.returncode == 1, f"validate passed a Liberty with cell_fall x 1.2:\n{p.stderr[-2000:]}"
+    assert f"{INV} A->Y cell_fall" in p.stderr, f"the scaled arc is not named:\n{p.stderr[-2000:]}"
+    before = {(r["which"], r["slew"], r["load"]): r["error"] for r in clean["heldout"] if r["table"] == "cell_fall"}
+    after = [r for r in res["heldout"] if r["table"] == "cell_fall"]
+    assert after, "no held-out cell_fall rows"
+    for r in after:
+        expect = 1.2 * (1 + before[(r["which"], r["slew"], r["load"])]) - 1
+        assert r["error"] == pytest.approx(expect, abs=0.005), f"{r}: expected error {expect:+.4f}"
+    others = [r for r in res["heldout"] if r["table"] != "cell_fall"]
+    assert all(abs(r["error"]) <= 0.05 for r in others), "tables that were not scaled should stay within 5 %"
