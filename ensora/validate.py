@@ -83,36 +83,9 @@ def heldout_errors(kit: Kit, corner: Corner, cells: dict, results: dict, runner:
     per (arc, table, point), all run in one Runner call."""
     if isinstance(which, str):
         which = (which,)
-    from ensora.ngspice import Deck
-    from ensora.reference import bilinear
-
-    ctx = Context(kit, corner, cells)
-    plan = []
-    deck_list = []
-    for cname, cell in cells.items():
-        known = delay.arcs(cell)
-        for arc in results["cells"].get(cname, {}).get("arcs", []):
-            a = [k for k in known if (k.related, k.output, k.timing_type) ==
-                 (arc["related_pin"], arc["pin"], arc["timing_type"])][0]
-            pts = []
-            for kind in which:
-                for n, (s, c) in enumerate(heldout_points(arc, kind)):
-                    pid = f"{kind}{n}"
-                    pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
-                    plan.append((cname, arc, a, pid, s, c, kind))
-            deck_list.append(Deck(f"heldout {a.name}", delay.circuit(ctx, a), tuple(pts)))
-    got = runner.run(deck_list)
-    rows = []
-    for cname, arc, a, pid, s, c, kind in plan:
-        r = got[(f"heldout {a.name}", pid)]
-        first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
-            if a.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
-        direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
-        for table, ref in direct.items():
-            est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
-            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
-                         "slew": s, "load": c, "liberty": est, "direct": ref, "error": (est - ref) / ref})
-    return rows
+    return direct_errors_at(kit, corner, cells, results, runner,
+                            lambda cname, arc: [(k, s, c) for k in which for s, c in heldout_points(arc, k)],
+                            name="heldout")
 
 
 def direct_errors_at(kit: Kit, corner: Corner, cells: dict, results: dict, runner: Runner,
@@ -137,8 +110,8 @@ def direct_errors_at(kit: Kit, corner: Corner, cells: dict, results: dict, runne
                                   f"({arc['timing_type']})")
             a = found[0]
             pts = []
-            for n, (kind, s, c) in enumerate(points_of(cname, arc)):
-                pid = f"{kind}{n}"
+            for kind, s, c in points_of(cname, arc):
+                pid = f"{kind}_{s:.6g}_{c:.6g}"  # named by its values: a rerun hits the cache
                 pts.append(Point(pid, delay.point_text(a, corner.voltage, s, c, pid), delay.MEASURES))
                 plan.append((cname, arc, a, pid, s, c, kind))
             if pts:

@@ -155,23 +155,32 @@ def heldout_points(arc: dict, sample: int) -> list[tuple[str, float, float]]:
     return [("center", x, y) for x, y in cen] + [("random", x, y) for x, y in rand]
 
 
-def constraint_points(c: dict, sample: int) -> list[tuple[float, float | None]]:
-    """(related slew s, constrained slew s or None) at the geometric centres of a
-    constraint table's grid cells (the first `sample` when sample > 0)."""
+def constraint_points(c: dict, sample: int, which: str = "center") -> list[tuple[float, float | None]]:
+    """(related slew s, constrained slew s or None) between a constraint table's
+    breakpoints (the first `sample` when sample > 0). which = "center": geometric centres of
+    the grid cells; "slew": related-slew midpoints on every constrained breakpoint; "load":
+    constrained-slew midpoints on every related breakpoint (named as the delay tables' axes).
+
+    >>> constraint_points({"index_1": [1e-11, 4e-11], "index_2": []}, 0)
+    [(2e-11, None)]
+    """
     i1 = c["index_1"]
     m1 = [math.sqrt(i1[k] * i1[k + 1]) for k in range(len(i1) - 1)]
     if c["index_2"]:
         i2 = c["index_2"]
         m2 = [math.sqrt(i2[k] * i2[k + 1]) for k in range(len(i2) - 1)]
-        pts = [(x, y) for x in m1 for y in m2]
+        pts = {"center": [(x, y) for x in m1 for y in m2], "slew": [(x, y) for x in m1 for y in i2],
+               "load": [(x, y) for x in i1 for y in m2]}[which]
     else:
-        pts = [(x, None) for x in m1]
+        pts = [(x, None) for x in m1] if which != "load" else []
     return pts[:sample] if sample > 0 else pts
 
 
-def constraint_errors(kit: Kit, corner: Corner, cells: dict, lib: dict, runner: Runner, sample: int) -> list[dict]:
-    """Bisections (constraint.point_text) at constraint_points, against the Liberty's
-    (bi)linear interpolation; error = (liberty - direct) / max(|direct|, CONSTRAINT_FLOOR)."""
+def constraint_errors(kit: Kit, corner: Corner, cells: dict, lib: dict, runner: Runner, sample: int,
+                      which=("center",)) -> list[dict]:
+    """Bisections (constraint.point_text) at constraint_points of each kind in `which`,
+    against the Liberty's (bi)linear interpolation; error = (liberty - direct) /
+    max(|direct|, CONSTRAINT_FLOOR). `lib` is {"cells": {cell: {"constraints": [...]}}} in s."""
     import dataclasses
 
     ctx = Context(kit, corner, cells)
@@ -183,23 +192,24 @@ def constraint_errors(kit: Kit, corner: Corner, cells: dict, lib: dict, runner: 
             if not found:
                 raise EnsoraError(f"{cname}: the kit has no constraint {c['pin']} {c['timing_type']} {c['table']}")
             pts = []
-            for n, (x, y) in enumerate(constraint_points(c, sample)):
-                t = dataclasses.replace(found[0], index_1=(x,), index_2=(y,) if y is not None else ())
-                pid = f"m{n}"
-                pts.append(Point(pid, constraint.point_text(ctx, t, 0, 0, pid), constraint.MEASURES,
-                                 cost=constraint.BISECT_COST))
-                plan.append((cname, c, found[0].name, pid, x, y))
+            for kind in which:
+                for x, y in constraint_points(c, sample, kind):
+                    t = dataclasses.replace(found[0], index_1=(x,), index_2=(y,) if y is not None else ())
+                    pid = f"{kind}_{x:.6g}_{y if y is not None else 0:.6g}"  # by value: reruns hit the cache
+                    pts.append(Point(pid, constraint.point_text(ctx, t, 0, 0, pid), constraint.MEASURES,
+                                     cost=constraint.BISECT_COST))
+                    plan.append((cname, c, found[0].name, pid, x, y, kind))
             deck_list.append(Deck(f"validate {found[0].name}", constraint.circuit(ctx, found[0]), tuple(pts)))
     got = runner.run(deck_list)
     rows = []
-    for cname, c, tname, pid, x, y in plan:
+    for cname, c, tname, pid, x, y, kind in plan:
         ref = got[(f"validate {tname}", pid)]["constraint"]
         if y is None:
             est = float(np.interp(x, c["index_1"], c["values"]))
         else:
             est = bilinear(c["index_1"], c["index_2"], c["values"], x, y)
         rows.append({"cell": cname, "arc": f"{c['related_pin']}->{c['pin']} {c['timing_type']}",
-                     "table": c["table"], "which": "center", "slew": x, "load": y, "liberty": est,
+                     "table": c["table"], "which": kind, "slew": x, "load": y, "liberty": est,
                      "direct": ref, "error": (est - ref) / max(abs(ref), CONSTRAINT_FLOOR)})
     return rows
 

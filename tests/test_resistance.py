@@ -22,6 +22,13 @@ R_TOL = 0.02
 #: -4.1 % (inputiso0n_1 rise); clkinvkapwr_2 gave +0.2 % rise, +0.3 % fall.
 PLAY_CELL = "lpflow_clkinvkapwr_2"
 H5_BOUND = 0.05
+#: R / R_lib (our own transition tables read at the chain's measured input slew and load, see
+#: resistance.liberty_slope_check): measured 0.83 .. 1.43 over the six cells and both edges
+#: (docs/resistance.md); clkinvkapwr_2 rise 1.01, fall 1.38. Not 1 because the chain's loads
+#: are gate inputs (factor 0.88-1.51 against lumped C_pin), its edges are not single-RC
+#: (10-90 vs 1.585 x 20-80: 0.86-1.28), and a single-stage cell's output follows the shape
+#: of its non-ramp input edge (clkinvkapwr_2 fall: 1.42 at equal lumped loads).
+#: The stated bound is resistance.LIB_BOUND = (0.8, 1.5).
 
 
 @pytest.fixture(scope="module")
@@ -31,14 +38,23 @@ def runs(kit, corner):
     from ensora.procedures import resistance as res
     from ensora.procedures.common import Context
 
+    from ensora.cli import _merge
+    from ensora.procedures import capacitance, delay
+
     cell = load_cell(kit, corner, PLAY_CELL)
     ctx = Context(kit, corner, {cell.name: cell})
-    bare = Context(kit, corner, {})
-    decks = res.switch_decks(bare, "switch", R_SW, CIN_SW, CSELF_SW, PW_SW, OFFLOAD_SW)
-    decks += res.build(ctx)
+    ctx.results = {"cells": {}}
     runner = Runner(kit, use_cache=False, progress=False)
-    got = runner.run(decks)
-    return {"switch": res.subckt_result("switch", got, PW_SW),
+    bare = Context(kit, corner, {})
+    switch = runner.run(res.switch_decks(bare, "switch", R_SW, CIN_SW, CSELF_SW, PW_SW, OFFLOAD_SW))
+    # as the CLI does: capacitance and delay (refined tables) first, resistance reads them
+    for proc in (capacitance, delay):
+        collected = proc.collect(ctx, runner.run(proc.build(ctx)))
+        if hasattr(proc, "refine"):
+            proc.refine(ctx, runner, collected)
+        _merge(ctx.results, collected)
+    got = runner.run(res.build(ctx))
+    return {"switch": res.subckt_result("switch", switch, PW_SW),
             "cell": res.collect(ctx, got)[cell.name]["resistance"]}
 
 
@@ -71,6 +87,21 @@ def test_h5_playback_of_a_real_cell(runs, edge):
     assert r["pull_up"] > 0 and r["pull_down"] > 0, f"{PLAY_CELL}: R {r['pull_up']}, {r['pull_down']}"
 
 
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_slope_of_a_real_cell(runs, edge):
+    from ensora.procedures.resistance import LIB_BOUND
+
+    chk = runs["cell"]["liberty_slope_check"]
+    x = chk[edge]
+    lo, hi = LIB_BOUND
+    assert lo <= x["ratio"] <= hi, (
+        f"{PLAY_CELL} {edge}: R {x['r_chain'] / 1e3:.2f} kohm, R_lib {x['r_liberty'] / 1e3:.2f} kohm "
+        f"(our table at s_in {x['s_in']}, C_load {x['c_load']}): ratio {x['ratio']:.3f} outside {LIB_BOUND}")
+    lp = x["lumped"]  # the three measured factors multiply to the ratio
+    assert lp["loads"] * lp["shape"] * lp["table"] == pytest.approx(x["ratio"], rel=1e-9)
+
+
 def test_chain_structure():
     """Each stage drives h copies; 3 stages of h plus stage 1 (= 3h + 1 copies), and every copy
     that drives no further stage carries one off-path load (3h - 2 of them)."""
@@ -89,17 +120,37 @@ def test_chain_structure():
 
 def test_liberty_slope_rule():
     """An RC edge: t20-80 = ln4 * R_rc * C, t10-90 = ln9 * R_rc * C; the document's R (= dt10-90/dC)
-    is ln9/ln4 = 1.585 times the 20-80 slope."""
+    is ln9/ln4 = 1.585 times the 20-80 slope. The table is read at the chain's own input slews
+    (here a table whose slew term adds k * s, so a slew that grows with h adds k * ds)."""
     from ensora.procedures.resistance import liberty_slope_check
 
-    r_rc = 5e3
-    loads = [1e-15, 4e-15, 16e-15]
-    table = [[math.log(4) * r_rc * (c + 2e-15) for c in loads]]
+    r_rc, k = 5e3, 0.1
+    slews, loads = [1e-11, 1e-9], [1e-15, 4e-15, 16e-15]
+    table = [[math.log(4) * r_rc * (c + 2e-15) + k * s for c in loads] for s in slews]
     r_doc = math.log(9) * r_rc
-    res = {"pull_up": r_doc, "pull_down": r_doc, "c_rise": 1e-15, "c_fall": 1e-15,
-           "input_slew_h4": {"rise": 1e-10, "fall": 1e-10}}
-    arc = {"index_1": [1e-10], "index_2": loads, "rise_transition": table, "fall_transition": table}
+    c_pin = 1e-15
+    s_in = {3: 1e-10, 4: 1.4e-10}
+    tr = {f"h={h}": {"input_rise": s_in[h], "input_fall": s_in[h]} for h in (3, 4)}
+    res = {"pull_up": r_doc, "pull_down": r_doc, "c_rise": c_pin, "c_fall": c_pin, "transitions": tr}
+    arc = {"index_1": slews, "index_2": loads, "rise_transition": table, "fall_transition": table,
+           "timing_sense": "negative_unate"}
     chk = liberty_slope_check(arc, res)
+    r_lib = math.log(9) / math.log(4) * (math.log(4) * r_rc * c_pin + k * (s_in[4] - s_in[3])) / c_pin
     for e in ("rise", "fall"):
-        assert chk[e]["ratio"] == pytest.approx(1.0, rel=1e-9), f"{e}: ratio {chk[e]['ratio']}"
+        assert chk[e]["r_liberty"] == pytest.approx(r_lib, rel=1e-9), f"{e}: {chk[e]['r_liberty']}"
+        assert chk[e]["ratio_fixed_slew"] == pytest.approx(1.0, rel=1e-9), f"{e}: {chk[e]['ratio_fixed_slew']}"
+    assert chk["rise"]["input_edge"] == "fall" and chk["fall"]["input_edge"] == "rise"
     assert math.log(9) / math.log(4) == pytest.approx(1.585, abs=5e-4)
+
+
+def test_lumped_chain_structure():
+    """With `lumped`, the stage under test drives h capacitors instead of h copies."""
+    from ensora.procedures.resistance import Stage, chain_text
+
+    stage = Stage("t", "cellx", lambda a, y: f"{a} {y}", lambda n, node: f"Coff{n} {node} 0 1f", "1 fF")
+    for h in (3, 4):
+        text, inp, out = chain_text(stage, h, lumped=2e-15)
+        xs = [l for l in text.splitlines() if l.startswith("X")]
+        cl = [l for l in text.splitlines() if l.startswith("C") and not l.startswith("Coff")]
+        assert len(xs) == 2 * h + 1 and sum(1 for l in xs if l.split()[1] == out) == 0, f"h={h}"
+        assert len(cl) == h and all(l.split()[1] == out and float(l.split()[3]) == 2e-15 for l in cl), cl

@@ -6,6 +6,7 @@ Voltages in V; the context carries the kit, corner and cells.
 
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import re
 from dataclasses import dataclass, field
@@ -93,3 +94,15 @@ def sensitize(function: str, inputs: list[str], related: str) -> tuple[dict[str,
     raise EnsoraError(f"function {function!r}: no side-input values let {related} switch the output")
 
 
+
+
+def with_axes(ctx: Context, items, first: str, second: str) -> list:
+    """`items` (arcs or tables, each with a .name) with their two axes, fields `first` and
+    `second`, replaced by the refined ones in ctx.axes where there are any."""
+    out = []
+    for item in items:
+        if item.name in ctx.axes:
+            a1, a2 = ctx.axes[item.name]
+            item = dataclasses.replace(item, **{first: tuple(a1), second: tuple(a2)})
+        out.append(item)
+    return out

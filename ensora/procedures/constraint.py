@@ -27,7 +27,7 @@ from dataclasses import dataclass
 from ensora import decks
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble
+from ensora.procedures.common import Context, dc_sources, ports, preamble, with_axes
 
 PUSH_OUT = 1.10  # setup: data-to-Q delay at most 10 % above its value with data far ahead
 GLITCH = 0.10  # hold: Q excursion at most 10 % of VDD
@@ -89,6 +89,11 @@ def tables(cell: Cell) -> list[Table]:
                                        tuple(x * 1e-9 for x in _floats(g["index_1"])),
                                        tuple(x * 1e-9 for x in i2)))
     return found
+
+
+def ctx_tables(ctx: Context, cell: Cell) -> list[Table]:
+    """The constraint tables of `cell` with the axes refined so far (ctx.axes)."""
+    return with_axes(ctx, tables(cell), "index_1", "index_2")
 
 
 def grid(t: Table, quick: bool) -> list[tuple[int, int]]:
@@ -156,7 +161,7 @@ def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
 def build(ctx: Context) -> list[Deck]:
     out = []
     for cell in ctx.cells.values():
-        for t in tables(cell):
+        for t in ctx_tables(ctx, cell):
             pts = tuple(Point(f"s{i}d{j}", point_text(ctx, t, i, j, f"s{i}d{j}"), MEASURES, cost=BISECT_COST)
                         for i, j in grid(t, ctx.quick))
             out.append(Deck(t.name, circuit(ctx, t), pts))
@@ -167,7 +172,7 @@ def collect(ctx: Context, results: dict) -> dict:
     """{cell: {"constraints": [ {pin, related_pin, timing_type, table, index_1, index_2, values} ]}}."""
     cells: dict = {}
     for cell in ctx.cells.values():
-        for t in tables(cell):
+        for t in ctx_tables(ctx, cell):
             pts = grid(t, ctx.quick)
             si = sorted({i for i, _ in pts})
             dj = sorted({j for _, j in pts})
@@ -182,6 +187,67 @@ def collect(ctx: Context, results: dict) -> dict:
                 "iterations": iters, "criterion": CRITERION,
                 "method": "bisection in ngspice's control language, one process per table"})
     return cells
+
+
+#: Refinement, as for the delay tables: bisections at one-axis midpoints between
+#: breakpoints; a midpoint whose interpolation misses its own bisection by more than
+#: REFINE_AT (relative to max(|value|, 100 ps), as validation measures) becomes a breakpoint
+#: of that axis. Constraints are far from linear in the slews across the kit's 0.01 / 2.5 /
+#: 5 ns axes (validation measured 12-43 % at the cell centres before refinement).
+REFINE_AT = 0.04
+REFINE_ROUNDS = 2
+
+
+def refine(ctx: Context, runner, cells_results: dict) -> dict:
+    """Insert breakpoints where interpolation misses bisections between breakpoints; each
+    constraint dict gets "heldout" (worst/median at the grid-cell centres, inserted axes)."""
+    import statistics
+
+    from ensora.validation import constraint_errors
+
+    inserted: dict[str, tuple[set, set]] = {}
+    names = {(c.cell, c.pin, c.related, c.timing_type, c.table): c.name
+             for cell in ctx.cells.values() for c in tables(cell)}
+
+    def key(cname, c):
+        return names[(cname, c["pin"], c["related_pin"], c["timing_type"], c["table"])]
+
+    rounds = 0
+    for rounds in range(1, REFINE_ROUNDS + 1):
+        add: dict[str, tuple[set, set]] = {}
+        for r in constraint_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, 0,
+                                   ("slew", "load")):
+            if abs(r["error"]) > REFINE_AT:
+                c = [c for c in cells_results[r["cell"]]["constraints"]
+                     if f"{c['related_pin']}->{c['pin']} {c['timing_type']}" == r["arc"] and c["table"] == r["table"]][0]
+                axis, value = (0, r["slew"]) if r["which"] == "slew" else (1, r["load"])
+                add.setdefault(key(r["cell"], c), (set(), set()))[axis].add(value)
+        if not add:
+            break
+        for cname, cres in cells_results.items():
+            for c in cres.get("constraints", []):
+                k = key(cname, c)
+                if k in add:
+                    ctx.axes[k] = (tuple(sorted(set(c["index_1"]) | add[k][0])),
+                                   tuple(sorted(set(c["index_2"]) | add[k][1])))
+                    ins = inserted.setdefault(k, (set(), set()))
+                    ins[0].update(add[k][0])
+                    ins[1].update(add[k][1])
+        for cname, data in collect(ctx, runner.run(build(ctx))).items():
+            cells_results[cname]["constraints"] = data["constraints"]
+    rows = constraint_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, 0, ("center",))
+    for cname, cres in cells_results.items():
+        for c in cres.get("constraints", []):
+            mine = [r for r in rows if r["cell"] == cname and r["table"] == c["table"]
+                    and r["arc"] == f"{c['related_pin']}->{c['pin']} {c['timing_type']}"]
+            errs = [abs(r["error"]) for r in mine]
+            ins = inserted.get(key(cname, c), (set(), set()))
+            c["heldout"] = {"worst": max(errs), "median": statistics.median(errs), "points": len(errs),
+                            "rounds": rounds, "inserted_related": sorted(ins[0]),
+                            "inserted_constrained": sorted(ins[1]), "refine_at": REFINE_AT,
+                            "method": "bisections at the geometric centres of the grid cells vs interpolation, "
+                                      "error relative to max(|direct|, 100 ps)"}
+    return cells_results
 
 
 def report(ctx: Context, results: dict) -> list[str]:

@@ -17,7 +17,6 @@ Slews in s, loads in F, voltages in V.
 
 from __future__ import annotations
 
-import dataclasses
 import re
 from dataclasses import dataclass
 
@@ -25,7 +24,7 @@ from ensora import decks
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize
+from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize, with_axes
 
 #: The settling guess for the pulse width: a pull resistance no cell of ours exceeds at
 #: ss_n40C_1v28 (Ω). The run checks, per point, that the output did settle (see collect).
@@ -109,13 +108,7 @@ def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list
 
 def ctx_arcs(ctx: Context, cell: Cell) -> list[Arc]:
     """The arcs of `cell` with the axes refined so far (ctx.axes) in place of the kit's."""
-    out = []
-    for a in arcs(cell):
-        if a.name in ctx.axes:
-            slews, loads = ctx.axes[a.name]
-            a = dataclasses.replace(a, slews=tuple(slews), loads=tuple(loads))
-        out.append(a)
-    return out
+    return with_axes(ctx, arcs(cell), "slews", "loads")
 
 
 def grid(arc: Arc, quick: bool) -> list[tuple[int, int]]:

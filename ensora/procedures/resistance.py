@@ -34,8 +34,14 @@ Played back: t(h) = R·(h·C + C_self) with C_self from the h = 3 point
 in the same transient, and the relative error is reported.
 
 Liberty consistency: for an RC edge t20-80 = ln(4)·R_rc·C, so the document-convention
-R = ln(9)/ln(4) · d(t20-80)/dC = 1.585 · d(t20-80)/dC over the load axis of our own
-rise/fall_transition tables (R_rc = d(t20-80)/dC / 1.386).
+R = ln(9)/ln(4) · d(t20-80)/dC = 1.585 · d(t20-80)/dC (R_rc = d(t20-80)/dC / 1.386). Like with
+like (liberty_slope_check): our own rise/fall_transition table is read bilinearly at the
+chain's own conditions, T_lib(h) = T(s_in(h), h·C_pin), s_in(h) the 20-80 % input slew
+measured at the stage under test in the same run, and R_lib = 1.585·[T_lib(4) - T_lib(3)]/C_pin.
+The same chains with the stage under test's loads lumped (h capacitors of C_pin, what a
+table point has) split R / R_lib into measured factors: gate vs lumped loads, 10-90 vs 20-80
+edge shape, and chain vs table 20-80 slope at equal loads (the input waveform). This
+procedure runs after capacitance and delay (REGISTRY) and needs both in ctx.results.
 
 Times in s, capacitances in F, resistances in Ω (devices Ω·µm), voltages in V.
 """
@@ -62,6 +68,16 @@ LN9 = math.log(9.0)
 LN4 = math.log(4.0)
 #: The document-convention R from a 20-80 % load slope: ln(9)/ln(4).
 LIB_FACTOR = LN9 / LN4
+#: Stated bound on R / R_lib (liberty_slope_check, like with like). Measured (ss_n40C_1v28, full run,
+#: docs/resistance.md): 0.83 .. 1.43 over the six cells, both edges. Why not 1: the ratio is the
+#: product of three measured factors (chains with the stage under test's loads lumped):
+#: loads 0.88-1.51 (gate-input loads vs the lumped delay-matched C_pin: the -iso cells' rising
+#: edges see 1.3-1.5x more load over 10-90 % than the 50 % delay-matched C), shape 0.86-1.28
+#: (edges are not single-RC: ramp-like edges give 10-90/20-80 = 1.33, not 1.585; the latch's
+#: falling output has a long tail, 1.28), table 0.99-1.06 except the two cells whose input edge
+#: is far from a ramp (clkinvkapwr_2 fall 1.42, single stage driven by the KAPWR pull-up edge;
+#: latch fall 1.23). 0.8 .. 1.5 is that range with a few per cent margin.
+LIB_BOUND = (0.8, 1.5)
 OFFLOAD_CELL = "inv_1"  # as in the capacitance procedure (its LOAD_CELL)
 #: Stimulus and transient (s). PW covers the slowest cell: in the latch chain (h = 5) the
 #: stage under test's output fall ended 5.6 ns after the falling input edge (its rise 2.6 ns
@@ -109,20 +125,29 @@ def _inst(name: str, port_text: str, subckt: str) -> str:
     return decks.render("res_inst.sp", inst=name, ports=port_text, subckt=subckt).rstrip("\n")
 
 
-def chain_text(stage: Stage, h: int) -> tuple[str, str, str]:
-    """Deck lines of the chain with fanout `h`; returns (text, SUT input node, SUT output node)."""
+def chain_text(stage: Stage, h: int, lumped: float | None = None) -> tuple[str, str, str]:
+    """Deck lines of the chain with fanout `h`; returns (text, SUT input node, SUT output node).
+
+    `lumped` (F): the stage under test's h load copies are replaced by h capacitors of that
+    value (the load a Liberty table point has), everything upstream unchanged.
+    """
     p = f"h{h}_"
     s1, s2, sut = p + "s1", p + "s2", p + "sut"
     lines = [_inst(p + "st1", stage.ports("in", s1), stage.subckt)]
     for drv, nxt in ((s1, s2), (s2, sut), (sut, None)):
         for k in range(h):
+            if drv == sut and lumped is not None:
+                lines.append(decks.render("res_cap.sp", inst=f"{drv}_l{k}", node=drv, cap=float(lumped)).rstrip("\n"))
+                continue
             if k == 0 and nxt is not None:
                 lines.append(_inst(f"{drv}_c0", stage.ports(drv, nxt), stage.subckt))
                 continue
             out = f"{drv}_d{k}"
             lines.append(_inst(f"{drv}_c{k}", stage.ports(drv, out), stage.subckt))
             lines.append(stage.offload(f"{drv}_o{k}", out).rstrip("\n"))
-    text = decks.render("res_chain.sp", h=h, sut=sut, offload_what=stage.offload_what,
+    sut_loads = "h copies (its loads, on the load pin)" if lumped is None else \
+        f"h capacitors of {float(lumped):.6g} F (lumped loads, as at a Liberty table point)"
+    text = decks.render("res_chain.sp", h=h, sut=sut, offload_what=stage.offload_what, sut_loads=sut_loads,
                         stages="\n".join(lines))
     return text, s2, sut
 
@@ -134,15 +159,16 @@ def measures(h: int) -> tuple[str, ...]:
 
 def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str, float],
                 sides: dict[str, float], side_rule: str, pw: float = PW,
-                hs: tuple[int, ...] = HS) -> Deck:
+                hs: tuple[int, ...] = HS, lumped: float | None = None) -> Deck:
     """One deck, one point: the chains of `stage` for each h of `hs`, side by side.
 
-    `supplies` and `sides` map node -> V; `pw` is the input pulse width (s).
+    `supplies` and `sides` map node -> V; `pw` is the input pulse width (s); `lumped` as in
+    chain_text.
     """
     vdd = ctx.corner.voltage
     texts, meas = [], []
     for h in hs:
-        text, inp, out = chain_text(stage, h)
+        text, inp, out = chain_text(stage, h, lumped)
         texts.append(text)
         meas.append(decks.render("res_meas.sp", h=h, out=out, inp=inp, v10=0.1 * vdd, v90=0.9 * vdd,
                                  v20=0.2 * vdd, v80=0.8 * vdd).rstrip("\n"))
@@ -235,13 +261,21 @@ def deck_name(cell: str) -> str:
     return f"{cell} resistance chains"
 
 
-def cell_deck(ctx: Context, cell: Cell) -> Deck:
+def lumped_name(cell: str, edge: str) -> str:
+    return f"{cell} resistance chains, lumped loads ({edge})"
+
+
+def cell_deck(ctx: Context, cell: Cell, lumped: float | None = None, edge: str = "") -> Deck:
+    """The cell's chains deck; with `lumped` (F) the stage under test drives h capacitors of
+    that value instead of h copies (deck lumped_name(cell, edge))."""
     pin = load_pin(cell)
     setup = capacitance.pin_setup(cell, pin)
     stage, inv = cell_stage(ctx, cell)
     vdd = ctx.corner.voltage
-    return chains_deck(ctx, deck_name(cell.name), stage, {cell.name: cell, inv.name: inv}.values(),
-                       cell.supply_voltages(), {p: v * vdd for p, v in setup.sides}, setup.side_rule)
+    name = deck_name(cell.name) if lumped is None else lumped_name(cell.name, edge)
+    return chains_deck(ctx, name, stage, {cell.name: cell, inv.name: inv}.values(),
+                       cell.supply_voltages(), {p: v * vdd for p, v in setup.sides}, setup.side_rule,
+                       lumped=lumped)
 
 
 def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
@@ -249,14 +283,6 @@ def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
     if got is None:
         return None
     return {"rise": got["rise_capacitance"], "fall": got["fall_capacitance"], "source": "results (capacitance)"}
-
-
-def _cap_decks(ctx: Context, cell: Cell, pin: str) -> list[Deck]:
-    """The capacitance procedure's own decks for `pin` (identical text: cache hits after it ran)."""
-    setup = capacitance.pin_setup(cell, pin)
-    dut = capacitance.cell_dut(ctx, cell, setup)
-    return [capacitance.match_deck(ctx, capacitance.deck_name(cell.name, pin, e), dut, e, setup.driver,
-                                   cells=(cell,)) for e in capacitance.EDGES]
 
 
 # --------------------------------------------------------------------------- devices and the synthetic cell
@@ -324,14 +350,24 @@ def subckt_result(label: str, results: dict, pw: float) -> dict:
 # --------------------------------------------------------------------------- procedure
 
 
+def _cap(ctx: Context, cell: Cell) -> dict:
+    pin = load_pin(cell)
+    cap = _cap_from_results(ctx, cell, pin)
+    if cap is None:
+        raise EnsoraError(f"{cell.name}: no capacitance of pin {pin} in ctx.results; resistance runs after "
+                          f"capacitance (REGISTRY order)")
+    return cap
+
+
 def build(ctx: Context) -> list[Deck]:
-    """Per cell one chains deck (plus its load pin's delay-matching decks when the
-    capacitance results are not in ctx.results), and the device inverter's decks."""
+    """Per cell the chains deck and, per edge, the same chains with the stage under test's
+    loads lumped (h capacitors of the load pin's C for that edge, as at a Liberty point);
+    the device inverter's decks. Needs the capacitance results in ctx.results."""
     out = []
     for cell in ctx.cells.values():
+        cap = _cap(ctx, cell)
         out.append(cell_deck(ctx, cell))
-        if _cap_from_results(ctx, cell, load_pin(cell)) is None:
-            out += _cap_decks(ctx, cell, load_pin(cell))
+        out += [cell_deck(ctx, cell, cap[e], e) for e in EDGES]
     return out + device_decks(ctx)
 
 
@@ -342,40 +378,77 @@ def _arc(results_cells: dict, cell: str, pin: str) -> dict | None:
     return None
 
 
-def liberty_slope_check(arc: dict, res: dict) -> dict:
-    """R from the load slope of our own transition tables, against the chain's R.
+def input_edge(arc: dict, out_edge: str) -> str:
+    """The stage under test's input edge that makes output edge `out_edge` (the arc's timing_sense)."""
+    if arc.get("timing_sense") == "negative_unate":
+        return "fall" if out_edge == "rise" else "rise"
+    return out_edge
 
-    Row: the index_1 slew nearest the stage under test's input 20-80 % time at h = 4.
-    Slope: the index_2 segment that holds 3.5 times the pin capacitance (the chain's
-    loads lie between 3 and 4 times it). R_lib = ln(9)/ln(4) · d(t20-80)/dC.
+
+def liberty_slope_check(arc: dict, res: dict, lumped: dict | None = None) -> dict:
+    """R predicted from our own transition tables for the chain's own conditions, against the chain's R.
+
+    Like with like: at fanout h the stage under test sees the 20-80 % input slew s_in(h)
+    measured at its input in the same chain run (it grows with h: stage 2 drives h copies;
+    the input edge is the one that makes the output edge, by the arc's timing_sense) and the
+    load C_load(h) = h * C_pin(edge) (its h load copies, each loaded as when C_pin was
+    delay-matched; nothing else hangs on that node). With T_lib(h) = bilinear(table, s_in(h),
+    C_load(h)) of the rise/fall_transition (20-80 %) table,
+
+        R_lib = ln(9)/ln(4) * [T_lib(4) - T_lib(3)] / C_pin = 1.585 * ΔT_lib / C_pin,
+
+    against R = Δt10-90 / C_pin of the chain: "ratio" = R / R_lib. Beside it, for reference,
+    "ratio_fixed_slew": the plain load slope at the fixed slew s_in(4).
+
+    `lumped` ({edge: chain_result of the chains whose stage under test drives h capacitors
+    of C_pin}) splits the ratio into three measured factors, ratio = loads * shape * table:
+      loads  = R / R_lumped             (gate loads vs the lumped C_pin a table point has)
+      shape  = R_lumped / R2080_lumped  (10-90 % vs 1.585 x 20-80 %: 1 for an RC edge)
+      table  = R2080_lumped / R_lib     (the chain's own 20-80 slope vs our table's, same loads)
+    with R_lumped = Δt10-90 / C_pin and R2080_lumped = 1.585 Δt20-80 / C_pin, both lumped.
     """
+    from ensora.reference import bilinear
+
+    tr = res["transitions"]
+    hs = (H_LOW, H_HIGH)
     out = {}
     for e in EDGES:
         table = arc[f"{e}_transition"]
-        slews, loads = arc["index_1"], arc["index_2"]
-        s_in = res["input_slew_h4"][e]
-        i = min(range(len(slews)), key=lambda k: abs(slews[k] - s_in))
-        c_mid = 3.5 * res[f"c_{e}"]
-        j = max(0, min(len(loads) - 2, max(k for k in range(len(loads)) if loads[k] <= c_mid)
-                       if loads[0] <= c_mid else 0))
-        slope = (table[i][j + 1] - table[i][j]) / (loads[j + 1] - loads[j])
-        r_lib = LIB_FACTOR * slope
+        i1, i2 = arc["index_1"], arc["index_2"]
+        c = res[f"c_{e}"]
+        dc = (H_HIGH - H_LOW) * c
+        ie = input_edge(arc, e)
+        s_in = {h: tr[f"h={h}"][f"input_{ie}"] for h in hs}
+        c_load = {h: h * c for h in hs}
+        t_lib = {h: bilinear(i1, i2, table, s_in[h], c_load[h]) for h in hs}
+        r_lib = LIB_FACTOR * (t_lib[H_HIGH] - t_lib[H_LOW]) / dc
+        fixed = (bilinear(i1, i2, table, s_in[H_HIGH], c_load[H_HIGH])
+                 - bilinear(i1, i2, table, s_in[H_HIGH], c_load[H_LOW]))
+        r_fixed = LIB_FACTOR * fixed / dc
         r = res["pull_up" if e == "rise" else "pull_down"]
-        out[e] = {"slope_s_per_F": slope, "r_liberty": r_lib, "r_chain": r, "ratio": r / r_lib,
-                  "index_1": slews[i], "index_2": [loads[j], loads[j + 1]]}
-    out["rule"] = ("R_lib = ln(9)/ln(4) * d(t20-80)/dC = 1.585 * slope (document convention; "
-                   "the RC resistor is slope / ln(4) = slope / 1.386)")
+        got = {"r_chain": r, "r_liberty": r_lib, "ratio": r / r_lib, "input_edge": ie,
+               "s_in": {f"h={h}": s_in[h] for h in hs}, "c_load": {f"h={h}": c_load[h] for h in hs},
+               "t_lib_2080": {f"h={h}": t_lib[h] for h in hs},
+               "r_liberty_fixed_slew": r_fixed, "ratio_fixed_slew": r / r_fixed}
+        if lumped is not None:
+            lt = lumped[e]
+            r_l = (lt[H_HIGH][e] - lt[H_LOW][e]) / dc
+            r_l2080 = LIB_FACTOR * (lt[H_HIGH][f"{e}_2080"] - lt[H_LOW][f"{e}_2080"]) / dc
+            got["lumped"] = {"r": r_l, "r_2080": r_l2080,
+                             "t_2080": {f"h={h}": lt[h][f"{e}_2080"] for h in hs},
+                             "s_in": {f"h={h}": lt[h][f"input_{ie}"] for h in hs},
+                             "loads": r / r_l, "shape": r_l / r_l2080, "table": r_l2080 / r_lib}
+        out[e] = got
+    out["rule"] = ("R_lib = ln(9)/ln(4) * [T_lib(s_in(4), 4 C_pin) - T_lib(s_in(3), 3 C_pin)] / C_pin, T_lib the "
+                   "bilinear 20-80 % transition of our own table, s_in(h) the 20-80 % input slew measured at the "
+                   "stage under test in the chain; ratio = R / R_lib = loads * shape * table (see lumped)")
+    out["bound"] = list(LIB_BOUND)
     return out
 
 
 def cell_resistance(ctx: Context, cell: Cell, results: dict) -> dict:
     pin = load_pin(cell)
-    cap = _cap_from_results(ctx, cell, pin)
-    if cap is None:
-        got = {e: capacitance.match_result(results[(capacitance.deck_name(cell.name, pin, e), capacitance.POINT)])
-               for e in capacitance.EDGES}
-        cap = {"rise": got["rise"]["capacitance"], "fall": got["fall"]["capacitance"],
-               "source": "delay matching (the capacitance procedure's decks, run here)"}
+    cap = _cap(ctx, cell)
     name = deck_name(cell.name)
     t = chain_result(name, results[(name, POINT)])
     fit = extract(t, cap)
@@ -394,8 +467,12 @@ def cell_resistance(ctx: Context, cell: Cell, results: dict) -> dict:
         "playback_model": "t10-90(h) = R * (h * C_pin + C_self), C_self = t(h=3) / R - 3 * C_pin",
     }
     arc = _arc(ctx.results.get("cells", {}), cell.name, pin)
-    res["liberty_slope_check"] = liberty_slope_check(arc, res) if arc else {
-        "pending": "the delay tables are not in ctx.results when this procedure collects; see report.md"}
+    if arc is None:
+        raise EnsoraError(f"{cell.name}: no combinational {pin} arc in ctx.results; resistance runs after "
+                          f"delay (REGISTRY order) and checks itself against its transition tables")
+    lumped = {e: chain_result(lumped_name(cell.name, e), results[(lumped_name(cell.name, e), POINT)])
+              for e in EDGES}
+    res["liberty_slope_check"] = liberty_slope_check(arc, res, lumped)
     return res
 
 
@@ -444,6 +521,35 @@ def _pct(x: float) -> str:
     return f"{100 * x:+.1f} %"
 
 
+def _liberty_lines(ctx: Context, results: dict) -> list[str]:
+    lo, hi = LIB_BOUND
+    lines = ["", "### Against our own Liberty transition tables", "",
+             "Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_in(h) the 20-80 % "
+             "slew measured at the stage under test's input in the same chain (input edge by timing_sense), "
+             "h C_pin its load (h load copies; nothing else on that node). R_lib = 1.585 [T_lib(4) - T_lib(3)] "
+             "/ C_pin. Fixed slew: the plain load slope at s_in(4). The ratio R / R_lib splits into measured "
+             "factors from the same chains with the stage under test's loads lumped (h capacitors of C_pin): "
+             "loads = R / R_lumped (gate loads vs lumped C), shape = R_lumped / (1.585 dt20-80 lumped / C_pin) "
+             "(10-90 vs 20-80; 1 for RC, 0.84 for a ramp), table = (1.585 dt20-80 lumped / C_pin) / R_lib. "
+             f"Stated bound on R / R_lib: {lo:g} .. {hi:g}.", "",
+             "| cell | edge | s_in(3), s_in(4) ps | T_lib(3), T_lib(4) ps | R kΩ | R_lib kΩ | R / R_lib | "
+             "fixed slew R / R_lib | loads | shape | table |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in ctx.cells.values():
+        chk = results["cells"].get(cell.name, {}).get("resistance", {}).get("liberty_slope_check")
+        if not chk:
+            continue
+        for e in EDGES:
+            x = chk[e]
+            lp = x.get("lumped")
+            f = (f"{lp['loads']:.2f} | {lp['shape']:.2f} | {lp['table']:.2f}" if lp else "n/a | n/a | n/a")
+            lines.append(f"| {cell.short} | {e} | {x['s_in']['h=3'] * 1e12:.0f}, {x['s_in']['h=4'] * 1e12:.0f} | "
+                         f"{x['t_lib_2080']['h=3'] * 1e12:.1f}, {x['t_lib_2080']['h=4'] * 1e12:.1f} | "
+                         f"{x['r_chain'] / 1e3:.2f} | {x['r_liberty'] / 1e3:.2f} | {x['ratio']:.2f} | "
+                         f"{x['ratio_fixed_slew']:.2f} | {f} |")
+    return lines
+
+
 def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: per-cell R, devices R_n/R_p, play-back errors, Liberty slope check."""
     lines = ["## Effective resistance from fanout-h chains", "",
@@ -451,7 +557,8 @@ def report(ctx: Context, results: dict) -> list[str]:
              "R_rc = R / ln 9 is the resistor of an equivalent single-RC edge. C_pin is the delay-matched "
              "capacitance of the load pin for the same edge. Play-back: t(h) = R (h C_pin + C_self), "
              "C_self from h = 3, against chains at h = 2 and 5 simulated in the same transient. "
-             "Liberty: R_lib = ln9/ln4 * d(t20-80)/dC = 1.585 * slope of our own transition tables.", "",
+             "Liberty: R_lib = 1.585 * [T(s_in(4), 4 C_pin) - T(s_in(3), 3 C_pin)] / C_pin, T the bilinear "
+             "20-80 % transition of our own table at the input slew measured in the chain (see below).", "",
              "| cell | pin | R_up kΩ | R_down kΩ | dt_r ps | dt_f ps | C_r fF | C_f fF | "
              "h=2 rise / fall | h=5 rise / fall | R / R_lib rise / fall |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -460,14 +567,14 @@ def report(ctx: Context, results: dict) -> list[str]:
         if not r:
             continue
         pb = r["playback"]
-        arc = _arc(results["cells"], cell.name, r["load_pin"])
-        chk = liberty_slope_check(arc, r) if arc else None
-        lib = f"{chk['rise']['ratio']:.2f} / {chk['fall']['ratio']:.2f}" if chk else "n/a"
+        chk = r["liberty_slope_check"]
+        lib = f"{chk['rise']['ratio']:.2f} / {chk['fall']['ratio']:.2f}"
         lines.append(
             f"| {cell.short} | {r['load_pin']} | {r['pull_up'] / 1e3:.2f} | {r['pull_down'] / 1e3:.2f} | "
             f"{r['dt_rise'] * 1e12:.2f} | {r['dt_fall'] * 1e12:.2f} | {r['c_rise'] * 1e15:.3f} | "
             f"{r['c_fall'] * 1e15:.3f} | {_pct(pb['rise']['h=2']['error'])} / {_pct(pb['fall']['h=2']['error'])} | "
             f"{_pct(pb['rise']['h=5']['error'])} / {_pct(pb['fall']['h=5']['error'])} | {lib} |")
+    lines += _liberty_lines(ctx, results)
     devs = results.get("devices", {})
     if NMOS in devs and "r_ohm_um" in devs[NMOS]:
         n, p = devs[NMOS], devs[PMOS]

@@ -1,7 +1,9 @@
 # Effective resistance from fanout-h chains (issue 4)
 
 `ensora/procedures/resistance.py`, templates `ensora/decks/res_*.sp`, tests
-`tests/test_resistance.py`. Registered after `capacitance` in `REGISTRY`.
+`tests/test_resistance.py`. Registered last in `REGISTRY` (after `capacitance` and `delay`):
+it reads the delay-matched pin capacitances and the transition tables from `ctx.results`
+and raises if they are missing.
 
 ## Method
 
@@ -50,24 +52,44 @@ copies); the chain's R includes that, as the document's method does.
 
 ## One real run
 
-`python -m ensora characterize --out /tmp/rt/build2` (ngspice-45, ss_n40C_1v28, full grid,
-cache warm). Cold, this procedure's 9 decks (6 cell chains, device chains, 2 device
-delay-matching decks; capacitance taken from results) took 32 s wall, 112 CPU s on 8 cores,
-the latch chain being the longest. The report.md section, verbatim:
+`python -m ensora characterize --out /tmp/r4 -q` (ngspice-45, ss_n40C_1v28, full grid,
+cache warm). This procedure's decks: 6 cell chains, 12 lumped-load chains (per cell and
+edge, for the Liberty check), device chains, 2 device delay-matching decks; capacitance and
+delay tables taken from results. The first run with the 12 lumped-load decks cold (all else
+cached) took 49 s wall on 8 cores. The report.md section, verbatim:
 
 ```markdown
 ## Effective resistance from fanout-h chains
 
-R = [t10-90(h=4) - t10-90(h=3)] / C_pin (document convention: t10-90 = R C); R_rc = R / ln 9 is the resistor of an equivalent single-RC edge. C_pin is the delay-matched capacitance of the load pin for the same edge. Play-back: t(h) = R (h C_pin + C_self), C_self from h = 3, against chains at h = 2 and 5 simulated in the same transient. Liberty: R_lib = ln9/ln4 * d(t20-80)/dC = 1.585 * slope of our own transition tables.
+R = [t10-90(h=4) - t10-90(h=3)] / C_pin (document convention: t10-90 = R C); R_rc = R / ln 9 is the resistor of an equivalent single-RC edge. C_pin is the delay-matched capacitance of the load pin for the same edge. Play-back: t(h) = R (h C_pin + C_self), C_self from h = 3, against chains at h = 2 and 5 simulated in the same transient. Liberty: R_lib = 1.585 * [T(s_in(4), 4 C_pin) - T(s_in(3), 3 C_pin)] / C_pin, T the bilinear 20-80 % transition of our own table at the input slew measured in the chain (see below).
 
 | cell | pin | R_up kΩ | R_down kΩ | dt_r ps | dt_f ps | C_r fF | C_f fF | h=2 rise / fall | h=5 rise / fall | R / R_lib rise / fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A | 124.99 | 14.21 | 91.54 | 11.24 | 0.732 | 0.791 | +5.9 % / +0.5 % | +0.8 % / +0.4 % | 1.18 / 0.76 |
-| lpflow_inputiso0n_1 | A | 138.72 | 12.15 | 102.28 | 9.61 | 0.737 | 0.791 | -9.5 % / +0.7 % | -4.1 % / +0.4 % | 1.31 / 0.83 |
-| lpflow_isobufsrc_4 | A | 71.27 | 3.61 | 105.09 | 5.29 | 1.475 | 1.465 | -1.9 % / +0.1 % | +1.4 % / +0.0 % | 1.15 / 0.83 |
-| lpflow_clkbufkapwr_8 | A | 10.72 | 3.15 | 27.31 | 7.20 | 2.549 | 2.285 | -0.4 % / +0.4 % | -0.2 % / +0.2 % | 0.83 / 0.88 |
-| lpflow_clkinvkapwr_2 | A | 35.59 | 19.81 | 116.77 | 56.12 | 3.281 | 2.832 | +1.2 % / -0.1 % | +0.2 % / +0.3 % | 1.01 / 1.62 |
-| lpflow_inputisolatch_1 | D | 93.97 | 17.07 | 87.63 | 15.84 | 0.933 | 0.928 | -0.1 % / +1.6 % | -0.1 % / +0.7 % | 0.92 / 1.69 |
+| lpflow_inputiso1p_1 | A | 124.99 | 14.21 | 91.54 | 11.24 | 0.732 | 0.791 | +5.9 % / +0.5 % | +0.8 % / +0.4 % | 1.18 / 0.83 |
+| lpflow_inputiso0n_1 | A | 138.72 | 12.15 | 102.28 | 9.61 | 0.737 | 0.791 | -9.5 % / +0.7 % | -4.1 % / +0.4 % | 1.32 / 0.86 |
+| lpflow_isobufsrc_4 | A | 71.27 | 3.61 | 105.09 | 5.29 | 1.475 | 1.465 | -1.9 % / +0.1 % | +1.4 % / +0.0 % | 1.15 / 0.84 |
+| lpflow_clkbufkapwr_8 | A | 10.72 | 3.15 | 27.31 | 7.20 | 2.549 | 2.285 | -0.4 % / +0.4 % | -0.2 % / +0.2 % | 0.83 / 0.93 |
+| lpflow_clkinvkapwr_2 | A | 35.59 | 19.81 | 116.77 | 56.12 | 3.281 | 2.832 | +1.2 % / -0.1 % | +0.2 % / +0.3 % | 1.01 / 1.38 |
+| lpflow_inputisolatch_1 | D | 93.97 | 17.07 | 87.63 | 15.84 | 0.933 | 0.928 | -0.1 % / +1.6 % | -0.1 % / +0.7 % | 0.92 / 1.43 |
+
+### Against our own Liberty transition tables
+
+Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_in(h) the 20-80 % slew measured at the stage under test's input in the same chain (input edge by timing_sense), h C_pin its load (h load copies; nothing else on that node). R_lib = 1.585 [T_lib(4) - T_lib(3)] / C_pin. Fixed slew: the plain load slope at s_in(4). The ratio R / R_lib splits into measured factors from the same chains with the stage under test's loads lumped (h capacitors of C_pin): loads = R / R_lumped (gate loads vs lumped C), shape = R_lumped / (1.585 dt20-80 lumped / C_pin) (10-90 vs 20-80; 1 for RC, 0.84 for a ramp), table = (1.585 dt20-80 lumped / C_pin) / R_lib. Stated bound on R / R_lib: 0.8 .. 1.5.
+
+| cell | edge | s_in(3), s_in(4) ps | T_lib(3), T_lib(4) ps | R kΩ | R_lib kΩ | R / R_lib | fixed slew R / R_lib | loads | shape | table |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | rise | 195, 250 | 189.1, 238.0 | 124.99 | 106.00 | 1.18 | 1.18 | 1.36 | 0.86 | 1.00 |
+| lpflow_inputiso1p_1 | fall | 142, 149 | 154.0, 162.6 | 14.21 | 17.16 | 0.83 | 0.83 | 0.88 | 0.95 | 0.99 |
+| lpflow_inputiso0n_1 | rise | 190, 240 | 195.5, 244.5 | 138.72 | 105.43 | 1.32 | 1.32 | 1.51 | 0.86 | 1.01 |
+| lpflow_inputiso0n_1 | fall | 75, 81 | 80.6, 87.7 | 12.15 | 14.09 | 0.86 | 0.87 | 0.92 | 0.94 | 1.01 |
+| lpflow_isobufsrc_4 | rise | 308, 366 | 315.8, 373.4 | 71.27 | 61.88 | 1.15 | 1.15 | 1.34 | 0.86 | 1.00 |
+| lpflow_isobufsrc_4 | fall | 103, 106 | 107.7, 111.7 | 3.61 | 4.28 | 0.84 | 0.85 | 0.89 | 0.95 | 1.00 |
+| lpflow_clkbufkapwr_8 | rise | 103, 121 | 112.6, 133.5 | 10.72 | 12.96 | 0.83 | 0.83 | 0.95 | 0.87 | 1.00 |
+| lpflow_clkbufkapwr_8 | fall | 88, 92 | 90.7, 95.6 | 3.15 | 3.39 | 0.93 | 0.93 | 0.98 | 0.91 | 1.04 |
+| lpflow_clkinvkapwr_2 | rise | 118, 152 | 245.9, 318.8 | 35.59 | 35.22 | 1.01 | 1.01 | 1.08 | 0.88 | 1.06 |
+| lpflow_clkinvkapwr_2 | fall | 246, 325 | 88.0, 113.8 | 19.81 | 14.39 | 1.38 | 2.08 | 1.02 | 0.95 | 1.42 |
+| lpflow_inputisolatch_1 | rise | 257, 317 | 255.0, 314.9 | 93.97 | 101.83 | 0.92 | 0.92 | 1.06 | 0.88 | 0.99 |
+| lpflow_inputisolatch_1 | fall | 251, 257 | 266.1, 273.1 | 17.07 | 11.94 | 1.43 | 1.43 | 0.91 | 1.28 | 1.23 |
 
 ### Devices (first reference document, Task 2)
 
@@ -77,8 +99,8 @@ Derivation: the stage under test drives h copies, each of input C_in = (W_n + W_
 
 | device | dt ps | C_g used fF/µm | R Ω·µm | R_rc Ω·µm | R with the devices' C_g Ω·µm | h=2 error | h=5 error |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 50.33 | 0.820 | 20451 | 9308 | n/a | +1.7 % | +0.9 % |
-| sky130_fd_pr__pfet_01v8_hvt | 138.67 | 0.830 | 111368 | 50686 | n/a | +0.5 % | +0.2 % |
+| sky130_fd_pr__nfet_01v8 | 50.33 | 0.820 | 20451 | 9308 | 20950 | +1.7 % | +0.9 % |
+| sky130_fd_pr__pfet_01v8_hvt | 138.67 | 0.830 | 111368 | 50686 | 112695 | +0.5 % | +0.2 % |
 
 The devices' C_g column uses C_in = W_n C_g,n + W_p C_g,p from the capacitance procedure's per-device figures (when ctx.results carries them).
 ```
@@ -101,8 +123,8 @@ sky130_fd_pr__pfet_01v8_hvt 111368.34750203796 2.4609200000000006e-15 112694.764
 ```
 
 (columns: device, r_ohm_um, C_in from the devices' C_g, R with it, the devices' cg_per_um):
-R_n 20.5 / 20.9 kΩ·µm, R_p 111.4 / 112.7 kΩ·µm. The report shows "n/a" in that column in
-the run above because the CLI does not yet pass earlier results to later procedures.
+R_n 20.5 / 20.9 kΩ·µm, R_p 111.4 / 112.7 kΩ·µm, the same figures the report's "R with the
+devices' C_g" column now carries (the CLI sets ctx.results before the procedures run).
 
 ## Expected agreement (stated from the run above)
 
@@ -115,28 +137,61 @@ the run above because the CLI does not yet pass earlier results to later procedu
 - Devices: within 2 % at h = 2 and 5.
 - Synthetic switch-resistor: R_rc within 2 % of the resistor (measured −0.1 % rise, +0.4 % fall;
   the residue is the delay-matched C_in, 0.1-0.4 % off).
+- Against our own Liberty transition tables: 0.8 ≤ R / R_lib ≤ 1.5 (measured 0.83-1.43; next
+  section).
 
 ## Against our own Liberty transition tables
 
-Column "R / R_lib": chain R over 1.585 × d(t20-80)/dC of our rise/fall_transition table of
-the same arc, at the index_1 slew nearest the stage under test's input slew at h = 4, over
-the index_2 segment holding 3.5·C_pin. Rising edges agree within 0.83-1.31. Falling edges:
-0.76-0.88 for the buffer-type cells, 1.62 (clkinvkapwr_2) and 1.69 (latch). The two effects
-that the Liberty slope (fixed input slew, linear load) leaves out and the chain keeps:
-(1) the stage under test's input slope grows with h; in clkinvkapwr_2 that input is the
-weak KAPWR pull-up (R_up 35.6 kΩ), so its falling output is slope-limited and Δt_f grows
-faster than the load alone would make it; (2) the loads are gate inputs, whose
-delay-matched C (a 50 % figure) is not the C that a 10-90 % edge sees. The figures also move
-with the delay tables: an earlier run on tables without the delay procedure's refined axes
-gave 1.86 for clkinvkapwr_2 fall. "Consistent" therefore means within a factor 0.75-1.7
-here, not within a few per cent; the R here is the document's switch-level figure.
+The issue's criterion: an RC edge gives R ≈ 1.585·d(t20-80)/dC. The first version took the
+slope along a fixed-slew row of the table and gave R / R_lib = 0.76-1.69. That compares
+unlike things: in the chain the stage under test's input slew grows with h (stage 2 drives
+h copies) and its loads are gate inputs. Now (`liberty_slope_check`):
 
-## Wiring (cli.py, not changed here)
+- T_lib(h) = bilinear(rise/fall_transition, s_in(h), C_load(h)): s_in(h) is the 20-80 % slew
+  measured at the stage under test's input in the same chain run (the input edge that
+  makes the output edge, by timing_sense: for clkinvkapwr_2 the rising output uses the
+  falling input slew); C_load(h) = h·C_pin(edge), the stage under test's h load copies,
+  each loaded like the cell when C_pin was delay-matched (nothing else hangs on that node:
+  the off-path inv_1 loads sit on the copies' outputs, not on it; there is no wire).
+- R_lib = 1.585·[T_lib(4) − T_lib(3)]/C_pin (document convention, same C_pin as R), against
+  R = Δt10-90/C_pin. `ratio_fixed_slew` is the plain load slope at the fixed slew s_in(4),
+  for reference.
+- The same chains with the stage under test's loads *lumped* (h capacitors of C_pin, what
+  a table point has; 2 extra decks per cell) split the ratio into three measured factors,
+  ratio = loads · shape · table:
+  - loads = R / R_lumped: gate-input loads against lumped C_pin;
+  - shape = R_lumped / (1.585·Δt20-80,lumped / C_pin): 10-90 against 1.585 × 20-80
+    (1 for a single-RC edge, 8/6 / 1.585 = 0.84 for a linear ramp);
+  - table = (1.585·Δt20-80,lumped / C_pin) / R_lib: the chain's own 20-80 slope against the
+    table's at equal loads and equal 20-80 input slews; what remains is the input waveform
+    (chain edge vs ideal ramp) and the table's interpolation (held-out worst 4.3 %,
+    clkinvkapwr_2; 2.4 % latch).
 
-`ensora/cli.py` does not pass earlier results to later procedures. With
-`ctx.results = results` before the loop over `REGISTRY` in `cmd_characterize`:
-the capacitance figures come from results (otherwise this procedure re-uses the
-capacitance decks, identical text, so cache hits), and the device entries from the
-capacitance procedure are merged into ours instead of being replaced by the CLI's shallow
-`results["devices"].update(...)`. The Liberty slope check enters results.json only if
-resistance runs after delay; until then it is computed in report.md.
+results.json: `cells.<cell>.resistance.liberty_slope_check` = {rise, fall: {r_chain,
+r_liberty, ratio, s_in, c_load, t_lib_2080, input_edge, r_liberty_fixed_slew,
+ratio_fixed_slew, lumped: {r, r_2080, t_2080, s_in, loads, shape, table}}, rule, bound}.
+
+### Measured (the run above)
+
+R / R_lib = **0.83-1.43** over the six cells, both edges (old fixed-row method 0.76-1.69;
+the plain fixed-slew slope at s_in(4) gives the same as the new method except clkinvkapwr_2
+fall, 2.08 against 1.38: there the input slew grows 246 → 325 ps from h = 3 to 4, and the
+single-stage inverter's output follows it). The factors:
+
+- table: 0.99-1.06 for ten of twelve edges — our tables reproduce the chain's 20-80 slope
+  when the loads are the same. The two exceptions are input-waveform effects: clkinvkapwr_2
+  fall 1.42 (a single stage driven by the previous stage's slow, non-ramp KAPWR pull-up edge;
+  an ideal ramp of the same 20-80 time gives a faster output) and the latch fall 1.23.
+- loads: 0.88-1.51. The two -iso cells' and isobufsrc_4's rising edges see 1.34-1.51 times
+  the lumped C_pin over their 10-90 % window: the delay-matched C is a 50 % figure, the gate
+  loads' charge over the tail of the edge is larger. Falling edges 0.88-0.98.
+- shape: 0.86-0.95, the edges being between ramp-like (0.84) and RC (1); the latch's falling
+  output 1.28 (a long 10-90 tail).
+
+**Stated bound: 0.8 ≤ R / R_lib ≤ 1.5** (`resistance.LIB_BOUND`, carried in results.json): the
+measured 0.83-1.43 with a few per cent of margin. "Consistent with the load slope of its own
+Liberty tables" thus holds to within the product of those three named, measured effects,
+not to a few per cent; the R here is the document's switch-level 10-90 figure with gate
+loads, the tables are 20-80 with lumped loads and ramp inputs.
+`test_liberty_slope_of_a_real_cell` holds clkinvkapwr_2 (measured 1.01 rise, 1.38 fall) to
+this bound and checks that the three factors multiply to the ratio.
