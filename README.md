@@ -31,6 +31,16 @@ python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--netli
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
 ```
 
+```sh
+python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
+```
+
+`validate` checks a written Liberty against direct ngspice runs (held-out points
+between breakpoints, constraint bisections, write_path_spice paths through all six
+cells with SPEF wires, stage by stage against report_dcalc, SDF round trip) and against
+the shipped library; it writes report.md and PNG histograms and exits non-zero naming
+the worst arcs when a bound fails (see docs/validation.md for the current figures).
+
 After `pip install -e .` the same is the `ensora` console script. Cell names are taken
 with or without the `sky130_fd_sc_hd__` prefix. `--netlist FILE` is a SPICE file whose
 subckts replace the kit's for the cells it defines (planted faults, later extracted
@@ -85,7 +95,7 @@ default OpenMP threading used more CPU for the same wall time here.
 
 ## Tests
 
-`make test` runs pytest with doctests. Tests that need ngspice, sta or yosys carry
+`make test` runs pytest with doctests (about 3 minutes on 8 cores, no cache). Tests that need ngspice, sta or yosys carry
 the markers `ngspice`, `sta`, `yosys` and are skipped where the tool is missing
 (CI checks that all three are on PATH before it starts).
 

@@ -198,3 +198,29 @@ for the session's characterization of clkinvkapwr_2 with a cold one):
 ```sh
 TMPDIR=/tmp python -m pytest -q tests/test_validation.py    # 3 passed in 11.35s (warm cache)
 ```
+
+## Run after constraint breakpoint refinement (2026-12-16, 8 cores)
+
+`python -m ensora characterize --out build` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate`; the verdict lines verbatim:
+
+```
+wrote build/validate/report.md, hist_vs_direct.png, hist_vs_shipped.png
+ensora validate: bounds exceeded, worst first:
+  held-out sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D setup_falling fall_constraint: +45.13 % at slew 1.254 ns, constrained slew 0.03976 ns (bound 5 %)
+  stage kapwr2 path 2 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 i1/A->i1/Y (rise->fall) slew: -19.12 % (STA 0.0706 ns, SPICE 0.0873 ns; bound 5 %)
+  stage chain6 path 2 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 u5/A->u5/Y (rise->fall) slew: -17.14 % (STA 0.0689 ns, SPICE 0.0832 ns; bound 5 %)
+  stage kapwr2 path 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 i2/A->i2/Y (rise->fall) slew: -16.39 % (STA 0.1026 ns, SPICE 0.1227 ns; bound 5 %)
+  stage chain6 path 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 u7/A->u7/Y (rise->fall) slew: -15.38 % (STA 0.1960 ns, SPICE 0.2316 ns; bound 5 %)
+  stage kapwr2 path 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 i2/A->i2/Y (rise->fall) delay: -13.92 % (STA 0.2114 ns, SPICE 0.2455 ns; bound 5 %)
+  stage kapwr2 path 2 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 i1/A->i1/Y (rise->fall) delay: -13.53 % (STA 0.1811 ns, SPICE 0.2095 ns; bound 5 %)
+  stage chain6 path 2 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 u5/A->u5/Y (rise->fall) delay: -12.46 % (STA 0.1702 ns, SPICE 0.1944 ns; bound 5 %)
+  held-out sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D hold_falling rise_constraint: +10.10 % at slew 0.6287 ns, constrained slew 1.254 ns (bound 5 %)
+  stage kapwr2 path 1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 i1/A->i1/Y (fall->rise) delay: -8.89 % (STA 0.2212 ns, SPICE 0.2428 ns; bound 5 %)
+```
+
+Constraint refinement (two rounds, procedures/constraint.py) brought hold fall from 24.7 %
+to 5.6 % and min_pulse_width from 42.7 % to 7.4 %, but setup_falling fall_constraint still
+misses by 45 % at the centre (related slew 1.254 ns, data slew 0.040 ns): the table says
+0.867 ns, the bisection 0.597 ns. The push-out criterion there switches between two
+mechanisms across the grid cell; more rounds did not converge within the cost budget
+(the latch's constraint refinement alone took 2480 CPU s). Open in the validation issue.
