@@ -8,13 +8,8 @@ from __future__ import annotations
 
 import numpy as np
 
+from ensora.liberty.format import floats
 from ensora.kit import Cell
-
-
-def _floats(value) -> np.ndarray:
-    import re
-
-    return np.array([float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value))])
 
 
 def shipped_table(cell: Cell, pin: str, related: str, timing_type: str, table: str):
@@ -27,9 +22,9 @@ def shipped_table(cell: Cell, pin: str, related: str, timing_type: str, table: s
                     and str(t["timing_type"] or "combinational").strip('"') == timing_type):
                 for g in t.groups:
                     if g.group_name == table:
-                        i1 = _floats(g["index_1"]) * 1e-9
-                        i2 = _floats(g["index_2"]) * 1e-12
-                        vals = _floats(g["values"]).reshape(len(i1), len(i2)) * 1e-9
+                        i1 = np.array(floats(g["index_1"])) * 1e-9
+                        i2 = np.array(floats(g["index_2"])) * 1e-12
+                        vals = np.array(floats(g["values"])).reshape(len(i1), len(i2)) * 1e-9
                         return i1, i2, vals
     return None
 
@@ -75,11 +70,11 @@ def shipped_constraint(cell: Cell, c: dict):
             for g in t.groups:
                 if g.group_name != c["table"]:
                     continue
-                i1 = _floats(g["index_1"]) * 1e-9
-                vals = _floats(g["values"]) * 1e-9
+                i1 = np.array(floats(g["index_1"])) * 1e-9
+                vals = np.array(floats(g["values"])) * 1e-9
                 if not c["index_2"]:
                     return [float(np.interp(x, i1, vals)) for x in c["index_1"]]
-                i2 = _floats(g["index_2"]) * 1e-9
+                i2 = np.array(floats(g["index_2"])) * 1e-9
                 vals = vals.reshape(len(i1), len(i2))
                 return [[bilinear(i1, i2, vals, x, y) for y in c["index_2"]] for x in c["index_1"]]
     return None

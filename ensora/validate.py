@@ -43,10 +43,7 @@ def arc_against_direct(kit: Kit, corner: Corner, cell: Cell, arc: dict, toleranc
         except MeasurementError as exc:
             bad.append(("timing_sense", i, j, arc["timing_sense"], str(exc).splitlines()[0]))
             continue
-        first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
-            if claimed.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
-        direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
-        for table, ref in direct.items():
+        for table, ref in delay.table_values(claimed, r).items():
             value = arc[table][i][j]
             if abs(value - ref) > tolerance * abs(ref):
                 bad.append((table, i, j, value, ref))
@@ -120,10 +117,7 @@ def direct_errors_at(kit: Kit, corner: Corner, cells: dict, results: dict, runne
     rows = []
     for cname, arc, a, pid, s, c, kind in plan:
         r = got[(f"{name} {a.name}", pid)]
-        first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
-            if a.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
-        direct = {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
-        for table, ref in direct.items():
+        for table, ref in delay.table_values(a, r).items():
             if table not in arc:
                 continue
             est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)

@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from ensora import decks, spef
+from ensora.liberty.format import floats
 from ensora.errors import EnsoraError, LibertyError, MeasurementError, SimulationError
 from ensora.files import atomic_write, write_json
 from ensora.kit import Kit, Corner, canonical_name, load_cell, select_corner
@@ -64,10 +65,6 @@ def _log(msg: str) -> None:
 
 
 # --------------------------------------------------------------------------- Liberty
-
-
-def _floats(value) -> list[float]:
-    return [float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value))]
 
 
 def _name(group) -> str:
@@ -107,9 +104,9 @@ def read_liberty(path: Path) -> dict:
                         if table not in groups:
                             continue
                         g = groups[table]
-                        i1 = [x * 1e-9 for x in _floats(g["index_1"])]
-                        i2 = [x * 1e-12 for x in _floats(g["index_2"])]
-                        vals = [x * 1e-9 for x in _floats(g["values"])]
+                        i1 = [x * 1e-9 for x in floats(g["index_1"])]
+                        i2 = [x * 1e-12 for x in floats(g["index_2"])]
+                        vals = [x * 1e-9 for x in floats(g["values"])]
                         if len(vals) != len(i1) * len(i2):
                             raise LibertyError(f"{path}: {cname} {related}->{pname} {table}: "
                                                f"{len(vals)} values for {len(i1)}x{len(i2)} indices")
@@ -123,9 +120,9 @@ def read_liberty(path: Path) -> dict:
                         if table not in groups:
                             continue
                         g = groups[table]
-                        i1 = [x * 1e-9 for x in _floats(g["index_1"])]
-                        i2 = [x * 1e-9 for x in _floats(g["index_2"])] if g["index_2"] is not None else []
-                        vals = [x * 1e-9 for x in _floats(g["values"])]
+                        i1 = [x * 1e-9 for x in floats(g["index_1"])]
+                        i2 = [x * 1e-9 for x in floats(g["index_2"])] if g["index_2"] is not None else []
+                        vals = [x * 1e-9 for x in floats(g["values"])]
                         entry["constraints"].append({
                             "pin": pname, "related_pin": related, "timing_type": ttype, "table": table,
                             "index_1": i1, "index_2": i2,

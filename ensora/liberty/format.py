@@ -5,6 +5,10 @@ Values arrive in SI (s, F, V); the library's units are 1ns and 1pf, as the kit's
 
 from __future__ import annotations
 
+import re
+
+_NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
 TIME_UNIT = 1e-9  # s per Liberty time unit ("1ns")
 CAP_UNIT = 1e-12  # F per Liberty capacitance unit (1, "pf")
 
@@ -61,3 +65,12 @@ def values(rows, unit: float, indent: str) -> str:
     """
     lines = ['"' + ", ".join(num(v / unit) for v in row) + '"' for row in rows]
     return (", \\\n" + indent).join(lines)
+
+
+def floats(value) -> tuple[float, ...]:
+    """The numbers of a Liberty attribute value (index_N, values), as read by liberty-parser.
+
+    >>> floats('["0.01, 0.5", "-1e-3, 2"]')
+    (0.01, 0.5, -0.001, 2.0)
+    """
+    return tuple(float(x) for x in _NUMBER.findall(str(value)))

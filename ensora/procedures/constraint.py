@@ -21,10 +21,10 @@ breakpoints; input ramps are 20-80 % = index. Times in s, capacitances in F.
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 
 from ensora import decks
+from ensora.liberty.format import floats
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
 from ensora.procedures.common import Context, dc_sources, ports, preamble, with_axes
@@ -63,10 +63,6 @@ class Table:
         return f"{self.cell} {self.pin} {self.timing_type} {self.table}"
 
 
-def _floats(value) -> tuple[float, ...]:
-    return tuple(float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value)))
-
-
 def tables(cell: Cell) -> list[Table]:
     """The constraint tables that the kit Liberty lists for `cell` (axes only)."""
     latch = cell.reference.get_groups("latch")
@@ -84,9 +80,9 @@ def tables(cell: Cell) -> list[Table]:
             related = str(t["related_pin"]).strip('"')
             for g in t.groups:
                 if g.group_name in ("rise_constraint", "fall_constraint"):
-                    i2 = _floats(g["index_2"]) if g["index_2"] is not None else ()
+                    i2 = floats(g["index_2"]) if g["index_2"] is not None else ()
                     found.append(Table(cell.name, pname, related, out, data, ttype, g.group_name,
-                                       tuple(x * 1e-9 for x in _floats(g["index_1"])),
+                                       tuple(x * 1e-9 for x in floats(g["index_1"])),
                                        tuple(x * 1e-9 for x in i2)))
     return found
 

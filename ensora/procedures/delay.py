@@ -17,10 +17,10 @@ Slews in s, loads in F, voltages in V.
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 
 from ensora import decks
+from ensora.liberty.format import floats
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
@@ -64,17 +64,6 @@ class Arc:
         return "rise" if self.timing_sense in ("positive_unate", "non_unate") else "fall"
 
 
-def _floats(value) -> tuple[float, ...]:
-    """Numbers of a Liberty index attribute.
-
-    >>> _floats('["0.01, 0.5"]')
-    (0.01, 0.5)
-    """
-    return tuple(float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(value)))
-
-
-
-
 def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list[Arc]:
     """The combinational arcs that the kit Liberty lists for `cell`, with our sensitization."""
     out = []
@@ -86,8 +75,8 @@ def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list
             related = str(t["related_pin"]).strip('"')
             sense = str(t["timing_sense"]).strip('"')
             table = t.groups[0]
-            axes = (tuple(x * time_scale for x in _floats(table["index_1"])),
-                    tuple(x * cap_scale for x in _floats(table["index_2"])))
+            axes = (tuple(x * time_scale for x in floats(table["index_1"])),
+                    tuple(x * cap_scale for x in floats(table["index_2"])))
             if ttype == "rising_edge" and latch and related == str(latch[0]["enable"]).strip('"'):
                 data = str(latch[0]["data_in"]).strip('"')
                 out.append(Arc(cell.name, related, pname, ttype, sense, (), *axes, data=data))
@@ -116,6 +105,19 @@ def grid(arc: Arc, quick: bool) -> list[tuple[int, int]]:
     if quick:
         return [(i, j) for i in (0, n1 // 2, n1 - 1) for j in (0, n2 // 2, n2 - 1)]
     return [(i, j) for i in range(n1) for j in range(n2)]
+
+
+def table_values(arc: Arc, r: dict) -> dict[str, float]:
+    """One point's measurements (delay1/slew1 of the first input edge, delay2/slew2 of the
+    second) as Liberty table names; the output edges follow the arc's timing_sense.
+
+    >>> a = Arc("c", "A", "Y", "combinational", "negative_unate", (), (), ())
+    >>> table_values(a, {"delay1": 1.0, "slew1": 2.0, "delay2": 3.0, "slew2": 4.0})["cell_fall"]
+    1.0
+    """
+    first, second = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")) \
+        if arc.out_edge1 == "rise" else (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"))
+    return {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
 
 
 def pulse_width(slew: float, load: float) -> float:
@@ -214,11 +216,8 @@ def collect(ctx: Context, results: dict) -> dict:
                     raise MeasurementError(
                         f"deck {deck_name(arc)} point {point_id(arc, i, j)}: output not settled within the {pw:.3g} s "
                         f"pulse (delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s); raise R_GUESS or T_INTRINSIC")
-                first = ("cell_rise", "rise_transition") if arc.out_edge1 == "rise" else ("cell_fall", "fall_transition")
-                second = ("cell_fall", "fall_transition") if arc.out_edge1 == "rise" else ("cell_rise", "rise_transition")
-                a, b = si.index(i), lj.index(j)
-                tables[first[0]][a][b], tables[first[1]][a][b] = r["delay1"], r["slew1"]
-                tables[second[0]][a][b], tables[second[1]][a][b] = r["delay2"], r["slew2"]
+                for table, value in table_values(arc, r).items():
+                    tables[table][si.index(i)][lj.index(j)] = value
             cells.setdefault(arc.cell, {"arcs": []})["arcs"].append({
                 "related_pin": arc.related, "pin": arc.output, "timing_type": arc.timing_type,
                 "timing_sense": arc.timing_sense, "when_sides": dict(arc.sides),
