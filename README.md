@@ -13,7 +13,9 @@ make lib    # installs what is missing, then characterizes the six cells into bu
 make test   # installs test needs, runs pytest
 ```
 
-`make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured
+From nothing (no cache) `make lib` took 715 s wall and 4206 ngspice CPU s on 8 cores
+(about 35 minutes on 2 cores); most of it is the latch's constraint bisections and the
+breakpoint refinement. `make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured
 value in SI units with the method that produced it) and `build/report.md` (errors
 against the shipped library, which is a reference only). An interrupted `make lib`
 resumes: finished points are cached by the hash of their deck text in
