@@ -5,7 +5,7 @@ OUT ?= build
 JOBS ?=
 STAMP := build/.installed
 
-.PHONY: install lib test refs bench clean
+.PHONY: install lib test check refs bench clean
 
 $(STAMP): pyproject.toml requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +20,10 @@ lib: $(STAMP)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
+
+# The landing check (CI runs it after the tests): sample, tools, bounds, planted faults.
+check: $(STAMP)
+	$(PYTHON) -m ensora check --out $(OUT)/check $(if $(JOBS),--jobs $(JOBS))
 
 # Copies the reference documents (with their INDEX.md) into docs/references/, by command.
 refs:

@@ -1,4 +1,4 @@
-"""Command line: `ensora corner`, `ensora characterize` and `ensora validate`.
+"""Command line: `ensora corner`, `ensora characterize`, `ensora validate` and `ensora check`.
 
 Every error is an EnsoraError: printed as `ensora: error: ...` with exit status 2.
 """
@@ -66,22 +66,12 @@ def _merge(results: dict, collected: dict) -> None:
             results["cells"].setdefault(key, {}).update(data)
 
 
-def cmd_characterize(args) -> int:
-    kit = Kit.from_env()
-    corner = select_corner(kit, args.corner)
-    netlist = Path(args.netlist) if args.netlist else None
-    if netlist is not None and not netlist.is_file():
-        raise EnsoraError(f"netlist {netlist} does not exist")
-    names = args.cells or list(DEFAULT_CELLS)
-    if netlist is not None:
-        defined = set(read_subckts(netlist))
-        if not defined & {canonical_name(n) for n in names}:
-            raise NetlistError(f"netlist {netlist} defines none of the cells asked for "
-                               f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
-    cells = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
-    ctx = Context(kit, corner, cells, quick=args.quick)
-    runner = Runner(kit, jobs=args.jobs, use_cache=not args.no_cache, verbose=args.verbose,
-                    progress=not args.quiet)
+def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = False, refine: bool = True,
+                       axes: dict | None = None) -> tuple[Context, dict]:
+    """Run every procedure of REGISTRY on `cells` ({full name: Cell}); returns the context and
+    results.json's dict (SI units: s, F, V, Ω). `axes` ({arc or table name: (axis 1, axis 2)},
+    s and F) replaces the kit's breakpoints; `refine` inserts breakpoints (delay, constraint)."""
+    ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}))
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
@@ -95,26 +85,49 @@ def cmd_characterize(args) -> int:
         if proc not in decks_of:
             got = runner.run(proc.build(ctx))
         collected = proc.collect(ctx, got)
-        if not ctx.quick and hasattr(proc, "refine"):
+        if refine and not ctx.quick and hasattr(proc, "refine"):
             proc.refine(ctx, runner, collected)
         _merge(results, collected)
-    stats = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}
-    results["ngspice"] = stats
+    results["ngspice"] = runner.stats.as_dict() | {"wall_total_s": time.monotonic() - t0}
     for c in cells.values():
         entry = results["cells"].setdefault(c.name, {})
         entry["pg_pins"] = {p.name: {"pg_type": p.pg_type, "voltage_V": p.voltage} for p in c.pg_pins.values()}
         entry["unconnected_ports"] = c.unconnected_ports()
-    out = Path(args.out)
+    return ctx, results
+
+
+def write_models(out: Path, ctx: Context, results: dict) -> Path:
+    """results.json, report.md and the Liberty into `out` (each by temp + rename; the
+    Liberty last, so a library on disk always has its results beside it). Returns the Liberty."""
     from ensora.procedures import constraint
 
     comment = ""
     if any(c.get("constraints") for c in results["cells"].values()):
         comment = "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
-    lib = write_library(corner, list(cells.values()), results["cells"], kit.lef, comment=comment)
-    # results first, Liberty last: a library on disk always has its results beside it
+    lib = write_library(ctx.corner, list(ctx.cells.values()), results["cells"], ctx.kit.lef, comment=comment)
     write_json(out / "results.json", results)
-    atomic_write(out / "report.md", _report(ctx, results, stats))
-    path = atomic_write(out / f"ensora_{corner.name}.lib", lib)
+    atomic_write(out / "report.md", _report(ctx, results, results["ngspice"]))
+    return atomic_write(out / f"ensora_{ctx.corner.name}.lib", lib)
+
+
+def cmd_characterize(args) -> int:
+    kit = Kit.from_env()
+    corner = select_corner(kit, args.corner)
+    netlist = Path(args.netlist) if args.netlist else None
+    if netlist is not None and not netlist.is_file():
+        raise EnsoraError(f"netlist {netlist} does not exist")
+    names = args.cells or list(DEFAULT_CELLS)
+    if netlist is not None:
+        defined = set(read_subckts(netlist))
+        if not defined & {canonical_name(n) for n in names}:
+            raise NetlistError(f"netlist {netlist} defines none of the cells asked for "
+                               f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
+    cells = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
+    runner = Runner(kit, jobs=args.jobs, use_cache=not args.no_cache, verbose=args.verbose,
+                    progress=not args.quiet)
+    ctx, results = characterize_cells(kit, corner, cells, runner, quick=args.quick)
+    out = Path(args.out)
+    path = write_models(out, ctx, results)
     print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
     return 0
 
@@ -128,6 +141,12 @@ def cmd_validate(args) -> int:
     if status:
         print(f"ensora validate: bounds exceeded, worst first:\n{summary}", file=sys.stderr)
     return status
+
+
+def cmd_check(args) -> int:
+    from ensora.check import SAMPLE, check
+
+    return check(Path(args.out), args.jobs, Path(args.sample) if args.sample else SAMPLE, args.verbose, args.quiet)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -161,6 +180,13 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("-v", "--verbose", action="store_true", help="print every external command")
     va.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
     va.set_defaults(func=cmd_validate)
+    ck = sub.add_parser("check", help="the landing check: sample characterization, tools, bounds, planted faults")
+    ck.add_argument("--out", required=True, help="folder for the models, faults, decks and report.md")
+    ck.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    ck.add_argument("--sample", help="sample file (default tests/cases/check/sample.toml)")
+    ck.add_argument("-v", "--verbose", action="store_true", help="print every external command")
+    ck.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    ck.set_defaults(func=cmd_check)
     return p
 
 

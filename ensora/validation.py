@@ -71,20 +71,41 @@ def _name(group) -> str:
     return str(group.args[0]).strip('"')
 
 
-def read_liberty(path: Path) -> dict:
-    """Tables of a written Liberty in results.json's shape, SI units (s, F).
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9, "1us": 1e-6}
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
-    {"cells": {cell: {"arcs": [...], "constraints": [...]}}, "directions": {cell: {pin: dir}},
-    "time_ns": 1, "cap_pf": 1}. The file's units must be 1ns and 1pF (what Ensora writes)."""
+
+def liberty_units(lib, path) -> tuple[float, float]:
+    """(seconds per time unit, farads per capacitance unit) from a parsed Liberty's
+    time_unit and capacitive_load_unit; an attribute missing or unknown is a LibertyError.
+
+    >>> from liberty.parser import parse_liberty
+    >>> liberty_units(parse_liberty('library (x) { time_unit : "1ps"; capacitive_load_unit (1, ff); }'), "x")
+    (1e-12, 1e-15)
+    """
+    tu = str(lib["time_unit"]).strip('"').lower() if lib["time_unit"] is not None else None
+    cu = lib["capacitive_load_unit"]
+    if tu not in TIME_UNITS:
+        raise LibertyError(f"{path}: time_unit {tu} is not one of {', '.join(TIME_UNITS)}")
+    if cu is None or str(cu[1]).strip('"').lower() not in CAP_UNITS:
+        raise LibertyError(f"{path}: capacitive_load_unit {cu} is not (number, ff|pf|nf)")
+    return TIME_UNITS[tu], float(cu[0]) * CAP_UNITS[str(cu[1]).strip('"').lower()]
+
+
+def read_liberty(path: Path) -> dict:
+    """Tables and pin capacitances of a written Liberty in results.json's shape, SI units (s, F).
+
+    {"cells": {cell: {"arcs": [...], "constraints": [...], "capacitance": {pin: {rise_capacitance,
+    fall_capacitance, capacitance}}}}, "directions": {cell: {pin: dir}}, "units": (s, F)}.
+    The numbers are scaled by the file's own time_unit and capacitive_load_unit, so a file
+    whose unit is wrong reads as values that are wrong, which the checks then catch."""
     from liberty.parser import parse_liberty
 
     try:
         lib = parse_liberty(Path(path).read_text())
     except Exception as exc:  # lark's own exception types
         raise LibertyError(f"cannot parse {path}: {str(exc).splitlines()[0] if str(exc) else exc}") from exc
-    tu, cu = str(lib["time_unit"]).strip('"'), lib["capacitive_load_unit"]
-    if tu != "1ns" or cu is None or float(cu[0]) != 1 or str(cu[1]).strip('"').lower() != "pf":
-        raise LibertyError(f"{path}: units time {tu}, capacitance {cu}; 1ns and 1pF expected")
+    ts, cs = liberty_units(lib, path)
     cells, dirs = {}, {}
     for cell in lib.get_groups("cell"):
         cname = _name(cell)
@@ -93,6 +114,10 @@ def read_liberty(path: Path) -> dict:
         for pin in cell.get_groups("pin"):
             pname = _name(pin)
             dirs[cname][pname] = str(pin["direction"]).strip('"')
+            if pin["rise_capacitance"] is not None or pin["capacitance"] is not None:
+                entry.setdefault("capacitance", {})[pname] = {
+                    k: float(pin[k]) * cs for k in ("capacitance", "rise_capacitance", "fall_capacitance")
+                    if pin[k] is not None}
             for t in pin.get_groups("timing"):
                 ttype = str(t["timing_type"] or "combinational").strip('"')
                 related = str(t["related_pin"]).strip('"')
@@ -104,9 +129,9 @@ def read_liberty(path: Path) -> dict:
                         if table not in groups:
                             continue
                         g = groups[table]
-                        i1 = [x * 1e-9 for x in floats(g["index_1"])]
-                        i2 = [x * 1e-12 for x in floats(g["index_2"])]
-                        vals = [x * 1e-9 for x in floats(g["values"])]
+                        i1 = [x * ts for x in floats(g["index_1"])]
+                        i2 = [x * cs for x in floats(g["index_2"])]
+                        vals = [x * ts for x in floats(g["values"])]
                         if len(vals) != len(i1) * len(i2):
                             raise LibertyError(f"{path}: {cname} {related}->{pname} {table}: "
                                                f"{len(vals)} values for {len(i1)}x{len(i2)} indices")
@@ -120,14 +145,14 @@ def read_liberty(path: Path) -> dict:
                         if table not in groups:
                             continue
                         g = groups[table]
-                        i1 = [x * 1e-9 for x in floats(g["index_1"])]
-                        i2 = [x * 1e-9 for x in floats(g["index_2"])] if g["index_2"] is not None else []
-                        vals = [x * 1e-9 for x in floats(g["values"])]
+                        i1 = [x * ts for x in floats(g["index_1"])]
+                        i2 = [x * ts for x in floats(g["index_2"])] if g["index_2"] is not None else []
+                        vals = [x * ts for x in floats(g["values"])]
                         entry["constraints"].append({
                             "pin": pname, "related_pin": related, "timing_type": ttype, "table": table,
                             "index_1": i1, "index_2": i2,
                             "values": [vals[a * len(i2):(a + 1) * len(i2)] for a in range(len(i1))] if i2 else vals})
-    return {"cells": cells, "directions": dirs, "library": _name(lib)}
+    return {"cells": cells, "directions": dirs, "library": _name(lib), "units": (ts, cs)}
 
 
 # --------------------------------------------------------------------------- held-out points

@@ -1,0 +1,518 @@
+"""`ensora check`: the landing check, with planted faults.
+
+From nothing but the repository and the kit, on the fixed sample of
+tests/cases/check/sample.toml (every cell, every arc type, the KAPWR supply):
+
+1. Characterize the sample afresh (every procedure, the sample's breakpoints, refined
+   as `ensora characterize` refines them) and write the models into OUT/models: Liberty, results.json, report.md;
+   then SPEF and SDF for the path designs (OUT/paths).
+2. Tools: OpenSTA reads the Liberty, every SPEF and SDF with no warning and no error;
+   Yosys maps tests/cases/small.v onto the Liberty.
+3. Values against independent references, each with its bound:
+   - held-out points (grid-cell centres and seeded random points, never run by the fit):
+     the Liberty read back from its file (its own units) against direct ngspice runs,
+     worst <= HELDOUT_BOUND; constraint tables at their centres, worst <= CONSTRAINT_BOUND;
+   - timing_sense as a value: the output's swing (V) when the related pin rises, against
+     the claimed sense's +VDD / -VDD, within SENSE_BOUND x VDD;
+   - pin capacitance: the Liberty's rise/fall_capacitance against a delay-matching run on
+     the netlist under test, within CAP_BOUND; and against the charge method, CHARGE_BOUND;
+   - models that no tool reads, played back in ngspice against the transistor netlists:
+     each cell's and device's R at h = 5 (PLAYBACK_BOUND), the devices' C_g per µm
+     predicting the input capacitance of another inverter (CG_BOUND);
+   - whole paths: STA's arrival against ngspice on write_path_spice decks, worst <= PATH_BOUND;
+   - the shipped library: median |error| over every table point <= SHIPPED_MEDIAN_BOUND.
+4. Planted faults, each in a copy of the fresh models or netlist, each caught as a value
+   outside its tolerance: rise/fall swapped on an arc, time_unit off by 1000, a wrong
+   timing_sense, one input transistor of lpflow_isobufsrc_4 at twice its length. One line
+   per fault: `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`.
+
+Exit status 0 when the clean sample holds every bound and every fault is caught; 1 otherwise.
+Times in s, capacitances in F, voltages in V inside; the report prints ns, fF, V.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import statistics
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ensora import decks
+from ensora.errors import EnsoraError, LibertyError
+from ensora.files import atomic_write, write_json
+from ensora.kit import Kit, canonical_name, load_cell, select_corner
+from ensora.ngspice import Deck, Point, Runner
+from ensora.procedures import capacitance, constraint, delay
+from ensora.procedures.common import Context
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = ROOT / "tests" / "cases" / "check" / "sample.toml"
+SMALL_DESIGN = ROOT / "tests" / "cases" / "small.v"
+
+HELDOUT_BOUND = 0.05  # worst |error| of any table at points the fit never saw (the issue's bound)
+CONSTRAINT_BOUND = 0.05  # worst |error| of a constraint table at its centres, rel. to max(|d|, 100 ps)
+PATH_BOUND = 0.10  # worst |error| of a path's arrival
+SHIPPED_MEDIAN_BOUND = 0.25  # median |error| against the kit's shipped timing tables (pre-layout netlists)
+SENSE_BOUND = 0.10  # |swing / VDD - claimed sign| (claimed +1 or -1)
+CAP_BOUND = 0.05  # Liberty pin capacitance against delay matching on the netlist under test
+CHARGE_BOUND = 0.05  # ... against the charge method (0->50 % / 100->50 %; full library: worst 2.2 %)
+PLAYBACK_BOUND = 0.05  # R at h = 5 predicted from the h = 3/4 fit (docs/resistance.md: worst -4.1 %)
+CG_BOUND = 0.05  # device C_g per µm predicting the chain inverter's C_in (full library: -2.4 %)
+
+
+def _log(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
+# --------------------------------------------------------------------------- sample
+
+
+@dataclass
+class Sample:
+    """The check's sample: cells, windows (positions into the kit axes) and explicit
+    constraint axes (s), path designs, and the length fault's cell and pin."""
+
+    path: Path
+    cells: list[str]
+    delay_1: tuple[int, int]
+    delay_2: tuple[int, int]
+    cons_1: tuple[float, ...]
+    cons_2: tuple[float, ...]
+    designs: Path
+    length_cell: str
+    length_pin: str
+
+
+def read_sample(path: Path = SAMPLE) -> Sample:
+    """Read the sample file; a missing key or bad value is an EnsoraError naming the file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return Sample(Path(path), list(data["cells"]), tuple(data["delay"]["index_1"]),
+                      tuple(data["delay"]["index_2"]),
+                      tuple(x * 1e-9 for x in data["constraint"]["index_1"]),
+                      tuple(x * 1e-9 for x in data["constraint"]["index_2"]),
+                      (Path(path).parent / data["paths"]["designs"]).resolve(),
+                      data["faults"]["length_cell"], data["faults"]["length_pin"])
+    except FileNotFoundError as exc:
+        raise EnsoraError(f"check sample {path} does not exist") from exc
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
+        raise EnsoraError(f"check sample {path}: {type(exc).__name__}: {exc}") from exc
+
+
+def sample_axes(cells: dict, sample: Sample) -> dict:
+    """{arc or table name: (axis 1, axis 2)} (s, F / s) for Context.axes: each delay arc's
+    kit axes cut to the sample's window, each constraint table on the sample's axes."""
+    axes = {}
+    (a1, b1), (a2, b2) = sample.delay_1, sample.delay_2
+    for cell in cells.values():
+        for arc in delay.arcs(cell):
+            if b1 >= len(arc.slews) or b2 >= len(arc.loads) or a1 > b1 or a2 > b2:
+                raise EnsoraError(f"{sample.path}: window {sample.delay_1} x {sample.delay_2} does not fit "
+                                  f"{arc.name}'s {len(arc.slews)}x{len(arc.loads)} axes")
+            axes[arc.name] = (arc.slews[a1:b1 + 1], arc.loads[a2:b2 + 1])
+        for t in constraint.tables(cell):
+            axes[t.name] = (sample.cons_1, sample.cons_2 if t.index_2 else ())
+    return axes
+
+
+# --------------------------------------------------------------------------- value checks
+
+
+SENSE_SLEW = 0.1e-9  # s, 20-80 % of the related pin's rise in the sense check
+SENSE_LOAD = 5e-15  # F on the output
+
+
+def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
+    """timing_sense as a value for every combinational arc in `lib` (read_liberty's dict):
+    the output swing (V) when the related pin rises, against +VDD (positive_unate) or -VDD
+    (negative_unate). Edge (rising_edge, non_unate) arcs are not checked this way."""
+    vdd = ctx.corner.voltage
+    plan, deck_list = [], []
+    for cname, cell in ctx.cells.items():
+        by_out: dict[str, list] = {}
+        for arc in lib["cells"].get(cname, {}).get("arcs", []):
+            if arc["timing_type"] != "combinational":
+                continue
+            found = [a for a in delay.arcs(cell) if (a.related, a.output, a.timing_type) ==
+                     (arc["related_pin"], arc["pin"], "combinational")]
+            if not found:
+                raise EnsoraError(f"{cname}: the kit has no arc {arc['related_pin']}->{arc['pin']}")
+            a = found[0]
+            tramp = SENSE_SLEW / 0.6
+            pw = delay.pulse_width(SENSE_SLEW, SENSE_LOAD)
+            holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in a.sides)
+            pid = f"sense_{a.related}"
+            text = decks.render("chk_sense_point.sp", id=pid, inp=a.related, out=a.output, load=SENSE_LOAD,
+                                holds=holds or "* (none)", v0=0.0, v1=vdd, td=delay.TD, tramp=tramp, pw=pw,
+                                tstep=1e-11, tstop=delay.TD + tramp + pw, tmax=2e-11,
+                                t_before=0.5 * delay.TD, t_after=delay.TD + tramp + 0.9 * pw)
+            by_out.setdefault(delay.deck_name(a), (delay.circuit(ctx, a), []))[1].append(
+                Point(pid, text, ("v_before", "v_after")))
+            plan.append((cname, arc, delay.deck_name(a), pid))
+        deck_list += [Deck(f"sense {n}", c, tuple(p)) for n, (c, p) in by_out.items()]
+    got = runner.run(deck_list)
+    rows = []
+    for cname, arc, dname, pid in plan:
+        r = got[(f"sense {dname}", pid)]
+        swing = r["v_after"] - r["v_before"]
+        claimed = {"positive_unate": 1.0, "negative_unate": -1.0}.get(arc["timing_sense"])
+        if claimed is None:
+            raise LibertyError(f"{cname} {arc['related_pin']}->{arc['pin']}: combinational arc with "
+                               f"timing_sense {arc['timing_sense']}")
+        rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "claimed": arc["timing_sense"],
+                     "swing": swing, "reference": claimed * vdd, "error": swing / vdd - claimed})
+    return rows
+
+
+def cap_rows(lib: dict, measured: dict, what: str) -> list[dict]:
+    """The Liberty's rise/fall_capacitance against `measured` ({cell: {pin: {rise, fall}}} F)."""
+    rows = []
+    for cname, pins in measured.items():
+        for pin, m in pins.items():
+            got = lib["cells"].get(cname, {}).get("capacitance", {}).get(pin)
+            if got is None:
+                raise LibertyError(f"the Liberty has no capacitance for {cname} pin {pin}")
+            for edge in ("rise", "fall"):
+                value = got[f"{edge}_capacitance"]
+                rows.append({"cell": cname, "pin": pin, "edge": edge, "what": what, "liberty": value,
+                             "reference": m[edge], "error": (value - m[edge]) / m[edge]})
+    return rows
+
+
+def measured_caps(results: dict) -> tuple[dict, dict]:
+    """From results.json: delay-matched and charge (half-swing window) capacitances (F),
+    {cell: {pin: {rise, fall}}} each."""
+    match, charge = {}, {}
+    for cname, c in results["cells"].items():
+        for pin, v in c.get("capacitance", {}).items():
+            match.setdefault(cname, {})[pin] = {"rise": v["rise_capacitance"], "fall": v["fall_capacitance"]}
+            charge.setdefault(cname, {})[pin] = {"rise": v["charge"]["rise"], "fall": v["charge"]["fall"]}
+    return match, charge
+
+
+def playback_rows(results: dict) -> list[dict]:
+    """Models no tool reads, played back in ngspice (figures from results.json): R at
+    h = 5 per cell and device (PLAYBACK_BOUND), devices' C_g per µm predicting the chain
+    inverter's delay-matched C_in (CG_BOUND)."""
+    rows = []
+    for cname, c in results["cells"].items():
+        pb = c.get("resistance", {}).get("playback", {})
+        for edge, v in pb.items():
+            h5 = v["h=5"]
+            rows.append({"what": f"R ({edge}) h=5", "cell": cname, "value": h5["predicted"],
+                         "reference": h5["simulated"], "error": h5["error"], "bound": PLAYBACK_BOUND})
+    for model, d in results.get("devices", {}).items():
+        pb = d.get("playback")
+        if pb and "h=5" in pb:
+            rows.append({"what": "R h=5", "cell": model, "value": pb["h=5"]["predicted"],
+                         "reference": pb["h=5"]["simulated"], "error": pb["h=5"]["error"],
+                         "bound": PLAYBACK_BOUND})
+        if "c_in_from_devices_cg" in d:
+            edge = "fall" if d.get("r_method", "").startswith("R_n") else "rise"
+            ref = d[f"c_in_{edge}"]
+            rows.append({"what": f"C_in from C_g/µm ({edge})", "cell": model, "value": d["c_in_from_devices_cg"],
+                         "reference": ref, "error": d["c_in_from_devices_cg"] / ref - 1, "bound": CG_BOUND})
+    return rows
+
+
+# --------------------------------------------------------------------------- planted faults
+
+
+def _group_span(text: str, start: int) -> int:
+    """Index just past the `}` that closes the first `{` at or after `start`."""
+    depth, k = 0, text.index("{", start)
+    while True:
+        ch = text[k]
+        depth += ch == "{"
+        depth -= ch == "}"
+        k += 1
+        if depth == 0:
+            return k
+
+
+def timing_span(text: str, cell: str, pin: str, related: str) -> tuple[int, int]:
+    """(start, end) of the timing group of `cell`'s pin `pin` with related_pin `related`."""
+    m = re.search(rf'cell \("{re.escape(cell)}"\)', text)
+    if not m:
+        raise LibertyError(f"no cell {cell} in the Liberty")
+    cend = _group_span(text, m.start())
+    p = re.compile(rf'pin \("{re.escape(pin)}"\)').search(text, m.start(), cend)
+    if not p:
+        raise LibertyError(f"no pin {pin} in cell {cell}")
+    pend = _group_span(text, p.start())
+    for t in re.compile(r"timing \(\) \{").finditer(text, p.start(), pend):
+        tend = _group_span(text, t.start())
+        if re.search(rf'related_pin : "{re.escape(related)}";', text[t.start():tend]):
+            return t.start(), tend
+    raise LibertyError(f"no timing group {related}->{pin} in cell {cell}")
+
+
+def plant_swap(text: str, cell: str, pin: str, related: str) -> str:
+    """The Liberty with cell_rise <-> cell_fall and rise <-> fall_transition swapped on one arc."""
+    a, b = timing_span(text, cell, pin, related)
+    body = text[a:b]
+    for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        body = body.replace(f"{x} (", "@@TMP (").replace(f"{y} (", f"{x} (").replace("@@TMP (", f"{y} (")
+    return text[:a] + body + text[b:]
+
+
+def plant_unit(text: str) -> str:
+    """The Liberty with time_unit 1ps instead of 1ns, every number unchanged."""
+    new, n = re.subn(r'time_unit : "1ns";', 'time_unit : "1ps";', text, count=1)
+    if n != 1:
+        raise LibertyError('the Liberty has no time_unit : "1ns"')
+    return new
+
+
+def plant_sense(text: str, cell: str, pin: str, related: str) -> str:
+    """The Liberty with one arc's timing_sense flipped (positive <-> negative_unate)."""
+    a, b = timing_span(text, cell, pin, related)
+    body = text[a:b]
+    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    m = re.search(r'timing_sense : "(\w+)";', body)
+    if not m or m.group(1) not in flip:
+        raise LibertyError(f"{cell} {related}->{pin}: no unate timing_sense to flip")
+    body = body[:m.start()] + f'timing_sense : "{flip[m.group(1)]}";' + body[m.end():]
+    return text[:a] + body + text[b:]
+
+
+def plant_length(subckt_text: str, pin: str) -> tuple[str, str]:
+    """The subckt with the first transistor whose gate is `pin` at twice its length;
+    returns (text, the changed instance's name). Instances: Xn d g s b model w= l=."""
+    lines = subckt_text.splitlines()
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and len(tok) > 5 and tok[2] == pin:
+            m = re.search(r"\bl=([0-9.eE+-]+)(u?)", line)
+            if not m:
+                continue
+            doubled = f"l={2 * float(m.group(1)):g}{m.group(2)}"
+            lines[k] = line[:m.start()] + doubled + line[m.end():]
+            return "\n".join(lines) + "\n", tok[0]
+    raise EnsoraError(f"no transistor with its gate on {pin} and an l= parameter")
+
+
+# --------------------------------------------------------------------------- the check
+
+
+def _worst(rows: list[dict], key: str = "error") -> dict:
+    return max(rows, key=lambda r: abs(r[key]))
+
+
+def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
+          quiet: bool = False) -> int:
+    """Run the landing check into `out`; returns the exit status (0 pass, 1 fail)."""
+    from ensora.cli import characterize_cells, write_models
+    from ensora.sta import read_liberty_log
+    from ensora.validate import direct_errors_at
+    from ensora.validation import (constraint_errors, heldout_points, read_liberty, run_design,
+                                   shipped_errors)
+    from ensora.yosys import map_design
+
+    t0 = time.monotonic()
+    cores = os.cpu_count() or 1
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    sample = read_sample(sample_path)
+    kit = Kit.from_env()
+    corner = select_corner(kit, "lowest")
+    cells = {canonical_name(n): load_cell(kit, corner, n) for n in sample.cells}
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
+    fails: list[str] = []
+    L: list[str] = []
+
+    # ---- 1. models afresh
+    _log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
+    ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample))
+    models = out / "models"
+    lib_path = write_models(models, ctx, results)
+    text = lib_path.read_text()
+    lib = read_liberty(lib_path)
+
+    # ---- 2. tools
+    _log("[ensora] check: OpenSTA and Yosys read the models")
+    sta_log = read_liberty_log([lib_path], verbose=verbose)
+    tool_lines = [f"OpenSTA read_liberty {lib_path.name}: "
+                  f"{len(re.findall(r'Warning|Error', sta_log))} warnings/errors"]
+    if re.search(r"\b(Warning|Error)\b", sta_log):
+        fails.append(f"OpenSTA warns reading {lib_path}: {sta_log.strip().splitlines()[:3]}")
+    counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose)
+    foreign = [c for c in counts if c not in cells and not c.startswith("$")]
+    tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
+    if not counts or foreign:
+        fails.append(f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}")
+    designs = sorted(sample.designs.glob("*.v"))
+    if not designs:
+        raise EnsoraError(f"{sample.path}: no Verilog design in {sample.designs}")
+    runs = []
+    for v in designs:
+        _log(f"[ensora] check: paths of {v.name}")
+        runs.append(run_design(kit, corner, cells, lib_path, lib, v, out, runner, verbose))
+    for d in runs:
+        tool_lines.append(f"{d['design']}: SPEF and SDF read by OpenSTA, SDF annotated "
+                          f"{d['sdf_annotated'][1] if d['sdf_annotated'] else '?'} of "
+                          f"{d['sdf_annotated'][0] if d['sdf_annotated'] else '?'} arcs, "
+                          f"{len(d['warnings'])} warnings/errors")
+        if d["warnings"] or not d["sdf_annotated"]:
+            fails.append(f"{d['design']}: OpenSTA warnings {d['warnings'][:3]} or SDF not annotated")
+
+    # ---- 3. values
+    _log("[ensora] check: held-out points, senses, constraints")
+    points = lambda _c, arc: heldout_points(arc, 0)  # noqa: E731
+    held = direct_errors_at(kit, corner, cells, lib, runner, points, name="check")
+    cons = constraint_errors(kit, corner, cells, lib, runner, 0)
+    senses = sense_rows(ctx, lib, runner)
+    match, charge = measured_caps(results)
+    caps = cap_rows(lib, match, "delay matching") + cap_rows(lib, charge, "charge 0->50 %")
+    plays = playback_rows(results)
+    paths = [r for d in runs for r in d["paths"]]
+    shipped = shipped_errors(cells, lib)
+    timing_ship = [abs(e) for t, es in shipped.items() if t != "constraints" for e in es]
+    ship_median = statistics.median(timing_ship)
+
+    checks = []  # (name, worst row description, worst value, bound, ok)
+
+    def add(name: str, rows: list[dict], bound: float, describe) -> None:
+        if not rows:
+            raise EnsoraError(f"check {name}: no rows (the sample touches nothing?)")
+        w = _worst(rows)
+        ok = abs(w["error"]) <= bound
+        checks.append((name, len(rows), describe(w), w["error"], bound, ok))
+        if not ok:
+            fails.append(f"{name}: {describe(w)} {100 * w['error']:+.2f} % (bound {100 * bound:g} %)")
+
+    add("held-out delay tables", held, HELDOUT_BOUND,
+        lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, {w['load'] * 1e15:.4g} fF: "
+                  f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
+    add("held-out constraints", cons, CONSTRAINT_BOUND,
+        lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
+                  f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
+    add("timing_sense (swing / VDD)", senses, SENSE_BOUND,
+        lambda w: f"{w['cell']} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
+    add("pin capacitance vs delay matching", [r for r in caps if r["what"] == "delay matching"], CAP_BOUND,
+        lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
+    add("pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"], CHARGE_BOUND,
+        lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
+    for bound in sorted({r["bound"] for r in plays}):
+        add(f"play-back (bound {100 * bound:g} %)", [r for r in plays if r["bound"] == bound], bound,
+            lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")
+    add("path arrivals", paths, PATH_BOUND,
+        lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
+                  f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
+    ship_ok = ship_median <= SHIPPED_MEDIAN_BOUND
+    checks.append(("median vs shipped timing tables", len(timing_ship), "all table points of the sample",
+                   ship_median, SHIPPED_MEDIAN_BOUND, ship_ok))
+    if not ship_ok:
+        fails.append(f"median |error| against the shipped tables {100 * ship_median:.1f} % "
+                     f"(bound {100 * SHIPPED_MEDIAN_BOUND:g} %)")
+
+    # ---- 4. planted faults
+    _log("[ensora] check: planted faults")
+    fdir = out / "faults"
+    fdir.mkdir(exist_ok=True)
+    faults = []  # (name, caught, line)
+
+    def caught_by(name: str, rows: list[dict], bound: float, describe) -> None:
+        bad = [r for r in rows if abs(r["error"]) > bound]
+        if bad:
+            w = _worst(bad)
+            line = f"fault {name}: caught ({describe(w)}, tolerance {100 * bound:g} %)"
+        else:
+            w = _worst(rows)
+            line = f"fault {name}: NOT caught (worst {describe(w)}, tolerance {100 * bound:g} %)"
+        faults.append((name, bool(bad), line))
+        print(line, flush=True)
+
+    delay_desc = (lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['arc']} {w['table']} at "
+                            f"{w['slew'] * 1e9:.4g} ns, {w['load'] * 1e15:.4g} fF, "
+                            f"{w['liberty'] * 1e9:.4g} ns vs {w['direct'] * 1e9:.4g} ns")
+    # 1: rise and fall swapped on the arc where they differ most at its window's centre
+    diffs = []
+    for cname, c in lib["cells"].items():
+        for arc in c["arcs"]:
+            if "cell_rise" in arc and "cell_fall" in arc:
+                r, f = arc["cell_rise"][1][1], arc["cell_fall"][1][1]
+                diffs.append((abs(r - f) / min(r, f), cname, arc))
+    diff, cname, arc = max(diffs, key=lambda d: d[0])
+    if diff <= HELDOUT_BOUND:
+        raise EnsoraError(f"no arc whose rise and fall differ by more than {100 * HELDOUT_BOUND:g} %")
+    swapped = atomic_write(fdir / "swap.lib", plant_swap(text, cname, arc["pin"], arc["related_pin"]))
+    lib_f = read_liberty(swapped)
+    rows = direct_errors_at(kit, corner, cells, {"cells": {cname: lib_f["cells"][cname]}}, runner, points,
+                            name="check")
+    caught_by("rise_fall_swapped", [r for r in rows if r["arc"] == f"{arc['related_pin']}->{arc['pin']}"],
+              HELDOUT_BOUND, delay_desc)
+    # 2: time_unit 1ps with every number unchanged
+    lib_f = read_liberty(atomic_write(fdir / "unit.lib", plant_unit(text)))
+    rows = direct_errors_at(kit, corner, cells, lib_f, runner, points, name="check")
+    caught_by("time_unit_x1000", rows, HELDOUT_BOUND, delay_desc)
+    # 3: a wrong timing_sense (a negative_unate arc where there is one)
+    unate = [(cn, a) for cn, c in lib["cells"].items() for a in c["arcs"] if a["timing_type"] == "combinational"]
+    cn, a = next(((cn, a) for cn, a in unate if a["timing_sense"] == "negative_unate"), unate[0])
+    lib_f = read_liberty(atomic_write(fdir / "sense.lib", plant_sense(text, cn, a["pin"], a["related_pin"])))
+    rows = sense_rows(ctx, {"cells": {cn: lib_f["cells"][cn]}}, runner)
+    caught_by("timing_sense", rows, SENSE_BOUND,
+              lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['arc']} {w['claimed']}, "
+                        f"swing {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
+    # 4: one input transistor of the length cell at twice its length: re-measure its pin
+    lcell = cells[canonical_name(sample.length_cell)]
+    ftext, inst = plant_length(lcell.subckt.text, sample.length_pin)
+    netlist = atomic_write(fdir / "length.spice", f"* {lcell.name} with {inst} at twice its length "
+                                                  f"(planted by ensora check)\n" + ftext)
+    fcell = load_cell(kit, corner, lcell.name, netlist)
+    fctx = Context(kit, corner, {fcell.name: fcell})
+    want = {capacitance.deck_name(fcell.name, sample.length_pin, e) for e in capacitance.EDGES}
+    fdecks = [d for d in capacitance.cell_decks(fctx) if d.name in want]
+    got = runner.run(fdecks)
+    fmeas = {fcell.name: {sample.length_pin: {e: capacitance.match_result(
+        got[(capacitance.deck_name(fcell.name, sample.length_pin, e), capacitance.POINT)])["capacitance"]
+        for e in capacitance.EDGES}}}
+    length_rows = cap_rows(lib, fmeas, f"delay matching on {netlist.name}")
+    caught_by("transistor_length_x2", length_rows, CAP_BOUND,
+              lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} pin {w['pin']} {w['edge']}_capacitance "
+                        f"{w['liberty'] * 1e15:.4f} fF (Liberty) vs {w['reference'] * 1e15:.4f} fF measured "
+                        f"with {inst} at 2 L")
+    fails += [f"fault {n} not caught" for n, ok, _ in faults if not ok]
+
+    # ---- report
+    wall = time.monotonic() - t0
+    st = runner.stats.as_dict()
+    L += [f"# Ensora landing check at {corner.name}", "",
+          f"Sample `{sample.path.relative_to(ROOT) if sample.path.is_relative_to(ROOT) else sample.path}`: "
+          f"{len(cells)} cells, delay windows index_1 {sample.delay_1}, index_2 {sample.delay_2} of the kit "
+          f"axes, constraint axes {[x * 1e9 for x in sample.cons_1]} x {[x * 1e9 for x in sample.cons_2]} ns. "
+          f"Models written afresh in `{models}`.", "",
+          "## Result", "", "PASS" if not fails else f"FAIL ({len(fails)}):", ""]
+    L += [f"- {f}" for f in fails]
+    L += ["", "## Tools", ""] + [f"- {t}" for t in tool_lines]
+    L += ["", "## Values against references", "",
+          "| check | n | worst at | worst | bound | ok |", "|---|---|---|---|---|---|"]
+    for name, n, desc, err, bound, ok in checks:
+        L.append(f"| {name} | {n} | {desc} | {100 * err:+.2f} % | {100 * bound:g} % | {'yes' if ok else 'NO'} |")
+    L += ["", "Median against shipped is over "
+          f"cell_rise/cell_fall/rise_transition/fall_transition points (pre-layout netlists; "
+          f"docs/timing.md).", "", "## Planted faults", ""]
+    L += [f"- `{line}`" for _, _, line in faults]
+    L += ["", "The transistor-length fault, every row:", "",
+          "| cell | pin | edge | Liberty (fF) | measured on the faulty netlist (fF) | error | tolerance | result |",
+          "|---|---|---|---|---|---|---|---|"]
+    for r in length_rows:
+        L.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['pin']} | {r['edge']} | "
+                 f"{r['liberty'] * 1e15:.4f} | {r['reference'] * 1e15:.4f} | {100 * r['error']:+.2f} % | "
+                 f"{100 * CAP_BOUND:g} % | {'FAILS (fault caught)' if abs(r['error']) > CAP_BOUND else 'passes'} |")
+    L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} "
+          f"from cache, {st['cpu_s']:.0f} CPU s. Check took {wall:.0f} s wall on {cores} cores.", ""]
+    atomic_write(out / "report.md", "\n".join(L))
+    write_json(out / "check.json", {"fails": fails, "checks": checks, "faults": faults, "wall_s": wall,
+                                    "cores": cores, "ngspice": st, "heldout": held, "constraints": cons,
+                                    "senses": senses, "caps": caps, "playback": plays, "paths": paths,
+                                    "shipped_median": ship_median, "length_fault": length_rows})
+    print(f"ensora check: {'PASS' if not fails else 'FAIL'} in {wall:.0f} s on {cores} cores "
+          f"({st['cpu_s']:.0f} CPU s of ngspice); report {out / 'report.md'}", flush=True)
+    for f in fails:
+        print(f"  {f}", file=sys.stderr)
+    return 1 if fails else 0

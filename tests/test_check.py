@@ -1,0 +1,90 @@
+"""ensora/check.py without a simulator: the sample file, the windows, and the planted
+faults as Liberty and netlist edits, each read back as values (tests/cases/check/)."""
+
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases" / "check"
+TWO = CASES / "two_arcs.lib"
+
+
+def test_sample_touches_every_cell_and_kapwr():
+    from ensora.check import read_sample
+    from ensora.kit import DEFAULT_CELLS
+
+    s = read_sample()
+    assert sorted(s.cells) == sorted(c.replace("sky130_fd_sc_hd__", "") for c in DEFAULT_CELLS), (
+        f"the sample must touch every cell: {s.cells}")
+    assert any("kapwr" in c for c in s.cells), "the sample must touch the KAPWR cells"
+    assert s.designs.is_dir() and list(s.designs.glob("*.v")), f"no designs in {s.designs}"
+
+
+def test_bad_sample_names_the_file(tmp_path):
+    from ensora.check import read_sample
+    from ensora.errors import EnsoraError
+
+    bad = tmp_path / "s.toml"
+    bad.write_text('cells = ["inv_1"]\n')
+    with pytest.raises(EnsoraError, match=r"s\.toml.*KeyError"):
+        read_sample(bad)
+
+
+def test_windows_cut_the_kit_axes(kit, corner):
+    from ensora.check import read_sample, sample_axes
+    from ensora.kit import load_cell
+
+    cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
+    axes = sample_axes({cell.name: cell}, read_sample())
+    slews, loads = axes[f"{cell.name} A->Y"]
+    assert [round(x * 1e9, 4) for x in slews] == [0.0794, 0.2236, 0.63], f"slew window: {slews}"
+    assert len(loads) == 3 and loads[0] == pytest.approx(3.94e-15, rel=0.01), f"load window: {loads}"
+
+
+def test_units_scale_the_values(tmp_path):
+    from ensora.check import plant_unit
+    from ensora.validation import read_liberty
+
+    clean = read_liberty(TWO)
+    arc = clean["cells"]["cellA"]["arcs"][0]
+    assert arc["cell_rise"][1][0] == pytest.approx(3e-9, rel=1e-12), arc["cell_rise"]
+    assert clean["cells"]["cellA"]["capacitance"]["A"]["rise_capacitance"] == pytest.approx(1.4e-15, rel=1e-12)
+    f = tmp_path / "unit.lib"
+    f.write_text(plant_unit(TWO.read_text()))
+    fault = read_liberty(f)["cells"]["cellA"]["arcs"][0]
+    assert fault["cell_rise"][1][0] == pytest.approx(3e-12, rel=1e-12), (
+        f"time_unit 1ps must read 3 as 3 ps, got {fault['cell_rise'][1][0]} s")
+
+
+def test_unknown_unit_is_an_error(tmp_path):
+    from ensora.errors import LibertyError
+    from ensora.validation import read_liberty
+
+    f = tmp_path / "u.lib"
+    f.write_text(TWO.read_text().replace('"1ns"', '"1fortnight"'))
+    with pytest.raises(LibertyError, match="u.lib: time_unit 1fortnight"):
+        read_liberty(f)
+
+
+def test_swap_and_sense_edit_one_arc_only(tmp_path):
+    from ensora.check import plant_sense, plant_swap
+    from ensora.validation import read_liberty
+
+    f = tmp_path / "f.lib"
+    f.write_text(plant_sense(plant_swap(TWO.read_text(), "cellA", "X", "A"), "cellA", "X", "A"))
+    arc = read_liberty(f)["cells"]["cellA"]["arcs"][0]
+    assert arc["cell_rise"][0][0] == pytest.approx(5e-9, rel=1e-12), f"cell_rise not swapped: {arc['cell_rise']}"
+    assert arc["cell_fall"][0][0] == pytest.approx(1e-9, rel=1e-12), f"cell_fall not swapped: {arc['cell_fall']}"
+    assert arc["timing_sense"] == "negative_unate", arc["timing_sense"]
+
+
+def test_length_fault_doubles_one_gate_length():
+    from ensora.check import plant_length
+
+    text = (".subckt c A Y VGND VPWR\n"
+            "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+            "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends c\n")
+    out, inst = plant_length(text, "A")
+    assert inst == "X0", inst
+    assert "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=300000u" in out, out
+    assert "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in out, out

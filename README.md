@@ -35,6 +35,7 @@ python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--netli
 
 ```sh
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
+python -m ensora check --out build/check [--jobs N] [--sample FILE]
 ```
 
 `validate` checks a written Liberty against direct ngspice runs (held-out points
@@ -100,6 +101,28 @@ default OpenMP threading used more CPU for the same wall time here.
 `make test` runs pytest with doctests (about 3 minutes on 8 cores, no cache). Tests that need ngspice, sta or yosys carry
 the markers `ngspice`, `sta`, `yosys` and are skipped where the tool is missing
 (CI checks that all three are on PATH before it starts).
+
+## The landing check
+
+```sh
+make check    # = python -m ensora check --out build/check
+```
+
+CI (`.ci/run`) runs it after `make test`. From nothing it characterizes the fixed sample of
+`tests/cases/check/sample.toml` (all six cells, every arc type, the KAPWR supply; delay
+tables on the middle 3x3 of the kit's breakpoints, refined; constraints on 2x2 axes),
+writes Liberty, results.json, SPEF and SDF into build/check, has OpenSTA read every one
+with no warning and Yosys map `tests/cases/small.v`, plays back the models no tool reads
+(R at h = 5, device C_g per µm), and compares values with their references: held-out
+points and constraint centres (worst 5 %), timing_sense as a voltage swing, pin
+capacitance (Liberty file against delay matching and against the charge method, 5 %),
+whole paths against ngspice (worst 10 %), the shipped tables (median 25 %). It then plants
+four faults in copies (rise/fall swapped on an arc, time_unit 1ps, a flipped
+timing_sense, an lpflow_isobufsrc_4 input transistor at twice its length) and prints
+`fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)` for each. It exits
+1 if the clean sample misses a bound or a fault goes uncaught, and prints its wall time
+and core count. Measured: 187 s wall and 968 ngspice CPU s on 8 cores from an empty cache
+(figures for 2 cores in docs/check.md).
 
 ## Reference documents
 
