@@ -3,7 +3,11 @@ waveform that the previous stage really gives it, then by a linear ramp with the
 20-80 % time and the same 50 % point, everything else (wire, loads, later stages) kept.
 
 Usage (after `ensora validate --out build/validate`):
-    python bench/stage_waveform.py build/validate kapwr2 2 i1 [A Y]
+    python bench/stage_waveform.py build/validate kapwr2 2 i1 [A Y [LOAD_F]]
+
+With LOAD_F (F), a third drive: the ramp again, with the next stage (the gate whose pin the
+stage drives) removed and a capacitor of LOAD_F on that pin: a lumped pin capacitance, as
+an NLDM table point has, against the real gate.
 
 Prints the stage delay and output slew for both drives, the input's 20-80 % and 10-90 %
 times, and the difference: what the non-ramp input waveform alone does to the stage.
@@ -36,7 +40,7 @@ def _run(runner: Runner, name: str, circuit: str, nodes: list[str], tstop: float
     return read_wrdata(out)
 
 
-def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = "Y") -> None:
+def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = "Y", load: str = "") -> None:
     from ensora.validation import path_circuit, sdc_loads
 
     kit = Kit.from_env()
@@ -72,11 +76,22 @@ def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = 
         "real waveform": np.column_stack([t, vin])[:: max(1, len(t) // 4000)],
         "ramp, same 20-80 % and 50 % point": np.array([[0, v0], [ramp_t[0], v0], [ramp_t[1], v1], [tstop, v1]]),
     }
+    circuits = {w: cut for w in drives}
+    if load:
+        nxt = re.search(rf"^xstage{k + 1} (\S+) .*$", cut, re.M)
+        if not nxt:
+            raise SystemExit(f"no stage after {stage} to lump")
+        lumped = re.sub(rf"^xstage([{k + 1}-9]\d*) .*$", r"* xstage\1 removed: lumped", cut, flags=re.M)
+        lumped += f"\nClumped {nxt.group(1)} 0 {float(load):g}\n"
+        what = f"ramp, next gate lumped as {float(load) * 1e15:.4g} fF on {nxt.group(1)}"
+        drives[what] = drives["ramp, same 20-80 % and 50 % point"]
+        circuits[what] = lumped
     res = {}
     for what, pwl in drives.items():
         src = decks.render("val_stage_source.sp", what=what, node=pin_in,
                            pwl="\n".join(f"+ {x:.6e} {v:.6e}" for x, v in pwl))
-        ww = _run(runner, what, cut + src, [pin_in, pin_out], tstop, base / what.split(",")[0].replace(" ", "_"))
+        ww = _run(runner, what, circuits[what] + src, [pin_in, pin_out], tstop,
+                  base / re.sub(r"\W+", "_", what))
         res[what] = (delay(ww["time"], ww[f"v({pin_in})"], ww[f"v({pin_out})"], vdd, in_edge, out_edge),
                      transition(ww["time"], ww[f"v({pin_out})"], vdd, out_edge))
     full = delay(t, vin, vout, vdd, in_edge, out_edge), transition(t, vout, vdd, out_edge)

@@ -314,7 +314,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     from ensora.yosys import map_design
 
     t0 = time.monotonic()
-    cores = os.cpu_count() or 1
+    cores = len(os.sched_getaffinity(0))  # the cores this process may use (taskset, cgroups)
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     sample = read_sample(sample_path)

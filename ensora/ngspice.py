@@ -198,7 +198,7 @@ class Runner:
                  use_cache: bool = True, verbose: bool = False, progress: bool = True,
                  scratch: Path | None = None):
         self.kit = kit
-        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.jobs = max(1, jobs or len(os.sched_getaffinity(0)) or 1)
         self.batch = max(1, batch)
         self.min_batch = max(1, min(min_batch, self.batch))
         self.cache_dir = Path(cache_dir) if cache_dir else default_cache_dir()

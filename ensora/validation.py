@@ -14,8 +14,11 @@ Three checks, each against our own ngspice runs of the kit's transistor netlists
    (ensora/tcl/validate_paths.tcl) reports the worst rise and fall path to every output,
    report_dcalc for every stage, writes a SPICE deck per path (write_path_spice) and an
    SDF that it reads back. The decks run in ngspice with measurements added (templates
-   val_*.sp); each stage's delay and output slew are compared with report_dcalc
-   (STAGE_BOUND) and each path's arrival with STA's (PATH_BOUND).
+   val_*.sp); each path's arrival is compared with STA's (PATH_BOUND). Each stage's delay
+   and output slew are compared with report_dcalc (STAGE_BOUND) on the same deck with the
+   stages before it replaced by the ramp that report_dcalc assumes (input_net_transition);
+   the same stage inside the whole path is reported beside it, and the difference, the
+   input waveform's shape, is reported, not bounded (an NLDM table has one slew per edge).
 3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
    library's tables and against the direct runs.
 
@@ -51,7 +54,7 @@ from ensora.validate import direct_errors_at
 HELDOUT_BOUND = 0.05  # worst |error| of a table at held-out points
 CONSTRAINT_BOUND = 0.05  # worst |error| of a constraint table at its cell centres
 CONSTRAINT_FLOOR = 100e-12  # s: constraints near zero are compared against this instead (50 x XTOL)
-STAGE_BOUND = 0.05  # a stage's delay or output slew against report_dcalc
+STAGE_BOUND = 0.05  # a stage's delay or output slew against report_dcalc, driven by the ramp STA assumes
 PATH_BOUND = 0.10  # a path's arrival against STA's
 RANDOM_PER_ARC = 8  # seeded random held-out points per arc (full run)
 PATH_TMAX = 2e-12  # s, maximum step of the path transients (write_path_spice writes 0.1 ps)
@@ -296,6 +299,7 @@ class Stage:
     to_edge: str
     sta_delay: float
     sta_slew: float
+    sta_in_slew: float  # report_dcalc's input_net_transition (s): the ramp STA assumes
 
 
 def parse_report(log: str) -> tuple[dict, list[Stage]]:
@@ -314,19 +318,20 @@ def parse_report(log: str) -> tuple[dict, list[Stage]]:
             continue
         m = re.match(r"ensora: dcalc (\d+) (\S+) (\S+)", line)
         if m:
-            dcalc = {"path": int(m.group(1)), "from": m.group(2), "to": m.group(3), "edges": {}, "key": None}
+            dcalc = {"path": int(m.group(1)), "from": m.group(2), "to": m.group(3), "edges": {}, "key": None,
+                     "in_slew": {}}
             continue
         if line.startswith("ensora: end dcalc"):
             pins = {p: (e, cell) for p, e, _, cell in paths[dcalc["path"]]["pins"]}
             fe, cell = pins[dcalc["from"]]
             te = pins[dcalc["to"]][0]
             key = (fe, te)
-            if key not in dcalc["edges"] or len(dcalc["edges"][key]) != 2:
-                raise SimulationError(f"report_dcalc {dcalc['from']} -> {dcalc['to']}: no delay and slew "
-                                      f"for {fe} -> {te} in the log")
+            if key not in dcalc["edges"] or len(dcalc["edges"][key]) != 2 or key not in dcalc["in_slew"]:
+                raise SimulationError(f"report_dcalc {dcalc['from']} -> {dcalc['to']}: no delay, slew and "
+                                      f"input_net_transition for {fe} -> {te} in the log")
             d, s = dcalc["edges"][key]
             stages.append(Stage(dcalc["path"], dcalc["from"].split("/")[0], cell, dcalc["from"], dcalc["to"],
-                                fe, te, d * 1e-9, s * 1e-9))
+                                fe, te, d * 1e-9, s * 1e-9, dcalc["in_slew"][key] * 1e-9))
             dcalc = None
             continue
         if dcalc is not None:
@@ -334,6 +339,10 @@ def parse_report(log: str) -> tuple[dict, list[Stage]]:
             if m:
                 dcalc["key"] = ("rise" if m.group(1) == "^" else "fall", "rise" if m.group(2) == "^" else "fall")
                 dcalc["edges"][dcalc["key"]] = []
+                continue
+            m = re.search(r"input_net_transition = ([-0-9.eE+]+)", line)
+            if m and dcalc["key"] is not None:
+                dcalc["in_slew"].setdefault(dcalc["key"], float(m.group(1)))
                 continue
             m = re.match(r"(Delay|Slew) = ([-0-9.eE+]+)", line.strip())
             if m and dcalc["key"] is not None:
@@ -403,6 +412,37 @@ def path_circuit(deck: Path, subckt: Path, models: str, port_loads: str) -> str:
     return text.rstrip() + "\n" + port_loads
 
 
+def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10) -> str:
+    """`circuit` (path_circuit's) with the stages before `st` removed and `st`'s input pin
+    driven instead by a linear ramp whose 20-80 % time is STA's input_net_transition for
+    that pin (0-100 % = slew / 0.6) starting at t0 (s): the input that report_dcalc assumes,
+    into the same cell, wire and loads as in the path."""
+    m = [x for x in re.finditer(r"^xstage(\d+) (\S+)", circuit, re.M) if x.group(2) == st.from_pin]
+    if not m:
+        raise SimulationError(f"path {st.path}: no stage instance with input {st.from_pin} in the deck")
+    k = int(m[0].group(1))
+    cut = re.sub(r"^(xstage(\d+) .*)$", lambda x: x.group(1) if int(x.group(2)) >= k else
+                 f"* {x.group(1).split()[0]} removed: its output is replaced by Vstage_in", circuit, flags=re.M)
+    v0, v1 = (0.0, vdd) if st.from_edge == "rise" else (vdd, 0.0)
+    t1 = t0 + st.sta_in_slew / 0.6
+    pwl = f"+ 0 {v0:g}\n+ {t0:.6e} {v0:g}\n+ {t1:.6e} {v1:g}\n+ 1 {v1:g}"
+    return cut + decks.render("val_stage_source.sp", what=f"ramp, 20-80 % = {st.sta_in_slew:.6e} s "
+                              f"(report_dcalc's input_net_transition)", node=st.from_pin, pwl=pwl)
+
+
+def stage_point(pid: str, st: Stage, vdd: float, tstop: float) -> Point:
+    """Delay (50 %) and output slew (20-80 %) of one stage driven by replay_circuit's ramp."""
+    lines = [decks.render("val_meas_delay.sp", meas="d", vmid=0.5 * vdd, **{
+        "from": st.from_pin, "to": st.to_pin, "from_edge": st.from_edge, "to_edge": st.to_edge}).rstrip()]
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if st.to_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    lines.append(decks.render("val_meas_slew.sp", meas="s", node=st.to_pin, v_from=lo, v_to=hi,
+                              edge=st.to_edge).rstrip())
+    text = decks.render("val_path_point.sp", id=pid, what=f"stage {st.from_pin} {st.from_edge} -> {st.to_pin} "
+                        f"{st.to_edge} driven by a ramp", tstep=1e-12, tstop=tstop, tmax=PATH_TMAX,
+                        measures="\n".join(lines))
+    return Point(pid, text, ("d", "s"))
+
+
 def run_design(kit: Kit, corner: Corner, cells: dict, lib_path: Path, lib: dict, verilog: Path, out: Path,
                runner: Runner, verbose: bool) -> dict:
     """SPEF, STA (report, dcalc, SDF; then write_path_spice) and ngspice for one design."""
@@ -436,7 +476,7 @@ def run_design(kit: Kit, corner: Corner, cells: dict, lib_path: Path, lib: dict,
             raise SimulationError(f"{design.module} path {n}: arrival {p['arrival']:.6g} s with the Liberty, "
                                   f"{paths2[n]['arrival']:.6g} s with its spice view (should be equal)")
     loads = sdc_loads(sdc)
-    deck_list = []
+    deck_list, replays = [], []
     for n, p in paths.items():
         deck = d / f"path_{n}_1.sp"
         if not deck.is_file():
@@ -448,16 +488,26 @@ def run_design(kit: Kit, corner: Corner, cells: dict, lib_path: Path, lib: dict,
         mine = [s for s in stages if s.path == n]
         deck_list.append(Deck(f"{design.module} path {n}", circuit,
                               (path_point(f"p{n}", deck, p, mine, corner.voltage, tstop),)))
+        for k, st in enumerate(mine):
+            name = f"{design.module} path {n} stage {k} ramp"
+            deck_list.append(Deck(name, replay_circuit(circuit, st, corner.voltage),
+                                  (stage_point("r", st, corner.voltage, tstop),)))
+            replays.append((n, k, name))
     got = runner.run(deck_list)
+    ramp = {(n, k): got[(name, "r")] for n, k, name in replays}
     stage_rows, path_rows = [], []
     for n, p in paths.items():
         r = got[(f"{design.module} path {n}", f"p{n}")]
         for k, st in enumerate(s for s in stages if s.path == n):
-            for what, sta_v, spice_v in (("delay", st.sta_delay, r[f"d{k}"]), ("slew", st.sta_slew, r[f"s{k}"])):
+            for what, sta_v, spice_v, ramp_v in (("delay", st.sta_delay, r[f"d{k}"], ramp[(n, k)]["d"]),
+                                                 ("slew", st.sta_slew, r[f"s{k}"], ramp[(n, k)]["s"])):
                 stage_rows.append({"design": design.module, "path": n, "cell": st.cell,
                                    "arc": f"{st.from_pin}->{st.to_pin}", "edges": f"{st.from_edge}->{st.to_edge}",
-                                   "what": what, "sta": sta_v, "spice": spice_v,
-                                   "error": (sta_v - spice_v) / spice_v})
+                                   "what": what, "sta": sta_v, "ramp": ramp_v, "spice": spice_v,
+                                   "in_slew": st.sta_in_slew,
+                                   "error": (sta_v - ramp_v) / ramp_v,
+                                   "path_error": (sta_v - spice_v) / spice_v,
+                                   "waveform": (ramp_v - spice_v) / spice_v})
         path_rows.append({"design": design.module, "path": n, "start": p["start"], "endpoint": p["endpoint"],
                           "edge": p["edge"], "stages": sum(1 for s in stages if s.path == n),
                           "sta": p["arrival"], "spice": r["arrival"],
@@ -572,7 +622,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         if abs(r["error"]) > STAGE_BOUND:
             fails.append((abs(r["error"]) / STAGE_BOUND, f"stage {r['design']} path {r['path']} {r['cell']} "
                           f"{r['arc']} ({r['edges']}) {r['what']}: {100 * r['error']:+.2f} % "
-                          f"(STA {r['sta'] * 1e9:.4f} ns, SPICE {r['spice'] * 1e9:.4f} ns; bound 5 %)"))
+                          f"(STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input ramp {r['ramp'] * 1e9:.4f} ns; "
+                          f"bound 5 %)"))
     for r in paths:
         if abs(r["error"]) > PATH_BOUND:
             fails.append((abs(r["error"]) / PATH_BOUND, f"path {r['design']} {r['path']} -> {r['endpoint']} "
@@ -591,6 +642,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
                      "stage delay": [r["error"] for r in stages if r["what"] == "delay"],
                      "stage slew": [r["error"] for r in stages if r["what"] == "slew"],
+                     "stage delay in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "delay"],
+                     "stage slew in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "slew"],
                      "path arrival": [r["error"] for r in paths]}
     _png(out / "hist_vs_direct.png", direct_groups, "Liberty / STA against direct ngspice runs", edges)
     _png(out / "hist_vs_shipped.png", shipped, "Ours against the shipped library (reference only)", ship_edges)
@@ -643,14 +696,27 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     for r in paths:
         L.append(f"| {r['design']} | {r['path']} | {r['start']} -> {r['endpoint']} {r['edge']} | {r['stages']} | "
                  f"{r['sta'] * 1e9:.4f} | {r['spice'] * 1e9:.4f} | {100 * r['error']:+.2f} % |")
-    L += ["", f"Stages: {sum(1 for r in stages if r['what'] == 'delay')} compared (bound 5 % on delay and slew).",
-          "", "| design | path | cell | arc | edges | delay STA / SPICE (ns) | error | slew STA / SPICE (ns) | error |",
-          "|---|---|---|---|---|---|---|---|---|"]
+    worst_wave = max((r for r in stages), key=lambda r: abs(r["waveform"]), default=None)
+    L += ["", f"Stages: {sum(1 for r in stages if r['what'] == 'delay')} compared with report_dcalc, each twice "
+          "in its path's deck (same cell, wire and loads): (1) driven by the ramp that report_dcalc assumes (its "
+          "input_net_transition as the 20-80 % time of a linear ramp, the stages before it removed): this is "
+          "what STA computes, bound 5 % on delay and slew; (2) in the whole path, driven by the waveform the "
+          "previous stage really gives. The difference between (1) and (2) is the input waveform's shape alone "
+          "(column 'shape'), which a table indexed by one slew cannot carry: an NLDM limit, measured here and "
+          "reported, not bounded"
+          + (f" (largest: {100 * worst_wave['waveform']:+.1f} % on {worst_wave['cell'].replace('sky130_fd_sc_hd__', '')}"
+             f" {worst_wave['edges']} {worst_wave['what']}; bench/stage_waveform.py replays one such stage with its "
+             "real input waveform and with the ramp)." if worst_wave else "."),
+          "", "| design | path | cell | arc | edges | delay STA / ramp / path (ns) | STA vs ramp | shape | STA vs path "
+          "| slew STA / ramp / path (ns) | STA vs ramp | shape | STA vs path |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in range(0, len(stages), 2):
         a, b = stages[k], stages[k + 1]
         L.append(f"| {a['design']} | {a['path']} | {a['cell'].replace('sky130_fd_sc_hd__', '')} | {a['arc']} | "
-                 f"{a['edges']} | {a['sta'] * 1e9:.4f} / {a['spice'] * 1e9:.4f} | {100 * a['error']:+.2f} % | "
-                 f"{b['sta'] * 1e9:.4f} / {b['spice'] * 1e9:.4f} | {100 * b['error']:+.2f} % |")
+                 f"{a['edges']} | {a['sta'] * 1e9:.4f} / {a['ramp'] * 1e9:.4f} / {a['spice'] * 1e9:.4f} | "
+                 f"{100 * a['error']:+.2f} % | {100 * a['waveform']:+.2f} % | {100 * a['path_error']:+.2f} % | "
+                 f"{b['sta'] * 1e9:.4f} / {b['ramp'] * 1e9:.4f} / {b['spice'] * 1e9:.4f} | "
+                 f"{100 * b['error']:+.2f} % | {100 * b['waveform']:+.2f} % | {100 * b['path_error']:+.2f} % |")
     L += ["", "## Histograms", "", "`hist_vs_direct.png`: errors against our direct runs (bins of 1 %, clipped "
           "to ±10 %):", "", "| group | n | median abs | worst abs |", "|---|---|---|---|"]
     L += [f"| {g} | {len(e)} | {_stats(e)} |" for g, e in direct_groups.items()]

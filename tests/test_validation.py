@@ -1,5 +1,5 @@
-"""`ensora validate`: the Tcl script drives OpenSTA on a small design with no warning, a
-stage driven by a ramp agrees with report_dcalc within its bound, and a Liberty with one
+"""`ensora validate`: the Tcl script drives OpenSTA on a small design with no warning, every
+stage driven by the ramp report_dcalc assumes agrees with it within its bound, and a Liberty with one
 table scaled by 1.2 fails validation, naming that table.
 
 The library under test is a full characterization of lpflow_clkinvkapwr_2 alone (about
@@ -84,15 +84,33 @@ def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
 
 @pytest.mark.sta
 def test_first_stage_matches_report_dcalc(clean_run):
-    """i1 is driven by the input port's ramp, the waveform NLDM assumes: delay and slew within 5 %."""
+    """i1 is driven by the input port's ramp, the waveform NLDM assumes: in its path and in
+    the ramp replay, delay and slew within 5 % of report_dcalc."""
     from ensora.validation import STAGE_BOUND
 
     _, res = clean_run
     first = [r for r in res["stages"] if r["arc"] == "i1/A->i1/Y"]
     assert len(first) == 8, f"i1 on 4 paths x (delay, slew) expected, got {len(first)}"
     for r in first:
-        assert abs(r["error"]) <= STAGE_BOUND, (f"path {r['path']} i1 {r['what']} ({r['edges']}): STA "
-                                                f"{r['sta']:.4g} s vs SPICE {r['spice']:.4g} s, bound 5 %")
+        for key, what in (("error", "ramp replay"), ("path_error", "in its path")):
+            assert abs(r[key]) <= STAGE_BOUND, (f"path {r['path']} i1 {r['what']} ({r['edges']}) {what}: "
+                                                f"{100 * r[key]:+.2f} % (STA {r['sta']:.4g} s), bound 5 %")
+
+
+@pytest.mark.sta
+def test_every_stage_with_stas_ramp_matches_report_dcalc(clean_run):
+    """Every stage (i2 too, whose real input comes from i1) replayed with the ramp that
+    report_dcalc assumes: delay and slew within 5 %; the shape effect is a number."""
+    from ensora.validation import STAGE_BOUND
+
+    _, res = clean_run
+    second = [r for r in res["stages"] if r["arc"] != "i1/A->i1/Y"]
+    assert len(second) == 8, f"i2 on 4 paths x (delay, slew) expected, got {len(second)}"
+    for r in res["stages"]:
+        assert abs(r["error"]) <= STAGE_BOUND, (f"path {r['path']} {r['arc']} {r['what']} ({r['edges']}): STA "
+                                                f"{r['sta']:.4g} s vs SPICE with STA's ramp {r['ramp']:.4g} s, "
+                                                f"bound 5 %")
+        assert r["waveform"] == pytest.approx((r["ramp"] - r["spice"]) / r["spice"], rel=1e-9), r
 
 
 @pytest.mark.sta

@@ -186,12 +186,17 @@ def collect(ctx: Context, results: dict) -> dict:
 
 
 #: Refinement, as for the delay tables: bisections at one-axis midpoints between
-#: breakpoints; a midpoint whose interpolation misses its own bisection by more than
-#: REFINE_AT (relative to max(|value|, 100 ps), as validation measures) becomes a breakpoint
-#: of that axis. Constraints are far from linear in the slews across the kit's 0.01 / 2.5 /
-#: 5 ns axes (validation measured 12-43 % at the cell centres before refinement).
+#: breakpoints and at the grid cells' centres; a midpoint whose interpolation misses its own
+#: bisection by more than REFINE_AT (relative to max(|value|, 100 ps), as validation
+#: measures) becomes a breakpoint of its axis (a centre: of both). The surfaces have valleys
+#: (setup_falling fall_constraint: 0.91 / 0.58 / 0.72 ns at related slews 0.63 / 1.25 /
+#: 2.5 ns) and twists that one-axis midpoints alone left at 12.8 % after four rounds
+#: (validation, at a grid-cell centre near 4.8 / 3.2 ns); the centres of the final grid are new points, which
+#: the "heldout" figures and `ensora validate` use. Constraints are far from linear in the
+#: slews across the kit's 0.01 / 2.5 / 5 ns axes (validation measured 12-43 % at the cell
+#: centres before refinement).
 REFINE_AT = 0.04
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 4
 
 
 def refine(ctx: Context, runner, cells_results: dict) -> dict:
@@ -212,12 +217,15 @@ def refine(ctx: Context, runner, cells_results: dict) -> dict:
     for rounds in range(1, REFINE_ROUNDS + 1):
         add: dict[str, tuple[set, set]] = {}
         for r in constraint_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, 0,
-                                   ("slew", "load")):
+                                   ("slew", "load", "center")):
             if abs(r["error"]) > REFINE_AT:
                 c = [c for c in cells_results[r["cell"]]["constraints"]
                      if f"{c['related_pin']}->{c['pin']} {c['timing_type']}" == r["arc"] and c["table"] == r["table"]][0]
-                axis, value = (0, r["slew"]) if r["which"] == "slew" else (1, r["load"])
-                add.setdefault(key(r["cell"], c), (set(), set()))[axis].add(value)
+                entry = add.setdefault(key(r["cell"], c), (set(), set()))
+                if r["which"] in ("slew", "center"):
+                    entry[0].add(r["slew"])
+                if r["which"] in ("load", "center") and r["load"] is not None:
+                    entry[1].add(r["load"])
         if not add:
             break
         for cname, cres in cells_results.items():

@@ -125,6 +125,28 @@ def pulse_width(slew: float, load: float) -> float:
     return T_INTRINSIC + 2 * slew / 0.6 + 4 * R_GUESS * load
 
 
+#: Maximum time step: a tenth of the input ramp and a tenth of a lower bound on the output
+#: transition (T_OUT0 + R_FAST * load), within [1 ps, 20 ps]. Measured on clkinvkapwr_2
+#: A->Y at 0.197 ns, 6.35 fF (fall_transition 65.5 ps, converged at 0.5-5 ps steps): the
+#: earlier rule's 20 ps gave +3.7 %, 10 ps +1.0 %, 5 ps +0.3 %; cell_fall moved 1 %. The
+#: fastest output here, clkbufkapwr_8 at 0.5 fF, is 54 ps (8.6 ps per fF): the bound
+#: undercuts every cell's transition.
+T_OUT0 = 40e-12  # s
+R_FAST = 3e3  # Ω, below any of the six cells' 20-80 % transition slope at this corner
+TMAX_MIN, TMAX_MAX = 1e-12, 2e-11
+
+
+def max_step(tramp: float, load: float) -> float:
+    """Maximum transient step (s) for a point with a 0-100 % input ramp `tramp` (s) and `load` (F).
+
+    >>> round(max_step(0.328e-9, 6.35e-15) * 1e12, 3)
+    5.905
+    >>> max_step(8.3e-9, 447e-15)
+    2e-11
+    """
+    return max(TMAX_MIN, min(tramp / 10, (T_OUT0 + R_FAST * load) / 10, TMAX_MAX))
+
+
 def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: float = 0.2,
                upper: float = 0.8, save: str = "") -> str:
     """The control lines of one (slew s, load F) point of `arc`."""
@@ -138,7 +160,7 @@ def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: 
     return decks.render(
         "arc_point.sp", id=pid, holds=holds or "* (none)", slew=slew, load=load, inp=arc.related, out=arc.output,
         v0=0.0, v1=vdd, td=TD, tramp=tramp, pw=pw,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max(1e-12, min(tramp / 10, 2e-11)),
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load),
         vmid=0.5 * vdd, in_edge1="rise", in_edge2="fall",
         out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
         from1=lo if rise1 else hi, to1=hi if rise1 else lo,
@@ -158,7 +180,7 @@ def _edge_point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, t
         "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
         v0=0.0, v1=vdd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
         td_d=TD + T_FIX + T_CLOSED / 3, period2=2 * period,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max(1e-12, min(tramp / 10, 2e-11)),
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load),
         vmid=0.5 * vdd, vlo=lower * vdd, vhi=upper * vdd)
 
 

@@ -1,0 +1,51 @@
+# The landing check (`ensora check`, `make check`)
+
+What every landing runs (`.ci/run` calls it after `make test`). Code: `ensora/check.py`;
+sample: `tests/cases/check/sample.toml`; output: `build/check/` (models, faults, path
+decks, `report.md`, `check.json`).
+
+## What it does
+
+1. Characterizes the sample afresh, with every procedure as `ensora characterize` runs
+   it (capacitance by delay matching with the charge and small-signal methods beside it,
+   NLDM delay arcs, latch constraints, FO4/FO3 resistance, device C_g), on the sample's
+   breakpoints, refined as the full run refines: all six cells, every arc type
+   (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
+   setup_falling, hold_falling, min_pulse_width), the KAPWR cells. Writes Liberty,
+   results.json and report.md into build/check/models, then a SPEF and an SDF per path
+   design (tests/cases/paths).
+2. OpenSTA reads the Liberty, both SPEFs and both SDFs with no warning and no error;
+   Yosys maps tests/cases/small.v onto the Liberty (only our cells).
+3. Values against independent references (worst, not median, unless said):
+
+| check | reference | bound |
+|---|---|---|
+| held-out delay tables | direct ngspice runs at grid-cell centres and 8 seeded random points per arc | 5 % |
+| held-out constraints | bisections at the grid-cell centres | 5 % of max(|d|, 100 ps) |
+| timing_sense | the output's swing when the related pin rises: +VDD or -VDD | 10 % of VDD |
+| pin capacitance (Liberty file) | the run's delay matching (file round trip, units) | 5 % |
+| pin capacitance | the charge method, 0->50 % / 100->50 % (full library: worst 2.2 %) | 5 % |
+| resistance play-back | R(h=5) predicted from the h=3/4 fit vs simulated, per cell and device | 5 % |
+| device C_g per µm | predicts the chain inverter's delay-matched C_in (full library: -2.4 %) | 5 % |
+| path arrivals | write_path_spice decks in ngspice | 10 % |
+| shipped tables | median over every timing point of the sample | 25 % |
+
+The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
+tables the full library's median is 23.9 %, this window's 23.6 %, the light-load window
+(positions 1..3 x 0..3) 31.0 %: the kit's netlists have no wiring capacitance, which
+matters most at light loads (docs/timing.md: extracted netlists 13.9 %). That is why the
+sample is the middle of the tables, and it is said in the sample file.
+
+4. Four planted faults, each in a copy in build/check/faults/, each caught as a value
+   outside its tolerance (never as a parser or simulator error):
+
+| fault | planted | caught by |
+|---|---|---|
+| rise_fall_swapped | cell_rise<->cell_fall and rise<->fall_transition on the arc whose rise and fall differ most | held-out comparison of that arc, 5 % |
+| time_unit_x1000 | `time_unit : "1ps"`, numbers unchanged | the Liberty is read in its own units; held-out comparison, 5 % |
+| timing_sense | a negative_unate arc claimed positive_unate | the swing check, 10 % of VDD |
+| transistor_length_x2 | lpflow_isobufsrc_4: the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
+
+It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
+tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, and exits 1 when
+the clean sample misses a bound or a fault is not caught.
