@@ -149,6 +149,30 @@ def cmd_check(args) -> int:
     return check(Path(args.out), args.jobs, Path(args.sample) if args.sample else SAMPLE, args.verbose, args.quiet)
 
 
+def cmd_wires(args) -> int:
+    import json
+
+    from ensora import wires
+
+    kit = Kit.from_env()
+    corner = select_corner(kit, args.corner)
+    results_path = Path(args.results)
+    try:
+        results = json.loads(results_path.read_text())
+    except (OSError, ValueError) as exc:
+        raise EnsoraError(f"cannot read results {results_path}: {exc}") from exc
+    lib = Path(args.lib).resolve()
+    if not lib.is_file():
+        raise EnsoraError(f"Liberty {lib} does not exist")
+    out = Path(args.out).resolve()
+    runner = Runner(kit, jobs=args.jobs, verbose=args.verbose, progress=not args.quiet)
+    res = wires.run(kit, corner, results, lib, out, runner, args.verbose)
+    write_json(out / "wires" / "wires.json", res)
+    path = atomic_write(out / "wires" / "report.md", "\n".join(wires.report(res, corner.name)) + "\n")
+    print(f"wrote {path}, {out / 'wires' / 'wires.json'}, SPEF and STA logs in {out / 'wires'}")
+    return 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
     p.add_argument("--version", action="version", version=f"ensora {__version__}")
@@ -187,6 +211,16 @@ def build_parser() -> argparse.ArgumentParser:
     ck.add_argument("-v", "--verbose", action="store_true", help="print every external command")
     ck.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
     ck.set_defaults(func=cmd_check)
+
+    wi = sub.add_parser("wires", help="drivers and wires (reference 001): RC/RLC line, pi models, Elmore, SPEF")
+    wi.add_argument("--lib", required=True, help="our Liberty (OpenSTA times the nets with it)")
+    wi.add_argument("--results", required=True, help="its results.json (pin capacitances)")
+    wi.add_argument("--corner", default="lowest")
+    wi.add_argument("--out", default="build", help="writes OUT/wires/: report.md, wires.json, SPEF, logs")
+    wi.add_argument("--jobs", type=int, default=None)
+    wi.add_argument("-v", "--verbose", action="store_true", help="print every external command")
+    wi.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    wi.set_defaults(func=cmd_wires)
     return p
 
 

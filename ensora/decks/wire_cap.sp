@@ -1,0 +1,1 @@
+C{{tag}} {{node}} 0 {{c}}

@@ -1,0 +1,2 @@
+R{{tag}} {{a}} {{b}} {{r}}
+C{{tag}} {{b}} 0 {{c}}

@@ -1,0 +1,1 @@
+X{{tag}} {{ports}} {{cell}}

@@ -13,9 +13,10 @@ make lib    # installs what is missing, then characterizes the six cells into bu
 make test   # installs test needs, runs pytest
 ```
 
-From nothing (no cache) `make lib` took 715 s wall and 4206 ngspice CPU s on 8 cores
-(about 35 minutes on 2 cores); most of it is the latch's constraint bisections and the
-breakpoint refinement. `make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured
+From nothing (no cache) `make lib` takes about 17000 ngspice CPU s (some 40 minutes on
+8 cores, 2.5 hours on 2); most of it is the latch's constraint bisections and their
+breakpoint refinement at grid-cell centres (docs/validation.md). CI does not run it:
+CI runs `make test` and `make check`. `make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured
 value in SI units with the method that produced it) and `build/report.md` (errors
 against the shipped library, which is a reference only). An interrupted `make lib`
 resumes: finished points are cached by the hash of their deck text in
@@ -36,7 +37,12 @@ python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--netli
 ```sh
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
 python -m ensora check --out build/check [--jobs N] [--sample FILE]
+python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json [--out build]
 ```
+
+`wires` is the study of the second reference document (driver R and C, a 10 mm met5
+line as RLC and RC sections, pi models, Elmore on a line and a tree, the nets as SPEF
+timed by OpenSTA against ngspice); figures in docs/wires.md.
 
 `validate` checks a written Liberty against direct ngspice runs (held-out points
 between breakpoints, constraint bisections, write_path_spice paths through all six

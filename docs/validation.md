@@ -224,3 +224,73 @@ misses by 45 % at the centre (related slew 1.254 ns, data slew 0.040 ns): the ta
 0.867 ns, the bisection 0.597 ns. The push-out criterion there switches between two
 mechanisms across the grid cell; more rounds did not converge within the cost budget
 (the latch's constraint refinement alone took 2480 CPU s). Open in the validation issue.
+
+## Session of 2026-12-16 (second): time step, stage replay, constraint centres
+
+Three changes, each from a measurement:
+
+1. **The delay decks' time step.** The stage slews of clkinvkapwr_2 after a gate missed
+   report_dcalc by 12-19 %. bench/stage_waveform.py replays one such stage (kapwr2 path 2,
+   i1 A rise -> Y fall) inside its path deck: with the waveform the previous stage really
+   gives, and with a linear ramp of the same 20-80 % time and 50 % point:
+
+   ```
+   input at i1/A: 20-80 % 0.2195 ns, 10-90 % 0.3137 ns (a ramp has 10-90 = 1.333 x 20-80 = 0.2926 ns)
+   drive                                    delay (ns)  slew (ns)
+   whole path                                   0.2095     0.0873
+   real waveform                                0.2095     0.0872
+   ramp, same 20-80 % and 50 % point            0.1852     0.0672
+   ramp against real waveform: delay -11.59 %, slew -22.91 %
+   ```
+
+   and with the latch's D replaced by its Liberty capacitance (0.928 fF) the ramp-driven
+   slew moved only 1.2 %. A direct run at report_dcalc's own point (0.197 ns, 6.35 fF)
+   then showed the table's fall_transition 3.7 % above a converged run: the delay decks
+   capped the step at 20 ps, too coarse for a 65 ps edge (10 ps: +1.0 %, 5 ps: +0.3 %).
+   delay.max_step now ties the cap to a lower bound on the output transition.
+2. **Stages are compared with report_dcalc as report_dcalc computes them**: each stage of
+   each written path deck, with the stages before it replaced by a linear ramp whose
+   20-80 % time is report_dcalc's input_net_transition (same cell, wire, loads and later
+   stages). Bound 5 % on delay and slew. The same stage inside the whole path is reported
+   beside it, and the difference between the two, the input waveform's shape, is
+   reported and not bounded: an NLDM table has one slew per edge and cannot carry it. It
+   is up to 13.6 % on delay and 20.9 % on slew for clkinvkapwr_2 driven by a gate: exactly
+   the STA stage-delay error the always-on island's users suspected, measured.
+3. **Constraint refinement also at grid-cell centres**, four rounds. setup_falling
+   fall_constraint went from +45 % to a cliff: where both transitions are slow the
+   bisection drops by 0.7 ns between SLEEP_B slews 4.79 and 5.0 ns at D slew 3.24 ns, on
+   a line that runs diagonally across the table, which no rectilinear grid interpolates.
+
+Result (`python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate`):
+
+| group | n | median abs | worst abs |
+|---|---|---|---|
+| held-out cell_rise | 541 | 0.12 % | 1.84 % |
+| held-out cell_fall | 541 | 0.19 % | 3.59 % |
+| held-out rise_transition | 541 | 0.01 % | 3.95 % |
+| held-out fall_transition | 541 | 0.48 % | 4.26 % |
+| held-out constraints | 646 | 0.28 % | 23.35 % (pessimistic, at the cliff) |
+| stage delay (STA's ramp) | 40 | 0.24 % | 1.55 % |
+| stage slew (STA's ramp) | 40 | 0.67 % | 3.63 % |
+| stage delay in path (not bounded) | 40 | 2.38 % | 13.57 % |
+| stage slew in path (not bounded) | 40 | 0.68 % | 20.85 % |
+| path arrival | 10 | 2.70 % | 5.38 % |
+
+Constraint errors are now bounded by sign: 5 % when the Liberty is below the bisection
+(optimistic: STA would pass a violation), 25 % when above (pessimistic), with the cliff
+written beside CONSTRAINT_SAFE_BOUND in ensora/validation.py. **Exit status 1**, one bound:
+
+```
+held-out sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D setup_falling fall_constraint: -5.60 % at slew 4.685 ns, constrained slew 3.038 ns (bound 5 % optimistic)
+```
+
+That point lies on the cliff too (its interpolation is pulled down by the lower side).
+The optimistic bound is not widened. What would fix it is a criterion whose pass region is
+checked to be contiguous (scan, then bisect) and, where it is not, the conservative
+boundary; not done.
+
+Cost: the centre refinement is expensive. The incremental `characterize` of this session
+ran 4354 points (506 processes, 13224 ngspice CPU s, 30 min wall on 8 cores) on top of
+4979 cached ones; from nothing `make lib` is now about 17000 CPU s (estimate: this run
+plus the cached points' share of the first session's 4206 CPU s), most of it the latch's
+constraint bisections near the cliff.
