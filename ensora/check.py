@@ -309,7 +309,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     from ensora.cli import characterize_cells, write_models
     from ensora.sta import read_liberty_log
     from ensora.validate import direct_errors_at
-    from ensora.validation import (constraint_errors, heldout_points, read_liberty, run_design,
+    from ensora.validation import (constraint_errors, heldout_points, read_liberty, run_designs,
                                    shipped_errors)
     from ensora.yosys import map_design
 
@@ -345,13 +345,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
     if not counts or foreign:
         fails.append(f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}")
-    designs = sorted(sample.designs.glob("*.v"))
-    if not designs:
-        raise EnsoraError(f"{sample.path}: no Verilog design in {sample.designs}")
-    runs = []
-    for v in designs:
-        _log(f"[ensora] check: paths of {v.name}")
-        runs.append(run_design(kit, corner, cells, lib_path, lib, v, out, runner, verbose))
+    runs = run_designs(kit, corner, cells, lib_path, lib, sample.designs, out, runner, verbose)
     for d in runs:
         tool_lines.append(f"{d['design']}: SPEF and SDF read by OpenSTA, SDF annotated "
                           f"{d['sdf_annotated'][1] if d['sdf_annotated'] else '?'} of "

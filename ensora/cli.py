@@ -173,6 +173,13 @@ def cmd_wires(args) -> int:
     return 0
 
 
+def _run_options(p: argparse.ArgumentParser) -> None:
+    """--jobs, -v and -q, which every command that runs ngspice takes."""
+    p.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    p.add_argument("-v", "--verbose", action="store_true", help="print every external command")
+    p.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
     p.add_argument("--version", action="version", version=f"ensora {__version__}")
@@ -198,18 +205,14 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("--lib", required=True, help="the Liberty to check")
     va.add_argument("--corner", default="lowest")
     va.add_argument("--out", required=True, help="folder for report.md, PNGs, decks")
-    va.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     va.add_argument("--sample", type=int, default=0, help="held-out points per table (0: every centre)")
     va.add_argument("--designs", help="folder of Verilog designs with .sdc (default tests/cases/paths)")
-    va.add_argument("-v", "--verbose", action="store_true", help="print every external command")
-    va.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    _run_options(va)
     va.set_defaults(func=cmd_validate)
     ck = sub.add_parser("check", help="the landing check: sample characterization, tools, bounds, planted faults")
     ck.add_argument("--out", required=True, help="folder for the models, faults, decks and report.md")
-    ck.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     ck.add_argument("--sample", help="sample file (default tests/cases/check/sample.toml)")
-    ck.add_argument("-v", "--verbose", action="store_true", help="print every external command")
-    ck.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    _run_options(ck)
     ck.set_defaults(func=cmd_check)
 
     wi = sub.add_parser("wires", help="drivers and wires (reference 001): RC/RLC line, pi models, Elmore, SPEF")
@@ -217,9 +220,7 @@ def build_parser() -> argparse.ArgumentParser:
     wi.add_argument("--results", required=True, help="its results.json (pin capacitances)")
     wi.add_argument("--corner", default="lowest")
     wi.add_argument("--out", default="build", help="writes OUT/wires/: report.md, wires.json, SPEF, logs")
-    wi.add_argument("--jobs", type=int, default=None)
-    wi.add_argument("-v", "--verbose", action="store_true", help="print every external command")
-    wi.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+    _run_options(wi)
     wi.set_defaults(func=cmd_wires)
     return p
 

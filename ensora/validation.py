@@ -527,6 +527,19 @@ def run_design(kit: Kit, corner: Corner, cells: dict, lib_path: Path, lib: dict,
             "sdf_annotated": annotated.groups() if annotated else None}
 
 
+def run_designs(kit: Kit, corner: Corner, cells: dict, lib_path: Path, lib: dict, folder: Path, out: Path,
+                runner: Runner, verbose: bool) -> list[dict]:
+    """run_design for every Verilog design in `folder` (each with its .sdc)."""
+    design_files = sorted(Path(folder).glob("*.v"))
+    if not design_files:
+        raise EnsoraError(f"no Verilog design in {folder}")
+    runs = []
+    for v in design_files:
+        _log(f"[ensora] paths of {v.name}")
+        runs.append(run_design(kit, corner, cells, lib_path, lib, v, out, runner, verbose))
+    return runs
+
+
 # --------------------------------------------------------------------------- report
 
 
@@ -602,13 +615,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     held = direct_errors_at(kit, corner, cells, lib, runner, lambda _c, arc: heldout_points(arc, sample))
     _log("[ensora] constraint bisections at cell centres")
     cons = constraint_errors(kit, corner, cells, lib, runner, 1 if sample > 0 else 0)
-    design_files = sorted(Path(designs or DESIGNS).glob("*.v"))
-    if not design_files:
-        raise EnsoraError(f"no Verilog design in {designs or DESIGNS}")
-    runs = []
-    for v in design_files:
-        _log(f"[ensora] paths of {v.name}")
-        runs.append(run_design(kit, corner, cells, lib_path, lib, v, out, runner, verbose))
+    runs = run_designs(kit, corner, cells, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     stages = [r for d in runs for r in d["stages"]]
     paths = [r for d in runs for r in d["paths"]]
     shipped = shipped_errors(cells, lib)
