@@ -127,8 +127,8 @@ four faults in copies (rise/fall swapped on an arc, time_unit 1ps, a flipped
 timing_sense, an lpflow_isobufsrc_4 input transistor at twice its length) and prints
 `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)` for each. It exits
 1 if the clean sample misses a bound or a fault goes uncaught, and prints its wall time
-and core count. Measured: 187 s wall and 968 ngspice CPU s on 8 cores from an empty cache
-(figures for 2 cores in docs/check.md).
+and core count. Measured from an empty cache: 172 s wall on 8 cores, 649 s on 2 cores
+(docs/check.md).
 
 ## Reference documents
 

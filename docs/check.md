@@ -49,3 +49,25 @@ sample is the middle of the tables, and it is said in the sample file.
 It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
 tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, and exits 1 when
 the clean sample misses a bound or a fault is not caught.
+
+## Measured (2026-12-16, from an empty cache)
+
+| where | wall | ngspice CPU | result |
+|---|---|---|---|
+| 8 cores (`CI=true bash .ci/run` in a fresh clone, after `make test`) | 172 s | 906 CPU s | PASS, 4 faults caught |
+| 2 cores (`taskset -c 0,1`, ENSORA_CACHE empty) | 649 s | 1231 CPU s | PASS, 4 faults caught |
+
+Well inside the 60 minutes on 2 cores. The planted-fault lines of that run, verbatim:
+
+```
+fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.5426 ns vs 0.03348 ns, tolerance 5 %)
+fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0003753 ns, 4.413 fF, 0.0002773 ns vs 0.2801 ns, tolerance 5 %)
+fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
+fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A rise_capacitance 1.4746 fF (Liberty) vs 1.8994 fF measured with X13 at 2 L, tolerance 5 %)
+ensora check: PASS in 649 s on 2 cores (1231 CPU s of ngspice); report /tmp/check2/report.md
+```
+
+The length fault in the report: pin A rise_capacitance -22.4 %, fall -17.6 % against the
+Liberty (tolerance 5 %): FAILS, i.e. caught. The time_unit fault reads the file's
+breakpoints in ps, so its held-out points are 1000 times faster and its tables 1000
+times smaller than what ngspice gives there.
