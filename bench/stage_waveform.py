@@ -41,7 +41,7 @@ def _run(runner: Runner, name: str, circuit: str, nodes: list[str], tstop: float
 
 
 def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = "Y", load: str = "") -> None:
-    from ensora.validation import path_circuit, sdc_loads
+    from ensora.validation import path_circuit, remove_stages, sdc_loads, stage_number
 
     kit = Kit.from_env()
     corner = select_corner(kit, "lowest")
@@ -66,10 +66,8 @@ def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = 
     s2080 = transition(t, vin, vdd, in_edge)
     s1090 = transition(t, vin, vdd, in_edge, 0.1, 0.9)
     # the stage and everything after it, its input driven by a source
-    stage = next(m.group(1) for m in re.finditer(r"^(xstage\d+) (\S+)", circuit, re.M) if m.group(2) == pin_in)
-    k = int(stage[len("xstage"):])
-    cut = re.sub(rf"^xstage([1-{k - 1}]) .*$", r"* xstage\1 removed: replaced by Vstage_in", circuit,
-                 flags=re.M) if k > 1 else circuit
+    k = stage_number(circuit, pin_in)
+    cut = remove_stages(circuit, lambda n: n >= k, "replaced by Vstage_in")
     v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     ramp_t = [t50 - 0.5 * s2080 / 0.6, t50 + 0.5 * s2080 / 0.6]
     drives = {
@@ -80,8 +78,8 @@ def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = 
     if load:
         nxt = re.search(rf"^xstage{k + 1} (\S+) .*$", cut, re.M)
         if not nxt:
-            raise SystemExit(f"no stage after {stage} to lump")
-        lumped = re.sub(rf"^xstage([{k + 1}-9]\d*) .*$", r"* xstage\1 removed: lumped", cut, flags=re.M)
+            raise SystemExit(f"no stage after xstage{k} to lump")
+        lumped = remove_stages(cut, lambda n: n <= k, "lumped")
         lumped += f"\nClumped {nxt.group(1)} 0 {float(load):g}\n"
         what = f"ramp, next gate lumped as {float(load) * 1e15:.4g} fF on {nxt.group(1)}"
         drives[what] = drives["ramp, same 20-80 % and 50 % point"]

@@ -144,10 +144,9 @@ def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
             a = found[0]
             tramp = SENSE_SLEW / 0.6
             pw = delay.pulse_width(SENSE_SLEW, SENSE_LOAD)
-            holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in a.sides)
             pid = f"sense_{a.related}"
             text = decks.render("chk_sense_point.sp", id=pid, inp=a.related, out=a.output, load=SENSE_LOAD,
-                                holds=holds or "* (none)", v0=0.0, v1=vdd, td=delay.TD, tramp=tramp, pw=pw,
+                                holds=delay.holds_text(a, vdd), v0=0.0, v1=vdd, td=delay.TD, tramp=tramp, pw=pw,
                                 tstep=1e-11, tstop=delay.TD + tramp + pw, tmax=2e-11,
                                 t_before=0.5 * delay.TD, t_after=delay.TD + tramp + 0.9 * pw)
             by_out.setdefault(delay.deck_name(a), (delay.circuit(ctx, a), []))[1].append(

@@ -421,17 +421,27 @@ def path_circuit(deck: Path, subckt: Path, models: str, port_loads: str) -> str:
     return text.rstrip() + "\n" + port_loads
 
 
+def stage_number(circuit: str, pin: str) -> int:
+    """N of the `xstageN` instance of a write_path_spice deck whose input is `pin`."""
+    m = [x for x in re.finditer(r"^xstage(\d+) (\S+)", circuit, re.M) if x.group(2) == pin]
+    if not m:
+        raise SimulationError(f"no stage instance with input {pin} in the path deck")
+    return int(m[0].group(1))
+
+
+def remove_stages(circuit: str, keep, why: str) -> str:
+    """`circuit` with every `xstageN` line for which keep(N) is false commented out, saying `why`."""
+    return re.sub(r"^(xstage(\d+) .*)$", lambda x: x.group(1) if keep(int(x.group(2))) else
+                  f"* {x.group(1).split()[0]} removed: {why}", circuit, flags=re.M)
+
+
 def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10) -> str:
     """`circuit` (path_circuit's) with the stages before `st` removed and `st`'s input pin
     driven instead by a linear ramp whose 20-80 % time is STA's input_net_transition for
     that pin (0-100 % = slew / 0.6) starting at t0 (s): the input that report_dcalc assumes,
     into the same cell, wire and loads as in the path."""
-    m = [x for x in re.finditer(r"^xstage(\d+) (\S+)", circuit, re.M) if x.group(2) == st.from_pin]
-    if not m:
-        raise SimulationError(f"path {st.path}: no stage instance with input {st.from_pin} in the deck")
-    k = int(m[0].group(1))
-    cut = re.sub(r"^(xstage(\d+) .*)$", lambda x: x.group(1) if int(x.group(2)) >= k else
-                 f"* {x.group(1).split()[0]} removed: its output is replaced by Vstage_in", circuit, flags=re.M)
+    k = stage_number(circuit, st.from_pin)
+    cut = remove_stages(circuit, lambda n: n >= k, "its output is replaced by Vstage_in")
     v0, v1 = (0.0, vdd) if st.from_edge == "rise" else (vdd, 0.0)
     t1 = t0 + st.sta_in_slew / 0.6
     pwl = f"+ 0 {v0:g}\n+ {t0:.6e} {v0:g}\n+ {t1:.6e} {v1:g}\n+ 1 {v1:g}"

@@ -33,7 +33,7 @@ from pathlib import Path
 import numpy as np
 
 from ensora import decks
-from ensora.elmore import Node, elmore, ladder
+from ensora.elmore import Node, elmore, ladder, pi_model, pi_tree
 from ensora.errors import EnsoraError, KitError
 from ensora.kit import Kit, canonical_name, load_cell
 from ensora.ngspice import Deck, Point, Runner
@@ -130,8 +130,6 @@ def segments_text(prefix: str, start: str, sections: int, length_um: float, meta
 
 def pi_text(start: str, end: str, length_um: float, metal: Metal, split: tuple[float, float, float]) -> str:
     """The two-capacitor, three-resistor model of the wire between `start` and `end`."""
-    from ensora.elmore import pi_model
-
     rt, ct = metal.r * length_um, metal.c * length_um
     r1, c1, r2, c2 = pi_model(rt, ct, split)
     return "\n".join([
@@ -291,9 +289,7 @@ def spef_text(top: str, tree: dict[str, Node], pins: dict[str, str]) -> str:
              '*PROGRAM "ensora.wires"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', '*DIVIDER /',
              '*DELIMITER :', '*BUS_DELIMITER [ ]', '*T_UNIT 1 NS', '*C_UNIT 1 PF', '*R_UNIT 1 OHM',
              '*L_UNIT 1 HENRY', '', f"*D_NET n {total * 1e12:.6g}", "*CONN"]
-    for node, pin in pins.items():
-        inst, p = pin.split(":")
-        lines.append(f"*I {pin} {'O' if inst == 'drv' else 'I'}")
+    lines += [f"*I {pin} {'O' if pin.startswith('drv:') else 'I'}" for pin in pins.values()]
     lines.append("*CAP")
     caps = [(names[k], n.c) for k, n in tree.items() if n.c > 0]
     lines += [f"{i} {x} {c * 1e12:.6g}" for i, (x, c) in enumerate(caps, 1)]
@@ -304,8 +300,8 @@ def spef_text(top: str, tree: dict[str, Node], pins: dict[str, str]) -> str:
     return "\n".join(lines)
 
 
-def sta_arrivals(kit: Kit, ctx: Context, lib: Path, out: Path, top: str, what: str, tree: dict[str, Node],
-                 sinks: list[str], verbose: bool = False) -> dict[str, float]:
+def sta_arrivals(lib: Path, out: Path, top: str, what: str, tree: dict[str, Node], sinks: list[str],
+                 verbose: bool = False) -> dict[str, float]:
     """Write Verilog, SDC and SPEF of the driver -> wire -> sinks net (`tree`: the wire
     alone, built with no driver R and no sink C); OpenSTA's rising arrival (s) at drv/X and
     each sink's A pin (keys "drv", "s1"...)."""
@@ -320,11 +316,9 @@ def sta_arrivals(kit: Kit, ctx: Context, lib: Path, out: Path, top: str, what: s
     sdc = decks.render("wire_top.sdc", top=top, outs=" ".join(outs), tr_ns=f"{TR * 1e9:g}",
                        slew_ns=f"{0.6 * TR * 1e9:g}")
     pins = {"w0": "drv:X", **{f"{s}_a": f"{s}:A" for s in sinks}}
-    # the wire only: no driver R at the root, no pin C at the sinks (the Liberty has those)
-    free = {k: Node(n.parent, 0.0 if n.parent is None else n.r, n.c) for k, n in tree.items()}
     vpath = atomic_write(out / f"{top}.v", v)
     spath = atomic_write(out / f"{top}.sdc", sdc)
-    ppath = atomic_write(out / f"{top}.spef", spef_text(top, free, pins))
+    ppath = atomic_write(out / f"{top}.spef", spef_text(top, tree, pins))
     log = run_script("wires.tcl", {"ENSORA_LIB": str(lib), "ENSORA_VERILOG": str(vpath), "ENSORA_TOP": top,
                                    "ENSORA_SDC": str(spath), "ENSORA_SPEF": str(ppath),
                                    "ENSORA_PINS": " ".join(["drv/X"] + [f"{s}/A" for s in sinks])},
@@ -377,7 +371,6 @@ def run(kit: Kit, corner, results: dict, lib: Path, out: Path, runner: Runner, v
                          "elmore_tau": tau, "elmore_delay": d0 + math.log(2) * tau})
     far = tap_tag(SEGMENTS)
     pi_rows = []
-    from ensora.elmore import pi_tree
     for name, split in SPLITS.items():
         tau = elmore(pi_tree(metal.r * length, metal.c * length, split, r_d, c_sink), "far")
         pi_rows.append({"model": name, "delay": line[name][f"d_{far}"], "rise": line[name][f"t_{far}"],
@@ -408,7 +401,7 @@ def run(kit: Kit, corner, results: dict, lib: Path, out: Path, runner: Runner, v
                               rename(line_rc(metal, 0.0, 0.0), f"w{SEGMENTS}", "s1_a"), ["s1"],
                               {"d_drv": line["RC"][f"d_{tap_tag(0)}"], "d_s1": line["RC"][f"d_{far}"]})}
     for top, (what, tree, sinks, spice) in nets.items():
-        arr = sta_arrivals(kit, ctx, lib, wdir, top, what, tree, sinks, verbose)
+        arr = sta_arrivals(lib, wdir, top, what, tree, sinks, verbose)
         for s in ["drv", *sinks]:
             sta_rows.append({"net": top, "pin": "drv/X" if s == "drv" else f"{s}/A", "sta": arr[s],
                              "spice": spice[f"d_{s}"], "error": arr[s] / spice[f"d_{s}"] - 1})

@@ -96,6 +96,15 @@ def sensitize(function: str, inputs: list[str], related: str) -> tuple[dict[str,
 
 
 
+def grid_axes(points) -> tuple[list[int], list[int]]:
+    """The sorted first- and second-axis indices that (i, j) grid points use.
+
+    >>> grid_axes([(0, 2), (6, 0), (0, 0)])
+    ([0, 6], [0, 2])
+    """
+    return sorted({i for i, _ in points}), sorted({j for _, j in points})
+
+
 def with_axes(ctx: Context, items, first: str, second: str) -> list:
     """`items` (arcs or tables, each with a .name) with their two axes, fields `first` and
     `second`, replaced by the refined ones in ctx.axes where there are any."""

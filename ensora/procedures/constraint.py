@@ -27,7 +27,7 @@ from ensora import decks
 from ensora.liberty.format import floats
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble, with_axes
+from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, with_axes
 
 PUSH_OUT = 1.10  # setup: data-to-Q delay at most 10 % above its value with data far ahead
 GLITCH = 0.10  # hold: Q excursion at most 10 % of VDD
@@ -170,8 +170,7 @@ def collect(ctx: Context, results: dict) -> dict:
     for cell in ctx.cells.values():
         for t in ctx_tables(ctx, cell):
             pts = grid(t, ctx.quick)
-            si = sorted({i for i, _ in pts})
-            dj = sorted({j for _, j in pts})
+            si, dj = grid_axes(pts)
             values = [[results[(t.name, f"s{i}d{j}")]["constraint"] for j in dj] for i in si]
             iters = [[int(results[(t.name, f"s{i}d{j}")]["iterations"]) for j in dj] for i in si]
             cells.setdefault(t.cell, {"constraints": []})["constraints"].append({

@@ -24,7 +24,7 @@ from ensora.liberty.format import floats
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize, with_axes
+from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, sensitize, with_axes
 
 #: The settling guess for the pulse width: a pull resistance no cell of ours exceeds at
 #: ss_n40C_1v28 (Ω). The run checks, per point, that the output did settle (see collect).
@@ -147,6 +147,12 @@ def max_step(tramp: float, load: float) -> float:
     return max(TMAX_MIN, min(tramp / 10, (T_OUT0 + R_FAST * load) / 10, TMAX_MAX))
 
 
+def holds_text(arc: Arc, vdd: float) -> str:
+    """Control lines holding the arc's side inputs at their non-controlling values (V)."""
+    holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in arc.sides)
+    return holds or "* (none)"
+
+
 def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: float = 0.2,
                upper: float = 0.8, save: str = "") -> str:
     """The control lines of one (slew s, load F) point of `arc`."""
@@ -156,9 +162,8 @@ def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: 
         return _edge_point_text(arc, vdd, slew, load, pid, tramp, pw, lower, upper)
     rise1 = arc.out_edge1 == "rise"
     lo, hi = lower * vdd, upper * vdd
-    holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in arc.sides)
     return decks.render(
-        "arc_point.sp", id=pid, holds=holds or "* (none)", slew=slew, load=load, inp=arc.related, out=arc.output,
+        "arc_point.sp", id=pid, holds=holds_text(arc, vdd), slew=slew, load=load, inp=arc.related, out=arc.output,
         v0=0.0, v1=vdd, td=TD, tramp=tramp, pw=pw,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load),
         vmid=0.5 * vdd, in_edge1="rise", in_edge2="fall",
@@ -227,8 +232,7 @@ def collect(ctx: Context, results: dict) -> dict:
     for cell in ctx.cells.values():
         for arc in ctx_arcs(ctx, cell):
             pts = grid(arc, ctx.quick)
-            si = sorted({i for i, _ in pts})
-            lj = sorted({j for _, j in pts})
+            si, lj = grid_axes(pts)
             tables = {k: [[None] * len(lj) for _ in si] for k in
                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             for i, j in pts:
