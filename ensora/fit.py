@@ -83,3 +83,65 @@ def bisect_match(mismatch: Callable[[float], tuple[float, float]], lo: float, hi
         if not grow and hi - lo <= xtol:
             return Match(x, lo, hi, n, False)
     raise ValueError(f"no match after {max_iter} evaluations: bracket [{lo:g}, {hi:g}]")
+
+
+def fold_guard(index_1, index_2, values, centres, tolerance: float, floor: float):
+    """Raise the corners of the grid cells whose centre the table misses, so that the
+    table is never below the direct value there (the safe side of a constraint).
+
+    A constraint table with a fold (a jump of the criterion's boundary along a line
+    across the plane) cannot be interpolated within a few per cent on both sides of the
+    fold by any rectilinear grid; where the interpolation at a cell's centre misses its
+    direct value by more than `tolerance` (relative to max(|direct|, floor)), in either
+    direction, each of the cell's corners is raised to the highest of the cell's corners and
+    the direct value at the centre: a fold that clips one high corner leaves the centre on
+    the low side, and the high side inside the cell is then covered only by the cell's top.
+    Values only go up. `centres` is a list of (x, y, direct) at cell centres (y None for a
+    one-axis table); x, y, direct and floor in the table's own units (s here).
+
+    Returns (new values, [(x, y, direct, interpolated before) for each guarded cell]).
+
+    >>> v, cells = fold_guard([1, 2], [1, 2], [[1.0, 1.0], [1.0, 2.0]], [(1.5, 1.5, 2.0)], 0.04, 0.1)
+    >>> v
+    [[2.0, 2.0], [2.0, 2.0]]
+    >>> cells
+    [(1.5, 1.5, 2.0, 1.25)]
+    >>> fold_guard([1, 2], [1, 2], [[1.0, 1.0], [1.0, 2.0]], [(1.5, 1.5, 1.26)], 0.04, 0.1)[1]
+    []
+    >>> fold_guard([1, 2, 3], [], [1.0, 1.0, 3.0], [(1.5, None, 1.0), (2.5, None, 1.2)], 0.04, 0.1)
+    ([1.0, 3.0, 3.0], [(2.5, None, 1.2, 2.0)])
+    """
+    two = bool(index_2)
+    new = [list(row) for row in values] if two else list(values)
+    guarded = []
+    for x, y, direct in centres:
+        a = _cell(index_1, x)
+        if two:
+            b = _cell(index_2, y)
+            corners = [(a, b), (a + 1, b), (a, b + 1), (a + 1, b + 1)]
+            u = (x - index_1[a]) / (index_1[a + 1] - index_1[a])
+            v = (y - index_2[b]) / (index_2[b + 1] - index_2[b])
+            w = [(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v]
+            est = sum(wk * values[i][j] for wk, (i, j) in zip(w, corners))
+        else:
+            corners = [(a,), (a + 1,)]
+            u = (x - index_1[a]) / (index_1[a + 1] - index_1[a])
+            est = (1 - u) * values[a] + u * values[a + 1]
+        if abs(est - direct) <= tolerance * max(abs(direct), floor):
+            continue
+        guarded.append((x, y, direct, est))
+        top = max([direct] + [values[i][j] for i, j in corners] if two else [direct] + [values[i] for i, in corners])
+        for k in corners:
+            if two:
+                new[k[0]][k[1]] = max(new[k[0]][k[1]], top)
+            else:
+                new[k[0]] = max(new[k[0]], top)
+    return new, guarded
+
+
+def _cell(axis, x: float) -> int:
+    """Index of the axis interval that holds x (the first or last one outside)."""
+    for k in range(len(axis) - 2, -1, -1):
+        if x >= axis[k]:
+            return k
+    return 0

@@ -56,12 +56,18 @@ HELDOUT_BOUND = 0.05  # worst |error| of a table at held-out points
 CONSTRAINT_BOUND = 0.05  # worst optimistic error (Liberty below the bisection) of a constraint table
 #: Worst pessimistic error (Liberty above the bisection: STA asks for more setup, hold or
 #: pulse width than the latch needs). Wider, for a measured reason: setup_falling
-#: fall_constraint has a cliff where both transitions are slow (at D slew 3.24 ns it drops
-#: from 2.375 to 1.701 ns between SLEEP_B slews 4.79 and 5.0 ns; the cliff runs diagonally
-#: across the related/constrained plane, docs/validation.md), which no rectilinear grid can
-#: interpolate; four refinement rounds left +23 % there, on the safe side. The next worst,
-#: hold_falling fall_constraint, +6.7 % (27 ps) where the curve bends near SLEEP_B slew 1.5 ns.
-CONSTRAINT_SAFE_BOUND = 0.25
+#: fall_constraint has a fold where both transitions are slow (bench/setup_fold.py: at
+#: SLEEP_B slew 5 ns the boundary is 2.6 ns at D slew 2.85 ns and 1.7 ns at 3.24 ns; the
+#: pass region is contiguous, the jump comes from a bump of the D-to-Q delay whose peak
+#: crosses the 10 % push-out, 1.0999 x at 5 / 3.24 ns). No rectilinear grid interpolates a
+#: diagonal jump: next to it either side is missed by a quarter of the jump or more. The
+#: fold guard (constraint.GUARD_METHOD) holds the optimistic side to CONSTRAINT_BOUND by
+#: raising the fold's cells to their top, so points on the fold's low side inside those
+#: cells are above their bisection by up to (top - low) / low: 2.52 ns (the table's highest
+#: value beside the fold, SLEEP_B 5 ns) over 1.63 ns (its lowest, 5 / 3.24 ns) = 55 %.
+#: Those points have both slews above 4 ns. Elsewhere the worst was hold_falling
+#: fall_constraint, +6.7 % (27 ps) where the curve bends near SLEEP_B slew 1.5 ns.
+CONSTRAINT_SAFE_BOUND = 0.55
 CONSTRAINT_FLOOR = 100e-12  # s: constraints near zero are compared against this instead (50 x XTOL)
 STAGE_BOUND = 0.05  # a stage's delay or output slew against report_dcalc, driven by the ramp STA assumes
 PATH_BOUND = 0.10  # a path's arrival against STA's
@@ -193,13 +199,28 @@ def constraint_points(c: dict, sample: int, which: str = "center") -> list[tuple
     """(related slew s, constrained slew s or None) between a constraint table's
     breakpoints (the first `sample` when sample > 0). which = "center": geometric centres of
     the grid cells; "slew": related-slew midpoints on every constrained breakpoint; "load":
-    constrained-slew midpoints on every related breakpoint (named as the delay tables' axes).
+    constrained-slew midpoints on every related breakpoint (named as the delay tables' axes);
+    "random": log-uniform inside the grid, seeded by the table, as many as the grid has
+    cells (`sample` when sample > 0). The refinement and the fold guard of
+    ensora/procedures/constraint.py use the centres; the random points are held out from both.
 
     >>> constraint_points({"index_1": [1e-11, 4e-11], "index_2": []}, 0)
     [(2e-11, None)]
+    >>> c = {"index_1": [1e-11, 4e-11], "index_2": [1e-11, 2e-11, 3e-11], "pin": "D", "timing_type": "setup_falling",
+    ...      "table": "fall_constraint"}
+    >>> pts = constraint_points(c, 0, "random")
+    >>> len(pts), all(1e-11 <= x <= 4e-11 and 1e-11 <= y <= 3e-11 for x, y in pts), pts == constraint_points(c, 0, "random")
+    (2, True, True)
     """
     i1 = c["index_1"]
     m1 = [math.sqrt(i1[k] * i1[k + 1]) for k in range(len(i1) - 1)]
+    if which == "random":
+        i2 = c["index_2"]
+        rng = np.random.default_rng(SEED + zlib.crc32(f"{c.get('pin')}{c.get('timing_type')}{c.get('table')}"
+                                                      f"{len(i1)}{len(i2)}".encode()))
+        n = sample if sample > 0 else (len(i1) - 1) * max(1, len(i2) - 1)
+        log_u = lambda ax: float(math.exp(rng.uniform(math.log(ax[0]), math.log(ax[-1]))))  # noqa: E731
+        return [(log_u(i1), log_u(i2) if i2 else None) for _ in range(n)]
     if c["index_2"]:
         i2 = c["index_2"]
         m2 = [math.sqrt(i2[k] * i2[k + 1]) for k in range(len(i2) - 1)]
@@ -624,7 +645,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     _log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     held = direct_errors_at(kit, corner, cells, lib, runner, lambda _c, arc: heldout_points(arc, sample))
     _log("[ensora] constraint bisections at cell centres")
-    cons = constraint_errors(kit, corner, cells, lib, runner, 1 if sample > 0 else 0)
+    cons = constraint_errors(kit, corner, cells, lib, runner, 1 if sample > 0 else 0, ("center", "random"))
     runs = run_designs(kit, corner, cells, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     stages = [r for d in runs for r in d["stages"]]
     paths = [r for d in runs for r in d["paths"]]
@@ -670,6 +691,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     ship_edges = np.linspace(-60, 60, 25)
     held_groups = {t: [r["error"] for r in held if r["table"] == t] for t in DELAY_TABLES}
     held_groups["constraints"] = [r["error"] for r in cons]
+    held_groups["constraints at random points (held out)"] = [r["error"] for r in cons if r["which"] == "random"]
     direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
                      "stage delay": [r["error"] for r in stages if r["what"] == "delay"],
                      "stage slew": [r["error"] for r in stages if r["what"] == "slew"],
@@ -691,10 +713,11 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
           f"Geometric centres of the grid cells and {RANDOM_PER_ARC if sample <= 0 else sample} seeded random points "
           f"(seed {SEED}, log-uniform inside the grid) per arc; bound {100 * HELDOUT_BOUND:.0f} % on the worst. "
           f"Constraints: the bisection of ensora/procedures/constraint.py rerun at the geometric centres of the "
-          f"grid cells; error relative to max(|direct|, {CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at "
+          f"grid cells (which the refinement and the fold guard used) and at as many seeded random points inside "
+          f"the grid (held out from both); error relative to max(|direct|, {CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at "
           f"{constraint.XTOL * 1e12:g} ps), bound {100 * CONSTRAINT_BOUND:.0f} % when the Liberty is below the "
           f"bisection (optimistic), {100 * CONSTRAINT_SAFE_BOUND:.0f} % when above (pessimistic: the "
-          "setup_falling fall_constraint cliff, see CONSTRAINT_SAFE_BOUND in ensora/validation.py).", "",
+          "setup_falling fall_constraint fold, see CONSTRAINT_SAFE_BOUND in ensora/validation.py).", "",
           "| table type | points | median abs | worst abs |", "|---|---|---|---|"]
     for t, errs in held_groups.items():
         L.append(f"| {t} | {len(errs)} | {_stats(errs)} |")

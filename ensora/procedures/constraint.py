@@ -24,6 +24,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ensora import decks
+from ensora.fit import fold_guard
 from ensora.liberty.format import floats
 from ensora.kit import Cell
 from ensora.ngspice import Deck, Point
@@ -107,12 +108,13 @@ def circuit(ctx: Context, t: Table) -> str:
         v0=0.0, v1=vdd, ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
 
 
-def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
-    """One bisection: the control lines of table point (i, j)."""
+def step(ctx: Context, t: Table, i: int, j: int) -> dict:
+    """The pieces of one table point (i, j) that the bisection and the scan share: the
+    stimulus and measurement control lines for one value of b_x, the pass side `hi` and
+    fail side `lo` (s), the push-out `ratio`, the transient's times (s) and a description."""
     vdd = ctx.corner.voltage
     rising = t.table == "rise_constraint"
     tc = t.index_1[i] / 0.6  # 0-100 % ramps
-    common = dict(id=pid, xtol=XTOL, max_iter=MAX_ITER)
     if t.timing_type == "min_pulse_width":
         t_c0, t_open = 0.5e-9, 2.5e-9
         hi, lo = tc + 6e-9, 1e-12
@@ -121,9 +123,8 @@ def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
                             t_c0=t_c0, t_c1=t_c0 + 1e-10, t_open=t_open, t_d0=1.0e-9, t_d1=1.1e-9)
         meas = decks.render("con_measure_mpw.sp", out=t.out, t_end=t_end, vhigh=(1 - GLITCH) * vdd)
         what = f"{t.related} min_pulse_width, enable slew {t.index_1[i]:.4g} s"
-        return decks.render("con_bisect.sp", what=what, hi=hi, lo=lo, ratio=1.0, stimulus=stim.rstrip(),
-                            measure=meas.rstrip(), tstep=1e-11, tstop=t_end + 1e-10,
-                            tmax=max(1e-12, min(tc / 10, 2e-11)), **common)
+        return dict(what=what, hi=hi, lo=lo, ratio=1.0, stimulus=stim.rstrip(), measure=meas.rstrip(),
+                    tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(tc / 10, 2e-11)))
     td = t.index_2[j] / 0.6
     d0, d1 = (0.0, vdd) if rising else (vdd, 0.0)
     edge = "rise" if rising else "fall"
@@ -149,9 +150,23 @@ def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
                         t_c0=t_c - tc / 2, t_c1=t_c + tc / 2, d0=d0, d1=d1, sign=sign, tramp_d=td)
     what = (f"{t.pin} {t.timing_type} {t.table}, enable slew {t.index_1[i]:.4g} s, "
             f"data slew {t.index_2[j]:.4g} s")
-    return decks.render("con_bisect.sp", what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim.rstrip(),
-                        measure=meas.rstrip(), tstep=1e-11, tstop=t_end + 1e-10,
-                        tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)), **common)
+    return dict(what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim.rstrip(), measure=meas.rstrip(),
+                tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
+
+
+def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
+    """One bisection: the control lines of table point (i, j)."""
+    return decks.render("con_bisect.sp", id=pid, xtol=XTOL, max_iter=MAX_ITER, **step(ctx, t, i, j))
+
+
+def scan_text(ctx: Context, t: Table, i: int, j: int, pid: str, xs) -> str:
+    """A scan instead of a bisection at table point (i, j): one transient per b_x in `xs`
+    (s), each echoing `scan b_x b_c b_m` (criterion met 0/1, metric s); the pass side `hi`
+    comes first, as the bisection's reference. For studying the criterion (bench/setup_fold.py)."""
+    p = step(ctx, t, i, j)
+    values = " ".join(decks.spice_num(x) for x in [p["hi"], *xs])
+    return decks.render("con_scan.sp", id=pid, values=values, n=len(xs) + 1,
+                        **{k: p[k] for k in ("what", "stimulus", "measure", "tstep", "tstop", "tmax")})
 
 
 def build(ctx: Context) -> list[Deck]:
@@ -197,13 +212,30 @@ def collect(ctx: Context, results: dict) -> dict:
 REFINE_AT = 0.04
 REFINE_ROUNDS = 4
 
+#: The fold. setup_falling fall_constraint's D-to-Q delay against b_x is not monotonic
+#: where both transitions are slow: far ahead 3.80 ns (D slew 3.24 ns), then a bump near
+#: b_x = 2.3 ns whose peak is 1.067-1.09994 x that value over SLEEP_B slews 3.5-5 ns and
+#: D slews 2.5-4.2 ns, then the steep rise where the latch stops capturing (scans of 36
+#: b_x values, one transient each). Where the bump's peak crosses the 10 % push-out the
+#: boundary jumps by about 0.7 ns (2.4 -> 1.7 ns): a fold along a diagonal line. Any
+#: definition of the boundary has it (first failure from the far side or last pass from
+#: the near side; the pass region was contiguous at all 20 scanned points). A bilinear
+#: table cannot follow a diagonal jump: at a cell centre next to the fold the
+#: interpolation mixes both sides by a quarter or more, 7 % or more off whatever the grid.
+#: So, after refinement, cells whose centre is still missed by more than REFINE_AT get
+#: each corner raised to the cell's top (its highest corner or the centre's bisection,
+#: ensora.fit.fold_guard): never below (optimistic) near the fold, pessimistic by up to
+#: the fold's height on its low side.
+GUARD_METHOD = ("corners of grid cells whose centre bisection the interpolation misses by more than "
+                "refine_at raised to the cell's top (highest corner or centre bisection; values only go up)")
+
 
 def refine(ctx: Context, runner, cells_results: dict) -> dict:
     """Insert breakpoints where interpolation misses bisections between breakpoints; each
     constraint dict gets "heldout" (worst/median at the grid-cell centres, inserted axes)."""
     import statistics
 
-    from ensora.validation import constraint_errors
+    from ensora.validation import CONSTRAINT_FLOOR, constraint_errors
 
     inserted: dict[str, tuple[set, set]] = {}
     names = {(c.cell, c.pin, c.related, c.timing_type, c.table): c.name
@@ -245,7 +277,14 @@ def refine(ctx: Context, runner, cells_results: dict) -> dict:
                     and r["arc"] == f"{c['related_pin']}->{c['pin']} {c['timing_type']}"]
             errs = [abs(r["error"]) for r in mine]
             ins = inserted.get(key(cname, c), (set(), set()))
-            c["heldout"] = {"worst": max(errs), "median": statistics.median(errs), "points": len(errs),
+            values, cells_guarded = fold_guard(c["index_1"], c["index_2"], c["values"],
+                                               [(r["slew"], r["load"], r["direct"]) for r in mine],
+                                               REFINE_AT, CONSTRAINT_FLOOR)
+            c["values"] = values
+            c["guard"] = {"cells": [{"related": x, "constrained": y, "direct": d, "interpolated": e}
+                                    for x, y, d, e in cells_guarded], "tolerance": REFINE_AT,
+                          "method": GUARD_METHOD}
+            c["heldout"] = {"worst": max(errs),  # before the guard (which these centres set) "median": statistics.median(errs), "points": len(errs),
                             "rounds": rounds, "inserted_related": sorted(ins[0]),
                             "inserted_constrained": sorted(ins[1]), "refine_at": REFINE_AT,
                             "method": "bisections at the geometric centres of the grid cells vs interpolation, "
@@ -266,4 +305,12 @@ def report(ctx: Context, results: dict) -> list[str]:
             fmt = lambda v: (" / ".join(fmt(x) for x in v) if isinstance(v, list) else f"{v * 1e9:.3f}")  # noqa: E731
             lines.append(f"| {cell.short} | {c['pin']} | {c['timing_type']} | {c['table']} | {fmt(ours)} | "
                          f"{fmt(ref) if ref is not None else 'n/a'} |")
+    guarded = [(cell.short, c) for cell in ctx.cells.values()
+               for c in results["cells"].get(cell.name, {}).get("constraints", []) if c.get("guard", {}).get("cells")]
+    if guarded:
+        lines += ["", f"Fold guard ({GUARD_METHOD}):", ""]
+        for short, c in guarded:
+            g = c["guard"]["cells"]
+            lines.append(f"- {short} {c['pin']} {c['timing_type']} {c['table']}: {len(g)} cells, worst miss before "
+                         f"{max(abs(x['interpolated'] - x['direct']) for x in g) * 1e9:.3f} ns")
     return lines
