@@ -7,7 +7,8 @@ Three checks, each against our own ngspice runs of the kit's transistor netlists
    runs at the geometric centres of the grid cells and at a seeded random set inside the
    grid are compared with the file's bilinear interpolation (bound HELDOUT_BOUND on the
    worst error of each table). Constraint tables: the bisection decks of
-   ensora/procedures/constraint.py are rerun at the centres of their grid cells (bound
+   ensora/procedures/constraint.py are rerun at the centres of their grid cells and at
+   seeded random points inside the grid, as many (held out from refinement and guard; bound
    CONSTRAINT_BOUND on optimistic errors, CONSTRAINT_SAFE_BOUND on pessimistic ones, both
    relative to max(|direct|, CONSTRAINT_FLOOR)).
 2. Whole paths. For each Verilog design in the designs folder (tests/cases/paths/ by

@@ -285,9 +285,49 @@ held-out sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D setup_falling fall_c
 ```
 
 That point lies on the cliff too (its interpolation is pulled down by the lower side).
-The optimistic bound is not widened. What would fix it is a criterion whose pass region is
-checked to be contiguous (scan, then bisect) and, where it is not, the conservative
-boundary; not done.
+The optimistic bound is not widened.
+
+### The cliff is a fold; the table is guarded
+
+`bench/setup_fold.py` scans the criterion (one transient per b_x, template
+`ensora/decks/con_scan.sp`, 36 values from 4.5 to 1.0 ns) on a 4 x 5 grid of SLEEP_B
+slews 3.5-5 ns and D slews 2.5-4.2 ns:
+
+```
+SLEEP_B slew  D slew   ref delay  bump peak/ref  boundary far-side  near-side  contiguous
+       4.600   2.850     3.5480            nan              2.400      2.400  True
+       4.600   3.240     3.8022        1.09595              1.800      1.800  True
+       5.000   2.850     3.5480            nan              2.600      2.600  True
+       5.000   3.240     3.8022        1.09994              1.700      1.700  True
+       5.000   3.540     3.9978        1.09268              1.800      1.800  True
+```
+
+(20 rows in all; every pass region contiguous; 302 ngspice CPU s.) So scanning first and
+taking the conservative boundary changes nothing: the boundary found from the far side and
+from the near side agree everywhere. The jump comes from the D-to-Q delay itself: between
+the flat far-ahead value and the final rise where the latch stops capturing there is a
+bump (D moves while the slow enable is part-way closed), whose peak is 1.096-1.09994 x
+the far-ahead delay next to the jump. Where the peak crosses the 10 % push-out the
+boundary moves from the final rise (~1.7 ns) to the bump (~2.4 ns): a fold, along a
+diagonal line, whatever definition of the boundary is taken.
+
+A bilinear table cannot follow a diagonal jump: at a point just beside it the
+interpolation mixes both sides, so either the high side is missed by a quarter of the jump
+or more (optimistic), or the low side is covered by the jump (pessimistic). Ensora takes
+the safe side. After refinement, each grid cell whose centre bisection the table still
+misses by more than REFINE_AT (4 %), in either direction, has every corner raised to the
+cell's top (its highest corner or the centre's bisection; `ensora.fit.fold_guard`,
+tests/test_fit.py on a synthetic fold). Values only go up, so the table is never below its
+own bisections. On the full library the guard raised 9 cells of setup_falling
+fall_constraint (5 at the fold, 4 in the valley near SLEEP_B 2.1 ns where the centre was
+4.4 % pessimistic) and 17 of hold_falling fall_constraint (the bend near SLEEP_B 1.5 ns,
+misses of 21-29 ps); report.md lists them.
+
+Because the centres now set the guard, `ensora validate` also runs the bisection at
+seeded random points inside each constraint grid, as many as it has cells, which neither
+the refinement nor the guard saw. The pessimistic bound is now 55 %, the fold's height
+(2.52 ns beside it over 1.63 ns, see CONSTRAINT_SAFE_BOUND): the price of a table that is
+never optimistic there, paid only where both slews are above 4 ns.
 
 Cost: the centre refinement is expensive. The incremental `characterize` of this session
 ran 4354 points (506 processes, 13224 ngspice CPU s, 30 min wall on 8 cores) on top of
