@@ -66,8 +66,9 @@ CONSTRAINT_BOUND = 0.05  # worst optimistic error (Liberty below the bisection) 
 #: raising the fold's cells to their top, so points on the fold's low side inside those
 #: cells are above their bisection by up to (top - low) / low: 2.52 ns (the table's highest
 #: value beside the fold, SLEEP_B 5 ns) over 1.63 ns (its lowest, 5 / 3.24 ns) = 55 %.
-#: Those points have both slews above 4 ns. Elsewhere the worst was hold_falling
-#: fall_constraint, +6.7 % (27 ps) where the curve bends near SLEEP_B slew 1.5 ns.
+#: The guard also raises cells where the curve only bends: hold_falling fall_constraint
+#: near SLEEP_B slew 1.5 ns was +6.7 % (27 ps) before it and +30.9 % at a random point
+#: after it (validation of the full library).
 CONSTRAINT_SAFE_BOUND = 0.55
 CONSTRAINT_FLOOR = 100e-12  # s: constraints near zero are compared against this instead (50 x XTOL)
 STAGE_BOUND = 0.05  # a stage's delay or output slew against report_dcalc, driven by the ramp STA assumes

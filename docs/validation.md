@@ -327,7 +327,22 @@ Because the centres now set the guard, `ensora validate` also runs the bisection
 seeded random points inside each constraint grid, as many as it has cells, which neither
 the refinement nor the guard saw. The pessimistic bound is now 55 %, the fold's height
 (2.52 ns beside it over 1.63 ns, see CONSTRAINT_SAFE_BOUND): the price of a table that is
-never optimistic there, paid only where both slews are above 4 ns.
+never optimistic there. The guard also raised cells where nothing folds (the hold bend,
+the setup valley), and that costs pessimism too: +30.9 % (hold_falling fall_constraint at
+a random point, SLEEP_B 1.41 ns, D 0.056 ns), above the old 25 %. A guard that raises
+only at a fold (a corner spread far beyond the centre's miss) would spare those; not done.
+
+Result with the guard (`python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib
+--out build/validate`, 14 min on 8 cores with the library's cache): **exit status 0**.
+
+| group | n | median abs | worst abs |
+|---|---|---|---|
+| held-out cell_rise / cell_fall | 541 / 541 | 0.12 % / 0.19 % | 1.84 % / 3.59 % |
+| held-out rise_transition / fall_transition | 541 / 541 | 0.01 % / 0.48 % | 3.95 % / 4.26 % |
+| constraints at centres (used by refinement and guard) | 646 | | optimistic -3.97 %, pessimistic +49.86 % (at the fold) |
+| constraints at random points (held out) | 646 | 0.18 % | optimistic -3.11 %, pessimistic +30.89 % (hold bend) |
+| stage delay / slew (STA's ramp) | 40 / 40 | 0.24 % / 0.67 % | 1.55 % / 3.63 % |
+| path arrival | 10 | 2.70 % | 5.38 % |
 
 Cost: the centre refinement is expensive. The incremental `characterize` of this session
 ran 4354 points (506 processes, 13224 ngspice CPU s, 30 min wall on 8 cores) on top of
