@@ -18,8 +18,10 @@ import tempfile
 import time
 from pathlib import Path
 
-from ensora.kit import Kit, load_cell, select_corner
-from ensora.ngspice import Deck, Runner, deck_text
+from ensora.kit.cells import load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.runner import Deck, Runner, deck_text
 from ensora.procedures import delay
 from ensora.procedures.common import Context
 

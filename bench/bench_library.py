@@ -22,8 +22,10 @@ import time
 from pathlib import Path
 
 from ensora.cli import main as ensora_main
-from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, select_corner
-from ensora.ngspice import Deck, Runner, deck_text
+from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.runner import Deck, Runner, deck_text
 from ensora.procedures import delay
 from ensora.procedures.common import Context
 

@@ -26,8 +26,10 @@ from dataclasses import replace
 from pathlib import Path
 
 from ensora.errors import EnsoraError
-from ensora.kit import DEFAULT_CELLS, Kit, canonical_name, load_cell, select_corner
-from ensora.ngspice import Runner
+from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.runner import Runner
 from ensora.procedures import capacitance as cap
 from ensora.procedures.common import Context
 

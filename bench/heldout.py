@@ -12,9 +12,11 @@ import statistics
 import sys
 from pathlib import Path
 
-from ensora.kit import Kit, canonical_name, load_cell, select_corner
-from ensora.ngspice import Runner
-from ensora.validate import heldout_errors
+from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.runner import Runner
+from ensora.procedures.heldout import heldout_errors
 
 
 def main() -> None:

@@ -21,8 +21,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from ensora.kit import Kit, canonical_name, load_cell, select_corner
-from ensora.ngspice import Point, Runner, deck_text
+from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.runner import Point, Runner, deck_text
 from ensora.procedures import constraint
 from ensora.procedures.common import Context
 

@@ -22,17 +22,18 @@ from pathlib import Path
 
 import numpy as np
 
-from ensora import decks
-from ensora.kit import Kit, select_corner
-from ensora.measure import crossing, delay, read_wrdata, transition
-from ensora.ngspice import Runner, deck_text, parse_points
-from ensora.ngspice import Point
+from ensora.spice import templates
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.spice.measure import crossing, delay, read_wrdata, transition
+from ensora.spice.runner import Runner, deck_text, parse_points
+from ensora.spice.runner import Point
 
 
 def _run(runner: Runner, name: str, circuit: str, nodes: list[str], tstop: float, work: Path) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     out = work / "wave.txt"
-    text = decks.render("val_wrdata_point.sp", id="w", what=name, tstep=1e-12, tstop=tstop, tmax=2e-12,
+    text = templates.render("val_wrdata_point.sp", id="w", what=name, tstep=1e-12, tstop=tstop, tmax=2e-12,
                         file=str(out), nodes=" ".join(f"v({n})" for n in nodes))
     p = Point("w", text, ())
     stdout, _, _ = runner.run_text(name, deck_text(circuit, [p]), workdir=work)
@@ -50,7 +51,7 @@ def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = 
     deck = d / f"path_{path}_1.sp"
     sdc = Path(__file__).resolve().parents[1] / "tests" / "cases" / "paths" / f"{design}.sdc"
     loads = sdc_loads(sdc)
-    port_loads = "".join(decks.render("val_port_load.sp", port=p, cap=c) for p, c in loads.items()
+    port_loads = "".join(templates.render("val_port_load.sp", port=p, cap=c) for p, c in loads.items()
                          if re.search(rf"\b{p}\b", deck.read_text()))
     circuit = path_circuit(deck, d / f"path_{path}_1.subckt", (d / "models.sp").read_text(), port_loads)
     tstop = float(re.search(r"^\.tran\s+\S+\s+(\S+)", deck.read_text(), re.M).group(1))
@@ -86,7 +87,7 @@ def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = 
         circuits[what] = lumped
     res = {}
     for what, pwl in drives.items():
-        src = decks.render("val_stage_source.sp", what=what, node=pin_in,
+        src = templates.render("val_stage_source.sp", what=what, node=pin_in,
                            pwl="\n".join(f"+ {x:.6e} {v:.6e}" for x, v in pwl))
         ww = _run(runner, what, circuits[what] + src, [pin_in, pin_out], tstop,
                   base / re.sub(r"\W+", "_", what))

@@ -26,7 +26,11 @@ class TemplateError(EnsoraError):
 
 
 class ToolMissingError(EnsoraError):
-    """An external program (ngspice, sta, yosys) is not on PATH."""
+    """An external program (ngspice, sta, yosys, magic, netgen) is not on PATH."""
+
+
+class ToolTimeoutError(EnsoraError):
+    """An external program outlived its time limit and was killed; names the deck or script."""
 
 
 class SimulationError(EnsoraError):

@@ -23,7 +23,7 @@ CELL = "lpflow_isobufsrc_4"
 
 
 def _ctx(kit, corner, netlist=None):
-    from ensora.kit import load_cell
+    from ensora.kit.cells import load_cell
     from ensora.procedures.common import Context
 
     cell = load_cell(kit, corner, CELL, netlist=netlist)
@@ -33,7 +33,7 @@ def _ctx(kit, corner, netlist=None):
 @pytest.fixture(scope="module")
 def runs(kit, corner):
     """Every deck of this module run together; returns the collected figures."""
-    from ensora.ngspice import Runner
+    from ensora.spice.runner import Runner
     from ensora.procedures import capacitance as cap
     from ensora.procedures.common import Context
 

@@ -1,5 +1,5 @@
-"""ensora/check.py without a simulator: the sample file, the windows, and the planted
-faults as Liberty and netlist edits, each read back as values (tests/cases/check/)."""
+"""ensora/flows/check.py without a simulator: the sample file (package data), the windows, and
+the planted faults as Liberty and netlist edits, each read back as values (tests/cases/check/)."""
 
 from pathlib import Path
 
@@ -10,8 +10,8 @@ TWO = CASES / "two_arcs.lib"
 
 
 def test_sample_touches_every_cell_and_kapwr():
-    from ensora.check import read_sample
-    from ensora.kit import DEFAULT_CELLS
+    from ensora.flows.check import read_sample
+    from ensora.kit.cells import DEFAULT_CELLS
 
     s = read_sample()
     assert sorted(s.cells) == sorted(c.replace("sky130_fd_sc_hd__", "") for c in DEFAULT_CELLS), (
@@ -21,7 +21,7 @@ def test_sample_touches_every_cell_and_kapwr():
 
 
 def test_bad_sample_names_the_file(tmp_path):
-    from ensora.check import read_sample
+    from ensora.flows.check import read_sample
     from ensora.errors import EnsoraError
 
     bad = tmp_path / "s.toml"
@@ -31,8 +31,8 @@ def test_bad_sample_names_the_file(tmp_path):
 
 
 def test_windows_cut_the_kit_axes(kit, corner):
-    from ensora.check import read_sample, sample_axes
-    from ensora.kit import load_cell
+    from ensora.flows.check import read_sample, sample_axes
+    from ensora.kit.cells import load_cell
 
     cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
     axes = sample_axes({cell.name: cell}, read_sample())
@@ -42,8 +42,8 @@ def test_windows_cut_the_kit_axes(kit, corner):
 
 
 def test_units_scale_the_values(tmp_path):
-    from ensora.check import plant_unit
-    from ensora.validation import read_liberty
+    from ensora.flows.check import plant_unit
+    from ensora.liberty.read import read_liberty
 
     clean = read_liberty(TWO)
     arc = clean["cells"]["cellA"]["arcs"][0]
@@ -58,17 +58,17 @@ def test_units_scale_the_values(tmp_path):
 
 def test_unknown_unit_is_an_error(tmp_path):
     from ensora.errors import LibertyError
-    from ensora.validation import read_liberty
+    from ensora.liberty.read import read_liberty
 
     f = tmp_path / "u.lib"
     f.write_text(TWO.read_text().replace('"1ns"', '"1fortnight"'))
-    with pytest.raises(LibertyError, match="u.lib: time_unit 1fortnight"):
+    with pytest.raises(LibertyError, match="u.lib: time_unit: time unit '1fortnight'"):
         read_liberty(f)
 
 
 def test_swap_and_sense_edit_one_arc_only(tmp_path):
-    from ensora.check import plant_sense, plant_swap
-    from ensora.validation import read_liberty
+    from ensora.flows.check import plant_sense, plant_swap
+    from ensora.liberty.read import read_liberty
 
     f = tmp_path / "f.lib"
     f.write_text(plant_sense(plant_swap(TWO.read_text(), "cellA", "X", "A"), "cellA", "X", "A"))
@@ -79,7 +79,7 @@ def test_swap_and_sense_edit_one_arc_only(tmp_path):
 
 
 def test_length_fault_doubles_one_gate_length():
-    from ensora.check import plant_length
+    from ensora.flows.check import plant_length
 
     text = (".subckt c A Y VGND VPWR\n"
             "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"

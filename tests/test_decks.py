@@ -2,7 +2,7 @@
 
 import pytest
 
-from ensora.decks import placeholders, render, render_text, template_text
+from ensora.spice.templates import placeholders, render, render_text, template_text
 from ensora.errors import TemplateError
 
 
@@ -23,4 +23,4 @@ def test_unknown_value_is_an_error():
 
 def test_arc_point_template_names():
     names = placeholders(template_text("arc_point.sp"))
-    assert {"load", "tramp", "pw", "tstop", "vmid"} <= names, f"arc_point.sp has {sorted(names)}"
+    assert {"load", "tramp", "pw", "tstop", "vmid_in", "vmid_out"} <= names, f"arc_point.sp has {sorted(names)}"

@@ -5,7 +5,7 @@ never below the surface at points it never saw, and above it by no more than the
 import numpy as np
 
 from ensora.fit import fold_guard
-from ensora.reference import bilinear
+from ensora.liberty.compare import bilinear
 
 LOW, HIGH = 1.7e-9, 2.4e-9  # s, the two sides (the measured fold's heights)
 

@@ -5,7 +5,10 @@ import shutil
 import pytest
 
 from ensora.errors import KitError, LibertyError, NetlistError, UnknownCellError
-from ensora.kit import DEFAULT_CELLS, Kit, corners, load_cell, read_subckts, select_corner
+from ensora.kit.cells import DEFAULT_CELLS, load_cell
+from ensora.kit.corners import corners, select_corner
+from ensora.kit.netlist import read_subckts
+from ensora.kit.paths import Kit
 from tests.conftest import CASES
 
 

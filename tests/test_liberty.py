@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from ensora.kit import DEFAULT_CELLS, canonical_name, load_cell
+from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
 from tests.conftest import CASES
 
 pytestmark = pytest.mark.ngspice
@@ -29,7 +29,7 @@ def _lib(quick_lib):
 
 @pytest.mark.sta
 def test_opensta_reads_without_warning(quick_lib):
-    from ensora.sta import read_liberty_log
+    from ensora.sta.run import read_liberty_log
 
     log = read_liberty_log([_lib(quick_lib)])
     bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
@@ -39,7 +39,7 @@ def test_opensta_reads_without_warning(quick_lib):
 
 @pytest.mark.yosys
 def test_yosys_maps_small_design_onto_our_cells(quick_lib):
-    from ensora.yosys import map_design
+    from ensora.sta.yosys import map_design
 
     counts, log = map_design(_lib(quick_lib), CASES / "small.v", "small")
     ours = {canonical_name(c) for c in DEFAULT_CELLS}
@@ -84,7 +84,7 @@ def test_table_point_matches_direct_run(kit, corner, quick_lib):
     """cell_fall of clkinvkapwr_2 at the middle point, re-simulated with no cache (bound 1 %)."""
     from liberty.parser import parse_liberty
 
-    from ensora.ngspice import Point, Runner, deck_text, parse_points
+    from ensora.spice.runner import Point, Runner, deck_text, parse_points
     from ensora.procedures import delay
     from ensora.procedures.common import Context
 
@@ -99,7 +99,7 @@ def test_table_point_matches_direct_run(kit, corner, quick_lib):
     vals = [float(x) for x in re.findall(r"[0-9.]+", str(table["values"]))]
     slew, load, lib_value = i1[1] * 1e-9, i2[1] * 1e-12, vals[1 * len(i2) + 1] * 1e-9
     ctx = Context(kit, corner, {cell.name: cell})
-    point = Point("d", delay.point_text(arc, corner.voltage, slew, load, "d"), delay.MEASURES)
+    point = delay.point(arc, cell, slew, load, "d")
     runner = Runner(kit, jobs=1, use_cache=False, progress=False)
     stdout, _, _ = runner.run_text("direct", deck_text(delay.circuit(ctx, arc), [point]))
     direct = parse_points(stdout, [point], "direct")["d"]["delay1"]  # A rises first: Y falls
@@ -110,15 +110,18 @@ def test_swapped_table_or_sense_is_detected(kit, corner, quick_lib):
     """Comparing an arc against a direct run tells a rise/fall swap and a wrong timing_sense."""
     import json
 
-    from ensora.validate import arc_against_direct
+    from ensora.procedures.heldout import arc_against_direct
 
     res = json.loads((quick_lib / "results.json").read_text())
     arc = [a for a in res["cells"][canonical_name("lpflow_isobufsrc_4")]["arcs"] if a["related_pin"] == "A"][0]
+    from ensora.procedures.common import Context
+
     cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
-    assert arc_against_direct(kit, corner, cell, arc, tolerance=0.02) == [], "the clean arc agrees"
+    ctx = Context(kit, corner, {cell.name: cell})
+    assert arc_against_direct(ctx, cell, arc, tolerance=0.02) == [], "the clean arc agrees"
     swapped = dict(arc, cell_rise=arc["cell_fall"], cell_fall=arc["cell_rise"])
-    bad = arc_against_direct(kit, corner, cell, swapped, tolerance=0.02)
+    bad = arc_against_direct(ctx, cell, swapped, tolerance=0.02)
     assert any(b[0] == "cell_rise" for b in bad), f"swap not caught: {bad}"
     wrong = dict(arc, timing_sense="negative_unate")
-    bad = arc_against_direct(kit, corner, cell, wrong, tolerance=0.02)
+    bad = arc_against_direct(ctx, cell, wrong, tolerance=0.02)
     assert bad, "wrong timing_sense not caught"

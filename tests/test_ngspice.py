@@ -3,8 +3,8 @@
 import pytest
 
 from ensora.errors import MeasurementError, SimulationError
-from ensora.measure import delay, read_wrdata, transition
-from ensora.ngspice import Deck, Point, Runner, deck_text, parse_points
+from ensora.spice.measure import delay, read_wrdata, transition
+from ensora.spice.runner import Deck, Point, Runner, deck_text, parse_points
 
 OUT = """
 Circuit: test
@@ -40,7 +40,7 @@ def test_missing_block_is_an_error():
 
 @pytest.mark.ngspice
 def test_meas_agrees_with_numpy_on_the_same_waveform(kit, corner, tmp_path):
-    from ensora.kit import load_cell
+    from ensora.kit.cells import load_cell
     from ensora.procedures import delay as proc
     from ensora.procedures.common import Context
 
@@ -73,15 +73,14 @@ def test_nonzero_exit_names_the_deck(kit, tmp_path):
 
 @pytest.mark.ngspice
 def test_cache_resumes_without_rerunning(kit, corner, tmp_path):
-    from ensora.kit import load_cell
+    from ensora.kit.cells import load_cell
     from ensora.procedures import delay as proc
     from ensora.procedures.common import Context
 
     cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
     ctx = Context(kit, corner, {cell.name: cell})
     arc = proc.arcs(cell)[0]
-    pts = tuple(Point(f"p{i}", proc.point_text(arc, corner.voltage, 0.05e-9, c, f"p{i}"), proc.MEASURES)
-                for i, c in enumerate((2e-15, 8e-15)))
+    pts = tuple(proc.point(arc, cell, 0.05e-9, c, f"p{i}") for i, c in enumerate((2e-15, 8e-15)))
     deck = Deck(arc.name, proc.circuit(ctx, arc), pts)
     first = Runner(kit, jobs=2, batch=1, cache_dir=tmp_path / "cache", progress=False)
     r1 = first.run([deck])

@@ -28,18 +28,19 @@ H5_BOUND = 0.05
 #: are gate inputs (factor 0.88-1.51 against lumped C_pin), its edges are not single-RC
 #: (10-90 vs 1.585 x 20-80: 0.86-1.28), and a single-stage cell's output follows the shape
 #: of its non-ramp input edge (clkinvkapwr_2 fall: 1.42 at equal lumped loads).
-#: The stated bound is resistance.LIB_BOUND = (0.8, 1.5).
+#: The stated bound is bounds.RESISTANCE_RATIO = (0.8, 1.5).
 
 
 @pytest.fixture(scope="module")
 def runs(kit, corner):
-    from ensora.kit import load_cell
-    from ensora.ngspice import Runner
+    from ensora.kit.cells import load_cell
+    from ensora.spice.runner import Runner
     from ensora.procedures import resistance as res
     from ensora.procedures.common import Context
 
-    from ensora.cli import _merge
+    from ensora.flows.characterize import merge
     from ensora.procedures import capacitance, delay
+    from ensora.procedures.refine import refine_delay
 
     cell = load_cell(kit, corner, PLAY_CELL)
     ctx = Context(kit, corner, {cell.name: cell})
@@ -50,9 +51,9 @@ def runs(kit, corner):
     # as the CLI does: capacitance and delay (refined tables) first, resistance reads them
     for proc in (capacitance, delay):
         collected = proc.collect(ctx, runner.run(proc.build(ctx)))
-        if hasattr(proc, "refine"):
-            proc.refine(ctx, runner, collected)
-        _merge(ctx.results, collected)
+        if proc is delay:
+            refine_delay(ctx, runner, collected)
+        merge(ctx.results, collected)
     got = runner.run(res.build(ctx))
     return {"switch": res.subckt_result("switch", switch, PW_SW),
             "cell": res.collect(ctx, got)[cell.name]["resistance"]}
@@ -90,7 +91,7 @@ def test_h5_playback_of_a_real_cell(runs, edge):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_liberty_slope_of_a_real_cell(runs, edge):
-    from ensora.procedures.resistance import LIB_BOUND
+    from ensora.bounds import RESISTANCE_RATIO as LIB_BOUND
 
     chk = runs["cell"]["liberty_slope_check"]
     x = chk[edge]

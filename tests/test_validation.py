@@ -3,7 +3,7 @@ stage driven by the ramp report_dcalc assumes agrees with it within its bound, a
 table scaled by 1.2 fails validation, naming that table.
 
 The library under test is a full characterization of lpflow_clkinvkapwr_2 alone (about
-70 s on 8 cores with an empty cache) and the design is tests/cases/paths/inv/inv2.v.
+70 s on 8 cores with an empty cache) and the design is ensora/data/paths/inv/inv2.v.
 """
 
 import json
@@ -19,7 +19,7 @@ from tests.conftest import CASES
 pytestmark = pytest.mark.ngspice
 
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
-DESIGNS = CASES / "paths" / "inv"
+DESIGNS = Path(__file__).resolve().parents[1] / "ensora" / "data" / "paths" / "inv"
 
 
 @pytest.fixture(scope="session")
@@ -58,10 +58,11 @@ def _scale_table(text: str, cell: str, table: str, factor: float) -> str:
 @pytest.mark.sta
 def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
     """validate_paths.tcl: SPEF read, 4 paths, a report_dcalc per stage, SDF read back, no warning."""
-    from ensora import spef
-    from ensora.kit import load_cell
-    from ensora.sta import run_script
-    from ensora.validation import lib_subckt_text, parse_report, read_liberty
+    from ensora.sta import spef
+    from ensora.kit.cells import load_cell
+    from ensora.sta.run import run_script
+    from ensora.flows.paths import lib_subckt_text, parse_report
+    from ensora.liberty.read import read_liberty
 
     lib = read_liberty(inv_lib)
     design = spef.read_verilog(DESIGNS / "inv2.v")
@@ -86,7 +87,7 @@ def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
 def test_first_stage_matches_report_dcalc(clean_run):
     """i1 is driven by the input port's ramp, the waveform NLDM assumes: in its path and in
     the ramp replay, delay and slew within 5 % of report_dcalc."""
-    from ensora.validation import STAGE_BOUND
+    from ensora.bounds import STAGE as STAGE_BOUND
 
     _, res = clean_run
     first = [r for r in res["stages"] if r["arc"] == "i1/A->i1/Y"]
@@ -101,7 +102,7 @@ def test_first_stage_matches_report_dcalc(clean_run):
 def test_every_stage_with_stas_ramp_matches_report_dcalc(clean_run):
     """Every stage (i2 too, whose real input comes from i1) replayed with the ramp that
     report_dcalc assumes: delay and slew within 5 %; the shape effect is a number."""
-    from ensora.validation import STAGE_BOUND
+    from ensora.bounds import STAGE as STAGE_BOUND
 
     _, res = clean_run
     second = [r for r in res["stages"] if r["arc"] != "i1/A->i1/Y"]

@@ -41,7 +41,7 @@ def test_pi_models_keep_total_r_and_c():
 
 
 def test_met5_from_the_kit_lef(kit):
-    from ensora.wires import read_metal, techlef
+    from ensora.flows.wires import read_metal, techlef
 
     m = read_metal(techlef(kit))
     # RPERSQ 0.0285 Ω/sq at 1.6 µm; C = 6.32063e-6 pF/µm² · 1.6 + 2 · 38.851e-6 pF/µm
@@ -67,7 +67,7 @@ def wires_run(kit, tmp_path_factory):
 @pytest.mark.ngspice
 @pytest.mark.sta
 def test_elmore_against_ngspice(wires_run):
-    from ensora.wires import ELMORE_BOUND
+    from ensora.bounds import ELMORE as ELMORE_BOUND
 
     rows = [(f"{r['shape']} {r['sink']}", r["elmore_delay"], r["spice_delay"]) for r in wires_run["tree"]]
     rows += [(f"10 mm tap {r['tap']}", r["elmore_delay"], r["rc_delay"]) for r in wires_run["taps"]]
@@ -79,7 +79,7 @@ def test_elmore_against_ngspice(wires_run):
 @pytest.mark.ngspice
 @pytest.mark.sta
 def test_opensta_arrivals_against_ngspice(wires_run):
-    from ensora.wires import STA_BOUND
+    from ensora.bounds import WIRE_STA as STA_BOUND
 
     assert len(wires_run["sta"]) == 10, f"drv/X and every sink of three nets: {len(wires_run['sta'])} rows"
     for r in wires_run["sta"]:

@@ -13,4 +13,4 @@
     let vp = {{v1}} * b_x / {{tramp}}
   end
   alter @V{{en}}[pwl] = [ 0 {{v1}} {{t_c0}} {{v1}} {{t_c1}} 0 {{t_open}} 0 $&p1 $&vp $&p2 $&vp $&p3 0 ]
-  alter @V{{d}}[pwl] = [ 0 {{v0}} {{t_d0}} {{v0}} {{t_d1}} {{v1}} ]
+  alter @V{{d}}[pwl] = [ 0 {{v0}} {{t_d0}} {{v0}} {{t_d1}} {{v1_d}} ]

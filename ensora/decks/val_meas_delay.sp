@@ -1,1 +1,1 @@
-meas tran {{meas}} trig v({{from}}) val={{vmid}} {{from_edge}}=1 targ v({{to}}) val={{vmid}} {{to_edge}}=1
+meas tran {{meas}} trig v({{from}}) val={{vmid_from}} {{from_edge}}=1 targ v({{to}}) val={{vmid_to}} {{to_edge}}=1

@@ -37,12 +37,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ensora import decks
+from ensora.spice import templates
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.fit import max_iterations
-from ensora.kit import PREFIX, Cell, load_cell
-from ensora.ngspice import Deck, Point
+from ensora.kit.cells import Cell, load_cell
+from ensora.kit.paths import PREFIX
+from ensora.spice.runner import Deck, Point
 from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize
+from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 EDGES = ("rise", "fall")  # edge of the measured pin
 SHAPER = "inv_1"  # the two stimulus-shaping stages
@@ -95,10 +97,9 @@ def gate_width(cell: Cell, pin: str) -> float:
 def pin_setup(cell: Cell, pin: str) -> PinSetup:
     """Driver and side-input values for measuring `pin` of `cell`."""
     driver = DRIVERS[0] if gate_width(cell, pin) <= DRIVER_SWITCH_W else DRIVERS[1]
-    latch = cell.reference.get_groups("latch")
+    latch = cell.lib.latch
     if latch:
-        enable = str(latch[0]["enable"]).strip('"')
-        data = str(latch[0]["data_in"]).strip('"')
+        enable, data = latch.enable, latch.data_in
         if pin == data:
             return PinSetup(cell.name, pin, driver, ((enable, 1),), f"{enable}=1: latch transparent")
         if pin == enable:
@@ -122,53 +123,60 @@ def _helper_ports(cell: Cell, a: str, y: str) -> str:
     return ports(cell, rename)
 
 
+def helper_supply(ctx: Context, driver: str = DRIVERS[0]) -> float:
+    """The swing (V) of a kit helper cell's input: the supply of the stimulus chain when no
+    cell pin sets it (the method's own checks, the device study)."""
+    cell = load_cell(ctx.kit, ctx.corner, driver)
+    return cell.pin_voltage(cell.inputs[0])
+
+
 def cell_dut(ctx: Context, cell: Cell, setup: PinSetup) -> str:
-    """DUT lines for a real pin: supplies, sides, the cell, its output load (an inv_1 input)."""
-    vdd = ctx.corner.voltage
+    """DUT lines for a real pin: supplies, sides (each at its own pin's supply), the cell,
+    its output load (an inv_1 input)."""
     load = load_cell(ctx.kit, ctx.corner, LOAD_CELL)
     out = cell.outputs[0]
-    return decks.render(
+    return templates.render(
         "cap_dut_cell.sp", pin=setup.pin, cell=cell.name,
         supplies=dc_sources(cell.supply_voltages()),
         side_rule=setup.side_rule,
-        sides=dc_sources({p: v * vdd for p, v in setup.sides}) or "* (none)",
+        sides=dc_sources({p: v * cell.pin_voltage(p) for p, v in setup.sides}) or "* (none)",
         ports=ports(cell, {setup.pin: "pin"}),
         load_what=f"the input of one {load.name}",
-        load=decks.render("cap_load_inv.sp", load_ports=_helper_ports(load, out, "load_y"),
+        load=templates.render("cap_load_inv.sp", load_ports=_helper_ports(load, out, "load_y"),
                           load_cell=load.name))
 
 
 def known_dut(cap: float) -> str:
     """DUT lines for a linear capacitor of `cap` F (the method's own check)."""
-    return decks.render("cap_dut_known.sp", cap=float(cap))
+    return templates.render("cap_dut_known.sp", cap=float(cap))
 
 
 def nonlinear_dut(c0: float, k: float) -> str:
     """DUT lines for a nonlinear capacitor C(V) = c0 + k V (c0 in F, k in F/V)."""
-    return decks.render("cap_dut_nonlinear.sp", c0=float(c0), k=float(k))
+    return templates.render("cap_dut_nonlinear.sp", c0=float(c0), k=float(k))
 
 
-def _edges(ctx: Context, edge: str) -> tuple[str, float, float]:
-    """Edge of node c for pin edge `edge` (the drivers invert), and the step's start and end (V)."""
+def _edges(vdd: float, edge: str) -> tuple[str, float, float]:
+    """Edge of node c for pin edge `edge` (the drivers invert), and the step's start and end
+    (V) on a swing of `vdd` (V)."""
     if edge not in EDGES:
         raise EnsoraError(f"edge must be rise or fall, not {edge!r}")
-    vdd = ctx.corner.voltage
     # the drivers invert: the pin rises when c falls; c follows in (two inversions)
     c_edge = "fall" if edge == "rise" else "rise"
     v0, v1 = (vdd, 0.0) if c_edge == "fall" else (0.0, vdd)
     return c_edge, v0, v1
 
 
-def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, cells,
+def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, cells, vdd: float,
                    per_point: bool = False) -> str:
-    """The twin-branch circuit; with `per_point` each point sets the step's edge itself."""
-    vdd = ctx.corner.voltage
+    """The twin-branch circuit on a supply of `vdd` (V, the measured pin's own); with
+    `per_point` each point sets the step's edge itself."""
     shaper = load_cell(ctx.kit, ctx.corner, SHAPER)
     drv = load_cell(ctx.kit, ctx.corner, driver)
     helpers = {c.name: c for c in (shaper, drv, load_cell(ctx.kit, ctx.corner, LOAD_CELL), *cells)}
-    c_edge, v0, v1 = _edges(ctx, edge)
+    c_edge, v0, v1 = _edges(vdd, edge)
     in_edge = f"{c_edge} at first; each point alters it to its own edge" if per_point else c_edge
-    return preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + decks.render(
+    return preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + templates.render(
         "cap_match.sp", what=name, vdd=vdd, in_edge=in_edge,
         v0=v0, v1=v1, td=TD, tramp=TRAMP,
         c_edge="the same edge as node in" if per_point else c_edge,
@@ -178,12 +186,11 @@ def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, ce
         driver=drv.name, dut=dut)
 
 
-def _bisect_text(ctx: Context, edge: str, point_id: str) -> str:
-    """The control lines of one bisection for pin edge `edge`."""
-    vdd = ctx.corner.voltage
-    c_edge, _, _ = _edges(ctx, edge)
-    lo, hi = 0.2 * vdd, 0.8 * vdd
-    return decks.render(
+def _bisect_text(vdd: float, edge: str, point_id: str) -> str:
+    """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V)."""
+    c_edge, _, _ = _edges(vdd, edge)
+    lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
+    return templates.render(
         "cap_bisect.sp", id=point_id, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
         max_iter=max_iterations(C_LO, C_HI, CTOL, GROW_STEPS), c_lo=C_LO, c_hi=C_HI,
         tstep=10 * TMAX, tstop=TSTOP, tmax=TMAX, vmid=0.5 * vdd,
@@ -191,10 +198,12 @@ def _bisect_text(ctx: Context, edge: str, point_id: str) -> str:
 
 
 def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVERS[0],
-               cells=()) -> Deck:
-    """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`."""
-    circuit = _match_circuit(ctx, name, dut, edge, driver, cells)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(ctx, edge, POINT), MEASURES, cost=BISECT_COST),))
+               cells=(), vdd: float | None = None) -> Deck:
+    """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`, on a
+    swing of `vdd` (V; default the helper cells' own supply)."""
+    vdd = helper_supply(ctx, driver) if vdd is None else vdd
+    circuit = _match_circuit(ctx, name, dut, edge, driver, cells, vdd)
+    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT), MEASURES, cost=BISECT_COST),))
 
 
 def edge_point_id(edge: str) -> str:
@@ -202,17 +211,18 @@ def edge_point_id(edge: str) -> str:
 
 
 def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVERS[0],
-                          cells=()) -> Deck:
+                          cells=(), vdd: float | None = None) -> Deck:
     """One deck, one ngspice process, two points (ids edge_point_id(edge)): the step source is
     altered to each edge (template cap_edge.sp) before its bisection."""
-    circuit = _match_circuit(ctx, name, dut, EDGES[0], driver, cells, per_point=True)
+    vdd = helper_supply(ctx, driver) if vdd is None else vdd
+    circuit = _match_circuit(ctx, name, dut, EDGES[0], driver, cells, vdd, per_point=True)
     points = []
     for edge in EDGES:
-        c_edge, v0, v1 = _edges(ctx, edge)
+        c_edge, v0, v1 = _edges(vdd, edge)
         pid = edge_point_id(edge)
-        alter = decks.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
+        alter = templates.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
         # the alter goes after the block's opening echo, so that the block holds it
-        bisect = _bisect_text(ctx, edge, pid)
+        bisect = _bisect_text(vdd, edge, pid)
         begin = f"echo ENSORA_BEGIN {pid}\n"
         if begin not in bisect:
             raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")
@@ -239,8 +249,8 @@ def cell_decks(ctx: Context) -> list[Deck]:
             dut = cell_dut(ctx, cell, setup)
             for edge in EDGES:
                 out.append(match_deck(ctx, deck_name(cell.name, pin, edge), dut, edge,
-                                      setup.driver, cells=(cell,)))
-        out.append(cell_charge_deck(ctx, cell))
+                                      setup.driver, cells=(cell,), vdd=cell.pin_voltage(pin)))
+        out += cell_charge_decks(ctx, cell)
     return out
 
 
@@ -316,43 +326,44 @@ def _ac_runs() -> list[tuple[float, float]]:
     return [(b, AC_FREQ) for b in AC_BIAS] + [(AC_BIAS[0], f) for f in AC_SWEEP]
 
 
-def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=()) -> Deck:
-    """One deck with a charge point and a small-signal point for every measured pin.
+def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=(), vdd: float | None = None) -> Deck:
+    """One deck with a charge point and a small-signal point for every measured pin, all on
+    a swing of `vdd` (V; default the helper cells' supply).
 
     `copies` maps a tag to the DUT lines of that pin's copy, which must put the pin on node
     q_<tag> (the source Vq_<tag> drives it).
     """
-    vdd = ctx.corner.voltage
+    vdd = helper_supply(ctx) if vdd is None else vdd
     supplies: dict[str, float] = {}
     for c in cells:
         supplies.update(c.supply_voltages())
     sources = []
     for tag, dut in copies.items():
-        sources.append(decks.render(
+        sources.append(templates.render(
             "cap_charge_source.sp", tag=tag, node=_node(tag), src=_src(tag), v1=vdd, td=CHARGE_TD,
             tramp=CHARGE_RAMP, pw=CHARGE_HOLD, per=2 * charge_stop()) + dut)
     loads = [load_cell(ctx.kit, ctx.corner, LOAD_CELL)] if cells else []
     helpers = {c.name: c for c in (*loads, *cells)}
-    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + decks.render(
+    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + templates.render(
         "cap_charge.sp", what=name, vdd=vdd, supplies=dc_sources(supplies) or "* (none)",
         copies="".join(sources))
 
     def set_dc(volts: float) -> str:
-        return "".join(decks.render("cap_dc_alter.sp", src=_src(t), volts=float(volts)) for t in copies)
+        return "".join(templates.render("cap_dc_alter.sp", src=_src(t), volts=float(volts)) for t in copies)
 
     windows = charge_times(vdd)
-    meas = "".join(decks.render("cap_charge_window.sp", meas_name=f"q_{t}_{w}", src=_src(t), t0=t0, t1=t1)
+    meas = "".join(templates.render("cap_charge_window.sp", meas_name=f"q_{t}_{w}", src=_src(t), t0=t0, t1=t1)
                    for t in copies for w, (t0, t1, _) in windows.items())
-    charge = decks.render("cap_charge_point.sp", id=CHARGE_POINT, set_dc=set_dc(0.0).rstrip("\n"),
+    charge = templates.render("cap_charge_point.sp", id=CHARGE_POINT, set_dc=set_dc(0.0).rstrip("\n"),
                           tstep=10 * CHARGE_TMAX, tstop=charge_stop(), tmax=CHARGE_TMAX,
                           meas=meas.rstrip("\n"))
     runs = []
     for bias, freq in _ac_runs():
-        ac_meas = "".join(decks.render("cap_ac_meas.sp", meas_name=_ac_name(t, bias, freq), src=_src(t))
+        ac_meas = "".join(templates.render("cap_ac_meas.sp", meas_name=_ac_name(t, bias, freq), src=_src(t))
                           for t in copies)
-        runs.append(decks.render("cap_ac_run.sp", bias=float(bias * vdd), freq=float(freq),
+        runs.append(templates.render("cap_ac_run.sp", bias=float(bias * vdd), freq=float(freq),
                                  set_dc=set_dc(bias * vdd).rstrip("\n"), meas=ac_meas.rstrip("\n")))
-    small = decks.render("cap_ac_point.sp", id=AC_POINT, runs="".join(runs).rstrip("\n"))
+    small = templates.render("cap_ac_point.sp", id=AC_POINT, runs="".join(runs).rstrip("\n"))
     return Deck(name, circuit, (
         Point(CHARGE_POINT, charge, tuple(m for t in copies for m in _charge_measures(t))),
         Point(AC_POINT, small, tuple(_ac_name(t, b, f) for t in copies for b, f in _ac_runs()))))
@@ -360,40 +371,56 @@ def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=()) -> De
 
 def known_copy(tag: str, cap: float) -> str:
     """DUT lines of a known linear capacitor of `cap` F on node q_<tag> (the methods' check)."""
-    return decks.render("cap_charge_known.sp", inst=f"known_{tag}", node=_node(tag), cap=float(cap))
+    return templates.render("cap_charge_known.sp", inst=f"known_{tag}", node=_node(tag), cap=float(cap))
 
 
 def cell_copy(ctx: Context, cell: Cell, setup: PinSetup, tag: str) -> str:
-    """DUT lines of one copy of `cell` for pin setup.pin: sides, the cell, its output load."""
-    vdd = ctx.corner.voltage
+    """DUT lines of one copy of `cell` for pin setup.pin: sides (each at its own pin's
+    supply), the cell, its output load."""
     load = load_cell(ctx.kit, ctx.corner, LOAD_CELL)
     # every signal port of this copy gets its own node; pg ports stay on the shared supplies
     rename = {p: f"{_node(tag)}_{_tag(p)}" for p in cell.subckt.ports if p not in cell.pg_pins}
     rename[setup.pin] = _node(tag)
     out = cell.outputs[0]
-    return decks.render(
+    return templates.render(
         "cap_charge_cell.sp", cell=cell.name, pin=setup.pin, side_rule=setup.side_rule,
-        sides=dc_sources({rename[p]: v * vdd for p, v in setup.sides}) or "* (none)",
+        sides=dc_sources({rename[p]: v * cell.pin_voltage(p) for p, v in setup.sides}) or "* (none)",
         inst=f"dut_{tag}", ports=ports(cell, rename),
         load_what=f"the input of one {load.name}", load_inst=f"load_{tag}",
         load_ports=_helper_ports(load, rename[out], f"{_node(tag)}_load_y"), load_cell=load.name)
 
 
-def charge_deck_name(cell: str) -> str:
-    return f"{cell} charge and small-signal capacitance"
+def supply_groups(cell: Cell) -> list[tuple[float, list[str]]]:
+    """The input pins of `cell` grouped by their own supply's swing (V), in pin order."""
+    groups: dict[float, list[str]] = {}
+    for pin in cell.inputs:
+        groups.setdefault(cell.pin_voltage(pin), []).append(pin)
+    return list(groups.items())
 
 
-def cell_charge_deck(ctx: Context, cell: Cell) -> Deck:
-    """One deck for every input pin of `cell` (one copy of the cell per pin)."""
-    copies = {_tag(pin): cell_copy(ctx, cell, pin_setup(cell, pin), _tag(pin)) for pin in cell.inputs}
-    return charge_deck(ctx, charge_deck_name(cell.name), copies, cells=(cell,))
+def charge_deck_name(cell: Cell, pin: str) -> str:
+    """The charge deck that holds `pin` (one per supply of the cell's inputs)."""
+    groups = supply_groups(cell)
+    base = f"{cell.name} charge and small-signal capacitance"
+    if len(groups) == 1:
+        return base
+    return base + f" at {cell.pin_voltage(pin):g} V"
 
 
-def charge_result(ctx: Context, results: dict, deck: str, tag: str) -> dict:
-    """The charge figures (F) of pin `tag` from the charge point of `deck`."""
+def cell_charge_decks(ctx: Context, cell: Cell) -> list[Deck]:
+    """One deck per input supply of `cell`, one copy of the cell per pin."""
+    out = []
+    for vdd, pins in supply_groups(cell):
+        copies = {_tag(pin): cell_copy(ctx, cell, pin_setup(cell, pin), _tag(pin)) for pin in pins}
+        out.append(charge_deck(ctx, charge_deck_name(cell, pins[0]), copies, cells=(cell,), vdd=vdd))
+    return out
+
+
+def charge_result(results: dict, deck: str, tag: str, vdd: float) -> dict:
+    """The charge figures (F) of pin `tag` from the charge point of `deck`, swing `vdd` (V)."""
     got = results[(deck, CHARGE_POINT)]
     out = {}
-    for key, (_, _, dv) in charge_times(ctx.corner.voltage).items():
+    for key, (_, _, dv) in charge_times(vdd).items():
         win, edge = key.rsplit("_", 1)
         q = -got[f"q_{tag}_{key}"]  # charge into the pin (C)
         name = edge if win == "half" else f"{edge}_{win}"
@@ -403,10 +430,9 @@ def charge_result(ctx: Context, results: dict, deck: str, tag: str) -> dict:
     return out
 
 
-def small_signal_result(ctx: Context, results: dict, deck: str, tag: str) -> dict:
-    """The small-signal figures (F) of pin `tag` from the AC point of `deck`."""
+def small_signal_result(results: dict, deck: str, tag: str, vdd: float) -> dict:
+    """The small-signal figures (F) of pin `tag` from the AC point of `deck`, swing `vdd` (V)."""
     got = results[(deck, AC_POINT)]
-    vdd = ctx.corner.voltage
     bias = AC_BIAS[0] * vdd
     return {"capacitance": got[_ac_name(tag, AC_BIAS[0], AC_FREQ)], "bias_V": bias,
             "frequency_Hz": AC_FREQ,
@@ -417,11 +443,10 @@ def small_signal_result(ctx: Context, results: dict, deck: str, tag: str) -> dic
 
 
 def _shipped(cell: Cell, pin: str) -> dict:
-    attrs = cell.pins[pin].attributes
-    scale = 1e-12  # the kit's capacitive_load_unit is 1 pF (checked by the caller's corner)
-    return {k: float(attrs[a]) * scale if attrs.get(a) is not None else None
-            for k, a in (("rise", "rise_capacitance"), ("fall", "fall_capacitance"),
-                         ("capacitance", "capacitance"))}
+    """The shipped pin capacitances (F, read in the kit Liberty's own unit): a reference."""
+    caps = cell.lib.pins[pin].capacitance
+    return {k: caps.get(a) for k, a in (("rise", "rise_capacitance"), ("fall", "fall_capacitance"),
+                                         ("capacitance", "capacitance"))}
 
 
 def match_result(r: dict) -> dict:
@@ -441,8 +466,6 @@ def collect(ctx: Context, results: dict) -> dict:
 
 def collect_cells(ctx: Context, results: dict) -> dict:
     """The cells' part of collect() (from the decks of cell_decks())."""
-    if ctx.corner.cap_unit not in ("1pf", ""):
-        raise EnsoraError(f"corner {ctx.corner.name}: capacitive_load_unit {ctx.corner.cap_unit} is not 1pf")
     cells: dict = {}
     for cell in ctx.cells.values():
         pins = {}
@@ -467,8 +490,9 @@ def collect_cells(ctx: Context, results: dict) -> dict:
                            for e in EDGES},
                 "stopped_on": {e: got[e]["stopped_on"] for e in EDGES},
                 "shipped": _shipped(cell, pin),
-                "charge": charge_result(ctx, results, charge_deck_name(cell.name), _tag(pin)),
-                "small_signal": small_signal_result(ctx, results, charge_deck_name(cell.name), _tag(pin)),
+                "charge": charge_result(results, charge_deck_name(cell, pin), _tag(pin), cell.pin_voltage(pin)),
+                "small_signal": small_signal_result(results, charge_deck_name(cell, pin), _tag(pin),
+                                                    cell.pin_voltage(pin)),
             }
         cells[cell.name] = {"capacitance": pins}
     return cells
@@ -504,7 +528,7 @@ def device_decks(ctx: Context) -> list[Deck]:
             n, p = (model, PARTNER[kind]) if kind == "n" else (PARTNER[kind], model)
             wn, wp = (DEVICE_W[model], PARTNER_W) if kind == "n" else (PARTNER_W, DEVICE_W[model])
             mn, mp = (m, 1) if kind == "n" else (1, m)
-            dut = decks.render("cap_dut_inverter.sp", vdd=ctx.corner.voltage, nmodel=n, pmodel=p,
+            dut = templates.render("cap_dut_inverter.sp", vdd=helper_supply(ctx), nmodel=n, pmodel=p,
                                wn=float(wn), wp=float(wp), mn=mn, mp=mp, l=DEVICE_L, load=DEVICE_LOAD)
             out.append(match_deck_both_edges(ctx, device_deck_name(model, m), dut))
     return out
@@ -603,8 +627,8 @@ def report(ctx: Context, results: dict) -> list[str]:
                   "netlists and the figures are in docs/capacitance.md (`python bench/extracted_capacitance.py`)."]
     if not pins:
         return lines
-    vdd = ctx.corner.voltage
     ss0 = pins[0][2]["small_signal"]
+    vdd = ss0["bias_V"] / AC_BIAS[0]
     lines += ["", "## Input capacitance: three methods side by side (comparison only, not in the Liberty)", "",
               f"Charge: {pins[0][2]['charge']['method']}. Small signal: Im(Y)/omega at "
               f"{ss0['frequency_Hz']:.0e} Hz with the pin biased at {ss0['bias_V']:g} V (VDD/2, VDD = "

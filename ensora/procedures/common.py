@@ -12,9 +12,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ensora import decks
+from ensora.spice import templates
 from ensora.errors import EnsoraError
-from ensora.kit import Cell, Corner, Kit
+from ensora.kit.cells import Cell
+from ensora.kit.corners import Corner
+from ensora.kit.paths import Kit
 
 
 @dataclass
@@ -32,7 +34,7 @@ class Context:
 
 def preamble(ctx: Context, title: str, cells) -> str:
     """Models of the corner and the subckts of `cells` (a deck's first section)."""
-    return decks.render(
+    return templates.render(
         "models.sp",
         title=title,
         model_lib=ctx.kit.model_lib,
@@ -45,7 +47,7 @@ def preamble(ctx: Context, title: str, cells) -> str:
 
 def dc_sources(nodes: dict[str, float]) -> str:
     """One DC source per node, node name -> V."""
-    return "\n".join(decks.render("dc_source.sp", node=n, volts=float(v)).rstrip("\n") for n, v in nodes.items())
+    return "\n".join(templates.render("dc_source.sp", node=n, volts=float(v)).rstrip("\n") for n, v in nodes.items())
 
 
 def ports(cell: Cell, rename: dict[str, str] | None = None) -> str:

@@ -23,12 +23,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ensora import decks
-from ensora.fit import fold_guard
-from ensora.liberty.format import floats
-from ensora.kit import Cell
-from ensora.ngspice import Deck, Point
+from ensora.kit.cells import Cell
 from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, with_axes
+from ensora.spice import templates
+from ensora.spice.runner import Deck, Point
+from ensora.units import SLEW_FRACTION
 
 PUSH_OUT = 1.10  # setup: data-to-Q delay at most 10 % above its value with data far ahead
 GLITCH = 0.10  # hold: Q excursion at most 10 % of VDD
@@ -36,6 +35,11 @@ LOAD = 5e-15  # F on Q (constraints are not indexed by load)
 XTOL = 2e-12  # s, bracket width at which a bisection stops
 MAX_ITER = 40
 SETTLE = 8e-9  # s allowed for Q after the last event (D->Q is about 1.6-5 ns here)
+#: A bisection whose pass side fails (Q not settled, or the far side not far enough for a
+#: slow cell or corner) is rerun with SETTLE and the pass side WIDEN times further out, at
+#: most WIDEN_ATTEMPTS times (:func:`widener`).
+WIDEN = 4.0
+WIDEN_ATTEMPTS = 2
 MEASURES = ("constraint", "iterations", "reference")
 BISECT_COST = 16  # transients of one bisection (14-17 measured): sizes the ngspice batches
 CRITERION = (f"setup: new value held and data-to-Q delay <= {PUSH_OUT:.2f} x its far-ahead value; "
@@ -65,26 +69,20 @@ class Table:
 
 
 def tables(cell: Cell) -> list[Table]:
-    """The constraint tables that the kit Liberty lists for `cell` (axes only)."""
-    latch = cell.reference.get_groups("latch")
-    if not latch:
+    """The constraint tables that the kit Liberty lists for `cell` (axes only, s)."""
+    latch = cell.lib.latch
+    if latch is None:
         return []
-    data = str(latch[0]["data_in"]).strip('"')
     out = [p for p in cell.outputs][0]
     found = []
-    for pin in cell.reference.get_groups("pin"):
-        pname = str(pin.args[0]).strip('"')
-        for t in pin.get_groups("timing"):
-            ttype = str(t["timing_type"] or "").strip('"')
-            if ttype not in ("setup_falling", "hold_falling", "min_pulse_width"):
+    for pname, pin in cell.lib.pins.items():
+        for t in pin.timings:
+            if t.timing_type not in ("setup_falling", "hold_falling", "min_pulse_width"):
                 continue
-            related = str(t["related_pin"]).strip('"')
-            for g in t.groups:
-                if g.group_name in ("rise_constraint", "fall_constraint"):
-                    i2 = floats(g["index_2"]) if g["index_2"] is not None else ()
-                    found.append(Table(cell.name, pname, related, out, data, ttype, g.group_name,
-                                       tuple(x * 1e-9 for x in floats(g["index_1"])),
-                                       tuple(x * 1e-9 for x in i2)))
+            for name, g in t.tables.items():
+                if name in ("rise_constraint", "fall_constraint"):
+                    found.append(Table(cell.name, pname, t.related_pin, out, latch.data_in, t.timing_type, name,
+                                       g.index_1, g.index_2))
     return found
 
 
@@ -102,51 +100,54 @@ def grid(t: Table, quick: bool) -> list[tuple[int, int]]:
 
 def circuit(ctx: Context, t: Table) -> str:
     cell = ctx.cells[t.cell]
-    vdd = ctx.corner.voltage
-    return preamble(ctx, f"{t.name} at {ctx.corner.name}", [cell]) + decks.render(
+    return preamble(ctx, f"{t.name} at {ctx.corner.name}", [cell]) + templates.render(
         "latch_constraint.sp", supplies=dc_sources(cell.supply_voltages()), en=t.related, d=t.data,
-        v0=0.0, v1=vdd, ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
+        v0=0.0, v1=cell.pin_voltage(t.related), ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
 
 
-def step(ctx: Context, t: Table, i: int, j: int) -> dict:
+def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     """The pieces of one table point (i, j) that the bisection and the scan share: the
     stimulus and measurement control lines for one value of b_x, the pass side `hi` and
-    fail side `lo` (s), the push-out `ratio`, the transient's times (s) and a description."""
-    vdd = ctx.corner.voltage
+    fail side `lo` (s), the push-out `ratio`, the transient's times (s) and a description.
+    Each pin swings on its own supply; `window` scales the pass side and the settling time."""
+    cell = ctx.cells[t.cell]
+    v_en, v_d, vdd = cell.pin_voltage(t.related), cell.pin_voltage(t.data), cell.pin_voltage(t.out)
+    settle = SETTLE * window
     rising = t.table == "rise_constraint"
-    tc = t.index_1[i] / 0.6  # 0-100 % ramps
+    tc = t.index_1[i] / SLEW_FRACTION  # 0-100 % ramps
     if t.timing_type == "min_pulse_width":
         t_c0, t_open = 0.5e-9, 2.5e-9
-        hi, lo = tc + 6e-9, 1e-12
-        t_end = t_open + hi + tc + SETTLE
-        stim = decks.render("con_mpw_step.sp", en=t.related, d=t.data, v0=0.0, v1=vdd, tramp=tc,
-                            t_c0=t_c0, t_c1=t_c0 + 1e-10, t_open=t_open, t_d0=1.0e-9, t_d1=1.1e-9)
-        meas = decks.render("con_measure_mpw.sp", out=t.out, t_end=t_end, vhigh=(1 - GLITCH) * vdd)
+        hi, lo = (tc + 6e-9) * window, 1e-12
+        t_end = t_open + hi + tc + settle
+        stim = templates.render("con_mpw_step.sp", en=t.related, d=t.data, v0=0.0, v1=v_en, v1_d=v_d, tramp=tc,
+                                t_c0=t_c0, t_c1=t_c0 + 1e-10, t_open=t_open, t_d0=1.0e-9, t_d1=1.1e-9)
+        meas = templates.render("con_measure_mpw.sp", out=t.out, t_end=t_end, vhigh=(1 - GLITCH) * vdd)
         what = f"{t.related} min_pulse_width, enable slew {t.index_1[i]:.4g} s"
         return dict(what=what, hi=hi, lo=lo, ratio=1.0, stimulus=stim.rstrip(), measure=meas.rstrip(),
                     tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(tc / 10, 2e-11)))
-    td = t.index_2[j] / 0.6
-    d0, d1 = (0.0, vdd) if rising else (vdd, 0.0)
+    td = t.index_2[j] / SLEW_FRACTION
+    d0, d1 = (0.0, v_d) if rising else (v_d, 0.0)
     edge = "rise" if rising else "fall"
     if t.timing_type == "setup_falling":
-        hi, lo, sign = 1e-9 + tc + td + 3e-9, -(tc / 2 + td / 2 + 0.5e-9), "-"
+        hi, lo, sign = (1e-9 + tc + td + 3e-9) * window, -(tc / 2 + td / 2 + 0.5e-9), "-"
         t_c = 0.5e-9 + td / 2 + hi
-        t_end = t_c + tc + SETTLE
-        meas = decks.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end, vmid=0.5 * vdd,
+        t_end = t_c + tc + settle
+        meas = templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
+                                vmid_d=0.5 * v_d, vmid_q=0.5 * vdd,
                             d_edge=edge, q_edge=edge,
-                            held_expr=f"q_end gt {decks.spice_num((1 - GLITCH) * vdd)}" if rising
-                            else f"q_end lt {decks.spice_num(GLITCH * vdd)}")
+                            held_expr=f"q_end gt {templates.spice_num((1 - GLITCH) * vdd)}" if rising
+                            else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
         ratio = PUSH_OUT
     else:
-        hi, lo, sign = tc / 2 + td / 2 + 2e-9, -(tc / 2 + td + 6e-9), "+"
+        hi, lo, sign = (tc / 2 + td / 2 + 2e-9) * window, -(tc / 2 + td + 6e-9), "+"
         t_c = 0.5e-9 + td / 2 - lo
-        t_end = t_c + hi + td + SETTLE
-        meas = decks.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
+        t_end = t_c + hi + td + settle
+        meas = templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
                             glitch=GLITCH * vdd, ext="max" if rising else "min",
-                            kept_expr=f"q_ext lt {decks.spice_num(GLITCH * vdd)}" if rising
-                            else f"q_ext gt {decks.spice_num((1 - GLITCH) * vdd)}")
+                            kept_expr=f"q_ext lt {templates.spice_num(GLITCH * vdd)}" if rising
+                            else f"q_ext gt {templates.spice_num((1 - GLITCH) * vdd)}")
         ratio = 1.0
-    stim = decks.render("con_data_step.sp", en=t.related, d=t.data, v1=vdd, t_c=t_c, tramp_c=tc,
+    stim = templates.render("con_data_step.sp", en=t.related, d=t.data, v1=v_en, t_c=t_c, tramp_c=tc,
                         t_c0=t_c - tc / 2, t_c1=t_c + tc / 2, d0=d0, d1=d1, sign=sign, tramp_d=td)
     what = (f"{t.pin} {t.timing_type} {t.table}, enable slew {t.index_1[i]:.4g} s, "
             f"data slew {t.index_2[j]:.4g} s")
@@ -154,9 +155,34 @@ def step(ctx: Context, t: Table, i: int, j: int) -> dict:
                 tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
 
 
-def point_text(ctx: Context, t: Table, i: int, j: int, pid: str) -> str:
+def point_text(ctx: Context, t: Table, i: int, j: int, pid: str, window: float = 1.0) -> str:
     """One bisection: the control lines of table point (i, j)."""
-    return decks.render("con_bisect.sp", id=pid, xtol=XTOL, max_iter=MAX_ITER, **step(ctx, t, i, j))
+    return templates.render("con_bisect.sp", id=pid, xtol=XTOL, max_iter=MAX_ITER, **step(ctx, t, i, j, window))
+
+
+def point(ctx: Context, t: Table, i: int, j: int, pid: str, window: float = 1.0) -> Point:
+    """One bisection as a Runner point, with what :func:`widener` needs in `info`."""
+    return Point(pid, point_text(ctx, t, i, j, pid, window), MEASURES, cost=BISECT_COST,
+                 info=(("table", t), ("i", i), ("j", j), ("window", window)))
+
+
+def runner_hooks(ctx: Context) -> dict:
+    """The Runner's retry for this procedure's points (no check: a bisection checks itself)."""
+    return {"retry": widener(ctx)}
+
+
+def widener(ctx: Context):
+    """A Runner retry for bisections: the same point with the pass side and the settling
+    time WIDEN times further out, at most WIDEN_ATTEMPTS times."""
+    def widen(deck: Deck, p: Point, attempt: int, why: str) -> Point | None:
+        info = dict(p.info)
+        if "table" not in info or attempt > WIDEN_ATTEMPTS:
+            return None
+        window = info["window"] * WIDEN
+        new = point(ctx, info["table"], info["i"], info["j"], p.id, window)
+        return Point(new.id, new.text, new.measures, new.cost,
+                     new.info + (("retry", f"pass side and settling {window:g} x their first guess"),))
+    return widen
 
 
 def scan_text(ctx: Context, t: Table, i: int, j: int, pid: str, xs) -> str:
@@ -164,8 +190,8 @@ def scan_text(ctx: Context, t: Table, i: int, j: int, pid: str, xs) -> str:
     (s), each echoing `scan b_x b_c b_m` (criterion met 0/1, metric s); the pass side `hi`
     comes first, as the bisection's reference. For studying the criterion (bench/setup_fold.py)."""
     p = step(ctx, t, i, j)
-    values = " ".join(decks.spice_num(x) for x in [p["hi"], *xs])
-    return decks.render("con_scan.sp", id=pid, values=values, n=len(xs) + 1,
+    values = " ".join(templates.spice_num(x) for x in [p["hi"], *xs])
+    return templates.render("con_scan.sp", id=pid, values=values, n=len(xs) + 1,
                         **{k: p[k] for k in ("what", "stimulus", "measure", "tstep", "tstop", "tmax")})
 
 
@@ -173,8 +199,7 @@ def build(ctx: Context) -> list[Deck]:
     out = []
     for cell in ctx.cells.values():
         for t in ctx_tables(ctx, cell):
-            pts = tuple(Point(f"s{i}d{j}", point_text(ctx, t, i, j, f"s{i}d{j}"), MEASURES, cost=BISECT_COST)
-                        for i, j in grid(t, ctx.quick))
+            pts = tuple(point(ctx, t, i, j, f"s{i}d{j}") for i, j in grid(t, ctx.quick))
             out.append(Deck(t.name, circuit(ctx, t), pts))
     return out
 
@@ -224,77 +249,15 @@ REFINE_ROUNDS = 4
 #: interpolation mixes both sides by a quarter or more, 7 % or more off whatever the grid.
 #: So, after refinement, cells whose centre is still missed by more than REFINE_AT get
 #: each corner raised to the cell's top (its highest corner or the centre's bisection,
-#: ensora.fit.fold_guard): never below (optimistic) near the fold, pessimistic by up to
+#: ensora.fit.fold_guard, applied by procedures/refine.py): never below (optimistic) near the fold, pessimistic by up to
 #: the fold's height on its low side.
 GUARD_METHOD = ("corners of grid cells whose centre bisection the interpolation misses by more than "
                 "refine_at raised to the cell's top (highest corner or centre bisection; values only go up)")
 
 
-def refine(ctx: Context, runner, cells_results: dict) -> dict:
-    """Insert breakpoints where interpolation misses bisections between breakpoints; each
-    constraint dict gets "heldout" (worst/median at the grid-cell centres, inserted axes)."""
-    import statistics
-
-    from ensora.validation import CONSTRAINT_FLOOR, constraint_errors
-
-    inserted: dict[str, tuple[set, set]] = {}
-    names = {(c.cell, c.pin, c.related, c.timing_type, c.table): c.name
-             for cell in ctx.cells.values() for c in tables(cell)}
-
-    def key(cname, c):
-        return names[(cname, c["pin"], c["related_pin"], c["timing_type"], c["table"])]
-
-    rounds = 0
-    for rounds in range(1, REFINE_ROUNDS + 1):
-        add: dict[str, tuple[set, set]] = {}
-        for r in constraint_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, 0,
-                                   ("slew", "load", "center")):
-            if abs(r["error"]) > REFINE_AT:
-                c = [c for c in cells_results[r["cell"]]["constraints"]
-                     if f"{c['related_pin']}->{c['pin']} {c['timing_type']}" == r["arc"] and c["table"] == r["table"]][0]
-                entry = add.setdefault(key(r["cell"], c), (set(), set()))
-                if r["which"] in ("slew", "center"):
-                    entry[0].add(r["slew"])
-                if r["which"] in ("load", "center") and r["load"] is not None:
-                    entry[1].add(r["load"])
-        if not add:
-            break
-        for cname, cres in cells_results.items():
-            for c in cres.get("constraints", []):
-                k = key(cname, c)
-                if k in add:
-                    ctx.axes[k] = (tuple(sorted(set(c["index_1"]) | add[k][0])),
-                                   tuple(sorted(set(c["index_2"]) | add[k][1])))
-                    ins = inserted.setdefault(k, (set(), set()))
-                    ins[0].update(add[k][0])
-                    ins[1].update(add[k][1])
-        for cname, data in collect(ctx, runner.run(build(ctx))).items():
-            cells_results[cname]["constraints"] = data["constraints"]
-    rows = constraint_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, 0, ("center",))
-    for cname, cres in cells_results.items():
-        for c in cres.get("constraints", []):
-            mine = [r for r in rows if r["cell"] == cname and r["table"] == c["table"]
-                    and r["arc"] == f"{c['related_pin']}->{c['pin']} {c['timing_type']}"]
-            errs = [abs(r["error"]) for r in mine]
-            ins = inserted.get(key(cname, c), (set(), set()))
-            values, cells_guarded = fold_guard(c["index_1"], c["index_2"], c["values"],
-                                               [(r["slew"], r["load"], r["direct"]) for r in mine],
-                                               REFINE_AT, CONSTRAINT_FLOOR)
-            c["values"] = values
-            c["guard"] = {"cells": [{"related": x, "constrained": y, "direct": d, "interpolated": e}
-                                    for x, y, d, e in cells_guarded], "tolerance": REFINE_AT,
-                          "method": GUARD_METHOD}
-            c["heldout"] = {"worst": max(errs),  # before the guard (which these centres set) "median": statistics.median(errs), "points": len(errs),
-                            "rounds": rounds, "inserted_related": sorted(ins[0]),
-                            "inserted_constrained": sorted(ins[1]), "refine_at": REFINE_AT,
-                            "method": "bisections at the geometric centres of the grid cells vs interpolation, "
-                                      "error relative to max(|direct|, 100 ps)"}
-    return cells_results
-
-
 def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: constraint tables with the pass criterion."""
-    from ensora.reference import shipped_constraint
+    from ensora.liberty.compare import shipped_constraint
 
     lines = ["## Latch constraints", "", f"Criterion: {CRITERION}.", "",
              "| cell | pin | type | table | ours (ns) | shipped (ns, reference only) |", "|---|---|---|---|---|---|"]

@@ -19,18 +19,22 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ensora import decks
-from ensora.liberty.format import floats
-from ensora.errors import EnsoraError, MeasurementError
-from ensora.kit import Cell
-from ensora.ngspice import Deck, Point
+from ensora.errors import EnsoraError
+from ensora.kit.cells import Cell
 from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, sensitize, with_axes
+from ensora.spice import templates
+from ensora.spice.runner import Deck, Point
+from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
-#: The settling guess for the pulse width: a pull resistance no cell of ours exceeds at
-#: ss_n40C_1v28 (Ω). The run checks, per point, that the output did settle (see collect).
+#: The first guess of the pulse width: a pull resistance (Ω) and an intrinsic allowance (s)
+#: that the six cells stay under at ss_n40C_1v28 (the latch's D->Q at 1.28 V takes about
+#: 1.6 ns). They are guesses, not limits: every point is checked to have settled inside its
+#: pulse (:func:`settled`), and a point that did not (a weak cell, a large load, a slow
+#: corner) is rerun with the pulse widened WIDEN times per attempt (:func:`widen`).
 R_GUESS = 60e3
-#: Intrinsic settling allowance (s): the latch's D->Q at 1.28 V takes about 1.6 ns.
 T_INTRINSIC = 3e-9
+WIDEN = 4.0
+WIDEN_ATTEMPTS = 4
 TD = 0.2e-9  # s before the first edge
 MEASURES = ("delay1", "slew1", "delay2", "slew2")
 
@@ -64,34 +68,32 @@ class Arc:
         return "rise" if self.timing_sense in ("positive_unate", "non_unate") else "fall"
 
 
-def arcs(cell: Cell, time_scale: float = 1e-9, cap_scale: float = 1e-12) -> list[Arc]:
-    """The combinational arcs that the kit Liberty lists for `cell`, with our sensitization."""
+def arcs(cell: Cell) -> list[Arc]:
+    """The delay arcs that the kit Liberty lists for `cell` (combinational and the latch's
+    enable edge), with our sensitization and the kit's breakpoints (s, F)."""
     out = []
-    latch = cell.reference.get_groups("latch")
-    for pin in cell.reference.get_groups("pin"):
-        pname = str(pin.args[0]).strip('"')
-        for t in pin.get_groups("timing"):
-            ttype = str(t["timing_type"] or "combinational").strip('"')
-            related = str(t["related_pin"]).strip('"')
-            sense = str(t["timing_sense"]).strip('"')
-            table = t.groups[0]
-            axes = (tuple(x * time_scale for x in floats(table["index_1"])),
-                    tuple(x * cap_scale for x in floats(table["index_2"])))
-            if ttype == "rising_edge" and latch and related == str(latch[0]["enable"]).strip('"'):
-                data = str(latch[0]["data_in"]).strip('"')
-                out.append(Arc(cell.name, related, pname, ttype, sense, (), *axes, data=data))
+    latch = cell.lib.latch
+    for pname, pin in cell.lib.pins.items():
+        for t in pin.timings:
+            if not t.tables:
                 continue
-            if ttype != "combinational":
-                continue  # constraints: procedures/constraint (not yet)
+            table = next(iter(t.tables.values()))
+            axes = (table.index_1, table.index_2)
+            if t.timing_type == "rising_edge" and latch and t.related_pin == latch.enable:
+                out.append(Arc(cell.name, t.related_pin, pname, t.timing_type, t.timing_sense, (), *axes,
+                               data=latch.data_in))
+                continue
+            if t.timing_type != "combinational":
+                continue  # constraints: procedures/constraint
             if latch:
-                enable = str(latch[0]["enable"]).strip('"')
-                sides, ours = {enable: 1}, "positive_unate"  # transparent: D passes through
+                sides, ours = {latch.enable: 1}, "positive_unate"  # transparent: D passes through
             else:
-                sides, ours = sensitize(cell.pins[pname].function, cell.inputs, related)
-            if ours != sense:
-                raise EnsoraError(f"{cell.name} {related}->{pname}: function says {ours}, "
-                                  f"the kit Liberty says {sense}")
-            out.append(Arc(cell.name, related, pname, ttype, sense, tuple(sorted(sides.items())), *axes))
+                sides, ours = sensitize(cell.pins[pname].function, cell.inputs, t.related_pin)
+            if ours != t.timing_sense:
+                raise EnsoraError(f"{cell.name} {t.related_pin}->{pname}: function says {ours}, "
+                                  f"the kit Liberty says {t.timing_sense}")
+            out.append(Arc(cell.name, t.related_pin, pname, t.timing_type, t.timing_sense,
+                           tuple(sorted(sides.items())), *axes))
     return out
 
 
@@ -120,9 +122,11 @@ def table_values(arc: Arc, r: dict) -> dict[str, float]:
     return {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
 
 
-def pulse_width(slew: float, load: float) -> float:
-    """Width (s) of the input pulse for a point: long enough for the output to settle."""
-    return T_INTRINSIC + 2 * slew / 0.6 + 4 * R_GUESS * load
+def pulse_width(slew: float, load: float, window: float = 1.0) -> float:
+    """Width (s) of the input pulse for a point of `slew` (s) and `load` (F): the first
+    guess times `window` (WIDEN^k on the k-th widening)."""
+    pw = T_INTRINSIC + 2 * slew / SLEW_FRACTION + 4 * R_GUESS * load
+    return pw if window == 1.0 else pw * window
 
 
 #: Maximum time step: a tenth of the input ramp and a tenth of a lower bound on the output
@@ -147,29 +151,75 @@ def max_step(tramp: float, load: float) -> float:
     return max(TMAX_MIN, min(tramp / 10, (T_OUT0 + R_FAST * load) / 10, TMAX_MAX))
 
 
-def holds_text(arc: Arc, vdd: float) -> str:
-    """Control lines holding the arc's side inputs at their non-controlling values (V)."""
-    holds = "\n".join(decks.render("input_hold.sp", node=n, v=v * vdd).rstrip("\n") for n, v in arc.sides)
+def holds_text(arc: Arc, cell: Cell) -> str:
+    """Control lines holding the arc's side inputs at their non-controlling values, each
+    at its own pin's supply (V)."""
+    holds = "\n".join(templates.render("input_hold.sp", node=n, v=v * cell.pin_voltage(n)).rstrip("\n")
+                      for n, v in arc.sides)
     return holds or "* (none)"
 
 
-def point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, lower: float = 0.2,
-               upper: float = 0.8, save: str = "") -> str:
-    """The control lines of one (slew s, load F) point of `arc`."""
-    tramp = slew / (upper - lower)
-    pw = pulse_width(slew, load)
+def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: str = "",
+               window: float = 1.0) -> str:
+    """The control lines of one (slew s, load F) point of `arc`; every voltage from the
+    pin's own supply; `window` scales the pulse (see :func:`widen`)."""
+    vin, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.output)
+    tramp = slew / (SLEW_UPPER - SLEW_LOWER)
+    pw = pulse_width(slew, load, window)
     if arc.is_edge:
-        return _edge_point_text(arc, vdd, slew, load, pid, tramp, pw, lower, upper)
+        return _edge_point_text(arc, cell, slew, load, pid, tramp, pw)
     rise1 = arc.out_edge1 == "rise"
-    lo, hi = lower * vdd, upper * vdd
-    return decks.render(
-        "arc_point.sp", id=pid, holds=holds_text(arc, vdd), slew=slew, load=load, inp=arc.related, out=arc.output,
-        v0=0.0, v1=vdd, td=TD, tramp=tramp, pw=pw,
+    lo, hi = SLEW_LOWER * vout, SLEW_UPPER * vout
+    return templates.render(
+        "arc_point.sp", id=pid, holds=holds_text(arc, cell), slew=slew, load=load, inp=arc.related,
+        out=arc.output, v0=0.0, v1=vin, td=TD, tramp=tramp, pw=pw,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load),
-        vmid=0.5 * vdd, in_edge1="rise", in_edge2="fall",
+        vmid_in=0.5 * vin, vmid_out=0.5 * vout, in_edge1="rise", in_edge2="fall",
         out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
         from1=lo if rise1 else hi, to1=hi if rise1 else lo,
         from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
+
+
+def point(arc: Arc, cell: Cell, slew: float, load: float, pid: str, window: float = 1.0) -> Point:
+    """One point of `arc` with its pulse width (s) in `info`, for :func:`settled`."""
+    return Point(pid, point_text(arc, cell, slew, load, pid, window=window), MEASURES,
+                 info=(("pw", pulse_width(slew, load, window)), ("window", window), ("slew", slew),
+                       ("load", load), ("arc", arc)))
+
+
+def settled(deck: Deck, p: Point, r: dict) -> str | None:
+    """None when the output settled inside the point's pulse (delay + 2 x transition of the
+    first edge within the pulse width), else why not (Runner's check)."""
+    info = dict(p.info)
+    if "pw" not in info:
+        return None
+    pw = info["pw"]
+    if r["delay1"] + 2 * r["slew1"] > pw:
+        return (f"deck {deck.name} point {p.id}: output not settled within the {pw:.3g} s pulse "
+                f"(delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s)")
+    return None
+
+
+def runner_hooks(ctx: Context) -> dict:
+    """The Runner's check and retry for this procedure's points."""
+    return {"check": settled, "retry": widener(ctx.cells)}
+
+
+def widener(cells: dict):
+    """A Runner retry for delay points of `cells` ({name: Cell}): the same point with its
+    pulse WIDEN times wider, at most WIDEN_ATTEMPTS times (an output that did not settle,
+    or whose measurement found no crossing inside the window)."""
+    def widen(deck: Deck, p: Point, attempt: int, why: str) -> Point | None:
+        info = dict(p.info)
+        if "arc" not in info or attempt > WIDEN_ATTEMPTS:
+            return None
+        arc = info["arc"]
+        window = info["window"] * WIDEN
+        new = point(arc, cells[arc.cell], info["slew"], info["load"], p.id, window)
+        return Point(new.id, new.text, new.measures, new.cost,
+                     new.info + (("retry", f"pulse widened to {window:g} x its first guess "
+                                           f"({pulse_width(info['slew'], info['load'], window):.3g} s)"),))
+    return widen
 
 
 #: Enable edge arcs: fixed ramp (s) of the enable's closing edge and of data, the
@@ -178,28 +228,29 @@ T_FIX = 1e-10
 T_CLOSED = 3e-9
 
 
-def _edge_point_text(arc: Arc, vdd: float, slew: float, load: float, pid: str, tramp: float,
-                     high: float, lower: float, upper: float) -> str:
+def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
+                     high: float) -> str:
+    ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
     period = T_FIX + T_CLOSED + tramp + high
-    return decks.render(
+    return templates.render(
         "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
-        v0=0.0, v1=vdd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
+        v0=0.0, v1=ven, v1_d=vd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
         td_d=TD + T_FIX + T_CLOSED / 3, period2=2 * period,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load),
-        vmid=0.5 * vdd, vlo=lower * vdd, vhi=upper * vdd)
+        vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
 
 
 def circuit(ctx: Context, arc: Arc) -> str:
     cell = ctx.cells[arc.cell]
-    vdd = ctx.corner.voltage
     if arc.is_edge:
         return preamble(ctx, f"{arc.name} ({arc.timing_type}, {arc.timing_sense}) at {ctx.corner.name}",
-                        [cell]) + decks.render(
+                        [cell]) + templates.render(
             "latch_edge.sp", supplies=dc_sources(cell.supply_voltages()), en=arc.related, d=arc.data,
-            v0=0.0, v1=vdd, ports=ports(cell), cell=cell.name, out=arc.output)
-    sources = "\n".join(decks.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+            v0=0.0, v1=cell.pin_voltage(arc.related), v1_d=cell.pin_voltage(arc.data), ports=ports(cell),
+            cell=cell.name, out=arc.output)
+    sources = "\n".join(templates.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
     return preamble(ctx, f"{cell.name} combinational arcs to {arc.output} at {ctx.corner.name}",
-                    [cell]) + decks.render(
+                    [cell]) + templates.render(
         "arc.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
         ports=ports(cell), cell=cell.name, out=arc.output)
 
@@ -220,8 +271,7 @@ def build(ctx: Context) -> list[Deck]:
         for arc in ctx_arcs(ctx, cell):
             name = deck_name(arc)
             entry = decks_by_name.setdefault(name, (circuit(ctx, arc), []))
-            entry[1].extend(Point(point_id(arc, i, j), point_text(arc, ctx.corner.voltage, arc.slews[i],
-                                                                  arc.loads[j], point_id(arc, i, j)), MEASURES)
+            entry[1].extend(point(arc, cell, arc.slews[i], arc.loads[j], point_id(arc, i, j))
                             for i, j in grid(arc, ctx.quick))
     return [Deck(name, text, tuple(pts)) for name, (text, pts) in decks_by_name.items()]
 
@@ -237,11 +287,6 @@ def collect(ctx: Context, results: dict) -> dict:
                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             for i, j in pts:
                 r = results[(deck_name(arc), point_id(arc, i, j))]
-                pw = pulse_width(arc.slews[i], arc.loads[j])
-                if r["delay1"] + 2 * r["slew1"] > pw:
-                    raise MeasurementError(
-                        f"deck {deck_name(arc)} point {point_id(arc, i, j)}: output not settled within the {pw:.3g} s "
-                        f"pulse (delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s); raise R_GUESS or T_INTRINSIC")
                 for table, value in table_values(arc, r).items():
                     tables[table][si.index(i)][lj.index(j)] = value
             cells.setdefault(arc.cell, {"arcs": []})["arcs"].append({
@@ -257,8 +302,8 @@ def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: each arc's tables against the shipped library (reference only)."""
     import statistics
 
-    from ensora.liberty.writer import TABLES
-    from ensora.reference import arc_errors
+    from ensora.liberty.compare import arc_errors
+    from ensora.liberty.write import TABLES
 
     lines = ["## Timing arcs against the shipped library (reference only)", "",
              "Relative error (ours - shipped) / shipped at our index points; the shipped table is "
@@ -278,8 +323,8 @@ def report(ctx: Context, results: dict) -> list[str]:
     if every:
         lines += ["", f"Median absolute error over all timing points: "
                       f"{100 * statistics.median(abs(e) for e in every):.1f} %. The kit's transistor netlists "
-                      "carry no wiring capacitance and no diffusion areas; on Magic-extracted netlists the same "
-                      "procedure gives 13.9 % (measured; docs/timing.md)."]
+                      "carry no wiring capacitance and no diffusion areas; docs/timing.md compares them with "
+                      "Magic-extracted netlists."]
     held = [(cell.short, a) for cell in ctx.cells.values()
             for a in results["cells"].get(cell.name, {}).get("arcs", []) if "heldout" in a]
     if held:
@@ -297,56 +342,11 @@ def report(ctx: Context, results: dict) -> list[str]:
     return lines
 
 
-#: Refinement: the tables are checked against direct runs between breakpoints, first along
-#: one axis at a time (slew midpoints on every load breakpoint, load midpoints on every
-#: slew breakpoint); a midpoint whose bilinear interpolation misses the direct run by more
-#: than REFINE_AT becomes a breakpoint of that axis only. 4 %, below the 5 % bound, leaves a
-#: margin for the two-axis cell centres, which are the held-out points finally reported.
+#: Refinement (procedures/refine.py): the tables are checked against direct runs between
+#: breakpoints, first along one axis at a time (slew midpoints on every load breakpoint,
+#: load midpoints on every slew breakpoint); a midpoint whose bilinear interpolation misses
+#: the direct run by more than REFINE_AT becomes a breakpoint of that axis only. 4 %, below
+#: the 5 % bound, leaves a margin for the two-axis cell centres, which are the held-out
+#: points finally reported.
 REFINE_AT = 0.04
 REFINE_ROUNDS = 3
-
-
-def refine(ctx: Context, runner, cells_results: dict) -> dict:
-    """Insert breakpoints where interpolation misses direct runs; report the held-out errors.
-
-    `cells_results` ({cell: {"arcs": [...]}}) is updated in place with the refined tables;
-    each arc gets "heldout": {worst, median, points, rounds, inserted_slews, inserted_loads}.
-    """
-    import statistics
-
-    from ensora.validate import heldout_errors
-
-    inserted: dict[str, tuple[set, set]] = {}
-    rounds = 0
-    for rounds in range(1, REFINE_ROUNDS + 1):
-        add: dict[str, tuple[set, set]] = {}
-        for r in heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner,
-                                ("slew", "load")):
-            axis = 0 if r["which"] == "slew" else 1
-            if abs(r["error"]) > REFINE_AT:
-                add.setdefault(f"{r['cell']} {r['arc']}", (set(), set()))[axis].add(
-                    r["slew"] if axis == 0 else r["load"])
-        if not add:
-            break
-        for name, (slews, loads) in add.items():
-            cname, pair = name.rsplit(" ", 1)
-            arc = [a for a in cells_results[cname]["arcs"] if f"{a['related_pin']}->{a['pin']}" == pair][0]
-            ctx.axes[name] = (tuple(sorted(set(arc["index_1"]) | slews)), tuple(sorted(set(arc["index_2"]) | loads)))
-            ins = inserted.setdefault(name, (set(), set()))
-            ins[0].update(slews)
-            ins[1].update(loads)
-        for cname, data in collect(ctx, runner.run(build(ctx))).items():
-            cells_results[cname]["arcs"] = data["arcs"]
-    rows = heldout_errors(ctx.kit, ctx.corner, ctx.cells, {"cells": cells_results}, runner, "center")
-    for cname, cres in cells_results.items():
-        for arc in cres.get("arcs", []):
-            name = f"{cname} {arc['related_pin']}->{arc['pin']}"
-            errs = [abs(r["error"]) for r in rows if f"{r['cell']} {r['arc']}" == name]
-            ins = inserted.get(name, (set(), set()))
-            arc["heldout"] = {
-                "worst": max(errs), "median": statistics.median(errs), "points": len(errs), "rounds": rounds,
-                "inserted_slews": sorted(ins[0]), "inserted_loads": sorted(ins[1]), "refine_at": REFINE_AT,
-                "worst_point": max((r for r in rows if f"{r['cell']} {r['arc']}" == name),
-                                   key=lambda r: abs(r["error"])),
-                "method": "direct runs at the geometric centres of the grid cells vs bilinear interpolation"}
-    return cells_results

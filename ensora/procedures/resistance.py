@@ -52,10 +52,11 @@ import math
 from dataclasses import dataclass
 from typing import Callable
 
-from ensora import decks
+from ensora import bounds
+from ensora.spice import templates
 from ensora.errors import EnsoraError, MeasurementError
-from ensora.kit import Cell, load_cell
-from ensora.ngspice import Deck, Point
+from ensora.kit.cells import Cell, load_cell
+from ensora.spice.runner import Deck, Point
 from ensora.procedures import capacitance
 from ensora.procedures.common import Context, dc_sources, ports, preamble
 
@@ -68,16 +69,6 @@ LN9 = math.log(9.0)
 LN4 = math.log(4.0)
 #: The document-convention R from a 20-80 % load slope: ln(9)/ln(4).
 LIB_FACTOR = LN9 / LN4
-#: Stated bound on R / R_lib (liberty_slope_check, like with like). Measured (ss_n40C_1v28, full run,
-#: docs/resistance.md): 0.83 .. 1.43 over the six cells, both edges. Why not 1: the ratio is the
-#: product of three measured factors (chains with the stage under test's loads lumped):
-#: loads 0.88-1.51 (gate-input loads vs the lumped delay-matched C_pin: the -iso cells' rising
-#: edges see 1.3-1.5x more load over 10-90 % than the 50 % delay-matched C), shape 0.86-1.28
-#: (edges are not single-RC: ramp-like edges give 10-90/20-80 = 1.33, not 1.585; the latch's
-#: falling output has a long tail, 1.28), table 0.99-1.06 except the two cells whose input edge
-#: is far from a ramp (clkinvkapwr_2 fall 1.42, single stage driven by the KAPWR pull-up edge;
-#: latch fall 1.23). 0.8 .. 1.5 is that range with a few per cent margin.
-LIB_BOUND = (0.8, 1.5)
 OFFLOAD_CELL = "inv_1"  # as in the capacitance procedure (its LOAD_CELL)
 #: Stimulus and transient (s). PW covers the slowest cell: in the latch chain (h = 5) the
 #: stage under test's output fall ended 5.6 ns after the falling input edge (its rise 2.6 ns
@@ -122,7 +113,7 @@ class Stage:
 
 
 def _inst(name: str, port_text: str, subckt: str) -> str:
-    return decks.render("res_inst.sp", inst=name, ports=port_text, subckt=subckt).rstrip("\n")
+    return templates.render("res_inst.sp", inst=name, ports=port_text, subckt=subckt).rstrip("\n")
 
 
 def chain_text(stage: Stage, h: int, lumped: float | None = None) -> tuple[str, str, str]:
@@ -137,7 +128,7 @@ def chain_text(stage: Stage, h: int, lumped: float | None = None) -> tuple[str, 
     for drv, nxt in ((s1, s2), (s2, sut), (sut, None)):
         for k in range(h):
             if drv == sut and lumped is not None:
-                lines.append(decks.render("res_cap.sp", inst=f"{drv}_l{k}", node=drv, cap=float(lumped)).rstrip("\n"))
+                lines.append(templates.render("res_cap.sp", inst=f"{drv}_l{k}", node=drv, cap=float(lumped)).rstrip("\n"))
                 continue
             if k == 0 and nxt is not None:
                 lines.append(_inst(f"{drv}_c0", stage.ports(drv, nxt), stage.subckt))
@@ -147,7 +138,7 @@ def chain_text(stage: Stage, h: int, lumped: float | None = None) -> tuple[str, 
             lines.append(stage.offload(f"{drv}_o{k}", out).rstrip("\n"))
     sut_loads = "h copies (its loads, on the load pin)" if lumped is None else \
         f"h capacitors of {float(lumped):.6g} F (lumped loads, as at a Liberty table point)"
-    text = decks.render("res_chain.sp", h=h, sut=sut, offload_what=stage.offload_what, sut_loads=sut_loads,
+    text = templates.render("res_chain.sp", h=h, sut=sut, offload_what=stage.offload_what, sut_loads=sut_loads,
                         stages="\n".join(lines))
     return text, s2, sut
 
@@ -158,25 +149,24 @@ def measures(h: int) -> tuple[str, ...]:
 
 
 def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str, float],
-                sides: dict[str, float], side_rule: str, pw: float = PW,
+                sides: dict[str, float], side_rule: str, vdd: float, pw: float = PW,
                 hs: tuple[int, ...] = HS, lumped: float | None = None) -> Deck:
     """One deck, one point: the chains of `stage` for each h of `hs`, side by side.
 
-    `supplies` and `sides` map node -> V; `pw` is the input pulse width (s); `lumped` as in
-    chain_text.
+    `supplies` and `sides` map node -> V; `vdd` is the chain's swing (V, the stage's own
+    pin supply); `pw` is the input pulse width (s); `lumped` as in chain_text.
     """
-    vdd = ctx.corner.voltage
     texts, meas = [], []
     for h in hs:
         text, inp, out = chain_text(stage, h, lumped)
         texts.append(text)
-        meas.append(decks.render("res_meas.sp", h=h, out=out, inp=inp, v10=0.1 * vdd, v90=0.9 * vdd,
+        meas.append(templates.render("res_meas.sp", h=h, out=out, inp=inp, v10=0.1 * vdd, v90=0.9 * vdd,
                                  v20=0.2 * vdd, v80=0.8 * vdd).rstrip("\n"))
-    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(cells)) + decks.render(
+    circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(cells)) + templates.render(
         "res_chains.sp", what=stage.what, supplies=dc_sources(supplies),
         sides=dc_sources(sides) or "* (none)", side_rule=side_rule,
         v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=pw, chains="\n".join(texts))
-    text = decks.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * pw, tmax=TMAX,
+    text = templates.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * pw, tmax=TMAX,
                         measures="\n".join(meas))
     return Deck(name, circuit, (Point(POINT, text, tuple(m for h in hs for m in measures(h))),))
 
@@ -235,9 +225,8 @@ def extract(t: dict, c: dict[str, float]) -> dict:
 
 def load_pin(cell: Cell) -> str:
     """The arc's data pin: the latch's data_in, else A."""
-    latch = cell.reference.get_groups("latch")
-    if latch:
-        return str(latch[0]["data_in"]).strip('"')
+    if cell.lib.latch:
+        return cell.lib.latch.data_in
     if "A" not in cell.inputs:
         raise EnsoraError(f"{cell.name}: no data pin A among {cell.inputs}")
     return "A"
@@ -271,11 +260,10 @@ def cell_deck(ctx: Context, cell: Cell, lumped: float | None = None, edge: str =
     pin = load_pin(cell)
     setup = capacitance.pin_setup(cell, pin)
     stage, inv = cell_stage(ctx, cell)
-    vdd = ctx.corner.voltage
     name = deck_name(cell.name) if lumped is None else lumped_name(cell.name, edge)
     return chains_deck(ctx, name, stage, {cell.name: cell, inv.name: inv}.values(),
-                       cell.supply_voltages(), {p: v * vdd for p, v in setup.sides}, setup.side_rule,
-                       lumped=lumped)
+                       cell.supply_voltages(), {p: v * cell.pin_voltage(p) for p, v in setup.sides},
+                       setup.side_rule, cell.pin_voltage(pin), lumped=lumped)
 
 
 def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
@@ -290,17 +278,17 @@ def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
 
 def _cap_stage(what: str, subckt: str, port_fmt: str, definition: str, load: float, load_what: str) -> Stage:
     return Stage(what=what, subckt=subckt, ports=lambda a, y: port_fmt.format(a=a, y=y),
-                 offload=lambda name, node: decks.render("res_cap.sp", inst=name, node=node, cap=float(load)),
+                 offload=lambda name, node: templates.render("res_cap.sp", inst=name, node=node, cap=float(load)),
                  offload_what=load_what)
 
 
 def device_definition() -> str:
-    return decks.render("res_device_inv.sp", nmodel=NMOS, pmodel=PMOS, wn=WN, wp=WP, l=LDEV)
+    return templates.render("res_device_inv.sp", nmodel=NMOS, pmodel=PMOS, wn=WN, wp=WP, l=LDEV)
 
 
 def switch_definition(vdd: float, r: float, cin: float, cself: float, gain: float = 200.0) -> str:
     """The synthetic switch-resistor inverter: R in Ω, C in F, gain of the switch in 1/V."""
-    return decks.render("res_switch_cell.sp", vdd=float(vdd), r=float(r), cin=float(cin),
+    return templates.render("res_switch_cell.sp", vdd=float(vdd), r=float(r), cin=float(cin),
                         cself=float(cself), gain=float(gain), vmid=0.5 * vdd)
 
 
@@ -315,25 +303,26 @@ def subckt_decks(ctx: Context, label: str, definition: str, subckt: str, port_fm
     """
     load_what = f"a {load:.3g} F capacitor"
     stage = _cap_stage(label, subckt, port_fmt, definition, load, load_what)
-    chains = chains_deck(ctx, deck_name(label), stage, (), supplies, {}, "no side inputs", pw=pw)
+    chains = chains_deck(ctx, deck_name(label), stage, (), supplies, {}, "no side inputs",
+                         capacitance.helper_supply(ctx), pw=pw)
     chains = Deck(chains.name, chains.circuit + definition, chains.points)
-    dut = decks.render("res_dut_subckt.sp", what=label, load_what=load_what, definition=definition.rstrip("\n"),
+    dut = templates.render("res_dut_subckt.sp", what=label, load_what=load_what, definition=definition.rstrip("\n"),
                        ports=cap_port_fmt.format(a="pin", y="dut_y"), subckt=subckt,
-                       load=decks.render("res_cap.sp", inst="dut_y", node="dut_y", cap=float(load)).rstrip("\n"))
+                       load=templates.render("res_cap.sp", inst="dut_y", node="dut_y", cap=float(load)).rstrip("\n"))
     caps = [capacitance.match_deck(ctx, f"{label} {e} capacitance", dut, e) for e in capacitance.EDGES]
     return [chains, *caps]
 
 
 def device_decks(ctx: Context) -> list[Deck]:
     return subckt_decks(ctx, DEVICE_NAME, device_definition(), "res_dev_inv", "{a} {y} dvdd",
-                        {"dvdd": ctx.corner.voltage}, "{a} {y} dvdd", DEVICE_LOAD, DEVICE_PW)
+                        {"dvdd": capacitance.helper_supply(ctx)}, "{a} {y} dvdd", DEVICE_LOAD, DEVICE_PW)
 
 
 def switch_decks(ctx: Context, label: str, r: float, cin: float, cself: float, pw: float,
                  load: float) -> list[Deck]:
     """Decks of the synthetic switch-resistor cell (for the method's check): R in Ω, `cin`,
     `cself` and the off-path `load` in F, pulse width `pw` in s."""
-    return subckt_decks(ctx, label, switch_definition(ctx.corner.voltage, r, cin, cself), "res_switch",
+    return subckt_decks(ctx, label, switch_definition(capacitance.helper_supply(ctx), r, cin, cself), "res_switch",
                         "{a} {y}", {}, "{a} {y}", load, pw)
 
 
@@ -407,7 +396,7 @@ def liberty_slope_check(arc: dict, res: dict, lumped: dict | None = None) -> dic
       table  = R2080_lumped / R_lib     (the chain's own 20-80 slope vs our table's, same loads)
     with R_lumped = Δt10-90 / C_pin and R2080_lumped = 1.585 Δt20-80 / C_pin, both lumped.
     """
-    from ensora.reference import bilinear
+    from ensora.liberty.compare import bilinear
 
     tr = res["transitions"]
     hs = (H_LOW, H_HIGH)
@@ -442,7 +431,7 @@ def liberty_slope_check(arc: dict, res: dict, lumped: dict | None = None) -> dic
     out["rule"] = ("R_lib = ln(9)/ln(4) * [T_lib(s_in(4), 4 C_pin) - T_lib(s_in(3), 3 C_pin)] / C_pin, T_lib the "
                    "bilinear 20-80 % transition of our own table, s_in(h) the 20-80 % input slew measured at the "
                    "stage under test in the chain; ratio = R / R_lib = loads * shape * table (see lumped)")
-    out["bound"] = list(LIB_BOUND)
+    out["bound"] = list(bounds.RESISTANCE_RATIO)
     return out
 
 
@@ -522,7 +511,7 @@ def _pct(x: float) -> str:
 
 
 def _liberty_lines(ctx: Context, results: dict) -> list[str]:
-    lo, hi = LIB_BOUND
+    lo, hi = bounds.RESISTANCE_RATIO
     lines = ["", "### Against our own Liberty transition tables", "",
              "Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_in(h) the 20-80 % "
              "slew measured at the stage under test's input in the same chain (input edge by timing_sense), "

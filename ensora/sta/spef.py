@@ -130,17 +130,46 @@ def branch_um(k: int, sink: tuple) -> float:
     return PORT_UM if sink[0] == "P" else BASE_UM + STEP_UM * k
 
 
+@dataclass(frozen=True)
+class Net:
+    """One net of a SPEF: its connections (("P", port, "I"|"O", None) or ("I", "inst:pin",
+    "I"|"O", cell)), capacitances to ground ((node, F)) and resistances ((node, node, Ω))."""
+
+    name: str
+    conns: tuple
+    caps: tuple
+    res: tuple
+
+
+def spef_text(design: str, nets, ports: dict | None = None, program: str = "ensora") -> str:
+    """The one SPEF writer: `nets` (Net) of `design`, with a *PORTS section when `ports`
+    (name -> "input"/"output") is given; written in OHM and PF."""
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "0"', '*VENDOR "ensora"',
+             f'*PROGRAM "{program}"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', '*DIVIDER /',
+             '*DELIMITER :', '*BUS_DELIMITER [ ]', '*T_UNIT 1 NS', '*C_UNIT 1 PF', '*R_UNIT 1 OHM',
+             '*L_UNIT 1 HENRY', '']
+    if ports:
+        lines += ["*PORTS", *(f"{p} {'I' if d == 'input' else 'O'}" for p, d in ports.items()), ""]
+    for net in nets:
+        lines.append(f"*D_NET {net.name} {sum(c for _, c in net.caps) * 1e12:.6g}")
+        lines.append("*CONN")
+        for kind, name, direction, cell in net.conns:
+            lines.append(f"*{kind} {name} {direction}" + (f" *D {cell}" if cell else ""))
+        lines.append("*CAP")
+        lines += [f"{i} {x} {c * 1e12:.6g}" for i, (x, c) in enumerate(net.caps, 1)]
+        lines.append("*RES")
+        lines += [f"{i} {a} {b} {r:.6g}" for i, (a, b, r) in enumerate(net.res, 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines) + "\n"
+
+
 def write_spef(design: Design, directions: dict, rc: dict[str, LayerRC], segments: int = SEGMENTS) -> str:
     """SPEF text of `design` with a ladder per driver-to-sink branch (see the module docstring)."""
     if segments < 1:
         raise EnsoraError(f"segments must be at least 1, not {segments}")
     li, m1 = rc["li1"], rc["met1"]
-    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design.module}"', '*DATE "0"',
-             '*VENDOR "ensora"', '*PROGRAM "ensora.spef"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"',
-             '*DIVIDER /', '*DELIMITER :', '*BUS_DELIMITER [ ]',
-             '*T_UNIT 1 NS', '*C_UNIT 1 PF', '*R_UNIT 1 OHM', '*L_UNIT 1 HENRY', '']
-    lines += ["*PORTS", *(f"{p} {'I' if d == 'input' else 'O'}" for p, d in design.ports.items()), ""]
-    for net, (drv, sks) in nets(design, directions).items():
+    out = []
+    for name, (drv, sks) in nets(design, directions).items():
         caps: dict[str, float] = {}
         res = []
         n = 0
@@ -148,7 +177,7 @@ def write_spef(design: Design, directions: dict, rc: dict[str, LayerRC], segment
         def node() -> str:
             nonlocal n
             n += 1
-            return f"{net}:{n}"
+            return f"{name}:{n}"
 
         def seg(a: str, b: str, layer: LayerRC, um: float) -> None:
             res.append((a, b, layer.r_ohm_per_um * um))
@@ -164,17 +193,6 @@ def write_spef(design: Design, directions: dict, rc: dict[str, LayerRC], segment
                 seg(a, b, m1, um / segments)
                 a = b
             seg(a, s[1], li, STUB_UM)
-        total = sum(caps.values())
-        lines.append(f"*D_NET {net} {total * 1e12:.6g}")
-        lines.append("*CONN")
-        for end in [drv, *sks]:
-            if end[0] == "P":
-                lines.append(f"*P {end[1]} {end[2]}")
-            else:
-                lines.append(f"*I {end[1]} {end[2]} *D {end[3]}")
-        lines.append("*CAP")
-        lines += [f"{i} {x} {c * 1e12:.6g}" for i, (x, c) in enumerate(caps.items(), 1)]
-        lines.append("*RES")
-        lines += [f"{i} {a} {b} {r:.6g}" for i, (a, b, r) in enumerate(res, 1)]
-        lines += ["*END", ""]
-    return "\n".join(lines) + "\n"
+        conns = tuple((e[0], e[1], e[2], e[3] if e[0] == "I" else None) for e in [drv, *sks])
+        out.append(Net(name, conns, tuple(caps.items()), tuple(res)))
+    return spef_text(design.module, out, design.ports, "ensora.spef")

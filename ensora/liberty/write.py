@@ -18,8 +18,10 @@ from pathlib import Path
 
 from ensora import __version__
 from ensora.errors import KitError
-from ensora.kit import Cell, Corner
+from ensora.kit.cells import Cell
+from ensora.kit.corners import Corner
 from ensora.liberty.format import CAP_UNIT, TIME_UNIT, index, num, pf, values
+from ensora.units import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
 
 #: Pin and cell attributes carried from the kit Liberty: roles, not numbers.
 CELL_FLAGS = ("is_isolation_cell", "always_on", "cell_footprint")
@@ -86,10 +88,10 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     w('leakage_power_unit : "1nW";')
     w('capacitive_load_unit (1, "pf");')
     for edge in ("rise", "fall"):
-        w(f"input_threshold_pct_{edge} : 50;")
-        w(f"output_threshold_pct_{edge} : 50;")
-        w(f"slew_lower_threshold_pct_{edge} : 20;")
-        w(f"slew_upper_threshold_pct_{edge} : 80;")
+        w(f"input_threshold_pct_{edge} : {round(100 * DELAY_THRESHOLD)};")
+        w(f"output_threshold_pct_{edge} : {round(100 * DELAY_THRESHOLD)};")
+        w(f"slew_lower_threshold_pct_{edge} : {round(100 * SLEW_LOWER)};")
+        w(f"slew_upper_threshold_pct_{edge} : {round(100 * SLEW_UPPER)};")
     w("slew_derate_from_library : 1;")
     w("default_max_transition : 5;")
     w("default_input_pin_cap : 0;")
@@ -143,10 +145,10 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
     for flag in CELL_FLAGS:
         if flag in cell.attributes:
             w(f"{flag} : {_q(cell.attributes[flag])};")
-    for g in cell.reference.get_groups("latch"):
-        w.open(f"latch ({', '.join(str(a) for a in g.args)})")
-        for a in g.attributes:
-            w(f"{a.name} : {a.value};")
+    if cell.lib.latch is not None:
+        w.open(f"latch ({', '.join(cell.lib.latch.args)})")
+        for name, value in cell.lib.latch.attributes:
+            w(f"{name} : {value};")
         w.close()
     for pg in sorted(cell.pg_pins.values(), key=lambda p: p.name):
         w.open(f"pg_pin ({_q(pg.name)})")

@@ -32,12 +32,17 @@ from pathlib import Path
 
 import numpy as np
 
-from ensora import decks
 from ensora.elmore import Node, elmore, ladder, pi_model, pi_tree
 from ensora.errors import EnsoraError, KitError
-from ensora.kit import Kit, canonical_name, load_cell
-from ensora.ngspice import Deck, Point, Runner
+from ensora.files import atomic_write
+from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.paths import Kit
 from ensora.procedures.common import Context, dc_sources, ports, preamble
+from ensora.spice import templates
+from ensora.spice.runner import Deck, Point, Runner
+from ensora.sta import spef
+from ensora.sta.run import run_script
+from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
 DRIVER = "lpflow_clkbufkapwr_8"
 SINK = "lpflow_clkinvkapwr_2"
@@ -54,11 +59,6 @@ TR = 100e-12  # s, 0-100 % ramp into the driver (the document's 100 ps)
 TD = 200e-12
 PW = 20e-9
 TMAX = 2e-12
-#: Bounds for the tests, from the run of 2026-12-16 (docs/wires.md): the driver dominates
-#: every net here (R_pull-up 8.8 kΩ against 178 Ω for 10 mm of met5), so Elmore with the
-#: driver's R and zero-load delay is within +0.8 % and OpenSTA within 0.1 %.
-ELMORE_BOUND = 0.02
-STA_BOUND = 0.01
 SPLITS = {"pi 1/3-1/3-1/3": (1 / 3, 1 / 3, 1 / 3), "pi 1/4-1/2-1/4": (0.25, 0.5, 0.25)}
 
 
@@ -76,7 +76,7 @@ class Metal:
 
 def techlef(kit: Kit) -> Path:
     """The kit's nominal technology LEF of the cell library."""
-    p = kit.root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    p = kit.techlef
     if not p.is_file():
         raise KitError(f"technology LEF missing: {p}")
     return p
@@ -121,7 +121,7 @@ def segments_text(prefix: str, start: str, sections: int, length_um: float, meta
     for k in range(first, first + sections):
         b = f"{prefix}{k}"
         extra = {"l": l} if inductive else {}
-        lines.append(decks.render("wire_segment_rlc.sp" if inductive else "wire_segment_rc.sp",
+        lines.append(templates.render("wire_segment_rlc.sp" if inductive else "wire_segment_rc.sp",
                                   tag=f"{prefix}{k}", a=a, b=b, r=r, c=c, **extra).rstrip())
         nodes.append(b)
         a = b
@@ -133,34 +133,35 @@ def pi_text(start: str, end: str, length_um: float, metal: Metal, split: tuple[f
     rt, ct = metal.r * length_um, metal.c * length_um
     r1, c1, r2, c2 = pi_model(rt, ct, split)
     return "\n".join([
-        decks.render("wire_segment_rc.sp", tag="pi1", a=start, b="pi_1", r=r1, c=c1).rstrip(),
-        decks.render("wire_segment_rc.sp", tag="pi2", a="pi_1", b="pi_2", r=r2, c=c2).rstrip(),
-        decks.render("wire_segment_rc.sp", tag="pi3", a="pi_2", b=end, r=rt - r1 - r2, c=0.0).rstrip()])
+        templates.render("wire_segment_rc.sp", tag="pi1", a=start, b="pi_1", r=r1, c=c1).rstrip(),
+        templates.render("wire_segment_rc.sp", tag="pi2", a="pi_1", b="pi_2", r=r2, c=c2).rstrip(),
+        templates.render("wire_segment_rc.sp", tag="pi3", a="pi_2", b=end, r=rt - r1 - r2, c=0.0).rstrip()])
 
 
 def _sink(ctx: Context, name: str, node: str) -> str:
     cell = ctx.cells[canonical_name(SINK)]
-    return decks.render("wire_sink.sp", tag=name, cell=cell.name,
+    return templates.render("wire_sink.sp", tag=name, cell=cell.name,
                         ports=ports(cell, {"A": node, "Y": f"{name}_y"})).rstrip()
 
 
 def circuit(ctx: Context, what: str, wire: str, sinks: str) -> str:
     drv = ctx.cells[canonical_name(DRIVER)]
-    vdd = ctx.corner.voltage
+    vdd = drv.pin_voltage("A")
     supplies = {}
     for c in ctx.cells.values():
         supplies.update(c.supply_voltages())
-    return preamble(ctx, f"wires: {what} at {ctx.corner.name}", list(ctx.cells.values())) + decks.render(
+    return preamble(ctx, f"wires: {what} at {ctx.corner.name}", list(ctx.cells.values())) + templates.render(
         "wire_circuit.sp", supplies=dc_sources(supplies), vdd=vdd, td=TD, tr=TR, pw=PW, period=2 * PW + 2 * TR,
         driver=drv.name, driver_ports=ports(drv, {"A": "in", "X": "w0"}), wire_what=what, wire=wire, sinks=sinks)
 
 
 def point(ctx: Context, pid: str, nodes: dict[str, str], tstop: float) -> Point:
-    """Delay (in 50 % rise -> node 50 % rise) and 10-90 % rise at each node, names d_<tag>, t_<tag>."""
-    vdd = ctx.corner.voltage
-    meas = "\n".join(decks.render("wire_meas.sp", tag=tag, node=n, vmid=0.5 * vdd, v10=0.1 * vdd, v90=0.9 * vdd,
+    """Delay (in 50 % rise -> node 50 % rise) and 10-90 % rise at each node, names d_<tag>, t_<tag>
+    (the driver's output supply; the sinks' inputs share it)."""
+    vdd = ctx.cells[canonical_name(DRIVER)].pin_voltage("X")
+    meas = "\n".join(templates.render("wire_meas.sp", tag=tag, node=n, vmid=0.5 * vdd, v10=0.1 * vdd, v90=0.9 * vdd,
                                   edge="rise").rstrip() for tag, n in nodes.items())
-    text = decks.render("wire_point.sp", id=pid, tstep=1e-11, tstop=tstop, tmax=TMAX, measures=meas)
+    text = templates.render("wire_point.sp", id=pid, tstep=1e-11, tstop=tstop, tmax=TMAX, measures=meas)
     return Point(pid, text, tuple(f"{k}_{tag}" for tag in nodes for k in ("d", "t")))
 
 
@@ -180,14 +181,14 @@ def build(ctx: Context, metal: Metal) -> list[Deck]:
     """Every deck: the driver into LOADS; the 10 mm line (RLC, RC, two pi models); the
     2 mm line and tree into three sinks."""
     out = []
-    vdd = ctx.corner.voltage
+    vdd = ctx.cells[canonical_name(DRIVER)].pin_voltage("X")
     for c in LOADS:
-        meas = decks.render("wire_driver_meas.sp", node="w0", vmid=0.5 * vdd, v20=0.2 * vdd, v80=0.8 * vdd)
-        text = decks.render("wire_point.sp", id="p", tstep=1e-11, tstop=TD + 2 * TR + PW + 3e-9 + 20e3 * c,
+        meas = templates.render("wire_driver_meas.sp", node="w0", vmid=0.5 * vdd, v20=SLEW_LOWER * vdd, v80=SLEW_UPPER * vdd)
+        text = templates.render("wire_point.sp", id="p", tstep=1e-11, tstop=TD + 2 * TR + PW + 3e-9 + 20e3 * c,
                             tmax=TMAX, measures=meas.rstrip())
         out.append(Deck(f"wires driver load {c * 1e15:g}fF",
                         circuit(ctx, f"none; {c * 1e15:g} fF on the driver's output", "",
-                                decks.render("wire_cap.sp", tag="load", node="w0", c=c).rstrip()),
+                                templates.render("wire_cap.sp", tag="load", node="w0", c=c).rstrip()),
                         (Point("p", text, ("d_rise", "d_fall", "s_rise", "s_fall")),)))
     length = WIRE_MM * 1e3
     tau = 5e3 * metal.c * length
@@ -278,26 +279,14 @@ def fit_driver(got: dict, input_charge: dict) -> dict:
 # --------------------------------------------------------------------------- SPEF and STA
 
 
-def spef_text(top: str, tree: dict[str, Node], pins: dict[str, str]) -> str:
-    """SPEF of the one net `n` of `top` from an RC tree (the root's R, the driver's, is left
-    out); `pins` maps tree nodes to instance pins ("drv:X", "s1:A"), other nodes are n:<k>."""
-    names = {}
-    for k, name in enumerate(tree, 1):
-        names[name] = pins.get(name, f"n:{k}")
-    total = sum(n.c for n in tree.values())
-    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{top}"', '*DATE "0"', '*VENDOR "ensora"',
-             '*PROGRAM "ensora.wires"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', '*DIVIDER /',
-             '*DELIMITER :', '*BUS_DELIMITER [ ]', '*T_UNIT 1 NS', '*C_UNIT 1 PF', '*R_UNIT 1 OHM',
-             '*L_UNIT 1 HENRY', '', f"*D_NET n {total * 1e12:.6g}", "*CONN"]
-    lines += [f"*I {pin} {'O' if pin.startswith('drv:') else 'I'}" for pin in pins.values()]
-    lines.append("*CAP")
-    caps = [(names[k], n.c) for k, n in tree.items() if n.c > 0]
-    lines += [f"{i} {x} {c * 1e12:.6g}" for i, (x, c) in enumerate(caps, 1)]
-    lines.append("*RES")
-    res = [(names[n.parent], names[k], n.r) for k, n in tree.items() if n.parent is not None]
-    lines += [f"{i} {a} {b} {r:.6g}" for i, (a, b, r) in enumerate(res, 1)]
-    lines += ["*END", ""]
-    return "\n".join(lines)
+def wire_net(tree: dict[str, Node], pins: dict[str, str]) -> spef.Net:
+    """The one net `n` of a wire's RC tree (the root's R, the driver's, is left out); `pins`
+    maps tree nodes to instance pins ("drv:X", "s1:A"), other nodes are n:<k>."""
+    names = {name: pins.get(name, f"n:{k}") for k, name in enumerate(tree, 1)}
+    conns = tuple(("I", pin, "O" if pin.startswith("drv:") else "I", None) for pin in pins.values())
+    caps = tuple((names[k], n.c) for k, n in tree.items() if n.c > 0)
+    res = tuple((names[n.parent], names[k], n.r) for k, n in tree.items() if n.parent is not None)
+    return spef.Net("n", conns, caps, res)
 
 
 def sta_arrivals(lib: Path, out: Path, top: str, what: str, tree: dict[str, Node], sinks: list[str],
@@ -305,30 +294,27 @@ def sta_arrivals(lib: Path, out: Path, top: str, what: str, tree: dict[str, Node
     """Write Verilog, SDC and SPEF of the driver -> wire -> sinks net (`tree`: the wire
     alone, built with no driver R and no sink C); OpenSTA's rising arrival (s) at drv/X and
     each sink's A pin (keys "drv", "s1"...)."""
-    from ensora.files import atomic_write
-    from ensora.sta import run_script
-
     drv = canonical_name(DRIVER)
     sink = canonical_name(SINK)
     outs = [f"y{k[1:]}" for k in sinks]
-    v = decks.render("wire_top.v", what=what, top=top, outputs=", ".join(f"output {o}" for o in outs), driver=drv,
+    v = templates.render("wire_top.v", what=what, top=top, outputs=", ".join(f"output {o}" for o in outs), driver=drv,
                      sinks="\n".join(f"  {sink} {s} (.A(n), .Y({o}));" for s, o in zip(sinks, outs)))
-    sdc = decks.render("wire_top.sdc", top=top, outs=" ".join(outs), tr_ns=f"{TR * 1e9:g}",
-                       slew_ns=f"{0.6 * TR * 1e9:g}")
+    sdc = templates.render("wire_top.sdc", top=top, outs=" ".join(outs), tr_ns=f"{TR * 1e9:g}",
+                       slew_ns=f"{SLEW_FRACTION * TR * 1e9:g}")
     pins = {"w0": "drv:X", **{f"{s}_a": f"{s}:A" for s in sinks}}
     vpath = atomic_write(out / f"{top}.v", v)
     spath = atomic_write(out / f"{top}.sdc", sdc)
-    ppath = atomic_write(out / f"{top}.spef", spef_text(top, tree, pins))
-    log = run_script("wires.tcl", {"ENSORA_LIB": str(lib), "ENSORA_VERILOG": str(vpath), "ENSORA_TOP": top,
+    ppath = atomic_write(out / f"{top}.spef", spef.spef_text(top, [wire_net(tree, pins)], program="ensora.wires"))
+    sta_log = run_script("wires.tcl", {"ENSORA_LIB": str(lib), "ENSORA_VERILOG": str(vpath), "ENSORA_TOP": top,
                                    "ENSORA_SDC": str(spath), "ENSORA_SPEF": str(ppath),
                                    "ENSORA_PINS": " ".join(["drv/X"] + [f"{s}/A" for s in sinks])},
                      verbose=verbose)
-    atomic_write(out / f"{top}_sta.log", log)
-    bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    atomic_write(out / f"{top}_sta.log", sta_log)
+    bad = [l for l in sta_log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
     if bad:
         raise EnsoraError(f"OpenSTA on {ppath}: {bad[:3]}")
     got = {}
-    for block in log.split("ensora: through ")[1:]:
+    for block in sta_log.split("ensora: through ")[1:]:
         pin = block.split()[0]
         m = re.search(rf"^\s*(?:[-0-9.]+\s+)*?([-0-9.]+)\s+\^\s+{re.escape(pin)}\s", block, re.M)
         if not m:
@@ -458,3 +444,28 @@ def report(res: dict, corner_name: str) -> list[str]:
         L.append(f"| {r['net']} | {r['pin']} | {ps(r['sta'])} | {ps(r['spice'])} | {100 * r['error']:+.1f} % |")
     L += ["", "SPEF files: " + ", ".join(f"`{Path(p).name}`" for p in res["spef"]) + "."]
     return L
+
+
+def wires(lib: Path, results_path: Path, corner_name: str, out: Path, jobs: int | None, verbose: bool,
+          quiet: bool) -> Path:
+    """`ensora wires`: every experiment into OUT/wires/ (report.md, wires.json, SPEF, logs);
+    returns the report's path."""
+    import json
+
+    from ensora.files import write_json
+    from ensora.kit.corners import select_corner
+
+    kit = Kit.from_env()
+    corner = select_corner(kit, corner_name)
+    try:
+        results = json.loads(Path(results_path).read_text())
+    except (OSError, ValueError) as exc:
+        raise EnsoraError(f"cannot read results {results_path}: {exc}") from exc
+    lib = Path(lib).resolve()
+    if not lib.is_file():
+        raise EnsoraError(f"Liberty {lib} does not exist")
+    out = Path(out).resolve()
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
+    res = run(kit, corner, results, lib, out, runner, verbose)
+    write_json(out / "wires" / "wires.json", res)
+    return atomic_write(out / "wires" / "report.md", "\n".join(report(res, corner.name)) + "\n")

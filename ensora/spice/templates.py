@@ -1,4 +1,4 @@
-"""Renders the SPICE deck templates in ensora/decks/.
+"""Renders the SPICE deck templates in ensora/decks/ (the only place deck text comes from).
 
 A template is a file with named placeholders written ``{{name}}``. Rendering fails on
 any placeholder left unfilled and on any value given that the template does not use,
@@ -14,7 +14,7 @@ from pathlib import Path
 
 from ensora.errors import TemplateError
 
-DECK_DIR = Path(__file__).parent / "decks"
+DECK_DIR = Path(__file__).resolve().parents[1] / "decks"
 _PLACEHOLDER = re.compile(r"\{\{\s*([A-Za-z_][A-Za-z0-9_]*)\s*\}\}")
 
 

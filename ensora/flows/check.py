@@ -1,32 +1,35 @@
 """`ensora check`: the landing check, with planted faults.
 
-From nothing but the repository and the kit, on the fixed sample of
-tests/cases/check/sample.toml (every cell, every arc type, the KAPWR supply):
+From nothing but the package and the kit, on the fixed sample of
+ensora/data/check/sample.toml (every cell, every arc type, the KAPWR supply):
 
 1. Characterize the sample afresh (every procedure, the sample's breakpoints, refined
    as `ensora characterize` refines them) and write the models into OUT/models: Liberty, results.json, report.md;
    then SPEF and SDF for the path designs (OUT/paths).
 2. Tools: OpenSTA reads the Liberty, every SPEF and SDF with no warning and no error;
-   Yosys maps tests/cases/small.v onto the Liberty.
+   Yosys maps ensora/data/small.v onto the Liberty.
 3. Values against independent references, each with its bound:
    - held-out points (grid-cell centres and seeded random points, never run by the fit):
      the Liberty read back from its file (its own units) against direct ngspice runs,
-     worst <= HELDOUT_BOUND; constraint tables at their centres, worst <= CONSTRAINT_BOUND;
+     worst <= bounds.HELDOUT; constraint tables at their centres, worst <= bounds.CONSTRAINT;
    - timing_sense as a value: the output's swing (V) when the related pin rises, against
-     the claimed sense's +VDD / -VDD, within SENSE_BOUND x VDD;
+     the claimed sense's +VDD / -VDD, within bounds.SENSE x VDD;
    - pin capacitance: the Liberty's rise/fall_capacitance against a delay-matching run on
-     the netlist under test, within CAP_BOUND; and against the charge method, CHARGE_BOUND;
+     the netlist under test, within bounds.CAP; and against the charge method, bounds.CHARGE;
    - models that no tool reads, played back in ngspice against the transistor netlists:
-     each cell's and device's R at h = 5 (PLAYBACK_BOUND), the devices' C_g per µm
-     predicting the input capacitance of another inverter (CG_BOUND);
-   - whole paths: STA's arrival against ngspice on write_path_spice decks, worst <= PATH_BOUND;
-   - the shipped library: median |error| over every table point <= SHIPPED_MEDIAN_BOUND.
+     each cell's and device's R at h = 5 (bounds.PLAYBACK), the devices' C_g per µm
+     predicting the input capacitance of another inverter (bounds.CG);
+   - whole paths: STA's arrival against ngspice on write_path_spice decks, worst <= bounds.PATH;
+   - the shipped library: median |error| over every timing table point <= bounds.SHIPPED_MEDIAN,
+     and over the pins' capacitances <= bounds.SHIPPED_CAP_MEDIAN.
 4. Planted faults, each in a copy of the fresh models or netlist, each caught as a value
    outside its tolerance: rise/fall swapped on an arc, time_unit off by 1000, a wrong
    timing_sense, one input transistor of lpflow_isobufsrc_4 at twice its length. One line
    per fault: `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`.
 
-Exit status 0 when the clean sample holds every bound and every fault is caught; 1 otherwise.
+Every bound (ensora/bounds.py) is a figure judged against UNMET.md (ensora/unmet.py): a
+listed failure is printed as `unmet (listed)`, an unlisted one fails the check, a listed
+figure that holds fails it too. Exit status 0 when nothing fails and every fault is caught.
 Times in s, capacitances in F, voltages in V inside; the report prints ns, fF, V.
 """
 
@@ -35,37 +38,34 @@ from __future__ import annotations
 import os
 import re
 import statistics
-import sys
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ensora import decks
+from ensora import bounds, unmet
 from ensora.errors import EnsoraError, LibertyError
 from ensora.files import atomic_write, write_json
-from ensora.kit import Kit, canonical_name, load_cell, select_corner
-from ensora.ngspice import Deck, Point, Runner
+from ensora.flows.characterize import characterize_cells, write_models
+from ensora.flows.paths import run_designs
+from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.liberty.compare import shipped_errors
+from ensora.liberty.read import read_liberty
+from ensora.log import log
 from ensora.procedures import capacitance, constraint, delay
 from ensora.procedures.common import Context
+from ensora.procedures.heldout import arc_points, constraint_errors, delay_errors
+from ensora.spice import templates
+from ensora.spice.runner import Deck, Point, Runner
+from ensora.sta.run import read_liberty_log
+from ensora.sta.yosys import map_design
+from ensora.units import SLEW_FRACTION
 
-ROOT = Path(__file__).resolve().parents[1]
-SAMPLE = ROOT / "tests" / "cases" / "check" / "sample.toml"
-SMALL_DESIGN = ROOT / "tests" / "cases" / "small.v"
-
-HELDOUT_BOUND = 0.05  # worst |error| of any table at points the fit never saw (the issue's bound)
-CONSTRAINT_BOUND = 0.05  # worst |error| of a constraint table at its centres, rel. to max(|d|, 100 ps)
-PATH_BOUND = 0.10  # worst |error| of a path's arrival
-SHIPPED_MEDIAN_BOUND = 0.25  # median |error| against the kit's shipped timing tables (pre-layout netlists)
-SENSE_BOUND = 0.10  # |swing / VDD - claimed sign| (claimed +1 or -1)
-CAP_BOUND = 0.05  # Liberty pin capacitance against delay matching on the netlist under test
-CHARGE_BOUND = 0.05  # ... against the charge method (0->50 % / 100->50 %; full library: worst 2.2 %)
-PLAYBACK_BOUND = 0.05  # R at h = 5 predicted from the h = 3/4 fit (docs/resistance.md: worst -4.1 %)
-CG_BOUND = 0.05  # device C_g per µm predicting the chain inverter's C_in (full library: -2.4 %)
-
-
-def _log(msg: str) -> None:
-    print(msg, file=sys.stderr, flush=True)
+DATA = Path(__file__).resolve().parents[1] / "data"
+SAMPLE = DATA / "check" / "sample.toml"
+SMALL_DESIGN = DATA / "small.v"
 
 
 # --------------------------------------------------------------------------- sample
@@ -130,7 +130,6 @@ def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     """timing_sense as a value for every combinational arc in `lib` (read_liberty's dict):
     the output swing (V) when the related pin rises, against +VDD (positive_unate) or -VDD
     (negative_unate). Edge (rising_edge, non_unate) arcs are not checked this way."""
-    vdd = ctx.corner.voltage
     plan, deck_list = [], []
     for cname, cell in ctx.cells.items():
         by_out: dict[str, list] = {}
@@ -142,11 +141,12 @@ def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
             if not found:
                 raise EnsoraError(f"{cname}: the kit has no arc {arc['related_pin']}->{arc['pin']}")
             a = found[0]
-            tramp = SENSE_SLEW / 0.6
+            tramp = SENSE_SLEW / SLEW_FRACTION
             pw = delay.pulse_width(SENSE_SLEW, SENSE_LOAD)
             pid = f"sense_{a.related}"
-            text = decks.render("chk_sense_point.sp", id=pid, inp=a.related, out=a.output, load=SENSE_LOAD,
-                                holds=delay.holds_text(a, vdd), v0=0.0, v1=vdd, td=delay.TD, tramp=tramp, pw=pw,
+            text = templates.render("chk_sense_point.sp", id=pid, inp=a.related, out=a.output, load=SENSE_LOAD,
+                                holds=delay.holds_text(a, cell), v0=0.0, v1=cell.pin_voltage(a.related),
+                                td=delay.TD, tramp=tramp, pw=pw,
                                 tstep=1e-11, tstop=delay.TD + tramp + pw, tmax=2e-11,
                                 t_before=0.5 * delay.TD, t_after=delay.TD + tramp + 0.9 * pw)
             by_out.setdefault(delay.deck_name(a), (delay.circuit(ctx, a), []))[1].append(
@@ -157,6 +157,7 @@ def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     rows = []
     for cname, arc, dname, pid in plan:
         r = got[(f"sense {dname}", pid)]
+        vdd = ctx.cells[cname].pin_voltage(arc["pin"])
         swing = r["v_after"] - r["v_before"]
         claimed = {"positive_unate": 1.0, "negative_unate": -1.0}.get(arc["timing_sense"])
         if claimed is None:
@@ -195,26 +196,26 @@ def measured_caps(results: dict) -> tuple[dict, dict]:
 
 def playback_rows(results: dict) -> list[dict]:
     """Models no tool reads, played back in ngspice (figures from results.json): R at
-    h = 5 per cell and device (PLAYBACK_BOUND), devices' C_g per µm predicting the chain
-    inverter's delay-matched C_in (CG_BOUND)."""
+    h = 5 per cell and device (bounds.PLAYBACK), devices' C_g per µm predicting the chain
+    inverter's delay-matched C_in (bounds.CG)."""
     rows = []
     for cname, c in results["cells"].items():
         pb = c.get("resistance", {}).get("playback", {})
         for edge, v in pb.items():
             h5 = v["h=5"]
             rows.append({"what": f"R ({edge}) h=5", "cell": cname, "value": h5["predicted"],
-                         "reference": h5["simulated"], "error": h5["error"], "bound": PLAYBACK_BOUND})
+                         "reference": h5["simulated"], "error": h5["error"], "bound": bounds.PLAYBACK})
     for model, d in results.get("devices", {}).items():
         pb = d.get("playback")
         if pb and "h=5" in pb:
             rows.append({"what": "R h=5", "cell": model, "value": pb["h=5"]["predicted"],
                          "reference": pb["h=5"]["simulated"], "error": pb["h=5"]["error"],
-                         "bound": PLAYBACK_BOUND})
+                         "bound": bounds.PLAYBACK})
         if "c_in_from_devices_cg" in d:
             edge = "fall" if d.get("r_method", "").startswith("R_n") else "rise"
             ref = d[f"c_in_{edge}"]
             rows.append({"what": f"C_in from C_g/µm ({edge})", "cell": model, "value": d["c_in_from_devices_cg"],
-                         "reference": ref, "error": d["c_in_from_devices_cg"] / ref - 1, "bound": CG_BOUND})
+                         "reference": ref, "error": d["c_in_from_devices_cg"] / ref - 1, "bound": bounds.CG})
     return rows
 
 
@@ -303,29 +304,23 @@ def _worst(rows: list[dict], key: str = "error") -> dict:
 
 
 def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
-          quiet: bool = False) -> int:
+          quiet: bool = False, unmet_path: Path | None = None) -> int:
     """Run the landing check into `out`; returns the exit status (0 pass, 1 fail)."""
-    from ensora.cli import characterize_cells, write_models
-    from ensora.sta import read_liberty_log
-    from ensora.validate import direct_errors_at
-    from ensora.validation import (constraint_errors, heldout_points, read_liberty, run_designs,
-                                   shipped_errors)
-    from ensora.yosys import map_design
-
     t0 = time.monotonic()
     cores = len(os.sched_getaffinity(0))  # the cores this process may use (taskset, cgroups)
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    rows_unmet = unmet.read(unmet_path)
     sample = read_sample(sample_path)
     kit = Kit.from_env()
     corner = select_corner(kit, "lowest")
     cells = {canonical_name(n): load_cell(kit, corner, n) for n in sample.cells}
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
-    fails: list[str] = []
+    figures: list[unmet.Figure] = []
     L: list[str] = []
 
     # ---- 1. models afresh
-    _log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
+    log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
     ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample))
     models = out / "models"
     lib_path = write_models(models, ctx, results)
@@ -333,78 +328,90 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     lib = read_liberty(lib_path)
 
     # ---- 2. tools
-    _log("[ensora] check: OpenSTA and Yosys read the models")
+    log("[ensora] check: OpenSTA and Yosys read the models")
     sta_log = read_liberty_log([lib_path], verbose=verbose)
-    tool_lines = [f"OpenSTA read_liberty {lib_path.name}: "
-                  f"{len(re.findall(r'Warning|Error', sta_log))} warnings/errors"]
-    if re.search(r"\b(Warning|Error)\b", sta_log):
-        fails.append(f"OpenSTA warns reading {lib_path}: {sta_log.strip().splitlines()[:3]}")
+    warned = re.findall(r"\b(?:Warning|Error)\b.*", sta_log)
+    tool_lines = [f"OpenSTA read_liberty {lib_path.name}: {len(warned)} warnings/errors"]
+    figures.append(unmet.Figure("check.tools.sta_read_liberty", not warned,
+                                f"OpenSTA warns reading {lib_path}: {warned[:3]}" if warned else
+                                f"OpenSTA reads {lib_path.name} with no warning"))
     counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose)
     foreign = [c for c in counts if c not in cells and not c.startswith("$")]
     tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
-    if not counts or foreign:
-        fails.append(f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}")
-    runs = run_designs(kit, corner, cells, lib_path, lib, sample.designs, out, runner, verbose)
+    figures.append(unmet.Figure("check.tools.yosys_map", bool(counts) and not foreign,
+                                f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}"))
+    runs = run_designs(ctx, lib_path, lib, sample.designs, out, runner, verbose)
     for d in runs:
         tool_lines.append(f"{d['design']}: SPEF and SDF read by OpenSTA, SDF annotated "
                           f"{d['sdf_annotated'][1] if d['sdf_annotated'] else '?'} of "
                           f"{d['sdf_annotated'][0] if d['sdf_annotated'] else '?'} arcs, "
                           f"{len(d['warnings'])} warnings/errors")
-        if d["warnings"] or not d["sdf_annotated"]:
-            fails.append(f"{d['design']}: OpenSTA warnings {d['warnings'][:3]} or SDF not annotated")
+        figures.append(unmet.Figure(f"check.tools.sta_paths.{d['design']}",
+                                    not d["warnings"] and bool(d["sdf_annotated"]),
+                                    f"{d['design']}: OpenSTA warnings {d['warnings'][:3]}, SDF annotated "
+                                    f"{d['sdf_annotated']}"))
 
     # ---- 3. values
-    _log("[ensora] check: held-out points, senses, constraints")
-    points = lambda _c, arc: heldout_points(arc, 0)  # noqa: E731
-    held = direct_errors_at(kit, corner, cells, lib, runner, points, name="check")
-    cons = constraint_errors(kit, corner, cells, lib, runner, 0)
+    log("[ensora] check: held-out points, senses, constraints")
+    runner.phase = "check: held-out points"
+    points = lambda _c, arc: arc_points(arc, 0)  # noqa: E731
+    held = delay_errors(ctx, lib, runner, points, name="check")
+    cons = constraint_errors(ctx, lib, runner, 0)
     senses = sense_rows(ctx, lib, runner)
     match, charge = measured_caps(results)
     caps = cap_rows(lib, match, "delay matching") + cap_rows(lib, charge, "charge 0->50 %")
     plays = playback_rows(results)
     paths = [r for d in runs for r in d["paths"]]
     shipped = shipped_errors(cells, lib)
-    timing_ship = [abs(e) for t, es in shipped.items() if t != "constraints" for e in es]
+    timing_ship = [abs(e) for t, es in shipped.items() if t not in ("constraints", "capacitance") for e in es]
+    cap_ship = [abs(e) for e in shipped.get("capacitance", [])]
     ship_median = statistics.median(timing_ship)
+    cap_median = statistics.median(cap_ship)
 
-    checks = []  # (name, worst row description, worst value, bound, ok)
+    checks = []  # (name, n, worst row description, worst value, bound, ok)
 
-    def add(name: str, rows: list[dict], bound: float, describe) -> None:
+    def add(fid: str, name: str, rows: list[dict], bound: float, describe) -> None:
         if not rows:
             raise EnsoraError(f"check {name}: no rows (the sample touches nothing?)")
         w = _worst(rows)
         ok = abs(w["error"]) <= bound
         checks.append((name, len(rows), describe(w), w["error"], bound, ok))
-        if not ok:
-            fails.append(f"{name}: {describe(w)} {100 * w['error']:+.2f} % (bound {100 * bound:g} %)")
+        figures.append(unmet.Figure(fid, ok, f"{name}: {describe(w)} {100 * w['error']:+.2f} % "
+                                             f"(bound {100 * bound:g} %)"))
 
-    add("held-out delay tables", held, HELDOUT_BOUND,
+    add("check.heldout.delay", "held-out delay tables", held, bounds.HELDOUT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, {w['load'] * 1e15:.4g} fF: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
-    add("held-out constraints", cons, CONSTRAINT_BOUND,
+    add("check.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
-    add("timing_sense (swing / VDD)", senses, SENSE_BOUND,
+    add("check.timing_sense", "timing_sense (swing / VDD)", senses, bounds.SENSE,
         lambda w: f"{w['cell']} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
-    add("pin capacitance vs delay matching", [r for r in caps if r["what"] == "delay matching"], CAP_BOUND,
+    add("check.capacitance.delay_matching", "pin capacitance vs delay matching",
+        [r for r in caps if r["what"] == "delay matching"], bounds.CAP,
         lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
-    add("pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"], CHARGE_BOUND,
+    add("check.capacitance.charge", "pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"],
+        bounds.CHARGE,
         lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
     for bound in sorted({r["bound"] for r in plays}):
-        add(f"play-back (bound {100 * bound:g} %)", [r for r in plays if r["bound"] == bound], bound,
+        add(f"check.playback.{round(100 * bound)}pct", f"play-back (bound {100 * bound:g} %)",
+            [r for r in plays if r["bound"] == bound], bound,
             lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")
-    add("path arrivals", paths, PATH_BOUND,
+    add("check.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
                   f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
-    ship_ok = ship_median <= SHIPPED_MEDIAN_BOUND
-    checks.append(("median vs shipped timing tables", len(timing_ship), "all table points of the sample",
-                   ship_median, SHIPPED_MEDIAN_BOUND, ship_ok))
-    if not ship_ok:
-        fails.append(f"median |error| against the shipped tables {100 * ship_median:.1f} % "
-                     f"(bound {100 * SHIPPED_MEDIAN_BOUND:g} %)")
+    for fid, name, med, n, bound in (
+            ("check.shipped.timing_median", "median vs shipped timing tables", ship_median, len(timing_ship),
+             bounds.SHIPPED_MEDIAN),
+            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_median, len(cap_ship),
+             bounds.SHIPPED_CAP_MEDIAN)):
+        ok = med <= bound
+        checks.append((name, n, "all points of the sample", med, bound, ok))
+        figures.append(unmet.Figure(fid, ok, f"{name}: {100 * med:.1f} % over {n} (bound {100 * bound:g} %)"))
 
     # ---- 4. planted faults
-    _log("[ensora] check: planted faults")
+    log("[ensora] check: planted faults")
+    runner.phase = "check: planted faults"
     fdir = out / "faults"
     fdir.mkdir(exist_ok=True)
     faults = []  # (name, caught, line)
@@ -412,12 +419,11 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     def caught_by(name: str, rows: list[dict], bound: float, describe) -> None:
         bad = [r for r in rows if abs(r["error"]) > bound]
         if bad:
-            w = _worst(bad)
-            line = f"fault {name}: caught ({describe(w)}, tolerance {100 * bound:g} %)"
+            line = f"fault {name}: caught ({describe(_worst(bad))}, tolerance {100 * bound:g} %)"
         else:
-            w = _worst(rows)
-            line = f"fault {name}: NOT caught (worst {describe(w)}, tolerance {100 * bound:g} %)"
+            line = f"fault {name}: NOT caught (worst {describe(_worst(rows))}, tolerance {100 * bound:g} %)"
         faults.append((name, bool(bad), line))
+        figures.append(unmet.Figure(f"check.fault.{name}", bool(bad), line))
         print(line, flush=True)
 
     delay_desc = (lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['arc']} {w['table']} at "
@@ -431,24 +437,23 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
                 r, f = arc["cell_rise"][1][1], arc["cell_fall"][1][1]
                 diffs.append((abs(r - f) / min(r, f), cname, arc))
     diff, cname, arc = max(diffs, key=lambda d: d[0])
-    if diff <= HELDOUT_BOUND:
-        raise EnsoraError(f"no arc whose rise and fall differ by more than {100 * HELDOUT_BOUND:g} %")
+    if diff <= bounds.HELDOUT:
+        raise EnsoraError(f"no arc whose rise and fall differ by more than {100 * bounds.HELDOUT:g} %")
     swapped = atomic_write(fdir / "swap.lib", plant_swap(text, cname, arc["pin"], arc["related_pin"]))
     lib_f = read_liberty(swapped)
-    rows = direct_errors_at(kit, corner, cells, {"cells": {cname: lib_f["cells"][cname]}}, runner, points,
-                            name="check")
+    rows = delay_errors(ctx, {"cells": {cname: lib_f["cells"][cname]}}, runner, points, name="check")
     caught_by("rise_fall_swapped", [r for r in rows if r["arc"] == f"{arc['related_pin']}->{arc['pin']}"],
-              HELDOUT_BOUND, delay_desc)
+              bounds.HELDOUT, delay_desc)
     # 2: time_unit 1ps with every number unchanged
     lib_f = read_liberty(atomic_write(fdir / "unit.lib", plant_unit(text)))
-    rows = direct_errors_at(kit, corner, cells, lib_f, runner, points, name="check")
-    caught_by("time_unit_x1000", rows, HELDOUT_BOUND, delay_desc)
+    rows = delay_errors(ctx, lib_f, runner, points, name="check")
+    caught_by("time_unit_x1000", rows, bounds.HELDOUT, delay_desc)
     # 3: a wrong timing_sense (a negative_unate arc where there is one)
     unate = [(cn, a) for cn, c in lib["cells"].items() for a in c["arcs"] if a["timing_type"] == "combinational"]
     cn, a = next(((cn, a) for cn, a in unate if a["timing_sense"] == "negative_unate"), unate[0])
     lib_f = read_liberty(atomic_write(fdir / "sense.lib", plant_sense(text, cn, a["pin"], a["related_pin"])))
     rows = sense_rows(ctx, {"cells": {cn: lib_f["cells"][cn]}}, runner)
-    caught_by("timing_sense", rows, SENSE_BOUND,
+    caught_by("timing_sense", rows, bounds.SENSE,
               lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['arc']} {w['claimed']}, "
                         f"swing {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
     # 4: one input transistor of the length cell at twice its length: re-measure its pin
@@ -459,36 +464,38 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     fcell = load_cell(kit, corner, lcell.name, netlist)
     fctx = Context(kit, corner, {fcell.name: fcell})
     want = {capacitance.deck_name(fcell.name, sample.length_pin, e) for e in capacitance.EDGES}
-    fdecks = [d for d in capacitance.cell_decks(fctx) if d.name in want]
-    got = runner.run(fdecks)
+    got = runner.run([d for d in capacitance.cell_decks(fctx) if d.name in want])
     fmeas = {fcell.name: {sample.length_pin: {e: capacitance.match_result(
         got[(capacitance.deck_name(fcell.name, sample.length_pin, e), capacitance.POINT)])["capacitance"]
         for e in capacitance.EDGES}}}
     length_rows = cap_rows(lib, fmeas, f"delay matching on {netlist.name}")
-    caught_by("transistor_length_x2", length_rows, CAP_BOUND,
+    caught_by("transistor_length_x2", length_rows, bounds.CAP,
               lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} pin {w['pin']} {w['edge']}_capacitance "
                         f"{w['liberty'] * 1e15:.4f} fF (Liberty) vs {w['reference'] * 1e15:.4f} fF measured "
                         f"with {inst} at 2 L")
-    fails += [f"fault {n} not caught" for n, ok, _ in faults if not ok]
+    verdict = unmet.judge(figures, rows_unmet)
+    fails = list(verdict.lines)
 
     # ---- report
     wall = time.monotonic() - t0
     st = runner.stats.as_dict()
+    result = "FAIL" if verdict.failed else "PASS"
     L += [f"# Ensora landing check at {corner.name}", "",
-          f"Sample `{sample.path.relative_to(ROOT) if sample.path.is_relative_to(ROOT) else sample.path}`: "
+          f"Sample `{sample.path.name}` ({sample.path.parent.name}/): "
           f"{len(cells)} cells, delay windows index_1 {sample.delay_1}, index_2 {sample.delay_2} of the kit "
           f"axes, constraint axes {[x * 1e9 for x in sample.cons_1]} x {[x * 1e9 for x in sample.cons_2]} ns. "
           f"Models written afresh in `{models}`.", "",
-          "## Result", "", "PASS" if not fails else f"FAIL ({len(fails)}):", ""]
+          "## Result", "", result + (" (figures listed in UNMET.md below)" if fails and not verdict.failed else ""),
+          ""]
     L += [f"- {f}" for f in fails]
     L += ["", "## Tools", ""] + [f"- {t}" for t in tool_lines]
     L += ["", "## Values against references", "",
           "| check | n | worst at | worst | bound | ok |", "|---|---|---|---|---|---|"]
     for name, n, desc, err, bound, ok in checks:
         L.append(f"| {name} | {n} | {desc} | {100 * err:+.2f} % | {100 * bound:g} % | {'yes' if ok else 'NO'} |")
-    L += ["", "Median against shipped is over "
-          f"cell_rise/cell_fall/rise_transition/fall_transition points (pre-layout netlists; "
-          f"docs/timing.md).", "", "## Planted faults", ""]
+    L += ["", "Median against shipped timing is over cell_rise/cell_fall/rise_transition/fall_transition "
+          "points, capacitance over every input pin (docs/timing.md, docs/capacitance.md).", "",
+          "## Planted faults", ""]
     L += [f"- `{line}`" for _, _, line in faults]
     L += ["", "The transistor-length fault, every row:", "",
           "| cell | pin | edge | Liberty (fF) | measured on the faulty netlist (fF) | error | tolerance | result |",
@@ -496,16 +503,18 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     for r in length_rows:
         L.append(f"| {r['cell'].replace('sky130_fd_sc_hd__', '')} | {r['pin']} | {r['edge']} | "
                  f"{r['liberty'] * 1e15:.4f} | {r['reference'] * 1e15:.4f} | {100 * r['error']:+.2f} % | "
-                 f"{100 * CAP_BOUND:g} % | {'FAILS (fault caught)' if abs(r['error']) > CAP_BOUND else 'passes'} |")
+                 f"{100 * bounds.CAP:g} % | {'FAILS (fault caught)' if abs(r['error']) > bounds.CAP else 'passes'} |")
     L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} "
           f"from cache, {st['cpu_s']:.0f} CPU s. Check took {wall:.0f} s wall on {cores} cores.", ""]
     atomic_write(out / "report.md", "\n".join(L))
-    write_json(out / "check.json", {"fails": fails, "checks": checks, "faults": faults, "wall_s": wall,
-                                    "cores": cores, "ngspice": st, "heldout": held, "constraints": cons,
-                                    "senses": senses, "caps": caps, "playback": plays, "paths": paths,
-                                    "shipped_median": ship_median, "length_fault": length_rows})
-    print(f"ensora check: {'PASS' if not fails else 'FAIL'} in {wall:.0f} s on {cores} cores "
+    write_json(out / "check.json", {"verdict": fails, "failed": verdict.failed, "checks": checks,
+                                    "faults": faults, "wall_s": wall, "cores": cores, "ngspice": st,
+                                    "heldout": held, "constraints": cons, "senses": senses, "caps": caps,
+                                    "playback": plays, "paths": paths, "shipped_median": ship_median,
+                                    "shipped_capacitance_median": cap_median, "length_fault": length_rows,
+                                    "retries": runner.retries})
+    print(f"ensora check: {result} in {wall:.0f} s on {cores} cores "
           f"({st['cpu_s']:.0f} CPU s of ngspice); report {out / 'report.md'}", flush=True)
     for f in fails:
-        print(f"  {f}", file=sys.stderr)
-    return 1 if fails else 0
+        print(f"  {f}", flush=True)
+    return 1 if verdict.failed else 0

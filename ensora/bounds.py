@@ -1,0 +1,64 @@
+"""Every accuracy bound that Ensora promises, in one place, each with its reason.
+
+Errors are relative (0.05 = 5 %) unless a name says otherwise. `ensora check`,
+`ensora validate`, the refinement and the tests read them from here; a bound that a run
+does not meet fails it unless UNMET.md lists the figure (ensora/unmet.py).
+"""
+
+#: Worst |error| of a delay or transition table at points the fit never saw (grid-cell
+#: centres and seeded random points) against direct ngspice runs.
+HELDOUT = 0.05
+#: Worst optimistic error (the Liberty below the bisection) of a constraint table,
+#: relative to max(|direct|, CONSTRAINT_FLOOR).
+CONSTRAINT = 0.05
+#: Worst pessimistic error (the Liberty above the bisection: STA asks for more setup, hold
+#: or pulse width than the latch needs). Wider, for a measured reason: setup_falling
+#: fall_constraint has a fold where both transitions are slow (bench/setup_fold.py: at
+#: SLEEP_B slew 5 ns the boundary is 2.6 ns at D slew 2.85 ns and 1.7 ns at 3.24 ns; the
+#: pass region is contiguous, the jump comes from a bump of the D-to-Q delay whose peak
+#: crosses the 10 % push-out, 1.0999 x at 5 / 3.24 ns). No rectilinear grid interpolates a
+#: diagonal jump: next to it either side is missed by a quarter of the jump or more. The
+#: fold guard (procedures/constraint.GUARD_METHOD) holds the optimistic side to CONSTRAINT by
+#: raising the fold's cells to their top, so points on the fold's low side inside those
+#: cells are above their bisection by up to (top - low) / low: 2.52 ns (the table's highest
+#: value beside the fold, SLEEP_B 5 ns) over 1.63 ns (its lowest, 5 / 3.24 ns) = 55 %.
+#: The guard also raises cells where the curve only bends: hold_falling fall_constraint
+#: near SLEEP_B slew 1.5 ns was +6.7 % (27 ps) before it and +30.9 % at a random point
+#: after it (validation of the full library).
+CONSTRAINT_SAFE = 0.55
+#: s: constraints near zero are compared against this instead of their own value
+#: (50 x the bisection's 2 ps bracket).
+CONSTRAINT_FLOOR = 100e-12
+#: A stage's delay or output slew against report_dcalc, driven by the ramp STA assumes.
+STAGE = 0.05
+#: A whole path's arrival against STA's.
+PATH = 0.10
+#: Median |error| against the kit's shipped timing tables (a reference, not truth).
+SHIPPED_MEDIAN = 0.25
+#: Median |error| of the pin capacitances against the shipped ones (same reference).
+SHIPPED_CAP_MEDIAN = 0.25
+#: timing_sense as a value: |swing / VDD - claimed sign| (claimed +1 or -1).
+SENSE = 0.10
+#: Liberty pin capacitance against delay matching on the netlist under test.
+CAP = 0.05
+#: ... against the charge method (0->50 % / 100->50 %; full library: worst 2.2 %).
+CHARGE = 0.05
+#: R at h = 5 predicted from the h = 3/4 fit (docs/resistance.md: worst -4.1 %).
+PLAYBACK = 0.05
+#: Device C_g per µm predicting the chain inverter's C_in (full library: -2.4 %).
+CG = 0.05
+#: Wires (docs/wires.md): the driver dominates every net there (R_pull-up 8.8 kΩ against
+#: 178 Ω for 10 mm of met5), so Elmore with the driver's R and zero-load delay is within
+#: +0.8 % and OpenSTA within 0.1 % of ngspice.
+ELMORE = 0.02
+WIRE_STA = 0.01
+#: Stated range of R / R_lib (procedures/resistance.liberty_slope_check, like with like). Measured (ss_n40C_1v28, full run,
+#: docs/resistance.md): 0.83 .. 1.43 over the six cells, both edges. Why not 1: the ratio is the
+#: product of three measured factors (chains with the stage under test's loads lumped):
+#: loads 0.88-1.51 (gate-input loads vs the lumped delay-matched C_pin: the -iso cells' rising
+#: edges see 1.3-1.5x more load over 10-90 % than the 50 % delay-matched C), shape 0.86-1.28
+#: (edges are not single-RC: ramp-like edges give 10-90/20-80 = 1.33, not 1.585; the latch's
+#: falling output has a long tail, 1.28), table 0.99-1.06 except the two cells whose input edge
+#: is far from a ramp (clkinvkapwr_2 fall 1.42, single stage driven by the KAPWR pull-up edge;
+#: latch fall 1.23). 0.8 .. 1.5 is that range with a few per cent margin.
+RESISTANCE_RATIO = (0.8, 1.5)

@@ -1,0 +1,284 @@
+"""`ensora validate`: a written Liberty against SPICE and against the shipped library.
+
+Three checks, each against our own ngspice runs of the kit's transistor netlists:
+
+1. Held-out points (procedures/heldout.py). The tables are read from the Liberty file
+   given, in its own units (liberty/read.py), so a corrupted file is caught. For every arc,
+   direct runs at the geometric centres of the grid cells and at a seeded random set inside
+   the grid are compared with the file's bilinear interpolation (bounds.HELDOUT on the worst
+   error of each table). Constraint tables: the bisections of procedures/constraint.py are
+   rerun at the centres of their grid cells and at as many seeded random points inside the
+   grid (held out from refinement and guard; bounds.CONSTRAINT on optimistic errors,
+   bounds.CONSTRAINT_SAFE on pessimistic ones, relative to max(|direct|, CONSTRAINT_FLOOR)).
+2. Whole paths (flows/paths.py): arrivals against STA (bounds.PATH), each stage against
+   report_dcalc driven by STA's ramp (bounds.STAGE); the same stage inside its path is
+   reported beside it.
+3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
+   library's tables and against the direct runs; the medians against the shipped tables.
+
+Every bound is a figure judged against UNMET.md (ensora/unmet.py): a listed failure is
+printed as `unmet (listed)`, an unlisted one fails the run, a listed figure that holds
+fails it too. Times in s and capacitances in F inside; ns and pF where a file says so.
+"""
+
+from __future__ import annotations
+
+import statistics
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ensora import bounds, unmet
+from ensora.errors import LibertyError
+from ensora.files import atomic_write, write_json
+from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.liberty.compare import shipped_errors
+from ensora.liberty.read import DELAY_TABLES, read_liberty
+from ensora.log import log
+from ensora.procedures import constraint
+from ensora.procedures.common import Context
+from ensora.procedures.heldout import RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors
+from ensora.spice.runner import Runner
+from ensora.sta import spef
+from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
+
+
+def _hist_text(errors: list[float], edges) -> list[str]:
+    counts, _ = np.histogram(np.clip(np.asarray(errors) * 100, edges[0], edges[-1]), bins=edges)
+    peak = max(counts.max(), 1)
+    return [f"    {edges[k]:+6.1f} .. {edges[k + 1]:+6.1f} % | {'#' * int(round(40 * c / peak)):<40} {c}"
+            for k, c in enumerate(counts)]
+
+
+def _png(path: Path, groups: dict, title: str, edges) -> None:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = [g for g in groups if groups[g]]
+    fig, axes = plt.subplots(len(names), 1, figsize=(7, 1.8 * len(names) + 0.6), squeeze=False)
+    for ax, g in zip(axes[:, 0], names):
+        ax.hist(np.clip(np.asarray(groups[g]) * 100, edges[0], edges[-1]), bins=edges)
+        ax.set_ylabel("count")
+        ax.set_title(f"{g} (n = {len(groups[g])})", fontsize=9)
+    axes[-1, 0].set_xlabel("error (%) (values outside the axis are put in the end bins)")
+    fig.suptitle(title, fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def _stats(errors) -> str:
+    a = [abs(e) for e in errors]
+    return f"{100 * statistics.median(a):.2f} % | {100 * max(a):.2f} %" if a else "n/a | n/a"
+
+
+def _short(cname: str) -> str:
+    return cname.replace("sky130_fd_sc_hd__", "")
+
+
+def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
+    """One figure per table from held-out rows: the worst |error| of a delay table against
+    bounds.HELDOUT; a constraint table's worst optimistic error against bounds.CONSTRAINT and
+    worst pessimistic one against bounds.CONSTRAINT_SAFE. Ids `<prefix>.heldout.<cell>.<arc>.<table>`."""
+    by_table: dict[tuple, list[dict]] = {}
+    for r in rows:
+        by_table.setdefault((r["cell"], r["arc"], r["table"]), []).append(r)
+    figures = []
+    for (cname, arc, table), mine in by_table.items():
+        base = f"{prefix}.heldout.{_short(cname)}.{arc.replace(' ', '.')}.{table}"
+        if table.endswith("constraint"):
+            low, high = min(mine, key=lambda r: r["error"]), max(mine, key=lambda r: r["error"])
+            checks = [(low, -low["error"], bounds.CONSTRAINT, "optimistic"),
+                      (high, high["error"], bounds.CONSTRAINT_SAFE, "pessimistic")]
+        else:
+            w = max(mine, key=lambda r: abs(r["error"]))
+            checks = [(w, abs(w["error"]), bounds.HELDOUT, "")]
+        for w, err, bound, kind in checks:
+            at = (f"load {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES else
+                  f"constrained slew {w['load'] * 1e9:.4g} ns" if w["load"] else "")
+            figures.append(unmet.Figure(
+                base + (f".{kind}" if kind else ""), err <= bound,
+                f"held-out {cname} {arc} {table}: {100 * w['error']:+.2f} % at slew {w['slew'] * 1e9:.4g} ns, {at} "
+                f"(bound {100 * bound:.0f} %{' ' + kind if kind else ''})"))
+    return figures
+
+
+def median_figure(fid: str, what: str, errors: list[float], bound: float) -> unmet.Figure:
+    """The median |error| of `errors` against `bound`."""
+    med = statistics.median(abs(e) for e in errors) if errors else 0.0
+    return unmet.Figure(fid, bool(errors) and med <= bound,
+                        f"{what}: median {100 * med:.1f} % over {len(errors)} (bound {100 * bound:g} %)")
+
+
+def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
+             designs: Path | None = None, verbose: bool = False, quiet: bool = False,
+             unmet_path: Path | None = None) -> tuple[int, list[str]]:
+    """Run all checks; write out/report.md, out/validate.json and the PNGs.
+
+    Returns (exit status: 0 when every bound holds or fails with its UNMET.md row, 1
+    otherwise; the verdict's lines, worst news first)."""
+    t0 = time.monotonic()
+    lib_path = Path(lib_path).resolve()
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    rows_unmet = unmet.read(unmet_path)
+    kit = Kit.from_env()
+    corner = select_corner(kit, corner_name)
+    lib = read_liberty(lib_path)
+    if not lib["cells"]:
+        raise LibertyError(f"{lib_path}: no cell")
+    cells = {canonical_name(c): load_cell(kit, corner, c) for c in lib["cells"]}
+    ctx = Context(kit, corner, cells)
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
+    log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
+    runner.phase = "held-out delay points"
+    held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample))
+    log("[ensora] constraint bisections at cell centres and random points")
+    runner.phase = "held-out constraint bisections"
+    cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"))
+    runner.phase = "paths"
+    runs = run_designs(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
+    stages = [r for d in runs for r in d["stages"]]
+    paths = [r for d in runs for r in d["paths"]]
+    shipped = shipped_errors(cells, lib)
+
+    # ---- figures, judged against UNMET.md
+    figures = heldout_figures("validate", held + cons)
+    for r in stages:
+        figures.append(unmet.Figure(
+            f"validate.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
+            abs(r["error"]) <= bounds.STAGE,
+            f"stage {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
+            f"{100 * r['error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input ramp "
+            f"{r['ramp'] * 1e9:.4f} ns; bound {100 * bounds.STAGE:g} %)"))
+    for r in paths:
+        figures.append(unmet.Figure(
+            f"validate.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH,
+            f"path {r['design']} {r['path']} -> {r['endpoint']} {r['edge']}: {100 * r['error']:+.2f} % "
+            f"(bound {100 * bounds.PATH:g} %)"))
+    for d in runs:
+        figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}", not d["warnings"],
+                                    f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
+                                    + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
+    timing = [e for t in DELAY_TABLES for e in shipped.get(t, [])]
+    figures.append(median_figure("validate.shipped.timing_median", "timing tables against the shipped library",
+                                 timing, bounds.SHIPPED_MEDIAN))
+    figures.append(median_figure("validate.shipped.capacitance_median",
+                                 "pin capacitance against the shipped library", shipped.get("capacitance", []),
+                                 bounds.SHIPPED_CAP_MEDIAN))
+    verdict = unmet.judge(figures, rows_unmet)
+    fails = list(verdict.lines)
+
+    # ---- histograms
+    edges = np.linspace(-10, 10, 21)
+    ship_edges = np.linspace(-60, 60, 25)
+    held_groups = {t: [r["error"] for r in held if r["table"] == t] for t in DELAY_TABLES}
+    held_groups["constraints"] = [r["error"] for r in cons]
+    held_groups["constraints at random points (held out)"] = [r["error"] for r in cons if r["which"] == "random"]
+    direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
+                     "stage delay": [r["error"] for r in stages if r["what"] == "delay"],
+                     "stage slew": [r["error"] for r in stages if r["what"] == "slew"],
+                     "stage delay in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "delay"],
+                     "stage slew in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "slew"],
+                     "path arrival": [r["error"] for r in paths]}
+    _png(out / "hist_vs_direct.png", direct_groups, "Liberty / STA against direct ngspice runs", edges)
+    _png(out / "hist_vs_shipped.png", shipped, "Ours against the shipped library (reference only)", ship_edges)
+
+    # ---- report
+    rc = spef.read_layer_rc(spef.set_rc_file())
+    L = [f"# Ensora validation of {lib_path.name} at {corner.name}", "",
+         f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
+         f"{corner.temperature:g} C). Sample: {'all held-out centres' if sample <= 0 else f'{sample} per table'}.",
+         "", "## Result", ""]
+    L += [("FAIL: bounds exceeded (or a listed figure now met); worst first:" if verdict.failed else
+           "PASS: every bound holds" + (", but for the figures listed in UNMET.md:" if fails else "."))]
+    L += [f"- {f}" for f in fails[:40]]
+    L += ["", "## Held-out points: Liberty interpolation against direct ngspice runs", "",
+          f"Geometric centres of the grid cells and {RANDOM_PER_ARC if sample <= 0 else sample} seeded random points "
+          f"(seed {SEED}, log-uniform inside the grid) per arc; bound {100 * bounds.HELDOUT:.0f} % on the worst. "
+          f"Constraints: the bisection of ensora/procedures/constraint.py rerun at the geometric centres of the "
+          f"grid cells (which the refinement and the fold guard used) and at as many seeded random points inside "
+          f"the grid (held out from both); error relative to max(|direct|, {bounds.CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at "
+          f"{constraint.XTOL * 1e12:g} ps), bound {100 * bounds.CONSTRAINT:.0f} % when the Liberty is below the "
+          f"bisection (optimistic), {100 * bounds.CONSTRAINT_SAFE:.0f} % when above (pessimistic: the "
+          "setup_falling fall_constraint fold, see CONSTRAINT_SAFE in ensora/bounds.py).", "",
+          "| table type | points | median abs | worst abs |", "|---|---|---|---|"]
+    for t, errs in held_groups.items():
+        L.append(f"| {t} | {len(errs)} | {_stats(errs)} |")
+    L += ["", "| cell | arc | table | points | median abs | worst abs | worst at |", "|---|---|---|---|---|---|---|"]
+    for (cname, arc, table), rows in sorted(by_table.items()):
+        w = max(rows, key=lambda r: abs(r["error"]))
+        at = (f"{w['slew'] * 1e9:.4g} ns, {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES
+              else f"{w['slew'] * 1e9:.4g} ns" + (f", {w['load'] * 1e9:.4g} ns" if w["load"] else ""))
+        L.append(f"| {cname.replace('sky130_fd_sc_hd__', '')} | {arc} | {table} | {len(rows)} | "
+                 f"{_stats([r['error'] for r in rows])} | {at} |")
+    L += ["", "## Whole paths (OpenSTA 3.1.0) against ngspice", "",
+          f"Wires: a ladder per driver-to-sink branch, {spef.SEGMENTS} π sections of met1 "
+          f"({spef.BASE_UM:g} µm + {spef.STEP_UM:g} µm per further sink, {spef.PORT_UM:g} µm to an output port) "
+          f"and a {spef.STUB_UM:g} µm li1 stub at each end. Per µm, from the kit platform's technology data:"]
+    L += [f"- {x.layer}: R = {x.r_ohm_per_um:.4g} Ω/µm, C = {x.c_f_per_um * 1e18:.4g} aF/µm "
+          f"(`{x.source}`; setRC.tcl gives pF/µm and kΩ/µm)" for x in rc.values()]
+    L += ["", "Decks: write_path_spice with a -lib_subckt_file of the kit's cell netlists (`.ends NAME`, "
+          "parameters on `+` lines, empty device stubs, removed before ngspice) and a -model_file doing "
+          f"`.lib` of the kit's combined library, section {corner.model_section}. Its `.tran` (0.1 ps step) is "
+          f"replaced by a {PATH_TMAX * 1e12:g} ps maximum step; the output port's set_load from the SDC, which "
+          "write_path_spice leaves out, is added. OpenSTA 3.1.0's write_path_spice crashes on the latch's "
+          "output (function \"IQ\"), so the decks are written from a copy of the Liberty without that function "
+          "attribute (tables unchanged; the path arrivals of both runs are checked to be equal). Stage delay: "
+          "50 % input pin to 50 % output (driver) pin; slew 20-80 % at the driver pin; path arrival from the "
+          "start port's 50 % point.", ""]
+    for d in runs:
+        L.append(f"- {d['design']}: SPEF `{d['spef']}`, SDF `{d['sdf']}` read back: "
+                 + (f"{d['sdf_annotated'][1]} of {d['sdf_annotated'][0]} arcs annotated" if d["sdf_annotated"]
+                    else "annotation table not found")
+                 + f"; OpenSTA warnings/errors: {len(d['warnings'])}")
+    L += ["", "| design | path | endpoint | stages | STA (ns) | SPICE (ns) | error |", "|---|---|---|---|---|---|---|"]
+    for r in paths:
+        L.append(f"| {r['design']} | {r['path']} | {r['start']} -> {r['endpoint']} {r['edge']} | {r['stages']} | "
+                 f"{r['sta'] * 1e9:.4f} | {r['spice'] * 1e9:.4f} | {100 * r['error']:+.2f} % |")
+    worst_wave = max((r for r in stages), key=lambda r: abs(r["waveform"]), default=None)
+    L += ["", f"Stages: {sum(1 for r in stages if r['what'] == 'delay')} compared with report_dcalc, each twice "
+          "in its path's deck (same cell, wire and loads): (1) driven by the ramp that report_dcalc assumes (its "
+          "input_net_transition as the 20-80 % time of a linear ramp, the stages before it removed): this is "
+          "what STA computes, bound 5 % on delay and slew; (2) in the whole path, driven by the waveform the "
+          "previous stage really gives. The difference between (1) and (2) is the input waveform's shape alone "
+          "(column 'shape'), which a table indexed by one slew cannot carry: an NLDM limit, measured here and "
+          "reported, not bounded"
+          + (f" (largest: {100 * worst_wave['waveform']:+.1f} % on {worst_wave['cell'].replace('sky130_fd_sc_hd__', '')}"
+             f" {worst_wave['edges']} {worst_wave['what']}; bench/stage_waveform.py replays one such stage with its "
+             "real input waveform and with the ramp)." if worst_wave else "."),
+          "", "| design | path | cell | arc | edges | delay STA / ramp / path (ns) | STA vs ramp | shape | STA vs path "
+          "| slew STA / ramp / path (ns) | STA vs ramp | shape | STA vs path |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for k in range(0, len(stages), 2):
+        a, b = stages[k], stages[k + 1]
+        L.append(f"| {a['design']} | {a['path']} | {a['cell'].replace('sky130_fd_sc_hd__', '')} | {a['arc']} | "
+                 f"{a['edges']} | {a['sta'] * 1e9:.4f} / {a['ramp'] * 1e9:.4f} / {a['spice'] * 1e9:.4f} | "
+                 f"{100 * a['error']:+.2f} % | {100 * a['waveform']:+.2f} % | {100 * a['path_error']:+.2f} % | "
+                 f"{b['sta'] * 1e9:.4f} / {b['ramp'] * 1e9:.4f} / {b['spice'] * 1e9:.4f} | "
+                 f"{100 * b['error']:+.2f} % | {100 * b['waveform']:+.2f} % | {100 * b['path_error']:+.2f} % |")
+    L += ["", "## Histograms", "", "`hist_vs_direct.png`: errors against our direct runs (bins of 1 %, clipped "
+          "to ±10 %):", "", "| group | n | median abs | worst abs |", "|---|---|---|---|"]
+    L += [f"| {g} | {len(e)} | {_stats(e)} |" for g, e in direct_groups.items()]
+    for g, e in direct_groups.items():
+        if e:
+            L += ["", f"{g}:", "", "```", *_hist_text(e, edges), "```"]
+    L += ["", "`hist_vs_shipped.png`: ours against the shipped library (a reference, not truth; bins of 5 %, "
+          "clipped to ±60 %), every table point:", "", "| table type | n | median abs | worst abs |",
+          "|---|---|---|---|"]
+    L += [f"| {g} | {len(e)} | {_stats(e)} |" for g, e in shipped.items()]
+    for g, e in shipped.items():
+        L += ["", f"{g}:", "", "```", *_hist_text(e, ship_edges), "```"]
+    st = runner.stats.as_dict()
+    L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} from "
+          f"cache, {st['cpu_s']:.0f} CPU s; total {time.monotonic() - t0:.0f} s wall.", ""]
+    atomic_write(out / "report.md", "\n".join(L))
+    write_json(out / "validate.json", {"library": str(lib_path), "corner": corner.name, "heldout": held,
+                                       "constraints": cons, "stages": stages, "paths": paths,
+                                       "verdict": fails, "failed": verdict.failed})
+    return (1 if verdict.failed else 0), fails

@@ -1,0 +1,70 @@
+"""Paths of one installed kit (sky130A under $PDK_ROOT), read where they lie; nothing is
+copied into the repository."""
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ensora.errors import KitError
+
+LIBRARY = "sky130_fd_sc_hd"
+PREFIX = LIBRARY + "__"
+
+
+@dataclass(frozen=True)
+class Kit:
+    """Paths of one installed kit (sky130A under PDK_ROOT)."""
+
+    root: Path  # $PDK_ROOT/$PDK
+
+    @classmethod
+    def from_env(cls, environ: dict | None = None) -> "Kit":
+        """The kit named by $PDK_ROOT and $PDK (default sky130A); errors if it is not there."""
+        env = os.environ if environ is None else environ
+        pdk_root = env.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+        root = Path(pdk_root) / env.get("PDK", "sky130A")
+        kit = cls(root)
+        for p in (kit.lib_dir, kit.spice_netlist, kit.model_lib, kit.spinit):
+            if not p.exists():
+                raise KitError(f"kit file missing: {p} (PDK_ROOT={pdk_root})")
+        return kit
+
+    @property
+    def lib_dir(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY / "lib"
+
+    @property
+    def spice_netlist(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+    @property
+    def lef(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+
+    @property
+    def techlef(self) -> Path:
+        return self.root / "libs.ref" / LIBRARY / "techlef" / f"{LIBRARY}__nom.tlef"
+
+    @property
+    def model_lib(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def spinit(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "spinit"
+
+    def liberty_files(self) -> list[Path]:
+        files = sorted(self.lib_dir.glob(f"{LIBRARY}__*.lib"))
+        if not files:
+            raise KitError(f"no {LIBRARY} Liberty files in {self.lib_dir}")
+        return files
+
+    def model_sections(self) -> set[str]:
+        """Section names of the SPICE model library (`.lib NAME` lines)."""
+        text = self.model_lib.read_text(errors="replace")
+        return set(re.findall(r"^\.lib\s+(\S+)\s*$", text, re.M))

@@ -1,0 +1,212 @@
+"""Held-out points: direct ngspice runs where a table never ran, against the table's
+interpolation. The refinement (procedures/refine.py), `ensora validate` and `ensora check`
+all take their points and errors from here.
+
+Points between breakpoints (:func:`midpoints`): "center" the geometric centre of every
+grid cell, "slew" the first axis' geometric midpoints on every second-axis breakpoint,
+"load" the second axis' midpoints on every first-axis breakpoint (named as the delay
+tables' axes); "random" log-uniform inside the grid, seeded by the table (:func:`random_points`).
+
+Delay arcs (:func:`delay_errors`): error = (interpolated - direct) / direct. Constraint
+tables (:func:`constraint_errors`): the bisection of procedures/constraint.py at each
+point, error = (interpolated - direct) / max(|direct|, bounds.CONSTRAINT_FLOOR).
+
+The arc's claims (timing_sense, which table is rise and which is fall) decide how the
+direct run is measured; a wrong claim shows as a value outside tolerance or as a
+measurement that cannot be made (:func:`arc_against_direct`). Times in s, loads in F.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import zlib
+
+import numpy as np
+
+from ensora import bounds
+from ensora.errors import EnsoraError, MeasurementError
+from ensora.kit.cells import Cell
+from ensora.liberty.compare import bilinear
+from ensora.procedures import constraint, delay
+from ensora.procedures.common import Context
+from ensora.spice.runner import Deck, Point, Runner, deck_text, parse_points
+
+#: Seeded random held-out points per delay arc in a full validation, and the seed.
+RANDOM_PER_ARC = 8
+SEED = 6
+
+
+def midpoints(index_1, index_2, which: str = "center") -> list[tuple]:
+    """Points between breakpoints of a table (see the module docstring); (x, None) on a
+    one-axis table, which has no "load" points.
+
+    >>> [(round(s, 20), round(c, 24)) for s, c in midpoints([1e-11, 4e-11], [1e-15, 9e-15])]
+    [(2e-11, 3e-15)]
+    >>> [(round(s, 20), c) for s, c in midpoints([1e-11, 4e-11], [1e-15, 9e-15], "slew")]
+    [(2e-11, 1e-15), (2e-11, 9e-15)]
+    >>> midpoints([1e-11, 4e-11], [])
+    [(2e-11, None)]
+    """
+    s, c = index_1, index_2
+    sm = [math.sqrt(s[i] * s[i + 1]) for i in range(len(s) - 1)]
+    if not c:
+        return [] if which == "load" else [(x, None) for x in sm]
+    cm = [math.sqrt(c[j] * c[j + 1]) for j in range(len(c) - 1)]
+    if which == "slew":
+        return [(x, y) for x in sm for y in c]
+    if which == "load":
+        return [(x, y) for x in s for y in cm]
+    return [(x, y) for x in sm for y in cm]
+
+
+def _log_uniform(rng, axis) -> float:
+    return float(math.exp(rng.uniform(math.log(axis[0]), math.log(axis[-1]))))
+
+
+def random_points(index_1, index_2, n: int, seed_text: str) -> list[tuple]:
+    """`n` points log-uniform inside the grid, seeded by SEED and `seed_text`.
+
+    >>> pts = random_points([1e-11, 4e-11], [1e-11, 3e-11], 2, "D")
+    >>> len(pts), all(1e-11 <= x <= 4e-11 and 1e-11 <= y <= 3e-11 for x, y in pts), pts == random_points(
+    ...     [1e-11, 4e-11], [1e-11, 3e-11], 2, "D")
+    (2, True, True)
+    """
+    rng = np.random.default_rng(SEED + zlib.crc32(seed_text.encode()))
+    return [(_log_uniform(rng, index_1), _log_uniform(rng, index_2) if index_2 else None) for _ in range(n)]
+
+
+def arc_points(arc: dict, sample: int) -> list[tuple[str, float, float]]:
+    """(kind, slew s, load F) held-out points of a delay arc for validation: every grid-cell
+    centre (or `sample` of them, chosen by a seeded generator) and RANDOM_PER_ARC (or
+    `sample`) random points."""
+    rng = np.random.default_rng(SEED + zlib.crc32(f"{arc['related_pin']}{arc['pin']}{arc['timing_type']}"
+                                                  f"{len(arc['index_1'])}".encode()))
+    cen = midpoints(arc["index_1"], arc["index_2"], "center")
+    if 0 < sample < len(cen):
+        cen = [cen[k] for k in sorted(rng.choice(len(cen), size=sample, replace=False))]
+    s, c = arc["index_1"], arc["index_2"]
+    n = sample if sample > 0 else RANDOM_PER_ARC
+    rand = [(_log_uniform(rng, s), _log_uniform(rng, c)) for _ in range(n)]
+    return [("center", x, y) for x, y in cen] + [("random", x, y) for x, y in rand]
+
+
+def constraint_points(c: dict, sample: int, which: str = "center") -> list[tuple[float, float | None]]:
+    """(related slew s, constrained slew s or None) held-out points of a constraint table;
+    "random": as many as the grid has cells (`sample` when sample > 0), seeded by the table;
+    otherwise :func:`midpoints` (the first `sample` when sample > 0).
+
+    >>> constraint_points({"index_1": [1e-11, 4e-11], "index_2": []}, 0)
+    [(2e-11, None)]
+    """
+    i1, i2 = c["index_1"], c["index_2"]
+    if which == "random":
+        n = sample if sample > 0 else (len(i1) - 1) * max(1, len(i2) - 1)
+        return random_points(i1, i2, n, f"{c.get('pin')}{c.get('timing_type')}{c.get('table')}{len(i1)}{len(i2)}")
+    pts = midpoints(i1, i2, which)
+    return pts[:sample] if sample > 0 else pts
+
+
+def delay_errors(ctx: Context, lib: dict, runner: Runner, points_of, name: str = "validate") -> list[dict]:
+    """Direct runs at the points that `points_of(cell name, arc)` returns as (kind, slew s,
+    load F) triples, against the bilinear interpolation of each arc's tables in `lib`
+    ({"cells": {cell: {"arcs": [...]}}}, SI); one row per (arc, table, point), all run in
+    one Runner call (points that do not settle are widened, procedures/delay.py)."""
+    plan, deck_list = [], []
+    for cname, cell in ctx.cells.items():
+        known = delay.arcs(cell)
+        for arc in lib["cells"].get(cname, {}).get("arcs", []):
+            found = [k for k in known if (k.related, k.output, k.timing_type) ==
+                     (arc["related_pin"], arc["pin"], arc["timing_type"])]
+            if not found:
+                raise EnsoraError(f"{cname}: the kit has no arc {arc['related_pin']}->{arc['pin']} "
+                                  f"({arc['timing_type']})")
+            a = found[0]
+            pts = []
+            for kind, s, c in points_of(cname, arc):
+                pid = f"{kind}_{s:.6g}_{c:.6g}"  # named by its values: a rerun hits the cache
+                pts.append(delay.point(a, cell, s, c, pid))
+                plan.append((cname, arc, a, pid, s, c, kind))
+            if pts:
+                deck_list.append(Deck(f"{name} {a.name}", delay.circuit(ctx, a), tuple(pts)))
+    got = runner.run(deck_list, check=delay.settled, retry=delay.widener(ctx.cells))
+    rows = []
+    for cname, arc, a, pid, s, c, kind in plan:
+        r = got[(f"{name} {a.name}", pid)]
+        for table, ref in delay.table_values(a, r).items():
+            if table not in arc:
+                continue
+            est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
+            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
+                         "timing_type": arc["timing_type"], "slew": s, "load": c, "liberty": est, "direct": ref,
+                         "error": (est - ref) / ref})
+    return rows
+
+
+def midpoint_errors(ctx: Context, lib: dict, runner: Runner, which=("center",), name: str = "heldout") -> list[dict]:
+    """delay_errors at the :func:`midpoints` of each kind in `which` of every arc."""
+    return delay_errors(ctx, lib, runner,
+                        lambda _c, arc: [(k, s, c) for k in which for s, c in
+                                         midpoints(arc["index_1"], arc["index_2"], k)], name=name)
+
+
+def constraint_errors(ctx: Context, lib: dict, runner: Runner, sample: int, which=("center",)) -> list[dict]:
+    """Bisections (constraint.point_text) at constraint_points of each kind in `which`,
+    against the table's (bi)linear interpolation in `lib` ({"cells": {cell: {"constraints":
+    [...]}}}, s); error relative to max(|direct|, bounds.CONSTRAINT_FLOOR)."""
+    plan, deck_list = [], []
+    for cname, cell in ctx.cells.items():
+        for c in lib["cells"].get(cname, {}).get("constraints", []):
+            found = [t for t in constraint.tables(cell) if (t.pin, t.related, t.timing_type, t.table) ==
+                     (c["pin"], c["related_pin"], c["timing_type"], c["table"])]
+            if not found:
+                raise EnsoraError(f"{cname}: the kit has no constraint {c['pin']} {c['timing_type']} {c['table']}")
+            pts = []
+            for kind in which:
+                for x, y in constraint_points(c, sample, kind):
+                    t = dataclasses.replace(found[0], index_1=(x,), index_2=(y,) if y is not None else ())
+                    pid = f"{kind}_{x:.6g}_{y if y is not None else 0:.6g}"  # by value: reruns hit the cache
+                    pts.append(constraint.point(ctx, t, 0, 0, pid))
+                    plan.append((cname, c, found[0].name, pid, x, y, kind))
+            deck_list.append(Deck(f"validate {found[0].name}", constraint.circuit(ctx, found[0]), tuple(pts)))
+    got = runner.run(deck_list, retry=constraint.widener(ctx))
+    rows = []
+    for cname, c, tname, pid, x, y, kind in plan:
+        ref = got[(f"validate {tname}", pid)]["constraint"]
+        if y is None:
+            est = float(np.interp(x, c["index_1"], c["values"]))
+        else:
+            est = bilinear(c["index_1"], c["index_2"], c["values"], x, y)
+        rows.append({"cell": cname, "arc": f"{c['related_pin']}->{c['pin']} {c['timing_type']}",
+                     "table": c["table"], "which": kind, "slew": x, "load": y, "liberty": est,
+                     "direct": ref, "error": (est - ref) / max(abs(ref), bounds.CONSTRAINT_FLOOR)})
+    return rows
+
+
+def arc_against_direct(ctx: Context, cell: Cell, arc: dict, tolerance: float, points=None) -> list[tuple]:
+    """Mismatches (table, i, j, value s, direct s) of `arc` (a results.json arc) at `points`
+    ((i, j) index pairs, default the middle of the table); `tolerance` is relative. A
+    measurement that cannot be made under the arc's claims is a mismatch ("timing_sense")."""
+    known = [a for a in delay.arcs(cell) if (a.related, a.output, a.timing_type) ==
+             (arc["related_pin"], arc["pin"], arc["timing_type"])]
+    if not known:
+        raise EnsoraError(f"{cell.name}: no arc {arc['related_pin']}->{arc['pin']} ({arc['timing_type']})")
+    claimed = dataclasses.replace(known[0], timing_sense=arc["timing_sense"],
+                                  slews=tuple(arc["index_1"]), loads=tuple(arc["index_2"]))
+    n1, n2 = len(arc["index_1"]), len(arc["index_2"])
+    points = points or [(n1 // 2, n2 // 2)]
+    runner = Runner(ctx.kit, jobs=1, use_cache=False, progress=False)
+    bad = []
+    for i, j in points:
+        p = delay.point(claimed, cell, claimed.slews[i], claimed.loads[j], "v")
+        try:
+            stdout, _, _ = runner.run_text(f"validate {claimed.name}", deck_text(delay.circuit(ctx, claimed), [p]))
+            r = parse_points(stdout, [p], f"validate {claimed.name}")["v"]
+        except MeasurementError as exc:
+            bad.append(("timing_sense", i, j, arc["timing_sense"], str(exc).splitlines()[0]))
+            continue
+        for table, ref in delay.table_values(claimed, r).items():
+            value = arc[table][i][j]
+            if abs(value - ref) > tolerance * abs(ref):
+                bad.append((table, i, j, value, ref))
+    return bad

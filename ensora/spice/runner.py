@@ -1,0 +1,463 @@
+"""The only caller of ngspice: scratch folders, a pool of processes, time limits, retries,
+point parsing and the point cache (spice/cache.py).
+
+A deck runs a batch of points in one ngspice process (the control block runs them one
+after another: the models load once). Each point's output lies between ``ENSORA_BEGIN id``
+and ``ENSORA_END id``; every line ``name = value`` inside is a measurement.
+
+Time limits: every process has one (TIMEOUT_BASE + TIMEOUT_PER_COST x the batch's cost,
+in s); a process that outlives it is killed, the other running batches are stopped and
+the run ends with a ToolTimeoutError naming the deck. A failed point is retried only when
+a procedure says how (`retry`), or, for a transient that did not converge, with the
+stated simulator options of CONVERGENCE (recorded in Runner.retries); otherwise it is an
+error naming the deck, the point and the measurement, never a default value.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+from typing import Callable
+
+from ensora.errors import EnsoraError, MeasurementError, SimulationError, ToolMissingError, ToolTimeoutError
+from ensora.log import command, log
+from ensora.spice import templates
+from ensora.spice.cache import Cache, default_dir, point_key
+from ensora.tools import kill_group
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
+_BEGIN = "ENSORA_BEGIN"
+_END = "ENSORA_END"
+
+#: Time limit of one ngspice process (s): TIMEOUT_BASE + TIMEOUT_PER_COST x the batch's
+#: cost (transients). The slowest transient measured here (a latch bisection step at the
+#: kit's slowest slews, 2 ns window and 1 ps step) takes about 5 s; 30 s per transient is
+#: six times that.
+TIMEOUT_BASE = 600.0
+TIMEOUT_PER_COST = 30.0
+
+#: What ngspice prints when a transient does not converge.
+NOT_CONVERGED = re.compile(r"timestep too small|time ?step too small|singular matrix|"
+                           r"transient .*(aborted|failed)|no convergence|gmin stepping failed", re.I)
+#: Simulator options of each convergence retry, in order: stated here, written into the
+#: retried point's control lines (template retry_options.sp) and recorded in
+#: Runner.retries and results.json. Measured on ngspice 45 (tests/cases/no_convergence.sp,
+#: a node whose Newton iteration needs hundreds of steps): "Timestep too small" goes away
+#: with itl4 (transient iterations per time point, default 10) at 300 or more, and with
+#: nothing else (reltol, abstol, gmin, method alone all still fail); the second attempt
+#: also loosens the tolerances that the corner's first attempt (.option method=gear
+#: reltol=1e-4) holds tight.
+CONVERGENCE = (
+    "itl4=500",
+    "itl4=1000 reltol=1e-3 abstol=1e-11 gmin=1e-10",
+)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One simulation point: control lines (rendered) and the measurement names it must yield.
+    `info` carries (name, value) pairs for the procedure (e.g. the window it used); it is not
+    part of the cache key."""
+
+    id: str
+    text: str
+    measures: tuple[str, ...]
+    cost: float = 1.0  # transients this point runs (a bisection runs many): sizes the batches
+    info: tuple = ()
+
+
+@dataclass(frozen=True)
+class Deck:
+    """A circuit and its points. `name` says what it is (cell, arc) in errors and progress."""
+
+    name: str
+    circuit: str
+    points: tuple[Point, ...]
+
+
+@dataclass
+class RunStats:
+    """What the runs cost: process count, CPU s of the ngspice children, wall s."""
+
+    processes: int = 0
+    points_run: int = 0
+    points_cached: int = 0
+    cpu_s: float = 0.0
+    wall_s: float = 0.0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+    def as_dict(self) -> dict:
+        return {k: getattr(self, k) for k in ("processes", "points_run", "points_cached", "cpu_s", "wall_s")}
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise ToolMissingError("ngspice is not on PATH (ngspice 45 is needed)")
+    return exe
+
+
+@lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run([ngspice_exe(), "-v"], capture_output=True, text=True, timeout=60).stdout
+    except subprocess.TimeoutExpired:
+        raise ToolTimeoutError("ngspice -v did not answer within 60 s") from None
+    m = re.search(r"ngspice-(\S+)", out)
+    return m.group(1) if m else out.strip()[:40]
+
+
+def deck_text(circuit: str, points) -> str:
+    """The whole deck: circuit then a control block running `points` in order."""
+    return circuit + templates.render("control.sp", points="\n".join(p.text for p in points))
+
+
+def parse_blocks(stdout: str, points, deck: str, tail: str = "") -> tuple[dict, dict]:
+    """({point id: {measure: value}}, {point id: why it failed}) from ngspice's output.
+
+    A point fails when its block is missing or lacks a measurement; the message names
+    `deck`, the point and the measurement, with ngspice's error lines of that block."""
+    blocks: dict[str, dict[str, float]] = {}
+    errors: dict[str, list[str]] = {}
+    ended: set[str] = set()
+    cur = None
+    for line in stdout.splitlines():
+        s = line.strip()
+        if s.startswith(_BEGIN):
+            cur = s[len(_BEGIN):].strip()
+            blocks[cur] = {}
+            errors[cur] = []
+            continue
+        if s.startswith(_END):
+            ended.add(s[len(_END):].strip())
+            cur = None
+            continue
+        if cur is None:
+            continue
+        m = _MEAS.match(s)
+        if m:
+            blocks[cur][m.group(1).lower()] = float(m.group(2))
+        elif "rror" in s or "failed" in s or NOT_CONVERGED.search(s):
+            errors[cur].append(s)
+    out, failed = {}, {}
+    for p in points:
+        if p.id not in blocks:
+            failed[p.id] = f"deck {deck}: point {p.id} produced no output block (ngspice stopped early?)\n{tail}"
+            continue
+        got = blocks[p.id]
+        missing = [name for name in p.measures if name.lower() not in got]
+        if missing:
+            why = [e for e in errors[p.id] if missing[0].lower() in e.lower()] or errors[p.id]
+            failed[p.id] = (f"deck {deck}: measurement {missing[0]} failed at point {p.id}"
+                            + (f": {'; '.join(why[:3])}" if why else "") + f"\n{tail}")
+            continue
+        out[p.id] = {name: got[name.lower()] for name in p.measures}
+    return out, failed
+
+
+def parse_points(stdout: str, points, deck: str, tail: str = "") -> dict[str, dict[str, float]]:
+    """Measurements per point id; the first failed point raises MeasurementError (or
+    SimulationError for a missing block) naming `deck`, the point and the measurement."""
+    out, failed = parse_blocks(stdout, points, deck, tail)
+    for p in points:
+        if p.id in failed:
+            cls = SimulationError if "no output block" in failed[p.id] else MeasurementError
+            raise cls(failed[p.id])
+    return out
+
+
+def batch_size(total: int, jobs: int, largest: int, smallest: int) -> int:
+    """Points per ngspice process for `total` points on `jobs` workers.
+
+    Two batches per worker keep the cores busy to the end; never more than `largest`
+    points, never fewer than `smallest` (below about 20 points model loading, ~3.3 CPU s
+    per process, passes 20 % of the CPU: bench/bench_batching.py).
+
+    >>> batch_size(6000, 8, 100, 20), batch_size(98, 8, 100, 20), batch_size(9, 8, 100, 20)
+    (100, 20, 20)
+    >>> batch_size(49, 1, 100, 20)
+    25
+    """
+    return max(smallest, min(largest, -(-total // (2 * jobs))))
+
+
+def split_by_cost(points, n: int) -> list[list]:
+    """`points` in order, cut into at most `n` runs of near-equal total cost.
+
+    >>> [len(c) for c in split_by_cost([Point(str(i), "", ()) for i in range(10)], 3)]
+    [4, 3, 3]
+    """
+    total = sum(p.cost for p in points)
+    out, chunk, acc = [], [], 0.0
+    for p in points:
+        chunk.append(p)
+        acc += p.cost
+        if len(out) < n - 1 and acc >= total * (len(out) + 1) / n - 1e-9:
+            out.append(chunk)
+            chunk = []
+    if chunk:
+        out.append(chunk)
+    return out
+
+
+def with_options(point: Point, options: str, attempt: int, reason: str) -> Point:
+    """`point` with an `option` line (template retry_options.sp) at the start of its block."""
+    begin = f"echo {_BEGIN} {point.id}\n"
+    if begin not in point.text:
+        raise EnsoraError(f"point {point.id}: no '{begin.strip()}' line to put the retry's options after")
+    line = templates.render("retry_options.sp", attempt=attempt, reason=reason.replace("\n", " ")[:80],
+                            options=options)
+    return replace(point, text=point.text.replace(begin, begin + line, 1))
+
+
+#: check(deck, point, result) -> None when the result is acceptable, else why not.
+Check = Callable[[Deck, Point, dict], "str | None"]
+#: retry(deck, point, attempt, why) -> the point to run instead (same id), or None.
+Retry = Callable[[Deck, Point, int, str], "Point | None"]
+
+
+class Runner:
+    """Runs decks in a pool of `jobs` ngspice processes, with a point cache."""
+
+    def __init__(self, kit, jobs: int | None = None, batch: int = 100, min_batch: int = 20,
+                 cache_dir: Path | None = None, use_cache: bool = True, verbose: bool = False,
+                 progress: bool = True, scratch: Path | None = None, timeout_base: float = TIMEOUT_BASE,
+                 timeout_per_cost: float = TIMEOUT_PER_COST):
+        self.kit = kit
+        self.jobs = max(1, jobs or len(os.sched_getaffinity(0)) or 1)
+        self.batch = max(1, batch)
+        self.min_batch = max(1, min(min_batch, self.batch))
+        self.cache = Cache((Path(cache_dir) if cache_dir else default_dir()) if use_cache else None)
+        self.verbose = verbose
+        self.progress = progress
+        self.scratch = Path(scratch) if scratch else Path(tempfile.gettempdir())
+        self.timeout_base = timeout_base
+        self.timeout_per_cost = timeout_per_cost
+        self.stats = RunStats()
+        self.retries: list[dict] = []  # every retry: deck, point, attempt, why, what changed
+        self.phase = ""  # named in progress lines
+        ngspice_exe()
+        self.spiceinit = kit.spinit.read_text() + "\nset num_threads=1\n"
+        self._stop = threading.Event()
+        self._live: set[subprocess.Popen] = set()
+        self._lock = threading.Lock()
+
+    def key(self, deck: Deck, point: Point) -> str:
+        return point_key(ngspice_version(), deck.circuit, point.text, point.measures, self.spiceinit)
+
+    # -- one process
+    def run_text(self, name: str, text: str, workdir: Path | None = None,
+                 timeout: float | None = None) -> tuple[str, str, float]:
+        """Run one deck text with ngspice in `workdir` (a new scratch folder if None).
+
+        Returns (stdout, stderr, child CPU s). A non-zero exit raises SimulationError naming
+        the deck file and ngspice's last lines; past `timeout` s (default TIMEOUT_BASE) the
+        process is killed and ToolTimeoutError names the deck; the folder is then kept.
+        """
+        if workdir is None:
+            self.scratch.mkdir(parents=True, exist_ok=True)
+            workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / ".spiceinit").write_text(self.spiceinit)
+        deck = workdir / "deck.sp"
+        (workdir / "deck.cir").unlink(missing_ok=True)
+        deck.write_text(text)
+        cmd = [ngspice_exe(), "-b", deck.name]
+        if self.verbose:
+            command(cmd, cwd=workdir, note=name)
+        limit = self.timeout_base if timeout is None else timeout
+        t0 = time.monotonic()
+        with open(workdir / "stdout.txt", "w") as fo, open(workdir / "stderr.txt", "w") as fe:
+            proc = subprocess.Popen(cmd, cwd=workdir, stdout=fo, stderr=fe, stdin=subprocess.DEVNULL,
+                                    env={**os.environ, "OMP_NUM_THREADS": "1"}, start_new_session=True)
+            with self._lock:
+                self._live.add(proc)
+            try:
+                status, usage, why = self._wait(proc, t0, limit)
+            finally:
+                with self._lock:
+                    self._live.discard(proc)
+        cpu = usage.ru_utime + usage.ru_stime if usage is not None else 0.0
+        with self.stats.lock:
+            self.stats.processes += 1
+            self.stats.cpu_s += cpu
+        if why == "timeout":
+            raise ToolTimeoutError(f"deck {deck} ({name}): ngspice did not finish within {limit:.0f} s; killed")
+        if why == "stopped":
+            raise SimulationError(f"deck {deck} ({name}): stopped because another batch failed")
+        stdout = (workdir / "stdout.txt").read_text(errors="replace")
+        stderr = (workdir / "stderr.txt").read_text(errors="replace")
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise SimulationError(f"deck {deck} ({name}): ngspice exited {code} after "
+                                  f"{time.monotonic() - t0:.1f} s\n{_tail(stdout, stderr)}")
+        return stdout, stderr, cpu
+
+    def _wait(self, proc: subprocess.Popen, t0: float, limit: float):
+        """(wait status, rusage, None | "timeout" | "stopped") of `proc`, polling so that a
+        time limit and a stop of the whole run can kill it."""
+        delay = 0.01
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                return status, usage, None
+            why = "timeout" if time.monotonic() - t0 > limit else "stopped" if self._stop.is_set() else None
+            if why:
+                kill_group(proc)
+                _, status, usage = os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                return status, usage, why
+            time.sleep(delay)
+            delay = min(0.2, delay * 1.5)
+
+    def _run_batch(self, deck: Deck, points) -> tuple[dict, dict]:
+        self.scratch.mkdir(parents=True, exist_ok=True)
+        workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
+        limit = self.timeout_base + self.timeout_per_cost * sum(p.cost for p in points)
+        try:
+            stdout, stderr, _ = self.run_text(deck.name, deck_text(deck.circuit, points), workdir, limit)
+        except SimulationError as exc:
+            if self._stop.is_set() or "ngspice exited" not in str(exc):
+                raise
+            # ngspice gave up part way (e.g. a transient that did not converge): the points
+            # it finished stand, the others fail with its message and may be retried
+            stdout = (workdir / "stdout.txt").read_text(errors="replace")
+            stderr = (workdir / "stderr.txt").read_text(errors="replace")
+            got, failed = parse_blocks(stdout, points, f"{workdir / 'deck.sp'} ({deck.name})",
+                                       _tail(stdout, stderr))
+            return got, {pid: f"{why}\n{exc}".strip() for pid, why in failed.items()}
+        got, failed = parse_blocks(stdout, points, f"{workdir / 'deck.sp'} ({deck.name})", _tail(stdout, stderr))
+        if not failed:
+            shutil.rmtree(workdir, ignore_errors=True)
+        return got, failed
+
+    # -- many decks
+    def run(self, deck_list, check: Check | None = None, retry: Retry | None = None
+            ) -> dict[tuple[str, str], dict[str, float]]:
+        """Results of every point of every deck, keyed by (deck name, point id).
+
+        `check` may refuse a result (e.g. an output that did not settle in its window);
+        a refused or failed point goes to `retry` for a replacement point (same id), and a
+        transient that did not converge gets the options of CONVERGENCE; what cannot be
+        retried raises the failure's error, naming the deck, point and measurement."""
+        results: dict[tuple[str, str], dict[str, float]] = {}
+        pending = list(deck_list)
+        attempt = 0
+        while pending:
+            failures = self._run_round(pending, results, check)
+            if not failures:
+                break
+            attempt += 1
+            redo: dict[str, tuple[Deck, list[Point]]] = {}
+            for deck, point, why in failures:
+                new = self._retry_point(deck, point, attempt, why, retry)
+                if new is None:
+                    cls = SimulationError if "no output block" in why and not NOT_CONVERGED.search(why) \
+                        else MeasurementError
+                    tried = f" (after {attempt - 1} retries)" if attempt > 1 else ""
+                    raise cls(why + tried)
+                redo.setdefault(deck.name, (deck, []))[1].append(new)
+            pending = [Deck(d.name, d.circuit, tuple(pts)) for d, pts in redo.values()]
+        return results
+
+    def _retry_point(self, deck: Deck, point: Point, attempt: int, why: str, retry: Retry | None) -> Point | None:
+        """The replacement of a failed point, recorded in self.retries; None when none applies."""
+        new, what = None, ""
+        if NOT_CONVERGED.search(why):
+            n = sum(1 for r in self.retries if r["deck"] == deck.name and r["point"] == point.id
+                    and r["kind"] == "convergence")
+            if n < len(CONVERGENCE):
+                new, what = with_options(point, CONVERGENCE[n], n + 1, "no convergence"), \
+                    f"option {CONVERGENCE[n]}"
+                kind = "convergence"
+        if new is None and retry is not None:
+            new = retry(deck, point, attempt, why)
+            what, kind = dict(new.info).get("retry", "procedure's retry") if new is not None else "", "procedure"
+        if new is None:
+            return None
+        self.retries.append({"deck": deck.name, "point": point.id, "attempt": attempt, "kind": kind,
+                             "why": why.splitlines()[0][:200], "what": what})
+        if self.progress:
+            log(f"[ensora] retry {attempt} of {deck.name} {point.id}: {what} ({why.splitlines()[0][:100]})")
+        return new
+
+    def _run_round(self, deck_list, results: dict, check: Check | None) -> list[tuple[Deck, Point, str]]:
+        failures: list[tuple[Deck, Point, str]] = []
+        todos = []
+        for deck in deck_list:
+            todo = []
+            for p in deck.points:
+                hit = self.cache.get(self.key(deck, p))
+                if hit is not None and all(m in hit for m in p.measures):
+                    why = check(deck, p, hit) if check else None
+                    if why:
+                        failures.append((deck, p, why))
+                    else:
+                        results[(deck.name, p.id)] = hit
+                    self.stats.points_cached += 1
+                else:
+                    todo.append(p)
+            todos.append((deck, todo))
+        size = batch_size(round(sum(p.cost for _, t in todos for p in t)), self.jobs, self.batch, self.min_batch)
+        jobs = [(deck, chunk) for deck, todo in todos if todo
+                for chunk in split_by_cost(todo, max(1, round(sum(p.cost for p in todo) / size)))]
+        jobs.sort(key=lambda j: -sum(p.cost for p in j[1]))  # costliest first: a shorter tail
+        total = sum(len(pts) for _, pts in jobs)
+        if not total:
+            return failures
+        t0 = time.monotonic()
+        done = 0
+        phase = f" [{self.phase}]" if self.phase else ""
+        if self.progress:
+            log(f"[ensora]{phase} {total} points in {len(jobs)} ngspice runs on {self.jobs} workers"
+                f" ({self.stats.points_cached} cached)")
+        self._stop.clear()
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = {pool.submit(self._run_batch, deck, pts): (deck, pts) for deck, pts in jobs}
+            try:
+                for fut in as_completed(futures):
+                    deck, pts = futures[fut]
+                    got, failed = fut.result()
+                    for p in pts:
+                        if p.id in failed:
+                            failures.append((deck, p, failed[p.id]))
+                            continue
+                        why = check(deck, p, got[p.id]) if check else None
+                        self.cache.put(self.key(deck, p), got[p.id])
+                        if why:
+                            failures.append((deck, p, why))
+                        else:
+                            results[(deck.name, p.id)] = got[p.id]
+                    done += len(pts)
+                    self.stats.points_run += len(pts)
+                    if self.progress:
+                        el = time.monotonic() - t0
+                        eta = el / done * (total - done)
+                        log(f"[ensora]{phase} points {done}/{total}  elapsed {el:.0f} s  eta {eta:.0f} s")
+            except BaseException:
+                self._stop.set()
+                with self._lock:
+                    for proc in list(self._live):
+                        kill_group(proc)
+                for f in futures:
+                    f.cancel()
+                raise
+            finally:
+                self.stats.wall_s += time.monotonic() - t0
+        return failures
+
+
+def _tail(stdout: str, stderr: str, n: int = 12) -> str:
+    lines = [l for l in (stdout + "\n" + stderr).splitlines() if l.strip()]
+    return "ngspice's last lines:\n  " + "\n  ".join(lines[-n:])

@@ -1,0 +1,62 @@
+"""External programs other than ngspice (sta, yosys, magic, netgen): found on PATH, run
+with a time limit, printed exactly as run with -v.
+
+A missing program is a ToolMissingError naming it; a program that outlives its time
+limit is killed with its process group and becomes a ToolTimeoutError naming the script
+or input; a non-zero exit is a SimulationError with the log's last lines. Times in s.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import signal
+import subprocess
+from pathlib import Path
+
+from ensora.errors import SimulationError, ToolMissingError, ToolTimeoutError
+from ensora.log import command
+
+#: Default time limit (s) of one sta or yosys run: the longest seen here (a validation
+#: design's write_path_spice) takes under 30 s on one core.
+TIMEOUT = 600.0
+
+
+def which(tool: str) -> str:
+    """Absolute path of `tool` on PATH; ToolMissingError naming it otherwise."""
+    exe = shutil.which(tool)
+    if not exe:
+        raise ToolMissingError(f"{tool} is not on PATH")
+    return exe
+
+
+def run(tool: str, args, what: str, timeout: float = TIMEOUT, cwd: Path | None = None,
+        env: dict | None = None, verbose: bool = False) -> str:
+    """Run `tool` with `args`; returns stdout and stderr joined (the log).
+
+    `what` names the script or input in errors; `env` is added to the environment;
+    `timeout` is in s."""
+    cmd = [which(tool), *[str(a) for a in args]]
+    if verbose:
+        command(cmd, cwd=cwd, env=env, note=what)
+    proc = subprocess.Popen(cmd, cwd=cwd, env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        out, err = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        kill_group(proc)
+        proc.communicate()
+        raise ToolTimeoutError(f"{tool} on {what} did not finish within {timeout:g} s; killed") from None
+    log = out + err
+    if proc.returncode != 0:
+        tail = "\n  ".join(log.strip().splitlines()[-10:])
+        raise SimulationError(f"{tool} on {what} exited {proc.returncode}:\n  {tail}")
+    return log
+
+
+def kill_group(proc: subprocess.Popen) -> None:
+    """Kill `proc` and everything it started (it runs in a session of its own)."""
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
