@@ -5,7 +5,7 @@ OUT ?= build
 JOBS ?=
 STAMP := build/.installed
 
-.PHONY: install lib test check refs bench clean
+.PHONY: install lib test check refs bench release clean
 
 $(STAMP): pyproject.toml requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,7 +19,7 @@ lib: $(STAMP)
 	$(PYTHON) -m ensora characterize --out $(OUT) $(if $(JOBS),--jobs $(JOBS))
 
 test: $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rs
 
 # The landing check (CI runs it after the tests): sample, tools, bounds, planted faults.
 check: $(STAMP)
@@ -29,6 +29,11 @@ check: $(STAMP)
 refs:
 	mkdir -p docs/references
 	cp -f ../shared/seeds/*.txt ../shared/seeds/INDEX.md ../shared/seeds/make_index.sh docs/references/
+
+# Version bump and git tag; refused while UNMET.md lists a figure (it says which rows).
+PART ?= minor
+release: $(STAMP)
+	$(PYTHON) -m ensora release --part $(PART)
 
 bench: $(STAMP)
 	$(PYTHON) bench/bench_batching.py

@@ -5,8 +5,9 @@ Runs `ensora characterize` (no cache) in-process and prints: wall time, ngspice 
 load-only process), and wall x cores / analysis, the distance to the limit (1.0 would be
 every core analysing all the time). Then times a sample of delay points the naive way,
 one ngspice process per point as other open characterizers do, scales it to the same
-point count and prints the speed-up. Targets (timing issue): within 1.5x of the limit,
-at least 5x faster than the naive way.
+point count and prints the speed-up. Targets (ensora/bounds.py SPEED_RATIO, NAIVE_SPEEDUP),
+judged against UNMET.md like every figure: exit status 1 when one fails without its row or
+holds with one.
 
 Run: python bench/bench_library.py [--jobs N] [--sample 8]
 """
@@ -21,6 +22,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from ensora import bounds, unmet
 from ensora.cli import main as ensora_main
 from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
 from ensora.kit.corners import select_corner
@@ -60,7 +62,8 @@ def main() -> None:
           f"{stats['points_run']} points")
     print(f"load-only process    {load:8.2f} CPU s (min of 3)")
     print(f"pure analysis        {analysis:8.1f} s")
-    print(f"wall x cores / analysis  {wall * args.jobs / analysis:6.2f}  (target <= 1.5)")
+    ratio = wall * args.jobs / analysis
+    print(f"wall x cores / analysis  {ratio:6.2f}  (target <= {bounds.SPEED_RATIO:g})")
 
     rng = random.Random(1)
     pool = [(d, p) for d in decks for p in d.points]
@@ -74,7 +77,17 @@ def main() -> None:
     naive_wall = naive_cpu / args.jobs
     print(f"naive: {len(sample)} sampled points, {per_point_cpu:.2f} CPU s per point ({nwall:.1f} s wall); "
           f"scaled to {stats['points_run']} points: {naive_cpu:.0f} CPU s, {naive_wall:.0f} s wall on {args.jobs} cores")
-    print(f"speed-up over the naive way: {naive_wall / wall:5.1f}x (target >= 5)")
+    speedup = naive_wall / wall
+    print(f"speed-up over the naive way: {speedup:5.1f}x (target >= {bounds.NAIVE_SPEEDUP:g})")
+    verdict = unmet.judge([
+        unmet.Figure("bench.library.speed_ratio", ratio <= bounds.SPEED_RATIO,
+                     f"wall x cores / analysis {ratio:.2f} (bound {bounds.SPEED_RATIO:g})"),
+        unmet.Figure("bench.library.naive_speedup", speedup >= bounds.NAIVE_SPEEDUP,
+                     f"speed-up over one process per point {speedup:.1f}x (bound {bounds.NAIVE_SPEEDUP:g}x)")],
+        unmet.read())
+    for line in verdict.lines:
+        print(line)
+    raise SystemExit(1 if verdict.failed else 0)
 
 
 if __name__ == "__main__":

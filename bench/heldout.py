@@ -16,7 +16,8 @@ from ensora.kit.cells import canonical_name, load_cell
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.spice.runner import Runner
-from ensora.procedures.heldout import heldout_errors
+from ensora.procedures.common import Context
+from ensora.procedures.heldout import midpoint_errors
 
 
 def main() -> None:
@@ -24,7 +25,7 @@ def main() -> None:
     kit = Kit.from_env()
     corner = select_corner(kit, res["corner"])
     cells = {canonical_name(n): load_cell(kit, corner, n) for n in res["cells"]}
-    rows = heldout_errors(kit, corner, cells, res, Runner(kit))
+    rows = midpoint_errors(Context(kit, corner, cells), res, Runner(kit), ("center",))
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         e = [abs(r["error"]) for r in rows if r["table"] == table]
         print(f"{table:16s} points {len(e):4d}  median {100 * statistics.median(e):5.2f} %  worst {100 * max(e):5.2f} %")

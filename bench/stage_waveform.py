@@ -42,14 +42,14 @@ def _run(runner: Runner, name: str, circuit: str, nodes: list[str], tstop: float
 
 
 def main(folder: str, design: str, path: int, inst: str, a: str = "A", y: str = "Y", load: str = "") -> None:
-    from ensora.validation import path_circuit, remove_stages, sdc_loads, stage_number
+    from ensora.flows.paths import DESIGNS, path_circuit, remove_stages, sdc_loads, stage_number
 
     kit = Kit.from_env()
     corner = select_corner(kit, "lowest")
-    vdd = corner.voltage
+    vdd = corner.voltage  # the designs' cells all swing on the corner's nominal supply
     d = Path(folder) / "paths" / design
     deck = d / f"path_{path}_1.sp"
-    sdc = Path(__file__).resolve().parents[1] / "tests" / "cases" / "paths" / f"{design}.sdc"
+    sdc = DESIGNS / f"{design}.sdc"
     loads = sdc_loads(sdc)
     port_loads = "".join(templates.render("val_port_load.sp", port=p, cap=c) for p, c in loads.items()
                          if re.search(rf"\b{p}\b", deck.read_text()))

@@ -62,3 +62,8 @@ WIRE_STA = 0.01
 #: is far from a ramp (clkinvkapwr_2 fall 1.42, single stage driven by the KAPWR pull-up edge;
 #: latch fall 1.23). 0.8 .. 1.5 is that range with a few per cent margin.
 RESISTANCE_RATIO = (0.8, 1.5)
+#: The library benchmark (bench/bench_library.py): wall x cores / pure analysis time (1.0
+#: would be every core analysing all the time) and the speed-up over one ngspice process
+#: per point, measured side by side.
+SPEED_RATIO = 1.5
+NAIVE_SPEEDUP = 5.0
