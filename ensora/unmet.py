@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import fnmatch
 import re
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,6 +84,17 @@ def read(path: Path | None = None) -> list[Row]:
             raise EnsoraError(f"{path}:{n}: a row without an id")
         rows.append(Row(*[c.strip("`") if k in (0,) else c for k, c in enumerate(cells)], line=n))
     return rows
+
+
+def median_figure(fid: str, what: str, errors: list[float], bound: float) -> Figure:
+    """A figure for the median |error| of `errors` (relative) against `bound`.
+
+    >>> median_figure("x", "caps", [0.3, -0.31, 0.29], 0.25).text
+    'caps: median 30.0 % over 3 (bound 25 %)'
+    """
+    med = statistics.median(abs(e) for e in errors) if errors else 0.0
+    return Figure(fid, bool(errors) and med <= bound,
+                  f"{what}: median {100 * med:.1f} % over {len(errors)} (bound {100 * bound:g} %)")
 
 
 @dataclass(frozen=True)

@@ -51,8 +51,8 @@ def runs(kit, corner):
     fault_res = {(n[len("fault: "):], p): v for (n, p), v in res.items() if n.startswith("fault: ")}
     return {
         "known": {e: cap.match_result(res[(f"known {e}", cap.POINT)]) for e in cap.EDGES},
-        "known_charge": cap.charge_result(bare, res, "known charge", "k"),
-        "known_small_signal": cap.small_signal_result(bare, res, "known charge", "k"),
+        "known_charge": cap.charge_result(res, "known charge", "k", cap.helper_supply(bare)),
+        "known_small_signal": cap.small_signal_result(res, "known charge", "k", cap.helper_supply(bare)),
         "nonlinear": {e: cap.match_result(res[(f"nonlinear {e}", cap.POINT)]) for e in cap.EDGES},
         "clean": cap.collect_cells(clean, res)[next(iter(clean.cells))]["capacitance"],
         "fault": cap.collect_cells(fault, fault_res)[next(iter(fault.cells))]["capacitance"],

@@ -1,47 +1,69 @@
-"""The written Liberty: OpenSTA reads it with no warning, Yosys maps onto it, the arcs
-match the shipped library's arcs, and a table point agrees with a direct run."""
+"""The written Liberty: OpenSTA reads it with no warning, Yosys maps onto it, its arcs and
+constraint tables are the shipped library's set, its numbers read back in its own units
+agree with a direct run, and a swapped table or a wrong sense is told by a direct run.
 
-import re
-import subprocess
-import sys
+The tool tests write a library from synthetic values on the kit's breakpoints (no
+simulator: the writer and the tools are under test, not the numbers); the value tests
+characterize two arcs on a 2x2 window of the kit's axes.
+"""
 
 import pytest
 
 from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
-from tests.conftest import CASES
 
-pytestmark = pytest.mark.ngspice
+SMALL = ("lpflow_clkinvkapwr_2", "lpflow_isobufsrc_4")
 
 
-@pytest.fixture(scope="session")
-def quick_lib(kit, tmp_path_factory):
-    """A quick (3x3) characterization of the six cells, written by the CLI."""
-    out = tmp_path_factory.mktemp("lib")
-    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--quick", "-q", "--out", str(out)],
-                       capture_output=True, text=True, timeout=1800)
-    assert p.returncode == 0, p.stderr[-3000:]
+def _synthetic_results(cells: dict) -> dict:
+    """results.json's "cells" with made-up monotonic tables (s) and capacitances (F)."""
+    from ensora.procedures import constraint, delay
+
+    out = {}
+    for name, cell in cells.items():
+        arcs = []
+        for a in delay.arcs(cell):
+            grid = [[1e-10 + 0.3 * s + 2e3 * c for c in a.loads] for s in a.slews]
+            arcs.append({"related_pin": a.related, "pin": a.output, "timing_type": a.timing_type,
+                         "timing_sense": a.timing_sense, "index_1": list(a.slews), "index_2": list(a.loads),
+                         **{t: grid for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+        cons = [{"pin": t.pin, "related_pin": t.related, "timing_type": t.timing_type, "table": t.table,
+                 "index_1": list(t.index_1), "index_2": list(t.index_2),
+                 "values": [[1e-10 + 0.1 * x + 0.2 * y for y in t.index_2] for x in t.index_1] if t.index_2
+                 else [2e-10 + 0.1 * x for x in t.index_1]} for t in constraint.tables(cell)]
+        caps = {p: {"capacitance": 1.5e-15, "rise_capacitance": 1.4e-15, "fall_capacitance": 1.6e-15}
+                for p in cell.inputs}
+        out[name] = {"arcs": arcs, "constraints": cons, "capacitance": caps}
     return out
 
 
-def _lib(quick_lib):
-    return quick_lib / "ensora_ss_n40C_1v28.lib"
+@pytest.fixture(scope="module")
+def synthetic_lib(kit, corner, tmp_path_factory):
+    from ensora.liberty.write import write_library
+
+    cells = {canonical_name(n): load_cell(kit, corner, n) for n in DEFAULT_CELLS}
+    path = tmp_path_factory.mktemp("synlib") / "synthetic.lib"
+    path.write_text(write_library(corner, list(cells.values()), _synthetic_results(cells), kit.lef))
+    return path, cells
 
 
 @pytest.mark.sta
-def test_opensta_reads_without_warning(quick_lib):
+def test_opensta_reads_without_warning(synthetic_lib):
+    import re
+
     from ensora.sta.run import read_liberty_log
 
-    log = read_liberty_log([_lib(quick_lib)])
+    log = read_liberty_log([synthetic_lib[0]])
     bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
     assert bad == [], f"OpenSTA printed {len(bad)} warnings/errors:\n" + "\n".join(bad)
     assert "ensora: cells 6" in log, f"six cells expected in:\n{log}"
 
 
 @pytest.mark.yosys
-def test_yosys_maps_small_design_onto_our_cells(quick_lib):
+def test_yosys_maps_small_design_onto_our_cells(synthetic_lib):
+    from ensora.flows.check import SMALL_DESIGN
     from ensora.sta.yosys import map_design
 
-    counts, log = map_design(_lib(quick_lib), CASES / "small.v", "small")
+    counts, _ = map_design(synthetic_lib[0], SMALL_DESIGN, "small")
     ours = {canonical_name(c) for c in DEFAULT_CELLS}
     unmapped = {c: n for c, n in counts.items() if c not in ours}
     assert unmapped == {}, f"cells not from the written library: {unmapped}"
@@ -49,79 +71,81 @@ def test_yosys_maps_small_design_onto_our_cells(quick_lib):
     assert sum(counts.values()) >= 4, f"design mapped to {counts}"
 
 
-def test_arcs_match_shipped(kit, corner, quick_lib):
-    from liberty.parser import parse_liberty
+def test_arcs_and_units_read_back(synthetic_lib):
+    """Every arc and constraint table of the shipped cell, none more; numbers read back in
+    the file's own units (ns, pF) equal what was written (s, F) to the format's 7 decimals."""
+    from ensora.liberty.read import read_library
 
-    ours = parse_liberty(_lib(quick_lib).read_text())
-    for name in DEFAULT_CELLS:
-        cell = load_cell(kit, corner, name)
-        mine = [c for c in ours.get_groups("cell") if str(c.args[0]).strip('"') == cell.name][0]
-
-        def arcs(group, kinds):
-            out = set()
-            for pin in group.get_groups("pin"):
-                for t in pin.get_groups("timing"):
-                    tt = str(t["timing_type"] or "combinational").strip('"')
-                    if tt in kinds:
-                        out.add((str(pin.args[0]).strip('"'), str(t["related_pin"]).strip('"'), tt,
-                                 str(t["timing_sense"]).strip('"')))
-            return out
-
-        for pin in mine.get_groups("pin"):
-            if str(pin["direction"]).strip('"') == "input":
-                rc, fc = float(pin["rise_capacitance"]), float(pin["fall_capacitance"])
-                assert 0.0001 < rc < 0.02 and 0.0001 < fc < 0.02, f"{name} {pin.args}: {rc} / {fc} pF"
-                assert float(pin["capacitance"]) == pytest.approx((rc + fc) / 2, abs=2e-7), "average of rise/fall"
-        kinds = {"combinational", "rising_edge", "setup_falling", "hold_falling", "min_pulse_width"}
-        assert arcs(mine, kinds) == arcs(cell.reference, kinds), f"{name}: arcs differ from the shipped set"
-        tables = lambda g: sorted((str(p.args[0]), str(t["timing_type"]), x.group_name)  # noqa: E731
-                                  for p in g.get_groups("pin") for t in p.get_groups("timing") for x in t.groups
-                                  if x.group_name.endswith("constraint"))
-        assert tables(mine) == tables(cell.reference), f"{name}: constraint tables differ from the shipped set"
+    path, cells = synthetic_lib
+    ours = read_library(path)
+    assert (ours.units.time, ours.units.capacitance) == (1e-9, 1e-12), ours.units
+    written = _synthetic_results(cells)
+    for name, cell in cells.items():
+        def arcs(data):
+            return sorted((p, t.related_pin, t.timing_type, t.timing_sense, tuple(sorted(t.tables)))
+                          for p, pin in data.pins.items() for t in pin.timings)
+        assert arcs(ours.cells[name]) == arcs(cell.lib), f"{name}: arcs or tables differ from the shipped set"
+        for a in written[name]["arcs"]:
+            t = [t for t in ours.cells[name].pins[a["pin"]].timings if t.related_pin == a["related_pin"]][0]
+            got = t.tables["cell_rise"].values[-1][-1]
+            assert got == pytest.approx(a["cell_rise"][-1][-1], abs=1e-16), f"{name} {a['related_pin']}: {got}"
+        pin = cell.inputs[0]
+        assert ours.cells[name].pins[pin].capacitance["rise_capacitance"] == pytest.approx(1.4e-15, abs=1e-19), pin
 
 
-def test_table_point_matches_direct_run(kit, corner, quick_lib):
-    """cell_fall of clkinvkapwr_2 at the middle point, re-simulated with no cache (bound 1 %)."""
-    from liberty.parser import parse_liberty
-
-    from ensora.spice.runner import Point, Runner, deck_text, parse_points
+@pytest.fixture(scope="module")
+def small_tables(kit, corner, tmp_path_factory):
+    """Two arcs (clkinvkapwr_2 A->Y, isobufsrc_4 A->X) on a 2x2 window of the kit's axes,
+    characterized and written, then read back from the file."""
+    from ensora.liberty.read import read_liberty
+    from ensora.liberty.write import write_library
     from ensora.procedures import delay
     from ensora.procedures.common import Context
+    from ensora.spice.runner import Runner
 
-    cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
-    arc = delay.arcs(cell)[0]
-    lib = parse_liberty(_lib(quick_lib).read_text())
-    grp = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == cell.name][0]
-    timing = grp.get_groups("pin")[1].get_groups("timing")[0]
-    table = [g for g in timing.groups if g.group_name == "cell_fall"][0]
-    i1 = [float(x) for x in re.findall(r"[0-9.]+", str(table["index_1"]))]
-    i2 = [float(x) for x in re.findall(r"[0-9.]+", str(table["index_2"]))]
-    vals = [float(x) for x in re.findall(r"[0-9.]+", str(table["values"]))]
-    slew, load, lib_value = i1[1] * 1e-9, i2[1] * 1e-12, vals[1 * len(i2) + 1] * 1e-9
-    ctx = Context(kit, corner, {cell.name: cell})
+    cells = {canonical_name(n): load_cell(kit, corner, n) for n in SMALL}
+    axes = {a.name: (a.slews[2:4], a.loads[2:4]) for c in cells.values() for a in delay.arcs(c)}
+    ctx = Context(kit, corner, cells, axes=axes)
+    decks = delay.build(ctx)
+    runner = Runner(kit, use_cache=False, progress=False)
+    got = runner.run(decks, **delay.runner_hooks(ctx))
+    results = delay.collect(ctx, got)
+    for name in results:
+        results[name]["arcs"] = [a for a in results[name]["arcs"] if a["related_pin"] == "A"]
+    path = tmp_path_factory.mktemp("small") / "small.lib"
+    path.write_text(write_library(corner, list(cells.values()), results, kit.lef))
+    return ctx, read_liberty(path)
+
+
+@pytest.mark.ngspice
+def test_table_point_matches_direct_run(small_tables):
+    from ensora.procedures import delay
+    from ensora.spice.runner import Runner, deck_text, parse_points
+
+    ctx, lib = small_tables
+    cell = ctx.cells[canonical_name("lpflow_clkinvkapwr_2")]
+    arc = [a for a in delay.arcs(cell) if a.related == "A"][0]
+    table = lib["cells"][cell.name]["arcs"][0]
+    slew, load = table["index_1"][1], table["index_2"][1]
     point = delay.point(arc, cell, slew, load, "d")
-    runner = Runner(kit, jobs=1, use_cache=False, progress=False)
+    runner = Runner(ctx.kit, jobs=1, use_cache=False, progress=False)
     stdout, _, _ = runner.run_text("direct", deck_text(delay.circuit(ctx, arc), [point]))
     direct = parse_points(stdout, [point], "direct")["d"]["delay1"]  # A rises first: Y falls
-    assert lib_value == pytest.approx(direct, rel=0.01), f"Liberty {lib_value:.4g} s vs direct {direct:.4g} s"
+    assert table["cell_fall"][1][1] == pytest.approx(direct, rel=1e-5), (
+        f"Liberty {table['cell_fall'][1][1]:.6g} s vs direct {direct:.6g} s")
 
 
-def test_swapped_table_or_sense_is_detected(kit, corner, quick_lib):
+@pytest.mark.ngspice
+def test_swapped_table_or_sense_is_detected(small_tables):
     """Comparing an arc against a direct run tells a rise/fall swap and a wrong timing_sense."""
-    import json
-
     from ensora.procedures.heldout import arc_against_direct
 
-    res = json.loads((quick_lib / "results.json").read_text())
-    arc = [a for a in res["cells"][canonical_name("lpflow_isobufsrc_4")]["arcs"] if a["related_pin"] == "A"][0]
-    from ensora.procedures.common import Context
-
-    cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
-    ctx = Context(kit, corner, {cell.name: cell})
+    ctx, lib = small_tables
+    cell = ctx.cells[canonical_name("lpflow_isobufsrc_4")]
+    arc = lib["cells"][cell.name]["arcs"][0]
     assert arc_against_direct(ctx, cell, arc, tolerance=0.02) == [], "the clean arc agrees"
     swapped = dict(arc, cell_rise=arc["cell_fall"], cell_fall=arc["cell_rise"])
     bad = arc_against_direct(ctx, cell, swapped, tolerance=0.02)
     assert any(b[0] == "cell_rise" for b in bad), f"swap not caught: {bad}"
     wrong = dict(arc, timing_sense="negative_unate")
-    bad = arc_against_direct(ctx, cell, wrong, tolerance=0.02)
-    assert bad, "wrong timing_sense not caught"
+    assert arc_against_direct(ctx, cell, wrong, tolerance=0.02), "wrong timing_sense not caught"

@@ -49,7 +49,7 @@ def test_meas_agrees_with_numpy_on_the_same_waveform(kit, corner, tmp_path):
     arc = [a for a in proc.arcs(cell) if a.related == "A"][0]
     vdd = corner.voltage
     save = "set wr_singlescale\nset wr_vecnames\nwrdata wave.txt v(A) v(X)"
-    text = proc.point_text(arc, vdd, 0.0793701e-9, 7.5e-15, "p", save=save)
+    text = proc.point_text(arc, cell, 0.0793701e-9, 7.5e-15, "p", save=save)
     point = Point("p", text, proc.MEASURES)
     runner = Runner(kit, jobs=1, use_cache=False, progress=False)
     stdout, stderr, cpu = runner.run_text("isobufsrc_4 A->X", deck_text(proc.circuit(ctx, arc), [point]), tmp_path)

@@ -40,23 +40,22 @@ def runs(kit, corner):
 
     from ensora.flows.characterize import merge
     from ensora.procedures import capacitance, delay
-    from ensora.procedures.refine import refine_delay
 
     cell = load_cell(kit, corner, PLAY_CELL)
     ctx = Context(kit, corner, {cell.name: cell})
     ctx.results = {"cells": {}}
     runner = Runner(kit, use_cache=False, progress=False)
     bare = Context(kit, corner, {})
-    switch = runner.run(res.switch_decks(bare, "switch", R_SW, CIN_SW, CSELF_SW, PW_SW, OFFLOAD_SW))
-    # as the CLI does: capacitance and delay (refined tables) first, resistance reads them
-    for proc in (capacitance, delay):
-        collected = proc.collect(ctx, runner.run(proc.build(ctx)))
-        if proc is delay:
-            refine_delay(ctx, runner, collected)
-        merge(ctx.results, collected)
-    got = runner.run(res.build(ctx))
-    return {"switch": res.subckt_result("switch", switch, PW_SW),
-            "cell": res.collect(ctx, got)[cell.name]["resistance"]}
+    # as the flow does: capacitance and delay first (the cell's pins only, its delay tables on
+    # the kit's axes, not refined), resistance reads them; the switch cell beside them
+    switch_decks = res.switch_decks(bare, "switch", R_SW, CIN_SW, CSELF_SW, PW_SW, OFFLOAD_SW)
+    first = runner.run(switch_decks + capacitance.cell_decks(ctx) + delay.build(ctx))
+    merge(ctx.results, capacitance.collect_cells(ctx, first))
+    merge(ctx.results, delay.collect(ctx, first))
+    cap = ctx.results["cells"][cell.name]["capacitance"][res.load_pin(cell)]
+    decks = [res.cell_deck(ctx, cell)] + [res.cell_deck(ctx, cell, cap[f"{e}_capacitance"], e) for e in res.EDGES]
+    got = runner.run(decks)
+    return {"switch": res.subckt_result("switch", first, PW_SW), "cell": res.cell_resistance(ctx, cell, got)}
 
 
 @pytest.mark.ngspice

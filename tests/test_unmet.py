@@ -1,6 +1,7 @@
 """UNMET.md: the list is read, and a run's figures are judged against it in the three
 cases (listed failure passes, unlisted failure fails, listed success fails), with the
-figures that `ensora validate` builds from its held-out rows and shipped medians; the
+figures that `ensora validate` builds from its held-out rows and the medians of `ensora
+check`; the
 release refuses while the list holds a row."""
 
 import subprocess
@@ -9,7 +10,8 @@ import sys
 import pytest
 
 from ensora import unmet
-from ensora.flows.validate import heldout_figures, median_figure
+from ensora.flows.validate import heldout_figures
+from ensora.unmet import median_figure
 from tests.conftest import CASES
 
 LISTED = CASES / "unmet" / "listed.md"
@@ -24,7 +26,7 @@ def _rows(cell_rise_error: float) -> list[dict]:
 
 def test_read_the_list():
     rows = unmet.read(LISTED)
-    assert [r.id for r in rows] == ["validate.heldout.cellA.A->Y.cell_rise", "validate.shipped.*"], rows
+    assert [r.id for r in rows] == ["validate.heldout.cellA.A->Y.cell_rise", "check.shipped.*"], rows
     assert rows[0].line == 5, f"row line numbers: {[r.line for r in rows]}"
 
 
@@ -64,10 +66,10 @@ def test_listed_success_fails():
 
 def test_wildcard_row_and_medians():
     rows = unmet.read(LISTED)
-    high = median_figure("validate.shipped.capacitance_median", "pin capacitance", [0.3, -0.31, 0.29], 0.25)
+    high = median_figure("check.shipped.capacitance_median", "pin capacitance", [0.3, -0.31, 0.29], 0.25)
     assert not high.ok and "median 30.0 %" in high.text, high
     assert not unmet.judge([high], rows).failed, "listed by the wildcard row"
-    low = median_figure("validate.shipped.capacitance_median", "pin capacitance", [0.1, 0.2, -0.05], 0.25)
+    low = median_figure("check.shipped.capacitance_median", "pin capacitance", [0.1, 0.2, -0.05], 0.25)
     assert unmet.judge([low], rows).failed, "every figure under the wildcard holds: the row must go"
 
 

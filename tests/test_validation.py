@@ -2,8 +2,7 @@
 stage driven by the ramp report_dcalc assumes agrees with it within its bound, and a Liberty with one
 table scaled by 1.2 fails validation, naming that table.
 
-The library under test is a full characterization of lpflow_clkinvkapwr_2 alone (about
-70 s on 8 cores with an empty cache) and the design is ensora/data/paths/inv/inv2.v.
+The library under test is lpflow_clkinvkapwr_2's capacitance and refined delay tables and the design is ensora/data/paths/inv/inv2.v.
 """
 
 import json
@@ -24,10 +23,11 @@ DESIGNS = Path(__file__).resolve().parents[1] / "ensora" / "data" / "paths" / "i
 
 @pytest.fixture(scope="session")
 def inv_lib(kit, tmp_path_factory):
-    """A full characterization of clkinvkapwr_2, written by the CLI (Liberty path)."""
+    """clkinvkapwr_2's capacitance and refined delay tables, written by the CLI (Liberty path)."""
     out = tmp_path_factory.mktemp("invlib")
-    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2", "-q",
-                        "--out", str(out)], capture_output=True, text=True, timeout=900)
+    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2",
+                        "--procedures", "capacitance", "delay", "-q", "--out", str(out)],
+                       capture_output=True, text=True, timeout=900)
     assert p.returncode == 0, p.stderr[-3000:]
     return out / "ensora_ss_n40C_1v28.lib"
 

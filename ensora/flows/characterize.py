@@ -86,23 +86,38 @@ def _hooks(procs, ctx: Context) -> dict:
     return {"check": check, "retry": retry}
 
 
+def select_procedures(names) -> dict:
+    """The procedures of REGISTRY named in `names` (all of them for None), in registry order;
+    an unknown name is an error listing the known ones."""
+    if not names:
+        return dict(REGISTRY)
+    unknown = [n for n in names if n not in REGISTRY]
+    if unknown:
+        raise EnsoraError(f"unknown procedure(s) {', '.join(unknown)}; known: {', '.join(REGISTRY)}")
+    return {n: p for n, p in REGISTRY.items() if n in names}
+
+
 def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = False, refine: bool = True,
-                       axes: dict | None = None) -> tuple[Context, dict]:
-    """Run every procedure of REGISTRY on `cells` ({full name: Cell}); returns the context and
-    results.json's dict (SI units: s, F, V, Ω). `axes` ({arc or table name: (axis 1, axis 2)},
-    s and F) replaces the kit's breakpoints; `refine` inserts breakpoints (delay, constraint)."""
+                       axes: dict | None = None, procedures=None) -> tuple[Context, dict]:
+    """Run the procedures of REGISTRY (those named in `procedures`, default all) on `cells`
+    ({full name: Cell}); returns the context and results.json's dict (SI units: s, F, V, Ω).
+    `axes` ({arc or table name: (axis 1, axis 2)}, s and F) replaces the kit's breakpoints;
+    `refine` inserts breakpoints (delay, constraint)."""
+    registry = select_procedures(procedures)
     ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}))
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
+    if procedures:
+        results["procedures"] = list(registry)
     ctx.results = results  # later procedures read earlier ones (resistance reads capacitance)
     # Procedures that need no earlier result share one pool run, so that the long
     # bisections overlap the tables instead of waiting for them; the rest follow in order.
-    first = [p for p in REGISTRY.values() if getattr(p, "INDEPENDENT", False)]
+    first = [p for p in registry.values() if getattr(p, "INDEPENDENT", False)]
     decks_of = {p: p.build(ctx) for p in first}
     runner.phase = "tables and bisections"
     got = runner.run([d for ds in decks_of.values() for d in ds], **_hooks(first, ctx))
-    for name, proc in REGISTRY.items():
+    for name, proc in registry.items():
         if proc not in decks_of:
             runner.phase = name
             got = runner.run(proc.build(ctx), **_hooks([proc], ctx))
@@ -134,8 +149,9 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
 
 
 def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None, out: Path, jobs: int | None,
-                 use_cache: bool, quick: bool, verbose: bool, quiet: bool) -> Path:
+                 use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None) -> Path:
     """`ensora characterize`: returns the Liberty written into `out`."""
+    select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
     corner = select_corner(kit, corner_name)
     if netlist is not None and not netlist.is_file():
@@ -148,5 +164,5 @@ def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None
                                f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
     loaded = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
-    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick)
+    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures)
     return write_models(out, ctx, results)

@@ -400,14 +400,13 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     add("check.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
                   f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
-    for fid, name, med, n, bound in (
-            ("check.shipped.timing_median", "median vs shipped timing tables", ship_median, len(timing_ship),
-             bounds.SHIPPED_MEDIAN),
-            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_median, len(cap_ship),
+    for fid, name, errs, bound in (
+            ("check.shipped.timing_median", "median vs shipped timing tables", timing_ship, bounds.SHIPPED_MEDIAN),
+            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship,
              bounds.SHIPPED_CAP_MEDIAN)):
-        ok = med <= bound
-        checks.append((name, n, "all points of the sample", med, bound, ok))
-        figures.append(unmet.Figure(fid, ok, f"{name}: {100 * med:.1f} % over {n} (bound {100 * bound:g} %)"))
+        fig = unmet.median_figure(fid, name, errs, bound)
+        checks.append((name, len(errs), "all points of the sample", statistics.median(errs), bound, fig.ok))
+        figures.append(fig)
 
     # ---- 4. planted faults
     log("[ensora] check: planted faults")

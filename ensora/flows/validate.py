@@ -14,7 +14,8 @@ Three checks, each against our own ngspice runs of the kit's transistor netlists
    report_dcalc driven by STA's ramp (bounds.STAGE); the same stage inside its path is
    reported beside it.
 3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
-   library's tables and against the direct runs; the medians against the shipped tables.
+   library's tables and against the direct runs (the shipped library is a reference: its
+   medians are reported, and bounded only by `ensora check` on its fixed sample).
 
 Every bound is a figure judged against UNMET.md (ensora/unmet.py): a listed failure is
 printed as `unmet (listed)`, an unlisted one fails the run, a listed figure that holds
@@ -108,13 +109,6 @@ def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
     return figures
 
 
-def median_figure(fid: str, what: str, errors: list[float], bound: float) -> unmet.Figure:
-    """The median |error| of `errors` against `bound`."""
-    med = statistics.median(abs(e) for e in errors) if errors else 0.0
-    return unmet.Figure(fid, bool(errors) and med <= bound,
-                        f"{what}: median {100 * med:.1f} % over {len(errors)} (bound {100 * bound:g} %)")
-
-
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None) -> tuple[int, list[str]]:
@@ -165,12 +159,6 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
-    timing = [e for t in DELAY_TABLES for e in shipped.get(t, [])]
-    figures.append(median_figure("validate.shipped.timing_median", "timing tables against the shipped library",
-                                 timing, bounds.SHIPPED_MEDIAN))
-    figures.append(median_figure("validate.shipped.capacitance_median",
-                                 "pin capacitance against the shipped library", shipped.get("capacitance", []),
-                                 bounds.SHIPPED_CAP_MEDIAN))
     verdict = unmet.judge(figures, rows_unmet)
     fails = list(verdict.lines)
 
@@ -211,6 +199,9 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     for t, errs in held_groups.items():
         L.append(f"| {t} | {len(errs)} | {_stats(errs)} |")
     L += ["", "| cell | arc | table | points | median abs | worst abs | worst at |", "|---|---|---|---|---|---|---|"]
+    by_table: dict[tuple, list[dict]] = {}
+    for r in held + cons:
+        by_table.setdefault((r["cell"], r["arc"], r["table"]), []).append(r)
     for (cname, arc, table), rows in sorted(by_table.items()):
         w = max(rows, key=lambda r: abs(r["error"]))
         at = (f"{w['slew'] * 1e9:.4g} ns, {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES

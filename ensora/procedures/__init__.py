@@ -11,11 +11,12 @@ tables. Breakpoint refinement of the delay and constraint tables is procedures/r
 held-out points are procedures/heldout.py.
 """
 
-from ensora.procedures import capacitance, constraint, delay, resistance
+from ensora.procedures import capacitance, constraint, delay, devices, resistance
 
 REGISTRY = {
     "capacitance": capacitance,
     "delay": delay,
     "constraint": constraint,
     "resistance": resistance,
+    "devices": devices,
 }

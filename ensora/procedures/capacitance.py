@@ -236,8 +236,8 @@ def deck_name(cell: str, pin: str, edge: str) -> str:
 
 def build(ctx: Context) -> list[Deck]:
     """One delay-matching deck per (cell, input pin, edge); one charge/small-signal deck per
-    cell; the device decks (two per device)."""
-    return cell_decks(ctx) + device_decks(ctx)
+    cell and input supply (the devices' gate capacitance: procedures/devices.py)."""
+    return cell_decks(ctx)
 
 
 def cell_decks(ctx: Context) -> list[Deck]:
@@ -460,8 +460,8 @@ def match_result(r: dict) -> dict:
 
 def collect(ctx: Context, results: dict) -> dict:
     """{cell: {"capacitance": {pin: {rise_capacitance, fall_capacitance, capacitance (F), ...,
-    "charge": {...}, "small_signal": {...}}}}, "devices": {model: {... F/µm}}}."""
-    return {**collect_cells(ctx, results), "devices": device_gate_capacitance(ctx, results)}
+    "charge": {...}, "small_signal": {...}}}}}."""
+    return collect_cells(ctx, results)
 
 
 def collect_cells(ctx: Context, results: dict) -> dict:
@@ -670,6 +670,12 @@ def report(ctx: Context, results: dict) -> list[str]:
         "matching, not the small-signal figure, goes into the Liberty. The ideal ramp is "
         f"{CHARGE_RAMP * 1e12:g} ps (0-100 %); the drivers' 20-80 % transitions at the match were "
         f"{min(tr) * 1e12:.0f}-{max(tr) * 1e12:.0f} ps, so the partial-window charges depend on that choice.", ""]
+    return lines
+
+
+def device_report(results: dict) -> list[str]:
+    """The report.md lines of the devices' gate capacitance per µm (procedures/devices.py)."""
+    lines = []
     devices = results.get("devices", {})
     lines += ["## Gate capacitance per µm of width (reference 000, Task 1: delay matching)", "",
               DEVICE_METHOD.format(l=DEVICE_L, load=DEVICE_LOAD * 1e15, m0=DEVICE_MULT[0],

@@ -350,14 +350,14 @@ def _cap(ctx: Context, cell: Cell) -> dict:
 
 def build(ctx: Context) -> list[Deck]:
     """Per cell the chains deck and, per edge, the same chains with the stage under test's
-    loads lumped (h capacitors of the load pin's C for that edge, as at a Liberty point);
-    the device inverter's decks. Needs the capacitance results in ctx.results."""
+    loads lumped (h capacitors of the load pin's C for that edge, as at a Liberty point).
+    Needs the capacitance results in ctx.results (the device inverter: procedures/devices.py)."""
     out = []
     for cell in ctx.cells.values():
         cap = _cap(ctx, cell)
         out.append(cell_deck(ctx, cell))
         out += [cell_deck(ctx, cell, cap[e], e) for e in EDGES]
-    return out + device_decks(ctx)
+    return out
 
 
 def _arc(results_cells: dict, cell: str, pin: str) -> dict | None:
@@ -489,21 +489,9 @@ def device_resistance(results: dict) -> dict:
 
 
 def collect(ctx: Context, results: dict) -> dict:
-    """{cell: {"resistance": {pull_up, pull_down (Ω), dt_rise, dt_fall (s), c_rise, c_fall (F), ...}},
-    "devices": {model: {"r_ohm_um" (Ω·µm), ...}}}."""
-    out: dict = {cell.name: {"resistance": cell_resistance(ctx, cell, results)} for cell in ctx.cells.values()}
-    devices = device_resistance(results)
-    earlier = ctx.results.get("devices", {})
-    n_prev, p_prev = earlier.get(NMOS, {}), earlier.get(PMOS, {})
-    for m, edge, w in ((NMOS, "fall", WN), (PMOS, "rise", WP)):
-        cg_n = n_prev.get(f"cg_per_um_{edge}", n_prev.get("cg_per_um"))
-        cg_p = p_prev.get(f"cg_per_um_{edge}", p_prev.get("cg_per_um"))
-        if cg_n and cg_p:  # the capacitance procedure's C_g per µm (F/µm) of each device
-            c_in = WN * cg_n + WP * cg_p
-            devices[m]["c_in_from_devices_cg"] = c_in
-            devices[m]["r_ohm_um_with_devices_cg"] = devices[m]["dt_s"] * w / c_in
-    out["devices"] = {m: {**earlier.get(m, {}), **v} for m, v in devices.items()}
-    return out
+    """{cell: {"resistance": {pull_up, pull_down (Ω), dt_rise, dt_fall (s), c_rise, c_fall (F), ...}}}
+    (the device inverter's R is procedures/devices.py)."""
+    return {cell.name: {"resistance": cell_resistance(ctx, cell, results)} for cell in ctx.cells.values()}
 
 
 def _pct(x: float) -> str:
@@ -564,6 +552,12 @@ def report(ctx: Context, results: dict) -> list[str]:
             f"{r['c_fall'] * 1e15:.3f} | {_pct(pb['rise']['h=2']['error'])} / {_pct(pb['fall']['h=2']['error'])} | "
             f"{_pct(pb['rise']['h=5']['error'])} / {_pct(pb['fall']['h=5']['error'])} | {lib} |")
     lines += _liberty_lines(ctx, results)
+    return lines
+
+
+def device_report(results: dict) -> list[str]:
+    """The report.md lines of the device inverter's R_n and R_p (procedures/devices.py)."""
+    lines = []
     devs = results.get("devices", {})
     if NMOS in devs and "r_ohm_um" in devs[NMOS]:
         n, p = devs[NMOS], devs[PMOS]

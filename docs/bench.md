@@ -1,6 +1,7 @@
 # Batching benchmark (bench/bench_batching.py)
 
-Run on 2026-12-16, 8-core machine, another characterization running beside it (wall times are noisy; CPU times are the children's own).
+`python bench/bench_batching.py` (`make bench`), measured on an 8-core machine with another
+characterization running beside it (wall times are noisy; CPU times are the children's own).
 
 ```
 deck: sky130_fd_sc_hd__lpflow_isobufsrc_4 ->X, 98 points, corner ss_n40C_1v28, 8 workers
@@ -28,17 +29,18 @@ analysis figure is scaled from 6 sampled points and over-weights the slow corner
 
 The six cells at ss_n40C_1v28, no cache, 8 workers, full grid with breakpoint refinement
 (6015 points: tables, held-out checks, refined rows, constraint and capacitance
-bisections, resistance chains). Two runs on 2026-12-16, the second after batches were sized
-by cost (a bisection weighs its transients) and ordered costliest first:
+bisections, resistance chains). Batches are sized by cost (a bisection weighs its
+transients) and run costliest first. `python bench/bench_library.py`, measured on an 8-core
+machine:
 
 ```
-before: wall 525.1 s, ngspice CPU 2079.1 s in 153 processes, load-only 3.29 CPU s,
-        analysis 1576.0 s, wall x cores / analysis 2.67, naive speed-up 5.9x
-after:  wall 340.2 s, ngspice CPU 1784.5 s in 188 processes, load-only 2.27 CPU s,
-        analysis 1357.6 s, wall x cores / analysis 2.00, naive speed-up 6.0x
+wall 340.2 s, ngspice CPU 1784.5 s in 188 processes, load-only 2.27 CPU s,
+analysis 1357.6 s, wall x cores / analysis 2.00, naive speed-up 6.0x
 ```
 
 The naive figure times 8 random points, one ngspice process each, scaled to the same
-6015 points over the same 8 cores. Against the 1.5x target the distance to the limit is
-2.0: about a quarter of the CPU is model loading (188 processes x 2.3 s), and the phases
-(first pool run, three refinement rounds, resistance) each wait for their slowest batch.
+6015 points over the same 8 cores. The targets are `bounds.SPEED_RATIO` (wall x cores /
+analysis at most 1.5) and `bounds.NAIVE_SPEEDUP` (at least 5x), judged against UNMET.md:
+the speed ratio, 2.0, is listed there (`bench.library.speed_ratio`). About a quarter of
+the CPU is model loading (188 processes x 2.3 s), and the phases (first pool run, three
+refinement rounds, resistance) each wait for their slowest batch.

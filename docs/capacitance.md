@@ -15,8 +15,10 @@ netlists brings the median |error| to 3.0 % (largest 8.6 %, clkinvkapwr_2 A). Th
 missing ~30 % is the cells' own wiring and diffusion-to-wire capacitance, which the
 shipped library was characterized with and the kit's pre-layout netlists lack.
 
-The Liberty that `make lib` writes still uses the kit's netlists (the issue asks for
-them); `ensora characterize --netlist FILE` takes extracted netlists instead.
+The Liberty that `make lib` writes uses the kit's netlists (the issue asks for them);
+`ensora characterize --netlist FILE` takes extracted netlists instead. The bound on this
+median, 25 % (`bounds.SHIPPED_CAP_MEDIAN`, judged by `ensora check` and `ensora validate`),
+is therefore not met on the kit's netlists and is listed in UNMET.md at 30.4 %.
 
 ## Reproduce
 
@@ -30,7 +32,7 @@ external command exactly as run, runs the delay-matching decks of
 `ensora.procedures.capacitance` on both netlists in one Runner call (finished points come
 from the cache in `$ENSORA_CACHE`), and prints the table below.
 
-## Output (verbatim, 2026-12-16)
+## Output (verbatim)
 
 ```
 $ (cd /work/main/build/extracted && magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc extract_sky130_fd_sc_hd__lpflow_inputiso1p_1.tcl)
@@ -56,9 +58,8 @@ median |error| against shipped: kit netlists 30.4 %, extracted netlists 3.0 % (1
 magic: 6 runs, 1.7 s; ngspice: 40 processes, 40 points run, 0 from cache, 219 CPU s, 48 s wall
 ```
 
-This run used an empty cache (`ENSORA_CACHE=/tmp/... python bench/extracted_capacitance.py`):
-40 bisections in 40 ngspice processes, 48 s wall on 8 cores shared with other jobs. An
-earlier run of the same script printed the same figures.
+Measured with an empty cache (`ENSORA_CACHE=/tmp/... python bench/extracted_capacitance.py`):
+40 bisections in 40 ngspice processes, 48 s wall on 8 cores shared with other jobs.
 
 Columns: shipped `capacitance` of the pin (pF in the Liberty, shown in fF); ours is
 (rise + fall) / 2 by delay matching; err = ours / shipped - 1.

@@ -1,8 +1,9 @@
 # The landing check (`ensora check`, `make check`)
 
-What every landing runs (`.ci/run` calls it after `make test`). Code: `ensora/check.py`;
-sample: `tests/cases/check/sample.toml`; output: `build/check/` (models, faults, path
-decks, `report.md`, `check.json`).
+What every landing runs (`.ci/run` calls it after `make test`). Code:
+`ensora/flows/check.py`; sample: `ensora/data/check/sample.toml`; bounds:
+`ensora/bounds.py`; output: `build/check/` (models, faults, path decks, `report.md`,
+`check.json`).
 
 ## What it does
 
@@ -13,10 +14,11 @@ decks, `report.md`, `check.json`).
    (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
    setup_falling, hold_falling, min_pulse_width), the KAPWR cells. Writes Liberty,
    results.json and report.md into build/check/models, then a SPEF and an SDF per path
-   design (tests/cases/paths).
+   design (ensora/data/paths).
 2. OpenSTA reads the Liberty, both SPEFs and both SDFs with no warning and no error;
-   Yosys maps tests/cases/small.v onto the Liberty (only our cells).
-3. Values against independent references (worst, not median, unless said):
+   Yosys maps ensora/data/small.v onto the Liberty (only our cells).
+3. Values against independent references (worst, not median, unless said; each bound is
+   a constant of ensora/bounds.py):
 
 | check | reference | bound |
 |---|---|---|
@@ -29,6 +31,7 @@ decks, `report.md`, `check.json`).
 | device C_g per µm | predicts the chain inverter's delay-matched C_in (full library: -2.4 %) | 5 % |
 | path arrivals | write_path_spice decks in ngspice | 10 % |
 | shipped tables | median over every timing point of the sample | 25 % |
+| shipped pin capacitance | median over every input pin of the sample (listed in UNMET.md at 30.4 %: the kit's netlists carry no wiring capacitance, docs/capacitance.md) | 25 % |
 
 The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
 tables the full library's median is 23.9 %, this window's 23.6 %, the light-load window
@@ -47,15 +50,18 @@ sample is the middle of the tables, and it is said in the sample file.
 | transistor_length_x2 | lpflow_isobufsrc_4: the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
 
 It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
-tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, and exits 1 when
-the clean sample misses a bound or a fault is not caught.
+tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`. Every bound and
+fault is a figure judged against UNMET.md (ensora/unmet.py): a listed figure that fails is
+printed as `unmet (listed)` and does not fail the check; an unlisted failure fails it; a
+listed figure that holds fails it with `met: remove its row from UNMET.md`. It exits 1
+when anything fails.
 
-## Measured (2026-12-16, from an empty cache)
+## Measured (from an empty cache)
 
 | where | wall | ngspice CPU | result |
 |---|---|---|---|
 | 8 cores (`CI=true bash .ci/run` in a fresh clone, after `make test`) | 172 s | 906 CPU s | PASS, 4 faults caught |
-| 2 cores (`taskset -c 0,1`, ENSORA_CACHE empty) | 649 s | 1231 CPU s | PASS, 4 faults caught |
+| 2 cores (`ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2`) | 649 s | 1231 CPU s | PASS, 4 faults caught |
 
 Well inside the 60 minutes on 2 cores. The planted-fault lines of that run, verbatim:
 

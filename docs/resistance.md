@@ -55,8 +55,8 @@ copies); the chain's R includes that, as the document's method does.
 `python -m ensora characterize --out /tmp/r4 -q` (ngspice-45, ss_n40C_1v28, full grid,
 cache warm). This procedure's decks: 6 cell chains, 12 lumped-load chains (per cell and
 edge, for the Liberty check), device chains, 2 device delay-matching decks; capacitance and
-delay tables taken from results. The first run with the 12 lumped-load decks cold (all else
-cached) took 49 s wall on 8 cores. The report.md section, verbatim:
+delay tables taken from results. With the 12 lumped-load decks uncached (all else cached)
+the run took 49 s wall on 8 cores. The report.md section, verbatim:
 
 ```markdown
 ## Effective resistance from fanout-h chains
@@ -124,7 +124,8 @@ sky130_fd_pr__pfet_01v8_hvt 111368.34750203796 2.4609200000000006e-15 112694.764
 
 (columns: device, r_ohm_um, C_in from the devices' C_g, R with it, the devices' cg_per_um):
 R_n 20.5 / 20.9 kΩ·µm, R_p 111.4 / 112.7 kΩ·µm, the same figures the report's "R with the
-devices' C_g" column now carries (the CLI sets ctx.results before the procedures run).
+devices' C_g" column carries (ensora/flows/characterize.py sets ctx.results before the
+procedures run).
 
 ## Expected agreement (stated from the run above)
 
@@ -142,10 +143,10 @@ devices' C_g" column now carries (the CLI sets ctx.results before the procedures
 
 ## Against our own Liberty transition tables
 
-The issue's criterion: an RC edge gives R ≈ 1.585·d(t20-80)/dC. The first version took the
-slope along a fixed-slew row of the table and gave R / R_lib = 0.76-1.69. That compares
-unlike things: in the chain the stage under test's input slew grows with h (stage 2 drives
-h copies) and its loads are gate inputs. Now (`liberty_slope_check`):
+The issue's criterion: an RC edge gives R ≈ 1.585·d(t20-80)/dC. The slope along a
+fixed-slew row of the table (R / R_lib = 0.76-1.69) compares unlike things: in the chain
+the stage under test's input slew grows with h (stage 2 drives h copies) and its loads are
+gate inputs. `liberty_slope_check` compares like with like:
 
 - T_lib(h) = bilinear(rise/fall_transition, s_in(h), C_load(h)): s_in(h) is the 20-80 % slew
   measured at the stage under test's input in the same chain run (the input edge that
@@ -173,10 +174,10 @@ ratio_fixed_slew, lumped: {r, r_2080, t_2080, s_in, loads, shape, table}}, rule,
 
 ### Measured (the run above)
 
-R / R_lib = **0.83-1.43** over the six cells, both edges (old fixed-row method 0.76-1.69;
-the plain fixed-slew slope at s_in(4) gives the same as the new method except clkinvkapwr_2
-fall, 2.08 against 1.38: there the input slew grows 246 → 325 ps from h = 3 to 4, and the
-single-stage inverter's output follows it). The factors:
+R / R_lib = **0.83-1.43** over the six cells, both edges. The plain load slope at the
+fixed slew s_in(4) (`ratio_fixed_slew`) gives the same except clkinvkapwr_2 fall, 2.08
+against 1.38: there the input slew grows 246 → 325 ps from h = 3 to 4, and the
+single-stage inverter's output follows it. The factors:
 
 - table: 0.99-1.06 for ten of twelve edges — our tables reproduce the chain's 20-80 slope
   when the loads are the same. The two exceptions are input-waveform effects: clkinvkapwr_2
@@ -188,7 +189,7 @@ single-stage inverter's output follows it). The factors:
 - shape: 0.86-0.95, the edges being between ramp-like (0.84) and RC (1); the latch's falling
   output 1.28 (a long 10-90 tail).
 
-**Stated bound: 0.8 ≤ R / R_lib ≤ 1.5** (`resistance.LIB_BOUND`, carried in results.json): the
+**Stated bound: 0.8 ≤ R / R_lib ≤ 1.5** (`bounds.RESISTANCE_RATIO` in ensora/bounds.py, carried in results.json): the
 measured 0.83-1.43 with a few per cent of margin. "Consistent with the load slope of its own
 Liberty tables" thus holds to within the product of those three named, measured effects,
 not to a few per cent; the R here is the document's switch-level 10-90 figure with gate

@@ -2,10 +2,10 @@
 
 The shipped ss_n40C_1v28 tables are a reference, not truth. Our tables come from the
 kit's transistor netlists, which carry no wiring capacitance and no source/drain areas.
-The measured reason for the median error above 25 % on those netlists: the same
-characterization on netlists extracted with Magic from the kit's layouts (coupling
-capacitances kept, diffusion areas and perimeters on every device) brings the median
-absolute error over all timing points from 25.4 % to 13.9 %.
+Measured: the same characterization on netlists extracted with Magic from the kit's
+layouts (coupling capacitances kept, diffusion areas and perimeters on every device) has a
+median absolute error over all timing points of 13.9 %, against 24.2 % on the kit's
+netlists.
 
 Reproduce (the extracted netlists go to build/, never into git):
 
@@ -15,7 +15,7 @@ cat build/extracted/*.spice > build/extracted/all.spice
 python -m ensora characterize --netlist build/extracted/all.spice --out build/extracted_lib
 ```
 
-Run on 2026-12-16 (8 cores): 83 ngspice processes, 1268 CPU s, 357 s wall.
+Measured on 8 cores: 83 ngspice processes, 1268 CPU s, 357 s wall.
 
 ## Extracted netlists: error against the shipped tables (from build/extracted_lib/report.md)
 
@@ -34,5 +34,11 @@ Run on 2026-12-16 (8 cores): 83 ngspice processes, 1268 CPU s, 357 s wall.
 
 Median absolute error over all timing points: 13.9 %.
 
-## Kit netlists (from docs/samples/report_ss_n40C_1v28.md)
+## Kit netlists
+
+`make lib` (`python -m ensora characterize --out build`) writes the same table for the
+kit's netlists into build/report.md; docs/samples/report_ss_n40C_1v28.md holds a copy
+("Timing arcs against the shipped library"). Median absolute error over all timing
+points: 24.2 %. `ensora check` and `ensora validate` bound this median at 25 %
+(`bounds.SHIPPED_MEDIAN`).
 

@@ -1,6 +1,6 @@
 # Wires and drivers (issue 8)
 
-Written by `python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json --out build` (code `ensora/wires.py`, `ensora/elmore.py`, decks `ensora/decks/wire_*`, Tcl `ensora/tcl/wires.tcl`); the SPEF files are in docs/samples/wires/. Verbatim from build/wires/report.md, 2026-12-16:
+Written by `python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json --out build` (code `ensora/flows/wires.py`, `ensora/elmore.py`, SPEF by `ensora/sta/spef.py`, decks `ensora/decks/wire_*`, Tcl `ensora/tcl/wires.tcl`); the SPEF files are in docs/samples/wires/. Verbatim from build/wires/report.md:
 
 ## Wires and drivers (reference document 001) at ss_n40C_1v28
 
@@ -75,7 +75,7 @@ SPEF files: `wire_line10mm.spef`, `wire_line2mm.spef`, `wire_tree2mm.spef`.
   RC-dominated here), and both pi models are within 0.2 % of the 40-section line.
 - Elmore with the driver as a resistor (its 0->50 % rising R) and its zero-load delay t0
   predicts every tap and every sink within +0.8 %; the bound the tests use is 2 %
-  (ensora/wires.py, ELMORE_BOUND).
+  (`ELMORE` in ensora/bounds.py; OpenSTA against ngspice: `WIRE_STA`, 1 %).
 - Line against tree: the total wire and sink capacitance are the same, so the driver's
   output rise time is the same (2195.6 vs 2194.9 ps), as the theory says: the driver sees
   the total C. The far sinks of the line are 1 ps later than the tree's.
