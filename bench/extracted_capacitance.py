@@ -18,13 +18,12 @@ from __future__ import annotations
 
 import argparse
 import os
-import shlex
-import subprocess
 import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 
+from ensora import tools
 from ensora.errors import EnsoraError
 from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
 from ensora.kit.corners import select_corner
@@ -34,6 +33,8 @@ from ensora.procedures import capacitance as cap
 from ensora.procedures.common import Context
 
 REPO = Path(__file__).resolve().parent.parent
+#: s; one cell's extraction takes about a second.
+MAGIC_TIMEOUT = 300.0
 #: Magic commands per cell: extract with every coupling capacitance kept (cthresh 0).
 TCL = """load {mag} -dereference
 extract do local
@@ -45,12 +46,10 @@ quit -noprompt
 """
 
 
-def run(cmd: list[str], cwd: Path) -> None:
-    """Run an external command, printed exactly as run; a failure raises with its output."""
-    print(f"$ (cd {shlex.quote(str(cwd))} && {shlex.join(cmd)})", flush=True)
-    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if proc.returncode != 0:
-        raise EnsoraError(f"{cmd[0]} exited {proc.returncode}:\n{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
+def run(cmd: list[str], cwd: Path, what: str) -> None:
+    """Run an external command with a time limit, printed exactly as run (ensora/tools.py);
+    a failure or a hang raises naming `what`."""
+    tools.run(cmd[0], cmd[1:], what, timeout=MAGIC_TIMEOUT, cwd=cwd, verbose=True)
 
 
 def extract(kit: Kit, cell: str, out: Path) -> Path:
@@ -64,7 +63,7 @@ def extract(kit: Kit, cell: str, out: Path) -> Path:
     tcl = out / f"extract_{cell}.tcl"
     tcl.write_text(TCL.format(mag=mag.with_suffix(""), spice=spice.name))
     spice.unlink(missing_ok=True)
-    run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], out)
+    run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], out, f"{tcl} ({cell})")
     if not spice.is_file():
         raise EnsoraError(f"magic wrote no {spice} for {cell}")
     return spice

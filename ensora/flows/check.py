@@ -52,7 +52,7 @@ from ensora.kit.cells import canonical_name, load_cell
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
-from ensora.liberty.read import read_liberty
+from ensora.liberty.read import read_library, read_liberty
 from ensora.log import log
 from ensora.procedures import capacitance, constraint, delay
 from ensora.procedures.common import Context
@@ -166,6 +166,13 @@ def sense_rows(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
         rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "claimed": arc["timing_sense"],
                      "swing": swing, "reference": claimed * vdd, "error": swing / vdd - claimed})
     return rows
+
+
+def arc_set(cell_data) -> list[tuple]:
+    """(pin, related_pin, timing_type, timing_sense, tables) of every timing group of a cell
+    as liberty/read.py reads it (ours or the kit's)."""
+    return sorted((p, t.related_pin, t.timing_type, t.timing_sense or "", tuple(sorted(t.tables)))
+                  for p, pin in cell_data.pins.items() for t in pin.timings)
 
 
 def cap_rows(lib: dict, measured: dict, what: str) -> list[dict]:
@@ -335,6 +342,13 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     figures.append(unmet.Figure("check.tools.sta_read_liberty", not warned,
                                 f"OpenSTA warns reading {lib_path}: {warned[:3]}" if warned else
                                 f"OpenSTA reads {lib_path.name} with no warning"))
+    ours = read_library(lib_path)
+    differ = [name for name, cell in cells.items() if arc_set(ours.cells[name]) != arc_set(cell.lib)]
+    tool_lines.append(f"arcs and tables against the shipped library: {'same set' if not differ else differ}")
+    figures.append(unmet.Figure("check.liberty.arcs", not differ,
+                                f"timing groups (pin, related_pin, timing_type, timing_sense, tables) differ "
+                                f"from the shipped library's in {differ}" if differ else
+                                "every cell has the shipped library's timing groups, none more"))
     counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose)
     foreign = [c for c in counts if c not in cells and not c.startswith("$")]
     tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
