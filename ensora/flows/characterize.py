@@ -116,9 +116,11 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
     first = [p for p in registry.values() if getattr(p, "INDEPENDENT", False)]
     decks_of = {p: p.build(ctx) for p in first}
     runner.phase = "tables and bisections"
-    got = runner.run([d for ds in decks_of.values() for d in ds], **_hooks(first, ctx))
+    shared = runner.run([d for ds in decks_of.values() for d in ds], **_hooks(first, ctx))
     for name, proc in registry.items():
-        if proc not in decks_of:
+        if proc in decks_of:
+            got = shared
+        else:
             runner.phase = name
             got = runner.run(proc.build(ctx), **_hooks([proc], ctx))
         collected = proc.collect(ctx, got)
