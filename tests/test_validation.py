@@ -22,14 +22,21 @@ DESIGNS = Path(__file__).resolve().parents[1] / "ensora" / "data" / "paths" / "i
 
 
 @pytest.fixture(scope="session")
-def inv_lib(kit, tmp_path_factory):
-    """clkinvkapwr_2's capacitance and refined delay tables, written by the CLI (Liberty path)."""
-    out = tmp_path_factory.mktemp("invlib")
-    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2",
-                        "--procedures", "capacitance", "delay", "-q", "--out", str(out)],
-                       capture_output=True, text=True, timeout=900)
-    assert p.returncode == 0, p.stderr[-3000:]
-    return out / "ensora_ss_n40C_1v28.lib"
+def inv_lib(kit, corner, tmp_path_factory):
+    """clkinvkapwr_2's capacitance and refined delay tables on the window of the kit's axes
+    that inv2 uses (slews 0.0282-0.63 ns, loads 1.4-31 fF: report_dcalc's points lie at
+    0.08-0.49 ns and 4-20 fF), written as `ensora characterize` writes them."""
+    from ensora.flows.characterize import characterize_cells, write_models
+    from ensora.kit.cells import load_cell
+    from ensora.procedures import delay
+    from ensora.spice.runner import Runner
+
+    cell = load_cell(kit, corner, INV)
+    axes = {a.name: (a.slews[1:5], a.loads[1:5]) for a in delay.arcs(cell)}
+    runner = Runner(kit, progress=False)
+    ctx, results = characterize_cells(kit, corner, {cell.name: cell}, runner, axes=axes,
+                                      procedures=("capacitance", "delay"))
+    return write_models(tmp_path_factory.mktemp("invlib"), ctx, results)
 
 
 def _validate(lib: Path, out: Path):
