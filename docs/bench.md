@@ -44,3 +44,17 @@ analysis at most 1.5) and `bounds.NAIVE_SPEEDUP` (at least 5x), judged against U
 the speed ratio, 2.0, is listed there (`bench.library.speed_ratio`). About a quarter of
 the CPU is model loading (188 processes x 2.3 s), and the phases (first pool run, three
 refinement rounds, resistance) each wait for their slowest batch.
+
+The library benchmark's figures above come from a run with fewer refinement points than
+`make lib` runs today (constraint refinement at grid-cell centres and the fold guard add
+most of the bisections). `make lib` itself from an empty cache
+(`ENSORA_CACHE=<empty dir> python -m ensora characterize --out build --jobs 6`, measured on
+an 8-core machine with another job beside it):
+
+```
+9333 points (6032 run, 3301 shared between phases through the cache) in 688 ngspice
+processes, 22145 CPU s of ngspice, 77.6 min wall on 6 workers
+```
+
+Most of it is the latch's constraint bisections and their refinement. A rerun with the
+cache filled runs no point and takes about 10 s.

@@ -177,15 +177,6 @@ Sides: D=1 fixed; output load: input of one sky130_fd_sc_hd__inv_1; delay-matchi
 
 Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.4 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives -8.1 % and the full swing with settling +15.7 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: -19.5 % at VDD/2, where at this corner (1.28 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +24.5 % at 0 V, +13.4 % at 1.28 V, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. The ideal ramp is 100 ps (0-100 %); the drivers' 20-80 % transitions at the match were 53-268 ps, so the partial-window charges depend on that choice.
 
-## Gate capacitance per µm of width (reference 000, Task 1: delay matching)
-
-delay matching (reference 000, Task 1): inverter of kit devices, L = 0.15 um, AS/AD/PS/PD = 0, output load 1 fF, driven by a kit inv_1; per um = (C at m=2 - C at m=1) / ((m1 - m0) * W), so the partner device drops out; the Miller coupling to the inverter's output is included.
-
-| device | W um | L um | rise fF/um | fall fF/um | average fF/um |
-|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | 1 | 0.15 | 0.742 | 1.250 | 0.996 |
-| sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 0.859 | 0.576 | 0.718 |
-| sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.15 | 0.732 | 1.166 | 0.949 |
 
 ## Timing arcs against the shipped library (reference only)
 
@@ -204,7 +195,7 @@ Relative error (ours - shipped) / shipped at our index points; the shipped table
 | lpflow_inputisolatch_1 | D->Q | positive_unate | -14.5 % / -31.6 % | +8.4 % / -28.7 % | -31.9 % / -34.8 % | -35.3 % / -39.8 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | non_unate | -26.6 % / -40.8 % | +8.2 % / -29.3 % | -34.8 % / -38.0 % | -35.3 % / -39.7 % |
 
-Median absolute error over all timing points: 24.2 %. The kit's transistor netlists carry no wiring capacitance and no diffusion areas; on Magic-extracted netlists the same procedure gives 13.9 % (measured; docs/timing.md).
+Median absolute error over all timing points: 24.2 %. The kit's transistor netlists carry no wiring capacitance and no diffusion areas; docs/timing.md compares them with Magic-extracted netlists.
 
 ### Held-out points: bilinear interpolation against direct runs
 
@@ -271,6 +262,16 @@ Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_i
 | lpflow_clkinvkapwr_2 | fall | 246, 325 | 86.6, 112.5 | 19.81 | 14.53 | 1.36 | 2.04 | 1.02 | 0.95 | 1.41 |
 | lpflow_inputisolatch_1 | rise | 257, 317 | 254.9, 314.9 | 93.97 | 101.84 | 0.92 | 0.92 | 1.06 | 0.88 | 0.99 |
 | lpflow_inputisolatch_1 | fall | 251, 257 | 266.0, 272.9 | 17.07 | 11.78 | 1.45 | 1.45 | 0.91 | 1.28 | 1.24 |
+
+## Gate capacitance per µm of width (reference 000, Task 1: delay matching)
+
+delay matching (reference 000, Task 1): inverter of kit devices, L = 0.15 um, AS/AD/PS/PD = 0, output load 1 fF, driven by a kit inv_1; per um = (C at m=2 - C at m=1) / ((m1 - m0) * W), so the partner device drops out; the Miller coupling to the inverter's output is included.
+
+| device | W um | L um | rise fF/um | fall fF/um | average fF/um |
+|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 1 | 0.15 | 0.742 | 1.250 | 0.996 |
+| sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 0.859 | 0.576 | 0.718 |
+| sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.15 | 0.732 | 1.166 | 0.949 |
 
 ### Devices (first reference document, Task 2)
 
