@@ -54,3 +54,27 @@ def test_netlist_without_the_cell(kit):
             "--out", "build/never")
     assert p.returncode == 2, f"exit {p.returncode}"
     assert "no_cell.spice defines none of the cells asked for" in p.stderr and "not_a_cell" in p.stderr, p.stderr
+
+
+def test_unknown_procedure_is_named():
+    p = run("characterize", "--cells", "lpflow_isobufsrc_4", "--procedures", "speed", "--out", "build/never")
+    assert p.returncode == 2 and "unknown procedure(s) speed; known: capacitance" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr, p.stderr
+
+
+def test_hung_tool_is_killed_and_named(tmp_path, monkeypatch):
+    """A tool that hangs is killed at its time limit and named with its script."""
+    import os
+    import time
+
+    from ensora.errors import ToolTimeoutError
+    from ensora.sta.run import run_script
+
+    fake = tmp_path / "sta"
+    fake.write_text("#!/bin/sh\nsleep 60\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    t0 = time.monotonic()
+    with pytest.raises(ToolTimeoutError, match=r"sta on ensora/tcl/read_liberty.tcl did not finish within 1 s"):
+        run_script("read_liberty.tcl", {"ENSORA_LIBS": "x.lib"}, timeout=1.0)
+    assert time.monotonic() - t0 < 10, "killed at its limit, not after the tool ended"

@@ -13,7 +13,6 @@ from pathlib import Path
 
 import pytest
 
-from tests.conftest import CASES
 
 pytestmark = pytest.mark.ngspice
 

@@ -10,7 +10,6 @@ import dataclasses
 import itertools
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from ensora.spice import templates
 from ensora.errors import EnsoraError

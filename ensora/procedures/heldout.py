@@ -30,7 +30,7 @@ from ensora.kit.cells import Cell
 from ensora.liberty.compare import bilinear
 from ensora.procedures import constraint, delay
 from ensora.procedures.common import Context
-from ensora.spice.runner import Deck, Point, Runner, deck_text, parse_points
+from ensora.spice.runner import Deck, Runner, deck_text, parse_points
 
 #: Seeded random held-out points per delay arc in a full validation, and the seed.
 RANDOM_PER_ARC = 8

@@ -560,7 +560,7 @@ def device_report(results: dict) -> list[str]:
     lines = []
     devs = results.get("devices", {})
     if NMOS in devs and "r_ohm_um" in devs[NMOS]:
-        n, p = devs[NMOS], devs[PMOS]
+        n = devs[NMOS]
         lines += ["", "### Devices (first reference document, Task 2)", "",
                   f"Inverter {n['inverter']}; input capacitance delay-matched: C_in rise "
                   f"{n['c_in_rise'] * 1e15:.3f} fF, fall {n['c_in_fall'] * 1e15:.3f} fF.", "",
