@@ -354,6 +354,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
     figures.append(unmet.Figure("check.tools.yosys_map", bool(counts) and not foreign,
                                 f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}"))
+    runner.phase = "check: path designs"
     runs = run_designs(ctx, lib_path, lib, sample.designs, out, runner, verbose)
     for d in runs:
         tool_lines.append(f"{d['design']}: SPEF and SDF read by OpenSTA, SDF annotated "

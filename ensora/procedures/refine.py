@@ -101,7 +101,9 @@ def refine_delay(ctx: Context, runner, cells_results: dict) -> dict:
     """Refine the delay tables; each arc gets "heldout": {worst, median, points, rounds,
     inserted_slews, inserted_loads, worst_point} at the final grid-cell centres."""
     rounds, inserted = refine_tables(ctx, runner, DELAY, cells_results)
+    runner.phase = "held-out centres of the refined arcs"
     rows = heldout.midpoint_errors(ctx, {"cells": cells_results}, runner, ("center",))
+    runner.phase = ""
     for cname, cres in cells_results.items():
         for arc in cres.get("arcs", []):
             name = _delay_name(cname, arc)
@@ -121,7 +123,9 @@ def refine_constraint(ctx: Context, runner, cells_results: dict) -> dict:
     ({worst, median, points} at the final grid-cell centres, before the guard, which these
     centres set) and "guard"."""
     rounds, inserted = refine_tables(ctx, runner, CONSTRAINT, cells_results)
+    runner.phase = "held-out centres of the refined constraints"
     rows = heldout.constraint_errors(ctx, {"cells": cells_results}, runner, 0, ("center",))
+    runner.phase = ""
     for cname, cres in cells_results.items():
         for c in cres.get("constraints", []):
             mine = [r for r in rows if r["cell"] == cname and r["table"] == c["table"]

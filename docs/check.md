@@ -58,19 +58,25 @@ when anything fails.
 
 ## Measured (from an empty cache)
 
-| where | wall | ngspice CPU | result |
-|---|---|---|---|
-| 8 cores (`CI=true bash .ci/run` in a fresh clone, after `make test`) | 172 s | 906 CPU s | PASS, 4 faults caught |
-| 2 cores (`ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2`) | 649 s | 1231 CPU s | PASS, 4 faults caught |
+| what | command | wall | ngspice CPU | result |
+|---|---|---|---|---|
+| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 921 s | 1752 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
+| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 312 s | | 133 passed, none skipped |
 
-Well inside the 60 minutes on 2 cores. The planted-fault lines of that run, verbatim:
+Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). On this
+machine one ngspice process took 5.5 s to load the models and the cell library (three
+runs of a load-only deck), which is most of the difference from the library benchmark's
+2.3 s figure in docs/bench.md.
+
+The planted-fault lines and the verdict of the 2-core run, verbatim:
 
 ```
 fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.5426 ns vs 0.03348 ns, tolerance 5 %)
 fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0003753 ns, 4.413 fF, 0.0002773 ns vs 0.2801 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
 fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A rise_capacitance 1.4746 fF (Liberty) vs 1.8994 fF measured with X13 at 2 L, tolerance 5 %)
-ensora check: PASS in 649 s on 2 cores (1231 CPU s of ngspice); report /tmp/check2/report.md
+ensora check: PASS in 921 s on 2 cores (1752 CPU s of ngspice); report /tmp/check2/report.md
+  unmet (listed): median vs shipped pin capacitance: median 30.4 % over 10 (bound 25 %)
 ```
 
 The length fault in the report: pin A rise_capacitance -22.4 %, fall -17.6 % against the
