@@ -62,6 +62,7 @@ when anything fails.
 |---|---|---|---|---|
 | `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 921 s | 1752 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
 | `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 312 s | | 133 passed, none skipped |
+| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | 564 s in all: tests 207 s, check 348 s | check 1902 CPU s | PASS, UNMET.md printed |
 
 Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). On this
 machine one ngspice process took 5.5 s to load the models and the cell library (three
