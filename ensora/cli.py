@@ -26,7 +26,8 @@ def cmd_characterize(args) -> int:
 
     out = Path(args.out)
     path = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
-                        not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures)
+                        not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
+                        args.full_models)
     print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
     return 0
 
@@ -95,6 +96,8 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--out", default="build")
     ch.add_argument("--no-cache", action="store_true", help="rerun every point")
     ch.add_argument("--quick", action="store_true", help="3x3 corners of each table only")
+    ch.add_argument("--full-models", action="store_true",
+                    help="load the kit's whole model library (default: trimmed to the cells' devices)")
     ch.add_argument("--procedures", nargs="+", metavar="NAME",
                     help="only these procedures (capacitance, delay, constraint, resistance; default all)")
     _run_options(ch)

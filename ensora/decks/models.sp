@@ -2,8 +2,9 @@
 * Ensora deck: {{title}}
 * ============================================================================
 *
-* ---- Models: the kit's combined library, section of the corner's process letters
-.lib "{{model_lib}}" {{section}}
+* ---- Models: the kit's combined library, section {{section}} (the corner's process letters),
+* ---- trimmed to the devices the cells use (ensora/kit/models.py) unless asked in full
+{{models}}
 .temp {{temperature}}
 .option {{options}}
 *

@@ -30,7 +30,8 @@ def corner_lines(which: str) -> list[str]:
     return [f"corner        {c.name}", f"library       {c.library}", f"process       {c.process}",
             f"voltage       {c.voltage:g} V", f"temperature   {c.temperature:g} C",
             f"operating_conditions {c.operating_conditions}", f"liberty       {c.liberty}",
-            f"models        .lib {kit.model_lib} {c.model_section}"]
+            f"models        .lib {kit.model_lib} {c.model_section} (trimmed to the cells' devices: "
+            "ensora/kit/models.py)"]
 
 
 def _report(ctx: Context, results: dict, stats: dict) -> str:
@@ -98,13 +99,14 @@ def select_procedures(names) -> dict:
 
 
 def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = False, refine: bool = True,
-                       axes: dict | None = None, procedures=None) -> tuple[Context, dict]:
+                       axes: dict | None = None, procedures=None, full_models: bool = False) -> tuple[Context, dict]:
     """Run the procedures of REGISTRY (those named in `procedures`, default all) on `cells`
     ({full name: Cell}); returns the context and results.json's dict (SI units: s, F, V, Ω).
     `axes` ({arc or table name: (axis 1, axis 2)}, s and F) replaces the kit's breakpoints;
-    `refine` inserts breakpoints (delay, constraint)."""
+    `refine` inserts breakpoints (delay, constraint); `full_models` loads the kit's whole
+    model library instead of the trimmed one."""
     registry = select_procedures(procedures)
-    ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}))
+    ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}), full_models=full_models)
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
@@ -151,7 +153,8 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
 
 
 def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None, out: Path, jobs: int | None,
-                 use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None) -> Path:
+                 use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
+                 full_models: bool = False) -> Path:
     """`ensora characterize`: returns the Liberty written into `out`."""
     select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
@@ -166,5 +169,6 @@ def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None
                                f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
     loaded = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
-    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures)
+    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures,
+                                      full_models=full_models)
     return write_models(out, ctx, results)

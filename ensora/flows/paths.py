@@ -269,7 +269,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     d.mkdir(parents=True, exist_ok=True)
     spef_path = atomic_write(d / f"{design.module}.spef", spef.write_spef(design, lib["directions"], rc))
     subckt = atomic_write(d / "cells.subckt", lib_subckt_text(ctx.cells))
-    models = templates.render("val_models.sp", model_lib=ctx.kit.model_lib, section=ctx.corner.model_section,
+    models = templates.render("val_models.sp", models=ctx.models_line(), section=ctx.corner.model_section,
                               temperature=ctx.corner.temperature, options=ctx.options)
     model_file = atomic_write(d / "models.sp", models)
     view = atomic_write(d / "spice_view.lib", spice_view(lib_path.read_text()))

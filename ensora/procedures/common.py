@@ -11,11 +11,13 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
-from ensora.spice import templates
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
 from ensora.kit.corners import Corner
+from ensora.kit.models import kit_devices, subckt_devices, trimmed_models
 from ensora.kit.paths import Kit
+from ensora.spice import templates
+from ensora.spice.cache import default_dir
 
 
 @dataclass
@@ -29,6 +31,20 @@ class Context:
     options: str = "method=gear reltol=1e-4"
     quick: bool = False  # a reduced grid, for tests and the check
     axes: dict = field(default_factory=dict)  # arc name -> (slews s, loads F) refined by delay.refine
+    full_models: bool = False  # load the kit's whole model library, not the trimmed one
+    _models: str = field(default="", repr=False)
+
+    def models_line(self) -> str:
+        """The deck line that loads the corner's models: `.include` of the trimmed library
+        (kit/models.py: the devices of every kit cell and of the cells under test), or the
+        kit's `.lib` line with full_models."""
+        if self.full_models:
+            return f'.lib "{self.kit.model_lib}" {self.corner.model_section}'
+        if not self._models:
+            devices = kit_devices(self.kit.spice_netlist) | subckt_devices(c.subckt for c in self.cells.values())
+            path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir())
+            self._models = f'.include "{path}"'
+        return self._models
 
 
 def preamble(ctx: Context, title: str, cells) -> str:
@@ -36,7 +52,7 @@ def preamble(ctx: Context, title: str, cells) -> str:
     return templates.render(
         "models.sp",
         title=title,
-        model_lib=ctx.kit.model_lib,
+        models=ctx.models_line(),
         section=ctx.corner.model_section,
         temperature=ctx.corner.temperature,
         options=ctx.options,

@@ -1,0 +1,66 @@
+"""The trimmed model library (ensora/kit/models.py): includes and nested sections inlined,
+only the devices asked for (and what they use) kept, every other line kept, cached by
+content; and a table point and a capacitance bisection give the same numbers with the
+kit's full library and with the trimmed one."""
+
+import pytest
+
+from ensora.errors import KitError
+from ensora.kit.models import kit_devices, trimmed_models
+from tests.conftest import CASES
+
+LIB = CASES / "models" / "lib.spice"
+
+
+def test_trim_keeps_the_devices_and_everything_else(tmp_path):
+    path = trimmed_models(LIB, "tt", ["dev_used"], tmp_path)
+    text = path.read_text()
+    assert ".subckt dev_used" in text and ".subckt dev_inner" in text, "the device and the subckt it uses"
+    assert "dev_unused" not in text, "a device no cell uses is left out"
+    for line in (".param corner=1", ".param global_k=3", ".model top_model nmos level=1"):
+        assert line in text, f"top-level line {line!r} kept"
+    assert ".param corner=2" not in text, "only the section asked for"
+    assert path.parent == tmp_path / "models", path
+
+
+def test_trim_is_cached_by_content(tmp_path):
+    first = trimmed_models(LIB, "tt", ["dev_used"], tmp_path)
+    assert trimmed_models(LIB, "tt", ["dev_used"], tmp_path) == first, "same inputs, same file"
+    assert trimmed_models(LIB, "tt", ["dev_used", "dev_unused"], tmp_path) != first, "other devices, other file"
+
+
+def test_unknown_device_or_section_is_an_error(tmp_path):
+    with pytest.raises(KitError, match="defines no subckt dev_missing"):
+        trimmed_models(LIB, "tt", ["dev_missing"], tmp_path)
+    with pytest.raises(KitError, match="no .lib section 'xx'"):
+        trimmed_models(LIB, "xx", ["dev_used"], tmp_path)
+
+
+def test_kit_devices(kit):
+    got = kit_devices(kit.spice_netlist)
+    assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"} <= got, got
+
+
+@pytest.mark.ngspice
+def test_full_and_trimmed_libraries_agree(kit, corner):
+    """A delay point of isobufsrc_4 and a capacitance bisection of its pin A: every
+    measurement equal to 1e-6 relative with the full and the trimmed library."""
+    from dataclasses import replace
+
+    from ensora.kit.cells import load_cell
+    from ensora.procedures import capacitance, delay
+    from ensora.procedures.common import Context
+    from ensora.spice.runner import Deck, Runner
+
+    cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
+    got = {}
+    for full in (False, True):
+        ctx = Context(kit, corner, {cell.name: cell}, full_models=full)
+        arc = [a for a in delay.arcs(cell) if a.related == "A"][0]
+        decks = [Deck("point", delay.circuit(ctx, arc), (delay.point(arc, cell, arc.slews[2], arc.loads[3], "p"),))]
+        decks += [d for d in capacitance.cell_decks(ctx) if d.name.endswith("A rise capacitance")]
+        assert (".lib" if full else ".include") in decks[0].circuit, "the library asked for is the one loaded"
+        got[full] = Runner(kit, use_cache=False, progress=False).run([replace(d, name=d.name) for d in decks])
+    for key, values in got[True].items():
+        for m, v in values.items():
+            assert got[False][key][m] == pytest.approx(v, rel=1e-6, abs=1e-30), f"{key} {m}: trimmed vs full"
