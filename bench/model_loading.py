@@ -1,0 +1,39 @@
+"""Benchmark: the CPU one ngspice process spends loading the models and a cell before its
+first analysis, with the kit's whole combined library and with the trimmed one
+(ensora/kit/models.py). Prints the minimum of three load-only runs of each (CPU s of the
+child) for a delay deck of lpflow_isobufsrc_4 at the lowest corner.
+
+Run: python bench/model_loading.py
+"""
+
+from __future__ import annotations
+
+import tempfile
+from pathlib import Path
+
+from ensora.kit.cells import load_cell
+from ensora.kit.corners import select_corner
+from ensora.kit.paths import Kit
+from ensora.procedures import delay
+from ensora.procedures.common import Context
+from ensora.spice.runner import Runner, deck_text
+
+
+def main() -> None:
+    kit = Kit.from_env()
+    corner = select_corner(kit)
+    cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
+    runner = Runner(kit, jobs=1, use_cache=False, progress=False)
+    for full in (True, False):
+        ctx = Context(kit, corner, {cell.name: cell}, full_models=full)
+        circuit = delay.circuit(ctx, delay.arcs(cell)[0])
+        cpu = []
+        for _ in range(3):
+            with tempfile.TemporaryDirectory() as d:
+                cpu.append(runner.run_text("load only", deck_text(circuit, []), Path(d))[2])
+        print(f"{'whole library  ' if full else 'trimmed library'}  load-only process: {min(cpu):6.2f} CPU s "
+              f"(min of 3: {', '.join(f'{c:.2f}' for c in cpu)})")
+
+
+if __name__ == "__main__":
+    main()

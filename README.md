@@ -123,10 +123,14 @@ tests/                   pytest; tests/cases/ holds inputs written for the tests
 docs/references/         the reference documents, copied by `make refs`
 ```
 
-## Batching (model loading)
+## Batching and model loading
 
-Loading the models and cells costs about 3-5 s of CPU per ngspice process. A deck runs
-a batch of points in one process: the `.control` block `alter`s the input source and
+Every deck loads the corner's section of the kit's combined model library trimmed to the
+devices that the cells instantiate (`ensora/kit/models.py`: built by command from the
+kit's own files into the cache, every kept line the kit's; `--full-models` loads the
+whole library). A load-only ngspice process takes about 0.1 s with it against 4-5 s with
+the whole library (docs/bench.md); tests/test_models.py checks that both give the same
+numbers. A deck runs a batch of points in one process: the `.control` block `alter`s the input source and
 the load capacitor and reruns `tran`, with no `reset`. `bench/bench_batching.py`
 measures the loading share for a 7x7 table; see `docs/bench.md` for the figures.
 Each process is pinned to one thread (`set num_threads=1` in its `.spiceinit`).

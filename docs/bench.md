@@ -1,3 +1,17 @@
+# Model loading (bench/model_loading.py)
+
+`python bench/model_loading.py`: the CPU that one ngspice process spends before its first
+analysis (models and the cell of a delay deck of lpflow_isobufsrc_4, ss_n40C_1v28),
+minimum of three load-only runs each, measured on an 8-core machine with other jobs:
+
+```
+whole library      load-only process:   5.31 CPU s
+trimmed library    load-only process:   0.14 CPU s
+```
+
+Every deck loads the trimmed library (ensora/kit/models.py); `--full-models` the whole one.
+The figures below that name a load-only time of 2-4 s were measured with the whole library.
+
 # Batching benchmark (bench/bench_batching.py)
 
 `python bench/bench_batching.py` (`make bench`), measured on an 8-core machine with another
