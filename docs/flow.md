@@ -33,5 +33,7 @@ ensora::check_libraries
 Errors: 9201 a required key missing, 9202 a file unreadable, 9203 no library group,
 9204 a split or a corner mismatch.
 
-Not measured yet: the same in openroad with read_upf isolation on a two-domain design,
-and the ORFS recipe (the layout and flow issue).
+In openroad 26Q2 the file sources and `read_libraries` reads the three libraries the same
+way (its link_design then wants the technology LEF first: ORD-2010). Not measured yet:
+look-up and delays in openroad on a linked design, read_upf isolation on a two-domain
+design, and the ORFS recipe.
