@@ -77,10 +77,11 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
 | pins, pg pins, supplies | Liberty pin classes and the subckt's devices; every stimulus, threshold and supply from the pin's own related_power_pin and the corner's voltage_map; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit/cells.py` |
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
-| capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching; gate C per µm of the kit devices | same |
+| capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching | same |
+| the kit devices | gate C per µm by delay matching, R_n and R_p in Ω·µm from inverter chains (`--procedures` can leave them out) | `ensora/procedures/devices.py` |
 | NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `refine.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
 | latch constraints | setup/hold against the closing edge (10 % push-out, 10 % glitch) and min_pulse_width, by bisection in ngspice's control language | `ensora/procedures/constraint.py`, `ensora/decks/con_*.sp` |
-| effective R | FO4 vs FO3 chains of each cell and of kit-device inverters; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |
+| effective R | FO4 vs FO3 chains of each cell; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |
 
 Windows are not tuned constants: a delay point whose output has not settled inside its
 pulse is rerun with the pulse widened 4x (up to 4 times), a constraint bisection whose
