@@ -1,6 +1,6 @@
 """Shared fixtures: the real kit and the small kit in tests/cases/.
 
-Nothing is skipped: a test whose tool (ngspice, sta, yosys, magic) is missing fails with a
+Nothing is skipped: a test whose tool (ngspice, sta, yosys, magic, openroad) is missing fails with a
 message naming the tool, a missing kit fails naming PDK_ROOT, and a session in which any
 test was skipped ends with a non-zero status.
 """
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-TOOLS = ("ngspice", "sta", "yosys", "magic")
+TOOLS = ("ngspice", "sta", "yosys", "magic", "openroad")
 
 
 @pytest.fixture(scope="session")

@@ -33,7 +33,9 @@ ensora::check_libraries
 Errors: 9201 a required key missing, 9202 a file unreadable, 9203 no library group,
 9204 a split or a corner mismatch.
 
-In openroad 26Q2 the file sources and `read_libraries` reads the three libraries the same
-way (its link_design then wants the technology LEF first: ORD-2010). Not measured yet:
-look-up and delays in openroad on a linked design, read_upf isolation on a two-domain
-design, and the ORFS recipe.
+In openroad 26Q2 the same holds once the technology and cell LEFs are read (openroad's
+link_design wants them first: ORD-2010): the instance's Liberty cell is Ensora's and
+report_dcalc's delay is Ensora's table value (tests/cases/tcl/openroad/); openroad's
+report_dcalc prints the LEF library's name on its `Library:` line. Not measured yet:
+read_upf isolation on a two-domain design, its isolated paths in ngspice, and the ORFS
+recipe.
