@@ -82,7 +82,7 @@ def read(path: Path | None = None) -> list[Row]:
             raise EnsoraError(f"{path}:{n}: {len(cells)} cells, not {len(COLUMNS)} ({', '.join(COLUMNS)})")
         if not cells[0]:
             raise EnsoraError(f"{path}:{n}: a row without an id")
-        rows.append(Row(*[c.strip("`") if k in (0,) else c for k, c in enumerate(cells)], line=n))
+        rows.append(Row(cells[0].strip("`"), *cells[1:], line=n))
     return rows
 
 
