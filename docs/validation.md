@@ -32,7 +32,7 @@ point per table (the tests use 1); 0 (default) takes every centre and 8 random p
 | stages in their path | the same stage driven by the real waveform of the previous stage | reported, not bounded |
 | paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 % | 10 % (`PATH`) |
 | SDF | write_sdf, read_sdf back in the same OpenSTA run | no warning, every arc annotated |
-| shipped library | median \|error\| over every timing table point; over every pin capacitance | 25 % each (`SHIPPED_MEDIAN`, `SHIPPED_CAP_MEDIAN`; the capacitance median is listed in UNMET.md at 30.4 %, docs/capacitance.md) |
+| shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (25 %, `SHIPPED_MEDIAN`, `SHIPPED_CAP_MEDIAN`; the capacitance median is listed in UNMET.md at 30.4 %) |
 
 Wires (ensora/sta/spef.py, the one SPEF writer): per net, one branch per sink from the
 driver pin, 1 µm of li1 at each end and a met1 body (30 µm for the first sink, +20 µm per further sink, 40 µm to an
