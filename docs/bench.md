@@ -63,12 +63,15 @@ The library benchmark's figures above come from a run with fewer refinement poin
 `make lib` runs today (constraint refinement at grid-cell centres and the fold guard add
 most of the bisections). `make lib` itself from an empty cache
 (`ENSORA_CACHE=<empty dir> python -m ensora characterize --out build --jobs 6`, measured on
-an 8-core machine with another job beside it):
+an 8-core machine):
 
 ```
-9333 points (6032 run, 3301 shared between phases through the cache) in 688 ngspice
-processes, 22145 CPU s of ngspice, 77.6 min wall on 6 workers
+trimmed library: 9333 points (6032 run, 3301 shared between phases through the cache) in
+                 688 ngspice processes, 18927 CPU s of ngspice, 58.5 min wall on 6 workers
+whole library (--full-models): the same points and processes, 22145 CPU s, 77.6 min wall
+                 on 6 workers with another job beside it
 ```
 
-Most of it is the latch's constraint bisections and their refinement. A rerun with the
-cache filled runs no point and takes about 10 s.
+The two Liberty files are byte-identical. Most of the cost is the latch's constraint
+bisections and their refinement. A rerun with the cache filled runs no point and takes
+about 10 s.

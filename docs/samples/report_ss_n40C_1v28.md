@@ -2,7 +2,7 @@
 
 Corner ss_n40C_1v28: 1.28 V, -40 C, models section `ss`. Grid: full.
 
-ngspice: 0 processes, 0 points run, 9333 from cache, 0 CPU s, 0 s wall.
+ngspice: 688 processes, 6032 points run, 3301 from cache, 18927 CPU s, 3493 s wall.
 
 ## Input capacitance by delay matching (against the shipped values, reference only)
 
