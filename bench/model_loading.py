@@ -1,7 +1,8 @@
 """Benchmark: the CPU one ngspice process spends loading the models and a cell before its
 first analysis, with the kit's whole combined library and with the trimmed one
 (ensora/kit/models.py). Prints the minimum of three load-only runs of each (CPU s of the
-child) for a delay deck of lpflow_isobufsrc_4 at the lowest corner.
+child) for a delay deck of lpflow_isobufsrc_4 at the lowest corner. The trimmed figure is
+judged against bounds.MODEL_LOAD_CPU and UNMET.md (exit status 1 when it fails unlisted).
 
 Run: python bench/model_loading.py
 """
@@ -11,6 +12,7 @@ from __future__ import annotations
 import tempfile
 from pathlib import Path
 
+from ensora import bounds, unmet
 from ensora.kit.cells import load_cell
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
@@ -24,6 +26,7 @@ def main() -> None:
     corner = select_corner(kit)
     cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
     runner = Runner(kit, jobs=1, use_cache=False, progress=False)
+    load = {}
     for full in (True, False):
         ctx = Context(kit, corner, {cell.name: cell}, full_models=full)
         circuit = delay.circuit(ctx, delay.arcs(cell)[0])
@@ -31,8 +34,15 @@ def main() -> None:
         for _ in range(3):
             with tempfile.TemporaryDirectory() as d:
                 cpu.append(runner.run_text("load only", deck_text(circuit, []), Path(d))[2])
+        load[full] = min(cpu)
         print(f"{'whole library  ' if full else 'trimmed library'}  load-only process: {min(cpu):6.2f} CPU s "
               f"(min of 3: {', '.join(f'{c:.2f}' for c in cpu)})")
+    verdict = unmet.judge([unmet.Figure("bench.models.load_cpu", load[False] <= bounds.MODEL_LOAD_CPU,
+                                        f"load-only process with the trimmed library {load[False]:.2f} CPU s "
+                                        f"(bound {bounds.MODEL_LOAD_CPU:g} s)")], unmet.read())
+    for line in verdict.lines:
+        print(line)
+    raise SystemExit(1 if verdict.failed else 0)
 
 
 if __name__ == "__main__":

@@ -67,3 +67,6 @@ RESISTANCE_RATIO = (0.8, 1.5)
 #: per point, measured side by side.
 SPEED_RATIO = 1.5
 NAIVE_SPEEDUP = 5.0
+#: s of CPU that one ngspice process may spend loading the models and a cell before its
+#: first analysis (bench/model_loading.py, the trimmed library).
+MODEL_LOAD_CPU = 0.5
