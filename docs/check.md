@@ -60,14 +60,12 @@ when anything fails.
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|
-| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 921 s | 1752 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
-| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 312 s | | 133 passed, none skipped |
-| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | 564 s in all: tests 207 s, check 348 s | check 1902 CPU s | PASS, UNMET.md printed |
+| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 509 s | 928 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
+| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 155 s | | 145 passed, none skipped |
 
-Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). On this
-machine one ngspice process took 5.5 s to load the models and the cell library (three
-runs of a load-only deck), which is most of the difference from the library benchmark's
-2.3 s figure in docs/bench.md.
+Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). With the
+kit's whole model library (`--full-models`, 5.5 s per process to load) the same check took
+921 s and 1752 CPU s, the tests 312 s.
 
 The planted-fault lines and the verdict of the 2-core run, verbatim:
 
@@ -76,7 +74,7 @@ fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 
 fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0003753 ns, 4.413 fF, 0.0002773 ns vs 0.2801 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
 fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A rise_capacitance 1.4746 fF (Liberty) vs 1.8994 fF measured with X13 at 2 L, tolerance 5 %)
-ensora check: PASS in 921 s on 2 cores (1752 CPU s of ngspice); report /tmp/check2/report.md
+ensora check: PASS in 509 s on 2 cores (928 CPU s of ngspice); report /tmp/check2/report.md
   unmet (listed): median vs shipped pin capacitance: median 30.4 % over 10 (bound 25 %)
 ```
 
