@@ -62,7 +62,7 @@ when anything fails.
 |---|---|---|---|---|
 | `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 509 s | 928 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
 | `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 155 s | | 145 passed, none skipped |
-| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | 337 s in all: tests 148 s | | PASS, UNMET.md printed |
+| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | 337 s in all: tests 148 s, check 175 s | check 896 CPU s | PASS, UNMET.md printed |
 
 Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). With the
 kit's whole model library (`--full-models`, 5.5 s per process to load) the same check took
