@@ -42,26 +42,23 @@ analysis figure is scaled from 6 sampled points and over-weights the slow corner
 # Library benchmark (bench/bench_library.py)
 
 The six cells at ss_n40C_1v28, no cache, 8 workers, full grid with breakpoint refinement
-(6015 points: tables, held-out checks, refined rows, constraint and capacitance
-bisections, resistance chains). Batches are sized by cost (a bisection weighs its
-transients) and run costliest first. `python bench/bench_library.py`, measured on an 8-core
-machine:
+(9333 points: tables, held-out checks, refined rows, constraint and capacitance
+bisections, resistance chains), the trimmed model library. `python bench/bench_library.py`,
+measured on an 8-core machine:
 
 ```
-wall 340.2 s, ngspice CPU 1784.5 s in 188 processes, load-only 2.27 CPU s,
-analysis 1357.6 s, wall x cores / analysis 2.00, naive speed-up 6.0x
+wall 3611.0 s, ngspice CPU 23827.9 s in 843 processes, load-only 0.15 CPU s,
+analysis 23702.9 s, wall x cores / analysis 1.22 (target <= 1.5)
+naive: 8 sampled delay points, 0.41 CPU s per point, scaled to 9333 points: 483 s wall
+speed-up over one process per point 0.1x (target >= 5)
 ```
 
-The naive figure times 8 random points, one ngspice process each, scaled to the same
-6015 points over the same 8 cores. The targets are `bounds.SPEED_RATIO` (wall x cores /
-analysis at most 1.5) and `bounds.NAIVE_SPEEDUP` (at least 5x), judged against UNMET.md:
-the speed ratio, 2.0, is listed there (`bench.library.speed_ratio`). About a quarter of
-the CPU is model loading (188 processes x 2.3 s), and the phases (first pool run, three
-refinement rounds, resistance) each wait for their slowest batch.
+The targets are `bounds.SPEED_RATIO` and `bounds.NAIVE_SPEEDUP`, judged against UNMET.md.
+The ratio holds. The naive figure is listed in UNMET.md: it scales 8 delay points to every
+point of the library, most of whose CPU is bisections, so it is not like for like, and
+with the trimmed library a process per point no longer pays 5 s of loading.
 
-The library benchmark's figures above come from a run with fewer refinement points than
-`make lib` runs today (constraint refinement at grid-cell centres and the fold guard add
-most of the bisections). `make lib` itself from an empty cache
+`make lib` itself from an empty cache
 (`ENSORA_CACHE=<empty dir> python -m ensora characterize --out build --jobs 6`, measured on
 an 8-core machine):
 
