@@ -23,12 +23,22 @@ def cmd_corner(args) -> int:
 
 def cmd_characterize(args) -> int:
     from ensora.flows.characterize import characterize
+    from ensora.kit.extract import Settings
 
     out = Path(args.out)
     path = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
                         not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
-                        args.full_models)
+                        args.full_models, args.view, Settings(resistance=args.resistance == "on"))
     print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
+    return 0
+
+
+def cmd_extract(args) -> int:
+    from ensora.flows.extract import extract
+    from ensora.kit.extract import Settings
+
+    for line in extract(args.cells, Path(args.out), Settings(resistance=args.resistance == "on"), args.verbose):
+        print(line)
     return 0
 
 
@@ -37,7 +47,8 @@ def cmd_validate(args) -> int:
 
     status, lines = validate(Path(args.lib), Path(args.out), args.corner, args.jobs, args.sample,
                              Path(args.designs) if args.designs else None, args.verbose, args.quiet,
-                             Path(args.unmet) if args.unmet else None)
+                             Path(args.unmet) if args.unmet else None, args.view,
+                             Path(args.netlist) if args.netlist else None)
     print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
@@ -76,6 +87,11 @@ def _run_options(p: argparse.ArgumentParser) -> None:
     p.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
 
 
+def _resistance_option(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--resistance", choices=("on", "off"), default="on",
+                   help="extracted view: Magic's wiring resistance (default on; docs/extraction.md measures it)")
+
+
 def _unmet_option(p: argparse.ArgumentParser) -> None:
     p.add_argument("--unmet", help="the list of figures not yet met (default: UNMET.md of the repository)")
 
@@ -92,7 +108,11 @@ def build_parser() -> argparse.ArgumentParser:
     ch = sub.add_parser("characterize", help="characterize cells into a Liberty, results.json, report.md")
     ch.add_argument("--cells", nargs="+", metavar="NAME", help="cells, with or without sky130_fd_sc_hd__")
     ch.add_argument("--corner", default="lowest")
-    ch.add_argument("--netlist", help="SPICE file whose subckts replace the kit's")
+    ch.add_argument("--view", choices=("extracted", "schematic"), default="extracted",
+                    help="netlists: extracted from the layout by Magic, checked by Netgen (default), "
+                         "or the kit's schematic")
+    _resistance_option(ch)
+    ch.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")
     ch.add_argument("--out", default="build")
     ch.add_argument("--no-cache", action="store_true", help="rerun every point")
     ch.add_argument("--quick", action="store_true", help="3x3 corners of each table only")
@@ -103,11 +123,21 @@ def build_parser() -> argparse.ArgumentParser:
     _run_options(ch)
     ch.set_defaults(func=cmd_characterize)
 
+    ex = sub.add_parser("extract", help="extract cells from the kit's layout with Magic, checked by Netgen")
+    ex.add_argument("--cells", nargs="+", metavar="NAME", help="cells (default: the six of the first release)")
+    ex.add_argument("--out", default="build/extracted", help="folder for <cell>.spice (schematic's ports)")
+    _resistance_option(ex)
+    ex.add_argument("-v", "--verbose", action="store_true", help="print every external command exactly as run")
+    ex.set_defaults(func=cmd_extract)
+
     va = sub.add_parser("validate", help="check a Liberty against ngspice (held-out points, STA paths)")
     va.add_argument("--lib", required=True, help="the Liberty to check")
     va.add_argument("--corner", default="lowest")
     va.add_argument("--out", required=True, help="folder for report.md, PNGs, decks")
     va.add_argument("--sample", type=int, default=0, help="held-out points per table (0: every centre)")
+    va.add_argument("--view", choices=("extracted", "schematic"),
+                    help="netlists of the direct runs (default: the view the Liberty's header names)")
+    va.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")
     va.add_argument("--designs", help="folder of Verilog designs with .sdc (default ensora/data/paths)")
     _unmet_option(va)
     _run_options(va)

@@ -44,8 +44,21 @@ def test_missing_ngspice(kit, tmp_path):
 
     env = dict(os.environ, PATH=str(tmp_path))
     p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2",
-                        "--out", str(tmp_path / "o")], capture_output=True, text=True, env=env, timeout=120)
+                        "--view", "schematic", "--out", str(tmp_path / "o")],
+                       capture_output=True, text=True, env=env, timeout=120)
     assert p.returncode == 2 and "ngspice is not on PATH" in p.stderr, p.stderr
+    assert not (tmp_path / "o").exists(), "nothing written on failure"
+
+
+def test_missing_magic_on_the_extracted_view(kit, tmp_path):
+    """The default view needs Magic: its absence is named before any simulation, nothing written."""
+    import os
+
+    env = dict(os.environ, PATH=str(tmp_path), ENSORA_CACHE=str(tmp_path / "cache"))
+    p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkinvkapwr_2",
+                        "--out", str(tmp_path / "o")], capture_output=True, text=True, env=env, timeout=120)
+    assert p.returncode == 2 and "magic is not on PATH" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr, p.stderr
     assert not (tmp_path / "o").exists(), "nothing written on failure"
 
 

@@ -2,7 +2,7 @@
 stage driven by the ramp report_dcalc assumes agrees with it within its bound, and a Liberty with one
 table scaled by 1.2 fails validation, naming that table.
 
-The library under test is lpflow_clkinvkapwr_2's capacitance and refined delay tables and the design is ensora/data/paths/inv/inv2.v.
+The library under test is lpflow_clkinvkapwr_2's (extracted view) capacitance and refined delay tables and the design is ensora/data/paths/inv/inv2.v.
 """
 
 import json
@@ -26,15 +26,17 @@ def inv_lib(kit, corner, tmp_path_factory):
     that inv2 uses (slews 0.0282-0.63 ns, loads 1.4-31 fF: report_dcalc's points lie at
     0.08-0.49 ns and 4-20 fF), written as `ensora characterize` writes them."""
     from ensora.flows.characterize import characterize_cells, write_models
-    from ensora.kit.cells import load_cell
+    from ensora.kit.views import load_cells
     from ensora.procedures import delay
     from ensora.spice.runner import Runner
 
-    cell = load_cell(kit, corner, INV)
+    cells, view = load_cells(kit, corner, [INV], "extracted")
+    cell = cells[INV]
     axes = {a.name: (a.slews[1:5], a.loads[1:5]) for a in delay.arcs(cell)}
     runner = Runner(kit, progress=False)
     ctx, results = characterize_cells(kit, corner, {cell.name: cell}, runner, axes=axes,
                                       procedures=("capacitance", "delay"))
+    results["view"] = view
     return write_models(tmp_path_factory.mktemp("invlib"), ctx, results)
 
 
@@ -65,7 +67,7 @@ def _scale_table(text: str, cell: str, table: str, factor: float) -> str:
 def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
     """validate_paths.tcl: SPEF read, 4 paths, a report_dcalc per stage, SDF read back, no warning."""
     from ensora.sta import spef
-    from ensora.kit.cells import load_cell
+    from ensora.kit.views import load_cells
     from ensora.sta.run import run_script
     from ensora.flows.paths import lib_subckt_text, parse_report
     from ensora.liberty.read import read_liberty
@@ -74,7 +76,7 @@ def test_tcl_script_runs_on_small_design(kit, corner, inv_lib, tmp_path):
     design = spef.read_verilog(DESIGNS / "inv2.v")
     sp = tmp_path / "inv2.spef"
     sp.write_text(spef.write_spef(design, lib["directions"], spef.read_layer_rc(spef.set_rc_file())))
-    (tmp_path / "cells.subckt").write_text(lib_subckt_text({INV: load_cell(kit, corner, INV)}))
+    (tmp_path / "cells.subckt").write_text(lib_subckt_text(load_cells(kit, corner, [INV])[0]))
     log = run_script("validate_paths.tcl", {
         "ENSORA_MODE": "report", "ENSORA_LIB": str(inv_lib), "ENSORA_VERILOG": str(DESIGNS / "inv2.v"),
         "ENSORA_TOP": "inv2", "ENSORA_SDC": str(DESIGNS / "inv2.sdc"), "ENSORA_SPEF": str(sp),

@@ -10,12 +10,13 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from ensora.errors import EnsoraError, NetlistError
+from ensora.errors import EnsoraError
 from ensora.files import atomic_write, write_json
-from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
+from ensora.kit.cells import DEFAULT_CELLS
 from ensora.kit.corners import select_corner
-from ensora.kit.netlist import read_subckts
+from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
+from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
 from ensora.liberty.write import write_library
 from ensora.procedures import REGISTRY, constraint
 from ensora.procedures.common import Context
@@ -38,7 +39,14 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     lines = [f"# Ensora characterization at {ctx.corner.name}", "",
              f"Corner {ctx.corner.name}: {ctx.corner.voltage:g} V, {ctx.corner.temperature:g} C, "
              f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
-             "", f"ngspice: {stats['processes']} processes, {stats['points_run']} points run, "
+             ""]
+    view = results.get("view")
+    if view:
+        lines += ["## Netlist view", ""] + [f"- {s}" for s in describe(view)]
+        lines += [f"- {cell}: {c['source']}" + (f", {c['devices']} devices, {c['capacitors']} capacitors, "
+                                               f"{c['resistors']} resistors; LVS: {c['lvs']}" if c['source'] == "magic" else "")
+                  for cell, c in view["cells"].items()] + [""]
+    lines += [f"ngspice: {stats['processes']} processes, {stats['points_run']} points run, "
              f"{stats['points_cached']} from cache, {stats['cpu_s']:.0f} CPU s, {stats['wall_s']:.0f} s wall.",
              ""]
     retries = results.get("retries", [])
@@ -143,9 +151,9 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
 def write_models(out: Path, ctx: Context, results: dict) -> Path:
     """results.json, report.md and the Liberty into `out` (each by temp + rename; the
     Liberty last, so a library on disk always has its results beside it). Returns the Liberty."""
-    comment = ""
+    comment = "\n".join(describe(results["view"])) + "\n" if results.get("view") else ""
     if any(c.get("constraints") for c in results["cells"].values()):
-        comment = "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
+        comment += "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
     lib = write_library(ctx.corner, list(ctx.cells.values()), results["cells"], ctx.kit.lef, comment=comment)
     write_json(out / "results.json", results)
     atomic_write(out / "report.md", _report(ctx, results, results["ngspice"]))
@@ -154,21 +162,17 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
 
 def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None, out: Path, jobs: int | None,
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
-                 full_models: bool = False) -> Path:
-    """`ensora characterize`: returns the Liberty written into `out`."""
+                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings()) -> Path:
+    """`ensora characterize`: returns the Liberty written into `out`. `view` is extracted
+    (Magic, checked by Netgen) or schematic (the kit's netlist); `netlist` overrides either
+    for the cells it defines."""
     select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
     corner = select_corner(kit, corner_name)
-    if netlist is not None and not netlist.is_file():
-        raise EnsoraError(f"netlist {netlist} does not exist")
     names = cells or list(DEFAULT_CELLS)
-    if netlist is not None:
-        defined = set(read_subckts(netlist))
-        if not defined & {canonical_name(n) for n in names}:
-            raise NetlistError(f"netlist {netlist} defines none of the cells asked for "
-                               f"({', '.join(names)}); it has: {', '.join(sorted(defined)) or 'no subckt'}")
-    loaded = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in names}
+    loaded, record = load_cells(kit, corner, names, view, netlist, settings, verbose)
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
     ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures,
                                       full_models=full_models)
+    results["view"] = record
     return write_models(out, ctx, results)

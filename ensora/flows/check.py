@@ -49,6 +49,7 @@ from ensora.files import atomic_write, write_json
 from ensora.flows.characterize import characterize_cells, write_models
 from ensora.flows.paths import run_designs
 from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.views import DEFAULT_VIEW, load_cells
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
@@ -293,7 +294,8 @@ def plant_length(subckt_text: str, pin: str) -> tuple[str, str]:
     lines = subckt_text.splitlines()
     for k, line in enumerate(lines):
         tok = line.split()
-        if tok and tok[0][0] in "xX" and len(tok) > 5 and tok[2] == pin:
+        # extracted netlists name the gate node of a split net `PIN.tN` (extresist)
+        if tok and tok[0][0] in "xX" and len(tok) > 5 and tok[2].split(".")[0] == pin:
             m = re.search(r"\bl=([0-9.eE+-]+)(u?)", line)
             if not m:
                 continue
@@ -321,7 +323,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     sample = read_sample(sample_path)
     kit = Kit.from_env()
     corner = select_corner(kit, "lowest")
-    cells = {canonical_name(n): load_cell(kit, corner, n) for n in sample.cells}
+    cells, view = load_cells(kit, corner, sample.cells, DEFAULT_VIEW, verbose=verbose)
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
     figures: list[unmet.Figure] = []
     L: list[str] = []
@@ -329,6 +331,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     # ---- 1. models afresh
     log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
     ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample))
+    results["view"] = view
     models = out / "models"
     lib_path = write_models(models, ctx, results)
     text = lib_path.read_text()

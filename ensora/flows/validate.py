@@ -33,7 +33,7 @@ import numpy as np
 from ensora import bounds, unmet
 from ensora.errors import LibertyError
 from ensora.files import atomic_write, write_json
-from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.views import describe, liberty_view, load_cells
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
@@ -111,8 +111,11 @@ def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
 
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
-             unmet_path: Path | None = None) -> tuple[int, list[str]]:
-    """Run all checks; write out/report.md, out/validate.json and the PNGs.
+             unmet_path: Path | None = None, view: str | None = None,
+             netlist: Path | None = None) -> tuple[int, list[str]]:
+    """Run all checks; write out/report.md, out/validate.json and the PNGs. The direct runs
+    use the netlist view that the Liberty names in its header comment (or `view`), with
+    `netlist` overriding the cells it defines.
 
     Returns (exit status: 0 when every bound holds or fails with its UNMET.md row, 1
     otherwise; the verdict's lines, worst news first)."""
@@ -126,8 +129,11 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise LibertyError(f"{lib_path}: no cell")
-    cells = {canonical_name(c): load_cell(kit, corner, c) for c in lib["cells"]}
+    named, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path)
+    view = view or named
+    cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
     ctx = Context(kit, corner, cells)
+    log(f"[ensora] validate: netlist view {view}")
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
     log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     runner.phase = "held-out delay points"
@@ -182,7 +188,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     L = [f"# Ensora validation of {lib_path.name} at {corner.name}", "",
          f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
          f"{corner.temperature:g} C). Sample: {'all held-out centres' if sample <= 0 else f'{sample} per table'}.",
-         "", "## Result", ""]
+         "", "Direct runs on: " + "; ".join(describe(view_record)) + ".", "", "## Result", ""]
     L += [("FAIL: bounds exceeded (or a listed figure now met); worst first:" if verdict.failed else
            "PASS: every bound holds" + (", but for the figures listed in UNMET.md:" if fails else "."))]
     L += [f"- {f}" for f in fails[:40]]

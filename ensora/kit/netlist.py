@@ -104,6 +104,7 @@ def read_subckts(path: Path) -> dict[str, Subckt]:
     out: dict[str, Subckt] = {}
     cur: list[str] | None = None
     head: list[str] = []
+    head_lines: list[str] = []
     start = 0
     for lineno, raw in enumerate(text.splitlines(), 1):
         low = raw.strip().lower()
@@ -111,11 +112,15 @@ def read_subckts(path: Path) -> dict[str, Subckt]:
             if cur is not None:
                 raise NetlistError(f"{path}:{lineno}: .subckt inside .subckt {head[1]}")
             head = raw.split()
+            head_lines = [raw]
             if len(head) < 2:
                 raise NetlistError(f"{path}:{lineno}: .subckt without a name")
             cur, start = [raw], lineno
         elif cur is not None:
             cur.append(raw)
+            if len(cur) == len(head_lines) + 1 and low.startswith("+"):  # ports continued
+                head_lines.append(raw)
+                head += raw.strip()[1:].split()
             if low.startswith(".ends"):
                 ports = [t for t in head[2:] if "=" not in t]
                 out[head[1]] = Subckt(head[1], tuple(ports), "\n".join(cur) + "\n", str(path), start)

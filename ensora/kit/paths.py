@@ -14,6 +14,11 @@ LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
 
+def cache_dir() -> Path:
+    """The folder of everything cached outside git: $ENSORA_CACHE, or ~/.cache/ensora."""
+    return Path(os.environ.get("ENSORA_CACHE", Path.home() / ".cache" / "ensora"))
+
+
 @dataclass(frozen=True)
 class Kit:
     """Paths of one installed kit (sky130A under PDK_ROOT)."""

@@ -73,8 +73,8 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     sizes = lef_sizes(lef)
     w = _W()
     w.open(f"library ({_q('ensora_' + corner.name)})")
-    w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs of the")
-    w(f"   kit's transistor netlists at {corner.name} (models: section {corner.model_section}).")
+    w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs at")
+    w(f"   {corner.name} (models: section {corner.model_section}) of the netlists named below.")
     if comment:
         for line in comment.splitlines():
             w("   " + line)

@@ -622,9 +622,9 @@ def report(ctx: Context, results: dict) -> list[str]:
                          f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
     if errors:
         lines += ["", f"Median |error| against the shipped values: {100 * _median(errors):.1f} % over "
-                  f"{len(errors)} pins. Measured reason for the pre-layout netlists coming out low: the kit's "
-                  "transistor netlists carry no wiring capacitance; the same procedure on Magic-extracted "
-                  "netlists and the figures are in docs/capacitance.md (`python bench/extracted_capacitance.py`)."]
+                  f"{len(errors)} pins (on the netlist view named above). The kit's schematic netlists carry no "
+                  "wiring capacitance and come out about 30 % low; docs/extraction.md compares the views "
+                  "(`python bench/extraction_factors.py`)."]
     if not pins:
         return lines
     ss0 = pins[0][2]["small_signal"]

@@ -322,9 +322,9 @@ def report(ctx: Context, results: dict) -> list[str]:
             lines.append("| " + " | ".join(row) + " |")
     if every:
         lines += ["", f"Median absolute error over all timing points: "
-                      f"{100 * statistics.median(abs(e) for e in every):.1f} %. The kit's transistor netlists "
-                      "carry no wiring capacitance and no diffusion areas; docs/timing.md compares them with "
-                      "Magic-extracted netlists."]
+                      f"{100 * statistics.median(abs(e) for e in every):.1f} % (on the netlist view named above). "
+                      "docs/extraction.md measures what the difference is made of, one factor at a time "
+                      "(`python bench/extraction_factors.py`)."]
     held = [(cell.short, a) for cell in ctx.cells.values()
             for a in results["cells"].get(cell.name, {}).get("arcs", []) if "heldout" in a]
     if held:

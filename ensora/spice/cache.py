@@ -17,12 +17,14 @@ import threading
 from functools import lru_cache
 from pathlib import Path
 
+from ensora.kit.paths import cache_dir
+
 _LOAD = re.compile(r'^\s*\.(lib|include|inc)\s+"?([^"\s]+)"?(?:\s+(\S+))?', re.I | re.M)
 
 
 def default_dir() -> Path:
-    """$ENSORA_CACHE, or ~/.cache/ensora."""
-    return Path(os.environ.get("ENSORA_CACHE", Path.home() / ".cache" / "ensora"))
+    """$ENSORA_CACHE, or ~/.cache/ensora (ensora/kit/paths.py: the kit's extractions live there too)."""
+    return cache_dir()
 
 
 def _section(text: str, name: str) -> str:

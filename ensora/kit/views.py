@@ -1,0 +1,93 @@
+"""Netlist views of the cells under test: `extracted` (Magic from the kit's layout, checked
+by Netgen against the schematic: ensora/kit/extract.py) or `schematic` (the kit's
+transistor netlist). A `--netlist FILE` overrides either view for the cells it defines.
+
+The view is recorded beside every result (results.json "view", the Liberty's header
+comment, report.md) by :func:`describe`, and read back from a Liberty by :func:`liberty_view`
+so that validation runs the view that the library was characterized on.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ensora.errors import EnsoraError, NetlistError
+from ensora.kit.cells import Cell, canonical_name, load_cell
+from ensora.kit.corners import Corner
+from ensora.kit.extract import Settings, extract_cells
+from ensora.kit.netlist import read_subckts
+from ensora.kit.paths import Kit
+
+VIEWS = ("extracted", "schematic")
+DEFAULT_VIEW = "extracted"
+#: The Liberty comment line that names the view (written by describe(), read by liberty_view()).
+COMMENT_TAG = "Netlist view:"
+
+
+def load_cells(kit: Kit, corner: Corner, names, view: str = DEFAULT_VIEW, netlist: Path | None = None,
+               settings: Settings = Settings(), verbose: bool = False) -> tuple[dict[str, Cell], dict]:
+    """The cells `names` on `view`, each overridden by `netlist` where that file defines it.
+    Returns ({full name: Cell}, the view's record for results.json)."""
+    if view not in VIEWS:
+        raise EnsoraError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
+    full = [canonical_name(n) for n in names]
+    overridden: set[str] = set()
+    if netlist is not None:
+        if not Path(netlist).is_file():
+            raise EnsoraError(f"netlist {netlist} does not exist")
+        overridden = set(read_subckts(netlist)) & set(full)
+        if not overridden:
+            raise NetlistError(f"netlist {netlist} defines none of the cells asked for "
+                               f"({', '.join(names)}); it has: {', '.join(sorted(read_subckts(netlist))) or 'no subckt'}")
+    for given, n in zip(names, full):  # an unknown cell is named (with near names) before any extraction
+        if n not in overridden:
+            load_cell(kit, corner, given)
+    record = {"name": view, "cells": {}}
+    extracted = {}
+    if view == "extracted":
+        # every cell is extracted, its LVS checked and any waiver recorded, before anything runs
+        extracted = extract_cells(kit, [n for n in full if n not in overridden], settings, verbose)
+        record["settings"] = settings.describe()
+        record["magic"] = next(iter(extracted.values())).magic if extracted else ""
+    cells = {}
+    for n in full:
+        if n in overridden:
+            cells[n] = load_cell(kit, corner, n, netlist)
+            record["cells"][n] = {"netlist": str(netlist), "source": "--netlist"}
+        elif n in extracted:
+            e = extracted[n]
+            cells[n] = load_cell(kit, corner, n, e.spice)
+            record["cells"][n] = {"netlist": str(e.spice), "source": "magic", "lvs": e.lvs, "waiver": e.waiver,
+                                  "devices": e.devices, "capacitors": e.capacitors, "resistors": e.resistors}
+        else:
+            cells[n] = load_cell(kit, corner, n)
+            record["cells"][n] = {"netlist": str(kit.spice_netlist), "source": "kit schematic"}
+    return cells, record
+
+
+def describe(record: dict) -> list[str]:
+    """Lines for the Liberty comment and report.md: the view, the extraction settings, every
+    LVS waiver and every --netlist override."""
+    lines = [f"{COMMENT_TAG} {record['name']}"]
+    if record.get("settings"):
+        lines.append(f"Extraction: Magic {record.get('magic', '')}; {record['settings']}; LVS by Netgen "
+                     "against the kit's schematic netlist")
+    for cell, c in record["cells"].items():
+        if c.get("waiver"):
+            lines.append(f"LVS waiver {cell}: {c['waiver']}")
+        if c["source"] == "--netlist":
+            lines.append(f"{cell}: netlist {Path(c['netlist']).name} (--netlist)")
+    return lines
+
+
+def liberty_view(text: str, path: Path) -> tuple[str, Settings]:
+    """The view and extraction settings named in a Liberty's header comment (written by
+    describe()); an error naming the file when it names no view (a library written before
+    views, or not by Ensora)."""
+    head = text[:20000]
+    m = re.search(re.escape(COMMENT_TAG) + r"\s*(\w+)", head)
+    if not m or m.group(1) not in VIEWS:
+        raise EnsoraError(f"{path}: its header comment names no netlist view ({COMMENT_TAG} "
+                          f"{'|'.join(VIEWS)}); give --view")
+    return m.group(1), Settings(resistance=Settings(True).describe() in " ".join(head.split()))
