@@ -37,6 +37,23 @@ PATH = 0.10
 SHIPPED_MEDIAN = 0.25
 #: Median |error| of the pin capacitances against the shipped ones (same reference).
 SHIPPED_CAP_MEDIAN = 0.25
+#: The same two medians on the extracted view (the mission's bound for netlists that carry
+#: the layout's wiring and diffusion, as the shipped library's did).
+SHIPPED_MEDIAN_EXTRACTED = 0.10
+SHIPPED_CAP_MEDIAN_EXTRACTED = 0.10
+
+
+def shipped_bounds(view: str) -> tuple[float, float]:
+    """(timing, pin capacitance) median bounds against the shipped library on `view`.
+
+    >>> shipped_bounds("extracted")
+    (0.1, 0.1)
+    >>> shipped_bounds("schematic")
+    (0.25, 0.25)
+    """
+    if view == "extracted":
+        return SHIPPED_MEDIAN_EXTRACTED, SHIPPED_CAP_MEDIAN_EXTRACTED
+    return SHIPPED_MEDIAN, SHIPPED_CAP_MEDIAN
 #: timing_sense as a value: |swing / VDD - claimed sign| (claimed +1 or -1).
 SENSE = 0.10
 #: Liberty pin capacitance against delay matching on the netlist under test.

@@ -12,6 +12,8 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 TOOLS = ("ngspice", "sta", "yosys", "magic", "openroad")
+#: Programs a marker needs besides its own name (extraction is checked by Netgen).
+ALSO = {"magic": ("netgen",)}
 
 
 @pytest.fixture(scope="session")
@@ -43,9 +45,11 @@ def case_kit(tmp_path):
 
 
 def pytest_runtest_setup(item):
-    for tool in TOOLS:
-        if item.get_closest_marker(tool) and not shutil.which(tool):
-            pytest.fail(f"{tool} is not on PATH: this test needs it (it is never skipped)", pytrace=False)
+    for marker in TOOLS:
+        if item.get_closest_marker(marker):
+            for tool in (marker, *ALSO.get(marker, ())):
+                if not shutil.which(tool):
+                    pytest.fail(f"{tool} is not on PATH: this test needs it (it is never skipped)", pytrace=False)
 
 
 def pytest_sessionfinish(session, exitstatus):

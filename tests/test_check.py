@@ -88,3 +88,9 @@ def test_length_fault_doubles_one_gate_length():
     assert inst == "X0", inst
     assert "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=300000u" in out, out
     assert "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in out, out
+    # an extracted netlist: extresist names the gate node of the split net A `A.t1`
+    ext = (".subckt c A Y VGND VPWR\n"
+           "X0 Y.t0 A.t1 VGND.t0 VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15\n"
+           "R0 A A.t1 120.5\n.ends c\n")
+    out, inst = plant_length(ext, "A")
+    assert inst == "X0" and "w=0.65 l=0.3" in out, f"extracted gate A.t1 doubled: {out}"

@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 
-pytestmark = pytest.mark.ngspice
+pytestmark = [pytest.mark.ngspice, pytest.mark.magic]
 
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 DESIGNS = Path(__file__).resolve().parents[1] / "ensora" / "data" / "paths" / "inv"

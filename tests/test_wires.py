@@ -70,6 +70,7 @@ def wires_run(kit, tmp_path_factory):
 
 @pytest.mark.ngspice
 @pytest.mark.sta
+@pytest.mark.magic
 def test_elmore_against_ngspice(wires_run):
     from ensora.bounds import ELMORE as ELMORE_BOUND
 
@@ -82,6 +83,7 @@ def test_elmore_against_ngspice(wires_run):
 
 @pytest.mark.ngspice
 @pytest.mark.sta
+@pytest.mark.magic
 def test_opensta_arrivals_against_ngspice(wires_run):
     from ensora.bounds import WIRE_STA as STA_BOUND
 

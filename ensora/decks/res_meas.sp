@@ -9,3 +9,5 @@ meas tran rbeg_{{h}} when v({{out}})={{v10}} rise=1
 meas tran rend_{{h}} when v({{out}})={{v90}} rise=1
 meas tran fbeg_{{h}} when v({{out}})={{v90}} fall=1
 meas tran fend_{{h}} when v({{out}})={{v10}} fall=1
+meas tran irbeg_{{h}} when v({{inp}})={{v20}} rise=1
+meas tran ifbeg_{{h}} when v({{inp}})={{v80}} fall=1

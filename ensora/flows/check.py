@@ -20,8 +20,8 @@ ensora/data/check/sample.toml (every cell, every arc type, the KAPWR supply):
      each cell's and device's R at h = 5 (bounds.PLAYBACK), the devices' C_g per µm
      predicting the input capacitance of another inverter (bounds.CG);
    - whole paths: STA's arrival against ngspice on write_path_spice decks, worst <= bounds.PATH;
-   - the shipped library: median |error| over every timing table point <= bounds.SHIPPED_MEDIAN,
-     and over the pins' capacitances <= bounds.SHIPPED_CAP_MEDIAN.
+   - the shipped library: median |error| over every timing table point and over the pins'
+     capacitances, each within bounds.shipped_bounds of the view (10 % extracted, 25 % schematic).
 4. Planted faults, each in a copy of the fresh models or netlist, each caught as a value
    outside its tolerance: rise/fall swapped on an arc, time_unit off by 1000, a wrong
    timing_sense, one input transistor of lpflow_isobufsrc_4 at twice its length. One line
@@ -418,10 +418,10 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     add("check.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
                   f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
+    b_timing, b_cap = bounds.shipped_bounds(view["name"])
     for fid, name, errs, bound in (
-            ("check.shipped.timing_median", "median vs shipped timing tables", timing_ship, bounds.SHIPPED_MEDIAN),
-            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship,
-             bounds.SHIPPED_CAP_MEDIAN)):
+            ("check.shipped.timing_median", "median vs shipped timing tables", timing_ship, b_timing),
+            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship, b_cap)):
         fig = unmet.median_figure(fid, name, errs, bound)
         checks.append((name, len(errs), "all points of the sample", statistics.median(errs), bound, fig.ok))
         figures.append(fig)
@@ -511,7 +511,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     for name, n, desc, err, bound, ok in checks:
         L.append(f"| {name} | {n} | {desc} | {100 * err:+.2f} % | {100 * bound:g} % | {'yes' if ok else 'NO'} |")
     L += ["", "Median against shipped timing is over cell_rise/cell_fall/rise_transition/fall_transition "
-          "points, capacitance over every input pin (docs/timing.md, docs/capacitance.md).", "",
+          "points, capacitance over every input pin, on the extracted view (docs/extraction.md).", "",
           "## Planted faults", ""]
     L += [f"- `{line}`" for _, _, line in faults]
     L += ["", "The transistor-length fault, every row:", "",

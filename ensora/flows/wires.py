@@ -35,7 +35,8 @@ import numpy as np
 from ensora.elmore import Node, elmore, ladder, pi_model, pi_tree
 from ensora.errors import EnsoraError, KitError
 from ensora.files import atomic_write
-from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.cells import canonical_name
+from ensora.kit.views import liberty_view, load_cells
 from ensora.kit.paths import Kit
 from ensora.procedures.common import Context, dc_sources, ports, preamble
 from ensora.spice import templates
@@ -331,7 +332,8 @@ def rename(tree: dict[str, Node], old: str, new: str) -> dict[str, Node]:
 def run(kit: Kit, corner, results: dict, lib: Path, out: Path, runner: Runner, verbose: bool = False) -> dict:
     """All experiments; `results` is results.json of a characterization holding the
     driver's and the sink's pin capacitances, `lib` its Liberty (for OpenSTA)."""
-    cells = {canonical_name(n): load_cell(kit, corner, n) for n in (DRIVER, SINK)}
+    view, settings = liberty_view(Path(lib).read_text(errors="replace"), Path(lib))  # the library's own view
+    cells, _ = load_cells(kit, corner, (DRIVER, SINK), view, settings=settings, verbose=verbose)
     ctx = Context(kit, corner, cells)
     try:
         drv_charge = results["cells"][canonical_name(DRIVER)]["capacitance"]["A"]["charge"]

@@ -77,6 +77,10 @@ OFFLOAD_CELL = "inv_1"  # as in the capacitance procedure (its LOAD_CELL)
 TD = 0.1e-9
 TRAMP = 0.1e-9
 PW = 8e-9
+#: A chains point whose edges did not settle is rerun with its pulse WIDEN times wider, at
+#: most WIDEN_ATTEMPTS times (the extracted latch chain at h = 5 needed more than 8 ns).
+WIDEN = 2.0
+WIDEN_ATTEMPTS = 2
 #: Maximum time step (s). Measured on clkinvkapwr_2 (h = 2..5): 5 ps moved the 10-90 %
 #: times by at most 0.4 ps and dt = t(4) - t(3) by at most 0.05 ps (0.1 %) against 1 ps,
 #: at a third of the run time; 20 ps moved them by up to 5 ps.
@@ -145,7 +149,7 @@ def chain_text(stage: Stage, h: int, lumped: float | None = None) -> tuple[str, 
 
 def measures(h: int) -> tuple[str, ...]:
     return tuple(f"{m}_{h}" for m in ("tr", "tf", "tr2080", "tf2080", "sr", "sf",
-                                       "rbeg", "rend", "fbeg", "fend"))
+                                       "rbeg", "rend", "fbeg", "fend", "irbeg", "ifbeg"))
 
 
 def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str, float],
@@ -166,25 +170,66 @@ def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str
         "res_chains.sp", what=stage.what, supplies=dc_sources(supplies),
         sides=dc_sources(sides) or "* (none)", side_rule=side_rule,
         v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=pw, chains="\n".join(texts))
-    text = templates.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * pw, tmax=TMAX,
-                        measures="\n".join(meas))
-    return Deck(name, circuit, (Point(POINT, text, tuple(m for h in hs for m in measures(h))),))
+    return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs),))
 
 
-def chain_result(deck: str, r: dict, pw: float = PW, hs: tuple[int, ...] = HS) -> dict:
+def chains_point(vdd: float, pw: float, meas: str, hs: tuple[int, ...], window: float = 1.0) -> Point:
+    """The chains deck's one point with the input pulse `pw` x `window` wide (s); `info`
+    keeps what a retry needs to widen it (:func:`runner_hooks`)."""
+    width = pw * window
+    text = templates.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * width, tmax=TMAX,
+                            v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=width, measures=meas)
+    return Point(POINT, text, tuple(m for h in hs for m in measures(h)),
+                 info=(("chains", (vdd, pw, meas, hs)), ("window", window)))
+
+
+def settled(deck: Deck, p: Point, r: dict) -> str | None:
+    """The Runner's check of a chains point: None when every chain's output edges ended
+    before its input's next edge began, else why not."""
+    info = dict(p.info)
+    if "chains" not in info:
+        return None
+    try:
+        chain_result(deck.name, r, info["chains"][3])
+    except MeasurementError as exc:
+        return str(exc)
+    return None
+
+
+def widener(deck: Deck, p: Point, attempt: int, why: str) -> Point | None:
+    """A chains point whose edges did not settle (or were not found inside the transient),
+    again with its pulse WIDEN times wider, at most WIDEN_ATTEMPTS times."""
+    info = dict(p.info)
+    if "chains" not in info or attempt > WIDEN_ATTEMPTS:
+        return None
+    vdd, pw, meas, hs = info["chains"]
+    window = info["window"] * WIDEN
+    new = chains_point(vdd, pw, meas, hs, window)
+    return Point(new.id, new.text, new.measures, new.cost,
+                 new.info + (("retry", f"input pulse widened to {pw * window:.3g} s"),))
+
+
+def runner_hooks(ctx: Context) -> dict:
+    """The Runner's check and retry for the chains decks of this procedure."""
+    return {"check": settled, "retry": widener}
+
+
+def chain_result(deck: str, r: dict, hs: tuple[int, ...] = HS) -> dict:
     """Per h: {"rise", "fall" (10-90 %), "rise_2080", "fall_2080", "input_rise", "input_fall"} in s.
 
-    Raises MeasurementError if an edge of the stage under test did not finish before the
-    next input edge (the pulse was too short to settle).
+    Raises MeasurementError if the stage under test's first output edge did not finish
+    before its input's second edge began (the pulse was too short to settle); the second
+    output edge not finishing inside the transient fails its measurement in ngspice.
     """
     out = {}
     for h in hs:
         starts = sorted((r[f"rbeg_{h}"], r[f"fbeg_{h}"]))
         ends = sorted((r[f"rend_{h}"], r[f"fend_{h}"]))
-        if not (TD < starts[0] and ends[0] < TD + pw < starts[1] and ends[1] < TD + 2 * pw):
+        second_in = max(r[f"irbeg_{h}"], r[f"ifbeg_{h}"])
+        if not (TD < starts[0] and ends[0] < second_in < starts[1]):
             raise MeasurementError(
-                f"deck {deck}: chain h={h}: output edges at {starts} .. {ends} s do not settle between the "
-                f"input edges at {TD:.3g} s and {TD + pw:.3g} s (pulse width {pw:.3g} s); raise PW")
+                f"deck {deck}: chain h={h}: output edges at {starts} .. {ends} s do not settle before the "
+                f"input's second edge at {second_in:.3g} s")
         out[h] = {"rise": r[f"tr_{h}"], "fall": r[f"tf_{h}"], "rise_2080": r[f"tr2080_{h}"],
                   "fall_2080": r[f"tf2080_{h}"], "input_rise": r[f"sr_{h}"], "input_fall": r[f"sf_{h}"]}
     return out
@@ -332,7 +377,7 @@ def subckt_result(label: str, results: dict, pw: float) -> dict:
          for e in capacitance.EDGES}
     # the inverter's input and output edges are opposite, but every load copy's input is the
     # stage under test's output: its output rising charges the load pins rising
-    t = chain_result(deck_name(label), results[(deck_name(label), POINT)], pw)
+    t = chain_result(deck_name(label), results[(deck_name(label), POINT)])
     return {"c": c, "t": t, "fit": extract(t, c)}
 
 

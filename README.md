@@ -1,10 +1,10 @@
 # Ensora
 
 A cell characterizer for library and timing engineers: it re-characterizes the
-sky130_fd_sc_hd lpflow isolation and keep-alive clock cells from the kit's own
-transistor netlists with ngspice, at the lowest-voltage corner that the kit's Liberty
-headers ship (read, not assumed: today ss_n40C_1v28, 1.28 V), and writes a Liberty
-file that OpenSTA and Yosys read.
+sky130_fd_sc_hd lpflow isolation and keep-alive clock cells with ngspice, on netlists that
+Magic extracts from the kit's layouts (checked by Netgen against the kit's schematic
+netlists), at the lowest-voltage corner that the kit's Liberty headers ship (read, not
+assumed: today ss_n40C_1v28, 1.28 V), and writes a Liberty file that OpenSTA and Yosys read.
 
 ## The two commands
 
@@ -22,7 +22,7 @@ cost); CI does not run it: CI runs `make test` and `make check`. An interrupted
 `~/.cache/ensora`) by the hash of everything that decides them (ngspice's version, the
 content of every model file the deck loads, the .spiceinit, the deck text).
 
-Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, and the sky130A kit at
+Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, Netgen, and the sky130A kit at
 `$PDK_ROOT/$PDK` (`PDK` defaults to sky130A). Python packages: numpy, scipy,
 liberty-parser, matplotlib, pytest (installed by `make` from requirements.txt, from the
 registry).
@@ -41,14 +41,30 @@ while the list holds a row and names the rows. CI prints the list at its end.
 
 ```sh
 python -m ensora corner [--corner lowest|NAME]
-python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--netlist FILE]
+python -m ensora extract [--cells NAME ...] [--out build/extracted] [--resistance on|off] [-v]
+python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--view extracted|schematic]
+                              [--resistance on|off] [--netlist FILE]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
-                          [--designs DIR] [--unmet FILE]
+                          [--view extracted|schematic] [--netlist FILE] [--designs DIR] [--unmet FILE]
 python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE]
 python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json [--out build]
 python -m ensora release [--part major|minor|patch] [--dry-run]     # = make release
 ```
+
+`extract` writes each cell as Magic extracts it from the kit's layout
+(`libs.ref/sky130_fd_sc_hd/mag`, the kit's magicrc): device source/drain areas and
+perimeters, every ground and coupling capacitance, and (default on) the wiring resistance;
+Netgen checks it against the kit's schematic netlist with the kit's setup file (a mismatch
+is an error naming the cell and Netgen's summary, unless `ensora/data/lvs_waivers.toml`
+waives the cell with its reason), and the subckt takes the schematic's ports in the
+schematic's order. Extractions are cached in `$ENSORA_CACHE/extract/` by the hash of the
+layout, the rc file, Magic's version, the script and the settings. `characterize` runs on
+this view by default (`--view schematic`: the kit's transistor netlists); the view, the
+extraction settings and every waiver stand in the Liberty's header comment, results.json
+(`view`) and report.md, and `validate` reads the view back from the Liberty's header.
+docs/extraction.md measures each factor of the extracted view's error against the shipped
+tables (`python bench/extraction_factors.py`).
 
 `wires` is the study of the second reference document (driver R and C, a 10 mm met5
 line as RLC and RC sections, pi models, Elmore on a line and a tree, the nets as SPEF
@@ -62,8 +78,8 @@ worst figures when a bound fails without its UNMET.md row (docs/validation.md).
 
 After `pip install -e .` the same is the `ensora` console script. Cell names are taken
 with or without the `sky130_fd_sc_hd__` prefix. `--netlist FILE` is a SPICE file whose
-subckts replace the kit's for the cells it defines (planted faults, extracted netlists).
-`-v` prints every external command (ngspice, sta, yosys) exactly as run; progress lines
+subckts replace the view's for the cells it defines (planted faults, hand-made netlists).
+`-v` prints every external command (ngspice, sta, yosys, magic, netgen) exactly as run; progress lines
 name the phase (tables and bisections, refinement round k of n, ...) and give points
 done/total, elapsed time and an estimate. Output files are written to a temporary name
 and renamed, so an earlier good library is never half-overwritten. Bad input (a missing
@@ -74,6 +90,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 
 | what | how | where |
 |---|---|---|
+| netlists | Magic extraction of the kit's layout (areas, perimeters, coupling C, wiring R), Netgen LVS against the kit's schematic, ports in the schematic's order; or the kit's schematic (`--view schematic`) | `ensora/kit/extract.py`, `views.py`, `ensora/tcl/magic_extract.tcl`, `netgen_lvs.tcl` |
 | corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
 | pins, pg pins, supplies | Liberty pin classes and the subckt's devices; every stimulus, threshold and supply from the pin's own related_power_pin and the corner's voltage_map; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit/cells.py` |
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
@@ -91,11 +108,12 @@ options of `ensora/spice/runner.py` (CONVERGENCE); every retry is recorded in
 results.json (`retries`) and report.md. None ever becomes a default value: what still
 fails is an error naming the deck, the point and the measurement.
 
-Against the shipped ss_n40C_1v28 library (a reference only) the kit's pre-layout
-netlists come out low, on pin capacitance beyond the 25 % bound (listed in UNMET.md).
-They carry no wiring capacitance and no diffusion areas; `docs/timing.md` and
-`docs/capacitance.md` have the figures against Magic-extracted netlists and the
-commands. `docs/samples/` holds a Liberty and report.md as `make lib` writes them.
+Against the shipped ss_n40C_1v28 library (a reference only): on the extracted view the
+pin capacitances agree (median 2.8 %, docs/extraction.md) and the timing tables miss the
+mission's 10 % median (listed in UNMET.md, with the measured breakdown of what the rest is
+made of); the kit's schematic netlists carry no wiring capacitance and come out about 30 %
+low on pin capacitance and 25 % on timing. `docs/samples/` holds a Liberty and report.md as
+`make lib` writes them.
 
 ## Layout
 
@@ -113,7 +131,7 @@ ensora/spice/            runner.py (the only caller of ngspice: pool, time limit
                          cache.py, templates.py (renders ensora/decks/*.sp), measure.py (numpy)
 ensora/liberty/          read.py (the one reader, in each file's own units), write.py,
                          format.py (number formatting, doctests), compare.py (shipped library)
-ensora/kit/              paths, corners, netlist, cells
+ensora/kit/              paths, corners, netlist, cells, models, extract (Magic, Netgen), views
 ensora/units.py          Liberty unit strings to SI; the 50 % and 20-80 % thresholds
 ensora/bounds.py         every accuracy bound, each with its reason
 ensora/unmet.py          reads UNMET.md and judges a run's figures against it
@@ -138,8 +156,8 @@ Each process is pinned to one thread (`set num_threads=1` in its `.spiceinit`).
 
 ## Tests
 
-`make test` runs pytest with doctests. Tests that need ngspice, sta, yosys or magic carry
-the markers `ngspice`, `sta`, `yosys`, `magic`; a missing tool fails the test with a
+`make test` runs pytest with doctests. Tests that need ngspice, sta, yosys or magic (with netgen)
+carry the markers `ngspice`, `sta`, `yosys`, `magic`; a missing tool fails the test with a
 message naming it, and a session in which any test was skipped fails (nothing is
 skipped: UNMET.md lists figures, not tests). docs/check.md gives the measured time of
 `make test` on 2 cores from an empty cache and the command that measures it.
@@ -150,7 +168,7 @@ skipped: UNMET.md lists figures, not tests). docs/check.md gives the measured ti
 make check    # = python -m ensora check --out build/check
 ```
 
-CI (`.ci/run`) runs it after `make test`. From nothing it characterizes the fixed sample of
+CI (`.ci/run`) runs it after `make test`. From nothing it extracts and characterizes (extracted view) the fixed sample of
 `ensora/data/check/sample.toml` (all six cells, every arc type, the KAPWR supply; delay
 tables on the middle 3x3 of the kit's breakpoints, refined; constraints on 2x2 axes),
 writes Liberty, results.json, SPEF and SDF into build/check, has OpenSTA read every one
@@ -158,8 +176,8 @@ with no warning and Yosys map `ensora/data/small.v`, plays back the models no to
 (R at h = 5, device C_g per µm), and compares values with their references: held-out
 points and constraint centres (worst 5 %), timing_sense as a voltage swing, pin
 capacitance (Liberty file against delay matching and against the charge method, 5 %),
-whole paths against ngspice (worst 10 %), the shipped tables (median 25 % on timing and on
-pin capacitance). It then plants four faults in copies (rise/fall swapped on an arc,
+whole paths against ngspice (worst 10 %), the shipped tables (median 10 % on timing and on
+pin capacitance, the mission's bound for the extracted view). It then plants four faults in copies (rise/fall swapped on an arc,
 time_unit 1ps, a flipped timing_sense, an lpflow_isobufsrc_4 input transistor at twice
 its length) and prints `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`
 for each. Every figure is judged against UNMET.md; the check exits 1 if one fails without

@@ -42,5 +42,5 @@ measurement, with ngspice's last lines; it never becomes a default value.
   (600 s + 30 s per transient; the slowest transient seen, a latch bisection step, takes
   about 5 s). Past it the process and its children are killed, every other running batch
   is stopped, and the run ends with an error naming the deck file.
-- sta and yosys (`ensora/tools.py`): 600 s per run, killed and named past it; magic in
-  `bench/extracted_capacitance.py`: 300 s per cell.
+- sta and yosys (`ensora/tools.py`): 600 s per run, killed and named past it; magic (`ensora/kit/extract.py`):
+  300 s per cell; netgen: 120 s per cell.
