@@ -37,22 +37,27 @@ PATH_TMAX = 2e-12  # s, maximum step of the path transients (write_path_spice wr
 
 def lib_subckt_text(cells: dict) -> str:
     """The cells' subckts for write_path_spice's -lib_subckt_file: `.ends NAME`, instance
-    parameters on a `+` line, and an empty stub per device subckt (KIT.md, OpenSTA 3.1.0)."""
+    parameters on a `+` line, devices after every other element, and an empty stub per
+    device subckt (KIT.md, OpenSTA 3.1.0)."""
     out, models = [], set()
     for cell in cells.values():
+        devices, ends = [], []
         for line in cell.subckt.text.splitlines():
             tok = line.split()
             if not tok:
                 continue
             if tok[0].lower() == ".ends":
-                out.append(f".ends {cell.subckt.name}")
+                ends.append(f".ends {cell.subckt.name}")
             elif tok[0][0] in "xX":
                 main = [t for t in tok if "=" not in t]
                 models.add(main[-1])
-                out += [" ".join(main), "+ " + " ".join(t for t in tok if "=" in t)]
+                devices += [" ".join(main), "+ " + " ".join(t for t in tok if "=" in t)]
             else:
                 out.append(line)
-        out.append("")
+        # Devices last: OpenSTA 3.1.0 reads the line after a device's continuation as part of
+        # it, so an extracted netlist's resistor or capacitor there becomes a "missing
+        # definition" (error 1605); after the last device comes .ends.
+        out += devices + ends + [""]
     for m in sorted(models):
         out += [f".subckt {m} d g s b", f".ends {m}", ""]
     return "\n".join(out)

@@ -113,6 +113,24 @@ def sensitize(function: str, inputs: list[str], related: str) -> tuple[dict[str,
 
 
 
+def densify(axis, max_ratio: float) -> tuple[float, ...]:
+    """`axis` (positive, increasing, s or F) with geometric points inserted so that no two
+    neighbours differ by more than `max_ratio`; the given points are kept exactly.
+
+    >>> [round(x * 1e9, 4) for x in densify([0.01e-9, 2.5e-9, 5e-9], 3.0)]
+    [0.01, 0.0251, 0.063, 0.1581, 0.3969, 0.9961, 2.5, 5.0]
+    >>> densify((1.0, 2.0), 3.0)
+    (1.0, 2.0)
+    """
+    import math
+
+    out = [axis[0]]
+    for a, b in zip(axis, axis[1:]):
+        n = max(1, math.ceil(math.log(b / a) / math.log(max_ratio) - 1e-9)) if a > 0 else 1
+        out += [a * (b / a) ** (k / n) for k in range(1, n)] + [b]
+    return tuple(out)
+
+
 def grid_axes(points) -> tuple[list[int], list[int]]:
     """The sorted first- and second-axis indices that (i, j) grid points use.
 

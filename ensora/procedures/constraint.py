@@ -24,7 +24,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ensora.kit.cells import Cell
-from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, with_axes
+from ensora.procedures.common import Context, dc_sources, densify, grid_axes, ports, preamble, with_axes
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_FRACTION
@@ -68,8 +68,18 @@ class Table:
         return f"{self.cell} {self.pin} {self.timing_type} {self.table}"
 
 
+#: Largest ratio between neighbouring breakpoints of a constraint table before refinement.
+#: The kit's constraint template steps 0.01 / 2.5 / 5 ns (250x), across which the tables
+#: curve: on the extracted latch, random points at related slews near 2 ns missed by -19.7 %
+#: (setup_falling) and -36.8 % (hold_falling) while the geometric centre of that interval
+#: (0.158 ns) held, so refinement inserted nothing there. The kit's delay tables step by
+#: 2.8x (0.01 -> 5 ns in six steps); the constraint axes are first filled to 3x.
+MAX_RATIO = 3.0
+
+
 def tables(cell: Cell) -> list[Table]:
-    """The constraint tables that the kit Liberty lists for `cell` (axes only, s)."""
+    """The constraint tables that the kit Liberty lists for `cell`, axes (s) from the kit's
+    breakpoints filled in geometrically to MAX_RATIO (:func:`densify`)."""
     latch = cell.lib.latch
     if latch is None:
         return []
@@ -82,7 +92,8 @@ def tables(cell: Cell) -> list[Table]:
             for name, g in t.tables.items():
                 if name in ("rise_constraint", "fall_constraint"):
                     found.append(Table(cell.name, pname, t.related_pin, out, latch.data_in, t.timing_type, name,
-                                       g.index_1, g.index_2))
+                                       densify(g.index_1, MAX_RATIO),
+                                       densify(g.index_2, MAX_RATIO) if g.index_2 else g.index_2))
     return found
 
 
