@@ -16,12 +16,15 @@ capacitance, and per table type. Variants:
                    length that Magic assigns to each terminal (area / width): exact at the
                    end of a diffusion strip, half the shared region inside one, so an
                    estimate from the strong side of the layout-dependent (stress) effect
+  binned           `extracted` with the kit's other model library, the original
+                   micro-binned SkyWater models (libs.tech/ngspice/sky130.lib.spice, same
+                   section), instead of the combined library's re-fitted continuous models
 
 The input waveform is not a variant: the shipped library's header names the ramp (the
 20-80 % time stretched linearly to the full swing), which is what every delay deck of
 ensora/decks/arc.sp already applies (tramp = slew / 0.6).
 
-Run: python bench/extraction_factors.py [--variants NAME ...] [--jobs N] [--out DIR]
+Run: python bench/extraction_factors.py [--variants NAME ...] [--corner NAME] [--jobs N] [--out DIR]
 (about 2 minutes per variant on 8 cores without cache; errors in %)
 """
 
@@ -48,8 +51,21 @@ from ensora.liberty.write import TABLES
 from ensora.spice.runner import Runner
 
 REPO = Path(__file__).resolve().parent.parent
-VARIANTS = ("schematic", "extracted-noR", "extracted", "extresist-caps", "no-supply-C", "lde")
+VARIANTS = ("schematic", "extracted-noR", "extracted", "extresist-caps", "no-supply-C", "lde", "binned")
 SUPPLIES = {"VGND", "VPWR", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN"}
+
+
+class BinnedKit(Kit):
+    """The kit with its original micro-binned model library (libs.tech/ngspice) in place of
+    the combined one; every other path the kit's."""
+
+    @property
+    def model_lib(self) -> Path:
+        return self.root / "libs.tech" / "ngspice" / "sky130.lib.spice"
+
+    @property
+    def spinit(self) -> Path:
+        return self.root / "libs.tech" / "ngspice" / "spinit"
 
 
 def base_net(node: str) -> str:
@@ -90,7 +106,7 @@ def variant_netlist(kit: Kit, name: str, out: Path) -> Path | None:
         elif name == "no-supply-C":
             text = drop_supply_caps(text)
         elif name == "lde":
-            text = add_lde(text)
+            text = add_lde(text)  # "binned" keeps the extracted netlist: only the models change
         parts.append(text)
     return atomic_write(out / f"{name}.spice", "\n".join(parts))
 
@@ -120,19 +136,21 @@ def figures(cells: dict, results: dict) -> dict:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=VARIANTS)
+    ap.add_argument("--corner", default="lowest", help="a kit corner name, or lowest (default)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--out", default=str(REPO / "build" / "extraction_factors"))
     args = ap.parse_args()
     kit = Kit.from_env()
-    corner = select_corner(kit, "lowest")
+    corner = select_corner(kit, args.corner)
     out = Path(args.out).resolve()
     rows = []
     for name in args.variants:
         t0 = time.monotonic()
         netlist = variant_netlist(kit, name, out)
-        cells = {canonical_name(n): load_cell(kit, corner, n, netlist) for n in DEFAULT_CELLS}
-        runner = Runner(kit, jobs=args.jobs, progress=False)
-        _, results = characterize_cells(kit, corner, cells, runner, refine=False,
+        vkit = BinnedKit(kit.root) if name == "binned" else kit
+        cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in DEFAULT_CELLS}
+        runner = Runner(vkit, jobs=args.jobs, progress=False)
+        _, results = characterize_cells(vkit, corner, cells, runner, refine=False,
                                         procedures=["capacitance", "delay"])
         f = figures(cells, results)
         st = runner.stats.as_dict()

@@ -60,7 +60,11 @@ six cells' netlists and prints the medians against the shipped ss_n40C_1v28 tabl
 | extresist-caps | 11.5 % | 24.6 % | +24.6 % | +5.1 % | +28.8 % | -7.4 % | -4.0 % | 330 |
 | no-supply-C | 15.3 % | 18.8 % | -18.8 % | -3.0 % | +15.7 % | -15.5 % | -13.0 % | 253 |
 | lde | 24.9 % | 3.1 % | -0.4 % | -19.1 % | -26.8 % | -27.9 % | -20.7 % | 357 |
+| binned | 10.9 % | 3.0 % | +3.0 % | +11.7 % | +35.1 % | +8.4 % | +4.3 % | 366 |
 ```
+
+(The `binned` row was run on its own, `--variants binned`, 2026-12-16, 8 cores shared with
+another run; its CPU s are without cache.)
 
 The first two columns are median |error|; the others signed medians (ours above the
 shipped value is positive). CPU s are ngspice's, partly from the point cache.
@@ -72,6 +76,7 @@ shipped value is positive). CPU s are ngspice's, partly from the point cache.
 | coupling capacitance to supply and bulk nets (extracted -> no-supply-C) | pin C 2.8 -> 18.8 % low, timing 12.4 -> 15.3 %: about 16 % of a pin's capacitance is to the rails and wells | yes: it is real load |
 | input waveform | none: the shipped header's `normalized_driver_waveform` "ramp" stretches the 20-80 % time linearly to the full swing, which is the ramp that every delay deck already applies (ensora/decks/arc.sp, tramp = slew / 0.6) | (same stimulus) |
 | layout-dependent effects (extracted -> lde) | timing 12.4 -> 24.9 %; every table 19-28 % faster | no |
+| model library (extracted -> binned) | the kit's original micro-binned SkyWater models (libs.tech/ngspice/sky130.lib.spice, same `ss` section) instead of the combined library's continuous re-fit: timing 12.4 -> 10.9 %, but every table slower (rise_transition +21.9 -> +35.1 %, cell_fall -8.0 -> +8.4 %) | no: the combined library is the kit's current model set (libs.tech/combined/README: its models replace the original ones) |
 
 Layout-dependent effects: the kit's model (`sky130_fd_pr__nfet_01v8`, `..._pfet_01v8_hvt`
 in libs.tech/combined/continuous/models_fet.spice) takes `sa`, `sb`, `sd` and `nf` as
@@ -89,11 +94,32 @@ between the two rows; since both rise and fall move the same way (faster), and f
 already fast against the shipped tables, no choice of it takes every table type to the
 shipped values at once.
 
+### The same netlists at another corner
+
+The remaining error is not the same at every corner, which points at the device models
+rather than the netlists (a missing netlist capacitance or resistance would make every
+corner slower in the same way). `python bench/extraction_factors.py --corner tt_025C_1v80
+--variants extracted binned` (2026-12-16, 8 cores shared with another run):
+
+```
+corner tt_025C_1v80
+| variant | timing |err| | pin C |err| | pin C | cell_rise | rise_transition | cell_fall | fall_transition | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| extracted | 9.5 % | 12.9 % | -12.9 % | +7.2 % | +19.0 % | +8.6 % | +9.4 % | 349 |
+| binned | 5.2 % | 8.3 % | -8.3 % | +3.0 % | +8.9 % | +1.5 % | +0.0 % | 543 |
+```
+
+At tt_025C_1v80 the extracted view meets 10 % on timing with the combined models and comes
+to 5.2 % with the original binned ones (as if the shipped tables came from those models); cell_fall changes sign between the two corners (-8.0 % at ss_n40C_1v28, +8.6 % at
+tt_025C_1v80), and the signed pin-capacitance median goes from -1.5 % against the ss file to -12.9 %
+against the tt file. At the lowest
+corner neither model library reaches 10 % (12.4 %, 10.9 %).
+
 What remains after the kept factors is a split by edge: our rising transitions are slower
 than the shipped ones (median +21.9 %) and our falling delays and transitions faster (-8.0
 %, -7.0 %). A factor that moves one edge against the other (the P/N strength ratio) is what
-is left; the model cards at this corner are the kit's, and nothing measured here isolates
-it further. The timing median of the extracted view stays above the mission's 10 % bound
+is left; it moves with the corner and the model library (above), so it lies in the model
+cards at 1.28 V and -40 C, which are the kit's. The timing median of the extracted view stays above the mission's 10 % bound
 and is listed in UNMET.md with this breakdown; no bound is widened.
 
 ## The written library
