@@ -3,7 +3,7 @@ each tests/cases/tcl/<name>.tcl runs in sta (tests/cases/tcl/openroad/<name>.tcl
 openroad) and its log, with the paths of its inputs written as $NAME, must equal <name>.ok.
 
 libraries_over: read_libraries in the documented order; report_dcalc's delay of
-clkinvkapwr_2 at a breakpoint of Ensora's table is Ensora's value (0.1318358 ns, from
+clkinvkapwr_2 at a breakpoint of Ensora's table is Ensora's value (0.1499817 ns, from
 docs/samples/ensora_ss_n40C_1v28.lib: regenerate the .ok files when the sample changes).
 libraries_split: the shipped library read last without the proc is caught (error 9204).
 libraries_corner: a shipped library of another corner is caught (error 9204).

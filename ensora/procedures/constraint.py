@@ -246,7 +246,13 @@ def collect(ctx: Context, results: dict) -> dict:
 #: slews across the kit's 0.01 / 2.5 / 5 ns axes (validation measured 12-43 % at the cell
 #: centres before refinement).
 REFINE_AT = 0.04
-REFINE_ROUNDS = 4
+#: Two rounds on the axes filled to MAX_RATIO. Measured on the extracted latch (make lib,
+#: 2026-12-16, 8 cores): the grid-cell centres to bisect grew 658 -> 993 -> 1651 over rounds
+#: 1-3 and the third round's tables needed 1801 bisections (about 20 minutes each step):
+#: the rounds past the second chase the fold (below), which no rectilinear grid follows,
+#: and the fold guard raises what they would have chased. The held-out random points of
+#: `ensora validate` judge the result (docs/validation.md).
+REFINE_ROUNDS = 2
 
 #: The fold. setup_falling fall_constraint's D-to-Q delay against b_x is not monotonic
 #: where both transitions are slow: far ahead 3.80 ns (D slew 3.24 ns), then a bump near

@@ -1,6 +1,6 @@
 # ensora::read_libraries in the documented order: look-up and delay calculation both use
 # Ensora's cell. The input slew and the load are breakpoints of Ensora's cell_fall table of
-# clkinvkapwr_2 (0.0793701 ns, 0.0110660 pF), where its value is 0.1318358 ns.
+# clkinvkapwr_2 (0.0793701 ns, 0.0110660 pF), where its value is 0.1499817 ns.
 source $env(ENSORA_TCL)
 ensora::read_libraries -base $env(KIT_LIB) -over $env(ENSORA_LIB)
 read_verilog $env(CASES)/one_inv.v

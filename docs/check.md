@@ -7,8 +7,9 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 
 ## What it does
 
-1. Characterizes the sample afresh, with every procedure as `ensora characterize` runs
-   it (capacitance by delay matching with the charge and small-signal methods beside it,
+1. Characterizes the sample afresh on the layout-extracted view (Magic, checked by Netgen
+   against the kit's schematic: docs/extraction.md), with every procedure as `ensora
+   characterize` runs it (capacitance by delay matching with the charge and small-signal methods beside it,
    NLDM delay arcs, latch constraints, FO4/FO3 resistance, device C_g), on the sample's
    breakpoints, refined as the full run refines: all six cells, every arc type
    (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
@@ -30,8 +31,8 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 | resistance play-back | R(h=5) predicted from the h=3/4 fit vs simulated, per cell and device | 5 % |
 | device C_g per µm | predicts the chain inverter's delay-matched C_in (full library: -2.4 %) | 5 % |
 | path arrivals | write_path_spice decks in ngspice | 10 % |
-| shipped tables | median over every timing point of the sample | 25 % |
-| shipped pin capacitance | median over every input pin of the sample (listed in UNMET.md at 30.4 %: the kit's netlists carry no wiring capacitance, docs/capacitance.md) | 25 % |
+| shipped tables | median over every timing point of the sample, extracted view (listed in UNMET.md at 11.4 %, with the measured breakdown of docs/extraction.md) | 10 % (25 % with `--view schematic`) |
+| shipped pin capacitance | median over every input pin of the sample, extracted view | 10 % (25 % with `--view schematic`) |
 
 The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
 tables the full library's median is 23.9 %, this window's 23.6 %, the light-load window

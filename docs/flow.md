@@ -6,8 +6,9 @@ tests/test_tcl.py`): when two libraries define the same cell, name look-ups
 (`link_design`, `get_lib_cells`, `report_lib_cell`, report_dcalc's `Library:` line) take
 the first library read, and the delay calculation the last one read. Reading Ensora's
 file first and the shipped one second reports Ensora's cell and times it with the
-shipped tables (clkinvkapwr_2 A->Y at 0.0794 ns, 11.07 fF: 0.2771 ns from the shipped
-table under a `Library: ensora_ss_n40C_1v28` line, where Ensora's table says 0.1318 ns).
+shipped tables (clkinvkapwr_2 A rise -> Y fall at 0.0794 ns, 11.07 fF: 0.1794 ns from the
+shipped table under a `Library: ensora_ss_n40C_1v28` line, where Ensora's table says
+0.1500 ns).
 
 `ensora/tcl/libraries.tcl`, sourced in sta (or openroad), reads them so that both use
 Ensora's cells:
@@ -24,7 +25,7 @@ ensora::check_libraries
   of the `-over` file under the library name `<name>_delays` (in a temporary folder; the
   shipped file is neither copied nor edited), and prints one line per overridden cell.
   With it, report_dcalc of the example above prints `Library: ensora_ss_n40C_1v28` and
-  `Delay = 0.1318358`, Ensora's table value.
+  `Delay = 0.1499817`, Ensora's table value.
 - `check_libraries` prints every instance whose cell more than one library defines, the
   library its look-up and its delays come from, and fails with error 9204 (after printing
   all of them) when the two differ other than by `read_libraries`'s copy, or when the

@@ -1,7 +1,8 @@
 # Validation: held-out points, whole paths through OpenSTA, histograms
 
-`ensora validate` checks a written Liberty against our own ngspice runs of the kit's
-transistor netlists, and against the shipped library (a reference only). Code:
+`ensora validate` checks a written Liberty against our own ngspice runs of the netlist
+view that its header names (the layout-extracted view by default, docs/extraction.md), and
+against the shipped library (a reference only). Code:
 `ensora/flows/validate.py`, held-out points `ensora/procedures/heldout.py`, paths
 `ensora/flows/paths.py`, SPEF `ensora/sta/spef.py`, Tcl `ensora/tcl/validate_paths.tcl`,
 templates `ensora/decks/val_*.sp`, designs in `ensora/data/paths/`, bounds in
@@ -32,7 +33,7 @@ point per table (the tests use 1); 0 (default) takes every centre and 8 random p
 | stages in their path | the same stage driven by the real waveform of the previous stage | reported, not bounded |
 | paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 % | 10 % (`PATH`) |
 | SDF | write_sdf, read_sdf back in the same OpenSTA run | no warning, every arc annotated |
-| shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (25 %, `SHIPPED_MEDIAN`, `SHIPPED_CAP_MEDIAN`; the capacitance median is listed in UNMET.md at 30.4 %) |
+| shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (`bounds.shipped_bounds`: 10 % on the extracted view, 25 % on the schematic one; the extracted view's timing median is listed in UNMET.md, docs/extraction.md) |
 
 Wires (ensora/sta/spef.py, the one SPEF writer): per net, one branch per sink from the
 driver pin, 1 µm of li1 at each end and a met1 body (30 µm for the first sink, +20 µm per further sink, 40 µm to an

@@ -2,24 +2,43 @@
 
 Corner ss_n40C_1v28: 1.28 V, -40 C, models section `ss`. Grid: full.
 
-ngspice: 688 processes, 6032 points run, 3301 from cache, 18927 CPU s, 3493 s wall.
+## Netlist view
+
+- Netlist view: extracted
+- Extraction: Magic 8.3.629; Magic ext2spice: device ad/as/pd/ps, every ground and coupling capacitance (cthresh 0), wiring resistance of extresist (tolerance 1) with the capacitances of the plain extraction; LVS by Netgen against the kit's schematic netlist
+- sky130_fd_sc_hd__lpflow_inputiso1p_1: magic, 6 devices, 32 capacitors, 24 resistors; LVS: Circuits match uniquely.
+- sky130_fd_sc_hd__lpflow_inputiso0n_1: magic, 6 devices, 32 capacitors, 33 resistors; LVS: Circuits match uniquely.
+- sky130_fd_sc_hd__lpflow_isobufsrc_4: magic, 18 devices, 33 capacitors, 120 resistors; LVS: Circuits match uniquely.
+- sky130_fd_sc_hd__lpflow_clkbufkapwr_8: magic, 20 devices, 28 capacitors, 144 resistors; LVS: Circuits match uniquely.
+- sky130_fd_sc_hd__lpflow_clkinvkapwr_2: magic, 5 devices, 21 capacitors, 48 resistors; LVS: Circuits match uniquely.
+- sky130_fd_sc_hd__lpflow_inputisolatch_1: magic, 16 devices, 66 capacitors, 85 resistors; LVS: Circuits match uniquely.
+
+ngspice: 3 processes, 3 points run, 7662 from cache, 191 CPU s, 90 s wall.
+
+## Retries
+
+Points rerun with a wider window or stated simulator options:
+
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-vpvplkau/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-rwwnw386/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-gysarau4/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fall=1 targ v(h5_sut) va
 
 ## Input capacitance by delay matching (against the shipped values, reference only)
 
 | cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |
 |---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__inv_1 | 0.732 | 0.791 | 0.762 | 1.180 | -35.4 % |
-| lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__inv_1 | 0.747 | 0.791 | 0.769 | 1.167 | -34.1 % |
-| lpflow_inputiso0n_1 | A | sky130_fd_sc_hd__inv_1 | 0.737 | 0.791 | 0.764 | 1.180 | -35.2 % |
-| lpflow_inputiso0n_1 | SLEEP_B | sky130_fd_sc_hd__inv_1 | 0.728 | 0.796 | 0.762 | 1.176 | -35.2 % |
-| lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__inv_1 | 1.475 | 1.465 | 1.470 | 1.945 | -24.4 % |
-| lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__inv_2 | 5.781 | 5.742 | 5.762 | 7.088 | -18.7 % |
-| lpflow_clkbufkapwr_8 | A | sky130_fd_sc_hd__inv_1 | 2.549 | 2.285 | 2.417 | 3.154 | -23.4 % |
-| lpflow_clkinvkapwr_2 | A | sky130_fd_sc_hd__inv_2 | 3.281 | 2.832 | 3.057 | 4.176 | -26.8 % |
-| lpflow_inputisolatch_1 | D | sky130_fd_sc_hd__inv_1 | 0.933 | 0.928 | 0.930 | 1.305 | -28.7 % |
-| lpflow_inputisolatch_1 | SLEEP_B | sky130_fd_sc_hd__inv_1 | 0.854 | 0.864 | 0.859 | 1.265 | -32.1 % |
+| lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__inv_1 | 1.152 | 1.211 | 1.182 | 1.180 | +0.1 % |
+| lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__inv_1 | 1.123 | 1.172 | 1.147 | 1.167 | -1.7 % |
+| lpflow_inputiso0n_1 | A | sky130_fd_sc_hd__inv_1 | 1.182 | 1.230 | 1.206 | 1.180 | +2.2 % |
+| lpflow_inputiso0n_1 | SLEEP_B | sky130_fd_sc_hd__inv_1 | 1.128 | 1.191 | 1.160 | 1.176 | -1.4 % |
+| lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__inv_1 | 1.826 | 1.807 | 1.816 | 1.945 | -6.6 % |
+| lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__inv_1 | 6.699 | 6.602 | 6.650 | 7.088 | -6.2 % |
+| lpflow_clkbufkapwr_8 | A | sky130_fd_sc_hd__inv_1 | 3.164 | 2.891 | 3.027 | 3.154 | -4.0 % |
+| lpflow_clkinvkapwr_2 | A | sky130_fd_sc_hd__inv_1 | 4.062 | 3.535 | 3.799 | 4.176 | -9.0 % |
+| lpflow_inputisolatch_1 | D | sky130_fd_sc_hd__inv_1 | 1.343 | 1.328 | 1.335 | 1.305 | +2.3 % |
+| lpflow_inputisolatch_1 | SLEEP_B | sky130_fd_sc_hd__inv_1 | 1.304 | 1.309 | 1.306 | 1.265 | +3.3 % |
 
-Median |error| against the shipped values: 30.4 % over 10 pins. Measured reason for the pre-layout netlists coming out low: the kit's transistor netlists carry no wiring capacitance; the same procedure on Magic-extracted netlists and the figures are in docs/capacitance.md (`python bench/extracted_capacitance.py`).
+Median |error| against the shipped values: 2.8 % over 10 pins (on the netlist view named above). The kit's schematic netlists carry no wiring capacitance and come out about 30 % low; docs/extraction.md compares the views (`python bench/extraction_factors.py`).
 
 ## Input capacitance: three methods side by side (comparison only, not in the Liberty)
 
@@ -31,14 +50,14 @@ Sides: non-controlling for X = (A) | (SLEEP); output load: input of one sky130_f
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.732 | 0.791 | 0.762 | +0.0 % | -35.4 % |
-| charge, 0->50 % / 100->50 % | 0.733 | 0.789 | 0.761 | -0.1 % | -35.5 % |
-| charge, 20-80 % | 0.717 | 0.692 | 0.705 | -7.5 % | -40.3 % |
-| charge, full swing + settling | 0.915 | 0.837 | 0.876 | +15.0 % | -25.8 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.618 | -18.9 % | -47.6 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 0.866 | +13.7 % | -26.6 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 0.897 | +17.8 % | -24.0 % |
-| shipped Liberty (reference only) | 1.215 | 1.145 | 1.180 | +54.9 % | +0.0 % |
+| delay matching (Liberty) | 1.152 | 1.211 | 1.182 | +0.0 % | +0.1 % |
+| charge, 0->50 % / 100->50 % | 1.149 | 1.204 | 1.176 | -0.4 % | -0.3 % |
+| charge, 20-80 % | 1.130 | 1.112 | 1.121 | -5.1 % | -5.0 % |
+| charge, full swing + settling | 1.440 | 1.282 | 1.361 | +15.2 % | +15.3 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.035 | -12.4 % | -12.3 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.276 | +8.0 % | +8.1 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.323 | +12.0 % | +12.2 % |
+| shipped Liberty (reference only) | 1.215 | 1.145 | 1.180 | -0.1 % | +0.0 % |
 
 ### lpflow_inputiso1p_1 SLEEP
 
@@ -46,14 +65,14 @@ Sides: non-controlling for X = (A) | (SLEEP); output load: input of one sky130_f
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.747 | 0.791 | 0.769 | +0.0 % | -34.1 % |
-| charge, 0->50 % / 100->50 % | 0.742 | 0.793 | 0.768 | -0.2 % | -34.2 % |
-| charge, 20-80 % | 0.709 | 0.703 | 0.706 | -8.2 % | -39.5 % |
-| charge, full swing + settling | 0.892 | 0.851 | 0.872 | +13.4 % | -25.3 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.618 | -19.6 % | -47.0 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 0.902 | +17.2 % | -22.7 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 0.894 | +16.2 % | -23.4 % |
-| shipped Liberty (reference only) | 1.203 | 1.130 | 1.167 | +51.7 % | +0.0 % |
+| delay matching (Liberty) | 1.123 | 1.172 | 1.147 | +0.0 % | -1.7 % |
+| charge, 0->50 % / 100->50 % | 1.122 | 1.172 | 1.147 | -0.0 % | -1.7 % |
+| charge, 20-80 % | 1.093 | 1.088 | 1.091 | -5.0 % | -6.5 % |
+| charge, full swing + settling | 1.436 | 1.297 | 1.366 | +19.1 % | +17.1 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.001 | -12.8 % | -14.3 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.283 | +11.8 % | +10.0 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.294 | +12.8 % | +10.9 % |
+| shipped Liberty (reference only) | 1.203 | 1.130 | 1.167 | +1.7 % | +0.0 % |
 
 ### lpflow_inputiso0n_1 A
 
@@ -61,14 +80,14 @@ Sides: non-controlling for X = (SLEEP_B&A); output load: input of one sky130_fd_
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.737 | 0.791 | 0.764 | +0.0 % | -35.2 % |
-| charge, 0->50 % / 100->50 % | 0.735 | 0.782 | 0.759 | -0.7 % | -35.7 % |
-| charge, 20-80 % | 0.679 | 0.713 | 0.696 | -8.9 % | -41.0 % |
-| charge, full swing + settling | 0.915 | 0.915 | 0.915 | +19.8 % | -22.4 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.617 | -19.2 % | -47.7 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 0.904 | +18.3 % | -23.4 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 0.896 | +17.2 % | -24.1 % |
-| shipped Liberty (reference only) | 1.198 | 1.162 | 1.180 | +54.4 % | +0.0 % |
+| delay matching (Liberty) | 1.182 | 1.230 | 1.206 | +0.0 % | +2.2 % |
+| charge, 0->50 % / 100->50 % | 1.183 | 1.230 | 1.207 | +0.0 % | +2.3 % |
+| charge, 20-80 % | 1.129 | 1.161 | 1.145 | -5.1 % | -3.0 % |
+| charge, full swing + settling | 1.452 | 1.435 | 1.444 | +19.7 % | +22.3 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.067 | -11.5 % | -9.6 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.350 | +11.9 % | +14.4 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.350 | +11.9 % | +14.4 % |
+| shipped Liberty (reference only) | 1.198 | 1.162 | 1.180 | -2.2 % | +0.0 % |
 
 ### lpflow_inputiso0n_1 SLEEP_B
 
@@ -76,14 +95,14 @@ Sides: non-controlling for X = (SLEEP_B&A); output load: input of one sky130_fd_
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.728 | 0.796 | 0.762 | +0.0 % | -35.2 % |
-| charge, 0->50 % / 100->50 % | 0.723 | 0.794 | 0.758 | -0.5 % | -35.5 % |
-| charge, 20-80 % | 0.698 | 0.707 | 0.703 | -7.8 % | -40.3 % |
-| charge, full swing + settling | 0.871 | 0.854 | 0.863 | +13.3 % | -26.6 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.622 | -18.3 % | -47.1 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 0.880 | +15.5 % | -25.2 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 0.897 | +17.8 % | -23.7 % |
-| shipped Liberty (reference only) | 1.197 | 1.155 | 1.176 | +54.4 % | +0.0 % |
+| delay matching (Liberty) | 1.128 | 1.191 | 1.160 | +0.0 % | -1.4 % |
+| charge, 0->50 % / 100->50 % | 1.127 | 1.190 | 1.158 | -0.1 % | -1.5 % |
+| charge, 20-80 % | 1.099 | 1.107 | 1.103 | -4.9 % | -6.2 % |
+| charge, full swing + settling | 1.424 | 1.379 | 1.401 | +20.8 % | +19.2 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.021 | -12.0 % | -13.2 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.291 | +11.3 % | +9.7 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.308 | +12.8 % | +11.3 % |
+| shipped Liberty (reference only) | 1.197 | 1.155 | 1.176 | +1.4 % | +0.0 % |
 
 ### lpflow_isobufsrc_4 A
 
@@ -91,29 +110,29 @@ Sides: non-controlling for X = (A&!SLEEP); output load: input of one sky130_fd_s
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 1.475 | 1.465 | 1.470 | +0.0 % | -24.4 % |
-| charge, 0->50 % / 100->50 % | 1.472 | 1.458 | 1.465 | -0.3 % | -24.7 % |
-| charge, 20-80 % | 1.338 | 1.329 | 1.333 | -9.3 % | -31.4 % |
-| charge, full swing + settling | 1.717 | 1.704 | 1.711 | +16.4 % | -12.0 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.207 | -17.9 % | -38.0 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.829 | +24.4 % | -6.0 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.629 | +10.8 % | -16.2 % |
-| shipped Liberty (reference only) | 2.007 | 1.882 | 1.945 | +32.3 % | +0.0 % |
+| delay matching (Liberty) | 1.826 | 1.807 | 1.816 | +0.0 % | -6.6 % |
+| charge, 0->50 % / 100->50 % | 1.818 | 1.807 | 1.812 | -0.2 % | -6.8 % |
+| charge, 20-80 % | 1.706 | 1.694 | 1.700 | -6.4 % | -12.6 % |
+| charge, full swing + settling | 2.170 | 2.078 | 2.124 | +16.9 % | +9.2 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.573 | -13.4 % | -19.1 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 2.190 | +20.6 % | +12.6 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.999 | +10.0 % | +2.8 % |
+| shipped Liberty (reference only) | 2.007 | 1.882 | 1.945 | +7.1 % | +0.0 % |
 
 ### lpflow_isobufsrc_4 SLEEP
 
-Sides: non-controlling for X = (A&!SLEEP); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_2.
+Sides: non-controlling for X = (A&!SLEEP); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_1.
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 5.781 | 5.742 | 5.762 | +0.0 % | -18.7 % |
-| charge, 0->50 % / 100->50 % | 5.751 | 5.733 | 5.742 | -0.3 % | -19.0 % |
-| charge, 20-80 % | 5.477 | 5.229 | 5.353 | -7.1 % | -24.5 % |
-| charge, full swing + settling | 6.654 | 6.652 | 6.653 | +15.5 % | -6.1 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 4.644 | -19.4 % | -34.5 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 7.338 | +27.4 % | +3.5 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 6.484 | +12.5 % | -8.5 % |
-| shipped Liberty (reference only) | 7.376 | 6.800 | 7.088 | +23.0 % | +0.0 % |
+| delay matching (Liberty) | 6.699 | 6.602 | 6.650 | +0.0 % | -6.2 % |
+| charge, 0->50 % / 100->50 % | 6.592 | 6.583 | 6.588 | -0.9 % | -7.1 % |
+| charge, 20-80 % | 6.427 | 6.154 | 6.290 | -5.4 % | -11.3 % |
+| charge, full swing + settling | 7.822 | 7.815 | 7.819 | +17.6 % | +10.3 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 5.592 | -15.9 % | -21.1 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 8.245 | +24.0 % | +16.3 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 7.424 | +11.6 % | +4.7 % |
+| shipped Liberty (reference only) | 7.376 | 6.800 | 7.088 | +6.6 % | +0.0 % |
 
 ### lpflow_clkbufkapwr_8 A
 
@@ -121,29 +140,29 @@ Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__i
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 2.549 | 2.285 | 2.417 | +0.0 % | -23.4 % |
-| charge, 0->50 % / 100->50 % | 2.556 | 2.290 | 2.423 | +0.3 % | -23.2 % |
-| charge, 20-80 % | 2.185 | 2.148 | 2.167 | -10.4 % | -31.3 % |
-| charge, full swing + settling | 2.806 | 2.802 | 2.804 | +16.0 % | -11.1 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.905 | -21.2 % | -39.6 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 3.284 | +35.9 % | +4.1 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 2.576 | +6.6 % | -18.3 % |
-| shipped Liberty (reference only) | 3.296 | 3.011 | 3.154 | +30.5 % | +0.0 % |
+| delay matching (Liberty) | 3.164 | 2.891 | 3.027 | +0.0 % | -4.0 % |
+| charge, 0->50 % / 100->50 % | 3.163 | 2.902 | 3.032 | +0.2 % | -3.9 % |
+| charge, 20-80 % | 2.828 | 2.773 | 2.800 | -7.5 % | -11.2 % |
+| charge, full swing + settling | 3.637 | 3.577 | 3.607 | +19.1 % | +14.4 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 2.534 | -16.3 % | -19.7 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 3.906 | +29.0 % | +23.8 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 3.214 | +6.2 % | +1.9 % |
+| shipped Liberty (reference only) | 3.296 | 3.011 | 3.154 | +4.2 % | +0.0 % |
 
 ### lpflow_clkinvkapwr_2 A
 
-Sides: non-controlling for Y = (!A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_2.
+Sides: non-controlling for Y = (!A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_1.
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 3.281 | 2.832 | 3.057 | +0.0 % | -26.8 % |
-| charge, 0->50 % / 100->50 % | 3.212 | 2.813 | 3.012 | -1.4 % | -27.9 % |
-| charge, 20-80 % | 2.930 | 2.717 | 2.824 | -7.6 % | -32.4 % |
-| charge, full swing + settling | 3.649 | 3.647 | 3.648 | +19.3 % | -12.7 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 2.385 | -22.0 % | -42.9 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 4.592 | +50.2 % | +10.0 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 3.243 | +6.1 % | -22.3 % |
-| shipped Liberty (reference only) | 4.426 | 3.925 | 4.176 | +36.6 % | +0.0 % |
+| delay matching (Liberty) | 4.062 | 3.535 | 3.799 | +0.0 % | -9.0 % |
+| charge, 0->50 % / 100->50 % | 3.981 | 3.532 | 3.757 | -1.1 % | -10.0 % |
+| charge, 20-80 % | 3.655 | 3.450 | 3.552 | -6.5 % | -14.9 % |
+| charge, full swing + settling | 4.657 | 4.655 | 4.656 | +22.6 % | +11.5 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 3.123 | -17.8 % | -25.2 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 5.353 | +40.9 % | +28.2 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 4.018 | +5.8 % | -3.8 % |
+| shipped Liberty (reference only) | 4.426 | 3.925 | 4.176 | +9.9 % | +0.0 % |
 
 ### lpflow_inputisolatch_1 D
 
@@ -151,14 +170,14 @@ Sides: SLEEP_B=1: latch transparent; output load: input of one sky130_fd_sc_hd__
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.933 | 0.928 | 0.930 | +0.0 % | -28.7 % |
-| charge, 0->50 % / 100->50 % | 0.924 | 0.925 | 0.924 | -0.6 % | -29.2 % |
-| charge, 20-80 % | 0.870 | 0.842 | 0.856 | -8.0 % | -34.4 % |
-| charge, full swing + settling | 1.022 | 0.981 | 1.002 | +7.7 % | -23.2 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.744 | -20.0 % | -43.0 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.160 | +24.7 % | -11.1 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.035 | +11.3 % | -20.7 % |
-| shipped Liberty (reference only) | 1.372 | 1.239 | 1.305 | +40.3 % | +0.0 % |
+| delay matching (Liberty) | 1.343 | 1.328 | 1.335 | +0.0 % | +2.3 % |
+| charge, 0->50 % / 100->50 % | 1.333 | 1.325 | 1.329 | -0.5 % | +1.8 % |
+| charge, 20-80 % | 1.275 | 1.250 | 1.263 | -5.5 % | -3.3 % |
+| charge, full swing + settling | 1.431 | 1.383 | 1.407 | +5.4 % | +7.8 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.155 | -13.5 % | -11.5 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.578 | +18.1 % | +20.9 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.445 | +8.2 % | +10.7 % |
+| shipped Liberty (reference only) | 1.372 | 1.239 | 1.305 | -2.3 % | +0.0 % |
 
 ### lpflow_inputisolatch_1 SLEEP_B
 
@@ -166,16 +185,16 @@ Sides: D=1 fixed; output load: input of one sky130_fd_sc_hd__inv_1; delay-matchi
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 0.854 | 0.864 | 0.859 | +0.0 % | -32.1 % |
-| charge, 0->50 % / 100->50 % | 0.849 | 0.861 | 0.855 | -0.5 % | -32.4 % |
-| charge, 20-80 % | 0.793 | 0.785 | 0.789 | -8.1 % | -37.6 % |
-| charge, full swing + settling | 1.025 | 1.024 | 1.024 | +19.2 % | -19.0 % |
-| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 0.685 | -20.3 % | -45.8 % |
-| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.070 | +24.5 % | -15.4 % |
-| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 0.982 | +14.3 % | -22.4 % |
-| shipped Liberty (reference only) | 1.273 | 1.256 | 1.265 | +47.2 % | +0.0 % |
+| delay matching (Liberty) | 1.304 | 1.309 | 1.306 | +0.0 % | +3.3 % |
+| charge, 0->50 % / 100->50 % | 1.303 | 1.312 | 1.307 | +0.1 % | +3.3 % |
+| charge, 20-80 % | 1.244 | 1.239 | 1.242 | -4.9 % | -1.8 % |
+| charge, full swing + settling | 1.690 | 1.633 | 1.662 | +27.2 % | +31.4 % |
+| small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.139 | -12.8 % | -10.0 % |
+| small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.520 | +16.4 % | +20.2 % |
+| small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.454 | +11.3 % | +15.0 % |
+| shipped Liberty (reference only) | 1.273 | 1.256 | 1.265 | -3.2 % | +0.0 % |
 
-Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.4 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives -8.1 % and the full swing with settling +15.7 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: -19.5 % at VDD/2, where at this corner (1.28 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +24.5 % at 0 V, +13.4 % at 1.28 V, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. The ideal ramp is 100 ps (0-100 %); the drivers' 20-80 % transitions at the match were 53-268 ps, so the partial-window charges depend on that choice.
+Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.2 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives -5.3 % and the full swing with settling +19.1 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: -13.1 % at VDD/2, where at this corner (1.28 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +17.3 % at 0 V, +11.5 % at 1.28 V, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. The ideal ramp is 100 ps (0-100 %); the drivers' 20-80 % transitions at the match were 58-593 ps, so the partial-window charges depend on that choice.
 
 
 ## Timing arcs against the shipped library (reference only)
@@ -184,18 +203,18 @@ Relative error (ours - shipped) / shipped at our index points; the shipped table
 
 | cell | arc | sense | cell_rise median / worst | rise_transition median / worst | cell_fall median / worst | fall_transition median / worst |
 |---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A->X | positive_unate | -6.3 % / -36.4 % | +15.8 % / -31.6 % | -35.9 % / -40.8 % | -36.3 % / -38.7 % |
-| lpflow_inputiso1p_1 | SLEEP->X | positive_unate | -5.0 % / -34.8 % | +15.2 % / -30.8 % | -36.6 % / -42.0 % | -36.3 % / -38.4 % |
-| lpflow_inputiso0n_1 | A->X | positive_unate | -16.8 % / -43.4 % | +0.8 % / -42.1 % | -30.7 % / -43.1 % | -38.5 % / -45.1 % |
-| lpflow_inputiso0n_1 | SLEEP_B->X | positive_unate | -15.4 % / -44.1 % | +0.5 % / -42.2 % | -34.9 % / -48.7 % | -41.6 % / -50.3 % |
-| lpflow_isobufsrc_4 | A->X | positive_unate | -27.9 % / -43.7 % | -29.3 % / -43.9 % | +3.4 % / +7.1 % | -9.7 % / -24.1 % |
-| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -21.8 % / -45.3 % | -29.3 % / -44.8 % | -21.8 % / -39.8 % | -21.7 % / -51.3 % |
-| lpflow_clkbufkapwr_8 | A->X | positive_unate | -22.0 % / -40.9 % | -29.5 % / -50.1 % | -18.4 % / -31.1 % | -28.8 % / -35.0 % |
-| lpflow_clkinvkapwr_2 | A->Y | negative_unate | +2.5 % / -31.9 % | -0.8 % / -37.5 % | -22.5 % / -50.0 % | -24.8 % / -56.4 % |
-| lpflow_inputisolatch_1 | D->Q | positive_unate | -14.5 % / -31.6 % | +8.4 % / -28.7 % | -31.9 % / -34.8 % | -35.3 % / -39.8 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | non_unate | -26.6 % / -40.8 % | +8.2 % / -29.3 % | -34.8 % / -38.0 % | -35.3 % / -39.7 % |
+| lpflow_inputiso1p_1 | A->X | positive_unate | +14.0 % / +33.9 % | +37.0 % / +41.5 % | -7.5 % / -12.3 % | -7.0 % / -24.3 % |
+| lpflow_inputiso1p_1 | SLEEP->X | positive_unate | +15.4 % / +33.8 % | +36.8 % / +41.7 % | -8.2 % / -12.3 % | -7.1 % / -24.2 % |
+| lpflow_inputiso0n_1 | A->X | positive_unate | +0.9 % / +19.4 % | +21.7 % / +22.6 % | -6.9 % / -14.8 % | -12.8 % / -25.3 % |
+| lpflow_inputiso0n_1 | SLEEP_B->X | positive_unate | +2.3 % / +19.3 % | +21.8 % / +22.5 % | -16.2 % / -20.3 % | -18.7 % / -25.2 % |
+| lpflow_isobufsrc_4 | A->X | positive_unate | -15.8 % / -21.5 % | -9.5 % / -13.0 % | +25.5 % / +39.3 % | +29.5 % / +56.0 % |
+| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -12.6 % / -18.4 % | -9.6 % / -13.1 % | -13.2 % / -22.1 % | -4.1 % / -14.7 % |
+| lpflow_clkbufkapwr_8 | A->X | positive_unate | -12.2 % / -14.7 % | -10.5 % / -15.8 % | -4.6 % / -9.6 % | +0.8 % / -11.3 % |
+| lpflow_clkinvkapwr_2 | A->Y | negative_unate | +10.7 % / +16.7 % | +16.4 % / +27.8 % | -13.5 % / -20.4 % | -14.4 % / -20.2 % |
+| lpflow_inputisolatch_1 | D->Q | positive_unate | +5.5 % / +27.4 % | +30.5 % / +32.9 % | -6.7 % / -9.5 % | -4.4 % / -20.7 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | non_unate | +20.1 % / +28.9 % | +30.2 % / +32.6 % | -10.9 % / -12.4 % | -4.2 % / -20.8 % |
 
-Median absolute error over all timing points: 24.2 %. The kit's transistor netlists carry no wiring capacitance and no diffusion areas; docs/timing.md compares them with Magic-extracted netlists.
+Median absolute error over all timing points: 12.3 % (on the netlist view named above). docs/extraction.md measures what the difference is made of, one factor at a time (`python bench/extraction_factors.py`).
 
 ### Held-out points: bilinear interpolation against direct runs
 
@@ -203,16 +222,16 @@ Direct runs at the geometric centre of every grid cell. Breakpoints were inserte
 
 | cell | arc | grid | inserted slews (ns) | inserted loads (fF) | median | worst |
 |---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A->X | 7x7 | - | - | 0.17 % | 1.82 % |
-| lpflow_inputiso1p_1 | SLEEP->X | 7x7 | - | - | 0.19 % | 1.81 % |
-| lpflow_inputiso0n_1 | A->X | 8x7 | 2.979 | - | 0.16 % | 2.33 % |
-| lpflow_inputiso0n_1 | SLEEP_B->X | 8x7 | 2.979 | - | 0.17 % | 3.00 % |
-| lpflow_isobufsrc_4 | A->X | 9x7 | 2.979, 3.859 | - | 0.10 % | 1.59 % |
-| lpflow_isobufsrc_4 | SLEEP->X | 11x7 | 0.04729, 0.1332, 0.3753, 1.057 | - | 0.08 % | 3.95 % |
-| lpflow_clkbufkapwr_8 | A->X | 9x7 | 2.979, 3.859 | - | 0.13 % | 2.38 % |
-| lpflow_clkinvkapwr_2 | A->Y | 12x8 | 0.04729, 0.1332, 0.3753, 1.057, 2.979 | 18.5 | 0.07 % | 4.26 % |
-| lpflow_inputisolatch_1 | D->Q | 7x7 | - | - | 0.40 % | 2.37 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | - | - | 0.56 % | 2.29 % |
+| lpflow_inputiso1p_1 | A->X | 7x7 | - | - | 0.10 % | 1.69 % |
+| lpflow_inputiso1p_1 | SLEEP->X | 7x7 | - | - | 0.10 % | 1.70 % |
+| lpflow_inputiso0n_1 | A->X | 7x7 | - | - | 0.09 % | 2.61 % |
+| lpflow_inputiso0n_1 | SLEEP_B->X | 7x7 | - | - | 0.09 % | 1.60 % |
+| lpflow_isobufsrc_4 | A->X | 7x7 | - | - | 0.07 % | 1.81 % |
+| lpflow_isobufsrc_4 | SLEEP->X | 10x7 | 0.04729, 0.1332, 2.979 | - | 0.09 % | 4.24 % |
+| lpflow_clkbufkapwr_8 | A->X | 7x7 | - | - | 0.10 % | 2.24 % |
+| lpflow_clkinvkapwr_2 | A->Y | 11x7 | 0.1332, 0.3753, 1.057, 2.979 | - | 0.06 % | 4.20 % |
+| lpflow_inputisolatch_1 | D->Q | 7x7 | - | - | 0.31 % | 1.96 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | - | - | 0.39 % | 1.93 % |
 
 ## Latch constraints
 
@@ -220,16 +239,16 @@ Criterion: setup: new value held and data-to-Q delay <= 1.10 x its far-ahead val
 
 | cell | pin | type | table | ours (ns) | shipped (ns, reference only) |
 |---|---|---|---|---|---|
-| lpflow_inputisolatch_1 | D | setup_falling | fall_constraint | 1.388 / 1.389 / 1.393 / 1.397 / 1.404 / 1.413 / 1.427 / 1.448 / 1.478 / 1.520 / 1.581 / 1.667 / 1.788 / 1.956 / 2.189 / 2.959 / 3.101 / 3.175 / 3.254 / 3.339 / 3.426 / 3.612 / 4.552 / 1.258 / 1.258 / 1.262 / 1.265 / 1.272 / 1.281 / 1.296 / 1.317 / 1.347 / 1.391 / 1.452 / 1.538 / 1.658 / 1.825 / 2.054 / 2.826 / 2.970 / 3.046 / 3.127 / 3.211 / 3.298 / 3.487 / 4.430 / 0.913 / 0.915 / 0.917 / 0.922 / 0.927 / 0.936 / 0.951 / 0.970 / 1.001 / 1.043 / 1.105 / 1.191 / 1.311 / 1.475 / 1.703 / 2.481 / 2.626 / 2.702 / 2.784 / 2.868 / 2.956 / 3.147 / 4.095 / 0.582 / 0.584 / 0.587 / 0.591 / 0.597 / 0.606 / 0.621 / 0.642 / 0.672 / 0.716 / 0.779 / 0.867 / 0.990 / 1.159 / 1.395 / 2.184 / 2.325 / 2.400 / 2.478 / 2.559 / 2.643 / 2.827 / 3.758 / 0.720 / 0.725 / 0.732 / 0.741 / 0.741 / 0.599 / 0.615 / 0.637 / 0.668 / 0.711 / 0.770 / 0.853 / 0.967 / 1.123 / 1.336 / 2.060 / 2.194 / 2.266 / 2.341 / 2.418 / 2.501 / 2.675 / 3.546 / 0.720 / 0.725 / 0.732 / 0.741 / 0.741 / 0.753 / 0.771 / 0.793 / 0.824 / 0.862 / 0.916 / 0.990 / 1.086 / 1.213 / 1.375 / 1.964 / 2.084 / 2.148 / 2.216 / 2.288 / 2.362 / 2.524 / 3.357 / 0.860 / 0.863 / 0.869 / 0.874 / 0.883 / 0.896 / 0.912 / 0.935 / 0.964 / 1.004 / 1.056 / 1.130 / 1.226 / 1.350 / 1.506 / 1.904 / 2.000 / 2.055 / 2.117 / 2.182 / 2.253 / 2.409 / 3.226 / 0.939 / 0.942 / 0.946 / 0.953 / 0.962 / 0.974 / 0.990 / 1.012 / 1.042 / 1.081 / 1.133 / 1.207 / 1.302 / 1.428 / 1.587 / 1.901 / 1.960 / 2.004 / 2.056 / 2.116 / 2.181 / 2.331 / 3.145 / 1.022 / 1.025 / 1.030 / 1.037 / 1.045 / 1.056 / 1.073 / 1.095 / 1.125 / 1.163 / 1.214 / 1.288 / 1.383 / 1.508 / 1.669 / 1.969 / 1.943 / 1.957 / 1.991 / 2.039 / 2.098 / 2.238 / 3.045 / 1.111 / 1.115 / 1.118 / 1.124 / 1.133 / 1.145 / 1.160 / 1.182 / 1.212 / 1.250 / 1.301 / 1.375 / 1.469 / 1.594 / 1.755 / 2.108 / 2.038 / 1.949 / 1.929 / 1.954 / 2.002 / 2.128 / 2.928 / 1.206 / 1.208 / 1.212 / 1.220 / 1.227 / 1.239 / 1.255 / 1.277 / 1.305 / 1.343 / 1.394 / 1.465 / 1.559 / 1.683 / 1.845 / 2.238 / 2.236 / 2.184 / 2.182 / 2.182 / 1.891 / 2.004 / 2.794 / 1.254 / 1.258 / 1.262 / 1.268 / 1.276 / 1.288 / 1.305 / 1.326 / 1.355 / 1.392 / 1.443 / 1.514 / 1.607 / 1.731 / 1.891 / 2.298 / 2.314 / 2.296 / 2.345 / 2.345 / 1.830 / 1.937 / 2.721 / 1.307 / 1.309 / 1.313 / 1.320 / 1.328 / 1.339 / 1.356 / 1.377 / 1.406 / 1.442 / 1.493 / 1.563 / 1.657 / 1.780 / 1.940 / 2.355 / 2.383 / 2.381 / 2.442 / 2.442 / 2.375 / 1.867 / 2.643 / 1.359 / 1.362 / 1.366 / 1.372 / 1.380 / 1.392 / 1.408 / 1.429 / 1.458 / 1.494 / 1.545 / 1.615 / 1.708 / 1.830 / 1.989 / 2.411 / 2.448 / 2.455 / 2.442 / 2.497 / 2.497 / 1.792 / 2.562 / 1.413 / 1.417 / 1.421 / 1.427 / 1.435 / 1.446 / 1.462 / 1.484 / 1.511 / 1.548 / 1.599 / 1.668 / 1.760 / 1.882 / 2.040 / 2.467 / 2.510 / 2.523 / 2.522 / 2.497 / 2.497 / 1.715 / 2.478 | 2.597 / 2.599 / 2.602 / 2.607 / 2.614 / 2.623 / 2.636 / 2.655 / 2.681 / 2.718 / 2.771 / 2.845 / 2.950 / 3.098 / 3.307 / 4.019 / 4.145 / 4.212 / 4.282 / 4.355 / 4.431 / 4.594 / 5.407 / 2.506 / 2.509 / 2.512 / 2.517 / 2.523 / 2.533 / 2.546 / 2.565 / 2.591 / 2.628 / 2.681 / 2.755 / 2.860 / 3.009 / 3.218 / 3.932 / 4.057 / 4.125 / 4.195 / 4.268 / 4.344 / 4.508 / 5.322 / 2.220 / 2.222 / 2.225 / 2.230 / 2.237 / 2.246 / 2.259 / 2.278 / 2.305 / 2.342 / 2.395 / 2.470 / 2.576 / 2.725 / 2.936 / 3.654 / 3.781 / 3.848 / 3.919 / 3.992 / 4.069 / 4.233 / 5.052 / 1.839 / 1.841 / 1.844 / 1.849 / 1.856 / 1.865 / 1.879 / 1.898 / 1.925 / 1.963 / 2.016 / 2.092 / 2.198 / 2.349 / 2.561 / 3.286 / 3.413 / 3.481 / 3.552 / 3.626 / 3.703 / 3.868 / 4.692 / 1.524 / 1.526 / 1.530 / 1.534 / 1.541 / 1.551 / 1.564 / 1.583 / 1.610 / 1.649 / 1.702 / 1.778 / 1.886 / 2.037 / 2.252 / 2.981 / 3.109 / 3.177 / 3.249 / 3.323 / 3.401 / 3.567 / 4.395 / 1.079 / 1.082 / 1.085 / 1.090 / 1.097 / 1.106 / 1.120 / 1.139 / 1.167 / 1.205 / 1.260 / 1.336 / 1.445 / 1.598 / 1.814 / 2.551 / 2.680 / 2.749 / 2.820 / 2.895 / 2.974 / 3.141 / 3.976 / 0.994 / 0.997 / 1.000 / 1.004 / 1.011 / 1.020 / 1.032 / 1.050 / 1.076 / 1.112 / 1.162 / 1.233 / 1.334 / 1.476 / 1.677 / 2.361 / 2.493 / 2.563 / 2.637 / 2.714 / 2.794 / 2.965 / 3.818 / 0.946 / 0.948 / 0.952 / 0.956 / 0.962 / 0.971 / 0.983 / 1.000 / 1.024 / 1.058 / 1.107 / 1.175 / 1.271 / 1.407 / 1.599 / 2.253 / 2.387 / 2.458 / 2.532 / 2.610 / 2.691 / 2.864 / 3.728 / 0.894 / 0.896 / 0.899 / 0.903 / 0.909 / 0.917 / 0.928 / 0.945 / 0.968 / 1.000 / 1.046 / 1.111 / 1.202 / 1.332 / 1.514 / 2.136 / 2.271 / 2.343 / 2.418 / 2.497 / 2.579 / 2.755 / 3.630 / 0.837 / 0.839 / 0.841 / 0.845 / 0.851 / 0.858 / 0.869 / 0.885 / 0.906 / 0.937 / 0.980 / 1.041 / 1.128 / 1.249 / 1.421 / 2.008 / 2.145 / 2.218 / 2.294 / 2.374 / 2.457 / 2.635 / 3.523 / 0.774 / 0.776 / 0.779 / 0.782 / 0.787 / 0.794 / 0.805 / 0.819 / 0.839 / 0.868 / 0.908 / 0.965 / 1.046 / 1.160 / 1.320 / 1.868 / 2.007 / 2.081 / 2.159 / 2.240 / 2.324 / 2.505 / 3.406 / 0.741 / 0.743 / 0.745 / 0.749 / 0.753 / 0.760 / 0.770 / 0.784 / 0.803 / 0.831 / 0.870 / 0.925 / 1.002 / 1.112 / 1.266 / 1.793 / 1.933 / 2.008 / 2.087 / 2.168 / 2.253 / 2.436 / 3.344 / 0.706 / 0.708 / 0.710 / 0.713 / 0.718 / 0.725 / 0.734 / 0.747 / 0.766 / 0.793 / 0.830 / 0.882 / 0.957 / 1.062 / 1.210 / 1.715 / 1.857 / 1.932 / 2.011 / 2.093 / 2.179 / 2.363 / 3.279 / 0.670 / 0.671 / 0.674 / 0.677 / 0.681 / 0.688 / 0.697 / 0.709 / 0.727 / 0.752 / 0.788 / 0.838 / 0.909 / 1.010 / 1.151 / 1.634 / 1.777 / 1.853 / 1.932 / 2.015 / 2.102 / 2.287 / 3.211 / 0.632 / 0.633 / 0.636 / 0.639 / 0.643 / 0.649 / 0.657 / 0.669 / 0.686 / 0.710 / 0.744 / 0.792 / 0.860 / 0.955 / 1.090 / 1.549 / 1.693 / 1.770 / 1.850 / 1.934 / 2.021 / 2.208 / 3.140 |
-| lpflow_inputisolatch_1 | D | setup_falling | rise_constraint | -0.043 / -0.026 / 0.027 / 0.098 / 0.252 / 0.573 / 1.160 / 1.607 / 2.201 / -0.048 / -0.031 / 0.022 / 0.093 / 0.246 / 0.566 / 1.155 / 1.602 / 2.195 / -0.059 / -0.042 / 0.011 / 0.081 / 0.236 / 0.556 / 1.143 / 1.591 / 2.185 / -0.134 / -0.117 / -0.061 / 0.006 / 0.160 / 0.478 / 1.062 / 1.512 / 2.109 / -0.241 / -0.224 / -0.169 / -0.098 / 0.051 / 0.368 / 0.947 / 1.397 / 1.995 / -0.449 / -0.432 / -0.376 / -0.307 / -0.161 / 0.152 / 0.728 / 1.174 / 1.768 / -1.633 / -1.614 / -1.555 / -1.494 / -1.385 / -1.120 / -0.565 / -0.128 / 0.460 / -2.246 / -2.224 / -2.166 / -2.110 / -2.017 / -1.794 / -1.257 / -0.822 / -0.239 / -3.023 / -3.003 / -2.949 / -2.903 / -2.863 / -2.687 / -2.189 / -1.760 / -1.181 | -0.209 / -0.191 / -0.122 / -0.031 / 0.152 / 0.516 / 1.241 / 1.760 / 2.494 / -0.215 / -0.198 / -0.129 / -0.037 / 0.145 / 0.509 / 1.235 / 1.754 / 2.487 / -0.228 / -0.211 / -0.142 / -0.050 / 0.132 / 0.496 / 1.222 / 1.741 / 2.474 / -0.305 / -0.288 / -0.219 / -0.127 / 0.055 / 0.419 / 1.145 / 1.663 / 2.396 / -0.407 / -0.390 / -0.321 / -0.230 / -0.047 / 0.316 / 1.042 / 1.560 / 2.292 / -0.612 / -0.594 / -0.525 / -0.434 / -0.252 / 0.112 / 0.837 / 1.354 / 2.085 / -1.830 / -1.813 / -1.744 / -1.653 / -1.471 / -1.108 / -0.384 / 0.125 / 0.847 / -2.472 / -2.454 / -2.386 / -2.294 / -2.112 / -1.749 / -1.025 / -0.518 / 0.199 / -3.378 / -3.361 / -3.292 / -3.201 / -3.019 / -2.656 / -1.932 / -1.428 / -0.716 |
-| lpflow_inputisolatch_1 | D | hold_falling | fall_constraint | -1.140 / -1.141 / -1.144 / -1.149 / -1.155 / -1.165 / -1.181 / -1.201 / -1.231 / -1.274 / -1.337 / -1.425 / -1.550 / -1.964 / -2.779 / -4.409 / -1.019 / -1.019 / -1.022 / -1.026 / -1.033 / -1.043 / -1.058 / -1.079 / -1.110 / -1.155 / -1.219 / -1.308 / -1.432 / -1.846 / -2.663 / -4.291 / -0.677 / -0.679 / -0.681 / -0.685 / -0.691 / -0.701 / -0.716 / -0.736 / -0.768 / -0.813 / -0.875 / -0.965 / -1.089 / -1.504 / -2.321 / -3.958 / -0.441 / -0.441 / -0.444 / -0.448 / -0.453 / -0.461 / -0.471 / -0.487 / -0.611 / -0.654 / -0.719 / -0.807 / -0.932 / -1.349 / -2.172 / -3.807 / -0.295 / -0.295 / -0.296 / -0.300 / -0.304 / -0.312 / -0.323 / -0.339 / -0.362 / -0.397 / -0.445 / -0.733 / -0.853 / -1.242 / -2.008 / -3.615 / -0.295 / -0.295 / -0.296 / -0.300 / -0.304 / -0.312 / -0.323 / -0.339 / -0.362 / -0.397 / -0.445 / -0.604 / -0.726 / -1.121 / -1.874 / -3.379 / 0.090 / 0.090 / 0.087 / 0.083 / 0.077 / 0.068 / 0.053 / 0.033 / 0.003 / -0.043 / -0.107 / -0.200 / -0.332 / -0.757 / -1.564 / -3.120 / 0.333 / 0.333 / 0.330 / 0.326 / 0.320 / 0.311 / 0.297 / 0.277 / 0.245 / 0.202 / 0.138 / 0.049 / -0.079 / -0.507 / -1.326 / -2.915 / 0.610 / 0.611 / 0.608 / 0.603 / 0.597 / 0.587 / 0.575 / 0.554 / 0.524 / 0.479 / 0.415 / 0.328 / 0.202 / -0.222 / -1.045 / -2.654 / 1.297 / 1.297 / 1.294 / 1.289 / 1.283 / 1.274 / 1.260 / 1.240 / 1.210 / 1.165 / 1.102 / 1.013 / 0.889 / 0.474 / -0.348 / -1.970 | -1.807 / -1.810 / -1.813 / -1.818 / -1.825 / -1.836 / -1.850 / -1.870 / -1.898 / -1.938 / -1.995 / -2.075 / -2.188 / -2.573 / -3.341 / -4.848 / -1.711 / -1.713 / -1.717 / -1.722 / -1.729 / -1.739 / -1.754 / -1.774 / -1.803 / -1.843 / -1.901 / -1.982 / -2.096 / -2.485 / -3.261 / -4.764 / -1.404 / -1.407 / -1.410 / -1.416 / -1.423 / -1.434 / -1.449 / -1.470 / -1.499 / -1.541 / -1.600 / -1.684 / -1.802 / -2.204 / -3.005 / -4.497 / -1.235 / -1.238 / -1.242 / -1.247 / -1.255 / -1.265 / -1.281 / -1.302 / -1.332 / -1.375 / -1.435 / -1.520 / -1.640 / -2.049 / -2.864 / -4.350 / -0.997 / -1.000 / -1.004 / -1.009 / -1.017 / -1.028 / -1.043 / -1.065 / -1.096 / -1.140 / -1.202 / -1.289 / -1.412 / -1.830 / -2.665 / -4.142 / -0.660 / -0.663 / -0.667 / -0.673 / -0.681 / -0.692 / -0.708 / -0.731 / -0.763 / -0.808 / -0.872 / -0.962 / -1.089 / -1.522 / -2.385 / -3.848 / -0.185 / -0.188 / -0.192 / -0.198 / -0.207 / -0.219 / -0.235 / -0.259 / -0.292 / -0.340 / -0.406 / -0.500 / -0.633 / -1.086 / -1.988 / -3.433 / 0.025 / 0.022 / 0.018 / 0.012 / 0.004 / -0.008 / -0.024 / -0.048 / -0.081 / -0.127 / -0.193 / -0.286 / -0.417 / -0.863 / -1.754 / -3.233 / 0.275 / 0.272 / 0.268 / 0.263 / 0.254 / 0.243 / 0.227 / 0.204 / 0.171 / 0.125 / 0.061 / -0.031 / -0.159 / -0.599 / -1.475 / -2.995 / 0.927 / 0.924 / 0.920 / 0.914 / 0.907 / 0.896 / 0.880 / 0.858 / 0.827 / 0.783 / 0.721 / 0.634 / 0.510 / 0.090 / -0.748 / -2.375 |
-| lpflow_inputisolatch_1 | D | hold_falling | rise_constraint | 0.116 / 0.090 / 0.066 / 0.032 / -0.038 / -0.096 / -0.186 / -0.500 / -0.749 / -1.082 / -1.530 / -1.803 / -2.119 / 0.121 / 0.096 / 0.070 / 0.036 / -0.033 / -0.091 / -0.181 / -0.494 / -0.744 / -1.078 / -1.525 / -1.799 / -2.114 / 0.131 / 0.107 / 0.081 / 0.046 / -0.023 / -0.081 / -0.170 / -0.484 / -0.732 / -1.067 / -1.514 / -1.788 / -2.104 / 0.157 / 0.131 / 0.105 / 0.068 / -0.000 / -0.058 / -0.148 / -0.461 / -0.708 / -1.042 / -1.490 / -1.764 / -2.080 / 0.208 / 0.182 / 0.158 / 0.117 / 0.050 / -0.008 / -0.097 / -0.410 / -0.656 / -0.988 / -1.436 / -1.711 / -2.028 / 0.313 / 0.289 / 0.264 / 0.222 / 0.155 / 0.099 / 0.011 / -0.302 / -0.546 / -0.875 / -1.321 / -1.595 / -1.913 / 0.527 / 0.503 / 0.478 / 0.440 / 0.370 / 0.311 / 0.224 / -0.085 / -0.330 / -0.657 / -1.099 / -1.371 / -1.688 / 0.949 / 0.926 / 0.899 / 0.857 / 0.787 / 0.730 / 0.646 / 0.344 / 0.103 / -0.225 / -0.665 / -0.937 / -1.251 / 1.809 / 1.791 / 1.763 / 1.703 / 1.618 / 1.559 / 1.478 / 1.195 / 0.959 / 0.637 / 0.201 / -0.070 / -0.383 / 2.130 / 2.112 / 2.089 / 2.033 / 1.937 / 1.872 / 1.788 / 1.508 / 1.278 / 0.958 / 0.524 / 0.254 / -0.058 / 2.501 / 2.486 / 2.462 / 2.413 / 2.311 / 2.242 / 2.152 / 1.870 / 1.645 / 1.328 / 0.896 / 0.627 / 0.316 / 3.433 / 3.417 / 3.394 / 3.351 / 3.258 / 3.180 / 3.080 / 2.785 / 2.565 / 2.258 / 1.832 / 1.565 / 1.256 | 0.266 / 0.249 / 0.226 / 0.180 / 0.090 / 0.015 / -0.091 / -0.451 / -0.749 / -1.169 / -1.682 / -2.012 / -2.406 / 0.272 / 0.255 / 0.232 / 0.187 / 0.096 / 0.021 / -0.084 / -0.445 / -0.742 / -1.163 / -1.675 / -2.006 / -2.399 / 0.285 / 0.268 / 0.245 / 0.200 / 0.109 / 0.034 / -0.071 / -0.432 / -0.729 / -1.150 / -1.662 / -1.993 / -2.386 / 0.311 / 0.294 / 0.271 / 0.226 / 0.135 / 0.060 / -0.046 / -0.406 / -0.704 / -1.124 / -1.636 / -1.967 / -2.360 / 0.362 / 0.345 / 0.323 / 0.277 / 0.187 / 0.112 / 0.006 / -0.354 / -0.652 / -1.073 / -1.584 / -1.915 / -2.308 / 0.465 / 0.448 / 0.425 / 0.380 / 0.289 / 0.214 / 0.109 / -0.252 / -0.549 / -0.970 / -1.481 / -1.812 / -2.205 / 0.670 / 0.653 / 0.630 / 0.585 / 0.494 / 0.419 / 0.314 / -0.047 / -0.344 / -0.765 / -1.275 / -1.605 / -1.998 / 1.079 / 1.061 / 1.039 / 0.993 / 0.903 / 0.828 / 0.722 / 0.362 / 0.065 / -0.356 / -0.865 / -1.194 / -1.586 / 1.893 / 1.876 / 1.853 / 1.808 / 1.717 / 1.643 / 1.537 / 1.177 / 0.880 / 0.460 / -0.047 / -0.374 / -0.764 / 2.185 / 2.167 / 2.145 / 2.099 / 2.009 / 1.934 / 1.829 / 1.469 / 1.172 / 0.752 / 0.247 / -0.079 / -0.466 / 2.531 / 2.514 / 2.491 / 2.446 / 2.356 / 2.281 / 2.176 / 1.816 / 1.519 / 1.100 / 0.598 / 0.273 / -0.113 / 3.433 / 3.416 / 3.394 / 3.348 / 3.258 / 3.184 / 3.079 / 2.720 / 2.424 / 2.006 / 1.509 / 1.189 / 0.808 |
-| lpflow_inputisolatch_1 | SLEEP_B | min_pulse_width | rise_constraint | 0.189 / 0.189 / 0.196 / 0.193 / 0.252 / 0.856 / 3.051 / 5.827 | 2.572 / 2.591 / 2.616 / 2.637 / 2.667 / 2.968 / 4.167 / 8.333 |
+| lpflow_inputisolatch_1 | D | setup_falling | fall_constraint | 1.886 / 1.887 / 1.888 / 1.890 / 1.892 / 1.895 / 1.901 / 1.914 / 1.924 / 1.937 / 1.953 / 1.974 / 2.000 / 2.035 / 2.078 / 2.132 / 2.202 / 2.289 / 2.397 / 2.534 / 2.703 / 2.915 / 3.517 / 5.144 / 1.873 / 1.875 / 1.875 / 1.877 / 1.879 / 1.882 / 1.887 / 1.901 / 1.911 / 1.924 / 1.940 / 1.962 / 1.988 / 2.022 / 2.066 / 2.120 / 2.188 / 2.276 / 2.386 / 2.522 / 2.691 / 2.904 / 3.504 / 5.132 / 1.840 / 1.841 / 1.841 / 1.843 / 1.845 / 1.850 / 1.853 / 1.867 / 1.878 / 1.891 / 1.907 / 1.928 / 1.955 / 1.989 / 2.033 / 2.088 / 2.157 / 2.245 / 2.354 / 2.490 / 2.660 / 2.873 / 3.474 / 5.101 / 1.755 / 1.756 / 1.757 / 1.759 / 1.761 / 1.765 / 1.769 / 1.783 / 1.793 / 1.806 / 1.822 / 1.844 / 1.871 / 1.905 / 1.950 / 2.004 / 2.075 / 2.163 / 2.271 / 2.409 / 2.579 / 2.792 / 3.395 / 5.021 / 1.556 / 1.556 / 1.557 / 1.560 / 1.562 / 1.565 / 1.570 / 1.583 / 1.593 / 1.605 / 1.622 / 1.643 / 1.671 / 1.706 / 1.749 / 1.805 / 1.875 / 1.963 / 2.074 / 2.212 / 2.381 / 2.595 / 3.198 / 4.823 / 1.116 / 1.116 / 1.118 / 1.120 / 1.122 / 1.124 / 1.129 / 1.143 / 1.152 / 1.164 / 1.181 / 1.203 / 1.230 / 1.265 / 1.309 / 1.364 / 1.435 / 1.523 / 1.632 / 1.770 / 1.941 / 2.155 / 2.759 / 4.385 / 0.764 / 0.766 / 0.768 / 0.771 / 0.775 / 0.779 / 0.792 / 0.803 / 0.816 / 0.831 / 0.831 / 0.854 / 0.881 / 0.916 / 0.960 / 1.015 / 1.084 / 1.173 / 1.282 / 1.417 / 1.586 / 1.796 / 2.393 / 4.014 / 0.764 / 0.766 / 0.768 / 0.771 / 0.775 / 0.779 / 0.792 / 0.803 / 0.816 / 0.831 / 0.831 / 0.713 / 0.761 / 0.813 / 0.813 / 0.946 / 1.033 / 1.140 / 1.140 / 1.270 / 1.434 / 1.637 / 2.209 / 3.783 / 0.410 / 0.413 / 0.417 / 0.422 / 0.431 / 0.441 / 0.479 / 0.512 / 0.557 / 0.610 / 0.665 / 0.713 / 0.761 / 0.813 / 0.813 / 0.946 / 1.033 / 1.140 / 1.140 / 0.954 / 1.145 / 1.368 / 1.968 / 3.545 / -0.246 / -0.245 / -0.243 / -0.241 / -0.238 / -0.236 / -0.230 / -0.217 / -0.206 / -0.194 / -0.178 / -0.155 / 0.198 / 0.254 / 0.335 / 0.460 / 0.620 / 0.620 / 0.562 / 0.562 / 0.784 / 1.036 / 1.681 / 3.312 / -0.554 / -0.553 / -0.553 / -0.550 / -0.549 / -0.544 / -0.540 / -0.527 / -0.516 / -0.504 / -0.488 / -0.465 / -0.437 / -0.402 / -0.357 / -0.301 / 0.201 / 0.359 / 0.562 / 0.562 / 0.378 / 0.650 / 1.331 / 3.007 / -0.905 / -0.904 / -0.901 / -0.900 / -0.897 / -0.893 / -0.888 / -0.875 / -0.865 / -0.853 / -0.836 / -0.814 / -0.787 / -0.752 / -0.708 / -0.652 / -0.583 / -0.495 / 0.147 / 0.378 / 0.378 / 0.220 / 0.932 / 2.638 / -1.302 / -1.302 / -1.300 / -1.298 / -1.296 / -1.292 / -1.288 / -1.274 / -1.263 / -1.251 / -1.235 / -1.213 / -1.185 / -1.151 / -1.107 / -1.052 / -0.982 / -0.895 / -0.785 / -0.648 / 0.220 / 0.220 / 0.477 / 2.217 | 2.597 / 2.598 / 2.600 / 2.602 / 2.605 / 2.609 / 2.614 / 2.627 / 2.636 / 2.648 / 2.663 / 2.681 / 2.705 / 2.734 / 2.771 / 2.818 / 2.876 / 2.950 / 3.043 / 3.160 / 3.307 / 3.492 / 4.019 / 5.407 / 2.587 / 2.589 / 2.591 / 2.593 / 2.596 / 2.600 / 2.604 / 2.618 / 2.627 / 2.639 / 2.653 / 2.672 / 2.695 / 2.725 / 2.762 / 2.808 / 2.867 / 2.941 / 3.034 / 3.151 / 3.298 / 3.483 / 4.010 / 5.399 / 2.564 / 2.566 / 2.568 / 2.570 / 2.573 / 2.577 / 2.581 / 2.595 / 2.604 / 2.616 / 2.630 / 2.649 / 2.672 / 2.702 / 2.739 / 2.785 / 2.844 / 2.918 / 3.011 / 3.128 / 3.275 / 3.461 / 3.988 / 5.377 / 2.506 / 2.508 / 2.510 / 2.512 / 2.515 / 2.519 / 2.523 / 2.537 / 2.546 / 2.558 / 2.573 / 2.591 / 2.615 / 2.644 / 2.681 / 2.728 / 2.787 / 2.860 / 2.954 / 3.071 / 3.218 / 3.404 / 3.932 / 5.322 / 2.361 / 2.362 / 2.364 / 2.367 / 2.370 / 2.373 / 2.378 / 2.391 / 2.401 / 2.412 / 2.427 / 2.446 / 2.469 / 2.499 / 2.536 / 2.583 / 2.642 / 2.716 / 2.810 / 2.927 / 3.075 / 3.261 / 3.791 / 5.185 / 1.996 / 1.997 / 1.999 / 2.001 / 2.004 / 2.008 / 2.013 / 2.026 / 2.036 / 2.048 / 2.063 / 2.081 / 2.105 / 2.135 / 2.172 / 2.220 / 2.279 / 2.354 / 2.448 / 2.567 / 2.716 / 2.904 / 3.438 / 4.840 / 1.641 / 1.642 / 1.644 / 1.647 / 1.650 / 1.654 / 1.658 / 1.672 / 1.681 / 1.693 / 1.708 / 1.727 / 1.751 / 1.781 / 1.819 / 1.867 / 1.927 / 2.002 / 2.097 / 2.217 / 2.367 / 2.556 / 3.094 / 4.506 / 1.392 / 1.394 / 1.396 / 1.398 / 1.401 / 1.405 / 1.410 / 1.423 / 1.433 / 1.445 / 1.460 / 1.479 / 1.503 / 1.533 / 1.571 / 1.619 / 1.680 / 1.755 / 1.851 / 1.971 / 2.122 / 2.313 / 2.854 / 4.271 / 1.079 / 1.081 / 1.083 / 1.085 / 1.088 / 1.092 / 1.097 / 1.110 / 1.120 / 1.132 / 1.147 / 1.167 / 1.191 / 1.221 / 1.260 / 1.308 / 1.368 / 1.445 / 1.541 / 1.662 / 1.814 / 2.006 / 2.551 / 3.976 / 0.994 / 0.996 / 0.998 / 1.000 / 1.003 / 1.006 / 1.011 / 1.024 / 1.032 / 1.044 / 1.058 / 1.076 / 1.098 / 1.126 / 1.162 / 1.207 / 1.263 / 1.334 / 1.423 / 1.536 / 1.677 / 1.855 / 2.361 / 3.818 / 0.894 / 0.895 / 0.897 / 0.899 / 0.901 / 0.905 / 0.909 / 0.920 / 0.928 / 0.939 / 0.952 / 0.968 / 0.988 / 1.014 / 1.046 / 1.087 / 1.138 / 1.202 / 1.284 / 1.386 / 1.514 / 1.676 / 2.136 / 3.630 / 0.774 / 0.775 / 0.777 / 0.779 / 0.781 / 0.784 / 0.787 / 0.797 / 0.805 / 0.814 / 0.825 / 0.839 / 0.857 / 0.880 / 0.908 / 0.944 / 0.989 / 1.046 / 1.117 / 1.207 / 1.320 / 1.463 / 1.868 / 3.406 / 0.632 / 0.633 / 0.634 / 0.636 / 0.637 / 0.640 / 0.643 / 0.651 / 0.657 / 0.665 / 0.674 / 0.686 / 0.701 / 0.720 / 0.744 / 0.774 / 0.812 / 0.860 / 0.920 / 0.995 / 1.090 / 1.209 / 1.549 / 3.140 |
+| lpflow_inputisolatch_1 | D | setup_falling | rise_constraint | -0.382 / -0.374 / -0.353 / -0.294 / -0.145 / 0.172 / 0.464 / 0.907 / 1.379 / 1.672 / 2.010 / -0.390 / -0.381 / -0.360 / -0.302 / -0.152 / 0.164 / 0.457 / 0.899 / 1.370 / 1.663 / 2.003 / -0.411 / -0.403 / -0.382 / -0.323 / -0.171 / 0.144 / 0.436 / 0.878 / 1.350 / 1.643 / 1.981 / -0.471 / -0.463 / -0.441 / -0.384 / -0.225 / 0.087 / 0.379 / 0.820 / 1.289 / 1.582 / 1.920 / -0.630 / -0.621 / -0.600 / -0.544 / -0.384 / -0.069 / 0.220 / 0.659 / 1.127 / 1.417 / 1.753 / -0.788 / -0.780 / -0.759 / -0.703 / -0.541 / -0.225 / 0.064 / 0.501 / 0.968 / 1.257 / 1.592 / -1.039 / -1.031 / -1.011 / -0.953 / -0.792 / -0.470 / -0.185 / 0.251 / 0.717 / 1.005 / 1.339 / -1.439 / -1.431 / -1.411 / -1.353 / -1.191 / -0.867 / -0.577 / -0.146 / 0.316 / 0.605 / 0.938 / -2.073 / -2.066 / -2.045 / -1.990 / -1.829 / -1.498 / -1.206 / -0.776 / -0.317 / -0.029 / 0.303 / -3.805 / -3.797 / -3.777 / -3.726 / -3.583 / -3.229 / -2.929 / -2.500 / -2.041 / -1.758 / -1.428 | -0.209 / -0.200 / -0.178 / -0.122 / 0.017 / 0.366 / 0.704 / 1.241 / 1.760 / 2.095 / 2.494 / -0.218 / -0.210 / -0.188 / -0.132 / 0.007 / 0.356 / 0.695 / 1.231 / 1.750 / 2.085 / 2.484 / -0.243 / -0.234 / -0.212 / -0.157 / -0.018 / 0.331 / 0.670 / 1.207 / 1.725 / 2.060 / 2.459 / -0.305 / -0.296 / -0.274 / -0.219 / -0.080 / 0.269 / 0.608 / 1.145 / 1.663 / 1.998 / 2.396 / -0.461 / -0.452 / -0.430 / -0.374 / -0.235 / 0.113 / 0.452 / 0.989 / 1.506 / 1.841 / 2.238 / -0.612 / -0.603 / -0.581 / -0.525 / -0.386 / -0.038 / 0.301 / 0.837 / 1.354 / 1.688 / 2.085 / -0.851 / -0.842 / -0.820 / -0.765 / -0.626 / -0.277 / 0.061 / 0.597 / 1.113 / 1.446 / 1.842 / -1.230 / -1.221 / -1.199 / -1.144 / -1.005 / -0.657 / -0.318 / 0.218 / 0.731 / 1.062 / 1.457 / -1.830 / -1.822 / -1.800 / -1.744 / -1.606 / -1.258 / -0.920 / -0.384 / 0.125 / 0.455 / 0.847 / -3.378 / -3.369 / -3.347 / -3.292 / -3.153 / -2.805 / -2.467 / -1.932 / -1.428 / -1.103 / -0.716 |
+| lpflow_inputisolatch_1 | D | hold_falling | fall_constraint | -1.513 / -1.514 / -1.515 / -1.518 / -1.519 / -1.523 / -1.527 / -1.534 / -1.541 / -1.553 / -1.565 / -1.583 / -1.604 / -1.631 / -1.665 / -1.709 / -1.765 / -1.835 / -1.924 / -2.033 / -2.171 / -2.343 / -2.557 / -3.162 / -4.791 / -1.502 / -1.503 / -1.503 / -1.507 / -1.508 / -1.512 / -1.516 / -1.522 / -1.531 / -1.541 / -1.555 / -1.571 / -1.592 / -1.619 / -1.654 / -1.698 / -1.753 / -1.824 / -1.912 / -2.023 / -2.160 / -2.331 / -2.546 / -3.150 / -4.780 / -1.472 / -1.473 / -1.474 / -1.475 / -1.478 / -1.482 / -1.487 / -1.492 / -1.500 / -1.511 / -1.524 / -1.541 / -1.563 / -1.589 / -1.624 / -1.668 / -1.723 / -1.794 / -1.883 / -1.992 / -2.130 / -2.303 / -2.516 / -3.121 / -4.751 / -1.394 / -1.395 / -1.395 / -1.397 / -1.400 / -1.403 / -1.408 / -1.414 / -1.422 / -1.432 / -1.445 / -1.462 / -1.483 / -1.511 / -1.547 / -1.591 / -1.647 / -1.718 / -1.806 / -1.917 / -2.054 / -2.226 / -2.440 / -3.045 / -4.675 / -1.201 / -1.202 / -1.204 / -1.204 / -1.207 / -1.211 / -1.214 / -1.221 / -1.229 / -1.238 / -1.252 / -1.268 / -1.290 / -1.317 / -1.353 / -1.397 / -1.452 / -1.523 / -1.612 / -1.723 / -1.861 / -2.033 / -2.247 / -2.851 / -4.481 / -0.765 / -0.765 / -0.767 / -0.768 / -0.770 / -0.773 / -0.778 / -0.783 / -0.791 / -0.802 / -0.815 / -0.831 / -0.852 / -0.880 / -0.915 / -0.959 / -1.016 / -1.086 / -1.175 / -1.286 / -1.423 / -1.595 / -1.809 / -2.414 / -4.047 / -0.316 / -0.316 / -0.317 / -0.319 / -0.323 / -0.327 / -0.333 / -0.343 / -0.356 / -0.374 / -0.402 / -0.440 / -0.487 / -0.738 / -0.773 / -0.817 / -0.872 / -0.942 / -1.031 / -1.139 / -1.276 / -1.444 / -1.654 / -2.250 / -3.881 / -0.016 / -0.016 / -0.017 / -0.018 / -0.020 / -0.022 / -0.026 / -0.030 / -0.037 / -0.045 / -0.056 / -0.069 / -0.087 / -0.111 / -0.143 / -0.679 / -0.332 / -0.332 / -0.901 / -1.011 / -1.145 / -1.311 / -1.517 / -2.097 / -3.688 / -0.016 / -0.016 / -0.017 / -0.018 / -0.020 / -0.022 / -0.026 / -0.030 / -0.037 / -0.045 / -0.056 / -0.069 / 0.199 / 0.199 / 0.171 / 0.135 / 0.089 / 0.030 / -0.046 / -0.721 / -0.879 / -1.064 / -1.287 / -1.893 / -3.485 / 0.289 / 0.288 / 0.287 / 0.285 / 0.283 / 0.278 / 0.274 / 0.269 / 0.260 / 0.251 / 0.238 / 0.221 / 0.199 / 0.199 / 0.171 / 0.135 / 0.089 / 0.230 / 0.230 / 0.139 / -0.486 / -0.692 / -0.935 / -1.576 / -3.224 / 0.558 / 0.557 / 0.555 / 0.554 / 0.551 / 0.547 / 0.543 / 0.537 / 0.528 / 0.518 / 0.505 / 0.489 / 0.467 / 0.439 / 0.404 / 0.358 / 0.302 / 0.230 / 0.230 / 0.340 / 0.340 / 0.195 / -0.620 / -1.281 / -2.960 / 0.867 / 0.866 / 0.864 / 0.863 / 0.860 / 0.857 / 0.853 / 0.847 / 0.838 / 0.829 / 0.815 / 0.799 / 0.777 / 0.749 / 0.714 / 0.668 / 0.613 / 0.542 / 0.453 / 0.340 / 0.340 / 0.381 / 0.381 / -0.942 / -2.643 / 1.227 / 1.226 / 1.224 / 1.223 / 1.220 / 1.217 / 1.212 / 1.206 / 1.199 / 1.187 / 1.175 / 1.159 / 1.136 / 1.108 / 1.073 / 1.029 / 0.971 / 0.901 / 0.811 / 0.700 / 0.559 / 0.381 / 0.381 / -0.549 / -2.270 / 1.644 / 1.642 / 1.641 / 1.640 / 1.636 / 1.633 / 1.628 / 1.623 / 1.614 / 1.604 / 1.592 / 1.575 / 1.553 / 1.525 / 1.490 / 1.445 / 1.388 / 1.317 / 1.229 / 1.117 / 0.978 / 0.803 / 0.582 / -0.096 / -1.838 | -1.807 / -1.809 / -1.811 / -1.813 / -1.816 / -1.820 / -1.825 / -1.832 / -1.840 / -1.850 / -1.862 / -1.878 / -1.898 / -1.924 / -1.955 / -1.995 / -2.045 / -2.109 / -2.188 / -2.288 / -2.415 / -2.573 / -2.773 / -3.341 / -4.848 / -1.797 / -1.799 / -1.801 / -1.803 / -1.807 / -1.811 / -1.816 / -1.822 / -1.830 / -1.840 / -1.853 / -1.869 / -1.889 / -1.914 / -1.946 / -1.986 / -2.036 / -2.099 / -2.179 / -2.279 / -2.405 / -2.564 / -2.764 / -3.333 / -4.840 / -1.773 / -1.774 / -1.776 / -1.779 / -1.782 / -1.786 / -1.791 / -1.797 / -1.805 / -1.815 / -1.828 / -1.844 / -1.864 / -1.889 / -1.921 / -1.961 / -2.012 / -2.075 / -2.155 / -2.256 / -2.382 / -2.542 / -2.742 / -3.312 / -4.818 / -1.711 / -1.712 / -1.714 / -1.717 / -1.720 / -1.724 / -1.729 / -1.736 / -1.744 / -1.754 / -1.767 / -1.783 / -1.803 / -1.828 / -1.860 / -1.901 / -1.951 / -2.015 / -2.096 / -2.197 / -2.324 / -2.485 / -2.687 / -3.261 / -4.764 / -1.555 / -1.557 / -1.559 / -1.561 / -1.565 / -1.569 / -1.574 / -1.580 / -1.589 / -1.599 / -1.612 / -1.628 / -1.649 / -1.675 / -1.707 / -1.748 / -1.800 / -1.865 / -1.947 / -2.050 / -2.179 / -2.342 / -2.547 / -3.131 / -4.629 / -1.165 / -1.167 / -1.169 / -1.171 / -1.175 / -1.179 / -1.184 / -1.191 / -1.200 / -1.210 / -1.224 / -1.241 / -1.262 / -1.289 / -1.323 / -1.366 / -1.420 / -1.487 / -1.572 / -1.680 / -1.814 / -1.984 / -2.198 / -2.805 / -4.288 / -0.997 / -0.999 / -1.001 / -1.004 / -1.007 / -1.011 / -1.017 / -1.024 / -1.032 / -1.043 / -1.057 / -1.074 / -1.096 / -1.124 / -1.158 / -1.202 / -1.256 / -1.325 / -1.412 / -1.521 / -1.658 / -1.830 / -2.048 / -2.665 / -4.142 / -0.786 / -0.787 / -0.790 / -0.793 / -0.796 / -0.801 / -0.806 / -0.813 / -0.822 / -0.833 / -0.847 / -0.865 / -0.887 / -0.915 / -0.950 / -0.995 / -1.050 / -1.121 / -1.209 / -1.320 / -1.460 / -1.637 / -1.858 / -2.489 / -3.957 / -0.520 / -0.522 / -0.524 / -0.527 / -0.530 / -0.535 / -0.541 / -0.548 / -0.557 / -0.568 / -0.583 / -0.601 / -0.624 / -0.653 / -0.689 / -0.734 / -0.791 / -0.863 / -0.954 / -1.068 / -1.212 / -1.393 / -1.620 / -2.267 / -3.725 / -0.185 / -0.187 / -0.189 / -0.192 / -0.196 / -0.201 / -0.207 / -0.214 / -0.224 / -0.235 / -0.250 / -0.269 / -0.292 / -0.322 / -0.359 / -0.406 / -0.465 / -0.540 / -0.633 / -0.751 / -0.899 / -1.086 / -1.321 / -1.988 / -3.433 / 0.025 / 0.023 / 0.021 / 0.018 / 0.014 / 0.010 / 0.004 / -0.003 / -0.013 / -0.024 / -0.039 / -0.057 / -0.081 / -0.110 / -0.147 / -0.193 / -0.251 / -0.325 / -0.417 / -0.533 / -0.679 / -0.863 / -1.095 / -1.754 / -3.233 / 0.275 / 0.274 / 0.271 / 0.268 / 0.265 / 0.260 / 0.254 / 0.247 / 0.238 / 0.227 / 0.212 / 0.194 / 0.171 / 0.143 / 0.106 / 0.061 / 0.003 / -0.069 / -0.159 / -0.274 / -0.418 / -0.599 / -0.827 / -1.475 / -2.995 / 0.573 / 0.571 / 0.569 / 0.566 / 0.562 / 0.558 / 0.552 / 0.545 / 0.536 / 0.525 / 0.511 / 0.493 / 0.471 / 0.443 / 0.407 / 0.363 / 0.306 / 0.236 / 0.147 / 0.034 / -0.107 / -0.284 / -0.508 / -1.143 / -2.712 / 0.927 / 0.925 / 0.923 / 0.920 / 0.917 / 0.912 / 0.907 / 0.900 / 0.891 / 0.880 / 0.866 / 0.849 / 0.827 / 0.800 / 0.765 / 0.721 / 0.666 / 0.597 / 0.510 / 0.401 / 0.263 / 0.090 / -0.128 / -0.748 / -2.375 |
+| lpflow_inputisolatch_1 | D | hold_falling | rise_constraint | 0.475 / 0.465 / 0.444 / 0.389 / 0.247 / -0.073 / -0.362 / -0.793 / -1.257 / -1.878 / 0.483 / 0.473 / 0.451 / 0.397 / 0.254 / -0.066 / -0.354 / -0.788 / -1.250 / -1.870 / 0.503 / 0.494 / 0.472 / 0.417 / 0.272 / -0.047 / -0.335 / -0.767 / -1.229 / -1.850 / 0.562 / 0.553 / 0.531 / 0.475 / 0.329 / 0.010 / -0.277 / -0.710 / -1.170 / -1.791 / 0.623 / 0.614 / 0.593 / 0.536 / 0.390 / 0.070 / -0.217 / -0.648 / -1.109 / -1.727 / 0.722 / 0.713 / 0.692 / 0.636 / 0.490 / 0.166 / -0.120 / -0.550 / -1.009 / -1.625 / 0.881 / 0.872 / 0.850 / 0.795 / 0.649 / 0.322 / 0.037 / -0.392 / -0.851 / -1.466 / 1.134 / 1.124 / 1.103 / 1.048 / 0.902 / 0.569 / 0.287 / -0.140 / -0.600 / -1.213 / 1.535 / 1.527 / 1.506 / 1.451 / 1.305 / 0.971 / 0.682 / 0.256 / -0.199 / -0.812 / 2.173 / 2.165 / 2.144 / 2.090 / 1.945 / 1.609 / 1.317 / 0.889 / 0.435 / -0.176 / 3.905 / 3.895 / 3.873 / 3.819 / 3.683 / 3.344 / 3.048 / 2.617 / 2.164 / 1.557 | 0.266 / 0.257 / 0.235 / 0.180 / 0.043 / -0.303 / -0.638 / -1.169 / -1.682 / -2.406 / 0.276 / 0.267 / 0.245 / 0.190 / 0.053 / -0.293 / -0.628 / -1.160 / -1.672 / -2.396 / 0.300 / 0.292 / 0.270 / 0.215 / 0.077 / -0.268 / -0.603 / -1.135 / -1.647 / -2.371 / 0.362 / 0.354 / 0.332 / 0.277 / 0.140 / -0.206 / -0.541 / -1.073 / -1.584 / -2.308 / 0.423 / 0.414 / 0.392 / 0.337 / 0.200 / -0.145 / -0.481 / -1.012 / -1.524 / -2.247 / 0.519 / 0.510 / 0.488 / 0.433 / 0.296 / -0.050 / -0.385 / -0.916 / -1.428 / -2.151 / 0.670 / 0.661 / 0.640 / 0.585 / 0.447 / 0.102 / -0.233 / -0.765 / -1.275 / -1.998 / 0.910 / 0.901 / 0.880 / 0.825 / 0.687 / 0.342 / 0.007 / -0.524 / -1.034 / -1.756 / 1.290 / 1.282 / 1.260 / 1.205 / 1.068 / 0.723 / 0.387 / -0.143 / -0.652 / -1.372 / 1.893 / 1.884 / 1.863 / 1.808 / 1.670 / 1.325 / 0.990 / 0.460 / -0.047 / -0.764 / 3.433 / 3.425 / 3.403 / 3.348 / 3.212 / 2.868 / 2.534 / 2.006 / 1.509 / 0.808 |
+| lpflow_inputisolatch_1 | SLEEP_B | min_pulse_width | rise_constraint | 0.481 / 0.485 / 0.491 / 0.521 / 0.655 / 1.415 / 3.257 / 6.179 | 2.572 / 2.582 / 2.606 / 2.667 / 2.820 / 3.203 / 4.167 / 8.333 |
 
 Fold guard (corners of grid cells whose centre bisection the interpolation misses by more than refine_at raised to the cell's top (highest corner or centre bisection; values only go up)):
 
-- lpflow_inputisolatch_1 D setup_falling fall_constraint: 9 cells, worst miss before 0.389 ns
-- lpflow_inputisolatch_1 D hold_falling fall_constraint: 17 cells, worst miss before 0.029 ns
+- lpflow_inputisolatch_1 D setup_falling fall_constraint: 38 cells, worst miss before 0.091 ns
+- lpflow_inputisolatch_1 D hold_falling fall_constraint: 38 cells, worst miss before 0.067 ns
 
 ## Effective resistance from fanout-h chains
 
@@ -237,12 +256,12 @@ R = [t10-90(h=4) - t10-90(h=3)] / C_pin (document convention: t10-90 = R C); R_r
 
 | cell | pin | R_up kΩ | R_down kΩ | dt_r ps | dt_f ps | C_r fF | C_f fF | h=2 rise / fall | h=5 rise / fall | R / R_lib rise / fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A | 124.99 | 14.21 | 91.54 | 11.24 | 0.732 | 0.791 | +5.9 % / +0.5 % | +0.8 % / +0.4 % | 1.18 / 0.83 |
-| lpflow_inputiso0n_1 | A | 138.72 | 12.15 | 102.28 | 9.61 | 0.737 | 0.791 | -9.5 % / +0.7 % | -4.1 % / +0.4 % | 1.32 / 0.88 |
-| lpflow_isobufsrc_4 | A | 71.27 | 3.61 | 105.09 | 5.29 | 1.475 | 1.465 | -1.9 % / +0.1 % | +1.4 % / +0.0 % | 1.15 / 0.85 |
-| lpflow_clkbufkapwr_8 | A | 10.72 | 3.15 | 27.31 | 7.20 | 2.549 | 2.285 | -0.4 % / +0.4 % | -0.2 % / +0.2 % | 0.83 / 0.94 |
-| lpflow_clkinvkapwr_2 | A | 35.59 | 19.81 | 116.77 | 56.12 | 3.281 | 2.832 | +1.2 % / -0.1 % | +0.2 % / +0.3 % | 1.01 / 1.36 |
-| lpflow_inputisolatch_1 | D | 93.97 | 17.07 | 87.63 | 15.84 | 0.933 | 0.928 | -0.1 % / +1.6 % | -0.1 % / +0.7 % | 0.92 / 1.45 |
+| lpflow_inputiso1p_1 | A | 127.59 | 14.77 | 147.03 | 17.88 | 1.152 | 1.211 | +4.0 % / +0.5 % | +0.4 % / +0.3 % | 1.16 / 0.91 |
+| lpflow_inputiso0n_1 | A | 142.84 | 13.07 | 168.78 | 16.08 | 1.182 | 1.230 | -5.3 % / +0.6 % | -0.9 % / +0.2 % | 1.30 / 0.93 |
+| lpflow_isobufsrc_4 | A | 72.78 | 4.05 | 132.91 | 7.31 | 1.826 | 1.807 | -0.9 % / +0.1 % | +0.8 % / +0.1 % | 1.14 / 0.89 |
+| lpflow_clkbufkapwr_8 | A | 12.64 | 3.22 | 39.98 | 9.31 | 3.164 | 2.891 | -0.4 % / +0.2 % | -0.3 % / +0.1 % | 0.88 / 0.94 |
+| lpflow_clkinvkapwr_2 | A | 40.32 | 22.47 | 163.81 | 79.43 | 4.062 | 3.535 | +1.4 % / -0.3 % | +0.2 % / +0.2 % | 1.08 / 1.26 |
+| lpflow_inputisolatch_1 | D | 95.80 | 18.83 | 128.64 | 25.01 | 1.343 | 1.328 | +0.1 % / +1.8 % | -0.1 % / +0.7 % | 0.91 / 0.99 |
 
 ### Against our own Liberty transition tables
 
@@ -250,18 +269,18 @@ Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_i
 
 | cell | edge | s_in(3), s_in(4) ps | T_lib(3), T_lib(4) ps | R kΩ | R_lib kΩ | R / R_lib | fixed slew R / R_lib | loads | shape | table |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | rise | 195, 250 | 189.1, 237.9 | 124.99 | 105.72 | 1.18 | 1.18 | 1.36 | 0.86 | 1.00 |
-| lpflow_inputiso1p_1 | fall | 142, 149 | 153.5, 162.0 | 14.21 | 17.07 | 0.83 | 0.83 | 0.88 | 0.95 | 0.99 |
-| lpflow_inputiso0n_1 | rise | 190, 240 | 195.6, 244.6 | 138.72 | 105.30 | 1.32 | 1.32 | 1.51 | 0.86 | 1.01 |
-| lpflow_inputiso0n_1 | fall | 75, 81 | 80.0, 86.9 | 12.15 | 13.89 | 0.88 | 0.88 | 0.92 | 0.94 | 1.02 |
-| lpflow_isobufsrc_4 | rise | 308, 366 | 315.6, 373.3 | 71.27 | 61.94 | 1.15 | 1.15 | 1.34 | 0.86 | 1.00 |
-| lpflow_isobufsrc_4 | fall | 103, 106 | 107.4, 111.3 | 3.61 | 4.24 | 0.85 | 0.85 | 0.89 | 0.95 | 1.01 |
-| lpflow_clkbufkapwr_8 | rise | 103, 121 | 112.7, 133.6 | 10.72 | 12.99 | 0.83 | 0.83 | 0.95 | 0.87 | 1.00 |
-| lpflow_clkbufkapwr_8 | fall | 88, 92 | 90.4, 95.2 | 3.15 | 3.36 | 0.94 | 0.94 | 0.98 | 0.91 | 1.05 |
-| lpflow_clkinvkapwr_2 | rise | 118, 152 | 245.8, 318.8 | 35.59 | 35.24 | 1.01 | 1.01 | 1.08 | 0.88 | 1.06 |
-| lpflow_clkinvkapwr_2 | fall | 246, 325 | 86.6, 112.5 | 19.81 | 14.53 | 1.36 | 2.04 | 1.02 | 0.95 | 1.41 |
-| lpflow_inputisolatch_1 | rise | 257, 317 | 254.9, 314.9 | 93.97 | 101.84 | 0.92 | 0.92 | 1.06 | 0.88 | 0.99 |
-| lpflow_inputisolatch_1 | fall | 251, 257 | 266.0, 272.9 | 17.07 | 11.78 | 1.45 | 1.45 | 0.91 | 1.28 | 1.24 |
+| lpflow_inputiso1p_1 | rise | 377, 472 | 360.3, 440.1 | 127.59 | 109.66 | 1.16 | 1.16 | 1.34 | 0.86 | 1.00 |
+| lpflow_inputiso1p_1 | fall | 241, 252 | 250.9, 263.3 | 14.77 | 16.22 | 0.91 | 0.91 | 0.91 | 0.95 | 1.05 |
+| lpflow_inputiso0n_1 | rise | 382, 470 | 380.0, 461.7 | 142.84 | 109.66 | 1.30 | 1.30 | 1.50 | 0.86 | 1.00 |
+| lpflow_inputiso0n_1 | fall | 136, 146 | 139.8, 150.8 | 13.07 | 14.10 | 0.93 | 0.93 | 0.94 | 0.95 | 1.04 |
+| lpflow_isobufsrc_4 | rise | 473, 550 | 472.4, 545.9 | 72.78 | 63.81 | 1.14 | 1.14 | 1.33 | 0.86 | 1.00 |
+| lpflow_isobufsrc_4 | fall | 153, 157 | 156.3, 161.5 | 4.05 | 4.56 | 0.89 | 0.89 | 0.94 | 0.95 | 0.99 |
+| lpflow_clkbufkapwr_8 | rise | 177, 203 | 185.6, 214.4 | 12.64 | 14.42 | 0.88 | 0.88 | 1.01 | 0.87 | 1.00 |
+| lpflow_clkbufkapwr_8 | fall | 140, 146 | 141.4, 147.6 | 3.22 | 3.41 | 0.94 | 0.94 | 0.99 | 0.94 | 1.01 |
+| lpflow_clkinvkapwr_2 | rise | 178, 228 | 350.5, 446.1 | 40.32 | 37.29 | 1.08 | 1.08 | 1.13 | 0.89 | 1.07 |
+| lpflow_clkinvkapwr_2 | fall | 365, 475 | 125.8, 165.6 | 22.47 | 17.84 | 1.26 | 1.91 | 1.02 | 0.94 | 1.31 |
+| lpflow_inputisolatch_1 | rise | 434, 522 | 431.7, 521.0 | 95.80 | 105.40 | 0.91 | 0.91 | 1.04 | 0.88 | 0.99 |
+| lpflow_inputisolatch_1 | fall | 422, 435 | 429.0, 444.9 | 18.83 | 18.98 | 0.99 | 0.99 | 0.94 | 1.13 | 0.93 |
 
 ## Gate capacitance per µm of width (reference 000, Task 1: delay matching)
 
@@ -289,5 +308,5 @@ The devices' C_g column uses C_in = W_n C_g,n + W_p C_g,p from the capacitance p
 
 ## KAPWR cells
 
-- lpflow_clkbufkapwr_8: pull-up nets ['KAPWR'], ports with no device: ['VPWR']; related_power_pin of A, X: ['KAPWR']
-- lpflow_clkinvkapwr_2: pull-up nets ['KAPWR'], ports with no device: ['VPWR']; related_power_pin of A, Y: ['KAPWR']
+- lpflow_clkbufkapwr_8: pull-up nets [], ports with no device: ['A', 'KAPWR', 'VGND', 'VNB', 'VPB', 'VPWR', 'X']; related_power_pin of A, X: ['KAPWR']
+- lpflow_clkinvkapwr_2: pull-up nets [], ports with no device: ['A', 'KAPWR', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y']; related_power_pin of A, Y: ['KAPWR']
