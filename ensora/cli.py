@@ -1,6 +1,6 @@
 """Command line: arguments only; each command calls its flow (ensora/flows/).
 
-`ensora corner`, `characterize`, `validate`, `check`, `wires` and `release`. Every error is
+`ensora corner`, `characterize`, `validate`, `check`, `wires`, `upf` and `release`. Every error is
 an EnsoraError: printed as `ensora: error: ...` with exit status 2, never a traceback.
 """
 
@@ -70,6 +70,15 @@ def cmd_wires(args) -> int:
     path = wires(Path(args.lib), Path(args.results), args.corner, Path(args.out), args.jobs, args.verbose, args.quiet)
     print(f"wrote {path}, {path.parent / 'wires.json'}, SPEF and STA logs in {path.parent}")
     return 0
+
+
+def cmd_upf(args) -> int:
+    from ensora.flows.upf import upf_lines
+
+    status, lines = upf_lines(Path(args.lib), Path(args.verilog), Path(args.upf), Path(args.sdc), Path(args.out),
+                              args.top, args.corner, args.view, args.jobs, args.verbose)
+    print("\n".join(lines))
+    return status
 
 
 def cmd_release(args) -> int:
@@ -157,6 +166,20 @@ def build_parser() -> argparse.ArgumentParser:
     wi.add_argument("--out", default="build", help="writes OUT/wires/: report.md, wires.json, SPEF, logs")
     _run_options(wi)
     wi.set_defaults(func=cmd_wires)
+
+    up = sub.add_parser("upf", help="a design with a UPF in OpenROAD on our Liberty: isolation cells inserted, "
+                                    "paths against ngspice")
+    up.add_argument("--lib", required=True, help="our Liberty (read over the kit's of the same corner)")
+    up.add_argument("--verilog", required=True, help="the design, instances of the kit's cells")
+    up.add_argument("--upf", required=True, help="its power intent (OpenROAD's read_upf)")
+    up.add_argument("--sdc", required=True, help="its constraints")
+    up.add_argument("--top", help="top module (default: the Verilog file's stem)")
+    up.add_argument("--corner", default="lowest")
+    up.add_argument("--view", choices=("extracted", "schematic"),
+                    help="netlists of the ngspice runs (default: the view the Liberty's header names)")
+    up.add_argument("--out", required=True, help="folder for upf_paths.json, the OpenROAD log and the decks")
+    _run_options(up)
+    up.set_defaults(func=cmd_upf)
 
     re_ = sub.add_parser("release", help="bump the version and tag it; refused while UNMET.md lists a figure")
     re_.add_argument("--part", choices=("major", "minor", "patch"), default="minor")

@@ -34,56 +34,7 @@ proc ensora_load { args } {
   puts "ensora: loaded $keys(-top)"
 }
 
-# ensora_write_paths -dir dir [-spice -subckt file -model file -power net -ground net]
-proc ensora_write_paths { args } {
-  sta::parse_key_args "ensora_write_paths" args keys {-dir -subckt -model -power -ground} flags {-spice}
-  set spice [info exists flags(-spice)]
-  set required {-dir}
-  if { $spice } {
-    set required {-dir -subckt -model -power -ground}
-  }
-  foreach key $required {
-    if { ![info exists keys($key)] } {
-      sta::sta_error 9102 "ensora_write_paths: $key is required."
-    }
-  }
-  set n 0
-  foreach port [get_ports -filter "direction == output" *] {
-    set name [get_full_name $port]
-    foreach edge {rise fall} {
-      set path_args [list -${edge}_to $name -path_delay max]
-      set ends [eval [concat find_timing_paths $path_args]]
-      if { [llength $ends] != 1 } {
-        sta::sta_error 9103 "ensora_write_paths: [llength $ends] paths for $path_args, 1 expected."
-      }
-      incr n
-      set path [[lindex $ends 0] path]
-      puts "ensora: path $n $name $edge"
-      report_checks {*}$path_args -fields {slew cap input_pin} -digits 6 -no_line_splits
-      # stages: consecutive load (input) -> driver (output) pins of one instance
-      set pins [lreverse [$path pins]]
-      for {set i 0} {$i + 1 < [llength $pins]} {incr i} {
-        set from [lindex $pins $i]
-        set to [lindex $pins [expr $i + 1]]
-        if { !$spice && [$from is_load] && [$to is_driver] && ![$to is_top_level_port] } {
-          puts "ensora: dcalc $n [get_full_name $from] [get_full_name $to]"
-          report_dcalc -from [get_full_name $from] -to [get_full_name $to] -max -digits 6
-          puts "ensora: end dcalc"
-        }
-      }
-      if { !$spice } {
-        continue
-      }
-      write_path_spice -path_args $path_args -spice_file [file join $keys(-dir) path_$n] \
-        -lib_subckt_file $keys(-subckt) -model_file $keys(-model) \
-        -power $keys(-power) -ground $keys(-ground) -simulator ngspice
-      puts "ensora: spice $n [file join $keys(-dir) path_${n}_1.sp]"
-    }
-  }
-  if { $n == 0 } {
-    sta::sta_error 9104 "ensora_write_paths: the design has no output port."
-  }
-}
+source [file join [file dirname [info script]] write_paths.tcl]
 
 # ensora_sdf_roundtrip -file file
 proc ensora_sdf_roundtrip { args } {
