@@ -67,6 +67,18 @@ def library_view(text: str, path: Path) -> str:
     return liberty_view(text, path)[0]
 
 
+def library_name(text: str) -> str:
+    """The library group's name of a Liberty text.
+
+    >>> library_name('library ("ensora_ss_n40C_1v28") {')
+    'ensora_ss_n40C_1v28'
+    """
+    m = re.search(r'library\s*\(\s*"?([^")\s]+)', text)
+    if not m:
+        raise EnsoraError("no library group")
+    return m.group(1)
+
+
 def check_inputs(files: dict[str, Path]) -> None:
     """An EnsoraError naming every input (role and path) that is not a readable file."""
     bad = [f"{role} {path}" for role, path in files.items() if not Path(path).is_file()]
@@ -100,7 +112,7 @@ def isolation_signals(upf: Path) -> list[str]:
     """The ports that `upf`'s set_isolation strategies name as -isolation_signal.
 
     >>> import tempfile; f = Path(tempfile.mkdtemp()) / "a.upf"
-    >>> _ = f.write_text("set_isolation s -domain D \\\n  -isolation_signal iso -clamp_value 0")
+    >>> _ = f.write_text("set_isolation s -domain D -isolation_signal {iso} -clamp_value 0")
     >>> isolation_signals(f)
     ['iso']
     """
@@ -139,7 +151,10 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     view = view or library_view(text, lib_path)
     if view not in VIEWS:
         raise EnsoraError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
-    over = re.search(r'library\s*\(\s*"?([^")\s]+)', text).group(1)
+    try:
+        over = library_name(text)
+    except EnsoraError:
+        raise EnsoraError(f"{lib_path}: no library group") from None
     cells, _ = load_cells(kit, corner, list(lib["cells"]), view, verbose=verbose)
     ctx = Context(kit, corner, cells)
     d = out / top
