@@ -22,7 +22,8 @@ cost); CI does not run it: CI runs `make test` and `make check`. An interrupted
 `~/.cache/ensora`) by the hash of everything that decides them (ngspice's version, the
 content of every model file the deck loads, the .spiceinit, the deck text).
 
-Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, Netgen, and the sky130A kit at
+Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, Netgen, OpenROAD (`upf`, the
+ORFS test), and the sky130A kit at
 `$PDK_ROOT/$PDK` (`PDK` defaults to sky130A). Python packages: numpy, scipy,
 liberty-parser, matplotlib, pytest (installed by `make` from requirements.txt, from the
 registry).
@@ -49,6 +50,7 @@ python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/valida
                           [--view extracted|schematic] [--netlist FILE] [--designs DIR] [--unmet FILE]
 python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE]
 python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json [--out build]
+python -m ensora upf --lib build/ensora_ss_n40C_1v28.lib --verilog D.v --upf D.upf --sdc D.sdc --out build/upf
 python -m ensora release [--part major|minor|patch] [--dry-run]     # = make release
 ```
 
@@ -69,6 +71,10 @@ tables (`python bench/extraction_factors.py`).
 `wires` is the study of the second reference document (driver R and C, a 10 mm met5
 line as RLC and RC sections, pi models, Elmore on a line and a tree, the nets as SPEF
 timed by OpenSTA against ngspice); figures in docs/wires.md.
+
+`upf` reads a design with its UPF in OpenROAD on our Liberty over the kit's, checks that the
+isolation cells it inserts are ours, and runs every path's write_path_spice deck in ngspice;
+docs/flow.md has the two-domain example, what OpenROAD did, and the recipe for ORFS.
 
 `validate` checks a written Liberty against direct ngspice runs (held-out points
 between breakpoints, constraint bisections, write_path_spice paths through all six
@@ -123,10 +129,11 @@ upwards, cli.py imports flows only, nothing reads from tests/).
 ```
 ensora/cli.py            arguments only -> flows
 ensora/flows/            characterize, validate, check, wires, paths (the designs validate
-                         and check share), release
+                         and check share), upf (a UPF design in OpenROAD), release
 ensora/procedures/       capacitance, delay, constraint, resistance (registered by name);
                          heldout.py (every held-out point and error), refine.py (one loop)
-ensora/sta/              OpenSTA (run.py, Tcl in ensora/tcl/) and Yosys callers, the SPEF writer
+ensora/sta/              OpenSTA (run.py, Tcl in ensora/tcl/), OpenROAD (openroad.py) and Yosys
+                         callers, the SPEF writer
 ensora/spice/            runner.py (the only caller of ngspice: pool, time limits, retries),
                          cache.py, templates.py (renders ensora/decks/*.sp), measure.py (numpy)
 ensora/liberty/          read.py (the one reader, in each file's own units), write.py,
