@@ -110,6 +110,17 @@ def test_upf_inserting_nothing_is_named(kit, tmp_path):
     assert "inserted no isolation cell" in str(exc.value) and str(upf) in str(exc.value), str(exc.value)
 
 
+def test_upf_syntax_error_is_named(kit, tmp_path):
+    """A UPF with an unclosed brace: an error naming the UPF and read_upf's message."""
+    from ensora.errors import EnsoraError
+    from ensora.flows.upf import upf_paths
+
+    upf = FLOW / "bad_syntax.upf"
+    with pytest.raises(EnsoraError) as exc:
+        upf_paths(LIB, FLOW / "iso2.v", upf, FLOW / "iso2.sdc", tmp_path)
+    assert f"read_upf {upf}: missing close-brace" in str(exc.value), str(exc.value)
+
+
 def test_missing_input_on_the_command_line(tmp_path):
     """`ensora upf` with a missing UPF: exit status 2 and an error naming it, no traceback."""
     import subprocess

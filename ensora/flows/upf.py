@@ -133,9 +133,10 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     """Insert `upf`'s isolation into `verilog` (top module `top`, default the file's stem) in
     OpenROAD on Ensora's Liberty `lib_path` over the kit's Liberty of the corner, time every
     path to an output (and the worst from each isolation signal of the UPF to each output it
-    reaches, through the isolation cells' enable pins) and run it in ngspice. Writes out/upf_paths.json and returns it:
-    {"inserted": [...], "instances": [...], "libraries": [check_libraries lines],
-     "paths": [{path, start, endpoint, edge, cells, isolated, sta, spice, error}]}."""
+    reaches, through the isolation cells' enable pins) and run it in ngspice. Writes
+    out/upf_paths.json and returns it: {"inserted": [...], "instances": [...], "libraries":
+    [check_libraries lines], "paths": [{path, start, endpoint, edge, deck, instances, cells,
+    isolated, sta s, spice s, error}]}."""
     lib_path, out = Path(lib_path).resolve(), Path(out).resolve()
     verilog, upf, sdc = Path(verilog).resolve(), Path(upf).resolve(), Path(sdc).resolve()
     check_inputs({"Liberty": lib_path, "Verilog": verilog, "UPF": upf, "SDC": sdc})

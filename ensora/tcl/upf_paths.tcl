@@ -15,7 +15,8 @@
 #           openroad -no_init -no_splash -exit upf_paths.tcl
 #
 # Errors: 9301 a required key missing, 9302 an input file unreadable (both name the input);
-# isolation.tcl's 9303 (an inserted cell not from Ensora's library) and 9304 (none inserted).
+# 9305 read_upf failed (names the UPF and its message); isolation.tcl's 9303 (an inserted
+# cell not from Ensora's library) and 9304 (none inserted).
 
 source [file join [file dirname [info script]] libraries.tcl]
 source [file join [file dirname [info script]] write_paths.tcl]
@@ -42,7 +43,9 @@ proc ensora_load_upf { args } {
   read_verilog $keys(-verilog)
   link_design $keys(-top)
   read_sdc $keys(-sdc)
-  read_upf -file $keys(-upf)
+  if { [catch { read_upf -file $keys(-upf) } msg] } {
+    sta::sta_error 9305 "ensora_load_upf: read_upf $keys(-upf): $msg"
+  }
   puts "ensora: loaded $keys(-top) with $keys(-upf)"
 }
 
