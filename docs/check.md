@@ -35,10 +35,11 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 | shipped pin capacitance | median over every input pin of the sample, extracted view | 10 % (25 % with `--view schematic`) |
 
 The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
-tables the full library's median is 23.9 %, this window's 23.6 %, the light-load window
-(positions 1..3 x 0..3) 31.0 %: the kit's netlists have no wiring capacitance, which
-matters most at light loads (docs/timing.md: extracted netlists 13.9 %). That is why the
-sample is the middle of the tables, and it is said in the sample file.
+tables, on the extracted view, the full library's median is 12.3 %, the library's points
+inside this window 11.6 %, the light-load window (positions 1..3 x 0..3) 10.7 %, and the
+check's own sample 11.4 %: the window is typical of the whole table. (On the kit's
+schematic netlists, which have no wiring capacitance, the light-load window was the worst:
+31.0 % against 23.6 %.)
 
 4. Four planted faults, each in a copy in build/check/faults/, each caught as a value
    outside its tolerance (never as a parser or simulator error):
@@ -61,26 +62,27 @@ when anything fails.
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|
-| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 509 s | 928 CPU s in 172 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
-| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 155 s | | 145 passed, none skipped |
-| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | 337 s in all: tests 148 s, check 175 s | check 896 CPU s | PASS, UNMET.md printed |
+| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 1111 s | 1711 CPU s in 175 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
+| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | TEST2_WALL | | TEST2_RESULT |
+| `CI=true bash .ci/run` in a fresh clone, 8 cores | (`make test`, then `make check`) | CI_WALL | | CI_RESULT |
 
-Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). With the
-kit's whole model library (`--full-models`, 5.5 s per process to load) the same check took
-921 s and 1752 CPU s, the tests 312 s.
+Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). The check
+runs on the extracted view (Magic and Netgen add about 2 s; the extracted netlists' wiring
+resistance and capacitance make each transient dearer: 1711 CPU s against 928 on the
+kit's schematic netlists). Its constraint tables needed one refinement round.
 
 The planted-fault lines and the verdict of the 2-core run, verbatim:
 
 ```
-fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.5426 ns vs 0.03348 ns, tolerance 5 %)
-fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0003753 ns, 4.413 fF, 0.0002773 ns vs 0.2801 ns, tolerance 5 %)
+fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.6638 ns vs 0.04531 ns, tolerance 5 %)
+fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0001332 ns, 4.413 fF, 0.0004341 ns vs 0.4428 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
-fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A rise_capacitance 1.4746 fF (Liberty) vs 1.8994 fF measured with X13 at 2 L, tolerance 5 %)
-ensora check: PASS in 509 s on 2 cores (928 CPU s of ngspice); report /tmp/check2/report.md
-  unmet (listed): median vs shipped pin capacitance: median 30.4 % over 10 (bound 25 %)
+fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A fall_capacitance 1.8066 fF (Liberty) vs 2.4805 fF measured with X12 at 2 L, tolerance 5 %)
+ensora check: PASS in 1111 s on 2 cores (1711 CPU s of ngspice); report /tmp/check2/report.md
+  unmet (listed): median vs shipped timing tables: median 11.4 % over 384 (bound 10 %)
 ```
 
-The length fault in the report: pin A rise_capacitance -22.4 %, fall -17.6 % against the
+The length fault in the report: pin A rise_capacitance -11.8 %, fall -27.2 % against the
 Liberty (tolerance 5 %): FAILS, i.e. caught. The time_unit fault reads the file's
 breakpoints in ps, so its held-out points are 1000 times faster and its tables 1000
 times smaller than what ngspice gives there.

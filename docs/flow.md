@@ -71,6 +71,11 @@ with the netlist that Ensora characterized):
   clkbufkapwr_8 and clkinvkapwr_2 (KAPWR), which leaves PD_SW to o3 without isolation.
 - All at ss_n40C_1v28, the lowest corner. clk is timed as data from a virtual clock (as
   ensora/data/paths/kapwr2.sdc does).
+- Not in it: lpflow_inputisolatch_1. On a path launched through the latch (SLEEP_B -> Q)
+  write_path_spice ties D to a constant, which here was the value Q already held, so Q never
+  switched in ngspice and the path could not be measured; paths through the latch's D are
+  written only from a copy of the Liberty without its `function : "IQ"` (OpenSTA 3.1.0
+  crashes otherwise, docs/validation.md), which `ensora validate` does on its own designs.
 
 What OpenROAD 26Q2 did (seen here, 2026-12-16):
 
@@ -96,21 +101,27 @@ What OpenROAD 26Q2 did (seen here, 2026-12-16):
   with `-from iso` the pins were those of the path to the other output (report_checks
   reuses the path's memory), so it now takes them first.
 
-Measured (docs/samples/ensora_ss_n40C_1v28.lib as of 2026-12-16, written from the schematic
-view; ngspice on the same view; no wire parasitics, as there is no placement at floorplan):
+Measured (`python -m ensora upf --lib docs/samples/ensora_ss_n40C_1v28.lib --verilog
+tests/cases/flow/iso2.v --upf tests/cases/flow/iso2.upf --sdc tests/cases/flow/iso2.sdc --out
+build/upf`; the sample written by `make lib` on the extracted view, ngspice on the same view;
+no wire parasitics, as there is no placement at floorplan):
 
 | path | | stages | isolated | STA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|
-| 1 | clk -> cko rise | b1 i1 o3 | no | 0.4870 | 0.5204 | -6.41 % |
-| 2 | clk -> cko fall | b1 i1 o3 | no | 0.8231 | 0.8526 | -3.46 % |
-| 3 | clk -> xo rise | b1 i1 g1 iso(g1) o1 | yes | 1.8865 | 1.9735 | -4.41 % |
-| 4 | clk -> xo fall | b1 i1 g1 iso(g1) o1 | yes | 2.0045 | 2.0681 | -3.08 % |
-| 5 | b -> yo rise | g2 iso(g2) o2 | yes | 1.0353 | 1.0819 | -4.30 % |
-| 6 | b -> yo fall | g2 iso(g2) o2 | yes | 2.7986 | 2.8303 | -1.12 % |
-| 7 | iso -> xo rise | iso(g1) o1 | yes | 0.7732 | 0.8111 | -4.68 % |
-| 8 | iso -> xo fall | iso(g1) o1 | yes | 0.5883 | 0.5503 | +6.90 % |
-| 9 | iso -> yo rise | iso(g2) o2 | yes | 0.7193 | 0.7557 | -4.82 % |
-| 10 | iso -> yo fall | iso(g2) o2 | yes | 1.1495 | 1.1291 | +1.80 % |
+| 1 | clk -> cko rise | b1 i1 o3 | no | 0.7071 | 0.7595 | -6.91 % |
+| 2 | clk -> cko fall | b1 i1 o3 | no | 1.1599 | 1.2006 | -3.39 % |
+| 3 | clk -> xo rise | b1 i1 g1 iso(g1) o1 | yes | 2.8065 | 2.9380 | -4.48 % |
+| 4 | clk -> xo fall | b1 i1 g1 iso(g1) o1 | yes | 3.0255 | 3.1188 | -2.99 % |
+| 5 | b -> yo rise | g2 iso(g2) o2 | yes | 1.5526 | 1.6278 | -4.62 % |
+| 6 | b -> yo fall | g2 iso(g2) o2 | yes | 4.2206 | 4.2582 | -0.88 % |
+| 7 | iso -> xo rise | iso(g1) o1 | yes | 1.1312 | 1.1973 | -5.52 % |
+| 8 | iso -> xo fall | iso(g1) o1 | yes | 0.8987 | 0.8456 | +6.28 % |
+| 9 | iso -> yo rise | iso(g2) o2 | yes | 1.0415 | 1.1067 | -5.89 % |
+| 10 | iso -> yo fall | iso(g2) o2 | yes | 1.7264 | 1.6936 | +1.94 % |
+
+Every isolated path is within the 10 % bound (worst +6.28 %). STA is mostly early (the
+in-path stage effect of docs/validation.md: a gate's real output is slower at its tail than
+the ramp that the tables were characterized with).
 
 tests/test_upf.py checks the cells by name and every isolated path against ngspice (10 %),
 never these numbers (the sample is regenerated); it takes about 30 s from an empty cache
