@@ -208,6 +208,21 @@ def path_point(pid: str, deck: Path, path: dict, stages: list[Stage], cells: dic
     return Point(pid, text, tuple(names))
 
 
+def written_path_deck(name: str, folder: Path, n: str, path: dict, stages: list[Stage], loads: dict,
+                      models: str, cells: dict) -> tuple[Deck, str, float]:
+    """The ngspice deck of write_path_spice's path `n` in `folder` (path_<n>_1.sp and its
+    .subckt), with the SDC's port load (`loads`, {port: F}) and `stages`' measurements:
+    (deck named `name`, its circuit text, the written .tran's stop time in s)."""
+    deck = folder / f"path_{n}_1.sp"
+    if not deck.is_file():
+        raise SimulationError(f"write_path_spice wrote no {deck}")
+    tstop = float(re.search(r"^\.tran\s+\S+\s+(\S+)", deck.read_text(), re.M).group(1))
+    port_loads = templates.render("val_port_load.sp", port=path["endpoint"], cap=loads[path["endpoint"]]) \
+        if path["endpoint"] in loads else ""
+    circuit = path_circuit(deck, folder / f"path_{n}_1.subckt", models, port_loads)
+    return Deck(name, circuit, (path_point(f"p{n}", deck, path, stages, cells, tstop),)), circuit, tstop
+
+
 def path_circuit(deck: Path, subckt: Path, models: str, port_loads: str) -> str:
     """write_path_spice's deck with its .tran, .print and .end removed, the model include
     and the cells' subckts (stubs removed) inlined, and the SDC's port load added."""
@@ -297,16 +312,10 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     loads = sdc_loads(sdc)
     deck_list, replays = [], []
     for n, p in paths.items():
-        deck = d / f"path_{n}_1.sp"
-        if not deck.is_file():
-            raise SimulationError(f"write_path_spice wrote no {deck}")
-        tstop = float(re.search(r"^\.tran\s+\S+\s+(\S+)", deck.read_text(), re.M).group(1))
-        port_loads = templates.render("val_port_load.sp", port=p["endpoint"], cap=loads[p["endpoint"]]) \
-            if p["endpoint"] in loads else ""
-        circuit = path_circuit(deck, d / f"path_{n}_1.subckt", models, port_loads)
         mine = [s for s in stages if s.path == n]
-        deck_list.append(Deck(f"{design.module} path {n}", circuit,
-                              (path_point(f"p{n}", deck, p, mine, ctx.cells, tstop),)))
+        deck, circuit, tstop = written_path_deck(f"{design.module} path {n}", d, n, p, mine, loads, models,
+                                                 ctx.cells)
+        deck_list.append(deck)
         for k, st in enumerate(mine):
             name = f"{design.module} path {n} stage {k} ramp"
             deck_list.append(Deck(name, replay_circuit(circuit, st, pin_swing(ctx.cells, st, "from")),

@@ -27,7 +27,7 @@ from pathlib import Path
 from ensora import bounds
 from ensora.errors import EnsoraError, SimulationError
 from ensora.files import atomic_write
-from ensora.flows.paths import lib_subckt_text, parse_report, path_circuit, path_point, sdc_loads
+from ensora.flows.paths import lib_subckt_text, parse_report, sdc_loads, written_path_deck
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import PREFIX, Kit
 from ensora.kit.views import VIEWS, liberty_view, load_cells
@@ -35,7 +35,7 @@ from ensora.liberty.read import read_liberty
 from ensora.log import log
 from ensora.procedures.common import Context
 from ensora.spice import templates
-from ensora.spice.runner import Deck, Runner
+from ensora.spice.runner import Runner
 from ensora.sta.openroad import run_openroad
 
 #: The header phrase of an Ensora Liberty written before views were named in it: those
@@ -185,15 +185,8 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     names = {i["name"] for i in inserted}
     decks = []
     for n, p in paths.items():
-        deck = d / f"path_{n}_1.sp"
-        if not deck.is_file():
-            raise SimulationError(f"write_path_spice wrote no {deck}")
-        tstop = float(re.search(r"^\.tran\s+\S+\s+(\S+)", deck.read_text(), re.M).group(1))
-        port_loads = templates.render("val_port_load.sp", port=p["endpoint"], cap=loads[p["endpoint"]]) \
-            if p["endpoint"] in loads else ""
-        circuit = path_circuit(deck, d / f"path_{n}_1.subckt", models, port_loads)
         mine = [s for s in stages if s.path == n]
-        decks.append(Deck(f"{top} path {n}", circuit, (path_point(f"p{n}", deck, p, mine, cells, tstop),)))
+        decks.append(written_path_deck(f"{top} path {n}", d, n, p, mine, loads, models, cells)[0])
     runner = runner or Runner(kit, jobs=jobs, verbose=verbose, progress=False)
     runner.phase = f"{top} paths"
     got = runner.run(decks)
