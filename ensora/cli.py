@@ -28,7 +28,8 @@ def cmd_characterize(args) -> int:
     out = Path(args.out)
     path = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
                         not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
-                        args.full_models, args.view, Settings(resistance=args.resistance == "on"))
+                        args.full_models, args.view, Settings(resistance=args.resistance == "on"),
+                        scheduler=args.scheduler)
     print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
     return 0
 
@@ -48,7 +49,7 @@ def cmd_validate(args) -> int:
     status, lines = validate(Path(args.lib), Path(args.out), args.corner, args.jobs, args.sample,
                              Path(args.designs) if args.designs else None, args.verbose, args.quiet,
                              Path(args.unmet) if args.unmet else None, args.view,
-                             Path(args.netlist) if args.netlist else None)
+                             Path(args.netlist) if args.netlist else None, scheduler=args.scheduler)
     print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
@@ -61,7 +62,7 @@ def cmd_check(args) -> int:
     from ensora.flows.check import SAMPLE, check
 
     return check(Path(args.out), args.jobs, Path(args.sample) if args.sample else SAMPLE, args.verbose, args.quiet,
-                 Path(args.unmet) if args.unmet else None)
+                 Path(args.unmet) if args.unmet else None, scheduler=args.scheduler)
 
 
 def cmd_wires(args) -> int:
@@ -85,6 +86,12 @@ def _run_options(p: argparse.ArgumentParser) -> None:
     p.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     p.add_argument("-v", "--verbose", action="store_true", help="print every external command exactly as run")
     p.add_argument("-q", "--quiet", action="store_true", help="no progress lines")
+
+
+def _scheduler_option(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--scheduler", metavar="tcp://HOST:PORT",
+                   help="send the ngspice batches to this running Dask scheduler (default: the local pool; "
+                        "docs/farm.md)")
 
 
 def _resistance_option(p: argparse.ArgumentParser) -> None:
@@ -121,6 +128,7 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--procedures", nargs="+", metavar="NAME",
                     help="only these procedures (capacitance, delay, constraint, resistance; default all)")
     _run_options(ch)
+    _scheduler_option(ch)
     ch.set_defaults(func=cmd_characterize)
 
     ex = sub.add_parser("extract", help="extract cells from the kit's layout with Magic, checked by Netgen")
@@ -141,6 +149,7 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("--designs", help="folder of Verilog designs with .sdc (default ensora/data/paths)")
     _unmet_option(va)
     _run_options(va)
+    _scheduler_option(va)
     va.set_defaults(func=cmd_validate)
 
     ck = sub.add_parser("check", help="the landing check: sample characterization, tools, bounds, planted faults")
@@ -148,6 +157,7 @@ def build_parser() -> argparse.ArgumentParser:
     ck.add_argument("--sample", help="sample file (default ensora/data/check/sample.toml)")
     _unmet_option(ck)
     _run_options(ck)
+    _scheduler_option(ck)
     ck.set_defaults(func=cmd_check)
 
     wi = sub.add_parser("wires", help="drivers and wires (reference 001): RC/RLC line, pi models, Elmore, SPEF")

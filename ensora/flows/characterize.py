@@ -162,17 +162,22 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
 
 def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None, out: Path, jobs: int | None,
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
-                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings()) -> Path:
+                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings(),
+                 scheduler: str | None = None) -> Path:
     """`ensora characterize`: returns the Liberty written into `out`. `view` is extracted
     (Magic, checked by Netgen) or schematic (the kit's netlist); `netlist` overrides either
-    for the cells it defines."""
+    for the cells it defines. `scheduler` (tcp://HOST:PORT) sends the ngspice batches to
+    that Dask cluster instead of the local pool (docs/farm.md)."""
     select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
     corner = select_corner(kit, corner_name)
     names = cells or list(DEFAULT_CELLS)
     loaded, record = load_cells(kit, corner, names, view, netlist, settings, verbose)
-    runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
-    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures,
-                                      full_models=full_models)
+    runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet, scheduler=scheduler)
+    try:
+        ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures,
+                                          full_models=full_models)
+    finally:
+        runner.close()
     results["view"] = record
     return write_models(out, ctx, results)

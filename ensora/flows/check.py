@@ -313,7 +313,7 @@ def _worst(rows: list[dict], key: str = "error") -> dict:
 
 
 def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
-          quiet: bool = False, unmet_path: Path | None = None) -> int:
+          quiet: bool = False, unmet_path: Path | None = None, scheduler: str | None = None) -> int:
     """Run the landing check into `out`; returns the exit status (0 pass, 1 fail)."""
     t0 = time.monotonic()
     cores = len(os.sched_getaffinity(0))  # the cores this process may use (taskset, cgroups)
@@ -324,7 +324,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     kit = Kit.from_env()
     corner = select_corner(kit, "lowest")
     cells, view = load_cells(kit, corner, sample.cells, DEFAULT_VIEW, verbose=verbose)
-    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
     figures: list[unmet.Figure] = []
     L: list[str] = []
 

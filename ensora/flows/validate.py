@@ -112,7 +112,7 @@ def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None, view: str | None = None,
-             netlist: Path | None = None) -> tuple[int, list[str]]:
+             netlist: Path | None = None, scheduler: str | None = None) -> tuple[int, list[str]]:
     """Run all checks; write out/report.md, out/validate.json and the PNGs. The direct runs
     use the netlist view that the Liberty names in its header comment (or `view`), with
     `netlist` overriding the cells it defines.
@@ -134,7 +134,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
     ctx = Context(kit, corner, cells)
     log(f"[ensora] validate: netlist view {view}")
-    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
     log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     runner.phase = "held-out delay points"
     held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample))

@@ -19,7 +19,8 @@ from pathlib import Path
 
 from ensora.kit.paths import cache_dir
 
-_LOAD = re.compile(r'^\s*\.(lib|include|inc)\s+"?([^"\s]+)"?(?:\s+(\S+))?', re.I | re.M)
+#: A `.lib PATH SECTION` or `.include PATH` line (the section on the same line only).
+_LOAD = re.compile(r'^[ \t]*\.(lib|include|inc)[ \t]+"?([^"\s]+)"?(?:[ \t]+(\S+))?', re.I | re.M)
 
 
 def default_dir() -> Path:
@@ -49,11 +50,20 @@ def file_digest(path: str, section: str | None = None) -> str:
     return h.hexdigest()
 
 
+def loaded_files(circuit: str) -> list[tuple[str, str | None]]:
+    r"""(path, `.lib` section or None) of each `.lib` and `.include` line of a deck, in order.
+
+    >>> loaded_files('* t\n.include "/m/trim.spice"\n.lib /k/sky130.lib.spice ss\nR1 a 0 1k\n')
+    [('/m/trim.spice', None), ('/k/sky130.lib.spice', 'ss')]
+    """
+    return [(target, sec if kind.lower() == "lib" else None) for kind, target, sec in _LOAD.findall(circuit)]
+
+
 def files_digest(circuit: str) -> str:
     """Digest of every file that a deck's `.lib` and `.include` lines load."""
     h = hashlib.sha256()
-    for kind, target, sec in _LOAD.findall(circuit):
-        h.update(file_digest(target, sec if kind.lower() == "lib" else None).encode())
+    for target, sec in loaded_files(circuit):
+        h.update(file_digest(target, sec).encode())
     return h.hexdigest()
 
 

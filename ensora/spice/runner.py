@@ -1,6 +1,14 @@
 """The only caller of ngspice: scratch folders, a pool of processes, time limits, retries,
 point parsing and the point cache (spice/cache.py).
 
+Where the batches run: a local pool of `jobs` processes (the default), or, with
+`scheduler` (``tcp://HOST:PORT``), the workers of a running Dask cluster (spice/farm.py is
+the client; :func:`worker_batch` is what a worker runs). A batch is the unit either way:
+a worker runs the same ngspice command on the same deck text and .spiceinit in a scratch
+folder of its own, under the same time limit, and sends back the command line, stdout,
+stderr and CPU time; the client parses, checks, retries and writes the point cache
+exactly as for a local batch, so results and cache keys do not depend on where a batch ran.
+
 A deck runs a batch of points in one ngspice process (the control block runs them one
 after another: the models load once). Each point's output lies between ``ENSORA_BEGIN id``
 and ``ENSORA_END id``; every line ``name = value`` inside is a measurement.
@@ -18,10 +26,12 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import socket
 import subprocess
 import tempfile
 import threading
 import time
+import uuid
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
@@ -31,7 +41,7 @@ from typing import Callable
 from ensora.errors import EnsoraError, MeasurementError, SimulationError, ToolMissingError, ToolTimeoutError
 from ensora.log import command, log
 from ensora.spice import templates
-from ensora.spice.cache import Cache, default_dir, point_key
+from ensora.spice.cache import Cache, default_dir, file_digest, loaded_files, point_key
 from ensora.tools import kill_group
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -44,6 +54,8 @@ _END = "ENSORA_END"
 #: six times that.
 TIMEOUT_BASE = 600.0
 TIMEOUT_PER_COST = 30.0
+#: How long (s) to try to reach a Dask scheduler, and to wait for its first worker.
+CONNECT_TIMEOUT = 30.0
 
 #: What ngspice prints when a transient does not converge.
 NOT_CONVERGED = re.compile(r"timestep too small|time ?step too small|singular matrix|"
@@ -225,15 +237,160 @@ Check = Callable[[Deck, Point, dict], "str | None"]
 Retry = Callable[[Deck, Point, int, str], "Point | None"]
 
 
+def _wait(proc: subprocess.Popen, t0: float, limit: float, stopped: Callable[[], bool]):
+    """(wait status, rusage, None | "timeout" | "stopped") of `proc`, polling so that a
+    time limit (`limit` s from `t0`) and a stop of the whole run can kill it."""
+    delay = 0.01
+    while True:
+        pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+        if pid:
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return status, usage, None
+        why = "timeout" if time.monotonic() - t0 > limit else "stopped" if stopped() else None
+        if why:
+            kill_group(proc)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = -9
+            return status, usage, why
+        time.sleep(delay)
+        delay = min(0.2, delay * 1.5)
+
+
+def run_ngspice(workdir: Path, text: str, spiceinit: str, limit: float, live: set, lock: threading.Lock,
+                stopped: Callable[[], bool], announce: Callable[[list, Path], None] | None = None) -> dict:
+    """The project's one ngspice command, here or on a Dask worker: `text` as deck.sp and
+    `spiceinit` as .spiceinit in `workdir`, `ngspice -b deck.sp` with stdout and stderr into
+    stdout.txt and stderr.txt there. The process is in `live` while it runs; past `limit` s,
+    or once `stopped()` is true, it is killed with everything it started.
+
+    Returns {"cmd": argv, "cwd": folder, "status": wait status, "cpu_s": the child's CPU s,
+    "why": None | "timeout" | "stopped", "elapsed_s": wall s}; `announce(cmd, cwd)` is
+    called just before the process starts (-v)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit)
+    deck = workdir / "deck.sp"
+    (workdir / "deck.cir").unlink(missing_ok=True)
+    deck.write_text(text)
+    cmd = [ngspice_exe(), "-b", deck.name]
+    if announce is not None:
+        announce(cmd, workdir)
+    t0 = time.monotonic()
+    with open(workdir / "stdout.txt", "w") as fo, open(workdir / "stderr.txt", "w") as fe:
+        proc = subprocess.Popen(cmd, cwd=workdir, stdout=fo, stderr=fe, stdin=subprocess.DEVNULL,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"}, start_new_session=True)
+        with lock:
+            live.add(proc)
+        try:
+            status, usage, why = _wait(proc, t0, limit, stopped)
+        finally:
+            with lock:
+                live.discard(proc)
+    cpu = usage.ru_utime + usage.ru_stime if usage is not None else 0.0
+    return {"cmd": cmd, "cwd": str(workdir), "status": status, "cpu_s": cpu, "why": why,
+            "elapsed_s": time.monotonic() - t0}
+
+
+# -- what a Dask worker runs (spice/farm.py sends it); module state of the worker process
+_WORKER_LOCK = threading.Lock()
+_WORKER_LIVE: dict[str, set] = {}  # run id -> ngspice processes running for it
+_WORKER_STOPPED: set[str] = set()  # run ids whose batches are stopped
+
+
+def _worker_address() -> str:
+    """This Dask worker's address (the host name outside a worker)."""
+    try:
+        from distributed import get_worker
+
+        return get_worker().address
+    except (ImportError, ValueError):
+        return socket.gethostname()
+
+
+def _same_files(files, shipped: dict, where: str) -> str | None:
+    """None when every (path, section, digest) of `files` has the client's digest here;
+    a missing file that the client shipped (`shipped`: path -> text, files it built
+    outside the kit, e.g. the trimmed models) is written at the same path first."""
+    for path, section, digest in files:
+        if file_digest(path, section) == digest:
+            continue
+        if path in shipped and not Path(path).exists():
+            target = Path(path)
+            try:
+                target.parent.mkdir(parents=True, exist_ok=True)
+                tmp = target.with_name(f".{target.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+                tmp.write_text(shipped[path])
+                os.replace(tmp, target)
+            except OSError as exc:
+                return f"Dask worker {where} cannot write the client's model file {path}: {exc}"
+            file_digest.cache_clear()
+            if file_digest(path, section) == digest:
+                continue
+        return (f"Dask worker {where}: {path} differs from the client's or is missing there "
+                f"(every worker needs the kit at the client's $PDK_ROOT)")
+    return None
+
+
+def worker_batch(name: str, text: str, spiceinit: str, limit: float, run_id: str, version: str,
+                 files: tuple, shipped: dict) -> dict:
+    """Run one batch on a Dask worker: the deck text as the client rendered it, under the
+    client's time limit `limit` (s), after checking that this worker's ngspice version and
+    the files the deck loads (`files`: (path, section, digest)) are the client's, so that
+    the client's cache keys hold. Returns run_ngspice's dict with "stdout", "stderr" and
+    "where" (this worker), or {"error": "missing" | "setup", "message": ...}; the scratch
+    folder is removed unless ngspice failed or was killed."""
+    where = _worker_address()
+    if not shutil.which("ngspice"):
+        return {"error": "missing", "message": f"ngspice is not on PATH of Dask worker {where} (ngspice 45 is needed)"}
+    got = ngspice_version()
+    if got != version:
+        return {"error": "setup", "message": f"Dask worker {where} runs ngspice {got}, the client {version}"}
+    why = _same_files(files, shipped, where)
+    if why:
+        return {"error": "setup", "message": why}
+    with _WORKER_LOCK:
+        if run_id in _WORKER_STOPPED:
+            return {"why": "stopped", "cmd": [], "cwd": "", "status": 0, "cpu_s": 0.0, "elapsed_s": 0.0,
+                    "stdout": "", "stderr": "", "where": where}
+        live = _WORKER_LIVE.setdefault(run_id, set())
+    workdir = Path(tempfile.mkdtemp(prefix="ensora-"))
+    try:
+        res = run_ngspice(workdir, text, spiceinit, limit, live, _WORKER_LOCK, lambda: run_id in _WORKER_STOPPED)
+    finally:
+        with _WORKER_LOCK:
+            if not live:
+                _WORKER_LIVE.pop(run_id, None)
+    res["stdout"] = (workdir / "stdout.txt").read_text(errors="replace")
+    res["stderr"] = (workdir / "stderr.txt").read_text(errors="replace")
+    res["where"] = where
+    if res["why"] is None and os.waitstatus_to_exitcode(res["status"]) == 0:
+        shutil.rmtree(workdir, ignore_errors=True)
+    return res
+
+
+def stop_worker_runs(run_id: str) -> int:
+    """On a Dask worker (Client.run): kill every ngspice process of `run_id` and refuse its
+    batches still to come. Returns how many processes were killed."""
+    with _WORKER_LOCK:
+        _WORKER_STOPPED.add(run_id)
+        procs = list(_WORKER_LIVE.get(run_id, ()))
+    for proc in procs:
+        kill_group(proc)
+    return len(procs)
+
+
 class Runner:
-    """Runs decks in a pool of `jobs` ngspice processes, with a point cache."""
+    """Runs decks in a pool of `jobs` ngspice processes, with a point cache; with
+    `scheduler` (tcp://HOST:PORT) the batches go to a running Dask cluster instead, and
+    `jobs` defaults to the cluster's worker threads (`connect_timeout` in s)."""
 
     def __init__(self, kit, jobs: int | None = None, batch: int = 100, min_batch: int = 20,
                  cache_dir: Path | None = None, use_cache: bool = True, verbose: bool = False,
                  progress: bool = True, scratch: Path | None = None, timeout_base: float = TIMEOUT_BASE,
-                 timeout_per_cost: float = TIMEOUT_PER_COST):
+                 timeout_per_cost: float = TIMEOUT_PER_COST, scheduler: str | None = None,
+                 connect_timeout: float = CONNECT_TIMEOUT):
         self.kit = kit
         self.jobs = max(1, jobs or len(os.sched_getaffinity(0)) or 1)
+        self._jobs_given = jobs
         self.batch = max(1, batch)
         self.min_batch = max(1, min(min_batch, self.batch))
         self.cache = Cache((Path(cache_dir) if cache_dir else default_dir()) if use_cache else None)
@@ -242,6 +399,8 @@ class Runner:
         self.scratch = Path(scratch) if scratch else Path(tempfile.gettempdir())
         self.timeout_base = timeout_base
         self.timeout_per_cost = timeout_per_cost
+        self.scheduler = scheduler or None
+        self.connect_timeout = connect_timeout
         self.stats = RunStats()
         self.retries: list[dict] = []  # every retry: deck, point, attempt, why, what changed
         self.phase = ""  # named in progress lines
@@ -250,14 +409,28 @@ class Runner:
         self._stop = threading.Event()
         self._live: set[subprocess.Popen] = set()
         self._lock = threading.Lock()
+        self._farm = None  # spice/farm.py's Farm, connected at the first batch to send
+        self._run_id = ""
+        #: Every batch that ran: deck, points, cost (transients), cpu_s (ngspice's own),
+        #: wall_s (as the client waited for it, Dask's transfers included), the phase and
+        #: the round (a round's batches all finish before the next round starts); for benchmarks.
+        self.batch_log: list[dict] = []
+        self._rounds = 0
 
     def key(self, deck: Deck, point: Point) -> str:
         return point_key(ngspice_version(), deck.circuit, point.text, point.measures, self.spiceinit)
 
+    def close(self) -> None:
+        """Disconnect from the Dask scheduler (nothing to do for the local pool)."""
+        if self._farm is not None:
+            self._farm.close()
+            self._farm = None
+
     # -- one process
     def run_text(self, name: str, text: str, workdir: Path | None = None,
                  timeout: float | None = None) -> tuple[str, str, float]:
-        """Run one deck text with ngspice in `workdir` (a new scratch folder if None).
+        """Run one deck text with ngspice in `workdir` (a new scratch folder if None), on
+        this machine.
 
         Returns (stdout, stderr, child CPU s). A non-zero exit raises SimulationError naming
         the deck file and ngspice's last lines; past `timeout` s (default TIMEOUT_BASE) the
@@ -267,66 +440,84 @@ class Runner:
             self.scratch.mkdir(parents=True, exist_ok=True)
             workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
         workdir = Path(workdir)
-        workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / ".spiceinit").write_text(self.spiceinit)
-        deck = workdir / "deck.sp"
-        (workdir / "deck.cir").unlink(missing_ok=True)
-        deck.write_text(text)
-        cmd = [ngspice_exe(), "-b", deck.name]
-        if self.verbose:
-            command(cmd, cwd=workdir, note=name)
         limit = self.timeout_base if timeout is None else timeout
-        t0 = time.monotonic()
-        with open(workdir / "stdout.txt", "w") as fo, open(workdir / "stderr.txt", "w") as fe:
-            proc = subprocess.Popen(cmd, cwd=workdir, stdout=fo, stderr=fe, stdin=subprocess.DEVNULL,
-                                    env={**os.environ, "OMP_NUM_THREADS": "1"}, start_new_session=True)
-            with self._lock:
-                self._live.add(proc)
-            try:
-                status, usage, why = self._wait(proc, t0, limit)
-            finally:
-                with self._lock:
-                    self._live.discard(proc)
-        cpu = usage.ru_utime + usage.ru_stime if usage is not None else 0.0
+        announce = (lambda cmd, cwd: command(cmd, cwd=cwd, note=name)) if self.verbose else None
+        res = run_ngspice(workdir, text, self.spiceinit, limit, self._live, self._lock, self._stop.is_set, announce)
+        return self._finish(name, workdir, res, limit)
+
+    def _finish(self, name: str, workdir: Path, res: dict, limit: float, where: str = "") -> tuple[str, str, float]:
+        """(stdout, stderr, CPU s) of a finished run_ngspice (`res`), counted in the stats;
+        the errors of run_text otherwise. `where` names the Dask worker in them."""
         with self.stats.lock:
             self.stats.processes += 1
-            self.stats.cpu_s += cpu
-        if why == "timeout":
-            raise ToolTimeoutError(f"deck {deck} ({name}): ngspice did not finish within {limit:.0f} s; killed")
-        if why == "stopped":
+            self.stats.cpu_s += res["cpu_s"]
+        deck = workdir / "deck.sp"
+        if res["why"] == "timeout":
+            raise ToolTimeoutError(f"deck {deck} ({name}): ngspice did not finish within {limit:.0f} s{where}; killed")
+        if res["why"] == "stopped":
             raise SimulationError(f"deck {deck} ({name}): stopped because another batch failed")
         stdout = (workdir / "stdout.txt").read_text(errors="replace")
         stderr = (workdir / "stderr.txt").read_text(errors="replace")
-        code = os.waitstatus_to_exitcode(status)
+        code = os.waitstatus_to_exitcode(res["status"])
         if code != 0:
             raise SimulationError(f"deck {deck} ({name}): ngspice exited {code} after "
-                                  f"{time.monotonic() - t0:.1f} s\n{_tail(stdout, stderr)}")
-        return stdout, stderr, cpu
+                                  f"{res['elapsed_s']:.1f} s{where}\n{_tail(stdout, stderr)}")
+        return stdout, stderr, res["cpu_s"]
 
-    def _wait(self, proc: subprocess.Popen, t0: float, limit: float):
-        """(wait status, rusage, None | "timeout" | "stopped") of `proc`, polling so that a
-        time limit and a stop of the whole run can kill it."""
-        delay = 0.01
-        while True:
-            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                proc.returncode = os.waitstatus_to_exitcode(status)
-                return status, usage, None
-            why = "timeout" if time.monotonic() - t0 > limit else "stopped" if self._stop.is_set() else None
-            if why:
-                kill_group(proc)
-                _, status, usage = os.wait4(proc.pid, 0)
-                proc.returncode = -9
-                return status, usage, why
-            time.sleep(delay)
-            delay = min(0.2, delay * 1.5)
+    # -- one batch on a Dask worker
+    def _connect(self, deck_name: str):
+        """The Dask client (spice/farm.py), connected on first use; `deck_name` is named if
+        the scheduler cannot be reached."""
+        if self._farm is None:
+            from ensora.spice.farm import Farm
+
+            self._farm = Farm(self.scheduler, self.connect_timeout, deck_name)
+            if not self._jobs_given:
+                self.jobs = self._farm.slots()
+        return self._farm
+
+    def _run_remote(self, name: str, circuit: str, text: str, workdir: Path, limit: float) -> tuple[str, str, float]:
+        """run_text's answer for a batch that a Dask worker runs. The deck, .spiceinit and the
+        worker's stdout and stderr are written into the local `workdir` (kept on failure like
+        a local run's), so errors name a local file; the worker's folder is named too."""
+        farm = self._connect(name)
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / ".spiceinit").write_text(self.spiceinit)
+        (workdir / "deck.sp").write_text(text)
+        files = tuple((path, section, file_digest(path, section)) for path, section in loaded_files(circuit))
+        root = Path(self.kit.root).resolve()
+        shipped = {path: farm.share(path, digest) for path, _, digest in files
+                   if Path(path).is_file() and root not in Path(path).resolve().parents}
+        what = f"deck {workdir / 'deck.sp'} ({name})"
+        if self._stop.is_set():
+            raise SimulationError(f"{what}: stopped because another batch failed")
+        res = farm.call(worker_batch, what, 2 * limit + self.connect_timeout, name, text, self.spiceinit, limit,
+                        self._run_id, ngspice_version(), files, shipped)
+        if "error" in res:
+            cls = ToolMissingError if res["error"] == "missing" else EnsoraError
+            raise cls(f"{what}: {res['message']}")
+        (workdir / "stdout.txt").write_text(res["stdout"])
+        (workdir / "stderr.txt").write_text(res["stderr"])
+        if self.verbose and res["cmd"]:
+            command(res["cmd"], cwd=res["cwd"], note=f"{name}, on Dask worker {res['where']}")
+        return self._finish(name, workdir, res, limit,
+                            f" on Dask worker {res['where']} (its folder {res['cwd']})" if res["cwd"] else "")
 
     def _run_batch(self, deck: Deck, points) -> tuple[dict, dict]:
         self.scratch.mkdir(parents=True, exist_ok=True)
         workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
         limit = self.timeout_base + self.timeout_per_cost * sum(p.cost for p in points)
+        text = deck_text(deck.circuit, points)
+        t0 = time.monotonic()
         try:
-            stdout, stderr, _ = self.run_text(deck.name, deck_text(deck.circuit, points), workdir, limit)
+            if self.scheduler:
+                stdout, stderr, cpu = self._run_remote(deck.name, deck.circuit, text, workdir, limit)
+            else:
+                stdout, stderr, cpu = self.run_text(deck.name, text, workdir, limit)
+            with self.stats.lock:
+                self.batch_log.append({"deck": deck.name, "points": len(points), "cost": sum(p.cost for p in points),
+                                       "cpu_s": cpu, "wall_s": time.monotonic() - t0, "phase": self.phase,
+                                       "round": self._rounds})
         except SimulationError as exc:
             if self._stop.is_set() or "ngspice exited" not in str(exc):
                 raise
@@ -409,6 +600,10 @@ class Runner:
                 else:
                     todo.append(p)
             todos.append((deck, todo))
+        if self.scheduler:
+            first = next((deck.name for deck, todo in todos if todo), None)
+            if first is not None:
+                self._connect(first)  # the cluster's worker threads size the batches
         size = batch_size(round(sum(p.cost for _, t in todos for p in t)), self.jobs, self.batch, self.min_batch)
         jobs = [(deck, chunk) for deck, todo in todos if todo
                 for chunk in split_by_cost(todo, max(1, round(sum(p.cost for p in todo) / size)))]
@@ -416,13 +611,16 @@ class Runner:
         total = sum(len(pts) for _, pts in jobs)
         if not total:
             return failures
+        self._rounds += 1
         t0 = time.monotonic()
         done = 0
         phase = f" [{self.phase}]" if self.phase else ""
         if self.progress:
-            log(f"[ensora]{phase} {total} points in {len(jobs)} ngspice runs on {self.jobs} workers"
+            where = f" of the Dask scheduler {self.scheduler}" if self.scheduler else ""
+            log(f"[ensora]{phase} {total} points in {len(jobs)} ngspice runs on {self.jobs} workers{where}"
                 f" ({self.stats.points_cached} cached)")
         self._stop.clear()
+        self._run_id = uuid.uuid4().hex
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = {pool.submit(self._run_batch, deck, pts): (deck, pts) for deck, pts in jobs}
             try:
@@ -450,6 +648,8 @@ class Runner:
                 with self._lock:
                     for proc in list(self._live):
                         kill_group(proc)
+                if self._farm is not None:
+                    self._farm.stop(stop_worker_runs, self._run_id)
                 for f in futures:
                     f.cancel()
                 raise

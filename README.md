@@ -24,8 +24,8 @@ content of every model file the deck loads, the .spiceinit, the deck text).
 
 Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, Netgen, and the sky130A kit at
 `$PDK_ROOT/$PDK` (`PDK` defaults to sky130A). Python packages: numpy, scipy,
-liberty-parser, matplotlib, pytest (installed by `make` from requirements.txt, from the
-registry).
+liberty-parser, matplotlib, pytest, and dask and distributed (imported only with
+`--scheduler`), installed by `make` from requirements.txt, from the registry.
 
 ## Figures not yet met
 
@@ -45,9 +45,11 @@ python -m ensora extract [--cells NAME ...] [--out build/extracted] [--resistanc
 python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--view extracted|schematic]
                               [--resistance on|off] [--netlist FILE]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
+                              [--scheduler tcp://HOST:PORT]
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
                           [--view extracted|schematic] [--netlist FILE] [--designs DIR] [--unmet FILE]
-python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE]
+                          [--scheduler tcp://HOST:PORT]
+python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE] [--scheduler tcp://HOST:PORT]
 python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json [--out build]
 python -m ensora release [--part major|minor|patch] [--dry-run]     # = make release
 ```
@@ -65,6 +67,14 @@ extraction settings and every waiver stand in the Liberty's header comment, resu
 (`view`) and report.md, and `validate` reads the view back from the Liberty's header.
 docs/extraction.md measures each factor of the extracted view's error against the shipped
 tables (`python bench/extraction_factors.py`).
+
+`--scheduler tcp://HOST:PORT` sends the ngspice batches to a running Dask cluster instead
+of the local process pool (the default): each worker runs the client's deck text with the
+same command and time limit, and the results and the point cache come back to the client,
+so a rerun hits the cache. docs/farm.md says how to start `dask scheduler` and
+`dask worker` on other machines (each needs ngspice 45 and the kit at the same
+`$PDK_ROOT`; dask-jobqueue for Slurm/LSF is named there, not built in), and
+`bench/bench_farm.py` measures it (docs/bench.md).
 
 `wires` is the study of the second reference document (driver R and C, a 10 mm met5
 line as RLC and RC sections, pi models, Elmore on a line and a tree, the nets as SPEF
@@ -127,7 +137,8 @@ ensora/flows/            characterize, validate, check, wires, paths (the design
 ensora/procedures/       capacitance, delay, constraint, resistance (registered by name);
                          heldout.py (every held-out point and error), refine.py (one loop)
 ensora/sta/              OpenSTA (run.py, Tcl in ensora/tcl/) and Yosys callers, the SPEF writer
-ensora/spice/            runner.py (the only caller of ngspice: pool, time limits, retries),
+ensora/spice/            runner.py (the only caller of ngspice: pool, time limits, retries,
+                         what a Dask worker runs), farm.py (the Dask client of --scheduler),
                          cache.py, templates.py (renders ensora/decks/*.sp), measure.py (numpy)
 ensora/liberty/          read.py (the one reader, in each file's own units), write.py,
                          format.py (number formatting, doctests), compare.py (shipped library)

@@ -72,3 +72,47 @@ whole library (--full-models): the same points and processes, 22145 CPU s, 77.6 
 The two Liberty files are byte-identical. Most of the cost is the latch's constraint
 bisections and their refinement. A rerun with the cache filled runs no point and takes
 about 10 s.
+
+# Dask farm benchmark (bench/bench_farm.py)
+
+`python bench/bench_farm.py` (docs/farm.md): one sample, lpflow_isobufsrc_1 at
+ss_n40C_1v28 (kit netlist; both delay arcs on the kit's 7x7 breakpoints with the flow's
+refinement and held-out checks, and the pin capacitances; no cache), through the local
+pool and through a local Dask cluster of 1, 2 and 4 worker processes on 127.0.0.1, then a
+simulated schedule of 34 cells x 18 corners from the 1-worker run's measured batches.
+Measured on an 8-core machine with another characterization running beside it (load
+average 10-12 during the run: wall times are inflated by it, and so is the per-batch
+"wall - cpu", which holds both Dask's transfers and waiting for a core):
+
+```
+Dask farm benchmark: lpflow_isobufsrc_1 at ss_n40C_1v28, kit netlist, delay arcs on the kit's breakpoints with refinement and held-out checks + pin capacitance, no cache; 8 cores, load average 12.1 at the end
+run              workers   wall_s    cpu_s batches rounds points batch wall-cpu  waiting
+local pool             4     97.8    138.2      43     10    792         1.69 s    64.7%
+dask, loopback         1    194.9    127.9      19     10    792         2.66 s    34.4%
+dask, loopback         2    128.3    119.9      29     10    792         2.55 s    53.3%
+dask, loopback         4     98.6    125.8      43     10    792         2.31 s    68.1%
+per batch (dask, 1 worker): 19 batches, wall 0.52 to 24.37 s, median 8.34 s, 192 s in all
+simulated: 34 cells x 18 corners, 11628 batches, 117360 core-s; each corner one run of 10 rounds (barriers), the corners at once
+  cores  makespan_s  makespan_h  waiting   no barriers: makespan_s  waiting
+      8       14673        4.08     0.0%                     14670     0.0%
+     64        1863        0.52     1.6%                      1834     0.0%
+    256         488        0.14     6.0%                       459     0.1%
+```
+
+Reading: on 4 workers Dask costs what the local pool costs (98.6 s against 97.8 s wall,
+the same 43 batches); per batch it adds about 0.6 s median beyond the local pool's
+wall - cpu (2.31 against 1.69 s, both inflated by the machine's load), small against
+batches of 0.5-24 s. One cell alone cannot keep 4 workers busy (68 % waiting): each of its
+10 rounds (tables and bisections, refinement, held-out checks, retries) waits for its last
+batch, and the later rounds are small (a run's progress lines showed refinement rounds of
+15 points in one ngspice run and a retry round of 4 points in one). The family fills the cores: 34 cells
+per round and 18 corners running at once leave 1.6 % of 64 cores and 6 % of 256 cores
+waiting, most of it at the rounds' ends (0.1 % with no barriers).
+
+Scaling assumption (the script's docstring): every (cell, corner) costs what the sample
+cost, batch for batch and round for round (the 1-worker run's batches, each as long as the
+client waited for it); a corner is one `ensora characterize` run of the 34 cells, whose
+rounds are barriers; the 18 corners run at once and independently; a free core takes the
+costliest ready batch. ss_n40C_1v28 is the slowest corner (others are overstated); larger
+cells and the latch's constraint bisections, which dominate the six-cell library above,
+are understated, and their long bisection batches would lengthen the rounds' tails.
