@@ -99,15 +99,35 @@ simulated: 34 cells x 18 corners, 11628 batches, 117360 core-s; each corner one 
     256         488        0.14     6.0%                       459     0.1%
 ```
 
-Reading: on 4 workers Dask costs what the local pool costs (98.6 s against 97.8 s wall,
-the same 43 batches); per batch it adds about 0.6 s median beyond the local pool's
-wall - cpu (2.31 against 1.69 s, both inflated by the machine's load), small against
-batches of 0.5-24 s. One cell alone cannot keep 4 workers busy (68 % waiting): each of its
+The same command 20 minutes later (load average 2 at its start, 9-12 from its second
+minute on: the local pool ran on a quieter machine than the Dask runs):
+
+```
+run              workers   wall_s    cpu_s batches rounds points batch wall-cpu  waiting
+local pool             4     79.3    136.6      43     10    792         0.64 s    56.9%
+dask, loopback         1    180.2    141.1      19     10    792         1.44 s    21.7%
+dask, loopback         2    146.8    160.8      29     10    792         1.23 s    45.2%
+dask, loopback         4     92.8    151.2      43     10    792         1.12 s    59.3%
+per batch (dask, 1 worker): 19 batches, wall 0.73 to 20.84 s, median 7.92 s, 178 s in all
+simulated: 34 cells x 18 corners, 11628 batches, 108864 core-s; each corner one run of 10 rounds (barriers), the corners at once
+  cores  makespan_s  makespan_h  waiting   no barriers: makespan_s  waiting
+      8       13629        3.79     0.2%                     13608     0.0%
+     64        1732        0.48     1.8%                      1701     0.0%
+    256         446        0.12     4.6%                       426     0.1%
+```
+
+Reading: on 4 workers Dask costs about what the local pool costs (98.6 s against 97.8 s
+wall in the first run, the same 43 batches; 92.8 s against 79.3 s in the second, whose
+local pool ran before the load came back); per batch it adds about 0.5-0.6 s median beyond
+the local pool's wall - cpu (2.31 against 1.69 s, 1.12 against 0.64 s, all inflated by
+the machine's load), small against batches of 0.5-24 s. ngspice's own CPU for the same
+792 points varies by 1.3x between runs (120-161 s) with the load beside it. One cell alone cannot keep 4 workers busy (68 % waiting): each of its
 10 rounds (tables and bisections, refinement, held-out checks, retries) waits for its last
 batch, and the later rounds are small (a run's progress lines showed refinement rounds of
 15 points in one ngspice run and a retry round of 4 points in one). The family fills the cores: 34 cells
-per round and 18 corners running at once leave 1.6 % of 64 cores and 6 % of 256 cores
-waiting, most of it at the rounds' ends (0.1 % with no barriers).
+per round and 18 corners running at once leave 1.6-1.8 % of 64 cores and 4.6-6.0 % of 256
+cores waiting, most of it at the rounds' ends (0.1 % with no barriers): about 0.5 h for the
+family on 64 cores and 0.12-0.14 h on 256, against 3.8-4.1 h on 8.
 
 Scaling assumption (the script's docstring): every (cell, corner) costs what the sample
 cost, batch for batch and round for round (the 1-worker run's batches, each as long as the
