@@ -81,3 +81,67 @@ run that wrote docs/samples resumed (7662 points from the cache, 3 run) a run th
 stopped in its third constraint round after about 80 minutes on 8 cores (the third round
 alone was to bisect 1651 centres and 1801 table points, which is why refinement stops after
 two). The speed issue measures it again.
+
+# Dask farm benchmark (bench/bench_farm.py)
+
+`python bench/bench_farm.py` (docs/farm.md): one sample, lpflow_isobufsrc_1 at
+ss_n40C_1v28 (kit netlist; both delay arcs on the kit's 7x7 breakpoints with the flow's
+refinement and held-out checks, and the pin capacitances; no cache), through the local
+pool and through a local Dask cluster of 1, 2 and 4 worker processes on 127.0.0.1, then a
+simulated schedule of 34 cells x 18 corners from the 1-worker run's measured batches.
+Measured on an 8-core machine with another characterization running beside it (load
+average 10-12 during the run: wall times are inflated by it, and so is the per-batch
+"wall - cpu", which holds both Dask's transfers and waiting for a core):
+
+```
+Dask farm benchmark: lpflow_isobufsrc_1 at ss_n40C_1v28, kit netlist, delay arcs on the kit's breakpoints with refinement and held-out checks + pin capacitance, no cache; 8 cores, load average 12.1 at the end
+run              workers   wall_s    cpu_s batches rounds points batch wall-cpu  waiting
+local pool             4     97.8    138.2      43     10    792         1.69 s    64.7%
+dask, loopback         1    194.9    127.9      19     10    792         2.66 s    34.4%
+dask, loopback         2    128.3    119.9      29     10    792         2.55 s    53.3%
+dask, loopback         4     98.6    125.8      43     10    792         2.31 s    68.1%
+per batch (dask, 1 worker): 19 batches, wall 0.52 to 24.37 s, median 8.34 s, 192 s in all
+simulated: 34 cells x 18 corners, 11628 batches, 117360 core-s; each corner one run of 10 rounds (barriers), the corners at once
+  cores  makespan_s  makespan_h  waiting   no barriers: makespan_s  waiting
+      8       14673        4.08     0.0%                     14670     0.0%
+     64        1863        0.52     1.6%                      1834     0.0%
+    256         488        0.14     6.0%                       459     0.1%
+```
+
+The same command 20 minutes later (load average 2 at its start, 9-12 from its second
+minute on: the local pool ran on a quieter machine than the Dask runs):
+
+```
+run              workers   wall_s    cpu_s batches rounds points batch wall-cpu  waiting
+local pool             4     79.3    136.6      43     10    792         0.64 s    56.9%
+dask, loopback         1    180.2    141.1      19     10    792         1.44 s    21.7%
+dask, loopback         2    146.8    160.8      29     10    792         1.23 s    45.2%
+dask, loopback         4     92.8    151.2      43     10    792         1.12 s    59.3%
+per batch (dask, 1 worker): 19 batches, wall 0.73 to 20.84 s, median 7.92 s, 178 s in all
+simulated: 34 cells x 18 corners, 11628 batches, 108864 core-s; each corner one run of 10 rounds (barriers), the corners at once
+  cores  makespan_s  makespan_h  waiting   no barriers: makespan_s  waiting
+      8       13629        3.79     0.2%                     13608     0.0%
+     64        1732        0.48     1.8%                      1701     0.0%
+    256         446        0.12     4.6%                       426     0.1%
+```
+
+Reading: on 4 workers Dask costs about what the local pool costs (98.6 s against 97.8 s
+wall in the first run, the same 43 batches; 92.8 s against 79.3 s in the second, whose
+local pool ran before the load came back); per batch it adds about 0.5-0.6 s median beyond
+the local pool's wall - cpu (2.31 against 1.69 s, 1.12 against 0.64 s, all inflated by
+the machine's load), small against batches of 0.5-24 s. ngspice's own CPU for the same
+792 points varies by 1.3x between runs (120-161 s) with the load beside it. One cell alone cannot keep 4 workers busy (68 % waiting): each of its
+10 rounds (tables and bisections, refinement, held-out checks, retries) waits for its last
+batch, and the later rounds are small (a run's progress lines showed refinement rounds of
+15 points in one ngspice run and a retry round of 4 points in one). The family fills the cores: 34 cells
+per round and 18 corners running at once leave 1.6-1.8 % of 64 cores and 4.6-6.0 % of 256
+cores waiting, most of it at the rounds' ends (0.1 % with no barriers): about 0.5 h for the
+family on 64 cores and 0.12-0.14 h on 256, against 3.8-4.1 h on 8.
+
+Scaling assumption (the script's docstring): every (cell, corner) costs what the sample
+cost, batch for batch and round for round (the 1-worker run's batches, each as long as the
+client waited for it); a corner is one `ensora characterize` run of the 34 cells, whose
+rounds are barriers; the 18 corners run at once and independently; a free core takes the
+costliest ready batch. ss_n40C_1v28 is the slowest corner (others are overstated); larger
+cells and the latch's constraint bisections, which dominate the six-cell library above,
+are understated, and their long bisection batches would lengthen the rounds' tails.
