@@ -82,7 +82,9 @@ to 42.7 % (min_pulse_width), 24.7 % (hold_falling rise_constraint) and 12.2 %
 span. So the constraint tables are refined like the delay tables (one loop,
 ensora/procedures/refine.py: `refine_delay`, `refine_constraint`), with breakpoints
 inserted where a grid-cell centre misses by more than `constraint.REFINE_AT` (4 %), up to
-`constraint.REFINE_ROUNDS` (4) rounds. Where both transitions are slow, setup_falling
+`constraint.REFINE_ROUNDS` (2) rounds, on axes first filled to steps of at most 3x (the
+result section above). The measurements of the fold below were made on the kit's schematic
+netlists. Where both transitions are slow, setup_falling
 fall_constraint has a cliff: the bisection drops by 0.7 ns between SLEEP_B slews 4.79 and
 5.0 ns at D slew 3.24 ns, on a line that runs diagonally across the table, which no
 rectilinear grid interpolates.
@@ -119,10 +121,9 @@ misses by more than `constraint.REFINE_AT` (4 %), in either direction, has every
 raised to the cell's top (its highest corner or the centre's bisection;
 `ensora.fit.fold_guard`, called by `refine_constraint` in ensora/procedures/refine.py;
 tests/test_fit.py on a synthetic fold). Values only go up, so the table is never below its
-own bisections. On the full library the guard raised 9 cells of setup_falling
-fall_constraint (5 at the fold, 4 in the valley near SLEEP_B 2.1 ns where the centre was
-4.4 % pessimistic) and 17 of hold_falling fall_constraint (the bend near SLEEP_B 1.5 ns,
-misses of 21-29 ps); report.md lists them.
+own bisections. On the extracted library the guard raised 38 cells of setup_falling
+fall_constraint and 38 of hold_falling fall_constraint (on the schematic one, with the
+kit's axes and four rounds: 9 and 17); report.md lists them.
 
 ## Stages: STA's ramp against the real waveform
 
@@ -153,35 +154,48 @@ The delay decks' maximum time step is tied to a lower bound on the output transi
 cap on the step puts fall_transition 3.7 % above a converged run, 10 ps +1.0 %, 5 ps
 +0.3 %.
 
-## Result on build/ensora_ss_n40C_1v28.lib
+## Result on build/ensora_ss_n40C_1v28.lib (extracted view)
 
 ```sh
 python -m ensora characterize --out build         # make lib
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate
 ```
 
-14 min on 8 cores with the library's cache; exit status 0. The shipped pin-capacitance
-median (30.4 %, docs/capacitance.md) fails its 25 % and is listed in UNMET.md, so it is
-printed as `unmet (listed)` and does not fail the run.
+About 36 min on 8 cores with the library's cache (1319 constraint bisections); 8 s when
+every point is cached. Exit status 0: every bound holds but the two figures listed in
+UNMET.md (the pessimism of the latch's fall_constraint tables beside the fold, below), which
+are printed as `unmet (listed)`.
 
-| group | n | median abs | worst abs |
+| group | n | median abs | worst |
 |---|---|---|---|
-| held-out cell_rise / cell_fall | 541 / 541 | 0.12 % / 0.19 % | 1.84 % / 3.59 % |
-| held-out rise_transition / fall_transition | 541 / 541 | 0.01 % / 0.48 % | 3.95 % / 4.26 % |
-| constraints at centres (used by refinement and guard) | 646 | | optimistic -3.97 %, pessimistic +49.86 % (at the fold) |
-| constraints at random points (held out) | 646 | 0.18 % | optimistic -3.11 %, pessimistic +30.89 % (hold bend) |
-| stage delay / slew (STA's ramp) | 40 / 40 | 0.24 % / 0.67 % | 1.55 % / 3.63 % |
-| stage delay / slew in path (not bounded) | 40 / 40 | 2.38 % / 0.68 % | 13.57 % / 20.85 % |
-| path arrival | 10 | 2.70 % | 5.38 % |
+| held-out cell_rise / cell_fall | 482 / 482 | 0.07 % / 0.15 % | 1.81 % / 3.39 % |
+| held-out rise_transition / fall_transition | 482 / 482 | 0.01 % / 0.40 % | 4.03 % / 4.24 % |
+| constraints at centres (used by refinement and guard) | 775 | | optimistic -3.65 %, pessimistic +487.5 % (guarded cells beside the fold) |
+| constraints at random points (held out) | 775 | 0.06 % | optimistic -4.49 %, pessimistic +507.9 % |
+| stage delay / slew (STA's ramp) | 40 / 40 | 0.15 % / 0.54 % | 1.45 % / 3.36 % |
+| stage delay / slew in path (not bounded) | 40 / 40 | 2.69 % / 0.67 % | 13.44 % / 21.93 % |
+| path arrival | 10 | 2.90 % | 5.32 % |
+| against the shipped tables (reference): cell_rise / cell_fall / rise_transition / fall_transition / pin C | 539 each / 10 | 12.5 % / 10.4 % / 21.4 % / 9.5 % / 2.8 % | |
 
-The guard's pessimism outside the fold (hold_falling fall_constraint at a random point,
-SLEEP_B 1.41 ns, D 0.056 ns: +30.9 %) is within the 55 % bound. A guard that raises only at
-a fold (a corner spread far beyond the centre's miss) would spare those cells; not done.
+The constraint axes are the kit's 0.01 / 2.5 / 5 ns filled geometrically to steps of at
+most 3x (`constraint.MAX_RATIO`: 0.01, 0.025, 0.063, 0.158, 0.397, 0.996, 2.5, 5 ns) before
+refinement, and refined for two rounds (`constraint.REFINE_ROUNDS`). Before the filling, on
+the extracted latch, random points near SLEEP_B slews of 2 ns missed by -19.7 %
+(setup_falling) and -36.8 % (hold_falling), optimistic, while the centre of the 0.01-2.5 ns
+interval (0.158 ns) held, so refinement inserted nothing there; with it the worst
+optimistic error is -4.49 % (setup_falling rise_constraint at a random point). A third
+round would have bisected 1651 centres and 1801 table points (about 20 minutes of 8 cores
+each), chasing the fold.
 
-Cost: the constraint refinement at grid-cell centres is expensive. On top of 4979 cached
-points it ran 4354 points (506 processes, 13224 ngspice CPU s, 30 min wall on 8 cores);
-from an empty cache `make lib` is about 17000 ngspice CPU s (estimate), most of it the
-latch's constraint bisections near the fold.
+The pessimistic figures fail the 55 % bound and are listed in UNMET.md with their measured
+reason: on the extracted latch the fold of setup_falling and hold_falling fall_constraint
+also lies where the constraint is below 0.1 ns (SLEEP_B slew 2.6 ns, D slew 0.17 ns:
+bisection 0.080 ns, the guarded table 0.588 ns), and the guard raises each cell beside it to
+its top, about 0.5 ns, five times the 100 ps floor of the relative error. Values above 55 %:
+46 of 276 and 49 of 312 centres, 15 of 276 and 18 of 312 random points (setup, hold). The
+tables are safe (never more than 4.5 % below a bisection) and, beside the fold, too
+pessimistic for a timing engineer to like; a guard that raises only the fold's high side is
+not built.
 
 ## Tests
 
