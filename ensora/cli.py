@@ -26,10 +26,21 @@ def cmd_characterize(args) -> int:
     from ensora.kit.extract import Settings
 
     out = Path(args.out)
-    path = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
-                        not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
-                        args.full_models, args.view, Settings(resistance=args.resistance == "on"))
-    print(f"wrote {path}, {out / 'results.json'}, {out / 'report.md'}")
+    given = [args.process, args.temperature, args.voltage]
+    if any(x is not None for x in given) and not all(x is not None for x in given):
+        raise EnsoraError("a corner the kit does not ship needs all of --process, --temperature and --voltage "
+                          f"(given: process {args.process}, temperature {args.temperature}, voltage {args.voltage})")
+    unshipped = (args.process, args.temperature, args.voltage) if args.process is not None else None
+    paths = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
+                         not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
+                         args.full_models, args.view, Settings(resistance=args.resistance == "on"),
+                         unshipped=unshipped)
+    if len(paths) == 1:
+        print(f"wrote {paths[0]}, {out / 'results.json'}, {out / 'report.md'}")
+    else:
+        for path in paths:
+            print(f"wrote {path}, {path.parent / 'results.json'}, {path.parent / 'report.md'}")
+        print(f"wrote {out / 'summary.md'}, {out / 'summary.json'}")
     return 0
 
 
@@ -89,6 +100,16 @@ def cmd_release(args) -> int:
     return 0
 
 
+def _number(what: str):
+    """An argparse type: a number, or an error naming `what` and the text given."""
+    def parse(text: str) -> float:
+        try:
+            return float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a number") from None
+    return parse
+
+
 def _run_options(p: argparse.ArgumentParser) -> None:
     """--jobs, -v and -q, which every command that runs ngspice takes."""
     p.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
@@ -111,12 +132,21 @@ def build_parser() -> argparse.ArgumentParser:
     sub = p.add_subparsers(dest="command", required=True)
 
     c = sub.add_parser("corner", help="print the corner read from the kit's Liberty headers")
-    c.add_argument("--corner", default="lowest", help="lowest (default) or a corner name")
+    c.add_argument("--corner", default="lowest", help="lowest (default), a corner name, or all (one line each)")
     c.set_defaults(func=cmd_corner)
 
     ch = sub.add_parser("characterize", help="characterize cells into a Liberty, results.json, report.md")
     ch.add_argument("--cells", nargs="+", metavar="NAME", help="cells, with or without sky130_fd_sc_hd__")
-    ch.add_argument("--corner", default="lowest")
+    ch.add_argument("--corner", nargs="+", metavar="NAME",
+                    help="kit corners by name (ss_n40C_1v28 ...), lowest, or all (every kit corner but the "
+                         "_ccsnoise variants); several write OUT/<corner>/ each and OUT/summary.md "
+                         "(default: lowest, or only the corner of --process/--temperature/--voltage)")
+    ch.add_argument("--process", metavar="SECTION",
+                    help="a corner the kit does not ship: this section of the kit's model library (ss, tt, ff, ...)")
+    ch.add_argument("--temperature", type=_number("temperature"), metavar="C",
+                    help="its temperature in °C (with --process)")
+    ch.add_argument("--voltage", type=_number("voltage"), metavar="V",
+                    help="its supply voltage in V, above 0 (with --process)")
     ch.add_argument("--view", choices=("extracted", "schematic"), default="extracted",
                     help="netlists: extracted from the layout by Magic, checked by Netgen (default), "
                          "or the kit's schematic")

@@ -1,5 +1,7 @@
 """`ensora characterize` and `ensora corner`: every procedure of the registry on the chosen
-cells, refined, written as Liberty, results.json and report.md.
+cells, refined, written as Liberty, results.json and report.md, at one corner or several
+(shipped ones by name, `lowest`, `all`, and one corner the kit does not ship), one after
+another on one Runner and its cache; several corners also get summary.md and summary.json.
 
 Units inside: SI (s, F, V, Ω). Output files are written to a temporary name and renamed,
 the Liberty last, so a library on disk always has its results beside it.
@@ -7,26 +9,34 @@ the Liberty last, so a library on disk always has its results beside it.
 
 from __future__ import annotations
 
+import statistics
 import time
 from pathlib import Path
 
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write, write_json
 from ensora.kit.cells import DEFAULT_CELLS
-from ensora.kit.corners import select_corner
+from ensora.kit.corners import Corner, select_corner, select_corners, unshipped_corner
 from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
 from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
+from ensora.liberty.compare import shipped_errors
+from ensora.liberty.read import DELAY_TABLES
 from ensora.liberty.write import write_library
 from ensora.procedures import REGISTRY, constraint
-from ensora.procedures.common import Context
+from ensora.log import log
+from ensora.procedures.common import NOT_SHIPPED, Context
 from ensora.procedures.refine import REFINE
-from ensora.spice.runner import Runner
+from ensora.spice.runner import Runner, RunStats
 
 
 def corner_lines(which: str) -> list[str]:
-    """What `ensora corner` prints: the corner read from the kit's headers."""
+    """What `ensora corner` prints: the corner read from the kit's headers; for `all`, one
+    line per corner that `--corner all` characterizes."""
     kit = Kit.from_env()
+    if which == "all":
+        return [f"{c.name:16s} {c.voltage:5.2f} V {c.temperature:6g} C  process {c.process}  {c.liberty.name}"
+                for c in select_corners(kit, ["all"])]
     c = select_corner(kit, which)
     return [f"corner        {c.name}", f"library       {c.library}", f"process       {c.process}",
             f"voltage       {c.voltage:g} V", f"temperature   {c.temperature:g} C",
@@ -40,6 +50,9 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
              f"Corner {ctx.corner.name}: {ctx.corner.voltage:g} V, {ctx.corner.temperature:g} C, "
              f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
              ""]
+    if not getattr(ctx.corner, "shipped", True):
+        lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
+                  f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
     view = results.get("view")
     if view:
         lines += ["## Netlist view", ""] + [f"- {s}" for s in describe(view)]
@@ -160,19 +173,110 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
     return atomic_write(out / f"ensora_{ctx.corner.name}.lib", lib)
 
 
-def characterize(cells: list[str] | None, corner_name: str, netlist: Path | None, out: Path, jobs: int | None,
+def pick_corners(kit: Kit, names, unshipped: tuple | None = None) -> list[Corner]:
+    """The corners of one run: `names` (shipped names, "lowest", "all"; None for lowest
+    unless `unshipped` is given) and the corner the kit does not ship that `unshipped`
+    ((process, temperature °C, voltage V)) names, each once, in that order."""
+    if isinstance(names, str):
+        names = [names]
+    names = list(names or ([] if unshipped is not None else ["lowest"]))
+    picked = select_corners(kit, names) if names else []
+    if unshipped is not None:
+        extra = unshipped_corner(kit, *unshipped)
+        if all(c.name != extra.name for c in picked):
+            picked.append(extra)
+    return picked
+
+
+def _abs_stats(errors: list[float]) -> dict | None:
+    if not errors:
+        return None
+    a = [abs(e) for e in errors]
+    return {"median": statistics.median(a), "worst": max(a), "points": len(a)}
+
+
+def summary_row(ctx: Context, results: dict, lib: Path) -> dict:
+    """One corner's summary: median and worst |error| against the shipped tables (timing:
+    the four delay tables; pin capacitance) and the held-out worst (delay, constraint), as
+    fractions; None where there is nothing (no shipped corner, no refinement)."""
+    row = {"corner": ctx.corner.name, "process": ctx.corner.process, "voltage_V": ctx.corner.voltage,
+           "temperature_C": ctx.corner.temperature, "shipped": getattr(ctx.corner, "shipped", True),
+           "liberty": str(lib), "wall_s": results["ngspice"].get("wall_total_s")}
+    if row["shipped"]:
+        errs = shipped_errors(ctx.cells, results)
+        row["timing"] = _abs_stats([e for t in DELAY_TABLES for e in errs.get(t, [])])
+        row["capacitance"] = _abs_stats(errs.get("capacitance", []))
+    else:
+        row["timing"] = row["capacitance"] = None
+        row["structure"] = ctx.corner.structure
+    held = {"delay": [a["heldout"]["worst"] for c in results["cells"].values() for a in c.get("arcs", [])
+                      if "heldout" in a],
+            "constraint": [x["heldout"]["worst"] for c in results["cells"].values()
+                           for x in c.get("constraints", []) if "heldout" in x]}
+    row["heldout_worst"] = {k: (max(v) if v else None) for k, v in held.items()}
+    return row
+
+
+def _pct(x: dict | None, key: str) -> str:
+    return f"{100 * x[key]:.1f} %" if x else "n/a"
+
+
+def summary_text(rows: list[dict], quick: bool) -> str:
+    """summary.md: one row per corner (errors as |ours - shipped| / shipped)."""
+    lines = ["# Ensora characterization across corners", "",
+             "Per corner: median and worst |error| against the shipped tables (timing: cell_rise, cell_fall, "
+             "rise_transition, fall_transition at our index points; pin capacitance), and the held-out worst "
+             "(direct runs at grid-cell centres against interpolation; delay / constraint)"
+             + (". Grid: quick (3x3), no refinement, so no held-out points." if quick else "."), "",
+             "| corner | process | V | C | timing median / worst | pin capacitance median / worst | "
+             "held-out worst delay / constraint | Liberty |", "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if r["shipped"]:
+            timing = f"{_pct(r['timing'], 'median')} / {_pct(r['timing'], 'worst')}"
+            caps = f"{_pct(r['capacitance'], 'median')} / {_pct(r['capacitance'], 'worst')}"
+        else:
+            timing = caps = NOT_SHIPPED
+        h = r["heldout_worst"]
+        held = " / ".join(f"{100 * h[k]:.2f} %" if h[k] is not None else "n/a" for k in ("delay", "constraint"))
+        lines.append(f"| {r['corner']} | {r['process']} | {r['voltage_V']:g} | {r['temperature_C']:g} | {timing} | "
+                     f"{caps} | {held} | {r['liberty']} |")
+    unshipped = [r for r in rows if not r["shipped"]]
+    if unshipped:
+        lines += [""] + [f"- {r['corner']}: not a corner the kit ships; {r['structure']}." for r in unshipped]
+    return "\n".join(lines) + "\n"
+
+
+def characterize(cells: list[str] | None, corner_names, netlist: Path | None, out: Path, jobs: int | None,
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
-                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings()) -> Path:
-    """`ensora characterize`: returns the Liberty written into `out`. `view` is extracted
-    (Magic, checked by Netgen) or schematic (the kit's netlist); `netlist` overrides either
-    for the cells it defines."""
+                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings(),
+                 unshipped: tuple | None = None) -> list[Path]:
+    """`ensora characterize`: returns the Liberty files written. `corner_names` is a name,
+    "lowest", "all" or a list of them (None: lowest, or only the corner of `unshipped`);
+    `unshipped` is (process, temperature °C, voltage V) of a corner the kit does not ship.
+    One corner writes into `out`; several write `out`/<corner>/ each, then summary.md and
+    summary.json into `out`. `view` is extracted (Magic, checked by Netgen) or schematic
+    (the kit's netlist); `netlist` overrides either for the cells it defines."""
     select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
-    corner = select_corner(kit, corner_name)
+    picked = pick_corners(kit, corner_names, unshipped)  # a bad corner fails before any work
     names = cells or list(DEFAULT_CELLS)
-    loaded, record = load_cells(kit, corner, names, view, netlist, settings, verbose)
+    loaded = {c.name: load_cells(kit, c, names, view, netlist, settings, verbose) for c in picked[:1]}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
-    ctx, results = characterize_cells(kit, corner, loaded, runner, quick=quick, procedures=procedures,
-                                      full_models=full_models)
-    results["view"] = record
-    return write_models(out, ctx, results)
+    libs, rows = [], []
+    for k, corner in enumerate(picked, 1):
+        if len(picked) > 1 and not quiet:
+            log(f"[ensora] corner {k} of {len(picked)}: {corner.name}")
+        cells_of, record = loaded.get(corner.name) or load_cells(kit, corner, names, view, netlist, settings, verbose)
+        runner.stats, runner.retries = RunStats(), []  # each corner's results.json counts its own runs
+        ctx, results = characterize_cells(kit, corner, cells_of, runner, quick=quick, procedures=procedures,
+                                          full_models=full_models)
+        results["view"] = record
+        where = out if len(picked) == 1 else out / corner.name
+        lib = write_models(where, ctx, results)
+        libs.append(lib)
+        rows.append(summary_row(ctx, results, lib))
+    if len(picked) > 1:
+        write_json(out / "summary.json", {"corners": rows, "quick": quick,
+                                          "errors": "|ours - shipped| / shipped, fractions"})
+        atomic_write(out / "summary.md", summary_text(rows, quick))
+    return libs

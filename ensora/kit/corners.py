@@ -1,9 +1,19 @@
 """Corners as the kit's Liberty headers state them (process, voltage, temperature,
-voltage_map), never typed in. Voltages in V, temperatures in °C."""
+voltage_map), never typed in, and corners the kit does not ship (a process section of the
+kit's model library at a temperature and voltage of the user's), named by the kit's
+pattern. Voltages in V, temperatures in °C.
+
+A shipped corner is named by its Liberty file (sky130_fd_sc_hd__<name>.lib): the kit ships
+18 files, two of them `_ccsnoise` variants (ff_n40C_1v95_ccsnoise, ss_n40C_1v60_ccsnoise)
+whose library group, PVT and voltage_map are those of the plain file of the same stem.
+Every file name is a valid corner; `all` is every corner but such variants (16 today):
+:func:`select_corners`.
+"""
 
 from __future__ import annotations
 
 import difflib
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,11 +36,18 @@ class Corner:
     voltage_map: dict[str, float]  # pg net name -> V
     time_unit: str
     cap_unit: str
-    liberty: Path
+    liberty: Path  # the shipped Liberty; for a corner the kit does not ship, the one its structure comes from
+    shipped: bool = True  # False: not a corner the kit ships (no shipped values to compare against)
+    structure: str = ""  # for a corner the kit does not ship: where its pins and arcs come from
 
     @property
     def model_section(self) -> str:
         return self.process
+
+    @property
+    def variant(self) -> bool:
+        """True for a file whose library group is another file's (the _ccsnoise variants)."""
+        return self.shipped and self.library != PREFIX + self.name
 
 
 def _corner_from_header(path: Path) -> Corner:
@@ -38,7 +55,9 @@ def _corner_from_header(path: Path) -> Corner:
     libname = unquote(lib.args[0]) if lib.args else ""
     if not libname.startswith(PREFIX):
         raise LibertyError(f"corrupt Liberty {path}: library name {libname!r} lacks {PREFIX}")
-    name = libname[len(PREFIX):]
+    stem = path.name[:-len(".lib")] if path.name.endswith(".lib") else path.stem
+    # the file's name, not the library group's: the _ccsnoise variants share their group name
+    name = stem[len(PREFIX):] if stem.startswith(PREFIX) else libname[len(PREFIX):]
     missing = [a for a in ("nom_voltage", "nom_temperature", "nom_process") if attr(lib, a) is None]
     if missing:
         raise LibertyError(f"corrupt Liberty {path}: header lacks {', '.join(missing)}")
@@ -66,21 +85,127 @@ def corners(kit: Kit) -> list[Corner]:
     return [_corner_from_header(p) for p in kit.liberty_files()]
 
 
+def _lowest(found: list[Corner]) -> Corner:
+    return min(found, key=lambda c: (c.voltage, c.temperature, c.variant, c.name))
+
+
+def _with_section(kit: Kit, corner: Corner) -> Corner:
+    if corner.process not in kit.model_sections():
+        raise KitError(f"corner {corner.name}: process {corner.process!r} has no section in {kit.model_lib}")
+    return corner
+
+
 def select_corner(kit: Kit, which: str = "lowest") -> Corner:
     """The corner named `which`, or the one at the lowest nom_voltage for "lowest".
 
     Ties on voltage go to the lower temperature, then to the plain (not _ccsnoise) file.
     A corner whose process letters have no section in the model library is an error.
     """
+    return select_corners(kit, [which])[0]
+
+
+def select_corners(kit: Kit, which) -> list[Corner]:
+    """The corners named in `which` (names, "lowest", "all"), in order, each once.
+
+    "all" is every shipped corner but the variants (_ccsnoise) whose library group is
+    another file's; a variant is still valid by its own name. Unknown names are one error
+    naming each with its near names. A library group name (sky130_fd_sc_hd__NAME) is
+    taken for the plain file's corner.
+    """
     found = corners(kit)
-    if which == "lowest":
-        corner = min(found, key=lambda c: (c.voltage, c.temperature, "ccsnoise" in c.name, c.name))
+    names = [which] if isinstance(which, str) else list(which)
+    if not names:
+        raise KitError("no corner asked for")
+    plain = [c for c in found if not c.variant]
+    byname = {c.name: c for c in found} | {c.library: c for c in reversed(plain)}
+    out: list[Corner] = []
+    unknown = []
+    for n in names:
+        if n == "lowest":
+            got = [_lowest(found)]
+        elif n == "all":
+            got = plain
+        elif n in byname:
+            got = [byname[n]]
+        else:
+            near = difflib.get_close_matches(n, [c.name for c in found], n=3)
+            unknown.append(f"{n!r}" + (f" (near: {', '.join(near)})" if near else ""))
+            continue
+        out += [c for c in got if c not in out]
+    if unknown:
+        raise KitError(f"unknown corner {'; '.join(unknown)}; the kit ships: "
+                       f"{', '.join(c.name for c in found)} (or lowest, all)")
+    return [_with_section(kit, c) for c in out]
+
+
+def _number_text(x: float) -> str:
+    """The digits of `x` with the decimal point written as p (as few digits as hold it)."""
+    text = f"{x:.6f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+def corner_name(process: str, temperature: float, voltage: float) -> str:
+    """The kit's corner name for process letters, a temperature (°C) and a voltage (V):
+    temperature as n40C (below zero), 025C, 100C (three digits at or above zero); voltage
+    as 1v28, 1v80 (two decimals at least, the point written v); a fraction of a degree
+    as p.
+
+    >>> corner_name("ss", -40, 1.28), corner_name("tt", 25, 1.8), corner_name("ff", 100, 1.95)
+    ('ss_n40C_1v28', 'tt_025C_1v80', 'ff_100C_1v95')
+    >>> corner_name("ss", -40, 1.2), corner_name("sf", 0, 1.275), corner_name("ll", 27.5, 2)
+    ('ss_n40C_1v20', 'sf_000C_1v275', 'll_027p5C_2v00')
+    """
+    t = float(temperature)
+    if t < 0:
+        temp = "n" + _number_text(-t)
     else:
-        byname = {c.name: c for c in found} | {c.library: c for c in found}
-        if which not in byname:
-            near = difflib.get_close_matches(which, [c.name for c in found], n=3)
-            raise KitError(f"unknown corner {which!r}" + (f"; near: {', '.join(near)}" if near else ""))
-        corner = byname[which]
-    if corner.process not in kit.model_sections():
-        raise KitError(f"corner {corner.name}: process {corner.process!r} has no section in {kit.model_lib}")
-    return corner
+        whole, _, frac = _number_text(t).partition("p")
+        temp = whole.zfill(3) + (f"p{frac}" if frac else "")
+    v = float(voltage)
+    volts = f"{v:.2f}" if abs(round(v, 2) - v) < 1e-9 else f"{v:.6f}".rstrip("0")
+    return f"{process}_{temp}C_{volts.replace('.', 'v')}"
+
+
+def unshipped_corner(kit: Kit, process: str, temperature: float, voltage: float) -> Corner:
+    """A corner the kit does not ship: the model library's section `process` at
+    `temperature` (°C) and `voltage` (V), named by :func:`corner_name`.
+
+    Its voltage_map puts every supply net of the kit's header at `voltage` and every
+    ground net (0 V in the header) at 0 V. Its pins and arcs (the structure) come from the
+    shipped Liberty of the same process letters nearest in voltage, then temperature, or
+    from the lowest corner's when no shipped Liberty has those letters; nom_process, the
+    units and the net names come from that header too. P/T/V that a shipped corner has
+    give that shipped corner. A process with no section, a voltage not above 0 or a
+    temperature that is not a number is an error naming it.
+    """
+    sections = kit.model_sections()
+    if process not in sections:
+        raise KitError(f"process {process!r} is not a section of the kit's model library {kit.model_lib}; "
+                       f"its sections: {', '.join(sorted(sections))}")
+    try:
+        t, v = float(temperature), float(voltage)
+    except (TypeError, ValueError):
+        raise KitError(f"temperature {temperature!r} and voltage {voltage!r} must be numbers (°C, V)") from None
+    if not math.isfinite(v) or v <= 0:
+        raise KitError(f"voltage {voltage!r} V: it must be a number above 0")
+    if not math.isfinite(t) or t <= -273.15:
+        raise KitError(f"temperature {temperature!r} °C: it must be a number above -273.15")
+    found = corners(kit)
+    plain = [c for c in found if not c.variant]
+    for c in plain:
+        if c.process == process and abs(c.voltage - v) < 1e-9 and abs(c.temperature - t) < 1e-9:
+            return _with_section(kit, c)
+    same = [c for c in plain if c.process == process]
+    if same:
+        base = min(same, key=lambda c: (abs(c.voltage - v), abs(c.temperature - t), c.name))
+        why = f"pins and arcs from the shipped {base.name} Liberty (same process letters {process!r})"
+    else:
+        base = _lowest(found)
+        why = (f"pins and arcs from the lowest corner's Liberty, {base.name} "
+               f"(no shipped Liberty has process letters {process!r})")
+    name = corner_name(process, t, v)
+    vmap = {net: (0.0 if volts == 0 else v) for net, volts in base.voltage_map.items()}
+    return Corner(name=name, library="", process=process, voltage=v, temperature=t,
+                  nom_process=base.nom_process, operating_conditions=name, voltage_map=vmap,
+                  time_unit=base.time_unit, cap_unit=base.cap_unit, liberty=base.liberty, shipped=False,
+                  structure=why)

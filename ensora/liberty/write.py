@@ -1,7 +1,9 @@
 """Writes the Liberty library ensora_<corner> from our measured results.
 
 Header: units as the kit's (1ns, 1pf, 1V, 1mA, 1kohm, 1nW), thresholds 50 % / 20-80 %,
-nom_* and operating_conditions from the corner, one voltage_map per supply.
+nom_* and operating_conditions from the corner, one voltage_map per supply; for a corner
+the kit does not ship, the header comment says so with its process, temperature and
+voltage and where its pins and arcs come from.
 Cells: area from the kit LEF's SIZE, pg_pin groups, pins with direction, function,
 related_power_pin / related_ground_pin, the isolation and always-on attributes, the
 latch group, and timing groups with the tables measured by the procedures.
@@ -75,6 +77,11 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     w.open(f"library ({_q('ensora_' + corner.name)})")
     w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs at")
     w(f"   {corner.name} (models: section {corner.model_section}) of the netlists named below.")
+    if not getattr(corner, "shipped", True):
+        w(f"   Not a corner the kit ships: process {corner.process}, temperature {corner.temperature:g} C, "
+          f"voltage {corner.voltage:g} V;")
+        w(f"   every supply of the voltage_map at {corner.voltage:g} V, ground nets at 0 V; {corner.structure}.")
+        w("   No shipped values exist for it: nothing here was compared with a shipped table.")
     if comment:
         for line in comment.splitlines():
             w("   " + line)

@@ -43,7 +43,8 @@ from ensora.fit import max_iterations
 from ensora.kit.cells import Cell, load_cell
 from ensora.kit.paths import PREFIX
 from ensora.spice.runner import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize
+from ensora.procedures.common import (Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
+                                      shipped)
 from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 EDGES = ("rise", "fall")  # edge of the measured pin
@@ -489,7 +490,7 @@ def collect_cells(ctx: Context, results: dict) -> dict:
                 "delays": {e: {"dut": got[e]["delay_dut"], "match": got[e]["delay_match"]}
                            for e in EDGES},
                 "stopped_on": {e: got[e]["stopped_on"] for e in EDGES},
-                "shipped": _shipped(cell, pin),
+                "shipped": _shipped(cell, pin) if shipped(ctx) else {},
                 "charge": charge_result(results, charge_deck_name(cell, pin), _tag(pin), cell.pin_voltage(pin)),
                 "small_signal": small_signal_result(results, charge_deck_name(cell, pin), _tag(pin),
                                                     cell.pin_voltage(pin)),
@@ -606,8 +607,10 @@ def _pin_table(cell: Cell, pin: str, c: dict) -> list[str]:
 def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: delay-matched pin capacitance against the shipped values, the
     charge and small-signal methods beside it per pin, and the devices' gate capacitance."""
-    lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", "",
-             "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
+    lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", ""]
+    if not shipped(ctx):
+        lines += not_shipped_lines(ctx, "Shipped pin capacitance") + [""]
+    lines += ["| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
              "|---|---|---|---|---|---|---|---|"]
     errors, pins = [], []
     for cell in ctx.cells.values():
@@ -619,7 +622,7 @@ def report(ctx: Context, results: dict) -> list[str]:
                 errors.append(abs(c["capacitance"] - ref) / ref)
             lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
                          f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
-                         f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
+                         f"{f'{ref * 1e15:.3f}' if ref else 'n/a'} | {err} |")
     if errors:
         lines += ["", f"Median |error| against the shipped values: {100 * _median(errors):.1f} % over "
                   f"{len(errors)} pins (on the netlist view named above). The kit's schematic netlists carry no "

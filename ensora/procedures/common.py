@@ -47,6 +47,23 @@ class Context:
         return self._models
 
 
+NOT_SHIPPED = "not shipped, no comparison"
+
+
+def shipped(ctx: Context) -> bool:
+    """True when the kit ships the context's corner, so its Liberty's values are a reference
+    to compare against; a corner the kit does not ship has no shipped values (its cells'
+    Liberty data give the structure only)."""
+    return getattr(ctx.corner, "shipped", True)
+
+
+def not_shipped_lines(ctx: Context, what: str) -> list[str]:
+    """The report lines that say `what` has no shipped comparison at this corner."""
+    c = ctx.corner
+    return [f"{what}: {NOT_SHIPPED} ({c.name} is not a corner the kit ships: process {c.process}, "
+            f"{c.temperature:g} C, {c.voltage:g} V)."]
+
+
 def preamble(ctx: Context, title: str, cells) -> str:
     """Models of the corner and the subckts of `cells` (a deck's first section)."""
     return templates.render(

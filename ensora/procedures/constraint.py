@@ -24,7 +24,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ensora.kit.cells import Cell
-from ensora.procedures.common import Context, dc_sources, densify, grid_axes, ports, preamble, with_axes
+from ensora.procedures.common import (Context, dc_sources, densify, grid_axes, not_shipped_lines, ports, preamble,
+                                      shipped, with_axes)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_FRACTION
@@ -276,12 +277,14 @@ def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: constraint tables with the pass criterion."""
     from ensora.liberty.compare import shipped_constraint
 
-    lines = ["## Latch constraints", "", f"Criterion: {CRITERION}.", "",
-             "| cell | pin | type | table | ours (ns) | shipped (ns, reference only) |", "|---|---|---|---|---|---|"]
+    lines = ["## Latch constraints", "", f"Criterion: {CRITERION}.", ""]
+    if not shipped(ctx):
+        lines += not_shipped_lines(ctx, "Shipped constraint tables") + [""]
+    lines += ["| cell | pin | type | table | ours (ns) | shipped (ns, reference only) |", "|---|---|---|---|---|---|"]
     for cell in ctx.cells.values():
         for c in results["cells"].get(cell.name, {}).get("constraints", []):
             ours = c["values"]
-            ref = shipped_constraint(cell, c)
+            ref = shipped_constraint(cell, c) if shipped(ctx) else None
             fmt = lambda v: (" / ".join(fmt(x) for x in v) if isinstance(v, list) else f"{v * 1e9:.3f}")  # noqa: E731
             lines.append(f"| {cell.short} | {c['pin']} | {c['timing_type']} | {c['table']} | {fmt(ours)} | "
                          f"{fmt(ref) if ref is not None else 'n/a'} |")

@@ -21,7 +21,8 @@ from dataclasses import dataclass
 
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
-from ensora.procedures.common import Context, dc_sources, grid_axes, ports, preamble, sensitize, with_axes
+from ensora.procedures.common import (Context, dc_sources, grid_axes, not_shipped_lines, ports, preamble, sensitize,
+                                      shipped, with_axes)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
@@ -307,15 +308,17 @@ def report(ctx: Context, results: dict) -> list[str]:
 
     lines = ["## Timing arcs against the shipped library (reference only)", "",
              "Relative error (ours - shipped) / shipped at our index points; the shipped table is "
-             "interpolated bilinearly.", "",
-             "| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
+             "interpolated bilinearly.", ""]
+    if not shipped(ctx):
+        lines += not_shipped_lines(ctx, "Shipped timing tables") + [""]
+    lines += ["| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
              "|---|---|---|" + "---|" * len(TABLES)]
     every = []
     for cell in ctx.cells.values():
         for arc in results["cells"].get(cell.name, {}).get("arcs", []):
             row = [cell.short, f"{arc['related_pin']}->{arc['pin']}", arc["timing_sense"]]
             for t in TABLES:
-                e = arc_errors(cell, arc, t)
+                e = arc_errors(cell, arc, t) if shipped(ctx) else []
                 every += e
                 row.append(f"{100 * statistics.median(e):+.1f} % / {100 * max(e, key=abs):+.1f} %"
                            if e else "n/a")

@@ -22,6 +22,15 @@ def build(ctx: Context) -> list[Deck]:
     return capacitance.device_decks(ctx) + resistance.device_decks(ctx)
 
 
+def runner_hooks(ctx: Context) -> dict:
+    """The device inverter's chains get the resistance procedure's check and retry (edges
+    settled inside the pulse, else the pulse widened): this procedure runs in the first,
+    shared pool run, where the resistance procedure's own hooks are not asked. At
+    ss_n40C_1v20 the 2 ns pulse (resistance.DEVICE_PW) did not hold the h = 3..5 edges and,
+    without these hooks, the measurement failed instead of being retried."""
+    return resistance.runner_hooks(ctx)
+
+
 def collect(ctx: Context, results: dict) -> dict:
     """{"devices": {model: {cg_per_um_* (F/µm), r_ohm_um (Ω·µm), c_in_from_devices_cg (F), ...}}}."""
     cg = capacitance.device_gate_capacitance(ctx, results)

@@ -1,0 +1,194 @@
+"""Every corner the kit ships, `lowest` and `all`, corners the kit does not ship (named by
+the kit's pattern), bad corner input on the command line, and one run at two corners (one
+shipped, one not) that writes two Liberty files and a summary."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from ensora.errors import KitError
+from ensora.kit.corners import corner_name, corners, select_corner, select_corners, unshipped_corner
+from ensora.kit.paths import PREFIX
+
+#: The kit's sky130_fd_sc_hd Liberty files today: 16 PVT corners and two _ccsnoise variants.
+KIT_FILES = 18
+VARIANTS = {"ff_n40C_1v95_ccsnoise", "ss_n40C_1v60_ccsnoise"}
+
+
+def run(*args, env=None, timeout=300):
+    return subprocess.run([sys.executable, "-m", "ensora", *args], capture_output=True, text=True,
+                          timeout=timeout, env=env)
+
+
+def test_every_kit_file_is_a_valid_corner_name(kit):
+    files = kit.liberty_files()
+    assert len(files) == KIT_FILES, f"the kit ships {KIT_FILES} sky130_fd_sc_hd Liberty files, found {len(files)}"
+    for f in files:
+        name = f.name[len(PREFIX):-len(".lib")]
+        c = select_corner(kit, name)
+        assert c.liberty == f, f"corner {name} must read its own file, got {c.liberty.name}"
+        nom = float(re.search(r"nom_voltage\s*:\s*([0-9.]+)", f.open().read(20000)).group(1))
+        assert c.voltage == pytest.approx(nom, abs=1e-9), f"{name}: nom_voltage from its header"
+
+
+def test_a_plain_name_is_the_plain_file_not_its_variant(kit):
+    c = select_corner(kit, "ff_n40C_1v95")
+    assert c.liberty.name == f"{PREFIX}ff_n40C_1v95.lib", f"plain file expected, got {c.liberty.name}"
+    v = select_corner(kit, "ff_n40C_1v95_ccsnoise")
+    assert v.variant and not c.variant, "the _ccsnoise file is the variant"
+    assert (v.voltage, v.temperature, v.process) == (c.voltage, c.temperature, c.process), "same PVT"
+
+
+def test_all_is_every_corner_but_the_variants(kit):
+    names = [c.name for c in select_corners(kit, ["all"])]
+    every = {c.name for c in corners(kit)}
+    assert len(names) == KIT_FILES - len(VARIANTS), f"all = 16 corners, got {len(names)}: {names}"
+    assert set(names) == every - VARIANTS, f"all misses or adds: {set(names) ^ (every - VARIANTS)}"
+    assert len(set(names)) == len(names), "each corner once"
+
+
+def test_names_lowest_and_duplicates_in_order(kit):
+    got = [c.name for c in select_corners(kit, ["ff_n40C_1v95", "lowest", "ss_n40C_1v28"])]
+    assert got == ["ff_n40C_1v95", "ss_n40C_1v28"], f"given order, each once (lowest is ss_n40C_1v28): {got}"
+
+
+def test_unknown_corner_lists_the_close_ones(kit):
+    with pytest.raises(KitError, match=r"unknown corner 'ss_n40C_1v29' \(near: ss_n40C_1v28"):
+        select_corners(kit, ["ss_n40C_1v28", "ss_n40C_1v29"])
+
+
+@pytest.mark.parametrize("name", ["ff_100C_1v65", "ss_n40C_1v28", "tt_025C_1v80", "ss_100C_1v40", "ff_n40C_1v56"])
+def test_the_name_pattern_gives_the_kit_names(kit, name):
+    c = select_corner(kit, name)
+    assert corner_name(c.process, c.temperature, c.voltage) == name, \
+        f"pattern of ({c.process}, {c.temperature} C, {c.voltage} V) must give the kit's {name}"
+
+
+def test_every_plain_kit_corner_follows_the_pattern(kit):
+    wrong = [(c.name, corner_name(c.process, c.temperature, c.voltage)) for c in select_corners(kit, ["all"])
+             if corner_name(c.process, c.temperature, c.voltage) != c.name]
+    assert wrong == [], f"kit name vs pattern: {wrong}"
+
+
+def test_unshipped_corner_of_a_shipped_process(kit):
+    c = unshipped_corner(kit, "ss", -40, 1.20)
+    assert c.name == "ss_n40C_1v20" and not c.shipped, f"named by the pattern, not shipped: {c.name}"
+    assert c.voltage == pytest.approx(1.20, abs=1e-12) and c.temperature == pytest.approx(-40.0, abs=1e-12)
+    assert c.liberty.name == f"{PREFIX}ss_n40C_1v28.lib", f"structure from the nearest ss corner: {c.liberty.name}"
+    assert c.voltage_map["VGND"] == 0.0 and c.voltage_map["VNB"] == 0.0, "ground nets at 0 V"
+    supplies = {n: v for n, v in c.voltage_map.items() if n not in ("VGND", "VNB")}
+    assert supplies and all(v == pytest.approx(1.20, abs=1e-12) for v in supplies.values()), \
+        f"every supply at 1.20 V: {supplies}"
+    assert c.operating_conditions == "ss_n40C_1v20", "its own operating_conditions"
+
+
+def test_unshipped_corner_of_an_unshipped_process(kit):
+    c = unshipped_corner(kit, "tt_mm", 27, 1.70)
+    assert c.name == "tt_mm_027C_1v70" and c.model_section == "tt_mm", f"{c.name} {c.model_section}"
+    assert c.liberty.name == f"{PREFIX}ss_n40C_1v28.lib", "no tt_mm Liberty: the lowest corner's structure"
+    assert "lowest corner" in c.structure, c.structure
+
+
+def test_unshipped_pvt_of_a_shipped_corner_is_that_corner(kit):
+    c = unshipped_corner(kit, "ss", -40, 1.28)
+    assert c.shipped and c.name == "ss_n40C_1v28", f"P/T/V of a shipped corner give it: {c.name}"
+
+
+@pytest.mark.parametrize("args, message", [
+    (("--corner", "ss_n40C_1v29"), "unknown corner 'ss_n40C_1v29' (near: ss_n40C_1v28"),
+    (("--process", "zz", "--temperature", "-40", "--voltage", "1.2"), "process 'zz' is not a section"),
+    (("--process", "ss", "--temperature", "-40", "--voltage", "-1.2"), "voltage -1.2 V: it must be a number above 0"),
+    (("--process", "ss", "--temperature", "-40", "--voltage", "0"), "voltage 0.0 V: it must be a number above 0"),
+    (("--process", "ss", "--voltage", "1.2"), "needs all of --process, --temperature and --voltage"),
+    (("--process", "ss", "--temperature", "cold", "--voltage", "1.2"), "temperature 'cold' is not a number"),
+])
+def test_bad_corner_input_is_named(kit, tmp_path, args, message):
+    p = run("characterize", "--cells", "lpflow_clkinvkapwr_2", "--view", "schematic", *args,
+            "--out", str(tmp_path / "o"))
+    assert p.returncode == 2, f"exit status 2 expected for {args}, got {p.returncode}: {p.stderr}"
+    assert message in p.stderr, f"expected {message!r} in:\n{p.stderr}"
+    assert "Traceback" not in p.stderr, p.stderr
+    assert not (tmp_path / "o").exists(), "nothing written on bad input"
+
+
+def test_bad_process_lists_the_sections(kit):
+    with pytest.raises(KitError, match=r"its sections: .*\bff\b.*\bss\b.*\btt\b"):
+        unshipped_corner(kit, "xx", 25, 1.8)
+
+
+# --------------------------------------------------------------------------- one run, two corners
+
+CELL = "lpflow_clkinvkapwr_2"
+SHIPPED, UNSHIPPED = "ss_n40C_1v28", "ss_n40C_1v20"
+
+
+@pytest.fixture(scope="module")
+def two_corners(tmp_path_factory):
+    """One run from an empty cache: the lowest corner and ss at -40 C, 1.20 V (not shipped),
+    one cell, quick grid, capacitance and delay, 2 ngspice processes at once."""
+    tmp = tmp_path_factory.mktemp("corners")
+    out = tmp / "out"
+    env = dict(os.environ, ENSORA_CACHE=str(tmp / "cache"))
+    p = run("characterize", "--cells", CELL, "--view", "schematic", "--quick", "--procedures", "capacitance",
+            "delay", "--jobs", "2", "-q", "--corner", SHIPPED, "--process", "ss", "--temperature", "-40",
+            "--voltage", "1.20", "--out", str(out), env=env, timeout=600)
+    assert p.returncode == 0, f"the two-corner run failed:\n{p.stderr}"
+    return out
+
+
+@pytest.mark.ngspice
+def test_two_corners_write_two_libraries_and_a_summary(two_corners):
+    out = two_corners
+    for name in (SHIPPED, UNSHIPPED):
+        for f in (f"ensora_{name}.lib", "results.json", "report.md"):
+            assert (out / name / f).is_file(), f"{out / name / f} missing"
+    summary = json.loads((out / "summary.json").read_text())
+    rows = {r["corner"]: r for r in summary["corners"]}
+    assert list(rows) == [SHIPPED, UNSHIPPED], f"one row per corner, in order: {list(rows)}"
+    s = rows[SHIPPED]
+    assert s["shipped"] and s["timing"]["points"] == 4 * 9, f"4 tables x 3x3 points compared: {s['timing']}"
+    assert 0 < s["timing"]["median"] <= s["timing"]["worst"] < 10, f"fractions, median <= worst: {s['timing']}"
+    assert s["capacitance"]["points"] == 1, f"one pin capacitance compared: {s['capacitance']}"
+    u = rows[UNSHIPPED]
+    assert not u["shipped"] and u["timing"] is None and u["capacitance"] is None, f"no comparison: {u}"
+    md = (out / "summary.md").read_text()
+    table = [l for l in md.splitlines() if l.startswith(f"| {SHIPPED} ") or l.startswith(f"| {UNSHIPPED} ")]
+    assert len(table) == 2, f"one summary row each:\n{md}"
+    assert "not shipped, no comparison" in table[1] and "not shipped" not in table[0], md
+
+
+@pytest.mark.ngspice
+def test_unshipped_results_and_report_have_no_shipped_values(two_corners):
+    res = json.loads((two_corners / UNSHIPPED / "results.json").read_text())
+    cap = res["cells"][PREFIX + CELL]["capacitance"]["A"]
+    assert cap["shipped"] == {}, f"no shipped value recorded at a corner the kit does not ship: {cap['shipped']}"
+    assert res["voltage_V"] == pytest.approx(1.20, abs=1e-12), "results at the corner's own voltage"
+    report = (two_corners / UNSHIPPED / "report.md").read_text()
+    assert report.count("not shipped, no comparison") >= 3, "report says so for caps, timing and the corner"
+    assert "pins and arcs from the shipped ss_n40C_1v28 Liberty" in report, "report names the structure's source"
+
+
+@pytest.mark.ngspice
+@pytest.mark.sta
+def test_unshipped_liberty_header_and_opensta(two_corners):
+    from ensora.sta.run import read_liberty_log
+
+    lib = two_corners / UNSHIPPED / f"ensora_{UNSHIPPED}.lib"
+    text = lib.read_text()
+    head = text[:text.index("cell (")]
+    assert re.search(r"nom_voltage : 1\.2000000;", head), "nom_voltage is the corner's 1.20 V"
+    assert re.search(r"nom_temperature : -40\.0000000;", head), "nom_temperature is the corner's"
+    assert 'default_operating_conditions : "ss_n40C_1v20";' in head, "its own default_operating_conditions"
+    assert re.search(r'operating_conditions \("ss_n40C_1v20"\) \{\s*process : 1\.0000000;\s*'
+                     r'temperature : -40\.0000000;\s*voltage : 1\.2000000;', head), "operating_conditions its own"
+    assert "Not a corner the kit ships: process ss, temperature -40 C, voltage 1.2 V" in head, head[:800]
+    vmap = dict(re.findall(r'voltage_map \("(\w+)", ([0-9.]+)\);', head))
+    assert vmap["VPWR"] == vmap["KAPWR"] == "1.2000000" and vmap["VGND"] == "0.0000000", f"voltage_map {vmap}"
+    log = read_liberty_log([lib])
+    bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    assert bad == [], f"OpenSTA printed {len(bad)} warnings/errors:\n" + "\n".join(bad)
+    assert "ensora: cells 1" in log, f"one cell expected in:\n{log}"

@@ -41,9 +41,10 @@ while the list holds a row and names the rows. CI prints the list at its end.
 ## Command line
 
 ```sh
-python -m ensora corner [--corner lowest|NAME]
+python -m ensora corner [--corner lowest|NAME|all]
 python -m ensora extract [--cells NAME ...] [--out build/extracted] [--resistance on|off] [-v]
-python -m ensora characterize [--cells NAME ...] [--corner lowest|NAME] [--view extracted|schematic]
+python -m ensora characterize [--cells NAME ...] [--corner lowest|all|NAME ...]
+                              [--process SECTION --temperature C --voltage V] [--view extracted|schematic]
                               [--resistance on|off] [--netlist FILE]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
@@ -53,6 +54,28 @@ python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/resul
 python -m ensora upf --lib build/ensora_ss_n40C_1v28.lib --verilog D.v --upf D.upf --sdc D.sdc --out build/upf
 python -m ensora release [--part major|minor|patch] [--dry-run]     # = make release
 ```
+
+Corners: every sky130_fd_sc_hd Liberty file of the kit is a corner named by its file
+(`sky130_fd_sc_hd__NAME.lib`), read from its header, never typed in: 18 files today, of which
+two are `_ccsnoise` variants (`ff_n40C_1v95_ccsnoise`, `ss_n40C_1v60_ccsnoise`) whose library
+group, PVT and voltage_map are those of the plain file of the same stem. `--corner all` is
+every corner but those variants: the 16 PVT corners (`ensora corner --corner all` lists
+them); a variant is still valid by its own name. `--corner` takes several names (and
+`lowest`); an unknown name is an error naming it with its near names (exit status 2).
+`--process P --temperature T --voltage V` adds a corner the kit does not ship: P any section
+of the kit's model library (`libs.tech/combined/sky130.lib.spice`: tt, ss, ff, sf, fs, ll,
+hh, ... — an error lists them), T in °C, V > 0; named by the kit's pattern (`ss_n40C_1v20`,
+`tt_025C_1v80`, `ff_100C_1v95`: `ensora/kit/corners.py` corner_name), every supply of its
+voltage_map at V and the ground nets at 0 V; its cells' pins and arcs come from the shipped
+Liberty of the same process letters nearest in voltage (else from the lowest corner's; the
+report says which), its Liberty's header comment says it is not a corner the kit ships, and
+nothing is compared with shipped values for it ("not shipped, no comparison"). One corner
+writes into `--out` as before (`build/ensora_ss_n40C_1v28.lib`, results.json, report.md);
+several write `OUT/<corner>/ensora_<corner>.lib`, results.json and report.md each, one after
+another on one pool and cache, then `OUT/summary.md` and `summary.json`: per corner the
+median and worst |error| against the shipped tables (timing and pin capacitance) and the
+held-out worst, or "not shipped, no comparison". docs/corners.md lists the constants tuned
+at 1.28 V / -40 C and which are derived from the corner.
 
 `extract` writes each cell as Magic extracts it from the kit's layout
 (`libs.ref/sky130_fd_sc_hd/mag`, the kit's magicrc): device source/drain areas and
@@ -97,7 +120,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | what | how | where |
 |---|---|---|
 | netlists | Magic extraction of the kit's layout (areas, perimeters, coupling C, wiring R), Netgen LVS against the kit's schematic, ports in the schematic's order; or the kit's schematic (`--view schematic`) | `ensora/kit/extract.py`, `views.py`, `ensora/tcl/magic_extract.tcl`, `netgen_lvs.tcl` |
-| corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers; the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
+| corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers (or named, all, or not shipped: P/T/V); the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
 | pins, pg pins, supplies | Liberty pin classes and the subckt's devices; every stimulus, threshold and supply from the pin's own related_power_pin and the corner's voltage_map; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit/cells.py` |
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
 | capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching | same |
