@@ -192,3 +192,61 @@ def test_unshipped_liberty_header_and_opensta(two_corners):
     bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
     assert bad == [], f"OpenSTA printed {len(bad)} warnings/errors:\n" + "\n".join(bad)
     assert "ensora: cells 1" in log, f"one cell expected in:\n{log}"
+
+
+# --------------------------------------------------------------------------- the corner's time scale
+
+#: sha256 of the delay procedure's point texts for the six cells at the lowest corner (quick
+#: and full grid), as written before the time scale existed (commit 1c77039): the point
+#: cache's keys hash these texts, so a change here reruns every cached point.
+LOWEST_DELAY_POINTS = {True: "0e80510ec74f79561d9e18fe4f6bd4c3690ce245094e1650277787177518ff7b",
+                       False: "d484bd33389b5e472d4c3d41e04d949e0761790e31b5810e41f2dc959e45271e"}
+
+
+@pytest.mark.parametrize("quick", [True, False])
+def test_lowest_corner_delay_decks_are_unchanged(kit, corner, quick):
+    import hashlib
+
+    from ensora.kit.cells import DEFAULT_CELLS, load_cell
+    from ensora.procedures import delay
+    from ensora.procedures.common import Context
+
+    cells = {c.name: c for c in (load_cell(kit, corner, n) for n in DEFAULT_CELLS)}
+    ctx = Context(kit, corner, cells, quick=quick)
+    assert ctx.time_scale == 1.0, "the default time scale is the lowest corner's, exactly 1"
+    h = hashlib.sha256()
+    for d in delay.build(ctx):
+        for p in d.points:
+            h.update(p.text.encode())
+    assert h.hexdigest() == LOWEST_DELAY_POINTS[quick], \
+        "the lowest corner's delay points changed: every cached point of make lib would rerun"
+
+
+def test_lowest_corner_time_scale_needs_no_run(kit, corner):
+    from ensora.flows.characterize import corner_time_scale
+
+    got = corner_time_scale(kit, corner, corner, runner=None)  # a run would fail on None
+    assert got["scale"] == 1.0, f"exactly 1.0 at the lowest corner: {got}"
+
+
+def test_time_scale_shrinks_windows_and_steps():
+    from ensora.procedures import delay
+
+    slew, load, k = 0.01e-9, 0.5e-15, 0.227  # the kit's smallest breakpoints; ff_n40C_1v95's scale
+    assert delay.max_step(slew / 0.6, load, k) == pytest.approx(
+        (k * delay.T_OUT0 + k * delay.R_FAST * load) / 10, rel=1e-12), "the transition bound scales"
+    assert delay.max_step(slew / 0.6, load, k) < delay.max_step(slew / 0.6, load), "finer steps at a faster corner"
+    assert delay.pulse_width(slew, load, scale=k) == pytest.approx(
+        k * delay.T_INTRINSIC + 2 * slew / 0.6 + 4 * k * delay.R_GUESS * load, rel=1e-12), "the cell's share scales"
+
+
+@pytest.mark.ngspice
+def test_time_scale_of_each_corner_in_results(two_corners):
+    low = json.loads((two_corners / SHIPPED / "results.json").read_text())["time_scale"]
+    new = json.loads((two_corners / UNSHIPPED / "results.json").read_text())["time_scale"]
+    assert low["scale"] == 1.0, f"the lowest corner's scale is exactly 1: {low}"
+    refs = new["reference_delay_s"]
+    # measured 1.675 (ss, -40 C: 80 mV less supply near the threshold); the bound says slower, same order
+    assert 1.0 < new["scale"] < 3.0, f"1.20 V is slower than 1.28 V, by less than 3x: {new}"
+    assert new["scale"] == pytest.approx(refs[UNSHIPPED] / refs[SHIPPED], rel=1e-12), "ratio of the measured delays"
+    assert 200e-12 < refs[SHIPPED] < 600e-12, f"inv_1 at 10 fF, 1.28 V: a few hundred ps ({refs[SHIPPED]:.3g} s)"

@@ -23,7 +23,7 @@ from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
 from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES
 from ensora.liberty.write import write_library
-from ensora.procedures import REGISTRY, constraint
+from ensora.procedures import REGISTRY, constraint, delay
 from ensora.log import log
 from ensora.procedures.common import NOT_SHIPPED, Context
 from ensora.procedures.refine import REFINE
@@ -50,6 +50,10 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
              f"Corner {ctx.corner.name}: {ctx.corner.voltage:g} V, {ctx.corner.temperature:g} C, "
              f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
              ""]
+    scale = results.get("time_scale")
+    if scale and scale["scale"] != 1.0:
+        lines += [f"Time scale {scale['scale']:.4g} (delay windows, steps and first guesses scaled from the "
+                  f"lowest corner's): {scale['method']}.", ""]
     if not getattr(ctx.corner, "shipped", True):
         lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
                   f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
@@ -120,14 +124,17 @@ def select_procedures(names) -> dict:
 
 
 def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = False, refine: bool = True,
-                       axes: dict | None = None, procedures=None, full_models: bool = False) -> tuple[Context, dict]:
+                       axes: dict | None = None, procedures=None, full_models: bool = False,
+                       time_scale: float = 1.0) -> tuple[Context, dict]:
     """Run the procedures of REGISTRY (those named in `procedures`, default all) on `cells`
     ({full name: Cell}); returns the context and results.json's dict (SI units: s, F, V, Ω).
     `axes` ({arc or table name: (axis 1, axis 2)}, s and F) replaces the kit's breakpoints;
     `refine` inserts breakpoints (delay, constraint); `full_models` loads the kit's whole
-    model library instead of the trimmed one."""
+    model library instead of the trimmed one; `time_scale` is the corner's (see
+    :func:`corner_time_scale`; 1.0 at the lowest corner)."""
     registry = select_procedures(procedures)
-    ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}), full_models=full_models)
+    ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}), full_models=full_models,
+                  time_scale=time_scale)
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
@@ -186,6 +193,23 @@ def pick_corners(kit: Kit, names, unshipped: tuple | None = None) -> list[Corner
         if all(c.name != extra.name for c in picked):
             picked.append(extra)
     return picked
+
+
+def corner_time_scale(kit: Kit, corner: Corner, lowest: Corner, runner: Runner,
+                      full_models: bool = False) -> dict:
+    """The corner's time scale: the reference gate's delay (delay.reference_delay, s) at
+    `corner` over the same at `lowest`, where the delay procedure's windows, steps and
+    first guesses were tuned. Exactly 1.0 at the lowest corner itself, with no run, so that
+    its decks (and the point cache's keys) are those written before the scale existed.
+    Returns results.json's "time_scale" entry."""
+    if corner.name == lowest.name:
+        return {"scale": 1.0, "method": f"{corner.name} is the lowest corner, where the windows were tuned"}
+    refs = {}
+    for c in (corner, lowest):
+        refs[c.name] = delay.reference_delay(Context(kit, c, {}, full_models=full_models), runner)
+    return {"scale": refs[corner.name] / refs[lowest.name], "reference_delay_s": refs,
+            "method": f"reference gate {delay.REF_CELL} at {delay.REF_SLEW:g} s slew and {delay.REF_LOAD:g} F: "
+                      f"mean 50 % delay at {corner.name} over the same at {lowest.name}"}
 
 
 def _abs_stats(errors: list[float]) -> dict | None:
@@ -259,6 +283,7 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
     select_procedures(procedures)  # an unknown name fails before any work
     kit = Kit.from_env()
     picked = pick_corners(kit, corner_names, unshipped)  # a bad corner fails before any work
+    lowest = select_corner(kit, "lowest")
     names = cells or list(DEFAULT_CELLS)
     loaded = {c.name: load_cells(kit, c, names, view, netlist, settings, verbose) for c in picked[:1]}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet)
@@ -268,9 +293,12 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
             log(f"[ensora] corner {k} of {len(picked)}: {corner.name}")
         cells_of, record = loaded.get(corner.name) or load_cells(kit, corner, names, view, netlist, settings, verbose)
         runner.stats, runner.retries = RunStats(), []  # each corner's results.json counts its own runs
+        runner.phase = "reference gate"
+        scale = corner_time_scale(kit, corner, lowest, runner, full_models)
         ctx, results = characterize_cells(kit, corner, cells_of, runner, quick=quick, procedures=procedures,
-                                          full_models=full_models)
+                                          full_models=full_models, time_scale=scale["scale"])
         results["view"] = record
+        results["time_scale"] = scale
         where = out if len(picked) == 1 else out / corner.name
         lib = write_models(where, ctx, results)
         libs.append(lib)

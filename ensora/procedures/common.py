@@ -32,6 +32,10 @@ class Context:
     quick: bool = False  # a reduced grid, for tests and the check
     axes: dict = field(default_factory=dict)  # arc name -> (slews s, loads F) refined by delay.refine
     full_models: bool = False  # load the kit's whole model library, not the trimmed one
+    #: The corner's time scale: the reference gate's delay here over the lowest corner's
+    #: (delay.reference_delay); exactly 1.0 at the lowest corner, where the windows, steps
+    #: and first guesses that it scales were tuned (docs/corners.md lists which).
+    time_scale: float = 1.0
     _models: str = field(default="", repr=False)
 
     def models_line(self) -> str:

@@ -123,10 +123,18 @@ def table_values(arc: Arc, r: dict) -> dict[str, float]:
     return {first[0]: r["delay1"], first[1]: r["slew1"], second[0]: r["delay2"], second[1]: r["slew2"]}
 
 
-def pulse_width(slew: float, load: float, window: float = 1.0) -> float:
+def pulse_width(slew: float, load: float, window: float = 1.0, scale: float = 1.0) -> float:
     """Width (s) of the input pulse for a point of `slew` (s) and `load` (F): the first
-    guess times `window` (WIDEN^k on the k-th widening)."""
-    pw = T_INTRINSIC + 2 * slew / SLEW_FRACTION + 4 * R_GUESS * load
+    guess times `window` (WIDEN^k on the k-th widening). `scale` is the corner's time scale
+    (Context.time_scale, 1.0 at the lowest corner, where the guess was tuned): it scales
+    the cell's share (T_INTRINSIC, R_GUESS), not the input ramp's.
+
+    >>> pulse_width(0.1e-9, 10e-15) == pulse_width(0.1e-9, 10e-15, scale=1.0)
+    True
+    >>> round(pulse_width(0.1e-9, 10e-15, scale=0.25) * 1e9, 4)
+    1.6833
+    """
+    pw = scale * T_INTRINSIC + 2 * slew / SLEW_FRACTION + 4 * (scale * R_GUESS) * load
     return pw if window == 1.0 else pw * window
 
 
@@ -141,15 +149,20 @@ R_FAST = 3e3  # Ω, below any of the six cells' 20-80 % transition slope at this
 TMAX_MIN, TMAX_MAX = 1e-12, 2e-11
 
 
-def max_step(tramp: float, load: float) -> float:
+def max_step(tramp: float, load: float, scale: float = 1.0) -> float:
     """Maximum transient step (s) for a point with a 0-100 % input ramp `tramp` (s) and `load` (F).
+    `scale` is the corner's time scale (1.0 at the lowest corner, where the bound on the
+    output transition was measured): it scales that bound (T_OUT0, R_FAST) and the floor
+    TMAX_MIN, so that a faster corner's steps stay the same share of its transitions.
 
     >>> round(max_step(0.328e-9, 6.35e-15) * 1e12, 3)
     5.905
     >>> max_step(8.3e-9, 447e-15)
     2e-11
+    >>> round(max_step(0.328e-9, 6.35e-15, scale=0.25) * 1e12, 3)
+    1.476
     """
-    return max(TMAX_MIN, min(tramp / 10, (T_OUT0 + R_FAST * load) / 10, TMAX_MAX))
+    return max(scale * TMAX_MIN, min(tramp / 10, (scale * T_OUT0 + (scale * R_FAST) * load) / 10, TMAX_MAX))
 
 
 def holds_text(arc: Arc, cell: Cell) -> str:
@@ -161,31 +174,34 @@ def holds_text(arc: Arc, cell: Cell) -> str:
 
 
 def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: str = "",
-               window: float = 1.0) -> str:
+               window: float = 1.0, scale: float = 1.0) -> str:
     """The control lines of one (slew s, load F) point of `arc`; every voltage from the
-    pin's own supply; `window` scales the pulse (see :func:`widen`)."""
+    pin's own supply; `window` scales the pulse (see :func:`widen`), `scale` is the
+    corner's time scale (:func:`pulse_width`, :func:`max_step`)."""
     vin, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.output)
     tramp = slew / (SLEW_UPPER - SLEW_LOWER)
-    pw = pulse_width(slew, load, window)
+    pw = pulse_width(slew, load, window, scale)
     if arc.is_edge:
-        return _edge_point_text(arc, cell, slew, load, pid, tramp, pw)
+        return _edge_point_text(arc, cell, slew, load, pid, tramp, pw, scale)
     rise1 = arc.out_edge1 == "rise"
     lo, hi = SLEW_LOWER * vout, SLEW_UPPER * vout
     return templates.render(
         "arc_point.sp", id=pid, holds=holds_text(arc, cell), slew=slew, load=load, inp=arc.related,
         out=arc.output, v0=0.0, v1=vin, td=TD, tramp=tramp, pw=pw,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load),
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * vin, vmid_out=0.5 * vout, in_edge1="rise", in_edge2="fall",
         out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
         from1=lo if rise1 else hi, to1=hi if rise1 else lo,
         from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
 
 
-def point(arc: Arc, cell: Cell, slew: float, load: float, pid: str, window: float = 1.0) -> Point:
-    """One point of `arc` with its pulse width (s) in `info`, for :func:`settled`."""
-    return Point(pid, point_text(arc, cell, slew, load, pid, window=window), MEASURES,
-                 info=(("pw", pulse_width(slew, load, window)), ("window", window), ("slew", slew),
-                       ("load", load), ("arc", arc)))
+def point(arc: Arc, cell: Cell, slew: float, load: float, pid: str, window: float = 1.0,
+          scale: float = 1.0) -> Point:
+    """One point of `arc` with its pulse width (s) in `info`, for :func:`settled`; `scale`
+    the corner's time scale (Context.time_scale)."""
+    return Point(pid, point_text(arc, cell, slew, load, pid, window=window, scale=scale), MEASURES,
+                 info=(("pw", pulse_width(slew, load, window, scale)), ("window", window), ("slew", slew),
+                       ("load", load), ("arc", arc), ("scale", scale)))
 
 
 def settled(deck: Deck, p: Point, r: dict) -> str | None:
@@ -216,10 +232,11 @@ def widener(cells: dict):
             return None
         arc = info["arc"]
         window = info["window"] * WIDEN
-        new = point(arc, cells[arc.cell], info["slew"], info["load"], p.id, window)
+        scale = info.get("scale", 1.0)
+        new = point(arc, cells[arc.cell], info["slew"], info["load"], p.id, window, scale)
         return Point(new.id, new.text, new.measures, new.cost,
                      new.info + (("retry", f"pulse widened to {window:g} x its first guess "
-                                           f"({pulse_width(info['slew'], info['load'], window):.3g} s)"),))
+                                           f"({pulse_width(info['slew'], info['load'], window, scale):.3g} s)"),))
     return widen
 
 
@@ -230,14 +247,14 @@ T_CLOSED = 3e-9
 
 
 def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
-                     high: float) -> str:
+                     high: float, scale: float = 1.0) -> str:
     ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
     period = T_FIX + T_CLOSED + tramp + high
     return templates.render(
         "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
         v0=0.0, v1=ven, v1_d=vd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
         td_d=TD + T_FIX + T_CLOSED / 3, period2=2 * period,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load),
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
 
 
@@ -272,7 +289,8 @@ def build(ctx: Context) -> list[Deck]:
         for arc in ctx_arcs(ctx, cell):
             name = deck_name(arc)
             entry = decks_by_name.setdefault(name, (circuit(ctx, arc), []))
-            entry[1].extend(point(arc, cell, arc.slews[i], arc.loads[j], point_id(arc, i, j))
+            entry[1].extend(point(arc, cell, arc.slews[i], arc.loads[j], point_id(arc, i, j),
+                                  scale=ctx.time_scale)
                             for i, j in grid(arc, ctx.quick))
     return [Deck(name, text, tuple(pts)) for name, (text, pts) in decks_by_name.items()]
 
@@ -343,6 +361,30 @@ def report(ctx: Context, results: dict) -> list[str]:
                          f"{', '.join(f'{x * 1e15:.3g}' for x in h['inserted_loads']) or '-'} | "
                          f"{100 * h['median']:.2f} % | {100 * h['worst']:.2f} % |")
     return lines
+
+
+#: The reference gate of a corner's time scale: the kit's inv_1 (A->Y) at one stated input
+#: slew (20-80 %, s) and load (F), about a fanout of 4 of inv_1's own input. Its mean 50 %
+#: delay over both edges, measured at a corner (:func:`reference_delay`), over the same at
+#: the lowest corner is that corner's time scale (docs/corners.md).
+REF_CELL = "inv_1"
+REF_SLEW = 0.1e-9
+REF_LOAD = 10e-15
+
+
+def reference_delay(ctx: Context, runner) -> float:
+    """The reference gate's mean 50 % delay (s) at ctx's corner: one ngspice point (cached
+    like any other). A failed run or measurement is an error naming the deck and the
+    measurement (the Runner's)."""
+    from ensora.kit.cells import load_cell
+
+    cell = load_cell(ctx.kit, ctx.corner, REF_CELL)
+    arc = next(a for a in arcs(cell) if a.timing_type == "combinational")
+    ref = Context(ctx.kit, ctx.corner, {cell.name: cell}, options=ctx.options, full_models=ctx.full_models)
+    deck = Deck(f"reference gate {cell.short} {arc.related}->{arc.output} at {ctx.corner.name}", circuit(ref, arc),
+                (point(arc, cell, REF_SLEW, REF_LOAD, "ref"),))
+    got = runner.run([deck], check=settled, retry=widener({cell.name: cell}))[(deck.name, "ref")]
+    return 0.5 * (got["delay1"] + got["delay2"])
 
 
 #: Refinement (procedures/refine.py): the tables are checked against direct runs between

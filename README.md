@@ -74,8 +74,12 @@ writes into `--out` as before (`build/ensora_ss_n40C_1v28.lib`, results.json, re
 several write `OUT/<corner>/ensora_<corner>.lib`, results.json and report.md each, one after
 another on one pool and cache, then `OUT/summary.md` and `summary.json`: per corner the
 median and worst |error| against the shipped tables (timing and pin capacitance) and the
-held-out worst, or "not shipped, no comparison". docs/corners.md lists the constants tuned
-at 1.28 V / -40 C and which are derived from the corner.
+held-out worst, or "not shipped, no comparison". Each corner's time scale is the kit
+inv_1's delay there over its delay at the lowest corner (exactly 1 at the lowest corner,
+whose decks are unchanged); the delay decks' first pulse guess and maximum step scale with
+it. docs/corners.md lists every constant tuned at 1.28 V / -40 C, which are derived from the
+corner and which are not yet, and measures the steps at ff_n40C_1v95
+(`python bench/corner_steps.py`).
 
 `extract` writes each cell as Magic extracts it from the kit's layout
 (`libs.ref/sky130_fd_sc_hd/mag`, the kit's magicrc): device source/drain areas and

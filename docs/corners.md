@@ -1,0 +1,113 @@
+# Corners: what `--corner` means, and the constants tuned at the lowest corner
+
+## Corner names
+
+Every `sky130_fd_sc_hd__NAME.lib` of the kit is a corner named NAME, read from its header
+(`ensora/kit/corners.py`). The kit ships 18 files: 16 PVT corners and two `_ccsnoise`
+variants (`ff_n40C_1v95_ccsnoise`, `ss_n40C_1v60_ccsnoise`) whose library group
+(`sky130_fd_sc_hd__ff_n40C_1v95`), nom_* and voltage_map are those of the plain file. Until
+this change the corner was named by its library group, so `--corner ff_n40C_1v95` picked the
+70 MB `_ccsnoise` file (the later of the two with that name); it now picks the plain file,
+and the variant is asked for by its own name. `--corner all` is the 16 PVT corners (the
+variants would repeat a PVT). `ensora corner --corner all` prints them.
+
+A corner the kit does not ship, `--process P --temperature T --voltage V`: P is any section
+of `libs.tech/combined/sky130.lib.spice` (tt sf ff ss fs ll hh hl lh, their `_mm` forms, mc),
+named by the kit's pattern (`corner_name`: `n40C`, `025C`, `100C`; `1v28`, `1v80`; a
+fraction as `p`). Its voltage_map puts every net that is not at 0 V in the kit's header at V
+(the kit does so for its one-supply corners: KAPWR, LOWLVPWR, VPB, VPWR, VPWRIN), the others
+(VGND, VNB) at 0 V. Pins, arcs and breakpoints come from the shipped Liberty of the same
+process letters nearest in voltage, then temperature (ss at 1.20 V: ss_n40C_1v28), or from
+the lowest corner's when no shipped Liberty has those letters (tt_mm, ll, ...). Nothing is
+compared with shipped values for it: results.json records no shipped capacitance, report.md
+and summary.md say "not shipped, no comparison", the Liberty's header comment says it is not
+a corner the kit ships, with its P/T/V and where its structure came from. P/T/V that a
+shipped corner has give that shipped corner.
+
+## The corner's time scale
+
+`delay.reference_delay`: the kit's inv_1, A->Y, 0.1 ns input slew (20-80 %), 10 fF load,
+the mean 50 % delay of both edges, one ngspice point at the corner (cached like any point).
+A corner's time scale is that delay over the same at the lowest corner; at the lowest
+corner it is exactly 1.0 without any run (`flows/characterize.py: corner_time_scale`), so
+its decks are those written before the scale existed: tests/test_corners.py pins the
+sha256 of the delay points' text at the lowest corner (quick and full grid, the six cells)
+to the values of commit 1c77039, and the whole deck text of every procedure (capacitance,
+delay, constraint, devices; quick and full) was compared with 1c77039's and found equal.
+
+Measured (`python bench/corner_steps.py`, 2 cores, schematic view; reference delay and time
+scale per shipped corner):
+
+| corner | inv_1 delay ps | scale |   | corner | inv_1 delay ps | scale |
+|---|---|---|---|---|---|---|
+| ff_100C_1v95 | 83.7 | 0.2224 | | ss_100C_1v60 | 133.1 | 0.3538 |
+| ff_n40C_1v95 | 85.4 | 0.2270 | | ss_n40C_1v60 | 155.7 | 0.4137 |
+| ff_n40C_1v76 | 98.0 | 0.2604 | | ss_100C_1v40 | 169.3 | 0.4497 |
+| tt_100C_1v80 | 98.4 | 0.2615 | | ss_n40C_1v44 | 212.1 | 0.5636 |
+| ff_100C_1v65 | 99.8 | 0.2652 | | ss_n40C_1v40 | 236.4 | 0.6282 |
+| tt_025C_1v80 | 102.6 | 0.2725 | | ss_n40C_1v35 | 278.3 | 0.7394 |
+| ff_n40C_1v65 | 107.9 | 0.2868 | | ss_n40C_1v28 | 376.3 | 1 |
+| ff_n40C_1v56 | 118.4 | 0.3145 | | ss_n40C_1v20 (not shipped) | 630.3 | 1.675 |
+| ss_n40C_1v76 | 127.8 | 0.3397 | | | | |
+
+The slowest shipped corner is the lowest one (ss_n40C_1v28); the fastest is ff_100C_1v95,
+with ff_n40C_1v95 1.9 % slower.
+
+What the delay decks' step does at the fastest corners (same bench: the points at the
+corners of each quick grid, against the same point with a 0.5 ps maximum step; worst of
+delay1, slew1, delay2, slew2):
+
+| corner | cell, point | rule as tuned at 1.28 V | derived (scaled) |
+|---|---|---|---|
+| ss_n40C_1v28 | clkinvkapwr_2 s0l0 (slew1 13.8 ps) | -0.38 % (1.67 ps step) | the same deck |
+| ss_n40C_1v28 | clkbufkapwr_8 s0l0 (slew1 54.3 ps) | -0.08 % | the same deck |
+| ff_n40C_1v95 | clkinvkapwr_2 s0l0 (slew1 4.1 ps) | +4.36 % (slew1; 1.67 ps step) | +1.22 % (0.94 ps step) |
+| ff_n40C_1v95 | clkbufkapwr_8 s0l0 (slew1 10.9 ps) | +1.77 % (slew1) | +0.39 % |
+| ff_n40C_1v95 | clkbufkapwr_8 s6l0 | +0.25 % | +0.00 % |
+| ff_n40C_1v95 | the six other points | within 0.06 % | within 0.06 % |
+
+Every first pulse settled at both corners with both rules (no retry). At ff_n40C_1v95 the
+scaled first pulse is 23 % of the tuned one (e.g. 68 ns instead of 301 ns at the largest
+load), which is where the scaled rule saves time. Not yet held: the scaled step at
+ff_n40C_1v95 still leaves clkinvkapwr_2's fastest transition (4 ps) 1.2 % away from the
+0.5 ps run, against 0.38 % at the lowest corner, and the 0.5 ps run is itself not shown
+converged at a 4 ps edge; the input ramp's share of the bound (tramp / 10) is not scaled.
+
+## The audit: constants tuned at 1.28 V / -40 C
+
+"Derived" means computed from the corner (its voltages, or its time scale); "guarded" means
+tuned, but a point that does not fit is detected and rerun (recorded in results.json
+`retries`), never silently accepted; "not derived" means tuned and unguarded. Line numbers
+are of this commit.
+
+| where | constant | what it is | status |
+|---|---|---|---|
+| ensora/procedures/delay.py:35-36 | R_GUESS 60 kΩ, T_INTRINSIC 3 ns | first guess of the input pulse width | **derived**: times the time scale (`pulse_width`); guarded by `settled` + WIDEN 4x up to 4 times (delay.py:37-38) |
+| ensora/procedures/delay.py:147-149 | T_OUT0 40 ps, R_FAST 3 kΩ, TMAX_MIN 1 ps | bound on the output transition that sets the maximum step | **derived**: times the time scale (`max_step`); TMAX_MAX 20 ps kept (a cap, not a bound on accuracy) |
+| ensora/procedures/delay.py:39 | TD 0.2 ns | time before the first edge | not derived (a lead time; no measurement depends on it) |
+| ensora/procedures/delay.py:191, 257 | tstep = min(tramp / 20, 10 ps) | print step | from the input ramp; the 10 ps cap is not derived (it does not set accuracy: tmax does) |
+| ensora/procedures/delay.py:245-246 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes and settles | **not yet derived** and not checked: a corner where D settles later than 2 ns after it changes would measure a wrong reopening; T_CLOSED x the time scale would change the lowest corner's decks only if the scale were not exactly 1 (it is) — left for a test that measures the latch at a slower corner |
+| ensora/procedures/constraint.py:38 | SETTLE 8 ns | time allowed for Q after the last event ("D->Q is about 1.6-5 ns here") | not derived; guarded (pass side and SETTLE x 4, twice: constraint.py:42-43) |
+| ensora/procedures/constraint.py:131-132 | t_c0 0.5 ns, t_open 2.5 ns, mpw pass side tc + 6 ns, fail side 1 ps | min_pulse_width bisection times and bracket | not derived; the pass side is guarded (widened), the fixed 2.5 ns before the opening is not |
+| ensora/procedures/constraint.py:144 | setup bracket: pass side 1 ns + tc + td + 3 ns, fail side -(tc/2 + td/2 + 0.5 ns) | setup bisection bracket | not derived; pass side guarded; the fail side is an assumption that data 0.5 ns after the closing edge always fails |
+| ensora/procedures/constraint.py:154 | hold bracket: pass side tc/2 + td/2 + 2 ns, fail side -(tc/2 + td + 6 ns) | hold bisection bracket | not derived; pass side guarded |
+| ensora/procedures/constraint.py:36 | XTOL 2 ps | bisection stop | not derived: absolute; at ff (scale 0.23) it is a larger share of a smaller constraint |
+| ensora/procedures/constraint.py:139, 167 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
+| ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
+| ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
+| ensora/procedures/capacitance.py:63-66 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | **not yet derived**: TSTOP unguarded (a delay that does not cross within 2.5 ns fails the bisection with an error, never a default); held at ss_n40C_1v20 (scale 1.675) for clkinvkapwr_2 |
+| ensora/procedures/capacitance.py:262-265 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
+| ensora/procedures/capacitance.py:272-273 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
+| ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
+| ensora/procedures/resistance.py:77-79 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | not derived; PW guarded (`settled`, WIDEN 2x twice: resistance.py:82-83) |
+| ensora/procedures/resistance.py:87 | TMAX 5 ps | chains' maximum step, measured on clkinvkapwr_2 at 1.28 V | **not yet derived**; at ff (scale 0.23) the chains' edges are about 4x faster, so 5 ps is a larger share of them (not measured) |
+| ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | not derived; now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
+| ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
+| ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
+| ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
+| ensora/procedures/delay.py:396, constraint.py:249 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
+| ensora/decks/arc.sp:14, latch_edge.sp:8-9, 15, cap_match.sp:19, input_source.sp:1 | 1 fF, 0.1 ns ramps, 1/4/8 ns periods | initial element values | overwritten by every point's `alter` before its transient (not tuning) |
+| ensora/decks/con_mpw_step.sp:11 | p1 + 0.1 ps | a second breakpoint just after the first | not tuning |
+
+Thresholds (50 %, 20-80 %, GLITCH 10 % of VDD, PUSH_OUT 10 %) are fractions of the pin's own
+supply or of a measured delay: derived at every corner.
