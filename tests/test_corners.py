@@ -196,30 +196,39 @@ def test_unshipped_liberty_header_and_opensta(two_corners):
 
 # --------------------------------------------------------------------------- the corner's time scale
 
-#: sha256 of the delay procedure's point texts for the six cells at the lowest corner (quick
-#: and full grid), as written before the time scale existed (commit 1c77039): the point
-#: cache's keys hash these texts, so a change here reruns every cached point.
-LOWEST_DELAY_POINTS = {True: "0e80510ec74f79561d9e18fe4f6bd4c3690ce245094e1650277787177518ff7b",
-                       False: "d484bd33389b5e472d4c3d41e04d949e0761790e31b5810e41f2dc959e45271e"}
+#: sha256 of the point texts at the lowest corner for the six cells, as written before the
+#: time scale existed (commit 1c77039): the point cache's keys hash these texts, so a change
+#: here reruns every cached point of make lib. Resistance on stated pin capacitances (its
+#: decks need the capacitance results; the text, not the values, is what is pinned).
+LOWEST_POINTS = {
+    ("delay", True): "0e80510ec74f79561d9e18fe4f6bd4c3690ce245094e1650277787177518ff7b",
+    ("delay", False): "d484bd33389b5e472d4c3d41e04d949e0761790e31b5810e41f2dc959e45271e",
+    ("constraint", True): "1f6284d287e0f484dad706acbe50a03521b11a8e4b7af8d3d791fbd0feba5f01",
+    ("constraint", False): "2842aff82cf0c9eccfc62bb75e3c8e1f3e06dae1502496989d0a559155fc26af",
+    ("resistance", False): "1522c41409ea72f740511db2cc2caa867d05d87527e66cbf564eab62b27ec3e4",
+}
 
 
-@pytest.mark.parametrize("quick", [True, False])
-def test_lowest_corner_delay_decks_are_unchanged(kit, corner, quick):
+@pytest.mark.parametrize("procedure, quick", list(LOWEST_POINTS))
+def test_lowest_corner_decks_are_unchanged(kit, corner, procedure, quick):
     import hashlib
 
     from ensora.kit.cells import DEFAULT_CELLS, load_cell
-    from ensora.procedures import delay
+    from ensora.procedures import REGISTRY
     from ensora.procedures.common import Context
 
     cells = {c.name: c for c in (load_cell(kit, corner, n) for n in DEFAULT_CELLS)}
     ctx = Context(kit, corner, cells, quick=quick)
     assert ctx.time_scale == 1.0, "the default time scale is the lowest corner's, exactly 1"
+    ctx.results = {"cells": {c.name: {"capacitance": {p: {"rise_capacitance": 2e-15, "fall_capacitance": 2.2e-15,
+                                                          "capacitance": 2.1e-15} for p in c.inputs}}
+                             for c in cells.values()}}
     h = hashlib.sha256()
-    for d in delay.build(ctx):
+    for d in REGISTRY[procedure].build(ctx):
         for p in d.points:
             h.update(p.text.encode())
-    assert h.hexdigest() == LOWEST_DELAY_POINTS[quick], \
-        "the lowest corner's delay points changed: every cached point of make lib would rerun"
+    assert h.hexdigest() == LOWEST_POINTS[(procedure, quick)], \
+        f"the lowest corner's {procedure} points changed: every cached point of make lib would rerun"
 
 
 def test_lowest_corner_time_scale_needs_no_run(kit, corner):

@@ -121,15 +121,19 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     """The pieces of one table point (i, j) that the bisection and the scan share: the
     stimulus and measurement control lines for one value of b_x, the pass side `hi` and
     fail side `lo` (s), the push-out `ratio`, the transient's times (s) and a description.
-    Each pin swings on its own supply; `window` scales the pass side and the settling time."""
+    Each pin swings on its own supply; `window` scales the pass side and the settling time;
+    the corner's time scale (ctx.time_scale, exactly 1 at the lowest corner, where they were
+    tuned) scales the settling time and the pass side's allowance for the latch (not the
+    ramps', nor the fail side, which is not checked)."""
     cell = ctx.cells[t.cell]
     v_en, v_d, vdd = cell.pin_voltage(t.related), cell.pin_voltage(t.data), cell.pin_voltage(t.out)
-    settle = SETTLE * window
+    k = ctx.time_scale
+    settle = (SETTLE * k) * window
     rising = t.table == "rise_constraint"
     tc = t.index_1[i] / SLEW_FRACTION  # 0-100 % ramps
     if t.timing_type == "min_pulse_width":
         t_c0, t_open = 0.5e-9, 2.5e-9
-        hi, lo = (tc + 6e-9) * window, 1e-12
+        hi, lo = (tc + 6e-9 * k) * window, 1e-12
         t_end = t_open + hi + tc + settle
         stim = templates.render("con_mpw_step.sp", en=t.related, d=t.data, v0=0.0, v1=v_en, v1_d=v_d, tramp=tc,
                                 t_c0=t_c0, t_c1=t_c0 + 1e-10, t_open=t_open, t_d0=1.0e-9, t_d1=1.1e-9)
@@ -141,7 +145,7 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     d0, d1 = (0.0, v_d) if rising else (v_d, 0.0)
     edge = "rise" if rising else "fall"
     if t.timing_type == "setup_falling":
-        hi, lo, sign = (1e-9 + tc + td + 3e-9) * window, -(tc / 2 + td / 2 + 0.5e-9), "-"
+        hi, lo, sign = (1e-9 * k + tc + td + 3e-9 * k) * window, -(tc / 2 + td / 2 + 0.5e-9), "-"
         t_c = 0.5e-9 + td / 2 + hi
         t_end = t_c + tc + settle
         meas = templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
@@ -151,7 +155,7 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
                             else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
         ratio = PUSH_OUT
     else:
-        hi, lo, sign = (tc / 2 + td / 2 + 2e-9) * window, -(tc / 2 + td + 6e-9), "+"
+        hi, lo, sign = (tc / 2 + td / 2 + 2e-9 * k) * window, -(tc / 2 + td + 6e-9), "+"
         t_c = 0.5e-9 + td / 2 - lo
         t_end = t_c + hi + td + settle
         meas = templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
@@ -168,8 +172,10 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
 
 
 def point_text(ctx: Context, t: Table, i: int, j: int, pid: str, window: float = 1.0) -> str:
-    """One bisection: the control lines of table point (i, j)."""
-    return templates.render("con_bisect.sp", id=pid, xtol=XTOL, max_iter=MAX_ITER, **step(ctx, t, i, j, window))
+    """One bisection: the control lines of table point (i, j); the bracket width at which it
+    stops is XTOL times the corner's time scale (the same share of a faster corner's values)."""
+    return templates.render("con_bisect.sp", id=pid, xtol=XTOL * ctx.time_scale, max_iter=MAX_ITER,
+                            **step(ctx, t, i, j, window))
 
 
 def point(ctx: Context, t: Table, i: int, j: int, pid: str, window: float = 1.0) -> Point:

@@ -170,17 +170,19 @@ def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str
         "res_chains.sp", what=stage.what, supplies=dc_sources(supplies),
         sides=dc_sources(sides) or "* (none)", side_rule=side_rule,
         v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=pw, chains="\n".join(texts))
-    return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs),))
+    return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs, tmax=TMAX * ctx.time_scale),))
 
 
-def chains_point(vdd: float, pw: float, meas: str, hs: tuple[int, ...], window: float = 1.0) -> Point:
-    """The chains deck's one point with the input pulse `pw` x `window` wide (s); `info`
-    keeps what a retry needs to widen it (:func:`runner_hooks`)."""
+def chains_point(vdd: float, pw: float, meas: str, hs: tuple[int, ...], window: float = 1.0,
+                 tmax: float = TMAX) -> Point:
+    """The chains deck's one point with the input pulse `pw` x `window` wide (s) and the
+    maximum step `tmax` (s: TMAX times the corner's time scale, exactly TMAX at the lowest
+    corner); `info` keeps what a retry needs to widen it (:func:`runner_hooks`)."""
     width = pw * window
-    text = templates.render("res_point.sp", id=POINT, tstep=10 * TMAX, tstop=TD + 2 * width, tmax=TMAX,
+    text = templates.render("res_point.sp", id=POINT, tstep=10 * tmax, tstop=TD + 2 * width, tmax=tmax,
                             v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=width, measures=meas)
     return Point(POINT, text, tuple(m for h in hs for m in measures(h)),
-                 info=(("chains", (vdd, pw, meas, hs)), ("window", window)))
+                 info=(("chains", (vdd, pw, meas, hs)), ("window", window), ("tmax", tmax)))
 
 
 def settled(deck: Deck, p: Point, r: dict) -> str | None:
@@ -204,7 +206,7 @@ def widener(deck: Deck, p: Point, attempt: int, why: str) -> Point | None:
         return None
     vdd, pw, meas, hs = info["chains"]
     window = info["window"] * WIDEN
-    new = chains_point(vdd, pw, meas, hs, window)
+    new = chains_point(vdd, pw, meas, hs, window, info.get("tmax", TMAX))
     return Point(new.id, new.text, new.measures, new.cost,
                  new.info + (("retry", f"input pulse widened to {pw * window:.3g} s"),))
 

@@ -31,9 +31,15 @@ the mean 50 % delay of both edges, one ngspice point at the corner (cached like 
 A corner's time scale is that delay over the same at the lowest corner; at the lowest
 corner it is exactly 1.0 without any run (`flows/characterize.py: corner_time_scale`), so
 its decks are those written before the scale existed: tests/test_corners.py pins the
-sha256 of the delay points' text at the lowest corner (quick and full grid, the six cells)
-to the values of commit 1c77039, and the whole deck text of every procedure (capacitance,
-delay, constraint, devices; quick and full) was compared with 1c77039's and found equal.
+sha256 of the delay and constraint points' text (quick and full grid) and the resistance
+points' text at the lowest corner (the six cells) to the values of commit 1c77039, and the
+whole deck text of every procedure (capacitance, delay, constraint, devices, resistance on
+stated capacitances; quick and full) was compared with 1c77039's and found equal.
+
+What the scale changes at another corner: the delay decks' first pulse guess (T_INTRINSIC,
+R_GUESS) and maximum-step bound (T_OUT0, R_FAST, TMAX_MIN); the constraint bisections'
+settling time, pass-side allowances and stopping width (XTOL); the resistance chains'
+maximum step. The audit below says which are not derived.
 
 Measured (`python bench/corner_steps.py`, 2 cores, schematic view; reference delay and time
 scale per shipped corner):
@@ -87,20 +93,20 @@ are of this commit.
 | ensora/procedures/delay.py:39 | TD 0.2 ns | time before the first edge | not derived (a lead time; no measurement depends on it) |
 | ensora/procedures/delay.py:191, 257 | tstep = min(tramp / 20, 10 ps) | print step | from the input ramp; the 10 ps cap is not derived (it does not set accuracy: tmax does) |
 | ensora/procedures/delay.py:245-246 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes and settles | **not yet derived** and not checked: a corner where D settles later than 2 ns after it changes would measure a wrong reopening; T_CLOSED x the time scale would change the lowest corner's decks only if the scale were not exactly 1 (it is) — left for a test that measures the latch at a slower corner |
-| ensora/procedures/constraint.py:38 | SETTLE 8 ns | time allowed for Q after the last event ("D->Q is about 1.6-5 ns here") | not derived; guarded (pass side and SETTLE x 4, twice: constraint.py:42-43) |
-| ensora/procedures/constraint.py:131-132 | t_c0 0.5 ns, t_open 2.5 ns, mpw pass side tc + 6 ns, fail side 1 ps | min_pulse_width bisection times and bracket | not derived; the pass side is guarded (widened), the fixed 2.5 ns before the opening is not |
-| ensora/procedures/constraint.py:144 | setup bracket: pass side 1 ns + tc + td + 3 ns, fail side -(tc/2 + td/2 + 0.5 ns) | setup bisection bracket | not derived; pass side guarded; the fail side is an assumption that data 0.5 ns after the closing edge always fails |
-| ensora/procedures/constraint.py:154 | hold bracket: pass side tc/2 + td/2 + 2 ns, fail side -(tc/2 + td + 6 ns) | hold bisection bracket | not derived; pass side guarded |
-| ensora/procedures/constraint.py:36 | XTOL 2 ps | bisection stop | not derived: absolute; at ff (scale 0.23) it is a larger share of a smaller constraint |
-| ensora/procedures/constraint.py:139, 167 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
+| ensora/procedures/constraint.py:38, 131 | SETTLE 8 ns | time allowed for Q after the last event ("D->Q is about 1.6-5 ns here") | **derived**: times the time scale; guarded (pass side and SETTLE x 4, twice: constraint.py:42-43) |
+| ensora/procedures/constraint.py:135-136 | t_c0 0.5 ns, t_open 2.5 ns, mpw pass side tc + 6 ns, fail side 1 ps | min_pulse_width bisection times and bracket | the pass side's 6 ns is **derived** (times the time scale) and guarded (widened); t_c0, t_open and the fail side are not derived (the time before the opening is not checked) |
+| ensora/procedures/constraint.py:148 | setup bracket: pass side 1 ns + tc + td + 3 ns, fail side -(tc/2 + td/2 + 0.5 ns) | setup bisection bracket | pass side's 1 ns and 3 ns **derived** (times the time scale) and guarded; the fail side is not derived (an assumption that data 0.5 ns after the closing edge fails; scaling it down is not checked, so it is left wide) |
+| ensora/procedures/constraint.py:158 | hold bracket: pass side tc/2 + td/2 + 2 ns, fail side -(tc/2 + td + 6 ns) | hold bisection bracket | pass side's 2 ns **derived** and guarded; fail side not derived (left wide) |
+| ensora/procedures/constraint.py:36, 177 | XTOL 2 ps | bisection stop | **derived**: times the time scale (0.45 ps at ff_n40C_1v95: about two more bisection steps) |
+| ensora/procedures/constraint.py:143, 171 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
 | ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
 | ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
 | ensora/procedures/capacitance.py:63-66 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | **not yet derived**: TSTOP unguarded (a delay that does not cross within 2.5 ns fails the bisection with an error, never a default); held at ss_n40C_1v20 (scale 1.675) for clkinvkapwr_2 |
 | ensora/procedures/capacitance.py:262-265 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
 | ensora/procedures/capacitance.py:272-273 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
-| ensora/procedures/resistance.py:77-79 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | not derived; PW guarded (`settled`, WIDEN 2x twice: resistance.py:82-83) |
-| ensora/procedures/resistance.py:87 | TMAX 5 ps | chains' maximum step, measured on clkinvkapwr_2 at 1.28 V | **not yet derived**; at ff (scale 0.23) the chains' edges are about 4x faster, so 5 ps is a larger share of them (not measured) |
+| ensora/procedures/resistance.py:77-79 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | not derived; PW guarded (`settled`, WIDEN 2x twice: resistance.py:82-83); not scaled down because the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale |
+| ensora/procedures/resistance.py:87, 173 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
 | ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | not derived; now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
 | ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
