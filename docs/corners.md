@@ -79,6 +79,23 @@ ff_n40C_1v95 still leaves clkinvkapwr_2's fastest transition (4 ps) 1.2 % away f
 0.5 ps run, against 0.38 % at the lowest corner, and the 0.5 ps run is itself not shown
 converged at a 4 ps edge; the input ramp's share of the bound (tramp / 10) is not scaled.
 
+A whole quick run at the fastest shipped PVT (ff_n40C_1v95; ff_100C_1v95 is 2 % faster
+still) and at the slowest (ss_n40C_1v28, the lowest), one after the other on one pool:
+`python -m ensora characterize --corner ff_n40C_1v95 ss_n40C_1v28 --quick --view schematic
+--cells lpflow_inputisolatch_1 lpflow_clkinvkapwr_2 --jobs 2` (every procedure: capacitance,
+delay, the latch's constraints, resistance, devices). Both corners converged with no retry
+(results.json `retries` empty at both), and OpenSTA read both Liberty files with no warning.
+
+| corner | time scale | ngspice CPU s (points run) | timing median / worst vs shipped | pin C median / worst | latch min_pulse_width (ps) |
+|---|---|---|---|---|---|
+| ff_n40C_1v95 | 0.227 | 470 (76) | 14.4 % / 67.2 % | 31.8 % / 39.8 % | 35.3, 1166.6 |
+| ss_n40C_1v28 | 1 | 381 (61, 15 cached) | 26.5 % / 56.4 % | 28.7 % / 32.1 % | 189.0, 5827.0 |
+
+(Schematic view: no wiring capacitance, hence the pin capacitances some 30 % low at both.)
+The quick grid has no refinement, so no held-out figure: whether the refined tables hold
+the 5 % held-out bound at ff_n40C_1v95 is not measured here (a full run of the six cells at
+one more corner is the cost of `make lib`, docs/bench.md).
+
 ## The audit: constants tuned at 1.28 V / -40 C
 
 "Derived" means computed from the corner (its voltages, or its time scale); "guarded" means
