@@ -13,7 +13,8 @@ pulses) counted. Schematic view (the step's effect is the
 simulator's, not the netlist's).
 
 Run: python bench/corner_steps.py [--corners NAME ...] [--cells NAME ...] [--jobs 2]
-(about a minute on 2 cores from an empty cache).
+(about 10 minutes on 2 cores from an empty cache, most of it the 0.5 ps runs; measured in
+docs/corners.md).
 """
 
 from __future__ import annotations

@@ -23,8 +23,8 @@ from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
 from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES
 from ensora.liberty.write import write_library
-from ensora.procedures import REGISTRY, constraint, delay
 from ensora.log import log
+from ensora.procedures import REGISTRY, constraint, delay
 from ensora.procedures.common import NOT_SHIPPED, Context
 from ensora.procedures.refine import REFINE
 from ensora.spice.runner import Runner, RunStats
@@ -52,8 +52,8 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
              ""]
     scale = results.get("time_scale")
     if scale and scale["scale"] != 1.0:
-        lines += [f"Time scale {scale['scale']:.4g} (delay windows, steps and first guesses scaled from the "
-                  f"lowest corner's): {scale['method']}.", ""]
+        lines += [f"Time scale {scale['scale']:.4g} (the windows, steps, first guesses and "
+                  f"bisection allowances of docs/corners.md scaled from the lowest corner's): {scale['method']}.", ""]
     if not getattr(ctx.corner, "shipped", True):
         lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
                   f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
@@ -198,8 +198,8 @@ def pick_corners(kit: Kit, names, unshipped: tuple | None = None) -> list[Corner
 def corner_time_scale(kit: Kit, corner: Corner, lowest: Corner, runner: Runner,
                       full_models: bool = False) -> dict:
     """The corner's time scale: the reference gate's delay (delay.reference_delay, s) at
-    `corner` over the same at `lowest`, where the delay procedure's windows, steps and
-    first guesses were tuned. Exactly 1.0 at the lowest corner itself, with no run, so that
+    `corner` over the same at `lowest`, where the windows, steps, first guesses and
+    bisection allowances that it scales were tuned (docs/corners.md). Exactly 1.0 at the lowest corner itself, with no run, so that
     its decks (and the point cache's keys) are those written before the scale existed.
     Returns results.json's "time_scale" entry."""
     if corner.name == lowest.name:
