@@ -187,14 +187,17 @@ def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, ce
         driver=drv.name, dut=dut)
 
 
-def _bisect_text(vdd: float, edge: str, point_id: str) -> str:
-    """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V)."""
+def _bisect_text(vdd: float, edge: str, point_id: str, scale: float = 1.0) -> str:
+    """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V).
+    `scale` is the corner's time scale (Context.time_scale): at a slower corner than the
+    lowest (scale > 1) the transient runs TSTOP x scale; never shorter than TSTOP (a faster
+    corner's delays end sooner, and a delay that did not end would be an error, not a value)."""
     c_edge, _, _ = _edges(vdd, edge)
     lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
     return templates.render(
         "cap_bisect.sp", id=point_id, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
         max_iter=max_iterations(C_LO, C_HI, CTOL, GROW_STEPS), c_lo=C_LO, c_hi=C_HI,
-        tstep=10 * TMAX, tstop=TSTOP, tmax=TMAX, vmid=0.5 * vdd,
+        tstep=10 * TMAX, tstop=TSTOP * max(1.0, scale), tmax=TMAX, vmid=0.5 * vdd,
         v_from=lo if edge == "rise" else hi, v_to=hi if edge == "rise" else lo)
 
 
@@ -204,7 +207,8 @@ def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVE
     swing of `vdd` (V; default the helper cells' own supply)."""
     vdd = helper_supply(ctx, driver) if vdd is None else vdd
     circuit = _match_circuit(ctx, name, dut, edge, driver, cells, vdd)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT), MEASURES, cost=BISECT_COST),))
+    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, ctx.time_scale), MEASURES,
+                                      cost=BISECT_COST),))
 
 
 def edge_point_id(edge: str) -> str:
@@ -223,7 +227,7 @@ def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVE
         pid = edge_point_id(edge)
         alter = templates.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
         # the alter goes after the block's opening echo, so that the block holds it
-        bisect = _bisect_text(vdd, edge, pid)
+        bisect = _bisect_text(vdd, edge, pid, ctx.time_scale)
         begin = f"echo ENSORA_BEGIN {pid}\n"
         if begin not in bisect:
             raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")

@@ -241,7 +241,9 @@ def widener(cells: dict):
 
 
 #: Enable edge arcs: fixed ramp (s) of the enable's closing edge and of data, the
-#: closed time (s) in which data changes (at its middle) and settles inside.
+#: closed time (s) in which data changes (at its first third) and settles inside; the
+#: closed time grows with the corner's time scale above 1 (a corner slower than the
+#: lowest) and is not shortened below it (nothing checks that data settled).
 T_FIX = 1e-10
 T_CLOSED = 3e-9
 
@@ -249,11 +251,12 @@ T_CLOSED = 3e-9
 def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
                      high: float, scale: float = 1.0) -> str:
     ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
-    period = T_FIX + T_CLOSED + tramp + high
+    closed = T_CLOSED * max(1.0, scale)  # longer at a slower corner than the lowest; never shorter
+    period = T_FIX + closed + tramp + high
     return templates.render(
         "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
-        v0=0.0, v1=ven, v1_d=vd, td=TD, tfix=T_FIX, tramp=tramp, low=T_CLOSED, period=period,
-        td_d=TD + T_FIX + T_CLOSED / 3, period2=2 * period,
+        v0=0.0, v1=ven, v1_d=vd, td=TD, tfix=T_FIX, tramp=tramp, low=closed, period=period,
+        td_d=TD + T_FIX + closed / 3, period2=2 * period,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
 

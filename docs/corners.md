@@ -39,7 +39,9 @@ stated capacitances; quick and full) was compared with 1c77039's and found equal
 What the scale changes at another corner: the delay decks' first pulse guess (T_INTRINSIC,
 R_GUESS) and maximum-step bound (T_OUT0, R_FAST, TMAX_MIN); the constraint bisections'
 settling time, pass-side allowances and stopping width (XTOL); the resistance chains'
-maximum step. The audit below says which are not derived.
+maximum step; at corners slower than the lowest only (scale above 1), the delay-matching
+transient's length and the latch edge arc's closed time. The audit below says which are not
+derived.
 
 Measured (`python bench/corner_steps.py`, 2 cores, schematic view; reference delay and time
 scale per shipped corner):
@@ -108,8 +110,8 @@ are of this commit.
 | ensora/procedures/delay.py:35-36 | R_GUESS 60 kΩ, T_INTRINSIC 3 ns | first guess of the input pulse width | **derived**: times the time scale (`pulse_width`); guarded by `settled` + WIDEN 4x up to 4 times (delay.py:37-38) |
 | ensora/procedures/delay.py:147-149 | T_OUT0 40 ps, R_FAST 3 kΩ, TMAX_MIN 1 ps | bound on the output transition that sets the maximum step | **derived**: times the time scale (`max_step`); TMAX_MAX 20 ps kept (a cap, not a bound on accuracy) |
 | ensora/procedures/delay.py:39 | TD 0.2 ns | time before the first edge | not derived (a lead time; no measurement depends on it) |
-| ensora/procedures/delay.py:191, 257 | tstep = min(tramp / 20, 10 ps) | print step | from the input ramp; the 10 ps cap is not derived (it does not set accuracy: tmax does) |
-| ensora/procedures/delay.py:245-246 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes and settles | **not yet derived** and not checked: a corner where D settles later than 2 ns after it changes would measure a wrong reopening; T_CLOSED x the time scale would change the lowest corner's decks only if the scale were not exactly 1 (it is) — left for a test that measures the latch at a slower corner |
+| ensora/procedures/delay.py:191, 260 | tstep = min(tramp / 20, 10 ps) | print step | from the input ramp; the 10 ps cap is not derived (it does not set accuracy: tmax does) |
+| ensora/procedures/delay.py:247-248, 254 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes (at its first third) and settles | T_CLOSED **derived upwards only**: times the time scale where it is above 1 (a corner slower than the lowest: 5.0 ns at ss_n40C_1v20), never shorter than 3 ns, because nothing checks that data settled inside it; T_FIX not derived |
 | ensora/procedures/constraint.py:38, 131 | SETTLE 8 ns | time allowed for Q after the last event ("D->Q is about 1.6-5 ns here") | **derived**: times the time scale; guarded (pass side and SETTLE x 4, twice: constraint.py:42-43) |
 | ensora/procedures/constraint.py:135-136 | t_c0 0.5 ns, t_open 2.5 ns, mpw pass side tc + 6 ns, fail side 1 ps | min_pulse_width bisection times and bracket | the pass side's 6 ns is **derived** (times the time scale) and guarded (widened); t_c0, t_open and the fail side are not derived (the time before the opening is not checked) |
 | ensora/procedures/constraint.py:148 | setup bracket: pass side 1 ns + tc + td + 3 ns, fail side -(tc/2 + td/2 + 0.5 ns) | setup bisection bracket | pass side's 1 ns and 3 ns **derived** (times the time scale) and guarded; the fail side is not derived (an assumption that data 0.5 ns after the closing edge fails; scaling it down is not checked, so it is left wide) |
@@ -118,9 +120,9 @@ are of this commit.
 | ensora/procedures/constraint.py:143, 171 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
 | ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
 | ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
-| ensora/procedures/capacitance.py:63-66 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | **not yet derived**: TSTOP unguarded (a delay that does not cross within 2.5 ns fails the bisection with an error, never a default); held at ss_n40C_1v20 (scale 1.675) for clkinvkapwr_2 |
-| ensora/procedures/capacitance.py:262-265 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
-| ensora/procedures/capacitance.py:272-273 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
+| ensora/procedures/capacitance.py:63-66, 200 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived upwards only** (times the time scale where it is above 1: 4.2 ns at ss_n40C_1v20), never shorter (a delay that does not end inside it fails the bisection with an error naming the deck, never a default); TRAMP, TD, TMAX not derived (the twin branches share the step, so its error cancels to first order: not measured at ff) |
+| ensora/procedures/capacitance.py:266-269 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
+| ensora/procedures/capacitance.py:276-277 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
 | ensora/procedures/resistance.py:77-79 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | not derived; PW guarded (`settled`, WIDEN 2x twice: resistance.py:82-83); not scaled down because the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale |
 | ensora/procedures/resistance.py:87, 173 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
@@ -128,7 +130,7 @@ are of this commit.
 | ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
 | ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
-| ensora/procedures/delay.py:396, constraint.py:249 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
+| ensora/procedures/delay.py:399, constraint.py:255 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
 | ensora/decks/arc.sp:14, latch_edge.sp:8-9, 15, cap_match.sp:19, input_source.sp:1 | 1 fF, 0.1 ns ramps, 1/4/8 ns periods | initial element values | overwritten by every point's `alter` before its transient (not tuning) |
 | ensora/decks/con_mpw_step.sp:11 | p1 + 0.1 ps | a second breakpoint just after the first | not tuning |
 
