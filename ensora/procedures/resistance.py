@@ -158,8 +158,12 @@ def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str
     """One deck, one point: the chains of `stage` for each h of `hs`, side by side.
 
     `supplies` and `sides` map node -> V; `vdd` is the chain's swing (V, the stage's own
-    pin supply); `pw` is the input pulse width (s); `lumped` as in chain_text.
+    pin supply); `pw` is the input pulse width (s) at the lowest corner, times the corner's
+    time scale where that is above 1 (never shortened: the same chains run the
+    switch-resistor check, whose time constants do not follow the corner); `lumped` as in
+    chain_text.
     """
+    pw = pw * max(1.0, ctx.time_scale)
     texts, meas = [], []
     for h in hs:
         text, inp, out = chain_text(stage, h, lumped)

@@ -40,7 +40,7 @@ What the scale changes at another corner: the delay decks' first pulse guess (T_
 R_GUESS) and maximum-step bound (T_OUT0, R_FAST, TMAX_MIN); the constraint bisections'
 settling time, pass-side allowances and stopping width (XTOL); the resistance chains'
 maximum step; at corners slower than the lowest only (scale above 1), the delay-matching
-transient's length and the latch edge arc's closed time. The audit below says which are not
+transient's length, the latch edge arc's closed time and the resistance chains' pulses. The audit below says which are not
 derived.
 
 Measured (`python bench/corner_steps.py`, 2 cores, schematic view; reference delay and time
@@ -98,6 +98,13 @@ The quick grid has no refinement, so no held-out figure: whether the refined tab
 the 5 % held-out bound at ff_n40C_1v95 is not measured here (a full run of the six cells at
 one more corner is the cost of `make lib`, docs/bench.md).
 
+The same two cells at a corner slower than the lowest, one the kit does not ship
+(`--process ss --temperature -40 --voltage 1.20`, time scale 1.675, structure from
+ss_n40C_1v28): every procedure converged; 479 CPU s for 81 points; the constraints' scaled
+settling time and pass sides needed no widening; the resistance chains needed 4 widenings
+before the chains' pulse was derived (above), 1 after (the device inverter's). OpenSTA read
+its Liberty with no warning.
+
 ## The audit: constants tuned at 1.28 V / -40 C
 
 "Derived" means computed from the corner (its voltages, or its time scale); "guarded" means
@@ -124,9 +131,9 @@ are of this commit.
 | ensora/procedures/capacitance.py:266-269 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
 | ensora/procedures/capacitance.py:276-277 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
-| ensora/procedures/resistance.py:77-79 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | not derived; PW guarded (`settled`, WIDEN 2x twice: resistance.py:82-83); not scaled down because the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale |
-| ensora/procedures/resistance.py:87, 173 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
-| ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | not derived; now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
+| ensora/procedures/resistance.py:77-79, 166 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | PW **derived upwards only**: times the time scale where it is above 1, never shortened (the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale); guarded (`settled`, WIDEN 2x twice: resistance.py:82-83). At ss_n40C_1v20 the latch's chains needed one widening of the 8 ns pulse (to 16 ns) at all three decks; with 13.4 ns none (R_down 22385 Ω against 22400 Ω with 16 ns) |
+| ensora/procedures/resistance.py:87, 177 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
+| ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | derived upwards only as PW (3.35 ns at ss_n40C_1v20, still widened once to 6.7 ns there); now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
 | ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
 | ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
