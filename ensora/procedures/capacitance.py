@@ -43,7 +43,8 @@ from ensora.fit import max_iterations
 from ensora.kit.cells import Cell, load_cell
 from ensora.kit.paths import PREFIX
 from ensora.spice.runner import Deck, Point
-from ensora.procedures.common import Context, dc_sources, ports, preamble, sensitize
+from ensora.procedures.common import (Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
+                                      shipped)
 from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 EDGES = ("rise", "fall")  # edge of the measured pin
@@ -186,14 +187,17 @@ def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, ce
         driver=drv.name, dut=dut)
 
 
-def _bisect_text(vdd: float, edge: str, point_id: str) -> str:
-    """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V)."""
+def _bisect_text(vdd: float, edge: str, point_id: str, scale: float = 1.0) -> str:
+    """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V).
+    `scale` is the corner's time scale (Context.time_scale): at a slower corner than the
+    lowest (scale > 1) the transient runs TSTOP x scale; never shorter than TSTOP (a faster
+    corner's delays end sooner, and a delay that did not end would be an error, not a value)."""
     c_edge, _, _ = _edges(vdd, edge)
     lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
     return templates.render(
         "cap_bisect.sp", id=point_id, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
         max_iter=max_iterations(C_LO, C_HI, CTOL, GROW_STEPS), c_lo=C_LO, c_hi=C_HI,
-        tstep=10 * TMAX, tstop=TSTOP, tmax=TMAX, vmid=0.5 * vdd,
+        tstep=10 * TMAX, tstop=TSTOP * max(1.0, scale), tmax=TMAX, vmid=0.5 * vdd,
         v_from=lo if edge == "rise" else hi, v_to=hi if edge == "rise" else lo)
 
 
@@ -203,7 +207,8 @@ def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVE
     swing of `vdd` (V; default the helper cells' own supply)."""
     vdd = helper_supply(ctx, driver) if vdd is None else vdd
     circuit = _match_circuit(ctx, name, dut, edge, driver, cells, vdd)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT), MEASURES, cost=BISECT_COST),))
+    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, ctx.time_scale), MEASURES,
+                                      cost=BISECT_COST),))
 
 
 def edge_point_id(edge: str) -> str:
@@ -222,7 +227,7 @@ def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVE
         pid = edge_point_id(edge)
         alter = templates.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
         # the alter goes after the block's opening echo, so that the block holds it
-        bisect = _bisect_text(vdd, edge, pid)
+        bisect = _bisect_text(vdd, edge, pid, ctx.time_scale)
         begin = f"echo ENSORA_BEGIN {pid}\n"
         if begin not in bisect:
             raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")
@@ -489,7 +494,7 @@ def collect_cells(ctx: Context, results: dict) -> dict:
                 "delays": {e: {"dut": got[e]["delay_dut"], "match": got[e]["delay_match"]}
                            for e in EDGES},
                 "stopped_on": {e: got[e]["stopped_on"] for e in EDGES},
-                "shipped": _shipped(cell, pin),
+                "shipped": _shipped(cell, pin) if shipped(ctx) else {},
                 "charge": charge_result(results, charge_deck_name(cell, pin), _tag(pin), cell.pin_voltage(pin)),
                 "small_signal": small_signal_result(results, charge_deck_name(cell, pin), _tag(pin),
                                                     cell.pin_voltage(pin)),
@@ -606,8 +611,10 @@ def _pin_table(cell: Cell, pin: str, c: dict) -> list[str]:
 def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: delay-matched pin capacitance against the shipped values, the
     charge and small-signal methods beside it per pin, and the devices' gate capacitance."""
-    lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", "",
-             "| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
+    lines = ["## Input capacitance by delay matching (against the shipped values, reference only)", ""]
+    if not shipped(ctx):
+        lines += not_shipped_lines(ctx, "Shipped pin capacitance") + [""]
+    lines += ["| cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |",
              "|---|---|---|---|---|---|---|---|"]
     errors, pins = [], []
     for cell in ctx.cells.values():
@@ -619,7 +626,7 @@ def report(ctx: Context, results: dict) -> list[str]:
                 errors.append(abs(c["capacitance"] - ref) / ref)
             lines.append(f"| {cell.short} | {pin} | {c.get('driver', '')} | {c['rise_capacitance'] * 1e15:.3f} | "
                          f"{c['fall_capacitance'] * 1e15:.3f} | {c['capacitance'] * 1e15:.3f} | "
-                         f"{ref * 1e15 if ref else float('nan'):.3f} | {err} |")
+                         f"{f'{ref * 1e15:.3f}' if ref else 'n/a'} | {err} |")
     if errors:
         lines += ["", f"Median |error| against the shipped values: {100 * _median(errors):.1f} % over "
                   f"{len(errors)} pins (on the netlist view named above). The kit's schematic netlists carry no "

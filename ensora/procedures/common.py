@@ -32,6 +32,10 @@ class Context:
     quick: bool = False  # a reduced grid, for tests and the check
     axes: dict = field(default_factory=dict)  # arc name -> (slews s, loads F) refined by delay.refine
     full_models: bool = False  # load the kit's whole model library, not the trimmed one
+    #: The corner's time scale: the reference gate's delay here over the lowest corner's
+    #: (delay.reference_delay); exactly 1.0 at the lowest corner, where the windows, steps
+    #: and first guesses that it scales were tuned (docs/corners.md lists which).
+    time_scale: float = 1.0
     _models: str = field(default="", repr=False)
 
     def models_line(self) -> str:
@@ -45,6 +49,23 @@ class Context:
             path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir())
             self._models = f'.include "{path}"'
         return self._models
+
+
+NOT_SHIPPED = "not shipped, no comparison"
+
+
+def shipped(ctx: Context) -> bool:
+    """True when the kit ships the context's corner, so its Liberty's values are a reference
+    to compare against; a corner the kit does not ship has no shipped values (its cells'
+    Liberty data give the structure only)."""
+    return getattr(ctx.corner, "shipped", True)
+
+
+def not_shipped_lines(ctx: Context, what: str) -> list[str]:
+    """The report lines that say `what` has no shipped comparison at this corner."""
+    c = ctx.corner
+    return [f"{what}: {NOT_SHIPPED} ({c.name} is not a corner the kit ships: process {c.process}, "
+            f"{c.temperature:g} C, {c.voltage:g} V)."]
 
 
 def preamble(ctx: Context, title: str, cells) -> str:
