@@ -22,9 +22,11 @@ CONSTRAINT = 0.05
 #: raising the fold's cells to their top, so points on the fold's low side inside those
 #: cells are above their bisection by up to (top - low) / low: 2.52 ns (the table's highest
 #: value beside the fold, SLEEP_B 5 ns) over 1.63 ns (its lowest, 5 / 3.24 ns) = 55 %.
-#: The guard also raises cells where the curve only bends: hold_falling fall_constraint
-#: near SLEEP_B slew 1.5 ns was +6.7 % (27 ps) before it and +30.9 % at a random point
-#: after it (validation of the full library).
+#: Cells where the surface only bends or falls steeply (a miss below fit.STEP of the corner
+#: spread) are raised by their own miss, not to their top. On the extracted latch
+#: hold_falling fall_constraint holds 55 % that way (+43.1 % at centres, +47.2 % and +54.96 %
+#: at the random points of seeds 6 and 7; +389 % when every missed cell went to its top);
+#: setup_falling fall_constraint does not (UNMET.md).
 CONSTRAINT_SAFE = 0.55
 #: s: constraints near zero are compared against this instead of their own value
 #: (50 x the bisection's 2 ps bracket).

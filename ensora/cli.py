@@ -59,7 +59,8 @@ def cmd_validate(args) -> int:
     status, lines = validate(Path(args.lib), Path(args.out), args.corner, args.jobs, args.sample,
                              Path(args.designs) if args.designs else None, args.verbose, args.quiet,
                              Path(args.unmet) if args.unmet else None, args.view,
-                             Path(args.netlist) if args.netlist else None, scheduler=args.scheduler)
+                             Path(args.netlist) if args.netlist else None, scheduler=args.scheduler,
+                             seed=args.seed)
     print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
@@ -181,6 +182,8 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("--corner", default="lowest")
     va.add_argument("--out", required=True, help="folder for report.md, PNGs, decks")
     va.add_argument("--sample", type=int, default=0, help="held-out points per table (0: every centre)")
+    va.add_argument("--seed", type=int, default=6,
+                    help="seed of the random held-out points (default 6; another seed gives another set)")
     va.add_argument("--view", choices=("extracted", "schematic"),
                     help="netlists of the direct runs (default: the view the Liberty's header names)")
     va.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")

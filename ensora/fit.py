@@ -85,21 +85,39 @@ def bisect_match(mismatch: Callable[[float], tuple[float, float]], lo: float, hi
     raise ValueError(f"no match after {max_iter} evaluations: bracket [{lo:g}, {hi:g}]")
 
 
-def fold_guard(index_1, index_2, values, centres, tolerance: float, floor: float):
+#: A miss at a cell's centre of at least STEP x the spread of the cell's corners marks a jump
+#: (a fold) inside the cell: a jump that leaves one corner of four on its far side puts the
+#: bilinear centre a quarter of the jump from either side, two corners half of it. A smooth
+#: but steep surface misses its centre by a few per cent of the spread: on the extracted
+#: latch (2026-12-16) the steep band of setup_falling fall_constraint (0.41 ns at SLEEP_B
+#: slew 2.5 ns, -0.25 ns at 2.97 ns) missed its centres by 28-91 ps across corner spreads
+#: of 0.3-0.7 ns. 0.2 keeps a margin below the one-corner quarter.
+STEP = 0.2
+
+
+def fold_guard(index_1, index_2, values, centres, tolerance: float, floor: float, step: float = STEP):
     """Raise the corners of the grid cells whose centre the table misses, so that the
     table is never below the direct value there (the safe side of a constraint).
 
     A constraint table with a fold (a jump of the criterion's boundary along a line
     across the plane) cannot be interpolated within a few per cent on both sides of the
-    fold by any rectilinear grid; where the interpolation at a cell's centre misses its
-    direct value by more than `tolerance` (relative to max(|direct|, floor)), in either
-    direction, each of the cell's corners is raised to the highest of the cell's corners and
-    the direct value at the centre: a fold that clips one high corner leaves the centre on
-    the low side, and the high side inside the cell is then covered only by the cell's top.
+    fold by any rectilinear grid. Where the interpolation at a cell's centre misses its
+    direct value by more than `tolerance` (relative to max(|direct|, floor)):
+
+    - by at least `step` x the spread of the cell's corners, in either direction (a jump
+      inside the cell): each corner is raised to the highest of the cell's corners and the
+      direct value at the centre, because a fold that clips one high corner leaves the
+      centre on the low side and the high side inside the cell is then covered only by the
+      cell's top;
+    - by less, with the table below the direct value (a smooth surface curving up): each
+      corner is raised by the miss, so that the centre interpolates to its direct value;
+    - by less, with the table above the direct value (a smooth surface curving down): the
+      table is already on the safe side there and stays as it is.
+
     Values only go up. `centres` is a list of (x, y, direct) at cell centres (y None for a
     one-axis table); x, y, direct and floor in the table's own units (s here).
 
-    Returns (new values, [(x, y, direct, interpolated before) for each guarded cell]).
+    Returns (new values, [(x, y, direct, interpolated before) for each raised cell]).
 
     >>> v, cells = fold_guard([1, 2], [1, 2], [[1.0, 1.0], [1.0, 2.0]], [(1.5, 1.5, 2.0)], 0.04, 0.1)
     >>> v
@@ -110,6 +128,14 @@ def fold_guard(index_1, index_2, values, centres, tolerance: float, floor: float
     []
     >>> fold_guard([1, 2, 3], [], [1.0, 1.0, 3.0], [(1.5, None, 1.0), (2.5, None, 1.2)], 0.04, 0.1)
     ([1.0, 3.0, 3.0], [(2.5, None, 1.2, 2.0)])
+
+    A smooth cell: raised by an optimistic miss, left alone by a pessimistic one.
+
+    >>> [[round(x, 6) for x in r] for r in fold_guard([1, 2], [1, 2], [[1.0, 2.0], [2.0, 3.0]],
+    ...                                               [(1.5, 1.5, 2.1)], 0.04, 0.1)[0]]
+    [[1.1, 2.1], [2.1, 3.1]]
+    >>> fold_guard([1, 2], [1, 2], [[1.0, 2.0], [2.0, 3.0]], [(1.5, 1.5, 1.9)], 0.04, 0.1)
+    ([[1.0, 2.0], [2.0, 3.0]], [])
     """
     two = bool(index_2)
     new = [list(row) for row in values] if two else list(values)
@@ -122,20 +148,29 @@ def fold_guard(index_1, index_2, values, centres, tolerance: float, floor: float
             u = (x - index_1[a]) / (index_1[a + 1] - index_1[a])
             v = (y - index_2[b]) / (index_2[b + 1] - index_2[b])
             w = [(1 - u) * (1 - v), u * (1 - v), (1 - u) * v, u * v]
-            est = sum(wk * values[i][j] for wk, (i, j) in zip(w, corners))
+            at = [values[i][j] for i, j in corners]
         else:
             corners = [(a,), (a + 1,)]
             u = (x - index_1[a]) / (index_1[a + 1] - index_1[a])
-            est = (1 - u) * values[a] + u * values[a + 1]
-        if abs(est - direct) <= tolerance * max(abs(direct), floor):
+            w = [1 - u, u]
+            at = [values[i] for i, in corners]
+        est = sum(wk * vk for wk, vk in zip(w, at))
+        miss = direct - est
+        if abs(miss) <= tolerance * max(abs(direct), floor):
+            continue
+        if abs(miss) >= step * (max(at) - min(at)):
+            top = max([direct] + at)
+            raised = [top] * len(at)
+        elif miss > 0:
+            raised = [vk + miss for vk in at]
+        else:
             continue
         guarded.append((x, y, direct, est))
-        top = max([direct] + [values[i][j] for i, j in corners] if two else [direct] + [values[i] for i, in corners])
-        for k in corners:
+        for k, r in zip(corners, raised):
             if two:
-                new[k[0]][k[1]] = max(new[k[0]][k[1]], top)
+                new[k[0]][k[1]] = max(new[k[0]][k[1]], r)
             else:
-                new[k[0]] = max(new[k[0]], top)
+                new[k[0]] = max(new[k[0]], r)
     return new, guarded
 
 

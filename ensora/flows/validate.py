@@ -112,7 +112,7 @@ def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None, view: str | None = None,
-             netlist: Path | None = None, scheduler: str | None = None) -> tuple[int, list[str]]:
+             netlist: Path | None = None, scheduler: str | None = None, seed: int = SEED) -> tuple[int, list[str]]:
     """Run all checks; write out/report.md, out/validate.json and the PNGs. The direct runs
     use the netlist view that the Liberty names in its header comment (or `view`), with
     `netlist` overriding the cells it defines.
@@ -137,10 +137,10 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
     log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     runner.phase = "held-out delay points"
-    held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample))
+    held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample, seed))
     log("[ensora] constraint bisections at cell centres and random points")
     runner.phase = "held-out constraint bisections"
-    cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"))
+    cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"), seed)
     runner.phase = "paths"
     runs = run_designs(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     stages = [r for d in runs for r in d["stages"]]
@@ -194,7 +194,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     L += [f"- {f}" for f in fails[:40]]
     L += ["", "## Held-out points: Liberty interpolation against direct ngspice runs", "",
           f"Geometric centres of the grid cells and {RANDOM_PER_ARC if sample <= 0 else sample} seeded random points "
-          f"(seed {SEED}, log-uniform inside the grid) per arc; bound {100 * bounds.HELDOUT:.0f} % on the worst. "
+          f"(seed {seed}, log-uniform inside the grid) per arc; bound {100 * bounds.HELDOUT:.0f} % on the worst. "
           f"Constraints: the bisection of ensora/procedures/constraint.py rerun at the geometric centres of the "
           f"grid cells (which the refinement and the fold guard used) and at as many seeded random points inside "
           f"the grid (held out from both); error relative to max(|direct|, {bounds.CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at "

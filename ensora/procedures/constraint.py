@@ -271,12 +271,16 @@ REFINE_ROUNDS = 2
 #: the near side; the pass region was contiguous at all 20 scanned points). A bilinear
 #: table cannot follow a diagonal jump: at a cell centre next to the fold the
 #: interpolation mixes both sides by a quarter or more, 7 % or more off whatever the grid.
-#: So, after refinement, cells whose centre is still missed by more than REFINE_AT get
-#: each corner raised to the cell's top (its highest corner or the centre's bisection,
-#: ensora.fit.fold_guard, applied by procedures/refine.py): never below (optimistic) near the fold, pessimistic by up to
-#: the fold's height on its low side.
+#: So, after refinement, cells whose centre is still missed by more than REFINE_AT by a
+#: jump (at least fit.STEP of the cell's corner spread) get each corner raised to the
+#: cell's top (its highest corner or the centre's bisection): never below (optimistic) near
+#: the fold, pessimistic by up to the fold's height on its low side. Cells missed by less,
+#: where the surface is steep but smooth, are raised by their own optimistic miss only
+#: (ensora.fit.fold_guard, applied by procedures/refine.py; docs/validation.md).
 GUARD_METHOD = ("corners of grid cells whose centre bisection the interpolation misses by more than "
-                "refine_at raised to the cell's top (highest corner or centre bisection; values only go up)")
+                "refine_at: raised to the cell's top (highest corner or centre bisection) where the miss is at "
+                "least fit.STEP of the corners' spread (a jump), else raised by the miss where the table is below "
+                "the bisection; values only go up")
 
 
 def report(ctx: Context, results: dict) -> list[str]:

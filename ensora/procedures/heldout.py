@@ -64,23 +64,23 @@ def _log_uniform(rng, axis) -> float:
     return float(math.exp(rng.uniform(math.log(axis[0]), math.log(axis[-1]))))
 
 
-def random_points(index_1, index_2, n: int, seed_text: str) -> list[tuple]:
-    """`n` points log-uniform inside the grid, seeded by SEED and `seed_text`.
+def random_points(index_1, index_2, n: int, seed_text: str, seed: int = SEED) -> list[tuple]:
+    """`n` points log-uniform inside the grid, seeded by `seed` (default SEED) and `seed_text`.
 
     >>> pts = random_points([1e-11, 4e-11], [1e-11, 3e-11], 2, "D")
     >>> len(pts), all(1e-11 <= x <= 4e-11 and 1e-11 <= y <= 3e-11 for x, y in pts), pts == random_points(
     ...     [1e-11, 4e-11], [1e-11, 3e-11], 2, "D")
     (2, True, True)
     """
-    rng = np.random.default_rng(SEED + zlib.crc32(seed_text.encode()))
+    rng = np.random.default_rng(seed + zlib.crc32(seed_text.encode()))
     return [(_log_uniform(rng, index_1), _log_uniform(rng, index_2) if index_2 else None) for _ in range(n)]
 
 
-def arc_points(arc: dict, sample: int) -> list[tuple[str, float, float]]:
+def arc_points(arc: dict, sample: int, seed: int = SEED) -> list[tuple[str, float, float]]:
     """(kind, slew s, load F) held-out points of a delay arc for validation: every grid-cell
-    centre (or `sample` of them, chosen by a seeded generator) and RANDOM_PER_ARC (or
-    `sample`) random points."""
-    rng = np.random.default_rng(SEED + zlib.crc32(f"{arc['related_pin']}{arc['pin']}{arc['timing_type']}"
+    centre (or `sample` of them, chosen by a generator seeded by `seed`) and RANDOM_PER_ARC
+    (or `sample`) random points."""
+    rng = np.random.default_rng(seed + zlib.crc32(f"{arc['related_pin']}{arc['pin']}{arc['timing_type']}"
                                                   f"{len(arc['index_1'])}".encode()))
     cen = midpoints(arc["index_1"], arc["index_2"], "center")
     if 0 < sample < len(cen):
@@ -91,7 +91,8 @@ def arc_points(arc: dict, sample: int) -> list[tuple[str, float, float]]:
     return [("center", x, y) for x, y in cen] + [("random", x, y) for x, y in rand]
 
 
-def constraint_points(c: dict, sample: int, which: str = "center") -> list[tuple[float, float | None]]:
+def constraint_points(c: dict, sample: int, which: str = "center",
+                      seed: int = SEED) -> list[tuple[float, float | None]]:
     """(related slew s, constrained slew s or None) held-out points of a constraint table;
     "random": as many as the grid has cells (`sample` when sample > 0), seeded by the table;
     otherwise :func:`midpoints` (the first `sample` when sample > 0).
@@ -102,7 +103,8 @@ def constraint_points(c: dict, sample: int, which: str = "center") -> list[tuple
     i1, i2 = c["index_1"], c["index_2"]
     if which == "random":
         n = sample if sample > 0 else (len(i1) - 1) * max(1, len(i2) - 1)
-        return random_points(i1, i2, n, f"{c.get('pin')}{c.get('timing_type')}{c.get('table')}{len(i1)}{len(i2)}")
+        return random_points(i1, i2, n, f"{c.get('pin')}{c.get('timing_type')}{c.get('table')}{len(i1)}{len(i2)}",
+                             seed)
     pts = midpoints(i1, i2, which)
     return pts[:sample] if sample > 0 else pts
 
@@ -150,7 +152,8 @@ def midpoint_errors(ctx: Context, lib: dict, runner: Runner, which=("center",), 
                                          midpoints(arc["index_1"], arc["index_2"], k)], name=name)
 
 
-def constraint_errors(ctx: Context, lib: dict, runner: Runner, sample: int, which=("center",)) -> list[dict]:
+def constraint_errors(ctx: Context, lib: dict, runner: Runner, sample: int, which=("center",),
+                      seed: int = SEED) -> list[dict]:
     """Bisections (constraint.point_text) at constraint_points of each kind in `which`,
     against the table's (bi)linear interpolation in `lib` ({"cells": {cell: {"constraints":
     [...]}}}, s); error relative to max(|direct|, bounds.CONSTRAINT_FLOOR)."""
@@ -163,7 +166,7 @@ def constraint_errors(ctx: Context, lib: dict, runner: Runner, sample: int, whic
                 raise EnsoraError(f"{cname}: the kit has no constraint {c['pin']} {c['timing_type']} {c['table']}")
             pts = []
             for kind in which:
-                for x, y in constraint_points(c, sample, kind):
+                for x, y in constraint_points(c, sample, kind, seed):
                     t = dataclasses.replace(found[0], index_1=(x,), index_2=(y,) if y is not None else ())
                     pid = f"{kind}_{x:.6g}_{y if y is not None else 0:.6g}"  # by value: reruns hit the cache
                     pts.append(constraint.point(ctx, t, 0, 0, pid))

@@ -117,13 +117,15 @@ A bilinear table cannot follow a diagonal jump: at a point just beside it the
 interpolation mixes both sides, so either the high side is missed by a quarter of the jump
 or more (optimistic), or the low side is covered by the jump (pessimistic). Ensora takes
 the safe side. After refinement, each grid cell whose centre bisection the table still
-misses by more than `constraint.REFINE_AT` (4 %), in either direction, has every corner
-raised to the cell's top (its highest corner or the centre's bisection;
+misses by more than `constraint.REFINE_AT` (4 %) by a jump (at least `fit.STEP` of its
+corners' spread, in either direction) has every corner raised to the cell's top (its
+highest corner or the centre's bisection; a smaller miss is a smooth bend, raised by the
+miss itself where optimistic, the result section below;
 `ensora.fit.fold_guard`, called by `refine_constraint` in ensora/procedures/refine.py;
 tests/test_fit.py on a synthetic fold). Values only go up, so the table is never below its
-own bisections. On the extracted library the guard raised 38 cells of setup_falling
-fall_constraint and 38 of hold_falling fall_constraint (on the schematic one, with the
-kit's axes and four rounds: 9 and 17); report.md lists them.
+own bisections. On the extracted library the guard raised 13 cells of setup_falling
+fall_constraint and 34 of hold_falling fall_constraint (the step test of the result
+section below decides how far); report.md lists them.
 
 ## Stages: STA's ramp against the real waveform
 
@@ -162,16 +164,17 @@ python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/valida
 ```
 
 About 36 min on 8 cores with the library's cache (1319 constraint bisections); 8 s when
-every point is cached. Exit status 0: every bound holds but the two figures listed in
-UNMET.md (the pessimism of the latch's fall_constraint tables beside the fold, below), which
-are printed as `unmet (listed)`.
+every point is cached. Exit status 0: every bound holds but the figure listed in UNMET.md
+(the pessimism of the latch's setup_falling fall_constraint table beside the fold, below),
+which is printed as `unmet (listed)`. `--seed 7` draws another set of random points (775
+new bisections, about 9 min on 8 cores): same verdict.
 
 | group | n | median abs | worst |
 |---|---|---|---|
 | held-out cell_rise / cell_fall | 482 / 482 | 0.07 % / 0.15 % | 1.81 % / 3.39 % |
 | held-out rise_transition / fall_transition | 482 / 482 | 0.01 % / 0.40 % | 4.03 % / 4.24 % |
-| constraints at centres (used by refinement and guard) | 775 | | optimistic -3.65 %, pessimistic +487.5 % (guarded cells beside the fold) |
-| constraints at random points (held out) | 775 | 0.06 % | optimistic -4.49 %, pessimistic +507.9 % |
+| constraints at centres (used by refinement and guard) | 775 | 0.27 % | optimistic -3.65 %, pessimistic +106.5 % (guarded cells beside the fold) |
+| constraints at random points (held out), seed 6 / seed 7 | 775 / 775 | 0.06 % | optimistic -4.49 % / -3.84 %, pessimistic +98.1 % / +102.7 % |
 | stage delay / slew (STA's ramp) | 40 / 40 | 0.15 % / 0.54 % | 1.45 % / 3.36 % |
 | stage delay / slew in path (not bounded) | 40 / 40 | 2.69 % / 0.67 % | 13.44 % / 21.93 % |
 | path arrival | 10 | 2.90 % | 5.32 % |
@@ -187,15 +190,27 @@ optimistic error is -4.49 % (setup_falling rise_constraint at a random point). A
 round would have bisected 1651 centres and 1801 table points (about 20 minutes of 8 cores
 each), chasing the fold.
 
-The pessimistic figures fail the 55 % bound and are listed in UNMET.md with their measured
-reason: on the extracted latch the fold of setup_falling and hold_falling fall_constraint
-also lies where the constraint is below 0.1 ns (SLEEP_B slew 2.6 ns, D slew 0.17 ns:
-bisection 0.080 ns, the guarded table 0.588 ns), and the guard raises each cell beside it to
-its top, about 0.5 ns, five times the 100 ps floor of the relative error. Values above 55 %:
-46 of 276 and 49 of 312 centres, 15 of 276 and 18 of 312 random points (setup, hold). The
-tables are safe (never more than 4.5 % below a bisection) and, beside the fold, too
-pessimistic for a timing engineer to like; a guard that raises only the fold's high side is
-not built.
+The fold guard (ensora/fit.py `fold_guard`) raises a cell whose centre bisection the table
+misses by more than 4 % in one of two ways. Where the miss is at least `fit.STEP` (0.2) of
+the spread of the cell's corners, a jump crosses the cell (a jump that leaves one corner of
+four on its far side puts the bilinear centre a quarter of it from either side), and every
+corner goes to the cell's top. Where it is less, the surface is steep or bent but smooth
+(on the extracted latch the setup time falls from 0.41 ns to -0.25 ns between SLEEP_B slews
+of 2.5 and 3.0 ns, and those centres missed by 28-91 ps across corner spreads of
+0.3-0.7 ns): the corners are raised by the miss where the table is below the bisection, and
+left where it is above. Raising every missed cell to its top, as the guard did before,
+made these tables pessimistic by +508 % (setup_falling) and +389 % (hold_falling) at
+held-out points; with the step test they are +106.5 % and +43.1 % at centres, +98.1 % and
++47.2 % at the random points of seed 6, +102.7 % and +54.96 % at those of seed 7, and
+never more than 4.5 % optimistic (tests/test_fit.py: a synthetic fold is still covered; a
+steep smooth surface is raised only by its misses). The step test was chosen looking at
+seed 6's points; seed 7's were drawn afterwards.
+
+setup_falling fall_constraint still fails the 55 % bound and is listed in UNMET.md: on the
+extracted latch the fold also crosses the steep band, where the setup time is itself below
+0.1 ns (SLEEP_B slew 2.228 ns, D slew 0.011 ns: bisection 0.203 ns, table 0.419 ns), so the
+cells it crosses are raised to their tops, about 0.2 ns above the low side: 9 of 276 centres
+and 2 and 3 of 276 random points above 55 %.
 
 ## Tests
 
