@@ -71,6 +71,8 @@ def random_points(index_1, index_2, n: int, seed_text: str, seed: int = SEED) ->
     >>> len(pts), all(1e-11 <= x <= 4e-11 and 1e-11 <= y <= 3e-11 for x, y in pts), pts == random_points(
     ...     [1e-11, 4e-11], [1e-11, 3e-11], 2, "D")
     (2, True, True)
+    >>> random_points([1e-11, 4e-11], [1e-11, 3e-11], 2, "D", seed=7) != pts  # another seed, another set
+    True
     """
     rng = np.random.default_rng(seed + zlib.crc32(seed_text.encode()))
     return [(_log_uniform(rng, index_1), _log_uniform(rng, index_2) if index_2 else None) for _ in range(n)]
