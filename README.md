@@ -48,7 +48,7 @@ python -m ensora characterize [--cells NAME ...] [--corner lowest|all|NAME ...]
                               [--resistance on|off] [--netlist FILE]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
                               [--scheduler tcp://HOST:PORT]
-python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N]
+python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N] [--seed N]
                           [--view extracted|schematic] [--netlist FILE] [--designs DIR] [--unmet FILE]
                           [--scheduler tcp://HOST:PORT]
 python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE] [--scheduler tcp://HOST:PORT]
@@ -117,7 +117,8 @@ docs/flow.md has the two-domain example, what OpenROAD did, and the recipe for O
 between breakpoints, constraint bisections, write_path_spice paths through all six
 cells with SPEF wires, stage by stage against report_dcalc, SDF round trip) and against
 the shipped library; it writes report.md and PNG histograms and exits 1 naming the
-worst figures when a bound fails without its UNMET.md row (docs/validation.md).
+worst figures when a bound fails without its UNMET.md row (docs/validation.md). Its random
+held-out points are drawn with `--seed` (default 6); another seed gives another set.
 
 After `pip install -e .` the same is the `ensora` console script. Cell names are taken
 with or without the `sky130_fd_sc_hd__` prefix. `--netlist FILE` is a SPICE file whose
