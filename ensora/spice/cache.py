@@ -44,9 +44,9 @@ def file_digest(path: str, section: str | None = None) -> str:
         return "missing:" + path
     body = _section(text, section) if section else text
     h = hashlib.sha256(body.encode())
-    for kind, target, sec in _LOAD.findall(body):
+    for target, sec in loaded_files(body):
         sub = Path(target) if Path(target).is_absolute() else p.parent / target
-        h.update(file_digest(str(sub), sec if kind.lower() == "lib" else None).encode())
+        h.update(file_digest(str(sub), sec).encode())
     return h.hexdigest()
 
 
