@@ -55,19 +55,6 @@ VARIANTS = ("schematic", "extracted-noR", "extracted", "extresist-caps", "no-sup
 SUPPLIES = {"VGND", "VPWR", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN"}
 
 
-class BinnedKit(Kit):
-    """The kit with its original micro-binned model library (libs.tech/ngspice) in place of
-    the combined one; every other path the kit's."""
-
-    @property
-    def model_lib(self) -> Path:
-        return self.root / "libs.tech" / "ngspice" / "sky130.lib.spice"
-
-    @property
-    def spinit(self) -> Path:
-        return self.root / "libs.tech" / "ngspice" / "spinit"
-
-
 def base_net(node: str) -> str:
     """The net a node of extresist's network belongs to (`A.t0` -> `A`)."""
     return node.split(".")[0]
@@ -147,7 +134,7 @@ def main() -> int:
     for name in args.variants:
         t0 = time.monotonic()
         netlist = variant_netlist(kit, name, out)
-        vkit = BinnedKit(kit.root) if name == "binned" else kit
+        vkit = Kit(kit.root, models="ngspice") if name == "binned" else kit
         cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in DEFAULT_CELLS}
         runner = Runner(vkit, jobs=args.jobs, progress=False)
         _, results = characterize_cells(vkit, corner, cells, runner, refine=False,

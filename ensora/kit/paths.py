@@ -24,6 +24,10 @@ class Kit:
     """Paths of one installed kit (sky130A under PDK_ROOT)."""
 
     root: Path  # $PDK_ROOT/$PDK
+    #: The folder of libs.tech whose sky130.lib.spice and spinit the decks load: "combined"
+    #: (the kit's current models); "ngspice" holds the original micro-binned ones, which
+    #: bench/extraction_factors.py compares.
+    models: str = "combined"
 
     @classmethod
     def from_env(cls, environ: dict | None = None) -> "Kit":
@@ -57,11 +61,11 @@ class Kit:
 
     @property
     def model_lib(self) -> Path:
-        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+        return self.root / "libs.tech" / self.models / "sky130.lib.spice"
 
     @property
     def spinit(self) -> Path:
-        return self.root / "libs.tech" / "combined" / "spinit"
+        return self.root / "libs.tech" / self.models / "spinit"
 
     def liberty_files(self) -> list[Path]:
         files = sorted(self.lib_dir.glob(f"{LIBRARY}__*.lib"))
