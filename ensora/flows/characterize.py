@@ -25,7 +25,7 @@ from ensora.liberty.read import DELAY_TABLES
 from ensora.liberty.write import write_library
 from ensora.log import log
 from ensora.procedures import REGISTRY, constraint, delay
-from ensora.procedures.common import NOT_SHIPPED, Context
+from ensora.procedures.common import NOT_SHIPPED, Context, shipped
 from ensora.procedures.refine import REFINE
 from ensora.spice.runner import Runner, RunStats
 
@@ -54,7 +54,7 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     if scale and scale["scale"] != 1.0:
         lines += [f"Time scale {scale['scale']:.4g} (the windows, steps, first guesses and "
                   f"bisection allowances of docs/corners.md scaled from the lowest corner's): {scale['method']}.", ""]
-    if not getattr(ctx.corner, "shipped", True):
+    if not shipped(ctx):
         lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
                   f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
     view = results.get("view")
@@ -224,7 +224,7 @@ def summary_row(ctx: Context, results: dict, lib: Path) -> dict:
     the four delay tables; pin capacitance) and the held-out worst (delay, constraint), as
     fractions; None where there is nothing (no shipped corner, no refinement)."""
     row = {"corner": ctx.corner.name, "process": ctx.corner.process, "voltage_V": ctx.corner.voltage,
-           "temperature_C": ctx.corner.temperature, "shipped": getattr(ctx.corner, "shipped", True),
+           "temperature_C": ctx.corner.temperature, "shipped": shipped(ctx),
            "liberty": str(lib), "wall_s": results["ngspice"].get("wall_total_s")}
     if row["shipped"]:
         errs = shipped_errors(ctx.cells, results)

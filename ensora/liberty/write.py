@@ -77,7 +77,7 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     w.open(f"library ({_q('ensora_' + corner.name)})")
     w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs at")
     w(f"   {corner.name} (models: section {corner.model_section}) of the netlists named below.")
-    if not getattr(corner, "shipped", True):
+    if not corner.shipped:
         w(f"   Not a corner the kit ships: process {corner.process}, temperature {corner.temperature:g} C, "
           f"voltage {corner.voltage:g} V;")
         w(f"   every supply of the voltage_map at {corner.voltage:g} V, ground nets at 0 V; {corner.structure}.")

@@ -58,7 +58,7 @@ def shipped(ctx: Context) -> bool:
     """True when the kit ships the context's corner, so its Liberty's values are a reference
     to compare against; a corner the kit does not ship has no shipped values (its cells'
     Liberty data give the structure only)."""
-    return getattr(ctx.corner, "shipped", True)
+    return ctx.corner.shipped
 
 
 def not_shipped_lines(ctx: Context, what: str) -> list[str]:
