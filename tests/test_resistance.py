@@ -55,7 +55,7 @@ def runs(kit, corner):
     cap = ctx.results["cells"][cell.name]["capacitance"][res.load_pin(cell)]
     decks = [res.cell_deck(ctx, cell)] + [res.cell_deck(ctx, cell, cap[f"{e}_capacitance"], e) for e in res.EDGES]
     got = runner.run(decks)
-    return {"switch": res.subckt_result("switch", first, PW_SW), "cell": res.cell_resistance(ctx, cell, got)}
+    return {"switch": res.subckt_result("switch", first), "cell": res.cell_resistance(ctx, cell, got)}
 
 
 @pytest.mark.ngspice

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import dataclasses
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -143,8 +144,6 @@ def densify(axis, max_ratio: float) -> tuple[float, ...]:
     >>> densify((1.0, 2.0), 3.0)
     (1.0, 2.0)
     """
-    import math
-
     out = [axis[0]]
     for a, b in zip(axis, axis[1:]):
         n = max(1, math.ceil(math.log(b / a) / math.log(max_ratio) - 1e-9)) if a > 0 else 1

@@ -377,7 +377,7 @@ def switch_decks(ctx: Context, label: str, r: float, cin: float, cself: float, p
                         "{a} {y}", {}, "{a} {y}", load, pw)
 
 
-def subckt_result(label: str, results: dict, pw: float) -> dict:
+def subckt_result(label: str, results: dict) -> dict:
     """{"c": {"rise","fall"} F, "t": chain transitions, "fit": extract(...)} of a subckt chain."""
     c = {e: capacitance.match_result(results[(f"{label} {e} capacitance", capacitance.POINT)])["capacitance"]
          for e in capacitance.EDGES}
@@ -518,7 +518,7 @@ def cell_resistance(ctx: Context, cell: Cell, results: dict) -> dict:
 
 def device_resistance(results: dict) -> dict:
     """{NMOS: {...r_ohm_um...}, PMOS: {...}} from the device inverter chains (Ω·µm)."""
-    d = subckt_result(DEVICE_NAME, results, DEVICE_PW)
+    d = subckt_result(DEVICE_NAME, results)
     c_in = {e: d["c"][e] for e in EDGES}
     cg = {e: c_in[e] / (WN + WP) for e in EDGES}  # F per µm of gate width, this inverter
     fall, rise = d["fit"]["fall"], d["fit"]["rise"]
