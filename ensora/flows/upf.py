@@ -36,7 +36,7 @@ from ensora.log import log
 from ensora.procedures.common import Context
 from ensora.spice import templates
 from ensora.spice.runner import Runner
-from ensora.sta.openroad import run_openroad
+from ensora.sta.run import run_script
 
 #: The header phrase of an Ensora Liberty written before views were named in it: those
 #: libraries were characterized on the kit's schematic (transistor) netlists.
@@ -171,7 +171,7 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
            "ENSORA_SUBCKT": str(subckt), "ENSORA_MODEL": str(model_file), "ENSORA_POWER": "VPWR",
            "ENSORA_GROUND": "VGND", "ENSORA_FROM": " ".join(isolation_signals(upf))}
     log(f"[ensora] {top}: OpenROAD with {upf.name} on {lib_path.name} over {base.name}")
-    or_log = run_openroad("upf_paths.tcl", env, cwd=d, verbose=verbose)
+    or_log = run_script("upf_paths.tcl", env, cwd=d, verbose=verbose, tool="openroad")
     atomic_write(d / "openroad.log", or_log)
     inserted, instances = parse_instances(or_log)
     check_isolation(inserted, over, upf)

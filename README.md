@@ -170,7 +170,7 @@ ensora/flows/            characterize, validate, check, wires, paths (the design
                          and check share), upf (a UPF design in OpenROAD), release
 ensora/procedures/       capacitance, delay, constraint, resistance (registered by name);
                          heldout.py (every held-out point and error), refine.py (one loop)
-ensora/sta/              OpenSTA (run.py, Tcl in ensora/tcl/), OpenROAD (openroad.py) and Yosys
+ensora/sta/              OpenSTA and OpenROAD (run.py, Tcl in ensora/tcl/) and Yosys
                          callers, the SPEF writer
 ensora/spice/            runner.py (the only caller of ngspice: pool, time limits, retries,
                          what a Dask worker runs), farm.py (the Dask client of --scheduler),
