@@ -30,17 +30,13 @@ from ensora.files import atomic_write
 from ensora.flows.paths import lib_subckt_text, parse_report, sdc_loads, written_path_deck
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import PREFIX, Kit
-from ensora.kit.views import VIEWS, liberty_view, load_cells
+from ensora.kit.views import liberty_view, load_cells
 from ensora.liberty.read import read_liberty
 from ensora.log import log
 from ensora.procedures.common import Context
 from ensora.spice import templates
 from ensora.spice.runner import Runner
 from ensora.sta.run import run_script
-
-#: The header phrase of an Ensora Liberty written before views were named in it: those
-#: libraries were characterized on the kit's schematic (transistor) netlists.
-PRE_VIEW_SCHEMATIC = "from ngspice runs of the\n       kit's transistor netlists"
 
 
 @dataclass(frozen=True)
@@ -50,21 +46,6 @@ class Floorplan:
     die: str = "0 0 60 60"
     core: str = "5.52 5.44 54.28 54.4"
     site: str = "unithd"
-
-
-def library_view(text: str, path: Path) -> str:
-    """The netlist view a Liberty was characterized on: the one its header comment names
-    (kit/views.py), or `schematic` for an Ensora Liberty written before views were named,
-    whose header says it came from the kit's transistor netlists.
-
-    >>> library_view('/* Written by Ensora 0.1.0 on 2026-12-16 from ngspice runs of the\\n'
-    ...              "       kit's transistor netlists at ss_n40C_1v28 */", Path("x.lib"))
-    'schematic'
-    """
-    head = " ".join(text[:20000].split())
-    if " ".join(PRE_VIEW_SCHEMATIC.split()) in head and "Netlist view:" not in head:
-        return "schematic"
-    return liberty_view(text, path)[0]
 
 
 def library_name(text: str) -> str:
@@ -149,14 +130,12 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     if not lib["cells"]:
         raise EnsoraError(f"{lib_path}: no cell")
     text = lib_path.read_text(errors="replace")
-    view = view or library_view(text, lib_path)
-    if view not in VIEWS:
-        raise EnsoraError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
+    view, settings = liberty_view(text, lib_path, view)
     try:
         over = library_name(text)
     except EnsoraError:
         raise EnsoraError(f"{lib_path}: no library group") from None
-    cells, _ = load_cells(kit, corner, list(lib["cells"]), view, verbose=verbose)
+    cells, _ = load_cells(kit, corner, list(lib["cells"]), view, settings=settings, verbose=verbose)
     ctx = Context(kit, corner, cells)
     d = out / top
     d.mkdir(parents=True, exist_ok=True)

@@ -129,8 +129,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise LibertyError(f"{lib_path}: no cell")
-    named, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path)
-    view = view or named
+    view, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path, view)
     cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
     ctx = Context(kit, corner, cells)
     log(f"[ensora] validate: netlist view {view}")

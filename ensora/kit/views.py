@@ -81,13 +81,26 @@ def describe(record: dict) -> list[str]:
     return lines
 
 
-def liberty_view(text: str, path: Path) -> tuple[str, Settings]:
-    """The view and extraction settings named in a Liberty's header comment (written by
-    describe()); an error naming the file when it names no view (a library written before
-    views, or not by Ensora)."""
+def liberty_view(text: str, path: Path, view: str | None = None) -> tuple[str, Settings]:
+    """The view and extraction settings to simulate a Liberty's cells on: those named in its
+    header comment (written by describe()), the view replaced by `view` when given. A header
+    that names no view (a library written before views, or not by Ensora) is an error naming
+    the file unless `view` is given (then with the default settings); an unknown `view` is an
+    error listing the known ones.
+
+    >>> liberty_view("/* Written by someone else */", Path("x.lib"), "schematic")
+    ('schematic', Settings(resistance=True))
+    >>> liberty_view("/* */", Path("x.lib"), "layout")
+    Traceback (most recent call last):
+    ensora.errors.EnsoraError: unknown view 'layout'; known: extracted, schematic
+    """
+    if view is not None and view not in VIEWS:
+        raise EnsoraError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
     head = text[:20000]
     m = re.search(re.escape(COMMENT_TAG) + r"\s*(\w+)", head)
     if not m or m.group(1) not in VIEWS:
+        if view is not None:
+            return view, Settings()
         raise EnsoraError(f"{path}: its header comment names no netlist view ({COMMENT_TAG} "
                           f"{'|'.join(VIEWS)}); give --view")
-    return m.group(1), Settings(resistance=Settings(True).describe() in " ".join(head.split()))
+    return view or m.group(1), Settings(resistance=Settings(True).describe() in " ".join(head.split()))
