@@ -44,6 +44,7 @@ from ensora.procedures.common import Context
 from ensora.procedures.heldout import RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors
 from ensora.spice.runner import Runner
 from ensora.sta import spef
+from ensora.flows.characterize import corner_time_scale
 from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
 
 
@@ -131,9 +132,11 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         raise LibertyError(f"{lib_path}: no cell")
     view, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path, view)
     cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
-    ctx = Context(kit, corner, cells)
     log(f"[ensora] validate: netlist view {view}")
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
+    # the direct runs take the windows and steps of the characterization at this corner
+    scale = corner_time_scale(kit, corner, select_corner(kit, "lowest"), runner)["scale"]
+    ctx = Context(kit, corner, cells, time_scale=scale)
     log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     runner.phase = "held-out delay points"
     held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample, seed))
