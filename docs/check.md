@@ -64,7 +64,7 @@ when anything fails.
 |---|---|---|---|---|
 | `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 1111 s | 1711 CPU s in 175 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
 | `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 214 s | | 213 passed, none skipped (the two-domain UPF design, the ORFS floorplan, the Dask cluster and two corners included) |
-| `CI=true bash .ci/run` in a fresh clone of 0b81df5, 8 cores | (`make test`, then `make check`) | 555 s in all: tests 168 s, check 378 s | check 1570 CPU s | 214 passed, check PASS, exit 0, UNMET.md printed |
+| `CI=true bash .ci/run` in a fresh clone of c8550d1, 8 cores | (`make test`, then `make check`) | 560 s in all: tests 181 s, check 371 s | check 1514 CPU s | 214 passed, check PASS, exit 0, UNMET.md printed |
 
 Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). The check
 runs on the extracted view (Magic and Netgen add about 2 s; the extracted netlists' wiring
