@@ -8,6 +8,15 @@ does not meet fails it unless UNMET.md lists the figure (ensora/unmet.py).
 #: Worst |error| of a delay or transition table at points the fit never saw (grid-cell
 #: centres and seeded random points) against direct ngspice runs.
 HELDOUT = 0.05
+#: Worst |error| of an internal energy table (rise_power, fall_power, outputs and inputs)
+#: at held-out points against direct runs, relative to max(|direct|, 0.5 C V^2)
+#: (procedures/heldout.energy_floor).
+HELDOUT_ENERGY = 0.05
+#: A leakage_power value (and cell_leakage_power) against an independent operating point.
+LEAKAGE = 0.01
+#: OpenSTA's report_power of a validation design against ngspice's average supply power
+#: over the same stimulus.
+DESIGN_POWER = 0.10
 #: Worst optimistic error (the Liberty below the bisection) of a constraint table,
 #: relative to max(|direct|, CONSTRAINT_FLOOR).
 CONSTRAINT = 0.05

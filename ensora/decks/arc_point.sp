@@ -12,5 +12,8 @@ meas tran slew1 trig v({{out}}) val={{from1}} {{out_edge1}}=1 targ v({{out}}) va
 * second input edge ({{in_edge2}}) and the output edge it causes ({{out_edge2}})
 meas tran delay2 trig v({{inp}}) val={{vmid_in}} {{in_edge2}}=1 targ v({{out}}) val={{vmid_out}} {{out_edge2}}=1
 meas tran slew2 trig v({{out}}) val={{from2}} {{out_edge2}}=1 targ v({{out}}) val={{to2}} {{out_edge2}}=1
+* supply charge per edge window (internal power): each window runs from its input edge's
+* start to the next edge's start; the output's value at each window's end checks it settled
+{{energy}}
 {{save}}
 echo ENSORA_END {{id}}

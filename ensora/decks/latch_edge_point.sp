@@ -13,4 +13,7 @@ meas tran slew1 trig v({{out}}) val={{vlo}} rise=1 targ v({{out}}) val={{vhi}} r
 * second reopening edge: {{out}} falls
 meas tran delay2 trig v({{en}}) val={{vmid_in}} rise=2 targ v({{out}}) val={{vmid_out}} fall=1
 meas tran slew2 trig v({{out}}) val={{vhi}} fall=1 targ v({{out}}) val={{vlo}} fall=1
+* supply charge per reopening window (internal power): from the reopening edge's start to
+* the next closing edge's start; the output's value at each window's end checks it settled
+{{energy}}
 echo ENSORA_END {{id}}

@@ -12,7 +12,10 @@ Three checks, each against our own ngspice runs of the kit's transistor netlists
    bounds.CONSTRAINT_SAFE on pessimistic ones, relative to max(|direct|, CONSTRAINT_FLOOR)).
 2. Whole paths (flows/paths.py): arrivals against STA (bounds.PATH), each stage against
    report_dcalc driven by STA's ramp (bounds.STAGE); the same stage inside its path is
-   reported beside it.
+   reported beside it. Power: leakage against an independent operating point
+   (bounds.LEAKAGE), held-out internal energies (bounds.HELDOUT_ENERGY), and each design's
+   report_power against ngspice over the same stimulus (flows/design_power.py,
+   bounds.DESIGN_POWER).
 3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
    library's tables and against the direct runs (the shipped library is a reference: its
    medians are reported, and bounded only by `ensora check` on its fixed sample).
@@ -37,14 +40,16 @@ from ensora.kit.views import describe, liberty_view, load_cells
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
-from ensora.liberty.read import DELAY_TABLES, read_liberty
+from ensora.liberty.read import DELAY_TABLES, POWER_TABLES, read_liberty
 from ensora.log import log
 from ensora.procedures import constraint
 from ensora.procedures.common import Context
-from ensora.procedures.heldout import RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors
+from ensora.procedures.heldout import (RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors,
+                                      input_power_errors, leakage_errors)
 from ensora.spice.runner import Runner
 from ensora.sta import spef
 from ensora.flows.characterize import corner_time_scale
+from ensora.flows.design_power import ACTIVITY, PERIODS, WARM, run_designs_power
 from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
 
 
@@ -97,11 +102,21 @@ def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
             low, high = min(mine, key=lambda r: r["error"]), max(mine, key=lambda r: r["error"])
             checks = [(low, -low["error"], bounds.CONSTRAINT, "optimistic"),
                       (high, high["error"], bounds.CONSTRAINT_SAFE, "pessimistic")]
+        elif table in ("leakage_power", "cell_leakage_power"):
+            for w in mine:
+                state = f".{w['when']}" if w.get("when") else ""
+                figures.append(unmet.Figure(
+                    f"{prefix}.leakage.{_short(cname)}.{table}{state}", abs(w["error"]) <= bounds.LEAKAGE,
+                    f"leakage {cname} {table}{' when ' + w['when'] if w.get('when') else ''}: "
+                    f"{100 * w['error']:+.3f} % (Liberty {w['liberty'] * 1e9:.6g} nW, operating point "
+                    f"{w['direct'] * 1e9:.6g} nW; bound {100 * bounds.LEAKAGE:g} %)"))
+            continue
         else:
             w = max(mine, key=lambda r: abs(r["error"]))
-            checks = [(w, abs(w["error"]), bounds.HELDOUT, "")]
+            bound = bounds.HELDOUT_ENERGY if table.endswith("_power") else bounds.HELDOUT
+            checks = [(w, abs(w["error"]), bound, "")]
         for w, err, bound, kind in checks:
-            at = (f"load {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES else
+            at = (f"load {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES + POWER_TABLES else
                   f"constrained slew {w['load'] * 1e9:.4g} ns" if w["load"] else "")
             figures.append(unmet.Figure(
                 base + (f".{kind}" if kind else ""), err <= bound,
@@ -143,14 +158,21 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     log("[ensora] constraint bisections at cell centres and random points")
     runner.phase = "held-out constraint bisections"
     cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"), seed)
+    runner.phase = "leakage operating points"
+    leak = leakage_errors(ctx, lib, runner)
+    runner.phase = "held-out input energies"
+    held += input_power_errors(ctx, lib, runner, sample, seed)
     runner.phase = "paths"
     runs = run_designs(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
+    runner.phase = "design power"
+    log("[ensora] design power: report_power against ngspice")
+    powers = run_designs_power(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     stages = [r for d in runs for r in d["stages"]]
     paths = [r for d in runs for r in d["paths"]]
     shipped = shipped_errors(cells, lib)
 
     # ---- figures, judged against UNMET.md
-    figures = heldout_figures("validate", held + cons)
+    figures = heldout_figures("validate", held + cons + leak)
     for r in stages:
         figures.append(unmet.Figure(
             f"validate.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
@@ -163,6 +185,14 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
             f"validate.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH,
             f"path {r['design']} {r['path']} -> {r['endpoint']} {r['edge']}: {100 * r['error']:+.2f} % "
             f"(bound {100 * bounds.PATH:g} %)"))
+    for d in powers:
+        figures.append(unmet.Figure(
+            f"validate.power.{d['design']}", abs(d["error"]) <= bounds.DESIGN_POWER,
+            f"power {d['design']}: report_power {d['sta']['total'] * 1e6:.5g} uW, ngspice {d['spice'] * 1e6:.5g} uW: "
+            f"{100 * d['error']:+.2f} % (bound {100 * bounds.DESIGN_POWER:g} %)"))
+        figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}.power", not d["warnings"],
+                                    f"{d['design']} report_power: OpenSTA printed {len(d['warnings'])} warnings/errors"
+                                    + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
     for d in runs:
         figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
@@ -174,6 +204,10 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     edges = np.linspace(-10, 10, 21)
     ship_edges = np.linspace(-60, 60, 25)
     held_groups = {t: [r["error"] for r in held if r["table"] == t] for t in DELAY_TABLES}
+    for t in POWER_TABLES:
+        held_groups[f"output {t}"] = [r["error"] for r in held if r["table"] == t]
+        held_groups[f"input {t}"] = [r["error"] for r in held if r["table"] == f"input {t}"]
+    held_groups["leakage_power (operating point)"] = [r["error"] for r in leak if r["table"] == "leakage_power"]
     held_groups["constraints"] = [r["error"] for r in cons]
     held_groups["constraints at random points (held out)"] = [r["error"] for r in cons if r["which"] == "random"]
     direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
@@ -208,11 +242,12 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         L.append(f"| {t} | {len(errs)} | {_stats(errs)} |")
     L += ["", "| cell | arc | table | points | median abs | worst abs | worst at |", "|---|---|---|---|---|---|---|"]
     by_table: dict[tuple, list[dict]] = {}
-    for r in held + cons:
+    for r in held + cons + leak:
         by_table.setdefault((r["cell"], r["arc"], r["table"]), []).append(r)
     for (cname, arc, table), rows in sorted(by_table.items()):
         w = max(rows, key=lambda r: abs(r["error"]))
-        at = (f"{w['slew'] * 1e9:.4g} ns, {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES
+        at = (f"{w['slew'] * 1e9:.4g} ns, {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES + POWER_TABLES
+              else w.get("when") or "-" if "leakage" in table
               else f"{w['slew'] * 1e9:.4g} ns" + (f", {w['load'] * 1e9:.4g} ns" if w["load"] else ""))
         L.append(f"| {cname.replace('sky130_fd_sc_hd__', '')} | {arc} | {table} | {len(rows)} | "
                  f"{_stats([r['error'] for r in rows])} | {at} |")
@@ -261,6 +296,19 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
                  f"{100 * a['error']:+.2f} % | {100 * a['waveform']:+.2f} % | {100 * a['path_error']:+.2f} % | "
                  f"{b['sta'] * 1e9:.4f} / {b['ramp'] * 1e9:.4f} / {b['spice'] * 1e9:.4f} | "
                  f"{100 * b['error']:+.2f} % | {100 * b['waveform']:+.2f} % | {100 * b['path_error']:+.2f} % |")
+    L += ["", "## Design power: OpenSTA's report_power against ngspice", "",
+          f"Every input port that the SDC does not hold toggles once per period of its clock ({ACTIVITY} "
+          "transitions per period, duty 0.5, the SDC's input transition as 20-80 % time): set_power_activity for "
+          f"OpenSTA, a pulse source for ngspice, which runs the whole design (the same netlists, the SPEF's R and C, "
+          f"the SDC's port loads) and averages each supply's energy over {PERIODS} periods after {WARM}. "
+          f"Bound {100 * bounds.DESIGN_POWER:g} %.", "",
+          "| design | toggled | period (ns) | internal (uW) | switching (uW) | leakage (nW) | report_power (uW) | "
+          "ngspice (uW) | error |", "|---|---|---|---|---|---|---|---|---|"]
+    for d in powers:
+        s = d["sta"]
+        L.append(f"| {d['design']} | {' '.join(d['toggled'])} | {d['period'] * 1e9:g} | {s['internal'] * 1e6:.5g} | "
+                 f"{s['switching'] * 1e6:.5g} | {s['leakage'] * 1e9:.4g} | {s['total'] * 1e6:.5g} | "
+                 f"{d['spice'] * 1e6:.5g} | {100 * d['error']:+.2f} % |")
     L += ["", "## Histograms", "", "`hist_vs_direct.png`: errors against our direct runs (bins of 1 %, clipped "
           "to ±10 %):", "", "| group | n | median abs | worst abs |", "|---|---|---|---|"]
     L += [f"| {g} | {len(e)} | {_stats(e)} |" for g, e in direct_groups.items()]
@@ -278,6 +326,6 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
           f"cache, {st['cpu_s']:.0f} CPU s; total {time.monotonic() - t0:.0f} s wall.", ""]
     atomic_write(out / "report.md", "\n".join(L))
     write_json(out / "validate.json", {"library": str(lib_path), "corner": corner.name, "heldout": held,
-                                       "constraints": cons, "stages": stages, "paths": paths,
+                                       "constraints": cons, "leakage": leak, "design_power": powers, "stages": stages, "paths": paths,
                                        "verdict": fails, "failed": verdict.failed})
     return (1 if verdict.failed else 0), fails

@@ -92,6 +92,34 @@ class Cell:
         low = self.pg_pins[ground].voltage if ground in self.pg_pins else 0.0
         return self.pg_pins[power].voltage - low
 
+    def power_groups(self) -> dict[str, tuple[str, ...]]:
+        """The related_pg_pin of each power group (leakage_power, internal_power) -> the
+        supplies whose power it carries. The groups are the power pg pins that some signal
+        pin names as related_power_pin (KAPWR on the kapwr cells). Every other supply above
+        0 V is folded into one of them, so that the groups add up to the whole cell's
+        power: a bias pin (VPB) into the power pin whose related_bias_pin it is, when that
+        pin is a group; anything else (a bias pin of a pin that is not a group, a power pin
+        that no signal pin names, such as VPWR in the kapwr cells) into the group of the
+        first output's related_power_pin. Ground nets (0 V) carry no power.
+
+        A cell whose signal pins name no power pg pin is an error (LibertyError)."""
+        groups = sorted({p.related_power_pin for p in self.pins.values()
+                         if p.related_power_pin in self.pg_pins})
+        if not groups:
+            raise LibertyError(f"{self.name}: no signal pin names a related_power_pin among its pg_pins")
+        outs = [p for p in self.outputs if self.pins[p].related_power_pin in groups]
+        main = self.pins[outs[0]].related_power_pin if outs else groups[0]
+        members: dict[str, list[str]] = {g: [] for g in groups}
+        for pg in sorted(self.pg_pins.values(), key=lambda g: g.name):
+            if pg.voltage == 0.0:
+                continue
+            if pg.name in members:
+                members[pg.name].append(pg.name)
+                continue
+            owner = next((g for g in groups if self.pg_pins[g].related_bias_pin == pg.name), main)
+            members[owner].append(pg.name)
+        return {g: tuple(m) for g, m in members.items()}
+
     def unconnected_ports(self) -> list[str]:
         """Ports of the subckt that no device touches (VPWR in the kapwr cells)."""
         used = self.subckt.connected_ports()

@@ -106,3 +106,63 @@ def shipped_errors(cells: dict, lib: dict) -> dict[str, list[float]]:
         if caps:
             out.setdefault("capacitance", []).extend(caps)
     return out
+
+
+def _same_when(a: str | None, b: str | None) -> bool:
+    """True when two `when` strings are the same conjunction of literals, in any order.
+
+    >>> _same_when("A&!SLEEP", "!SLEEP&A"), _same_when("A", "!A")
+    (True, False)
+    """
+    return frozenset((a or "").replace(" ", "").split("&")) == frozenset((b or "").replace(" ", "").split("&"))
+
+
+def power_errors(cell: Cell, res: dict) -> dict[str, list[float]]:
+    """Errors of our power against the shipped library's (a reference): "leakage" per state
+    (ours summed over related_pg_pin, relative to the shipped state's value);
+    "output rise_power" / "output fall_power" at our index points against the shipped
+    internal_power of the same (pin, related_pin), "input rise_power" / "input fall_power"
+    against the shipped input table interpolated at our slews; energies relative to
+    max(|shipped|, 0.5 C V^2) with C the load (outputs) or the pin's shipped capacitance
+    (inputs) and V the pin's swing. `res` is one cell of results.json (SI: W, J)."""
+    out: dict[str, list[float]] = {}
+    ours: dict[str, float] = {}
+    for x in res.get("leakage_power", []):
+        ours[x["when"]] = ours.get(x["when"], 0.0) + x["value"]
+    for leak in cell.lib.leakage:
+        mine = next((v for w, v in ours.items() if _same_when(w, leak.when)), None)
+        if mine is not None and leak.value:
+            out.setdefault("leakage", []).append((mine - leak.value) / leak.value)
+    for arc in res.get("arcs", []):
+        pin = cell.lib.pins.get(arc["pin"])
+        ref = next((ip for ip in (pin.internal_power if pin else ()) if ip.related_pin == arc["related_pin"]), None)
+        if ref is None or not arc.get("power"):
+            continue
+        v = cell.pin_voltage(arc["pin"])
+        for table in ("rise_power", "fall_power"):
+            if table not in ref.tables:
+                continue
+            t = ref.tables[table]
+            mine = np.sum([np.asarray(g[table], float) for g in arc["power"].values()], axis=0)
+            for a, x in enumerate(arc["index_1"]):
+                for b, y in enumerate(arc["index_2"]):
+                    r = bilinear(t.index_1, t.index_2, t.values, x, y)
+                    out.setdefault(f"output {table}", []).append(
+                        float((mine[a][b] - r) / max(abs(r), 0.5 * y * v * v)))
+    for x in res.get("input_power", []):
+        pin = cell.lib.pins.get(x["pin"])
+        if pin is None:
+            continue
+        refs = [ip for ip in pin.internal_power if ip.related_pin is None and (ip.when is None or _same_when(ip.when, x["when"]))]
+        if not refs:
+            continue
+        v = cell.pin_voltage(x["pin"])
+        floor = 0.5 * pin.capacitance.get("capacitance", 0.0) * v * v
+        for table in ("rise_power", "fall_power"):
+            if table not in refs[0].tables:
+                continue
+            t = refs[0].tables[table]
+            for s, e in zip(x["index_1"], x[table]):
+                r = float(np.interp(s, t.index_1, t.values))
+                out.setdefault(f"input {table}", []).append((e - r) / max(abs(r), floor))
+    return out

@@ -2,10 +2,12 @@
 
 A Liberty file declares its units (time_unit, capacitive_load_unit, voltage_unit,
 current_unit, leakage_power_unit, pulling_resistance_unit); every number read here is
-scaled by them into SI (s, F, V, A, W, Ω), so a file whose unit is wrong reads as values
+scaled by them into SI (s, F, V, A, W, J, Ω), so a file whose unit is wrong reads as values
 that are wrong, which the checks then catch. The axes of a table take the unit of their
 template's variable (input_net_transition, related_pin_transition and
-constrained_pin_transition: time; total_output_net_capacitance: capacitance).
+constrained_pin_transition, input_transition_time: time; total_output_net_capacitance:
+capacitance). Internal power tables hold energies in voltage_unit x capacitive_load_unit
+(Liberty's rule; 1 V x 1 pF = 1 pJ in the kit's library); leakage in leakage_power_unit.
 
 Parsing is liberty-parser's; any error it raises becomes a LibertyError naming the file
 and the line. The kit's library is large, so a cell is read from its own block
@@ -27,11 +29,12 @@ from ensora.units import parse_unit
 
 _CELL_START = re.compile(r"^\s*cell\s*\(", re.M)
 #: Template variables and the unit kind of their axis.
-VARIABLE_KIND = {"input_net_transition": "time", "related_pin_transition": "time",
+VARIABLE_KIND = {"input_net_transition": "time", "input_transition_time": "time", "related_pin_transition": "time",
                  "constrained_pin_transition": "time", "total_output_net_capacitance": "capacitance",
                  "related_out_total_output_net_capacitance": "capacitance"}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 # --------------------------------------------------------------------------- parsing
@@ -139,6 +142,11 @@ class Units:
     time_text: str = ""
     capacitance_text: str = ""
 
+    @property
+    def energy(self) -> float:
+        """J per unit of an internal_power table: voltage_unit x capacitive_load_unit."""
+        return self.voltage * self.capacitance
+
 
 def library_units(lib, path) -> Units:
     """The units of a parsed library group; time_unit and capacitive_load_unit must be there.
@@ -164,7 +172,7 @@ def library_units(lib, path) -> Units:
         if v is not None:
             opt[kind] = parse_unit(unquote(v), kind, f"{path}: {key}")
     templates = {}
-    for g in lib.get_groups("lu_table_template"):
+    for g in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template"):
         v1, v2 = attr(g, "variable_1"), attr(g, "variable_2")
         templates[unquote(g.args[0])] = (unquote(v1) if v1 is not None else None,
                                          unquote(v2) if v2 is not None else None)
@@ -202,6 +210,25 @@ class Timing:
 
 
 @dataclass(frozen=True)
+class InternalPower:
+    """One internal_power group of a pin, SI: tables in J."""
+
+    related_pin: str | None
+    related_pg_pin: str | None
+    when: str | None
+    tables: dict  # rise_power / fall_power -> Table
+
+
+@dataclass(frozen=True)
+class Leakage:
+    """One leakage_power group of a cell: W."""
+
+    when: str | None
+    related_pg_pin: str | None
+    value: float
+
+
+@dataclass(frozen=True)
 class PinData:
     name: str
     direction: str
@@ -211,6 +238,7 @@ class PinData:
     attributes: dict  # every simple attribute as text without quotes
     capacitance: dict  # capacitance / rise_capacitance / fall_capacitance present, F
     timings: tuple[Timing, ...]
+    internal_power: tuple[InternalPower, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -239,6 +267,8 @@ class CellData:
     pg_pins: dict  # name -> PgPinData
     latch: Latch | None
     path: str = ""
+    leakage: tuple[Leakage, ...] = ()
+    cell_leakage_power: float | None = None  # W
 
 
 def _kind(units: Units, template: str, axis: int, table: str) -> str:
@@ -247,7 +277,7 @@ def _kind(units: Units, template: str, axis: int, table: str) -> str:
         kind = VARIABLE_KIND.get(variables[axis - 1])
         if kind:
             return kind
-    if table in DELAY_TABLES:
+    if table in DELAY_TABLES + POWER_TABLES:
         return "time" if axis == 1 else "capacitance"
     return "time"
 
@@ -257,7 +287,8 @@ def _table(g, units: Units, where: str) -> Table:
     scale = {"time": units.time, "capacitance": units.capacitance}
     i1 = tuple(x * scale[_kind(units, tpl, 1, g.group_name)] for x in floats(attr(g, "index_1", "")))
     i2 = tuple(x * scale[_kind(units, tpl, 2, g.group_name)] for x in floats(attr(g, "index_2", "")))
-    vals = [x * units.time for x in floats(attr(g, "values", ""))]
+    unit = units.energy if g.group_name in POWER_TABLES else units.time
+    vals = [x * unit for x in floats(attr(g, "values", ""))]
     if not i1:
         raise LibertyError(f"{where} {g.group_name}: no index_1")
     if i2:
@@ -294,9 +325,18 @@ def cell_data(group, units: Units, path) -> CellData:
             tables = {s.group_name: _table(s, units, where) for s in t.groups
                       if s.group_name in DELAY_TABLES + CONSTRAINT_TABLES}
             timings.append(Timing(related, ttype, unquote(sense) if sense is not None else None, tables))
+        powers = []
+        for ip in g.get_groups("internal_power"):
+            where = f"{path}: {cname} pin {pname} internal_power"
+            rel, rpg, when = (attr(ip, k) for k in ("related_pin", "related_pg_pin", "when"))
+            powers.append(InternalPower(unquote(rel) if rel is not None else None,
+                                        unquote(rpg) if rpg is not None else None,
+                                        unquote(when) if when is not None else None,
+                                        {s.group_name: _table(s, units, where) for s in ip.groups
+                                         if s.group_name in POWER_TABLES}))
         pins[pname] = PinData(pname, attrs.get("direction", ""), attrs.get("function"),
                               attrs.get("related_power_pin"), attrs.get("related_ground_pin"), attrs, caps,
-                              tuple(timings))
+                              tuple(timings), tuple(powers))
     pg = {}
     for g in group.get_groups("pg_pin"):
         pname = unquote(g.args[0])
@@ -307,7 +347,26 @@ def cell_data(group, units: Units, path) -> CellData:
     for g in group.get_groups("latch"):
         latch = Latch(tuple(str(a) for a in g.args), unquote(attr(g, "data_in", "")), unquote(attr(g, "enable", "")),
                       tuple((a.name, str(a.value)) for a in g.attributes))
-    return CellData(cname, {a.name: unquote(a.value) for a in group.attributes}, pins, pg, latch, str(path))
+    leakage, cell_leak = [], None
+    if group.get_groups("leakage_power") or attr(group, "cell_leakage_power") is not None:
+        if units.power is None:
+            raise LibertyError(f"{path}: {cname} has leakage power but the library has no leakage_power_unit")
+        for g in group.get_groups("leakage_power"):
+            when, rpg = attr(g, "when"), attr(g, "related_pg_pin")
+            try:
+                value = float(attr(g, "value")) * units.power
+            except (TypeError, ValueError) as exc:
+                raise LibertyError(f"{path}: {cname} leakage_power value {attr(g, 'value')!r} is not a number") from exc
+            leakage.append(Leakage(unquote(when) if when is not None else None,
+                                   unquote(rpg) if rpg is not None else None, value))
+        if attr(group, "cell_leakage_power") is not None:
+            try:
+                cell_leak = float(group["cell_leakage_power"]) * units.power
+            except (TypeError, ValueError) as exc:
+                raise LibertyError(f"{path}: {cname} cell_leakage_power {group['cell_leakage_power']!r} "
+                                   "is not a number") from exc
+    return CellData(cname, {a.name: unquote(a.value) for a in group.attributes}, pins, pg, latch, str(path),
+                    tuple(leakage), cell_leak)
 
 
 def read_cell(path: Path, name: str) -> CellData | None:
@@ -352,7 +411,9 @@ def _read(path: Path) -> str:
 
 
 def as_results(library: Library) -> dict:
-    """Tables and pin capacitances of a library in results.json's shape, SI units:
+    """Tables, pin capacitances and power of a library in results.json's shape, SI units
+    (an arc's "power": {related_pg_pin: {rise_power, fall_power}} in J; "leakage_power",
+    "cell_leakage_power" in W; "input_power" in J):
     {"cells": {cell: {"arcs": [...], "constraints": [...], "capacitance": {pin: {...}}}},
     "directions": {cell: {pin: direction}}, "library": name, "units": (s, F)}."""
     cells, dirs = {}, {}
@@ -377,6 +438,13 @@ def as_results(library: Library) -> dict:
                                                f"tables with different indices")
                         arc["index_1"], arc["index_2"] = list(tab.index_1), list(tab.index_2)
                         arc[name] = [list(r) for r in tab.values]
+                    power = {}
+                    for ip in pin.internal_power:
+                        if ip.related_pin == t.related_pin and ip.when is None:
+                            power[ip.related_pg_pin or ""] = {k: [list(r) for r in tab.values]
+                                                              for k, tab in ip.tables.items()}
+                    if power:
+                        arc["power"] = power
                     entry["arcs"].append(arc)
                 else:
                     for name in CONSTRAINT_TABLES:
@@ -387,6 +455,18 @@ def as_results(library: Library) -> dict:
                             "pin": pname, "related_pin": t.related_pin, "timing_type": t.timing_type,
                             "table": name, "index_1": list(tab.index_1), "index_2": list(tab.index_2),
                             "values": [list(r) for r in tab.values] if tab.index_2 else list(tab.values)})
+        if cell.leakage:
+            entry["leakage_power"] = [{"when": x.when, "related_pg_pin": x.related_pg_pin, "value": x.value}
+                                      for x in cell.leakage]
+        if cell.cell_leakage_power is not None:
+            entry["cell_leakage_power"] = cell.cell_leakage_power
+        for pname, pin in cell.pins.items():
+            for ip in pin.internal_power:
+                if ip.related_pin is None and ip.tables:
+                    tab = next(iter(ip.tables.values()))
+                    entry.setdefault("input_power", []).append({
+                        "pin": pname, "when": ip.when, "related_pg_pin": ip.related_pg_pin,
+                        "index_1": list(tab.index_1), **{k: list(v.values) for k, v in ip.tables.items()}})
     return {"cells": cells, "directions": dirs, "library": library.name,
             "units": (library.units.time, library.units.capacitance)}
 

@@ -6,7 +6,12 @@ the kit does not ship, the header comment says so with its process, temperature 
 voltage and where its pins and arcs come from.
 Cells: area from the kit LEF's SIZE, pg_pin groups, pins with direction, function,
 related_power_pin / related_ground_pin, the isolation and always-on attributes, the
-latch group, and timing groups with the tables measured by the procedures.
+latch group, and timing groups with the tables measured by the procedures. Power:
+leakage_power per state (when, related_pg_pin) and cell_leakage_power; internal_power
+on outputs (per related_pin and related_pg_pin, rise_power / fall_power over
+input_transition_time x total_output_net_capacitance) and on inputs (per quiet state as
+`when`, over input_transition_time). No default leakage: a cell without measured states
+has no leakage written, and the library states none by default.
 
 Only classifications come from the kit Liberty (pin roles, isolation flags,
 power_down_function); every number written is ours. Input SI units (s, F, V).
@@ -22,13 +27,22 @@ from ensora import __version__
 from ensora.errors import KitError
 from ensora.kit.cells import Cell
 from ensora.kit.corners import Corner
-from ensora.liberty.format import CAP_UNIT, TIME_UNIT, index, num, pf, values
+from ensora.liberty.format import CAP_UNIT, ENERGY_UNIT, LEAKAGE_UNIT, TIME_UNIT, index, num, pf, sig, values
 from ensora.units import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
 
 #: Pin and cell attributes carried from the kit Liberty: roles, not numbers.
 CELL_FLAGS = ("is_isolation_cell", "always_on", "cell_footprint")
 PIN_FLAGS = ("isolation_cell_enable_pin", "isolation_cell_data_pin", "clock", "power_down_function")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+#: The library comment's statement of the power split (docs/power.md).
+POWER_COMMENT = """Power: leakage_power per state from an ngspice operating point (each supply's DC current x
+its voltage, summed per related_pg_pin); cell_leakage_power the mean over the states.
+internal_power: each supply's energy over an edge's window (edge start to next edge
+start), summed per related_pg_pin. On outputs the half C V^2 of the load (the switching
+energy a tool adds per output edge) is taken out of every rise_power and fall_power, as
+in the kit's library, so a value can be negative and is written as measured. On inputs:
+edges that switch no output, in the state given as when. Energy in 1V x 1pf = 1pJ."""
 
 
 def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
@@ -85,6 +99,9 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     if comment:
         for line in comment.splitlines():
             w("   " + line)
+    if any(r.get("leakage_power") or any(a.get("power") for a in r.get("arcs", [])) for r in results.values()):
+        for line in POWER_COMMENT.splitlines():
+            w("   " + line)
     w("*/")
     w('technology ("cmos");')
     w('delay_model : "table_lookup";')
@@ -105,8 +122,6 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     w("default_output_pin_cap : 0;")
     w("default_inout_pin_cap : 0;")
     w("default_fanout_load : 1;")
-    w("default_leakage_power_density : 0;")
-    w("default_cell_leakage_power : 0;")
     w(f"nom_process : {num(corner.nom_process)};")
     w(f"nom_temperature : {num(corner.temperature)};")
     w(f"nom_voltage : {num(corner.voltage)};")
@@ -125,11 +140,16 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
         for arc in results.get(cell.name, {}).get("arcs", []):
             variables[f"ensora_del_{len(arc['index_1'])}_{len(arc['index_2'])}"] = (
                 ("input_net_transition", len(arc["index_1"])), ("total_output_net_capacitance", len(arc["index_2"])))
+            if arc.get("power"):
+                variables[_power_template(arc)] = (("input_transition_time", len(arc["index_1"])),
+                                                   ("total_output_net_capacitance", len(arc["index_2"])))
+        for x in results.get(cell.name, {}).get("input_power", []):
+            variables[_power_template(x)] = (("input_transition_time", len(x["index_1"])),)
         for c in results.get(cell.name, {}).get("constraints", []):
             variables[_constraint_template(c)] = (("related_pin_transition", len(c["index_1"])),) + (
                 (("constrained_pin_transition", len(c["index_2"])),) if c["index_2"] else ())
     for key, axes in sorted(variables.items()):
-        w.open(f"lu_table_template ({_q(key)})")
+        w.open(f"{'power_lut_template' if key.startswith('ensora_power') else 'lu_table_template'} ({_q(key)})")
         for n, (var, size) in enumerate(axes, 1):
             w(f"variable_{n} : {_q(var)};")
         for n, (var, size) in enumerate(axes, 1):
@@ -157,6 +177,14 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
         for name, value in cell.lib.latch.attributes:
             w(f"{name} : {value};")
         w.close()
+    if res.get("leakage_power"):
+        w(f"cell_leakage_power : {sig(res['cell_leakage_power'] / LEAKAGE_UNIT)};")
+        for x in res["leakage_power"]:
+            w.open("leakage_power ()")
+            w(f"when : {_q(x['when'])};")
+            w(f"related_pg_pin : {_q(x['related_pg_pin'])};")
+            w(f"value : {sig(x['value'] / LEAKAGE_UNIT)};")
+            w.close()
     for pg in sorted(cell.pg_pins.values(), key=lambda p: p.name):
         w.open(f"pg_pin ({_q(pg.name)})")
         w(f"pg_type : {_q(pg.pg_type)};")
@@ -193,6 +221,11 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
                 w(f"max_transition : {num(max(slews) / TIME_UNIT)};")
         if mine:
             w(f"max_capacitance : {num(max(a['index_2'][-1] for a in mine) / CAP_UNIT)};")
+        for x in res.get("input_power", []):
+            if x["pin"] == name:
+                _input_power(w, x)
+        for arc in mine:
+            _internal_power(w, arc)
         for arc in mine:
             _timing(w, arc)
         _constraints(w, [c for c in res.get("constraints", []) if c["pin"] == name])
@@ -211,6 +244,43 @@ def _timing(w: _W, arc: dict) -> None:
         w(f"index_1 ({index(arc['index_1'], TIME_UNIT)});")
         w(f"index_2 ({index(arc['index_2'], CAP_UNIT)});")
         w(f"values ({values(arc[table], TIME_UNIT, '    ' * w.depth + '        ')});")
+        w.close()
+    w.close()
+
+
+def _power_template(t: dict) -> str:
+    """The power_lut_template of an arc's (two axes) or an input's (one axis) energy table."""
+    if t.get("index_2"):
+        return f"ensora_power_{len(t['index_1'])}_{len(t['index_2'])}"
+    return f"ensora_power_in_{len(t['index_1'])}"
+
+
+def _internal_power(w: _W, arc: dict) -> None:
+    """One internal_power group per related_pg_pin of an output's arc (energies in J)."""
+    tpl = _power_template(arc)
+    for group, tables in sorted(arc.get("power", {}).items()):
+        w.open("internal_power ()")
+        w(f"related_pin : {_q(arc['related_pin'])};")
+        w(f"related_pg_pin : {_q(group)};")
+        for table in POWER_TABLES:
+            w.open(f"{table} ({_q(tpl)})")
+            w(f"index_1 ({index(arc['index_1'], TIME_UNIT)});")
+            w(f"index_2 ({index(arc['index_2'], CAP_UNIT)});")
+            w(f"values ({values(tables[table], ENERGY_UNIT, '    ' * w.depth + '        ', sig)});")
+            w.close()
+        w.close()
+
+
+def _input_power(w: _W, x: dict) -> None:
+    """An input pin's internal_power in one quiet state (energies in J)."""
+    w.open("internal_power ()")
+    if x.get("when"):
+        w(f"when : {_q(x['when'])};")
+    w(f"related_pg_pin : {_q(x['related_pg_pin'])};")
+    for table in POWER_TABLES:
+        w.open(f"{table} ({_q(_power_template(x))})")
+        w(f"index_1 ({index(x['index_1'], TIME_UNIT)});")
+        w(f"values ({values([x[table]], ENERGY_UNIT, '', sig)});")
         w.close()
     w.close()
 

@@ -7,11 +7,13 @@ Runner's check and retry for its points: windows widened where an output did not
 and INDEPENDENT (it needs no earlier result, so it shares the first pool run). The flow
 (flows/characterize.py) runs them in registry order and sets ctx.results, so later ones
 read earlier ones: resistance uses the capacitances and checks itself against the delay
-tables. Breakpoint refinement of the delay and constraint tables is procedures/refine.py;
+tables. The output pins' internal energy comes with the delay tables (delay.py, from the
+same transients); power.py measures leakage and the input pins' internal energy.
+Breakpoint refinement of the delay and constraint tables is procedures/refine.py;
 held-out points are procedures/heldout.py.
 """
 
-from ensora.procedures import capacitance, constraint, delay, devices, resistance
+from ensora.procedures import capacitance, constraint, delay, devices, power, resistance
 
 REGISTRY = {
     "capacitance": capacitance,
@@ -19,4 +21,5 @@ REGISTRY = {
     "constraint": constraint,
     "resistance": resistance,
     "devices": devices,
+    "power": power,
 }

@@ -87,6 +87,53 @@ def dc_sources(nodes: dict[str, float]) -> str:
     return "\n".join(templates.render("dc_source.sp", node=n, volts=float(v)).rstrip("\n") for n, v in nodes.items())
 
 
+def supply_names(cell: Cell) -> list[str]:
+    """The cell's supplies above 0 V (power and bias pins), in name order: the ones whose
+    charge is an energy."""
+    return sorted(n for n, v in cell.supply_voltages().items() if v != 0.0)
+
+
+def charge_name(supply: str, window: str) -> str:
+    """The .meas name of `supply`'s charge (A s) over `window`.
+
+    >>> charge_name("KAPWR", "1")
+    'q_kapwr_1'
+    """
+    return f"q_{supply.lower()}_{window}"
+
+
+def energy_text(cell: Cell, windows: dict[str, tuple[float, float]]) -> str:
+    """One .meas line per supply and window ({name: (from s, to s)}): the integral of the
+    supply source's current (template energy_meas.sp)."""
+    return "\n".join(templates.render("energy_meas.sp", meas=charge_name(s, w), supply=s, t0=t0, t1=t1).rstrip("\n")
+                     for w, (t0, t1) in windows.items() for s in supply_names(cell))
+
+
+def energy_names(cell: Cell, windows) -> tuple[str, ...]:
+    """The measurement names of energy_text (same order)."""
+    return tuple(charge_name(s, w) for w in windows for s in supply_names(cell))
+
+
+def window_energy(cell: Cell, r: dict, window: str) -> dict[str, float]:
+    """Energy (J) drawn from the supplies over `window`, per power group
+    (Cell.power_groups): the sum over its supplies of V x the charge that left the
+    supply's + terminal (ngspice's i(Vx) is positive into it, hence the sign).
+
+    A run without the window's charges (a point measured before power existed) is an
+    error naming the measurement (KeyError is never let through)."""
+    out = {}
+    volts = cell.supply_voltages()
+    for group, members in cell.power_groups().items():
+        total = 0.0
+        for s in members:
+            name = charge_name(s, window)
+            if name not in r:
+                raise EnsoraError(f"{cell.name}: no measurement {name} (supply {s}, window {window})")
+            total += -volts[s] * r[name]
+        out[group] = total
+    return out
+
+
 def ports(cell: Cell, rename: dict[str, str] | None = None) -> str:
     """The subckt's ports in order, each optionally renamed to a deck node."""
     rename = rename or {}

@@ -12,6 +12,13 @@ The enable arc has its own templates (latch_edge.sp, latch_edge_point.sp): the e
 closes, the data changes, the enable reopens with the index slew; the first reopening
 raises Q (cell_rise), the second lowers it (cell_fall).
 
+The same transients give the output's internal energy (rise_power, fall_power): each
+supply's charge over each edge's window (from the input edge's start to the next edge's
+start), times its voltage, summed per power group (Cell.power_groups), minus the half
+C_load x V^2 that a tool adds as switching energy on every output edge
+(:func:`energy_values`; docs/power.md states the convention). A window counts only once
+the output has settled to within SETTLE of its rail at the window's end (:func:`settled`).
+
 Slews in s, loads in F, voltages in V.
 """
 
@@ -21,8 +28,8 @@ from dataclasses import dataclass
 
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
-from ensora.procedures.common import (Context, dc_sources, grid_axes, not_shipped_lines, ports, preamble, sensitize,
-                                      shipped, with_axes)
+from ensora.procedures.common import (Context, dc_sources, energy_names, energy_text, grid_axes, not_shipped_lines,
+                                      ports, preamble, sensitize, shipped, window_energy, with_axes)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
@@ -38,6 +45,18 @@ WIDEN = 4.0
 WIDEN_ATTEMPTS = 4
 TD = 0.2e-9  # s before the first edge
 MEASURES = ("delay1", "slew1", "delay2", "slew2")
+#: The output's value at each edge window's end (V), which :func:`settled` checks.
+SETTLE_MEASURES = ("vend1", "vend2")
+#: An edge window's energy counts once the output is within SETTLE x its swing of the
+#: rail at the window's end: the charge still to come is then below 0.1 % of the load's
+#: C V^2 (a first-order tail holds SETTLE of its swing).
+SETTLE = 1e-3
+#: The internal-energy tables that the delay transients also give (J inside, Liberty's
+#: voltage_unit x capacitive_load_unit in a file).
+POWER_TABLES = ("rise_power", "fall_power")
+POWER_METHOD = ("the same transients: each supply's charge over the output edge's window (input edge start to "
+                "next edge start) x its voltage, summed per related_pg_pin, minus 0.5 x load x swing^2 "
+                "(the switching energy a tool adds per output edge)")
 
 #: Needs no other procedure's results: runs in the CLI's first, shared pool run.
 INDEPENDENT = True
@@ -185,23 +204,83 @@ def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: s
         return _edge_point_text(arc, cell, slew, load, pid, tramp, pw, scale)
     rise1 = arc.out_edge1 == "rise"
     lo, hi = SLEW_LOWER * vout, SLEW_UPPER * vout
+    tstop = TD + 2 * tramp + 2 * pw
     return templates.render(
         "arc_point.sp", id=pid, holds=holds_text(arc, cell), slew=slew, load=load, inp=arc.related,
         out=arc.output, v0=0.0, v1=vin, td=TD, tramp=tramp, pw=pw,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load, scale),
+        tstep=min(tramp / 20, 1e-11), tstop=tstop, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * vin, vmid_out=0.5 * vout, in_edge1="rise", in_edge2="fall",
         out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
         from1=lo if rise1 else hi, to1=hi if rise1 else lo,
-        from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
+        from2=hi if rise1 else lo, to2=lo if rise1 else hi,
+        energy=_energy_block(cell, arc.output, windows(arc, slew, pw, scale)), save=save)
+
+
+def windows(arc: Arc, slew: float, pw: float, scale: float = 1.0) -> dict[str, tuple[float, float]]:
+    """The two edge windows (s, s) of a point of `arc` with index slew `slew` (s) and pulse
+    width (enable high time for an edge arc) `pw` (s): "1" for the first output edge,
+    "2" for the second; each from its input edge's start to the next edge's start.
+
+    >>> a = Arc("c", "A", "Y", "combinational", "negative_unate", (), (), ())
+    >>> [(round(x * 1e9, 3), round(y * 1e9, 3)) for x, y in windows(a, 0.6e-9, 2e-9).values()]
+    [(0.2, 3.2), (3.2, 6.2)]
+    """
+    tramp = slew / (SLEW_UPPER - SLEW_LOWER)
+    if arc.is_edge:
+        closed = T_CLOSED * max(1.0, scale)
+        period = T_FIX + closed + tramp + pw
+        return {"1": (TD + T_FIX + closed, TD + period), "2": (TD + period + T_FIX + closed, TD + 2 * period)}
+    return {"1": (TD, TD + tramp + pw), "2": (TD + tramp + pw, TD + 2 * tramp + 2 * pw)}
+
+
+def _energy_block(cell: Cell, out: str, wins: dict) -> str:
+    """The .meas lines of every supply's charge per window and of `out`'s value at each
+    window's end (vend1, vend2)."""
+    settle = [templates.render("settle_meas.sp", meas=f"vend{w}", node=out, t=t1).rstrip("\n")
+              for w, (_, t1) in wins.items()]
+    return energy_text(cell, wins) + "\n" + "\n".join(settle)
+
+
+def point_measures(cell: Cell) -> tuple[str, ...]:
+    """What every delay point of `cell` measures: MEASURES, the supplies' charges per
+    window, and SETTLE_MEASURES."""
+    return MEASURES + energy_names(cell, ("1", "2")) + SETTLE_MEASURES
+
+
+def energy_values(arc: Arc, cell: Cell, load: float, r: dict) -> dict[str, dict[str, float]]:
+    """One point's internal energies (J) as Liberty table names, per power group:
+    {"rise_power": {group: J}, "fall_power": {group: J}}. Each is the supplies' energy over
+    the window of that output edge minus half `load` (F) x the output's swing (V) squared
+    on the output's related_power_pin group (the switching energy that a tool adds per
+    output edge; the shipped library's split, docs/power.md).
+
+    >>> from types import SimpleNamespace as N
+    >>> a = Arc("c", "A", "Y", "combinational", "negative_unate", (), (), ())
+    >>> pins = {"Y": N(related_power_pin="P")}
+    >>> c = N(pins=pins, pin_voltage=lambda p: 1.0, power_groups=lambda: {"P": ("P",)}, supply_voltages=lambda: {"P": 1.0})
+    >>> e = energy_values(a, c, 2e-15, {"q_p_1": -1e-16, "q_p_2": -3e-15})
+    >>> round(e["fall_power"]["P"] * 1e15, 6), round(e["rise_power"]["P"] * 1e15, 6)
+    (-0.9, 2.0)
+    """
+    vout = cell.pin_voltage(arc.output)
+    owner = cell.pins[arc.output].related_power_pin
+    first, second = ("rise_power", "fall_power") if arc.out_edge1 == "rise" else ("fall_power", "rise_power")
+    out = {}
+    for table, w in ((first, "1"), (second, "2")):
+        e = window_energy(cell, r, w)
+        if owner in e:
+            e[owner] -= 0.5 * load * vout * vout
+        out[table] = e
+    return out
 
 
 def point(arc: Arc, cell: Cell, slew: float, load: float, pid: str, window: float = 1.0,
           scale: float = 1.0) -> Point:
     """One point of `arc` with its pulse width (s) in `info`, for :func:`settled`; `scale`
     the corner's time scale (Context.time_scale)."""
-    return Point(pid, point_text(arc, cell, slew, load, pid, window=window, scale=scale), MEASURES,
+    return Point(pid, point_text(arc, cell, slew, load, pid, window=window, scale=scale), point_measures(cell),
                  info=(("pw", pulse_width(slew, load, window, scale)), ("window", window), ("slew", slew),
-                       ("load", load), ("arc", arc), ("scale", scale)))
+                       ("load", load), ("arc", arc), ("scale", scale), ("vout", cell.pin_voltage(arc.output))))
 
 
 def settled(deck: Deck, p: Point, r: dict) -> str | None:
@@ -214,6 +293,14 @@ def settled(deck: Deck, p: Point, r: dict) -> str | None:
     if r["delay1"] + 2 * r["slew1"] > pw:
         return (f"deck {deck.name} point {p.id}: output not settled within the {pw:.3g} s pulse "
                 f"(delay1 {r['delay1']:.3g} s, slew1 {r['slew1']:.3g} s)")
+    arc, vout = info.get("arc"), info.get("vout")
+    if arc is not None and vout is not None and "vend1" in r:
+        ends = (vout, 0.0) if arc.out_edge1 == "rise" else (0.0, vout)
+        for k, rail in zip(("1", "2"), ends):
+            if abs(r[f"vend{k}"] - rail) > SETTLE * vout:
+                return (f"deck {deck.name} point {p.id}: output at {r[f'vend{k}']:.4g} V at the end of edge "
+                        f"window {k}, not within {SETTLE:g} x {vout:g} V of {rail:g} V (internal energy "
+                        f"still to come)")
     return None
 
 
@@ -258,7 +345,8 @@ def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, t
         v0=0.0, v1=ven, v1_d=vd, td=TD, tfix=T_FIX, tramp=tramp, low=closed, period=period,
         td_d=TD + T_FIX + closed / 3, period2=2 * period,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
-        vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
+        vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout,
+        energy=_energy_block(cell, arc.output, windows(arc, slew, high, scale)))
 
 
 def circuit(ctx: Context, arc: Arc) -> str:
@@ -307,16 +395,20 @@ def collect(ctx: Context, results: dict) -> dict:
             si, lj = grid_axes(pts)
             tables = {k: [[None] * len(lj) for _ in si] for k in
                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            power = {g: {k: [[None] * len(lj) for _ in si] for k in POWER_TABLES} for g in cell.power_groups()}
             for i, j in pts:
                 r = results[(deck_name(arc), point_id(arc, i, j))]
                 for table, value in table_values(arc, r).items():
                     tables[table][si.index(i)][lj.index(j)] = value
+                for table, by_group in energy_values(arc, cell, arc.loads[j], r).items():
+                    for g, value in by_group.items():
+                        power[g][table][si.index(i)][lj.index(j)] = value
             cells.setdefault(arc.cell, {"arcs": []})["arcs"].append({
                 "related_pin": arc.related, "pin": arc.output, "timing_type": arc.timing_type,
                 "timing_sense": arc.timing_sense, "when_sides": dict(arc.sides),
                 "index_1": [arc.slews[i] for i in si], "index_2": [arc.loads[j] for j in lj],
                 "method": "ngspice transient, ramp input (20-80 % = index_1), 50 % delay, 20-80 % transition",
-                **tables})
+                **tables, "power": power, "power_method": POWER_METHOD})
     return cells
 
 

@@ -7,13 +7,18 @@ grid cell, "slew" the first axis' geometric midpoints on every second-axis break
 "load" the second axis' midpoints on every first-axis breakpoint (named as the delay
 tables' axes); "random" log-uniform inside the grid, seeded by the table (:func:`random_points`).
 
-Delay arcs (:func:`delay_errors`): error = (interpolated - direct) / direct. Constraint
+Delay arcs (:func:`delay_errors`): error = (interpolated - direct) / direct; their internal
+energies (rise_power, fall_power, from the same runs): error relative to
+max(|direct|, :func:`energy_floor`). Constraint
 tables (:func:`constraint_errors`): the bisection of procedures/constraint.py at each
 point, error = (interpolated - direct) / max(|direct|, bounds.CONSTRAINT_FLOOR).
 
 The arc's claims (timing_sense, which table is rise and which is fall) decide how the
 direct run is measured; a wrong claim shows as a value outside tolerance or as a
-measurement that cannot be made (:func:`arc_against_direct`). Times in s, loads in F.
+measurement that cannot be made (:func:`arc_against_direct`). Leakage
+(:func:`leakage_errors`): each state's value against an independent operating point.
+Input pins' internal energy (:func:`input_power_errors`): midpoints and random slews.
+Times in s, loads in F, power in W, energy in J.
 """
 
 from __future__ import annotations
@@ -28,8 +33,8 @@ from ensora import bounds
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit.cells import Cell
 from ensora.liberty.compare import bilinear
-from ensora.procedures import constraint, delay
-from ensora.procedures.common import Context
+from ensora.procedures import constraint, delay, power
+from ensora.procedures.common import Context, window_energy
 from ensora.spice.runner import Deck, Runner, deck_text, parse_points
 
 #: Seeded random held-out points per delay arc in a full validation, and the seed.
@@ -137,14 +142,39 @@ def delay_errors(ctx: Context, lib: dict, runner: Runner, points_of, name: str =
     rows = []
     for cname, arc, a, pid, s, c, kind in plan:
         r = got[(f"{name} {a.name}", pid)]
+        base = {"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "which": kind,
+                "timing_type": arc["timing_type"], "slew": s, "load": c}
         for table, ref in delay.table_values(a, r).items():
             if table not in arc:
                 continue
             est = bilinear(arc["index_1"], arc["index_2"], arc[table], s, c)
-            rows.append({"cell": cname, "arc": f"{arc['related_pin']}->{arc['pin']}", "table": table, "which": kind,
-                         "timing_type": arc["timing_type"], "slew": s, "load": c, "liberty": est, "direct": ref,
-                         "error": (est - ref) / ref})
+            rows.append({**base, "table": table, "liberty": est, "direct": ref, "error": (est - ref) / ref})
+        if arc.get("power"):
+            cell = ctx.cells[cname]
+            floor = energy_floor(c, cell.pin_voltage(a.output))
+            for table, by_group in delay.energy_values(a, cell, c, r).items():
+                for group, ref in by_group.items():
+                    tab = arc["power"].get(group, {}).get(table)
+                    if tab is None:
+                        continue
+                    est = bilinear(arc["index_1"], arc["index_2"], tab, s, c)
+                    rows.append({**base, "table": table, "related_pg_pin": group, "liberty": est, "direct": ref,
+                                 "floor": floor, "error": (est - ref) / max(abs(ref), floor)})
     return rows
+
+
+def energy_floor(cap: float, volts: float) -> float:
+    """The scale (J) below which an internal energy's error is taken relative to it instead
+    of to the energy itself: the switching energy 0.5 x `cap` (F) x `volts` (V)^2 that a
+    tool adds for the same edge (the load on an output, the pin's own capacitance on an
+    input). An internal energy crosses zero where the load's half C V^2 that it gives back
+    equals what the cell draws (a buffer's fall_power at its middle loads); there a
+    relative error says nothing about the power a tool reports.
+
+    >>> round(energy_floor(10e-15, 1.28) * 1e15, 4)
+    8.192
+    """
+    return 0.5 * cap * volts * volts
 
 
 def midpoint_errors(ctx: Context, lib: dict, runner: Runner, which=("center",), name: str = "heldout") -> list[dict]:
@@ -215,3 +245,93 @@ def arc_against_direct(ctx: Context, cell: Cell, arc: dict, tolerance: float, po
             if abs(value - ref) > tolerance * abs(ref):
                 bad.append((table, i, j, value, ref))
     return bad
+
+
+def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
+    """Every leakage_power value of `lib` ({"cells": ...}, W) against an independent
+    operating point of its state (power.check_leak_deck: a deck per state, sources written
+    at its values, another gmin), and each cell_leakage_power against the mean of those
+    (error relative to the direct value). A cell of `lib` whose states are not all listed
+    is an error naming them (power.check_states); so is a `when` that names no state."""
+    plan, decks = [], []
+    for cname, cell in ctx.cells.items():
+        entry = lib["cells"].get(cname, {})
+        listed = entry.get("leakage_power", [])
+        power.check_states(cell, [x["when"] for x in listed if x.get("when")])
+        states = power.leakage_states(cell)
+        for st in states:
+            deck = power.check_leak_deck(ctx, cell, st)
+            decks.append(deck)
+            plan.append((cname, cell, st, deck.name))
+        for x in listed:
+            if not any(power_same(x.get("when"), st.when()) for st in states):
+                raise EnsoraError(f"{cname}: leakage_power when {x.get('when')!r} names no state of the cell")
+    got = runner.run(decks, check=power.check)
+    rows = []
+    for cname, cell, st, dname in plan:
+        groups, _ = power.state_power(cell, got[(dname, "op")])
+        listed = [x for x in lib["cells"][cname].get("leakage_power", []) if power_same(x.get("when"), st.when())]
+        for x in listed:
+            ref = groups.get(x.get("related_pg_pin")) if x.get("related_pg_pin") else sum(groups.values())
+            if ref is None:
+                raise EnsoraError(f"{cname}: leakage_power related_pg_pin {x['related_pg_pin']!r} is not a power "
+                                  f"group of the cell ({', '.join(groups)})")
+            rows.append({"cell": cname, "arc": "leakage", "table": "leakage_power", "when": st.when(),
+                         "related_pg_pin": x.get("related_pg_pin"), "liberty": x["value"], "direct": ref,
+                         "error": (x["value"] - ref) / abs(ref)})
+    for cname in {p[0] for p in plan}:
+        mean = lib["cells"][cname].get("cell_leakage_power")
+        if mean is None:
+            continue
+        direct = [sum(power.state_power(c, got[(d, "op")])[0].values()) for n, c, _, d in plan if n == cname]
+        ref = sum(direct) / len(direct)
+        rows.append({"cell": cname, "arc": "leakage", "table": "cell_leakage_power", "when": None,
+                     "related_pg_pin": None, "liberty": mean, "direct": ref, "error": (mean - ref) / abs(ref)})
+    return rows
+
+
+def power_same(a: str | None, b: str | None) -> bool:
+    """Two `when` strings name the same state (literals in any order)."""
+    return frozenset((a or "").replace(" ", "").split("&")) == frozenset((b or "").replace(" ", "").split("&"))
+
+
+def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0, seed: int = SEED) -> list[dict]:
+    """Every input internal_power table of `lib` at the geometric midpoints of its slews and
+    as many seeded random slews (`sample` of each when sample > 0), against direct runs of
+    power.input_point in the table's `when` state; error relative to max(|direct|,
+    energy_floor(the pin's capacitance in `lib`, its swing))."""
+    plan, decks = [], []
+    for cname, cell in ctx.cells.items():
+        entry = lib["cells"].get(cname, {})
+        by_stored: dict = {}
+        for x in entry.get("input_power", []):
+            quiet = [st for st in power.quiet_states(cell, x["pin"]) if power_same(st.when(), x.get("when"))]
+            if not quiet:
+                raise EnsoraError(f"{cname} pin {x['pin']}: internal_power when {x.get('when')!r} is not a state "
+                                  "in which the pin switches no output")
+            st = quiet[0]
+            mids = [s for s, _ in midpoints(x["index_1"], [], "center")]
+            rand = [s for s, _ in random_points(x["index_1"], [], len(mids), f"{x['pin']}{x.get('when')}", seed)]
+            if sample > 0:
+                mids, rand = mids[:sample], rand[:sample]
+            for kind, slews in (("center", mids), ("random", rand)):
+                for s in slews:
+                    pid = f"{x['pin']}:{st.key()}:{kind}_{s:.6g}"
+                    by_stored.setdefault(st.stored, []).append(power.input_point(ctx, cell, x["pin"], st, s, pid))
+                    plan.append((cname, cell, x, st, s, kind, pid))
+        decks += [Deck(f"validate {power.input_deck_name(cell, s)}", power.input_circuit(ctx, cell, s), tuple(pts))
+                  for s, pts in by_stored.items()]
+    got = runner.run(decks, check=power.check)
+    rows = []
+    for cname, cell, x, st, s, kind, pid in plan:
+        r = got[(f"validate {power.input_deck_name(cell, st.stored)}", pid)]
+        cap = lib["cells"][cname].get("capacitance", {}).get(x["pin"], {}).get("capacitance", 0.0)
+        floor = energy_floor(cap, cell.pin_voltage(x["pin"]))
+        for w, table in (("r", "rise_power"), ("f", "fall_power")):
+            e = window_energy(cell, r, w)
+            ref = e.get(x.get("related_pg_pin")) if x.get("related_pg_pin") else sum(e.values())
+            est = float(np.interp(s, x["index_1"], x[table]))
+            rows.append({"cell": cname, "arc": f"{x['pin']} when {x.get('when')}", "table": f"input {table}",
+                         "which": kind, "slew": s, "load": None, "liberty": est, "direct": ref, "floor": floor,
+                         "error": (est - ref) / max(abs(ref), floor)})
+    return rows

@@ -107,9 +107,15 @@ def refine_delay(ctx: Context, runner, cells_results: dict) -> dict:
     for cname, cres in cells_results.items():
         for arc in cres.get("arcs", []):
             name = _delay_name(cname, arc)
-            mine = [r for r in rows if f"{r['cell']} {r['arc']}" == name]
+            every = [r for r in rows if f"{r['cell']} {r['arc']}" == name]
+            mine = [r for r in every if r["table"] not in delay.POWER_TABLES]
+            energy = [abs(r["error"]) for r in every if r["table"] in delay.POWER_TABLES]
             errs = [abs(r["error"]) for r in mine]
             ins = inserted.get(name, (set(), set()))
+            if energy:
+                arc["power_heldout"] = {"worst": max(energy), "median": statistics.median(energy),
+                                        "points": len(energy), "method": "the same centres; error relative to "
+                                        "max(|direct|, 0.5 x load x swing^2)"}
             arc["heldout"] = {
                 "worst": max(errs), "median": statistics.median(errs), "points": len(errs), "rounds": rounds,
                 "inserted_slews": sorted(ins[0]), "inserted_loads": sorted(ins[1]), "refine_at": DELAY.at,

@@ -165,6 +165,12 @@ def spef_text(design: str, nets, ports: dict | None = None, program: str = "enso
 
 def write_spef(design: Design, directions: dict, rc: dict[str, LayerRC], segments: int = SEGMENTS) -> str:
     """SPEF text of `design` with a ladder per driver-to-sink branch (see the module docstring)."""
+    return spef_text(design.module, design_nets(design, directions, rc, segments), design.ports, "ensora.spef")
+
+
+def design_nets(design: Design, directions: dict, rc: dict[str, LayerRC], segments: int = SEGMENTS) -> list[Net]:
+    """The nets of `design` (Net: R in Ω, C in F) with a ladder per driver-to-sink branch:
+    what write_spef writes, for a SPICE netlist of the same wires (flows/design_power.py)."""
     if segments < 1:
         raise EnsoraError(f"segments must be at least 1, not {segments}")
     li, m1 = rc["li1"], rc["met1"]
@@ -195,4 +201,4 @@ def write_spef(design: Design, directions: dict, rc: dict[str, LayerRC], segment
             seg(a, s[1], li, STUB_UM)
         conns = tuple((e[0], e[1], e[2], e[3] if e[0] == "I" else None) for e in [drv, *sks])
         out.append(Net(name, conns, tuple(caps.items()), tuple(res)))
-    return spef_text(design.module, out, design.ports, "ensora.spef")
+    return out

@@ -1,0 +1,1 @@
+C{{elem}} {{node}} 0 {{farads}}

@@ -1,0 +1,1 @@
+V{{port}} {{port}} 0 pulse({{v0}} {{v1}} {{td}} {{tramp}} {{tramp}} {{pw}} {{period}})

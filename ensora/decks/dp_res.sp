@@ -1,0 +1,1 @@
+R{{elem}} {{a}} {{b}} {{ohms}}

@@ -1,0 +1,2 @@
+let {{meas}} = -i(V{{supply}})
+print {{meas}}

@@ -1,0 +1,2 @@
+let {{meas}} = v({{node}})
+print {{meas}}

@@ -1,0 +1,1 @@
+meas tran {{meas}} find v({{node}}) at={{t}}
