@@ -165,7 +165,7 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--full-models", action="store_true",
                     help="load the kit's whole model library (default: trimmed to the cells' devices)")
     ch.add_argument("--procedures", nargs="+", metavar="NAME",
-                    help="only these procedures (capacitance, delay, constraint, resistance; default all)")
+                    help="only these procedures (capacitance, delay, constraint, resistance, devices, power; default all)")
     _run_options(ch)
     _scheduler_option(ch)
     ch.set_defaults(func=cmd_characterize)

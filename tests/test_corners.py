@@ -199,10 +199,12 @@ def test_unshipped_liberty_header_and_opensta(two_corners):
 #: sha256 of the point texts at the lowest corner for the six cells, as written before the
 #: time scale existed (commit 1c77039): the point cache's keys hash these texts, so a change
 #: here reruns every cached point of make lib. Resistance on stated pin capacitances (its
-#: decks need the capacitance results; the text, not the values, is what is pinned).
+#: decks need the capacitance results; the text, not the values, is what is pinned). The
+#: delay points changed once since, on purpose: they measure each supply's charge per edge
+#: window and the output at each window's end (internal power, procedures/delay.py).
 LOWEST_POINTS = {
-    ("delay", True): "0e80510ec74f79561d9e18fe4f6bd4c3690ce245094e1650277787177518ff7b",
-    ("delay", False): "d484bd33389b5e472d4c3d41e04d949e0761790e31b5810e41f2dc959e45271e",
+    ("delay", True): "e429ce5daf9a901011c358704133dfd2cc2781f1f56df0f1be3526870f745b8d",
+    ("delay", False): "fe622cfbf242eb403ecef27f4eb85c57ad865bf69e3c745184ba7d3a2319e747",
     ("constraint", True): "1f6284d287e0f484dad706acbe50a03521b11a8e4b7af8d3d791fbd0feba5f01",
     ("constraint", False): "2842aff82cf0c9eccfc62bb75e3c8e1f3e06dae1502496989d0a559155fc26af",
     ("resistance", False): "1522c41409ea72f740511db2cc2caa867d05d87527e66cbf564eab62b27ec3e4",

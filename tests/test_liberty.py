@@ -16,7 +16,7 @@ SMALL = ("lpflow_clkinvkapwr_2", "lpflow_isobufsrc_4")
 
 def _synthetic_results(cells: dict) -> dict:
     """results.json's "cells" with made-up monotonic tables (s) and capacitances (F)."""
-    from ensora.procedures import constraint, delay
+    from ensora.procedures import constraint, delay, power
 
     out = {}
     for name, cell in cells.items():
@@ -32,7 +32,19 @@ def _synthetic_results(cells: dict) -> dict:
                  else [2e-10 + 0.1 * x for x in t.index_1]} for t in constraint.tables(cell)]
         caps = {p: {"capacitance": 1.5e-15, "rise_capacitance": 1.4e-15, "fall_capacitance": 1.6e-15}
                 for p in cell.inputs}
-        out[name] = {"arcs": arcs, "constraints": cons, "capacitance": caps}
+        groups = cell.power_groups()
+        for a in arcs:  # energies (J): a fall that gives back more than it draws, as measured ones do
+            a["power"] = {g: {"rise_power": [[2e-15 + 0.5 * 1.28 ** 2 * c for c in a["index_2"]] for _ in a["index_1"]],
+                              "fall_power": [[1e-16 - 0.5 * 1.28 ** 2 * c for c in a["index_2"]] for _ in a["index_1"]]}
+                          for g in groups}
+        leak = [{"when": s.when(), "related_pg_pin": g, "value": 6.5e-14} for s in power.leakage_states(cell)
+                for g in groups]
+        inputs = [{"pin": p, "when": s.when() or None, "related_pg_pin": g, "index_1": list(power.input_slews(cell, p)),
+                   "rise_power": [-8e-16] * len(power.input_slews(cell, p)),
+                   "fall_power": [7.9e-16] * len(power.input_slews(cell, p))}
+                  for p in cell.inputs for s in power.quiet_states(cell, p) for g in groups]
+        out[name] = {"arcs": arcs, "constraints": cons, "capacitance": caps, "leakage_power": leak,
+                     "cell_leakage_power": 6.5e-14, "input_power": inputs}
     return out
 
 
@@ -91,6 +103,17 @@ def test_arcs_and_units_read_back(synthetic_lib):
             assert got == pytest.approx(a["cell_rise"][-1][-1], abs=1e-16), f"{name} {a['related_pin']}: {got}"
         pin = cell.inputs[0]
         assert ours.cells[name].pins[pin].capacitance["rise_capacitance"] == pytest.approx(1.4e-15, abs=1e-19), pin
+        # power in its own units: leakage in leakage_power_unit (1nW), energy in 1V x 1pf
+        got = ours.cells[name]
+        assert got.cell_leakage_power == pytest.approx(6.5e-14, rel=1e-6), f"{name}: {got.cell_leakage_power}"
+        assert {x.when for x in got.leakage} == {x["when"] for x in written[name]["leakage_power"]}, name
+        assert all(x.value == pytest.approx(6.5e-14, rel=1e-6) for x in got.leakage), got.leakage
+        a = written[name]["arcs"][0]
+        ip = [p for p in got.pins[a["pin"]].internal_power if p.related_pin == a["related_pin"]]
+        assert ip and ip[0].related_pg_pin in cell.power_groups(), f"{name}: {ip}"
+        fall = ip[0].tables["fall_power"].values[-1][-1]
+        want = next(iter(a["power"].values()))["fall_power"][-1][-1]
+        assert fall == pytest.approx(want, rel=1e-5), f"{name} fall_power read {fall} J, wrote {want} J"
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,9 @@
 stage driven by the ramp report_dcalc assumes agrees with it within its bound, and a Liberty with one
 table scaled by 1.2 fails validation, naming that table.
 
-The library under test is lpflow_clkinvkapwr_2's (extracted view) capacitance and refined delay tables and the design is ensora/data/paths/inv/inv2.v.
+The library under test is lpflow_clkinvkapwr_2's (extracted view) capacitance, power and
+refined delay tables and the design is ensora/data/paths/inv/inv2.v: its report_power agrees
+with ngspice and its leakage with independent operating points.
 """
 
 import json
@@ -22,7 +24,7 @@ DESIGNS = Path(__file__).resolve().parents[1] / "ensora" / "data" / "paths" / "i
 
 @pytest.fixture(scope="session")
 def inv_lib(kit, corner, tmp_path_factory):
-    """clkinvkapwr_2's capacitance and refined delay tables on the window of the kit's axes
+    """clkinvkapwr_2's capacitance, power and refined delay tables on the window of the kit's axes
     that inv2 uses (slews 0.0282-0.63 ns, loads 1.4-31 fF: report_dcalc's points lie at
     0.08-0.49 ns and 4-20 fF), written as `ensora characterize` writes them."""
     from ensora.flows.characterize import characterize_cells, write_models
@@ -35,7 +37,7 @@ def inv_lib(kit, corner, tmp_path_factory):
     axes = {a.name: (a.slews[1:5], a.loads[1:5]) for a in delay.arcs(cell)}
     runner = Runner(kit, progress=False)
     ctx, results = characterize_cells(kit, corner, {cell.name: cell}, runner, axes=axes,
-                                      procedures=("capacitance", "delay"))
+                                      procedures=("capacitance", "delay", "power"))
     results["view"] = view
     return write_models(tmp_path_factory.mktemp("invlib"), ctx, results)
 
@@ -139,3 +141,25 @@ def test_scaled_table_fails_and_is_named(inv_lib, clean_run, tmp_path):
         assert r["error"] == pytest.approx(expect, abs=0.005), f"{r}: expected error {expect:+.4f}"
     others = [r for r in res["heldout"] if r["table"] != "cell_fall"]
     assert all(abs(r["error"]) <= 0.05 for r in others), "tables that were not scaled should stay within 5 %"
+
+
+def test_design_power_and_leakage_hold(clean_run):
+    """inv2's report_power against ngspice's supply power over the same stimulus within
+    bounds.DESIGN_POWER; every leakage value against its independent operating point within
+    bounds.LEAKAGE; the held-out energies within bounds.HELDOUT_ENERGY."""
+    from ensora import bounds
+
+    _, data = clean_run
+    (d,) = data["design_power"]
+    assert abs(d["error"]) <= bounds.DESIGN_POWER, \
+        f"inv2 report_power {d['sta']['total']:.4g} W vs ngspice {d['spice']:.4g} W: {100 * d['error']:+.2f} %"
+    assert d["sta"]["internal"] > 0 and d["sta"]["switching"] > 0, f"both parts counted: {d['sta']}"
+    assert d["warnings"] == [], f"OpenSTA warned: {d['warnings']}"
+    leak = data["leakage"]
+    assert len(leak) == 3, f"two states and cell_leakage_power: {leak}"
+    worst = max(leak, key=lambda r: abs(r["error"]))
+    assert abs(worst["error"]) <= bounds.LEAKAGE, f"leakage {worst}"
+    energy = [r for r in data["heldout"] if r["table"].endswith("_power")]
+    assert energy, "held-out energy rows"
+    worst = max(energy, key=lambda r: abs(r["error"]))
+    assert abs(worst["error"]) <= bounds.HELDOUT_ENERGY, f"held-out energy {worst}"

@@ -20,11 +20,15 @@ ensora/data/check/sample.toml (every cell, every arc type, the KAPWR supply):
      each cell's and device's R at h = 5 (bounds.PLAYBACK), the devices' C_g per µm
      predicting the input capacitance of another inverter (bounds.CG);
    - whole paths: STA's arrival against ngspice on write_path_spice decks, worst <= bounds.PATH;
+   - power: internal energies (outputs and inputs) at held-out points, bounds.HELDOUT_ENERGY;
+     every state's leakage against an independent operating point, bounds.LEAKAGE; each
+     path design's report_power against ngspice over the same stimulus, bounds.DESIGN_POWER;
    - the shipped library: median |error| over every timing table point and over the pins'
      capacitances, each within bounds.shipped_bounds of the view (10 % extracted, 25 % schematic).
 4. Planted faults, each in a copy of the fresh models or netlist, each caught as a value
    outside its tolerance: rise/fall swapped on an arc, time_unit off by 1000, a wrong
-   timing_sense, one input transistor of lpflow_isobufsrc_4 at twice its length. One line
+   timing_sense, leakage_power_unit off by 1000, one input transistor of
+   lpflow_isobufsrc_4 at twice its length. One line
    per fault: `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`.
 
 Every bound (ensora/bounds.py) is a figure judged against UNMET.md (ensora/unmet.py): a
@@ -57,7 +61,8 @@ from ensora.liberty.read import read_library, read_liberty
 from ensora.log import log
 from ensora.procedures import capacitance, constraint, delay
 from ensora.procedures.common import Context
-from ensora.procedures.heldout import arc_points, constraint_errors, delay_errors
+from ensora.flows.design_power import run_designs_power
+from ensora.procedures.heldout import arc_points, constraint_errors, delay_errors, input_power_errors, leakage_errors
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
 from ensora.sta.run import read_liberty_log
@@ -276,6 +281,15 @@ def plant_unit(text: str) -> str:
     return new
 
 
+def plant_leakage_unit(text: str) -> str:
+    """The Liberty with leakage_power_unit 1pW instead of 1nW, every number unchanged (its
+    leakage reads 1000 times too small)."""
+    new, n = re.subn(r'leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";', text, count=1)
+    if n != 1:
+        raise LibertyError('the Liberty has no leakage_power_unit : "1nW"')
+    return new
+
+
 def plant_sense(text: str, cell: str, pin: str, related: str) -> str:
     """The Liberty with one arc's timing_sense flipped (positive <-> negative_unate)."""
     a, b = timing_span(text, cell, pin, related)
@@ -373,7 +387,17 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     log("[ensora] check: held-out points, senses, constraints")
     runner.phase = "check: held-out points"
     points = lambda _c, arc: arc_points(arc, 0)  # noqa: E731
-    held = delay_errors(ctx, lib, runner, points, name="check")
+    both = delay_errors(ctx, lib, runner, points, name="check")
+    held = [r for r in both if r["table"] not in delay.POWER_TABLES]
+    energy = [r for r in both if r["table"] in delay.POWER_TABLES] + input_power_errors(ctx, lib, runner)
+    leak = leakage_errors(ctx, lib, runner)
+    runner.phase = "check: design power"
+    powers = run_designs_power(ctx, lib_path, lib, sample.designs, out, runner, verbose)
+    for d in powers:
+        tool_lines.append(f"{d['design']}: report_power read the power groups, {len(d['warnings'])} warnings/errors")
+        figures.append(unmet.Figure(f"check.tools.sta_power.{d['design']}", not d["warnings"],
+                                    f"{d['design']} report_power: OpenSTA warnings {d['warnings'][:3]}"))
+    runner.phase = "check: constraints"
     cons = constraint_errors(ctx, lib, runner, 0)
     senses = sense_rows(ctx, lib, runner)
     match, charge = measured_caps(results)
@@ -400,6 +424,15 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     add("check.heldout.delay", "held-out delay tables", held, bounds.HELDOUT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, {w['load'] * 1e15:.4g} fF: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
+    add("check.heldout.energy", "held-out internal energy", energy, bounds.HELDOUT_ENERGY,
+        lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns"
+                  + (f", {w['load'] * 1e15:.4g} fF" if w["load"] else "")
+                  + f": {w['liberty'] * 1e15:.4f} vs {w['direct'] * 1e15:.4f} fJ")
+    add("check.leakage", "leakage vs an independent operating point", leak, bounds.LEAKAGE,
+        lambda w: f"{w['cell']} {w['table']} {w.get('when') or ''}: {w['liberty'] * 1e9:.6g} vs "
+                  f"{w['direct'] * 1e9:.6g} nW")
+    add("check.power.designs", "design report_power vs ngspice", powers, bounds.DESIGN_POWER,
+        lambda w: f"{w['design']}: {w['sta']['total'] * 1e6:.5g} vs {w['spice'] * 1e6:.5g} uW")
     add("check.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
@@ -473,7 +506,13 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     caught_by("timing_sense", rows, bounds.SENSE,
               lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['arc']} {w['claimed']}, "
                         f"swing {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
-    # 4: one input transistor of the length cell at twice its length: re-measure its pin
+    # 4: leakage_power_unit 1pW instead of 1nW, every number unchanged
+    lib_f = read_liberty(atomic_write(fdir / "leakage_unit.lib", plant_leakage_unit(text)))
+    rows = leakage_errors(ctx, lib_f, runner)
+    caught_by("leakage_power_unit_x1000", rows, bounds.LEAKAGE,
+              lambda w: f"{w['cell'].replace('sky130_fd_sc_hd__', '')} {w['table']} {w.get('when') or ''} "
+                        f"{w['liberty'] * 1e9:.6g} nW (Liberty) vs {w['direct'] * 1e9:.6g} nW (operating point)")
+    # 5: one input transistor of the length cell at twice its length: re-measure its pin
     lcell = cells[canonical_name(sample.length_cell)]
     ftext, inst = plant_length(lcell.subckt.text, sample.length_pin)
     netlist = atomic_write(fdir / "length.spice", f"* {lcell.name} with {inst} at twice its length "
@@ -526,7 +565,8 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     atomic_write(out / "report.md", "\n".join(L))
     write_json(out / "check.json", {"verdict": fails, "failed": verdict.failed, "checks": checks,
                                     "faults": faults, "wall_s": wall, "cores": cores, "ngspice": st,
-                                    "heldout": held, "constraints": cons, "senses": senses, "caps": caps,
+                                    "heldout": held, "energy": energy, "leakage": leak, "design_power": powers,
+                                    "constraints": cons, "senses": senses, "caps": caps,
                                     "playback": plays, "paths": paths, "shipped_median": ship_median,
                                     "shipped_capacitance_median": cap_median, "length_fault": length_rows,
                                     "retries": runner.retries})

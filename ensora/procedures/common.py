@@ -124,14 +124,21 @@ def window_energy(cell: Cell, r: dict, window: str) -> dict[str, float]:
     out = {}
     volts = cell.supply_voltages()
     for group, members in cell.power_groups().items():
-        total = 0.0
-        for s in members:
-            name = charge_name(s, window)
-            if name not in r:
-                raise EnsoraError(f"{cell.name}: no measurement {name} (supply {s}, window {window})")
-            total += -volts[s] * r[name]
-        out[group] = total
+        missing = [charge_name(s, window) for s in members if charge_name(s, window) not in r]
+        if missing:
+            raise EnsoraError(f"{cell.name}: no measurement {missing[0]} (window {window})")
+        out[group] = supply_energy({s: volts[s] for s in members}, {s: r[charge_name(s, window)] for s in members})
     return out
+
+
+def supply_energy(volts: dict[str, float], charges: dict[str, float]) -> float:
+    """Energy (J) that supplies at `volts` (V) gave when ngspice measured `charges` (A s,
+    the integral of i(Vx), which is positive into the source's + terminal): sum of -V x Q.
+
+    >>> supply_energy({"VPWR": 1.28}, {"VPWR": -1e-13})
+    1.28e-13
+    """
+    return sum(-volts[s] * q for s, q in charges.items())
 
 
 def ports(cell: Cell, rename: dict[str, str] | None = None) -> str:

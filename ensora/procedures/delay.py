@@ -51,6 +51,9 @@ SETTLE_MEASURES = ("vend1", "vend2")
 #: rail at the window's end: the charge still to come is then below 0.1 % of the load's
 #: C V^2 (a first-order tail holds SETTLE of its swing).
 SETTLE = 1e-3
+#: The output is read SETTLE_AT of the window before its end: at the transient's last time
+#: point ngspice 45's `find ... at=` can fail ("out of interval").
+SETTLE_AT = 1e-3
 #: The internal-energy tables that the delay transients also give (J inside, Liberty's
 #: voltage_unit x capacitive_load_unit in a file).
 POWER_TABLES = ("rise_power", "fall_power")
@@ -236,8 +239,8 @@ def windows(arc: Arc, slew: float, pw: float, scale: float = 1.0) -> dict[str, t
 def _energy_block(cell: Cell, out: str, wins: dict) -> str:
     """The .meas lines of every supply's charge per window and of `out`'s value at each
     window's end (vend1, vend2)."""
-    settle = [templates.render("settle_meas.sp", meas=f"vend{w}", node=out, t=t1).rstrip("\n")
-              for w, (_, t1) in wins.items()]
+    settle = [templates.render("settle_meas.sp", meas=f"vend{w}", node=out, t=t1 - SETTLE_AT * (t1 - t0)).rstrip("\n")
+              for w, (t0, t1) in wins.items()]
     return energy_text(cell, wins) + "\n" + "\n".join(settle)
 
 

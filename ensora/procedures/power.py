@@ -424,4 +424,12 @@ def report(ctx: Context, results: dict) -> list[str]:
                      f"{col('output fall_power')} | {col('input rise_power')} | {col('input fall_power')} |")
     lines += [""] + [f"Median absolute error, {k}: {100 * statistics.median(abs(x) for x in v):.1f} % "
                      f"({len(v)} points)." for k, v in every.items() if v]
+    held = [(cell.short, a) for cell in ctx.cells.values()
+            for a in results["cells"].get(cell.name, {}).get("arcs", []) if "power_heldout" in a]
+    if held:
+        lines += ["", "### Held-out internal energy: bilinear interpolation against direct runs", "",
+                  "The delay tables' grid-cell centres (the same runs); error relative to max(|direct|, "
+                  "0.5 x load x swing^2); bound 5 %.", "", "| cell | arc | median | worst |", "|---|---|---|---|"]
+        lines += [f"| {s} | {a['related_pin']}->{a['pin']} | {100 * a['power_heldout']['median']:.2f} % | "
+                  f"{100 * a['power_heldout']['worst']:.2f} % |" for s, a in held]
     return lines

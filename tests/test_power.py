@@ -1,0 +1,120 @@
+"""Power: leakage states and `when`, the energy arithmetic against a known capacitor, the
+leakage of a cell against a hand-built deck, a missing state as an error, quiet states for
+input energy, power groups, and the Liberty's power read back in its own units."""
+
+from pathlib import Path
+
+import pytest
+
+from ensora.errors import EnsoraError
+from ensora.kit.cells import canonical_name, load_cell
+
+CASES = Path(__file__).parent / "cases" / "power"
+
+
+def _norm(when: str) -> frozenset:
+    return frozenset(when.replace(" ", "").split("&"))
+
+
+def test_latch_states_are_the_shipped_set(kit, corner):
+    """The latch's six states (two transparent, four closed with either stored value) are
+    the shipped library's `when` set, in any literal order."""
+    from ensora.procedures import power
+
+    cell = load_cell(kit, corner, "lpflow_inputisolatch_1")
+    ours = {_norm(s.when()) for s in power.leakage_states(cell)}
+    shipped = {_norm(x.when) for x in cell.lib.leakage}
+    assert len(ours) == 6, f"six states expected, got {sorted(map(sorted, ours))}"
+    assert ours == shipped, f"ours {sorted(map(sorted, ours))} vs shipped {sorted(map(sorted, shipped))}"
+
+
+def test_combinational_states_cover_every_input_combination(kit, corner):
+    from ensora.procedures import power
+
+    cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
+    states = power.leakage_states(cell)
+    assert len(states) == 2 ** len(cell.inputs), f"{len(states)} states for inputs {cell.inputs}"
+    x = {s.when(): dict(s.outputs)["X"] for s in states}
+    assert x["A&!SLEEP"] == 1 and x["A&SLEEP"] == 0 and x["!A&!SLEEP"] == 0, f"X = A & !SLEEP: {x}"
+
+
+def test_missing_state_is_an_error(kit, corner):
+    """A `when` list that leaves out a state of the cell is an error naming the state."""
+    from ensora.procedures import power
+
+    cell = load_cell(kit, corner, "lpflow_inputisolatch_1")
+    whens = [s.when() for s in power.leakage_states(cell)]
+    power.check_states(cell, whens)  # complete: no error
+    with pytest.raises(EnsoraError, match=r"D&!SLEEP_B&Q"):
+        power.check_states(cell, [w for w in whens if _norm(w) != _norm("D&!SLEEP_B&Q")])
+
+
+def test_quiet_states(kit, corner):
+    """Input energy is measured where the pin moves no output: isobufsrc A with SLEEP high,
+    SLEEP with A low; the latch's D with the enable off (either stored value), its enable
+    with D equal to the stored value; the kapwr inverter's only input always switches Y."""
+    from ensora.procedures import power
+
+    iso = load_cell(kit, corner, "lpflow_isobufsrc_4")
+    assert [s.when() for s in power.quiet_states(iso, "A")] == ["SLEEP"], power.quiet_states(iso, "A")
+    assert [s.when() for s in power.quiet_states(iso, "SLEEP")] == ["!A"], power.quiet_states(iso, "SLEEP")
+    latch = load_cell(kit, corner, "lpflow_inputisolatch_1")
+    assert {s.when() for s in power.quiet_states(latch, "D")} == {"!SLEEP_B&!Q", "!SLEEP_B&Q"}
+    assert {s.when() for s in power.quiet_states(latch, "SLEEP_B")} == {"!D&!Q", "D&Q"}
+    inv = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
+    assert power.quiet_states(inv, "A") == [], "every edge of A switches Y"
+
+
+def test_power_groups_fold_every_supply_into_a_named_pin(kit, corner):
+    """KAPWR cells: one group, KAPWR, which carries VPWR (no device) and VPB (the nwell)."""
+    inv = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
+    assert inv.power_groups() == {"KAPWR": ("KAPWR", "VPB", "VPWR")}, inv.power_groups()
+    iso = load_cell(kit, corner, "lpflow_inputiso1p_1")
+    assert iso.power_groups() == {"VPWR": ("VPB", "VPWR")}, iso.power_groups()
+
+
+@pytest.mark.ngspice
+def test_capacitor_through_ideal_switch_draws_cv2(kit):
+    """The project's energy measurement (energy_meas.sp, supply_energy) on a 100 fF capacitor
+    charged to 1.28 V through an ideal switch: C V^2 = 163.84 fJ within 1 %."""
+    from ensora.procedures.common import charge_name, supply_energy
+    from ensora.spice import templates
+    from ensora.spice.runner import Point, Runner, parse_points
+
+    meas = templates.render("energy_meas.sp", meas=charge_name("SUP", "1"), supply="SUP", t0=0.5e-9, t1=5e-9)
+    deck = (CASES / "switch_cap.sp").read_text().replace("@ENERGY@", meas.rstrip("\n"))
+    stdout, _, _ = Runner(kit, jobs=1, use_cache=False, progress=False).run_text("switch_cap", deck)
+    q = parse_points(stdout, [Point("p", "", (charge_name("SUP", "1"),))], "switch_cap")["p"][charge_name("SUP", "1")]
+    e = supply_energy({"SUP": 1.28}, {"SUP": q})
+    cv2 = 100e-15 * 1.28 ** 2
+    assert e == pytest.approx(cv2, rel=0.01), f"energy {e * 1e15:.4f} fJ vs C V^2 {cv2 * 1e15:.4f} fJ"
+
+
+@pytest.mark.ngspice
+def test_leakage_equals_supply_currents_in_hand_built_deck(kit, corner):
+    """clkinvkapwr_2 with A high: the procedure's leakage_power (KAPWR group) equals the sum
+    over the supplies of V x I from a deck written by hand, within 0.1 %."""
+    import re
+
+    from ensora.procedures import power
+    from ensora.procedures.common import Context
+    from ensora.spice.runner import Runner
+
+    cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
+    ctx = Context(kit, corner, {cell.name: cell})
+    runner = Runner(kit, jobs=1, use_cache=False, progress=False)
+    decks = power.leak_decks(ctx, cell)
+    got = runner.run(decks, check=power.check)
+    state = next(s for s in power.leakage_states(cell) if s.when() == "A")
+    groups, _ = power.state_power(cell, got[(power.leak_deck_name(cell, None), state.key())])
+
+    hand = (CASES / "leak_hand.sp").read_text().replace("@MODELS@", ctx.models_line()).replace(
+        "@TEMP@", f"{corner.temperature:g}").replace("@SUBCKT@", cell.subckt.text)
+    stdout, _, _ = runner.run_text("leak_hand", hand)
+    cur = {m.group(1).lower(): float(m.group(2)) for m in
+           re.finditer(r"^i\((\w+)\)\s*=\s*([-+0-9.eE]+)", stdout, re.M)}
+    assert {"vkapwr", "vvpwr", "vvpb"} <= set(cur), f"currents printed: {cur}\n{stdout[-1500:]}"
+    hand_w = sum(-1.28 * cur[s] for s in ("vkapwr", "vvpwr", "vvpb"))
+    assert hand_w > 0, f"a cell draws power: {hand_w}"
+    assert groups["KAPWR"] == pytest.approx(hand_w, rel=1e-3), \
+        f"procedure {groups['KAPWR'] * 1e9:.6g} nW vs hand-built deck {hand_w * 1e9:.6g} nW"

@@ -115,7 +115,9 @@ docs/flow.md has the two-domain example, what OpenROAD did, and the recipe for O
 
 `validate` checks a written Liberty against direct ngspice runs (held-out points
 between breakpoints, constraint bisections, write_path_spice paths through all six
-cells with SPEF wires, stage by stage against report_dcalc, SDF round trip) and against
+cells with SPEF wires, stage by stage against report_dcalc, SDF round trip; leakage
+against independent operating points, internal energies at held-out points, and each
+design's report_power against ngspice's supply power over the same stimulus) and against
 the shipped library; it writes report.md and PNG histograms and exits 1 naming the
 worst figures when a bound fails without its UNMET.md row (docs/validation.md). Its random
 held-out points are drawn with `--seed` (default 6); another seed gives another set.
@@ -143,6 +145,8 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `refine.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
 | latch constraints | setup/hold against the closing edge (10 % push-out, 10 % glitch) and min_pulse_width, by bisection in ngspice's control language | `ensora/procedures/constraint.py`, `ensora/decks/con_*.sp` |
 | effective R | FO4 vs FO3 chains of each cell; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |
+| leakage_power, cell_leakage_power | per state (every input combination, a latch's stored value too) and related_pg_pin: each supply's DC current x its voltage from an operating point (gmin 1e-20 S); the mean over the states | `ensora/procedures/power.py`, `ensora/decks/leak*.sp`, `docs/power.md` |
+| internal_power | outputs: each supply's energy per edge window from the delay transients, minus the load's half C V^2 (the kit library's split); inputs: edges that switch no output, in that state (`when`) | `ensora/procedures/delay.py`, `power.py`, `ensora/decks/power_input*.sp`, `docs/power.md` |
 
 Windows are not tuned constants: a delay point whose output has not settled inside its
 pulse is rerun with the pulse widened 4x (up to 4 times), a constraint bisection whose
@@ -167,8 +171,10 @@ upwards, cli.py imports flows only, nothing reads from tests/).
 ```
 ensora/cli.py            arguments only -> flows
 ensora/flows/            characterize, validate, check, wires, paths (the designs validate
-                         and check share), upf (a UPF design in OpenROAD), release
-ensora/procedures/       capacitance, delay, constraint, resistance (registered by name);
+                         and check share), design_power (report_power against ngspice),
+                         upf (a UPF design in OpenROAD), release
+ensora/procedures/       capacitance, delay, constraint, resistance, devices, power
+                         (registered by name);
                          heldout.py (every held-out point and error), refine.py (one loop)
 ensora/sta/              OpenSTA and OpenROAD (run.py, Tcl in ensora/tcl/) and Yosys
                          callers, the SPEF writer
