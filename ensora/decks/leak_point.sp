@@ -3,9 +3,7 @@
 echo ENSORA_BEGIN {{id}}
 * inputs at the state's values, each at its own pin's supply
 {{alters}}
-op
-* current drawn from each supply (A, positive out of its + terminal into the cell)
-{{currents}}
-* outputs, to check the state
-{{outputs}}
+* one operating point per node-to-ground shunt (rshunt, the first the weaker), each
+* supply's current (A, out of its + terminal into the cell) and the outputs at each
+{{ops}}
 echo ENSORA_END {{id}}

@@ -87,6 +87,63 @@ class Subckt:
             out.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], size["w"], size["l"]))
         return out
 
+    def dc_view(self) -> "Subckt":
+        """The subckt for operating points: every resistor removed and its two nodes made
+        one (named by the port among them, else by a name without a dot, else the first),
+        capacitors between merged nodes dropped, devices unchanged. At DC an extracted
+        netlist's wiring resistors carry only leakage (fA through a few Ω), but their
+        sub-ohm rail segments limit the resolution of a supply's current to about 7e-15 A
+        (measured on lpflow_inputisolatch_1, ss_n40C_1v28), a fifth of the cell's leakage.
+        A resistor path between two ports is a NetlistError (it would short them).
+
+        >>> s = Subckt("c", ("A", "Y"), ".subckt c A Y\nX1 Y.t0 A.t1 0 0 nfet w=1 l=1\nR0 Y Y.t0 0.5\n"
+        ...            "R1 A.t1 A 2\nC0 Y Y.t0 1f\nC1 Y 0 2f\n.ends\n")
+        >>> print(s.dc_view().text, end="")
+        .subckt c A Y
+        X1 Y A 0 0 nfet w=1 l=1
+        C1 Y 0 2f
+        .ends
+        """
+        parent: dict[str, str] = {}
+
+        def find(x: str) -> str:
+            while parent.get(x, x) != x:
+                x = parent[x]
+            return x
+
+        def rank(x: str) -> tuple:
+            return (x not in self.ports, "." in x, x)
+
+        for _, line in self._lines():
+            tok = line.split()
+            if tok and tok[0][0] in "rR" and len(tok) >= 3:
+                a, b = find(tok[1]), find(tok[2])
+                if a != b:
+                    if a in self.ports and b in self.ports:
+                        raise NetlistError(f"{self.path or 'netlist'}: {self.name}: resistor {tok[0]} joins ports "
+                                           f"{a} and {b}; no DC view")
+                    keep, drop = sorted((a, b), key=rank)
+                    parent[drop] = keep
+        out = []
+        for raw in self.text.splitlines():
+            tok = raw.split()
+            if not tok or raw.startswith(("*", "+", ".")):
+                out.append(raw)
+                continue
+            kind = tok[0][0].lower()
+            if kind == "r":
+                continue
+            if kind == "c" and len(tok) >= 4:
+                a, b = find(tok[1]), find(tok[2])
+                if a == b:
+                    continue
+                out.append(" ".join([tok[0], a, b, *tok[3:]]))
+            elif kind == "x" and len(tok) >= 6:
+                out.append(" ".join([tok[0], *(find(n) for n in tok[1:5]), *tok[5:]]))
+            else:
+                out.append(raw)
+        return Subckt(self.name, self.ports, "\n".join(out) + "\n", self.path, self.line)
+
     def connected_ports(self) -> set[str]:
         """Ports that at least one device terminal touches."""
         nets = set()

@@ -3,12 +3,15 @@ the output (the rest of a cell's internal power comes with the delay tables:
 procedures/delay.py, from the same transients).
 
 Leakage: for every state of the cell (every input combination; a latch's closed states
-with either stored value), the DC current of each supply from an operating point
-(templates leak.sp, leak_point.sp), times the supply's voltage, summed per power group
-(Cell.power_groups: the related_pg_pin, KAPWR on the kapwr cells). The operating point
-runs with gmin at GMIN (LEAK_OPTIONS): the simulator's default, 1e-12 S across every
-junction, draws about 1.3 pA at 1.28 V, a hundred times the cells' leakage at -40 C.
-A latch's stored value is set by .nodeset on its output, and every point checks that each
+with either stored value), the DC current of each supply from operating points (templates
+leak.sp, leak_point.sp, leak_op.sp) on the netlist's DC view (Subckt.dc_view: wiring
+resistors merged), times the supply's voltage, summed per power group
+(Cell.power_groups: the related_pg_pin, KAPWR on the kapwr cells). gmin is GMIN
+(LEAK_OPTIONS): the simulator's default, 1e-12 S across every junction, draws about 1.3 pA
+at 1.28 V, a hundred times the cells' leakage at -40 C. Each state runs twice, with a shunt
+from every node to ground (SHUNTS), and each current is extrapolated to no shunt
+(:func:`extrapolate`; why and how accurate: SHUNTS). A latch's stored value is set by
+.nodeset on its output and the storage node behind it, and every point checks that each
 output sits at the state's value (STATE_TOLERANCE): a state not reached is an error, never
 a value. cell_leakage_power is the mean over the states (each state equally likely).
 
@@ -42,26 +45,42 @@ from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 #: Needs no other procedure's results: runs in the CLI's first, shared pool run.
 INDEPENDENT = True
-#: gmin (S) of the leakage operating points (see the module docstring). Measured on
-#: lpflow_inputisolatch_1 at ss_n40C_1v28: 1e-16 S gives +1.2 % on VPWR's current, 1e-18 S
-#: +0.02 %, 1e-20 S and 1e-22 S agree to 1e-4; the op converges at each.
+#: gmin (S) of the leakage operating points (see the module docstring). Measured on the
+#: schematic lpflow_inputisolatch_1 at ss_n40C_1v28: 1e-16 S gives +1.2 % on VPWR's
+#: current, 1e-18 S +0.02 %, 1e-20 S and 1e-22 S agree to 1e-4.
 GMIN = 1e-20
 LEAK_OPTIONS = f"gmin={GMIN:g}"
+#: Node-to-ground shunts (Ω, ngspice's rshunt) of the two operating points of a state, the
+#: second twice the conductance of the first. Why: on the extracted netlists at -40 C the
+#: junctions and off devices leave nodes with conductances near 1e-19 S; with gmin alone the
+#: operating point of lpflow_inputisolatch_1 does not converge (dynamic and true gmin
+#: stepping and source stepping all fail, and ngspice prints currents of 1e-12 A, states
+#: not asked for). A 1e-17 S shunt on every node makes every state of the six cells
+#: converge; its own current is removed by extrapolating the two points linearly to no
+#: shunt (:func:`extrapolate`). Measured against the shunt-free operating point where that
+#: converges (extracted lpflow_isobufsrc_4, all four states, dynamic gmin stepping):
+#: +0.27 % to +3.8 % (docs/power.md); the 1e-17 S point alone is +0.7 % to +7.3 %.
+SHUNTS = (1e17, 5e16)
 #: Independent operating points (validation, the check): another gmin, each state in a
 #: deck of its own with the sources written at the state's values.
 CHECK_OPTIONS = "gmin=1e-22"
 #: An output counts as at a state's value within this fraction of its swing.
 STATE_TOLERANCE = 0.1
 #: An output that moves by more than this fraction of its swing while an input toggles in
-#: a state that should hold it means the state is wrong: an error.
-QUIET = 0.1
+#: a state that should hold it means the state is wrong: an error. Half the swing, the
+#: delay threshold: a glitch that stays on its side of it is no output edge, and its energy
+#: is the input edge's. Measured: extracted lpflow_isobufsrc_4, SLEEP at 10 ps with A low
+#: (X held low) couples a 0.159 V glitch (12 % of 1.28 V) into X at its lightest load.
+QUIET = 0.5
 #: Internal power on inputs, the measurement as written into results.json.
 INPUT_METHOD = ("ngspice transient: the pin rises, falls and rises again with the side inputs (and a latch's "
                 "stored value) where the output does not depend on it; each supply's charge over the falling "
                 "and the second rising edge's window (edge start to next edge start) x its voltage, summed per "
                 "related_pg_pin; no load charge to take out (the output does not switch)")
-LEAK_METHOD = (f"ngspice operating point (gmin {GMIN:g} S) per state: each supply's DC current x its voltage, "
-               "summed per related_pg_pin; cell_leakage_power the mean over the states")
+LEAK_METHOD = (f"ngspice operating points (gmin {GMIN:g} S) per state on the netlist's DC view, with a shunt "
+               f"from every node to ground of {SHUNTS[0]:g} and {SHUNTS[1]:g} ohm, each supply's DC current "
+               "extrapolated linearly to no shunt, x its voltage, summed per related_pg_pin; cell_leakage_power "
+               "the mean over the states")
 
 
 @dataclass(frozen=True)
@@ -186,8 +205,10 @@ def _nodesets(cell: Cell, stored: int | None) -> str:
             v = cell.pin_voltage(p)
             lines.append(templates.render("nodeset.sp", node=p, volts=value * v).rstrip("\n"))
             # the output stage's input: the storage node behind an inverting output stage
-            gates = sorted({d.gate for d in cell.subckt.devices() if p in (d.drain, d.source)} - set(cell.pins)
-                           - set(cell.pg_pins))
+            # (an extracted netlist's device sits on a resistor's end of the port: Q.t0)
+            gates = sorted({d.gate for d in cell.subckt.devices()
+                            if p in (d.drain.split(".")[0], d.source.split(".")[0])}
+                           - set(cell.pins) - set(cell.pg_pins))
             lines += [templates.render("nodeset.sp", node=f"xdut.{g}", volts=(1 - value) * v).rstrip("\n")
                       for g in gates]
     return "\n".join(lines) or "* (no output names the stored state)"
@@ -196,21 +217,31 @@ def _nodesets(cell: Cell, stored: int | None) -> str:
 def _leak_point(cell: Cell, state: State, pid: str, alter: bool = True) -> Point:
     alters = "\n".join(templates.render("leak_alter.sp", node=p, volts=v * cell.pin_voltage(p)).rstrip("\n")
                        for p, v in state.inputs) if alter else "* (the sources are written at the state's values)"
-    currents = "\n".join(templates.render("leak_current.sp", meas=f"i_{s.lower()}", supply=s).rstrip("\n")
-                         for s in supply_names(cell))
-    outs = "\n".join(templates.render("leak_voltage.sp", meas=f"v_{p.lower()}", node=p).rstrip("\n")
-                     for p in cell.outputs)
-    text = templates.render("leak_point.sp", id=pid, state=state.when(), alters=alters, currents=currents,
-                            outputs=outs)
-    measures = tuple(f"i_{s.lower()}" for s in supply_names(cell)) + tuple(f"v_{p.lower()}" for p in cell.outputs)
+    ops = []
+    for k, ohms in enumerate(SHUNTS, 1):
+        currents = "\n".join(templates.render("leak_current.sp", meas=f"i_{s.lower()}_{k}", supply=s).rstrip("\n")
+                             for s in supply_names(cell))
+        outs = "\n".join(templates.render("leak_voltage.sp", meas=f"v_{p.lower()}_{k}", node=p).rstrip("\n")
+                         for p in cell.outputs)
+        ops.append(templates.render("leak_op.sp", ohms=ohms, currents=currents, outputs=outs).rstrip("\n"))
+    text = templates.render("leak_point.sp", id=pid, state=state.when(), alters=alters, ops="\n".join(ops))
+    measures = tuple(f"i_{s.lower()}_{k}" for k in range(1, len(SHUNTS) + 1) for s in supply_names(cell)) + \
+        tuple(f"v_{p.lower()}_{k}" for k in range(1, len(SHUNTS) + 1) for p in cell.outputs)
     expect = tuple((p, v * cell.pin_voltage(p), cell.pin_voltage(p)) for p, v in state.outputs)
     return Point(pid, text, measures, cost=0.05, info=(("leak_expect", expect), ("state", state.when())))
 
 
+def dc_cell(cell: Cell) -> Cell:
+    """`cell` with its netlist's DC view (Subckt.dc_view: wiring resistors merged, which at DC
+    carry only leakage but limit a supply current's resolution); the same devices."""
+    return dataclasses.replace(cell, subckt=cell.subckt.dc_view())
+
+
 def leak_circuit(ctx: Context, cell: Cell, stored: int | None, options: str, inputs: dict | None = None) -> str:
-    """The operating-point circuit of `cell` with `options` added to the corner's, the
-    inputs' DC sources at `inputs` (pin -> 0/1; 0 V when None) and a latch's outputs
-    started at `stored`."""
+    """The operating-point circuit of `cell` (its DC view, :func:`dc_cell`) with `options`
+    added to the corner's, the inputs' DC sources at `inputs` (pin -> 0/1; 0 V when None)
+    and a latch's outputs started at `stored`."""
+    cell = dc_cell(cell)
     lctx = dataclasses.replace(ctx, options=f"{ctx.options} {options}")
     volts = {p: (inputs or {}).get(p, 0) * cell.pin_voltage(p) for p in cell.inputs}
     return preamble(lctx, f"{cell.name} leakage at {ctx.corner.name}"
@@ -241,10 +272,22 @@ def check_leak_deck(ctx: Context, cell: Cell, state: State) -> Deck:
                 (_leak_point(cell, state, "op", alter=False),))
 
 
+def extrapolate(i1: float, i2: float, r1: float = SHUNTS[0], r2: float = SHUNTS[1]) -> float:
+    """A current (A) with no shunt, linearly extrapolated in the shunt's conductance from
+    `i1` at `r1` Ω and `i2` at `r2` Ω.
+
+    >>> round(extrapolate(3.0e-14, 3.2e-14, 1e17, 5e16) * 1e14, 12)  # 2 x i1 - i2
+    2.8
+    """
+    g1, g2 = 1 / r1, 1 / r2
+    return (g2 * i1 - g1 * i2) / (g2 - g1)
+
+
 def state_power(cell: Cell, r: dict) -> tuple[dict[str, float], dict[str, float]]:
-    """(W per power group, W per supply) of one operating point's currents `r`."""
+    """(W per power group, W per supply) of one state's operating points `r` (the supplies'
+    currents at each shunt, extrapolated to none: :func:`extrapolate`)."""
     volts = cell.supply_voltages()
-    per_supply = {s: volts[s] * r[f"i_{s.lower()}"] for s in supply_names(cell)}
+    per_supply = {s: volts[s] * extrapolate(r[f"i_{s.lower()}_1"], r[f"i_{s.lower()}_2"]) for s in supply_names(cell)}
     return {g: sum(per_supply[s] for s in members) for g, members in cell.power_groups().items()}, per_supply
 
 
@@ -340,10 +383,11 @@ def check(deck: Deck, p: Point, r: dict) -> str | None:
     info = dict(p.info)
     if "leak_expect" in info:
         for pin, want, swing in info["leak_expect"]:
-            got = r[f"v_{pin.lower()}"]
-            if abs(got - want) > STATE_TOLERANCE * swing:
-                return (f"deck {deck.name} point {p.id}: output {pin} at {got:.4g} V, not at the state's "
-                        f"{want:.4g} V (state {info['state']} not reached)")
+            for k in range(1, len(SHUNTS) + 1):
+                got = r[f"v_{pin.lower()}_{k}"]
+                if abs(got - want) > STATE_TOLERANCE * swing:
+                    return (f"deck {deck.name} point {p.id}: output {pin} at {got:.4g} V in operating point {k}, "
+                            f"not at the state's {want:.4g} V (state {info['state']} not reached)")
     if "quiet_swing" in info:
         moved = r["out_max"] - r["out_min"]
         if moved > QUIET * info["quiet_swing"]:

@@ -1,0 +1,4 @@
+option rshunt={{ohms}}
+op
+{{currents}}
+{{outputs}}
