@@ -6,7 +6,9 @@ set_case_analysis toggles once per period of the SDC's clock (rise and fall: act
 ACTIVITY transitions per period, duty 0.5) with the SDC's input transition as its 20-80 %
 time; the held ports sit at their case values. OpenSTA (tcl/design_power.tcl) reads the
 Liberty under test, the design, its SPEF (sta/spef.py) and SDC, sets that activity on the
-toggled ports (set_power_activity) and reports the design's power. ngspice runs the whole
+toggled ports and activity 0 at their case values on the held ones (set_power_activity:
+OpenSTA's power ignores set_case_analysis and would give them its default input activity)
+and reports the design's power. ngspice runs the whole
 design (templates dp_*.sp): the netlists of the Liberty's view, the SPEF's R and C as
 elements, the SDC's port loads, one source per supply net; the charge each supply gives
 over PERIODS periods after WARM periods (which settle the first edges), times its voltage,
@@ -176,7 +178,9 @@ def run_design_power(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out
     log = run_script("design_power.tcl", {"ENSORA_LIB": str(lib_path), "ENSORA_VERILOG": str(verilog),
                                           "ENSORA_TOP": design.module, "ENSORA_SDC": str(sdc_path),
                                           "ENSORA_SPEF": str(spef_path), "ENSORA_TOGGLE": " ".join(toggled),
-                                          "ENSORA_ACTIVITY": str(ACTIVITY)}, verbose=verbose)
+                                          "ENSORA_ACTIVITY": str(ACTIVITY),
+                                          "ENSORA_HELD": " ".join(f"{p} {v}" for p, v in sdc["case"].items())},
+                     verbose=verbose)
     atomic_write(d / "sta_power.log", log)
     sta = parse_sta(log, design.module)
     point = power_point(ctx, sdc)

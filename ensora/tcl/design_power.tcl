@@ -3,7 +3,8 @@
 # start with "ensora:" are for the caller to parse; power in W.
 #
 # Synopsis: ENSORA_LIB=.. ENSORA_VERILOG=.. ENSORA_TOP=.. ENSORA_SDC=.. ENSORA_SPEF=..
-#           ENSORA_TOGGLE="in ..." ENSORA_ACTIVITY=2 sta -no_init -no_splash -exit design_power.tcl
+#           ENSORA_TOGGLE="in ..." ENSORA_ACTIVITY=2 ENSORA_HELD="sleep 0 en 1 ..."
+#           sta -no_init -no_splash -exit design_power.tcl
 
 # ensora_power_load -liberty file -verilog file -top name -sdc file -spef file
 proc ensora_power_load { args } {
@@ -21,16 +22,20 @@ proc ensora_power_load { args } {
   puts "ensora: loaded $keys(-top)"
 }
 
-# ensora_power_report -ports {ports} -activity transitions_per_clock_period
+# ensora_power_report -ports {ports} -activity transitions_per_clock_period -held {port value ...}
 proc ensora_power_report { args } {
-  sta::parse_key_args "ensora_power_report" args keys {-ports -activity} flags {}
-  foreach key {-ports -activity} {
+  sta::parse_key_args "ensora_power_report" args keys {-ports -activity -held} flags {}
+  foreach key {-ports -activity -held} {
     if { ![info exists keys($key)] } {
       sta::sta_error 9202 "ensora_power_report: $key is required."
     }
   }
-  # every other input is constant (set_case_analysis in the SDC)
   set_power_activity -input_ports [get_ports $keys(-ports)] -activity $keys(-activity) -duty 0.5
+  # The ports that set_case_analysis holds: OpenSTA's power ignores case analysis and gives
+  # such a port the default input activity (0.1 per period, duty 0.5); state it instead.
+  foreach {port value} $keys(-held) {
+    set_power_activity -input_ports [get_ports $port] -activity 0 -duty $value
+  }
   puts "ensora: report_power"
   report_power -digits 8
   puts "ensora: report_power instances"
@@ -39,4 +44,4 @@ proc ensora_power_report { args } {
 
 ensora_power_load -liberty $env(ENSORA_LIB) -verilog $env(ENSORA_VERILOG) -top $env(ENSORA_TOP) \
   -sdc $env(ENSORA_SDC) -spef $env(ENSORA_SPEF)
-ensora_power_report -ports $env(ENSORA_TOGGLE) -activity $env(ENSORA_ACTIVITY)
+ensora_power_report -ports $env(ENSORA_TOGGLE) -activity $env(ENSORA_ACTIVITY) -held $env(ENSORA_HELD)
