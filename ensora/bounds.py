@@ -12,8 +12,18 @@ HELDOUT = 0.05
 #: at held-out points against direct runs, relative to max(|direct|, 0.5 C V^2)
 #: (procedures/heldout.energy_floor).
 HELDOUT_ENERGY = 0.05
-#: A leakage_power value (and cell_leakage_power) against an independent operating point.
+#: A leakage_power value (and cell_leakage_power) against an independent operating point,
+#: relative to max(|direct|, LEAKAGE_FLOOR).
 LEAKAGE = 0.01
+#: W: leakage below the method's resolution is judged against this instead of its own
+#: value. Measured on the check's sample (extracted, ss_n40C_1v28, procedures/power.py's
+#: two shunts extrapolated): the characterization's and the independent operating points
+#: differ by up to 1.2e-16 W on any state (lpflow_isobufsrc_4 !A&SLEEP, 0.23 %); two
+#: states draw next to nothing (lpflow_clkinvkapwr_2 !A -6.9e-17 W, lpflow_inputiso1p_1
+#: !A&SLEEP 1.0e-16 W, where the two differ by 3.3e-17 W: 50 % of it). Every other state
+#: draws 1.3e-14 to 1.0e-13 W. 5e-15 W is below all of those and holds the two near-zero
+#: states to 5e-17 W.
+LEAKAGE_FLOOR = 5e-15
 #: OpenSTA's report_power of a validation design against ngspice's average supply power
 #: over the same stimulus.
 DESIGN_POWER = 0.10

@@ -251,7 +251,7 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     """Every leakage_power value of `lib` ({"cells": ...}, W) against an independent
     operating point of its state (power.check_leak_deck: a deck per state, sources written
     at its values, another gmin), and each cell_leakage_power against the mean of those
-    (error relative to the direct value). A cell of `lib` whose states are not all listed
+    (error relative to max(|direct|, bounds.LEAKAGE_FLOOR)). A cell of `lib` whose states are not all listed
     is an error naming them (power.check_states); so is a `when` that names no state."""
     plan, decks = [], []
     for cname, cell in ctx.cells.items():
@@ -278,7 +278,7 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
                                   f"group of the cell ({', '.join(groups)})")
             rows.append({"cell": cname, "arc": "leakage", "table": "leakage_power", "when": st.when(),
                          "related_pg_pin": x.get("related_pg_pin"), "liberty": x["value"], "direct": ref,
-                         "error": (x["value"] - ref) / abs(ref)})
+                         "error": (x["value"] - ref) / max(abs(ref), bounds.LEAKAGE_FLOOR)})
     for cname in {p[0] for p in plan}:
         mean = lib["cells"][cname].get("cell_leakage_power")
         if mean is None:
@@ -286,7 +286,8 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
         direct = [sum(power.state_power(c, got[(d, "op")])[0].values()) for n, c, _, d in plan if n == cname]
         ref = sum(direct) / len(direct)
         rows.append({"cell": cname, "arc": "leakage", "table": "cell_leakage_power", "when": None,
-                     "related_pg_pin": None, "liberty": mean, "direct": ref, "error": (mean - ref) / abs(ref)})
+                     "related_pg_pin": None, "liberty": mean, "direct": ref,
+                     "error": (mean - ref) / max(abs(ref), bounds.LEAKAGE_FLOOR)})
     return rows
 
 

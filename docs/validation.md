@@ -33,6 +33,9 @@ point per table (the tests use 1); 0 (default) takes every centre and 8 random p
 | stages in their path | the same stage driven by the real waveform of the previous stage | reported, not bounded |
 | paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 % | 10 % (`PATH`) |
 | SDF | write_sdf, read_sdf back in the same OpenSTA run | no warning, every arc annotated |
+| internal energy | rise_power / fall_power of every output arc at the same held-out points as its delays, and every input table at its slew midpoints and as many random slews (`heldout.input_power_errors`); error relative to max(\|direct\|, 0.5 C V^2) (docs/power.md) | worst 5 % per table (`HELDOUT_ENERGY`) |
+| leakage | every state's leakage_power and cell_leakage_power against an independent operating point (`heldout.leakage_errors`); a state the file leaves out is an error | 1 % (`LEAKAGE`) |
+| design power | each design's report_power against ngspice's supply power of the whole design over the same stimulus (`flows/design_power.py`, docs/power.md) | 10 % (`DESIGN_POWER`) |
 | shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (`bounds.shipped_bounds`: 10 % on the extracted view, 25 % on the schematic one; the extracted view's timing median is listed in UNMET.md, docs/extraction.md) |
 
 Wires (ensora/sta/spef.py, the one SPEF writer): per net, one branch per sink from the
