@@ -94,3 +94,26 @@ def test_length_fault_doubles_one_gate_length():
            "R0 A A.t1 120.5\n.ends c\n")
     out, inst = plant_length(ext, "A")
     assert inst == "X0" and "w=0.65 l=0.3" in out, f"extracted gate A.t1 doubled: {out}"
+
+
+def test_leakage_unit_fault_reads_1000_times_smaller(tmp_path):
+    """leakage_power_unit 1pW for 1nW, numbers unchanged: every leakage reads 1000 times
+    smaller (the landing check then catches it against the operating points)."""
+    from ensora.flows.check import plant_leakage_unit
+    from ensora.liberty.read import read_liberty
+
+    clean = read_liberty(TWO)["cells"]["cellA"]
+    assert clean["cell_leakage_power"] == pytest.approx(5e-14, rel=1e-9), clean["cell_leakage_power"]
+    f = tmp_path / "leak.lib"
+    f.write_text(plant_leakage_unit(TWO.read_text()))
+    fault = read_liberty(f)["cells"]["cellA"]
+    got = {x["when"]: x["value"] for x in fault["leakage_power"]}
+    assert got == {"A": pytest.approx(6e-17, rel=1e-9), "!A": pytest.approx(4e-17, rel=1e-9)}, (
+        f"1pW must read 0.00006 as 6e-17 W: {got}")
+
+
+def test_sample_runs_at_the_lowest_and_the_fastest_corner():
+    from ensora.flows.check import read_sample
+
+    s = read_sample()
+    assert s.corners == ("lowest", "ff_n40C_1v95"), f"the check's corners: {s.corners}"

@@ -50,7 +50,7 @@ from pathlib import Path
 from ensora import bounds, unmet
 from ensora.errors import EnsoraError, LibertyError
 from ensora.files import atomic_write, write_json
-from ensora.flows.characterize import characterize_cells, write_models
+from ensora.flows.characterize import characterize_cells, corner_time_scale, write_models
 from ensora.flows.paths import run_designs
 from ensora.kit.cells import canonical_name, load_cell
 from ensora.kit.views import DEFAULT_VIEW, load_cells
@@ -91,6 +91,7 @@ class Sample:
     designs: Path
     length_cell: str
     length_pin: str
+    corners: tuple[str, ...] = ("lowest",)
 
 
 def read_sample(path: Path = SAMPLE) -> Sample:
@@ -102,7 +103,8 @@ def read_sample(path: Path = SAMPLE) -> Sample:
                       tuple(x * 1e-9 for x in data["constraint"]["index_1"]),
                       tuple(x * 1e-9 for x in data["constraint"]["index_2"]),
                       (Path(path).parent / data["paths"]["designs"]).resolve(),
-                      data["faults"]["length_cell"], data["faults"]["length_pin"])
+                      data["faults"]["length_cell"], data["faults"]["length_pin"],
+                      tuple(data["corners"]["names"]))
     except FileNotFoundError as exc:
         raise EnsoraError(f"check sample {path} does not exist") from exc
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
@@ -326,25 +328,34 @@ def _worst(rows: list[dict], key: str = "error") -> dict:
     return max(rows, key=lambda r: abs(r[key]))
 
 
-def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
-          quiet: bool = False, unmet_path: Path | None = None, scheduler: str | None = None) -> int:
-    """Run the landing check into `out`; returns the exit status (0 pass, 1 fail)."""
-    t0 = time.monotonic()
-    cores = len(os.sched_getaffinity(0))  # the cores this process may use (taskset, cgroups)
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    rows_unmet = unmet.read(unmet_path)
-    sample = read_sample(sample_path)
-    kit = Kit.from_env()
-    corner = select_corner(kit, "lowest")
-    cells, view = load_cells(kit, corner, sample.cells, DEFAULT_VIEW, verbose=verbose)
-    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
-    figures: list[unmet.Figure] = []
-    L: list[str] = []
+@dataclass
+class CornerCheck:
+    """Steps 1-3 of the check at one corner: the fresh models and every value row (SI)."""
 
+    corner: object
+    ctx: Context
+    cells: dict
+    results: dict
+    lib_path: Path
+    text: str
+    lib: dict
+    tool_lines: list
+    checks: list
+    rows: dict
+
+
+def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: Path, prefix: str,
+                 figures: list, verbose: bool = False) -> CornerCheck:
+    """Characterize the sample afresh at `corner` into `out`/models (the windows and steps
+    scaled by the corner's time scale against `lowest`), then the tools and every value
+    against its reference; figures (ids `<prefix>.<what>`) are appended to `figures`."""
+    cells, view = load_cells(kit, corner, sample.cells, DEFAULT_VIEW, verbose=verbose)
     # ---- 1. models afresh
     log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
-    ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample))
+    runner.phase = "check: reference gate"
+    scale = corner_time_scale(kit, corner, lowest, runner)["scale"]
+    ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample),
+                                      time_scale=scale)
     results["view"] = view
     models = out / "models"
     lib_path = write_models(models, ctx, results)
@@ -356,20 +367,20 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     sta_log = read_liberty_log([lib_path], verbose=verbose)
     warned = re.findall(r"\b(?:Warning|Error)\b.*", sta_log)
     tool_lines = [f"OpenSTA read_liberty {lib_path.name}: {len(warned)} warnings/errors"]
-    figures.append(unmet.Figure("check.tools.sta_read_liberty", not warned,
+    figures.append(unmet.Figure(f"{prefix}.tools.sta_read_liberty", not warned,
                                 f"OpenSTA warns reading {lib_path}: {warned[:3]}" if warned else
                                 f"OpenSTA reads {lib_path.name} with no warning"))
     ours = read_library(lib_path)
     differ = [name for name, cell in cells.items() if arc_set(ours.cells[name]) != arc_set(cell.lib)]
     tool_lines.append(f"arcs and tables against the shipped library: {'same set' if not differ else differ}")
-    figures.append(unmet.Figure("check.liberty.arcs", not differ,
+    figures.append(unmet.Figure(f"{prefix}.liberty.arcs", not differ,
                                 f"timing groups (pin, related_pin, timing_type, timing_sense, tables) differ "
                                 f"from the shipped library's in {differ}" if differ else
                                 "every cell has the shipped library's timing groups, none more"))
     counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose)
     foreign = [c for c in counts if c not in cells and not c.startswith("$")]
     tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
-    figures.append(unmet.Figure("check.tools.yosys_map", bool(counts) and not foreign,
+    figures.append(unmet.Figure(f"{prefix}.tools.yosys_map", bool(counts) and not foreign,
                                 f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}"))
     runner.phase = "check: path designs"
     runs = run_designs(ctx, lib_path, lib, sample.designs, out, runner, verbose)
@@ -378,7 +389,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
                           f"{d['sdf_annotated'][1] if d['sdf_annotated'] else '?'} of "
                           f"{d['sdf_annotated'][0] if d['sdf_annotated'] else '?'} arcs, "
                           f"{len(d['warnings'])} warnings/errors")
-        figures.append(unmet.Figure(f"check.tools.sta_paths.{d['design']}",
+        figures.append(unmet.Figure(f"{prefix}.tools.sta_paths.{d['design']}",
                                     not d["warnings"] and bool(d["sdf_annotated"]),
                                     f"{d['design']}: OpenSTA warnings {d['warnings'][:3]}, SDF annotated "
                                     f"{d['sdf_annotated']}"))
@@ -395,7 +406,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     powers = run_designs_power(ctx, lib_path, lib, sample.designs, out, runner, verbose)
     for d in powers:
         tool_lines.append(f"{d['design']}: report_power read the power groups, {len(d['warnings'])} warnings/errors")
-        figures.append(unmet.Figure(f"check.tools.sta_power.{d['design']}", not d["warnings"],
+        figures.append(unmet.Figure(f"{prefix}.tools.sta_power.{d['design']}", not d["warnings"],
                                     f"{d['design']} report_power: OpenSTA warnings {d['warnings'][:3]}"))
     runner.phase = "check: constraints"
     cons = constraint_errors(ctx, lib, runner, 0)
@@ -421,43 +432,77 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
         figures.append(unmet.Figure(fid, ok, f"{name}: {describe(w)} {100 * w['error']:+.2f} % "
                                              f"(bound {100 * bound:g} %)"))
 
-    add("check.heldout.delay", "held-out delay tables", held, bounds.HELDOUT,
+    add(f"{prefix}.heldout.delay", "held-out delay tables", held, bounds.HELDOUT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, {w['load'] * 1e15:.4g} fF: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
-    add("check.heldout.energy", "held-out internal energy", energy, bounds.HELDOUT_ENERGY,
+    add(f"{prefix}.heldout.energy", "held-out internal energy", energy, bounds.HELDOUT_ENERGY,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns"
                   + (f", {w['load'] * 1e15:.4g} fF" if w["load"] else "")
                   + f": {w['liberty'] * 1e15:.4f} vs {w['direct'] * 1e15:.4f} fJ")
-    add("check.leakage", "leakage vs an independent operating point", leak, bounds.LEAKAGE,
+    add(f"{prefix}.leakage", "leakage vs an independent operating point", leak, bounds.LEAKAGE,
         lambda w: f"{w['cell']} {w['table']} {w.get('when') or ''}: {w['liberty'] * 1e9:.6g} vs "
                   f"{w['direct'] * 1e9:.6g} nW")
-    add("check.power.designs", "design report_power vs ngspice", powers, bounds.DESIGN_POWER,
+    add(f"{prefix}.power.designs", "design report_power vs ngspice", powers, bounds.DESIGN_POWER,
         lambda w: f"{w['design']}: {w['sta']['total'] * 1e6:.5g} vs {w['spice'] * 1e6:.5g} uW")
-    add("check.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
+    add(f"{prefix}.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
         lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
                   f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
-    add("check.timing_sense", "timing_sense (swing / VDD)", senses, bounds.SENSE,
+    add(f"{prefix}.timing_sense", "timing_sense (swing / VDD)", senses, bounds.SENSE,
         lambda w: f"{w['cell']} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
-    add("check.capacitance.delay_matching", "pin capacitance vs delay matching",
+    add(f"{prefix}.capacitance.delay_matching", "pin capacitance vs delay matching",
         [r for r in caps if r["what"] == "delay matching"], bounds.CAP,
         lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
-    add("check.capacitance.charge", "pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"],
+    add(f"{prefix}.capacitance.charge", "pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"],
         bounds.CHARGE,
         lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
     for bound in sorted({r["bound"] for r in plays}):
-        add(f"check.playback.{round(100 * bound)}pct", f"play-back (bound {100 * bound:g} %)",
+        add(f"{prefix}.playback.{round(100 * bound)}pct", f"play-back (bound {100 * bound:g} %)",
             [r for r in plays if r["bound"] == bound], bound,
             lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")
-    add("check.paths", "path arrivals", paths, bounds.PATH,
+    add(f"{prefix}.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
                   f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
     b_timing, b_cap = bounds.shipped_bounds(view["name"])
     for fid, name, errs, bound in (
-            ("check.shipped.timing_median", "median vs shipped timing tables", timing_ship, b_timing),
-            ("check.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship, b_cap)):
+            (f"{prefix}.shipped.timing_median", "median vs shipped timing tables", timing_ship, b_timing),
+            (f"{prefix}.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship, b_cap)):
         fig = unmet.median_figure(fid, name, errs, bound)
         checks.append((name, len(errs), "all points of the sample", statistics.median(errs), bound, fig.ok))
         figures.append(fig)
+
+    rows = {"heldout": held, "energy": energy, "leakage": leak, "design_power": powers, "constraints": cons,
+            "senses": senses, "caps": caps, "playback": plays, "paths": paths, "shipped_median": ship_median,
+            "shipped_capacitance_median": cap_median}
+    return CornerCheck(corner, ctx, cells, results, lib_path, text, lib, tool_lines, checks, rows)
+
+
+def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
+          quiet: bool = False, unmet_path: Path | None = None, scheduler: str | None = None) -> int:
+    """Run the landing check into `out`; returns the exit status (0 pass, 1 fail)."""
+    t0 = time.monotonic()
+    cores = len(os.sched_getaffinity(0))  # the cores this process may use (taskset, cgroups)
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    rows_unmet = unmet.read(unmet_path)
+    sample = read_sample(sample_path)
+    kit = Kit.from_env()
+    lowest = select_corner(kit, "lowest")
+    corners = [select_corner(kit, n) for n in sample.corners]
+    if corners[0].name != lowest.name:
+        raise EnsoraError(f"{sample.path}: the first corner must be the lowest ({lowest.name}), "
+                          f"not {corners[0].name}")
+    runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
+    figures: list[unmet.Figure] = []
+    L: list[str] = []
+    done = []
+    for k, c in enumerate(corners):
+        # the lowest corner keeps the figure ids and folders it always had
+        done.append(check_corner(kit, c, lowest, sample, runner, out if k == 0 else out / c.name,
+                                 "check" if k == 0 else f"check.{c.name}", figures, verbose))
+    first = done[0]
+    corner, ctx, cells, lib, text = first.corner, first.ctx, first.cells, first.lib, first.text
+    models = out / "models"
+    points = lambda _c, arc: arc_points(arc, 0)  # noqa: E731
 
     # ---- 4. planted faults
     log("[ensora] check: planted faults")
@@ -536,7 +581,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     wall = time.monotonic() - t0
     st = runner.stats.as_dict()
     result = "FAIL" if verdict.failed else "PASS"
-    L += [f"# Ensora landing check at {corner.name}", "",
+    L += [f"# Ensora landing check at {', '.join(cc.corner.name for cc in done)}", "",
           f"Sample `{sample.path.name}` ({sample.path.parent.name}/): "
           f"{len(cells)} cells, delay windows index_1 {sample.delay_1}, index_2 {sample.delay_2} of the kit "
           f"axes, constraint axes {[x * 1e9 for x in sample.cons_1]} x {[x * 1e9 for x in sample.cons_2]} ns. "
@@ -544,14 +589,16 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
           "## Result", "", result + (" (figures listed in UNMET.md below)" if fails and not verdict.failed else ""),
           ""]
     L += [f"- {f}" for f in fails]
-    L += ["", "## Tools", ""] + [f"- {t}" for t in tool_lines]
-    L += ["", "## Values against references", "",
-          "| check | n | worst at | worst | bound | ok |", "|---|---|---|---|---|---|"]
-    for name, n, desc, err, bound, ok in checks:
-        L.append(f"| {name} | {n} | {desc} | {100 * err:+.2f} % | {100 * bound:g} % | {'yes' if ok else 'NO'} |")
+    for cc in done:
+        where = "" if cc is first else f" at {cc.corner.name} (figures check.{cc.corner.name}.*)"
+        L += ["", f"## Tools{where}", ""] + [f"- {t}" for t in cc.tool_lines]
+        L += ["", f"## Values against references{where or ' at ' + corner.name}", "",
+              "| check | n | worst at | worst | bound | ok |", "|---|---|---|---|---|---|"]
+        for name, n, desc, err, bound, ok in cc.checks:
+            L.append(f"| {name} | {n} | {desc} | {100 * err:+.2f} % | {100 * bound:g} % | {'yes' if ok else 'NO'} |")
     L += ["", "Median against shipped timing is over cell_rise/cell_fall/rise_transition/fall_transition "
           "points, capacitance over every input pin, on the extracted view (docs/extraction.md).", "",
-          "## Planted faults", ""]
+          f"## Planted faults (at {corner.name})", ""]
     L += [f"- `{line}`" for _, _, line in faults]
     L += ["", "The transistor-length fault, every row:", "",
           "| cell | pin | edge | Liberty (fF) | measured on the faulty netlist (fF) | error | tolerance | result |",
@@ -563,13 +610,10 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} "
           f"from cache, {st['cpu_s']:.0f} CPU s. Check took {wall:.0f} s wall on {cores} cores.", ""]
     atomic_write(out / "report.md", "\n".join(L))
-    write_json(out / "check.json", {"verdict": fails, "failed": verdict.failed, "checks": checks,
+    write_json(out / "check.json", {"verdict": fails, "failed": verdict.failed, "checks": first.checks,
                                     "faults": faults, "wall_s": wall, "cores": cores, "ngspice": st,
-                                    "heldout": held, "energy": energy, "leakage": leak, "design_power": powers,
-                                    "constraints": cons, "senses": senses, "caps": caps,
-                                    "playback": plays, "paths": paths, "shipped_median": ship_median,
-                                    "shipped_capacitance_median": cap_median, "length_fault": length_rows,
-                                    "retries": runner.retries})
+                                    **first.rows, "length_fault": length_rows, "retries": runner.retries,
+                                    "corners": {cc.corner.name: {"checks": cc.checks, **cc.rows} for cc in done}})
     print(f"ensora check: {result} in {wall:.0f} s on {cores} cores "
           f"({st['cpu_s']:.0f} CPU s of ngspice); report {out / 'report.md'}", flush=True)
     for f in fails:

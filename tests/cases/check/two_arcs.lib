@@ -1,8 +1,18 @@
 /* A two-arc Liberty for tests/test_check.py, written for this project (numbers made up). */
 library ("two_arcs") {
     time_unit : "1ns";
+    leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
     cell ("cellA") {
+        cell_leakage_power : 0.0000500000;
+        leakage_power () {
+            when : "A";
+            value : 0.0000600000;
+        }
+        leakage_power () {
+            when : "!A";
+            value : 0.0000400000;
+        }
         pin ("A") {
             direction : "input";
             capacitance : 0.0015;

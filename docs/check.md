@@ -7,6 +7,13 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 
 ## What it does
 
+The sample runs at two corners (`[corners]` of sample.toml): the lowest the kit ships
+(ss_n40C_1v28) and the fastest (ff_n40C_1v95), where the windows, steps and bisection
+allowances tuned at the lowest corner are scaled by the corner's time scale
+(docs/corners.md). Steps 1-3 run at each; the planted faults at the lowest. The lowest
+corner's figures keep their ids (`check.heldout.delay`, ...), the fastest's are
+`check.ff_n40C_1v95.*`; its models and decks go into `build/check/ff_n40C_1v95/`.
+
 1. Characterizes the sample afresh on the layout-extracted view (Magic, checked by Netgen
    against the kit's schematic: docs/extraction.md), with every procedure as `ensora
    characterize` runs it (capacitance by delay matching with the charge and small-signal methods beside it,
@@ -33,6 +40,9 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 | path arrivals | write_path_spice decks in ngspice | 10 % |
 | shipped tables | median over every timing point of the sample, extracted view (listed in UNMET.md at 11.4 %, with the measured breakdown of docs/extraction.md) | 10 % (25 % with `--view schematic`) |
 | shipped pin capacitance | median over every input pin of the sample, extracted view | 10 % (25 % with `--view schematic`) |
+| held-out internal energy | rise_power / fall_power of every arc at its held-out points, and every input table at its slew midpoints and random slews, against direct runs; relative to max(\|direct\|, 0.5 C V^2) | 5 % |
+| leakage | every state's leakage_power and cell_leakage_power against an independent operating point; relative to max(\|direct\|, 5e-15 W) | 1 % |
+| design power | report_power of each path design against ngspice's supply power over the same stimulus (docs/power.md) | 10 % |
 
 The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
 tables, on the extracted view, the full library's median is 12.3 %, the library's points
@@ -41,7 +51,7 @@ check's own sample 11.4 %: the window is typical of the whole table. (On the kit
 schematic netlists, which have no wiring capacitance, the light-load window was the worst:
 31.0 % against 23.6 %.)
 
-4. Four planted faults, each in a copy in build/check/faults/, each caught as a value
+4. Five planted faults, each in a copy in build/check/faults/, each caught as a value
    outside its tolerance (never as a parser or simulator error):
 
 | fault | planted | caught by |
@@ -49,6 +59,7 @@ schematic netlists, which have no wiring capacitance, the light-load window was 
 | rise_fall_swapped | cell_rise<->cell_fall and rise<->fall_transition on the arc whose rise and fall differ most | held-out comparison of that arc, 5 % |
 | time_unit_x1000 | `time_unit : "1ps"`, numbers unchanged | the Liberty is read in its own units; held-out comparison, 5 % |
 | timing_sense | a negative_unate arc claimed positive_unate | the swing check, 10 % of VDD |
+| leakage_power_unit_x1000 | `leakage_power_unit : "1pW"`, numbers unchanged | the Liberty is read in its own units; leakage against the operating points, 1 % |
 | transistor_length_x2 | lpflow_isobufsrc_4: the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
 
 It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
