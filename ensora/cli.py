@@ -34,7 +34,7 @@ def cmd_characterize(args) -> int:
     paths = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
                          not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
                          args.full_models, args.view, Settings(resistance=args.resistance == "on"),
-                         unshipped=unshipped, scheduler=args.scheduler)
+                         unshipped=unshipped, scheduler=args.scheduler, stimulus_kind=args.stimulus)
     if len(paths) == 1:
         print(f"wrote {paths[0]}, {out / 'results.json'}, {out / 'report.md'}")
     else:
@@ -134,6 +134,8 @@ def _unmet_option(p: argparse.ArgumentParser) -> None:
 
 
 def build_parser() -> argparse.ArgumentParser:
+    from ensora.flows.characterize import DEFAULT_STIMULUS, STIMULI
+
     p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
     p.add_argument("--version", action="version", version=f"ensora {__version__}")
     sub = p.add_subparsers(dest="command", required=True)
@@ -164,6 +166,10 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--quick", action="store_true", help="3x3 corners of each table only")
     ch.add_argument("--full-models", action="store_true",
                     help="load the kit's whole model library (default: trimmed to the cells' devices)")
+    ch.add_argument("--stimulus", choices=STIMULI, default=DEFAULT_STIMULUS,
+                    help="shape of every indexed input edge: a kit gate's recorded output waveform scaled to the "
+                         "index slew (predriver), or the shipped library's linear ramp (ramp); default "
+                         f"{DEFAULT_STIMULUS} (docs/stimulus.md)")
     ch.add_argument("--procedures", nargs="+", metavar="NAME",
                     help="only these procedures (capacitance, delay, constraint, resistance; default all)")
     _run_options(ch)

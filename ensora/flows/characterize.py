@@ -24,10 +24,12 @@ from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES
 from ensora.liberty.write import write_library
 from ensora.log import log
-from ensora.procedures import REGISTRY, constraint, delay
+from ensora.procedures import REGISTRY, constraint, delay, stimulus
+from ensora.procedures.stimulus import DEFAULT as DEFAULT_STIMULUS, KINDS as STIMULI  # noqa: F401 (the CLI's)
 from ensora.procedures.common import NOT_SHIPPED, Context, shipped
 from ensora.procedures.refine import REFINE
 from ensora.spice.runner import Runner, RunStats
+from ensora.spice.waveform import Stimulus
 
 
 def corner_lines(which: str) -> list[str]:
@@ -57,6 +59,15 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     if not shipped(ctx):
         lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
                   f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
+    stim = results.get("stimulus")
+    if stim:
+        lines += ["## Input edges", "", f"Stimulus `{stim['name']}`: {stim['method']}."]
+        if "transitions" in stim:
+            tr = stim["transitions"]
+            lines.append("Pre-driver chain settled: 20-80 % of the last two stages " + "; ".join(
+                f"{e} {tr[e]['previous_stage_s'] * 1e12:.1f} / {tr[e]['recorded_stage_s'] * 1e12:.1f} ps" for e in tr)
+                + ".")
+        lines.append("")
     view = results.get("view")
     if view:
         lines += ["## Netlist view", ""] + [f"- {s}" for s in describe(view)]
@@ -125,19 +136,25 @@ def select_procedures(names) -> dict:
 
 def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = False, refine: bool = True,
                        axes: dict | None = None, procedures=None, full_models: bool = False,
-                       time_scale: float = 1.0) -> tuple[Context, dict]:
+                       time_scale: float = 1.0, stimulus_used: Stimulus | None = None,
+                       stimulus_record: dict | None = None) -> tuple[Context, dict]:
     """Run the procedures of REGISTRY (those named in `procedures`, default all) on `cells`
     ({full name: Cell}); returns the context and results.json's dict (SI units: s, F, V, Ω).
     `axes` ({arc or table name: (axis 1, axis 2)}, s and F) replaces the kit's breakpoints;
     `refine` inserts breakpoints (delay, constraint); `full_models` loads the kit's whole
     model library instead of the trimmed one; `time_scale` is the corner's (see
-    :func:`corner_time_scale`; 1.0 at the lowest corner)."""
+    :func:`corner_time_scale`; 1.0 at the lowest corner); `stimulus_used` the shape of every
+    indexed input edge (default the ramp) and `stimulus_record` its results.json entry
+    (procedures/stimulus.select)."""
     registry = select_procedures(procedures)
     ctx = Context(kit, corner, cells, quick=quick, axes=dict(axes or {}), full_models=full_models,
                   time_scale=time_scale)
+    if stimulus_used is not None:
+        ctx.stimulus = stimulus_used
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
                "units": "SI: s, F, V, ohm", "cells": {}}
+    results["stimulus"] = stimulus_record or ctx.stimulus.as_dict()
     if procedures:
         results["procedures"] = list(registry)
     ctx.results = results  # later procedures read earlier ones (resistance reads capacitance)
@@ -174,7 +191,8 @@ def write_models(out: Path, ctx: Context, results: dict) -> Path:
     comment = "\n".join(describe(results["view"])) + "\n" if results.get("view") else ""
     if any(c.get("constraints") for c in results["cells"].values()):
         comment += "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
-    lib = write_library(ctx.corner, list(ctx.cells.values()), results["cells"], ctx.kit.lef, comment=comment)
+    lib = write_library(ctx.corner, list(ctx.cells.values()), results["cells"], ctx.kit.lef, comment=comment,
+                        stimulus=ctx.stimulus)
     write_json(out / "results.json", results)
     atomic_write(out / "report.md", _report(ctx, results, results["ngspice"]))
     return atomic_write(out / f"ensora_{ctx.corner.name}.lib", lib)
@@ -273,7 +291,8 @@ def summary_text(rows: list[dict], quick: bool) -> str:
 def characterize(cells: list[str] | None, corner_names, netlist: Path | None, out: Path, jobs: int | None,
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
                  full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings(),
-                 unshipped: tuple | None = None, scheduler: str | None = None) -> list[Path]:
+                 unshipped: tuple | None = None, scheduler: str | None = None,
+                 stimulus_kind: str = DEFAULT_STIMULUS) -> list[Path]:
     """`ensora characterize`: returns the Liberty files written. `corner_names` is a name,
     "lowest", "all" or a list of them (None: lowest, or only the corner of `unshipped`);
     `unshipped` is (process, temperature °C, voltage V) of a corner the kit does not ship.
@@ -281,8 +300,11 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
     summary.json into `out`. `view` is extracted (Magic, checked by Netgen) or schematic
     (the kit's netlist); `netlist` overrides either for the cells it defines. `scheduler`
     (tcp://HOST:PORT) sends the ngspice batches to that Dask cluster instead of the local
-    pool (docs/farm.md)."""
+    pool (docs/farm.md). `stimulus_kind` (predriver or ramp) shapes every indexed input
+    edge (procedures/stimulus.py); the pre-driver waveform is recorded at each corner."""
     select_procedures(procedures)  # an unknown name fails before any work
+    if stimulus_kind not in STIMULI:
+        raise EnsoraError(f"unknown stimulus {stimulus_kind!r}; known: {', '.join(STIMULI)}")
     kit = Kit.from_env()
     picked = pick_corners(kit, corner_names, unshipped)  # a bad corner fails before any work
     lowest = select_corner(kit, "lowest")
@@ -299,8 +321,12 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
             runner.stats, runner.retries = RunStats(), []  # each corner's results.json counts its own runs
             runner.phase = "reference gate"
             scale = corner_time_scale(kit, corner, lowest, runner, full_models)
+            runner.phase = "stimulus"
+            stim, stim_record = stimulus.select(Context(kit, corner, {}, full_models=full_models,
+                                                        time_scale=scale["scale"]), runner, stimulus_kind)
             ctx, results = characterize_cells(kit, corner, cells_of, runner, quick=quick, procedures=procedures,
-                                              full_models=full_models, time_scale=scale["scale"])
+                                              full_models=full_models, time_scale=scale["scale"],
+                                              stimulus_used=stim, stimulus_record=stim_record)
             results["view"] = record
             results["time_scale"] = scale
             where = out if len(picked) == 1 else out / corner.name

@@ -351,16 +351,41 @@ def _read(path: Path) -> str:
 # --------------------------------------------------------------------------- results.json's shape
 
 
+def driver_waveforms(library: Library) -> dict:
+    """The library's normalized_driver_waveform groups by driver_waveform_name (a group
+    without one is named by its template): {name: {"index_1": slews s, "index_2":
+    normalized voltages, "values": rows of times s}}. A group whose values do not fill its
+    indices is an error naming it."""
+    out = {}
+    for g in library.header.get_groups("normalized_driver_waveform"):
+        tpl = unquote(g.args[0]) if g.args else ""
+        name = unquote(attr(g, "driver_waveform_name", tpl))
+        i1 = tuple(x * library.units.time for x in floats(attr(g, "index_1", "")))
+        i2 = tuple(floats(attr(g, "index_2", "")))
+        vals = [x * library.units.time for x in floats(attr(g, "values", ""))]
+        if not i1 or not i2 or len(vals) != len(i1) * len(i2):
+            raise LibertyError(f"{library.path}: normalized_driver_waveform {name}: {len(vals)} values for "
+                               f"{len(i1)}x{len(i2)} indices")
+        out[name] = {"index_1": list(i1), "index_2": list(i2),
+                     "values": [vals[a * len(i2):(a + 1) * len(i2)] for a in range(len(i1))]}
+    return out
+
+
 def as_results(library: Library) -> dict:
     """Tables and pin capacitances of a library in results.json's shape, SI units:
     {"cells": {cell: {"arcs": [...], "constraints": [...], "capacitance": {pin: {...}}}},
-    "directions": {cell: {pin: direction}}, "library": name, "units": (s, F)}."""
-    cells, dirs = {}, {}
+    "directions": {cell: {pin: direction}}, "library": name, "units": (s, F),
+    "driver_waveforms": {name: table} (:func:`driver_waveforms`), "pin_waveforms":
+    {cell: {pin: (driver_waveform_rise, driver_waveform_fall)}} for the pins that name them}."""
+    cells, dirs, pin_waves = {}, {}, {}
     for cname, cell in library.cells.items():
         entry = cells.setdefault(cname, {"arcs": [], "constraints": []})
         dirs[cname] = {}
         for pname, pin in cell.pins.items():
             dirs[cname][pname] = pin.direction
+            if "driver_waveform_rise" in pin.attributes or "driver_waveform_fall" in pin.attributes:
+                pin_waves.setdefault(cname, {})[pname] = (pin.attributes.get("driver_waveform_rise"),
+                                                          pin.attributes.get("driver_waveform_fall"))
             if "rise_capacitance" in pin.capacitance or "capacitance" in pin.capacitance:
                 entry.setdefault("capacitance", {})[pname] = dict(pin.capacitance)
             for t in pin.timings:
@@ -388,7 +413,8 @@ def as_results(library: Library) -> dict:
                             "table": name, "index_1": list(tab.index_1), "index_2": list(tab.index_2),
                             "values": [list(r) for r in tab.values] if tab.index_2 else list(tab.values)})
     return {"cells": cells, "directions": dirs, "library": library.name,
-            "units": (library.units.time, library.units.capacitance)}
+            "units": (library.units.time, library.units.capacitance),
+            "driver_waveforms": driver_waveforms(library), "pin_waveforms": pin_waves}
 
 
 def read_liberty(path: Path) -> dict:

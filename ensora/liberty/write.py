@@ -8,6 +8,13 @@ Cells: area from the kit LEF's SIZE, pg_pin groups, pins with direction, functio
 related_power_pin / related_ground_pin, the isolation and always-on attributes, the
 latch group, and timing groups with the tables measured by the procedures.
 
+Input edges: the library-level `normalized_driver_waveform` groups of the stimulus the
+tables were measured with (Liberty's own form: index_1 input_net_transition, index_2
+normalized_voltage, values the times), named by their driver_waveform_name, and
+`driver_waveform_rise` / `driver_waveform_fall` on every input pin naming them: "ramp"
+(one waveform for both edges, levels 0 / 0.5 / 1, as the shipped header states it) or the
+pre-driver's "<name>_rise" and "<name>_fall" (procedures/stimulus.py).
+
 Only classifications come from the kit Liberty (pin roles, isolation flags,
 power_down_function); every number written is ours. Input SI units (s, F, V).
 """
@@ -23,6 +30,7 @@ from ensora.errors import KitError
 from ensora.kit.cells import Cell
 from ensora.kit.corners import Corner
 from ensora.liberty.format import CAP_UNIT, TIME_UNIT, index, num, pf, values
+from ensora.spice.waveform import Stimulus, edge_times
 from ensora.units import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
 
 #: Pin and cell attributes carried from the kit Liberty: roles, not numbers.
@@ -69,10 +77,58 @@ class _W:
         return "\n".join(self.lines) + "\n"
 
 
+def waveform_names(stimulus: Stimulus) -> dict[str, str]:
+    """The driver_waveform_name of each edge: "ramp" for both edges of the ramp, else
+    "<name>_rise" and "<name>_fall".
+
+    >>> from ensora.spice.waveform import ramp
+    >>> waveform_names(ramp())
+    {'rise': 'ramp', 'fall': 'ramp'}
+    """
+    if stimulus.is_ramp:
+        return {"rise": stimulus.name, "fall": stimulus.name}
+    return {e: f"{stimulus.name}_{e}" for e in ("rise", "fall")}
+
+
+def waveform_slews(results: dict) -> list[float]:
+    """The index_1 of the normalized_driver_waveform groups (s): every input_net_transition
+    breakpoint of the delay tables, each once."""
+    seen = {}
+    for res in results.values():
+        for arc in res.get("arcs", []):
+            for x in arc["index_1"]:
+                seen.setdefault(num(x / TIME_UNIT), x)
+    return sorted(seen.values())
+
+
+def _driver_waveforms(w: "_W", stimulus: Stimulus, slews: list[float]) -> None:
+    """The template and one normalized_driver_waveform group per distinct edge shape."""
+    tpl = f"ensora_driver_waveform_{len(slews)}_{len(stimulus.levels)}"
+    w.open(f"lu_table_template ({_q(tpl)})")
+    w('variable_1 : "input_net_transition";')
+    w('variable_2 : "normalized_voltage";')
+    w(f'index_1 ("{", ".join(str(i + 1) for i in range(len(slews)))}");')
+    w(f'index_2 ("{", ".join(str(i + 1) for i in range(len(stimulus.levels)))}");')
+    w.close()
+    names = waveform_names(stimulus)
+    for edge in (("rise",) if names["rise"] == names["fall"] else ("rise", "fall")):
+        w.open(f"normalized_driver_waveform ({_q(tpl)})")
+        w(f"driver_waveform_name : {_q(names[edge])};")
+        w(f"index_1 ({index(slews, TIME_UNIT)});")
+        w(f"index_2 ({index(stimulus.levels, 1.0)});")
+        rows = [list(edge_times(stimulus, edge, s)) for s in slews]
+        w(f"values ({values(rows, TIME_UNIT, '    ' * w.depth + '        ')});")
+        w.close()
+
+
 def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
-                  comment: str = "") -> str:
-    """The Liberty text of library ensora_<corner> for `cells` with `results` (results.json)."""
+                  comment: str = "", stimulus: Stimulus | None = None) -> str:
+    """The Liberty text of library ensora_<corner> for `cells` with `results` (results.json);
+    `stimulus` (the tables' input edges) is written as normalized_driver_waveform groups and
+    the input pins' driver_waveform_rise / driver_waveform_fall when the tables have slews."""
     sizes = lef_sizes(lef)
+    slews = waveform_slews(results) if stimulus is not None else []
+    waveforms = waveform_names(stimulus) if slews else {}
     w = _W()
     w.open(f"library ({_q('ensora_' + corner.name)})")
     w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs at")
@@ -85,6 +141,8 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
     if comment:
         for line in comment.splitlines():
             w("   " + line)
+    if waveforms:
+        w(f"   Input edges of every table: {stimulus.name}: {stimulus.method}.")
     w("*/")
     w('technology ("cmos");')
     w('delay_model : "table_lookup";')
@@ -136,13 +194,16 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
             w(f'index_{n} ("{", ".join(str(i + 1) for i in range(size))}");')
         w.close()
 
+    if waveforms:
+        _driver_waveforms(w, stimulus, slews)
+
     for cell in cells:
-        _cell(w, cell, results.get(cell.name, {}), sizes)
+        _cell(w, cell, results.get(cell.name, {}), sizes, waveforms)
     w.close()
     return w.text()
 
 
-def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
+def _cell(w: _W, cell: Cell, res: dict, sizes: dict, waveforms: dict | None = None) -> None:
     if cell.name not in sizes:
         raise KitError(f"no MACRO {cell.name} with a SIZE in the kit LEF")
     width, height = sizes[cell.name]
@@ -187,6 +248,9 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict) -> None:
             w(f"rise_capacitance : {pf(c['rise_capacitance'])};")
             w(f"fall_capacitance : {pf(c['fall_capacitance'])};")
         mine = [a for a in arcs if a["pin"] == name]
+        if pin.direction == "input" and waveforms:
+            w(f"driver_waveform_rise : {_q(waveforms['rise'])};")
+            w(f"driver_waveform_fall : {_q(waveforms['fall'])};")
         if pin.direction == "input":
             slews = [a["index_1"][-1] for a in arcs if a["related_pin"] == name]
             if slews:

@@ -19,6 +19,7 @@ from ensora.kit.models import kit_devices, subckt_devices, trimmed_models
 from ensora.kit.paths import Kit
 from ensora.spice import templates
 from ensora.spice.cache import default_dir
+from ensora.spice.waveform import Stimulus, ramp
 
 
 @dataclass
@@ -37,6 +38,10 @@ class Context:
     #: (delay.reference_delay); exactly 1.0 at the lowest corner, where the windows, steps
     #: and first guesses that it scales were tuned (docs/corners.md lists which).
     time_scale: float = 1.0
+    #: The shape of every indexed input edge (procedures/stimulus.py): the shipped library's
+    #: ramp (the default; its decks are those written before the stimulus existed) or a
+    #: recorded pre-driver waveform, scaled to each index slew.
+    stimulus: Stimulus = field(default_factory=ramp)
     _models: str = field(default="", repr=False)
 
     def models_line(self) -> str:
@@ -85,6 +90,16 @@ def preamble(ctx: Context, title: str, cells) -> str:
 def dc_sources(nodes: dict[str, float]) -> str:
     """One DC source per node, node name -> V."""
     return "\n".join(templates.render("dc_source.sp", node=n, volts=float(v)).rstrip("\n") for n, v in nodes.items())
+
+
+def pwl(points) -> str:
+    """The values of a PWL source, `t v t v ...`, from [(t s, v V)], each number as every
+    deck writes it (templates.spice_num).
+
+    >>> pwl([(0.0, 0.0), (1e-10, 1.28)])
+    '0 0 1e-10 1.28'
+    """
+    return " ".join(f"{templates.spice_num(float(t))} {templates.spice_num(float(v))}" for t, v in points)
 
 
 def ports(cell: Cell, rename: dict[str, str] | None = None) -> str:

@@ -21,10 +21,11 @@ from dataclasses import dataclass
 
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
-from ensora.procedures.common import (Context, dc_sources, grid_axes, not_shipped_lines, ports, preamble, sensitize,
-                                      shipped, with_axes)
+from ensora.procedures.common import (Context, dc_sources, grid_axes, not_shipped_lines, ports, preamble, pwl,
+                                      sensitize, shipped, with_axes)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
+from ensora.spice.waveform import Stimulus, edge_points
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
 #: The first guess of the pulse width: a pull resistance (Ω) and an intrinsic allowance (s)
@@ -165,43 +166,63 @@ def max_step(tramp: float, load: float, scale: float = 1.0) -> float:
     return max(scale * TMAX_MIN, min(tramp / 10, (scale * T_OUT0 + (scale * R_FAST) * load) / 10, TMAX_MAX))
 
 
-def holds_text(arc: Arc, cell: Cell) -> str:
+def _ramp(stimulus: Stimulus | None) -> bool:
+    """True for the shipped library's ramp (None included): the decks written before the
+    stimulus existed, byte for byte."""
+    return stimulus is None or stimulus.is_ramp
+
+
+def holds_text(arc: Arc, cell: Cell, stimulus: Stimulus | None = None) -> str:
     """Control lines holding the arc's side inputs at their non-controlling values, each
-    at its own pin's supply (V)."""
-    holds = "\n".join(templates.render("input_hold.sp", node=n, v=v * cell.pin_voltage(n)).rstrip("\n")
+    at its own pin's supply (V); on the pre-driver's PWL sources unless `stimulus` is the ramp."""
+    template = "input_hold.sp" if _ramp(stimulus) else "input_hold_pwl.sp"
+    holds = "\n".join(templates.render(template, node=n, v=v * cell.pin_voltage(n)).rstrip("\n")
                       for n, v in arc.sides)
     return holds or "* (none)"
 
 
 def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: str = "",
-               window: float = 1.0, scale: float = 1.0) -> str:
+               window: float = 1.0, scale: float = 1.0, stimulus: Stimulus | None = None) -> str:
     """The control lines of one (slew s, load F) point of `arc`; every voltage from the
     pin's own supply; `window` scales the pulse (see :func:`widen`), `scale` is the
-    corner's time scale (:func:`pulse_width`, :func:`max_step`)."""
+    corner's time scale (:func:`pulse_width`, :func:`max_step`); `stimulus` shapes the
+    input edges (None or the ramp: the linear ramp of the trapezoid source)."""
     vin, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.output)
     tramp = slew / (SLEW_UPPER - SLEW_LOWER)
     pw = pulse_width(slew, load, window, scale)
     if arc.is_edge:
+        if not _ramp(stimulus):
+            return _edge_driver_point_text(arc, cell, slew, load, pid, tramp, pw, scale, stimulus)
         return _edge_point_text(arc, cell, slew, load, pid, tramp, pw, scale)
     rise1 = arc.out_edge1 == "rise"
     lo, hi = SLEW_LOWER * vout, SLEW_UPPER * vout
-    return templates.render(
-        "arc_point.sp", id=pid, holds=holds_text(arc, cell), slew=slew, load=load, inp=arc.related,
-        out=arc.output, v0=0.0, v1=vin, td=TD, tramp=tramp, pw=pw,
-        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * tramp + 2 * pw, tmax=max_step(tramp, load, scale),
-        vmid_in=0.5 * vin, vmid_out=0.5 * vout, in_edge1="rise", in_edge2="fall",
-        out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
-        from1=lo if rise1 else hi, to1=hi if rise1 else lo,
-        from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
+    common = dict(id=pid, holds=holds_text(arc, cell, stimulus), slew=slew, load=load, inp=arc.related,
+                  out=arc.output, td=TD, pw=pw, tstep=min(tramp / 20, 1e-11), tmax=max_step(tramp, load, scale),
+                  vmid_in=0.5 * vin, vmid_out=0.5 * vout, in_edge1="rise", in_edge2="fall",
+                  out_edge1=arc.out_edge1, out_edge2="fall" if rise1 else "rise",
+                  from1=lo if rise1 else hi, to1=hi if rise1 else lo,
+                  from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
+    if _ramp(stimulus):
+        return templates.render("arc_point.sp", v0=0.0, v1=vin, tramp=tramp, tstop=TD + 2 * tramp + 2 * pw,
+                                **common)
+    rise = edge_points(stimulus, "rise", slew, TD, 0.0, vin)
+    t_fall = rise[-1][0] + pw
+    fall = edge_points(stimulus, "fall", slew, t_fall, vin, 0.0)
+    return templates.render("arc_point_driver.sp", stimulus=stimulus.name, pwl=pwl([(0.0, 0.0), *rise, *fall]),
+                            tstop=fall[-1][0] + pw, **common)
 
 
 def point(arc: Arc, cell: Cell, slew: float, load: float, pid: str, window: float = 1.0,
-          scale: float = 1.0) -> Point:
+          scale: float = 1.0, stimulus: Stimulus | None = None) -> Point:
     """One point of `arc` with its pulse width (s) in `info`, for :func:`settled`; `scale`
-    the corner's time scale (Context.time_scale)."""
-    return Point(pid, point_text(arc, cell, slew, load, pid, window=window, scale=scale), MEASURES,
-                 info=(("pw", pulse_width(slew, load, window, scale)), ("window", window), ("slew", slew),
-                       ("load", load), ("arc", arc), ("scale", scale)))
+    the corner's time scale (Context.time_scale); `stimulus` the input edges' shape
+    (Context.stimulus; None for the ramp)."""
+    info = (("pw", pulse_width(slew, load, window, scale)), ("window", window), ("slew", slew),
+            ("load", load), ("arc", arc), ("scale", scale))
+    if not _ramp(stimulus):
+        info += (("stimulus", stimulus),)
+    return Point(pid, point_text(arc, cell, slew, load, pid, window=window, scale=scale, stimulus=stimulus),
+                 MEASURES, info=info)
 
 
 def settled(deck: Deck, p: Point, r: dict) -> str | None:
@@ -233,7 +254,7 @@ def widener(cells: dict):
         arc = info["arc"]
         window = info["window"] * WIDEN
         scale = info.get("scale", 1.0)
-        new = point(arc, cells[arc.cell], info["slew"], info["load"], p.id, window, scale)
+        new = point(arc, cells[arc.cell], info["slew"], info["load"], p.id, window, scale, info.get("stimulus"))
         return Point(new.id, new.text, new.measures, new.cost,
                      new.info + (("retry", f"pulse widened to {window:g} x its first guess "
                                            f"({pulse_width(info['slew'], info['load'], window, scale):.3g} s)"),))
@@ -261,19 +282,47 @@ def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, t
         vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
 
 
+def _edge_driver_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
+                           high: float, scale: float, stimulus: Stimulus) -> str:
+    """An enable edge point whose reopening edges are `stimulus`'s rising edge scaled to
+    `slew` (s); the closing edges stay the fixed T_FIX linear ramp (not indexed)."""
+    ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
+    closed = T_CLOSED * max(1.0, scale)
+    rise_span = stimulus.span("rise") * slew
+    period = T_FIX + closed + rise_span + high
+    points = [(0.0, ven)]
+    for k in range(2):
+        start = TD + k * period
+        points += [(start, ven), (start + T_FIX, 0.0)]
+        points += edge_points(stimulus, "rise", slew, start + T_FIX + closed, 0.0, ven)
+    return templates.render(
+        "latch_edge_point_driver.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
+        stimulus=stimulus.name, pwl=pwl(points), v0=0.0, v1_d=vd, tfix=T_FIX, low=closed, high=high, period=period,
+        td_d=TD + T_FIX + closed / 3, period2=2 * period,
+        tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
+        vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout)
+
+
 def circuit(ctx: Context, arc: Arc) -> str:
+    """The deck's circuit for `arc` (its cell's arcs into one output share it): sources
+    for ctx.stimulus (trapezoids for the ramp, PWL for a pre-driver waveform)."""
     cell = ctx.cells[arc.cell]
+    ramp = _ramp(ctx.stimulus)
     if arc.is_edge:
+        extra = {} if ramp else {"stimulus": ctx.stimulus.name}
         return preamble(ctx, f"{arc.name} ({arc.timing_type}, {arc.timing_sense}) at {ctx.corner.name}",
                         [cell]) + templates.render(
-            "latch_edge.sp", supplies=dc_sources(cell.supply_voltages()), en=arc.related, d=arc.data,
+            "latch_edge.sp" if ramp else "latch_edge_driver.sp", supplies=dc_sources(cell.supply_voltages()),
+            en=arc.related, d=arc.data,
             v0=0.0, v1=cell.pin_voltage(arc.related), v1_d=cell.pin_voltage(arc.data), ports=ports(cell),
-            cell=cell.name, out=arc.output)
-    sources = "\n".join(templates.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+            cell=cell.name, out=arc.output, **extra)
+    source = "input_source.sp" if ramp else "input_source_pwl.sp"
+    sources = "\n".join(templates.render(source, node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    extra = {} if ramp else {"stimulus": ctx.stimulus.name}
     return preamble(ctx, f"{cell.name} combinational arcs to {arc.output} at {ctx.corner.name}",
                     [cell]) + templates.render(
-        "arc.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
-        ports=ports(cell), cell=cell.name, out=arc.output)
+        "arc.sp" if ramp else "arc_driver.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
+        ports=ports(cell), cell=cell.name, out=arc.output, **extra)
 
 
 def deck_name(arc: Arc) -> str:
@@ -293,7 +342,7 @@ def build(ctx: Context) -> list[Deck]:
             name = deck_name(arc)
             entry = decks_by_name.setdefault(name, (circuit(ctx, arc), []))
             entry[1].extend(point(arc, cell, arc.slews[i], arc.loads[j], point_id(arc, i, j),
-                                  scale=ctx.time_scale)
+                                  scale=ctx.time_scale, stimulus=ctx.stimulus)
                             for i, j in grid(arc, ctx.quick))
     return [Deck(name, text, tuple(pts)) for name, (text, pts) in decks_by_name.items()]
 
@@ -315,9 +364,19 @@ def collect(ctx: Context, results: dict) -> dict:
                 "related_pin": arc.related, "pin": arc.output, "timing_type": arc.timing_type,
                 "timing_sense": arc.timing_sense, "when_sides": dict(arc.sides),
                 "index_1": [arc.slews[i] for i in si], "index_2": [arc.loads[j] for j in lj],
-                "method": "ngspice transient, ramp input (20-80 % = index_1), 50 % delay, 20-80 % transition",
+                "method": method(ctx),
                 **tables})
     return cells
+
+
+def method(ctx: Context) -> str:
+    """results.json's method of the tables: the input edge's shape and the thresholds.
+
+    >>> method(Context(None, None, {}))
+    'ngspice transient, ramp input (20-80 % = index_1), 50 % delay, 20-80 % transition'
+    """
+    edge = "ramp input" if _ramp(ctx.stimulus) else f"pre-driver input {ctx.stimulus.name}"
+    return f"ngspice transient, {edge} (20-80 % = index_1), 50 % delay, 20-80 % transition"
 
 
 def report(ctx: Context, results: dict) -> list[str]:

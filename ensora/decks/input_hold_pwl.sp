@@ -1,0 +1,1 @@
+alter @V{{node}}[pwl] = [ 0 {{v}} 1 {{v}} ]

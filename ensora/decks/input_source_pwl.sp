@@ -1,0 +1,1 @@
+V{{node}} {{node}} 0 pwl(0 {{v}} 1 {{v}})

@@ -1,0 +1,13 @@
+*
+* ---- Pre-driver recording: {{what}}
+* ---- Supply of the kit cells of the chain (every pg pin of a stage on it, grounds at 0 V)
+Vdvdd dvdd 0 {{vdd}}
+*
+* ---- Stimulus: one pulse of a linear ramp into the first stage ({{tramp}} s each way); the
+* ---- stages after it reshape the edge, so the recorded one owes nothing to the ramp
+Vin in 0 pulse(0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{period}})
+*
+* ---- The chain: {{stages}} stages of {{driver}}, each driving {{fanout}} inputs of the same cell (the
+* ---- next stage and loads whose outputs are open): a fanout of {{fanout}} at every stage. The edge
+* ---- is recorded at node {{node}}, the last stage's output, driven by an edge like its own.
+{{chain}}

@@ -1,0 +1,1 @@
+X{{inst}} {{ports}} {{cell}}

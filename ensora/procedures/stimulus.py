@@ -1,0 +1,144 @@
+"""The input edge of every indexed measurement: the shipped library's ramp, or a pre-driver
+waveform recorded once per corner from a kit gate (`ensora characterize --stimulus`).
+
+Pre-driver (PREDRIVER): the kit's inv_2 (DRIVER) in a chain of STAGES stages, each driving
+FANOUT inputs of inv_2 (a fanout of 4: the next stage and three loads whose outputs are
+open), the first stage driven by a linear ramp. The edge is recorded at the last stage's
+output, which is driven by an edge like its own: the chain forgets the ramp (the report
+gives the 20-80 % times of the last two stages, which agree when it has). Why this gate
+and load: a fanout of 4 is the load at which a gate's input and output transitions are
+alike, the regime of a gate inside a path (every in-path stage of ensora/data/paths is
+driven by a gate into one to three inputs and a wire); inv_2 is a general-purpose kit
+gate, not one of the cells under test, so the stimulus does not depend on what is measured.
+Its crossing times of every normalized level (spice/waveform.MEASURED_LEVELS) on both
+edges are ngspice measurements of one point, cached like any other (the Runner's cache
+keys the deck text); spice/waveform.py normalizes them to the 20-80 % time and scales
+them to each index slew as PWL points.
+
+Recorded once and scaled (rather than a pre-driver chain tuned per slew): one transient
+per corner instead of a tuning loop per index slew (a chain tuned per slew needs a
+bisection of its own sizing or input ramp for each of the 7-13 slews of every table, and
+its last stage's load then differs per slew, so the shape would change with the slew in
+a way the Liberty's one normalized waveform cannot state anyway); the cost of the
+recorded waveform is one transient and a PWL source of LEVELS points per edge.
+docs/stimulus.md measures how close the scaled waveform comes to a real driver's.
+
+Times in s, voltages in V, capacitances in F.
+"""
+
+from __future__ import annotations
+
+from ensora.errors import EnsoraError
+from ensora.kit.cells import load_cell
+from ensora.procedures.common import Context, ports, preamble
+from ensora.spice import templates
+from ensora.spice.runner import Deck, Point
+from ensora.spice.waveform import MEASURED_LEVELS, Stimulus, from_crossings, ramp
+from ensora.units import SLEW_LOWER, SLEW_UPPER
+
+KINDS = ("predriver", "ramp")
+#: The stimulus of `ensora characterize` without --stimulus: still the ramp, whose decks
+#: (and the point cache's keys) are those written before the pre-driver existed, until the
+#: six-cell library is regenerated with the pre-driver (issue 14).
+DEFAULT = "ramp"
+DRIVER = "inv_2"
+FANOUT = 4
+STAGES = 4
+#: The chain's input ramp (0-100 %), start, pulse width and maximum step (s), each times
+#: the corner's time scale (Context.time_scale): the edge at the last stage has forgotten
+#: the ramp, and the 5 ns half period lets it settle to 0.1 % of its swing.
+TRAMP = 100e-12
+TD = 200e-12
+PW = 5e-9
+TMAX = 1e-12
+POINT = "record"
+NAME = f"predriver_{DRIVER}_fo{FANOUT}"
+
+
+def _measure_names() -> tuple[str, ...]:
+    names = [f"{e[0]}{k:02d}" for e in ("rise", "fall") for k in range(len(MEASURED_LEVELS))]
+    return tuple(names + ["prev_rise", "prev_fall", "last_rise", "last_fall"])
+
+
+MEASURES = _measure_names()
+
+
+def _stage_ports(cell, a: str, y: str) -> str:
+    """Ports of a kit inverter: input a, output y, every supply on dvdd, grounds on 0."""
+    rename = {cell.inputs[0]: a, cell.outputs[0]: y}
+    for pg in cell.pg_pins.values():
+        rename[pg.name] = "0" if pg.voltage == 0.0 else "dvdd"
+    return ports(cell, rename)
+
+
+def nodes() -> list[str]:
+    """The chain's stage outputs, first to last."""
+    return [f"n{k}" for k in range(1, STAGES + 1)]
+
+
+def recording_deck(ctx: Context) -> Deck:
+    """The deck that records the pre-driver waveform at ctx's corner: the chain, one
+    transient, the crossing times of every level on both edges (one point, POINT)."""
+    cell = load_cell(ctx.kit, ctx.corner, DRIVER)
+    vdd = cell.pin_voltage(cell.inputs[0])
+    k = ctx.time_scale
+    lines, prev = [], "in"
+    for s, node in enumerate(nodes(), 1):
+        lines.append(templates.render("stim_stage.sp", inst=f"stage{s}", ports=_stage_ports(cell, prev, node),
+                                      cell=cell.name).rstrip("\n"))
+        for d in range(1, FANOUT):
+            lines.append(templates.render("stim_stage.sp", inst=f"load{s}_{d}",
+                                          ports=_stage_ports(cell, node, f"open{s}_{d}"), cell=cell.name).rstrip("\n"))
+        prev = node
+    # the last stage's own next stage: an input like the others
+    lines.append(templates.render("stim_stage.sp", inst="next", ports=_stage_ports(cell, prev, "open_next"),
+                                  cell=cell.name).rstrip("\n"))
+    last, before = nodes()[-1], nodes()[-2]
+    tramp, td, pw = TRAMP * k, TD * k, PW * k
+    circuit = preamble(ctx, f"pre-driver waveform ({NAME}) at {ctx.corner.name}", [cell]) + templates.render(
+        "stim_chain.sp", what=f"{cell.name} x {STAGES}, fanout {FANOUT}, recorded at {last}", vdd=vdd,
+        tramp=tramp, td=td, pw=pw, period=2 * (tramp + pw), stages=STAGES, driver=cell.name, fanout=FANOUT,
+        node=last, chain="\n".join(lines))
+    meas = []
+    for edge in ("rise", "fall"):
+        for n, level in enumerate(MEASURED_LEVELS):
+            v = level * vdd if edge == "rise" else (1 - level) * vdd
+            meas.append(templates.render("stim_meas.sp", meas=f"{edge[0]}{n:02d}", node=last, v=v,
+                                         edge=edge).rstrip("\n"))
+    for name, node in (("prev", before), ("last", last)):
+        for edge in ("rise", "fall"):
+            lo, hi = (SLEW_LOWER * vdd, SLEW_UPPER * vdd) if edge == "rise" else (SLEW_UPPER * vdd, SLEW_LOWER * vdd)
+            meas.append(templates.render("val_meas_slew.sp", meas=f"{name}_{edge}", node=node, v_from=lo, v_to=hi,
+                                         edge=edge).rstrip("\n"))
+    text = templates.render("stim_point.sp", id=POINT, node=last, prev=before, tstep=10 * TMAX * k,
+                            tstop=td + 2 * (tramp + pw), tmax=TMAX * k, measures="\n".join(meas))
+    return Deck(f"pre-driver waveform {NAME} at {ctx.corner.name}", circuit, (Point(POINT, text, MEASURES),))
+
+
+def record(ctx: Context, runner) -> tuple[Stimulus, dict]:
+    """The pre-driver Stimulus at ctx's corner and its record for results.json (the 20-80 %
+    times of the last two stages, s). A failed run or measurement is the Runner's error
+    naming the deck, the point and the measurement."""
+    deck = recording_deck(ctx)
+    got = runner.run([deck])[(deck.name, POINT)]
+    n = len(MEASURED_LEVELS)
+    rise = [got[f"r{k:02d}"] for k in range(n)]
+    fall = [got[f"f{k:02d}"] for k in range(n)]
+    settled = {e: {"previous_stage_s": got[f"prev_{e}"], "recorded_stage_s": got[f"last_{e}"]}
+               for e in ("rise", "fall")}
+    method = (f"pre-driver: output of the last of {STAGES} kit {DRIVER} in a chain with a fanout of {FANOUT} at every stage "
+              f"(recorded at {ctx.corner.name}); crossing times of normalized levels "
+              f"{MEASURED_LEVELS[0]:g}-{MEASURED_LEVELS[-1]:g}, extended linearly to 0 and 1, in units of "
+              f"the edge's 20-80 % time")
+    stim = from_crossings(NAME, rise, fall, method)
+    return stim, {"deck": deck.name, "transitions": settled, **stim.as_dict()}
+
+
+def select(ctx: Context, runner, kind: str) -> tuple[Stimulus, dict]:
+    """The Stimulus of `kind` (predriver or ramp) at ctx's corner and results.json's entry."""
+    if kind == "ramp":
+        stim = ramp()
+        return stim, stim.as_dict()
+    if kind == "predriver":
+        return record(ctx, runner)
+    raise EnsoraError(f"unknown stimulus {kind!r}; known: {', '.join(KINDS)}")
