@@ -33,8 +33,16 @@ CONSTRAINT_SAFE = 0.55
 CONSTRAINT_FLOOR = 100e-12
 #: A stage's delay or output slew against report_dcalc, driven by the ramp STA assumes.
 STAGE = 0.05
-#: A whole path's arrival against STA's.
+#: The same stage inside its whole path (driven by the waveform the previous stage really
+#: gives) against report_dcalc: what a table measured with a pre-driver input edge should
+#: hold (issue 14; with the ramp, docs/validation.md measured up to 13.4 % on delay and
+#: 21.9 % on slew, docs/stimulus.md the pre-driver's).
+STAGE_IN_PATH = 0.05
+#: A whole path's arrival against STA's (`ensora check`'s sample).
 PATH = 0.10
+#: ... in `ensora validate` on a written library (issue 14: 5 %; with the ramp the worst
+#: of the designs was 5.32 %, docs/validation.md).
+PATH_VALIDATE = 0.05
 #: Median |error| against the kit's shipped timing tables (a reference, not truth).
 SHIPPED_MEDIAN = 0.25
 #: Median |error| of the pin capacitances against the shipped ones (same reference).

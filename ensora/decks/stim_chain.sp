@@ -9,5 +9,5 @@ Vin in 0 pulse(0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{period}})
 *
 * ---- The chain: {{stages}} stages of {{driver}}, each driving {{fanout}} inputs of the same cell (the
 * ---- next stage and loads whose outputs are open): a fanout of {{fanout}} at every stage. The edge
-* ---- is recorded at node {{node}}, the last stage's output, driven by an edge like its own.
+* ---- is recorded at node {{node}}, driven by an edge like its own and loaded like the stages before it.
 {{chain}}

@@ -26,6 +26,7 @@ from ensora.log import log
 from ensora.procedures.common import Context
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
+from ensora.spice.waveform import Stimulus, edge_points
 from ensora.sta import spef
 from ensora.sta.run import run_script
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
@@ -252,27 +253,37 @@ def remove_stages(circuit: str, keep, why: str) -> str:
                   f"* {x.group(1).split()[0]} removed: {why}", circuit, flags=re.M)
 
 
-def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10) -> str:
+def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10,
+                   stimulus: Stimulus | None = None) -> str:
     """`circuit` (path_circuit's) with the stages before `st` removed and `st`'s input pin
-    driven instead by a linear ramp on `vdd` (V, the pin's own supply) whose 20-80 % time is
-    STA's input_net_transition for that pin, starting at t0 (s): the input that report_dcalc
-    assumes, into the same cell, wire and loads as in the path."""
+    driven instead by the edge that the Liberty's tables were measured with, on `vdd` (V,
+    the pin's own supply), its 20-80 % time STA's input_net_transition for that pin,
+    starting at t0 (s): the input that report_dcalc assumes, into the same cell, wire and
+    loads as in the path. `stimulus` (the Liberty's, spice/waveform.library_stimulus) shapes
+    it; None or the ramp: a linear ramp."""
     k = stage_number(circuit, st.from_pin)
     cut = remove_stages(circuit, lambda n: n >= k, "its output is replaced by Vstage_in")
     v0, v1 = (0.0, vdd) if st.from_edge == "rise" else (vdd, 0.0)
-    t1 = t0 + st.sta_in_slew / SLEW_FRACTION
-    pwl = f"+ 0 {v0:g}\n+ {t0:.6e} {v0:g}\n+ {t1:.6e} {v1:g}\n+ 1 {v1:g}"
-    return cut + templates.render("val_stage_source.sp", what=f"ramp, 20-80 % = {st.sta_in_slew:.6e} s "
-                              f"(report_dcalc's input_net_transition)", node=st.from_pin, pwl=pwl)
+    if stimulus is None or stimulus.is_ramp:
+        t1 = t0 + st.sta_in_slew / SLEW_FRACTION
+        pwl = f"+ 0 {v0:g}\n+ {t0:.6e} {v0:g}\n+ {t1:.6e} {v1:g}\n+ 1 {v1:g}"
+        what = f"ramp, 20-80 % = {st.sta_in_slew:.6e} s (report_dcalc's input_net_transition)"
+    else:
+        points = [(0.0, v0), *edge_points(stimulus, st.from_edge, st.sta_in_slew, t0, v0, v1), (1.0, v1)]
+        pwl = "\n".join(f"+ {t:.6e} {v:g}" for t, v in points)
+        what = (f"the Liberty's driver waveform {stimulus.name} ({st.from_edge}), 20-80 % = "
+                f"{st.sta_in_slew:.6e} s (report_dcalc's input_net_transition)")
+    return cut + templates.render("val_stage_source.sp", what=what, node=st.from_pin, pwl=pwl)
 
 
-def stage_point(pid: str, st: Stage, cells: dict, tstop: float) -> Point:
-    """Delay (50 %) and output slew (20-80 %) of one stage driven by replay_circuit's ramp."""
+def stage_point(pid: str, st: Stage, cells: dict, tstop: float, edge: str = "a ramp") -> Point:
+    """Delay (50 %) and output slew (20-80 %) of one stage driven by replay_circuit's edge
+    (`edge` names it in the deck's comment)."""
     vin, vout = pin_swing(cells, st, "from"), pin_swing(cells, st, "to")
     lines = [_delay_meas("d", st.from_pin, st.from_edge, vin, st.to_pin, st.to_edge, vout),
              _slew_meas("s", st.to_pin, st.to_edge, vout)]
     text = templates.render("val_path_point.sp", id=pid, what=f"stage {st.from_pin} {st.from_edge} -> {st.to_pin} "
-                        f"{st.to_edge} driven by a ramp", tstep=1e-12, tstop=tstop, tmax=PATH_TMAX,
+                        f"{st.to_edge} driven by {edge}", tstep=1e-12, tstop=tstop, tmax=PATH_TMAX,
                         measures="\n".join(lines))
     return Point(pid, text, ("d", "s"))
 
@@ -318,8 +329,10 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
         deck_list.append(deck)
         for k, st in enumerate(mine):
             name = f"{design.module} path {n} stage {k} ramp"
-            deck_list.append(Deck(name, replay_circuit(circuit, st, pin_swing(ctx.cells, st, "from")),
-                                  (stage_point("r", st, ctx.cells, tstop),)))
+            deck_list.append(Deck(name, replay_circuit(circuit, st, pin_swing(ctx.cells, st, "from"),
+                                                       stimulus=ctx.stimulus),
+                                  (stage_point("r", st, ctx.cells, tstop, *(
+                                      () if ctx.stimulus.is_ramp else (f"the driver waveform {ctx.stimulus.name}",))),)))
             replays.append((n, k, name))
     got = runner.run(deck_list)
     ramp = {(n, k): got[(name, "r")] for n, k, name in replays}

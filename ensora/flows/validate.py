@@ -10,9 +10,10 @@ Three checks, each against our own ngspice runs of the kit's transistor netlists
    rerun at the centres of their grid cells and at as many seeded random points inside the
    grid (held out from refinement and guard; bounds.CONSTRAINT on optimistic errors,
    bounds.CONSTRAINT_SAFE on pessimistic ones, relative to max(|direct|, CONSTRAINT_FLOOR)).
-2. Whole paths (flows/paths.py): arrivals against STA (bounds.PATH), each stage against
-   report_dcalc driven by STA's ramp (bounds.STAGE); the same stage inside its path is
-   reported beside it.
+2. Whole paths (flows/paths.py): arrivals against STA (bounds.PATH_VALIDATE), each stage
+   against report_dcalc driven by the input edge the Liberty states (its
+   normalized_driver_waveform; the ramp when it names none; bounds.STAGE), and the same
+   stage inside its path (bounds.STAGE_IN_PATH).
 3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
    library's tables and against the direct runs (the shipped library is a reference: its
    medians are reported, and bounded only by `ensora check` on its fixed sample).
@@ -31,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from ensora import bounds, unmet
-from ensora.errors import LibertyError
+from ensora.errors import LibertyError, MeasurementError
 from ensora.files import atomic_write, write_json
 from ensora.kit.views import describe, liberty_view, load_cells
 from ensora.kit.corners import select_corner
@@ -43,6 +44,7 @@ from ensora.procedures import constraint
 from ensora.procedures.common import Context
 from ensora.procedures.heldout import RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors
 from ensora.spice.runner import Runner
+from ensora.spice.waveform import library_stimulus
 from ensora.sta import spef
 from ensora.flows.characterize import corner_time_scale
 from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
@@ -137,6 +139,12 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     # the direct runs take the windows and steps of the characterization at this corner
     scale = corner_time_scale(kit, corner, select_corner(kit, "lowest"), runner)["scale"]
     ctx = Context(kit, corner, cells, time_scale=scale)
+    # the direct runs and the stage replays take the input edge the Liberty's tables state
+    try:
+        ctx.stimulus = library_stimulus(lib)
+    except MeasurementError as exc:
+        raise LibertyError(f"{lib_path}: {exc}") from exc
+    log(f"[ensora] validate: input edges {ctx.stimulus.name}")
     log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
     runner.phase = "held-out delay points"
     held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample, seed))
@@ -156,13 +164,20 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
             f"validate.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
             abs(r["error"]) <= bounds.STAGE,
             f"stage {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
-            f"{100 * r['error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input ramp "
-            f"{r['ramp'] * 1e9:.4f} ns; bound {100 * bounds.STAGE:g} %)"))
+            f"{100 * r['error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input edge "
+            f"({ctx.stimulus.name}) {r['ramp'] * 1e9:.4f} ns; bound {100 * bounds.STAGE:g} %)"))
+        figures.append(unmet.Figure(
+            f"validate.stage_in_path.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
+            abs(r["path_error"]) <= bounds.STAGE_IN_PATH,
+            f"stage in its path {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
+            f"{100 * r['path_error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE in the path "
+            f"{r['spice'] * 1e9:.4f} ns; tables measured with {ctx.stimulus.name}; "
+            f"bound {100 * bounds.STAGE_IN_PATH:g} %)"))
     for r in paths:
         figures.append(unmet.Figure(
-            f"validate.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH,
+            f"validate.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH_VALIDATE,
             f"path {r['design']} {r['path']} -> {r['endpoint']} {r['edge']}: {100 * r['error']:+.2f} % "
-            f"(bound {100 * bounds.PATH:g} %)"))
+            f"(bound {100 * bounds.PATH_VALIDATE:g} %)"))
     for d in runs:
         figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
@@ -179,8 +194,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
                      "stage delay": [r["error"] for r in stages if r["what"] == "delay"],
                      "stage slew": [r["error"] for r in stages if r["what"] == "slew"],
-                     "stage delay in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "delay"],
-                     "stage slew in path (not bounded)": [r["path_error"] for r in stages if r["what"] == "slew"],
+                     "stage delay in path": [r["path_error"] for r in stages if r["what"] == "delay"],
+                     "stage slew in path": [r["path_error"] for r in stages if r["what"] == "slew"],
                      "path arrival": [r["error"] for r in paths]}
     _png(out / "hist_vs_direct.png", direct_groups, "Liberty / STA against direct ngspice runs", edges)
     _png(out / "hist_vs_shipped.png", shipped, "Ours against the shipped library (reference only)", ship_edges)
@@ -242,12 +257,14 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
                  f"{r['sta'] * 1e9:.4f} | {r['spice'] * 1e9:.4f} | {100 * r['error']:+.2f} % |")
     worst_wave = max((r for r in stages), key=lambda r: abs(r["waveform"]), default=None)
     L += ["", f"Stages: {sum(1 for r in stages if r['what'] == 'delay')} compared with report_dcalc, each twice "
-          "in its path's deck (same cell, wire and loads): (1) driven by the ramp that report_dcalc assumes (its "
-          "input_net_transition as the 20-80 % time of a linear ramp, the stages before it removed): this is "
-          "what STA computes, bound 5 % on delay and slew; (2) in the whole path, driven by the waveform the "
-          "previous stage really gives. The difference between (1) and (2) is the input waveform's shape alone "
-          "(column 'shape'), which a table indexed by one slew cannot carry: an NLDM limit, measured here and "
-          "reported, not bounded"
+          "in its path's deck (same cell, wire and loads): (1) driven by the edge that report_dcalc assumes, the "
+          f"one the tables were measured with ({ctx.stimulus.name}: {ctx.stimulus.method}), its 20-80 % time "
+          "report_dcalc's input_net_transition, the stages before it removed: this is what STA computes, bound "
+          f"{100 * bounds.STAGE:g} % on delay and slew; (2) in the whole path, driven by the waveform the "
+          "previous stage really gives, bound "
+          f"{100 * bounds.STAGE_IN_PATH:g} % (docs/stimulus.md). The difference between (1) and (2) is the input "
+          "waveform's shape alone (column 'shape'), which a table indexed by one slew cannot carry; a pre-driver "
+          "stimulus (`ensora characterize --stimulus predriver`) measures the tables with a gate's own shape"
           + (f" (largest: {100 * worst_wave['waveform']:+.1f} % on {worst_wave['cell'].replace('sky130_fd_sc_hd__', '')}"
              f" {worst_wave['edges']} {worst_wave['what']}; bench/stage_waveform.py replays one such stage with its "
              "real input waveform and with the ramp)." if worst_wave else "."),

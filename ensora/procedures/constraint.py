@@ -16,7 +16,11 @@ Each bisection first checks that its pass side passes and its fail side fails; i
 at a bracket of XTOL and reports the pass-side end (the conservative one).
 
 The axes (related_pin_transition, constrained_pin_transition) are the kit's
-breakpoints; input ramps are 20-80 % = index. Times in s, capacitances in F.
+breakpoints; input edges are 20-80 % = index: linear ramps, or with a pre-driver stimulus
+(Context.stimulus) the enable's closing edge and the data edge of setup and hold are the
+recorded waveform scaled to the index (min_pulse_width keeps its linear ramps either way:
+its narrowest pulses are runts whose shape the waveform does not state). Times in s,
+capacitances in F.
 """
 
 from __future__ import annotations
@@ -25,9 +29,10 @@ from dataclasses import dataclass
 
 from ensora.kit.cells import Cell
 from ensora.procedures.common import (Context, dc_sources, densify, grid_axes, not_shipped_lines, ports, preamble,
-                                      shipped, with_axes)
+                                      pwl, shipped, with_axes)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
+from ensora.spice.waveform import at_level, edge_points
 from ensora.units import SLEW_FRACTION
 
 PUSH_OUT = 1.10  # setup: data-to-Q delay at most 10 % above its value with data far ahead
@@ -144,6 +149,8 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     td = t.index_2[j] / SLEW_FRACTION
     d0, d1 = (0.0, v_d) if rising else (v_d, 0.0)
     edge = "rise" if rising else "fall"
+    if not ctx.stimulus.is_ramp:
+        return _driver_step(ctx, t, i, j, window, settle, tc, td)
     if t.timing_type == "setup_falling":
         hi, lo, sign = (1e-9 * k + tc + td + 3e-9 * k) * window, -(tc / 2 + td / 2 + 0.5e-9), "-"
         t_c = 0.5e-9 + td / 2 + hi
@@ -168,6 +175,57 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     what = (f"{t.pin} {t.timing_type} {t.table}, enable slew {t.index_1[i]:.4g} s, "
             f"data slew {t.index_2[j]:.4g} s")
     return dict(what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim.rstrip(), measure=meas.rstrip(),
+                tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
+
+
+def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: float, tc: float,
+                 td: float) -> dict:
+    """step() for setup and hold with ctx.stimulus's edges (not the ramp): the enable's
+    closing edge is the stimulus's fall scaled to index_1[i] (s), the data edge its rise or
+    fall scaled to index_2[j] (s). The windows are the ramp's with each edge's 0-100 % time
+    split at its own 50 % point (`pre` before it, `post` after) instead of in halves.
+    `tc`, `td` (s) are the ramp's 0-100 % times, which keep setting the maximum step."""
+    cell = ctx.cells[t.cell]
+    stim = ctx.stimulus
+    v_en, v_d, vdd = cell.pin_voltage(t.related), cell.pin_voltage(t.data), cell.pin_voltage(t.out)
+    k = ctx.time_scale
+    rising = t.table == "rise_constraint"
+    d0, d1 = (0.0, v_d) if rising else (v_d, 0.0)
+    edge = "rise" if rising else "fall"
+    s_c, s_d = t.index_1[i], t.index_2[j]
+    dur_c, pre_c = s_c * stim.span("fall"), s_c * at_level(stim, "fall", 0.5)
+    dur_d, pre_d = s_d * stim.span(edge), s_d * at_level(stim, edge, 0.5)
+    post_c = dur_c - pre_c
+    if t.timing_type == "setup_falling":
+        hi, lo, sign = (1e-9 * k + dur_c + dur_d + 3e-9 * k) * window, -(post_c + pre_d + 0.5e-9), "-"
+        t_c = 0.5e-9 + pre_d + hi
+        t_end = t_c + dur_c + settle
+        meas = templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
+                                vmid_d=0.5 * v_d, vmid_q=0.5 * vdd, d_edge=edge, q_edge=edge,
+                                held_expr=f"q_end gt {templates.spice_num((1 - GLITCH) * vdd)}" if rising
+                                else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
+        ratio = PUSH_OUT
+    else:
+        hi, lo, sign = (post_c + pre_d + 2e-9 * k) * window, -(pre_c + dur_d + 6e-9), "+"
+        t_c = 0.5e-9 + pre_d - lo
+        t_end = t_c + hi + dur_d + settle
+        meas = templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
+                                glitch=GLITCH * vdd, ext="max" if rising else "min",
+                                kept_expr=f"q_ext lt {templates.spice_num(GLITCH * vdd)}" if rising
+                                else f"q_ext gt {templates.spice_num((1 - GLITCH) * vdd)}")
+        ratio = 1.0
+    en_pts = edge_points(stim, "fall", s_c, t_c - pre_c, v_en, 0.0)
+    data_pts = edge_points(stim, edge, s_d, 0.0, d0, d1)  # times from t_d0
+    names = [f"t_d{n}" for n in range(len(data_pts))]
+    lets = "\n".join(templates.render("con_pwl_let.sp", name=name, offset=off).rstrip("\n")
+                     for name, (off, _) in zip(names[1:], data_pts[1:]))
+    data_pwl = " ".join(f"$&{name} {templates.spice_num(v)}" for name, (_, v) in zip(names, data_pts))
+    stim_text = templates.render("con_data_step_driver.sp", en=t.related, d=t.data, v1=v_en, t_c=t_c,
+                                 stimulus=stim.name, slew_c=s_c, en_pwl=pwl(en_pts), d0=d0, d1=d1, sign=sign,
+                                 edge=edge, slew_d=s_d, pre_d=pre_d, data_lets=lets, data_pwl=data_pwl)
+    what = (f"{t.pin} {t.timing_type} {t.table}, enable slew {s_c:.4g} s, data slew {s_d:.4g} s, "
+            f"edges {stim.name}")
+    return dict(what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim_text.rstrip(), measure=meas.rstrip(),
                 tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
 
 

@@ -129,7 +129,7 @@ def delay_errors(ctx: Context, lib: dict, runner: Runner, points_of, name: str =
             pts = []
             for kind, s, c in points_of(cname, arc):
                 pid = f"{kind}_{s:.6g}_{c:.6g}"  # named by its values: a rerun hits the cache
-                pts.append(delay.point(a, cell, s, c, pid, scale=ctx.time_scale))
+                pts.append(delay.point(a, cell, s, c, pid, scale=ctx.time_scale, stimulus=ctx.stimulus))
                 plan.append((cname, arc, a, pid, s, c, kind))
             if pts:
                 deck_list.append(Deck(f"{name} {a.name}", delay.circuit(ctx, a), tuple(pts)))
@@ -203,7 +203,8 @@ def arc_against_direct(ctx: Context, cell: Cell, arc: dict, tolerance: float, po
     runner = Runner(ctx.kit, jobs=1, use_cache=False, progress=False)
     bad = []
     for i, j in points:
-        p = delay.point(claimed, cell, claimed.slews[i], claimed.loads[j], "v", scale=ctx.time_scale)
+        p = delay.point(claimed, cell, claimed.slews[i], claimed.loads[j], "v", scale=ctx.time_scale,
+                        stimulus=ctx.stimulus)
         try:
             stdout, _, _ = runner.run_text(f"validate {claimed.name}", deck_text(delay.circuit(ctx, claimed), [p]))
             r = parse_points(stdout, [p], f"validate {claimed.name}")["v"]

@@ -1,11 +1,12 @@
 """The input edge of every indexed measurement: the shipped library's ramp, or a pre-driver
 waveform recorded once per corner from a kit gate (`ensora characterize --stimulus`).
 
-Pre-driver (PREDRIVER): the kit's inv_2 (DRIVER) in a chain of STAGES stages, each driving
-FANOUT inputs of inv_2 (a fanout of 4: the next stage and three loads whose outputs are
-open), the first stage driven by a linear ramp. The edge is recorded at the last stage's
-output, which is driven by an edge like its own: the chain forgets the ramp (the report
-gives the 20-80 % times of the last two stages, which agree when it has). Why this gate
+Pre-driver: the kit's inv_2 (DRIVER) in a chain of STAGES stages, each driving FANOUT
+inputs of inv_2 (a fanout of 4: the next stage and three loads whose outputs are open), the
+first stage driven by a linear ramp. The edge is recorded at the output of stage RECORDED,
+which is driven by an edge like its own and drives a stage loaded like itself: the chain
+forgets the ramp (the report gives the 20-80 % times of the recorded stage and the one
+before it, which agree when it has). Why this gate
 and load: a fanout of 4 is the load at which a gate's input and output transitions are
 alike, the regime of a gate inside a path (every in-path stage of ensora/data/paths is
 driven by a gate into one to three inputs and a wire); inv_2 is a general-purpose kit
@@ -44,6 +45,10 @@ DEFAULT = "ramp"
 DRIVER = "inv_2"
 FANOUT = 4
 STAGES = 4
+#: The stage whose output is recorded: the third, whose next stage is loaded like itself (the
+#: last stage's loads have open outputs, which switch faster and kick back more through
+#: their gate-drain capacitance: its rise came out 4.7 % slower than its predecessor's).
+RECORDED = 3
 #: The chain's input ramp (0-100 %), start, pulse width and maximum step (s), each times
 #: the corner's time scale (Context.time_scale): the edge at the last stage has forgotten
 #: the ramp, and the 5 ns half period lets it settle to 0.1 % of its swing.
@@ -72,8 +77,8 @@ def _stage_ports(cell, a: str, y: str) -> str:
 
 
 def nodes() -> list[str]:
-    """The chain's stage outputs, first to last."""
-    return [f"n{k}" for k in range(1, STAGES + 1)]
+    """The chain's stage outputs up to the recorded one (RECORDED), first to last."""
+    return [f"n{k}" for k in range(1, RECORDED + 1)]
 
 
 def recording_deck(ctx: Context) -> Deck:
@@ -83,20 +88,17 @@ def recording_deck(ctx: Context) -> Deck:
     vdd = cell.pin_voltage(cell.inputs[0])
     k = ctx.time_scale
     lines, prev = [], "in"
-    for s, node in enumerate(nodes(), 1):
+    for s, node in enumerate([f"n{k}" for k in range(1, STAGES + 1)], 1):
         lines.append(templates.render("stim_stage.sp", inst=f"stage{s}", ports=_stage_ports(cell, prev, node),
                                       cell=cell.name).rstrip("\n"))
         for d in range(1, FANOUT):
             lines.append(templates.render("stim_stage.sp", inst=f"load{s}_{d}",
                                           ports=_stage_ports(cell, node, f"open{s}_{d}"), cell=cell.name).rstrip("\n"))
         prev = node
-    # the last stage's own next stage: an input like the others
-    lines.append(templates.render("stim_stage.sp", inst="next", ports=_stage_ports(cell, prev, "open_next"),
-                                  cell=cell.name).rstrip("\n"))
     last, before = nodes()[-1], nodes()[-2]
     tramp, td, pw = TRAMP * k, TD * k, PW * k
     circuit = preamble(ctx, f"pre-driver waveform ({NAME}) at {ctx.corner.name}", [cell]) + templates.render(
-        "stim_chain.sp", what=f"{cell.name} x {STAGES}, fanout {FANOUT}, recorded at {last}", vdd=vdd,
+        "stim_chain.sp", what=f"{cell.name} x {STAGES}, fanout {FANOUT}, recorded at {last} (stage {RECORDED})", vdd=vdd,
         tramp=tramp, td=td, pw=pw, period=2 * (tramp + pw), stages=STAGES, driver=cell.name, fanout=FANOUT,
         node=last, chain="\n".join(lines))
     meas = []
@@ -126,7 +128,8 @@ def record(ctx: Context, runner) -> tuple[Stimulus, dict]:
     fall = [got[f"f{k:02d}"] for k in range(n)]
     settled = {e: {"previous_stage_s": got[f"prev_{e}"], "recorded_stage_s": got[f"last_{e}"]}
                for e in ("rise", "fall")}
-    method = (f"pre-driver: output of the last of {STAGES} kit {DRIVER} in a chain with a fanout of {FANOUT} at every stage "
+    method = (f"pre-driver: output of stage {RECORDED} of {STAGES} kit {DRIVER} in a chain with a fanout of {FANOUT} at "
+              "every stage "
               f"(recorded at {ctx.corner.name}); crossing times of normalized levels "
               f"{MEASURED_LEVELS[0]:g}-{MEASURED_LEVELS[-1]:g}, extended linearly to 0 and 1, in units of "
               f"the edge's 20-80 % time")

@@ -89,7 +89,7 @@ def transition(levels, times, lower: float = SLEW_LOWER, upper: float = SLEW_UPP
     """The lower-to-upper (20-80 %) time of an edge given as `times` (s) at normalized
     `levels` (increasing), linearly interpolated.
 
-    >>> transition([0, 0.5, 1], [0, 1, 2])
+    >>> round(transition([0, 0.5, 1], [0, 1, 2]), 12)
     1.2
     """
     lv, t = np.asarray(levels, float), np.asarray(times, float)
@@ -102,8 +102,8 @@ def normalize(levels, times) -> tuple[float, ...]:
     """`times` (s, at normalized `levels` from 0 to 1) shifted to 0 at level 0 and divided
     by their own 20-80 % time.
 
-    >>> normalize([0, 0.5, 1], [1.0, 1.5, 2.0])
-    (0.0, 0.8333333333333334, 1.6666666666666667)
+    >>> [round(x, 9) for x in normalize([0, 0.5, 1], [1.0, 1.5, 2.0])]
+    [0.0, 0.833333333, 1.666666667]
     """
     t = np.asarray(times, float)
     if np.any(np.diff(t) <= 0):
@@ -134,7 +134,7 @@ def edge_times(stim: Stimulus, edge: str, slew: float) -> np.ndarray:
     """Times (s from the edge's start) at stim.levels of `edge` scaled to a 20-80 % time of
     `slew` (s).
 
-    >>> [round(x * 1e9, 6) for x in edge_times(ramp(), "rise", 0.06e-9)]
+    >>> [round(float(x) * 1e9, 6) for x in edge_times(ramp(), "rise", 0.06e-9)]
     [0.0, 0.05, 0.1]
     """
     return stim.tau(edge) * slew

@@ -1,0 +1,1 @@
+  let {{name}} = t_d0 + {{offset}}

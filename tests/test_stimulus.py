@@ -1,0 +1,232 @@
+"""The input edge of every indexed measurement (issue 14): the normalized waveform of a ramp
+is the ramp, scaling gives the asked 20-80 % time, a stage driven by the recorded pre-driver
+waveform agrees with the same stage driven by its real driver, the Liberty states the
+waveform so that OpenSTA and Yosys read it with no warning, and with the ramp every deck is
+byte for byte the deck written before the stimulus existed (tests/cases/stimulus: the base
+commit's decks; the point cache keys on deck text).
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases" / "stimulus"
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+SLEWS = (0.01e-9, 0.2236e-9, 5e-9)  # s: the kit's smallest, a middle and its largest breakpoint
+
+
+@pytest.fixture(scope="module")
+def runner(kit):
+    from ensora.spice.runner import Runner
+
+    r = Runner(kit, jobs=2, progress=False)
+    yield r
+    r.close()
+
+
+@pytest.fixture(scope="module")
+def predriver(kit, corner, runner):
+    """The pre-driver Stimulus at the lowest corner and its record (one cached ngspice point)."""
+    from ensora.procedures import stimulus
+    from ensora.procedures.common import Context
+
+    return stimulus.record(Context(kit, corner, {}), runner)
+
+
+def test_normalized_ramp_is_the_ramp():
+    """A linear ramp's crossing times, normalized, are the ramp's own shape (exactly, to
+    rounding), and scaled back they give the ramp's times."""
+    from ensora.spice.waveform import MEASURED_LEVELS, edge_times, from_crossings, ramp
+
+    t0, full = 3e-10, 0.25e-9 / 0.6  # a ramp with a 20-80 % time of 0.25 ns, from 0.3 ns
+    times = [t0 + v * full for v in MEASURED_LEVELS]
+    stim = from_crossings("test", times, times, "a linear ramp")
+    want = np.asarray(stim.levels) / 0.6
+    for edge in ("rise", "fall"):
+        err = np.max(np.abs(stim.tau(edge) - want))
+        assert err <= 1e-12, f"normalized ramp {edge}: off the ramp by {err:.3g} (20-80 % units), tolerance 1e-12"
+    r = ramp()
+    got = edge_times(r, "rise", 0.25e-9)
+    assert np.allclose(got, [0.0, 0.5 * full, full], rtol=0, atol=1e-21), \
+        f"the ramp scaled to 0.25 ns: {got} s, expected 0, {0.5 * full:.6g}, {full:.6g} s (tolerance 1e-21 s)"
+
+
+@pytest.mark.ngspice
+def test_scaling_gives_the_asked_transition(kit, corner, runner, predriver):
+    """The pre-driver waveform scaled to each slew, as the delay deck applies it: ngspice's
+    20-80 % time of the input node is the slew within 0.5 % on both edges."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import delay
+    from ensora.procedures.common import Context
+    from ensora.spice import templates
+    from ensora.spice.runner import Deck, Point
+
+    stim, _ = predriver
+    cells, _ = load_cells(kit, corner, [INV], "schematic")
+    ctx = Context(kit, corner, cells)
+    ctx.stimulus = stim
+    cell = cells[INV]
+    arc = delay.arcs(cell)[0]
+    v = cell.pin_voltage(arc.related)
+    points = []
+    for n, slew in enumerate(SLEWS):
+        save = "\n".join(templates.render("val_meas_slew.sp", meas=f"in_{e}", node=arc.related, v_from=a * v,
+                                          v_to=b * v, edge=e).rstrip()
+                         for e, a, b in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)))
+        text = delay.point_text(arc, cell, slew, 5e-15, f"p{n}", save=save, stimulus=stim)
+        points.append(Point(f"p{n}", text, delay.MEASURES + ("in_rise", "in_fall")))
+    deck = Deck("stimulus scaling", delay.circuit(ctx, arc), tuple(points))
+    got = runner.run([deck])
+    for n, slew in enumerate(SLEWS):
+        for e in ("rise", "fall"):
+            measured = got[(deck.name, f"p{n}")][f"in_{e}"]
+            assert measured == pytest.approx(slew, rel=0.005), \
+                f"{e} edge scaled to {slew:.4g} s: ngspice's 20-80 % is {measured:.6g} s (tolerance 0.5 %)"
+
+
+@pytest.mark.ngspice
+def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, predriver):
+    """clkinvkapwr_2 (5 fF on Y) driven by the pre-driver chain's last inv_2 (its real
+    driver, in the recording deck) and by the recorded waveform scaled to the 20-80 % time
+    that driver gave it (the delay deck's PWL): delay and slew within 2 % on both edges."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import delay, stimulus
+    from ensora.procedures.common import Context, dc_sources, ports
+    from ensora.spice import templates
+    from ensora.spice.runner import Deck, Point
+
+    stim, _ = predriver
+    cells, _ = load_cells(kit, corner, [INV], "schematic")
+    cell = cells[INV]
+    ctx = Context(kit, corner, cells)
+    load = 5e-15
+    rec = stimulus.recording_deck(Context(kit, corner, {}))
+    node = stimulus.nodes()[-1]
+    v = cell.pin_voltage("A")
+    dut = "\n".join([dc_sources(cell.supply_voltages()),
+                     templates.render("stim_stage.sp", inst="dut", ports=ports(cell, {"A": node, "Y": "dut_y"}),
+                                      cell=cell.name).rstrip(),
+                     templates.render("val_port_load.sp", port="dut_y", cap=load).rstrip()])
+    meas = []
+    for e_in, e_out in (("rise", "fall"), ("fall", "rise")):
+        meas.append(templates.render("val_meas_delay.sp", meas=f"d_{e_in}", vmid_from=0.5 * v, vmid_to=0.5 * v,
+                                     **{"from": node, "to": "dut_y", "from_edge": e_in, "to_edge": e_out}).rstrip())
+        for name, n, e in ((f"sin_{e_in}", node, e_in), (f"s_{e_in}", "dut_y", e_out)):
+            a, b = (0.2, 0.8) if e == "rise" else (0.8, 0.2)
+            meas.append(templates.render("val_meas_slew.sp", meas=name, node=n, v_from=a * v, v_to=b * v,
+                                         edge=e).rstrip())
+    names = tuple(f"{k}_{e}" for e in ("rise", "fall") for k in ("d", "sin", "s"))
+    text = templates.render("val_path_point.sp", id="real", what="clkinvkapwr_2 driven by the chain's last inv_2",
+                            tstep=1e-11, tstop=10.5e-9, tmax=1e-12, measures="\n".join(meas))
+    real_deck = Deck("stimulus real driver", rec.circuit + dut + "\n", (Point("real", text, names),))
+    real = runner.run([real_deck])[(real_deck.name, "real")]
+    ctx.stimulus = stim
+    arc = delay.arcs(cell)[0]
+    pts = tuple(delay.point(arc, cell, real[f"sin_{e}"], load, e, stimulus=stim) for e in ("rise", "fall"))
+    replay_deck = Deck("stimulus replay", delay.circuit(ctx, arc), pts)
+    got = runner.run([replay_deck], check=delay.settled)
+    for e, k in (("rise", "1"), ("fall", "2")):
+        r = got[(replay_deck.name, e)]
+        for what, ours, ref in (("delay", r["delay" + k], real[f"d_{e}"]), ("slew", r["slew" + k], real[f"s_{e}"])):
+            assert ours == pytest.approx(ref, rel=0.02), (
+                f"input {e} ({real[f'sin_{e}']:.4g} s): {what} with the recorded waveform {ours:.5g} s, with the "
+                f"real driver {ref:.5g} s ({100 * (ours / ref - 1):+.2f} %, tolerance 2 %)")
+
+
+def _ramp_decks(kit, corner) -> dict[str, str]:
+    """One deck of each procedure that applies an input edge, as tests/cases/stimulus holds them
+    (schematic view, quick grid, the models line replaced by <models>)."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import capacitance, constraint, delay
+    from ensora.procedures.common import Context
+    from ensora.spice.runner import deck_text
+
+    cells, _ = load_cells(kit, corner, [INV, LATCH], "schematic")
+    inv, lat = {INV: cells[INV]}, {LATCH: cells[LATCH]}
+
+    def norm(ctx, d):
+        return deck_text(d.circuit, d.points).replace(ctx.models_line(), "<models>")
+
+    out = {}
+    c = Context(kit, corner, inv, quick=True)
+    out["delay_clkinvkapwr_2.sp"] = norm(c, delay.build(c)[0])
+    out["capacitance_clkinvkapwr_2.sp"] = norm(c, capacitance.cell_decks(c)[0])
+    c = Context(kit, corner, lat, quick=True)
+    out["delay_edge_inputisolatch_1.sp"] = norm(c, [d for d in delay.build(c) if "SLEEP_B" in d.name][0])
+    out["constraint_inputisolatch_1.sp"] = norm(c, constraint.build(c)[0])
+    return out
+
+
+def test_ramp_decks_are_unchanged(kit, corner):
+    """With the ramp (the default), each procedure's deck is the base commit's, byte for byte."""
+    for name, text in _ramp_decks(kit, corner).items():
+        want = (CASES / name).read_text()
+        assert text == want, (f"{name}: the ramp deck differs from the one written before the stimulus existed "
+                              f"(first difference at character "
+                              f"{next(i for i, (a, b) in enumerate(zip(text + chr(0), want + chr(0))) if a != b)})")
+
+
+@pytest.mark.ngspice
+def test_predriver_changes_every_edge_deck(kit, corner, predriver):
+    """With the pre-driver every one of those decks but capacitance's (whose pin edge is a kit
+    driver's already) applies PWL edges of the recorded waveform: no trapezoid ramp left
+    on the indexed input."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import capacitance, constraint, delay
+    from ensora.procedures.common import Context
+
+    stim, _ = predriver
+    cells, _ = load_cells(kit, corner, [INV, LATCH], "schematic")
+    for names, build, src in (([INV], delay.build, "@VA[pwl]"), ([LATCH], delay.build, "@VSLEEP_B[pwl]"),
+                              ([LATCH], constraint.build, "@VD[pwl]")):
+        c = Context(kit, corner, {n: cells[n] for n in names}, quick=True)
+        c.stimulus = stim
+        decks = build(c)
+        text = "".join(p.text for d in decks for p in d.points)
+        assert src in text and stim.name in text, f"{names[0]} {build.__module__}: no {src} of {stim.name}"
+        n_pulse = len(re.findall(r"alter @V\w+\[pulse\] = \[ \S+ \S+ \S+ \S+ \S+ \S+ 1 \]", text))
+        assert n_pulse == 0, f"{names[0]} {build.__module__}: {n_pulse} trapezoid input edges left"
+    c = Context(kit, corner, {INV: cells[INV]}, quick=True)
+    plain = capacitance.cell_decks(c)[0]
+    c.stimulus = stim
+    assert capacitance.cell_decks(c)[0] == plain, "capacitance decks changed with the stimulus (a kit driver already)"
+
+
+@pytest.mark.ngspice
+@pytest.mark.sta
+@pytest.mark.yosys
+def test_liberty_states_the_waveform(kit, corner, runner, predriver, tmp_path):
+    """A Liberty written with the pre-driver (and one with the ramp): OpenSTA and Yosys read
+    it with no warning, the input pin names the waveforms, and read back they are the
+    recorded shape within the Liberty's rounding (1e-6 of the 20-80 % time per 5 ns)."""
+    from ensora import tools
+    from ensora.flows.characterize import characterize_cells, write_models
+    from ensora.kit.views import load_cells
+    from ensora.liberty.read import read_liberty
+    from ensora.spice.waveform import library_stimulus, ramp
+    from ensora.sta.run import read_liberty_log
+
+    stim, record = predriver
+    cells, view = load_cells(kit, corner, [INV], "schematic")
+    for kind, shape in (("predriver", stim), ("ramp", ramp())):
+        ctx, results = characterize_cells(kit, corner, cells, runner, quick=True, procedures=("capacitance", "delay"),
+                                          stimulus_used=shape, stimulus_record=record if kind == "predriver" else None)
+        results["view"] = view
+        lib = write_models(tmp_path / kind, ctx, results)
+        text = lib.read_text()
+        assert text.count("normalized_driver_waveform (") == (2 if kind == "predriver" else 1), \
+            f"{kind}: expected {2 if kind == 'predriver' else 1} normalized_driver_waveform groups"
+        log = read_liberty_log([lib])
+        bad = [l for l in log.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+        assert bad == [], f"{kind}: OpenSTA printed:\n" + "\n".join(bad)
+        ylog = tools.run("yosys", ["-p", f"read_liberty -lib {lib}"], f"yosys on {lib}", env={"TMPDIR": "/tmp"})
+        ybad = [l for l in ylog.splitlines() if re.search(r"\b(Warning|ERROR)\b", l)]
+        assert ybad == [], f"{kind}: Yosys printed:\n" + "\n".join(ybad)
+        back = library_stimulus(read_liberty(lib))
+        assert back.name == shape.name, f"{kind}: read back as {back.name}, written as {shape.name}"
+        for e in ("rise", "fall"):
+            err = np.max(np.abs(back.tau(e) - shape.tau(e)))
+            assert err <= 1e-6, f"{kind} {e}: read back off the written shape by {err:.3g} (tolerance 1e-6)"
