@@ -103,7 +103,7 @@ def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, pred
     cell = cells[INV]
     ctx = Context(kit, corner, cells)
     load = 5e-15
-    rec = stimulus.recording_deck(Context(kit, corner, {}))
+    rec = stimulus.recording_deck(Context(kit, corner, {}), [cell])
     node = stimulus.nodes()[-1]
     v = cell.pin_voltage("A")
     dut = "\n".join([dc_sources(cell.supply_voltages()),

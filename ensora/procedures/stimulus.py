@@ -1,28 +1,36 @@
 """The input edge of every indexed measurement: the shipped library's ramp, or a pre-driver
 waveform recorded once per corner from a kit gate (`ensora characterize --stimulus`).
 
-Pre-driver: the kit's inv_2 (DRIVER) in a chain of STAGES stages, each driving FANOUT
-inputs of inv_2 (a fanout of 4: the next stage and three loads whose outputs are open), the
-first stage driven by a linear ramp. The edge is recorded at the output of stage RECORDED,
-which is driven by an edge like its own and drives a stage loaded like itself: the chain
-forgets the ramp (the report gives the 20-80 % times of the recorded stage and the one
-before it, which agree when it has). Why this gate
-and load: a fanout of 4 is the load at which a gate's input and output transitions are
-alike, the regime of a gate inside a path (every in-path stage of ensora/data/paths is
-driven by a gate into one to three inputs and a wire); inv_2 is a general-purpose kit
-gate, not one of the cells under test, so the stimulus does not depend on what is measured.
-Its crossing times of every normalized level (spice/waveform.MEASURED_LEVELS) on both
-edges are ngspice measurements of one point, cached like any other (the Runner's cache
-keys the deck text); spice/waveform.py normalizes them to the 20-80 % time and scales
-them to each index slew as PWL points.
+Pre-driver: the kit's clkinv_2 (DRIVER) in a chain of STAGES stages, each driving FANOUT
+inputs of clkinv_2 (the next stage and a load whose output is open) and WIRE on its output,
+the first stage driven by a linear ramp. The edge is recorded at the output of stage
+RECORDED, which is driven by an edge like its own and drives a stage loaded like itself:
+the chain forgets the ramp (the report gives the 20-80 % times of the recorded stage and
+the one before it, which agree when it has). Its crossing times of every normalized level
+(spice/waveform.MEASURED_LEVELS) on both edges are ngspice measurements of one point,
+cached like any other (the Runner's cache keys the deck text); spice/waveform.py
+normalizes them to the 20-80 % time and scales them to each index slew as PWL points.
 
-Recorded once and scaled (rather than a pre-driver chain tuned per slew): one transient
-per corner instead of a tuning loop per index slew (a chain tuned per slew needs a
-bisection of its own sizing or input ramp for each of the 7-13 slews of every table, and
-its last stage's load then differs per slew, so the shape would change with the slew in
-a way the Liberty's one normalized waveform cannot state anyway); the cost of the
-recorded waveform is one transient and a PWL source of LEVELS points per edge.
-docs/stimulus.md measures how close the scaled waveform comes to a real driver's.
+Why this gate and load (measured, docs/stimulus.md): a chain of one inverter with its own
+fanout is the same waveform for every drive strength (inv_1, inv_2 and inv_4 give equal
+shapes: every capacitance and current scales together), so what decides the shape is the
+P/N balance and the load's make-up. The stages inside the designs' paths are the clock
+cells driving one or two gate inputs and 30-50 µm of wire; their input edges have a 50 %
+point at 0.44-0.55 of the 20-80 % window and a 10-90 % time 1.41-1.46 x the 20-80 % time.
+inv_2 at a fanout of 4 (the first choice, gate loads only) is far from that on its slow
+rising edge (0.32: the loads' Miller kick makes a shoulder near 75 %) and timed the
+measurement designs (tests/cases/paths/kapwr) from -8.5 % to +12.7 % inside their paths;
+the balanced clkinv_2 with a fanout of 2 and 7.5 fF of wire gave -5.9 % to +5.0 % and was
+chosen among fanouts 1-2 and 5-10 fF on those designs (the six-cell designs of
+ensora/data/paths were held out of the choice).
+
+Recorded once and scaled (rather than a pre-driver chain tuned per slew): a kit gate chain
+cannot reach the tables' fastest breakpoint (0.01 ns: the fastest 20-80 % edges kit
+inverters give driving one copy of themselves at ss_n40C_1v28 are 38 ps falling and
+169 ps rising, bench/stimulus_choice.py), and a chain in every point's deck costs more per
+point than the PWL source (same bench); the recorded waveform costs one transient per
+corner. The Liberty's normalized_driver_waveform states one shape scaled by the slew,
+which is what this is.
 
 Times in s, voltages in V, capacitances in F.
 """
@@ -42,9 +50,10 @@ KINDS = ("predriver", "ramp")
 #: (and the point cache's keys) are those written before the pre-driver existed, until the
 #: six-cell library is regenerated with the pre-driver (issue 14).
 DEFAULT = "ramp"
-DRIVER = "inv_2"
-FANOUT = 4
+DRIVER = "clkinv_2"
+FANOUT = 2
 STAGES = 4
+WIRE = 7.5e-15  # F on every stage's output (wire)
 #: The stage whose output is recorded: the third, whose next stage is loaded like itself (the
 #: last stage's loads have open outputs, which switch faster and kick back more through
 #: their gate-drain capacitance: its rise came out 4.7 % slower than its predecessor's).
@@ -57,7 +66,7 @@ TD = 200e-12
 PW = 5e-9
 TMAX = 1e-12
 POINT = "record"
-NAME = f"predriver_{DRIVER}_fo{FANOUT}"
+NAME = f"predriver_{DRIVER}_fo{FANOUT}_{WIRE * 1e15:g}ff"
 
 
 def _measure_names() -> tuple[str, ...]:
@@ -81,37 +90,50 @@ def nodes() -> list[str]:
     return [f"n{k}" for k in range(1, RECORDED + 1)]
 
 
-def recording_deck(ctx: Context) -> Deck:
+def _after(edge: str, k: int, td: float, tramp: float, pw: float) -> float:
+    """When (s) the input edge that moves stage k's output to `edge` starts: the rising one
+    at td for a rise of an even stage or a fall of an odd one, else the falling one."""
+    return td if (edge == "rise") == (k % 2 == 0) else td + tramp + pw
+
+
+def recording_deck(ctx: Context, extra_cells=()) -> Deck:
     """The deck that records the pre-driver waveform at ctx's corner: the chain, one
-    transient, the crossing times of every level on both edges (one point, POINT)."""
+    transient, the crossing times of every level on both edges (one point, POINT).
+    `extra_cells` (Cells) have their subckts in the preamble too, for a device under test
+    that a study hangs on the recorded node."""
     cell = load_cell(ctx.kit, ctx.corner, DRIVER)
     vdd = cell.pin_voltage(cell.inputs[0])
     k = ctx.time_scale
-    lines, prev = [], "in"
+    lines, wires, prev = [], [], "in"
     for s, node in enumerate([f"n{k}" for k in range(1, STAGES + 1)], 1):
         lines.append(templates.render("stim_stage.sp", inst=f"stage{s}", ports=_stage_ports(cell, prev, node),
                                       cell=cell.name).rstrip("\n"))
         for d in range(1, FANOUT):
             lines.append(templates.render("stim_stage.sp", inst=f"load{s}_{d}",
                                           ports=_stage_ports(cell, node, f"open{s}_{d}"), cell=cell.name).rstrip("\n"))
+        wires.append(templates.render("stim_wire.sp", node=node, cap=WIRE).rstrip("\n"))
         prev = node
     last, before = nodes()[-1], nodes()[-2]
     tramp, td, pw = TRAMP * k, TD * k, PW * k
-    circuit = preamble(ctx, f"pre-driver waveform ({NAME}) at {ctx.corner.name}", [cell]) + templates.render(
+    circuit = preamble(ctx, f"pre-driver waveform ({NAME}) at {ctx.corner.name}", [cell, *extra_cells]) + \
+        templates.render(
         "stim_chain.sp", what=f"{cell.name} x {STAGES}, fanout {FANOUT}, recorded at {last} (stage {RECORDED})", vdd=vdd,
         tramp=tramp, td=td, pw=pw, period=2 * (tramp + pw), stages=STAGES, driver=cell.name, fanout=FANOUT,
-        node=last, chain="\n".join(lines))
+        node=last, chain="\n".join(lines), wire=WIRE, wires="\n".join(wires))
     meas = []
+    # each edge is measured from the input edge that causes it (a glitch before, coupled from
+    # the stages around, is not a crossing of the edge): stage k's output moves the way the
+    # input does when k is even
     for edge in ("rise", "fall"):
         for n, level in enumerate(MEASURED_LEVELS):
             v = level * vdd if edge == "rise" else (1 - level) * vdd
-            meas.append(templates.render("stim_meas.sp", meas=f"{edge[0]}{n:02d}", node=last, v=v,
-                                         edge=edge).rstrip("\n"))
-    for name, node in (("prev", before), ("last", last)):
+            meas.append(templates.render("stim_meas.sp", meas=f"{edge[0]}{n:02d}", node=last, v=v, edge=edge,
+                                         after=_after(edge, RECORDED, td, tramp, pw)).rstrip("\n"))
+    for name, node, k in (("prev", before, RECORDED - 1), ("last", last, RECORDED)):
         for edge in ("rise", "fall"):
             lo, hi = (SLEW_LOWER * vdd, SLEW_UPPER * vdd) if edge == "rise" else (SLEW_UPPER * vdd, SLEW_LOWER * vdd)
-            meas.append(templates.render("val_meas_slew.sp", meas=f"{name}_{edge}", node=node, v_from=lo, v_to=hi,
-                                         edge=edge).rstrip("\n"))
+            meas.append(templates.render("stim_slew.sp", meas=f"{name}_{edge}", node=node, v_from=lo, v_to=hi,
+                                         edge=edge, after=_after(edge, k, td, tramp, pw)).rstrip("\n"))
     text = templates.render("stim_point.sp", id=POINT, node=last, prev=before, tstep=10 * TMAX * k,
                             tstop=td + 2 * (tramp + pw), tmax=TMAX * k, measures="\n".join(meas))
     return Deck(f"pre-driver waveform {NAME} at {ctx.corner.name}", circuit, (Point(POINT, text, MEASURES),))
@@ -128,8 +150,8 @@ def record(ctx: Context, runner) -> tuple[Stimulus, dict]:
     fall = [got[f"f{k:02d}"] for k in range(n)]
     settled = {e: {"previous_stage_s": got[f"prev_{e}"], "recorded_stage_s": got[f"last_{e}"]}
                for e in ("rise", "fall")}
-    method = (f"pre-driver: output of stage {RECORDED} of {STAGES} kit {DRIVER} in a chain with a fanout of {FANOUT} at "
-              "every stage "
+    method = (f"pre-driver: output of stage {RECORDED} of {STAGES} kit {DRIVER} in a chain with a fanout of {FANOUT} and "
+              f"{WIRE * 1e15:g} fF of wire at every stage "
               f"(recorded at {ctx.corner.name}); crossing times of normalized levels "
               f"{MEASURED_LEVELS[0]:g}-{MEASURED_LEVELS[-1]:g}, extended linearly to 0 and 1, in units of "
               f"the edge's 20-80 % time")

@@ -1,0 +1,1 @@
+Cwire_{{node}} {{node}} 0 {{cap}}
