@@ -1,1 +1,1 @@
-  let {{name}} = t_d0 + {{offset}}
+  let {{var}} = t_d0 + {{offset}}

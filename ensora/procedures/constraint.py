@@ -217,7 +217,7 @@ def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: 
     en_pts = edge_points(stim, "fall", s_c, t_c - pre_c, v_en, 0.0)
     data_pts = edge_points(stim, edge, s_d, 0.0, d0, d1)  # times from t_d0
     names = [f"t_d{n}" for n in range(len(data_pts))]
-    lets = "\n".join(templates.render("con_pwl_let.sp", name=name, offset=off).rstrip("\n")
+    lets = "\n".join(templates.render("con_pwl_let.sp", var=name, offset=off).rstrip("\n")
                      for name, (off, _) in zip(names[1:], data_pts[1:]))
     data_pwl = " ".join(f"$&{name} {templates.spice_num(v)}" for name, (_, v) in zip(names, data_pts))
     stim_text = templates.render("con_data_step_driver.sp", en=t.related, d=t.data, v1=v_en, t_c=t_c,
