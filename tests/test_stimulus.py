@@ -89,9 +89,10 @@ def test_scaling_gives_the_asked_transition(kit, corner, runner, predriver):
 
 @pytest.mark.ngspice
 def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, predriver):
-    """clkinvkapwr_2 (5 fF on Y) driven by the pre-driver chain's last inv_2 (its real
-    driver, in the recording deck) and by the recorded waveform scaled to the 20-80 % time
-    that driver gave it (the delay deck's PWL): delay and slew within 2 % on both edges."""
+    """clkinvkapwr_2 (stimulus.WIRE on Y) driven by the pre-driver chain's recorded stage (its
+    real driver: the recording deck with the DUT in place of that stage's side load) and by
+    the recorded waveform scaled to the 20-80 % time that driver gave it (the delay deck's
+    PWL): delay and slew within 2 % on both edges."""
     from ensora.kit.views import load_cells
     from ensora.procedures import delay, stimulus
     from ensora.procedures.common import Context, dc_sources, ports
@@ -102,7 +103,7 @@ def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, pred
     cells, _ = load_cells(kit, corner, [INV], "schematic")
     cell = cells[INV]
     ctx = Context(kit, corner, cells)
-    load = 5e-15
+    load = stimulus.WIRE  # as the side load it replaces
     rec = stimulus.recording_deck(Context(kit, corner, {}), [cell])
     node = stimulus.nodes()[-1]
     v = cell.pin_voltage("A")
@@ -121,7 +122,10 @@ def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, pred
     names = tuple(f"{k}_{e}" for e in ("rise", "fall") for k in ("d", "sin", "s"))
     text = templates.render("val_path_point.sp", id="real", what="clkinvkapwr_2 driven by the chain's last inv_2",
                             tstep=1e-11, tstop=10.5e-9, tmax=1e-12, measures="\n".join(meas))
-    real_deck = Deck("stimulus real driver", rec.circuit + dut + "\n", (Point("real", text, names),))
+    dummy = f"Xload{stimulus.RECORDED}_1 {node} "
+    assert rec.circuit.count(dummy) == 1, f"no side load {dummy.strip()} on the recorded node to replace"
+    circuit = rec.circuit.replace(dummy, f"* replaced by the DUT: {dummy}")
+    real_deck = Deck("stimulus real driver", circuit + dut + "\n", (Point("real", text, names),))
     real = runner.run([real_deck])[(real_deck.name, "real")]
     ctx.stimulus = stim
     arc = delay.arcs(cell)[0]

@@ -8,8 +8,9 @@ Vdvdd dvdd 0 {{vdd}}
 Vin in 0 pulse(0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{period}})
 *
 * ---- The chain: {{stages}} stages of {{driver}}, each driving {{fanout}} inputs of the same cell (the
-* ---- next stage and loads whose outputs are open) and a wire of {{wire}} F: a fanout of {{fanout}} at every stage. The edge
+* ---- next stage and side loads) and a wire of {{wire}} F: a fanout of {{fanout}} at every stage; every
+* ---- side load drives a wire of {{wire}} F too, so that it switches as a stage does. The edge
 * ---- is recorded at node {{node}}, driven by an edge like its own and loaded like the stages before it.
 {{chain}}
-* ---- Wires: one capacitor on every stage's output
+* ---- Wires: one capacitor on every stage's and side load's output
 {{wires}}

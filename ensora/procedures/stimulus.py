@@ -110,7 +110,8 @@ def recording_deck(ctx: Context, extra_cells=()) -> Deck:
                                       cell=cell.name).rstrip("\n"))
         for d in range(1, FANOUT):
             lines.append(templates.render("stim_stage.sp", inst=f"load{s}_{d}",
-                                          ports=_stage_ports(cell, node, f"open{s}_{d}"), cell=cell.name).rstrip("\n"))
+                                          ports=_stage_ports(cell, node, f"side{s}_{d}"), cell=cell.name).rstrip("\n"))
+            wires.append(templates.render("stim_wire.sp", node=f"side{s}_{d}", cap=WIRE).rstrip("\n"))
         wires.append(templates.render("stim_wire.sp", node=node, cap=WIRE).rstrip("\n"))
         prev = node
     last, before = nodes()[-1], nodes()[-2]

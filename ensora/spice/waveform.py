@@ -28,8 +28,8 @@ from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
 #: Normalized voltages at which a recorded edge's crossing times are measured: finer near
 #: the rails, where the edge bends, and every 5 % between.
-MEASURED_LEVELS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7,
-                   0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99)
+MEASURED_LEVELS = (0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7,
+                   0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 0.995, 0.998)
 #: The levels of a recorded waveform as written: 0, MEASURED_LEVELS, 1.
 LEVELS = (0.0,) + MEASURED_LEVELS + (1.0,)
 EDGES = ("rise", "fall")
