@@ -2,35 +2,40 @@
 waveform recorded once per corner from a kit gate (`ensora characterize --stimulus`).
 
 Pre-driver: the kit's clkinv_2 (DRIVER) in a chain of STAGES stages, each driving FANOUT
-inputs of clkinv_2 (the next stage and a load whose output is open) and WIRE on its output,
-the first stage driven by a linear ramp. The edge is recorded at the output of stage
-RECORDED, which is driven by an edge like its own and drives a stage loaded like itself:
-the chain forgets the ramp (the report gives the 20-80 % times of the recorded stage and
-the one before it, which agree when it has). Its crossing times of every normalized level
-(spice/waveform.MEASURED_LEVELS) on both edges are ngspice measurements of one point,
-cached like any other (the Runner's cache keys the deck text); spice/waveform.py
+inputs of clkinv_2 (the next stage and a side load that drives WIRE itself, so that it
+switches as a stage does) and WIRE on its output, the first stage driven by a linear ramp.
+The edge is recorded at the output of stage RECORDED, which is driven by an edge like its
+own and drives a stage loaded like itself: the chain forgets the ramp (the report gives
+the 20-80 % times of the recorded stage and the one before it, which agree when it has).
+Its crossing times of every normalized level (spice/waveform.MEASURED_LEVELS, 0.002 to
+0.998: the tail, held above the rail by the next gates' kick-back while they switch, moves
+their output slew by 4 % when cut at 0.99) on both edges are ngspice measurements of one
+point, cached like any other (the Runner's cache keys the deck text); spice/waveform.py
 normalizes them to the 20-80 % time and scales them to each index slew as PWL points.
 
 Why this gate and load (measured, docs/stimulus.md): a chain of one inverter with its own
-fanout is the same waveform for every drive strength (inv_1, inv_2 and inv_4 give equal
-shapes: every capacitance and current scales together), so what decides the shape is the
-P/N balance and the load's make-up. The stages inside the designs' paths are the clock
-cells driving one or two gate inputs and 30-50 µm of wire; their input edges have a 50 %
-point at 0.44-0.55 of the 20-80 % window and a 10-90 % time 1.41-1.46 x the 20-80 % time.
-inv_2 at a fanout of 4 (the first choice, gate loads only) is far from that on its slow
-rising edge (0.32: the loads' Miller kick makes a shoulder near 75 %) and timed the
+fanout is the same waveform for every drive strength (inv_1 to inv_16 give equal shapes:
+every capacitance and current scales together), so what decides the shape is the P/N
+balance and the make-up of the load. The stages inside the designs' paths are clock cells
+driving one or two gate inputs and 30-50 µm of wire; their input edges have a 50 % point at
+0.44-0.55 of the 20-80 % window and a 10-90 % time 1.41-1.46 x the 20-80 % time. inv_2 at
+a fanout of 4 with no wire (the first choice) is far from that on its slow rising edge
+(0.32: the loads' Miller kick makes a shoulder near 75 %) and timed the stages of the
 measurement designs (tests/cases/paths/kapwr) from -8.5 % to +12.7 % inside their paths;
-the balanced clkinv_2 with a fanout of 2 and 7.5 fF of wire gave -5.9 % to +5.0 % and was
-chosen among fanouts 1-2 and 5-10 fF on those designs (the six-cell designs of
-ensora/data/paths were held out of the choice).
+the balanced clkinv_2 with a fanout of 2 and 5 fF of wire (0.46 / 1.46 rising, 0.51 / 1.45
+falling) gave -5.4 % to +6.3 %, the best worst case among fanouts 1-3 and 5-10 fF of wire
+on those designs (the designs of ensora/data/paths were held out of the choice).
 
 Recorded once and scaled (rather than a pre-driver chain tuned per slew): a kit gate chain
-cannot reach the tables' fastest breakpoint (0.01 ns: the fastest 20-80 % edges kit
-inverters give driving one copy of themselves at ss_n40C_1v28 are 38 ps falling and
-169 ps rising, bench/stimulus_choice.py), and a chain in every point's deck costs more per
-point than the PWL source (same bench); the recorded waveform costs one transient per
-corner. The Liberty's normalized_driver_waveform states one shape scaled by the slew,
-which is what this is.
+cannot reach the tables' fastest breakpoint (0.01 ns: the fastest 20-80 % edges of kit
+inverters driving one copy of themselves at ss_n40C_1v28 are 37.5 ps falling and 169 ps
+rising for the inv family, 43 / 104 ps for clkinv; bench/stimulus_choice.py), and the chain
+in a point's deck costs 3.6 x the point's ngspice CPU before any tuning (0.47 s against
+0.13 s with the PWL source or the ramp, same bench); the recorded waveform costs one
+transient per corner. What the PWL source cannot give is the driver's finite resistance:
+the kick-back of the stage under test onto its own input is the recorded load's, not its
+own (tests/test_stimulus.py measures the same stage under both within 2 %). The Liberty's
+normalized_driver_waveform states one shape scaled by the slew, which is what this is.
 
 Times in s, voltages in V, capacitances in F.
 """
@@ -53,7 +58,7 @@ DEFAULT = "ramp"
 DRIVER = "clkinv_2"
 FANOUT = 2
 STAGES = 4
-WIRE = 7.5e-15  # F on every stage's output (wire)
+WIRE = 5e-15  # F on every stage's output (wire)
 #: The stage whose output is recorded: the third, whose next stage is loaded like itself (the
 #: last stage's loads have open outputs, which switch faster and kick back more through
 #: their gate-drain capacitance: its rise came out 4.7 % slower than its predecessor's).

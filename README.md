@@ -45,7 +45,7 @@ python -m ensora corner [--corner lowest|NAME|all]
 python -m ensora extract [--cells NAME ...] [--out build/extracted] [--resistance on|off] [-v]
 python -m ensora characterize [--cells NAME ...] [--corner lowest|all|NAME ...]
                               [--process SECTION --temperature C --voltage V] [--view extracted|schematic]
-                              [--resistance on|off] [--netlist FILE]
+                              [--resistance on|off] [--netlist FILE] [--stimulus ramp|predriver]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
                               [--scheduler tcp://HOST:PORT]
 python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate [--sample N] [--seed N]
@@ -82,6 +82,17 @@ whose decks are unchanged); the delay decks' first pulse guess and maximum step 
 it. docs/corners.md lists every constant tuned at 1.28 V / -40 C, which are derived from the
 corner and which are not yet, and measures the steps at ff_n40C_1v95
 (`python bench/corner_steps.py`).
+
+`--stimulus` shapes every indexed input edge (delay tables, the latch's enable edge, setup
+and hold): `ramp` (the default for now) is the shipped library's linear ramp, whose decks
+are byte for byte those written before the option existed; `predriver` is a kit gate's
+output waveform (clkinv_2 at a fanout of 2 with 5 fF of wire), recorded once per corner as
+one cached ngspice point and scaled so that its 20-80 % time is the index slew. The
+Liberty states the stimulus it was measured with as a library-level
+`normalized_driver_waveform` and `driver_waveform_rise` / `driver_waveform_fall` on every
+input pin ("ramp" as the shipped header has it); `validate` reads it back for its direct
+runs and stage replays, and OpenSTA's write_path_spice drives a path's input with it.
+docs/stimulus.md measures both against the stages inside their paths.
 
 `extract` writes each cell as Magic extracts it from the kit's layout
 (`libs.ref/sky130_fd_sc_hd/mag`, the kit's magicrc): device source/drain areas and
@@ -140,6 +151,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
 | capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching | same |
 | the kit devices | gate C per µm by delay matching, R_n and R_p in Ω·µm from inverter chains (`--procedures` can leave them out) | `ensora/procedures/devices.py` |
+| input edges | the shipped ramp, or a kit gate's recorded output waveform scaled to each index slew (`--stimulus`) | `ensora/procedures/stimulus.py`, `ensora/spice/waveform.py`, `ensora/decks/stim_*.sp`, `docs/stimulus.md` |
 | NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `refine.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
 | latch constraints | setup/hold against the closing edge (10 % push-out, 10 % glitch) and min_pulse_width, by bisection in ngspice's control language | `ensora/procedures/constraint.py`, `ensora/decks/con_*.sp` |
 | effective R | FO4 vs FO3 chains of each cell; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |

@@ -1,0 +1,286 @@
+# Input edges: the shipped ramp and a pre-driver waveform (issue 14)
+
+Every delay, transition and constraint table is measured with an input edge whose 20-80 %
+time is the index slew. Which edge is `ensora characterize --stimulus`:
+
+- `ramp` (the default until the six-cell library is regenerated): the linear ramp that the
+  shipped library states in its header (`normalized_driver_waveform` "ramp": the 20-80 %
+  time stretched to the full swing). Its decks are byte for byte those written before the
+  option existed (tests/test_stimulus.py compares one deck of each procedure with the base
+  commit's, kept in tests/cases/stimulus/), so the point cache of a ramp library stays valid.
+- `predriver`: a kit gate's real output edge, recorded once per edge and corner and scaled
+  in time so that its 20-80 % time is the index slew (ensora/procedures/stimulus.py,
+  ensora/spice/waveform.py, templates ensora/decks/stim_*.sp). The recording deck is a
+  chain of four kit clkinv_2, each driving two clkinv_2 inputs (the next stage and a side
+  load) and 5 fF of wire (the side loads drive 5 fF too); the third stage's output is
+  recorded (driven by an edge like its own, loaded like the stage before it): the crossing
+  times of 27 normalized levels from 0.002 to 0.998 on both edges, one cached ngspice point
+  (1-3 s), extended linearly to levels 0 and 1. At ss_n40C_1v28 its 20-80 % times are 283 ps
+  rising and 134 ps falling, the stage before it 282 / 133 ps (the chain has forgotten its
+  input ramp).
+
+Where the edge goes, with `predriver`:
+
+| procedure | edge | with the pre-driver |
+|---|---|---|
+| delay (arc.sp) | the related pin's rising and falling edges | PWL of the recorded edges scaled to the index slew (arc_driver.sp, arc_point_driver.sp); side inputs held by PWL sources |
+| delay, the latch's enable edge | the reopening (rising) edges of SLEEP_B | recorded rising edge (latch_edge_driver.sp); the closing edges, not indexed, stay the fixed 0.1 ns ramp |
+| constraint, setup and hold | the enable's closing edge and the data edge | recorded edges scaled to each axis (con_data_step_driver.sp, control-language `let`s for the swept data edge) |
+| constraint, min_pulse_width | the enable pulse | unchanged linear ramps: its narrowest pulses are runts whose shape a normalized waveform does not state (to do) |
+| capacitance | the pin's edge | unchanged in both modes: delay matching already drives the pin by a kit inv_1/inv_2 fed by two kit inv_1 (a real gate edge); the charge and small-signal methods beside it are comparisons only |
+
+The Liberty states the stimulus: a library-level `lu_table_template` (variable_1
+input_net_transition, variable_2 normalized_voltage) and `normalized_driver_waveform` groups
+(index_1 every delay-table slew, index_2 the levels, values the times, named by
+`driver_waveform_name`), and `driver_waveform_rise` / `driver_waveform_fall` on every input
+pin: "ramp" with levels 0, 0.5, 1 (values 0, s / 1.2, s / 0.6, derived from the
+thresholds, as the shipped header has them), or `predriver_clkinv_2_fo2_5ff_rise` / `_fall`.
+OpenSTA 3.1.0 reads both with no warning, Yosys 0.69 too (tests/test_stimulus.py); OpenSTA's
+write_path_spice then drives a path's input with that waveform (its `pwl(` source starts
+with two points at time 0, which ngspice accepts with a warning). `ensora validate` reads
+the stimulus back (`spice/waveform.library_stimulus`; a Liberty naming none is taken as
+ramp) and uses it for its direct runs and for the stage replays.
+
+## Why this driver and load (measured)
+
+A chain of one inverter at a fixed fanout gives the same normalized waveform at every drive
+strength (inv_1, inv_2, inv_4, inv_8, inv_16 are identical: every capacitance and current
+scales together), so what sets the shape is the cell's P/N balance and the make-up of the
+load. Inside the paths of tests/cases/paths/kapwr (clock cells driving one or two inputs
+and 30-50 µm of wire) the input edges of the stages after the first have their 50 % point
+at 0.44-0.55 of the 20-80 % window (a ramp: 0.5) and a 10-90 % time 1.41-1.46 x the 20-80 %
+time (a ramp: 1.33) (`python bench/stimulus_shapes.py build/stim/val_pD2_kapwr
+tests/cases/paths/kapwr`; the first stage's input is write_path_spice's source, the
+Liberty's own waveform). The first choice, inv_2 at a fanout of 4 with no wire, has 0.32 and 1.38 on its
+rising edge (the loads' Miller kick makes a shoulder near 75 %) and 0.59 / 1.62 falling;
+clkinv_2 at a fanout of 2 with 5 fF has 0.46 / 1.46 rising and 0.51 / 1.45 falling.
+
+Each candidate below characterized clkinvkapwr_2 and clkbufkapwr_8 (capacitance and delay)
+and was validated on the measurement designs tests/cases/paths/kapwr (kapwr3: clkbufkapwr_8
+then clkinvkapwr_2 after it and after itself; inv4: four clkinvkapwr_2, one node with
+fanout 2): the range of STA against each stage inside its path (48 figures: 24 stages x
+delay, slew). The designs of ensora/data/paths were held out of this choice. Per candidate
+(DRIVER, FANOUT, WIRE of ensora/procedures/stimulus.py set to it):
+
+```sh
+python -m ensora characterize --cells lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8 --procedures capacitance delay \
+    --stimulus predriver --jobs 2 --out build/stim/lib_pD2
+python -m ensora validate --lib build/stim/lib_pD2/ensora_ss_n40C_1v28.lib --out build/stim/val_pD2_kapwr --sample 1 \
+    --designs tests/cases/paths/kapwr --jobs 2
+python bench/stimulus_table.py ramp=build/stim/val_ramp_kapwr predriver=build/stim/val_pD2_kapwr
+```
+
+| pre-driver | delay in path | slew in path | above 5 % | paths worst |
+|---|---|---|---|---|
+| ramp (no pre-driver) | -20.86 .. -0.26 % | -25.97 .. +2.86 % | 26 | -12.91 % |
+| *levels 0.01-0.99, side loads with open outputs:* | | | | |
+| inv_2, fanout 4 | -8.47 .. +12.68 % | -5.47 .. +5.15 % | 13 | +2.86 % |
+| clkinv_2, fanout 1, 5 fF | -8.08 .. +1.35 % | -6.48 .. +2.88 % | 4 | -3.74 % |
+| clkinv_2, fanout 1, 10 fF | -10.66 .. -0.07 % | -7.54 .. +2.87 % | 8 | -4.86 % |
+| clkinv_2, fanout 2, 5 fF | -3.88 .. +8.06 % | -3.58 .. +3.54 % | 2 | +1.77 % |
+| clkinv_2, fanout 2, 7.5 fF | -5.91 .. +5.01 % | -5.03 .. +2.92 % | 4 | -2.46 % |
+| clkinv_2, fanout 2, 10 fF | -7.33 .. +2.99 % | -5.89 .. +2.90 % | 3 | -3.14 % |
+| *levels 0.002-0.998, side loads driving the wire (final method):* | | | | |
+| clkinv_2, fanout 2, 5 fF (**chosen**) | -5.38 .. +5.20 % | -2.41 .. +6.27 % | 3 | -2.26 % |
+| clkinv_2, fanout 2, 7.5 fF | -7.02 .. +3.06 % | -4.23 .. +4.62 % | 3 | -2.90 % |
+| clkinv_2, fanout 3, 5 fF | -5.44 .. +6.43 % | -1.37 .. +6.49 % | 6 | -2.54 % |
+
+No single waveform puts every stage within 5 %: the in-path shapes themselves vary with the
+driving gate's load and input slew, and the candidates only move the whole spread (about
+11 % wide) up or down. The final method keeps the tail: a stage's kick-back through its
+gate-drain capacitance holds its input 6 mV above the rail while its output moves, which a
+waveform cut at 99 % and taken to the rail loses (4 % on that stage's output slew, measured
+by tests/test_stimulus.py's comparison before the change).
+
+## Recorded and scaled, or a chain tuned per slew
+
+`python bench/stimulus_choice.py --jobs 1` (schematic netlists, no cache, ss_n40C_1v28):
+
+```
+reach at ss_n40C_1v28: fastest 20-80 % of kit inverters driving one copy of themselves (4-stage chain); the delay tables' smallest index slew is 10.0 ps
+  inv_1   rise   169.2 ps  fall    37.5 ps
+  inv_2   rise   169.2 ps  fall    37.5 ps
+  inv_4   rise   169.2 ps  fall    37.5 ps
+  inv_8   rise   169.2 ps  fall    37.5 ps
+  inv_16  rise   169.2 ps  fall    37.5 ps
+  clkinv_2  rise   103.5 ps  fall    43.3 ps
+  clkinv_8  rise   103.5 ps  fall    43.3 ps
+cost of one clkinvkapwr_2 point (0.2236 ns, 5 fF, both edges), ngspice CPU s (process start and model loading included; least of 5 runs):
+  ramp                                       0.13 s
+  recorded waveform, scaled (PWL)            0.13 s
+  pre-driver chain in the deck (untuned)     0.47 s
+wall 15 s
+```
+
+A pre-driver chain of kit inverters cannot reach the delay tables' first breakpoint
+(0.01 ns): even driving one copy of itself and no wire, the fastest edges are 37.5 ps
+falling and 104-169 ps rising; a chain tuned per slew would need a faster driver than the
+kit has for the low slews, a bisection of its load per slew (7-13 slews per table), and it
+would carry the chain in every point's deck, 3.6 x the ngspice CPU of the point itself
+before any tuning. The recorded waveform is one transient per corner and costs nothing per
+point (0.13 s with the PWL source as with the ramp). What it cannot give is the driver's
+finite resistance: the stage's kick-back onto its input is the recorded side load's, not
+its own; tests/test_stimulus.py measures clkinvkapwr_2 driven by the chain's stage and by
+the recorded waveform within 2 % on delay and slew.
+
+## Result: stages inside their paths, ramp and pre-driver side by side
+
+Measured on libraries of capacitance and delay tables only (`--procedures capacitance
+delay`, extracted view, ss_n40C_1v28): the stage and path figures depend only on those, and
+the ramp library reproduces the full library's figures of docs/validation.md exactly
+(in-path -13.44 % delay, -21.93 % slew, paths -5.32 %; its 3234 points all came from the
+cache of the full library run). The pre-driver library: 1352 points, 694 ngspice CPU s,
+375 s wall on 2 workers. **The full six-cell library with constraints has not been
+regenerated with the pre-driver.**
+
+```sh
+python -m ensora characterize --procedures capacitance delay --stimulus ramp --jobs 2 --out build/stim/six_ramp
+python -m ensora characterize --procedures capacitance delay --stimulus predriver --jobs 2 --out build/stim/six_predriver
+python -m ensora validate --lib build/stim/six_<s>/ensora_ss_n40C_1v28.lib --out build/stim/val_six_<s> --sample 1 --jobs 2
+python -m ensora validate --lib build/stim/six_<s>/ensora_ss_n40C_1v28.lib --out build/stim/val_six_<s>_inv --sample 1 \
+    --designs ensora/data/paths/inv --jobs 2
+python bench/stimulus_table.py ramp=build/stim/val_six_ramp predriver=build/stim/val_six_pre
+```
+
+Summary (error = (STA - SPICE) / SPICE; "replay" is the stage driven by the Liberty's own
+edge at report_dcalc's slew, bounds.STAGE):
+
+| designs | Liberty | stages | delay in path: median / worst | slew in path: median / worst | above 5 % | replay worst | paths worst |
+|---|---|---|---|---|---|---|---|
+| chain6, kapwr2 | ramp | 40 | 2.69 % / -13.44 % | 0.67 % / -21.93 % | 17 of 80 | 3.36 % | -5.32 % |
+| chain6, kapwr2 | predriver | 40 | 1.20 % / +7.59 % | 0.94 % / +5.46 % | 6 of 80 | 2.53 % | +3.41 % |
+| inv2 (fast stages only) | ramp | 8 | 6.05 % / -18.35 % | 4.04 % / -25.33 % | 8 of 16 | 0.72 % | -12.89 % |
+| inv2 (fast stages only) | predriver | 8 | 1.67 % / -7.68 % | 0.29 % / -0.85 % | 2 of 16 | 0.69 % | -5.22 % |
+| kapwr3, inv4 (the choice's) | ramp | 24 | 9.75 % / -20.86 % | 3.08 % / -25.97 % | 26 of 48 | 3.09 % | -12.91 % |
+| kapwr3, inv4 (the choice's) | predriver | 24 | 1.77 % / -5.38 % | 2.35 % / +6.27 % | 3 of 48 | 3.05 % | -2.26 % |
+
+Against the shipped tables (a reference; the shipped library was measured with the ramp,
+so the ramp is the like-for-like comparison): median over every timing point 12.3 % (ramp)
+and 12.7 % (pre-driver) in each characterization's report.md; by table in validate's
+report.md, cell_rise / cell_fall / rise_transition / fall_transition 12.47 / 10.42 / 21.35 /
+9.50 % (ramp, 539 points each) and 12.75 / 8.65 / 22.40 / 12.36 % (pre-driver, 490 points
+each); pin capacitance 2.79 % in both (10 pins, the same measurement). Held-out points:
+worst 4.24 % (ramp) and 3.47 % (pre-driver) at the refinement's grid-cell centres, 3.14 %
+and 1.89 % at validate's sampled centres and random points (`--sample 1`, 80 each).
+
+Every stage, chain6 and kapwr2:
+
+| design | path | cell | arc | edges | | ramp: in path | ramp: replay | predriver: in path | predriver: replay |
+|---|---|---|---|---|---|---|---|---|---|
+| chain6 | 1 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | delay | -0.03 % | -0.05 % | -0.01 % | -0.04 % |
+| chain6 | 1 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | slew | +0.69 % | +0.70 % | +0.69 % | +0.69 % |
+| chain6 | 1 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | delay | -1.06 % | -0.06 % | +7.59 % | -0.32 % |
+| chain6 | 1 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | slew | +0.62 % | +1.01 % | +2.58 % | +0.57 % |
+| chain6 | 1 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | delay | -2.38 % | -0.23 % | +3.71 % | -0.22 % |
+| chain6 | 1 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | slew | +0.20 % | +0.54 % | +0.94 % | +1.16 % |
+| chain6 | 1 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | delay | -3.39 % | -0.31 % | +4.01 % | -0.41 % |
+| chain6 | 1 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | slew | -0.10 % | +0.20 % | +1.49 % | +0.64 % |
+| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | delay | -5.90 % | -0.16 % | +6.82 % | -0.37 % |
+| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | slew | -2.55 % | -0.19 % | +4.51 % | -0.78 % |
+| chain6 | 1 | lpflow_inputisolatch_1 | u6/D->u6/Q | rise->rise | delay | -2.25 % | -0.14 % | +0.36 % | -0.14 % |
+| chain6 | 1 | lpflow_inputisolatch_1 | u6/D->u6/Q | rise->rise | slew | +0.06 % | +0.06 % | +0.06 % | +0.06 % |
+| chain6 | 2 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
+| chain6 | 2 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
+| chain6 | 2 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | delay | -5.75 % | -0.05 % | -1.05 % | -0.31 % |
+| chain6 | 2 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | slew | -0.78 % | -0.64 % | -0.50 % | -0.61 % |
+| chain6 | 2 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | delay | -4.05 % | -0.13 % | -1.22 % | -0.13 % |
+| chain6 | 2 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | slew | -2.54 % | -2.54 % | -2.52 % | -2.53 % |
+| chain6 | 2 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | delay | -9.91 % | -1.36 % | -2.90 % | -1.40 % |
+| chain6 | 2 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | slew | -0.17 % | +1.56 % | +1.78 % | +0.89 % |
+| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | delay | -12.12 % | -0.52 % | -0.92 % | -1.84 % |
+| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | slew | -19.59 % | +3.16 % | +5.46 % | -1.05 % |
+| chain6 | 2 | lpflow_inputisolatch_1 | u6/D->u6/Q | fall->fall | delay | -2.69 % | -1.45 % | -0.93 % | -1.45 % |
+| chain6 | 2 | lpflow_inputisolatch_1 | u6/D->u6/Q | fall->fall | slew | -0.47 % | -0.47 % | -0.47 % | -0.47 % |
+| chain6 | 3 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | delay | -0.03 % | -0.05 % | -0.01 % | -0.04 % |
+| chain6 | 3 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | slew | +0.69 % | +0.70 % | +0.69 % | +0.69 % |
+| chain6 | 3 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | delay | -1.06 % | -0.06 % | +7.59 % | -0.32 % |
+| chain6 | 3 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | slew | +0.62 % | +1.01 % | +2.58 % | +0.57 % |
+| chain6 | 3 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | delay | -2.42 % | -0.27 % | +3.67 % | -0.26 % |
+| chain6 | 3 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | slew | -0.10 % | +0.23 % | +0.63 % | +0.85 % |
+| chain6 | 3 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | fall->rise | delay | -5.01 % | -0.08 % | +7.00 % | -0.21 % |
+| chain6 | 3 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | fall->rise | slew | -2.61 % | -0.38 % | +3.78 % | -0.84 % |
+| chain6 | 4 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
+| chain6 | 4 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
+| chain6 | 4 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | delay | -5.75 % | -0.05 % | -1.05 % | -0.31 % |
+| chain6 | 4 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | slew | -0.78 % | -0.64 % | -0.50 % | -0.61 % |
+| chain6 | 4 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | delay | -4.37 % | -0.48 % | -1.55 % | -0.47 % |
+| chain6 | 4 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | slew | +0.92 % | +0.93 % | +0.95 % | +0.94 % |
+| chain6 | 4 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | rise->fall | delay | -5.40 % | -0.15 % | -1.71 % | -1.88 % |
+| chain6 | 4 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | rise->fall | slew | -17.66 % | -0.32 % | +0.69 % | -1.39 % |
+| chain6 | 5 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
+| chain6 | 5 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
+| chain6 | 5 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | delay | -5.75 % | -0.05 % | -1.05 % | -0.31 % |
+| chain6 | 5 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | slew | -0.78 % | -0.64 % | -0.50 % | -0.61 % |
+| chain6 | 5 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | delay | -4.05 % | -0.13 % | -1.22 % | -0.13 % |
+| chain6 | 5 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | slew | -2.54 % | -2.54 % | -2.52 % | -2.53 % |
+| chain6 | 5 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | delay | -9.80 % | -1.23 % | -2.78 % | -1.28 % |
+| chain6 | 5 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | slew | -0.97 % | +0.76 % | +0.97 % | +0.08 % |
+| chain6 | 5 | lpflow_inputiso1p_1 | u8/A->u8/X | rise->rise | delay | -4.27 % | -0.16 % | -0.45 % | -0.34 % |
+| chain6 | 5 | lpflow_inputiso1p_1 | u8/A->u8/X | rise->rise | slew | -0.16 % | -0.15 % | -0.14 % | -0.14 % |
+| chain6 | 6 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | delay | -0.03 % | -0.05 % | -0.01 % | -0.04 % |
+| chain6 | 6 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | slew | +0.69 % | +0.70 % | +0.69 % | +0.69 % |
+| chain6 | 6 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | delay | -1.06 % | -0.06 % | +7.59 % | -0.32 % |
+| chain6 | 6 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | slew | +0.62 % | +1.01 % | +2.58 % | +0.57 % |
+| chain6 | 6 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | delay | -2.38 % | -0.23 % | +3.71 % | -0.22 % |
+| chain6 | 6 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | slew | +0.20 % | +0.54 % | +0.94 % | +1.16 % |
+| chain6 | 6 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | delay | -3.36 % | -0.27 % | +4.05 % | -0.38 % |
+| chain6 | 6 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | slew | +0.18 % | +0.48 % | +1.77 % | +0.92 % |
+| chain6 | 6 | lpflow_inputiso1p_1 | u8/A->u8/X | fall->fall | delay | -0.98 % | -0.23 % | +1.19 % | -0.22 % |
+| chain6 | 6 | lpflow_inputiso1p_1 | u8/A->u8/X | fall->fall | slew | -0.65 % | -0.61 % | -0.64 % | -0.61 % |
+| kapwr2 | 1 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | delay | -0.48 % | -0.49 % | -0.28 % | -0.35 % |
+| kapwr2 | 1 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | slew | +0.21 % | +0.25 % | +0.23 % | +0.27 % |
+| kapwr2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -8.16 % | -0.15 % | +3.70 % | -0.36 % |
+| kapwr2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -3.91 % | -0.19 % | +3.11 % | -0.76 % |
+| kapwr2 | 1 | lpflow_inputisolatch_1 | l1/D->l1/Q | rise->rise | delay | -2.27 % | -0.14 % | +0.35 % | -0.14 % |
+| kapwr2 | 1 | lpflow_inputisolatch_1 | l1/D->l1/Q | rise->rise | slew | +0.06 % | +0.06 % | +0.06 % | +0.06 % |
+| kapwr2 | 2 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | delay | -0.23 % | -0.31 % | -0.02 % | -0.14 % |
+| kapwr2 | 2 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | slew | +1.08 % | +1.08 % | +1.09 % | +1.09 % |
+| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -13.00 % | -0.73 % | -3.74 % | -2.05 % |
+| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -21.93 % | +3.36 % | +1.97 % | -1.25 % |
+| kapwr2 | 2 | lpflow_inputisolatch_1 | l1/D->l1/Q | fall->fall | delay | -2.69 % | -1.45 % | -0.91 % | -1.45 % |
+| kapwr2 | 2 | lpflow_inputisolatch_1 | l1/D->l1/Q | fall->fall | slew | -0.47 % | -0.47 % | -0.47 % | -0.47 % |
+| kapwr2 | 3 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | delay | -0.49 % | -0.49 % | -0.29 % | -0.35 % |
+| kapwr2 | 3 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | slew | +0.19 % | +0.22 % | +0.21 % | +0.24 % |
+| kapwr2 | 3 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | delay | -6.77 % | -0.09 % | +4.06 % | -0.36 % |
+| kapwr2 | 3 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | slew | -2.42 % | -0.38 % | +2.92 % | -1.18 % |
+| kapwr2 | 4 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | delay | -0.27 % | -0.35 % | -0.06 % | -0.18 % |
+| kapwr2 | 4 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | slew | +1.19 % | +1.19 % | +1.19 % | +1.19 % |
+| kapwr2 | 4 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | delay | -13.44 % | +0.03 % | -1.89 % | -1.35 % |
+| kapwr2 | 4 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -19.33 % | +0.34 % | +3.25 % | -1.39 % |
+
+inv2:
+
+| design | path | cell | arc | edges | | ramp: in path | ramp: replay | predriver: in path | predriver: replay |
+|---|---|---|---|---|---|---|---|---|---|
+| inv2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.43 % | -0.72 % | +0.08 % | -0.32 % |
+| inv2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -0.21 % | -0.07 % | +0.25 % | +0.36 % |
+| inv2 | 1 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | delay | -18.34 % | -0.07 % | -7.67 % | -0.13 % |
+| inv2 | 1 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | slew | -7.46 % | -0.38 % | -0.85 % | -0.61 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.57 % | -0.61 % | -0.27 % | -0.41 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -0.61 % | -0.50 % | -0.34 % | -0.26 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | delay | -11.53 % | -0.24 % | -3.07 % | -0.38 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -25.33 % | +0.39 % | -0.19 % | -0.69 % |
+| inv2 | 3 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.43 % | -0.72 % | +0.08 % | -0.32 % |
+| inv2 | 3 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -0.21 % | -0.07 % | +0.25 % | +0.36 % |
+| inv2 | 3 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | fall->rise | delay | -18.35 % | -0.07 % | -7.68 % | -0.13 % |
+| inv2 | 3 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | fall->rise | slew | -7.45 % | -0.38 % | -0.84 % | -0.61 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.57 % | -0.61 % | -0.27 % | -0.41 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -0.63 % | -0.52 % | -0.36 % | -0.29 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | delay | -11.55 % | -0.24 % | -3.09 % | -0.38 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | slew | -25.30 % | +0.39 % | -0.15 % | -0.69 % |
+
+## What is still to do for issue 14
+
+- Regenerate the six-cell library with `--stimulus predriver` and switch
+  `procedures/stimulus.DEFAULT` to "predriver" (flows/check.py's characterization passes no
+  stimulus and stays on the ramp until it does); then `ensora validate` on it.
+- The in-path bound (`validate.stage_in_path.*`, 5 %) and the tighter path bound
+  (`validate.path.*`, 5 %) fail on these libraries as measured above: with the pre-driver 6
+  of 80 stage figures (worst +7.59 %, inputiso0n_1 u2 A fall driven by inputiso1p_1) and 2 of
+  16 on inv2 (-7.68 %, clkinvkapwr_2 driving two inputs over 80 µm of wire), and inv2's
+  rising paths at -5.22 %. They are not in UNMET.md: its rows need the full library's
+  figures. The measured reason to state there: one normalized waveform cannot follow the
+  spread of real input shapes (about 11 % of delay between the lightest and heaviest nets
+  here), and a PWL source cannot give a stage its own kick-back.
+- min_pulse_width keeps linear ramps; other corners than ss_n40C_1v28 record their own
+  waveform (per corner, scaled windows) but were not measured here.
