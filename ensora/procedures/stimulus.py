@@ -30,9 +30,9 @@ Recorded once and scaled (rather than a pre-driver chain tuned per slew): a kit 
 cannot reach the tables' fastest breakpoint (0.01 ns: the fastest 20-80 % edges of kit
 inverters driving one copy of themselves at ss_n40C_1v28 are 37.5 ps falling and 169 ps
 rising for the inv family, 43 / 104 ps for clkinv; bench/stimulus_choice.py), and the chain
-in a point's deck costs 3.6 x the point's ngspice CPU before any tuning (0.47 s against
-0.13 s with the PWL source or the ramp, same bench); the recorded waveform costs one
-transient per corner. What the PWL source cannot give is the driver's finite resistance:
+in a point's deck costs about 3.5 x the point's ngspice CPU before any tuning (0.69 s
+against 0.20 s with the PWL source and 0.19 s with the ramp, same bench); the recorded
+waveform costs one transient per corner. What the PWL source cannot give is the driver's finite resistance:
 the kick-back of the stage under test onto its own input is the recorded load's, not its
 own (tests/test_stimulus.py measures the same stage under both within 2 %). The Liberty's
 normalized_driver_waveform states one shape scaled by the slew, which is what this is.

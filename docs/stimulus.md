@@ -77,7 +77,7 @@ python bench/stimulus_table.py ramp=build/stim/val_ramp_kapwr predriver=build/st
 | inv_2, fanout 4 | -8.47 .. +12.68 % | -5.47 .. +5.15 % | 13 | +2.86 % |
 | clkinv_2, fanout 1, 5 fF | -8.08 .. +1.35 % | -6.48 .. +2.88 % | 4 | -3.74 % |
 | clkinv_2, fanout 1, 10 fF | -10.66 .. -0.07 % | -7.54 .. +2.87 % | 8 | -4.86 % |
-| clkinv_2, fanout 2, 5 fF | -3.88 .. +8.06 % | -3.58 .. +3.54 % | 2 | +1.77 % |
+| clkinv_2, fanout 2, 5 fF | -3.88 .. +8.06 % | -3.58 .. +3.54 % | 2 | -1.77 % |
 | clkinv_2, fanout 2, 7.5 fF | -5.91 .. +5.01 % | -5.03 .. +2.92 % | 4 | -2.46 % |
 | clkinv_2, fanout 2, 10 fF | -7.33 .. +2.99 % | -5.89 .. +2.90 % | 3 | -3.14 % |
 | *levels 0.002-0.998, side loads driving the wire (final method):* | | | | |
@@ -106,19 +106,20 @@ reach at ss_n40C_1v28: fastest 20-80 % of kit inverters driving one copy of them
   clkinv_2  rise   103.5 ps  fall    43.3 ps
   clkinv_8  rise   103.5 ps  fall    43.3 ps
 cost of one clkinvkapwr_2 point (0.2236 ns, 5 fF, both edges), ngspice CPU s (process start and model loading included; least of 5 runs):
-  ramp                                       0.13 s
-  recorded waveform, scaled (PWL)            0.13 s
-  pre-driver chain in the deck (untuned)     0.47 s
-wall 15 s
+  ramp                                       0.19 s
+  recorded waveform, scaled (PWL)            0.20 s
+  pre-driver chain in the deck (untuned)     0.69 s
+wall 19 s
 ```
 
 A pre-driver chain of kit inverters cannot reach the delay tables' first breakpoint
 (0.01 ns): even driving one copy of itself and no wire, the fastest edges are 37.5 ps
 falling and 104-169 ps rising; a chain tuned per slew would need a faster driver than the
 kit has for the low slews, a bisection of its load per slew (7-13 slews per table), and it
-would carry the chain in every point's deck, 3.6 x the ngspice CPU of the point itself
-before any tuning. The recorded waveform is one transient per corner and costs nothing per
-point (0.13 s with the PWL source as with the ramp). What it cannot give is the driver's
+would carry the chain in every point's deck, 3.5 x the ngspice CPU of the point itself
+before any tuning (3.6 x in an earlier run of the same bench on a less busy machine: 0.47
+against 0.13 s). The recorded waveform is one transient per corner and costs nothing per
+point (0.20 s with the PWL source, 0.19 s with the ramp). What it cannot give is the driver's
 finite resistance: the stage's kick-back onto its input is the recorded side load's, not
 its own; tests/test_stimulus.py measures clkinvkapwr_2 driven by the chain's stage and by
 the recorded waveform within 2 % on delay and slew.

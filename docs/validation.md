@@ -168,7 +168,11 @@ About 36 min on 8 cores with the library's cache (1319 constraint bisections); 8
 every point is cached. Exit status 0: every bound holds but the figure listed in UNMET.md
 (the pessimism of the latch's setup_falling fall_constraint table beside the fold, below),
 which is printed as `unmet (listed)`. `--seed 7` draws another set of random points (775
-new bisections, about 9 min on 8 cores): same verdict.
+new bisections, about 9 min on 8 cores): same verdict. (That verdict predates issue 14's
+bounds on the stages inside their paths and on paths at 5 %: a library with this one's
+delay tables and capacitances, rebuilt from its cache with `--procedures capacitance
+delay`, fails 17 of the 80 stage-in-path figures and 2 paths (-5.23 %, -5.32 %);
+docs/stimulus.md. Those figures are not in UNMET.md.)
 
 | group | n | median abs | worst |
 |---|---|---|---|
