@@ -1,0 +1,1 @@
+  let {{var}} = t_d0 + {{offset}}
