@@ -252,7 +252,14 @@ def remove_stages(circuit: str, keep, why: str) -> str:
                   f"* {x.group(1).split()[0]} removed: {why}", circuit, flags=re.M)
 
 
-def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10) -> str:
+#: s: when a stage's replay ramp starts; its transient runs this much longer than the
+#: written path's (write_path_spice's input starts at 0 and its .tran ends soon after the
+#: path's arrival: 0.358 ns at ff_n40C_1v95, where a replay that started 0.2 ns later and
+#: ran to the same end stopped before the stage's output moved).
+REPLAY_T0 = 2e-10
+
+
+def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = REPLAY_T0) -> str:
     """`circuit` (path_circuit's) with the stages before `st` removed and `st`'s input pin
     driven instead by a linear ramp on `vdd` (V, the pin's own supply) whose 20-80 % time is
     STA's input_net_transition for that pin, starting at t0 (s): the input that report_dcalc
@@ -319,7 +326,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
         for k, st in enumerate(mine):
             name = f"{design.module} path {n} stage {k} ramp"
             deck_list.append(Deck(name, replay_circuit(circuit, st, pin_swing(ctx.cells, st, "from")),
-                                  (stage_point("r", st, ctx.cells, tstop),)))
+                                  (stage_point("r", st, ctx.cells, tstop + REPLAY_T0),)))
             replays.append((n, k, name))
     got = runner.run(deck_list)
     ramp = {(n, k): got[(name, "r")] for n, k, name in replays}
