@@ -253,7 +253,14 @@ def remove_stages(circuit: str, keep, why: str) -> str:
                   f"* {x.group(1).split()[0]} removed: {why}", circuit, flags=re.M)
 
 
-def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = 2e-10,
+#: s: when a stage's replay ramp starts; its transient runs this much longer than the
+#: written path's (write_path_spice's input starts at 0 and its .tran ends soon after the
+#: path's arrival: 0.358 ns at ff_n40C_1v95, where a replay that started 0.2 ns later and
+#: ran to the same end stopped before the stage's output moved).
+REPLAY_T0 = 2e-10
+
+
+def replay_circuit(circuit: str, st: Stage, vdd: float, t0: float = REPLAY_T0,
                    stimulus: Stimulus | None = None) -> str:
     """`circuit` (path_circuit's) with the stages before `st` removed and `st`'s input pin
     driven instead by the edge that the Liberty's tables were measured with, on `vdd` (V,
@@ -331,7 +338,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
             name = f"{design.module} path {n} stage {k} ramp"
             deck_list.append(Deck(name, replay_circuit(circuit, st, pin_swing(ctx.cells, st, "from"),
                                                        stimulus=ctx.stimulus),
-                                  (stage_point("r", st, ctx.cells, tstop, *(
+                                  (stage_point("r", st, ctx.cells, tstop + REPLAY_T0, *(
                                       () if ctx.stimulus.is_ramp else (f"the driver waveform {ctx.stimulus.name}",))),)))
             replays.append((n, k, name))
     got = runner.run(deck_list)
