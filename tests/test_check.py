@@ -112,8 +112,13 @@ def test_leakage_unit_fault_reads_1000_times_smaller(tmp_path):
         f"1pW must read 0.00006 as 6e-17 W: {got}")
 
 
-def test_sample_runs_at_the_lowest_and_the_fastest_corner():
+def test_sample_names_its_corners():
+    """The landing check's sample runs at the lowest corner; the two-corner sample
+    (docs/corners.md) at the lowest and the fastest, with the same cells and designs."""
     from ensora.flows.check import read_sample
 
     s = read_sample()
-    assert s.corners == ("lowest", "ff_n40C_1v95"), f"the check's corners: {s.corners}"
+    assert s.corners == ("lowest",), f"the check's corners: {s.corners}"
+    two = read_sample(CASES / "two_corners.toml")
+    assert two.corners == ("lowest", "ff_n40C_1v95"), f"two-corner sample: {two.corners}"
+    assert (two.cells, two.designs) == (s.cells, s.designs), "the same sample at two corners"

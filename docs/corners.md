@@ -143,3 +143,40 @@ are of this commit.
 
 Thresholds (50 %, 20-80 %, GLITCH 10 % of VDD, PUSH_OUT 10 %) are fractions of the pin's own
 supply or of a measured delay: derived at every corner.
+
+## The landing check at the fastest corner
+
+`ensora check` runs its sample at every corner its sample file names (docs/check.md). Run at
+the lowest and the fastest corner the kit ships:
+
+```sh
+python -m ensora check --sample tests/cases/check/two_corners.toml --out build/check2c
+```
+
+Measured on 2026-12-16 (extracted view, 2 ngspice workers; the lowest corner's points from
+the cache): at ss_n40C_1v28 every figure as in docs/check.md, at ff_n40C_1v95:
+
+| figure | worst | bound | holds |
+|---|---|---|---|
+| held-out delay tables | clkinvkapwr_2 A->Y cell_fall at 0.186 ns, 9.37 fF: 0.0636 vs 0.0678 ns, -6.08 % | 5 % | no |
+| held-out internal energy | isobufsrc_4 A (SLEEP high) input rise_power at 0.988 ns: +2.43 % | 5 % | yes |
+| leakage against an independent operating point | clkinvkapwr_2 !A: -0.07 % | 1 % | yes |
+| design report_power against ngspice | chain6: 35.00 vs 35.37 uW, -1.07 % | 10 % | yes |
+| held-out constraints | latch hold_falling rise_constraint at 0.04 ns: +1.42 % | 5 % | yes |
+| timing_sense | every arc at +-1.950 V | 10 % | yes |
+| pin capacitance against delay matching | 0.00 % | 5 % | yes |
+| pin capacitance against the charge method | latch D rise: 1.5723 vs 1.6723 fF, -5.98 % | 5 % | no |
+| play-back: C_in from the device's C_g per µm | pfet_01v8_hvt rise: +11.29 % | 5 % | no |
+| path arrivals | chain6 in -> y1 fall: 0.4893 vs 0.5089 ns, -3.85 % | 10 % | yes |
+| median against the shipped timing tables | 20.3 % over 396 points | 10 % (extracted) | no |
+| median against the shipped pin capacitances | 13.7 % over 10 pins | 10 % (extracted) | no |
+
+OpenSTA and Yosys read the fastest corner's Liberty with no warning; every SPEF and SDF is
+read and annotated. The five misses are not explained yet, so the landing check runs the
+lowest corner only (issue 17 stays open on them): a delay table whose refinement at 4 %
+still leaves a centre at 6 % where transitions are 60 ps, the charge method and the
+device play-back off at 1.95 V, and the shipped medians twice the lowest corner's.
+Before this run the check stopped at ff_n40C_1v95 on a stage replay: write_path_spice's
+`.tran` there ends 0.358 ns after the path's input, and the replay, which starts its ramp
+0.2 ns later, ended before the stage's output moved; replays now run `paths.REPLAY_T0`
+longer.
