@@ -88,7 +88,7 @@ class Subckt:
         return out
 
     def dc_view(self) -> "Subckt":
-        """The subckt for operating points: every resistor removed and its two nodes made
+        r"""The subckt for operating points: every resistor removed and its two nodes made
         one (named by the port among them, else by a name without a dot, else the first),
         capacitors between merged nodes dropped, devices unchanged. At DC an extracted
         netlist's wiring resistors carry only leakage (fA through a few Ω), but their
