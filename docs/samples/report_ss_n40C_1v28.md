@@ -13,15 +13,15 @@ Corner ss_n40C_1v28: 1.28 V, -40 C, models section `ss`. Grid: full.
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_2: magic, 5 devices, 21 capacitors, 48 resistors; LVS: Circuits match uniquely.
 - sky130_fd_sc_hd__lpflow_inputisolatch_1: magic, 16 devices, 66 capacitors, 85 resistors; LVS: Circuits match uniquely.
 
-ngspice: 3 processes, 3 points run, 7662 from cache, 168 CPU s, 77 s wall.
+ngspice: 101 processes, 2057 points run, 5726 from cache, 2862 CPU s, 997 s wall.
 
 ## Retries
 
 Points rerun with a wider window or stated simulator options:
 
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-rffamt58/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-n9a7epc5/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-a6x11cd9/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fall=1 targ v(h5_sut) va
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-rwfont5g/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-xzfne7ut/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-6oehzzqh/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fall=1 targ v(h5_sut) va
 
 ## Input capacitance by delay matching (against the shipped values, reference only)
 
@@ -208,13 +208,13 @@ Relative error (ours - shipped) / shipped at our index points; the shipped table
 | lpflow_inputiso0n_1 | A->X | positive_unate | +0.9 % / +19.4 % | +21.7 % / +22.6 % | -6.9 % / -14.8 % | -12.8 % / -25.3 % |
 | lpflow_inputiso0n_1 | SLEEP_B->X | positive_unate | +2.3 % / +19.3 % | +21.8 % / +22.5 % | -16.2 % / -20.3 % | -18.7 % / -25.2 % |
 | lpflow_isobufsrc_4 | A->X | positive_unate | -15.8 % / -21.5 % | -9.5 % / -13.0 % | +25.5 % / +39.3 % | +29.5 % / +56.0 % |
-| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -12.6 % / -18.4 % | -9.6 % / -13.1 % | -13.2 % / -22.1 % | -4.1 % / -14.7 % |
+| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -12.5 % / -18.4 % | -9.6 % / -13.1 % | -13.2 % / -22.1 % | -0.8 % / -14.7 % |
 | lpflow_clkbufkapwr_8 | A->X | positive_unate | -12.2 % / -14.7 % | -10.5 % / -15.8 % | -4.6 % / -9.6 % | +0.8 % / -11.3 % |
 | lpflow_clkinvkapwr_2 | A->Y | negative_unate | +10.7 % / +16.7 % | +16.4 % / +27.8 % | -13.5 % / -20.4 % | -14.4 % / -20.2 % |
 | lpflow_inputisolatch_1 | D->Q | positive_unate | +5.5 % / +27.4 % | +30.5 % / +32.9 % | -6.7 % / -9.5 % | -4.4 % / -20.7 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | non_unate | +20.1 % / +28.9 % | +30.2 % / +32.6 % | -10.9 % / -12.4 % | -4.2 % / -20.8 % |
 
-Median absolute error over all timing points: 12.3 % (on the netlist view named above). docs/extraction.md measures what the difference is made of, one factor at a time (`python bench/extraction_factors.py`).
+Median absolute error over all timing points: 12.2 % (on the netlist view named above). docs/extraction.md measures what the difference is made of, one factor at a time (`python bench/extraction_factors.py`).
 
 ### Held-out points: bilinear interpolation against direct runs
 
@@ -227,7 +227,7 @@ Direct runs at the geometric centre of every grid cell. Breakpoints were inserte
 | lpflow_inputiso0n_1 | A->X | 7x7 | - | - | 0.09 % | 2.61 % |
 | lpflow_inputiso0n_1 | SLEEP_B->X | 7x7 | - | - | 0.09 % | 1.60 % |
 | lpflow_isobufsrc_4 | A->X | 7x7 | - | - | 0.07 % | 1.81 % |
-| lpflow_isobufsrc_4 | SLEEP->X | 10x7 | 0.04729, 0.1332, 2.979 | - | 0.09 % | 4.24 % |
+| lpflow_isobufsrc_4 | SLEEP->X | 11x7 | 0.04729, 0.1332, 1.057, 2.979 | - | 0.08 % | 4.24 % |
 | lpflow_clkbufkapwr_8 | A->X | 7x7 | - | - | 0.10 % | 2.24 % |
 | lpflow_clkinvkapwr_2 | A->Y | 11x7 | 0.1332, 0.3753, 1.057, 2.979 | - | 0.06 % | 4.20 % |
 | lpflow_inputisolatch_1 | D->Q | 7x7 | - | - | 0.31 % | 1.96 % |
@@ -304,6 +304,42 @@ Derivation: the stage under test drives h copies, each of input C_in = (W_n + W_
 | sky130_fd_pr__pfet_01v8_hvt | 138.67 | 0.830 | 111368 | 50686 | 112695 | +0.5 % | +0.2 % |
 
 The devices' C_g column uses C_in = W_n C_g,n + W_p C_g,p from the capacitance procedure's per-device figures (when ctx.results carries them).
+
+## Power against the shipped library (reference only)
+
+Leakage: (ours - shipped) / shipped per state (`when`). Internal energy: (ours - shipped) / max(|shipped|, 0.5 C V^2) at our index points, C the load (outputs) or the pin's shipped capacitance (inputs): an internal energy crosses zero where the load's half C V^2 given back equals what the cell draws. Convention: docs/power.md.
+
+| cell | leakage median / worst | cell_leakage_power ours / shipped (nW) | output rise_power | output fall_power | input rise_power | input fall_power |
+|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 | +62.7 % / +277.1 % | 1.882e-05 / 2.725e-05 | -6.6 % / -17.0 % | +19.4 % / +56.9 % | +5.5 % / +6.5 % | -10.6 % / -17.0 % |
+| lpflow_inputiso0n_1 | -61.2 % / +406.3 % | 2.53e-05 / 3.349e-05 | -10.3 % / -23.4 % | +21.1 % / +57.1 % | +2.1 % / -14.4 % | -8.7 % / -10.6 % |
+| lpflow_isobufsrc_4 | -55.7 % / -85.6 % | 3.276e-05 / 7.887e-05 | +30.0 % / +67.6 % | -14.7 % / +713.2 % | +4.9 % / +16.0 % | -11.5 % / +35.7 % |
+| lpflow_clkbufkapwr_8 | -74.4 % / -93.2 % | 6.471e-05 / 0.0003085 | -0.7 % / -2.6 % | +15.6 % / +18.5 % | n/a | n/a |
+| lpflow_clkinvkapwr_2 | -70.0 % / -100.2 % | 1.941e-05 / 5.457e-05 | -2.9 % / -8.4 % | +7.6 % / +43.6 % | n/a | n/a |
+| lpflow_inputisolatch_1 | -40.3 % / -68.7 % | 4.77e-05 / 9.305e-05 | +2.1 % / +45.5 % | +34.1 % / +100.6 % | +13.0 % / +37.7 % | +4.5 % / +127.3 % |
+
+Median absolute error, leakage: 69.8 % (22 points).
+Median absolute error, output rise_power: 8.4 % (546 points).
+Median absolute error, output fall_power: 21.1 % (546 points).
+Median absolute error, input rise_power: 9.3 % (70 points).
+Median absolute error, input fall_power: 10.6 % (70 points).
+
+### Held-out internal energy: bilinear interpolation against direct runs
+
+The delay tables' grid-cell centres (the same runs); error relative to max(|direct|, 0.5 x load x swing^2); bound 5 %.
+
+| cell | arc | median | worst |
+|---|---|---|---|
+| lpflow_inputiso1p_1 | A->X | 0.04 % | 0.33 % |
+| lpflow_inputiso1p_1 | SLEEP->X | 0.03 % | 0.23 % |
+| lpflow_inputiso0n_1 | A->X | 0.05 % | 0.25 % |
+| lpflow_inputiso0n_1 | SLEEP_B->X | 0.04 % | 0.23 % |
+| lpflow_isobufsrc_4 | A->X | 0.07 % | 0.29 % |
+| lpflow_isobufsrc_4 | SLEEP->X | 0.04 % | 2.45 % |
+| lpflow_clkbufkapwr_8 | A->X | 0.06 % | 0.39 % |
+| lpflow_clkinvkapwr_2 | A->Y | 0.03 % | 0.37 % |
+| lpflow_inputisolatch_1 | D->Q | 0.03 % | 0.31 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | 0.04 % | 0.21 % |
 
 
 ## KAPWR cells
