@@ -157,7 +157,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `refine.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
 | latch constraints | setup/hold against the closing edge (10 % push-out, 10 % glitch) and min_pulse_width, by bisection in ngspice's control language | `ensora/procedures/constraint.py`, `ensora/decks/con_*.sp` |
 | effective R | FO4 vs FO3 chains of each cell; played back at h = 2 and 5 | `ensora/procedures/resistance.py`, `docs/resistance.md` |
-| leakage_power, cell_leakage_power | per state (every input combination, a latch's stored value too) and related_pg_pin: each supply's DC current x its voltage from an operating point (gmin 1e-20 S); the mean over the states | `ensora/procedures/power.py`, `ensora/decks/leak*.sp`, `docs/power.md` |
+| leakage_power, cell_leakage_power | per state (every input combination, a latch's stored value too) and related_pg_pin: each supply's DC current x its voltage from operating points on the netlist's DC view (wiring resistors merged; gmin 1e-20 S; two node shunts extrapolated to none, which the extracted latch needs to converge at -40 C); the mean over the states | `ensora/procedures/power.py`, `ensora/decks/leak*.sp`, `docs/power.md` |
 | internal_power | outputs: each supply's energy per edge window from the delay transients, minus the load's half C V^2 (the kit library's split); inputs: edges that switch no output, in that state (`when`) | `ensora/procedures/delay.py`, `power.py`, `ensora/decks/power_input*.sp`, `docs/power.md` |
 
 Windows are not tuned constants: a delay point whose output has not settled inside its
