@@ -75,9 +75,9 @@ when anything fails.
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|
-| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 1111 s | 1711 CPU s in 175 processes | PASS, 4 faults caught, 1 figure unmet (listed) |
-| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 214 s | | 213 passed, none skipped (the two-domain UPF design, the ORFS floorplan, the Dask cluster and two corners included) |
-| `CI=true bash .ci/run` in a fresh clone of c8550d1, 8 cores | (`make test`, then `make check`) | 560 s in all: tests 181 s, check 371 s | check 1514 CPU s | 214 passed, check PASS, exit 0, UNMET.md printed |
+| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 961 s | 1729 CPU s in 216 processes | PASS, 5 faults caught, 1 figure unmet (listed) |
+| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 220 s | | 251 passed, none skipped (the two-domain UPF design, the ORFS floorplan, the Dask cluster, two corners and the pre-driver recording included) |
+| `CI=true bash .ci/run` in a fresh clone of 66dd6d1, 6 cores (`taskset -c 2-7`, beside the 2-core runs above) | (`make test`, then `make check`) | tests 188 s, check 498 s | check 1612 CPU s | 251 passed, check PASS, exit 0, UNMET.md printed |
 
 Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). The check
 runs on the extracted view (Magic and Netgen add about 2 s; the extracted netlists' wiring
@@ -90,8 +90,9 @@ The planted-fault lines and the verdict of the 2-core run, verbatim:
 fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.6638 ns vs 0.04531 ns, tolerance 5 %)
 fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0001332 ns, 4.413 fF, 0.0004341 ns vs 0.4428 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
+fault leakage_power_unit_x1000: caught (lpflow_isobufsrc_4 leakage_power !A&!SLEEP 5.1974e-08 nW (Liberty) vs 5.19951e-05 nW (operating point), tolerance 1 %)
 fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A fall_capacitance 1.8066 fF (Liberty) vs 2.4805 fF measured with X12 at 2 L, tolerance 5 %)
-ensora check: PASS in 1111 s on 2 cores (1711 CPU s of ngspice); report /tmp/check2/report.md
+ensora check: PASS in 961 s on 2 cores (1729 CPU s of ngspice); report /tmp/check2/report.md
   unmet (listed): median vs shipped timing tables: median 11.4 % over 384 (bound 10 %)
 ```
 
