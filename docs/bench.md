@@ -145,3 +145,47 @@ rounds are barriers; the 18 corners run at once and independently; a free core t
 costliest ready batch. ss_n40C_1v28 is the slowest corner (others are overstated); larger
 cells and the latch's constraint bisections, which dominate the six-cell library above,
 are understated, and their long bisection batches would lengthen the rounds' tails.
+
+## Every corner the kit ships (`bench/bench_corners.py`)
+
+Issue 17's benchmark: lpflow_clkinvkapwr_2 (combinational) and lpflow_inputisolatch_1 (the latch) at each of the
+kit's 18 corner files, on the landing check's windows (a 3x3 window of the kit's delay axes and the check's
+constraint axes, refined as `make lib` refines, every window and step scaled by the corner's time scale), extracted
+view. Capacitance, delay and constraint procedures. One line per corner:
+
+```sh
+python bench/bench_corners.py --jobs 3      # writes build/bench_corners.json
+```
+
+Measured on 2026-12-16 with 3 ngspice workers (beside other work on the machine): 18 corners in 1332 s wall,
+2971 CPU s of ngspice. The two rows at 0 CPU s came whole from the point cache (the landing
+check's runs at those corners); the _ccsnoise files are run as corners of their own.
+
+| corner | V | C | time scale | median / worst vs shipped timing | held-out worst delay / constraint | CPU s | processes | wall s |
+|---|---|---|---|---|---|---|---|---|
+| ss_n40C_1v28 | 1.28 | -40 | 1.000 | 11.8 % / 32.4 % | 3.2 % / 0.4 % | 0 | 0 | 2 |
+| ss_n40C_1v35 | 1.35 | -40 | 0.739 | 10.8 % / 22.7 % | 4.5 % / 0.2 % | 232 | 30 | 98 |
+| ss_n40C_1v40 | 1.40 | -40 | 0.628 | 8.8 % / 17.4 % | 4.6 % / 0.1 % | 230 | 30 | 98 |
+| ss_100C_1v40 | 1.40 | 100 | 0.450 | 8.8 % / 20.9 % | 4.5 % / 1.7 % | 201 | 30 | 88 |
+| ss_n40C_1v44 | 1.44 | -40 | 0.564 | 8.1 % / 15.2 % | 3.8 % / 1.2 % | 191 | 30 | 83 |
+| ff_n40C_1v56 | 1.56 | -40 | 0.314 | 26.0 % / 45.0 % | 4.2 % / 2.5 % | 181 | 37 | 81 |
+| ss_n40C_1v60 | 1.60 | -40 | 0.414 | 5.6 % / 14.2 % | 5.6 % / 2.1 % | 186 | 28 | 82 |
+| ss_n40C_1v60_ccsnoise | 1.60 | -40 | 0.414 | 5.6 % / 14.2 % | 5.6 % / 2.1 % | 230 | 28 | 107 |
+| ss_100C_1v60 | 1.60 | 100 | 0.354 | 7.5 % / 17.3 % | 5.9 % / 2.1 % | 209 | 30 | 91 |
+| ff_n40C_1v65 | 1.65 | -40 | 0.287 | 24.1 % / 44.6 % | 4.7 % / 1.6 % | 184 | 37 | 82 |
+| ff_100C_1v65 | 1.65 | 100 | 0.265 | 23.0 % / 48.5 % | 4.6 % / 1.5 % | 169 | 37 | 78 |
+| ff_n40C_1v76 | 1.76 | -40 | 0.260 | 23.2 % / 45.5 % | 5.3 % / 2.3 % | 174 | 37 | 81 |
+| ss_n40C_1v76 | 1.76 | -40 | 0.340 | 4.1 % / 12.9 % | 4.2 % / 2.2 % | 176 | 28 | 77 |
+| tt_025C_1v80 | 1.80 | 25 | 0.273 | 11.0 % / 25.6 % | 4.7 % / 3.9 % | 178 | 37 | 81 |
+| tt_100C_1v80 | 1.80 | 100 | 0.262 | 8.4 % / 22.9 % | 4.3 % / 2.9 % | 139 | 28 | 62 |
+| ff_n40C_1v95 | 1.95 | -40 | 0.227 | 21.9 % / 48.4 % | 6.1 % / 1.4 % | 0 | 0 | 2 |
+| ff_n40C_1v95_ccsnoise | 1.95 | -40 | 0.227 | 21.9 % / 48.4 % | 6.1 % / 1.4 % | 145 | 35 | 72 |
+| ff_100C_1v95 | 1.95 | 100 | 0.222 | 20.8 % / 52.1 % | 4.4 % / 2.5 % | 145 | 37 | 67 |
+
+Every corner ran without an error. The held-out delay worst passes 5 % at four corners
+(ss_n40C_1v60 and its _ccsnoise file 5.6 %, ss_100C_1v60 5.9 %, ff_n40C_1v76 5.3 %, ff_n40C_1v95 and its
+_ccsnoise file 6.1 %): the refinement's 4 % trigger on one-axis midpoints leaves a grid-cell centre above 5 % where
+transitions are short (docs/corners.md, the check at ff_n40C_1v95). Against the shipped tables the ss and tt
+corners come out at 4.1-11.8 % and every ff corner at 20.8-26.0 %: the ff corners' split, like the lowest corner's,
+is not explained yet (issue 17). Not yet: the three corners fully validated (make lib and validate at
+tt_025C_1v80 and ff_n40C_1v95).

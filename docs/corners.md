@@ -180,3 +180,6 @@ Before this run the check stopped at ff_n40C_1v95 on a stage replay: write_path_
 `.tran` there ends 0.358 ns after the path's input, and the replay, which starts its ramp
 0.2 ns later, ended before the stage's output moved; replays now run `paths.REPLAY_T0`
 longer.
+
+Every one of the kit's 18 corner files characterized (two cells, the check's windows):
+docs/bench.md, "Every corner the kit ships" (`python bench/bench_corners.py`).
