@@ -182,7 +182,7 @@ check's runs at those corners); the _ccsnoise files are run as corners of their 
 | ff_n40C_1v95_ccsnoise | 1.95 | -40 | 0.227 | 21.9 % / 48.4 % | 6.1 % / 1.4 % | 145 | 35 | 72 |
 | ff_100C_1v95 | 1.95 | 100 | 0.222 | 20.8 % / 52.1 % | 4.4 % / 2.5 % | 145 | 37 | 67 |
 
-Every corner ran without an error. The held-out delay worst passes 5 % at four corners
+Every corner ran without an error. The held-out delay worst passes 5 % at six corner files (four PVTs)
 (ss_n40C_1v60 and its _ccsnoise file 5.6 %, ss_100C_1v60 5.9 %, ff_n40C_1v76 5.3 %, ff_n40C_1v95 and its
 _ccsnoise file 6.1 %): the refinement's 4 % trigger on one-axis midpoints leaves a grid-cell centre above 5 % where
 transitions are short (docs/corners.md, the check at ff_n40C_1v95). Against the shipped tables the ss and tt
