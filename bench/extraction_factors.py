@@ -40,7 +40,7 @@ from pathlib import Path
 
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write
-from ensora.flows.characterize import characterize_cells
+from ensora.flows.characterize import characterize_cells, corner_time_scale
 from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
 from ensora.kit.corners import select_corner
 from ensora.kit.extract import Settings, extract_cell, load_waivers
@@ -130,6 +130,9 @@ def main() -> int:
     kit = Kit.from_env()
     corner = select_corner(kit, args.corner)
     out = Path(args.out).resolve()
+    # the corner's time scale (1.0 at the lowest corner): the windows and steps of the
+    # combined models' decks at this corner, the same for every variant
+    scale = corner_time_scale(kit, corner, select_corner(kit, "lowest"), Runner(kit, jobs=args.jobs, progress=False))
     rows = []
     for name in args.variants:
         t0 = time.monotonic()
@@ -138,14 +141,14 @@ def main() -> int:
         cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in DEFAULT_CELLS}
         runner = Runner(vkit, jobs=args.jobs, progress=False)
         _, results = characterize_cells(vkit, corner, cells, runner, refine=False,
-                                        procedures=["capacitance", "delay"])
+                                        procedures=["capacitance", "delay"], time_scale=scale["scale"])
         f = figures(cells, results)
         st = runner.stats.as_dict()
         rows.append((name, f, st["cpu_s"], time.monotonic() - t0))
         print(f"{name}: timing {100 * f['timing']:.1f} %, capacitance {100 * f['capacitance']:.1f} % "
               f"({st['cpu_s']:.0f} CPU s)", file=sys.stderr, flush=True)
     print()
-    print(f"corner {corner.name}; capacitance and delay procedures on the kit's breakpoints (no refinement); "
+    print(f"corner {corner.name} (time scale {scale['scale']:.4g}); capacitance and delay procedures on the kit's breakpoints (no refinement); "
           "median |error| against the shipped tables, signed medians per table type")
     head = ["variant", "timing |err|", "pin C |err|", "pin C", *TABLES, "CPU s"]
     print("| " + " | ".join(head) + " |")

@@ -64,3 +64,36 @@ def test_missed_centre_is_guarded(monkeypatch):
     assert [g["direct"] for g in c["guard"]["cells"]] == [3e-9], c["guard"]
     assert c["values"][0][1:] == [3e-9, 3e-9] and c["values"][1][1:] == [3e-9, 3e-9], c["values"]
     assert c["values"][0][0] == 1e-9, "the first cell (its centre held) keeps its corner"
+
+
+def test_delay_centre_miss_inserts_both_axes():
+    """A delay table whose one-axis midpoints hold but whose grid-cell centre misses gets a
+    breakpoint on both axes (at ff_n40C_1v95 clkinvkapwr_2's centre missed by 6.1 % with
+    every one-axis midpoint within 3.7 %, docs/corners.md)."""
+    from dataclasses import replace
+
+    assert "center" in refine.DELAY.kinds, f"the delay refinement checks the centres: {refine.DELAY.kinds}"
+    arc = {"related_pin": "A", "pin": "Y", "timing_type": "combinational",
+           "index_1": [1e-10, 4e-10], "index_2": [1e-15, 9e-15]}
+    (xc, yc), = heldout.midpoints(arc["index_1"], arc["index_2"])
+    rounds = []
+
+    def errors(ctx, lib, runner, kinds):
+        rounds.append(kinds)
+        if len(rounds) > 1:
+            return []
+        rows = [{"cell": "c", "arc": "A->Y", "table": "cell_fall", "which": k, "slew": x, "load": y, "error": -0.03}
+                for k in ("slew", "load") for x, y in heldout.midpoints(arc["index_1"], arc["index_2"], k)]
+        return rows + [{"cell": "c", "arc": "A->Y", "table": "cell_fall", "which": "center", "slew": xc,
+                        "load": yc, "error": -0.061}]
+
+    module = type("M", (), {"build": staticmethod(lambda ctx: []), "runner_hooks": staticmethod(lambda ctx: {}),
+                            "collect": staticmethod(lambda ctx, got: {"c": {"arcs": [arc]}})})
+    runner = type("R", (), {"phase": "", "run": lambda self, *a, **k: {}})()
+    ctx = type("Ctx", (), {"axes": {}})()
+    n, inserted = refine.refine_tables(ctx, runner, replace(refine.DELAY, errors=errors, module=module),
+                                       {"c": {"arcs": [arc]}})
+    assert rounds[0] == refine.DELAY.kinds, f"every kind checked in each round: {rounds}"
+    assert ctx.axes["c A->Y"] == ((1e-10, xc, 4e-10), (1e-15, yc, 9e-15)), \
+        f"the centre's slew and load become breakpoints: {ctx.axes}"
+    assert inserted["c A->Y"] == ({xc}, {yc}), inserted

@@ -511,7 +511,8 @@ def report(ctx: Context, results: dict) -> list[str]:
     if held:
         lines += ["", "### Held-out points: bilinear interpolation against direct runs", "",
                   f"Direct runs at the geometric centre of every grid cell. Breakpoints were inserted where a "
-                  f"one-axis midpoint missed by more than {100 * REFINE_AT:.0f} % (bound 5 %).", "",
+                  f"one-axis midpoint (on that axis) or a grid cell's centre (on both) missed by more than "
+                  f"{100 * REFINE_AT:.0f} % (bound 5 %).", "",
                   "| cell | arc | grid | inserted slews (ns) | inserted loads (fF) | median | worst |",
                   "|---|---|---|---|---|---|---|"]
         for short, a in held:
@@ -548,10 +549,14 @@ def reference_delay(ctx: Context, runner) -> float:
 
 
 #: Refinement (procedures/refine.py): the tables are checked against direct runs between
-#: breakpoints, first along one axis at a time (slew midpoints on every load breakpoint,
-#: load midpoints on every slew breakpoint); a midpoint whose bilinear interpolation misses
-#: the direct run by more than REFINE_AT becomes a breakpoint of that axis only. 4 %, below
-#: the 5 % bound, leaves a margin for the two-axis cell centres, which are the held-out
-#: points finally reported.
+#: breakpoints: slew midpoints on every load breakpoint, load midpoints on every slew
+#: breakpoint, and the grid cells' centres; a one-axis midpoint whose bilinear interpolation
+#: misses the direct run by more than REFINE_AT becomes a breakpoint of that axis, a centre
+#: one of both axes. The centres (the held-out points finally reported) are checked
+#: themselves: a centre's miss is about the sum of its two one-axis misses on a surface
+#: curved along both axes, so the 1 % margin below the 5 % bound that the one-axis
+#: midpoints alone kept at ss_n40C_1v28 (centres within 3.2 % on the check's sample) was
+#: no bound at ff_n40C_1v95: clkinvkapwr_2 A->Y cell_fall, slew midpoints -3.0 % and
+#: -2.7 %, load midpoints -3.1 % and -3.7 %, centre -6.1 % (docs/corners.md).
 REFINE_AT = 0.04
 REFINE_ROUNDS = 3

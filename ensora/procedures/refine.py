@@ -52,7 +52,7 @@ def _row_name(r: dict, proc: Refinable) -> str:
     return f"{r['cell']} {pin} {ttype} {r['table']}"
 
 
-DELAY = Refinable("arcs", ("slew", "load"), delay.REFINE_AT, delay.REFINE_ROUNDS,
+DELAY = Refinable("arcs", ("slew", "load", "center"), delay.REFINE_AT, delay.REFINE_ROUNDS,
                   lambda ctx, lib, runner, kinds: heldout.midpoint_errors(ctx, lib, runner, kinds),
                   _delay_name, delay)
 CONSTRAINT = Refinable("constraints", ("slew", "load", "center"), constraint.REFINE_AT, constraint.REFINE_ROUNDS,
