@@ -118,7 +118,22 @@ def test_sample_names_its_corners():
     from ensora.flows.check import read_sample
 
     s = read_sample()
-    assert s.corners == ("lowest",), f"the check's corners: {s.corners}"
+    assert s.corners == ("lowest", "ff_n40C_1v95"), f"the check runs at the lowest and the fastest corner: {s.corners}"
     two = read_sample(CASES / "two_corners.toml")
-    assert two.corners == ("lowest", "ff_n40C_1v95"), f"two-corner sample: {two.corners}"
+    assert two.corners == s.corners, f"two-corner sample: {two.corners}"
     assert (two.cells, two.designs) == (s.cells, s.designs), "the same sample at two corners"
+
+
+def test_playback_figures_are_split_by_kind():
+    """R at h = 5 and the devices' C_g per µm are two figures, each with its own bound."""
+    from ensora import bounds
+    from ensora.flows.check import playback_rows
+
+    results = {"cells": {"c": {"resistance": {"playback": {"rise": {"h=5": {"predicted": 1.01, "simulated": 1.0,
+                                                                              "error": 0.01}}}}}},
+               "devices": {"p": {"c_in_from_devices_cg": 4.0e-15, "c_in_rise": 3.6e-15, "r_method": "R_p"}}}
+    rows = playback_rows(results)
+    kinds = {(r["kind"], r["bound"]) for r in rows}
+    assert kinds == {("resistance", bounds.PLAYBACK), ("cg", bounds.CG)}, kinds
+    cg = next(r for r in rows if r["kind"] == "cg")
+    assert cg["error"] == pytest.approx(4.0 / 3.6 - 1, rel=1e-12), f"C_in from C_g against the rise C_in: {cg}"

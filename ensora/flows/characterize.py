@@ -171,6 +171,9 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
             runner.phase = name
             got = runner.run(proc.build(ctx), **_hooks([proc], ctx))
         collected = proc.collect(ctx, got)
+        if hasattr(proc, "follow_up"):  # runs that need this procedure's own results
+            runner.phase = f"{name}: follow-up"
+            proc.follow_up(ctx, runner, collected)
         if refine and not ctx.quick and name in REFINE:
             REFINE[name](ctx, runner, collected)
         merge(results, collected)

@@ -219,18 +219,20 @@ def playback_rows(results: dict) -> list[dict]:
         for edge, v in pb.items():
             h5 = v["h=5"]
             rows.append({"what": f"R ({edge}) h=5", "cell": cname, "value": h5["predicted"],
-                         "reference": h5["simulated"], "error": h5["error"], "bound": bounds.PLAYBACK})
+                         "reference": h5["simulated"], "error": h5["error"], "bound": bounds.PLAYBACK,
+                         "kind": "resistance"})
     for model, d in results.get("devices", {}).items():
         pb = d.get("playback")
         if pb and "h=5" in pb:
             rows.append({"what": "R h=5", "cell": model, "value": pb["h=5"]["predicted"],
                          "reference": pb["h=5"]["simulated"], "error": pb["h=5"]["error"],
-                         "bound": bounds.PLAYBACK})
+                         "bound": bounds.PLAYBACK, "kind": "resistance"})
         if "c_in_from_devices_cg" in d:
             edge = "fall" if d.get("r_method", "").startswith("R_n") else "rise"
             ref = d[f"c_in_{edge}"]
             rows.append({"what": f"C_in from C_g/µm ({edge})", "cell": model, "value": d["c_in_from_devices_cg"],
-                         "reference": ref, "error": d["c_in_from_devices_cg"] / ref - 1, "bound": bounds.CG})
+                         "reference": ref, "error": d["c_in_from_devices_cg"] / ref - 1, "bound": bounds.CG,
+                         "kind": "cg"})
     return rows
 
 
@@ -455,9 +457,11 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     add(f"{prefix}.capacitance.charge", "pin capacitance vs charge", [r for r in caps if r["what"] != "delay matching"],
         bounds.CHARGE,
         lambda w: f"{w['cell']} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs {w['reference'] * 1e15:.4f} fF")
-    for bound in sorted({r["bound"] for r in plays}):
-        add(f"{prefix}.playback.{round(100 * bound)}pct", f"play-back (bound {100 * bound:g} %)",
-            [r for r in plays if r["bound"] == bound], bound,
+    # R at h = 5 and the devices' C_g per µm are two figures (ids playback.resistance and
+    # playback.cg), each with its own bound
+    for kind, name, bound in (("resistance", "play-back: R at h=5", bounds.PLAYBACK),
+                              ("cg", "play-back: C_in from the devices' C_g per µm", bounds.CG)):
+        add(f"{prefix}.playback.{kind}", name, [r for r in plays if r["kind"] == kind], bound,
             lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")
     add(f"{prefix}.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "

@@ -17,9 +17,10 @@ times in s, voltages in V. The shipped Liberty values are attached for reference
 Beside it, for comparison only (results.json and report.md, never the Liberty), one deck
 per cell (templates ``cap_charge*.sp``, ``cap_ac*.sp``) holds one copy of the cell per
 input pin, each pin driven directly by an ideal source, and runs two points in one
-ngspice process:
+ngspice process, after the delay matching (:func:`follow_up`):
 
-- charge (the Q = CV method): an ideal ramp 0 -> VDD -> 0 (CHARGE_RAMP s each way); the
+- charge (the Q = CV method): an ideal ramp 0 -> VDD -> 0, each edge as long as the pin's
+  delay-matching driver's edge at the match (:func:`charge_ramps`); the
   charge into the pin is the integral of the source current (ngspice ``meas ... integ``)
   over a window of the swing, C = Q / dV: ``rise`` over 0 -> 50 %, ``fall`` over
   100 -> 50 % (the cases of the wire lab's inverter), also 20-80 % and the full swing
@@ -45,7 +46,7 @@ from ensora.kit.paths import PREFIX
 from ensora.spice.runner import Deck, Point
 from ensora.procedures.common import (Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
                                       shipped)
-from ensora.units import SLEW_LOWER, SLEW_UPPER
+from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
 EDGES = ("rise", "fall")  # edge of the measured pin
 SHAPER = "inv_1"  # the two stimulus-shaping stages
@@ -240,13 +241,14 @@ def deck_name(cell: str, pin: str, edge: str) -> str:
 
 
 def build(ctx: Context) -> list[Deck]:
-    """One delay-matching deck per (cell, input pin, edge); one charge/small-signal deck per
-    cell and input supply (the devices' gate capacitance: procedures/devices.py)."""
-    return cell_decks(ctx)
+    """One delay-matching deck per (cell, input pin, edge) (the devices' gate capacitance:
+    procedures/devices.py). The charge/small-signal decks follow them (:func:`follow_up`):
+    each pin's ramps are its delay-matching driver's edges."""
+    return match_decks(ctx)
 
 
-def cell_decks(ctx: Context) -> list[Deck]:
-    """The cells' decks of build(), without the device decks."""
+def match_decks(ctx: Context) -> list[Deck]:
+    """The cells' delay-matching decks, one per (cell, input pin, edge)."""
     out = []
     for cell in ctx.cells.values():
         for pin in cell.inputs:
@@ -255,14 +257,60 @@ def cell_decks(ctx: Context) -> list[Deck]:
             for edge in EDGES:
                 out.append(match_deck(ctx, deck_name(cell.name, pin, edge), dut, edge,
                                       setup.driver, cells=(cell,), vdd=cell.pin_voltage(pin)))
-        out += cell_charge_decks(ctx, cell)
     return out
+
+
+def cell_decks(ctx: Context) -> list[Deck]:
+    """The delay-matching decks and, beside them, the charge/small-signal decks with every
+    ramp CHARGE_RAMP (for a run that has no delay-matching result yet: tests, the methods'
+    checks); :func:`collect_cells` reads both."""
+    return match_decks(ctx) + [d for cell in ctx.cells.values() for d in cell_charge_decks(ctx, cell)]
+
+
+def charge_ramps(pin_result: dict) -> dict[str, float]:
+    """{edge: s}: the 0-100 % ramps of a pin's charge run, its delay-matching driver's 20-80 %
+    edge at the pin at the match (collect_cells' "driver_transitions") stretched to the full
+    swing (/ SLEW_FRACTION): the charge before the pin's 50 % point includes the Miller charge
+    of the input stage's output moving, which grows with the edge's length, so the two
+    methods count the same charge only on the same edge. Measured (extracted view, the
+    check's sample): with one 100 ps ramp for every pin the charge differed from delay
+    matching by up to 2.1 % at ss_n40C_1v28 and 6.0 % at ff_n40C_1v95 (whose drivers' edges
+    are 13-106 ps; the same ramp scaled by the corner's time scale, 22.7 ps, gave 21 % on
+    lpflow_isobufsrc_4 SLEEP); with the driver's own edges 0.85 % and 1.15 %.
+
+    >>> charge_ramps({"driver_transitions": {"rise": {"dut": 60e-12}, "fall": {"dut": 30e-12}}})
+    {'rise': 1e-10, 'fall': 5e-11}
+    """
+    return {e: round(pin_result["driver_transitions"][e]["dut"] / SLEW_FRACTION, 18) for e in EDGES}
+
+
+def follow_up(ctx: Context, runner, collected: dict) -> None:
+    """After delay matching (the flow calls this with collect()'s output): the charge and
+    small-signal decks, each pin ramped with its own driver's edges (:func:`charge_ramps`),
+    run on `runner`; their figures go into `collected` (each pin's "charge", "small_signal")."""
+    decks = []
+    for cell in ctx.cells.values():
+        pins = collected.get(cell.name, {}).get("capacitance", {})
+        decks += cell_charge_decks(ctx, cell, {p: charge_ramps(v) for p, v in pins.items()})
+    if not decks:
+        return
+    got = runner.run(decks)
+    for cell in ctx.cells.values():
+        for pin, c in collected.get(cell.name, {}).get("capacitance", {}).items():
+            ramps = charge_ramps(c)
+            c["charge"] = charge_result(got, charge_deck_name(cell, pin), _tag(pin), cell.pin_voltage(pin),
+                                        (ramps["rise"], ramps["fall"]))
+            c["small_signal"] = small_signal_result(got, charge_deck_name(cell, pin), _tag(pin),
+                                                    cell.pin_voltage(pin))
 
 
 # --------------------------------------------------------------------------- charge and small signal
 
-#: Charge method: ideal ramp at the pin, 0 -> VDD in CHARGE_RAMP s from CHARGE_TD s, held
-#: CHARGE_HOLD s (the cell settles), back to 0 V in CHARGE_RAMP s, then CHARGE_HOLD s more.
+#: Charge method: ideal ramp at the pin, 0 -> VDD in a rising ramp from CHARGE_TD s, held
+#: CHARGE_HOLD s (the cell settles), back to 0 V in a falling ramp, then CHARGE_HOLD s more.
+#: Each pin's ramps are its delay-matching driver's edges (:func:`charge_ramps`); CHARGE_RAMP
+#: where none is known (cell_decks, the methods' own checks). The maximum step is a
+#: hundredth of the shortest ramp in the deck (CHARGE_TMAX at CHARGE_RAMP).
 CHARGE_TD = 50e-12
 CHARGE_RAMP = 100e-12
 CHARGE_HOLD = 1e-9
@@ -278,7 +326,7 @@ AC_FREQ = 1e9
 AC_SWEEP = (1e6, 1e8, 1e10)
 AC_POINT = "small_signal"
 CHARGE_METHOD = ("charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 "
-                 "({ramp:g} ps each way), Q = -integral of the source current (ngspice meas integ); "
+                 "({rise:.4g} ps up, {fall:.4g} ps down: {source}), Q = -integral of the source current (ngspice meas integ); "
                  "rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full "
                  "swing with {hold:g} ns of settling")
 AC_METHOD = ("small signal: Im(Y)/omega, Y = I(pin)/V(pin) from an AC analysis at the DC operating "
@@ -299,23 +347,25 @@ def _node(tag: str) -> str:
     return f"q_{tag}"
 
 
-def charge_times(vdd: float) -> dict[str, tuple[float, float, float]]:
-    """(t0 s, t1 s, dV V) of every charge window, keyed "<window>_<edge>" (edge of the pin)."""
-    t_fall = CHARGE_TD + CHARGE_RAMP + CHARGE_HOLD
-    stop = t_fall + CHARGE_RAMP + CHARGE_HOLD
+def charge_times(vdd: float, rise: float = CHARGE_RAMP, fall: float = CHARGE_RAMP
+                 ) -> dict[str, tuple[float, float, float]]:
+    """(t0 s, t1 s, dV V) of every charge window, keyed "<window>_<edge>" (edge of the pin),
+    for a pin ramped up in `rise` s and down in `fall` s (0-100 %)."""
+    t_fall = CHARGE_TD + rise + CHARGE_HOLD
+    stop = charge_stop(rise, fall)
     out = {}
     for win, (a, b) in CHARGE_WINDOWS.items():
-        for edge, start, sign in (("rise", CHARGE_TD, 1.0), ("fall", t_fall, -1.0)):
-            t0 = start + a * CHARGE_RAMP
-            t1 = start + b * CHARGE_RAMP if b is not None else (t_fall if edge == "rise" else stop)
+        for edge, start, sign, ramp in (("rise", CHARGE_TD, 1.0, rise), ("fall", t_fall, -1.0, fall)):
+            t0 = start + a * ramp
+            t1 = start + b * ramp if b is not None else (t_fall if edge == "rise" else stop)
             dv = sign * ((b if b is not None else 1.0) - a) * vdd
             out[f"{win}_{edge}"] = (t0, t1, dv)
     return out
 
 
-def charge_stop() -> float:
-    """End (s) of the charge transient."""
-    return CHARGE_TD + 2 * (CHARGE_RAMP + CHARGE_HOLD)
+def charge_stop(rise: float = CHARGE_RAMP, fall: float = CHARGE_RAMP) -> float:
+    """End (s) of a pin's charge run with ramps `rise` and `fall` (s)."""
+    return CHARGE_TD + rise + CHARGE_HOLD + fall + CHARGE_HOLD
 
 
 def _charge_measures(tag: str) -> tuple[str, ...]:
@@ -331,14 +381,20 @@ def _ac_runs() -> list[tuple[float, float]]:
     return [(b, AC_FREQ) for b in AC_BIAS] + [(AC_BIAS[0], f) for f in AC_SWEEP]
 
 
-def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=(), vdd: float | None = None) -> Deck:
+def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=(), vdd: float | None = None,
+                ramps: dict[str, tuple[float, float]] | None = None) -> Deck:
     """One deck with a charge point and a small-signal point for every measured pin, all on
     a swing of `vdd` (V; default the helper cells' supply).
 
     `copies` maps a tag to the DUT lines of that pin's copy, which must put the pin on node
-    q_<tag> (the source Vq_<tag> drives it).
+    q_<tag> (the source Vq_<tag> drives it); `ramps` a tag to its (rise, fall) 0-100 % ramps
+    (s; CHARGE_RAMP each where absent). The transient runs until the slowest copy's end, with
+    a maximum step of a hundredth of the shortest ramp.
     """
     vdd = helper_supply(ctx) if vdd is None else vdd
+    ramps = {t: (ramps or {}).get(t, (CHARGE_RAMP, CHARGE_RAMP)) for t in copies}
+    tstop = max(charge_stop(*r) for r in ramps.values())
+    tmax = CHARGE_TMAX * min(min(r) for r in ramps.values()) / CHARGE_RAMP
     supplies: dict[str, float] = {}
     for c in cells:
         supplies.update(c.supply_voltages())
@@ -346,7 +402,7 @@ def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=(), vdd: 
     for tag, dut in copies.items():
         sources.append(templates.render(
             "cap_charge_source.sp", tag=tag, node=_node(tag), src=_src(tag), v1=vdd, td=CHARGE_TD,
-            tramp=CHARGE_RAMP, pw=CHARGE_HOLD, per=2 * charge_stop()) + dut)
+            trise=ramps[tag][0], tfall=ramps[tag][1], pw=CHARGE_HOLD, per=2 * tstop) + dut)
     loads = [load_cell(ctx.kit, ctx.corner, LOAD_CELL)] if cells else []
     helpers = {c.name: c for c in (*loads, *cells)}
     circuit = preamble(ctx, f"{name} at {ctx.corner.name}", list(helpers.values())) + templates.render(
@@ -356,11 +412,10 @@ def charge_deck(ctx: Context, name: str, copies: dict[str, str], cells=(), vdd: 
     def set_dc(volts: float) -> str:
         return "".join(templates.render("cap_dc_alter.sp", src=_src(t), volts=float(volts)) for t in copies)
 
-    windows = charge_times(vdd)
     meas = "".join(templates.render("cap_charge_window.sp", meas_name=f"q_{t}_{w}", src=_src(t), t0=t0, t1=t1)
-                   for t in copies for w, (t0, t1, _) in windows.items())
+                   for t in copies for w, (t0, t1, _) in charge_times(vdd, *ramps[t]).items())
     charge = templates.render("cap_charge_point.sp", id=CHARGE_POINT, set_dc=set_dc(0.0).rstrip("\n"),
-                          tstep=10 * CHARGE_TMAX, tstop=charge_stop(), tmax=CHARGE_TMAX,
+                          tstep=10 * tmax, tstop=tstop, tmax=tmax,
                           meas=meas.rstrip("\n"))
     runs = []
     for bias, freq in _ac_runs():
@@ -412,26 +467,33 @@ def charge_deck_name(cell: Cell, pin: str) -> str:
     return base + f" at {cell.pin_voltage(pin):g} V"
 
 
-def cell_charge_decks(ctx: Context, cell: Cell) -> list[Deck]:
-    """One deck per input supply of `cell`, one copy of the cell per pin."""
+def cell_charge_decks(ctx: Context, cell: Cell, ramps: dict[str, dict[str, float]] | None = None) -> list[Deck]:
+    """One deck per input supply of `cell`, one copy of the cell per pin; `ramps` maps a pin
+    to its {edge: 0-100 % ramp (s)} (:func:`charge_ramps`; CHARGE_RAMP where absent)."""
     out = []
     for vdd, pins in supply_groups(cell):
         copies = {_tag(pin): cell_copy(ctx, cell, pin_setup(cell, pin), _tag(pin)) for pin in pins}
-        out.append(charge_deck(ctx, charge_deck_name(cell, pins[0]), copies, cells=(cell,), vdd=vdd))
+        tr = {_tag(p): (ramps[p]["rise"], ramps[p]["fall"]) for p in pins if ramps and p in ramps}
+        out.append(charge_deck(ctx, charge_deck_name(cell, pins[0]), copies, cells=(cell,), vdd=vdd, ramps=tr))
     return out
 
 
-def charge_result(results: dict, deck: str, tag: str, vdd: float) -> dict:
-    """The charge figures (F) of pin `tag` from the charge point of `deck`, swing `vdd` (V)."""
+def charge_result(results: dict, deck: str, tag: str, vdd: float,
+                  ramps: tuple[float, float] | None = None) -> dict:
+    """The charge figures (F) of pin `tag` from the charge point of `deck`, swing `vdd` (V),
+    ramped up and down in `ramps` (s; None: CHARGE_RAMP each, no delay-matching edge known)."""
     got = results[(deck, CHARGE_POINT)]
+    rise, fall = ramps or (CHARGE_RAMP, CHARGE_RAMP)
     out = {}
-    for key, (_, _, dv) in charge_times(vdd).items():
+    for key, (_, _, dv) in charge_times(vdd, rise, fall).items():
         win, edge = key.rsplit("_", 1)
         q = -got[f"q_{tag}_{key}"]  # charge into the pin (C)
         name = edge if win == "half" else f"{edge}_{win}"
         out[name] = q / dv
-    out["ramp_s"] = CHARGE_RAMP
-    out["method"] = CHARGE_METHOD.format(ramp=CHARGE_RAMP * 1e12, hold=CHARGE_HOLD * 1e9)
+    out["ramp_s"] = {"rise": rise, "fall": fall}
+    out["method"] = CHARGE_METHOD.format(rise=rise * 1e12, fall=fall * 1e12, hold=CHARGE_HOLD * 1e9,
+                                         source="the delay-matching driver's edges at the pin" if ramps
+                                         else "no delay-matching edge known")
     return out
 
 
@@ -495,10 +557,12 @@ def collect_cells(ctx: Context, results: dict) -> dict:
                            for e in EDGES},
                 "stopped_on": {e: got[e]["stopped_on"] for e in EDGES},
                 "shipped": _shipped(cell, pin) if shipped(ctx) else {},
-                "charge": charge_result(results, charge_deck_name(cell, pin), _tag(pin), cell.pin_voltage(pin)),
-                "small_signal": small_signal_result(results, charge_deck_name(cell, pin), _tag(pin),
-                                                    cell.pin_voltage(pin)),
             }
+            if (charge_deck_name(cell, pin), CHARGE_POINT) in results:  # cell_decks: the default ramps
+                pins[pin]["charge"] = charge_result(results, charge_deck_name(cell, pin), _tag(pin),
+                                                    cell.pin_voltage(pin))
+                pins[pin]["small_signal"] = small_signal_result(results, charge_deck_name(cell, pin), _tag(pin),
+                                                                cell.pin_voltage(pin))
         cells[cell.name] = {"capacitance": pins}
     return cells
 
@@ -657,6 +721,9 @@ def report(ctx: Context, results: dict) -> list[str]:
     ss_at = {b: vs([c["small_signal"]["at_bias_V"][b] for _, _, c in pins])
              for b in pins[0][2]["small_signal"]["at_bias_V"] if float(b) != ss0["bias_V"]}
     tr = [t for _, _, c in pins for e in EDGES for t in c["driver_transitions"][e].values()]
+    ramps = [c["charge"]["ramp_s"][e] if isinstance(c["charge"].get("ramp_s"), dict) else CHARGE_RAMP
+             for _, _, c in pins for e in EDGES]
+    follows = all("delay-matching driver" in c["charge"]["method"] for _, _, c in pins)
     agree = "agrees with" if abs(q50) < 3 else "differs from"
     lines += [
         "Reading the tables (medians over these pins of each method against delay matching): the "
@@ -674,9 +741,11 @@ def report(ctx: Context, results: dict) -> list[str]:
         + ", with one channel fully formed and nothing switching. No single bias stands for the "
         "charge that a switching edge moves, the Miller part included; the twin-driver bisection "
         "sees exactly that charge as extra delay, which is why delay "
-        "matching, not the small-signal figure, goes into the Liberty. The ideal ramp is "
-        f"{CHARGE_RAMP * 1e12:g} ps (0-100 %); the drivers' 20-80 % transitions at the match were "
-        f"{min(tr) * 1e12:.0f}-{max(tr) * 1e12:.0f} ps, so the partial-window charges depend on that choice.", ""]
+        "matching, not the small-signal figure, goes into the Liberty. Each pin's ideal ramps are "
+        f"{'its delay-matching driver' + chr(39) + 's edges at the match' if follows else 'fixed'} "
+        f"({min(ramps) * 1e12:.0f}-{max(ramps) * 1e12:.0f} ps, 0-100 %); the drivers' 20-80 % transitions "
+        f"at the match were {min(tr) * 1e12:.0f}-{max(tr) * 1e12:.0f} ps: the partial-window charges depend on "
+        "the edge.", ""]
     return lines
 
 
