@@ -87,7 +87,9 @@ def shipped_bounds(view: str) -> tuple[float, float]:
 SENSE = 0.10
 #: Liberty pin capacitance against delay matching on the netlist under test.
 CAP = 0.05
-#: ... against the charge method (0->50 % / 100->50 %; full library: worst 2.2 %).
+#: ... against the charge method (0->50 % / 100->50 %, each pin ramped with its delay-matching
+#: driver's edges; the check's sample: worst 0.78 % at ss_n40C_1v28, 1.12 % at ff_n40C_1v95;
+#: with one 100 ps ramp the full library's worst was 2.2 % and ff_n40C_1v95's 5.98 %).
 CHARGE = 0.05
 #: R at h = 5 predicted from the h = 3/4 fit (docs/resistance.md: worst -4.1 %).
 PLAYBACK = 0.05

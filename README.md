@@ -151,7 +151,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers (or named, all, or not shipped: P/T/V); the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
 | pins, pg pins, supplies | Liberty pin classes and the subckt's devices; every stimulus, threshold and supply from the pin's own related_power_pin and the corner's voltage_map; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit/cells.py` |
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
-| capacitance, for comparison | charge (Q = CV, ideal ramp) and small signal (Im(Y)/ω) beside delay matching | same |
+| capacitance, for comparison | charge (Q = CV, an ideal ramp as long as the pin's delay-matching driver edge) and small signal (Im(Y)/ω) beside delay matching | same |
 | the kit devices | gate C per µm by delay matching, R_n and R_p in Ω·µm from inverter chains (`--procedures` can leave them out) | `ensora/procedures/devices.py` |
 | input edges | the shipped ramp, or a kit gate's recorded output waveform scaled to each index slew (`--stimulus`) | `ensora/procedures/stimulus.py`, `ensora/spice/waveform.py`, `ensora/decks/stim_*.sp`, `docs/stimulus.md` |
 | NLDM tables | transient per (slew, load), both input edges in one run; 50 % delays, 20-80 % transitions; the kit's breakpoints, refined where interpolation misses direct runs by > 4 % | `ensora/procedures/delay.py`, `refine.py`, `ensora/decks/arc*.sp`, `latch_edge*.sp` |
@@ -233,7 +233,8 @@ make check    # = python -m ensora check --out build/check
 ```
 
 CI (`.ci/run`) runs it after `make test`. From nothing it extracts and characterizes (extracted view) the fixed sample of
-`ensora/data/check/sample.toml` (all six cells, every arc type, the KAPWR supply; delay
+`ensora/data/check/sample.toml` at the lowest corner and at ff_n40C_1v95 (its `[corners]`; the second
+corner's figures are `check.ff_n40C_1v95.*`, docs/corners.md) (all six cells, every arc type, the KAPWR supply; delay
 tables on the middle 3x3 of the kit's breakpoints, refined; constraints on 2x2 axes),
 writes Liberty, results.json, SPEF and SDF into build/check, has OpenSTA read every one
 with no warning and Yosys map `ensora/data/small.v`, plays back the models no tool reads

@@ -11,10 +11,12 @@ The sample names its corners (`[corners]` of sample.toml; the lowest first). Ste
 at each, with the windows, steps and bisection allowances scaled by the corner's time scale
 (docs/corners.md); the planted faults at the lowest. The lowest corner's figures keep their
 ids (`check.heldout.delay`, ...), another corner's are `check.<corner>.*`, its models and
-decks in `build/check/<corner>/`. The landing check runs the lowest corner only: at the
-fastest (ff_n40C_1v95) five figures miss their bounds and are not yet explained;
-`tests/cases/check/two_corners.toml` is the same sample at both, and docs/corners.md has
-its figures.
+decks in `build/check/<corner>/`. The landing check runs the lowest corner and the
+fastest but one (ff_n40C_1v95; ff_100C_1v95 is 1.9 % faster); `tests/cases/check/two_corners.toml`
+is the same sample at the same two corners. At ff_n40C_1v95 three figures miss their
+bounds and are listed in UNMET.md with their measured reasons (the shipped timing and pin
+capacitance medians, the devices' C_g play-back); docs/corners.md has the figures at both
+corners and how each of the five first misses there was measured.
 
 1. Characterizes the sample afresh on the layout-extracted view (Magic, checked by Netgen
    against the kit's schematic: docs/extraction.md), with every procedure as `ensora
@@ -36,12 +38,12 @@ its figures.
 | held-out constraints | bisections at the grid-cell centres | 5 % of max(|d|, 100 ps) |
 | timing_sense | the output's swing when the related pin rises: +VDD or -VDD | 10 % of VDD |
 | pin capacitance (Liberty file) | the run's delay matching (file round trip, units) | 5 % |
-| pin capacitance | the charge method, 0->50 % / 100->50 % (full library: worst 2.2 %) | 5 % |
-| resistance play-back | R(h=5) predicted from the h=3/4 fit vs simulated, per cell and device | 5 % |
-| device C_g per µm | predicts the chain inverter's delay-matched C_in (full library: -2.4 %) | 5 % |
+| pin capacitance | the charge method, 0->50 % / 100->50 %, each pin ramped with its delay-matching driver's edges (the check's sample: worst -0.78 % at ss_n40C_1v28, +1.12 % at ff_n40C_1v95; with one 100 ps ramp the full library's worst was 2.2 %) | 5 % |
+| resistance play-back (`playback.resistance`) | R(h=5) predicted from the h=3/4 fit vs simulated, per cell and device | 5 % |
+| device C_g per µm (`playback.cg`) | predicts the chain inverter's delay-matched C_in (full library: -2.4 %; ff_n40C_1v95 +11.3 %, listed in UNMET.md) | 5 % |
 | path arrivals | write_path_spice decks in ngspice | 10 % |
-| shipped tables | median over every timing point of the sample, extracted view (listed in UNMET.md at 11.4 %, with the measured breakdown of docs/extraction.md) | 10 % (25 % with `--view schematic`) |
-| shipped pin capacitance | median over every input pin of the sample, extracted view | 10 % (25 % with `--view schematic`) |
+| shipped tables | median over every timing point of the sample, extracted view (listed in UNMET.md: 11.4 % at ss_n40C_1v28, with the measured breakdown of docs/extraction.md; 18.2 % at ff_n40C_1v95, docs/corners.md) | 10 % (25 % with `--view schematic`) |
+| shipped pin capacitance | median over every input pin of the sample, extracted view (ff_n40C_1v95: 13.7 %, listed in UNMET.md) | 10 % (25 % with `--view schematic`) |
 | held-out internal energy | rise_power / fall_power of every arc at its held-out points, and every input table at its slew midpoints and random slews, against direct runs; relative to max(\|direct\|, 0.5 C V^2) | 5 % |
 | leakage | every state's leakage_power and cell_leakage_power against an independent operating point; relative to max(\|direct\|, 5e-15 W) | 1 % |
 | design power | report_power of each path design against ngspice's supply power over the same stimulus (docs/power.md) | 10 % |
@@ -72,6 +74,9 @@ listed figure that holds fails it with `met: remove its row from UNMET.md`. It e
 when anything fails.
 
 ## Measured (from an empty cache)
+
+The figures below are of the check at the lowest corner only, before ff_n40C_1v95 joined
+the sample (the two-corner check's time from an empty cache: below the table, if measured).
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|

@@ -128,8 +128,8 @@ are of this commit.
 | ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
 | ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
 | ensora/procedures/capacitance.py:63-66, 200 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived upwards only** (times the time scale where it is above 1: 4.2 ns at ss_n40C_1v20), never shorter (a delay that does not end inside it fails the bisection with an error naming the deck, never a default); TRAMP, TD, TMAX not derived (the twin branches share the step, so its error cancels to first order: not measured at ff) |
-| ensora/procedures/capacitance.py:266-269 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | not derived (comparison only, not in the Liberty) |
-| ensora/procedures/capacitance.py:276-277 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
+| ensora/procedures/capacitance.py:270, 314-317 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | the ramps **derived**: each pin's rise and fall are its delay-matching driver's edges at the match (`charge_ramps`; CHARGE_RAMP only where no delay matching ran), the step a hundredth of the shortest ramp; CHARGE_TD (a lead time) and CHARGE_HOLD (settling, counted only by the full-swing window) not derived (comparison only, not in the Liberty; the landing check's charge figure, below) |
+| ensora/procedures/capacitance.py:324-325 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
 | ensora/procedures/resistance.py:77-79, 166 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | PW **derived upwards only**: times the time scale where it is above 1, never shortened (the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale); guarded (`settled`, WIDEN 2x twice: resistance.py:82-83). At ss_n40C_1v20 the latch's chains needed one widening of the 8 ns pulse (to 16 ns) at all three decks; with 13.4 ns none (R_down 22385 Ω against 22400 Ω with 16 ns) |
 | ensora/procedures/resistance.py:87, 177 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
@@ -137,7 +137,7 @@ are of this commit.
 | ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
 | ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
-| ensora/procedures/delay.py:399, constraint.py:255 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
+| ensora/procedures/delay.py:561, constraint.py:313 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; the delay refinement now checks the grid cells' centres as well as the one-axis midpoints (its 1 % margin for the centres held at 1.28 V only: below); constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
 | ensora/decks/arc.sp:14, latch_edge.sp:8-9, 15, cap_match.sp:19, input_source.sp:1 | 1 fF, 0.1 ns ramps, 1/4/8 ns periods | initial element values | overwritten by every point's `alter` before its transient (not tuning) |
 | ensora/decks/con_mpw_step.sp:11 | p1 + 0.1 ps | a second breakpoint just after the first | not tuning |
 
@@ -146,37 +146,112 @@ supply or of a measured delay: derived at every corner.
 
 ## The landing check at the fastest corner
 
-`ensora check` runs its sample at every corner its sample file names (docs/check.md). Run at
-the lowest and the fastest corner the kit ships:
+`ensora check` runs its sample at the lowest corner and at ff_n40C_1v95 (`[corners]` of
+ensora/data/check/sample.toml; ff_100C_1v95 is 1.9 % faster still). The first run at both
+(2026-12-16, `python -m ensora check --sample tests/cases/check/two_corners.toml --out
+build/check2c`, extracted view, 2 ngspice workers) held every figure at ss_n40C_1v28 and
+missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
 
-```sh
-python -m ensora check --sample tests/cases/check/two_corners.toml --out build/check2c
-```
+1. **Held-out delay tables**, clkinvkapwr_2 A->Y cell_fall at 0.186 ns, 9.37 fF: 0.0636
+   vs 0.0678 ns, -6.08 %. Cause: the refinement trigger. The refinement checked one-axis
+   midpoints only; their 4 % trigger (1 % under the bound) was the margin for the grid
+   cells' centres, which held at ss_n40C_1v28 (centres within 3.2 %). Direct runs on a 5x5
+   grid inside that grid cell (slews 0.122-0.282 ns, loads 5.2-16.8 fF): the slew
+   midpoints miss by -3.02 % and -2.67 %, the load midpoints by -3.08 % and -3.68 %, the
+   centre by -6.08 %: on a surface curved along both axes a centre's miss is about the sum
+   of its two one-axis misses, so no one-axis trigger bounds it. Steps are not the cause
+   (the direct runs and the table use the same scaled step, 1.55 ps there against 64 ps
+   transitions). Fixed: the delay refinement checks the centres too, a centre's miss
+   inserting a breakpoint on both axes (procedures/refine.py DELAY, delay.REFINE_AT; test
+   tests/test_refine.py). At ff the worst held-out point is now +2.53 %. At the lowest
+   corner the decks are unchanged (tests/test_corners.py's hashes hold, every cached point
+   stays valid), but its tables change: the centres insert three more breakpoints in the
+   check's sample (clkinvkapwr_2 A->Y a load of 18.5 fF, isobufsrc_4 SLEEP->X 4.56 and
+   11.0 fF; 81 points more, 38 CPU s) and its worst held-out point goes from +3.17 % to
+   +2.76 %. `make lib`'s six-cell library will get centre breakpoints too (not run here).
+2. **Pin capacitance against the charge method**, latch D rise: 1.5723 vs 1.6723 fF,
+   -5.98 %. Cause: a window tuned at 1.28 V, one 100 ps ideal ramp (0-100 %) on every pin.
+   At 1.95 V the charge before the pin's 50 % point depends on the edge's length (the
+   Miller charge of the input stage's output moving grows with it), where at 1.28 V it
+   hardly does; the delay-matching drivers' edges at ff are 23-177 ps (0-100 %), not 100 ps.
+   The corner's time scale does not fix it: the ramp scaled to 22.7 ps put isobufsrc_4
+   SLEEP rise 21 % off delay matching (that pin's driver edge is 177 ps). Fixed: each pin is
+   ramped with its own delay-matching driver's edges (20-80 % transition at the match /
+   0.6; capacitance.charge_ramps, a follow-up run after the delay matching). Worst: ff
+   +1.12 % (was -5.98 %), ss_n40C_1v28 -0.78 % (was +2.06 %). This changes the lowest
+   corner's charge decks (comparison only, not in the Liberty; six small decks rerun): no
+   ramp that the corner alone derives holds at ff, the ramp has to be the pin's own edge.
+3. **Play-back: C_in from the devices' C_g per µm**, pfet_01v8_hvt rise +11.29 %. Not a
+   window: the matching transient's ramp and step scaled to the corner (50 -> 11.35 ps,
+   1 -> 0.227 ps) leave every value unchanged to four digits. The prediction W_n C_g,n +
+   W_p C_g,p assumes the delay-matched C_in is linear in the device widths; the part that
+   is not, C(n 1 µm, p 1 µm) - C_g,n - C_g,p, is -0.40 fF at ff and +0.06 fF at
+   ss_n40C_1v28 (rise): with the stated 1 fF output load the inverter's output moves inside
+   the driving edge at 1.95 V, and the Miller charge that adds depends on the P/N ratio.
+   With 4 fF the same prediction is +4.14 % at ff (-0.37 % at ss). Listed in UNMET.md
+   (`check.ff_n40C_1v95.playback.cg`); the 1 fF load is the method's stated condition,
+   and changing it would change the lowest corner's device decks. The check's play-back
+   figure is now two (`playback.resistance`, bounds.PLAYBACK; `playback.cg`, bounds.CG), so
+   that the row covers the C_g figure only; R at h = 5 holds at ff.
+4. **Median against the shipped timing tables**, 20.3 % (18.2 % over 512 points after
+   item 1). A real difference, in the device models. On the kit's full breakpoints of the
+   six cells (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants
+   extracted binned`, now at the corner's time scale, 2 cores):
 
-Measured on 2026-12-16 (extracted view, 2 ngspice workers; the lowest corner's points from
-the cache): at ss_n40C_1v28 every figure as in docs/check.md, at ff_n40C_1v95:
+   | variant | timing \|err\| | pin C \|err\| | pin C | cell_rise | rise_transition | cell_fall | fall_transition | CPU s |
+   |---|---|---|---|---|---|---|---|---|
+   | extracted | 20.6 % | 13.7 % | -13.7 % | +23.1 % | +35.9 % | +19.2 % | +13.4 % | 244 |
+   | binned | 4.6 % | 11.5 % | -11.5 % | +3.4 % | +7.7 % | +1.7 % | +0.2 % | 378 |
 
-| figure | worst | bound | holds |
-|---|---|---|---|
-| held-out delay tables | clkinvkapwr_2 A->Y cell_fall at 0.186 ns, 9.37 fF: 0.0636 vs 0.0678 ns, -6.08 % | 5 % | no |
-| held-out internal energy | isobufsrc_4 A (SLEEP high) input rise_power at 0.988 ns: +2.43 % | 5 % | yes |
-| leakage against an independent operating point | clkinvkapwr_2 !A: -0.07 % | 1 % | yes |
-| design report_power against ngspice | chain6: 35.00 vs 35.37 uW, -1.07 % | 10 % | yes |
-| held-out constraints | latch hold_falling rise_constraint at 0.04 ns: +1.42 % | 5 % | yes |
-| timing_sense | every arc at +-1.950 V | 10 % | yes |
-| pin capacitance against delay matching | 0.00 % | 5 % | yes |
-| pin capacitance against the charge method | latch D rise: 1.5723 vs 1.6723 fF, -5.98 % | 5 % | no |
-| play-back: C_in from the device's C_g per µm | pfet_01v8_hvt rise: +11.29 % | 5 % | no |
-| path arrivals | chain6 in -> y1 fall: 0.4893 vs 0.5089 ns, -3.85 % | 10 % | yes |
-| median against the shipped timing tables | 20.3 % over 396 points | 10 % (extracted) | no |
-| median against the shipped pin capacitances | 13.7 % over 10 pins | 10 % (extracted) | no |
+   Every table is slower than the shipped one with the combined (continuous) models; the
+   same netlists with the kit's original micro-binned models come to 4.6 %, as at
+   tt_025C_1v80 (5.2 %, docs/extraction.md): the shipped ff tables are those of the binned
+   models. Listed in UNMET.md (`check.ff_n40C_1v95.shipped.timing_median`).
+5. **Median against the shipped pin capacitances**, 13.7 %, every pin low (-6.9 to
+   -18.4 %). Not mainly the models (binned 11.5 %). The input edge: the charge method
+   against the shipped values, for one ideal ramp on every pin:
+
+   | ramp (0-100 %) | ff_n40C_1v95 | ss_n40C_1v28 |
+   |---|---|---|
+   | 25 ps | -17.0 % | |
+   | 100 ps | -10.4 % | -1.6 % |
+   | 300 ps | -7.5 % | -1.1 % |
+   | 1 ns | -3.8 % | -0.6 % |
+
+   (signed medians, 0->50 % / 100->50 %). At 1.95 V the capacitance grows with the edge's
+   length; the shipped ff values are reached only with edges slower than a kit gate gives
+   (the delay-matching inv_1's are 23-177 ps), which our decks do not tune: the driver is
+   a kit cell at the corner. Listed in UNMET.md
+   (`check.ff_n40C_1v95.shipped.capacitance_median`).
+
+The check with both corners (`python -m ensora check --out build/checkff --jobs 2`,
+2026-12-16, points of the earlier runs cached):
+
+| figure | ss_n40C_1v28 worst | ff_n40C_1v95 worst | bound | ff holds |
+|---|---|---|---|---|
+| held-out delay tables | clkinvkapwr_2 A->Y fall_transition at 0.290 ns, 6.60 fF: +2.76 % | inputiso0n_1 SLEEP_B->X fall_transition at 0.192 ns, 4.47 fF: +2.53 % | 5 % | yes |
+| held-out internal energy | isobufsrc_4 SLEEP->X fall_power: +0.52 % | isobufsrc_4 A (SLEEP high) input rise_power at 0.988 ns: +2.43 % | 5 % | yes |
+| leakage against an independent operating point | inputiso1p_1 !A&SLEEP: +0.67 % | clkinvkapwr_2 !A: -0.07 % | 1 % | yes |
+| design report_power against ngspice | kapwr2: -1.49 % | chain6: 35.01 vs 35.37 uW, -1.04 % | 10 % | yes |
+| held-out constraints | latch hold_falling rise_constraint: +0.35 % | latch hold_falling rise_constraint at 0.04 ns: +1.42 % | 5 % | yes |
+| timing_sense | every arc at +-1.280 V | every arc at +-1.950 V | 10 % | yes |
+| pin capacitance against delay matching | 0.00 % | 0.00 % | 5 % | yes |
+| pin capacitance against the charge method | isobufsrc_4 SLEEP rise: -0.78 % | isobufsrc_4 A fall: 1.9434 vs 1.9220 fF, +1.12 % | 5 % | yes |
+| play-back: R at h = 5 | inputiso0n_1 rise: -0.95 % | nfet_01v8: -1.60 % | 5 % | yes |
+| play-back: C_in from the devices' C_g per µm | nfet_01v8 fall: -2.38 % | pfet_01v8_hvt rise: 4.043 vs 3.633 fF, +11.29 % | 5 % | no (UNMET.md) |
+| path arrivals | kapwr2 clk -> y fall: -5.32 % | chain6 in -> y2 rise: 0.6901 vs 0.7153 ns, -3.52 % | 10 % | yes |
+| median against the shipped timing tables | 11.4 % over 432 points (UNMET.md) | 18.2 % over 512 points | 10 % (extracted) | no (UNMET.md) |
+| median against the shipped pin capacitances | 2.8 % | 13.7 % over 10 pins | 10 % (extracted) | no (UNMET.md) |
+
+Exit status 0 (PASS, every fault caught at the lowest corner), 119 s wall with most points
+cached (188 CPU s of ngspice, 2 workers); the empty-cache time is in docs/check.md.
 
 OpenSTA and Yosys read the fastest corner's Liberty with no warning; every SPEF and SDF is
-read and annotated. The five misses are not explained yet, so the landing check runs the
-lowest corner only (issue 17 stays open on them): a delay table whose refinement at 4 %
-still leaves a centre at 6 % where transitions are 60 ps, the charge method and the
-device play-back off at 1.95 V, and the shipped medians twice the lowest corner's.
-Before this run the check stopped at ff_n40C_1v95 on a stage replay: write_path_spice's
-`.tran` there ends 0.358 ns after the path's input, and the replay, which starts its ramp
-0.2 ns later, ended before the stage's output moved; replays now run `paths.REPLAY_T0`
-longer.
+read and annotated. Before the first run the check stopped at ff_n40C_1v95 on a stage
+replay: write_path_spice's `.tran` there ends 0.358 ns after the path's input, and the
+replay, which starts its ramp 0.2 ns later, ended before the stage's output moved; replays
+run `paths.REPLAY_T0` longer.
+
+Noticed, not changed: results.json's `retries` at a second corner lists the first
+corner's retries too (the runner's list is shared by the corners of one run: at ff the
+latch chains' widenings of ss_n40C_1v28, `val=1.152` = 0.9 x 1.28 V, appear).

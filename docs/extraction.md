@@ -109,6 +109,10 @@ corner tt_025C_1v80
 | binned | 5.2 % | 8.3 % | -8.3 % | +3.0 % | +8.9 % | +1.5 % | +0.0 % | 543 |
 ```
 
+(These tt rows were measured with the lowest corner's windows and steps; the bench now runs at
+the corner's time scale, docs/corners.md, which measured ff_n40C_1v95 the same way: extracted 20.6 %,
+binned 4.6 %.)
+
 At tt_025C_1v80 the extracted view meets 10 % on timing with the combined models and comes
 to 5.2 % with the original binned ones (as if the shipped tables came from those models); cell_fall changes sign between the two corners (-8.0 % at ss_n40C_1v28, +8.6 % at
 tt_025C_1v80), and the signed pin-capacitance median goes from -1.5 % against the ss file to -12.9 %
