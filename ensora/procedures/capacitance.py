@@ -275,8 +275,9 @@ def charge_ramps(pin_result: dict) -> dict[str, float]:
     methods count the same charge only on the same edge. Measured (extracted view, the
     check's sample): with one 100 ps ramp for every pin the charge differed from delay
     matching by up to 2.1 % at ss_n40C_1v28 and 6.0 % at ff_n40C_1v95 (whose drivers' edges
-    are 13-106 ps; the same ramp scaled by the corner's time scale, 22.7 ps, gave 21 % on
-    lpflow_isobufsrc_4 SLEEP); with the driver's own edges 0.85 % and 1.15 %.
+    are 13-106 ps from 20 to 80 %; the same ramp scaled by the corner's time scale, 22.7 ps,
+    gave 21 % on lpflow_isobufsrc_4 SLEEP); with the driver's own edges 0.78 % and 1.12 %
+    (docs/corners.md).
 
     >>> charge_ramps({"driver_transitions": {"rise": {"dut": 60e-12}, "fall": {"dut": 30e-12}}})
     {'rise': 1e-10, 'fall': 5e-11}
@@ -723,7 +724,8 @@ def report(ctx: Context, results: dict) -> list[str]:
     tr = [t for _, _, c in pins for e in EDGES for t in c["driver_transitions"][e].values()]
     ramps = [c["charge"]["ramp_s"][e] if isinstance(c["charge"].get("ramp_s"), dict) else CHARGE_RAMP
              for _, _, c in pins for e in EDGES]
-    follows = all("delay-matching driver" in c["charge"]["method"] for _, _, c in pins)
+    source = ("its delay-matching driver's edges at the match"
+              if all("delay-matching driver" in c["charge"]["method"] for _, _, c in pins) else "fixed")
     agree = "agrees with" if abs(q50) < 3 else "differs from"
     lines += [
         "Reading the tables (medians over these pins of each method against delay matching): the "
@@ -742,7 +744,7 @@ def report(ctx: Context, results: dict) -> list[str]:
         "charge that a switching edge moves, the Miller part included; the twin-driver bisection "
         "sees exactly that charge as extra delay, which is why delay "
         "matching, not the small-signal figure, goes into the Liberty. Each pin's ideal ramps are "
-        f"{'its delay-matching driver' + chr(39) + 's edges at the match' if follows else 'fixed'} "
+        f"{source} "
         f"({min(ramps) * 1e12:.0f}-{max(ramps) * 1e12:.0f} ps, 0-100 %); the drivers' 20-80 % transitions "
         f"at the match were {min(tr) * 1e12:.0f}-{max(tr) * 1e12:.0f} ps: the partial-window charges depend on "
         "the edge.", ""]
