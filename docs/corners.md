@@ -159,9 +159,9 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    grid inside that grid cell (slews 0.122-0.282 ns, loads 5.2-16.8 fF): the slew
    midpoints miss by -3.02 % and -2.67 %, the load midpoints by -3.08 % and -3.68 %, the
    centre by -6.08 %: on a surface curved along both axes a centre's miss is about the sum
-   of its two one-axis misses, so no one-axis trigger bounds it. Steps are not the cause
-   (the direct runs and the table use the same scaled step, 1.55 ps there against 64 ps
-   transitions). Fixed: the delay refinement checks the centres too, a centre's miss
+   of its two one-axis misses, so no one-axis trigger bounds it. Steps are not the cause:
+   the same 25 points with a quarter of the scaled maximum step (1.55 ps there) move by at
+   most 0.01 ps, and the centre's miss stays -6.08 %. Fixed: the delay refinement checks the centres too, a centre's miss
    inserting a breakpoint on both axes (procedures/refine.py DELAY, delay.REFINE_AT; test
    tests/test_refine.py). At ff the worst held-out point is now +2.53 %. At the lowest
    corner the decks are unchanged (tests/test_corners.py's hashes hold, every cached point
