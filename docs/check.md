@@ -75,8 +75,15 @@ when anything fails.
 
 ## Measured (from an empty cache)
 
-The figures below are of the check at the lowest corner only, before ff_n40C_1v95 joined
-the sample (the two-corner check's time from an empty cache: below the table, if measured).
+With both corners (2026-12-16, the 8-core machine shared
+with other work while it ran):
+
+| what | command | wall | ngspice CPU | result |
+|---|---|---|---|---|
+| `make check` on 2 cores, ss_n40C_1v28 and ff_n40C_1v95 | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/x` | 2662 s (the lowest corner's characterization 776 s of it) | 4968 CPU s in 411 processes (2000 points run, 657 from cache) | PASS, 5 faults caught, 4 figures unmet (listed): the lowest corner's shipped timing median 11.4 %, and at ff_n40C_1v95 the shipped timing median 18.2 %, the shipped pin capacitance median 13.7 %, the devices' C_g play-back +11.29 % |
+
+Inside the 60 minutes on 2 cores, with 16 minutes to spare. The figures below are of the
+check at the lowest corner only, before ff_n40C_1v95 joined the sample:
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|

@@ -244,7 +244,7 @@ The check with both corners (`python -m ensora check --out build/checkff --jobs 
 | median against the shipped pin capacitances | 2.8 % | 13.7 % over 10 pins | 10 % (extracted) | no (UNMET.md) |
 
 Exit status 0 (PASS, every fault caught at the lowest corner), 119 s wall with most points
-cached (188 CPU s of ngspice, 2 workers); the empty-cache time is in docs/check.md.
+cached (188 CPU s of ngspice, 2 workers); from an empty cache on 2 cores (taskset) 2662 s wall and 4968 CPU s, inside the 60 minutes (docs/check.md).
 
 OpenSTA and Yosys read the fastest corner's Liberty with no warning; every SPEF and SDF is
 read and annotated. Before the first run the check stopped at ff_n40C_1v95 on a stage
