@@ -241,10 +241,12 @@ with no warning and Yosys map `ensora/data/small.v`, plays back the models no to
 (R at h = 5, device C_g per µm), and compares values with their references: held-out
 points and constraint centres (worst 5 %), timing_sense as a voltage swing, pin
 capacitance (Liberty file against delay matching and against the charge method, 5 %),
-whole paths against ngspice (worst 10 %), the shipped tables (median 10 % on timing and on
-pin capacitance, the mission's bound for the extracted view). It then plants four faults in copies (rise/fall swapped on an arc,
-time_unit 1ps, a flipped timing_sense, an lpflow_isobufsrc_4 input transistor at twice
-its length) and prints `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`
+whole paths against ngspice (worst 10 %), power (held-out internal energy 5 %, leakage
+against independent operating points 1 %, each path design's report_power against
+ngspice 10 %), the shipped tables (median 10 % on timing and on pin capacitance, the
+mission's bound for the extracted view). It then plants five faults in copies (rise/fall
+swapped on an arc, time_unit 1ps, a flipped timing_sense, leakage_power_unit 1pW, an
+lpflow_isobufsrc_4 input transistor at twice its length) and prints `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`
 for each. Every figure is judged against UNMET.md; the check exits 1 if one fails without
 its row, holds with one, or a fault goes uncaught, and prints its wall time and core
 count (docs/check.md).

@@ -10,10 +10,10 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 
 | id | figure | bound | measured | command | reason |
 |---|---|---|---|---|---|
-| `check.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) against the shipped ss_n40C_1v28 library, extracted view | 10 % | 11.4 % on the check's sample (432 points, with the delay refinement checking the grid cells' centres); 12.2 % over the library that `make lib` writes (2184 points, docs/samples/report_ss_n40C_1v28.md) | `make check` | Measured one factor at a time (docs/extraction.md): the layout's capacitance takes the schematic's 25.5 % to 14.1 %, wiring resistance to 12.4 % (both kept); coupling to the rails is real load (without it 15.3 %); the shipped stimulus is the ramp the decks apply; layout stress parameters (sa/sb) take it to 24.9 %. What is left is a split by edge (rise_transition +21.9 %, cell_fall -8.0 %) whose fall part changes sign with the corner (cell_fall +8.6 % at tt_025C_1v80) and with the model library, where a netlist factor would move every corner the same way; so it lies in the device models: with the kit's original micro-binned models (libs.tech/ngspice) instead of the combined library's continuous ones the same netlists give 10.9 % at ss_n40C_1v28 and 5.2 % at tt_025C_1v80 (continuous: 9.5 % at tt). No model library of the kit brings the lowest corner to 10 %. |
+| `check.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) against the shipped ss_n40C_1v28 library, extracted view | 10 % | 11.4 % on the check's sample (432 points, with the delay refinement checking the grid cells' centres); 12.1 % over the library that `make lib` writes (2668 points, docs/samples/report_ss_n40C_1v28.md) | `make check` | Measured one factor at a time (docs/extraction.md): the layout's capacitance takes the schematic's 25.5 % to 14.1 %, wiring resistance to 12.4 % (both kept); coupling to the rails is real load (without it 15.3 %); the shipped stimulus is the ramp the decks apply; layout stress parameters (sa/sb) take it to 24.9 %. What is left is a split by edge (rise_transition +21.9 %, cell_fall -8.0 %) whose fall part changes sign with the corner (cell_fall +8.6 % at tt_025C_1v80) and with the model library, where a netlist factor would move every corner the same way; so it lies in the device models: with the kit's original micro-binned models (libs.tech/ngspice) instead of the combined library's continuous ones the same netlists give 10.9 % at ss_n40C_1v28 and 5.2 % at tt_025C_1v80 (continuous: 9.5 % at tt). No model library of the kit brings the lowest corner to 10 %. |
 | `bench.library.naive_speedup` | speed-up of the library run over one ngspice process per point, measured side by side | 5x | 0.1x | `python bench/bench_library.py` | The comparison samples 8 delay points (0.41 CPU s each, one process per point, with the trimmed model library) and scales them to all 9333 points of the library, most of whose CPU is constraint bisections (16 transients each): not like for like. And with models loading in 0.15 s instead of 5.5 s, a process per point costs little more than batching. The comparison has to sample every kind of point (the speed issue). |
 | `validate.heldout.lpflow_inputisolatch_1.SLEEP_B->D.setup_falling.fall_constraint.pessimistic` | worst pessimistic error (Liberty above the bisection) of the latch's setup_falling fall_constraint table at held-out points, relative to max(abs(direct), 100 ps), extracted view | 55 % | +106.5 % at a cell centre (SLEEP_B slew 2.228 ns, D slew 0.011 ns: bisection 0.203 ns, Liberty 0.419 ns); +98.1 % and +102.7 % at the random points of seeds 6 and 7; above 55 % at 9 of 276 centres and 2 and 3 of 276 random points | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--seed 7` for the second set) | The table is never optimistic beyond 2.5 % (centres -2.44 %, random points -2.11 % and -0.83 %; bound 5 %). The pessimism is the fold guard's (ensora/fit.py) on cells that a jump crosses: where the centre misses by at least fit.STEP (0.2) of the cell's corner spread, every corner is raised to the cell's top, because a fold (a jump of the setup boundary along a diagonal, docs/validation.md) clipping one corner cannot be interpolated on a rectilinear grid and its high side is covered only by the top. On the extracted latch the fold also crosses the band where the setup time falls from 0.41 to -0.25 ns (SLEEP_B slews 2.5-3.0 ns) and is itself below 0.1 ns, so a guarded cell there is pessimistic by about 0.2 ns, twice the 100 ps floor. Raising every missed cell to its top (the guard before the step test) gave +508 %; more refinement rounds shrink the cells but not the jump (about 20 minutes of 8 cores per round). |
-| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2) | 5 % | 17 of 80 over 5 % with the library `make lib` writes (ramp stimulus): worst delay -13.44 % (kapwr2 path 4, lpflow_clkinvkapwr_2 i2 rise->fall), worst slew -21.93 % (kapwr2 path 2, i1) | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | The tables are right for a ramp: the same stages driven by STA's ramp hold within 1.45 % (delay) and 3.36 % (slew). Inside a path a stage sees the previous gate's waveform, whose tail a ramp of the same 20-80 % time does not have; STA is optimistic on every such stage. Characterized with the pre-driver stimulus (`--stimulus predriver`, a recorded kit-gate edge scaled to each slew; docs/stimulus.md, on a capacitance-and-delay library) the worst becomes +7.59 % / +5.46 % and 6 of 80 stay over 5 %: one normalized waveform cannot follow the spread of real input shapes (about 11 % between the designs' drivers) and a PWL source cannot give back a stage's kick-back onto its input. The six-cell library is not yet written with the pre-driver (issue 14). |
+| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2) | 5 % | 17 of 80 over 5 % with the library `make lib` writes (ramp stimulus): worst delay -13.44 % (kapwr2 path 4, lpflow_clkinvkapwr_2 i2 rise->fall), worst slew -22.95 % (kapwr2 path 2, i1) | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | The tables are right for a ramp: the same stages driven by STA's ramp hold within 1.45 % (delay) and 2.54 % (slew). Inside a path a stage sees the previous gate's waveform, whose tail a ramp of the same 20-80 % time does not have; STA is optimistic on every such stage. Characterized with the pre-driver stimulus (`--stimulus predriver`, a recorded kit-gate edge scaled to each slew; docs/stimulus.md, on a capacitance-and-delay library) the worst becomes +7.59 % / +5.46 % and 6 of 80 stay over 5 %: one normalized waveform cannot follow the spread of real input shapes (about 11 % between the designs' drivers) and a PWL source cannot give back a stage's kick-back onto its input. The six-cell library is not yet written with the pre-driver (issue 14). |
 | `validate.path.chain6.p5` | whole path arrival against STA's, chain6 in -> y2 rise, extracted view | 5 % | -5.23 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | The in-path stage errors above accumulate along the path (STA optimistic); with the pre-driver stimulus the designs' worst path is +3.41 % (docs/stimulus.md, capacitance-and-delay library). |
 | `validate.path.kapwr2.p4` | whole path arrival against STA's, kapwr2 clk -> y fall, extracted view | 5 % | -5.32 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | As for chain6 path 5: two lpflow_clkinvkapwr_2 stages whose in-path delays are -13.0 % and -13.4 % (kapwr2 paths 2 and 4). |
 | `check.ff_n40C_1v95.shipped.timing_median` | median absolute error of every timing table point against the shipped ff_n40C_1v95 library, extracted view, the check's sample at the fastest corner | 10 % | 18.2 % (512 points); 20.6 % on the kit's full breakpoints of the six cells, no refinement (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants extracted binned`) | `python -m ensora check --out build/check` | Measured one factor at a time (docs/corners.md): every table is slower than the shipped one (signed medians cell_rise +23.1 %, rise_transition +35.9 %, cell_fall +19.2 %, fall_transition +13.4 %). The same netlists with the kit's original micro-binned models (libs.tech/ngspice, same `ff` section) instead of the combined library's continuous ones give 4.6 % (+3.4 %, +7.7 %, +1.7 %, +0.2 %): the shipped ff tables are those of the binned models, as at tt_025C_1v80 (5.2 %). The combined library is the kit's current model set (docs/extraction.md), so the difference lies in the device models, not in the netlists or the decks. |

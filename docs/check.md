@@ -49,7 +49,7 @@ corners and how each of the five first misses there was measured.
 | design power | report_power of each path design against ngspice's supply power over the same stimulus (docs/power.md) | 10 % |
 
 The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
-tables, on the extracted view, the full library's median is 12.2 % (12.3 % before the energy tables joined the refinement), the library's points
+tables, on the extracted view, the full library's median is 12.1 % (12.3 % before the energy tables and the grid-cell centres joined the refinement), the library's points
 inside this window 11.6 %, the light-load window (positions 1..3 x 0..3) 10.7 %, and the
 check's own sample 11.4 %: the window is typical of the whole table. (On the kit's
 schematic netlists, which have no wiring capacitance, the light-load window was the worst:

@@ -124,10 +124,10 @@ make check
 
 | figure | measured | bound | where |
 |---|---|---|---|
-| held-out output internal energy (976 points: the arcs' grid-cell centres and 8 random points each, both tables) | rise_power worst 0.33 %, fall_power worst 2.45 % (isobufsrc_4 SLEEP->X at 0.375 ns, 0.78 fF) | 5 % | validate |
+| held-out output internal energy (1196 points: the arcs' grid-cell centres and 8 random points each, both tables) | rise_power worst 0.33 %, fall_power worst 2.20 % (isobufsrc_4 SLEEP->X at 0.103 ns, 0.62 fF) | 5 % | validate |
 | held-out input internal energy (240 points) | rise_power worst 0.40 %, fall_power worst 0.43 % | 5 % | validate |
 | leakage against an independent operating point (22 states and 6 cell_leakage_power values) | worst 0.67 % of the 5e-15 W floor (inputiso1p_1 !A&SLEEP, 1.0e-16 W); every other state within 0.23 % | 1 % | validate |
-| design power: report_power against ngspice | chain6 14.42 vs 14.63 uW (-1.44 %), kapwr2 7.974 vs 8.095 uW (-1.50 %) | 10 % | validate |
+| design power: report_power against ngspice | chain6 14.42 vs 14.63 uW (-1.43 %), kapwr2 7.976 vs 8.095 uW (-1.48 %) | 10 % | validate |
 | the check's sample | held-out energy worst +0.43 %, leakage worst 0.67 %, design power worst -1.49 % | same | make check |
 | leakage_power_unit 1pW planted | caught: isobufsrc_4 !A&!SLEEP 5.1974e-08 nW (Liberty) vs 5.19951e-05 nW | 1 % | make check |
 

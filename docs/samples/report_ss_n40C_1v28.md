@@ -2,6 +2,10 @@
 
 Corner ss_n40C_1v28: 1.28 V, -40 C, models section `ss`. Grid: full.
 
+## Input edges
+
+Stimulus `ramp`: linear ramp, 20-80 % time stretched to the full swing (0-100 % = slew / 0.6).
+
 ## Netlist view
 
 - Netlist view: extracted
@@ -13,15 +17,15 @@ Corner ss_n40C_1v28: 1.28 V, -40 C, models section `ss`. Grid: full.
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_2: magic, 5 devices, 21 capacitors, 48 resistors; LVS: Circuits match uniquely.
 - sky130_fd_sc_hd__lpflow_inputisolatch_1: magic, 16 devices, 66 capacitors, 85 resistors; LVS: Circuits match uniquely.
 
-ngspice: 101 processes, 2057 points run, 5726 from cache, 2862 CPU s, 997 s wall.
+ngspice: 3 processes, 3 points run, 9120 from cache, 217 CPU s, 103 s wall.
 
 ## Retries
 
 Points rerun with a wider window or stated simulator options:
 
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-rwfont5g/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-xzfne7ut/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
-- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-6oehzzqh/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fall=1 targ v(h5_sut) va
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-dyj9h1nb/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (fall)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise) chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-y4ce01mk/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains, lumped loads (rise)): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fal
+- sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains chains (attempt 1): input pulse widened to 1.6e-08 s; because deck /tmp/ensora-mm7o_uda/deck.sp (sky130_fd_sc_hd__lpflow_inputisolatch_1 resistance chains): measurement tf_5 failed at point chains: meas tran tf_5 trig v(h5_sut) val=1.152 fall=1 targ v(h5_sut) va
 
 ## Input capacitance by delay matching (against the shipped values, reference only)
 
@@ -42,7 +46,7 @@ Median |error| against the shipped values: 2.8 % over 10 pins (on the netlist vi
 
 ## Input capacitance: three methods side by side (comparison only, not in the Liberty)
 
-Charge: charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 (100 ps each way), Q = -integral of the source current (ngspice meas integ); rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full swing with 1 ns of settling. Small signal: Im(Y)/omega at 1e+09 Hz with the pin biased at 0.64 V (VDD/2, VDD = 1.28 V) and the other inputs at the same non-controlling values as for delay matching; also with the pin at 0 V and at VDD. Percentages are of the average.
+Charge: charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 (200.9 ps up, 97.56 ps down: the delay-matching driver's edges at the pin), Q = -integral of the source current (ngspice meas integ); rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full swing with 1 ns of settling. Small signal: Im(Y)/omega at 1e+09 Hz with the pin biased at 0.64 V (VDD/2, VDD = 1.28 V) and the other inputs at the same non-controlling values as for delay matching; also with the pin at 0 V and at VDD. Percentages are of the average.
 
 ### lpflow_inputiso1p_1 A
 
@@ -51,9 +55,9 @@ Sides: non-controlling for X = (A) | (SLEEP); output load: input of one sky130_f
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.152 | 1.211 | 1.182 | +0.0 % | +0.1 % |
-| charge, 0->50 % / 100->50 % | 1.149 | 1.204 | 1.176 | -0.4 % | -0.3 % |
-| charge, 20-80 % | 1.130 | 1.112 | 1.121 | -5.1 % | -5.0 % |
-| charge, full swing + settling | 1.440 | 1.282 | 1.361 | +15.2 % | +15.3 % |
+| charge, 0->50 % / 100->50 % | 1.151 | 1.203 | 1.177 | -0.4 % | -0.2 % |
+| charge, 20-80 % | 1.138 | 1.112 | 1.125 | -4.8 % | -4.7 % |
+| charge, full swing + settling | 1.440 | 1.281 | 1.360 | +15.1 % | +15.3 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.035 | -12.4 % | -12.3 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.276 | +8.0 % | +8.1 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.323 | +12.0 % | +12.2 % |
@@ -66,9 +70,9 @@ Sides: non-controlling for X = (A) | (SLEEP); output load: input of one sky130_f
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.123 | 1.172 | 1.147 | +0.0 % | -1.7 % |
-| charge, 0->50 % / 100->50 % | 1.122 | 1.172 | 1.147 | -0.0 % | -1.7 % |
-| charge, 20-80 % | 1.093 | 1.088 | 1.091 | -5.0 % | -6.5 % |
-| charge, full swing + settling | 1.436 | 1.297 | 1.366 | +19.1 % | +17.1 % |
+| charge, 0->50 % / 100->50 % | 1.125 | 1.171 | 1.148 | +0.0 % | -1.7 % |
+| charge, 20-80 % | 1.100 | 1.088 | 1.094 | -4.7 % | -6.3 % |
+| charge, full swing + settling | 1.436 | 1.296 | 1.366 | +19.1 % | +17.1 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.001 | -12.8 % | -14.3 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.283 | +11.8 % | +10.0 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.294 | +12.8 % | +10.9 % |
@@ -81,9 +85,9 @@ Sides: non-controlling for X = (SLEEP_B&A); output load: input of one sky130_fd_
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.182 | 1.230 | 1.206 | +0.0 % | +2.2 % |
-| charge, 0->50 % / 100->50 % | 1.183 | 1.230 | 1.207 | +0.0 % | +2.3 % |
-| charge, 20-80 % | 1.129 | 1.161 | 1.145 | -5.1 % | -3.0 % |
-| charge, full swing + settling | 1.452 | 1.435 | 1.444 | +19.7 % | +22.3 % |
+| charge, 0->50 % / 100->50 % | 1.186 | 1.228 | 1.207 | +0.1 % | +2.3 % |
+| charge, 20-80 % | 1.135 | 1.161 | 1.148 | -4.8 % | -2.7 % |
+| charge, full swing + settling | 1.452 | 1.434 | 1.443 | +19.7 % | +22.3 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.067 | -11.5 % | -9.6 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.350 | +11.9 % | +14.4 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.350 | +11.9 % | +14.4 % |
@@ -96,9 +100,9 @@ Sides: non-controlling for X = (SLEEP_B&A); output load: input of one sky130_fd_
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.128 | 1.191 | 1.160 | +0.0 % | -1.4 % |
-| charge, 0->50 % / 100->50 % | 1.127 | 1.190 | 1.158 | -0.1 % | -1.5 % |
-| charge, 20-80 % | 1.099 | 1.107 | 1.103 | -4.9 % | -6.2 % |
-| charge, full swing + settling | 1.424 | 1.379 | 1.401 | +20.8 % | +19.2 % |
+| charge, 0->50 % / 100->50 % | 1.129 | 1.190 | 1.159 | -0.1 % | -1.4 % |
+| charge, 20-80 % | 1.119 | 1.107 | 1.113 | -4.0 % | -5.4 % |
+| charge, full swing + settling | 1.424 | 1.379 | 1.402 | +20.9 % | +19.2 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.021 | -12.0 % | -13.2 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.291 | +11.3 % | +9.7 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.308 | +12.8 % | +11.3 % |
@@ -111,8 +115,8 @@ Sides: non-controlling for X = (A&!SLEEP); output load: input of one sky130_fd_s
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.826 | 1.807 | 1.816 | +0.0 % | -6.6 % |
-| charge, 0->50 % / 100->50 % | 1.818 | 1.807 | 1.812 | -0.2 % | -6.8 % |
-| charge, 20-80 % | 1.706 | 1.694 | 1.700 | -6.4 % | -12.6 % |
+| charge, 0->50 % / 100->50 % | 1.831 | 1.808 | 1.819 | +0.2 % | -6.5 % |
+| charge, 20-80 % | 1.729 | 1.694 | 1.712 | -5.8 % | -12.0 % |
 | charge, full swing + settling | 2.170 | 2.078 | 2.124 | +16.9 % | +9.2 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.573 | -13.4 % | -19.1 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 2.190 | +20.6 % | +12.6 % |
@@ -126,9 +130,9 @@ Sides: non-controlling for X = (A&!SLEEP); output load: input of one sky130_fd_s
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 6.699 | 6.602 | 6.650 | +0.0 % | -6.2 % |
-| charge, 0->50 % / 100->50 % | 6.592 | 6.583 | 6.588 | -0.9 % | -7.1 % |
-| charge, 20-80 % | 6.427 | 6.154 | 6.290 | -5.4 % | -11.3 % |
-| charge, full swing + settling | 7.822 | 7.815 | 7.819 | +17.6 % | +10.3 % |
+| charge, 0->50 % / 100->50 % | 6.752 | 6.645 | 6.699 | +0.7 % | -5.5 % |
+| charge, 20-80 % | 7.289 | 6.154 | 6.721 | +1.1 % | -5.2 % |
+| charge, full swing + settling | 7.825 | 7.818 | 7.822 | +17.6 % | +10.3 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 5.592 | -15.9 % | -21.1 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 8.245 | +24.0 % | +16.3 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 7.424 | +11.6 % | +4.7 % |
@@ -141,8 +145,8 @@ Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__i
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 3.164 | 2.891 | 3.027 | +0.0 % | -4.0 % |
-| charge, 0->50 % / 100->50 % | 3.163 | 2.902 | 3.032 | +0.2 % | -3.9 % |
-| charge, 20-80 % | 2.828 | 2.773 | 2.800 | -7.5 % | -11.2 % |
+| charge, 0->50 % / 100->50 % | 3.181 | 2.906 | 3.044 | +0.5 % | -3.5 % |
+| charge, 20-80 % | 2.847 | 2.774 | 2.811 | -7.2 % | -10.9 % |
 | charge, full swing + settling | 3.637 | 3.577 | 3.607 | +19.1 % | +14.4 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 2.534 | -16.3 % | -19.7 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 3.906 | +29.0 % | +23.8 % |
@@ -156,8 +160,8 @@ Sides: non-controlling for Y = (!A); output load: input of one sky130_fd_sc_hd__
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 4.062 | 3.535 | 3.799 | +0.0 % | -9.0 % |
-| charge, 0->50 % / 100->50 % | 3.981 | 3.532 | 3.757 | -1.1 % | -10.0 % |
-| charge, 20-80 % | 3.655 | 3.450 | 3.552 | -6.5 % | -14.9 % |
+| charge, 0->50 % / 100->50 % | 4.092 | 3.550 | 3.821 | +0.6 % | -8.5 % |
+| charge, 20-80 % | 3.774 | 3.453 | 3.613 | -4.9 % | -13.5 % |
 | charge, full swing + settling | 4.657 | 4.655 | 4.656 | +22.6 % | +11.5 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 3.123 | -17.8 % | -25.2 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 5.353 | +40.9 % | +28.2 % |
@@ -171,8 +175,8 @@ Sides: SLEEP_B=1: latch transparent; output load: input of one sky130_fd_sc_hd__
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.343 | 1.328 | 1.335 | +0.0 % | +2.3 % |
-| charge, 0->50 % / 100->50 % | 1.333 | 1.325 | 1.329 | -0.5 % | +1.8 % |
-| charge, 20-80 % | 1.275 | 1.250 | 1.263 | -5.5 % | -3.3 % |
+| charge, 0->50 % / 100->50 % | 1.343 | 1.325 | 1.334 | -0.1 % | +2.2 % |
+| charge, 20-80 % | 1.291 | 1.250 | 1.271 | -4.8 % | -2.6 % |
 | charge, full swing + settling | 1.431 | 1.383 | 1.407 | +5.4 % | +7.8 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.155 | -13.5 % | -11.5 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.578 | +18.1 % | +20.9 % |
@@ -186,15 +190,15 @@ Sides: D=1 fixed; output load: input of one sky130_fd_sc_hd__inv_1; delay-matchi
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
 | delay matching (Liberty) | 1.304 | 1.309 | 1.306 | +0.0 % | +3.3 % |
-| charge, 0->50 % / 100->50 % | 1.303 | 1.312 | 1.307 | +0.1 % | +3.3 % |
-| charge, 20-80 % | 1.244 | 1.239 | 1.242 | -4.9 % | -1.8 % |
+| charge, 0->50 % / 100->50 % | 1.305 | 1.313 | 1.309 | +0.2 % | +3.5 % |
+| charge, 20-80 % | 1.258 | 1.240 | 1.249 | -4.4 % | -1.3 % |
 | charge, full swing + settling | 1.690 | 1.633 | 1.662 | +27.2 % | +31.4 % |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 1.139 | -12.8 % | -10.0 % |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 1.520 | +16.4 % | +20.2 % |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 1.454 | +11.3 % | +15.0 % |
 | shipped Liberty (reference only) | 1.273 | 1.256 | 1.265 | -3.2 % | +0.0 % |
 
-Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.2 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives -5.3 % and the full swing with settling +19.1 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: -13.1 % at VDD/2, where at this corner (1.28 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +17.3 % at 0 V, +11.5 % at 1.28 V, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. The ideal ramp is 100 ps (0-100 %); the drivers' 20-80 % transitions at the match were 58-593 ps, so the partial-window charges depend on that choice.
+Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (+0.1 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives -4.8 % and the full swing with settling +19.1 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: -13.1 % at VDD/2, where at this corner (1.28 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +17.3 % at 0 V, +11.5 % at 1.28 V, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. Each pin's ideal ramps are its delay-matching driver's edges at the match (97-989 ps, 0-100 %); the drivers' 20-80 % transitions at the match were 58-593 ps: the partial-window charges depend on the edge.
 
 
 ## Timing arcs against the shipped library (reference only)
@@ -208,17 +212,17 @@ Relative error (ours - shipped) / shipped at our index points; the shipped table
 | lpflow_inputiso0n_1 | A->X | positive_unate | +0.9 % / +19.4 % | +21.7 % / +22.6 % | -6.9 % / -14.8 % | -12.8 % / -25.3 % |
 | lpflow_inputiso0n_1 | SLEEP_B->X | positive_unate | +2.3 % / +19.3 % | +21.8 % / +22.5 % | -16.2 % / -20.3 % | -18.7 % / -25.2 % |
 | lpflow_isobufsrc_4 | A->X | positive_unate | -15.8 % / -21.5 % | -9.5 % / -13.0 % | +25.5 % / +39.3 % | +29.5 % / +56.0 % |
-| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -12.5 % / -18.4 % | -9.6 % / -13.1 % | -13.2 % / -22.1 % | -0.8 % / -14.7 % |
+| lpflow_isobufsrc_4 | SLEEP->X | negative_unate | -12.2 % / -18.4 % | -9.6 % / -13.1 % | -12.8 % / -22.1 % | -0.4 % / -15.1 % |
 | lpflow_clkbufkapwr_8 | A->X | positive_unate | -12.2 % / -14.7 % | -10.5 % / -15.8 % | -4.6 % / -9.6 % | +0.8 % / -11.3 % |
-| lpflow_clkinvkapwr_2 | A->Y | negative_unate | +10.7 % / +16.7 % | +16.4 % / +27.8 % | -13.5 % / -20.4 % | -14.4 % / -20.2 % |
+| lpflow_clkinvkapwr_2 | A->Y | negative_unate | +10.7 % / +16.7 % | +16.4 % / +27.8 % | -13.3 % / -20.4 % | -14.4 % / -20.2 % |
 | lpflow_inputisolatch_1 | D->Q | positive_unate | +5.5 % / +27.4 % | +30.5 % / +32.9 % | -6.7 % / -9.5 % | -4.4 % / -20.7 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | non_unate | +20.1 % / +28.9 % | +30.2 % / +32.6 % | -10.9 % / -12.4 % | -4.2 % / -20.8 % |
 
-Median absolute error over all timing points: 12.2 % (on the netlist view named above). docs/extraction.md measures what the difference is made of, one factor at a time (`python bench/extraction_factors.py`).
+Median absolute error over all timing points: 12.1 % (on the netlist view named above). docs/extraction.md measures what the difference is made of, one factor at a time (`python bench/extraction_factors.py`).
 
 ### Held-out points: bilinear interpolation against direct runs
 
-Direct runs at the geometric centre of every grid cell. Breakpoints were inserted where a one-axis midpoint missed by more than 4 % (bound 5 %).
+Direct runs at the geometric centre of every grid cell. Breakpoints were inserted where a one-axis midpoint (on that axis) or a grid cell's centre (on both) missed by more than 4 % (bound 5 %).
 
 | cell | arc | grid | inserted slews (ns) | inserted loads (fF) | median | worst |
 |---|---|---|---|---|---|---|
@@ -227,9 +231,9 @@ Direct runs at the geometric centre of every grid cell. Breakpoints were inserte
 | lpflow_inputiso0n_1 | A->X | 7x7 | - | - | 0.09 % | 2.61 % |
 | lpflow_inputiso0n_1 | SLEEP_B->X | 7x7 | - | - | 0.09 % | 1.60 % |
 | lpflow_isobufsrc_4 | A->X | 7x7 | - | - | 0.07 % | 1.81 % |
-| lpflow_isobufsrc_4 | SLEEP->X | 11x7 | 0.04729, 0.1332, 1.057, 2.979 | - | 0.08 % | 4.24 % |
+| lpflow_isobufsrc_4 | SLEEP->X | 12x11 | 0.04729, 0.1332, 0.3753, 1.057, 2.979 | 0.778, 4.56, 11, 64.7 | 0.07 % | 2.64 % |
 | lpflow_clkbufkapwr_8 | A->X | 7x7 | - | - | 0.10 % | 2.24 % |
-| lpflow_clkinvkapwr_2 | A->Y | 11x7 | 0.1332, 0.3753, 1.057, 2.979 | - | 0.06 % | 4.20 % |
+| lpflow_clkinvkapwr_2 | A->Y | 11x13 | 0.1332, 0.3753, 1.057, 2.979 | 0.838, 2.35, 6.6, 18.5, 52.1, 146 | 0.03 % | 2.30 % |
 | lpflow_inputisolatch_1 | D->Q | 7x7 | - | - | 0.31 % | 1.96 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | - | - | 0.39 % | 1.93 % |
 
@@ -260,7 +264,7 @@ R = [t10-90(h=4) - t10-90(h=3)] / C_pin (document convention: t10-90 = R C); R_r
 | lpflow_inputiso0n_1 | A | 142.84 | 13.07 | 168.78 | 16.08 | 1.182 | 1.230 | -5.3 % / +0.6 % | -0.9 % / +0.2 % | 1.30 / 0.93 |
 | lpflow_isobufsrc_4 | A | 72.78 | 4.05 | 132.91 | 7.31 | 1.826 | 1.807 | -0.9 % / +0.1 % | +0.8 % / +0.1 % | 1.14 / 0.89 |
 | lpflow_clkbufkapwr_8 | A | 12.64 | 3.22 | 39.98 | 9.31 | 3.164 | 2.891 | -0.4 % / +0.2 % | -0.3 % / +0.1 % | 0.88 / 0.94 |
-| lpflow_clkinvkapwr_2 | A | 40.32 | 22.47 | 163.81 | 79.43 | 4.062 | 3.535 | +1.4 % / -0.3 % | +0.2 % / +0.2 % | 1.08 / 1.26 |
+| lpflow_clkinvkapwr_2 | A | 40.32 | 22.47 | 163.81 | 79.43 | 4.062 | 3.535 | +1.4 % / -0.3 % | +0.2 % / +0.2 % | 1.08 / 1.31 |
 | lpflow_inputisolatch_1 | D | 95.80 | 18.83 | 128.64 | 25.01 | 1.343 | 1.328 | +0.1 % / +1.8 % | -0.1 % / +0.7 % | 0.91 / 0.99 |
 
 ### Against our own Liberty transition tables
@@ -278,7 +282,7 @@ Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_i
 | lpflow_clkbufkapwr_8 | rise | 177, 203 | 185.6, 214.4 | 12.64 | 14.42 | 0.88 | 0.88 | 1.01 | 0.87 | 1.00 |
 | lpflow_clkbufkapwr_8 | fall | 140, 146 | 141.4, 147.6 | 3.22 | 3.41 | 0.94 | 0.94 | 0.99 | 0.94 | 1.01 |
 | lpflow_clkinvkapwr_2 | rise | 178, 228 | 350.5, 446.1 | 40.32 | 37.29 | 1.08 | 1.08 | 1.13 | 0.89 | 1.07 |
-| lpflow_clkinvkapwr_2 | fall | 365, 475 | 125.8, 165.6 | 22.47 | 17.84 | 1.26 | 1.91 | 1.02 | 0.94 | 1.31 |
+| lpflow_clkinvkapwr_2 | fall | 365, 475 | 125.7, 163.9 | 22.47 | 17.15 | 1.31 | 2.04 | 1.02 | 0.94 | 1.36 |
 | lpflow_inputisolatch_1 | rise | 434, 522 | 431.7, 521.0 | 95.80 | 105.40 | 0.91 | 0.91 | 1.04 | 0.88 | 0.99 |
 | lpflow_inputisolatch_1 | fall | 422, 435 | 429.0, 444.9 | 18.83 | 18.98 | 0.99 | 0.99 | 0.94 | 1.13 | 0.93 |
 
@@ -313,14 +317,14 @@ Leakage: (ours - shipped) / shipped per state (`when`). Internal energy: (ours -
 |---|---|---|---|---|---|---|
 | lpflow_inputiso1p_1 | +62.7 % / +277.1 % | 1.882e-05 / 2.725e-05 | -6.6 % / -17.0 % | +19.4 % / +56.9 % | +5.5 % / +6.5 % | -10.6 % / -17.0 % |
 | lpflow_inputiso0n_1 | -61.2 % / +406.3 % | 2.53e-05 / 3.349e-05 | -10.3 % / -23.4 % | +21.1 % / +57.1 % | +2.1 % / -14.4 % | -8.7 % / -10.6 % |
-| lpflow_isobufsrc_4 | -55.7 % / -85.6 % | 3.276e-05 / 7.887e-05 | +30.0 % / +67.6 % | -14.7 % / +713.2 % | +4.9 % / +16.0 % | -11.5 % / +35.7 % |
+| lpflow_isobufsrc_4 | -55.7 % / -85.6 % | 3.276e-05 / 7.887e-05 | +33.6 % / +67.6 % | -35.9 % / +713.2 % | +4.9 % / +16.0 % | -11.5 % / +35.7 % |
 | lpflow_clkbufkapwr_8 | -74.4 % / -93.2 % | 6.471e-05 / 0.0003085 | -0.7 % / -2.6 % | +15.6 % / +18.5 % | n/a | n/a |
-| lpflow_clkinvkapwr_2 | -70.0 % / -100.2 % | 1.941e-05 / 5.457e-05 | -2.9 % / -8.4 % | +7.6 % / +43.6 % | n/a | n/a |
+| lpflow_clkinvkapwr_2 | -70.0 % / -100.2 % | 1.941e-05 / 5.457e-05 | -2.4 % / -8.4 % | +7.6 % / +43.6 % | n/a | n/a |
 | lpflow_inputisolatch_1 | -40.3 % / -68.7 % | 4.77e-05 / 9.305e-05 | +2.1 % / +45.5 % | +34.1 % / +100.6 % | +13.0 % / +37.7 % | +4.5 % / +127.3 % |
 
 Median absolute error, leakage: 69.8 % (22 points).
-Median absolute error, output rise_power: 8.4 % (546 points).
-Median absolute error, output fall_power: 21.1 % (546 points).
+Median absolute error, output rise_power: 8.2 % (667 points).
+Median absolute error, output fall_power: 21.1 % (667 points).
 Median absolute error, input rise_power: 9.3 % (70 points).
 Median absolute error, input fall_power: 10.6 % (70 points).
 
@@ -335,9 +339,9 @@ The delay tables' grid-cell centres (the same runs); error relative to max(|dire
 | lpflow_inputiso0n_1 | A->X | 0.05 % | 0.25 % |
 | lpflow_inputiso0n_1 | SLEEP_B->X | 0.04 % | 0.23 % |
 | lpflow_isobufsrc_4 | A->X | 0.07 % | 0.29 % |
-| lpflow_isobufsrc_4 | SLEEP->X | 0.04 % | 2.45 % |
+| lpflow_isobufsrc_4 | SLEEP->X | 0.03 % | 2.20 % |
 | lpflow_clkbufkapwr_8 | A->X | 0.06 % | 0.39 % |
-| lpflow_clkinvkapwr_2 | A->Y | 0.03 % | 0.37 % |
+| lpflow_clkinvkapwr_2 | A->Y | 0.02 % | 0.64 % |
 | lpflow_inputisolatch_1 | D->Q | 0.03 % | 0.31 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | 0.04 % | 0.21 % |
 
