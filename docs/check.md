@@ -85,8 +85,8 @@ with other work while it ran):
 Inside the 60 minutes on 2 cores, with 16 minutes to spare. The fresh-clone CI run of
 a95a3f7 (`CI=true bash .ci/run`, all 8 cores, nothing else running): tests 260 s (254
 passed, none skipped), check PASS in 1300 s with 6011 CPU s of ngspice, 5 faults caught, 4
-figures unmet (listed), exit 0. Its CPU is 21 % above the 2-core run's (more, smaller
-batches on 8 workers load the models more often); at 2 cores' worth of it alone, 6011 CPU s
+figures unmet (listed), exit 0. Its CPU is 21 % above the 2-core run's (not yet explained:
+batch sizes and retries differ with the worker count); at 2 cores' worth of it alone, 6011 CPU s
 is 50 minutes of analysis, so the margin to the 60 minutes is thin, and the next corner or
 figure added to the check needs a measured 2-core run. The figures below are of the check
 at the lowest corner only, before ff_n40C_1v95 joined the sample:
