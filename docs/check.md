@@ -88,8 +88,10 @@ passed, none skipped), check PASS in 1300 s with 6011 CPU s of ngspice, 5 faults
 figures unmet (listed), exit 0. Its CPU is 21 % above the 2-core run's (not yet explained:
 batch sizes and retries differ with the worker count); at 2 cores' worth of it alone, 6011 CPU s
 is 50 minutes of analysis, so the margin to the 60 minutes is thin, and the next corner or
-figure added to the check needs a measured 2-core run. The figures below are of the check
-at the lowest corner only, before ff_n40C_1v95 joined the sample:
+figure added to the check needs a measured 2-core run. `make test` of a95a3f7 on 2 cores
+from an empty cache (`ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q`): 289 s,
+254 passed, inside its 8 minutes. The figures below are of the check at the lowest corner
+only, before ff_n40C_1v95 joined the sample:
 
 | what | command | wall | ngspice CPU | result |
 |---|---|---|---|---|
