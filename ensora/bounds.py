@@ -10,7 +10,7 @@ does not meet fails it unless UNMET.md lists the figure (ensora/unmet.py).
 HELDOUT = 0.05
 #: Worst |error| of an internal energy table (rise_power, fall_power, outputs and inputs)
 #: at held-out points against direct runs, relative to max(|direct|, 0.5 C V^2)
-#: (procedures/heldout.energy_floor).
+#: (liberty/compare.energy_floor).
 HELDOUT_ENERGY = 0.05
 #: A leakage_power value (and cell_leakage_power) against an independent operating point,
 #: relative to max(|direct|, LEAKAGE_FLOOR).

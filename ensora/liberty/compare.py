@@ -108,13 +108,36 @@ def shipped_errors(cells: dict, lib: dict) -> dict[str, list[float]]:
     return out
 
 
-def _same_when(a: str | None, b: str | None) -> bool:
+def when_literals(when: str | None) -> frozenset:
+    """A `when` string's literals, in any order (the conjunction that names a state).
+
+    >>> when_literals("A & !SLEEP") == when_literals("!SLEEP&A")
+    True
+    """
+    return frozenset((when or "").replace(" ", "").split("&"))
+
+
+def same_when(a: str | None, b: str | None) -> bool:
     """True when two `when` strings are the same conjunction of literals, in any order.
 
-    >>> _same_when("A&!SLEEP", "!SLEEP&A"), _same_when("A", "!A")
+    >>> same_when("A&!SLEEP", "!SLEEP&A"), same_when("A", "!A")
     (True, False)
     """
-    return frozenset((a or "").replace(" ", "").split("&")) == frozenset((b or "").replace(" ", "").split("&"))
+    return when_literals(a) == when_literals(b)
+
+
+def energy_floor(cap: float, volts: float) -> float:
+    """The scale (J) below which an internal energy's error is taken relative to it instead
+    of to the energy itself: the switching energy 0.5 x `cap` (F) x `volts` (V)^2 that a
+    tool adds for the same edge (the load on an output, the pin's own capacitance on an
+    input). An internal energy crosses zero where the load's half C V^2 that it gives back
+    equals what the cell draws (a buffer's fall_power at its middle loads); there a
+    relative error says nothing about the power a tool reports.
+
+    >>> round(energy_floor(10e-15, 1.28) * 1e15, 4)
+    8.192
+    """
+    return 0.5 * cap * volts * volts
 
 
 def power_errors(cell: Cell, res: dict) -> dict[str, list[float]]:
@@ -130,7 +153,7 @@ def power_errors(cell: Cell, res: dict) -> dict[str, list[float]]:
     for x in res.get("leakage_power", []):
         ours[x["when"]] = ours.get(x["when"], 0.0) + x["value"]
     for leak in cell.lib.leakage:
-        mine = next((v for w, v in ours.items() if _same_when(w, leak.when)), None)
+        mine = next((v for w, v in ours.items() if same_when(w, leak.when)), None)
         if mine is not None and leak.value:
             out.setdefault("leakage", []).append((mine - leak.value) / leak.value)
     for arc in res.get("arcs", []):
@@ -148,16 +171,17 @@ def power_errors(cell: Cell, res: dict) -> dict[str, list[float]]:
                 for b, y in enumerate(arc["index_2"]):
                     r = bilinear(t.index_1, t.index_2, t.values, x, y)
                     out.setdefault(f"output {table}", []).append(
-                        float((mine[a][b] - r) / max(abs(r), 0.5 * y * v * v)))
+                        float((mine[a][b] - r) / max(abs(r), energy_floor(y, v))))
     for x in res.get("input_power", []):
         pin = cell.lib.pins.get(x["pin"])
         if pin is None:
             continue
-        refs = [ip for ip in pin.internal_power if ip.related_pin is None and (ip.when is None or _same_when(ip.when, x["when"]))]
+        refs = [ip for ip in pin.internal_power
+                if ip.related_pin is None and (ip.when is None or same_when(ip.when, x["when"]))]
         if not refs:
             continue
         v = cell.pin_voltage(x["pin"])
-        floor = 0.5 * pin.capacitance.get("capacitance", 0.0) * v * v
+        floor = energy_floor(pin.capacitance.get("capacitance", 0.0), v)
         for table in ("rise_power", "fall_power"):
             if table not in refs[0].tables:
                 continue

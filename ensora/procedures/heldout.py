@@ -9,7 +9,7 @@ tables' axes); "random" log-uniform inside the grid, seeded by the table (:func:
 
 Delay arcs (:func:`delay_errors`): error = (interpolated - direct) / direct; their internal
 energies (rise_power, fall_power, from the same runs): error relative to
-max(|direct|, :func:`energy_floor`). Constraint
+max(|direct|, liberty.compare.energy_floor). Constraint
 tables (:func:`constraint_errors`): the bisection of procedures/constraint.py at each
 point, error = (interpolated - direct) / max(|direct|, bounds.CONSTRAINT_FLOOR).
 
@@ -32,7 +32,7 @@ import numpy as np
 from ensora import bounds
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit.cells import Cell
-from ensora.liberty.compare import bilinear
+from ensora.liberty.compare import bilinear, energy_floor, same_when
 from ensora.procedures import constraint, delay, power
 from ensora.procedures.common import Context, window_energy
 from ensora.spice.runner import Deck, Runner, deck_text, parse_points
@@ -163,20 +163,6 @@ def delay_errors(ctx: Context, lib: dict, runner: Runner, points_of, name: str =
     return rows
 
 
-def energy_floor(cap: float, volts: float) -> float:
-    """The scale (J) below which an internal energy's error is taken relative to it instead
-    of to the energy itself: the switching energy 0.5 x `cap` (F) x `volts` (V)^2 that a
-    tool adds for the same edge (the load on an output, the pin's own capacitance on an
-    input). An internal energy crosses zero where the load's half C V^2 that it gives back
-    equals what the cell draws (a buffer's fall_power at its middle loads); there a
-    relative error says nothing about the power a tool reports.
-
-    >>> round(energy_floor(10e-15, 1.28) * 1e15, 4)
-    8.192
-    """
-    return 0.5 * cap * volts * volts
-
-
 def midpoint_errors(ctx: Context, lib: dict, runner: Runner, which=("center",), name: str = "heldout") -> list[dict]:
     """delay_errors at the :func:`midpoints` of each kind in `which` of every arc."""
     return delay_errors(ctx, lib, runner,
@@ -252,8 +238,8 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     """Every leakage_power value of `lib` ({"cells": ...}, W) against an independent
     operating point of its state (power.check_leak_deck: a deck per state, sources written
     at its values, another gmin), and each cell_leakage_power against the mean of those
-    (error relative to max(|direct|, bounds.LEAKAGE_FLOOR)). A cell of `lib` whose states are not all listed
-    is an error naming them (power.check_states); so is a `when` that names no state."""
+    (error relative to max(|direct|, bounds.LEAKAGE_FLOOR)). A cell of `lib` whose states are
+    not all listed is an error naming them (power.check_states); so is a `when` that names no state."""
     plan, decks = [], []
     for cname, cell in ctx.cells.items():
         entry = lib["cells"].get(cname, {})
@@ -265,13 +251,15 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
             decks.append(deck)
             plan.append((cname, cell, st, deck.name))
         for x in listed:
-            if not any(power_same(x.get("when"), st.when()) for st in states):
+            if not any(same_when(x.get("when"), st.when()) for st in states):
                 raise EnsoraError(f"{cname}: leakage_power when {x.get('when')!r} names no state of the cell")
     got = runner.run(decks, check=power.check)
     rows = []
+    totals: dict[str, list[float]] = {}  # cell -> each state's whole power (W), for cell_leakage_power
     for cname, cell, st, dname in plan:
         groups, _ = power.state_power(cell, got[(dname, "op")])
-        listed = [x for x in lib["cells"][cname].get("leakage_power", []) if power_same(x.get("when"), st.when())]
+        totals.setdefault(cname, []).append(sum(groups.values()))
+        listed = [x for x in lib["cells"][cname].get("leakage_power", []) if same_when(x.get("when"), st.when())]
         for x in listed:
             ref = groups.get(x.get("related_pg_pin")) if x.get("related_pg_pin") else sum(groups.values())
             if ref is None:
@@ -280,21 +268,15 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
             rows.append({"cell": cname, "arc": "leakage", "table": "leakage_power", "when": st.when(),
                          "related_pg_pin": x.get("related_pg_pin"), "liberty": x["value"], "direct": ref,
                          "error": (x["value"] - ref) / max(abs(ref), bounds.LEAKAGE_FLOOR)})
-    for cname in {p[0] for p in plan}:
+    for cname, direct in totals.items():
         mean = lib["cells"][cname].get("cell_leakage_power")
         if mean is None:
             continue
-        direct = [sum(power.state_power(c, got[(d, "op")])[0].values()) for n, c, _, d in plan if n == cname]
         ref = sum(direct) / len(direct)
         rows.append({"cell": cname, "arc": "leakage", "table": "cell_leakage_power", "when": None,
                      "related_pg_pin": None, "liberty": mean, "direct": ref,
                      "error": (mean - ref) / max(abs(ref), bounds.LEAKAGE_FLOOR)})
     return rows
-
-
-def power_same(a: str | None, b: str | None) -> bool:
-    """Two `when` strings name the same state (literals in any order)."""
-    return frozenset((a or "").replace(" ", "").split("&")) == frozenset((b or "").replace(" ", "").split("&"))
 
 
 def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0, seed: int = SEED) -> list[dict]:
@@ -307,7 +289,7 @@ def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0,
         entry = lib["cells"].get(cname, {})
         by_stored: dict = {}
         for x in entry.get("input_power", []):
-            quiet = [st for st in power.quiet_states(cell, x["pin"]) if power_same(st.when(), x.get("when"))]
+            quiet = [st for st in power.quiet_states(cell, x["pin"]) if same_when(st.when(), x.get("when"))]
             if not quiet:
                 raise EnsoraError(f"{cname} pin {x['pin']}: internal_power when {x.get('when')!r} is not a state "
                                   "in which the pin switches no output")

@@ -36,6 +36,7 @@ from dataclasses import dataclass
 
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
+from ensora.liberty.compare import when_literals
 from ensora.procedures import delay
 from ensora.procedures.common import (Context, dc_sources, energy_names, energy_text, eval_function,
                                       not_shipped_lines, ports, preamble, shipped, supply_names, window_energy)
@@ -183,8 +184,8 @@ def quiet_states(cell: Cell, pin: str) -> list[State]:
 def check_states(cell: Cell, whens) -> None:
     """An error naming every state of `cell` that `whens` (the `when` strings of measured
     leakage) leaves out: a cell whose states were not all measured gets no leakage."""
-    have = {frozenset(w.split("&")) for w in whens}
-    missing = [s.when() for s in leakage_states(cell) if frozenset(s.when().split("&")) not in have]
+    have = {when_literals(w) for w in whens}
+    missing = [s.when() for s in leakage_states(cell) if when_literals(s.when()) not in have]
     if missing:
         raise EnsoraError(f"{cell.name}: leakage of state(s) {', '.join(missing)} not measured")
 
@@ -329,7 +330,8 @@ def _holds(cell: Cell, state: State) -> str:
 def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
     """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`."""
     out = cell.outputs[0]
-    load = min(delay.arcs(cell)[0].loads) if delay.arcs(cell) else 0.0
+    cell_arcs = delay.arcs(cell)
+    load = min(cell_arcs[0].loads) if cell_arcs else 0.0
     tramp = slew / (SLEW_UPPER - SLEW_LOWER)
     pw = delay.pulse_width(slew, load, 1.0, ctx.time_scale)
     wins, tstop = input_windows(slew, pw)
