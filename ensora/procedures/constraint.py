@@ -148,27 +148,19 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
                     tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(tc / 10, 2e-11)))
     td = t.index_2[j] / SLEW_FRACTION
     d0, d1 = (0.0, v_d) if rising else (v_d, 0.0)
-    edge = "rise" if rising else "fall"
     if not ctx.stimulus.is_ramp:
         return _driver_step(ctx, t, i, j, window, settle, tc, td)
     if t.timing_type == "setup_falling":
         hi, lo, sign = (1e-9 * k + tc + td + 3e-9 * k) * window, -(tc / 2 + td / 2 + 0.5e-9), "-"
         t_c = 0.5e-9 + td / 2 + hi
         t_end = t_c + tc + settle
-        meas = templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
-                                vmid_d=0.5 * v_d, vmid_q=0.5 * vdd,
-                            d_edge=edge, q_edge=edge,
-                            held_expr=f"q_end gt {templates.spice_num((1 - GLITCH) * vdd)}" if rising
-                            else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
+        meas = _setup_measure(t, v_d, vdd, t_end, rising)
         ratio = PUSH_OUT
     else:
         hi, lo, sign = (tc / 2 + td / 2 + 2e-9 * k) * window, -(tc / 2 + td + 6e-9), "+"
         t_c = 0.5e-9 + td / 2 - lo
         t_end = t_c + hi + td + settle
-        meas = templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
-                            glitch=GLITCH * vdd, ext="max" if rising else "min",
-                            kept_expr=f"q_ext lt {templates.spice_num(GLITCH * vdd)}" if rising
-                            else f"q_ext gt {templates.spice_num((1 - GLITCH) * vdd)}")
+        meas = _hold_measure(t, vdd, t_end, rising)
         ratio = 1.0
     stim = templates.render("con_data_step.sp", en=t.related, d=t.data, v1=v_en, t_c=t_c, tramp_c=tc,
                         t_c0=t_c - tc / 2, t_c1=t_c + tc / 2, d0=d0, d1=d1, sign=sign, tramp_d=td)
@@ -176,6 +168,25 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
             f"data slew {t.index_2[j]:.4g} s")
     return dict(what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim.rstrip(), measure=meas.rstrip(),
                 tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
+
+
+def _setup_measure(t: Table, v_d: float, vdd: float, t_end: float, rising: bool) -> str:
+    """A setup point's measurement lines (con_measure_setup.sp): D's and Q's 50 % (v_d, vdd
+    in V) on the data edge, and Q held past the glitch limit at `t_end` (s)."""
+    edge = "rise" if rising else "fall"
+    return templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
+                            vmid_d=0.5 * v_d, vmid_q=0.5 * vdd, d_edge=edge, q_edge=edge,
+                            held_expr=f"q_end gt {templates.spice_num((1 - GLITCH) * vdd)}" if rising
+                            else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
+
+
+def _hold_measure(t: Table, vdd: float, t_end: float, rising: bool) -> str:
+    """A hold point's measurement lines (con_measure_hold.sp): Q's extreme up to `t_end` (s)
+    kept inside the glitch limit of `vdd` (V)."""
+    return templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
+                            glitch=GLITCH * vdd, ext="max" if rising else "min",
+                            kept_expr=f"q_ext lt {templates.spice_num(GLITCH * vdd)}" if rising
+                            else f"q_ext gt {templates.spice_num((1 - GLITCH) * vdd)}")
 
 
 def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: float, tc: float,
@@ -200,19 +211,13 @@ def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: 
         hi, lo, sign = (1e-9 * k + dur_c + dur_d + 3e-9 * k) * window, -(post_c + pre_d + 0.5e-9), "-"
         t_c = 0.5e-9 + pre_d + hi
         t_end = t_c + dur_c + settle
-        meas = templates.render("con_measure_setup.sp", out=t.out, d=t.data, t_end=t_end,
-                                vmid_d=0.5 * v_d, vmid_q=0.5 * vdd, d_edge=edge, q_edge=edge,
-                                held_expr=f"q_end gt {templates.spice_num((1 - GLITCH) * vdd)}" if rising
-                                else f"q_end lt {templates.spice_num(GLITCH * vdd)}")
+        meas = _setup_measure(t, v_d, vdd, t_end, rising)
         ratio = PUSH_OUT
     else:
         hi, lo, sign = (post_c + pre_d + 2e-9 * k) * window, -(pre_c + dur_d + 6e-9), "+"
         t_c = 0.5e-9 + pre_d - lo
         t_end = t_c + hi + dur_d + settle
-        meas = templates.render("con_measure_hold.sp", out=t.out, t_from=1e-10, t_end=t_end,
-                                glitch=GLITCH * vdd, ext="max" if rising else "min",
-                                kept_expr=f"q_ext lt {templates.spice_num(GLITCH * vdd)}" if rising
-                                else f"q_ext gt {templates.spice_num((1 - GLITCH) * vdd)}")
+        meas = _hold_measure(t, vdd, t_end, rising)
         ratio = 1.0
     en_pts = edge_points(stim, "fall", s_c, t_c - pre_c, v_en, 0.0)
     data_pts = edge_points(stim, edge, s_d, 0.0, d0, d1)  # times from t_d0
