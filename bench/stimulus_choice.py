@@ -24,7 +24,7 @@ from ensora.kit.corners import select_corner
 from ensora.kit.paths import Kit
 from ensora.kit.views import load_cells
 from ensora.procedures import delay, stimulus
-from ensora.procedures.common import Context, dc_sources, ports
+from ensora.procedures.common import Context
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner, RunStats
 
@@ -79,10 +79,7 @@ def cost(kit, corner, runner: Runner, stim) -> dict[str, float]:
     rec = stimulus.recording_deck(Context(kit, corner, {}), [cell])
     node = stimulus.nodes()[-1]
     v = cell.pin_voltage("A")
-    dut = "\n".join([dc_sources(cell.supply_voltages()),
-                     templates.render("stim_stage.sp", inst="dut", ports=ports(cell, {"A": node, "Y": "dut_y"}),
-                                      cell=cell.name).rstrip(),
-                     templates.render("val_port_load.sp", port="dut_y", cap=LOAD).rstrip()])
+    dut = stimulus.dut_on_recorded_node(cell, LOAD)
     meas = [templates.render("val_meas_delay.sp", meas=f"d_{a}", vmid_from=0.5 * v, vmid_to=0.5 * v,
                              **{"from": node, "to": "dut_y", "from_edge": a, "to_edge": b}).rstrip()
             for a, b in (("rise", "fall"), ("fall", "rise"))]

@@ -96,7 +96,7 @@ def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, pred
     PWL): delay and slew within 2 % on both edges."""
     from ensora.kit.views import load_cells
     from ensora.procedures import delay, stimulus
-    from ensora.procedures.common import Context, dc_sources, ports
+    from ensora.procedures.common import Context
     from ensora.spice import templates
     from ensora.spice.runner import Deck, Point
 
@@ -108,10 +108,7 @@ def test_recorded_waveform_drives_like_the_real_driver(kit, corner, runner, pred
     rec = stimulus.recording_deck(Context(kit, corner, {}), [cell])
     node = stimulus.nodes()[-1]
     v = cell.pin_voltage("A")
-    dut = "\n".join([dc_sources(cell.supply_voltages()),
-                     templates.render("stim_stage.sp", inst="dut", ports=ports(cell, {"A": node, "Y": "dut_y"}),
-                                      cell=cell.name).rstrip(),
-                     templates.render("val_port_load.sp", port="dut_y", cap=load).rstrip()])
+    dut = stimulus.dut_on_recorded_node(cell, load)
     meas = []
     for e_in, e_out in (("rise", "fall"), ("fall", "rise")):
         meas.append(templates.render("val_meas_delay.sp", meas=f"d_{e_in}", vmid_from=0.5 * v, vmid_to=0.5 * v,

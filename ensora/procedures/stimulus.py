@@ -44,7 +44,7 @@ from __future__ import annotations
 
 from ensora.errors import EnsoraError
 from ensora.kit.cells import load_cell
-from ensora.procedures.common import Context, ports, preamble
+from ensora.procedures.common import Context, dc_sources, ports, preamble
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.spice.waveform import MEASURED_LEVELS, Stimulus, from_crossings, ramp
@@ -99,6 +99,18 @@ def _after(edge: str, k: int, td: float, tramp: float, pw: float) -> float:
     """When (s) the input edge that moves stage k's output to `edge` starts: the rising one
     at td for a rise of an even stage or a fall of an odd one, else the falling one."""
     return td if (edge == "rise") == (k % 2 == 0) else td + tramp + pw
+
+
+def dut_on_recorded_node(cell, load: float) -> str:
+    """The circuit lines that put `cell` (a one-input kit cell: A -> Y) on the recorded
+    stage's output node as the recording deck's DUT, its Y on node dut_y with `load` (F),
+    its own supplies at their voltage_map values: the real driver that the scaled waveform
+    stands in for (tests/test_stimulus.py, bench/stimulus_choice.py)."""
+    node = nodes()[-1]
+    return "\n".join([dc_sources(cell.supply_voltages()),
+                      templates.render("stim_stage.sp", inst="dut", ports=ports(cell, {"A": node, "Y": "dut_y"}),
+                                       cell=cell.name).rstrip(),
+                      templates.render("val_port_load.sp", port="dut_y", cap=load).rstrip()])
 
 
 def recording_deck(ctx: Context, extra_cells=()) -> Deck:
