@@ -25,7 +25,8 @@ from pathlib import Path
 
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write
-from ensora.procedures.common import Context, charge_name, dc_sources, preamble
+from ensora.flows.paths import sdc_loads
+from ensora.procedures.common import Context, charge_name, dc_sources, preamble, supply_energy
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
 from ensora.sta import spef
@@ -54,12 +55,8 @@ def read_sdc(sdc: Path) -> dict:
     for m in re.finditer(r"set_case_analysis\s+([01])\s+\[get_ports\s+\{?([^}\]]+)\}?\]", text):
         for port in m.group(2).split():
             case[port] = int(m.group(1))
-    loads = {}
-    for m in re.finditer(r"set_load\s+(\S+)\s+\[get_ports\s+\{?([^}\]]+)\}?\]", text):
-        for port in m.group(2).split():
-            loads[port] = float(m.group(1)) * 1e-12
     return {"period": float(period.group(1)) * 1e-9, "transition": float(trans.group(1)) * 1e-9,
-            "case": case, "loads": loads}
+            "case": case, "loads": sdc_loads(Path(sdc))}
 
 
 def node(name: str) -> str:
@@ -127,9 +124,8 @@ def power_point(ctx: Context, sdc: dict) -> Point:
 
 def spice_power(ctx: Context, sdc: dict, r: dict) -> float:
     """Average power (W) over the measured periods from one run's charges."""
-    volts = supply_nets(ctx.cells)
-    energy = sum(-volts[s] * q for s, q in ((s, r[charge_name(s, "m")]) for s in volts if volts[s] != 0.0))
-    return energy / (PERIODS * sdc["period"])
+    volts = {s: v for s, v in supply_nets(ctx.cells).items() if v != 0.0}
+    return supply_energy(volts, {s: r[charge_name(s, "m")] for s in volts}) / (PERIODS * sdc["period"])
 
 
 def parse_sta(log: str, design: str) -> dict:
