@@ -226,7 +226,7 @@ def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: s
                   from2=hi if rise1 else lo, to2=lo if rise1 else hi, save=save)
     if _ramp(stimulus):
         return templates.render("arc_point.sp", v0=0.0, v1=vin, tramp=tramp, tstop=TD + 2 * tramp + 2 * pw,
-                                energy=_energy_block(cell, arc.output, windows(arc, slew, pw, scale)), **common)
+                                energy=_energy_block(cell, arc.output, windows(slew, pw)), **common)
     rise = edge_points(stimulus, "rise", slew, TD, 0.0, vin)
     t_fall = rise[-1][0] + pw
     fall = edge_points(stimulus, "fall", slew, t_fall, vin, 0.0)
@@ -236,21 +236,27 @@ def point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, save: s
                             **common)
 
 
-def windows(arc: Arc, slew: float, pw: float, scale: float = 1.0) -> dict[str, tuple[float, float]]:
-    """The two edge windows (s, s) of a point of `arc` with index slew `slew` (s) and pulse
-    width (enable high time for an edge arc) `pw` (s): "1" for the first output edge,
-    "2" for the second; each from its input edge's start to the next edge's start.
+def windows(slew: float, pw: float) -> dict[str, tuple[float, float]]:
+    """The two edge windows (s, s) of a combinational point with index slew `slew` (s) and
+    pulse width `pw` (s): "1" for the first output edge, "2" for the second; each from its
+    input edge's start to the next edge's start.
 
-    >>> a = Arc("c", "A", "Y", "combinational", "negative_unate", (), (), ())
-    >>> [(round(x * 1e9, 3), round(y * 1e9, 3)) for x, y in windows(a, 0.6e-9, 2e-9).values()]
+    >>> [(round(x * 1e9, 3), round(y * 1e9, 3)) for x, y in windows(0.6e-9, 2e-9).values()]
     [(0.2, 3.2), (3.2, 6.2)]
     """
     tramp = slew / (SLEW_UPPER - SLEW_LOWER)
-    if arc.is_edge:
-        closed = T_CLOSED * max(1.0, scale)
-        period = T_FIX + closed + tramp + pw
-        return {"1": (TD + T_FIX + closed, TD + period), "2": (TD + period + T_FIX + closed, TD + 2 * period)}
     return {"1": (TD, TD + tramp + pw), "2": (TD + tramp + pw, TD + 2 * tramp + 2 * pw)}
+
+
+def edge_windows(closed: float, period: float) -> dict[str, tuple[float, float]]:
+    """The two reopening windows (s, s) of an enable edge point whose enable is closed for
+    `closed` (s) in each `period` (s): from each reopening edge's start to the next closing
+    edge's start.
+
+    >>> [(round(x * 1e9, 3), round(y * 1e9, 3)) for x, y in edge_windows(3e-9, 5e-9).values()]
+    [(3.3, 5.2), (8.3, 10.2)]
+    """
+    return {"1": (TD + T_FIX + closed, TD + period), "2": (TD + period + T_FIX + closed, TD + 2 * period)}
 
 
 def _energy_block(cell: Cell, out: str, wins: dict) -> str:
@@ -371,7 +377,7 @@ def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, t
         td_d=TD + T_FIX + closed / 3, period2=2 * period,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout,
-        energy=_energy_block(cell, arc.output, windows(arc, slew, high, scale)))
+        energy=_energy_block(cell, arc.output, edge_windows(closed, period)))
 
 
 def _edge_driver_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
@@ -393,8 +399,7 @@ def _edge_driver_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid:
         td_d=TD + T_FIX + closed / 3, period2=2 * period,
         tstep=min(tramp / 20, 1e-11), tstop=TD + 2 * period, tmax=max_step(tramp, load, scale),
         vmid_in=0.5 * ven, vmid_out=0.5 * vout, vlo=SLEW_LOWER * vout, vhi=SLEW_UPPER * vout,
-        energy=_energy_block(cell, arc.output, {"1": (TD + T_FIX + closed, TD + period),
-                                                "2": (TD + period + T_FIX + closed, TD + 2 * period)}))
+        energy=_energy_block(cell, arc.output, edge_windows(closed, period)))
 
 
 def circuit(ctx: Context, arc: Arc) -> str:
