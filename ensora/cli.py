@@ -34,7 +34,8 @@ def cmd_characterize(args) -> int:
     paths = characterize(args.cells, args.corner, Path(args.netlist) if args.netlist else None, out, args.jobs,
                          not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
                          args.full_models, args.view, Settings(resistance=args.resistance == "on"),
-                         unshipped=unshipped, scheduler=args.scheduler, stimulus_kind=args.stimulus)
+                         unshipped=unshipped, scheduler=args.scheduler, stimulus_kind=args.stimulus,
+                         supplies=args.supply or ())
     if len(paths) == 1:
         print(f"wrote {paths[0]}, {out / 'results.json'}, {out / 'report.md'}")
     else:
@@ -145,7 +146,9 @@ def build_parser() -> argparse.ArgumentParser:
     c.set_defaults(func=cmd_corner)
 
     ch = sub.add_parser("characterize", help="characterize cells into a Liberty, results.json, report.md")
-    ch.add_argument("--cells", nargs="+", metavar="NAME", help="cells, with or without sky130_fd_sc_hd__")
+    ch.add_argument("--cells", nargs="+", metavar="NAME",
+                    help="cells, with or without sky130_fd_sc_hd__, or a family: lpflow (every lpflow cell of "
+                         "the corner's Liberty), six (the first release's; the default)")
     ch.add_argument("--corner", nargs="+", metavar="NAME",
                     help="kit corners by name (ss_n40C_1v28 ...), lowest, or all (every kit corner but the "
                          "_ccsnoise variants); several write OUT/<corner>/ each and OUT/summary.md "
@@ -156,6 +159,10 @@ def build_parser() -> argparse.ArgumentParser:
                     help="its temperature in °C (with --process)")
     ch.add_argument("--voltage", type=_number("voltage"), metavar="V",
                     help="its supply voltage in V, above 0 (with --process)")
+    ch.add_argument("--supply", action="append", metavar="NAME=VOLTS",
+                    help="set a voltage_map supply apart from the corner's (repeatable), e.g. LOWLVPWR=1.28 "
+                         "VPWR=1.80 for real level shifting; the bias net of a power net follows it; the "
+                         "library's and files' names say the supplies; no shipped comparison")
     ch.add_argument("--view", choices=("extracted", "schematic"), default="extracted",
                     help="netlists: extracted from the layout by Magic, checked by Netgen (default), "
                          "or the kit's schematic")
@@ -177,7 +184,8 @@ def build_parser() -> argparse.ArgumentParser:
     ch.set_defaults(func=cmd_characterize)
 
     ex = sub.add_parser("extract", help="extract cells from the kit's layout with Magic, checked by Netgen")
-    ex.add_argument("--cells", nargs="+", metavar="NAME", help="cells (default: the six of the first release)")
+    ex.add_argument("--cells", nargs="+", metavar="NAME",
+                    help="cells, or a family: lpflow, six (default: the six of the first release)")
     ex.add_argument("--out", default="build/extracted", help="folder for <cell>.spice (schematic's ports)")
     _resistance_option(ex)
     ex.add_argument("-v", "--verbose", action="store_true", help="print every external command exactly as run")

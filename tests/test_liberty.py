@@ -71,16 +71,24 @@ def test_opensta_reads_without_warning(synthetic_lib):
 
 
 @pytest.mark.yosys
-def test_yosys_maps_small_design_onto_our_cells(synthetic_lib):
+def test_yosys_never_maps_logic_onto_isolation_cells(synthetic_lib, corner, tmp_path):
+    """small.v (AND, OR, INV, A&!S, a latch) onto the six cells beside the kit's ordinary
+    ones: the isolation cells carry dont_use and none is used, though each would implement
+    one of its gates (inputiso0n is an AND, inputiso1p an OR, inputisolatch a latch)."""
     from ensora.flows.check import SMALL_DESIGN
-    from ensora.sta.yosys import map_design
+    from ensora.sta.yosys import dont_use_cells, kit_logic_library, map_design
 
-    counts, _ = map_design(synthetic_lib[0], SMALL_DESIGN, "small")
-    ours = {canonical_name(c) for c in DEFAULT_CELLS}
-    unmapped = {c: n for c, n in counts.items() if c not in ours}
-    assert unmapped == {}, f"cells not from the written library: {unmapped}"
-    assert counts.get(canonical_name("lpflow_inputisolatch_1")) == 1, f"the latch maps to inputisolatch: {counts}"
-    assert sum(counts.values()) >= 4, f"design mapped to {counts}"
+    avoid = set(dont_use_cells(synthetic_lib[0]))
+    iso = {n for n, c in synthetic_lib[1].items() if c.attributes.get("is_isolation_cell") == "true"}
+    assert avoid == iso and len(iso) == 4, f"dont_use cells {sorted(avoid)}, isolation cells {sorted(iso)}"
+    logic = kit_logic_library(corner.liberty, list(synthetic_lib[1]), tmp_path)
+    counts, _ = map_design(synthetic_lib[0], SMALL_DESIGN, "small", extra_libs=[logic])
+    misused = {c: n for c, n in counts.items() if c in avoid}
+    assert misused == {}, f"dont_use cells mapped: {misused} (all: {counts})"
+    generic = {c: n for c, n in counts.items() if c.startswith("$")}
+    assert generic == {} and sum(counts.values()) >= 2, f"design not mapped onto library cells: {counts}"
+    latches = [c for c in counts if "dlx" in c]
+    assert len(latches) == 1, f"the latch maps to one of the kit's latches, not to inputisolatch: {counts}"
 
 
 def test_arcs_and_units_read_back(synthetic_lib):
@@ -172,3 +180,80 @@ def test_swapped_table_or_sense_is_detected(small_tables):
     assert any(b[0] == "cell_rise" for b in bad), f"swap not caught: {bad}"
     wrong = dict(arc, timing_sense="negative_unate")
     assert arc_against_direct(ctx, cell, wrong, tolerance=0.02), "wrong timing_sense not caught"
+
+
+@pytest.fixture(scope="module")
+def family_lib(kit, corner, tmp_path_factory):
+    """The whole lpflow family (read from the Liberty: 34 cells) written from synthetic
+    values on the kit's schematic netlists, at the corner's own voltage_map and with real
+    level shifting (LOWLVPWR 1.28 V, VPWR 1.80 V)."""
+    from ensora.kit.cells import bias_nets, expand_names
+    from ensora.kit.corners import with_supplies
+    from ensora.liberty.write import write_library
+
+    names = expand_names(corner.liberty, ["lpflow"])
+    cells = {canonical_name(n): load_cell(kit, corner, n) for n in names}
+    folder = tmp_path_factory.mktemp("family")
+    same = folder / "same.lib"
+    same.write_text(write_library(corner, list(cells.values()), _synthetic_results(cells), kit.lef))
+    real = with_supplies(corner, (("LOWLVPWR", 1.28), ("VPWR", 1.8)), bias_nets(corner.liberty, names))
+    shifted = {canonical_name(n): load_cell(kit, real, n) for n in names}
+    path = folder / f"ensora_{real.name}.lib"
+    path.write_text(write_library(real, list(shifted.values()), _synthetic_results(shifted), kit.lef))
+    return same, path, cells, real
+
+
+def test_family_is_read_from_the_liberty(family_lib):
+    _, _, cells, _ = family_lib
+    kinds = {"level shifters": [n for n, c in cells.items() if c.attributes.get("is_level_shifter") == "true"],
+             "decaps": [n for n, c in cells.items() if not c.pins],
+             "no output": [n for n, c in cells.items() if c.pins and not c.outputs]}
+    assert len(cells) == 34, f"34 lpflow cells in the kit's Liberty today, read {len(cells)}"
+    assert (len(kinds["level shifters"]), len(kinds["decaps"]), kinds["no output"]) == (
+        7, 5, ["sky130_fd_sc_hd__lpflow_bleeder_1"]), f"cell kinds: {kinds}"
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("which", ["same", "real"])
+def test_opensta_reads_family_without_warning(family_lib, which):
+    import re
+
+    from ensora.sta.run import read_liberty_log
+
+    path = family_lib[0] if which == "same" else family_lib[1]
+    log = read_liberty_log([path])
+    bad = [line for line in log.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+    assert bad == [], f"OpenSTA printed {len(bad)} warnings/errors on {path.name}:\n" + "\n".join(bad)
+    assert "ensora: cells 34" in log, f"34 cells expected in:\n{log}"
+
+
+def test_level_shifter_attributes_and_supplies(family_lib):
+    """Both kinds of library carry the level shifters' attributes; the real-shifting one
+    says its supplies in its name and voltage_map, VPB following VPWR."""
+    from ensora.liberty.read import cell_block
+
+    same, real_path, _, real = family_lib
+    for path in (same, real_path):
+        block, _ = cell_block(path, "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1")
+        for want in ('is_level_shifter : "true"', 'level_shifter_type : "HL_LH"', "dont_use : true",
+                     "input_voltage_range (1.2000000, 2.1000000)", 'level_shifter_data_pin : "true"',
+                     'input_signal_level : "VPWRIN"', 'related_power_pin : "VPWRIN"'):
+            assert want in block, f"{path.name}: lsbuf_lh_hl_isowell_tap_1 lacks {want!r}"
+    assert real.name == "ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80", f"library named {real.name}"
+    text = real_path.read_text()
+    assert 'library ("ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80")' in text, "the library's name says its supplies"
+    for net, volts in (("VPWR", "1.8000000"), ("VPB", "1.8000000"), ("LOWLVPWR", "1.2800000"), ("KAPWR", "1.2800000")):
+        assert f'voltage_map ("{net}", {volts});' in text, f"voltage_map {net} should be {volts} V"
+    assert dict(real.followed) == {"VPB": "VPWR"}, f"bias nets that followed: {real.followed}"
+
+
+def test_supply_errors_name_the_input(corner):
+    from ensora.errors import KitError
+    from ensora.kit.corners import parse_supplies, with_supplies
+
+    for bad, says in ((["VPWR"], "NAME=VOLTS"), (["VPWR=abc"], "NAME=VOLTS"), (["VPWR=-1"], "NAME=VOLTS"),
+                      (["VPWR=1.8", "VPWR=1.6"], "twice")):
+        with pytest.raises(KitError, match=says):
+            parse_supplies(bad)
+    with pytest.raises(KitError, match="VDDX.*not in the voltage_map"):
+        with_supplies(corner, (("VDDX", 1.8),))

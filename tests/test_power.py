@@ -118,3 +118,42 @@ def test_leakage_equals_supply_currents_in_hand_built_deck(kit, corner):
     assert hand_w > 0, f"a cell draws power: {hand_w}"
     assert groups["KAPWR"] == pytest.approx(hand_w, rel=1e-3), \
         f"procedure {groups['KAPWR'] * 1e9:.6g} nW vs hand-built deck {hand_w * 1e9:.6g} nW"
+
+
+def test_decap_has_one_state_and_its_connected_supply(kit, corner):
+    """A cell with no signal pin: one state with no `when`, one power group, KAPWR (the
+    supply its devices touch; its VPWR port is not connected)."""
+    from ensora.procedures import power
+
+    cell = load_cell(kit, corner, "lpflow_decapkapwr_3")
+    states = power.leakage_states(cell)
+    assert [s.when() for s in states] == [""], f"one state with no when: {[s.when() for s in states]}"
+    groups = cell.power_groups()
+    assert list(groups) == ["KAPWR"], f"power groups of decapkapwr_3: {groups}"
+    assert groups["KAPWR"] == ("KAPWR", "VPB", "VPWR"), f"every supply above 0 V folded into KAPWR: {groups}"
+
+
+def test_bleeder_input_energy_takes_out_the_states_static_power(kit, corner):
+    """The bleeder's SHORT draws tens of µA while high: an input edge's window energy less
+    the static power of the state on either side of the edge's 50 % point, by hand."""
+    from ensora.procedures import power
+    from ensora.procedures.common import Context, charge_name
+
+    cell = load_cell(kit, corner, "lpflow_bleeder_1")
+    ctx = Context(kit, corner, {cell.name: cell})
+    (state,) = power.quiet_states(cell, "SHORT")
+    assert state.when() == "" and not cell.outputs, f"SHORT has one quiet state, no when: {state}"
+    slew = 0.2236e-9
+    spans = power.static_spans(ctx, cell, slew)
+    tramp = slew / 0.6
+    assert abs(spans["f"][0] - tramp / 2) < 1e-18 and abs(spans["r"][1] - tramp / 2) < 1e-18, spans
+    v = cell.supply_voltages()["VPWR"]
+    r = {charge_name(s, w): 0.0 for s in ("VPB", "VPWR") for w in ("f", "r")}
+    r[charge_name("VPWR", "f")] = -5e-14  # A s drawn from VPWR over the falling window
+    r |= {"i_vpwr_hi": -4e-5, "i_vpwr_lo": -1e-15, "i_vpb_hi": 0.0, "i_vpb_lo": 0.0}
+    got = power.input_energy(ctx, cell, r, "f", slew)["VPWR"]
+    hi, lo = spans["f"]
+    want = v * 5e-14 - v * (4e-5 * hi + 1e-15 * lo)
+    assert abs(got - want) <= 1e-9 * abs(want), f"input energy {got:.6e} J, by hand {want:.6e} J"
+    with pytest.raises(EnsoraError, match="i_vpwr_hi"):
+        power.input_energy(ctx, cell, {k: x for k, x in r.items() if k != "i_vpwr_hi"}, "f", slew)

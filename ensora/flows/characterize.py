@@ -15,8 +15,9 @@ from pathlib import Path
 
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write, write_json
-from ensora.kit.cells import DEFAULT_CELLS
-from ensora.kit.corners import Corner, select_corner, select_corners, unshipped_corner
+from ensora.kit.cells import bias_nets, expand_names
+from ensora.kit.corners import (Corner, parse_supplies, select_corner, select_corners, unshipped_corner,
+                                with_supplies)
 from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
 from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
@@ -293,9 +294,9 @@ def summary_text(rows: list[dict], quick: bool) -> str:
 
 def characterize(cells: list[str] | None, corner_names, netlist: Path | None, out: Path, jobs: int | None,
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
-                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings = Settings(),
+                 full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings | None = None,
                  unshipped: tuple | None = None, scheduler: str | None = None,
-                 stimulus_kind: str = DEFAULT_STIMULUS) -> list[Path]:
+                 stimulus_kind: str = DEFAULT_STIMULUS, supplies=()) -> list[Path]:
     """`ensora characterize`: returns the Liberty files written. `corner_names` is a name,
     "lowest", "all" or a list of them (None: lowest, or only the corner of `unshipped`);
     `unshipped` is (process, temperature °C, voltage V) of a corner the kit does not ship.
@@ -304,14 +305,21 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
     (the kit's netlist); `netlist` overrides either for the cells it defines. `scheduler`
     (tcp://HOST:PORT) sends the ngspice batches to that Dask cluster instead of the local
     pool (docs/farm.md). `stimulus_kind` (predriver or ramp) shapes every indexed input
-    edge (procedures/stimulus.py); the pre-driver waveform is recorded at each corner."""
+    edge (procedures/stimulus.py); the pre-driver waveform is recorded at each corner.
+    `supplies` (`--supply` NAME=VOLTS strings, or (net, V) pairs) sets those voltage_map entries apart from each
+    corner's header (real level shifting; kit/corners.with_supplies), the bias nets
+    following their power nets; the names gain the supplies."""
     select_procedures(procedures)  # an unknown name fails before any work
     if stimulus_kind not in STIMULI:
         raise EnsoraError(f"unknown stimulus {stimulus_kind!r}; known: {', '.join(STIMULI)}")
     kit = Kit.from_env()
     picked = pick_corners(kit, corner_names, unshipped)  # a bad corner fails before any work
     lowest = select_corner(kit, "lowest")
-    names = cells or list(DEFAULT_CELLS)
+    names = expand_names(picked[0].liberty, cells)  # family selectors (lpflow, six) read from the Liberty
+    supplies = supplies if all(isinstance(x, tuple) for x in supplies) else parse_supplies(supplies)
+    if supplies:
+        bias = bias_nets(picked[0].liberty, names)
+        picked = [with_supplies(c, supplies, bias) for c in picked]
     loaded = {c.name: load_cells(kit, c, names, view, netlist, settings, verbose) for c in picked[:1]}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet, scheduler=scheduler)
     libs, rows = [], []

@@ -39,6 +39,7 @@ Times in s, capacitances in F, voltages in V inside; the report prints ns, fF, V
 
 from __future__ import annotations
 
+import dataclasses
 import os
 import re
 import statistics
@@ -48,16 +49,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ensora import bounds, unmet
-from ensora.errors import EnsoraError, LibertyError
+from ensora.errors import EnsoraError, KitError, LibertyError
 from ensora.files import atomic_write, write_json
 from ensora.flows.characterize import characterize_cells, corner_time_scale, write_models
 from ensora.flows.paths import run_designs
-from ensora.kit.cells import canonical_name, load_cell
+from ensora.kit.cells import bias_nets, canonical_name, load_cell
 from ensora.kit.views import DEFAULT_VIEW, load_cells
-from ensora.kit.corners import select_corner
+from ensora.kit.corners import parse_supplies, select_corner, with_supplies
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
-from ensora.liberty.read import read_library, read_liberty
+from ensora.liberty.read import cell_block, read_library, read_liberty
 from ensora.log import log
 from ensora.procedures import capacitance, constraint, delay
 from ensora.procedures.common import Context
@@ -66,12 +67,15 @@ from ensora.procedures.heldout import arc_points, constraint_errors, delay_error
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
 from ensora.sta.run import read_liberty_log
-from ensora.sta.yosys import map_design
+from ensora.sta.yosys import dont_use_cells, kit_logic_library, map_design
 from ensora.units import SLEW_FRACTION
 
 DATA = Path(__file__).resolve().parents[1] / "data"
 SAMPLE = DATA / "check" / "sample.toml"
 SMALL_DESIGN = DATA / "small.v"
+#: The attributes that a level shifter of ours carries (as the kit's library has them).
+LEVEL_SHIFTER_ATTRIBUTES = ("is_level_shifter", "level_shifter_type", "input_voltage_range",
+                            "output_voltage_range", "level_shifter_data_pin", "input_signal_level")
 
 
 # --------------------------------------------------------------------------- sample
@@ -92,22 +96,39 @@ class Sample:
     length_cell: str
     length_pin: str
     corners: tuple[str, ...] = ("lowest",)
+    shift: "Shift | None" = None
+
+
+@dataclass
+class Shift:
+    """The sample's real level shifting group ([shift]): cells characterized at the lowest
+    corner with `supplies` ((net, V), ...) set apart from its voltage_map, by `procedures`
+    only, on the same windows, and the cross-domain path designs in `designs`."""
+
+    cells: list[str]
+    supplies: tuple[tuple[str, float], ...]
+    procedures: tuple[str, ...]
+    designs: Path
 
 
 def read_sample(path: Path = SAMPLE) -> Sample:
     """Read the sample file; a missing key or bad value is an EnsoraError naming the file."""
     try:
         data = tomllib.loads(Path(path).read_text())
+        shift = data.get("shift")
+        if shift is not None:
+            shift = Shift(list(shift["cells"]), parse_supplies(shift["supplies"]), tuple(shift["procedures"]),
+                          (Path(path).parent / shift["designs"]).resolve())
         return Sample(Path(path), list(data["cells"]), tuple(data["delay"]["index_1"]),
                       tuple(data["delay"]["index_2"]),
                       tuple(x * 1e-9 for x in data["constraint"]["index_1"]),
                       tuple(x * 1e-9 for x in data["constraint"]["index_2"]),
                       (Path(path).parent / data["paths"]["designs"]).resolve(),
                       data["faults"]["length_cell"], data["faults"]["length_pin"],
-                      tuple(data["corners"]["names"]))
+                      tuple(data["corners"]["names"]), shift)
     except FileNotFoundError as exc:
         raise EnsoraError(f"check sample {path} does not exist") from exc
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError, KitError) as exc:
         raise EnsoraError(f"check sample {path}: {type(exc).__name__}: {exc}") from exc
 
 
@@ -344,20 +365,25 @@ class CornerCheck:
     tool_lines: list
     checks: list
     rows: dict
+    prefix: str = "check"
 
 
 def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: Path, prefix: str,
-                 figures: list, verbose: bool = False) -> CornerCheck:
+                 figures: list, verbose: bool = False, procedures=None) -> CornerCheck:
     """Characterize the sample afresh at `corner` into `out`/models (the windows and steps
     scaled by the corner's time scale against `lowest`), then the tools and every value
-    against its reference; figures (ids `<prefix>.<what>`) are appended to `figures`."""
+    against its reference; figures (ids `<prefix>.<what>`) are appended to `figures`.
+    `procedures` (default all) limits the characterization (the real-shifting group); a
+    figure whose procedure did not run, or that the cells have nothing for (constraints
+    without a latch, shipped medians at supplies the kit ships no library for), is not
+    judged, and the report says so (CornerCheck.tool_lines)."""
     cells, view = load_cells(kit, corner, sample.cells, DEFAULT_VIEW, verbose=verbose)
     # ---- 1. models afresh
     log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
     runner.phase = "check: reference gate"
     scale = corner_time_scale(kit, corner, lowest, runner)["scale"]
     ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample),
-                                      time_scale=scale)
+                                      time_scale=scale, procedures=procedures)
     results["view"] = view
     models = out / "models"
     lib_path = write_models(models, ctx, results)
@@ -379,11 +405,20 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
                                 f"timing groups (pin, related_pin, timing_type, timing_sense, tables) differ "
                                 f"from the shipped library's in {differ}" if differ else
                                 "every cell has the shipped library's timing groups, none more"))
-    counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose)
-    foreign = [c for c in counts if c not in cells and not c.startswith("$")]
-    tool_lines.append(f"Yosys maps {SMALL_DESIGN.name}: {dict(sorted(counts.items()))}")
-    figures.append(unmet.Figure(f"{prefix}.tools.yosys_map", bool(counts) and not foreign,
-                                f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name}: {counts}"))
+    # small.v onto our library beside the kit's ordinary cells: never onto a cell of ours
+    # that the library marks dont_use (isolation cells, level shifters)
+    logic = kit_logic_library(corner.liberty, list(ours.cells))
+    counts, _ = map_design(lib_path, SMALL_DESIGN, "small", verbose=verbose, extra_libs=[logic])
+    avoid = set(dont_use_cells(lib_path))
+    misused = [c for c in counts if c in avoid]
+    generic = [c for c in counts if c.startswith("$")]
+    tool_lines.append(f"Yosys maps {SMALL_DESIGN.name} onto {lib_path.name} and the kit's ordinary cells: "
+                      f"{dict(sorted(counts.items()))}; dont_use in ours: {len(avoid)} cells, used: {misused}")
+    figures.append(unmet.Figure(f"{prefix}.tools.yosys_map", bool(counts) and not misused and not generic
+                                and len(avoid) > 0,
+                                f"Yosys mapping of {SMALL_DESIGN.name} onto {lib_path.name} + the kit's ordinary "
+                                f"cells: {counts}; dont_use cells of ours used: {misused}; generic cells left: "
+                                f"{generic}; cells marked dont_use: {len(avoid)}"))
     runner.phase = "check: path designs"
     runs = run_designs(ctx, lib_path, lib, sample.designs, out, runner, verbose)
     for d in runs:
@@ -417,11 +452,34 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     caps = cap_rows(lib, match, "delay matching") + cap_rows(lib, charge, "charge 0->50 %")
     plays = playback_rows(results)
     paths = [r for d in runs for r in d["paths"]]
-    shipped = shipped_errors(cells, lib)
+    shipped = shipped_errors(cells, lib) if corner.comparable else {}
     timing_ship = [abs(e) for t, es in shipped.items() if t not in ("constraints", "capacitance") for e in es]
     cap_ship = [abs(e) for e in shipped.get("capacitance", [])]
-    ship_median = statistics.median(timing_ship)
-    cap_median = statistics.median(cap_ship)
+    ship_median = statistics.median(timing_ship) if timing_ship else None
+    cap_median = statistics.median(cap_ship) if cap_ship else None
+    ran = set(procedures or ()) or None
+    unjudged = []
+    has_constraints = any(c.get("constraints") for c in lib["cells"].values())
+    if not has_constraints:
+        unjudged.append("held-out constraints (no constraint table: no latch in the group)")
+    if ran is not None and not {"resistance", "devices"} <= ran:
+        unjudged.append("play-back of R and C_g (resistance and devices not in the group's procedures)")
+    if not corner.comparable:
+        unjudged.append(f"medians against the shipped library ({corner.name}: the kit ships no library at "
+                        "these supplies)")
+    tool_lines += [f"not judged for this group: {u}" for u in unjudged]
+    shifters = [n for n, c in cells.items() if c.attributes.get("is_level_shifter") == "true"]
+    if shifters:
+        missing = [(n, a) for n in shifters for a in LEVEL_SHIFTER_ATTRIBUTES if a not in cell_block(lib_path, n)[0]]
+        vmap = dict(re.findall(r'voltage_map \("(\w+)", ([0-9.eE+-]+)\);', text))
+        wrong = {k: v for k, v in corner.voltage_map.items() if float(vmap.get(k, "nan")) != v}
+        tool_lines.append(f"level shifters {[n.replace('sky130_fd_sc_hd__', '') for n in shifters]}: "
+                          f"attributes missing {missing or 'none'}; voltage_map against the corner's supplies: "
+                          f"{wrong or 'equal'}")
+        figures.append(unmet.Figure(f"{prefix}.liberty.level_shifter", not missing and not wrong,
+                                    f"level shifter attributes missing {missing}, voltage_map differs {wrong}"
+                                    if missing or wrong else "level shifters carry their attributes and the "
+                                                             "voltage_map the supplies"))
 
     checks = []  # (name, n, worst row description, worst value, bound, ok)
 
@@ -446,9 +504,10 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
                   f"{w['direct'] * 1e9:.6g} nW")
     add(f"{prefix}.power.designs", "design report_power vs ngspice", powers, bounds.DESIGN_POWER,
         lambda w: f"{w['design']}: {w['sta']['total'] * 1e6:.5g} vs {w['spice'] * 1e6:.5g} uW")
-    add(f"{prefix}.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
-        lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
-                  f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
+    if has_constraints:
+        add(f"{prefix}.heldout.constraint", "held-out constraints", cons, bounds.CONSTRAINT,
+            lambda w: f"{w['cell']} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns: "
+                      f"{w['liberty'] * 1e9:.4f} vs {w['direct'] * 1e9:.4f} ns")
     add(f"{prefix}.timing_sense", "timing_sense (swing / VDD)", senses, bounds.SENSE,
         lambda w: f"{w['cell']} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
     add(f"{prefix}.capacitance.delay_matching", "pin capacitance vs delay matching",
@@ -461,13 +520,15 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     # playback.cg), each with its own bound
     for kind, name, bound in (("resistance", "play-back: R at h=5", bounds.PLAYBACK),
                               ("cg", "play-back: C_in from the devices' C_g per µm", bounds.CG)):
+        if ran is not None and not {"resistance", "devices"} <= ran:
+            continue  # not run for this group (unjudged, above)
         add(f"{prefix}.playback.{kind}", name, [r for r in plays if r["kind"] == kind], bound,
             lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")
     add(f"{prefix}.paths", "path arrivals", paths, bounds.PATH,
         lambda w: f"{w['design']} {w['start']} -> {w['endpoint']} {w['edge']}: "
                   f"{w['sta'] * 1e9:.4f} vs {w['spice'] * 1e9:.4f} ns")
     b_timing, b_cap = bounds.shipped_bounds(view["name"])
-    for fid, name, errs, bound in (
+    for fid, name, errs, bound in () if not corner.comparable else (
             (f"{prefix}.shipped.timing_median", "median vs shipped timing tables", timing_ship, b_timing),
             (f"{prefix}.shipped.capacitance_median", "median vs shipped pin capacitance", cap_ship, b_cap)):
         fig = unmet.median_figure(fid, name, errs, bound)
@@ -477,7 +538,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     rows = {"heldout": held, "energy": energy, "leakage": leak, "design_power": powers, "constraints": cons,
             "senses": senses, "caps": caps, "playback": plays, "paths": paths, "shipped_median": ship_median,
             "shipped_capacitance_median": cap_median}
-    return CornerCheck(corner, ctx, cells, results, lib_path, text, lib, tool_lines, checks, rows)
+    return CornerCheck(corner, ctx, cells, results, lib_path, text, lib, tool_lines, checks, rows, prefix)
 
 
 def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbose: bool = False,
@@ -503,6 +564,12 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
         # the lowest corner keeps the figure ids and folders it always had
         done.append(check_corner(kit, c, lowest, sample, runner, out if k == 0 else out / c.name,
                                  "check" if k == 0 else f"check.{c.name}", figures, verbose))
+    if sample.shift is not None:  # real level shifting at the lowest corner's process and temperature
+        sh = sample.shift
+        real = with_supplies(lowest, sh.supplies, bias_nets(lowest.liberty, sh.cells))
+        group = dataclasses.replace(sample, cells=sh.cells, designs=sh.designs)
+        done.append(check_corner(kit, real, lowest, group, runner, out / "shift", "check.shift", figures,
+                                 verbose, procedures=sh.procedures))
     first = done[0]
     corner, ctx, cells, lib, text = first.corner, first.ctx, first.cells, first.lib, first.text
     models = out / "models"
@@ -594,7 +661,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
           ""]
     L += [f"- {f}" for f in fails]
     for cc in done:
-        where = "" if cc is first else f" at {cc.corner.name} (figures check.{cc.corner.name}.*)"
+        where = "" if cc is first else f" at {cc.corner.name} (figures {cc.prefix}.*)"
         L += ["", f"## Tools{where}", ""] + [f"- {t}" for t in cc.tool_lines]
         L += ["", f"## Values against references{where or ' at ' + corner.name}", "",
               "| check | n | worst at | worst | bound | ok |", "|---|---|---|---|---|---|"]

@@ -7,16 +7,18 @@ from __future__ import annotations
 from pathlib import Path
 
 from ensora.files import atomic_write
-from ensora.kit.cells import DEFAULT_CELLS, canonical_name
+from ensora.kit.cells import canonical_name, expand_names
+from ensora.kit.corners import select_corner
 from ensora.kit.extract import Settings, extract_cells
 from ensora.kit.paths import Kit
 
 
-def extract(cells: list[str] | None, out: Path, settings: Settings = Settings(), verbose: bool = False) -> list[str]:
-    """Extract `cells` (default the six) into `out`; returns one line per cell (counts, LVS, waiver)."""
+def extract(cells: list[str] | None, out: Path, settings: Settings | None = None, verbose: bool = False) -> list[str]:
+    """Extract `cells` (default the six; family selectors such as lpflow taken) into `out`;
+    returns one line per cell (counts, LVS, waiver)."""
     kit = Kit.from_env()
-    names = [canonical_name(n) for n in (cells or DEFAULT_CELLS)]
-    done = extract_cells(kit, names, settings, verbose)
+    names = [canonical_name(n) for n in expand_names(select_corner(kit, "lowest").liberty, cells)]
+    done = extract_cells(kit, names, settings or Settings(), verbose)
     lines = []
     for name, e in done.items():
         path = atomic_write(out / f"{name}.spice", e.spice.read_text())

@@ -38,7 +38,8 @@ from ensora import bounds, unmet
 from ensora.errors import LibertyError, MeasurementError
 from ensora.files import atomic_write, write_json
 from ensora.kit.views import describe, liberty_view, load_cells
-from ensora.kit.corners import select_corner
+from ensora.kit.cells import bias_nets
+from ensora.kit.corners import library_supplies, select_corner, with_supplies
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES, POWER_TABLES, read_liberty
@@ -147,6 +148,9 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise LibertyError(f"{lib_path}: no cell")
+    supplies = library_supplies(corner, lib["library"])  # real level shifting: --supply of characterize
+    if supplies:
+        corner = with_supplies(corner, supplies, bias_nets(corner.liberty, list(lib["cells"])))
     view, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path, view)
     cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
     log(f"[ensora] validate: netlist view {view}")

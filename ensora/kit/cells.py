@@ -29,6 +29,11 @@ DEFAULT_CELLS = (
     "lpflow_inputisolatch_1",
 )
 
+#: Family selectors that `--cells` takes beside cell names: every cell of the corner's
+#: Liberty whose name (without the library prefix) starts with the family's prefix, read
+#: from the Liberty, never typed in; and "six", the cells of the first release.
+FAMILIES = {"lpflow": "lpflow_"}
+
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "nwell", "pwell")
 
 
@@ -102,9 +107,16 @@ class Cell:
         that no signal pin names, such as VPWR in the kapwr cells) into the group of the
         first output's related_power_pin. Ground nets (0 V) carry no power.
 
-        A cell whose signal pins name no power pg pin is an error (LibertyError)."""
+        A cell with no signal pin (the decaps) has one group per power pg pin (primary or
+        backup) that a device of its netlist touches (KAPWR in decapkapwr; VPWR is not
+        connected there). A cell whose signal pins name no power pg pin is an error
+        (LibertyError)."""
         groups = sorted({p.related_power_pin for p in self.pins.values()
                          if p.related_power_pin in self.pg_pins})
+        if not groups and not self.pins:
+            used = self.subckt.connected_ports()
+            groups = sorted(g.name for g in self.pg_pins.values()
+                            if g.pg_type in ("primary_power", "backup_power") and g.voltage != 0.0 and g.name in used)
         if not groups:
             raise LibertyError(f"{self.name}: no signal pin names a related_power_pin among its pg_pins")
         outs = [p for p in self.outputs if self.pins[p].related_power_pin in groups]
@@ -136,6 +148,44 @@ class Cell:
 
 def canonical_name(name: str) -> str:
     return name if name.startswith(PREFIX) else PREFIX + name
+
+
+def expand_names(liberty: Path, names) -> list[str]:
+    """`names` (cell names with or without the prefix, family selectors of FAMILIES, "six")
+    as cell names in the order given, each once; a family is every cell of `liberty` whose
+    name starts with the family's prefix, in the file's order. None gives the six cells.
+
+    >>> expand_names(Path("unused.lib"), ["six"])[:2]
+    ['lpflow_inputiso1p_1', 'lpflow_inputiso0n_1']
+    """
+    out: list[str] = []
+    for n in (names or ["six"]):
+        if n == "six":
+            got = list(DEFAULT_CELLS)
+        elif n in FAMILIES:
+            got = [c[len(PREFIX):] for c in cell_names(liberty) if c.startswith(PREFIX + FAMILIES[n])]
+            if not got:
+                raise UnknownCellError(f"family {n!r}: no cell of {liberty.name} starts with {PREFIX + FAMILIES[n]}")
+        else:
+            got = [n]
+        out += [g for g in got if canonical_name(g) not in {canonical_name(o) for o in out}]
+    return out
+
+
+def bias_nets(liberty: Path, names) -> dict[str, str]:
+    """{power net: the net of its related_bias_pin} over the pg_pins of the cells `names` in
+    `liberty` (VPWR -> VPB in the kit's cells): which bias net follows a supply that
+    --supply sets (corners.with_supplies). An unknown cell is skipped here (load_cell names it)."""
+    out: dict[str, str] = {}
+    for n in names:
+        data = read_cell(liberty, canonical_name(n))
+        if data is None:
+            continue
+        for g in data.pg_pins.values():
+            bias = data.pg_pins.get(g.related_bias_pin) if g.related_bias_pin else None
+            if bias is not None and bias.pg_type in ("nwell", "pwell"):
+                out.setdefault(g.voltage_name, bias.voltage_name)
+    return out
 
 
 def load_cell(kit: Kit, corner: Corner, name: str, netlist: Path | None = None) -> Cell:

@@ -14,6 +14,8 @@ from __future__ import annotations
 
 import difflib
 import math
+import re
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,10 +41,22 @@ class Corner:
     liberty: Path  # the shipped Liberty; for a corner the kit does not ship, the one its structure comes from
     shipped: bool = True  # False: not a corner the kit ships (no shipped values to compare against)
     structure: str = ""  # for a corner the kit does not ship: where its pins and arcs come from
+    #: Supplies set apart from the header's voltage_map (`--supply NAME=VOLTS`; real level
+    #: shifting): ((net, V), ...) as given, and the bias nets that followed them. Empty for
+    #: the kit's own voltage_map.
+    supplies: tuple[tuple[str, float], ...] = ()
+    followed: tuple[tuple[str, str], ...] = ()  # (bias net, the power net it follows)
 
     @property
     def model_section(self) -> str:
         return self.process
+
+    @property
+    def comparable(self) -> bool:
+        """True when the kit ships this corner at these supplies: its Liberty's values are a
+        reference to compare against (not for a corner the kit does not ship, nor for one
+        whose supplies --supply set apart)."""
+        return self.shipped and not self.supplies
 
     @property
     def variant(self) -> bool:
@@ -209,3 +223,86 @@ def unshipped_corner(kit: Kit, process: str, temperature: float, voltage: float)
                   nom_process=base.nom_process, operating_conditions=name, voltage_map=vmap,
                   time_unit=base.time_unit, cap_unit=base.cap_unit, liberty=base.liberty, shipped=False,
                   structure=why)
+
+
+def supplies_suffix(supplies) -> str:
+    """The part of a library's and file's name that states its supplies ((net, V), ...).
+
+    >>> supplies_suffix((("LOWLVPWR", 1.28), ("VPWR", 1.8)))
+    'LOWLVPWR1v28_VPWR1v80'
+    """
+    return "_".join(f"{net}{corner_name('x', 0, v).split('_')[-1]}" for net, v in supplies)
+
+
+def parse_supplies(items) -> tuple[tuple[str, float], ...]:
+    """`--supply NAME=VOLTS` arguments as ((NAME, V), ...), in the order given; a malformed
+    one, a repeated name or a voltage below 0 is an error naming it.
+
+    >>> parse_supplies(["LOWLVPWR=1.28", "VPWR=1.8"])
+    (('LOWLVPWR', 1.28), ('VPWR', 1.8))
+    """
+    out: dict[str, float] = {}
+    for item in items or ():
+        name, sep, volts = str(item).partition("=")
+        try:
+            v = float(volts)
+        except ValueError:
+            v = None
+        if not sep or not name or v is None or not math.isfinite(v) or v < 0:
+            raise KitError(f"--supply {item!r}: give NAME=VOLTS, a voltage_map net and a voltage of 0 V or more")
+        if name in out:
+            raise KitError(f"--supply {name} given twice")
+        out[name] = v
+    return tuple(out.items())
+
+
+def with_supplies(corner: Corner, supplies, bias_of: dict[str, str] | None = None) -> Corner:
+    """`corner` with the voltage_map entries of `supplies` ((net, V), ...) set apart from its
+    header's: real level shifting (LOWLVPWR 1.28 V, VPWR 1.80 V at the lowest corner's
+    process and temperature). A bias net follows the power net it biases (`bias_of`: power
+    net -> its related_bias_pin's net, as the cells' pg_pins state it: VPB with VPWR), unless
+    it is given too: an nwell below its PMOS sources would forward-bias them. The name gains
+    the supplies (supplies_suffix); nothing is compared with the shipped library for it
+    (Corner.comparable). A net that the voltage_map lacks is an error listing those it has.
+    """
+    supplies = tuple(supplies)
+    if not supplies:
+        return corner
+    unknown = [n for n, _ in supplies if n not in corner.voltage_map]
+    if unknown:
+        raise KitError(f"--supply {', '.join(unknown)}: not in the voltage_map of {corner.name} "
+                       f"({', '.join(sorted(corner.voltage_map))})")
+    vmap = dict(corner.voltage_map)
+    given = dict(supplies)
+    vmap.update(given)
+    followed = []
+    for power, bias in sorted((bias_of or {}).items()):
+        if power in given and bias not in given and bias in vmap and vmap[bias] != given[power]:
+            vmap[bias] = given[power]
+            followed.append((bias, power))
+    return dataclasses.replace(corner, name=f"{corner.name}_{supplies_suffix(supplies)}", voltage_map=vmap,
+                               supplies=supplies, followed=tuple(followed))
+
+
+def library_supplies(corner: Corner, library: str) -> tuple[tuple[str, float], ...]:
+    """The supplies that a library of ours named `library` was characterized at apart from
+    `corner`'s voltage_map, read back from its name (ensora_<corner>_<NET><v>_...:
+    supplies_suffix); () for ensora_<corner> itself. A name of neither form is an error
+    naming it (the library is not of this corner).
+
+    >>> library_supplies(Corner("ss_n40C_1v28", "", "ss", 1.28, -40, 1, "", {}, "", "", Path()),
+    ...                  "ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80")
+    (('LOWLVPWR', 1.28), ('VPWR', 1.8))
+    """
+    base = f"ensora_{corner.name}"
+    if library == base:
+        return ()
+    if not library.startswith(base + "_"):
+        raise KitError(f"library {library!r} is not one of corner {corner.name} (expected {base}[_<NET><volts>...])")
+    out = []
+    for tok in library[len(base) + 1:].split("_"):
+        m = re.fullmatch(r"([A-Z][A-Z0-9]*?)(\d+)v(\d+)", tok)
+        if not m:
+            raise KitError(f"library {library!r}: {tok!r} is not a supply (<NET><volts>, e.g. VPWR1v80)")
+        out.append((m.group(1), float(f"{m.group(2)}.{m.group(3)}")))
+    return tuple(out)

@@ -218,10 +218,12 @@ def _summary(report: Path) -> str:
     return "; ".join(dict.fromkeys(re.sub(r"\s+", " ", k) for k in keep))[:600]
 
 
-def extract_cell(kit: Kit, cell: str, settings: Settings = Settings(), verbose: bool = False,
+def extract_cell(kit: Kit, cell: str, settings: Settings | None = None, verbose: bool = False,
                  cache: Path | None = None, waivers: dict | None = None) -> Extracted:
     """Extract `cell` (full name) with Magic, check it with Netgen, and return it with the
-    schematic's ports (cached by layout, rc file, Magic's version, script and settings)."""
+    schematic's ports (cached by layout, rc file, Magic's version, script and settings;
+    `settings` default Settings())."""
+    settings = settings or Settings()
     mag, rc = layout_path(kit, cell), magicrc(kit)
     for path, what in ((mag, "layout"), (rc, "Magic rc file")):
         if not path.is_file():
@@ -279,7 +281,7 @@ def extract_cell(kit: Kit, cell: str, settings: Settings = Settings(), verbose: 
     return Extracted(cell, mapped, result, waiver, devices, caps, res, version)
 
 
-def extract_cells(kit: Kit, cells, settings: Settings = Settings(), verbose: bool = False,
+def extract_cells(kit: Kit, cells, settings: Settings | None = None, verbose: bool = False,
                   cache: Path | None = None) -> dict[str, Extracted]:
     """extract_cell for each full cell name, in order."""
     waivers = load_waivers()

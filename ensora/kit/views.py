@@ -26,9 +26,11 @@ COMMENT_TAG = "Netlist view:"
 
 
 def load_cells(kit: Kit, corner: Corner, names, view: str = DEFAULT_VIEW, netlist: Path | None = None,
-               settings: Settings = Settings(), verbose: bool = False) -> tuple[dict[str, Cell], dict]:
+               settings: Settings | None = None, verbose: bool = False) -> tuple[dict[str, Cell], dict]:
     """The cells `names` on `view`, each overridden by `netlist` where that file defines it.
-    Returns ({full name: Cell}, the view's record for results.json)."""
+    Returns ({full name: Cell}, the view's record for results.json). `settings` are the
+    extraction's (default: Settings())."""
+    settings = settings or Settings()
     if view not in VIEWS:
         raise EnsoraError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
     full = [canonical_name(n) for n in names]

@@ -39,8 +39,17 @@ from ensora.spice.waveform import Stimulus, edge_times
 from ensora.units import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
 
 #: Pin and cell attributes carried from the kit Liberty: roles, not numbers.
-CELL_FLAGS = ("is_isolation_cell", "always_on", "cell_footprint")
-PIN_FLAGS = ("isolation_cell_enable_pin", "isolation_cell_data_pin", "clock", "power_down_function")
+CELL_FLAGS = ("is_isolation_cell", "is_level_shifter", "level_shifter_type", "always_on", "cell_footprint")
+#: Cell attributes of the kit Liberty written as complex attributes: the level shifters'
+#: specified voltage ranges (V), the cell's design limits, not measured values.
+CELL_RANGES = ("input_voltage_range", "output_voltage_range")
+#: Cells that synthesis must not use as ordinary logic: the isolation cells and the level
+#: shifters, which power-intent tools insert (OpenROAD's UPF names them in
+#: use_interface_cell). Each gets `dont_use : true`, which Yosys's abc honours
+#: (ensora/sta/yosys.py, tests/test_liberty.py).
+DONT_USE_FLAGS = ("is_isolation_cell", "is_level_shifter")
+PIN_FLAGS = ("isolation_cell_enable_pin", "isolation_cell_data_pin", "level_shifter_data_pin",
+             "input_signal_level", "always_on", "clock", "power_down_function")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 #: The library comment's statement of the power split (docs/power.md).
@@ -65,6 +74,20 @@ def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
         if s:
             out[m.group(1)] = (float(s.group(1)), float(s.group(2)))
     return out
+
+
+def range_text(value) -> str:
+    """A complex attribute's two numbers as the reader gives them ("[1.2, 2.1]", a list or a
+    tuple), written as Liberty's argument list.
+
+    >>> range_text("[1.2, 2.1]"), range_text((1.2, 2.1))
+    ('1.2000000, 2.1000000', '1.2000000, 2.1000000')
+    """
+    items = value if isinstance(value, (list, tuple)) else str(value).strip("[]() ").split(",")
+    nums = [float(str(x).strip().strip('"')) for x in items]
+    if len(nums) != 2:
+        raise KitError(f"a voltage range needs two numbers, not {value!r}")
+    return ", ".join(num(x) for x in nums)
 
 
 def _q(s: str) -> str:
@@ -152,6 +175,11 @@ def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
           f"voltage {corner.voltage:g} V;")
         w(f"   every supply of the voltage_map at {corner.voltage:g} V, ground nets at 0 V; {corner.structure}.")
         w("   No shipped values exist for it: nothing here was compared with a shipped table.")
+    if corner.supplies:
+        w("   Supplies set apart from the kit's voltage_map (--supply): "
+          + ", ".join(f"{n} {v:g} V" for n, v in corner.supplies)
+          + "".join(f"; {b} follows {p}" for b, p in corner.followed) + ".")
+        w("   The kit ships no library at these supplies: nothing here was compared with a shipped table.")
     if comment:
         for line in comment.splitlines():
             w("   " + line)
@@ -233,6 +261,11 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict, waveforms: dict | None = No
     for flag in CELL_FLAGS:
         if flag in cell.attributes:
             w(f"{flag} : {_q(cell.attributes[flag])};")
+    if any(str(cell.attributes.get(f, "")).lower() == "true" for f in DONT_USE_FLAGS):
+        w("dont_use : true;")
+    for rng in CELL_RANGES:
+        if rng in cell.attributes:
+            w(f"{rng} ({range_text(cell.attributes[rng])});")
     if cell.lib.latch is not None:
         w.open(f"latch ({', '.join(cell.lib.latch.args)})")
         for name, value in cell.lib.latch.attributes:
@@ -242,7 +275,8 @@ def _cell(w: _W, cell: Cell, res: dict, sizes: dict, waveforms: dict | None = No
         w(f"cell_leakage_power : {sig(res['cell_leakage_power'] / LEAKAGE_UNIT)};")
         for x in res["leakage_power"]:
             w.open("leakage_power ()")
-            w(f"when : {_q(x['when'])};")
+            if x["when"]:  # a cell with no input (a decap) has one state and no when
+                w(f"when : {_q(x['when'])};")
             w(f"related_pg_pin : {_q(x['related_pg_pin'])};")
             w(f"value : {sig(x['value'] / LEAKAGE_UNIT)};")
             w.close()

@@ -107,6 +107,8 @@ def pin_setup(cell: Cell, pin: str) -> PinSetup:
         if pin == enable:
             return PinSetup(cell.name, pin, driver, ((data, 1),), f"{data}=1 fixed")
         raise EnsoraError(f"{cell.name}: latch input {pin} is neither data_in nor enable")
+    if not cell.outputs:  # the bleeder: its pin drives its own devices only
+        return PinSetup(cell.name, pin, driver, (), "no output: no other input to hold")
     outs = [p for p in cell.outputs if cell.pins[p].function]
     if not outs:
         raise EnsoraError(f"{cell.name}: no output with a function to sensitize {pin}")
@@ -136,6 +138,11 @@ def cell_dut(ctx: Context, cell: Cell, setup: PinSetup) -> str:
     """DUT lines for a real pin: supplies, sides (each at its own pin's supply), the cell,
     its output load (an inv_1 input)."""
     load = load_cell(ctx.kit, ctx.corner, LOAD_CELL)
+    if not cell.outputs:
+        return templates.render(
+            "cap_dut_cell.sp", pin=setup.pin, cell=cell.name, supplies=dc_sources(cell.supply_voltages()),
+            side_rule=setup.side_rule, sides="* (none)", ports=ports(cell, {setup.pin: "pin"}),
+            load_what="none, the cell has no output", load="* (none)")
     out = cell.outputs[0]
     return templates.render(
         "cap_dut_cell.sp", pin=setup.pin, cell=cell.name,
@@ -442,6 +449,9 @@ def cell_copy(ctx: Context, cell: Cell, setup: PinSetup, tag: str) -> str:
     # every signal port of this copy gets its own node; pg ports stay on the shared supplies
     rename = {p: f"{_node(tag)}_{_tag(p)}" for p in cell.subckt.ports if p not in cell.pg_pins}
     rename[setup.pin] = _node(tag)
+    if not cell.outputs:  # the bleeder
+        return templates.render("cap_charge_cell_noout.sp", cell=cell.name, pin=setup.pin, inst=f"dut_{tag}",
+                                ports=ports(cell, rename))
     out = cell.outputs[0]
     return templates.render(
         "cap_charge_cell.sp", cell=cell.name, pin=setup.pin, side_rule=setup.side_rule,

@@ -63,15 +63,27 @@ NOT_SHIPPED = "not shipped, no comparison"
 def shipped(ctx: Context) -> bool:
     """True when the kit ships the context's corner, so its Liberty's values are a reference
     to compare against; a corner the kit does not ship has no shipped values (its cells'
-    Liberty data give the structure only)."""
-    return ctx.corner.shipped
+    Liberty data give the structure only), nor has one whose supplies --supply set apart
+    (Corner.comparable)."""
+    return ctx.corner.comparable
 
 
 def not_shipped_lines(ctx: Context, what: str) -> list[str]:
     """The report lines that say `what` has no shipped comparison at this corner."""
     c = ctx.corner
+    if c.shipped and c.supplies:
+        return [f"{what}: {NOT_SHIPPED} (the kit ships {c.name} only at its voltage_map's supplies; here "
+                f"{supplies_text(c)})."]
     return [f"{what}: {NOT_SHIPPED} ({c.name} is not a corner the kit ships: process {c.process}, "
             f"{c.temperature:g} C, {c.voltage:g} V)."]
+
+
+def supplies_text(corner: Corner) -> str:
+    """The supplies that --supply set, and the bias nets that followed them, in words (V)."""
+    text = ", ".join(f"{n} {v:g} V" for n, v in corner.supplies)
+    if corner.followed:
+        text += "; " + ", ".join(f"{b} follows {p} ({corner.voltage_map[b]:g} V)" for b, p in corner.followed)
+    return text
 
 
 def preamble(ctx: Context, title: str, cells) -> str:

@@ -496,16 +496,22 @@ def report(ctx: Context, results: dict) -> list[str]:
         lines += not_shipped_lines(ctx, "Shipped timing tables") + [""]
     lines += ["| cell | arc | sense | " + " | ".join(f"{t} median / worst" for t in TABLES) + " |",
              "|---|---|---|" + "---|" * len(TABLES)]
-    every = []
+    every, per_cell = [], {}
     for cell in ctx.cells.values():
         for arc in results["cells"].get(cell.name, {}).get("arcs", []):
             row = [cell.short, f"{arc['related_pin']}->{arc['pin']}", arc["timing_sense"]]
             for t in TABLES:
                 e = arc_errors(cell, arc, t) if shipped(ctx) else []
                 every += e
+                per_cell.setdefault(cell.short, []).extend(e)
                 row.append(f"{100 * statistics.median(e):+.1f} % / {100 * max(e, key=abs):+.1f} %"
                            if e else "n/a")
             lines.append("| " + " | ".join(row) + " |")
+    if len(per_cell) > 1 and every:
+        lines += ["", "Per cell, the median absolute error over its timing points (the four tables):", "",
+                  "| cell | points | median | worst |", "|---|---|---|---|"]
+        lines += [f"| {c} | {len(e)} | {100 * statistics.median(abs(x) for x in e):.1f} % | "
+                  f"{100 * max(abs(x) for x in e):.1f} % |" for c, e in per_cell.items() if e]
     if every:
         lines += ["", f"Median absolute error over all timing points: "
                       f"{100 * statistics.median(abs(e) for e in every):.1f} % (on the netlist view named above). "

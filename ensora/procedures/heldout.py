@@ -34,7 +34,7 @@ from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit.cells import Cell
 from ensora.liberty.compare import bilinear, energy_floor, same_when
 from ensora.procedures import constraint, delay, power
-from ensora.procedures.common import Context, window_energy
+from ensora.procedures.common import Context
 from ensora.spice.runner import Deck, Runner, deck_text, parse_points
 
 #: Seeded random held-out points per delay arc in a full validation, and the seed.
@@ -312,7 +312,7 @@ def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0,
         cap = lib["cells"][cname].get("capacitance", {}).get(x["pin"], {}).get("capacitance", 0.0)
         floor = energy_floor(cap, cell.pin_voltage(x["pin"]))
         for w, table in (("r", "rise_power"), ("f", "fall_power")):
-            e = window_energy(cell, r, w)
+            e = power.input_energy(ctx, cell, r, w, s)
             ref = e.get(x.get("related_pg_pin")) if x.get("related_pg_pin") else sum(e.values())
             est = float(np.interp(s, x["index_1"], x[table]))
             rows.append({"cell": cname, "arc": f"{x['pin']} when {x.get('when')}", "table": f"input {table}",

@@ -39,7 +39,8 @@ from ensora.kit.cells import Cell
 from ensora.liberty.compare import when_literals
 from ensora.procedures import delay
 from ensora.procedures.common import (Context, dc_sources, energy_names, energy_text, eval_function,
-                                      not_shipped_lines, ports, preamble, shipped, supply_names, window_energy)
+                                      not_shipped_lines, ports, preamble, shipped, supply_energy, supply_names,
+                                      window_energy)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_LOWER, SLEW_UPPER
@@ -327,14 +328,67 @@ def _holds(cell: Cell, state: State) -> str:
                      for p, v in state.inputs) or "* (none)"
 
 
-def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
-    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`."""
-    out = cell.outputs[0]
+def _input_timing(ctx: Context, cell: Cell, slew: float) -> tuple[float, float, float]:
+    """(output load F, 0-100 % ramp s, flat time s) of an input-energy point at `slew` (s)."""
     cell_arcs = delay.arcs(cell)
     load = min(cell_arcs[0].loads) if cell_arcs else 0.0
-    tramp = slew / (SLEW_UPPER - SLEW_LOWER)
-    pw = delay.pulse_width(slew, load, 1.0, ctx.time_scale)
+    return load, slew / (SLEW_UPPER - SLEW_LOWER), delay.pulse_width(slew, load, 1.0, ctx.time_scale)
+
+
+def static_spans(ctx: Context, cell: Cell, slew: float) -> dict[str, tuple[float, float]]:
+    """{window: (s in the high state, s in the low state)} of an input-energy point at
+    `slew` (s): each window splits at its edge's 50 % point (half the ramp): the falling
+    window is half a ramp high, then low until the next rise starts; the rising one the
+    reverse."""
+    _, tramp, pw = _input_timing(ctx, cell, slew)
+    wins, _ = input_windows(slew, pw)
+    (f0, f1), (r0, r1) = wins["f"], wins["r"]
+    return {"f": (tramp / 2, f1 - f0 - tramp / 2), "r": (r1 - r0 - tramp / 2, tramp / 2)}
+
+
+def _static_text(cell: Cell, slew: float, tramp: float, pw: float) -> str:
+    """The static-current measurements of a no-output cell's input point (template
+    static_meas.sp): each supply's mean current over the last half of the flat top before
+    the falling edge (hi) and of the flat bottom before the second rise (lo)."""
+    wins, _ = input_windows(slew, pw)
+    spans = {"hi": (wins["f"][0] - pw / 2, wins["f"][0]), "lo": (wins["r"][0] - pw / 2, wins["r"][0])}
+    return "\n".join(templates.render("static_meas.sp", meas=f"i_{s.lower()}_{k}", supply=s, t0=t0, t1=t1).rstrip("\n")
+                     for k, (t0, t1) in spans.items() for s in supply_names(cell))
+
+
+def input_energy(ctx: Context, cell: Cell, r: dict, window: str, slew: float) -> dict[str, float]:
+    """Internal energy (J) per power group of an input-energy point's `window` ("f", "r")
+    at `slew` (s): the supplies' energy over the window (window_energy); for a cell with no
+    output (the bleeder, whose SHORT state draws tens of µA) less the static power of the
+    state on either side of the edge over its share of the window (:func:`static_spans`),
+    which the state's leakage_power already carries."""
+    e = window_energy(cell, r, window)
+    if cell.outputs:
+        return e
+    hi, lo = static_spans(ctx, cell, slew)[window]
+    volts = cell.supply_voltages()
+    for group, members in cell.power_groups().items():
+        missing = [f"i_{s.lower()}_{k}" for s in members for k in ("hi", "lo") if f"i_{s.lower()}_{k}" not in r]
+        if missing:
+            raise EnsoraError(f"{cell.name}: no measurement {missing[0]} (static current of window {window})")
+        e[group] -= supply_energy({s: volts[s] for s in members},
+                                  {s: hi * r[f"i_{s.lower()}_hi"] + lo * r[f"i_{s.lower()}_lo"] for s in members})
+    return e
+
+
+def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
+    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`."""
+    load, tramp, pw = _input_timing(ctx, cell, slew)
     wins, tstop = input_windows(slew, pw)
+    if not cell.outputs:  # the bleeder: no output to load or hold; its states' static current measured
+        text = templates.render(
+            "power_input_point_noout.sp", id=pid, inp=pin, slew=slew, v0=0.0, v1=cell.pin_voltage(pin),
+            td=delay.TD, tramp=tramp, pw=pw, period=2 * (tramp + pw), tstep=min(tramp / 20, 1e-11), tstop=tstop,
+            tmax=delay.max_step(tramp, load, ctx.time_scale), energy=energy_text(cell, wins),
+            static=_static_text(cell, slew, tramp, pw))
+        statics = tuple(f"i_{s.lower()}_{k}" for k in ("hi", "lo") for s in supply_names(cell))
+        return Point(pid, text, energy_names(cell, wins) + statics, info=(("state", state.when()), ("pin", pin)))
+    out = cell.outputs[0]
     text = templates.render(
         "power_input_point.sp", id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input",
         load=load, holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD, tramp=tramp,
@@ -347,6 +401,10 @@ def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, p
 
 def input_circuit(ctx: Context, cell: Cell, stored: int | None) -> str:
     sources = "\n".join(templates.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    if not cell.outputs:
+        return preamble(ctx, f"{cell.name} input internal power at {ctx.corner.name}", [cell]) + templates.render(
+            "power_input_noout.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
+            ports=ports(cell), cell=cell.name)
     return preamble(ctx, f"{cell.name} input internal power at {ctx.corner.name}"
                     + (f", stored {stored}" if stored is not None else ""), [cell]) + templates.render(
         "power_input.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
@@ -422,10 +480,10 @@ def collect(ctx: Context, results: dict) -> dict:
                  "leakage_method": LEAK_METHOD, "input_power": []}
         for pin, st, slews in input_plan(cell, ctx.quick):
             tables = {g: {"rise_power": [], "fall_power": []} for g in cell.power_groups()}
-            for k, _ in enumerate(slews):
+            for k, slew in enumerate(slews):
                 r = results[(input_deck_name(cell, st.stored), input_point_id(pin, st, k))]
                 for w, table in (("r", "rise_power"), ("f", "fall_power")):
-                    for g, e in window_energy(cell, r, w).items():
+                    for g, e in input_energy(ctx, cell, r, w, slew).items():
                         tables[g][table].append(e)
             for g, t in tables.items():
                 entry["input_power"].append({"pin": pin, "when": st.when() or None, "related_pg_pin": g,

@@ -399,12 +399,18 @@ def _cap(ctx: Context, cell: Cell) -> dict:
     return cap
 
 
+def chain_cells(ctx: Context) -> list[Cell]:
+    """The cells that a chain can be made of: those with an output (not the decaps, nor the
+    bleeder, whose SHORT pin drives nothing)."""
+    return [c for c in ctx.cells.values() if c.outputs]
+
+
 def build(ctx: Context) -> list[Deck]:
     """Per cell the chains deck and, per edge, the same chains with the stage under test's
     loads lumped (h capacitors of the load pin's C for that edge, as at a Liberty point).
     Needs the capacitance results in ctx.results (the device inverter: procedures/devices.py)."""
     out = []
-    for cell in ctx.cells.values():
+    for cell in chain_cells(ctx):
         cap = _cap(ctx, cell)
         out.append(cell_deck(ctx, cell))
         out += [cell_deck(ctx, cell, cap[e], e) for e in EDGES]
@@ -542,7 +548,7 @@ def device_resistance(results: dict) -> dict:
 def collect(ctx: Context, results: dict) -> dict:
     """{cell: {"resistance": {pull_up, pull_down (Ω), dt_rise, dt_fall (s), c_rise, c_fall (F), ...}}}
     (the device inverter's R is procedures/devices.py)."""
-    return {cell.name: {"resistance": cell_resistance(ctx, cell, results)} for cell in ctx.cells.values()}
+    return {cell.name: {"resistance": cell_resistance(ctx, cell, results)} for cell in chain_cells(ctx)}
 
 
 def _pct(x: float) -> str:

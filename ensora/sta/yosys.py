@@ -1,4 +1,15 @@
-"""The caller of Yosys: maps a small design onto a written Liberty and returns the cell counts.
+"""The caller of Yosys: maps a small design onto a written Liberty (and, beside it, the kit's
+ordinary cells) and returns the cell counts.
+
+A cell that the Liberty marks `dont_use : true` (our isolation cells and level shifters:
+ensora/liberty/write.py DONT_USE_FLAGS) is never mapped to: abc honours the attribute, and
+dfflibmap is given each such cell as `-dont_use` too, because Yosys 0.69's dfflibmap with two
+-liberty files mapped a latch onto lpflow_inputisolatch_1 despite its dont_use (measured
+here; with our library alone it honours it).
+
+The kit's ordinary cells come from the corner's shipped Liberty without the cells of ours
+(:func:`kit_logic_library`): a copy made at run time in the cache folder, outside the
+repository, used for mapping only (functions and areas), never for a number we write.
 
 Runs with TMPDIR=/tmp (Yosys's abc can hang where TMPDIR is long, see KIT.md) and a time
 limit (ensora/tools.py).
@@ -6,20 +17,74 @@ limit (ensora/tools.py).
 
 from __future__ import annotations
 
+import hashlib
+import os
 import re
+import tempfile
 from pathlib import Path
 
 from ensora import tools
-from ensora.errors import SimulationError
+from ensora.errors import LibertyError, SimulationError
+from ensora.kit.paths import cache_dir
 
-SCRIPT = "read_liberty -lib {lib}; read_verilog {v}; synth -top {top}; dfflibmap -liberty {lib}; " \
-         "abc -liberty {lib}; opt_clean; stat -liberty {lib}"
+SCRIPT = "{read}; read_verilog {v}; synth -top {top}; dfflibmap {dont_use}{libs}; " \
+         "abc {libs}; opt_clean; stat {libs}"
+_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.M)
+
+
+def dont_use_cells(lib: Path) -> list[str]:
+    """The cells of Liberty file `lib` whose group states `dont_use : true`."""
+    text = Path(lib).read_text(errors="replace")
+    starts = [(m.start(), m.group(1)) for m in _CELL.finditer(text)]
+    out = []
+    for (a, name), (b, _) in zip(starts, starts[1:] + [(len(text), "")]):
+        if re.search(r"^\s*dont_use\s*:\s*\"?true\"?\s*;", text[a:b], re.M):
+            out.append(name)
+    return out
+
+
+def kit_logic_library(kit_liberty: Path, exclude, folder: Path | None = None) -> Path:
+    """A copy of the kit's Liberty `kit_liberty` without the cells named in `exclude` (the
+    ones a library of ours defines, whose names would clash), in `folder` (default the
+    cache's yosys/), named by the hash of its source and of `exclude`; reused when present.
+    A Liberty with no cell group is an error naming it."""
+    src = Path(kit_liberty)
+    try:
+        text = src.read_text(errors="replace")
+    except OSError as exc:
+        raise LibertyError(f"cannot read the kit's Liberty {src}: {exc}") from exc
+    drop = set(exclude)
+    key = hashlib.sha256(text.encode() + "\n".join(sorted(drop)).encode()).hexdigest()[:16]
+    folder = Path(folder or cache_dir() / "yosys")
+    path = folder / f"{src.stem}-logic-{key}.lib"
+    if path.is_file():
+        return path
+    starts = [(m.start(), m.group(1)) for m in _CELL.finditer(text)]
+    if not starts:
+        raise LibertyError(f"corrupt Liberty {src}: no cell group")
+    end = text.rstrip().rfind("}")  # the library group's closing brace
+    parts = [text[:starts[0][0]]]
+    for (a, name), (b, _) in zip(starts, starts[1:] + [(end, "")]):
+        if name not in drop:
+            parts.append(text[a:b])
+    folder.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=".logic.", dir=folder)
+    with os.fdopen(fd, "w") as f:
+        f.write("".join(parts).rstrip() + "\n}\n")
+    os.replace(tmp, path)
+    return path
 
 
 def map_design(lib: Path, verilog: Path, top: str, verbose: bool = False,
-               timeout: float = tools.TIMEOUT) -> tuple[dict[str, int], str]:
-    """Cell type -> count after mapping `verilog` onto `lib`, and Yosys's log."""
-    script = SCRIPT.format(lib=Path(lib).resolve(), v=Path(verilog).resolve(), top=top)
+               timeout: float = tools.TIMEOUT, extra_libs=()) -> tuple[dict[str, int], str]:
+    """Cell type -> count after mapping `verilog` onto `lib` and the Liberty files
+    `extra_libs` (the kit's ordinary cells: :func:`kit_logic_library`), and Yosys's log.
+    No cell that `lib` marks dont_use is mapped to (module docstring)."""
+    libs = [Path(lib).resolve()] + [Path(x).resolve() for x in extra_libs]
+    avoid = dont_use_cells(libs[0])
+    script = SCRIPT.format(read="; ".join(f"read_liberty -lib {x}" for x in libs), v=Path(verilog).resolve(),
+                           top=top, libs=" ".join(f"-liberty {x}" for x in libs),
+                           dont_use="".join(f"-dont_use {c} " for c in avoid))
     log = tools.run("yosys", ["-q", "-p", script, "-l", "/dev/stdout"], f"{verilog} with {lib}",
                     timeout=timeout, env={"TMPDIR": "/tmp"}, verbose=verbose)
     marker = f"=== {top} ==="
