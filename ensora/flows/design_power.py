@@ -80,15 +80,35 @@ def supply_nets(cells: dict) -> dict[str, float]:
     return out
 
 
-def design_circuit(ctx: Context, design: spef.Design, nets, sdc: dict, swing: float) -> tuple[str, list[str]]:
-    """(the design's circuit text, the toggled ports); `swing` (V) the input ports' high level."""
+def port_swings(ctx: Context, design: spef.Design) -> dict[str, float]:
+    """Each input port's high level (V): the supply of the cell pins it drives (a level
+    shifter's LOWLVPWR, an isolation cell's VPWR). A port that drives pins of two supplies,
+    or none of the characterized cells, is an error naming it."""
+    out: dict[str, set] = {p: set() for p, d in design.ports.items() if d == "input"}
+    for inst, cname, conns in design.instances:
+        cell = ctx.cells.get(cname)
+        if cell is None:
+            continue  # design_circuit names it
+        for pin, net in conns.items():
+            if net in out and pin in cell.inputs:
+                out[net].add(cell.pin_voltage(pin))
+    bad = {p: sorted(v) for p, v in out.items() if len(v) != 1}
+    if bad:
+        raise EnsoraError(f"{design.module}: input ports whose pins are not on one supply: "
+                          + ", ".join(f"{p} {v} V" for p, v in bad.items()))
+    return {p: v.pop() for p, v in out.items()}
+
+
+def design_circuit(ctx: Context, design: spef.Design, nets, sdc: dict, swings: dict[str, float]) -> tuple[str, list[str]]:
+    """(the design's circuit text, the toggled ports); `swings` (V) each input port's high
+    level (:func:`port_swings`)."""
     toggled = [p for p, d in design.ports.items() if d == "input" and p not in sdc["case"]]
     if not toggled:
         raise EnsoraError(f"{design.module}: every input is held by set_case_analysis; nothing toggles")
     tramp = sdc["transition"] / SLEW_FRACTION
-    inputs = [templates.render("dp_input.sp", port=p, v0=0.0, v1=swing, td=0.0, tramp=tramp,
+    inputs = [templates.render("dp_input.sp", port=p, v0=0.0, v1=swings[p], td=0.0, tramp=tramp,
                                pw=sdc["period"] / 2 - tramp, period=sdc["period"]).rstrip("\n") for p in toggled]
-    inputs += [dc_sources({p: v * swing for p, v in sdc["case"].items()})]
+    inputs += [dc_sources({p: v * swings[p] for p, v in sdc["case"].items()})]
     insts = []
     for inst, cname, conns in design.instances:
         cell = ctx.cells.get(cname)
@@ -166,11 +186,7 @@ def run_design_power(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out
     d.mkdir(parents=True, exist_ok=True)
     spef_path = atomic_write(d / f"{design.module}.spef", spef.spef_text(design.module, nets, design.ports,
                                                                           "ensora.spef"))
-    swings = {cell.pin_voltage(p) for inst, cname, conns in design.instances if cname in ctx.cells
-              for cell in [ctx.cells[cname]] for p in conns if p in cell.inputs}
-    if len(swings) != 1:
-        raise EnsoraError(f"{design.module}: its cells' inputs swing to {sorted(swings)} V; one level expected")
-    circuit, toggled = design_circuit(ctx, design, nets, sdc, swings.pop())
+    circuit, toggled = design_circuit(ctx, design, nets, sdc, port_swings(ctx, design))
     log = run_script("design_power.tcl", {"ENSORA_LIB": str(lib_path), "ENSORA_VERILOG": str(verilog),
                                           "ENSORA_TOP": design.module, "ENSORA_SDC": str(sdc_path),
                                           "ENSORA_SPEF": str(spef_path), "ENSORA_TOGGLE": " ".join(toggled),

@@ -34,6 +34,9 @@ from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 #: The path designs shipped with the package (each .v with its .sdc).
 DESIGNS = Path(__file__).resolve().parents[1] / "data" / "paths"
 PATH_TMAX = 2e-12  # s, maximum step of the path transients (write_path_spice writes 0.1 ps)
+#: write_path_spice's -power net: its voltage_map value is what it drives input ports with
+#: (the decks' input sources are then put on the driven pin's own supply: input_on_own_supply).
+POWER = "VPWR"
 
 
 def lib_subckt_text(cells: dict) -> str:
@@ -209,11 +212,35 @@ def path_point(pid: str, deck: Path, path: dict, stages: list[Stage], cells: dic
     return Point(pid, text, tuple(names))
 
 
+def input_on_own_supply(circuit: str, port: str, power: float, swing: float) -> str:
+    r"""`circuit` with write_path_spice's input source on `port` scaled from `power` (V, the
+    -power net's voltage_map value, which write_path_spice drives every input port with) to
+    `swing` (V, the supply of the pin that the port drives: a level shifter's LOWLVPWR);
+    unchanged where they are equal. A deck without that source is an error.
+
+    >>> print(input_on_own_supply("v1 in 0 pwl(\n+0.000e+00 0.000e+00\n+1.0e-10 1.800e+00\n+)", "in", 1.8, 1.28))
+    v1 in 0 pwl(
+    +0.000e+00 0
+    +1.0e-10 1.28
+    +)
+    """
+    m = re.search(rf"^v\S*\s+{re.escape(port)}\s+0\s+pwl\((.*?)^\+\)", circuit, re.M | re.S)
+    if not m:
+        raise SimulationError(f"no pwl source on input port {port} in the path deck (write_path_spice changed?)")
+    if abs(power - swing) < 1e-12:
+        return circuit
+    rows = re.sub(r"^\+(\S+)[ \t]+(\S+)[ \t]*$", lambda x: f"+{x.group(1)} {float(x.group(2)) * swing / power:.6g}",
+                  m.group(1), flags=re.M)
+    return circuit[:m.start(1)] + rows + circuit[m.end(1):]
+
+
 def written_path_deck(name: str, folder: Path, n: str, path: dict, stages: list[Stage], loads: dict,
-                      models: str, cells: dict) -> tuple[Deck, str, float]:
+                      models: str, cells: dict, power: float) -> tuple[Deck, str, float]:
     """The ngspice deck of write_path_spice's path `n` in `folder` (path_<n>_1.sp and its
-    .subckt), with the SDC's port load (`loads`, {port: F}) and `stages`' measurements:
-    (deck named `name`, its circuit text, the written .tran's stop time in s)."""
+    .subckt), with the SDC's port load (`loads`, {port: F}), the input source on the supply
+    of the pin it drives (:func:`input_on_own_supply`; `power` V is what write_path_spice
+    drove it with) and `stages`' measurements: (deck named `name`, its circuit text, the
+    written .tran's stop time in s)."""
     deck = folder / f"path_{n}_1.sp"
     if not deck.is_file():
         raise SimulationError(f"write_path_spice wrote no {deck}")
@@ -221,6 +248,7 @@ def written_path_deck(name: str, folder: Path, n: str, path: dict, stages: list[
     port_loads = templates.render("val_port_load.sp", port=path["endpoint"], cap=loads[path["endpoint"]]) \
         if path["endpoint"] in loads else ""
     circuit = path_circuit(deck, folder / f"path_{n}_1.subckt", models, port_loads)
+    circuit = input_on_own_supply(circuit, path["start"], power, pin_swing(cells, stages[0], "from"))
     return Deck(name, circuit, (path_point(f"p{n}", deck, path, stages, cells, tstop),)), circuit, tstop
 
 
@@ -313,7 +341,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     view = atomic_write(d / "spice_view.lib", spice_view(lib_path.read_text()))
     env = {"ENSORA_VERILOG": str(verilog), "ENSORA_TOP": design.module, "ENSORA_SDC": str(sdc),
            "ENSORA_SPEF": str(spef_path), "ENSORA_OUT": str(d), "ENSORA_SUBCKT": str(subckt),
-           "ENSORA_MODEL": str(model_file), "ENSORA_POWER": "VPWR", "ENSORA_GROUND": "VGND"}
+           "ENSORA_MODEL": str(model_file), "ENSORA_POWER": POWER, "ENSORA_GROUND": "VGND"}
     sta_log = run_script("validate_paths.tcl", {**env, "ENSORA_MODE": "report", "ENSORA_LIB": str(lib_path)},
                          verbose=verbose)
     atomic_write(d / "sta_report.log", sta_log)
@@ -332,7 +360,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     for n, p in paths.items():
         mine = [s for s in stages if s.path == n]
         deck, circuit, tstop = written_path_deck(f"{design.module} path {n}", d, n, p, mine, loads, models,
-                                                 ctx.cells)
+                                                 ctx.cells, ctx.corner.voltage_map[POWER])
         deck_list.append(deck)
         for k, st in enumerate(mine):
             name = f"{design.module} path {n} stage {k} ramp"

@@ -27,7 +27,7 @@ from pathlib import Path
 from ensora import bounds
 from ensora.errors import EnsoraError, SimulationError
 from ensora.files import atomic_write
-from ensora.flows.paths import lib_subckt_text, parse_report, sdc_loads, written_path_deck
+from ensora.flows.paths import POWER, lib_subckt_text, parse_report, sdc_loads, written_path_deck
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import PREFIX, Kit
 from ensora.kit.views import liberty_view, load_cells
@@ -165,7 +165,8 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     decks = []
     for n, p in paths.items():
         mine = [s for s in stages if s.path == n]
-        decks.append(written_path_deck(f"{top} path {n}", d, n, p, mine, loads, models, cells)[0])
+        decks.append(written_path_deck(f"{top} path {n}", d, n, p, mine, loads, models, cells,
+                                       corner.voltage_map[POWER])[0])
     runner = runner or Runner(kit, jobs=jobs, verbose=verbose, progress=False)
     runner.phase = f"{top} paths"
     got = runner.run(decks)

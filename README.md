@@ -43,7 +43,7 @@ while the list holds a row and names the rows. CI prints the list at its end.
 ```sh
 python -m ensora corner [--corner lowest|NAME|all]
 python -m ensora extract [--cells NAME ...] [--out build/extracted] [--resistance on|off] [-v]
-python -m ensora characterize [--cells NAME ...] [--corner lowest|all|NAME ...]
+python -m ensora characterize [--cells NAME|lpflow|six ...] [--corner lowest|all|NAME ...] [--supply NAME=VOLTS ...]
                               [--process SECTION --temperature C --voltage V] [--view extracted|schematic]
                               [--resistance on|off] [--netlist FILE] [--stimulus ramp|predriver]
                               [--out DIR] [--jobs N] [--no-cache] [--quick] [-v] [-q]
@@ -132,6 +132,18 @@ design's report_power against ngspice's supply power over the same stimulus) and
 the shipped library; it writes report.md and PNG histograms and exits 1 naming the
 worst figures when a bound fails without its UNMET.md row (docs/validation.md). Its random
 held-out points are drawn with `--seed` (default 6); another seed gives another set.
+
+`--cells lpflow` is every lpflow cell that the corner's Liberty lists (34 today: isolation
+cells, keep-alive clock cells, level shifters, decaps, the bleeder; read from the file, not
+typed), `six` the first release's six (the default). `--supply NAME=VOLTS` (repeatable) sets
+voltage_map supplies apart from the corner's for real level shifting (`--supply
+LOWLVPWR=1.28 --supply VPWR=1.80` at the lowest corner's process and temperature): the bias
+net of a power net follows it (VPB with VPWR), the library's and files' names say the
+supplies (`ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib`), nothing is compared with the
+shipped library, and `validate` reads the supplies back from the name. Level shifters take
+every threshold on the pin's own supply (A on its `input_signal_level`, X on VPWR); every
+isolation cell and level shifter is `dont_use` in the written Liberty. docs/family.md has
+what each kind of cell gets and the family's figures.
 
 After `pip install -e .` the same is the `ensora` console script. Cell names are taken
 with or without the `sky130_fd_sc_hd__` prefix. `--netlist FILE` is a SPICE file whose
@@ -234,10 +246,14 @@ make check    # = python -m ensora check --out build/check
 
 CI (`.ci/run`) runs it after `make test`. From nothing it extracts and characterizes (extracted view) the fixed sample of
 `ensora/data/check/sample.toml` at the lowest corner and at ff_n40C_1v95 (its `[corners]`; the second
-corner's figures are `check.ff_n40C_1v95.*`, docs/corners.md) (all six cells, every arc type, the KAPWR supply; delay
+corner's figures are `check.ff_n40C_1v95.*`, docs/corners.md) (all six cells and a decap, every arc type, the KAPWR supply; delay
 tables on the middle 3x3 of the kit's breakpoints, refined; constraints on 2x2 axes),
+and at the lowest corner a real-shifting group (`[shift]`: lpflow_lsbuf_lh_isowell_tap_1 and
+lpflow_isobufsrc_1 with LOWLVPWR 1.28 V and VPWR 1.80 V, capacitance, delay and power, the
+cross-domain path of `ensora/data/check/shift/`; figures `check.shift.*`),
 writes Liberty, results.json, SPEF and SDF into build/check, has OpenSTA read every one
-with no warning and Yosys map `ensora/data/small.v`, plays back the models no tool reads
+with no warning and Yosys map `ensora/data/small.v` onto it beside the kit's ordinary cells
+without using a cell that it marks dont_use, plays back the models no tool reads
 (R at h = 5, device C_g per µm), and compares values with their references: held-out
 points and constraint centres (worst 5 %), timing_sense as a voltage swing, pin
 capacitance (Liberty file against delay matching and against the charge method, 5 %),

@@ -1,0 +1,81 @@
+# The lpflow family (issue 16)
+
+`python -m ensora characterize --cells lpflow` characterizes every lpflow cell that the
+corner's Liberty lists (read from the file, never typed: `ensora/kit/cells.py` FAMILIES and
+`expand_names`; 34 today), on the extracted view by default. `make lib` keeps writing the
+six cells (`--cells six`). Family selectors mix with names: `--cells lpflow_isobufsrc_1 six`.
+
+## What each kind of cell gets
+
+| kind | cells | what is written |
+|---|---|---|
+| isolation cells | inputiso0n/0p/1n/1p_1, isobufsrc_1/2/4/8/16, isobufsrckapwr_16, inputisolatch_1 | every arc of the shipped library (same related_pin, timing_type, timing_sense), pin capacitance by delay matching, power, `is_isolation_cell`, the enable and data pin flags, `dont_use : true` |
+| keep-alive clock cells | clkbufkapwr_1/2/4/8/16, clkinvkapwr_1/2/4/8/16 | as above; KAPWR as `backup_power`, the related_power_pin of A and X/Y |
+| level shifters | lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1/2/4, lsbuf_lh_hl_isowell_tap_1/2/4 | A->X on two supplies: A's thresholds on its `input_signal_level` supply (LOWLVPWR, VPWRIN), X's on VPWR; `is_level_shifter`, `level_shifter_type`, `input_voltage_range`, `output_voltage_range`, `level_shifter_data_pin`, `input_signal_level` as the kit's library has them (it has no `input_voltage` / `output_voltage` groups, so neither do we); `dont_use : true` |
+| decaps | decapkapwr_3/4/6/8/12 | area, pg_pins, one leakage state (no `when`) on KAPWR, the one supply that its devices touch (its VPWR port is not connected) |
+| bleeder | bleeder_1 | the kit's pins: SHORT (input, `always_on`) with its capacitance, two leakage states, and the internal energy of SHORT's edges |
+
+### The bleeder's input energy
+
+SHORT high turns on a stack of five special_nfets from VPWR to VGND: it draws tens of µA
+(the state's leakage_power). An input edge's window (edge start to next edge start) holds
+that static current too; the bleeder's internal energy is the window's supply energy less
+the static power of the state on each side of the edge's 50 % point, each measured in the
+same transient as the mean current over the last half of the flat top and bottom
+(`procedures/power.py` input_energy, templates `power_input_point_noout.sp`,
+`static_meas.sp`). For every other cell the static part is below 1e-20 J and is not taken
+out (their window energies are unchanged). `ensora validate` compares held-out input energies
+with the same definition.
+
+### dont_use
+
+Isolation cells and level shifters are inserted by power-intent tools (OpenROAD's UPF names
+them in `use_interface_cell`), never by synthesis: the written Liberty marks every cell whose
+kit cell is `is_isolation_cell` or `is_level_shifter` with `dont_use : true`
+(`ensora/liberty/write.py` DONT_USE_FLAGS). Yosys's abc honours it. Yosys 0.69's dfflibmap,
+given our library and the kit's ordinary cells as two `-liberty` files, mapped small.v's latch
+onto lpflow_inputisolatch_1 despite its dont_use (measured here; with our library alone it
+honours it), so `ensora/sta/yosys.py` also names each dont_use cell of ours to dfflibmap with
+`-dont_use`. The check and tests/test_liberty.py map ensora/data/small.v onto our library
+beside the kit's ordinary cells (a copy of the corner's Liberty without the cells we define,
+made at run time in the cache folder) and fail if a dont_use cell is used: small.v's AND,
+OR, A&!S and latch go to the kit's a211oi and dlxtp, where inputiso0n, inputiso1p,
+isobufsrc and inputisolatch would each implement one of them.
+
+## Level shifters: two kinds of library
+
+1. **The corner's own voltage_map** (every supply at 1.28 V at ss_n40C_1v28, as the shipped
+   file): `--cells lpflow` as above; compared with the shipped tables.
+2. **Real shifting**: `--supply NAME=VOLTS` (repeatable) sets voltage_map entries apart from
+   the corner's, e.g.
+
+   ```sh
+   python -m ensora characterize --cells lpflow_lsbuf_lh_isowell_tap_1 lpflow_isobufsrc_1 \
+       --supply LOWLVPWR=1.28 --supply VPWR=1.80 --out build/shift
+   ```
+
+   writes `ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib` (library of the same name): the
+   process and temperature of the corner, its voltage_map with the given supplies. A bias
+   net follows the power net whose `related_bias_pin` it is in the kit's cells (VPB with
+   VPWR), unless it is given too: an nwell below its PMOS sources would forward-bias them.
+   The Liberty's header comment states the supplies and what followed; nothing is compared
+   with the shipped library (it ships no library at these supplies); `ensora validate`
+   reads the supplies back from the library's name (`kit/corners.py` library_supplies).
+   Every cell of such a library runs at the voltage_map's supplies: the VPWR cells at
+   1.80 V, the KAPWR cells at KAPWR's 1.28 V with their nwell (VPB) at 1.80 V.
+
+The lh_hl cells (`level_shifter_type : "HL_LH"`): their layout supports both directions:
+the input inverter is on VPWRIN (its own isolated well), the cross-coupled stage and the
+output on VPWR, and the NMOS pull-downs that the input drives work whether VPWRIN is above
+or below VPWR. LH: `--supply VPWR=1.80` (VPWRIN at 1.28 V); HL: `--supply VPWRIN=1.80`
+(VPWR at 1.28 V). Each direction is its own library, since a voltage_map has one value per
+supply.
+
+The kit's schematic of lsbuf_lh_isowell_4 does not switch (its output NMOS stack sits on an
+internal node instead of VGND; KIT.md): it is characterized on its extracted view, which
+switches, under the waiver of `ensora/data/lvs_waivers.toml`, which the Liberty comment and
+report.md repeat. Netgen's summary for it is in report.md.
+
+## Figures
+
+(filled below from the runs that measured them)
