@@ -45,7 +45,7 @@ from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES, POWER_TABLES, read_liberty
 from ensora.log import log
 from ensora.procedures import constraint
-from ensora.procedures.common import Context
+from ensora.procedures.common import NOT_SHIPPED, Context
 from ensora.procedures.heldout import (RANDOM_PER_ARC, SEED, arc_points, constraint_errors, delay_errors,
                                       input_power_errors, leakage_errors)
 from ensora.spice.runner import Runner
@@ -70,6 +70,8 @@ def _png(path: Path, groups: dict, title: str, edges) -> None:
     import matplotlib.pyplot as plt
 
     names = [g for g in groups if groups[g]]
+    if not names:  # nothing to draw (no shipped comparison at supplies set apart)
+        return
     fig, axes = plt.subplots(len(names), 1, figsize=(7, 1.8 * len(names) + 0.6), squeeze=False)
     for ax, g in zip(axes[:, 0], names):
         ax.hist(np.clip(np.asarray(groups[g]) * 100, edges[0], edges[-1]), bins=edges)
@@ -181,7 +183,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     powers = run_designs_power(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     stages = [r for d in runs for r in d["stages"]]
     paths = [r for d in runs for r in d["paths"]]
-    shipped = shipped_errors(cells, lib)
+    # supplies the kit ships no library at (--supply) have nothing to compare with
+    shipped = shipped_errors(cells, lib) if corner.comparable else {}
 
     # ---- figures, judged against UNMET.md
     figures = heldout_figures("validate", held + cons + leak)
@@ -340,6 +343,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
           "clipped to ±60 %), every table point:", "", "| table type | n | median abs | worst abs |",
           "|---|---|---|---|"]
     L += [f"| {g} | {len(e)} | {_stats(e)} |" for g, e in shipped.items()]
+    if not corner.comparable:
+        L += ["", f"Not compared: the kit ships no library at {corner.name}'s supplies ({NOT_SHIPPED})."]
     for g, e in shipped.items():
         L += ["", f"{g}:", "", "```", *_hist_text(e, ship_edges), "```"]
     st = runner.stats.as_dict()

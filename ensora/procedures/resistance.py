@@ -401,8 +401,14 @@ def _cap(ctx: Context, cell: Cell) -> dict:
 
 def chain_cells(ctx: Context) -> list[Cell]:
     """The cells that a chain can be made of: those with an output (not the decaps, nor the
-    bleeder, whose SHORT pin drives nothing)."""
-    return [c for c in ctx.cells.values() if c.outputs]
+    bleeder, whose SHORT pin drives nothing), and not the level shifters. A chain of level
+    shifters drives each one's input (on its input_signal_level supply) from the stage
+    before's output (on VPWR): with real shifting a 1.80 V edge into a 1.28 V input, which
+    is not how the cell is used; and at one supply the chains of the extracted
+    lsbuf_lh_isowell_tap_1 did not settle within the 8 ns pulse (PW) and, widened to 16 ns,
+    did not finish within the runner's 630 s limit on a loaded 8-core machine (measured
+    here). Their driver's R is not drawn; report.md says so."""
+    return [c for c in ctx.cells.values() if c.outputs and c.attributes.get("is_level_shifter") != "true"]
 
 
 def build(ctx: Context) -> list[Deck]:
@@ -609,6 +615,10 @@ def report(ctx: Context, results: dict) -> list[str]:
             f"{r['c_fall'] * 1e15:.3f} | {_pct(pb['rise']['h=2']['error'])} / {_pct(pb['fall']['h=2']['error'])} | "
             f"{_pct(pb['rise']['h=5']['error'])} / {_pct(pb['fall']['h=5']['error'])} | {lib} |")
     lines += _liberty_lines(ctx, results)
+    left = [c.short for c in ctx.cells.values() if c not in chain_cells(ctx)]
+    if left:
+        lines += ["", f"No chains for {', '.join(left)}: no output (decaps, the bleeder) or a level shifter "
+                      "(its input and output are on different supplies; procedures/resistance.py chain_cells)."]
     return lines
 
 
