@@ -157,3 +157,19 @@ def test_bleeder_input_energy_takes_out_the_states_static_power(kit, corner):
     assert abs(got - want) <= 1e-9 * abs(want), f"input energy {got:.6e} J, by hand {want:.6e} J"
     with pytest.raises(EnsoraError, match="i_vpwr_hi"):
         power.input_energy(ctx, cell, {k: x for k, x in r.items() if k != "i_vpwr_hi"}, "f", slew)
+
+
+def test_input_ports_swing_on_the_supply_of_the_pins_they_drive(kit, corner):
+    """With real shifting, the cross-domain design's level shifter inputs swing on LOWLVPWR
+    and VPWRIN (1.28 V), the isolation control on VPWR (1.80 V)."""
+    from ensora.flows.design_power import port_swings
+    from ensora.kit.cells import bias_nets
+    from ensora.kit.corners import with_supplies
+    from ensora.procedures.common import Context
+    from ensora.sta import spef
+
+    design = spef.read_verilog(Path(__file__).parents[1] / "ensora" / "data" / "shift" / "shift2.v")
+    names = sorted({c for _, c, _ in design.instances})
+    real = with_supplies(corner, (("LOWLVPWR", 1.28), ("VPWR", 1.8)), bias_nets(corner.liberty, names))
+    ctx = Context(kit, real, {n: load_cell(kit, real, n) for n in names})
+    assert port_swings(ctx, design) == {"in_a": 1.28, "in_b": 1.28, "sleep": 1.8}, port_swings(ctx, design)

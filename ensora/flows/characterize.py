@@ -27,7 +27,7 @@ from ensora.liberty.write import write_library
 from ensora.log import log
 from ensora.procedures import REGISTRY, constraint, delay, stimulus
 from ensora.procedures.stimulus import DEFAULT as DEFAULT_STIMULUS, KINDS as STIMULI  # noqa: F401 (the CLI's)
-from ensora.procedures.common import NOT_SHIPPED, Context, shipped
+from ensora.procedures.common import NOT_SHIPPED, Context, shipped, supplies_text
 from ensora.procedures.refine import REFINE
 from ensora.spice.runner import Runner, RunStats
 from ensora.spice.waveform import Stimulus
@@ -57,7 +57,10 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     if scale and scale["scale"] != 1.0:
         lines += [f"Time scale {scale['scale']:.4g} (the windows, steps, first guesses and "
                   f"bisection allowances of docs/corners.md scaled from the lowest corner's): {scale['method']}.", ""]
-    if not shipped(ctx):
+    if ctx.corner.supplies:
+        lines += [f"Supplies set apart from {ctx.corner.base_name}'s voltage_map (--supply): "
+                  f"{supplies_text(ctx.corner)}; the kit ships no library at these supplies ({NOT_SHIPPED}).", ""]
+    elif not shipped(ctx):
         lines += [f"Not a corner the kit ships ({NOT_SHIPPED}): supplies of the voltage_map at "
                   f"{ctx.corner.voltage:g} V, ground nets at 0 V; {ctx.corner.structure}.", ""]
     stim = results.get("stimulus")
@@ -83,7 +86,10 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
         lines += ["## Retries", "", "Points rerun with a wider window or stated simulator options:", ""]
         lines += [f"- {r['deck']} {r['point']} (attempt {r['attempt']}): {r['what']}; because {r['why']}"
                   for r in retries] + [""]
-    for proc in REGISTRY.values():
+    ran = results.get("procedures") or list(REGISTRY)  # the sections of the procedures that ran
+    for name, proc in REGISTRY.items():
+        if name not in ran:
+            continue
         section = getattr(proc, "report", None)
         if section is not None:
             lines += section(ctx, results) + [""]

@@ -52,6 +52,12 @@ class Corner:
         return self.process
 
     @property
+    def base_name(self) -> str:
+        """The corner's name without the supplies that --supply set (supplies_suffix)."""
+        suffix = "_" + supplies_suffix(self.supplies) if self.supplies else ""
+        return self.name[:-len(suffix)] if suffix and self.name.endswith(suffix) else self.name
+
+    @property
     def comparable(self) -> bool:
         """True when the kit ships this corner at these supplies: its Liberty's values are a
         reference to compare against (not for a corner the kit does not ship, nor for one

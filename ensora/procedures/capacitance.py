@@ -710,11 +710,12 @@ def report(ctx: Context, results: dict) -> list[str]:
     if not pins:
         return lines
     ss0 = pins[0][2]["small_signal"]
-    vdd = ss0["bias_V"] / AC_BIAS[0]
+    vdds = sorted({c["small_signal"]["bias_V"] / AC_BIAS[0] for _, _, c in pins})
+    vdd = "/".join(f"{v:g}" for v in vdds)  # each pin on its own supply (level shifters: two)
     lines += ["", "## Input capacitance: three methods side by side (comparison only, not in the Liberty)", "",
               f"Charge: {pins[0][2]['charge']['method']}. Small signal: Im(Y)/omega at "
-              f"{ss0['frequency_Hz']:.0e} Hz with the pin biased at {ss0['bias_V']:g} V (VDD/2, VDD = "
-              f"{vdd:g} V) and the other inputs at the same non-controlling values as for delay matching; "
+              f"{ss0['frequency_Hz']:.0e} Hz with the pin biased at VDD/2 (VDD = "
+              f"{vdd} V, the pin's own supply) and the other inputs at the same non-controlling values as for delay matching; "
               "also with the pin at 0 V and at VDD. Percentages are of the average.", ""]
     for cell, pin, c in pins:
         lines += _pin_table(cell, pin, c)
@@ -729,8 +730,13 @@ def report(ctx: Context, results: dict) -> list[str]:
 
     q50, q2080, qfull = vs(charge("")), vs(charge("_20_80")), vs(charge("_full"))
     ss_mid = vs([c["small_signal"]["capacitance"] for _, _, c in pins])
-    ss_at = {b: vs([c["small_signal"]["at_bias_V"][b] for _, _, c in pins])
-             for b in pins[0][2]["small_signal"]["at_bias_V"] if float(b) != ss0["bias_V"]}
+    def at_bias(c: dict, which: str) -> float:
+        """The small-signal value with the pin at 0 V ("0") or at its own supply ("VDD")."""
+        ss = c["small_signal"]
+        others = {float(b): v for b, v in ss["at_bias_V"].items() if float(b) != ss["bias_V"]}
+        return others[min(others)] if which == "0" else others[max(others)]
+
+    ss_at = {b: vs([at_bias(c, b) for _, _, c in pins]) for b in ("0", "VDD")}
     tr = [t for _, _, c in pins for e in EDGES for t in c["driver_transitions"][e].values()]
     ramps = [c["charge"]["ramp_s"][e] if isinstance(c["charge"].get("ramp_s"), dict) else CHARGE_RAMP
              for _, _, c in pins for e in EDGES]
@@ -746,10 +752,10 @@ def report(ctx: Context, results: dict) -> list[str]:
         f"{q2080:+.1f} % and the full swing with settling {qfull:+.1f} %: the effective capacitance "
         "depends on which part of the swing is counted, and the charge that flows after the pin has "
         "crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on "
-        f"where it is taken: {ss_mid:+.1f} % at VDD/2, where at this corner ({vdd:g} V, "
+        f"where it is taken: {ss_mid:+.1f} % at VDD/2, where at this corner ({vdd} V, "
         f"{ctx.corner.temperature:g} C) the input stage's devices sit near threshold with little "
         "channel charge, and "
-        + ", ".join(f"{v:+.1f} % at {b} V" for b, v in ss_at.items())
+        + ", ".join(f"{v:+.1f} % at {'0 V' if b == '0' else 'VDD'}" for b, v in ss_at.items())
         + ", with one channel fully formed and nothing switching. No single bias stands for the "
         "charge that a switching edge moves, the Miller part included; the twin-driver bisection "
         "sees exactly that charge as extra delay, which is why delay "

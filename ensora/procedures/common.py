@@ -72,7 +72,7 @@ def not_shipped_lines(ctx: Context, what: str) -> list[str]:
     """The report lines that say `what` has no shipped comparison at this corner."""
     c = ctx.corner
     if c.shipped and c.supplies:
-        return [f"{what}: {NOT_SHIPPED} (the kit ships {c.name} only at its voltage_map's supplies; here "
+        return [f"{what}: {NOT_SHIPPED} (the kit ships {c.base_name} only at its voltage_map's supplies; here "
                 f"{supplies_text(c)})."]
     return [f"{what}: {NOT_SHIPPED} ({c.name} is not a corner the kit ships: process {c.process}, "
             f"{c.temperature:g} C, {c.voltage:g} V)."]

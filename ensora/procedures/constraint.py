@@ -350,6 +350,8 @@ def report(ctx: Context, results: dict) -> list[str]:
     """The report.md section: constraint tables with the pass criterion."""
     from ensora.liberty.compare import shipped_constraint
 
+    if not any(results["cells"].get(c.name, {}).get("constraints") for c in ctx.cells.values()):
+        return ["## Latch constraints", "", "None: no cell here has a constraint arc."]
     lines = ["## Latch constraints", "", f"Criterion: {CRITERION}.", ""]
     if not shipped(ctx):
         lines += not_shipped_lines(ctx, "Shipped constraint tables") + [""]
