@@ -19,3 +19,5 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 | `check.ff_n40C_1v95.shipped.timing_median` | median absolute error of every timing table point against the shipped ff_n40C_1v95 library, extracted view, the check's sample at the fastest corner | 10 % | 18.2 % (512 points); 20.6 % on the kit's full breakpoints of the six cells, no refinement (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants extracted binned`) | `python -m ensora check --out build/check` | Measured one factor at a time (docs/corners.md): every table is slower than the shipped one (signed medians cell_rise +23.1 %, rise_transition +35.9 %, cell_fall +19.2 %, fall_transition +13.4 %). The same netlists with the kit's original micro-binned models (libs.tech/ngspice, same `ff` section) instead of the combined library's continuous ones give 4.6 % (+3.4 %, +7.7 %, +1.7 %, +0.2 %): the shipped ff tables are those of the binned models, as at tt_025C_1v80 (5.2 %). The combined library is the kit's current model set (docs/extraction.md), so the difference lies in the device models, not in the netlists or the decks. |
 | `check.ff_n40C_1v95.shipped.capacitance_median` | median absolute error of the input pins' capacitance (delay matching) against the shipped ff_n40C_1v95 values, extracted view | 10 % | 13.7 % over 10 pins, every pin low (-6.9 % to -18.4 %); 13.7 % on the full breakpoints too | `python -m ensora check --out build/check` | Measured (docs/corners.md): the binned models give 11.5 % (so not mainly the models). At 1.95 V a pin's capacitance depends on the edge that drives it (the Miller charge of the input stage's output moving before the pin's 50 % point grows with the edge's length): the charge method (0->50 % / 100->50 %) against the shipped values is -17.0 % with a 25 ps ideal ramp, -10.4 % with 100 ps, -7.5 % with 300 ps, -3.8 % with 1 ns, where at ss_n40C_1v28 the same ramps give -1.6 % to -0.6 %. Delay matching drives each pin with a kit inv_1 at the corner (edges 23-177 ps from 0 to 100 %), and with those edges the charge method agrees with it within 1.2 %; the charge method comes within 10 % of the shipped ff values only with ramps of 300 ps and more on every pin. Which edge the shipped characterization used is not known; nothing of ours tuned at 1.28 V sets it. |
 | `check.ff_n40C_1v95.playback.cg` | the devices' gate capacitance per µm (delay matching on kit-device inverters, W = 1 µm, m = 1 and 2, 1 fF output load) predicting the input capacitance of the chain inverter (W_n 1 µm, W_p 2 µm), at ff_n40C_1v95 | 5 % | +11.29 % (pfet_01v8_hvt, rise: 4.043 vs 3.633 fF); fall +3.16 % | `python -m ensora check --out build/check` | Measured (docs/corners.md): not a window of the decks: the matching transient's ramp and maximum step scaled to the corner (50 -> 11.35 ps, 1 -> 0.227 ps) leave every value unchanged to four digits. The prediction assumes the delay-matched C_in is linear in the device widths; at ff with a 1 fF load the part that is not, C(n 1 µm, p 1 µm) - C_g,n - C_g,p, is -0.40 fF (+0.06 fF at ss_n40C_1v28): at 1.95 V the light-loaded inverter's output moves inside the driving edge, and the Miller charge that adds depends on the P/N ratio (its switching point), not on each width alone. It depends on the output load: with 4 fF the rise prediction is +4.14 % at ff (-0.37 % at ss_n40C_1v28). The 1 fF load is the method's stated condition; changing it changes the lowest corner's device decks and figures. |
+| `validate.heldout.lpflow_isobufsrc_1.SLEEP->X.cell_fall` | held-out cell_fall of lpflow_isobufsrc_1 SLEEP->X in the real-shifting library (LOWLVPWR 1.28 V, VPWR 1.80 V), relative to the direct run, extracted view | 5 % | -6.08 % at SLEEP slew 4.687 ns, load 0.52 fF (Liberty 6.66 ps, direct 7.09 ps); every other held-out point of the library within 5 % | `python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib --out build/validate_shift --designs ensora/data/shift` | A delay of 7 ps at a 4.7 ns input edge: at 1.80 V the output falls as SLEEP crosses the NMOS threshold, far below its 50 % point, so the 50 %-to-50 % delay is the small difference of two large times and its relative error is ill-conditioned (0.43 ps absolute, 0.01 % of the input's 20-80 % time). Refinement stops after its three rounds (docs/validation.md) with this grid cell at 14x20 points; the figure is relative with no floor, and none is added here. |
+| `validate.stage.shift2.p1.lpflow_isobufsrc_1.slew` | output slew of lpflow_isobufsrc_1 A->X (rise) in the cross-domain design shift2, report_dcalc against ngspice driven by STA's own input ramp (real-shifting library) | 5 % | -5.44 % (STA 0.2496 ns, ngspice 0.2640 ns); the path itself -1.98 % (bound 10 % for the cross-domain path) | `python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib --out build/validate_shift --designs ensora/data/shift` | Not the table: a direct run of the same arc at report_dcalc's input slew (0.1498 ns) and Ceff (6.70 fF) into a linear capacitor gives 0.2496 ns, the table's value to 0.00 % (cell_rise -0.87 %). The rest is the load: the wire ends on lpflow_inputiso1p_1's A at 1.80 V, driven by this 0.25 ns edge, whose charge is not that of a linear capacitor of its delay-matched value (measured with an inv_1 driver's 20-170 ps edges), the edge-length dependence that the ff_n40C_1v95 capacitance row measures at 1.95 V. |

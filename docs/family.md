@@ -78,4 +78,51 @@ report.md repeat. Netgen's summary for it is in report.md.
 
 ## Figures
 
-(filled below from the runs that measured them)
+### Real shifting (LOWLVPWR 1.28 V, VPWR 1.80 V; VPWRIN 1.28 V), ss_n40C_1v28's process and temperature
+
+The library `docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib` (and its report.md):
+the two LH shifter kinds and the two cells of the cross-domain design after them, extracted
+view, ramp stimulus, full grid refined; 50 min on 2 workers of a loaded 8-core machine
+(load 12) from an empty cache:
+
+```sh
+python -m ensora characterize --cells lpflow_lsbuf_lh_isowell_tap_1 lpflow_isobufsrc_1 lpflow_inputiso1p_1 \
+    lpflow_lsbuf_lh_hl_isowell_tap_1 --supply LOWLVPWR=1.28 --supply VPWR=1.80 \
+    --procedures capacitance delay power --stimulus ramp --out build/shift
+python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib \
+    --out build/validate_shift --designs ensora/data/shift
+```
+
+validate exits 0 (7 min on 2 workers), two figures listed in UNMET.md with their measured
+reasons:
+
+| figure | points | median | worst | bound |
+|---|---|---|---|---|
+| held-out cell_rise / cell_fall | 633 each | 0.27 % / 0.32 % | 3.66 % / **6.08 %** (UNMET: a 7 ps delay at a 4.7 ns edge) | 5 % |
+| held-out rise / fall_transition | 633 each | 0.03 % / 0.25 % | 1.89 % / 2.87 % | 5 % |
+| held-out output energy (rise / fall) | 789 each | 0.04 % / 0.08 % | 1.32 % / 3.13 % | 5 % |
+| held-out input energy (rise / fall) | 48 each | 0.04 % / 0.07 % | 1.23 % / 0.34 % | 5 % |
+| leakage against an independent operating point | 16 | 0.00 % | 0.01 % | 1 % |
+| cross-domain paths (ensora/data/shift/shift2.v), STA against ngspice | 4 | 1.11 % | 1.98 % | 10 % |
+| stages against report_dcalc with STA's ramp | 20 | | **-5.44 %** (UNMET: the load pin, not the table) | 5 % |
+| report_power against ngspice, shift2 | 1 | | -0.63 % | 10 % |
+
+The level shifters alone (A->X of both kinds, same layout but for the input supply's pin
+name, hence the same numbers): held-out worst 1.03 % (cell_rise), 0.32 % (transitions);
+inside the cross-domain paths delay within 0.13 % and slew within 4.14 % of report_dcalc.
+OpenSTA reads the library with no warning (validate's path runs, tests/test_liberty.py).
+
+Each path's input port swings on the supply of the pin it drives: write_path_spice drives
+every input port at its -power net's voltage (VPWR, 1.80 V here), so `flows/paths.py`
+(input_on_own_supply) scales that source to the driven pin's own supply (the shifter's
+LOWLVPWR, 1.28 V); `flows/design_power.py` (port_swings) does the same for report_power's
+comparison, and a port that drives pins of two supplies is an error naming it.
+
+### The HL direction of the lh_hl cells
+
+`python -m ensora characterize --cells lpflow_lsbuf_lh_hl_isowell_tap_1 --supply VPWRIN=1.80
+--procedures capacitance delay --quick --out build/hl` (VPWRIN 1.80 V, VPWR 1.28 V): it
+switches; at the smallest input slew (0.01 ns) cell_rise 1.049 / 1.386 / 5.129 ns and
+cell_fall 0.607 / 0.680 / 1.121 ns at the first, middle and last load; A's capacitance
+5.13 fF (rise 4.71, fall 5.55) against 4.82 fF at 1.28 V. Quick grid only (3x3, no
+held-out points).
