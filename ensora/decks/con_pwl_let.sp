@@ -1,1 +1,1 @@
-  let {{var}} = t_d0 + {{offset}}
+  let {{var}} = {{base}} + {{offset}}

@@ -12,21 +12,29 @@ language (template con_bisect.sp), on the swept time b_x:
   Q keeps its old value within 10 % of VDD.
 - min_pulse_width (rise_constraint): b_x = width of a high enable pulse (50 % to 50 %)
   that opens the closed latch once, data already changed. Pass = Q holds the new value.
+  With the ramp the pulse is a trapezoid of ramps whose 0-100 % time is the index slew / 0.6
+  (narrower than one ramp: a triangle of base 2 b_x, peak b_x / ramp of the swing, as
+  written before the stimulus existed). With a pre-driver stimulus it is the lower of two
+  edges of the recorded waveform scaled to the index slew: the rising edge, and the falling
+  edge whose 50 % point is b_x after the rising one's (:func:`_mpw_driver_step`). Its width
+  at 50 % is then b_x for every b_x > 0, the runts included (where the two edges overlap,
+  the peak is where they cross, below full swing).
 Each bisection first checks that its pass side passes and its fail side fails; it stops
 at a bracket of XTOL and reports the pass-side end (the conservative one).
 
 The axes (related_pin_transition, constrained_pin_transition) are the kit's
 breakpoints; input edges are 20-80 % = index: linear ramps, or with a pre-driver stimulus
-(Context.stimulus) the enable's closing edge and the data edge of setup and hold are the
-recorded waveform scaled to the index (min_pulse_width keeps its linear ramps either way:
-its narrowest pulses are runts whose shape the waveform does not state). Times in s,
-capacitances in F.
+(Context.stimulus) the enable's closing edge and the data edge of setup and hold, and both
+edges of the min_pulse_width pulse, are the recorded waveform scaled to the index (the
+latch's first closing and the data step of min_pulse_width are not indexed and stay fixed
+0.1 ns ramps). Times in s, capacitances in F.
 """
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
 from ensora.procedures.common import (Context, dc_sources, densify, grid_axes, not_shipped_lines, ports, preamble,
                                       pwl, shipped, with_axes)
@@ -116,10 +124,16 @@ def grid(t: Table, quick: bool) -> list[tuple[int, int]]:
 
 
 def circuit(ctx: Context, t: Table) -> str:
+    """The deck's circuit for table `t`: PWL sources for the enable and the data; for
+    min_pulse_width with a pre-driver stimulus the enable is the minimum of two PWL edges
+    (latch_constraint_mpw_driver.sp, :func:`_mpw_driver_step`)."""
     cell = ctx.cells[t.cell]
-    return preamble(ctx, f"{t.name} at {ctx.corner.name}", [cell]) + templates.render(
-        "latch_constraint.sp", supplies=dc_sources(cell.supply_voltages()), en=t.related, d=t.data,
-        v0=0.0, v1=cell.pin_voltage(t.related), ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
+    head = preamble(ctx, f"{t.name} at {ctx.corner.name}", [cell])
+    common = dict(supplies=dc_sources(cell.supply_voltages()), en=t.related, d=t.data, v0=0.0,
+                  v1=cell.pin_voltage(t.related), ports=ports(cell), cell=cell.name, out=t.out, load=LOAD)
+    if t.timing_type == "min_pulse_width" and not ctx.stimulus.is_ramp:
+        return head + templates.render("latch_constraint_mpw_driver.sp", stimulus=ctx.stimulus.name, **common)
+    return head + templates.render("latch_constraint.sp", **common)
 
 
 def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
@@ -136,6 +150,8 @@ def step(ctx: Context, t: Table, i: int, j: int, window: float = 1.0) -> dict:
     settle = (SETTLE * k) * window
     rising = t.table == "rise_constraint"
     tc = t.index_1[i] / SLEW_FRACTION  # 0-100 % ramps
+    if t.timing_type == "min_pulse_width" and not ctx.stimulus.is_ramp:
+        return _mpw_driver_step(ctx, t, i, window, settle, tc)
     if t.timing_type == "min_pulse_width":
         t_c0, t_open = 0.5e-9, 2.5e-9
         hi, lo = (tc + 6e-9 * k) * window, 1e-12
@@ -222,8 +238,7 @@ def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: 
     en_pts = edge_points(stim, "fall", s_c, t_c - pre_c, v_en, 0.0)
     data_pts = edge_points(stim, edge, s_d, 0.0, d0, d1)  # times from t_d0
     names = [f"t_d{n}" for n in range(len(data_pts))]
-    lets = "\n".join(templates.render("con_pwl_let.sp", var=name, offset=off).rstrip("\n")
-                     for name, (off, _) in zip(names[1:], data_pts[1:]))
+    lets = _lets(names, data_pts, "t_d0")
     data_pwl = " ".join(f"$&{name} {templates.spice_num(v)}" for name, (_, v) in zip(names, data_pts))
     stim_text = templates.render("con_data_step_driver.sp", en=t.related, d=t.data, v1=v_en, t_c=t_c,
                                  stimulus=stim.name, slew_c=s_c, en_pwl=pwl(en_pts), d0=d0, d1=d1, sign=sign,
@@ -232,6 +247,54 @@ def _driver_step(ctx: Context, t: Table, i: int, j: int, window: float, settle: 
             f"edges {stim.name}")
     return dict(what=what, hi=hi, lo=lo, ratio=ratio, stimulus=stim_text.rstrip(), measure=meas.rstrip(),
                 tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(min(tc, td) / 10, 2e-11)))
+
+
+def _lets(names: list[str], points: list, base: str) -> str:
+    """Control lines `let NAME = BASE + offset` for every point of an edge after its first
+    (`points` [(offset s, v V)], its first at offset 0 named `base`)."""
+    return "\n".join(templates.render("con_pwl_let.sp", var=name, base=base, offset=off).rstrip("\n")
+                     for name, (off, _) in zip(names[1:], points[1:]))
+
+
+#: min_pulse_width: the latch closes at T_C0 (a fixed 0.1 ns ramp), data steps at T_D0 (0.1 ns)
+#: while it is closed, and the pulse's rising edge starts at T_OPEN (the ramp's times).
+T_C0, T_D0, T_OPEN = 0.5e-9, 1.0e-9, 2.5e-9
+
+
+def _mpw_driver_step(ctx: Context, t: Table, i: int, window: float, settle: float, tc: float) -> dict:
+    """step() for min_pulse_width with ctx.stimulus's edges (not the ramp). The enable
+    (latch_constraint_mpw_driver.sp) is min(R, F): R closes the latch at T_C0 (fixed 0.1 ns
+    ramp) and reopens it with the stimulus's rising edge scaled to index_1[i] (s) from
+    T_OPEN (or later, so that the falling edge never starts before 0); F is high until the
+    stimulus's falling edge, scaled alike, whose 50 % point is b_x after R's 50 % point. So
+    b_x is the pulse's width at 50 % for every b_x > 0; below the edges' overlap the pulse
+    is a runt whose peak is where R and F cross. The pass side is the longer edge's 0-100 %
+    time plus the ramp's 6 ns allowance (times the corner's time scale), the fail side
+    1 ps, as for the ramp. `tc` (s) is the ramp's 0-100 % time, which keeps setting the
+    maximum step."""
+    cell = ctx.cells[t.cell]
+    stim = ctx.stimulus
+    v_en, v_d, vdd = cell.pin_voltage(t.related), cell.pin_voltage(t.data), cell.pin_voltage(t.out)
+    k = ctx.time_scale
+    s = t.index_1[i]
+    pre_r, pre_f = s * at_level(stim, "rise", 0.5), s * at_level(stim, "fall", 0.5)
+    dur_r, dur_f = s * stim.span("rise"), s * stim.span("fall")
+    t_open = max(T_OPEN, T_OPEN + pre_f - pre_r)  # F's start (t_r50 + b_x - pre_f) stays after T_OPEN
+    t_r50 = t_open + pre_r
+    hi, lo = (max(dur_r, dur_f) + 6e-9 * k) * window, 1e-12
+    t_end = t_r50 + hi + (dur_f - pre_f) + settle
+    rise = [(0.0, v_en), (T_C0, v_en), (T_C0 + 1e-10, 0.0), *edge_points(stim, "rise", s, t_open, 0.0, v_en)]
+    fall = edge_points(stim, "fall", s, 0.0, v_en, 0.0)  # times from t_f0
+    names = [f"t_f{n}" for n in range(len(fall))]
+    fall_pwl = " ".join(f"$&{name} {templates.spice_num(v)}" for name, (_, v) in zip(names, fall))
+    stim_text = templates.render("con_mpw_step_driver.sp", en=t.related, d=t.data, t_c0=T_C0, stimulus=stim.name,
+                                 slew=s, t_open=t_open, t_r50=t_r50, pre_f=pre_f, rise_pwl=pwl(rise),
+                                 fall_lets=_lets(names, fall, "t_f0"), v1=v_en, fall_pwl=fall_pwl, v0=0.0,
+                                 t_d0=T_D0, t_d1=T_D0 + 1e-10, v1_d=v_d)
+    meas = templates.render("con_measure_mpw.sp", out=t.out, t_end=t_end, vhigh=(1 - GLITCH) * vdd)
+    what = f"{t.related} min_pulse_width, enable slew {s:.4g} s, edges {stim.name}"
+    return dict(what=what, hi=hi, lo=lo, ratio=1.0, stimulus=stim_text.rstrip(), measure=meas.rstrip(),
+                tstep=1e-11, tstop=t_end + 1e-10, tmax=max(1e-12, min(tc / 10, 2e-11)))
 
 
 def point_text(ctx: Context, t: Table, i: int, j: int, pid: str, window: float = 1.0) -> str:
@@ -274,6 +337,20 @@ def scan_text(ctx: Context, t: Table, i: int, j: int, pid: str, xs) -> str:
     values = " ".join(templates.spice_num(x) for x in [p["hi"], *xs])
     return templates.render("con_scan.sp", id=pid, values=values, n=len(xs) + 1,
                         **{k: p[k] for k in ("what", "stimulus", "measure", "tstep", "tstop", "tmax")})
+
+
+def pulse_text(ctx: Context, t: Table, i: int, pid: str, b_x: float) -> str:
+    """The min_pulse_width step of table point i at one pulse width `b_x` (s), no
+    bisection: measures where the enable crosses 50 % of its swing rising (t_up) and falling
+    back (t_down), and its peak (V) after the latch closed. What the pulse is, for the tests
+    and for study."""
+    if t.timing_type != "min_pulse_width":
+        raise EnsoraError(f"{t.name}: not a min_pulse_width table")
+    p = step(ctx, t, i, 0)
+    v = ctx.cells[t.cell].pin_voltage(t.related)
+    return templates.render("con_mpw_pulse.sp", id=pid, what=p["what"], b_x=b_x, en=t.related, vmid=0.5 * v,
+                            t_open=T_C0 + 2e-10, stimulus=p["stimulus"], tstep=p["tstep"], tstop=p["tstop"],
+                            tmax=p["tmax"])
 
 
 def build(ctx: Context) -> list[Deck]:

@@ -17,7 +17,9 @@ a value. cell_leakage_power is the mean over the states (each state equally like
 
 Input pins: for every input and every state of the other inputs (and a latch's stored
 value) under which the output does not depend on it, the pin rises, falls and rises again
-(template power_input_point.sp); the falling and the second rising edge's windows give
+(template power_input_point.sp: trapezoid ramps; with a pre-driver stimulus,
+power_input_point_driver.sp: the recorded edges scaled to the index slew, as the delay
+tables' inputs, :func:`driver_input_windows`); the falling and the second rising edge's windows give
 fall_power and rise_power (J): the supplies' energy from the edge's start to the next
 edge's start. The pin's own charge comes from its driver and is not in it. Each state is
 its own internal_power group with the state as `when`, so a tool charges it only where the
@@ -39,9 +41,10 @@ from ensora.kit.cells import Cell
 from ensora.liberty.compare import when_literals
 from ensora.procedures import delay
 from ensora.procedures.common import (Context, dc_sources, energy_names, energy_text, eval_function,
-                                      not_shipped_lines, ports, preamble, shipped, supply_names, window_energy)
+                                      not_shipped_lines, ports, preamble, pwl, shipped, supply_names, window_energy)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
+from ensora.spice.waveform import Stimulus, edge_points
 from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 #: Needs no other procedure's results: runs in the CLI's first, shared pool run.
@@ -322,35 +325,66 @@ def input_windows(slew: float, pw: float) -> tuple[dict[str, tuple[float, float]
     return {"f": (t1, t2), "r": (t2, t3)}, t3
 
 
-def _holds(cell: Cell, state: State) -> str:
-    return "\n".join(templates.render("input_hold.sp", node=p, v=v * cell.pin_voltage(p)).rstrip("\n")
+def driver_input_windows(stim: Stimulus, slew: float, pw: float) -> tuple[dict[str, tuple[float, float]], float]:
+    """input_windows for `stim`'s edges (not the ramp) scaled to `slew` (s): the rising
+    edge from delay.TD, each edge followed by `pw` (s) flat; ({"f": the falling edge's
+    window, "r": the second rising edge's}, the transient's end), s."""
+    rise, fall = stim.span("rise") * slew, stim.span("fall") * slew
+    t1 = delay.TD + rise + pw
+    t2 = t1 + fall + pw
+    t3 = t2 + rise + pw
+    return {"f": (t1, t2), "r": (t2, t3)}, t3
+
+
+def _holds(cell: Cell, state: State, ramp: bool = True) -> str:
+    template = "input_hold.sp" if ramp else "input_hold_pwl.sp"
+    return "\n".join(templates.render(template, node=p, v=v * cell.pin_voltage(p)).rstrip("\n")
                      for p, v in state.inputs) or "* (none)"
 
 
 def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
-    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`."""
+    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`; its
+    edges are ctx.stimulus's (the ramp's trapezoid, or the recorded waveform's PWL)."""
     out = cell.outputs[0]
     cell_arcs = delay.arcs(cell)
     load = min(cell_arcs[0].loads) if cell_arcs else 0.0
     tramp = slew / (SLEW_UPPER - SLEW_LOWER)
     pw = delay.pulse_width(slew, load, 1.0, ctx.time_scale)
-    wins, tstop = input_windows(slew, pw)
-    text = templates.render(
-        "power_input_point.sp", id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input",
-        load=load, holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD, tramp=tramp,
-        pw=pw, period=2 * (tramp + pw), tstep=min(tramp / 20, 1e-11), tstop=tstop,
-        tmax=delay.max_step(tramp, load, ctx.time_scale), energy=energy_text(cell, wins),
-        t1=wins["f"][0], t3=wins["r"][1])
+    stim = ctx.stimulus
+    common = dict(id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input", load=load,
+                  pw=pw, tstep=min(tramp / 20, 1e-11), tmax=delay.max_step(tramp, load, ctx.time_scale))
+    if stim.is_ramp:
+        wins, tstop = input_windows(slew, pw)
+        text = templates.render(
+            "power_input_point.sp", holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD,
+            tramp=tramp, period=2 * (tramp + pw), tstop=tstop, energy=energy_text(cell, wins),
+            t1=wins["f"][0], t3=wins["r"][1], **common)
+    else:
+        wins, tstop = driver_input_windows(stim, slew, pw)
+        v1 = cell.pin_voltage(pin)
+        points = [(0.0, 0.0), *edge_points(stim, "rise", slew, delay.TD, 0.0, v1),
+                  *edge_points(stim, "fall", slew, wins["f"][0], v1, 0.0),
+                  *edge_points(stim, "rise", slew, wins["r"][0], 0.0, v1)]
+        text = templates.render(
+            "power_input_point_driver.sp", holds=_holds(cell, state, ramp=False), stimulus=stim.name,
+            pwl=pwl(points), tstop=tstop, energy=energy_text(cell, wins), t1=wins["f"][0], t3=wins["r"][1],
+            **common)
     return Point(pid, text, energy_names(cell, wins) + ("out_max", "out_min"),
                  info=(("quiet_swing", cell.pin_voltage(out)), ("state", state.when()), ("pin", pin)))
 
 
 def input_circuit(ctx: Context, cell: Cell, stored: int | None) -> str:
-    sources = "\n".join(templates.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    """The input-energy deck's circuit: trapezoid sources for the ramp, PWL sources for a
+    pre-driver stimulus (power_input_driver.sp)."""
+    ramp = ctx.stimulus.is_ramp
+    source = "input_source.sp" if ramp else "input_source_pwl.sp"
+    sources = "\n".join(templates.render(source, node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    extra = {} if ramp else {"stimulus": ctx.stimulus.name}
     return preamble(ctx, f"{cell.name} input internal power at {ctx.corner.name}"
                     + (f", stored {stored}" if stored is not None else ""), [cell]) + templates.render(
-        "power_input.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
-        nodesets=_nodesets(cell, stored), ports=ports(cell), cell=cell.name, out=cell.outputs[0])
+        "power_input.sp" if ramp else "power_input_driver.sp", supplies=dc_sources(cell.supply_voltages()),
+        sources=sources, nodesets=_nodesets(cell, stored), ports=ports(cell), cell=cell.name, out=cell.outputs[0],
+        **extra)
 
 
 def input_deck_name(cell: Cell, stored: int | None) -> str:
