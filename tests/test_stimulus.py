@@ -163,7 +163,7 @@ def _ramp_decks(kit, corner) -> dict[str, str]:
 
 
 def test_ramp_decks_are_unchanged(kit, corner):
-    """With the ramp (the default), each procedure's deck is the base commit's, byte for byte."""
+    """With the ramp (Context's default), each procedure's deck is the base commit's, byte for byte."""
     for name, text in _ramp_decks(kit, corner).items():
         want = (CASES / name).read_text()
         assert text == want, (f"{name}: the ramp deck differs from the one written before the stimulus existed "
@@ -175,22 +175,36 @@ def test_ramp_decks_are_unchanged(kit, corner):
 def test_predriver_changes_every_edge_deck(kit, corner, predriver):
     """With the pre-driver every one of those decks but capacitance's (whose pin edge is a kit
     driver's already) applies PWL edges of the recorded waveform: no trapezoid ramp left
-    on the indexed input."""
+    on the indexed input; so do min_pulse_width (both edges of its enable pulse) and the
+    input pins' internal power (no trapezoid source at all)."""
     from ensora.kit.views import load_cells
-    from ensora.procedures import capacitance, constraint, delay
+    from ensora.procedures import capacitance, constraint, delay, power
     from ensora.procedures.common import Context
 
     stim, _ = predriver
     cells, _ = load_cells(kit, corner, [INV, LATCH], "schematic")
+
+    def mpw(c):
+        return [d for d in constraint.build(c) if "min_pulse_width" in d.name]
+
+    def input_power(c):
+        return [d for d in power.build(c) if "input power" in d.name]
+
     for names, build, src in (([INV], delay.build, "@VA[pwl]"), ([LATCH], delay.build, "@VSLEEP_B[pwl]"),
-                              ([LATCH], constraint.build, "@VD[pwl]")):
+                              ([LATCH], constraint.build, "@VD[pwl]"), ([LATCH], mpw, "@VSLEEP_B_f[pwl]"),
+                              ([LATCH], input_power, "@VSLEEP_B[pwl]")):
         c = Context(kit, corner, {n: cells[n] for n in names}, quick=True)
         c.stimulus = stim
         decks = build(c)
         text = "".join(p.text for d in decks for p in d.points)
-        assert src in text and stim.name in text, f"{names[0]} {build.__module__}: no {src} of {stim.name}"
+        assert src in text and stim.name in text, f"{names[0]} {build.__name__}: no {src} of {stim.name}"
         n_pulse = len(re.findall(r"alter @V\w+\[pulse\] = \[ \S+ \S+ \S+ \S+ \S+ \S+ 1 \]", text))
-        assert n_pulse == 0, f"{names[0]} {build.__module__}: {n_pulse} trapezoid input edges left"
+        assert n_pulse == 0, f"{names[0]} {build.__name__}: {n_pulse} trapezoid input edges left"
+        if build is mpw:
+            assert "$&p1" not in text, "min_pulse_width: the ramp's trapezoid pulse is left"
+        if build is input_power:
+            n_src = text.count("[pulse]") + "".join(d.circuit for d in decks).count(" pulse(")
+            assert n_src == 0, f"input power: {n_src} trapezoid sources left"
     c = Context(kit, corner, {INV: cells[INV]}, quick=True)
     plain = capacitance.cell_decks(c)[0]
     c.stimulus = stim
@@ -232,3 +246,80 @@ def test_liberty_states_the_waveform(kit, corner, runner, predriver, tmp_path):
         for e in ("rise", "fall"):
             err = np.max(np.abs(back.tau(e) - shape.tau(e)))
             assert err <= 1e-6, f"{kind} {e}: read back off the written shape by {err:.3g} (tolerance 1e-6)"
+
+
+@pytest.mark.ngspice
+def test_predriver_pulse_width_is_its_width_at_50_percent(kit, corner, runner, predriver):
+    """min_pulse_width with the pre-driver: the enable pulse of the bisection's step, at a
+    given b_x, crosses 50 % rising and falling back b_x apart within 0.5 % (or 1 ps), full
+    pulses and runts alike; a runt (b_x shorter than the edges' overlap) peaks below the
+    full swing and above 50 %; a full pulse reaches the swing within 0.5 %."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import constraint
+    from ensora.procedures.common import Context
+    from ensora.spice.runner import Deck, Point
+    from ensora.spice.waveform import at_level
+
+    stim, _ = predriver
+    cells, _ = load_cells(kit, corner, [LATCH], "schematic")
+    ctx = Context(kit, corner, cells, quick=True)
+    ctx.stimulus = stim
+    t = [x for x in constraint.ctx_tables(ctx, cells[LATCH]) if x.timing_type == "min_pulse_width"][0]
+    v = cells[LATCH].pin_voltage(t.related)
+    cases = []  # (point id, table index, b_x s, a runt?)
+    for i in (0, len(t.index_1) - 1):
+        s = t.index_1[i]
+        overlap = s * ((stim.span("rise") - at_level(stim, "rise", 0.5)) + at_level(stim, "fall", 0.5))
+        for n, (b_x, runt) in enumerate(((0.3 * overlap, True), (0.8 * overlap, True), (1.5 * overlap + 1e-9, False))):
+            cases.append((f"i{i}b{n}", i, b_x, runt))
+    deck = Deck("mpw pulse", constraint.circuit(ctx, t),
+                tuple(Point(pid, constraint.pulse_text(ctx, t, i, pid, b_x), ("t_up", "t_down", "peak"))
+                      for pid, i, b_x, _ in cases))
+    got = runner.run([deck])
+    for pid, i, b_x, runt in cases:
+        r = got[(deck.name, pid)]
+        width = r["t_down"] - r["t_up"]
+        assert width == pytest.approx(b_x, rel=0.005, abs=1e-12), \
+            f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: the pulse is {width:.5g} s wide at 50 % (tolerance 0.5 %, 1 ps)"
+        if runt:
+            assert 0.5 * v < r["peak"] < 0.995 * v, \
+                f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: a runt should peak between 50 % and 99.5 % of " \
+                f"{v} V, peaked at {r['peak']:.4g} V"
+        else:
+            assert r["peak"] == pytest.approx(v, rel=0.005), \
+                f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: a full pulse peaks at {r['peak']:.4g} V, not {v} V " \
+                f"(tolerance 0.5 %)"
+
+
+def test_default_is_predriver_and_the_check_keeps_the_ramp(kit, corner, monkeypatch, tmp_path):
+    """`ensora characterize` without --stimulus uses the pre-driver; `ensora check`
+    characterizes its sample with the ramp by name (its figures, cache and time budget are
+    the ramp's), whatever that default is; Context's own default stays the ramp."""
+    import types
+
+    from ensora.cli import build_parser
+    from ensora.flows import check
+    from ensora.procedures import stimulus
+    from ensora.procedures.common import Context
+
+    args = build_parser().parse_args(["characterize"])
+    assert args.stimulus == stimulus.DEFAULT == "predriver", \
+        f"characterize's default stimulus is {args.stimulus} (procedures/stimulus.DEFAULT {stimulus.DEFAULT})"
+    assert Context(kit, corner, {}).stimulus.is_ramp, "Context's default stimulus is the ramp"
+
+    class Stop(Exception):
+        pass
+
+    seen = {}
+
+    def characterize_cells(*a, **k):
+        seen.update(k)
+        raise Stop
+
+    monkeypatch.setattr(check, "load_cells", lambda *a, **k: ({}, None))
+    monkeypatch.setattr(check, "corner_time_scale", lambda *a, **k: {"scale": 1.0})
+    monkeypatch.setattr(check, "characterize_cells", characterize_cells)
+    with pytest.raises(Stop):
+        check.check_corner(kit, corner, corner, check.read_sample(), types.SimpleNamespace(), tmp_path, "check", [])
+    used = seen.get("stimulus_used")
+    assert used is not None and used.is_ramp, f"the check characterizes with {used and used.name}, not the ramp"

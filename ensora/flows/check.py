@@ -65,6 +65,7 @@ from ensora.flows.design_power import run_designs_power
 from ensora.procedures.heldout import arc_points, constraint_errors, delay_errors, input_power_errors, leakage_errors
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
+from ensora.spice.waveform import ramp
 from ensora.sta.run import read_liberty_log
 from ensora.sta.yosys import map_design
 from ensora.units import SLEW_FRACTION
@@ -356,8 +357,10 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
     runner.phase = "check: reference gate"
     scale = corner_time_scale(kit, corner, lowest, runner)["scale"]
+    # the ramp, by name (not `ensora characterize`'s default, the pre-driver): the check's
+    # figures, its point cache and its time budget are the ramp's (docs/check.md)
     ctx, results = characterize_cells(kit, corner, cells, runner, refine=True, axes=sample_axes(cells, sample),
-                                      time_scale=scale)
+                                      time_scale=scale, stimulus_used=ramp())
     results["view"] = view
     models = out / "models"
     lib_path = write_models(models, ctx, results)
