@@ -84,10 +84,12 @@ corner and which are not yet, and measures the steps at ff_n40C_1v95
 (`python bench/corner_steps.py`).
 
 `--stimulus` shapes every indexed input edge (delay tables, the latch's enable edge, setup
-and hold): `ramp` (the default for now) is the shipped library's linear ramp, whose decks
-are byte for byte those written before the option existed; `predriver` is a kit gate's
-output waveform (clkinv_2 at a fanout of 2 with 5 fF of wire), recorded once per corner as
-one cached ngspice point and scaled so that its 20-80 % time is the index slew. The
+and hold, min_pulse_width's pulse, the input pins' internal power): `predriver` (the
+default) is a kit gate's output waveform (clkinv_2 at a fanout of 2 with 5 fF of wire),
+recorded once per corner as one cached ngspice point and scaled so that its 20-80 % time
+is the index slew; `ramp` is the shipped library's linear ramp, whose decks are byte for
+byte those written before the option existed (`ensora check` characterizes its sample
+with the ramp, by name). The
 Liberty states the stimulus it was measured with as a library-level
 `normalized_driver_waveform` and `driver_waveform_rise` / `driver_waveform_fall` on every
 input pin ("ramp" as the shipped header has it); `validate` reads it back for its direct

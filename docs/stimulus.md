@@ -3,12 +3,15 @@
 Every delay, transition and constraint table is measured with an input edge whose 20-80 %
 time is the index slew. Which edge is `ensora characterize --stimulus`:
 
-- `ramp` (the default until the six-cell library is regenerated): the linear ramp that the
+- `ramp`: the linear ramp that the
   shipped library states in its header (`normalized_driver_waveform` "ramp": the 20-80 %
   time stretched to the full swing). Its decks are byte for byte those written before the
   option existed (tests/test_stimulus.py compares one deck of each procedure with the base
   commit's, kept in tests/cases/stimulus/), so the point cache of a ramp library stays valid.
-- `predriver`: a kit gate's real output edge, recorded once per edge and corner and scaled
+  It is Context's default and what `ensora check` characterizes its sample with, by name
+  (flows/check.py: its figures, cache and 60-minute budget are the ramp's).
+- `predriver` (the default of `ensora characterize` since the six-cell library was
+  written with it, docs/samples/): a kit gate's real output edge, recorded once per edge and corner and scaled
   in time so that its 20-80 % time is the index slew (ensora/procedures/stimulus.py,
   ensora/spice/waveform.py, templates ensora/decks/stim_*.sp). The recording deck is a
   chain of four kit clkinv_2, each driving two clkinv_2 inputs (the next stage and a side
@@ -26,8 +29,32 @@ Where the edge goes, with `predriver`:
 | delay (arc.sp) | the related pin's rising and falling edges | PWL of the recorded edges scaled to the index slew (arc_driver.sp, arc_point_driver.sp); side inputs held by PWL sources |
 | delay, the latch's enable edge | the reopening (rising) edges of SLEEP_B | recorded rising edge (latch_edge_driver.sp); the closing edges, not indexed, stay the fixed 0.1 ns ramp |
 | constraint, setup and hold | the enable's closing edge and the data edge | recorded edges scaled to each axis (con_data_step_driver.sp, control-language `let`s for the swept data edge) |
-| constraint, min_pulse_width | the enable pulse | unchanged linear ramps: its narrowest pulses are runts whose shape a normalized waveform does not state (to do) |
+| constraint, min_pulse_width | the enable pulse | the lower of two recorded edges scaled to the index slew (con_mpw_step_driver.sp, latch_constraint_mpw_driver.sp: a B source taking min(R, F)): R the rising edge, F the falling edge whose 50 % point is b_x after R's; so b_x is the pulse's width at 50 % for every b_x > 0, and a pulse narrower than the edges' overlap is a runt peaking where they cross (below). The latch's first closing and the data step stay the fixed 0.1 ns ramps (not indexed) |
+| input internal power (power_input_point.sp) | the pin's rise, fall and second rise | the recorded edges scaled to the index slew, each followed by the ramp's flat time (power_input_point_driver.sp); side inputs held by PWL sources. Cheap: the same points as the ramp's (one transient each, 70 table values on the six cells); on the schematic latch and isobufsrc_4 (quick grid, 18 points) the energies moved by at most 2.0 % (isobufsrc_4 SLEEP falling at 0.01 ns with A low: 4.824 fJ ramp, 4.921 fJ pre-driver), most by under 0.5 % |
 | capacitance | the pin's edge | unchanged in both modes: delay matching already drives the pin by a kit inv_1/inv_2 fed by two kit inv_1 (a real gate edge); the charge and small-signal methods beside it are comparisons only |
+
+### min_pulse_width: what a pulse of width b_x is
+
+With the pre-driver the enable is min(R(t), F(t)) (ensora/procedures/constraint.py
+`_mpw_driver_step`): R closes the latch at 0.5 ns (fixed 0.1 ns ramp) and reopens it with
+the recorded rising edge scaled to the index slew s, starting at 2.5 ns; F stays high until
+the recorded falling edge, scaled alike, whose 50 % crossing is b_x after R's. Between the
+two 50 % crossings both R and F are above 50 %, outside them one is below, so the pulse's
+width at 50 % is exactly b_x for every b_x > 0. Where b_x is shorter than R's 50-100 % time
+plus F's 0-50 % time the edges overlap and the pulse is a runt whose peak is where R and F
+cross (below full swing, above 50 %); the latch decides whether that runt captures. The
+bisection's pass side is the longer edge's 0-100 % time plus 6 ns (the ramp's allowance),
+its fail side 1 ps. tests/test_stimulus.py measures the pulse in ngspice at the smallest
+and largest enable slews, two runts and one full pulse each: width at 50 % = b_x within
+0.5 % (or 1 ps), runts peaking between 50 % and 99.5 %, full pulses at the swing.
+
+The ramp's decks (con_mpw_step.sp, unchanged, pinned) define a runt differently: below one
+ramp (0-100 % time tr = s / 0.6) the pulse is a triangle of base 2 b_x and peak b_x / tr of
+the swing, whose width at 50 % is 2 b_x - tr, not b_x (for tr / 2 < b_x < tr). On the
+schematic latch (quick grid, `constraint.pulse_text` / the bisection): at s = 0.01 ns the
+ramp gives 0.189 ns and the pre-driver 0.187 ns; at s = 5 ns the ramp gives 5.827 ns, a
+triangle whose width at 50 % is 3.32 ns, and the pre-driver 3.252 ns: most of that table's
+difference between the two stimuli is the ramp's definition of the width of a runt.
 
 The Liberty states the stimulus: a library-level `lu_table_template` (variable_1
 input_net_transition, variable_2 normalized_voltage) and `normalized_driver_waveform` groups
