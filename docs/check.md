@@ -20,7 +20,9 @@ corners and how each of the five first misses there was measured.
 
 1. Characterizes the sample afresh on the layout-extracted view (Magic, checked by Netgen
    against the kit's schematic: docs/extraction.md), with every procedure as `ensora
-   characterize` runs it (capacitance by delay matching with the charge and small-signal methods beside it,
+   characterize` runs it but with the shipped ramp as every indexed input edge, by name
+   (`ensora characterize`'s default is the pre-driver, docs/stimulus.md; the check's
+   figures, its point cache and its time budget are the ramp's) (capacitance by delay matching with the charge and small-signal methods beside it,
    NLDM delay arcs, latch constraints, FO4/FO3 resistance, device C_g), on the sample's
    breakpoints, refined as the full run refines: all six cells, every arc type
    (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
