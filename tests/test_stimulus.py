@@ -323,3 +323,36 @@ def test_default_is_predriver_and_the_check_keeps_the_ramp(kit, corner, monkeypa
         check.check_corner(kit, corner, corner, check.read_sample(), types.SimpleNamespace(), tmp_path, "check", [])
     used = seen.get("stimulus_used")
     assert used is not None and used.is_ramp, f"the check characterizes with {used and used.name}, not the ramp"
+
+
+def test_driver_waveform_table_read_back_within_its_rounding():
+    """A normalized_driver_waveform table as the Liberty writes it (every slew and time
+    rounded to 7 decimals of 1 ns) reads back as one shape: the pre-driver library's own
+    fall table (tests/cases/stimulus/predriver_fall_table.json: 9 slews, 2.85e-16 s off one
+    shape, which the earlier fixed 2e-16 s refused) and a made-up shape on 13 slews; a time
+    moved by 1e-15 s (twenty roundings) is an error naming the slew."""
+    import json
+
+    from ensora.errors import MeasurementError
+    from ensora.liberty.format import num
+    from ensora.spice.waveform import MEASURED_LEVELS, from_crossings, from_table
+
+    case = json.loads((CASES / "predriver_fall_table.json").read_text())
+    levels, tau = from_table(case["name"], case)
+    assert len(levels) == len(case["index_2"]) and tau[0] == 0.0, f"read back {levels}, {tau}"
+    full = 1.0 / 0.6
+    times = [0.4 * full * v + 0.6 * full * v ** 2 + 1e-3 * v ** 3 for v in MEASURED_LEVELS]
+    stim = from_crossings("t", times, times, "a test shape")
+    slews = np.geomspace(0.01e-9, 5e-9, 13) * (1 + 1e-4 * np.sin(np.arange(13)))  # digits past the 7th
+
+    def rounded(x):
+        return float(num(x * 1e9)) * 1e-9
+
+    table = {"index_1": [rounded(s) for s in slews], "index_2": list(stim.levels),
+             "values": [[rounded(s * t) for t in stim.rise] for s in slews]}
+    levels, tau = from_table("t", table)
+    err = float(np.max(np.abs(np.asarray(tau) - np.asarray(stim.rise))))
+    assert err <= 1e-6, f"read back off the written shape by {err:.3g} (20-80 % units, tolerance 1e-6)"
+    table["values"][3][10] += 1e-15
+    with pytest.raises(MeasurementError, match=r"not one shape scaled by the slew .*at slew"):
+        from_table("t", table)

@@ -24,6 +24,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ensora.errors import MeasurementError
+from ensora.liberty.format import TIME_UNIT
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
 #: Normalized voltages at which a recorded edge's crossing times are measured: finer near
@@ -34,6 +35,9 @@ MEASURED_LEVELS = (0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.
 LEVELS = (0.0,) + MEASURED_LEVELS + (1.0,)
 EDGES = ("rise", "fall")
 RAMP = "ramp"
+#: Half the last digit of a time in a Liberty file (liberty/format.num: 7 decimals of the
+#: time unit, 1 ns): how far each number of a normalized_driver_waveform table is rounded (s).
+ROUNDING = 0.5e-7 * TIME_UNIT
 
 
 @dataclass(frozen=True)
@@ -160,8 +164,9 @@ def at_level(stim: Stimulus, edge: str, level: float) -> float:
 def from_table(name: str, table: dict) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """(levels, normalized times) of one normalized_driver_waveform table ({"index_1": slews
     s, "index_2": levels, "values": rows of times s}, liberty/read.driver_waveforms): every
-    row must be its slew times one shape (the Liberty's numbers are rounded: within
-    1e-7 ns); the shape is taken from the largest slew's row, the most digits."""
+    row must be its slew times one shape within what the Liberty's rounding of every time
+    and slew to ROUNDING allows (ROUNDING x (4 + 2 tau) at a level whose time is tau slews);
+    the shape is taken from the largest slew's row, the most digits."""
     slews = np.asarray(table["index_1"], float)
     rows = np.asarray(table["values"], float)
     levels = tuple(float(x) for x in table["index_2"])
@@ -171,10 +176,16 @@ def from_table(name: str, table: dict) -> tuple[tuple[float, ...], tuple[float, 
     if width <= 0:
         raise MeasurementError(f"driver waveform {name}: its 20-80 % time is not positive")
     tau = (rows[-1] - rows[-1][0]) / slews[-1]
-    worst = float(np.max(np.abs(rows - rows[:, :1] - np.outer(slews, tau))))
-    if worst > 2e-16:
+    off = np.abs(rows - rows[:, :1] - np.outer(slews, tau))
+    # Every time and slew of the table is rounded to ROUNDING: row k's offset from its start
+    # carries 2 of them, the slew's rounding times tau_k one more, and tau (from the last row)
+    # brings as much again scaled by s / s_last <= 1: at most ROUNDING x (4 + 2 tau_k).
+    allowed = ROUNDING * (4 + 2 * np.abs(tau)) + 1e-22
+    if np.any(off > allowed):
+        k = np.unravel_index(int(np.argmax(off - allowed)), off.shape)
         raise MeasurementError(f"driver waveform {name}: its rows are not one shape scaled by the slew "
-                               f"(off by {worst:.3g} s)")
+                               f"(off by {off[k]:.3g} s at slew {slews[k[0]]:.4g} s, level {levels[k[1]]:g}; "
+                               f"the Liberty's rounding allows {allowed[k[1]]:.3g} s)")
     return levels, tuple(float(x) for x in tau * slews[-1] / width)
 
 
