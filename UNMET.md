@@ -10,12 +10,11 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 
 | id | figure | bound | measured | command | reason |
 |---|---|---|---|---|---|
-| `check.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) against the shipped ss_n40C_1v28 library, extracted view | 10 % | 11.4 % on the check's sample (432 points, with the delay refinement checking the grid cells' centres); 12.1 % over the library that `make lib` writes (2668 points, docs/samples/report_ss_n40C_1v28.md) | `make check` | Measured one factor at a time (docs/extraction.md): the layout's capacitance takes the schematic's 25.5 % to 14.1 %, wiring resistance to 12.4 % (both kept); coupling to the rails is real load (without it 15.3 %); the shipped stimulus is the ramp the decks apply; layout stress parameters (sa/sb) take it to 24.9 %. What is left is a split by edge (rise_transition +21.9 %, cell_fall -8.0 %) whose fall part changes sign with the corner (cell_fall +8.6 % at tt_025C_1v80) and with the model library, where a netlist factor would move every corner the same way; so it lies in the device models: with the kit's original micro-binned models (libs.tech/ngspice) instead of the combined library's continuous ones the same netlists give 10.9 % at ss_n40C_1v28 and 5.2 % at tt_025C_1v80 (continuous: 9.5 % at tt). No model library of the kit brings the lowest corner to 10 %. |
+| `check.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) against the shipped ss_n40C_1v28 library, extracted view | 10 % | 11.4 % on the check's sample (432 points, with the delay refinement checking the grid cells' centres); 12.1 % over the ramp library (2668 points, docs/samples/report_ss_n40C_1v28.md); 12.6 % over the pre-driver library's tables that `make lib` now writes (2016 points, the report.md of `python -m ensora characterize --procedures capacitance delay power`), whose shipped reference was measured with the ramp (docs/stimulus.md) | `make check` | Measured one factor at a time (docs/extraction.md): the layout's capacitance takes the schematic's 25.5 % to 14.1 %, wiring resistance to 12.4 % (both kept); coupling to the rails is real load (without it 15.3 %); the shipped stimulus is the ramp the decks apply; layout stress parameters (sa/sb) take it to 24.9 %. What is left is a split by edge (rise_transition +21.9 %, cell_fall -8.0 %) whose fall part changes sign with the corner (cell_fall +8.6 % at tt_025C_1v80) and with the model library, where a netlist factor would move every corner the same way; so it lies in the device models: with the kit's original micro-binned models (libs.tech/ngspice) instead of the combined library's continuous ones the same netlists give 10.9 % at ss_n40C_1v28 and 5.2 % at tt_025C_1v80 (continuous: 9.5 % at tt). No model library of the kit brings the lowest corner to 10 %. |
 | `bench.library.naive_speedup` | speed-up of the library run over one ngspice process per point, measured side by side | 5x | 0.1x | `python bench/bench_library.py` | The comparison samples 8 delay points (0.41 CPU s each, one process per point, with the trimmed model library) and scales them to all 9333 points of the library, most of whose CPU is constraint bisections (16 transients each): not like for like. And with models loading in 0.15 s instead of 5.5 s, a process per point costs little more than batching. The comparison has to sample every kind of point (the speed issue). |
 | `validate.heldout.lpflow_inputisolatch_1.SLEEP_B->D.setup_falling.fall_constraint.pessimistic` | worst pessimistic error (Liberty above the bisection) of the latch's setup_falling fall_constraint table at held-out points, relative to max(abs(direct), 100 ps), extracted view | 55 % | +106.5 % at a cell centre (SLEEP_B slew 2.228 ns, D slew 0.011 ns: bisection 0.203 ns, Liberty 0.419 ns); +98.1 % and +102.7 % at the random points of seeds 6 and 7; above 55 % at 9 of 276 centres and 2 and 3 of 276 random points | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--seed 7` for the second set) | The table is never optimistic beyond 2.5 % (centres -2.44 %, random points -2.11 % and -0.83 %; bound 5 %). The pessimism is the fold guard's (ensora/fit.py) on cells that a jump crosses: where the centre misses by at least fit.STEP (0.2) of the cell's corner spread, every corner is raised to the cell's top, because a fold (a jump of the setup boundary along a diagonal, docs/validation.md) clipping one corner cannot be interpolated on a rectilinear grid and its high side is covered only by the top. On the extracted latch the fold also crosses the band where the setup time falls from 0.41 to -0.25 ns (SLEEP_B slews 2.5-3.0 ns) and is itself below 0.1 ns, so a guarded cell there is pessimistic by about 0.2 ns, twice the 100 ps floor. Raising every missed cell to its top (the guard before the step test) gave +508 %; more refinement rounds shrink the cells but not the jump (about 20 minutes of 8 cores per round). |
-| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2) | 5 % | 17 of 80 over 5 % with the library `make lib` writes (ramp stimulus): worst delay -13.44 % (kapwr2 path 4, lpflow_clkinvkapwr_2 i2 rise->fall), worst slew -22.95 % (kapwr2 path 2, i1) | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | The tables are right for a ramp: the same stages driven by STA's ramp hold within 1.45 % (delay) and 2.54 % (slew). Inside a path a stage sees the previous gate's waveform, whose tail a ramp of the same 20-80 % time does not have; STA is optimistic on every such stage. Characterized with the pre-driver stimulus (`--stimulus predriver`, a recorded kit-gate edge scaled to each slew; docs/stimulus.md, on a capacitance-and-delay library) the worst becomes +7.59 % / +5.46 % and 6 of 80 stay over 5 %: one normalized waveform cannot follow the spread of real input shapes (about 11 % between the designs' drivers) and a PWL source cannot give back a stage's kick-back onto its input. The six-cell library is not yet written with the pre-driver (issue 14). |
-| `validate.path.chain6.p5` | whole path arrival against STA's, chain6 in -> y2 rise, extracted view | 5 % | -5.23 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | The in-path stage errors above accumulate along the path (STA optimistic); with the pre-driver stimulus the designs' worst path is +3.41 % (docs/stimulus.md, capacitance-and-delay library). |
-| `validate.path.kapwr2.p4` | whole path arrival against STA's, kapwr2 clk -> y fall, extracted view | 5 % | -5.32 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` | As for chain6 path 5: two lpflow_clkinvkapwr_2 stages whose in-path delays are -13.0 % and -13.4 % (kapwr2 paths 2 and 4). |
+| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2; inv2 of ensora/data/paths/inv, the path of fast stages only, with `--designs`) | 5 % | With the pre-driver stimulus (`make lib`'s default since issue 14): 6 of 80 over 5 % on chain6 and kapwr2, worst delay +7.59 % (chain6 paths 1, 3, 6: lpflow_inputiso0n_1 u2 A fall, driven by lpflow_inputiso1p_1 u1), worst slew +5.46 % (chain6 path 2, lpflow_clkinvkapwr_2 u5 rise->fall); 2 of 16 on inv2, -7.68 % (lpflow_clkinvkapwr_2 i2 and i3 fall->rise, driven by i1). Measured on the pre-driver library's capacitance, delay and power tables (`python -m ensora characterize --procedures capacitance delay power`: every point from the cache of the full pre-driver run, so the tables the full library has; `--sample 1`); docs/stimulus.md has every stage. With the ramp library (docs/samples/ensora_ss_n40C_1v28.lib): 17 of 80, worst -13.44 % / -22.95 %; inv2 8 of 16, -18.35 % / -25.36 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--designs ensora/data/paths/inv` for inv2) | The tables hold for the waveform they were measured with: the same stages replayed with the Liberty's own pre-driver waveform at report_dcalc's slew are within 2.53 % (chain6, kapwr2) and 0.69 % (inv2), bound 5 %. Inside a path each stage sees its own driver's edge, and one normalized waveform cannot be every driver's: the in-path errors with the pre-driver run from -7.68 % (a clkinvkapwr_2 driving two inputs over 80 µm of wire, a longer tail than the recorded fanout of 2 with 5 fF: STA optimistic) to +7.59 % (an inputiso0n_1 driven by an inputiso1p_1, another gate than the recorded clkinv_2: STA pessimistic), about 15 % wide; the drivers and loads measured in docs/stimulus.md (fanout 1-3, 5-10 fF) move that spread up or down by a few % but none narrows it (every candidate left 3 to 13 of 48 stages over 5 % on the measurement designs), and a PWL source cannot give a stage its own kick-back onto its input. |
+| `validate.path.inv2.p[13]` | whole path arrival against STA's, inv2 (ensora/data/paths/inv: two lpflow_clkinvkapwr_2 stages, the path of fast stages only) clk -> y and clk -> z rise, extracted view | 5 % | -5.21 % and -5.22 % with the pre-driver library's tables (paths 2 and 4, falling: -1.61 %); with the ramp library -12.89 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate_inv --designs ensora/data/paths/inv` | Two stages only, so the second stage's in-path error carries the path: i2 / i3 fall->rise at -7.67 % / -7.68 % (STA optimistic; validate.stage_in_path.* above), the first stage (i1 rise->fall) +0.08 %. The rows of chain6 path 5 (-5.23 % with the ramp) and kapwr2 path 4 (-5.32 %) are met with the pre-driver (-1.24 %, -0.76 %) and were removed. |
 | `check.ff_n40C_1v95.shipped.timing_median` | median absolute error of every timing table point against the shipped ff_n40C_1v95 library, extracted view, the check's sample at the fastest corner | 10 % | 18.2 % (512 points); 20.6 % on the kit's full breakpoints of the six cells, no refinement (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants extracted binned`) | `python -m ensora check --out build/check` | Measured one factor at a time (docs/corners.md): every table is slower than the shipped one (signed medians cell_rise +23.1 %, rise_transition +35.9 %, cell_fall +19.2 %, fall_transition +13.4 %). The same netlists with the kit's original micro-binned models (libs.tech/ngspice, same `ff` section) instead of the combined library's continuous ones give 4.6 % (+3.4 %, +7.7 %, +1.7 %, +0.2 %): the shipped ff tables are those of the binned models, as at tt_025C_1v80 (5.2 %). The combined library is the kit's current model set (docs/extraction.md), so the difference lies in the device models, not in the netlists or the decks. |
 | `check.ff_n40C_1v95.shipped.capacitance_median` | median absolute error of the input pins' capacitance (delay matching) against the shipped ff_n40C_1v95 values, extracted view | 10 % | 13.7 % over 10 pins, every pin low (-6.9 % to -18.4 %); 13.7 % on the full breakpoints too | `python -m ensora check --out build/check` | Measured (docs/corners.md): the binned models give 11.5 % (so not mainly the models). At 1.95 V a pin's capacitance depends on the edge that drives it (the Miller charge of the input stage's output moving before the pin's 50 % point grows with the edge's length): the charge method (0->50 % / 100->50 %) against the shipped values is -17.0 % with a 25 ps ideal ramp, -10.4 % with 100 ps, -7.5 % with 300 ps, -3.8 % with 1 ns, where at ss_n40C_1v28 the same ramps give -1.6 % to -0.6 %. Delay matching drives each pin with a kit inv_1 at the corner (edges 23-177 ps from 0 to 100 %), and with those edges the charge method agrees with it within 1.2 %; the charge method comes within 10 % of the shipped ff values only with ramps of 300 ps and more on every pin. Which edge the shipped characterization used is not known; nothing of ours tuned at 1.28 V sets it. |
 | `check.ff_n40C_1v95.playback.cg` | the devices' gate capacitance per µm (delay matching on kit-device inverters, W = 1 µm, m = 1 and 2, 1 fF output load) predicting the input capacitance of the chain inverter (W_n 1 µm, W_p 2 µm), at ff_n40C_1v95 | 5 % | +11.29 % (pfet_01v8_hvt, rise: 4.043 vs 3.633 fF); fall +3.16 % | `python -m ensora check --out build/check` | Measured (docs/corners.md): not a window of the decks: the matching transient's ramp and maximum step scaled to the corner (50 -> 11.35 ps, 1 -> 0.227 ps) leave every value unchanged to four digits. The prediction assumes the delay-matched C_in is linear in the device widths; at ff with a 1 fF load the part that is not, C(n 1 µm, p 1 µm) - C_g,n - C_g,p, is -0.40 fF (+0.06 fF at ss_n40C_1v28): at 1.95 V the light-loaded inverter's output moves inside the driving edge, and the Miller charge that adds depends on the P/N ratio (its switching point), not on each width alone. It depends on the output load: with 4 fF the rise prediction is +4.14 % at ff (-0.37 % at ss_n40C_1v28). The 1 fF load is the method's stated condition; changing it changes the lowest corner's device decks and figures. |

@@ -10,8 +10,8 @@ time is the index slew. Which edge is `ensora characterize --stimulus`:
   commit's, kept in tests/cases/stimulus/), so the point cache of a ramp library stays valid.
   It is Context's default and what `ensora check` characterizes its sample with, by name
   (flows/check.py: its figures, cache and 60-minute budget are the ramp's).
-- `predriver` (the default of `ensora characterize` since the six-cell library was
-  written with it, docs/samples/): a kit gate's real output edge, recorded once per edge and corner and scaled
+- `predriver` (the default of `ensora characterize`, issue 14; docs/samples/ still holds
+  the ramp library until the full pre-driver run is written, see the end): a kit gate's real output edge, recorded once per edge and corner and scaled
   in time so that its 20-80 % time is the index slew (ensora/procedures/stimulus.py,
   ensora/spice/waveform.py, templates ensora/decks/stim_*.sp). The recording deck is a
   chain of four kit clkinv_2, each driving two clkinv_2 inputs (the next stage and a side
@@ -66,7 +66,8 @@ OpenSTA 3.1.0 reads both with no warning, Yosys 0.69 too (tests/test_stimulus.py
 write_path_spice then drives a path's input with that waveform (its `pwl(` source starts
 with two points at time 0, which ngspice accepts with a warning). `ensora validate` reads
 the stimulus back (`spice/waveform.library_stimulus`; a Liberty naming none is taken as
-ramp) and uses it for its direct runs and for the stage replays.
+ramp; each table's rows must be one shape within the Liberty's own rounding of every time
+and slew, `waveform.ROUNDING`) and uses it for its direct runs and for the stage replays.
 
 ## Why this driver and load (measured)
 
@@ -153,21 +154,23 @@ the recorded waveform within 2 % on delay and slew.
 
 ## Result: stages inside their paths, ramp and pre-driver side by side
 
-Measured on libraries of capacitance and delay tables only (`--procedures capacitance
-delay`, extracted view, ss_n40C_1v28): the stage and path figures depend only on those, and
-the ramp library reproduces the full library's figures of docs/validation.md exactly
-(in-path -13.44 % delay, -21.93 % slew, paths -5.32 %; its 3234 points all came from the
-cache of the full library run). The pre-driver library: 1352 points, 694 ngspice CPU s,
-375 s wall on 2 workers. **The full six-cell library with constraints has not been
-regenerated with the pre-driver.**
+The ramp column is the library in docs/samples/ (written by `make lib` before the
+pre-driver became the default); the pre-driver column is the pre-driver library's
+capacitance, delay and power tables (`--procedures capacitance delay power`, extracted view,
+ss_n40C_1v28): every one of its 3929 points came from the point cache of the full
+pre-driver run (`python -m ensora characterize --stimulus predriver --jobs 6`, started from
+/work/main, whose constraint refinement was still running), so they are the tables the full
+library has (the stage and path figures depend on nothing else; the full library adds the
+constraint tables). Both validated with `--sample 1` (held-out points sampled; the stages
+and paths are complete).
 
 ```sh
-python -m ensora characterize --procedures capacitance delay --stimulus ramp --jobs 2 --out build/stim/six_ramp
-python -m ensora characterize --procedures capacitance delay --stimulus predriver --jobs 2 --out build/stim/six_predriver
-python -m ensora validate --lib build/stim/six_<s>/ensora_ss_n40C_1v28.lib --out build/stim/val_six_<s> --sample 1 --jobs 2
-python -m ensora validate --lib build/stim/six_<s>/ensora_ss_n40C_1v28.lib --out build/stim/val_six_<s>_inv --sample 1 \
-    --designs ensora/data/paths/inv --jobs 2
-python bench/stimulus_table.py ramp=build/stim/val_six_ramp predriver=build/stim/val_six_pre
+python -m ensora characterize --procedures capacitance delay power --out build/pd_cdp --jobs 4
+python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28.lib --out build/validate_ramp --sample 1 --jobs 2
+python -m ensora validate --lib build/pd_cdp/ensora_ss_n40C_1v28.lib --out build/validate_pd_cdp --sample 1 --jobs 3
+python -m ensora validate --lib <each> --out <each>_inv --designs ensora/data/paths/inv --sample 1 --jobs 3
+python bench/stimulus_table.py ramp=build/validate_ramp predriver=build/validate_pd_cdp
+python bench/stimulus_table.py ramp=build/validate_ramp_inv predriver=build/validate_pd_cdp_inv
 ```
 
 Summary (error = (STA - SPICE) / SPICE; "replay" is the stage driven by the Liberty's own
@@ -175,21 +178,45 @@ edge at report_dcalc's slew, bounds.STAGE):
 
 | designs | Liberty | stages | delay in path: median / worst | slew in path: median / worst | above 5 % | replay worst | paths worst |
 |---|---|---|---|---|---|---|---|
-| chain6, kapwr2 | ramp | 40 | 2.69 % / -13.44 % | 0.67 % / -21.93 % | 17 of 80 | 3.36 % | -5.32 % |
-| chain6, kapwr2 | predriver | 40 | 1.20 % / +7.59 % | 0.94 % / +5.46 % | 6 of 80 | 2.53 % | +3.41 % |
-| inv2 (fast stages only) | ramp | 8 | 6.05 % / -18.35 % | 4.04 % / -25.33 % | 8 of 16 | 0.72 % | -12.89 % |
+| chain6, kapwr2 | ramp | 40 | 2.72 % / -13.44 % | 0.67 % / -22.95 % | 17 of 80 | 2.54 % | -5.32 % |
+| chain6, kapwr2 | predriver | 40 | 1.20 % / +7.59 % | 0.94 % / +5.46 % | 6 of 80 | 2.53 % | +3.41 % (chain6 p3) |
+| inv2 (fast stages only) | ramp | 8 | 6.03 % / -18.35 % | 4.04 % / -25.36 % | 8 of 16 | 0.67 % | -12.89 % |
 | inv2 (fast stages only) | predriver | 8 | 1.67 % / -7.68 % | 0.29 % / -0.85 % | 2 of 16 | 0.69 % | -5.22 % |
-| kapwr3, inv4 (the choice's) | ramp | 24 | 9.75 % / -20.86 % | 3.08 % / -25.97 % | 26 of 48 | 3.09 % | -12.91 % |
-| kapwr3, inv4 (the choice's) | predriver | 24 | 1.77 % / -5.38 % | 2.35 % / +6.27 % | 3 of 48 | 3.05 % | -2.26 % |
+| kapwr3, inv4 (the choice's, earlier capacitance-and-delay libraries) | ramp | 24 | 9.75 % / -20.86 % | 3.08 % / -25.97 % | 26 of 48 | 3.09 % | -12.91 % |
+| kapwr3, inv4 (the choice's, earlier capacitance-and-delay libraries) | predriver | 24 | 1.77 % / -5.38 % | 2.35 % / +6.27 % | 3 of 48 | 3.05 % | -2.26 % |
+
+With the pre-driver the whole paths of chain6 and kapwr2 hold 5 % (the ramp's chain6 p5
+-5.23 % and kapwr2 p4 -5.32 % are -1.24 % and -0.76 %; their UNMET.md rows are removed);
+6 of 80 and 2 of 16 in-path stage figures and inv2's two rising paths (-5.21 %, -5.22 %)
+do not, listed in UNMET.md (`validate.stage_in_path.*`, `validate.path.inv2.p[13]`) with
+the measured reason: one normalized waveform cannot be every driver's edge (from -7.68 %,
+a clkinvkapwr_2 driving two inputs over 80 µm of wire, to +7.59 %, an inputiso0n_1
+driven by an inputiso1p_1).
 
 Against the shipped tables (a reference; the shipped library was measured with the ramp,
-so the ramp is the like-for-like comparison): median over every timing point 12.3 % (ramp)
-and 12.7 % (pre-driver) in each characterization's report.md; by table in validate's
-report.md, cell_rise / cell_fall / rise_transition / fall_transition 12.47 / 10.42 / 21.35 /
-9.50 % (ramp, 539 points each) and 12.75 / 8.65 / 22.40 / 12.36 % (pre-driver, 490 points
-each); pin capacitance 2.79 % in both (10 pins, the same measurement). Held-out points:
-worst 4.24 % (ramp) and 3.47 % (pre-driver) at the refinement's grid-cell centres, 3.14 %
-and 1.89 % at validate's sampled centres and random points (`--sample 1`, 80 each).
+so the ramp is the like-for-like comparison): median over every timing point 12.1 % (ramp,
+2668 points: docs/samples/report_ss_n40C_1v28.md) and 12.6 % (pre-driver, 2016 points:
+build/pd_cdp/report.md; its refinement inserted fewer breakpoints); by table in validate's
+report.md, cell_rise / cell_fall / rise_transition / fall_transition 11.91 / 10.82 / 17.50 /
+9.10 % (ramp, 667 points each) and 12.47 / 8.72 / 22.36 / 12.50 % (pre-driver, 504 points
+each); pin capacitance 2.79 % in both (10 pins, the same measurement: capacitance's edges do
+not depend on the stimulus). Input internal energy against the shipped tables: rise 9.3 %
+(ramp) and 9.5 % (pre-driver), fall 10.6 % and 10.1 % (70 points each). Held-out points of
+the pre-driver tables (`--sample 1`, 20 centres and random points per table type): worst
+2.60 % (cell_fall), energies 0.24 %, leakage 0.67 %.
+
+min_pulse_width of lpflow_inputisolatch_1 (ns, extracted view, the refined axis; the
+pre-driver values from the same tables as the full run will write, bisected ahead of it into
+the cache; the shipped table, 0.003-0.004 ns, uses another criterion):
+
+| SLEEP_B slew (ns) | 0.01 | 0.0251 | 0.063 | 0.1581 | 0.3969 | 0.9961 | 2.5 | 5 |
+|---|---|---|---|---|---|---|---|---|
+| ramp (docs/samples) | 0.481 | 0.485 | 0.491 | 0.521 | 0.655 | 1.415 | 3.257 | 6.179 |
+| pre-driver | 0.480 | 0.482 | 0.492 | 0.533 | 0.681 | 1.199 | 2.357 | 3.990 |
+
+Up to about 0.4 ns of slew the two agree within 4 %; above, the ramp's runt triangle (its
+width at 50 % is 2 b_x - s / 0.6, not b_x; above) makes the ramp's b_x longer than the
+pulse it applies.
 
 Every stage, chain6 and kapwr2:
 
@@ -203,9 +230,9 @@ Every stage, chain6 and kapwr2:
 | chain6 | 1 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | slew | +0.20 % | +0.54 % | +0.94 % | +1.16 % |
 | chain6 | 1 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | delay | -3.39 % | -0.31 % | +4.01 % | -0.41 % |
 | chain6 | 1 | lpflow_clkbufkapwr_8 | u4/A->u4/X | fall->fall | slew | -0.10 % | +0.20 % | +1.49 % | +0.64 % |
-| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | delay | -5.90 % | -0.16 % | +6.82 % | -0.37 % |
-| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | slew | -2.55 % | -0.19 % | +4.51 % | -0.78 % |
-| chain6 | 1 | lpflow_inputisolatch_1 | u6/D->u6/Q | rise->rise | delay | -2.25 % | -0.14 % | +0.36 % | -0.14 % |
+| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | delay | -5.82 % | -0.07 % | +6.82 % | -0.37 % |
+| chain6 | 1 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | fall->rise | slew | -2.56 % | -0.19 % | +4.51 % | -0.78 % |
+| chain6 | 1 | lpflow_inputisolatch_1 | u6/D->u6/Q | rise->rise | delay | -2.26 % | -0.14 % | +0.36 % | -0.14 % |
 | chain6 | 1 | lpflow_inputisolatch_1 | u6/D->u6/Q | rise->rise | slew | +0.06 % | +0.06 % | +0.06 % | +0.06 % |
 | chain6 | 2 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
 | chain6 | 2 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
@@ -215,9 +242,9 @@ Every stage, chain6 and kapwr2:
 | chain6 | 2 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | slew | -2.54 % | -2.54 % | -2.52 % | -2.53 % |
 | chain6 | 2 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | delay | -9.91 % | -1.36 % | -2.90 % | -1.40 % |
 | chain6 | 2 | lpflow_clkbufkapwr_8 | u4/A->u4/X | rise->rise | slew | -0.17 % | +1.56 % | +1.78 % | +0.89 % |
-| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | delay | -12.12 % | -0.52 % | -0.92 % | -1.84 % |
-| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | slew | -19.59 % | +3.16 % | +5.46 % | -1.05 % |
-| chain6 | 2 | lpflow_inputisolatch_1 | u6/D->u6/Q | fall->fall | delay | -2.69 % | -1.45 % | -0.93 % | -1.45 % |
+| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | delay | -11.81 % | -0.17 % | -0.92 % | -1.84 % |
+| chain6 | 2 | lpflow_clkinvkapwr_2 | u5/A->u5/Y | rise->fall | slew | -20.61 % | +1.84 % | +5.46 % | -1.05 % |
+| chain6 | 2 | lpflow_inputisolatch_1 | u6/D->u6/Q | fall->fall | delay | -2.72 % | -1.45 % | -0.93 % | -1.45 % |
 | chain6 | 2 | lpflow_inputisolatch_1 | u6/D->u6/Q | fall->fall | slew | -0.47 % | -0.47 % | -0.47 % | -0.47 % |
 | chain6 | 3 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | delay | -0.03 % | -0.05 % | -0.01 % | -0.04 % |
 | chain6 | 3 | lpflow_inputiso1p_1 | u1/A->u1/X | fall->fall | slew | +0.69 % | +0.70 % | +0.69 % | +0.69 % |
@@ -225,7 +252,7 @@ Every stage, chain6 and kapwr2:
 | chain6 | 3 | lpflow_inputiso0n_1 | u2/A->u2/X | fall->fall | slew | +0.62 % | +1.01 % | +2.58 % | +0.57 % |
 | chain6 | 3 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | delay | -2.42 % | -0.27 % | +3.67 % | -0.26 % |
 | chain6 | 3 | lpflow_isobufsrc_4 | u3/A->u3/X | fall->fall | slew | -0.10 % | +0.23 % | +0.63 % | +0.85 % |
-| chain6 | 3 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | fall->rise | delay | -5.01 % | -0.08 % | +7.00 % | -0.21 % |
+| chain6 | 3 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | fall->rise | delay | -5.01 % | -0.07 % | +7.00 % | -0.21 % |
 | chain6 | 3 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | fall->rise | slew | -2.61 % | -0.38 % | +3.78 % | -0.84 % |
 | chain6 | 4 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
 | chain6 | 4 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
@@ -233,7 +260,7 @@ Every stage, chain6 and kapwr2:
 | chain6 | 4 | lpflow_inputiso0n_1 | u2/A->u2/X | rise->rise | slew | -0.78 % | -0.64 % | -0.50 % | -0.61 % |
 | chain6 | 4 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | delay | -4.37 % | -0.48 % | -1.55 % | -0.47 % |
 | chain6 | 4 | lpflow_isobufsrc_4 | u3/A->u3/X | rise->rise | slew | +0.92 % | +0.93 % | +0.95 % | +0.94 % |
-| chain6 | 4 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | rise->fall | delay | -5.40 % | -0.15 % | -1.71 % | -1.88 % |
+| chain6 | 4 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | rise->fall | delay | -5.38 % | -0.13 % | -1.71 % | -1.88 % |
 | chain6 | 4 | lpflow_clkinvkapwr_2 | u7/A->u7/Y | rise->fall | slew | -17.66 % | -0.32 % | +0.69 % | -1.39 % |
 | chain6 | 5 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | delay | -0.05 % | -0.11 % | +0.02 % | -0.06 % |
 | chain6 | 5 | lpflow_inputiso1p_1 | u1/A->u1/X | rise->rise | slew | -0.46 % | -0.46 % | -0.46 % | -0.46 % |
@@ -257,15 +284,15 @@ Every stage, chain6 and kapwr2:
 | chain6 | 6 | lpflow_inputiso1p_1 | u8/A->u8/X | fall->fall | slew | -0.65 % | -0.61 % | -0.64 % | -0.61 % |
 | kapwr2 | 1 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | delay | -0.48 % | -0.49 % | -0.28 % | -0.35 % |
 | kapwr2 | 1 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | slew | +0.21 % | +0.25 % | +0.23 % | +0.27 % |
-| kapwr2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -8.16 % | -0.15 % | +3.70 % | -0.36 % |
+| kapwr2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -8.09 % | -0.07 % | +3.70 % | -0.36 % |
 | kapwr2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -3.91 % | -0.19 % | +3.11 % | -0.76 % |
 | kapwr2 | 1 | lpflow_inputisolatch_1 | l1/D->l1/Q | rise->rise | delay | -2.27 % | -0.14 % | +0.35 % | -0.14 % |
 | kapwr2 | 1 | lpflow_inputisolatch_1 | l1/D->l1/Q | rise->rise | slew | +0.06 % | +0.06 % | +0.06 % | +0.06 % |
 | kapwr2 | 2 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | delay | -0.23 % | -0.31 % | -0.02 % | -0.14 % |
 | kapwr2 | 2 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | slew | +1.08 % | +1.08 % | +1.09 % | +1.09 % |
-| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -13.00 % | -0.73 % | -3.74 % | -2.05 % |
-| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -21.93 % | +3.36 % | +1.97 % | -1.25 % |
-| kapwr2 | 2 | lpflow_inputisolatch_1 | l1/D->l1/Q | fall->fall | delay | -2.69 % | -1.45 % | -0.91 % | -1.45 % |
+| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -12.58 % | -0.26 % | -3.74 % | -2.05 % |
+| kapwr2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -22.95 % | +2.00 % | +1.97 % | -1.25 % |
+| kapwr2 | 2 | lpflow_inputisolatch_1 | l1/D->l1/Q | fall->fall | delay | -2.72 % | -1.45 % | -0.91 % | -1.45 % |
 | kapwr2 | 2 | lpflow_inputisolatch_1 | l1/D->l1/Q | fall->fall | slew | -0.47 % | -0.47 % | -0.47 % | -0.47 % |
 | kapwr2 | 3 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | delay | -0.49 % | -0.49 % | -0.29 % | -0.35 % |
 | kapwr2 | 3 | lpflow_clkbufkapwr_8 | b1/A->b1/X | fall->fall | slew | +0.19 % | +0.22 % | +0.21 % | +0.24 % |
@@ -274,41 +301,41 @@ Every stage, chain6 and kapwr2:
 | kapwr2 | 4 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | delay | -0.27 % | -0.35 % | -0.06 % | -0.18 % |
 | kapwr2 | 4 | lpflow_clkbufkapwr_8 | b1/A->b1/X | rise->rise | slew | +1.19 % | +1.19 % | +1.19 % | +1.19 % |
 | kapwr2 | 4 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | delay | -13.44 % | +0.03 % | -1.89 % | -1.35 % |
-| kapwr2 | 4 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -19.33 % | +0.34 % | +3.25 % | -1.39 % |
+| kapwr2 | 4 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -19.34 % | +0.33 % | +3.25 % | -1.39 % |
 
 inv2:
 
 | design | path | cell | arc | edges | | ramp: in path | ramp: replay | predriver: in path | predriver: replay |
 |---|---|---|---|---|---|---|---|---|---|
-| inv2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.43 % | -0.72 % | +0.08 % | -0.32 % |
+| inv2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.38 % | -0.67 % | +0.08 % | -0.32 % |
 | inv2 | 1 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -0.21 % | -0.07 % | +0.25 % | +0.36 % |
 | inv2 | 1 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | delay | -18.34 % | -0.07 % | -7.67 % | -0.13 % |
 | inv2 | 1 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | fall->rise | slew | -7.46 % | -0.38 % | -0.85 % | -0.61 % |
-| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.57 % | -0.61 % | -0.27 % | -0.41 % |
-| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -0.61 % | -0.50 % | -0.34 % | -0.26 % |
-| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | delay | -11.53 % | -0.24 % | -3.07 % | -0.38 % |
-| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -25.33 % | +0.39 % | -0.19 % | -0.69 % |
-| inv2 | 3 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.43 % | -0.72 % | +0.08 % | -0.32 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.52 % | -0.57 % | -0.27 % | -0.41 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -0.60 % | -0.50 % | -0.34 % | -0.26 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | delay | -11.55 % | -0.24 % | -3.07 % | -0.38 % |
+| inv2 | 2 | lpflow_clkinvkapwr_2 | i2/A->i2/Y | rise->fall | slew | -25.36 % | +0.36 % | -0.19 % | -0.69 % |
+| inv2 | 3 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | delay | -0.38 % | -0.67 % | +0.08 % | -0.32 % |
 | inv2 | 3 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | rise->fall | slew | -0.21 % | -0.07 % | +0.25 % | +0.36 % |
 | inv2 | 3 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | fall->rise | delay | -18.35 % | -0.07 % | -7.68 % | -0.13 % |
 | inv2 | 3 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | fall->rise | slew | -7.45 % | -0.38 % | -0.84 % | -0.61 % |
-| inv2 | 4 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.57 % | -0.61 % | -0.27 % | -0.41 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | delay | -0.52 % | -0.57 % | -0.27 % | -0.41 % |
 | inv2 | 4 | lpflow_clkinvkapwr_2 | i1/A->i1/Y | fall->rise | slew | -0.63 % | -0.52 % | -0.36 % | -0.29 % |
-| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | delay | -11.55 % | -0.24 % | -3.09 % | -0.38 % |
-| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | slew | -25.30 % | +0.39 % | -0.15 % | -0.69 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | delay | -11.56 % | -0.24 % | -3.09 % | -0.38 % |
+| inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | slew | -25.33 % | +0.36 % | -0.15 % | -0.69 % |
 
 ## What is still to do for issue 14
 
-- Regenerate the six-cell library with `--stimulus predriver` and switch
-  `procedures/stimulus.DEFAULT` to "predriver" (flows/check.py's characterization passes no
-  stimulus and stays on the ramp until it does); then `ensora validate` on it.
-- The in-path bound (`validate.stage_in_path.*`, 5 %) and the tighter path bound
-  (`validate.path.*`, 5 %) fail on these libraries as measured above: with the pre-driver 6
-  of 80 stage figures (worst +7.59 %, inputiso0n_1 u2 A fall driven by inputiso1p_1) and 2 of
-  16 on inv2 (-7.68 %, clkinvkapwr_2 driving two inputs over 80 µm of wire), and inv2's
-  rising paths at -5.22 %. They are not in UNMET.md: its rows need the full library's
-  figures. The measured reason to state there: one normalized waveform cannot follow the
-  spread of real input shapes (about 11 % of delay between the lightest and heaviest nets
-  here), and a PWL source cannot give a stage its own kick-back.
-- min_pulse_width keeps linear ramps; other corners than ss_n40C_1v28 record their own
-  waveform (per corner, scaled windows) but were not measured here.
+- The full six-cell library with the pre-driver: the run started from /work/main
+  (`python3 -m ensora characterize --stimulus predriver --out /tmp/pd/lib --jobs 6`) was in
+  its constraint refinement (round 1 of 2, about 0.2 bisections a second on 6 workers) when
+  this was written; after it, `python3 -m ensora characterize --out build --jobs 6` from
+  this tree (pre-driver by default) takes every point from the cache (the min_pulse_width
+  table, its refinement and the input-power decks were bisected into the cache ahead of
+  it), then `python3 -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out
+  build/validate --jobs 6`, which must exit 0 (its constraint figures at full sample are not
+  measured yet: the setup_falling pessimism row of UNMET.md states the ramp library's), and
+  docs/samples/ gets that library and its report (tests/cases/tcl/*.ok hold a value of the
+  sample's clkinvkapwr_2 table: regenerate them with it).
+- Other corners than ss_n40C_1v28 record their own waveform (per corner, scaled windows)
+  but were not measured here.
