@@ -213,7 +213,7 @@ the cache; the shipped table, 0.003-0.004 ns, uses another criterion):
 |---|---|---|---|---|---|---|---|---|
 | ramp (docs/samples) | 0.481 | 0.485 | 0.491 | 0.521 | 0.655 | 1.415 | 3.257 | 6.179 |
 | pre-driver | 0.480 | 0.482 | 0.492 | 0.533 | 0.681 | 1.199 | 2.357 | 3.990 |
-| ramp: its pulse's width at 50 % (2 b_x - s / 0.6 where b_x < s / 0.6) | 0.481 | 0.485 | 0.491 | 0.521 | 0.655 | 1.169 | 2.348 | 4.024 |
+| ramp: its pulse's width at 50 % (2 b_x - s / 0.6 where b_x < s / 0.6) | 0.481 | 0.485 | 0.491 | 0.521 | 0.648 | 1.169 | 2.348 | 4.024 |
 
 Up to about 0.4 ns of slew the two agree within 4 %; above, b_x is shorter than one ramp
 and the ramp's pulse is the runt triangle (above), whose width at 50 % is 2 b_x - s / 0.6,
