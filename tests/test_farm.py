@@ -108,8 +108,9 @@ def test_bad_scheduler_address_is_an_error_not_a_traceback(kit, tmp_path):
                         "--quick", "--no-cache", "--procedures", "delay", "--out", str(tmp_path),
                         "--scheduler", "tcp://127.0.0.1:notaport"], capture_output=True, text=True, timeout=120)
     assert p.returncode == 2, f"exit status 2 for a bad address, got {p.returncode}: {p.stderr[-1500:]}"
+    # the first deck of a default run is the pre-driver's recording (the default stimulus), before the cell's
     assert "ensora: error: the Dask scheduler address tcp://127.0.0.1:notaport (to run deck " \
-           "sky130_fd_sc_hd__lpflow_isobufsrc_1" in p.stderr, p.stderr[-1500:]
+           "pre-driver waveform predriver_clkinv_2_fo2_5ff at ss_n40C_1v28)" in p.stderr, p.stderr[-1500:]
     assert "Traceback" not in p.stderr, p.stderr[-3000:]
 
 
