@@ -98,6 +98,11 @@ python -m ensora validate --lib build/stim/lib_pD2/ensora_ss_n40C_1v28.lib --out
 python bench/stimulus_table.py ramp=build/stim/val_ramp_kapwr predriver=build/stim/val_pD2_kapwr
 ```
 
+(`ensora validate` now refuses a Liberty whose cells lack their leakage states: `ensora:
+error: sky130_fd_sc_hd__lpflow_inputiso1p_1: leakage of state(s) ... not measured`, seen on
+a capacitance-and-delay library of the six cells. To rerun these, add `power` to
+`--procedures`; the stage and path figures do not depend on it.)
+
 | pre-driver | delay in path | slew in path | above 5 % | paths worst |
 |---|---|---|---|---|
 | ramp (no pre-driver) | -20.86 .. -0.26 % | -25.97 .. +2.86 % | 26 | -12.91 % |
