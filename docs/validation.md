@@ -171,11 +171,13 @@ About 36 min on 8 cores with the library's cache (1319 constraint bisections); 8
 every point is cached. Exit status 0: every bound holds but the figure listed in UNMET.md
 (the pessimism of the latch's setup_falling fall_constraint table beside the fold, below),
 which is printed as `unmet (listed)`. `--seed 7` draws another set of random points (775
-new bisections, about 9 min on 8 cores): same verdict. (That verdict predates issue 14's
-bounds on the stages inside their paths and on paths at 5 %: a library with this one's
-delay tables and capacitances, rebuilt from its cache with `--procedures capacitance
-delay`, fails 17 of the 80 stage-in-path figures and 2 paths (-5.23 %, -5.32 %);
-docs/stimulus.md. Those figures are not in UNMET.md.)
+new bisections, about 9 min on 8 cores): same verdict. (That verdict is the ramp
+library's, docs/samples/, and predates issue 14's bounds on the stages inside their paths
+and on paths at 5 %: with them the ramp library fails 17 of the 80 stage-in-path figures
+and 2 paths, -5.23 % and -5.32 %. `make lib` now writes the pre-driver library: its
+capacitance, delay and power tables, validated with `--sample 1`, exit 0 against UNMET.md
+(6 of 80 stage-in-path figures listed, every path of chain6 and kapwr2 within 5 %); its
+full validation with the constraint tables is still to be run: docs/stimulus.md.)
 
 | group | n | median abs | worst |
 |---|---|---|---|
