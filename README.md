@@ -175,7 +175,8 @@ pin capacitances agree (median 2.8 %, docs/extraction.md) and the timing tables 
 mission's 10 % median (listed in UNMET.md, with the measured breakdown of what the rest is
 made of); the kit's schematic netlists carry no wiring capacitance and come out about 30 %
 low on pin capacitance and 25 % on timing. `docs/samples/` holds a Liberty and report.md as
-`make lib` writes them.
+`make lib` wrote them with the ramp, before the pre-driver became the default; the
+pre-driver library replaces them once its full run is written (docs/stimulus.md).
 
 ## Layout
 
