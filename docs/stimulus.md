@@ -207,8 +207,12 @@ report.md, cell_rise / cell_fall / rise_transition / fall_transition 11.91 / 10.
 each); pin capacitance 2.79 % in both (10 pins, the same measurement: capacitance's edges do
 not depend on the stimulus). Input internal energy against the shipped tables: rise 9.3 %
 (ramp) and 9.5 % (pre-driver), fall 10.6 % and 10.1 % (70 points each). Held-out points of
-the pre-driver tables (`--sample 1`, 20 centres and random points per table type): worst
-2.60 % (cell_fall), energies 0.24 %, leakage 0.67 %.
+the pre-driver tables at full sample (`python -m ensora validate --lib
+build/pd_cdp/ensora_ss_n40C_1v28.lib --out build/validate_pd_cdp_full --jobs 3`: every grid
+cell's centre and 8 random points per arc, 452 per delay table type; exit 0, 3 min 54 s
+with the cache): worst 3.40 % (cell_fall; cell_rise 2.31 %, rise_transition 2.06 %,
+fall_transition 2.73 %), energies 2.33 % (output fall_power) and 0.39 % (inputs), leakage
+0.67 %; bound 5 %.
 
 min_pulse_width of lpflow_inputisolatch_1 (ns, extracted view, the refined axis; the
 pre-driver values from the same tables as the full run will write, bisected ahead of it into
