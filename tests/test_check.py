@@ -14,10 +14,17 @@ def test_sample_touches_every_cell_and_kapwr():
     from ensora.kit.cells import DEFAULT_CELLS
 
     s = read_sample()
-    assert sorted(s.cells) == sorted(c.replace("sky130_fd_sc_hd__", "") for c in DEFAULT_CELLS), (
-        f"the sample must touch every cell: {s.cells}")
+    six = sorted(c.replace("sky130_fd_sc_hd__", "") for c in DEFAULT_CELLS)
+    assert sorted(s.cells) == sorted(six + ["lpflow_decapkapwr_3"]), (
+        f"the sample must touch the six cells and one decap: {s.cells}")
     assert any("kapwr" in c for c in s.cells), "the sample must touch the KAPWR cells"
     assert s.designs.is_dir() and list(s.designs.glob("*.v")), f"no designs in {s.designs}"
+    sh = s.shift
+    assert sh is not None and any("lsbuf" in c for c in sh.cells), f"a level shifter in real shifting: {sh}"
+    assert any(c not in six and c.rsplit("_", 1)[0] in {x.rsplit("_", 1)[0] for x in six} for c in sh.cells), (
+        f"one more drive strength of a sample cell: {sh.cells}")
+    assert dict(sh.supplies) == {"LOWLVPWR": 1.28, "VPWR": 1.8}, f"real shifting supplies: {sh.supplies}"
+    assert list(sh.designs.glob("*.v")), f"no cross-domain design in {sh.designs}"
 
 
 def test_bad_sample_names_the_file(tmp_path):

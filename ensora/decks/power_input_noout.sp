@@ -4,7 +4,8 @@
 * ---- edge's internal energy
 {{supplies}}
 *
-* ---- Inputs: one trapezoid source per input pin (the cell has no output: nothing to hold)
+* ---- Inputs: one source per input pin, a trapezoid for the ramp, a PWL for a pre-driver (the
+* ---- cell has no output: nothing to hold)
 {{sources}}
 *
 * ---- Cell under test, ports in subckt order; no output, no load

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ensora.errors import LibertyError, NetlistError, UnknownCellError
 from ensora.kit.corners import Corner
-from ensora.kit.netlist import Subckt, kit_subckts, read_subckts
+from ensora.kit.netlist import Subckt, kit_subckts, port_of, read_subckts
 from ensora.kit.paths import PREFIX, Kit
 from ensora.liberty.read import CellData, cell_names, read_cell
 
@@ -142,7 +142,7 @@ class Cell:
         nets = set()
         for d in self.subckt.devices():
             if "pfet" in d.model:
-                nets |= {d.source, d.drain}
+                nets |= {d.source, d.drain, port_of(d.source), port_of(d.drain)}
         return nets & set(self.subckt.ports)
 
 

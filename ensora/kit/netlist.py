@@ -145,11 +145,23 @@ class Subckt:
         return Subckt(self.name, self.ports, "\n".join(out) + "\n", self.path, self.line)
 
     def connected_ports(self) -> set[str]:
-        """Ports that at least one device terminal touches."""
+        """Ports that at least one device terminal touches; in an extracted netlist with
+        wiring resistance a terminal sits on a resistor's end of the port (KAPWR.t1), which
+        counts as the port."""
         nets = set()
         for d in self.devices():
-            nets |= {d.drain, d.gate, d.source, d.bulk}
+            for t in (d.drain, d.gate, d.source, d.bulk):
+                nets |= {t, port_of(t)}
         return {p for p in self.ports if p in nets}
+
+
+def port_of(net: str) -> str:
+    """The net that an extracted node belongs to: the part before a resistor split's suffix.
+
+    >>> port_of("KAPWR.t1"), port_of("a_27_47#"), port_of("X")
+    ('KAPWR', 'a_27_47#', 'X')
+    """
+    return net.split(".")[0]
 
 
 def read_subckts(path: Path) -> dict[str, Subckt]:

@@ -17,7 +17,9 @@ a value. cell_leakage_power is the mean over the states (each state equally like
 
 Input pins: for every input and every state of the other inputs (and a latch's stored
 value) under which the output does not depend on it, the pin rises, falls and rises again
-(template power_input_point.sp); the falling and the second rising edge's windows give
+(template power_input_point.sp: trapezoid ramps; with a pre-driver stimulus,
+power_input_point_driver.sp: the recorded edges scaled to the index slew, as the delay
+tables' inputs, :func:`driver_input_windows`); the falling and the second rising edge's windows give
 fall_power and rise_power (J): the supplies' energy from the edge's start to the next
 edge's start. The pin's own charge comes from its driver and is not in it. Each state is
 its own internal_power group with the state as `when`, so a tool charges it only where the
@@ -39,10 +41,11 @@ from ensora.kit.cells import Cell
 from ensora.liberty.compare import when_literals
 from ensora.procedures import delay
 from ensora.procedures.common import (Context, dc_sources, energy_names, energy_text, eval_function,
-                                      not_shipped_lines, ports, preamble, shipped, supply_energy, supply_names,
-                                      window_energy)
+                                      not_shipped_lines, ports, preamble, pwl, shipped, supply_energy,
+                                      supply_names, window_energy)
 from ensora.spice import templates
 from ensora.spice.runner import Deck, Point
+from ensora.spice.waveform import Stimulus, at_level, edge_points
 from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 #: Needs no other procedure's results: runs in the CLI's first, shared pool run.
@@ -323,8 +326,20 @@ def input_windows(slew: float, pw: float) -> tuple[dict[str, tuple[float, float]
     return {"f": (t1, t2), "r": (t2, t3)}, t3
 
 
-def _holds(cell: Cell, state: State) -> str:
-    return "\n".join(templates.render("input_hold.sp", node=p, v=v * cell.pin_voltage(p)).rstrip("\n")
+def driver_input_windows(stim: Stimulus, slew: float, pw: float) -> tuple[dict[str, tuple[float, float]], float]:
+    """input_windows for `stim`'s edges (not the ramp) scaled to `slew` (s): the rising
+    edge from delay.TD, each edge followed by `pw` (s) flat; ({"f": the falling edge's
+    window, "r": the second rising edge's}, the transient's end), s."""
+    rise, fall = stim.span("rise") * slew, stim.span("fall") * slew
+    t1 = delay.TD + rise + pw
+    t2 = t1 + fall + pw
+    t3 = t2 + rise + pw
+    return {"f": (t1, t2), "r": (t2, t3)}, t3
+
+
+def _holds(cell: Cell, state: State, ramp: bool = True) -> str:
+    template = "input_hold.sp" if ramp else "input_hold_pwl.sp"
+    return "\n".join(templates.render(template, node=p, v=v * cell.pin_voltage(p)).rstrip("\n")
                      for p, v in state.inputs) or "* (none)"
 
 
@@ -335,22 +350,29 @@ def _input_timing(ctx: Context, cell: Cell, slew: float) -> tuple[float, float, 
     return load, slew / (SLEW_UPPER - SLEW_LOWER), delay.pulse_width(slew, load, 1.0, ctx.time_scale)
 
 
+def _windows(ctx: Context, slew: float, pw: float) -> tuple[dict[str, tuple[float, float]], float]:
+    """The input-energy windows and the transient's end (s) for ctx.stimulus's edges."""
+    stim = ctx.stimulus
+    return input_windows(slew, pw) if stim.is_ramp else driver_input_windows(stim, slew, pw)
+
+
 def static_spans(ctx: Context, cell: Cell, slew: float) -> dict[str, tuple[float, float]]:
     """{window: (s in the high state, s in the low state)} of an input-energy point at
-    `slew` (s): each window splits at its edge's 50 % point (half the ramp): the falling
-    window is half a ramp high, then low until the next rise starts; the rising one the
-    reverse."""
-    _, tramp, pw = _input_timing(ctx, cell, slew)
-    wins, _ = input_windows(slew, pw)
+    `slew` (s): each window splits at its edge's 50 % point (ctx.stimulus's edge; half the
+    ramp for the ramp): the falling window is high until the falling edge's 50 % point,
+    then low until the next rise starts; the rising one the reverse."""
+    _, _, pw = _input_timing(ctx, cell, slew)
+    wins, _ = _windows(ctx, slew, pw)
+    f50 = at_level(ctx.stimulus, "fall", 0.5) * slew
+    r50 = at_level(ctx.stimulus, "rise", 0.5) * slew
     (f0, f1), (r0, r1) = wins["f"], wins["r"]
-    return {"f": (tramp / 2, f1 - f0 - tramp / 2), "r": (r1 - r0 - tramp / 2, tramp / 2)}
+    return {"f": (f50, f1 - f0 - f50), "r": (r1 - r0 - r50, r50)}
 
 
-def _static_text(cell: Cell, slew: float, tramp: float, pw: float) -> str:
+def _static_text(cell: Cell, wins: dict, pw: float) -> str:
     """The static-current measurements of a no-output cell's input point (template
     static_meas.sp): each supply's mean current over the last half of the flat top before
     the falling edge (hi) and of the flat bottom before the second rise (lo)."""
-    wins, _ = input_windows(slew, pw)
     spans = {"hi": (wins["f"][0] - pw / 2, wins["f"][0]), "lo": (wins["r"][0] - pw / 2, wins["r"][0])}
     return "\n".join(templates.render("static_meas.sp", meas=f"i_{s.lower()}_{k}", supply=s, t0=t0, t1=t1).rstrip("\n")
                      for k, (t0, t1) in spans.items() for s in supply_names(cell))
@@ -376,39 +398,83 @@ def input_energy(ctx: Context, cell: Cell, r: dict, window: str, slew: float) ->
     return e
 
 
-def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
-    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`."""
+def _stimulus_pwl(ctx: Context, slew: float, wins: dict, v1: float) -> str:
+    """The PWL values of a pre-driver input pulse: rise from delay.TD, fall and rise again at
+    the windows' starts, each edge ctx.stimulus's scaled to `slew` (s), on a swing of `v1` (V)."""
+    stim = ctx.stimulus
+    return pwl([(0.0, 0.0), *edge_points(stim, "rise", slew, delay.TD, 0.0, v1),
+                *edge_points(stim, "fall", slew, wins["f"][0], v1, 0.0),
+                *edge_points(stim, "rise", slew, wins["r"][0], 0.0, v1)])
+
+
+def _noout_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
+    """The input-energy point of a cell with no output (the bleeder): nothing to load or
+    hold; the states' static currents measured beside the windows' charges."""
     load, tramp, pw = _input_timing(ctx, cell, slew)
-    wins, tstop = input_windows(slew, pw)
-    if not cell.outputs:  # the bleeder: no output to load or hold; its states' static current measured
-        text = templates.render(
-            "power_input_point_noout.sp", id=pid, inp=pin, slew=slew, v0=0.0, v1=cell.pin_voltage(pin),
-            td=delay.TD, tramp=tramp, pw=pw, period=2 * (tramp + pw), tstep=min(tramp / 20, 1e-11), tstop=tstop,
-            tmax=delay.max_step(tramp, load, ctx.time_scale), energy=energy_text(cell, wins),
-            static=_static_text(cell, slew, tramp, pw))
-        statics = tuple(f"i_{s.lower()}_{k}" for k in ("hi", "lo") for s in supply_names(cell))
-        return Point(pid, text, energy_names(cell, wins) + statics, info=(("state", state.when()), ("pin", pin)))
+    wins, tstop = _windows(ctx, slew, pw)
+    common = dict(id=pid, inp=pin, slew=slew, pw=pw, tstep=min(tramp / 20, 1e-11), tstop=tstop,
+                  tmax=delay.max_step(tramp, load, ctx.time_scale), energy=energy_text(cell, wins),
+                  static=_static_text(cell, wins, pw))
+    if ctx.stimulus.is_ramp:
+        text = templates.render("power_input_point_noout.sp", v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD,
+                                tramp=tramp, period=2 * (tramp + pw), **common)
+    else:
+        text = templates.render("power_input_point_noout_driver.sp", stimulus=ctx.stimulus.name,
+                                pwl=_stimulus_pwl(ctx, slew, wins, cell.pin_voltage(pin)), **common)
+    statics = tuple(f"i_{s.lower()}_{k}" for k in ("hi", "lo") for s in supply_names(cell))
+    return Point(pid, text, energy_names(cell, wins) + statics, info=(("state", state.when()), ("pin", pin)))
+
+
+def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, pid: str) -> Point:
+    """One input-energy point: `pin` toggling at index slew `slew` (s) in `state`; its
+    edges are ctx.stimulus's (the ramp's trapezoid, or the recorded waveform's PWL)."""
+    if not cell.outputs:
+        return _noout_point(ctx, cell, pin, state, slew, pid)
     out = cell.outputs[0]
-    text = templates.render(
-        "power_input_point.sp", id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input",
-        load=load, holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD, tramp=tramp,
-        pw=pw, period=2 * (tramp + pw), tstep=min(tramp / 20, 1e-11), tstop=tstop,
-        tmax=delay.max_step(tramp, load, ctx.time_scale), energy=energy_text(cell, wins),
-        t1=wins["f"][0], t3=wins["r"][1])
+    cell_arcs = delay.arcs(cell)
+    load = min(cell_arcs[0].loads) if cell_arcs else 0.0
+    tramp = slew / (SLEW_UPPER - SLEW_LOWER)
+    pw = delay.pulse_width(slew, load, 1.0, ctx.time_scale)
+    stim = ctx.stimulus
+    common = dict(id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input", load=load,
+                  pw=pw, tstep=min(tramp / 20, 1e-11), tmax=delay.max_step(tramp, load, ctx.time_scale))
+    if stim.is_ramp:
+        wins, tstop = input_windows(slew, pw)
+        text = templates.render(
+            "power_input_point.sp", holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD,
+            tramp=tramp, period=2 * (tramp + pw), tstop=tstop, energy=energy_text(cell, wins),
+            t1=wins["f"][0], t3=wins["r"][1], **common)
+    else:
+        wins, tstop = driver_input_windows(stim, slew, pw)
+        v1 = cell.pin_voltage(pin)
+        points = [(0.0, 0.0), *edge_points(stim, "rise", slew, delay.TD, 0.0, v1),
+                  *edge_points(stim, "fall", slew, wins["f"][0], v1, 0.0),
+                  *edge_points(stim, "rise", slew, wins["r"][0], 0.0, v1)]
+        text = templates.render(
+            "power_input_point_driver.sp", holds=_holds(cell, state, ramp=False), stimulus=stim.name,
+            pwl=pwl(points), tstop=tstop, energy=energy_text(cell, wins), t1=wins["f"][0], t3=wins["r"][1],
+            **common)
     return Point(pid, text, energy_names(cell, wins) + ("out_max", "out_min"),
                  info=(("quiet_swing", cell.pin_voltage(out)), ("state", state.when()), ("pin", pin)))
 
 
 def input_circuit(ctx: Context, cell: Cell, stored: int | None) -> str:
-    sources = "\n".join(templates.render("input_source.sp", node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    """The input-energy deck's circuit: trapezoid sources for the ramp, PWL sources for a
+    pre-driver stimulus (power_input_driver.sp); a cell with no output has no load and no
+    stored state (power_input_noout.sp)."""
+    ramp = ctx.stimulus.is_ramp
+    source = "input_source.sp" if ramp else "input_source_pwl.sp"
+    sources = "\n".join(templates.render(source, node=p, v=0.0).rstrip("\n") for p in cell.inputs)
+    extra = {} if ramp else {"stimulus": ctx.stimulus.name}
     if not cell.outputs:
         return preamble(ctx, f"{cell.name} input internal power at {ctx.corner.name}", [cell]) + templates.render(
             "power_input_noout.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
             ports=ports(cell), cell=cell.name)
     return preamble(ctx, f"{cell.name} input internal power at {ctx.corner.name}"
                     + (f", stored {stored}" if stored is not None else ""), [cell]) + templates.render(
-        "power_input.sp", supplies=dc_sources(cell.supply_voltages()), sources=sources,
-        nodesets=_nodesets(cell, stored), ports=ports(cell), cell=cell.name, out=cell.outputs[0])
+        "power_input.sp" if ramp else "power_input_driver.sp", supplies=dc_sources(cell.supply_voltages()),
+        sources=sources, nodesets=_nodesets(cell, stored), ports=ports(cell), cell=cell.name, out=cell.outputs[0],
+        **extra)
 
 
 def input_deck_name(cell: Cell, stored: int | None) -> str:

@@ -7,7 +7,8 @@
 # its rise and fall capacitance by delay matching; every cell its FO4/FO3 resistance.
 
 cells = ["lpflow_inputiso1p_1", "lpflow_inputiso0n_1", "lpflow_isobufsrc_4",
-         "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1"]
+         "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
+         "lpflow_decapkapwr_3"]
 
 [delay]
 # Every delay arc of the cells, on a window of the kit template's own breakpoints:
