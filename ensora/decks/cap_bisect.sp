@@ -21,7 +21,9 @@ while b_done = 0
     let b_cm = (b_lo + b_hi) / 2
   end
   alter Cmatch = $&b_cm
-*   -- sentinels: a failed meas leaves these (negative) values visible
+*   -- sentinels: a failed meas leaves these (negative) values visible; the test uses lt,
+*   -- since in a let the control language takes < as input redirection (a let with < fails
+*   -- and leaves no b_bad: a failed measurement then passed as -1, measured on ngspice 45)
   let d1 = -1
   let d2 = -1
   let t1 = -1
@@ -31,7 +33,7 @@ while b_done = 0
   meas tran d2 trig v(c) val={{vmid}} {{c_edge}}=1 targ v(m) val={{vmid}} {{pin_edge}}=1
   meas tran t1 trig v(pin) val={{v_from}} {{pin_edge}}=1 targ v(pin) val={{v_to}} {{pin_edge}}=1
   meas tran t2 trig v(m) val={{v_from}} {{pin_edge}}=1 targ v(m) val={{v_to}} {{pin_edge}}=1
-  let b_bad = (d1 < 0) | (d2 < 0) | (t1 < 0) | (t2 < 0)
+  let b_bad = (d1 lt 0) | (d2 lt 0) | (t1 lt 0) | (t2 lt 0)
   set s_bad = "$&b_bad"
   set s_d1 = "$&d1"
   set s_d2 = "$&d2"

@@ -42,6 +42,7 @@ from ensora.spice import templates
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.fit import max_iterations
 from ensora.kit.cells import Cell, load_cell
+from ensora.kit.netlist import port_of
 from ensora.kit.paths import PREFIX
 from ensora.spice.runner import Deck, Point
 from ensora.procedures.common import (Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
@@ -54,6 +55,13 @@ LOAD_CELL = "inv_1"  # the cell under test's output load: this cell's input
 #: A pin whose gates sum to more than this width (m) gets the stronger driver.
 DRIVER_SWITCH_W = 3e-6
 DRIVERS = ("inv_1", "inv_2")
+#: Drive of each driver in units of inv_1's (the kit's inv_2 is two inv_1 in parallel).
+DRIVER_STRENGTH = {"inv_1": 1.0, "inv_2": 2.0}
+#: The widest gate (m) per unit of driver strength whose transitions end inside TSTOP:
+#: lpflow_isobufsrc_4's SLEEP (6.6 µm) on inv_1, the six cells' widest. A wider pin gets a
+#: transient as many times longer (window_span): lpflow_clkinvkapwr_16's A (30.7 µm, 29 fF)
+#: on inv_1 matched its 1.68 ns delay, but its 80 % point came after 2.5 ns (measured).
+TSTOP_W = 6.6e-6
 #: Bisection: initial bracket (F), stopping tolerances, and the loop's safety margin.
 C_LO = 0.0
 C_HI = 10e-15
@@ -92,8 +100,15 @@ def _full(short: str) -> str:
 
 
 def gate_width(cell: Cell, pin: str) -> float:
-    """Total width (m) of the transistor gates on `pin`."""
-    return sum(d.w for d in cell.subckt.devices() if d.gate == pin)
+    """Total width (m) of the transistor gates on `pin` (in an extracted netlist a gate on a
+    resistor's end of the pin, A.t2, counts: netlist.port_of)."""
+    return sum(d.w for d in cell.subckt.devices() if port_of(d.gate) == pin)
+
+
+def window_span(cell: Cell, pin: str, driver: str) -> float:
+    """How many times TSTOP the delay-matching transient of `pin` runs: its gate width over
+    TSTOP_W x the driver's strength, at least 1 (every pin of the six cells: 1)."""
+    return max(1.0, gate_width(cell, pin) / (TSTOP_W * DRIVER_STRENGTH[driver]))
 
 
 def pin_setup(cell: Cell, pin: str) -> PinSetup:
@@ -195,28 +210,29 @@ def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, ce
         driver=drv.name, dut=dut)
 
 
-def _bisect_text(vdd: float, edge: str, point_id: str, scale: float = 1.0) -> str:
+def _bisect_text(vdd: float, edge: str, point_id: str, scale: float = 1.0, span: float = 1.0) -> str:
     """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V).
     `scale` is the corner's time scale (Context.time_scale): at a slower corner than the
     lowest (scale > 1) the transient runs TSTOP x scale; never shorter than TSTOP (a faster
-    corner's delays end sooner, and a delay that did not end would be an error, not a value)."""
+    corner's delays end sooner, and a delay that did not end would be an error, not a value).
+    `span` (window_span) lengthens it for a pin wider than TSTOP_W per driver strength."""
     c_edge, _, _ = _edges(vdd, edge)
     lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
     return templates.render(
         "cap_bisect.sp", id=point_id, pin_edge=edge, c_edge=c_edge, rtol=RTOL, ctol=CTOL,
         max_iter=max_iterations(C_LO, C_HI, CTOL, GROW_STEPS), c_lo=C_LO, c_hi=C_HI,
-        tstep=10 * TMAX, tstop=TSTOP * max(1.0, scale), tmax=TMAX, vmid=0.5 * vdd,
+        tstep=10 * TMAX, tstop=TSTOP * max(1.0, scale) * span, tmax=TMAX, vmid=0.5 * vdd,
         v_from=lo if edge == "rise" else hi, v_to=hi if edge == "rise" else lo)
 
 
 def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVERS[0],
-               cells=(), vdd: float | None = None) -> Deck:
+               cells=(), vdd: float | None = None, span: float = 1.0) -> Deck:
     """One deck: twin branch with `dut` on node pin, bisection for pin edge `edge`, on a
-    swing of `vdd` (V; default the helper cells' own supply)."""
+    swing of `vdd` (V; default the helper cells' own supply), the transient `span` x TSTOP."""
     vdd = helper_supply(ctx, driver) if vdd is None else vdd
     circuit = _match_circuit(ctx, name, dut, edge, driver, cells, vdd)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, ctx.time_scale), MEASURES,
-                                      cost=BISECT_COST),))
+    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, ctx.time_scale, span), MEASURES,
+                                      cost=BISECT_COST * span),))
 
 
 def edge_point_id(edge: str) -> str:
@@ -263,7 +279,8 @@ def match_decks(ctx: Context) -> list[Deck]:
             dut = cell_dut(ctx, cell, setup)
             for edge in EDGES:
                 out.append(match_deck(ctx, deck_name(cell.name, pin, edge), dut, edge,
-                                      setup.driver, cells=(cell,), vdd=cell.pin_voltage(pin)))
+                                      setup.driver, cells=(cell,), vdd=cell.pin_voltage(pin),
+                                      span=window_span(cell, pin, setup.driver)))
     return out
 
 

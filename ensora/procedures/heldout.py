@@ -244,7 +244,7 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     for cname, cell in ctx.cells.items():
         entry = lib["cells"].get(cname, {})
         listed = entry.get("leakage_power", [])
-        power.check_states(cell, [x["when"] for x in listed if x.get("when")])
+        power.check_states(cell, [x.get("when") or "" for x in listed])
         states = power.leakage_states(cell)
         for st in states:
             deck = power.check_leak_deck(ctx, cell, st)
