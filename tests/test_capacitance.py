@@ -136,3 +136,40 @@ def test_cell_pins_carry_all_three_methods(runs):
             assert c["charge"][key] > 0, f"{CELL} {pin}: charge {key} {c['charge'][key]:.4g} F is not positive"
         assert c["small_signal"]["capacitance"] > 0, (
             f"{CELL} {pin}: small-signal {c['small_signal']['capacitance']:.4g} F is not positive")
+
+
+@pytest.mark.ngspice
+def test_a_transition_that_does_not_end_is_an_error(kit, corner, monkeypatch):
+    """A known 30 fF load whose driver's 80 % point falls after the transient's end: the
+    bisection fails and the run is an error naming the deck, never a transition of -1 s
+    (a `let` with < in the control language is input redirection: the sentinel test once
+    never ran)."""
+    from ensora.errors import EnsoraError
+    from ensora.procedures import capacitance as cap
+    from ensora.procedures.common import Context
+    from ensora.spice.runner import Runner
+
+    monkeypatch.setattr(cap, "TSTOP", 0.3e-9)
+    deck = cap.match_deck(Context(kit, corner, {}), "cut short rise", cap.known_dut(30e-15), "rise")
+    assert "(t1 lt 0)" in deck.points[0].text, "the sentinel test uses lt"
+    runner = Runner(kit, use_cache=False, progress=False)
+    try:
+        with pytest.raises(EnsoraError, match="cut short rise"):
+            runner.run([deck])
+    finally:
+        runner.close()
+
+
+def test_wide_pins_get_the_stronger_driver_and_a_longer_window(kit, corner):
+    """On the extracted view too (gates on a resistor's end of the pin): clkinvkapwr_16's A
+    (30.7 µm) gets inv_2 and 30.72 / (6.6 x 2) = 2.33 x TSTOP; isobufsrc_4's A (1.65 µm) inv_1, 1 x."""
+    from ensora.kit.views import load_cells
+    from ensora.procedures import capacitance as cap
+
+    cells, _ = load_cells(kit, corner, ["lpflow_clkinvkapwr_16", "lpflow_isobufsrc_4"])
+    big, small = cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_16"], cells["sky130_fd_sc_hd__lpflow_isobufsrc_4"]
+    assert abs(cap.gate_width(big, "A") - 30.72e-6) < 1e-9, f"gate width {cap.gate_width(big, 'A')}"
+    assert cap.pin_setup(big, "A").driver == "inv_2" and cap.pin_setup(small, "A").driver == "inv_1"
+    span = cap.window_span(big, "A", "inv_2")
+    assert abs(span - 30.72 / 13.2) < 1e-3, f"window span {span}"
+    assert cap.window_span(small, "A", "inv_1") == 1.0, "the six cells' windows are unchanged"
