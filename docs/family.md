@@ -22,10 +22,31 @@ SHORT high turns on a stack of five special_nfets from VPWR to VGND: it draws te
 that static current too; the bleeder's internal energy is the window's supply energy less
 the static power of the state on each side of the edge's 50 % point, each measured in the
 same transient as the mean current over the last half of the flat top and bottom
-(`procedures/power.py` input_energy, templates `power_input_point_noout.sp`,
-`static_meas.sp`). For every other cell the static part is below 1e-20 J and is not taken
+(`procedures/power.py` input_energy, templates `power_input_point_noout.sp` and, under the
+pre-driver stimulus, `power_input_point_noout_driver.sp`, `static_meas.sp`; each window
+splits at its edge's 50 % point of the stimulus's own shape). For every other cell the static part is below 1e-20 J and is not taken
 out (their window energies are unchanged). `ensora validate` compares held-out input energies
 with the same definition.
+
+### Delay matching on wide pins
+
+The family's widest pins (clkinvkapwr_16's A, 30.7 µm of gate, 29 fF; isobufsrc_16's SLEEP,
+26.4 µm, 25 fF) are five times the six cells' widest. Two faults showed on them, both fixed:
+
+- On the extracted view every pin was driven by inv_1: a gate sits on a resistor's end of
+  the pin there (A.t2), so the summed gate width was 0 and the rule "above 3 µm, inv_2"
+  (capacitance.DRIVER_SWITCH_W) never fired. Gate terminals now count as their port
+  (netlist.port_of). Of the six cells, clkinvkapwr_2's A (3.84 µm) and isobufsrc_4's SLEEP
+  (6.6 µm) move to inv_2.
+- inv_1 on clkinvkapwr_16's A matched the delays (1.68 ns) but its 80 % point came after the
+  2.5 ns transient, and the deck's check for a failed measurement never ran: in a
+  control-language `let`, `<` is input redirection, so `let b_bad = (t1 < 0) ...` failed and
+  left no b_bad, and a failed transition passed as -1 s (into the charge method's ramps,
+  where the family run stopped on a negative window). The test now uses `lt`
+  (tests/test_capacitance.py plants a transition that does not end), and a pin wider than
+  the six cells' widest per unit of driver strength (TSTOP_W, 6.6 µm) gets a transient as
+  many times longer (window_span: 2.33 x for clkinvkapwr_16's A on inv_2). With inv_2:
+  clkinvkapwr_16 A 28.98 fF (29.38 on inv_1), isobufsrc_16 SLEEP 24.73 fF (25.20).
 
 ### dont_use
 
