@@ -30,6 +30,8 @@ from ensora.kit.paths import cache_dir
 SCRIPT = "{read}; read_verilog {v}; synth -top {top}; dfflibmap {dont_use}{libs}; " \
          "abc {libs}; opt_clean; stat {libs}"
 _CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.M)
+#: A cell group that power-intent tools insert and synthesis must not use.
+POWER_INTENT = re.compile(r'^\s*(is_isolation_cell|is_level_shifter)\s*:\s*"?true"?\s*;', re.M)
 
 
 def dont_use_cells(lib: Path) -> list[str]:
@@ -45,16 +47,17 @@ def dont_use_cells(lib: Path) -> list[str]:
 
 def kit_logic_library(kit_liberty: Path, exclude, folder: Path | None = None) -> Path:
     """A copy of the kit's Liberty `kit_liberty` without the cells named in `exclude` (the
-    ones a library of ours defines, whose names would clash), in `folder` (default the
-    cache's yosys/), named by the hash of its source and of `exclude`; reused when present.
-    A Liberty with no cell group is an error naming it."""
+    ones a library of ours defines, whose names would clash) and without the kit's own
+    isolation cells and level shifters (not ordinary logic: POWER_INTENT), in `folder`
+    (default the cache's yosys/), named by the hash of its source and of `exclude`; reused
+    when present. A Liberty with no cell group is an error naming it."""
     src = Path(kit_liberty)
     try:
         text = src.read_text(errors="replace")
     except OSError as exc:
         raise LibertyError(f"cannot read the kit's Liberty {src}: {exc}") from exc
     drop = set(exclude)
-    key = hashlib.sha256(text.encode() + "\n".join(sorted(drop)).encode()).hexdigest()[:16]
+    key = hashlib.sha256(text.encode() + "\n".join(sorted(drop)).encode() + b"power-intent").hexdigest()[:16]
     folder = Path(folder or cache_dir() / "yosys")
     path = folder / f"{src.stem}-logic-{key}.lib"
     if path.is_file():
@@ -65,7 +68,7 @@ def kit_logic_library(kit_liberty: Path, exclude, folder: Path | None = None) ->
     end = text.rstrip().rfind("}")  # the library group's closing brace
     parts = [text[:starts[0][0]]]
     for (a, name), (b, _) in zip(starts, starts[1:] + [(end, "")]):
-        if name not in drop:
+        if name not in drop and not POWER_INTENT.search(text[a:b]):
             parts.append(text[a:b])
     folder.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=".logic.", dir=folder)

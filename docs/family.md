@@ -58,8 +58,9 @@ given our library and the kit's ordinary cells as two `-liberty` files, mapped s
 onto lpflow_inputisolatch_1 despite its dont_use (measured here; with our library alone it
 honours it), so `ensora/sta/yosys.py` also names each dont_use cell of ours to dfflibmap with
 `-dont_use`. The check and tests/test_liberty.py map ensora/data/small.v onto our library
-beside the kit's ordinary cells (a copy of the corner's Liberty without the cells we define,
-made at run time in the cache folder) and fail if a dont_use cell is used: small.v's AND,
+beside the kit's ordinary cells (a copy of the corner's Liberty without the cells we define
+and without the kit's own isolation cells and level shifters, made at run time in the cache
+folder) and fail if a dont_use cell is used: small.v's AND,
 OR, A&!S and latch go to the kit's a211oi and dlxtp, where inputiso0n, inputiso1p,
 isobufsrc and inputisolatch would each implement one of them.
 
