@@ -163,7 +163,9 @@ def _ramp_decks(kit, corner) -> dict[str, str]:
 
 
 def test_ramp_decks_are_unchanged(kit, corner):
-    """With the ramp (Context's default), each procedure's deck is the base commit's, byte for byte."""
+    """With the ramp (Context's default), each procedure's deck is the base commit's, byte for byte
+    (the capacitance deck's but for its sentinel test, `<` fixed to `lt` in a later commit: a
+    `let` with `<` never ran, see tests/test_capacitance.py)."""
     for name, text in _ramp_decks(kit, corner).items():
         want = (CASES / name).read_text()
         assert text == want, (f"{name}: the ramp deck differs from the one written before the stimulus existed "

@@ -96,7 +96,9 @@ while b_done = 0
     let b_cm = (b_lo + b_hi) / 2
   end
   alter Cmatch = $&b_cm
-*   -- sentinels: a failed meas leaves these (negative) values visible
+*   -- sentinels: a failed meas leaves these (negative) values visible; the test uses lt,
+*   -- since in a let the control language takes < as input redirection (a let with < fails
+*   -- and leaves no b_bad: a failed measurement then passed as -1, measured on ngspice 45)
   let d1 = -1
   let d2 = -1
   let t1 = -1
@@ -106,7 +108,7 @@ while b_done = 0
   meas tran d2 trig v(c) val=0.64 fall=1 targ v(m) val=0.64 rise=1
   meas tran t1 trig v(pin) val=0.256 rise=1 targ v(pin) val=1.024 rise=1
   meas tran t2 trig v(m) val=0.256 rise=1 targ v(m) val=1.024 rise=1
-  let b_bad = (d1 < 0) | (d2 < 0) | (t1 < 0) | (t2 < 0)
+  let b_bad = (d1 lt 0) | (d2 lt 0) | (t1 lt 0) | (t2 lt 0)
   set s_bad = "$&b_bad"
   set s_d1 = "$&d1"
   set s_d2 = "$&d2"
