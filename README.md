@@ -215,7 +215,8 @@ ensora/units.py          Liberty unit strings to SI; the 50 % and 20-80 % thresh
 ensora/bounds.py         every accuracy bound, each with its reason
 ensora/unmet.py          reads UNMET.md and judges a run's figures against it
 ensora/log.py, tools.py  the one logger; sta/yosys/magic runs with time limits
-ensora/data/             package data: the check's sample, the path designs, small.v
+ensora/data/             package data: the check's sample (and its cross-domain design), the path
+                         designs, the cross-domain designs (shift/), small.v, LVS waivers
 bench/                   benchmarks that print figures (no timed tests)
 tests/                   pytest; tests/cases/ holds inputs written for the tests
 docs/references/         the reference documents, copied by `make refs`

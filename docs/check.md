@@ -24,13 +24,30 @@ corners and how each of the five first misses there was measured.
    (`ensora characterize`'s default is the pre-driver, docs/stimulus.md; the check's
    figures, its point cache and its time budget are the ramp's) (capacitance by delay matching with the charge and small-signal methods beside it,
    NLDM delay arcs, latch constraints, FO4/FO3 resistance, device C_g), on the sample's
-   breakpoints, refined as the full run refines: all six cells, every arc type
+   breakpoints, refined as the full run refines: all six cells and a decap
+   (lpflow_decapkapwr_3: area, pg_pins, one leakage state), every arc type
    (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
    setup_falling, hold_falling, min_pulse_width), the KAPWR cells. Writes Liberty,
    results.json and report.md into build/check/models, then a SPEF and an SDF per path
    design (ensora/data/paths).
+   At the lowest corner's process and temperature it then runs the sample's real-shifting
+   group (`[shift]`): lpflow_lsbuf_lh_isowell_tap_1 and lpflow_isobufsrc_1 (one more drive
+   strength beside the sample's isobufsrc_4) with LOWLVPWR 1.28 V and VPWR 1.80 V (VPB
+   following VPWR; docs/family.md), by capacitance, delay and power on the same window,
+   into build/check/shift/, with the cross-domain design ensora/data/check/shift/shift1.v
+   (a 1.28 V input through the shifter into the 1.80 V buffer). Its figures are
+   `check.shift.*`: the same steps 2 and 3, less what the group has nothing for (no latch:
+   no constraints; no resistance or devices: no play-back; no shipped library at these
+   supplies: no shipped medians; the report lists each as "not judged for this group"),
+   plus `check.shift.liberty.level_shifter`: the shifter carries is_level_shifter,
+   level_shifter_type, the voltage ranges, level_shifter_data_pin and input_signal_level,
+   and the Liberty's voltage_map is the group's supplies.
 2. OpenSTA reads the Liberty, both SPEFs and both SDFs with no warning and no error;
-   Yosys maps ensora/data/small.v onto the Liberty (only our cells).
+   Yosys maps ensora/data/small.v onto the Liberty beside the kit's ordinary cells (the
+   corner's Liberty without our cells and without the kit's isolation cells and level
+   shifters, a copy made in the cache) and uses no cell that our Liberty marks dont_use
+   (every isolation cell and level shifter: docs/family.md); small.v's gates go to the
+   kit's a211oi, its latch to the kit's dlxtp.
 3. Values against independent references (worst, not median, unless said; each bound is
    a constant of ensora/bounds.py):
 
