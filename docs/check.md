@@ -94,6 +94,14 @@ when anything fails.
 
 ## Measured (from an empty cache)
 
+The real-shifting group and the decap (this change) alone: the group's characterization,
+tools and values from an empty cache on 2 workers of a loaded 8-core machine took 186 CPU s
+of ngspice in 43 processes (295 points), 199 s wall, every figure holding (a scratch run of
+`check_corner` on the `[shift]` group; the whole check prints its total). The decap adds one
+leakage operating point per corner. On 2 cores that is about 100-120 s more than the
+2662 s below: about 46 of the 60 minutes, with the thin margin said below; the whole
+check on 2 cores has not been measured again since.
+
 With both corners (2026-12-16, the 8-core machine shared
 with other work while it ran):
 
