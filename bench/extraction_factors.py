@@ -24,7 +24,8 @@ The input waveform is not a variant: the shipped library's header names the ramp
 20-80 % time stretched linearly to the full swing), which is what every delay deck of
 ensora/decks/arc.sp already applies (tramp = slew / 0.6).
 
-Run: python bench/extraction_factors.py [--variants NAME ...] [--corner NAME] [--jobs N] [--out DIR]
+Run: python bench/extraction_factors.py [--variants NAME ...] [--corner NAME] [--cells NAME|lpflow ...]
+     [--quick] [--jobs N] [--out DIR]
 (about 2 minutes per variant on 8 cores without cache; errors in %)
 """
 
@@ -41,7 +42,7 @@ from pathlib import Path
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write
 from ensora.flows.characterize import characterize_cells, corner_time_scale
-from ensora.kit.cells import DEFAULT_CELLS, canonical_name, load_cell
+from ensora.kit.cells import DEFAULT_CELLS, canonical_name, expand_names, load_cell
 from ensora.kit.corners import select_corner
 from ensora.kit.extract import Settings, extract_cell, load_waivers
 from ensora.kit.netlist import read_subckts
@@ -76,13 +77,14 @@ def add_lde(text: str) -> str:
     return re.sub(r"^X\S+ .* w=\S+ l=\S+$", one, text, flags=re.M)
 
 
-def variant_netlist(kit: Kit, name: str, out: Path) -> Path | None:
-    """The six cells' netlists of variant `name` in one file (None: the kit's own)."""
+def variant_netlist(kit: Kit, name: str, out: Path, names=DEFAULT_CELLS) -> Path | None:
+    """The cells' (`names`; default the six) netlists of variant `name` in one file (None:
+    the kit's own)."""
     if name == "schematic":
         return None
     waivers = load_waivers()
     parts = []
-    for cell in (canonical_name(c) for c in DEFAULT_CELLS):
+    for cell in (canonical_name(c) for c in names):
         e = extract_cell(kit, cell, Settings(resistance=name != "extracted-noR"), waivers=waivers)
         text = e.spice.read_text()
         if name == "extresist-caps":
@@ -126,9 +128,13 @@ def main() -> int:
     ap.add_argument("--corner", default="lowest", help="a kit corner name, or lowest (default)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--out", default=str(REPO / "build" / "extraction_factors"))
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="cells or a family (lpflow); default the six cells")
+    ap.add_argument("--quick", action="store_true", help="the 3x3 corners of each table only")
     args = ap.parse_args()
     kit = Kit.from_env()
     corner = select_corner(kit, args.corner)
+    names = tuple(expand_names(corner.liberty, args.cells))
     out = Path(args.out).resolve()
     # the corner's time scale (1.0 at the lowest corner): the windows and steps of the
     # combined models' decks at this corner, the same for every variant
@@ -136,11 +142,11 @@ def main() -> int:
     rows = []
     for name in args.variants:
         t0 = time.monotonic()
-        netlist = variant_netlist(kit, name, out)
+        netlist = variant_netlist(kit, name, out, names)
         vkit = Kit(kit.root, models="ngspice") if name == "binned" else kit
-        cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in DEFAULT_CELLS}
+        cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in names}
         runner = Runner(vkit, jobs=args.jobs, progress=False)
-        _, results = characterize_cells(vkit, corner, cells, runner, refine=False,
+        _, results = characterize_cells(vkit, corner, cells, runner, refine=False, quick=args.quick,
                                         procedures=["capacitance", "delay"], time_scale=scale["scale"])
         f = figures(cells, results)
         st = runner.stats.as_dict()

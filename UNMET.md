@@ -20,3 +20,23 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 | `check.ff_n40C_1v95.playback.cg` | the devices' gate capacitance per µm (delay matching on kit-device inverters, W = 1 µm, m = 1 and 2, 1 fF output load) predicting the input capacitance of the chain inverter (W_n 1 µm, W_p 2 µm), at ff_n40C_1v95 | 5 % | +11.29 % (pfet_01v8_hvt, rise: 4.043 vs 3.633 fF); fall +3.16 % | `python -m ensora check --out build/check` | Measured (docs/corners.md): not a window of the decks: the matching transient's ramp and maximum step scaled to the corner (50 -> 11.35 ps, 1 -> 0.227 ps) leave every value unchanged to four digits. The prediction assumes the delay-matched C_in is linear in the device widths; at ff with a 1 fF load the part that is not, C(n 1 µm, p 1 µm) - C_g,n - C_g,p, is -0.40 fF (+0.06 fF at ss_n40C_1v28): at 1.95 V the light-loaded inverter's output moves inside the driving edge, and the Miller charge that adds depends on the P/N ratio (its switching point), not on each width alone. It depends on the output load: with 4 fF the rise prediction is +4.14 % at ff (-0.37 % at ss_n40C_1v28). The 1 fF load is the method's stated condition; changing it changes the lowest corner's device decks and figures. |
 | `validate.heldout.lpflow_isobufsrc_1.SLEEP->X.cell_fall` | held-out cell_fall of lpflow_isobufsrc_1 SLEEP->X in the real-shifting library (LOWLVPWR 1.28 V, VPWR 1.80 V), relative to the direct run, extracted view | 5 % | -6.08 % at SLEEP slew 4.687 ns, load 0.52 fF (Liberty 6.66 ps, direct 7.09 ps); every other held-out point of the library within 5 % | `python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib --out build/validate_shift --designs ensora/data/shift` | A delay of 7 ps at a 4.7 ns input edge: at 1.80 V the output falls as SLEEP crosses the NMOS threshold, far below its 50 % point, so the 50 %-to-50 % delay is the small difference of two large times and its relative error is ill-conditioned (0.43 ps absolute, 0.01 % of the input's 20-80 % time). Refinement stops after its three rounds (docs/validation.md) with this grid cell at 14x20 points; the figure is relative with no floor, and none is added here. |
 | `validate.stage.shift2.p1.lpflow_isobufsrc_1.slew` | output slew of lpflow_isobufsrc_1 A->X (rise) in the cross-domain design shift2, report_dcalc against ngspice driven by STA's own input ramp (real-shifting library) | 5 % | -5.44 % (STA 0.2496 ns, ngspice 0.2640 ns); the path itself -1.98 % (bound 10 % for the cross-domain path) | `python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib --out build/validate_shift --designs ensora/data/shift` | Not the table: a direct run of the same arc at report_dcalc's input slew (0.1498 ns) and Ceff (6.70 fF) into a linear capacitor gives 0.2496 ns, the table's value to 0.00 % (cell_rise -0.87 %). The rest is the load: the wire ends on lpflow_inputiso1p_1's A at 1.80 V, driven by this 0.25 ns edge, whose charge is not that of a linear capacitor of its delay-matched value (measured with an inv_1 driver's 20-170 ps edges), the edge-length dependence that the ff_n40C_1v95 capacitance row measures at 1.95 V. |
+| `family.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) of the 34 lpflow cells against the shipped ss_n40C_1v28 library, extracted view, ramp stimulus (like for like), the 3x3 corners of the kit's breakpoints | 10 % | 13.1 % over 1404 points (pre-driver stimulus: 14.6 %); 9 of the 28 cells with timing arcs within 10 %, the other 19 listed below | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | Measured (docs/family.md): the family's signed medians split by edge as the six cells' do (on four of the worst cells, isobufsrc_16, clkinvkapwr_1, inputiso1n_1, lsbuf_lh_isowell_tap_1: cell_rise +7.7 %, rise_transition +21.9 %, cell_fall -8.0 %, fall_transition -4.3 %); unlike the six cells' full tables at tt_025C_1v80 and ff_n40C_1v95, the kit's original micro-binned models do not close it on those four (22.7 % against 20.3 %, `python bench/extraction_factors.py --cells lpflow_isobufsrc_16 lpflow_clkinvkapwr_1 lpflow_inputiso1n_1 lpflow_lsbuf_lh_isowell_tap_1 --variants extracted binned --quick`). The quick grid's points are the tables' corners, where the six cells' errors are larger too (the six cells here 9.1-15.9 % per cell, against 12.1 % over the six-cell library's full refined tables). Not explained yet. |
+| `family.shipped.timing_median.lpflow_clkbufkapwr_1` | median absolute error of lpflow_clkbufkapwr_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 13.7 % over 36 points (worst 24.3 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_clkbufkapwr_16` | median absolute error of lpflow_clkbufkapwr_16's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 13.3 % over 36 points (worst 23.9 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_clkinvkapwr_1` | median absolute error of lpflow_clkinvkapwr_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 24.4 % over 36 points (worst 37.2 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_clkinvkapwr_16` | median absolute error of lpflow_clkinvkapwr_16's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 15.8 % over 36 points (worst 34.7 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_clkinvkapwr_2` | median absolute error of lpflow_clkinvkapwr_2's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 15.9 % over 36 points (worst 27.0 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_inputiso0n_1` | median absolute error of lpflow_inputiso0n_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 15.2 % over 72 points (worst 25.2 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_inputiso0p_1` | median absolute error of lpflow_inputiso0p_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 22.1 % over 72 points (worst 46.7 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_inputiso1n_1` | median absolute error of lpflow_inputiso1n_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 19.9 % over 72 points (worst 53.0 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_inputiso1p_1` | median absolute error of lpflow_inputiso1p_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.1 % over 72 points (worst 41.7 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_inputisolatch_1` | median absolute error of lpflow_inputisolatch_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.1 % over 72 points (worst 32.8 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_isobufsrc_1` | median absolute error of lpflow_isobufsrc_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 18.0 % over 72 points (worst 34.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_isobufsrc_16` | median absolute error of lpflow_isobufsrc_16's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 28.2 % over 72 points (worst 52.8 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_isobufsrc_4` | median absolute error of lpflow_isobufsrc_4's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.6 % over 72 points (worst 56.0 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_isobufsrc_8` | median absolute error of lpflow_isobufsrc_8's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 18.4 % over 72 points (worst 39.8 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_isobufsrckapwr_16` | median absolute error of lpflow_isobufsrckapwr_16's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 16.4 % over 72 points (worst 24.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_lsbuf_lh_hl_isowell_tap_1` | median absolute error of lpflow_lsbuf_lh_hl_isowell_tap_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.0 % over 36 points (worst 22.3 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_lsbuf_lh_hl_isowell_tap_2` | median absolute error of lpflow_lsbuf_lh_hl_isowell_tap_2's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.3 % over 36 points (worst 18.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_lsbuf_lh_isowell_tap_1` | median absolute error of lpflow_lsbuf_lh_isowell_tap_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 11.9 % over 36 points (worst 22.4 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
+| `family.shipped.timing_median.lpflow_lsbuf_lh_isowell_tap_2` | median absolute error of lpflow_lsbuf_lh_isowell_tap_2's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.3 % over 36 points (worst 18.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
