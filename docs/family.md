@@ -148,3 +148,90 @@ switches; at the smallest input slew (0.01 ns) cell_rise 1.049 / 1.386 / 5.129 n
 cell_fall 0.607 / 0.680 / 1.121 ns at the first, middle and last load; A's capacitance
 5.13 fF (rise 4.71, fall 5.55) against 4.82 fF at 1.28 V. Quick grid only (3x3, no
 held-out points).
+
+### The family at the lowest corner against the shipped tables (quick grid)
+
+Every cell of the family, extracted view, the 3x3 corners of the kit's breakpoints (no
+refinement), capacitance, delay and power; per cell the median and worst |error| of every
+timing point (the four tables) against the shipped ss_n40C_1v28 library, with the ramp (like
+for like: the shipped tables' stimulus) and with the pre-driver (the default now):
+
+```sh
+python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power \
+    --out build/family_ramp
+python bench/family_medians.py build/family_ramp/results.json     # judged against UNMET.md
+```
+
+(22 min on 2 workers of a loaded 8-core machine, most points from the cache of the runs
+before it; the pre-driver run the same with `--stimulus predriver`.) OpenSTA reads the
+34-cell library with no warning.
+
+| cell | points | ramp median / worst | pre-driver median / worst |
+|---|---|---|---|
+| lpflow_clkbufkapwr_1 | 36 | 13.7 % / 24.3 % | 14.5 % / 36.8 % |
+| lpflow_clkbufkapwr_16 | 36 | 13.3 % / 23.9 % | 12.8 % / 69.0 % |
+| lpflow_clkbufkapwr_2 | 36 | 9.9 % / 17.4 % | 13.2 % / 50.5 % |
+| lpflow_clkbufkapwr_4 | 36 | 5.0 % / 19.2 % | 7.6 % / 67.0 % |
+| lpflow_clkbufkapwr_8 | 36 | 9.1 % / 15.8 % | 9.9 % / 67.6 % |
+| lpflow_clkinvkapwr_1 | 36 | 24.4 % / 37.2 % | 25.6 % / 68.7 % |
+| lpflow_clkinvkapwr_16 | 36 | 15.8 % / 34.7 % | 22.3 % / 44.3 % |
+| lpflow_clkinvkapwr_2 | 36 | 15.9 % / 27.0 % | 17.4 % / 59.6 % |
+| lpflow_clkinvkapwr_4 | 36 | 6.1 % / 14.9 % | 8.7 % / 39.9 % |
+| lpflow_clkinvkapwr_8 | 36 | 9.7 % / 23.6 % | 11.3 % / 43.8 % |
+| lpflow_inputiso0n_1 | 72 | 15.2 % / 25.2 % | 16.1 % / 45.1 % |
+| lpflow_inputiso0p_1 | 72 | 22.1 % / 46.7 % | 21.8 % / 46.7 % |
+| lpflow_inputiso1n_1 | 72 | 19.9 % / 53.0 % | 22.0 % / 53.1 % |
+| lpflow_inputiso1p_1 | 72 | 12.1 % / 41.7 % | 16.0 % / 42.0 % |
+| lpflow_inputisolatch_1 | 72 | 12.1 % / 32.8 % | 11.4 % / 32.8 % |
+| lpflow_isobufsrc_1 | 72 | 18.0 % / 34.1 % | 19.8 % / 51.3 % |
+| lpflow_isobufsrc_16 | 72 | 28.2 % / 52.8 % | 28.1 % / 84.2 % |
+| lpflow_isobufsrc_2 | 72 | 9.5 % / 30.3 % | 11.9 % / 71.7 % |
+| lpflow_isobufsrc_4 | 72 | 12.6 % / 56.0 % | 12.5 % / 71.6 % |
+| lpflow_isobufsrc_8 | 72 | 18.4 % / 39.8 % | 18.4 % / 75.5 % |
+| lpflow_isobufsrckapwr_16 | 72 | 16.4 % / 24.1 % | 16.1 % / 24.1 % |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 36 | 12.0 % / 22.3 % | 13.7 % / 27.8 % |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 36 | 12.3 % / 18.1 % | 12.3 % / 23.2 % |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 36 | 8.8 % / 21.2 % | 10.1 % / 21.2 % |
+| lpflow_lsbuf_lh_isowell_4 | 36 | 8.7 % / 24.2 % | 10.4 % / 24.2 % |
+| lpflow_lsbuf_lh_isowell_tap_1 | 36 | 11.9 % / 22.4 % | 13.7 % / 27.8 % |
+| lpflow_lsbuf_lh_isowell_tap_2 | 36 | 12.3 % / 18.1 % | 12.3 % / 23.2 % |
+| lpflow_lsbuf_lh_isowell_tap_4 | 36 | 8.8 % / 21.2 % | 10.1 % / 21.2 % |
+| **family, timing** | 1404 | **13.1 %** | 14.6 % |
+| **family, pin capacitance** | 40 pins | **4.1 %** | 4.1 % |
+
+The family's timing median is 13.1 % against the extracted view's 10 % bound; 9 of the 28
+cells with timing arcs are within 10 %, the other 19 and the family's figure are in
+UNMET.md. What was measured of the reason: the signed medians split by edge as the six
+cells' do (four of the worst cells, isobufsrc_16, clkinvkapwr_1, inputiso1n_1 and
+lsbuf_lh_isowell_tap_1: cell_rise +7.7 %, rise_transition +21.9 %, cell_fall -8.0 %,
+fall_transition -4.3 %), and unlike the six cells' full tables at tt_025C_1v80 and
+ff_n40C_1v95 the kit's original micro-binned models do not close it on those four (22.7 %
+against 20.3 %):
+
+```sh
+python bench/extraction_factors.py --cells lpflow_isobufsrc_16 lpflow_clkinvkapwr_1 lpflow_inputiso1n_1 \
+    lpflow_lsbuf_lh_isowell_tap_1 --variants extracted binned --quick --jobs 3
+```
+
+The quick grid's points are the tables' corners, where the six cells' errors are larger too
+(9.1-15.9 % per cell here against 12.1 % over the six-cell library's full refined tables).
+The pin capacitances agree: 4.1 % over the family's 40 pins.
+
+Power against the shipped library, from the same run (report.md): the bleeder's SHORT state
+draws 9.94 µW here against the shipped 51.84 µW (its !SHORT state 3.8e-19 W), and its
+input energies, with the static power taken out, are -0.75 to -46 fJ rising and +0.59 to
+-35 fJ falling over the 0.01-5 ns slews (the shipped ones are +3 to +163 fJ and -25 to
+-1290 fJ: another split of the static part, not stated in the kit). The decaps'
+leakage is -6e-17 W: zero within the method's resolution (docs/power.md: 7e-15 A), since the
+kit's continuous models have no gate tunnelling (igcmod = 0, igbmod = 0 in
+libs.tech/combined/continuous/models_fet.spice) and a decap's junctions sit at zero bias;
+the shipped value is 1.6e-12 W. It is written as measured.
+
+### The full family library
+
+`python -m ensora characterize --cells lpflow` (full grid, refined, every procedure, the
+pre-driver) has not finished in one session: its tables, capacitances and the first
+refinement rounds of the 33 cells other than the latch ran here (the 16x cells' tables cost
+about 18 s of ngspice per point on the extracted view), and the latch's constraint
+refinement is the six-cell library's (issue 14), which had not finished either. Every
+finished point is in the cache, so a rerun resumes.
