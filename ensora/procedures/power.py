@@ -431,29 +431,20 @@ def input_point(ctx: Context, cell: Cell, pin: str, state: State, slew: float, p
     if not cell.outputs:
         return _noout_point(ctx, cell, pin, state, slew, pid)
     out = cell.outputs[0]
-    cell_arcs = delay.arcs(cell)
-    load = min(cell_arcs[0].loads) if cell_arcs else 0.0
-    tramp = slew / (SLEW_UPPER - SLEW_LOWER)
-    pw = delay.pulse_width(slew, load, 1.0, ctx.time_scale)
+    load, tramp, pw = _input_timing(ctx, cell, slew)
     stim = ctx.stimulus
+    wins, tstop = _windows(ctx, slew, pw)
     common = dict(id=pid, inp=pin, slew=slew, out=out, state=state.when() or "no side input", load=load,
-                  pw=pw, tstep=min(tramp / 20, 1e-11), tmax=delay.max_step(tramp, load, ctx.time_scale))
+                  pw=pw, tstep=min(tramp / 20, 1e-11), tmax=delay.max_step(tramp, load, ctx.time_scale),
+                  tstop=tstop, energy=energy_text(cell, wins), t1=wins["f"][0], t3=wins["r"][1])
     if stim.is_ramp:
-        wins, tstop = input_windows(slew, pw)
         text = templates.render(
             "power_input_point.sp", holds=_holds(cell, state), v0=0.0, v1=cell.pin_voltage(pin), td=delay.TD,
-            tramp=tramp, period=2 * (tramp + pw), tstop=tstop, energy=energy_text(cell, wins),
-            t1=wins["f"][0], t3=wins["r"][1], **common)
+            tramp=tramp, period=2 * (tramp + pw), **common)
     else:
-        wins, tstop = driver_input_windows(stim, slew, pw)
-        v1 = cell.pin_voltage(pin)
-        points = [(0.0, 0.0), *edge_points(stim, "rise", slew, delay.TD, 0.0, v1),
-                  *edge_points(stim, "fall", slew, wins["f"][0], v1, 0.0),
-                  *edge_points(stim, "rise", slew, wins["r"][0], 0.0, v1)]
         text = templates.render(
             "power_input_point_driver.sp", holds=_holds(cell, state, ramp=False), stimulus=stim.name,
-            pwl=pwl(points), tstop=tstop, energy=energy_text(cell, wins), t1=wins["f"][0], t3=wins["r"][1],
-            **common)
+            pwl=_stimulus_pwl(ctx, slew, wins, cell.pin_voltage(pin)), **common)
     return Point(pid, text, energy_names(cell, wins) + ("out_max", "out_min"),
                  info=(("quiet_swing", cell.pin_voltage(out)), ("state", state.when()), ("pin", pin)))
 
