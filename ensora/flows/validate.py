@@ -187,16 +187,22 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     shipped = shipped_errors(cells, lib) if corner.comparable else {}
 
     # ---- figures, judged against UNMET.md
-    figures = heldout_figures("validate", held + cons + leak)
+    # figure ids: a library at supplies set apart (--supply) carries its corner's name, and
+    # the design figures the designs folder's name when it is not the default one, so that
+    # each (library, designs) has ids of its own in UNMET.md
+    lib_id = "validate" + (f".{corner.name}" if corner.supplies else "")
+    des_id = lib_id + (f".{Path(designs).resolve().name}"
+                       if designs is not None and Path(designs).resolve() != Path(DESIGNS).resolve() else "")
+    figures = heldout_figures(lib_id, held + cons + leak)
     for r in stages:
         figures.append(unmet.Figure(
-            f"validate.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
+            f"{des_id}.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
             abs(r["error"]) <= bounds.STAGE,
             f"stage {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
             f"{100 * r['error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input edge "
             f"({ctx.stimulus.name}) {r['ramp'] * 1e9:.4f} ns; bound {100 * bounds.STAGE:g} %)"))
         figures.append(unmet.Figure(
-            f"validate.stage_in_path.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
+            f"{des_id}.stage_in_path.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
             abs(r["path_error"]) <= bounds.STAGE_IN_PATH,
             f"stage in its path {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
             f"{100 * r['path_error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE in the path "
@@ -204,19 +210,19 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
             f"bound {100 * bounds.STAGE_IN_PATH:g} %)"))
     for r in paths:
         figures.append(unmet.Figure(
-            f"validate.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH_VALIDATE,
+            f"{des_id}.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH_VALIDATE,
             f"path {r['design']} {r['path']} -> {r['endpoint']} {r['edge']}: {100 * r['error']:+.2f} % "
             f"(bound {100 * bounds.PATH_VALIDATE:g} %)"))
     for d in powers:
         figures.append(unmet.Figure(
-            f"validate.power.{d['design']}", abs(d["error"]) <= bounds.DESIGN_POWER,
+            f"{des_id}.power.{d['design']}", abs(d["error"]) <= bounds.DESIGN_POWER,
             f"power {d['design']}: report_power {d['sta']['total'] * 1e6:.5g} uW, ngspice {d['spice'] * 1e6:.5g} uW: "
             f"{100 * d['error']:+.2f} % (bound {100 * bounds.DESIGN_POWER:g} %)"))
-        figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}.power", not d["warnings"],
+        figures.append(unmet.Figure(f"{des_id}.sta_warnings.{d['design']}.power", not d["warnings"],
                                     f"{d['design']} report_power: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
     for d in runs:
-        figures.append(unmet.Figure(f"validate.sta_warnings.{d['design']}", not d["warnings"],
+        figures.append(unmet.Figure(f"{des_id}.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
     verdict = unmet.judge(figures, rows_unmet)

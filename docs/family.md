@@ -140,6 +140,32 @@ every input port at its -power net's voltage (VPWR, 1.80 V here), so `flows/path
 LOWLVPWR, 1.28 V); `flows/design_power.py` (port_swings) does the same for report_power's
 comparison, and a port that drives pins of two supplies is an error naming it.
 
+Figure ids: a library at supplies set apart carries its corner's name in validate's ids
+(`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.heldout...`), and the design figures the
+designs folder's name when it is not the default (`....shift.stage...`), so that the rows of
+UNMET.md of one library and design set are not judged against another's.
+
+### The corner's own voltage_map (every supply 1.28 V), level shifters and the same design
+
+The three shifter layouts (lsbuf_lh_isowell_tap_1, lsbuf_lh_hl_isowell_tap_1,
+lsbuf_lh_isowell_4) and the two cells after them in ensora/data/shift/shift2.v, pre-driver
+stimulus (the default), full grid refined (no breakpoint was inserted: every one-axis
+midpoint and grid-cell centre within 4 %):
+
+```sh
+python -m ensora characterize --cells lpflow_lsbuf_lh_isowell_tap_1 lpflow_lsbuf_lh_hl_isowell_tap_1 \
+    lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1 lpflow_inputiso1p_1 --procedures capacitance delay power \
+    --out build/shift_same
+python -m ensora validate --lib build/shift_same/ensora_ss_n40C_1v28.lib --out build/validate_shift_same \
+    --designs ensora/data/shift
+```
+
+validate exits 0, nothing listed: held-out worst cell_rise 1.76 %, cell_fall 3.03 %,
+rise_transition 0.85 %, fall_transition 2.15 % (308 points each; the shifters' own arcs
+within 1.17 %), output energies 1.57 % / 2.54 %, input energies 0.65 % / 0.19 %, leakage
+0.67 %; the design's four paths -1.50 % to +1.18 % (every supply at 1.28 V, so the "domain"
+crossing is the shifter alone), report_power -0.37 %.
+
 ### The HL direction of the lh_hl cells
 
 `python -m ensora characterize --cells lpflow_lsbuf_lh_hl_isowell_tap_1 --supply VPWRIN=1.80
