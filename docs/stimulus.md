@@ -193,7 +193,7 @@ edge at report_dcalc's slew, bounds.STAGE):
 With the pre-driver the whole paths of chain6 and kapwr2 hold 5 % (the ramp's chain6 p5
 -5.23 % and kapwr2 p4 -5.32 % are -1.24 % and -0.76 %; their UNMET.md rows are removed);
 6 of 80 and 2 of 16 in-path stage figures and inv2's two rising paths (-5.21 %, -5.22 %)
-do not, listed in UNMET.md (`validate.stage_in_path.*`, `validate.path.inv2.p[13]`) with
+do not, listed in UNMET.md (`validate.stage_in_path.*`, `validate.inv.path.inv2.p[13]`, `validate.inv.stage_in_path.*`) with
 the measured reason: one normalized waveform cannot be every driver's edge (from -7.68 %,
 a clkinvkapwr_2 driving two inputs over 80 µm of wire, to +7.59 %, an inputiso0n_1
 driven by an inputiso1p_1).

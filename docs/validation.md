@@ -38,6 +38,15 @@ point per table (the tests use 1); 0 (default) takes every centre and 8 random p
 | design power | each design's report_power against ngspice's supply power of the whole design over the same stimulus (`flows/design_power.py`, docs/power.md) | 10 % (`DESIGN_POWER`) |
 | shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (`bounds.shipped_bounds`: 10 % on the extracted view, 25 % on the schematic one; the extracted view's timing median is listed in UNMET.md, docs/extraction.md) |
 
+Figure ids (what UNMET.md rows name): `validate.heldout.<cell>.<arc>.<table>`,
+`validate.stage.<design>...`, `validate.stage_in_path.<design>...`, `validate.path.<design>.p<n>`,
+`validate.power.<design>`. A library at supplies set apart from its corner's voltage_map
+(`characterize --supply`, docs/family.md) puts its corner's name after `validate`
+(`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.heldout...`), and a `--designs` folder other
+than ensora/data/paths puts its name before the design figures (`validate.inv.path.inv2.p1`,
+`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.shift.stage...`): each library and design set
+is judged against rows of its own.
+
 Wires (ensora/sta/spef.py, the one SPEF writer): per net, one branch per sink from the
 driver pin, 1 µm of li1 at each end and a met1 body (30 µm for the first sink, +20 µm per further sink, 40 µm to an
 output port) cut into 4 π sections. R and C per µm are read from the kit platform's
