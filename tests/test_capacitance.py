@@ -161,13 +161,14 @@ def test_a_transition_that_does_not_end_is_an_error(kit, corner, monkeypatch):
 
 
 def test_wide_pins_get_the_stronger_driver_and_a_longer_window(kit, corner):
-    """On the extracted view too (gates on a resistor's end of the pin): clkinvkapwr_16's A
-    (30.7 µm) gets inv_2 and 30.72 / (6.6 x 2) = 2.33 x TSTOP; isobufsrc_4's A (1.65 µm) inv_1, 1 x."""
-    from ensora.kit.views import load_cells
+    """On an extracted netlist too (gates on a resistor's end of the pin, tests/cases/capacitance/
+    wide_pin.spice): clkinvkapwr_16's A (30.72 µm) gets inv_2 and 30.72 / (6.6 x 2) = 2.33 x TSTOP;
+    isobufsrc_4's A (1.65 µm, the kit's netlist) inv_1, 1 x."""
+    from ensora.kit.cells import load_cell
     from ensora.procedures import capacitance as cap
 
-    cells, _ = load_cells(kit, corner, ["lpflow_clkinvkapwr_16", "lpflow_isobufsrc_4"])
-    big, small = cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_16"], cells["sky130_fd_sc_hd__lpflow_isobufsrc_4"]
+    big = load_cell(kit, corner, "lpflow_clkinvkapwr_16", CASES / "capacitance" / "wide_pin.spice")
+    small = load_cell(kit, corner, "lpflow_isobufsrc_4")
     assert abs(cap.gate_width(big, "A") - 30.72e-6) < 1e-9, f"gate width {cap.gate_width(big, 'A')}"
     assert cap.pin_setup(big, "A").driver == "inv_2" and cap.pin_setup(small, "A").driver == "inv_1"
     span = cap.window_span(big, "A", "inv_2")
