@@ -177,15 +177,26 @@ def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str
     return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs, tmax=TMAX * ctx.time_scale),))
 
 
+#: What one chains transient costs, in the runner's unit (a transient of about 5 s: its time
+#: limit is TIMEOUT_BASE + TIMEOUT_PER_COST x cost): at the lowest corner, with the PW pulse
+#: and TMAX, a chains deck takes about 100 s of one core (the latch's three, measured), so 20.
+#: The cost grows with the steps, the transient's length over its maximum step (4.4 x at
+#: ff_n40C_1v95, whose chains did not finish inside the 630 s of cost 1 on a loaded 8-core
+#: machine; twice as many on a widened retry).
+CHAIN_COST = 20.0
+
+
 def chains_point(vdd: float, pw: float, meas: str, hs: tuple[int, ...], window: float = 1.0,
                  tmax: float = TMAX) -> Point:
     """The chains deck's one point with the input pulse `pw` x `window` wide (s) and the
     maximum step `tmax` (s: TMAX times the corner's time scale, exactly TMAX at the lowest
-    corner); `info` keeps what a retry needs to widen it (:func:`runner_hooks`)."""
+    corner); its cost CHAIN_COST x its steps over those of the lowest corner's first try;
+    `info` keeps what a retry needs to widen it (:func:`runner_hooks`)."""
     width = pw * window
     text = templates.render("res_point.sp", id=POINT, tstep=10 * tmax, tstop=TD + 2 * width, tmax=tmax,
                             v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=width, measures=meas)
     return Point(POINT, text, tuple(m for h in hs for m in measures(h)),
+                 cost=CHAIN_COST * ((TD + 2 * width) / tmax) / ((TD + 2 * PW) / TMAX),
                  info=(("chains", (vdd, pw, meas, hs)), ("window", window), ("tmax", tmax)))
 
 
