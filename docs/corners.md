@@ -134,7 +134,7 @@ are of this commit.
 | ensora/procedures/resistance.py:77-79, 166 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | PW **derived upwards only**: times the time scale where it is above 1, never shortened (the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale); guarded (`settled`, WIDEN 2x twice: resistance.py:82-83). At ss_n40C_1v20 the latch's chains needed one widening of the 8 ns pulse (to 16 ns) at all three decks; with 13.4 ns none (R_down 22385 Ω against 22400 Ω with 16 ns) |
 | ensora/procedures/resistance.py:87, 177 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
 | ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | derived upwards only as PW (3.35 ns at ss_n40C_1v20, still widened once to 6.7 ns there); now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
-| ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners only shrink transients) |
+| ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners shrink most transients). Not so the resistance chains, whose maximum step follows the time scale while their pulse is never shortened: at ff_n40C_1v95 4.4 x the steps, and one did not finish inside the 630 s of cost 1 on a loaded 8-core machine. Their cost (so their limit) now follows their steps: `resistance.CHAIN_COST` (20, about 100 s of one core at the lowest corner) x their steps over the lowest corner's first try (88 at ff_n40C_1v95: 3240 s) |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
 | ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
 | ensora/procedures/delay.py:561, constraint.py:313 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; the delay refinement now checks the grid cells' centres as well as the one-axis midpoints (its 1 % margin for the centres held at 1.28 V only: below); constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |
