@@ -100,7 +100,10 @@ of ngspice in 43 processes (295 points), 199 s wall, every figure holding (a scr
 `check_corner` on the `[shift]` group; the whole check prints its total). The decap adds one
 leakage operating point per corner. On 2 cores that is about 100-120 s more than the
 2662 s below: about 46 of the 60 minutes, with the thin margin said below; the whole
-check on 2 cores has not been measured again since.
+check on 2 cores has not been measured again since. `make test` in the fresh-clone CI run
+of 5f57323 (8 cores, nothing else running): 276 passed in 368 s (254 in 260 s before this
+change; the family's synthetic library, the Yosys mapping beside the kit's ordinary cells
+and the new capacitance and power tests added about 100 s); on 2 cores not measured.
 
 With both corners (2026-12-16, the 8-core machine shared
 with other work while it ran):
