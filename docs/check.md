@@ -104,6 +104,15 @@ check on 2 cores has not been measured again since. `make test` in the fresh-clo
 of 5f57323 (8 cores, nothing else running): 276 passed in 368 s (254 in 260 s before this
 change; the family's synthetic library, the Yosys mapping beside the kit's ordinary cells
 and the new capacitance and power tests added about 100 s); on 2 cores not measured.
+The same run's check: PASS in 2227 s on 8 cores, 10978 CPU s of ngspice (2243 points run,
+471 processes), 5 faults caught, 4 figures unmet (listed), exit 0. That is twice the CPU of
+29fafd9's CI run (5026 CPU s): the lowest corner's characterization alone took 3120 CPU s
+(about 1500 before), and the ff_n40C_1v95 resistance chains ran 12 minutes and more each (the
+isobufsrc_4 chains deck, whose text is byte for byte 29fafd9's, did not finish inside the
+630 s that cost 1 gave it in the run before, on a loaded machine, and now has a limit that
+follows its steps: docs/corners.md). Where the doubling comes from is not found yet; at
+10978 CPU s the check does not fit 60 minutes on 2 cores (about 92 minutes of analysis), so
+the 2-core budget is not met by this change until it is found.
 
 With both corners (2026-12-16, the 8-core machine shared
 with other work while it ran):
