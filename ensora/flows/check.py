@@ -460,12 +460,12 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     cap_ship = [abs(e) for e in shipped.get("capacitance", [])]
     ship_median = statistics.median(timing_ship) if timing_ship else None
     cap_median = statistics.median(cap_ship) if cap_ship else None
-    ran = set(procedures or ()) or None
+    played = not procedures or {"resistance", "devices"} <= set(procedures)  # the R and C_g play-back ran
     unjudged = []
     has_constraints = any(c.get("constraints") for c in lib["cells"].values())
     if not has_constraints:
         unjudged.append("held-out constraints (no constraint table: no latch in the group)")
-    if ran is not None and not {"resistance", "devices"} <= ran:
+    if not played:
         unjudged.append("play-back of R and C_g (resistance and devices not in the group's procedures)")
     if not corner.comparable:
         unjudged.append(f"medians against the shipped library ({corner.name}: the kit ships no library at "
@@ -523,7 +523,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     # playback.cg), each with its own bound
     for kind, name, bound in (("resistance", "play-back: R at h=5", bounds.PLAYBACK),
                               ("cg", "play-back: C_in from the devices' C_g per µm", bounds.CG)):
-        if ran is not None and not {"resistance", "devices"} <= ran:
+        if not played:
             continue  # not run for this group (unjudged, above)
         add(f"{prefix}.playback.{kind}", name, [r for r in plays if r["kind"] == kind], bound,
             lambda w: f"{w['cell']} {w['what']}: {w['value']:.4g} vs {w['reference']:.4g}")

@@ -34,15 +34,18 @@ _CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.M)
 POWER_INTENT = re.compile(r'^\s*(is_isolation_cell|is_level_shifter)\s*:\s*"?true"?\s*;', re.M)
 
 
+def _cell_blocks(text: str, end: int) -> list[tuple[str, int, int]]:
+    """(name, start, stop) of every top-level cell group of a Liberty text, the last one
+    ending at `end` (the whole text, or the library group's closing brace)."""
+    starts = [(m.start(), m.group(1)) for m in _CELL.finditer(text)]
+    return [(name, a, b) for (a, name), (b, _) in zip(starts, starts[1:] + [(end, "")])]
+
+
 def dont_use_cells(lib: Path) -> list[str]:
     """The cells of Liberty file `lib` whose group states `dont_use : true`."""
     text = Path(lib).read_text(errors="replace")
-    starts = [(m.start(), m.group(1)) for m in _CELL.finditer(text)]
-    out = []
-    for (a, name), (b, _) in zip(starts, starts[1:] + [(len(text), "")]):
-        if re.search(r"^\s*dont_use\s*:\s*\"?true\"?\s*;", text[a:b], re.M):
-            out.append(name)
-    return out
+    return [name for name, a, b in _cell_blocks(text, len(text))
+            if re.search(r"^\s*dont_use\s*:\s*\"?true\"?\s*;", text[a:b], re.M)]
 
 
 def kit_logic_library(kit_liberty: Path, exclude, folder: Path | None = None) -> Path:
@@ -62,14 +65,11 @@ def kit_logic_library(kit_liberty: Path, exclude, folder: Path | None = None) ->
     path = folder / f"{src.stem}-logic-{key}.lib"
     if path.is_file():
         return path
-    starts = [(m.start(), m.group(1)) for m in _CELL.finditer(text)]
-    if not starts:
+    blocks = _cell_blocks(text, text.rstrip().rfind("}"))  # to the library group's closing brace
+    if not blocks:
         raise LibertyError(f"corrupt Liberty {src}: no cell group")
-    end = text.rstrip().rfind("}")  # the library group's closing brace
-    parts = [text[:starts[0][0]]]
-    for (a, name), (b, _) in zip(starts, starts[1:] + [(end, "")]):
-        if name not in drop and not POWER_INTENT.search(text[a:b]):
-            parts.append(text[a:b])
+    parts = [text[:blocks[0][1]]] + [text[a:b] for name, a, b in blocks
+                                     if name not in drop and not POWER_INTENT.search(text[a:b])]
     folder.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=".logic.", dir=folder)
     with os.fdopen(fd, "w") as f:
