@@ -30,11 +30,18 @@ class ToolMissingError(EnsoraError):
 
 
 class ToolTimeoutError(EnsoraError):
-    """An external program outlived its time limit and was killed; names the deck or script."""
+    """An external program outlived its guard against a hung run (s) and was killed; names the
+    deck or script. Never a pass."""
 
 
 class SimulationError(EnsoraError):
     """ngspice exited non-zero; the message names the deck and its last lines."""
+
+
+class StepLimitError(SimulationError):
+    """A transient reached its step limit (a count of accepted time points); names the deck
+    and the count. Never retried: a transient that needs more steps than its limit is a
+    deck to fix, not a point to run again."""
 
 
 class MeasurementError(SimulationError):

@@ -1,8 +1,8 @@
 """External programs other than ngspice (sta, yosys, magic, netgen): found on PATH, run
-with a time limit, printed exactly as run with -v.
+under a guard against a hung run (s), printed exactly as run with -v.
 
-A missing program is a ToolMissingError naming it; a program that outlives its time
-limit is killed with its process group and becomes a ToolTimeoutError naming the script
+A missing program is a ToolMissingError naming it; a program that outlives its guard
+is killed with its process group and becomes a ToolTimeoutError naming the script
 or input; a non-zero exit is a SimulationError with the log's last lines. Times in s.
 """
 
@@ -12,14 +12,20 @@ import os
 import shutil
 import signal
 import subprocess
+import time
 from pathlib import Path
 
 from ensora.errors import SimulationError, ToolMissingError, ToolTimeoutError
 from ensora.log import command
 
-#: Default time limit (s) of one sta or yosys run: the longest seen here (a validation
-#: design's write_path_spice) takes under 30 s on one core.
+#: The guard (s of wall time) against a hung sta or yosys run: these tools offer no count
+#: to limit them by. At least ten times the longest run measured (docs/check.md: the
+#: landing check's longest sta and yosys runs, `longest tool runs` in its report).
+#: Ending by it is a ToolTimeoutError naming the script or input, never a pass.
 TIMEOUT = 600.0
+#: The longest run of each tool in this process: {tool: (wall s, what)} (for the guards'
+#: figures, reported by the landing check).
+LONGEST: dict[str, tuple[float, str]] = {}
 
 
 def which(tool: str) -> str:
@@ -41,12 +47,17 @@ def run(tool: str, args, what: str, timeout: float = TIMEOUT, cwd: Path | None =
         command(cmd, cwd=cwd, env=env, note=what)
     proc = subprocess.Popen(cmd, cwd=cwd, env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    t0 = time.monotonic()
     try:
         out, err = proc.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         kill_group(proc)
         proc.communicate()
-        raise ToolTimeoutError(f"{tool} on {what} did not finish within {timeout:g} s; killed") from None
+        raise ToolTimeoutError(f"{tool} on {what} did not finish within {timeout:g} s (the guard against a hung "
+                               f"run); killed") from None
+    took = time.monotonic() - t0
+    if took > LONGEST.get(tool, (0.0, ""))[0]:
+        LONGEST[tool] = (took, what)
     log = out + err
     if proc.returncode != 0:
         tail = "\n  ".join(log.strip().splitlines()[-10:])

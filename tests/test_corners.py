@@ -201,13 +201,17 @@ def test_unshipped_liberty_header_and_opensta(two_corners):
 #: here reruns every cached point of make lib. Resistance on stated pin capacitances (its
 #: decks need the capacitance results; the text, not the values, is what is pinned). The
 #: delay points changed once since, on purpose: they measure each supply's charge per edge
-#: window and the output at each window's end (internal power, procedures/delay.py).
+#: window and the output at each window's end (internal power, procedures/delay.py). The
+#: resistance points changed once, on purpose: the lumped-load chains run only h = 3 and 4,
+#: the fanouts the Liberty slope check reads (resistance.LUMPED_HS); the chains decks' points
+#: and circuits are those of before (compared when the change was made). These contexts
+#: carry no delay tables, so every chain keeps the pulse PW (resistance.chain_pulse).
 LOWEST_POINTS = {
     ("delay", True): "e429ce5daf9a901011c358704133dfd2cc2781f1f56df0f1be3526870f745b8d",
     ("delay", False): "fe622cfbf242eb403ecef27f4eb85c57ad865bf69e3c745184ba7d3a2319e747",
     ("constraint", True): "1f6284d287e0f484dad706acbe50a03521b11a8e4b7af8d3d791fbd0feba5f01",
     ("constraint", False): "2842aff82cf0c9eccfc62bb75e3c8e1f3e06dae1502496989d0a559155fc26af",
-    ("resistance", False): "1522c41409ea72f740511db2cc2caa867d05d87527e66cbf564eab62b27ec3e4",
+    ("resistance", False): "ae752aebe7520aa0796e9816b011a30f4ac53c4f17fed670270eacc399d76b83",
 }
 
 
@@ -249,6 +253,42 @@ def test_time_scale_shrinks_windows_and_steps():
     assert delay.max_step(slew / 0.6, load, k) < delay.max_step(slew / 0.6, load), "finer steps at a faster corner"
     assert delay.pulse_width(slew, load, scale=k) == pytest.approx(
         k * delay.T_INTRINSIC + 2 * slew / 0.6 + 4 * k * delay.R_GUESS * load, rel=1e-12), "the cell's share scales"
+
+
+def _tran(text: str) -> tuple[float, float, float]:
+    """(tstop, tmax, the pulse width) of a chains deck's point text."""
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    pulse = re.search(r"alter @Vin\[pulse\] = \[ \S+ \S+ \S+ \S+ \S+ (\S+) 1 \]", text)
+    return float(tran.group(2)), float(tran.group(3)), float(pulse.group(1))
+
+
+@pytest.mark.parametrize("k", [0.227, 1.675])  # ff_n40C_1v95's scale, and ss_n40C_1v20's (slower)
+def test_time_scale_reaches_the_chains_both_ways(kit, corner, k):
+    """The resistance chains' pulse and maximum step follow the corner's time scale down as
+    well as up (ff_n40C_1v95 ran 4.4 x the steps of the lowest corner while its pulse was
+    never shortened): the same count of steps at every corner. The device inverter's chains
+    too; the switch-resistor check's synthetic cell (fixed R and C) does not follow it."""
+    from ensora.kit.cells import load_cell
+    from ensora.procedures import resistance as res
+    from ensora.procedures.common import Context
+
+    cell = load_cell(kit, corner, "lpflow_clkinvkapwr_2")
+    caps = {"cells": {cell.name: {"capacitance": {"A": {"rise_capacitance": 2e-15, "fall_capacitance": 2.2e-15,
+                                                        "capacitance": 2.1e-15}}}}}
+    low = Context(kit, corner, {cell.name: cell}, time_scale=1.0, results=caps)
+    fast = Context(kit, corner, {cell.name: cell}, time_scale=k, results=caps)
+    for deck_of in (lambda c: res.cell_deck(c, cell), lambda c: res.device_decks(c)[0]):
+        (stop1, tmax1, pw1), (stopk, tmaxk, pwk) = (_tran(deck_of(c).points[0].text) for c in (low, fast))
+        assert pwk == pytest.approx(k * pw1, rel=1e-6), f"pulse {pwk} s at scale {k} against {pw1} s at 1"
+        assert tmaxk == pytest.approx(k * tmax1, rel=1e-6), f"maximum step {tmaxk} s at {k} against {tmax1} s"
+        assert stopk == pytest.approx(res.TD + 2 * pwk, rel=1e-6), "the window is the lead time and two pulses"
+        # the 0.1 ns lead time (res.TD) is not scaled: at 0.227 the cells' chains take 2.1 % more
+        # steps, the device inverter's (2 ns pulse) 8.3 %; before, 4.4 x
+        ratio = (stopk / tmaxk) / (stop1 / tmax1)
+        assert ratio == pytest.approx((res.TD + 2 * pw1 * k) / (res.TD + 2 * pw1) / k, rel=1e-6), ratio
+        assert abs(ratio - 1) < 0.1, f"steps at scale {k} are {ratio:.3f} x the lowest corner's"
+    sw = [_tran(res.switch_decks(c, "sw", 20e3, 2e-15, 1e-15, 2e-9, 1e-17)[0].points[0].text) for c in (low, fast)]
+    assert sw[0] == sw[1], f"the switch-resistor check's chains do not follow the corner: {sw}"
 
 
 @pytest.mark.ngspice

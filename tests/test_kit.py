@@ -1,6 +1,8 @@
 """Corner discovery from Liberty headers, and port classification of the six cells."""
 
+import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -100,3 +102,22 @@ def test_broken_netlist(tmp_path):
     bad.write_text(".subckt foo A B\nR1 A B 1k\n")
     with pytest.raises(NetlistError, match="foo has no .ends"):
         read_subckts(bad)
+
+
+def test_cache_default_needs_no_writable_home(tmp_path):
+    """$ENSORA_CACHE first; else HOME's cache folder where it can be made; with no HOME, or
+    a HOME that cannot hold a folder (here a plain file: even root cannot make a folder
+    under it), the system's temporary folder."""
+    import tempfile
+
+    from ensora.kit.paths import cache_dir
+
+    fallback = Path(tempfile.gettempdir()) / f"ensora-cache-{os.getuid()}"
+    assert cache_dir({"ENSORA_CACHE": str(tmp_path / "c"), "HOME": "/nonexistent"}) == tmp_path / "c"
+    assert cache_dir({"HOME": str(tmp_path / "home")}) == tmp_path / "home" / ".cache" / "ensora"
+    assert (tmp_path / "home" / ".cache" / "ensora").is_dir(), "the folder is made where it can be"
+    assert cache_dir({"XDG_CACHE_HOME": str(tmp_path / "xdg"), "HOME": "/x"}) == tmp_path / "xdg" / "ensora"
+    assert cache_dir({}) == fallback, "no HOME at all"
+    blocked = tmp_path / "file"
+    blocked.write_text("not a folder")
+    assert cache_dir({"HOME": str(blocked)}) == fallback, "a HOME that cannot hold ~/.cache"

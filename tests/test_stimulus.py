@@ -150,7 +150,14 @@ def _ramp_decks(kit, corner) -> dict[str, str]:
     inv, lat = {INV: cells[INV]}, {LATCH: cells[LATCH]}
 
     def norm(ctx, d):
-        return deck_text(d.circuit, d.points).replace(ctx.models_line(), "<models>")
+        # the control block's step limit (its two comment lines and `stop after N`: spice/runner.py
+        # step_limit) came with the count limits, after these decks were pinned
+        text = deck_text(d.circuit, d.points).replace(ctx.models_line(), "<models>")
+        text, n = re.subn(r"\* ---- Every transient stops after its step limit.*\n\* ---- \(spice/runner\.py "
+                          r"step_limit\).*\n", "", text)
+        text, m = re.subn(r"\nstop after \d+\n", "\n", text)
+        assert n == 1 and m == 1, f"{d.name}: the step limit's lines are not where control.sp puts them"
+        return text
 
     out = {}
     c = Context(kit, corner, inv, quick=True)

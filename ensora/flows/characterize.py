@@ -9,6 +9,7 @@ the Liberty last, so a library on disk always has its results beside it.
 
 from __future__ import annotations
 
+import dataclasses
 import statistics
 import time
 from pathlib import Path
@@ -168,7 +169,9 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
     # Procedures that need no earlier result share one pool run, so that the long
     # bisections overlap the tables instead of waiting for them; the rest follow in order.
     first = [p for p in registry.values() if getattr(p, "INDEPENDENT", False)]
-    decks_of = {p: p.build(ctx) for p in first}
+    # each deck carries its procedure's name (Deck.kind): the check's cost table splits by it
+    names = {p: n for n, p in registry.items()}
+    decks_of = {p: [dataclasses.replace(d, kind=names[p]) for d in p.build(ctx)] for p in first}
     runner.phase = "tables and bisections"
     shared = runner.run([d for ds in decks_of.values() for d in ds], **_hooks(first, ctx))
     for name, proc in registry.items():
@@ -176,7 +179,7 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
             got = shared
         else:
             runner.phase = name
-            got = runner.run(proc.build(ctx), **_hooks([proc], ctx))
+            got = runner.run([dataclasses.replace(d, kind=name) for d in proc.build(ctx)], **_hooks([proc], ctx))
         collected = proc.collect(ctx, got)
         if hasattr(proc, "follow_up"):  # runs that need this procedure's own results
             runner.phase = f"{name}: follow-up"

@@ -48,9 +48,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ensora import bounds, unmet
+from ensora import bounds, tools, unmet
 from ensora.errors import EnsoraError, KitError, LibertyError
 from ensora.files import atomic_write, write_json
+from ensora.flows import cost
 from ensora.flows.characterize import characterize_cells, corner_time_scale, write_models
 from ensora.flows.paths import run_designs
 from ensora.kit.cells import bias_nets, canonical_name, load_cell
@@ -382,6 +383,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     # ---- 1. models afresh
     log(f"[ensora] check: characterize {len(cells)} cells on the sample of {sample.path.name} at {corner.name}")
     runner.phase = "check: reference gate"
+    runner.corner = corner.name
     scale = corner_time_scale(kit, corner, lowest, runner)["scale"]
     # the ramp, by name (not `ensora characterize`'s default, the pre-driver): the check's
     # figures, its point cache and its time budget are the ramp's (docs/check.md)
@@ -581,6 +583,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     # ---- 4. planted faults
     log("[ensora] check: planted faults")
     runner.phase = "check: planted faults"
+    runner.corner = corner.name
     fdir = out / "faults"
     fdir.mkdir(exist_ok=True)
     faults = []  # (name, caught, line)
@@ -683,13 +686,32 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
                  f"{100 * bounds.CAP:g} % | {'FAILS (fault caught)' if abs(r['error']) > bounds.CAP else 'passes'} |")
     L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} "
           f"from cache, {st['cpu_s']:.0f} CPU s. Check took {wall:.0f} s wall on {cores} cores.", ""]
+    costs = cost.cost_rows(runner.batch_log)
+    outside = max(0.0, wall - st["wall_s"])
+    two = cost.projection(runner.batch_log, 2, outside)
+    L += ["## Where the CPU went", "", f"Per corner and phase (ensora/flows/cost.py): ngspice's own CPU s. "
+          f"Outside ngspice (Magic, Netgen, OpenSTA, Yosys, Python): {outside:.0f} s wall. The same batches "
+          f"replayed on 2 workers: {two:.0f} s ({two / 60:.1f} min; a comparison figure, not a limit).", ""]
+    L += cost.table_lines(costs) + [""]
+    longest = max(runner.batch_log, key=lambda b: b["wall_s"], default=None)
+    L += ["Longest runs (the guards against a hung run are at least ten times these): "
+          + "; ".join([f"ngspice {longest['wall_s']:.0f} s ({longest['deck']})" if longest else "ngspice: none"]
+                      + [f"{t} {s:.1f} s ({w})" for t, (s, w) in sorted(tools.LONGEST.items())]), ""]
     atomic_write(out / "report.md", "\n".join(L))
     write_json(out / "check.json", {"verdict": fails, "failed": verdict.failed, "checks": first.checks,
                                     "faults": faults, "wall_s": wall, "cores": cores, "ngspice": st,
+                                    "cost": {"rows": costs, "outside_ngspice_s": outside, "two_core_projection_s": two,
+                                             "batches": runner.batch_log,
+                                             "longest_tool_runs": {t: {"wall_s": s, "what": w}
+                                                                   for t, (s, w) in tools.LONGEST.items()}},
                                     **first.rows, "length_fault": length_rows, "retries": runner.retries,
                                     "corners": {cc.corner.name: {"checks": cc.checks, **cc.rows} for cc in done}})
     print(f"ensora check: {result} in {wall:.0f} s on {cores} cores "
           f"({st['cpu_s']:.0f} CPU s of ngspice); report {out / 'report.md'}", flush=True)
     for f in fails:
         print(f"  {f}", flush=True)
+    print(f"ensora check: where the CPU went (outside ngspice {outside:.0f} s; the same batches on 2 workers "
+          f"{two:.0f} s):", flush=True)
+    for line in cost.table_lines(costs):
+        print(f"  {line}", flush=True)
     return 1 if verdict.failed else 0

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import os
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,9 +15,24 @@ LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
 
-def cache_dir() -> Path:
-    """The folder of everything cached outside git: $ENSORA_CACHE, or ~/.cache/ensora."""
-    return Path(os.environ.get("ENSORA_CACHE", Path.home() / ".cache" / "ensora"))
+def cache_dir(environ: dict | None = None) -> Path:
+    """The folder of everything cached outside git: $ENSORA_CACHE; else
+    $XDG_CACHE_HOME/ensora or ~/.cache/ensora where that folder exists or can be made; else
+    (no HOME, or one that cannot be written) ensora-cache-<uid> in the system's temporary
+    folder. No default needs a writable HOME."""
+    env = os.environ if environ is None else environ
+    if env.get("ENSORA_CACHE"):
+        return Path(env["ENSORA_CACHE"])
+    base = env.get("XDG_CACHE_HOME") or (str(Path(env["HOME"]) / ".cache") if env.get("HOME") else "")
+    if base:
+        folder = Path(base) / "ensora"
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            if os.access(folder, os.W_OK | os.X_OK):
+                return folder
+        except OSError:
+            pass
+    return Path(tempfile.gettempdir()) / f"ensora-cache-{os.getuid()}"
 
 
 @dataclass(frozen=True)

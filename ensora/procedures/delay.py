@@ -360,8 +360,11 @@ def widener(cells: dict):
 
 #: Enable edge arcs: fixed ramp (s) of the enable's closing edge and of data, the
 #: closed time (s) in which data changes (at its first third) and settles inside; the
-#: closed time grows with the corner's time scale above 1 (a corner slower than the
-#: lowest) and is not shortened below it (nothing checks that data settled).
+#: closed time follows the corner's time scale both ways. Measured at ff_n40C_1v95 (scale
+#: 0.227: 0.68 ns against 3 ns) on the latch's SLEEP_B->Q points of the check's sample
+#: window, extracted view: delays and transitions within 0.06 %, the VPWR charges within
+#: 0.11 % (the VPB charges, 0.2 % of them, within 6.6 % of themselves), at 4.2 CPU s
+#: against 7.9.
 T_FIX = 1e-10
 T_CLOSED = 3e-9
 
@@ -369,7 +372,7 @@ T_CLOSED = 3e-9
 def _edge_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid: str, tramp: float,
                      high: float, scale: float = 1.0) -> str:
     ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
-    closed = T_CLOSED * max(1.0, scale)  # longer at a slower corner than the lowest; never shorter
+    closed = T_CLOSED * scale
     period = T_FIX + closed + tramp + high
     return templates.render(
         "latch_edge_point.sp", id=pid, slew=slew, load=load, en=arc.related, d=arc.data, out=arc.output,
@@ -385,7 +388,7 @@ def _edge_driver_point_text(arc: Arc, cell: Cell, slew: float, load: float, pid:
     """An enable edge point whose reopening edges are `stimulus`'s rising edge scaled to
     `slew` (s); the closing edges stay the fixed T_FIX linear ramp (not indexed)."""
     ven, vd, vout = cell.pin_voltage(arc.related), cell.pin_voltage(arc.data), cell.pin_voltage(arc.output)
-    closed = T_CLOSED * max(1.0, scale)
+    closed = T_CLOSED * scale
     rise_span = stimulus.span("rise") * slew
     period = T_FIX + closed + rise_span + high
     points = [(0.0, ven)]

@@ -57,6 +57,7 @@ from ensora.spice import templates
 from ensora.errors import EnsoraError, MeasurementError
 from ensora.kit.cells import Cell, load_cell
 from ensora.spice.runner import Deck, Point
+from ensora.units import SLEW_FRACTION
 from ensora.procedures import capacitance
 from ensora.procedures.common import Context, dc_sources, ports, preamble
 
@@ -64,6 +65,8 @@ from ensora.procedures.common import Context, dc_sources, ports, preamble
 H_LOW, H_HIGH = 3, 4
 H_PLAY = (2, 5)
 HS = (2, 3, 4, 5)
+#: The lumped-load chains run only the fanouts that the Liberty slope check reads.
+LUMPED_HS = (H_LOW, H_HIGH)
 EDGES = ("rise", "fall")  # of the stage under test's output (and of its load pins)
 LN9 = math.log(9.0)
 LN4 = math.log(4.0)
@@ -77,6 +80,13 @@ OFFLOAD_CELL = "inv_1"  # as in the capacitance procedure (its LOAD_CELL)
 TD = 0.1e-9
 TRAMP = 0.1e-9
 PW = 8e-9
+#: A chain's pulse is at least SETTLE_MARGIN x the settling time that the cell's own tables
+#: give it (chain_pulse, settle_time), so that a slow cell's chains settle at the first try.
+#: Measured at ss_n40C_1v28 on the check's sample (extracted view): the latch's h = 5 chain
+#: needs about 8.1 ns after its input's falling edge, settle_time gives 9.41 ns (16 %
+#: more), so its pulse is 10.8 ns; the other five cells' settle_time is 3.1-6.7 ns and
+#: their pulse stays PW (8 ns), which they settle within.
+SETTLE_MARGIN = 1.15
 #: A chains point whose edges did not settle is rerun with its pulse WIDEN times wider, at
 #: most WIDEN_ATTEMPTS times (the extracted latch chain at h = 5 needed more than 8 ns).
 WIDEN = 2.0
@@ -154,16 +164,19 @@ def measures(h: int) -> tuple[str, ...]:
 
 def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str, float],
                 sides: dict[str, float], side_rule: str, vdd: float, pw: float = PW,
-                hs: tuple[int, ...] = HS, lumped: float | None = None) -> Deck:
+                hs: tuple[int, ...] = HS, lumped: float | None = None, scaled: bool = True) -> Deck:
     """One deck, one point: the chains of `stage` for each h of `hs`, side by side.
 
     `supplies` and `sides` map node -> V; `vdd` is the chain's swing (V, the stage's own
-    pin supply); `pw` is the input pulse width (s) at the lowest corner, times the corner's
-    time scale where that is above 1 (never shortened: the same chains run the
-    switch-resistor check, whose time constants do not follow the corner); `lumped` as in
-    chain_text.
+    pin supply); `pw` is the input pulse width (s) at the lowest corner; it and the maximum
+    step (TMAX) are times the corner's time scale, in both directions (the chain's edges
+    follow the corner as its gates do), unless `scaled` is false: the switch-resistor
+    check's synthetic cell, whose R and C do not follow the corner, runs `pw` and TMAX as
+    given. The print step is ten maximum steps, so a chain's transient takes the same count
+    of steps at every corner. `lumped` as in chain_text.
     """
-    pw = pw * max(1.0, ctx.time_scale)
+    k = ctx.time_scale if scaled else 1.0
+    pw = pw * k
     texts, meas = [], []
     for h in hs:
         text, inp, out = chain_text(stage, h, lumped)
@@ -174,15 +187,14 @@ def chains_deck(ctx: Context, name: str, stage: Stage, cells, supplies: dict[str
         "res_chains.sp", what=stage.what, supplies=dc_sources(supplies),
         sides=dc_sources(sides) or "* (none)", side_rule=side_rule,
         v0=0.0, v1=vdd, td=TD, tramp=TRAMP, pw=pw, chains="\n".join(texts))
-    return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs, tmax=TMAX * ctx.time_scale),))
+    return Deck(name, circuit, (chains_point(vdd, pw, "\n".join(meas), hs, tmax=TMAX * k),))
 
 
-#: What one chains transient costs, in the runner's unit (a transient of about 5 s: its time
-#: limit is TIMEOUT_BASE + TIMEOUT_PER_COST x cost): at the lowest corner, with the PW pulse
-#: and TMAX, a chains deck takes about 100 s of one core (the latch's three, measured), so 20.
-#: The cost grows with the steps, the transient's length over its maximum step (4.4 x at
-#: ff_n40C_1v95, whose chains did not finish inside the 630 s of cost 1 on a loaded 8-core
-#: machine; twice as many on a widened retry).
+#: What one chains transient costs, in the runner's unit (a transient of about 5 s, which
+#: sizes the batches): at the lowest corner, with the PW pulse and TMAX, a chains deck takes
+#: about 100 s of one core (the latch's three, measured), so 20. The cost grows with the
+#: steps, the transient's length over its maximum step (the same at every corner now that
+#: the pulse follows the time scale; twice as many on a widened retry).
 CHAIN_COST = 20.0
 
 
@@ -316,16 +328,60 @@ def lumped_name(cell: str, edge: str) -> str:
     return f"{cell} resistance chains, lumped loads ({edge})"
 
 
+def settle_time(arc: dict, c_pin: float) -> float:
+    """s from a chain's input edge to the end of its stage under test's output edge at the
+    largest fanout, from the cell's own tables (`arc`: results.json's combinational arc of
+    the load pin, SI; `c_pin` F): three stages of the larger 50 % delay at max(HS) x c_pin,
+    the first at the table's fastest slew and the others at the slew the stage before gives
+    there, plus the last stage's whole edge (its larger 20-80 % transition / 0.6). Tables
+    are read bilinearly, extrapolated linearly past their last load.
+
+    >>> arc = {"index_1": [1e-10, 1e-9], "index_2": [1e-15, 1e-14],
+    ...        "cell_rise": [[1e-10, 2e-10], [2e-10, 3e-10]], "cell_fall": [[1e-10, 4e-10], [2e-10, 5e-10]],
+    ...        "rise_transition": [[1e-10, 3e-10], [1e-10, 3e-10]], "fall_transition": [[1e-10, 2e-10]] * 2}
+    >>> # at 5 x 2 fF = 10 fF: slew 0.3 ns (rise), cell_fall 0.4222 ns there: 3 x 0.4222 + 0.3 / 0.6
+    >>> round(settle_time(arc, 2e-15) * 1e12, 3)
+    1766.667
+    """
+    from ensora.liberty.compare import bilinear
+
+    load = max(HS) * c_pin
+    i1, i2 = arc["index_1"], arc["index_2"]
+
+    def worst(tables, slew):
+        return max(bilinear(i1, i2, arc[t], slew, load) for t in tables)
+
+    slew = worst(("rise_transition", "fall_transition"), i1[0])
+    slew = worst(("rise_transition", "fall_transition"), slew)
+    return 3 * worst(("cell_rise", "cell_fall"), slew) + slew / SLEW_FRACTION
+
+
+def chain_pulse(ctx: Context, cell: Cell) -> float:
+    """The chains' input pulse width at the lowest corner's scale (s; chains_deck multiplies
+    it by the time scale): PW, or longer where SETTLE_MARGIN x the cell's own settle_time at
+    this corner needs more (the extracted latch: its D->Q fall takes about 2.4 ns a stage at
+    ss_n40C_1v28, and every one of its chains was retried with twice PW). Without the load
+    pin's capacitance and arc in ctx.results, PW."""
+    pin = load_pin(cell)
+    arc = _arc(ctx.results.get("cells", {}), cell.name, pin)
+    cap = _cap_from_results(ctx, cell, pin)
+    if arc is None or cap is None:
+        return PW
+    return max(PW, SETTLE_MARGIN * settle_time(arc, max(cap["rise"], cap["fall"])) / ctx.time_scale)
+
+
 def cell_deck(ctx: Context, cell: Cell, lumped: float | None = None, edge: str = "") -> Deck:
-    """The cell's chains deck; with `lumped` (F) the stage under test drives h capacitors of
-    that value instead of h copies (deck lumped_name(cell, edge))."""
+    """The cell's chains deck (h = 2..5); with `lumped` (F) the stage under test drives h
+    capacitors of that value instead of h copies (deck lumped_name(cell, edge)), at the two
+    fanouts that the Liberty slope check reads (LUMPED_HS). Its pulse: chain_pulse."""
     pin = load_pin(cell)
     setup = capacitance.pin_setup(cell, pin)
     stage, inv = cell_stage(ctx, cell)
     name = deck_name(cell.name) if lumped is None else lumped_name(cell.name, edge)
     return chains_deck(ctx, name, stage, {cell.name: cell, inv.name: inv}.values(),
                        cell.supply_voltages(), {p: v * cell.pin_voltage(p) for p, v in setup.sides},
-                       setup.side_rule, cell.pin_voltage(pin), lumped=lumped)
+                       setup.side_rule, cell.pin_voltage(pin), pw=chain_pulse(ctx, cell),
+                       hs=HS if lumped is None else LUMPED_HS, lumped=lumped)
 
 
 def _cap_from_results(ctx: Context, cell: Cell, pin: str) -> dict | None:
@@ -355,18 +411,20 @@ def switch_definition(vdd: float, r: float, cin: float, cself: float, gain: floa
 
 
 def subckt_decks(ctx: Context, label: str, definition: str, subckt: str, port_fmt: str,
-                 supplies: dict[str, float], cap_port_fmt: str, load: float, pw: float) -> list[Deck]:
+                 supplies: dict[str, float], cap_port_fmt: str, load: float, pw: float,
+                 scaled: bool = True) -> list[Deck]:
     """Chains deck plus the rise/fall delay-matching decks for a subckt `definition`.
 
     `port_fmt` gives its ports with {a} (input) and {y} (output) for the chains;
     `cap_port_fmt` the same inside the capacitance deck (whose supply node is dvdd).
     Every copy that drives no further stage, and the matched input's own output, carry
     `load` F. Deck names: "<label> resistance chains", "<label> rise|fall capacitance".
+    `scaled`: the chains' pulse and step follow the corner's time scale (chains_deck).
     """
     load_what = f"a {load:.3g} F capacitor"
     stage = _cap_stage(label, subckt, port_fmt, definition, load, load_what)
     chains = chains_deck(ctx, deck_name(label), stage, (), supplies, {}, "no side inputs",
-                         capacitance.helper_supply(ctx), pw=pw)
+                         capacitance.helper_supply(ctx), pw=pw, scaled=scaled)
     chains = Deck(chains.name, chains.circuit + definition, chains.points)
     dut = templates.render("res_dut_subckt.sp", what=label, load_what=load_what, definition=definition.rstrip("\n"),
                        ports=cap_port_fmt.format(a="pin", y="dut_y"), subckt=subckt,
@@ -385,7 +443,7 @@ def switch_decks(ctx: Context, label: str, r: float, cin: float, cself: float, p
     """Decks of the synthetic switch-resistor cell (for the method's check): R in Ω, `cin`,
     `cself` and the off-path `load` in F, pulse width `pw` in s."""
     return subckt_decks(ctx, label, switch_definition(capacitance.helper_supply(ctx), r, cin, cself), "res_switch",
-                        "{a} {y}", {}, "{a} {y}", load, pw)
+                        "{a} {y}", {}, "{a} {y}", load, pw, scaled=False)
 
 
 def subckt_result(label: str, results: dict) -> dict:
@@ -417,8 +475,8 @@ def chain_cells(ctx: Context) -> list[Cell]:
     before's output (on VPWR): with real shifting a 1.80 V edge into a 1.28 V input, which
     is not how the cell is used; and at one supply the chains of the extracted
     lsbuf_lh_isowell_tap_1 did not settle within the 8 ns pulse (PW) and, widened to 16 ns,
-    did not finish within the runner's 630 s limit on a loaded 8-core machine (measured
-    here). Their driver's R is not drawn; report.md says so."""
+    did not finish within 630 s of wall time on a loaded 8-core machine (measured here, when
+    the runner still had a time limit per cost). Their driver's R is not drawn; report.md says so."""
     return [c for c in ctx.cells.values() if c.outputs and c.attributes.get("is_level_shifter") != "true"]
 
 
@@ -533,7 +591,7 @@ def cell_resistance(ctx: Context, cell: Cell, results: dict) -> dict:
     if arc is None:
         raise EnsoraError(f"{cell.name}: no combinational {pin} arc in ctx.results; resistance runs after "
                           f"delay (REGISTRY order) and checks itself against its transition tables")
-    lumped = {e: chain_result(lumped_name(cell.name, e), results[(lumped_name(cell.name, e), POINT)])
+    lumped = {e: chain_result(lumped_name(cell.name, e), results[(lumped_name(cell.name, e), POINT)], LUMPED_HS)
               for e in EDGES}
     res["liberty_slope_check"] = liberty_slope_check(arc, res, lumped)
     return res

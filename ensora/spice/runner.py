@@ -1,11 +1,11 @@
-"""The only caller of ngspice: scratch folders, a pool of processes, time limits, retries,
+"""The only caller of ngspice: scratch folders, a pool of processes, step limits, retries,
 point parsing and the point cache (spice/cache.py).
 
 Where the batches run: a local pool of `jobs` processes (the default), or, with
 `scheduler` (``tcp://HOST:PORT``), the workers of a running Dask cluster (spice/farm.py is
 the client; :func:`worker_batch` is what a worker runs). A batch is the unit either way:
 a worker runs the same ngspice command on the same deck text and .spiceinit in a scratch
-folder of its own, under the same time limit, and sends back the command line, stdout,
+folder of its own, under the same limits, and sends back the command line, stdout,
 stderr and CPU time; the client parses, checks, retries and writes the point cache
 exactly as for a local batch, so results and cache keys do not depend on where a batch ran.
 
@@ -13,9 +13,14 @@ A deck runs a batch of points in one ngspice process (the control block runs the
 after another: the models load once). Each point's output lies between ``ENSORA_BEGIN id``
 and ``ENSORA_END id``; every line ``name = value`` inside is a measurement.
 
-Time limits: every process has one (TIMEOUT_BASE + TIMEOUT_PER_COST x the batch's cost,
-in s); a process that outlives it is killed, the other running batches are stopped and
-the run ends with a ToolTimeoutError naming the deck. A failed point is retried only when
+Limits are counts: every transient may take at most STEP_FACTOR x its tstop / tmax +
+STEP_BASE accepted time points (:func:`step_limit`; ngspice's own `stop after N`, template
+control.sp), and a deck whose transient reaches that count ends the run with a
+StepLimitError naming the deck and the count, on any machine, loaded or not; retries and
+bisection steps are counts of their procedures. The one limit in seconds is a guard
+against a hung process (GUARD_S, far above the longest process measured): a process that
+outlives it is killed, the other running batches are stopped and the run ends with a
+ToolTimeoutError naming the deck, never a pass. A failed point is retried only when
 a procedure says how (`retry`), or, for a transient that did not converge, with the
 stated simulator options of CONVERGENCE (recorded in Runner.retries); otherwise it is an
 error naming the deck, the point and the measurement, never a default value.
@@ -23,6 +28,7 @@ error naming the deck, the point and the measurement, never a default value.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -38,7 +44,8 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Callable
 
-from ensora.errors import EnsoraError, MeasurementError, SimulationError, ToolMissingError, ToolTimeoutError
+from ensora.errors import (EnsoraError, MeasurementError, SimulationError, StepLimitError, ToolMissingError,
+                           ToolTimeoutError)
 from ensora.log import command, log
 from ensora.spice import templates
 from ensora.spice.cache import Cache, default_dir, file_digest, loaded_files, point_key
@@ -48,12 +55,16 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(
 _BEGIN = "ENSORA_BEGIN"
 _END = "ENSORA_END"
 
-#: Time limit of one ngspice process (s): TIMEOUT_BASE + TIMEOUT_PER_COST x the batch's
-#: cost (transients). The slowest transient measured here (a latch bisection step at the
-#: kit's slowest slews, 2 ns window and 1 ps step) takes about 5 s; 30 s per transient is
-#: six times that.
-TIMEOUT_BASE = 600.0
-TIMEOUT_PER_COST = 30.0
+#: Step limit of each transient, a count (:func:`step_limit`): STEP_FACTOR x the largest
+#: tstop / tmax of the deck's transients + STEP_BASE accepted time points. A transient's
+#: accepted points are about tstop / tmax plus those its input's breakpoints and edges
+#: add; the most measured here is given in docs/check.md (bench/check_cost.py).
+STEP_FACTOR = 4.0
+STEP_BASE = 20000
+#: The guard against a hung ngspice process (s of wall time): no count bounds a process
+#: that hangs outside a transient. Ending by it is a ToolTimeoutError naming the deck.
+#: At least ten times the longest process measured (docs/check.md).
+GUARD_S = 3600.0
 #: How long (s) to try to reach a Dask scheduler, and to wait for its first worker.
 CONNECT_TIMEOUT = 30.0
 
@@ -94,6 +105,7 @@ class Deck:
     name: str
     circuit: str
     points: tuple[Point, ...]
+    kind: str = ""  # the procedure that built it (capacitance, delay, ...): the cost table's rows
 
 
 @dataclass
@@ -128,9 +140,51 @@ def ngspice_version() -> str:
     return m.group(1) if m else out.strip()[:40]
 
 
-def deck_text(circuit: str, points) -> str:
-    """The whole deck: circuit then a control block running `points` in order."""
-    return circuit + templates.render("control.sp", points="\n".join(p.text for p in points))
+_TRAN = re.compile(r"^[ \t]*tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+)(?:[ \t]+(\S+))?)?[ \t]*$", re.M | re.I)
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)")
+
+
+def _spice_value(token: str, deck: str) -> float:
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?s?", token.strip(), re.I)
+    if not m:
+        raise SimulationError(f"deck {deck}: cannot read the transient's time {token!r} (its step limit "
+                              f"is set from tstop / tmax)")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def step_limit(text: str, deck: str = "<deck>") -> int | None:
+    """The accepted time points allowed to each transient of deck `text` (a count): STEP_FACTOR
+    x the largest tstop / tmax of its `tran` lines + STEP_BASE (tmax as ngspice takes it when
+    none is given: min(tstep, (tstop - tstart) / 50)); None when it runs no transient.
+
+    >>> step_limit("tran 1e-11 2e-08 0 5e-12"), step_limit("tran 1p 1n 0 1p")
+    (36000, 24000)
+    >>> step_limit("op") is None
+    True
+    """
+    worst = None
+    for m in _TRAN.finditer(text):
+        if "{{" in m.group(0) or "$" in m.group(0):
+            raise SimulationError(f"deck {deck}: transient {m.group(0).strip()!r} has unrendered times; its step "
+                                  f"limit cannot be set")
+        tstep, tstop = _spice_value(m.group(1), deck), _spice_value(m.group(2), deck)
+        tstart = _spice_value(m.group(3), deck) if m.group(3) else 0.0
+        tmax = _spice_value(m.group(4), deck) if m.group(4) else min(tstep, (tstop - tstart) / 50)
+        if tmax <= 0 or tstop <= tstart:
+            raise SimulationError(f"deck {deck}: transient {m.group(0).strip()!r} has no positive span or step")
+        steps = (tstop - tstart) / tmax
+        worst = steps if worst is None else max(worst, steps)
+    return None if worst is None else int(math.ceil(STEP_FACTOR * worst - 1e-6)) + STEP_BASE
+
+
+def deck_text(circuit: str, points, name: str = "<deck>") -> str:
+    """The whole deck: circuit then a control block running `points` in order, every
+    transient under its step limit (:func:`step_limit`; `name` names the deck in errors)."""
+    body = "\n".join(p.text for p in points)
+    limit = step_limit(circuit + "\n" + body, name)
+    stop = f"stop after {limit}" if limit is not None else "* (no transient: no step limit)"
+    return circuit + templates.render("control.sp", stop=stop, points=body)
 
 
 def parse_blocks(stdout: str, points, deck: str, tail: str = "") -> tuple[dict, dict]:
@@ -239,7 +293,7 @@ Retry = Callable[[Deck, Point, int, str], "Point | None"]
 
 def _wait(proc: subprocess.Popen, t0: float, limit: float, stopped: Callable[[], bool]):
     """(wait status, rusage, None | "timeout" | "stopped") of `proc`, polling so that a
-    time limit (`limit` s from `t0`) and a stop of the whole run can kill it."""
+    hung-process guard (`limit` s from `t0`) and a stop of the whole run can kill it."""
     delay = 0.01
     while True:
         pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
@@ -333,7 +387,7 @@ def _same_files(files, shipped: dict, where: str) -> str | None:
 def worker_batch(name: str, text: str, spiceinit: str, limit: float, run_id: str, version: str,
                  files: tuple, shipped: dict) -> dict:
     """Run one batch on a Dask worker: the deck text as the client rendered it, under the
-    client's time limit `limit` (s), after checking that this worker's ngspice version and
+    client's hung-process guard `limit` (s), after checking that this worker's ngspice version and
     the files the deck loads (`files`: (path, section, digest)) are the client's, so that
     the client's cache keys hold. Returns run_ngspice's dict with "stdout", "stderr" and
     "where" (this worker), or {"error": "missing" | "setup", "message": ...}; the scratch
@@ -385,9 +439,8 @@ class Runner:
 
     def __init__(self, kit, jobs: int | None = None, batch: int = 100, min_batch: int = 20,
                  cache_dir: Path | None = None, use_cache: bool = True, verbose: bool = False,
-                 progress: bool = True, scratch: Path | None = None, timeout_base: float = TIMEOUT_BASE,
-                 timeout_per_cost: float = TIMEOUT_PER_COST, scheduler: str | None = None,
-                 connect_timeout: float = CONNECT_TIMEOUT):
+                 progress: bool = True, scratch: Path | None = None, guard_s: float = GUARD_S,
+                 scheduler: str | None = None, connect_timeout: float = CONNECT_TIMEOUT):
         self.kit = kit
         self.jobs = max(1, jobs or len(os.sched_getaffinity(0)) or 1)
         self._jobs_given = jobs
@@ -397,13 +450,13 @@ class Runner:
         self.verbose = verbose
         self.progress = progress
         self.scratch = Path(scratch) if scratch else Path(tempfile.gettempdir())
-        self.timeout_base = timeout_base
-        self.timeout_per_cost = timeout_per_cost
+        self.guard_s = guard_s  # s: the hung-process guard of every ngspice process
         self.scheduler = scheduler or None
         self.connect_timeout = connect_timeout
         self.stats = RunStats()
         self.retries: list[dict] = []  # every retry: deck, point, attempt, why, what changed
         self.phase = ""  # named in progress lines
+        self.corner = ""  # the corner whose decks run now: the cost table's columns
         ngspice_exe()
         self.spiceinit = kit.spinit.read_text() + "\nset num_threads=1\n"
         self._stop = threading.Event()
@@ -433,14 +486,16 @@ class Runner:
         this machine.
 
         Returns (stdout, stderr, child CPU s). A non-zero exit raises SimulationError naming
-        the deck file and ngspice's last lines; past `timeout` s (default TIMEOUT_BASE) the
-        process is killed and ToolTimeoutError names the deck; the folder is then kept.
+        the deck file and ngspice's last lines; a transient that reached its step limit
+        raises StepLimitError naming the deck and the count; past `timeout` s (default the
+        hung-process guard, GUARD_S) the process is killed and ToolTimeoutError names the
+        deck; the folder is then kept.
         """
         if workdir is None:
             self.scratch.mkdir(parents=True, exist_ok=True)
             workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
         workdir = Path(workdir)
-        limit = self.timeout_base if timeout is None else timeout
+        limit = self.guard_s if timeout is None else timeout
         announce = (lambda cmd, cwd: command(cmd, cwd=cwd, note=name)) if self.verbose else None
         res = run_ngspice(workdir, text, self.spiceinit, limit, self._live, self._lock, self._stop.is_set, announce)
         return self._finish(name, workdir, res, limit)
@@ -453,11 +508,17 @@ class Runner:
             self.stats.cpu_s += res["cpu_s"]
         deck = workdir / "deck.sp"
         if res["why"] == "timeout":
-            raise ToolTimeoutError(f"deck {deck} ({name}): ngspice did not finish within {limit:.0f} s{where}; killed")
+            raise ToolTimeoutError(f"deck {deck} ({name}): ngspice did not finish within {limit:.0f} s{where} "
+                                   f"(the guard against a hung process); killed")
         if res["why"] == "stopped":
             raise SimulationError(f"deck {deck} ({name}): stopped because another batch failed")
         stdout = (workdir / "stdout.txt").read_text(errors="replace")
         stderr = (workdir / "stderr.txt").read_text(errors="replace")
+        stopped = _STOPPED.search(stderr) or _STOPPED.search(stdout)
+        if stopped:
+            raise StepLimitError(f"deck {deck} ({name}): a transient reached its step limit of {stopped.group(1)} "
+                                 f"accepted time points (runner.step_limit: {STEP_FACTOR:g} x tstop / tmax + "
+                                 f"{STEP_BASE}){where}; ngspice stopped it\n{_tail(stdout, stderr)}")
         code = os.waitstatus_to_exitcode(res["status"])
         if code != 0:
             raise SimulationError(f"deck {deck} ({name}): ngspice exited {code} after "
@@ -506,8 +567,8 @@ class Runner:
     def _run_batch(self, deck: Deck, points) -> tuple[dict, dict]:
         self.scratch.mkdir(parents=True, exist_ok=True)
         workdir = Path(tempfile.mkdtemp(prefix="ensora-", dir=self.scratch))
-        limit = self.timeout_base + self.timeout_per_cost * sum(p.cost for p in points)
-        text = deck_text(deck.circuit, points)
+        limit = self.guard_s
+        text = deck_text(deck.circuit, points, f"{workdir / 'deck.sp'} ({deck.name})")
         t0 = time.monotonic()
         try:
             if self.scheduler:
@@ -517,7 +578,7 @@ class Runner:
             with self.stats.lock:
                 self.batch_log.append({"deck": deck.name, "points": len(points), "cost": sum(p.cost for p in points),
                                        "cpu_s": cpu, "wall_s": time.monotonic() - t0, "phase": self.phase,
-                                       "round": self._rounds})
+                                       "kind": deck.kind, "corner": self.corner, "round": self._rounds})
         except SimulationError as exc:
             if self._stop.is_set() or "ngspice exited" not in str(exc):
                 raise
@@ -559,7 +620,7 @@ class Runner:
                     tried = f" (after {attempt - 1} retries)" if attempt > 1 else ""
                     raise cls(why + tried)
                 redo.setdefault(deck.name, (deck, []))[1].append(new)
-            pending = [Deck(d.name, d.circuit, tuple(pts)) for d, pts in redo.values()]
+            pending = [replace(d, points=tuple(pts)) for d, pts in redo.values()]
         return results
 
     def _retry_point(self, deck: Deck, point: Point, attempt: int, why: str, retry: Retry | None) -> Point | None:

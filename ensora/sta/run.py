@@ -2,7 +2,7 @@
 Tcl script from ensora/tcl/ and returns its log.
 
 Every command is printed exactly as run with -v; a missing `sta` is a ToolMissingError; a
-run past its time limit is killed and names the script; a non-zero exit names the script
+run past its guard against a hung run is killed and names the script; a non-zero exit names the script
 and the log's last lines (ensora/tools.py).
 """
 
@@ -18,7 +18,7 @@ TCL_DIR = Path(__file__).resolve().parents[1] / "tcl"
 def run_script(script: str, env: dict | None = None, cwd: Path | None = None, verbose: bool = False,
                timeout: float = tools.TIMEOUT, tool: str = "sta") -> str:
     """Run ensora/tcl/`script` in `tool` (sta, or openroad: both take the same batch flags)
-    with `env` added (time limit `timeout` s); returns its log."""
+    with `env` added (guard against a hung run: `timeout` s); returns its log."""
     return tools.run(tool, ["-no_init", "-no_splash", "-exit", TCL_DIR / script], f"ensora/tcl/{script}",
                      timeout=timeout, cwd=cwd, env=env, verbose=verbose)
 
