@@ -291,6 +291,28 @@ def test_time_scale_reaches_the_chains_both_ways(kit, corner, k):
     assert sw[0] == sw[1], f"the switch-resistor check's chains do not follow the corner: {sw}"
 
 
+def test_delay_matching_window_follows_the_scale_of_its_own_supply(kit, corner):
+    """The delay-matching window takes the corner's scale both ways on the supply the scale
+    was measured on (the reference gate's), and is never shortened on another one: in the
+    real-shifting group the level shifter's A pin swings on LOWLVPWR 1.28 V while the scale
+    is VPWR 1.80 V's (its scaled window failed its bisection in a CI run)."""
+    from ensora.kit.cells import bias_nets
+    from ensora.kit.corners import with_supplies
+    from ensora.procedures import capacitance
+    from ensora.procedures.common import Context
+
+    ff = select_corner(kit, "ff_n40C_1v95")
+    assert capacitance.window_scale(Context(kit, ff, {}, time_scale=0.227), 1.95) == 0.227
+    assert capacitance.window_scale(Context(kit, corner, {}, time_scale=1.675), 1.28) == 1.675
+    cells = ["lpflow_lsbuf_lh_isowell_tap_1", "lpflow_isobufsrc_1"]
+    real = with_supplies(corner, (("LOWLVPWR", 1.28), ("VPWR", 1.80)), bias_nets(corner.liberty, cells))
+    ctx = Context(kit, real, {}, time_scale=0.3266)
+    assert capacitance.window_scale(ctx, 1.80) == 0.3266, "VPWR's pins: the scale measured on VPWR"
+    assert capacitance.window_scale(ctx, 1.28) == 1.0, "LOWLVPWR's pins: not shortened"
+    text = capacitance._bisect_text(1.28, "rise", "p", capacitance.window_scale(ctx, 1.28))
+    assert re.search(rf"tran \S+ {capacitance.TSTOP:g} 0 ", text), "the lowest corner's 2.5 ns window"
+
+
 @pytest.mark.ngspice
 def test_time_scale_of_each_corner_in_results(two_corners):
     low = json.loads((two_corners / SHIPPED / "results.json").read_text())["time_scale"]

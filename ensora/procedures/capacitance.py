@@ -210,9 +210,26 @@ def _match_circuit(ctx: Context, name: str, dut: str, edge: str, driver: str, ce
         driver=drv.name, dut=dut)
 
 
+def window_scale(ctx: Context, vdd: float) -> float:
+    """The time scale of a delay-matching window on a swing of `vdd` (V): the corner's
+    (Context.time_scale) when `vdd` is the supply its reference gate ran on (delay.REF_CELL's
+    input), both ways; on another supply, never below 1. The corner's one scale does not
+    tell a pin on another supply how fast it is: in the real-shifting group (LOWLVPWR 1.28 V,
+    VPWR 1.80 V at ss_n40C_1v28's process and temperature; the scale measured on VPWR) the
+    level shifter's A pin matches at 1.28 V, and its window scaled by VPWR's scale failed its
+    bisection (the fresh-clone CI run of 2e23827: lpflow_lsbuf_lh_isowell_tap_1 A rise,
+    "measurement cap failed ... at Cmatch = 1E-14")."""
+    from ensora.procedures.delay import REF_CELL
+
+    ref = load_cell(ctx.kit, ctx.corner, REF_CELL)
+    if abs(vdd - ref.pin_voltage(ref.inputs[0])) <= 1e-9:
+        return ctx.time_scale
+    return max(1.0, ctx.time_scale)
+
+
 def _bisect_text(vdd: float, edge: str, point_id: str, scale: float = 1.0, span: float = 1.0) -> str:
     """The control lines of one bisection for pin edge `edge` on a swing of `vdd` (V).
-    `scale` is the corner's time scale (Context.time_scale): the transient runs TSTOP x
+    `scale` is the window's time scale (:func:`window_scale`): the transient runs TSTOP x
     scale, shorter at a faster corner as well as longer at a slower one (a delay that did
     not end inside it is an error naming the deck, never a value). Measured at
     ff_n40C_1v95 (scale 0.227) on the check's sample, extracted view: every one of the 20
@@ -234,7 +251,7 @@ def match_deck(ctx: Context, name: str, dut: str, edge: str, driver: str = DRIVE
     swing of `vdd` (V; default the helper cells' own supply), the transient `span` x TSTOP."""
     vdd = helper_supply(ctx, driver) if vdd is None else vdd
     circuit = _match_circuit(ctx, name, dut, edge, driver, cells, vdd)
-    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, ctx.time_scale, span), MEASURES,
+    return Deck(name, circuit, (Point(POINT, _bisect_text(vdd, edge, POINT, window_scale(ctx, vdd), span), MEASURES,
                                       cost=BISECT_COST * span),))
 
 
@@ -254,7 +271,7 @@ def match_deck_both_edges(ctx: Context, name: str, dut: str, driver: str = DRIVE
         pid = edge_point_id(edge)
         alter = templates.render("cap_edge.sp", in_edge=c_edge, v0=v0, v1=v1, td=TD, tramp=TRAMP)
         # the alter goes after the block's opening echo, so that the block holds it
-        bisect = _bisect_text(vdd, edge, pid, ctx.time_scale)
+        bisect = _bisect_text(vdd, edge, pid, window_scale(ctx, vdd))
         begin = f"echo ENSORA_BEGIN {pid}\n"
         if begin not in bisect:
             raise EnsoraError(f"cap_bisect.sp: no '{begin.strip()}' line to put the edge after")

@@ -19,7 +19,8 @@ in SI units with the method that produced it, and every retried point) and
 an empty cache it is the most expensive command of the project (docs/bench.md has its
 cost); CI does not run it: CI runs `make test` and `make check`. An interrupted
 `make lib` resumes: finished points are cached in `$ENSORA_CACHE` (default
-`~/.cache/ensora`) by the hash of everything that decides them (ngspice's version, the
+`~/.cache/ensora`, or `$XDG_CACHE_HOME/ensora`; with no HOME, or one that cannot be
+written, `ensora-cache-<uid>` in the system's temporary folder) by the hash of everything that decides them (ngspice's version, the
 content of every model file the deck loads, the .spiceinit, the deck text).
 
 Needs: Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, Magic, Netgen, OpenROAD (`upf`, the
@@ -112,7 +113,7 @@ tables (`python bench/extraction_factors.py`).
 
 `--scheduler tcp://HOST:PORT` sends the ngspice batches to a running Dask cluster instead
 of the local process pool (the default): each worker runs the client's deck text with the
-same command and time limit, and the results and the point cache come back to the client,
+same command, step limits and hung-process guard, and the results and the point cache come back to the client,
 so a rerun hits the cache. docs/farm.md says how to start `dask scheduler` and
 `dask worker` on other machines (each needs ngspice 45 and the kit at the same
 `$PDK_ROOT`; dask-jobqueue for Slurm/LSF is named there, not built in), and
@@ -180,7 +181,11 @@ pass side fails is rerun with the pass side and settling time 4x further out (up
 times), and a transient that does not converge is retried with the stated simulator
 options of `ensora/spice/runner.py` (CONVERGENCE); every retry is recorded in
 results.json (`retries`) and report.md. None ever becomes a default value: what still
-fails is an error naming the deck, the point and the measurement.
+fails is an error naming the deck, the point and the measurement. Every limit that can
+end a run is a count (docs/robustness.md): each transient stops after 4 x its tstop / tmax
++ 20000 accepted time points (ngspice's own `stop after N`), which is an error naming the
+deck and the count; the only limit in seconds is a guard against a hung process, at least
+ten times the longest run of its kind, and reaching it is an error too.
 
 Against the shipped ss_n40C_1v28 library (a reference only): on the extracted view the
 pin capacitances agree (median 2.8 %, docs/extraction.md) and the timing tables miss the
@@ -205,7 +210,8 @@ ensora/procedures/       capacitance, delay, constraint, resistance, devices, po
                          heldout.py (every held-out point and error), refine.py (one loop)
 ensora/sta/              OpenSTA and OpenROAD (run.py, Tcl in ensora/tcl/) and Yosys
                          callers, the SPEF writer
-ensora/spice/            runner.py (the only caller of ngspice: pool, time limits, retries,
+ensora/spice/            runner.py (the only caller of ngspice: pool, step limits by count,
+                         the hung-process guard, retries,
                          what a Dask worker runs), farm.py (the Dask client of --scheduler),
                          cache.py, templates.py (renders ensora/decks/*.sp), measure.py (numpy)
 ensora/liberty/          read.py (the one reader, in each file's own units), write.py,
@@ -214,7 +220,7 @@ ensora/kit/              paths, corners, netlist, cells, models, extract (Magic,
 ensora/units.py          Liberty unit strings to SI; the 50 % and 20-80 % thresholds
 ensora/bounds.py         every accuracy bound, each with its reason
 ensora/unmet.py          reads UNMET.md and judges a run's figures against it
-ensora/log.py, tools.py  the one logger; sta/yosys/magic runs with time limits
+ensora/log.py, tools.py  the one logger; sta/yosys/magic runs under a hung-run guard
 ensora/data/             package data: the check's sample (and its cross-domain design), the path
                          designs, the cross-domain designs (shift/), small.v, LVS waivers
 bench/                   benchmarks that print figures (no timed tests)
@@ -269,7 +275,10 @@ swapped on an arc, time_unit 1ps, a flipped timing_sense, leakage_power_unit 1pW
 lpflow_isobufsrc_4 input transistor at twice its length) and prints `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`
 for each. Every figure is judged against UNMET.md; the check exits 1 if one fails without
 its row, holds with one, or a fault goes uncaught, and prints its wall time and core
-count (docs/check.md).
+count and where the CPU went: a table of ngspice CPU s, processes and points per corner
+and phase (`ensora/flows/cost.py`; in report.md and check.json `cost`), with the same
+batches replayed on 2 workers. `python bench/check_cost.py` runs the check (or reads a
+check.json with `--read`) and prints that table and the 2-core figure (docs/check.md).
 
 ## Reference documents
 

@@ -39,9 +39,12 @@ stated capacitances; quick and full) was compared with 1c77039's and found equal
 What the scale changes at another corner: the delay decks' first pulse guess (T_INTRINSIC,
 R_GUESS) and maximum-step bound (T_OUT0, R_FAST, TMAX_MIN); the constraint bisections'
 settling time, pass-side allowances and stopping width (XTOL); the resistance chains'
-maximum step; at corners slower than the lowest only (scale above 1), the delay-matching
-transient's length, the latch edge arc's closed time and the resistance chains' pulses. The audit below says which are not
-derived.
+maximum step and pulse (the device inverter's too; not the switch-resistor check's
+synthetic cell, whose R and C do not follow the corner); the delay-matching transient's
+length and the latch edge arc's closed time. Each follows the scale both ways, faster
+corners as well as slower ones (before, the last three were only lengthened, so a
+resistance chain at ff_n40C_1v95 ran 4.4 x the steps of the lowest corner). The audit
+below says which constants are not derived, and why.
 
 Measured (`python bench/corner_steps.py`, 2 cores, schematic view; reference delay and time
 scale per shipped corner):
@@ -118,7 +121,7 @@ are of this commit.
 | ensora/procedures/delay.py:147-149 | T_OUT0 40 ps, R_FAST 3 kΩ, TMAX_MIN 1 ps | bound on the output transition that sets the maximum step | **derived**: times the time scale (`max_step`); TMAX_MAX 20 ps kept (a cap, not a bound on accuracy) |
 | ensora/procedures/delay.py:39 | TD 0.2 ns | time before the first edge | not derived (a lead time; no measurement depends on it) |
 | ensora/procedures/delay.py:191, 260 | tstep = min(tramp / 20, 10 ps) | print step | from the input ramp; the 10 ps cap is not derived (it does not set accuracy: tmax does) |
-| ensora/procedures/delay.py:247-248, 254 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes (at its first third) and settles | T_CLOSED **derived upwards only**: times the time scale where it is above 1 (a corner slower than the lowest: 5.0 ns at ss_n40C_1v20), never shorter than 3 ns, because nothing checks that data settled inside it; T_FIX not derived |
+| ensora/procedures/delay.py:368-369, 375, 391 | T_FIX 0.1 ns, T_CLOSED 3 ns | latch enable arc: the closing edge's ramp, the closed time in which data changes (at its first third) and settles | T_CLOSED **derived** both ways: times the time scale (5.0 ns at ss_n40C_1v20, 0.68 ns at ff_n40C_1v95). Measured at ff_n40C_1v95 on the latch's SLEEP_B->Q points of the check's sample window (extracted view) against 3 ns: delays and transitions within 0.06 %, the VPWR charges within 0.11 % (the VPB charges, 0.2 % of them, within 6.6 % of themselves), 4.2 CPU s against 7.9 (a scratch script, not committed; its figures are in delay.py beside T_CLOSED); T_FIX not derived |
 | ensora/procedures/constraint.py:38, 131 | SETTLE 8 ns | time allowed for Q after the last event ("D->Q is about 1.6-5 ns here") | **derived**: times the time scale; guarded (pass side and SETTLE x 4, twice: constraint.py:42-43) |
 | ensora/procedures/constraint.py:135-136 | t_c0 0.5 ns, t_open 2.5 ns, mpw pass side tc + 6 ns, fail side 1 ps | min_pulse_width bisection times and bracket | the pass side's 6 ns is **derived** (times the time scale) and guarded (widened); t_c0, t_open and the fail side are not derived (the time before the opening is not checked) |
 | ensora/procedures/constraint.py:148 | setup bracket: pass side 1 ns + tc + td + 3 ns, fail side -(tc/2 + td/2 + 0.5 ns) | setup bisection bracket | pass side's 1 ns and 3 ns **derived** (times the time scale) and guarded; the fail side is not derived (an assumption that data 0.5 ns after the closing edge fails; scaling it down is not checked, so it is left wide) |
@@ -127,14 +130,14 @@ are of this commit.
 | ensora/procedures/constraint.py:143, 171 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
 | ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
 | ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
-| ensora/procedures/capacitance.py:63-66, 200 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived upwards only** (times the time scale where it is above 1: 4.2 ns at ss_n40C_1v20), never shorter (a delay that does not end inside it fails the bisection with an error naming the deck, never a default); TRAMP, TD, TMAX not derived (the twin branches share the step, so its error cancels to first order: not measured at ff) |
+| ensora/procedures/capacitance.py:72-75, 227 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived** both ways (times the time scale: 4.2 ns at ss_n40C_1v20, 0.57 ns at ff_n40C_1v95; a delay that does not end inside it fails the bisection with an error naming the deck, never a default). Measured at ff_n40C_1v95 on the check's sample (extracted view): all 20 pin edges gave the same capacitance as with 2.5 ns to the last digit printed, in 29.6 CPU s against 88.2; TRAMP, TD, TMAX not derived (the twin branches share the step, so its error cancels to first order: not measured at ff) |
 | ensora/procedures/capacitance.py:270, 314-317 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | the ramps **derived**: each pin's rise and fall are its delay-matching driver's edges at the match (`charge_ramps`; CHARGE_RAMP only where no delay matching ran), the step a hundredth of the shortest ramp; CHARGE_TD (a lead time) and CHARGE_HOLD (settling, counted only by the full-swing window) not derived (comparison only, not in the Liberty; the landing check's charge figure, below) |
 | ensora/procedures/capacitance.py:324-325 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
-| ensora/procedures/resistance.py:77-79, 166 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns | fanout-chain stimulus | PW **derived upwards only**: times the time scale where it is above 1, never shortened (the same chains run the switch-resistor check, whose time constants do not follow the corner, and two 2x widenings could not recover a 0.23 scale); guarded (`settled`, WIDEN 2x twice: resistance.py:82-83). At ss_n40C_1v20 the latch's chains needed one widening of the 8 ns pulse (to 16 ns) at all three decks; with 13.4 ns none (R_down 22385 Ω against 22400 Ω with 16 ns) |
-| ensora/procedures/resistance.py:87, 177 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95); the switch-resistor check's and device inverter's chains too (they go through chains_deck) |
-| ensora/procedures/resistance.py:97 | DEVICE_PW 2 ns | device inverter chains' pulse | derived upwards only as PW (3.35 ns at ss_n40C_1v20, still widened once to 6.7 ns there); now guarded: the devices procedure had no runner hooks in the shared pool run, and at ss_n40C_1v20 the chains failed ("measurement tr_3 failed") instead of being widened; devices.runner_hooks gives them the resistance procedure's check and retry (at ss_n40C_1v28 no retry happens: same results) |
-| ensora/spice/runner.py:45-46 | TIMEOUT_BASE 600 s, TIMEOUT_PER_COST 30 s | time limits | not derived (six times the slowest transient measured at 1.28 V; faster corners shrink most transients). Not so the resistance chains, whose maximum step follows the time scale while their pulse is never shortened: at ff_n40C_1v95 4.4 x the steps, and one did not finish inside the 630 s of cost 1 on a loaded 8-core machine. Their cost (so their limit) now follows their steps: `resistance.CHAIN_COST` (20, about 100 s of one core at the lowest corner) x their steps over the lowest corner's first try (88 at ff_n40C_1v95: 3240 s) |
+| ensora/procedures/resistance.py:80-82, 89, 178, 359 | TD 0.1 ns, TRAMP 0.1 ns, PW 8 ns, SETTLE_MARGIN 1.15 | fanout-chain stimulus | PW **derived** both ways: times the time scale (1.8 ns at ff_n40C_1v95), and at least SETTLE_MARGIN x the settling time that the cell's own tables give its chain (`chain_pulse`, `settle_time`: three stages' delays and the last edge at 5 C_pin). Before, PW was never shortened, and at ff_n40C_1v95 the chains ran 4.4 x the steps of the lowest corner (their step followed the scale); the switch-resistor check's synthetic cell (fixed R and C) now runs its pulse and step unscaled (`scaled=False`). At ss_n40C_1v28 the extracted latch's chains needed about 8.1 ns after the falling input (settle_time says 9.41 ns) and every one of its three decks was retried with 16 ns; its pulse is now 10.8 ns. TD and TRAMP not derived (a lead time and the first stage's input ramp): at 0.227 the cells' chains take 2.1 % more steps than at the lowest corner, the device inverter's 8.3 % (tests/test_corners.py). Guarded (`settled`, WIDEN 2x twice: resistance.py:92-93) |
+| ensora/procedures/resistance.py:97, 178 | TMAX 5 ps | chains' maximum step (and the print step, 10 TMAX), measured on clkinvkapwr_2 at 1.28 V | **derived**: times the time scale (1.1 ps at ff_n40C_1v95), for the cells' and the device inverter's chains; the switch-resistor check's chains keep 5 ps |
+| ensora/procedures/resistance.py:107 | DEVICE_PW 2 ns | device inverter chains' pulse | **derived** both ways as PW (3.35 ns at ss_n40C_1v20, still widened once to 6.7 ns there; 0.45 ns at ff_n40C_1v95, widened once to 0.91 ns there, a 1 CPU s deck); guarded: devices.runner_hooks gives them the resistance procedure's check and retry |
+| ensora/spice/runner.py:62-63, 67 | STEP_FACTOR 4, STEP_BASE 20000, GUARD_S 3600 s | limits | counts, not seconds: each transient may take 4 x its tstop / tmax + 20000 accepted time points (ngspice's `stop after N`), the same at every corner relative to its own window and step, on any machine (docs/robustness.md: at most 1.13 x tstop / tmax measured over 4013 transients); GUARD_S is only the guard against a hung process (at least ten times the longest ngspice process measured, docs/check.md). The per-cost time limit (`TIMEOUT_BASE`, `TIMEOUT_PER_COST`, raised once for the ff_n40C_1v95 chains) is gone |
 | ensora/spice/runner.py:59 | CONVERGENCE options | retries of a transient that did not converge | stated, corner-independent; used when needed |
 | ensora/procedures/common.py:31 | options method=gear reltol=1e-4 | simulator options | corner-independent |
 | ensora/procedures/delay.py:561, constraint.py:313 | REFINE_AT 4 % | refinement trigger | relative (a fraction of the value), so the same at every corner; the delay refinement now checks the grid cells' centres as well as the one-axis midpoints (its 1 % margin for the centres held at 1.28 V only: below); constraints' error is relative to max(|value|, 100 ps) (bounds.CONSTRAINT_FLOOR), an absolute floor that is not derived |

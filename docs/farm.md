@@ -14,8 +14,8 @@ the default, and dask and distributed are not even imported.
   requirements.txt.
 - **A worker** runs batches. A batch is the unit, as on one machine: the worker writes
   the client's deck text and `.spiceinit` into a scratch folder of its own (under its
-  `TMPDIR`), runs the same command (`ngspice -b deck.sp`) under the same time limit
-  (`TIMEOUT_BASE + TIMEOUT_PER_COST` x the batch's transients), and sends back the
+  `TMPDIR`), runs the same command (`ngspice -b deck.sp`) with the same step limits (in
+  the deck text) under the same hung-process guard (`GUARD_S`), and sends back the
   command line, stdout, stderr and ngspice's CPU time. It renders and parses nothing.
   Its folder is removed unless ngspice failed or was killed.
 - Before running a batch the worker checks that its ngspice version is the client's and
@@ -92,9 +92,9 @@ scheduler's address and the deck:
 - a scheduler that cannot be reached within `CONNECT_TIMEOUT` (30 s,
   `ensora/spice/runner.py`), or that has no worker within that time;
 - a batch that does not come back (`KilledWorker` once its workers died more often than
-  Dask allows, the scheduler went away, or no result within twice its time limit plus
+  Dask allows, the scheduler went away, or no result within twice the hung-process guard plus
   `CONNECT_TIMEOUT`);
-- a batch past its time limit on the worker (killed there; the worker's folder is kept
+- a batch past the hung-process guard on the worker (killed there; the worker's folder is kept
   and named), ngspice exiting non-zero, a measurement that failed: the same errors as on
   one machine, naming the local copy of the deck that the client keeps in its scratch
   folder.

@@ -1,7 +1,7 @@
-# Windows, retries and time limits
+# Windows, retries and limits by count
 
 Nothing in a deck is a constant tuned for one cell or one corner that a user would have to
-edit. Code: `ensora/spice/runner.py` (retries, time limits), `ensora/procedures/delay.py`
+edit. Code: `ensora/spice/runner.py` (retries, step limits, the hung-process guard), `ensora/procedures/delay.py`
 (`settled`, `widener`), `ensora/procedures/constraint.py` (`widener`), `ensora/tools.py`
 (sta, yosys, magic). Tests: `python -m pytest tests/test_runner.py`.
 
@@ -36,11 +36,33 @@ Every retry, with its reason and what changed, is in results.json (`retries`) an
 report.md. A point that still fails is an error naming the deck, the point and the
 measurement, with ngspice's last lines; it never becomes a default value.
 
-## Time limits
+## Limits by count, and one guard in seconds
 
-- ngspice: each process has `TIMEOUT_BASE + TIMEOUT_PER_COST x` its batch's cost
-  (600 s + 30 s per transient; the slowest transient seen, a latch bisection step, takes
-  about 5 s). Past it the process and its children are killed, every other running batch
-  is stopped, and the run ends with an error naming the deck file.
-- sta and yosys (`ensora/tools.py`): 600 s per run, killed and named past it; magic (`ensora/kit/extract.py`):
-  300 s per cell; netgen: 120 s per cell.
+Every limit that can end a run is a count, so that nothing that decides a value or a
+verdict depends on how loaded the machine is:
+
+- **A transient's steps.** Every transient may take at most `STEP_FACTOR x tstop / tmax +
+  STEP_BASE` accepted time points (4 x + 20000; `runner.step_limit`, from the deck's own
+  `tran` lines; without a tmax, ngspice's own min(tstep, tstop / 50)). The control block
+  sets it with ngspice's `stop after N` (template `control.sp`), which ngspice counts in
+  accepted time points of each analysis; a transient that reaches it is stopped, and the
+  runner ends the run with a `StepLimitError` naming the deck and the count, never a retry
+  and never a value. The limit changes no result: the same deck with and without it gives
+  the same measurements (tests/test_runner.py). Measured on every transient of one check
+  run (4013 transients, the profile run of docs/check.md): accepted points were at most
+  1.13 x tstop / tmax (a path deck), and the largest count 57771 (an input-power point
+  of lpflow_isobufsrc_1, 1.0005 x its tstop / tmax), so the limit is at least 3.5 x what
+  any transient took.
+- **Retries, bisection steps, refinement rounds**: counts of their procedures
+  (`delay.WIDEN` 4 times, `constraint.WIDEN` 2, `resistance.WIDEN_ATTEMPTS` 2, the
+  convergence options twice, `constraint.MAX_ITER`, capacitance's `max_iter` from its
+  bracket, `REFINE_ROUNDS`).
+- **A hung process** has no count: ngspice looping in its control language outside a
+  transient, or a tool that waits for ever. Each process has a guard in seconds, at least
+  ten times the longest run of its kind measured (the figures stand beside each constant):
+  ngspice `runner.GUARD_S` (3600 s), sta and yosys `tools.TIMEOUT` (600 s), magic
+  `extract.MAGIC_TIMEOUT` (300 s per cell), netgen `extract.NETGEN_TIMEOUT` (120 s per
+  cell). Past it the process and its children are killed, every other running batch is
+  stopped, and the run ends with a `ToolTimeoutError` naming the deck or script: an error,
+  never a pass. tests/test_runner.py reaches the ngspice guard only with a planted hung
+  process (an endless `while` in the control language, guard 2 s).
