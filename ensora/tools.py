@@ -18,9 +18,11 @@ from pathlib import Path
 from ensora.errors import SimulationError, ToolMissingError, ToolTimeoutError
 from ensora.log import command
 
-#: The guard (s of wall time) against a hung sta or yosys run: these tools offer no count
-#: to limit them by. At least ten times the longest run measured (docs/check.md: the
-#: landing check's longest sta and yosys runs, `longest tool runs` in its report).
+#: The guard (s of wall time) against a hung sta, openroad or yosys run: these tools offer
+#: no count to limit them by. At least ten times the longest run measured: in the 2-core,
+#: empty-cache landing check of 9c59cf5 (2026-12-17; its report's "Longest runs") yosys
+#: 1.7 s (small.v onto the ff_n40C_1v95 library) and sta 0.1 s; a validation design's
+#: write_path_spice took under 30 s on one core in an earlier measurement (not repeated).
 #: Ending by it is a ToolTimeoutError naming the script or input, never a pass.
 TIMEOUT = 600.0
 #: The longest run of each tool in this process: {tool: (wall s, what)} (for the guards'

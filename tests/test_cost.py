@@ -117,3 +117,22 @@ def test_longest_tool_run_is_the_greatest_in_either_order(order, monkeypatch):
         tools.run("sh", ["-c", f"sleep {seconds}"], f"sleep {seconds}")
     took, what = tools.LONGEST["sh"]
     assert what == "sleep 0.4" and 0.4 <= took < 5, tools.LONGEST
+
+
+def test_budget_and_guards_are_the_specifications():
+    """The check's budget as the specification gives it (60 minutes on 2 cores, at least 15 %
+    to spare), and each hung-run guard at least ten times the longest run of its kind
+    measured (docs/check.md: the 2-core check and the 6-core CI run of 9c59cf5)."""
+    from ensora import tools
+    from ensora.kit import extract
+    from ensora.spice import runner
+
+    bench = _bench()
+    assert (bench.BUDGET_S, bench.SPARE) == (3600.0, 0.15)
+    longest = {"ngspice": 192.0, "yosys": 1.7, "sta": 0.1, "magic": 0.6, "netgen": 0.1}
+    guards = {"ngspice": runner.GUARD_S, "yosys": tools.TIMEOUT, "sta": tools.TIMEOUT,
+              "magic": extract.MAGIC_TIMEOUT, "netgen": extract.NETGEN_TIMEOUT}
+    for tool, seconds in longest.items():
+        assert guards[tool] >= 10 * seconds, f"{tool}: guard {guards[tool]} s under ten times {seconds} s"
+    assert (runner.STEP_FACTOR, runner.STEP_BASE) == (4.0, 20000)
+    assert runner.STEP_FACTOR >= 3 * 1.13, "the step limit is at least 3 x the most steps measured per tstop/tmax"

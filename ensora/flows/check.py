@@ -34,6 +34,8 @@ ensora/data/check/sample.toml (every cell, every arc type, the KAPWR supply):
 Every bound (ensora/bounds.py) is a figure judged against UNMET.md (ensora/unmet.py): a
 listed failure is printed as `unmet (listed)`, an unlisted one fails the check, a listed
 figure that holds fails it too. Exit status 0 when nothing fails and every fault is caught.
+Last it prints where the CPU went, per corner and phase (ensora/flows/cost.py), also in
+report.md and check.json (`cost`, with every batch and each tool's longest run).
 Times in s, capacitances in F, voltages in V inside; the report prints ns, fF, V.
 """
 

@@ -37,9 +37,11 @@ TCL_DIR = Path(__file__).resolve().parents[1] / "tcl"
 MAGIC_SCRIPT = TCL_DIR / "magic_extract.tcl"
 NETGEN_SCRIPT = TCL_DIR / "netgen_lvs.tcl"
 WAIVERS = Path(__file__).resolve().parents[1] / "data" / "lvs_waivers.toml"
-#: s; one cell extracts in under a second here, with resistance in a few seconds.
+#: s: the guard against a hung Magic run (no count to limit it by; an error naming the
+#: cell). The longest extraction in the 2-core landing check of 9c59cf5: 0.6 s
+#: (lpflow_inputisolatch_1, resistance on).
 MAGIC_TIMEOUT = 300.0
-#: s; one cell compares in a few hundredths of a second.
+#: s: the guard against a hung Netgen run; the longest comparison in the same run: 0.1 s.
 NETGEN_TIMEOUT = 120.0
 #: Netgen's final results that mean the two netlists are the same circuit.
 MATCH = ("Circuits match uniquely.", "Circuits match correctly.")

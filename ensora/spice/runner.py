@@ -58,12 +58,15 @@ _END = "ENSORA_END"
 #: Step limit of each transient, a count (:func:`step_limit`): STEP_FACTOR x the largest
 #: tstop / tmax of the deck's transients + STEP_BASE accepted time points. A transient's
 #: accepted points are about tstop / tmax plus those its input's breakpoints and edges
-#: add; the most measured here is given in docs/check.md (bench/check_cost.py).
+#: add: over the 4013 transients of one landing check (docs/robustness.md), at most 1.13 x
+#: tstop / tmax (a path deck), and 57771 points at the most (an input-power point, 1.0005 x).
 STEP_FACTOR = 4.0
 STEP_BASE = 20000
 #: The guard against a hung ngspice process (s of wall time): no count bounds a process
 #: that hangs outside a transient. Ending by it is a ToolTimeoutError naming the deck.
-#: At least ten times the longest process measured (docs/check.md).
+#: At least ten times the longest process measured: 181 s (lpflow_inputisolatch_1's
+#: resistance chains) in the 2-core, empty-cache landing check of 9c59cf5 (2026-12-17),
+#: 192 s in the 6-core CI run of the same revision (docs/check.md).
 GUARD_S = 3600.0
 #: How long (s) to try to reach a Dask scheduler, and to wait for its first worker.
 CONNECT_TIMEOUT = 30.0

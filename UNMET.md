@@ -42,4 +42,3 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 | `family.shipped.timing_median.lpflow_lsbuf_lh_hl_isowell_tap_2` | median absolute error of lpflow_lsbuf_lh_hl_isowell_tap_2's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.3 % over 36 points (worst 18.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
 | `family.shipped.timing_median.lpflow_lsbuf_lh_isowell_tap_1` | median absolute error of lpflow_lsbuf_lh_isowell_tap_1's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 11.9 % over 36 points (worst 22.4 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
 | `family.shipped.timing_median.lpflow_lsbuf_lh_isowell_tap_2` | median absolute error of lpflow_lsbuf_lh_isowell_tap_2's timing points against the shipped ss_n40C_1v28 tables, extracted view, ramp stimulus, the 3x3 corners of the kit's breakpoints | 10 % | 12.3 % over 36 points (worst 18.1 %) | `python -m ensora characterize --cells lpflow --quick --stimulus ramp --procedures capacitance delay power --out build/family_ramp && python bench/family_medians.py build/family_ramp/results.json` | As the family's row (family.shipped.timing_median): the same split by edge; not explained yet (docs/family.md). |
-| `check.budget.two_cores` | wall time of `make check` (both corners and the real-shifting group) on 2 cores from an empty cache | 60 min | not measured on 2 cores; on 8 cores 2227 s with 10978 CPU s of ngspice (fresh-clone CI of 5f57323), about 92 minutes of analysis at 2 cores, against 4968 CPU s in 2662 s on 2 cores at the last landing | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/x` | The CPU doubled and the cause is not found: the lowest corner's characterization took 3120 CPU s (about 1500 before), and the ff_n40C_1v95 resistance chains 12 minutes and more each although the isobufsrc_4 chains deck is byte for byte the last landing's (docs/check.md). The real-shifting group adds 186 CPU s. No command judges this figure; the check prints its wall time and cores. |

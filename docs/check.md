@@ -86,7 +86,11 @@ schematic netlists, which have no wiring capacitance, the light-load window was 
 | transistor_length_x2 | lpflow_isobufsrc_4: the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
 
 It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
-tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`. Every bound and
+tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, then where the CPU
+went: ngspice CPU s, processes, points and the longest process per corner and phase
+(`ensora/flows/cost.py`: the procedure that built each deck of the first pool run, else
+the runner's phase), its time outside ngspice and the same batches replayed on 2 workers
+(also in report.md, with the longest run of each tool, and in check.json `cost`). Every bound and
 fault is a figure judged against UNMET.md (ensora/unmet.py): a listed figure that fails is
 printed as `unmet (listed)` and does not fail the check; an unlisted failure fails it; a
 listed figure that holds fails it with `met: remove its row from UNMET.md`. It exits 1
@@ -94,65 +98,85 @@ when anything fails.
 
 ## Measured (from an empty cache)
 
-The real-shifting group and the decap (this change) alone: the group's characterization,
-tools and values from an empty cache on 2 workers of a loaded 8-core machine took 186 CPU s
-of ngspice in 43 processes (295 points), 199 s wall, every figure holding (a scratch run of
-`check_corner` on the `[shift]` group; the whole check prints its total). The decap adds one
-leakage operating point per corner. On 2 cores that is about 100-120 s more than the
-2662 s below: about 46 of the 60 minutes, with the thin margin said below; the whole
-check on 2 cores has not been measured again since. `make test` in the fresh-clone CI run
-of 5f57323 (8 cores, nothing else running): 276 passed in 368 s (254 in 260 s before this
-change; the family's synthetic library, the Yosys mapping beside the kit's ordinary cells
-and the new capacitance and power tests added about 100 s); on 2 cores not measured.
-The same run's check: PASS in 2227 s on 8 cores, 10978 CPU s of ngspice (2243 points run,
-471 processes), 5 faults caught, 4 figures unmet (listed), exit 0. That is twice the CPU of
-29fafd9's CI run (5026 CPU s): the lowest corner's characterization alone took 3120 CPU s
-(about 1500 before), and the ff_n40C_1v95 resistance chains ran 12 minutes and more each (the
-isobufsrc_4 chains deck, whose text is byte for byte 29fafd9's, did not finish inside the
-630 s that cost 1 gave it in the run before, on a loaded machine, and now has a limit that
-follows its steps: docs/corners.md). Where the doubling comes from is not found yet; at
-10978 CPU s the check does not fit 60 minutes on 2 cores (about 92 minutes of analysis), so
-the 2-core budget is not met by this change until it is found.
+| what | command | revision, date, cores | wall | ngspice CPU | result |
+|---|---|---|---|---|---|
+| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python bench/check_cost.py --out /tmp/m2/check` (runs `python -m ensora check`) | 9c59cf5, 2026-12-17, 2 cores (cores 0-1 of the 8-core machine; a CI run on cores 2-7 beside it for its first 22 minutes) | 1954 s (32.6 min: 46 % of the 60 minutes to spare, against the 15 % asked) | 3393 CPU s in 455 processes (2296 points run, 728 from the run's own cache) | PASS, 5 faults caught, 4 figures unmet (listed), exit 0 |
+| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone | (`make test`, then `make check`) | 9c59cf5, 2026-12-17, 6 cores (`taskset -c 2-7`, beside the 2-core run) | 22.5 min: tests 356 s, check 981 s | check 3467 CPU s | 296 passed, none skipped; check PASS, exit 0, UNMET.md printed |
 
-With both corners (2026-12-16, the 8-core machine shared
-with other work while it ran):
+The check's own table of where its CPU went (report.md, check.json `cost`;
+`python bench/check_cost.py --read <check.json>` prints it again), the 2-core run above,
+ngspice CPU s per corner and phase:
 
-| what | command | wall | ngspice CPU | result |
-|---|---|---|---|---|
-| `make check` on 2 cores, ss_n40C_1v28 and ff_n40C_1v95 | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/x` | 2662 s (the lowest corner's characterization 776 s of it) | 4968 CPU s in 411 processes (2000 points run, 657 from cache) | PASS, 5 faults caught, 4 figures unmet (listed): the lowest corner's shipped timing median 11.4 %, and at ff_n40C_1v95 the shipped timing median 18.2 %, the shipped pin capacitance median 13.7 %, the devices' C_g play-back +11.29 % |
+| phase | ss_n40C_1v28 | ff_n40C_1v95 | real-shifting group |
+|---|---|---|---|
+| resistance (chains) | 791 | 771 | (not run) |
+| faults | 160 | (lowest corner only) | |
+| constraint bisections, refinement (constraint) | 148 + 152 | 72 + 82 | (no latch) |
+| held-out, held-out constraints | 124 + 1 | 140 + 2 | 22 + 0 |
+| capacitance (delay matching, charge, small signal) and its follow-up | 120 + 6 | 32 + 14 | 14 + 1 |
+| paths, design power | 118 + 62 | 37 + 39 | 2 + 5 |
+| delay tables, refinement (delay) | 28 + 70 | 30 + 119 | 8 + 27 |
+| power (leakage, input energies) | 67 | 81 | 10 |
+| devices | 24 | 10 | (not run) |
+| **all** | **1872** | **1431** | **91** |
 
-Inside the 60 minutes on 2 cores, with 16 minutes to spare. The fresh-clone CI run of
-a95a3f7 (`CI=true bash .ci/run`, all 8 cores, nothing else running): tests 260 s (254
-passed, none skipped), check PASS in 1300 s with 6011 CPU s of ngspice, 5 faults caught, 4
-figures unmet (listed), exit 0. Its CPU is 21 % above the 2-core run's (not yet explained:
-batch sizes and retries differ with the worker count); at 2 cores' worth of it alone, 6011 CPU s
-is 50 minutes of analysis, so the margin to the 60 minutes is thin, and the next corner or
-figure added to the check needs a measured 2-core run. `make test` of a95a3f7 on 2 cores
-from an empty cache (`ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q`): 289 s,
-254 passed, inside its 8 minutes. The figures below are of the check at the lowest corner
-only, before ff_n40C_1v95 joined the sample:
+Outside ngspice (Magic, Netgen, OpenSTA, Yosys, Python): 52 s. The longest ngspice process
+took 181 s (lpflow_inputisolatch_1's resistance chains; 192 s in the CI run), the longest
+Magic extraction 0.6 s, Netgen 0.1 s, OpenSTA 0.1 s, Yosys 1.7 s: the guards against a hung
+run (ngspice 3600 s, sta and yosys 600 s, Magic 300 s, Netgen 120 s) are at least ten
+times these (docs/robustness.md). One retry: the device inverter's chains at
+ff_n40C_1v95, whose pulse scaled to 0.45 ns was widened once to 0.91 ns (a 1 CPU s deck).
 
-| what | command | wall | ngspice CPU | result |
-|---|---|---|---|---|
-| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m ensora check --out /tmp/check2` | 961 s | 1729 CPU s in 216 processes | PASS, 5 faults caught, 1 figure unmet (listed) |
-| `make test` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python -m pytest -q` | 220 s | | 251 passed, none skipped (the two-domain UPF design, the ORFS floorplan, the Dask cluster, two corners and the pre-driver recording included) |
-| `CI=true bash .ci/run` in a fresh clone of 66dd6d1, 6 cores (`taskset -c 2-7`, beside the 2-core runs above) | (`make test`, then `make check`) | tests 188 s, check 498 s | check 1612 CPU s | 251 passed, check PASS, exit 0, UNMET.md printed |
+`make test` on 2 cores from an empty cache and an empty HOME
+(`HOME=<empty dir> ENSORA_CACHE=<empty dir> taskset -c 2,3 make test` in a fresh clone of
+9c59cf5, 2026-12-17, with the 2-core check on cores 0-1 for its first two minutes):
+368 s wall (6.1 min, inside its 8; pytest's own count 358 s), 296 passed, none skipped, exit 0.
 
-Both inside their limits (60 minutes for the check, 8 for the tests, on 2 cores). The check
-runs on the extracted view (Magic and Netgen add about 2 s; the extracted netlists' wiring
-resistance and capacitance make each transient dearer: 1711 CPU s against 928 on the
-kit's schematic netlists). Its constraint tables needed one refinement round.
+### Where the CPU had gone
 
-The planted-fault lines and the verdict of the 2-core run, verbatim:
+CI of 5f57323 spent 10978 CPU s on the check, and a fresh clone of b57ffc6 8930 CPU s on 4
+cores. One run of the check from a working copy between b57ffc6 and 2e23827 (the step limits
+and the chains' pulse following the time scale both ways already in; not yet the chains'
+settle-derived pulse, the lumped chains' two fanouts, nor the shortened windows of delay
+matching and the latch edge), 6 cores, with an `echo` of every transient's accepted points
+added to a scratch copy of the decks (not committed), gave 6049 CPU s, of which the
+resistance chains were 3929 (65 %): 2458 at ss_n40C_1v28 and 1471 at ff_n40C_1v95. Read
+batch by batch:
+
+- At ff_n40C_1v95, before that run, each chains deck ran 4.4 x the steps of the lowest
+  corner: its maximum step followed the time scale (0.227) and its 8 ns pulse did not. With
+  the pulse scaled too, the ff chains took 1471 CPU s in that run, fewer than the lowest
+  corner's; two of them compared with the 8 ns pulse at ff (`resistance.chains_deck` with each pulse, a scratch script, the same revision's code): lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1 give the same R on both edges to 0.1 Ω and the same h = 5 play-back to 0.001 %, at 24 and 29 CPU s against 87 and 86.
+- At ss_n40C_1v28 the extracted latch's three chains decks each failed to settle inside
+  the 8 ns pulse (its D->Q fall takes about 2.4 ns a stage; the stage under test's h = 5
+  fall ended about 8.1 ns after its input's falling edge) and were rerun with 16 ns: 532 of
+  the main deck's CPU s and 642 of the two lumped decks'. Its pulse is now at least 1.15 x
+  the settling time that its own tables give (`resistance.chain_pulse`: 10.8 ns), so it
+  runs once; the other five cells keep 8 ns.
+- The two lumped-load decks of every cell ran all four fanouts, but the Liberty slope check
+  reads only h = 3 and 4 from them: they now run those two (half the circuit).
+- Delay matching ran its 2.5 ns window at ff_n40C_1v95 where 0.57 ns does (88 against 30
+  CPU s, the same capacitances: docs/corners.md); the latch edge arc's 3 ns closed time
+  likewise (7.9 against 4.2 CPU s).
+
+Every resistance figure of the check (R pull-up and pull-down, the h = 5 play-back, the
+slope check's ratio and loads factor) moved by at most 0.031 % at ss_n40C_1v28 and 0.015 %
+at ff_n40C_1v95 between that run and the 2-core run above; the devices' R_n and R_p are
+equal to the last digit.
+
+The planted-fault lines of the 2-core run, verbatim:
 
 ```
-fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.6638 ns vs 0.04531 ns, tolerance 5 %)
+fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.1028 ns, 13.77 fF, 0.8064 ns vs 0.05434 ns, tolerance 5 %)
 fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0001332 ns, 4.413 fF, 0.0004341 ns vs 0.4428 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
 fault leakage_power_unit_x1000: caught (lpflow_isobufsrc_4 leakage_power !A&!SLEEP 5.1974e-08 nW (Liberty) vs 5.19951e-05 nW (operating point), tolerance 1 %)
 fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A fall_capacitance 1.8066 fF (Liberty) vs 2.4805 fF measured with X12 at 2 L, tolerance 5 %)
-ensora check: PASS in 961 s on 2 cores (1729 CPU s of ngspice); report /tmp/check2/report.md
-  unmet (listed): median vs shipped timing tables: median 11.4 % over 384 (bound 10 %)
+ensora check: PASS in 1954 s on 2 cores (3393 CPU s of ngspice); report /tmp/m2/check/report.md
+  unmet (listed): median vs shipped timing tables: median 11.4 % over 432 (bound 10 %)
+  unmet (listed): play-back: C_in from the devices' C_g per µm: sky130_fd_pr__pfet_01v8_hvt C_in from C_g/µm (rise): 4.043e-15 vs 3.633e-15 +11.29 % (bound 5 %)
+  unmet (listed): median vs shipped timing tables: median 18.2 % over 512 (bound 10 %)
+  unmet (listed): median vs shipped pin capacitance: median 13.7 % over 10 (bound 10 %)
 ```
 
 The length fault in the report: pin A rise_capacitance -11.8 %, fall -27.2 % against the

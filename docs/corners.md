@@ -130,7 +130,7 @@ are of this commit.
 | ensora/procedures/constraint.py:143, 171 | tmax = max(1 ps, min(ramp / 10, 20 ps)), tstep 10 ps | constraint transients' steps | from the ramps; the 1 ps floor is not derived |
 | ensora/procedures/constraint.py:35 | LOAD 5 fF | load on Q during constraints | a stated condition, not a tuning |
 | ensora/procedures/capacitance.py:57-58, 61 | C_LO 0, C_HI 10 fF, GROW_STEPS 4 | delay-matching bracket | not derived; guarded inside the deck (the bracket doubles up to 4 times) |
-| ensora/procedures/capacitance.py:72-75, 227 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived** both ways (times the time scale: 4.2 ns at ss_n40C_1v20, 0.57 ns at ff_n40C_1v95; a delay that does not end inside it fails the bisection with an error naming the deck, never a default). Measured at ff_n40C_1v95 on the check's sample (extracted view): all 20 pin edges gave the same capacitance as with 2.5 ns to the last digit printed, in 29.6 CPU s against 88.2; TRAMP, TD, TMAX not derived (the twin branches share the step, so its error cancels to first order: not measured at ff) |
+| ensora/procedures/capacitance.py:72-75, 227 | TRAMP 50 ps, TD 50 ps, TSTOP 2.5 ns, TMAX 1 ps | delay-matching transient | TSTOP **derived** both ways (times the time scale: 4.2 ns at ss_n40C_1v20, 0.57 ns at ff_n40C_1v95; a delay that does not end inside it fails the bisection with an error naming the deck, never a default) for a pin on the supply the scale was measured on (the reference gate's); a pin on another supply is never shortened (`capacitance.window_scale`: in the real-shifting group the level shifter's A pin swings on LOWLVPWR 1.28 V while the scale is VPWR 1.80 V's 0.33, and its window scaled by it failed its bisection in the fresh-clone CI run of 2e23827). Measured at ff_n40C_1v95 on the check's sample (extracted view): all 20 pin edges gave the same capacitance as with 2.5 ns to the last digit printed, in 29.6 CPU s against 88.2; TRAMP, TD, TMAX not derived: the twin branches share the ramp and the step, so their error cancels to first order; measured at ff_n40C_1v95 on the devices' decks, the ramp and step scaled to the corner (50 -> 11.35 ps, 1 -> 0.227 ps) left every delay-matched value unchanged to four digits (item 3 of the section below) |
 | ensora/procedures/capacitance.py:270, 314-317 | CHARGE_TD 50 ps, CHARGE_RAMP 100 ps, CHARGE_HOLD 1 ns, CHARGE_TMAX 1 ps | charge-method window | the ramps **derived**: each pin's rise and fall are its delay-matching driver's edges at the match (`charge_ramps`; CHARGE_RAMP only where no delay matching ran), the step a hundredth of the shortest ramp; CHARGE_TD (a lead time) and CHARGE_HOLD (settling, counted only by the full-swing window) not derived (comparison only, not in the Liberty; the landing check's charge figure, below) |
 | ensora/procedures/capacitance.py:324-325 | AC_BIAS (0.5, 0, 1) x VDD, AC_FREQ 1 GHz | small-signal bias and frequency | the bias is derived (fractions of the pin's supply); the frequency is a stated condition |
 | ensora/procedures/capacitance.py:54 | DRIVER_SWITCH_W 3 µm | which driver a pin gets | by gate width, not by corner |
