@@ -4,7 +4,7 @@ Prints, for lpflow_isobufsrc_4 (its deck holds both arcs, A->X and SLEEP->X: 2 x
 points, one circuit) and for the A->X table alone: the CPU seconds of a load-only
 process (models and cell, no analysis), and for each batch size the processes, total
 ngspice CPU s, wall s and the loading share = processes x load CPU / total CPU. The
-target of the foundation issue is a share under 20 %. Batch 1 is the naive way (one
+target is a share under 20 % (the specification's). Batch 1 is the naive way (one
 process per point), timed on a sample of points and scaled to 49.
 
 Run: python bench/bench_batching.py [--jobs N]   (no cache; about 3-5 minutes on 8 cores)

@@ -1,4 +1,4 @@
-"""Benchmark: every corner the kit ships (issue 17). At each, one combinational cell and the
+"""Benchmark: every corner the kit ships. At each, one combinational cell and the
 latch are characterized on the landing check's windows (sample.toml: a 3x3 window of the
 kit's delay axes and explicit constraint axes, refined as `ensora characterize` refines,
 the windows and steps scaled by the corner's time scale), and one line is printed per

@@ -1,4 +1,4 @@
-"""The lpflow family against the shipped library (issue 16): from a results.json that
+"""The lpflow family against the shipped library: from a results.json that
 `ensora characterize --cells lpflow` wrote, the median |error| of every timing table point
 (cell_rise, cell_fall, rise_transition, fall_transition at our index points) and of the pin
 capacitances, over the family and per cell, each judged against the bound of the netlist

@@ -54,12 +54,12 @@ CONSTRAINT_FLOOR = 100e-12
 STAGE = 0.05
 #: The same stage inside its whole path (driven by the waveform the previous stage really
 #: gives) against report_dcalc: what a table measured with a pre-driver input edge should
-#: hold (issue 14; with the ramp, docs/validation.md measured up to 13.4 % on delay and
+#: hold (the specification's 5 %; with the ramp, docs/validation.md measured up to 13.4 % on delay and
 #: 21.9 % on slew, docs/stimulus.md the pre-driver's).
 STAGE_IN_PATH = 0.05
 #: A whole path's arrival against STA's (`ensora check`'s sample).
 PATH = 0.10
-#: ... in `ensora validate` on a written library (issue 14: 5 %; with the ramp the worst
+#: ... in `ensora validate` on a written library (the specification's 5 %; with the ramp the worst
 #: of the designs was 5.32 %, docs/validation.md).
 PATH_VALIDATE = 0.05
 #: Median |error| against the kit's shipped timing tables (a reference, not truth).

@@ -68,7 +68,7 @@ def ladder(prefix: str, segments: int, r_total: float, c_total: float, parent: s
 
 
 def pi_model(r_total: float, c_total: float, split: tuple[float, float, float]) -> tuple[float, float, float, float]:
-    """The two-capacitor, three-resistor reduction of a wire (reference document 001, Fig. 2):
+    """The two-capacitor, three-resistor reduction of a wire (Lab2: RC Dominated Wires and Models, Figure 2):
     resistors split as `split` of R_total (e.g. (1/3, 1/3, 1/3) or (1/4, 1/2, 1/4)), the
     total C in two halves between them. Returns (R1 Ω, C1 F, R2 Ω, C2 F); R3 = R_total - R1 - R2.
 

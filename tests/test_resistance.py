@@ -15,7 +15,7 @@ CIN_SW = 2e-15
 CSELF_SW = 1e-15
 OFFLOAD_SW = 1e-17  # F on copies that drive nothing (isolated from the input by the switch)
 PW_SW = 2e-9  # s; the h = 5 edge is ln9 * 20 kΩ * 11 fF = 0.48 ns
-#: The synthetic R must come back within this (relative), as the issue asks.
+#: The synthetic R must come back within this (relative), as the specification asks.
 R_TOL = 0.02
 #: Real cell for the play-back test, and the stated bound on the h = 5 prediction error:
 #: on the full run (docs/resistance.md) the worst h = 5 error over the six cells was

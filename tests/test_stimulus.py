@@ -1,4 +1,4 @@
-"""The input edge of every indexed measurement (issue 14): the normalized waveform of a ramp
+"""The input edge of every indexed measurement: the normalized waveform of a ramp
 is the ramp, scaling gives the asked 20-80 % time, a stage driven by the recorded pre-driver
 waveform agrees with the same stage driven by its real driver, the Liberty states the
 waveform so that OpenSTA and Yosys read it with no warning, and with the ramp every deck is

@@ -1,4 +1,4 @@
-"""Wires and drivers (reference document 001, "RC dominated wires and models") in the kit.
+"""Wires and drivers (Lab2: RC Dominated Wires and Models) in the kit.
 
 At the lowest corner, with lpflow_clkbufkapwr_8 as the driver: its output inverter is
 W_n = 8 x 0.42 = 3.36 µm, W_p = 8 x 1.0 = 8 µm (pfet_01v8_hvt), the kit cell nearest the
@@ -401,7 +401,7 @@ def report(res: dict, corner_name: str) -> list[str]:
     """The report.md section: tables in ps, fF, Ω."""
     m, d = res["metal"], res["driver"]
     ps = lambda x: f"{x * 1e12:.1f}"  # noqa: E731
-    L = [f"## Wires and drivers (reference document 001) at {corner_name}", "",
+    L = [f"## Wires and drivers (Lab2: RC Dominated Wires and Models) at {corner_name}", "",
          f"Driver {DRIVER} (output inverter W_n 3.36 µm, W_p 8 µm: the kit cell in our Liberty nearest the "
          f"document's 0.18 µm inverter, W_n 4 µm, W_p 9 µm); sinks {SINK} (A: {res['c_sink'] * 1e15:.3f} fF, "
          f"delay matching). Stimulus: a {TR * 1e12:g} ps ramp into the driver.", "",

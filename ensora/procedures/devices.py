@@ -1,4 +1,5 @@
-"""The kit devices themselves (first reference document, Tasks 1 and 2): gate capacitance
+"""The kit devices themselves (Lab 3, Characterization of AMI C5N Devices Part 2,
+Tasks 1 and 2): gate capacitance
 per µm of width by delay matching (capacitance.device_decks) and R_n, R_p in Ω·µm from the
 fanout chains of a kit-device inverter (resistance.device_decks), with C_in predicted from
 the devices' C_g per µm. A study of the process, not of a cell: `ensora characterize

@@ -1,6 +1,6 @@
 """Effective pull-up and pull-down resistance from fanout-h chains, per cell and per device.
 
-Method (first reference document, Task 2; templates ``decks/res_*.sp``). For each cell a
+Method (Lab 3, Characterization of AMI C5N Devices Part 2, Task 2; templates ``decks/res_*.sp``). For each cell a
 chain of copies of the cell: stage 1 (driven by an ideal ramp) drives h copies of the
 cell on the load pin (the data pin: A, or the latch's D); one of them is stage 2, which
 drives h copies; one of those is the stage under test, which drives h copies, the
@@ -97,7 +97,7 @@ WIDEN_ATTEMPTS = 2
 TMAX = 5e-12
 POINT = "chains"
 
-#: Devices (first reference document, Task 2): widths and length in µm.
+#: Devices (Lab 3, Characterization of AMI C5N Devices Part 2, Task 2): widths and length in µm.
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt"
 WN = 1.0
@@ -697,7 +697,7 @@ def device_report(results: dict) -> list[str]:
     devs = results.get("devices", {})
     if NMOS in devs and "r_ohm_um" in devs[NMOS]:
         n = devs[NMOS]
-        lines += ["", "### Devices (first reference document, Task 2)", "",
+        lines += ["", "### Devices (Lab 3, Characterization of AMI C5N Devices Part 2, Task 2)", "",
                   f"Inverter {n['inverter']}; input capacitance delay-matched: C_in rise "
                   f"{n['c_in_rise'] * 1e15:.3f} fF, fall {n['c_in_fall'] * 1e15:.3f} fF.", "",
                   "Derivation: the stage under test drives h copies, each of input C_in = (W_n + W_p) C_g = "

@@ -51,8 +51,8 @@ from ensora.spice.waveform import MEASURED_LEVELS, Stimulus, from_crossings, ram
 from ensora.units import SLEW_LOWER, SLEW_UPPER
 
 KINDS = ("predriver", "ramp")
-#: The stimulus of `ensora characterize` without --stimulus: the pre-driver (issue 14,
-#: docs/stimulus.md). Context's own default stays the
+#: The stimulus of `ensora characterize` without --stimulus: the pre-driver
+#: (docs/stimulus.md). Context's own default stays the
 #: ramp, whose decks (and the point cache's keys) are those written before the pre-driver
 #: existed: `ensora check` (flows/check.py) characterizes its sample with the ramp, by name.
 DEFAULT = "predriver"

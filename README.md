@@ -119,7 +119,7 @@ so a rerun hits the cache. docs/farm.md says how to start `dask scheduler` and
 `$PDK_ROOT`; dask-jobqueue for Slurm/LSF is named there, not built in), and
 `bench/bench_farm.py` measures it (docs/bench.md).
 
-`wires` is the study of the second reference document (driver R and C, a 10 mm met5
+`wires` is the study of Lab2: RC Dominated Wires and Models (driver R and C, a 10 mm met5
 line as RLC and RC sections, pi models, Elmore on a line and a tree, the nets as SPEF
 timed by OpenSTA against ngspice); figures in docs/wires.md.
 

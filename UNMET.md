@@ -11,9 +11,9 @@ The `id` is the figure's name as the command reports it (shell wildcards allowed
 | id | figure | bound | measured | command | reason |
 |---|---|---|---|---|---|
 | `check.shipped.timing_median` | median absolute error of every timing table point (cell_rise, cell_fall, rise_transition, fall_transition) against the shipped ss_n40C_1v28 library, extracted view | 10 % | 11.4 % on the check's sample (432 points, with the delay refinement checking the grid cells' centres); 12.1 % over the ramp library (2668 points, docs/samples/report_ss_n40C_1v28.md); 12.6 % over the pre-driver library's tables that `make lib` now writes (2016 points, the report.md of `python -m ensora characterize --procedures capacitance delay power`), whose shipped reference was measured with the ramp (docs/stimulus.md) | `make check` | Measured one factor at a time (docs/extraction.md): the layout's capacitance takes the schematic's 25.5 % to 14.1 %, wiring resistance to 12.4 % (both kept); coupling to the rails is real load (without it 15.3 %); the shipped stimulus is the ramp the decks apply; layout stress parameters (sa/sb) take it to 24.9 %. What is left is a split by edge (rise_transition +21.9 %, cell_fall -8.0 %) whose fall part changes sign with the corner (cell_fall +8.6 % at tt_025C_1v80) and with the model library, where a netlist factor would move every corner the same way; so it lies in the device models: with the kit's original micro-binned models (libs.tech/ngspice) instead of the combined library's continuous ones the same netlists give 10.9 % at ss_n40C_1v28 and 5.2 % at tt_025C_1v80 (continuous: 9.5 % at tt). No model library of the kit brings the lowest corner to 10 %. |
-| `bench.library.naive_speedup` | speed-up of the library run over one ngspice process per point, measured side by side | 5x | 0.1x | `python bench/bench_library.py` | The comparison samples 8 delay points (0.41 CPU s each, one process per point, with the trimmed model library) and scales them to all 9333 points of the library, most of whose CPU is constraint bisections (16 transients each): not like for like. And with models loading in 0.15 s instead of 5.5 s, a process per point costs little more than batching. The comparison has to sample every kind of point (the speed issue). |
+| `bench.library.naive_speedup` | speed-up of the library run over one ngspice process per point, measured side by side | 5x | 0.1x | `python bench/bench_library.py` | The comparison samples 8 delay points (0.41 CPU s each, one process per point, with the trimmed model library) and scales them to all 9333 points of the library, most of whose CPU is constraint bisections (16 transients each): not like for like. And with models loading in 0.15 s instead of 5.5 s, a process per point costs little more than batching. The comparison has to sample every kind of point (the speed work of docs/bench.md). |
 | `validate.heldout.lpflow_inputisolatch_1.SLEEP_B->D.setup_falling.fall_constraint.pessimistic` | worst pessimistic error (Liberty above the bisection) of the latch's setup_falling fall_constraint table at held-out points, relative to max(abs(direct), 100 ps), extracted view | 55 % | +106.5 % at a cell centre (SLEEP_B slew 2.228 ns, D slew 0.011 ns: bisection 0.203 ns, Liberty 0.419 ns); +98.1 % and +102.7 % at the random points of seeds 6 and 7; above 55 % at 9 of 276 centres and 2 and 3 of 276 random points | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--seed 7` for the second set) | The table is never optimistic beyond 2.5 % (centres -2.44 %, random points -2.11 % and -0.83 %; bound 5 %). The pessimism is the fold guard's (ensora/fit.py) on cells that a jump crosses: where the centre misses by at least fit.STEP (0.2) of the cell's corner spread, every corner is raised to the cell's top, because a fold (a jump of the setup boundary along a diagonal, docs/validation.md) clipping one corner cannot be interpolated on a rectilinear grid and its high side is covered only by the top. On the extracted latch the fold also crosses the band where the setup time falls from 0.41 to -0.25 ns (SLEEP_B slews 2.5-3.0 ns) and is itself below 0.1 ns, so a guarded cell there is pessimistic by about 0.2 ns, twice the 100 ps floor. Raising every missed cell to its top (the guard before the step test) gave +508 %; more refinement rounds shrink the cells but not the jump (about 20 minutes of 8 cores per round). |
-| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2; inv2 of ensora/data/paths/inv, the path of fast stages only, with `--designs`) | 5 % | With the pre-driver stimulus (`make lib`'s default since issue 14): 6 of 80 over 5 % on chain6 and kapwr2, worst delay +7.59 % (chain6 paths 1, 3, 6: lpflow_inputiso0n_1 u2 A fall, driven by lpflow_inputiso1p_1 u1), worst slew +5.46 % (chain6 path 2, lpflow_clkinvkapwr_2 u5 rise->fall); 2 of 16 on inv2, -7.68 % (lpflow_clkinvkapwr_2 i2 and i3 fall->rise, driven by i1). Measured on the pre-driver library's capacitance, delay and power tables (`python -m ensora characterize --procedures capacitance delay power`: every point from the cache of the full pre-driver run, so the tables the full library has; `--sample 1`); docs/stimulus.md has every stage. With the ramp library (docs/samples/ensora_ss_n40C_1v28.lib): 17 of 80, worst -13.44 % / -22.95 %; inv2 8 of 16, -18.35 % / -25.36 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--designs ensora/data/paths/inv` for inv2) | The tables hold for the waveform they were measured with: the same stages replayed with the Liberty's own pre-driver waveform at report_dcalc's slew are within 2.53 % (chain6, kapwr2) and 0.69 % (inv2), bound 5 %. Inside a path each stage sees its own driver's edge, and one normalized waveform cannot be every driver's: the in-path errors with the pre-driver run from -7.68 % (a clkinvkapwr_2 driving two inputs over 80 µm of wire, a longer tail than the recorded fanout of 2 with 5 fF: STA optimistic) to +7.59 % (an inputiso0n_1 driven by an inputiso1p_1, another gate than the recorded clkinv_2: STA pessimistic), about 15 % wide; the drivers and loads measured in docs/stimulus.md (fanout 1-3, 5-10 fF) move that spread up or down by a few % but none narrows it (every candidate left 3 to 13 of 48 stages over 5 % on the measurement designs), and a PWL source cannot give a stage its own kick-back onto its input. |
+| `validate.stage_in_path.*` | every stage's delay and output slew inside its whole path (driven by the previous gate's real output) against report_dcalc, extracted view, on the path designs (chain6, kapwr2; inv2 of ensora/data/paths/inv, the path of fast stages only, with `--designs`) | 5 % | With the pre-driver stimulus (`make lib`'s default): 6 of 80 over 5 % on chain6 and kapwr2, worst delay +7.59 % (chain6 paths 1, 3, 6: lpflow_inputiso0n_1 u2 A fall, driven by lpflow_inputiso1p_1 u1), worst slew +5.46 % (chain6 path 2, lpflow_clkinvkapwr_2 u5 rise->fall); 2 of 16 on inv2, -7.68 % (lpflow_clkinvkapwr_2 i2 and i3 fall->rise, driven by i1). Measured on the pre-driver library's capacitance, delay and power tables (`python -m ensora characterize --procedures capacitance delay power`: every point from the cache of the full pre-driver run, so the tables the full library has; `--sample 1`); docs/stimulus.md has every stage. With the ramp library (docs/samples/ensora_ss_n40C_1v28.lib): 17 of 80, worst -13.44 % / -22.95 %; inv2 8 of 16, -18.35 % / -25.36 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate` (`--designs ensora/data/paths/inv` for inv2) | The tables hold for the waveform they were measured with: the same stages replayed with the Liberty's own pre-driver waveform at report_dcalc's slew are within 2.53 % (chain6, kapwr2) and 0.69 % (inv2), bound 5 %. Inside a path each stage sees its own driver's edge, and one normalized waveform cannot be every driver's: the in-path errors with the pre-driver run from -7.68 % (a clkinvkapwr_2 driving two inputs over 80 µm of wire, a longer tail than the recorded fanout of 2 with 5 fF: STA optimistic) to +7.59 % (an inputiso0n_1 driven by an inputiso1p_1, another gate than the recorded clkinv_2: STA pessimistic), about 15 % wide; the drivers and loads measured in docs/stimulus.md (fanout 1-3, 5-10 fF) move that spread up or down by a few % but none narrows it (every candidate left 3 to 13 of 48 stages over 5 % on the measurement designs), and a PWL source cannot give a stage its own kick-back onto its input. |
 | `validate.inv.path.inv2.p[13]` | whole path arrival against STA's, inv2 (ensora/data/paths/inv: two lpflow_clkinvkapwr_2 stages, the path of fast stages only) clk -> y and clk -> z rise, extracted view | 5 % | -5.21 % and -5.22 % with the pre-driver library's tables (paths 2 and 4, falling: -1.61 %); with the ramp library -12.89 % | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate_inv --designs ensora/data/paths/inv` | Two stages only, so the second stage's in-path error carries the path: i2 / i3 fall->rise at -7.67 % / -7.68 % (STA optimistic; validate.inv.stage_in_path.* below), the first stage (i1 rise->fall) +0.08 %. The rows of chain6 path 5 (-5.23 % with the ramp) and kapwr2 path 4 (-5.32 %) are met with the pre-driver (-1.24 %, -0.76 %) and were removed. |
 | `validate.inv.stage_in_path.*` | every stage's delay and output slew inside its whole path against report_dcalc on the fast-stages design inv2 (ensora/data/paths/inv), extracted view | 5 % | 2 of 16 over 5 % with the pre-driver library's tables (i2 / i3 fall->rise delay -7.67 % / -7.68 %); 8 of 16 with the ramp library | `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate_inv --designs ensora/data/paths/inv` | As `validate.stage_in_path.*`: one normalized waveform cannot follow every driver's shape; these stages are driven by a clkinvkapwr_2 at a light load, the fastest edges of the designs (docs/stimulus.md). These figures had the ids validate.stage_in_path.inv2.* before the design figures of a non-default designs folder carried its name. |
 | `check.ff_n40C_1v95.shipped.timing_median` | median absolute error of every timing table point against the shipped ff_n40C_1v95 library, extracted view, the check's sample at the fastest corner | 10 % | 18.2 % (512 points); 20.6 % on the kit's full breakpoints of the six cells, no refinement (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants extracted binned`) | `python -m ensora check --out build/check` | Measured one factor at a time (docs/corners.md): every table is slower than the shipped one (signed medians cell_rise +23.1 %, rise_transition +35.9 %, cell_fall +19.2 %, fall_transition +13.4 %). The same netlists with the kit's original micro-binned models (libs.tech/ngspice, same `ff` section) instead of the combined library's continuous ones give 4.6 % (+3.4 %, +7.7 %, +1.7 %, +0.2 %): the shipped ff tables are those of the binned models, as at tt_025C_1v80 (5.2 %). The combined library is the kit's current model set (docs/extraction.md), so the difference lies in the device models, not in the netlists or the decks. |

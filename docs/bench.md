@@ -73,14 +73,13 @@ The two Liberty files are byte-identical. Most of the cost is the latch's constr
 bisections and their refinement. A rerun with the cache filled runs no point and takes
 about 10 s.
 
-Those figures are of the kit's schematic netlists. On the extracted view (the default since
-the layout issue; wiring R and C make each transient dearer, about 30 % on the delay
+Those figures are of the kit's schematic netlists. On the extracted view (the default; wiring R and C make each transient dearer, about 30 % on the delay
 tables, docs/extraction.md) with the constraint axes filled to 3x and two constraint
 refinement rounds, `make lib` from an empty cache has not been measured in one run: the
 run that wrote docs/samples resumed (7662 points from the cache, 3 run) a run that had been
 stopped in its third constraint round after about 80 minutes on 8 cores (the third round
 alone was to bisect 1651 centres and 1801 table points, which is why refinement stops after
-two). The speed issue measures it again.
+two). Not measured again since.
 
 # Dask farm benchmark (bench/bench_farm.py)
 
@@ -148,7 +147,7 @@ are understated, and their long bisection batches would lengthen the rounds' tai
 
 ## Every corner the kit ships (`bench/bench_corners.py`)
 
-Issue 17's benchmark: lpflow_clkinvkapwr_2 (combinational) and lpflow_inputisolatch_1 (the latch) at each of the
+The corners benchmark (`python bench/bench_corners.py`): lpflow_clkinvkapwr_2 (combinational) and lpflow_inputisolatch_1 (the latch) at each of the
 kit's 18 corner files, on the landing check's windows (a 3x3 window of the kit's delay axes and the check's
 constraint axes, refined as `make lib` refines, every window and step scaled by the corner's time scale), extracted
 view. Capacitance, delay and constraint procedures. One line per corner:
@@ -187,5 +186,5 @@ Every corner ran without an error. The held-out delay worst passes 5 % at six co
 _ccsnoise file 6.1 %): the refinement's 4 % trigger on one-axis midpoints leaves a grid-cell centre above 5 % where
 transitions are short (docs/corners.md, the check at ff_n40C_1v95). Against the shipped tables the ss and tt
 corners come out at 4.1-11.8 % and every ff corner at 20.8-26.0 %: the ff corners' split, like the lowest corner's,
-is not explained yet (issue 17). Not yet: the three corners fully validated (make lib and validate at
+is not explained yet. Not yet: the three corners fully validated (make lib and validate at
 tt_025C_1v80 and ff_n40C_1v95).

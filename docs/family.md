@@ -1,4 +1,4 @@
-# The lpflow family (issue 16)
+# The lpflow family
 
 `python -m ensora characterize --cells lpflow` characterizes every lpflow cell that the
 corner's Liberty lists (read from the file, never typed: `ensora/kit/cells.py` FAMILIES and
@@ -259,5 +259,5 @@ the shipped value is 1.6e-12 W. It is written as measured.
 pre-driver) has not finished in one session: its tables, capacitances and the first
 refinement rounds of the 33 cells other than the latch ran here (the 16x cells' tables cost
 about 18 s of ngspice per point on the extracted view), and the latch's constraint
-refinement is the six-cell library's (issue 14), which had not finished either. Every
+refinement is the six-cell pre-driver library's, which had not finished either. Every
 finished point is in the cache, so a rerun resumes.

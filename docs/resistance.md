@@ -1,4 +1,4 @@
-# Effective resistance from fanout-h chains (issue 4)
+# Effective resistance from fanout-h chains
 
 `ensora/procedures/resistance.py`, templates `ensora/decks/res_*.sp`, tests
 `tests/test_resistance.py`. Registered last in `REGISTRY` (after `capacitance` and `delay`):
@@ -21,7 +21,7 @@ test of the inverting clkinvkapwr_2 sees both edges like every other cell).
 
 t is the 10-90 % (rising) / 90-10 % (falling) time of the stage under test's output; C is the
 delay-matched capacitance of the load pin for that edge (the load pins switch with the stage
-under test's output). This is the reference document's convention: R is the resistance for
+under test's output). This is the convention of Lab 3, Characterization of AMI C5N Devices Part 2, Task 2: R is the resistance for
 which the 10-90 % time *equals* R·C. A single-RC exponential has t10-90 = ln(9)·R_rc·C, so
 results.json also carries `pull_up_rc = pull_up / ln 9`, the resistor of an equivalent RC.
 
@@ -29,7 +29,7 @@ results.json also carries `pull_up_rc = pull_up / ln 9`, the resistor of an equi
 
 For an RC edge t20-80 = ln(4)·R_rc·C = 1.386·R_rc·C. So
 
-- R (document convention, what `pull_up`/`pull_down` are) = ln(9)/ln(4) · d(t20-80)/dC = **1.585** · d(t20-80)/dC — the issue's figure is right for this R;
+- R (document convention, what `pull_up`/`pull_down` are) = ln(9)/ln(4) · d(t20-80)/dC = **1.585** · d(t20-80)/dC — the specification's figure is right for this R;
 - R_rc = d(t20-80)/dC / 1.386 — also right, but it is the RC resistor, ln 9 = 2.197 times smaller.
 
 Both are the same statement; `test_liberty_slope_rule` checks the factor on an exact RC table.
@@ -91,7 +91,7 @@ Like with like: T_lib(h) = bilinear(rise/fall_transition, s_in(h), h C_pin), s_i
 | lpflow_inputisolatch_1 | rise | 257, 317 | 255.0, 314.9 | 93.97 | 101.83 | 0.92 | 0.92 | 1.06 | 0.88 | 0.99 |
 | lpflow_inputisolatch_1 | fall | 251, 257 | 266.1, 273.1 | 17.07 | 11.94 | 1.43 | 1.43 | 0.91 | 1.28 | 1.23 |
 
-### Devices (first reference document, Task 2)
+### Devices (Lab 3, Characterization of AMI C5N Devices Part 2, Task 2)
 
 Inverter sky130_fd_pr__nfet_01v8 W=1um + sky130_fd_pr__pfet_01v8_hvt W=2um, L=0.15um, AS/AD/PS/PD=0; input capacitance delay-matched: C_in rise 2.490 fF, fall 2.461 fF.
 
@@ -143,7 +143,7 @@ procedures run).
 
 ## Against our own Liberty transition tables
 
-The issue's criterion: an RC edge gives R ≈ 1.585·d(t20-80)/dC. The slope along a
+The specification's criterion: an RC edge gives R ≈ 1.585·d(t20-80)/dC. The slope along a
 fixed-slew row of the table (R / R_lib = 0.76-1.69) compares unlike things: in the chain
 the stage under test's input slew grows with h (stage 2 drives h copies) and its loads are
 gate inputs. `liberty_slope_check` compares like with like:

@@ -1,4 +1,4 @@
-# Input edges: the shipped ramp and a pre-driver waveform (issue 14)
+# Input edges: the shipped ramp and a pre-driver waveform
 
 Every delay, transition and constraint table is measured with an input edge whose 20-80 %
 time is the index slew. Which edge is `ensora characterize --stimulus`:
@@ -10,7 +10,7 @@ time is the index slew. Which edge is `ensora characterize --stimulus`:
   commit's, kept in tests/cases/stimulus/), so the point cache of a ramp library stays valid.
   It is Context's default and what `ensora check` characterizes its sample with, by name
   (flows/check.py: its figures, cache and 60-minute budget are the ramp's).
-- `predriver` (the default of `ensora characterize`, issue 14; docs/samples/ still holds
+- `predriver` (the default of `ensora characterize`; docs/samples/ still holds
   the ramp library until the full pre-driver run is written, see the end): a kit gate's real output edge, recorded once per edge and corner and scaled
   in time so that its 20-80 % time is the index slew (ensora/procedures/stimulus.py,
   ensora/spice/waveform.py, templates ensora/decks/stim_*.sp). The recording deck is a
@@ -335,7 +335,7 @@ inv2:
 | inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | delay | -11.56 % | -0.24 % | -3.09 % | -0.38 % |
 | inv2 | 4 | lpflow_clkinvkapwr_2 | i3/A->i3/Y | rise->fall | slew | -25.33 % | +0.36 % | -0.15 % | -0.69 % |
 
-## What is still to do for issue 14
+## What is still to do for the pre-driver
 
 - The full six-cell library with the pre-driver: the run started from /work/main
   (`python3 -m ensora characterize --stimulus predriver --out /tmp/pd/lib --jobs 6`) was in

@@ -30,7 +30,7 @@ point per table (the tests use 1); 0 (default) takes every centre and 8 random p
 | held-out points | tables read from the Liberty file given in its own units (ensora/liberty/read.py); direct runs (`delay.point`, `heldout.delay_errors`) at the geometric centre of every grid cell and 8 seeded random points (log-uniform inside the grid) per arc, against the file's bilinear interpolation | worst 5 % per table (`HELDOUT`) |
 | constraints | the bisections of ensora/procedures/constraint.py (`heldout.constraint_errors`) rerun at the geometric centres of the grid cells (used by refinement and the fold guard) and at as many seeded random points inside the grid (held out from both); error relative to max(\|direct\|, 100 ps) (`CONSTRAINT_FLOOR`, 50x the 2 ps bisection tolerance; rise setup is -43 ps at one breakpoint) | optimistic (Liberty below the bisection) 5 % (`CONSTRAINT`), pessimistic 55 % (`CONSTRAINT_SAFE`, the fold below) |
 | stages | every stage of the worst rise and fall path to every output, in its path deck with the stages before it replaced by the input edge the Liberty states (its normalized_driver_waveform; a linear ramp for "ramp" or a Liberty that names none) whose 20-80 % time is report_dcalc's input_net_transition (same cell, wire, loads and later stages): report_dcalc's Delay and Slew (at Ceff of the π model) against the deck's 50 %-50 % delay and 20-80 % slew | 5 % (`STAGE`) |
-| stages in their path | the same stage driven by the real waveform of the previous stage (figure `validate.stage_in_path.*`, issue 14; docs/stimulus.md) | 5 % (`STAGE_IN_PATH`) |
+| stages in their path | the same stage driven by the real waveform of the previous stage (figure `validate.stage_in_path.*`; docs/stimulus.md) | 5 % (`STAGE_IN_PATH`) |
 | paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 % | 5 % (`PATH_VALIDATE`; `ensora check` keeps `PATH`, 10 %) |
 | SDF | write_sdf, read_sdf back in the same OpenSTA run | no warning, every arc annotated |
 | internal energy | rise_power / fall_power of every output arc at the same held-out points as its delays, and every input table at its slew midpoints and as many random slews (`heldout.input_power_errors`); error relative to max(\|direct\|, 0.5 C V^2) (docs/power.md) | worst 5 % per table (`HELDOUT_ENERGY`) |
@@ -160,7 +160,7 @@ With the next stage (the latch's D) replaced by its Liberty capacitance (0.928 f
 ramp-driven slew moves only 1.2 %. So the stages are bounded as report_dcalc computes them
 (driven by STA's ramp), and the difference to the stage inside its path is the input
 waveform's shape: up to 13.6 % on delay and 20.9 % on slew for clkinvkapwr_2 driven by a
-gate. Issue 14 bounds the stage inside its path too (`bounds.STAGE_IN_PATH`, 5 %) and
+gate. The specification bounds the stage inside its path too (`bounds.STAGE_IN_PATH`, 5 %) and
 measures the tables with a gate's own waveform (`ensora characterize --stimulus
 predriver`): docs/stimulus.md has the in-path errors of both side by side.
 
@@ -181,7 +181,7 @@ every point is cached. Exit status 0: every bound holds but the figure listed in
 (the pessimism of the latch's setup_falling fall_constraint table beside the fold, below),
 which is printed as `unmet (listed)`. `--seed 7` draws another set of random points (775
 new bisections, about 9 min on 8 cores): same verdict. (That verdict is the ramp
-library's, docs/samples/, and predates issue 14's bounds on the stages inside their paths
+library's, docs/samples/, and predates the specification's bounds on the stages inside their paths
 and on paths at 5 %: with them the ramp library fails 17 of the 80 stage-in-path figures
 and 2 paths, -5.23 % and -5.32 %. `make lib` now writes the pre-driver library: its
 capacitance, delay and power tables, validated with `--sample 1`, exit 0 against UNMET.md

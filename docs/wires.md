@@ -1,8 +1,8 @@
-# Wires and drivers (issue 8)
+# Wires and drivers
 
 Written by `python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json --out build` (code `ensora/flows/wires.py`, `ensora/elmore.py`, SPEF by `ensora/sta/spef.py`, decks `ensora/decks/wire_*`, Tcl `ensora/tcl/wires.tcl`); the SPEF files are in docs/samples/wires/. Verbatim from build/wires/report.md:
 
-## Wires and drivers (reference document 001) at ss_n40C_1v28
+## Wires and drivers (Lab2: RC Dominated Wires and Models) at ss_n40C_1v28
 
 Driver lpflow_clkbufkapwr_8 (output inverter W_n 3.36 µm, W_p 8 µm: the kit cell in our Liberty nearest the document's 0.18 µm inverter, W_n 4 µm, W_p 9 µm); sinks lpflow_clkinvkapwr_2 (A: 3.281 fF, delay matching). Stimulus: a 100 ps ramp into the driver.
 

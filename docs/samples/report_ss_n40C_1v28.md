@@ -296,7 +296,7 @@ delay matching (reference 000, Task 1): inverter of kit devices, L = 0.15 um, AS
 | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 0.859 | 0.576 | 0.718 |
 | sky130_fd_pr__special_nfet_01v8 | 0.36 | 0.15 | 0.732 | 1.166 | 0.949 |
 
-### Devices (first reference document, Task 2)
+### Devices (Lab 3, Characterization of AMI C5N Devices Part 2, Task 2)
 
 Inverter sky130_fd_pr__nfet_01v8 W=1um + sky130_fd_pr__pfet_01v8_hvt W=2um, L=0.15um, AS/AD/PS/PD=0; input capacitance delay-matched: C_in rise 2.490 fF, fall 2.461 fF.
 
