@@ -31,12 +31,15 @@ SPARE = 0.15
 def summary(data: dict) -> list[str]:
     """The benchmark's lines for a check.json's dict."""
     c = data.get("cost")
-    if not c or "rows" not in c:
+    if not c:
         raise SystemExit("check_cost: check.json has no 'cost' section (a check run before the cost table "
                          "existed, or not a check.json)")
+    missing = [k for k in ("rows", "batches", "outside_ngspice_s", "two_core_projection_s") if k not in c]
+    if missing:
+        raise SystemExit(f"check_cost: check.json's 'cost' section has no {', '.join(missing)}")
     rows, batches = c["rows"], c["batches"]
     wall, cores = data["wall_s"], data["cores"]
-    two = cost.projection(batches, 2, c["outside_ngspice_s"])
+    two = c["two_core_projection_s"]
     longest = max((b["wall_s"] for b in batches), default=0.0)
     lines = [f"check: {'FAIL' if data.get('failed') else 'PASS'} in {wall:.0f} s wall on {cores} cores; "
              f"ngspice {data['ngspice']['cpu_s']:.0f} CPU s in {data['ngspice']['processes']} processes "

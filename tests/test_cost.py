@@ -73,7 +73,8 @@ def _bench():
 def _check_json(cores, wall):
     return {"failed": False, "wall_s": wall, "cores": cores,
             "ngspice": {"cpu_s": 474.0, "processes": 8, "points_run": 43, "points_cached": 0},
-            "cost": {"rows": cost.cost_rows(LOG), "outside_ngspice_s": 30.0, "batches": LOG}}
+            "cost": {"rows": cost.cost_rows(LOG), "outside_ngspice_s": 30.0, "batches": LOG,
+                     "two_core_projection_s": cost.projection(LOG, 2, 30.0)}}
 
 
 def test_bench_reads_a_check_json_and_judges_nothing(tmp_path, capsys):
@@ -100,6 +101,11 @@ def test_bench_refuses_a_check_json_without_its_cost(tmp_path, capsys):
     path = tmp_path / "check.json"
     path.write_text(json.dumps(data))
     with pytest.raises(SystemExit, match="check.json has no 'cost' section"):
+        bench.main(["--read", str(path)])
+    data = _check_json(2, 3000.0)
+    del data["cost"]["two_core_projection_s"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(SystemExit, match="'cost' section has no two_core_projection_s"):
         bench.main(["--read", str(path)])
     path.write_text("{not json")
     assert bench.main(["--read", str(path)]) == 2

@@ -131,6 +131,12 @@ def _hooks(procs, ctx: Context) -> dict:
     return {"check": check, "retry": retry}
 
 
+def _built(name: str, proc, ctx: Context) -> list:
+    """The decks of procedure `proc` (registered as `name`), each carrying that name as its
+    Deck.kind: the check's cost table splits by it."""
+    return [dataclasses.replace(d, kind=name) for d in proc.build(ctx)]
+
+
 def select_procedures(names) -> dict:
     """The procedures of REGISTRY named in `names` (all of them for None), in registry order;
     an unknown name is an error listing the known ones."""
@@ -169,9 +175,7 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
     # Procedures that need no earlier result share one pool run, so that the long
     # bisections overlap the tables instead of waiting for them; the rest follow in order.
     first = [p for p in registry.values() if getattr(p, "INDEPENDENT", False)]
-    # each deck carries its procedure's name (Deck.kind): the check's cost table splits by it
-    names = {p: n for n, p in registry.items()}
-    decks_of = {p: [dataclasses.replace(d, kind=names[p]) for d in p.build(ctx)] for p in first}
+    decks_of = {p: _built(n, p, ctx) for n, p in registry.items() if p in first}
     runner.phase = "tables and bisections"
     shared = runner.run([d for ds in decks_of.values() for d in ds], **_hooks(first, ctx))
     for name, proc in registry.items():
@@ -179,7 +183,7 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
             got = shared
         else:
             runner.phase = name
-            got = runner.run([dataclasses.replace(d, kind=name) for d in proc.build(ctx)], **_hooks([proc], ctx))
+            got = runner.run(_built(name, proc, ctx), **_hooks([proc], ctx))
         collected = proc.collect(ctx, got)
         if hasattr(proc, "follow_up"):  # runs that need this procedure's own results
             runner.phase = f"{name}: follow-up"

@@ -221,8 +221,7 @@ def window_scale(ctx: Context, vdd: float) -> float:
     "measurement cap failed ... at Cmatch = 1E-14")."""
     from ensora.procedures.delay import REF_CELL
 
-    ref = load_cell(ctx.kit, ctx.corner, REF_CELL)
-    if abs(vdd - ref.pin_voltage(ref.inputs[0])) <= 1e-9:
+    if abs(vdd - helper_supply(ctx, REF_CELL)) <= 1e-9:
         return ctx.time_scale
     return max(1.0, ctx.time_scale)
 
