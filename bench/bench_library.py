@@ -81,9 +81,10 @@ def main() -> None:
     print(f"speed-up over the naive way: {speedup:5.1f}x (target >= {bounds.NAIVE_SPEEDUP:g})")
     verdict = unmet.judge([
         unmet.Figure("bench.library.speed_ratio", ratio <= bounds.SPEED_RATIO,
-                     f"wall x cores / analysis {ratio:.2f} (bound {bounds.SPEED_RATIO:g})"),
+                     f"wall x cores / analysis {ratio:.2f} (bound {bounds.SPEED_RATIO:g})", listable=True),
         unmet.Figure("bench.library.naive_speedup", speedup >= bounds.NAIVE_SPEEDUP,
-                     f"speed-up over one process per point {speedup:.1f}x (bound {bounds.NAIVE_SPEEDUP:g}x)")],
+                     f"speed-up over one process per point {speedup:.1f}x (bound {bounds.NAIVE_SPEEDUP:g}x)",
+                     listable=True)],
         unmet.read())
     for line in verdict.lines:
         print(line)

@@ -1,16 +1,13 @@
 """The lpflow family against the shipped library: from a results.json that
 `ensora characterize --cells lpflow` wrote, the median |error| of every timing table point
 (cell_rise, cell_fall, rise_transition, fall_transition at our index points) and of the pin
-capacitances, over the family and per cell, each judged against the bound of the netlist
-view (bounds.shipped_bounds: 10 % extracted, 25 % schematic) and UNMET.md. One line per
-cell, then the family's line and the verdict; exit status 1 when a figure fails without its
-UNMET.md row (or holds with one).
+capacitances, over the family and per cell, beside the limit of the netlist view
+(bounds.shipped_bounds: 10 % extracted, 25 % schematic). One line per cell, then the
+family's line. A report: the kit gate itself is judged by `ensora characterize` (it leaves
+a cell over the limit out of the written library; results.json's "gates" names it). A cell
+with no timing point (the decaps, the bleeder) has no timing line.
 
-Figure ids: family.shipped.timing_median, family.shipped.capacitance_median and
-family.shipped.timing_median.<cell> (the cell without the library prefix). A cell with no
-timing point (the decaps, the bleeder) has no timing figure.
-
-Run: python bench/family_medians.py build/family/results.json [--unmet UNMET.md]
+Run: python bench/family_medians.py build/family/results.json
 (docs/family.md has the run and its table.)
 """
 
@@ -60,7 +57,6 @@ def figures(results: dict, cells: dict) -> tuple[list[unmet.Figure], list[str]]:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("results", type=Path)
-    ap.add_argument("--unmet", type=Path, default=None)
     args = ap.parse_args()
     try:
         results = json.loads(args.results.read_text())
@@ -78,10 +74,9 @@ def main() -> int:
     print("\n".join(lines))
     for f in figs[-2:]:
         print(f.text)
-    verdict = unmet.judge(figs, unmet.read(args.unmet))
-    for line in verdict.lines:
-        print(f"  {line}")
-    return 1 if verdict.failed else 0
+    left = results.get("gates", {}).get("left_out", {})
+    print(f"left out by the run's gates: {len(left)} items" + (f" ({', '.join(sorted(left))})" if left else ""))
+    return 0
 
 
 if __name__ == "__main__":

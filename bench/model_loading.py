@@ -39,7 +39,7 @@ def main() -> None:
               f"(min of 3: {', '.join(f'{c:.2f}' for c in cpu)})")
     verdict = unmet.judge([unmet.Figure("bench.models.load_cpu", load[False] <= bounds.MODEL_LOAD_CPU,
                                         f"load-only process with the trimmed library {load[False]:.2f} CPU s "
-                                        f"(bound {bounds.MODEL_LOAD_CPU:g} s)")], unmet.read())
+                                        f"(bound {bounds.MODEL_LOAD_CPU:g} s)", listable=True)], unmet.read())
     for line in verdict.lines:
         print(line)
     raise SystemExit(1 if verdict.failed else 0)

@@ -36,11 +36,10 @@ def cmd_characterize(args) -> int:
                          args.full_models, args.view, Settings(resistance=args.resistance == "on"),
                          unshipped=unshipped, scheduler=args.scheduler, stimulus_kind=args.stimulus,
                          supplies=args.supply or ())
-    if len(paths) == 1:
-        print(f"wrote {paths[0]}, {out / 'results.json'}, {out / 'report.md'}")
-    else:
-        for path in paths:
-            print(f"wrote {path}, {path.parent / 'results.json'}, {path.parent / 'report.md'}")
+    for where, path in paths:
+        lib = path if path is not None else "no Liberty (every cell left out by the gates: report.md names them)"
+        print(f"wrote {lib}, {where / 'results.json'}, {where / 'report.md'}")
+    if len(paths) > 1:
         print(f"wrote {out / 'summary.md'}, {out / 'summary.json'}")
     return 0
 
@@ -66,7 +65,8 @@ def cmd_validate(args) -> int:
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
     if status:
-        print("ensora validate: bounds exceeded (see above, worst first)", file=sys.stderr)
+        print("ensora validate: a limit missed, a cell left out without its UNMET.md row, or a row now met "
+              "(see above, worst first)", file=sys.stderr)
     return status
 
 

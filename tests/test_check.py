@@ -49,7 +49,7 @@ def test_windows_cut_the_kit_axes(kit, corner):
 
 
 def test_units_scale_the_values(tmp_path):
-    from ensora.flows.check import plant_unit
+    from ensora.flows.faults import plant_unit
     from ensora.liberty.read import read_liberty
 
     clean = read_liberty(TWO)
@@ -74,7 +74,7 @@ def test_unknown_unit_is_an_error(tmp_path):
 
 
 def test_swap_and_sense_edit_one_arc_only(tmp_path):
-    from ensora.flows.check import plant_sense, plant_swap
+    from ensora.flows.faults import plant_sense, plant_swap
     from ensora.liberty.read import read_liberty
 
     f = tmp_path / "f.lib"
@@ -86,7 +86,7 @@ def test_swap_and_sense_edit_one_arc_only(tmp_path):
 
 
 def test_length_fault_doubles_one_gate_length():
-    from ensora.flows.check import plant_length
+    from ensora.flows.faults import plant_length
 
     text = (".subckt c A Y VGND VPWR\n"
             "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
@@ -106,7 +106,7 @@ def test_length_fault_doubles_one_gate_length():
 def test_leakage_unit_fault_reads_1000_times_smaller(tmp_path):
     """leakage_power_unit 1pW for 1nW, numbers unchanged: every leakage reads 1000 times
     smaller (the landing check then catches it against the operating points)."""
-    from ensora.flows.check import plant_leakage_unit
+    from ensora.flows.faults import plant_leakage_unit
     from ensora.liberty.read import read_liberty
 
     clean = read_liberty(TWO)["cells"]["cellA"]
@@ -144,3 +144,29 @@ def test_playback_figures_are_split_by_kind():
     assert kinds == {("resistance", bounds.PLAYBACK), ("cg", bounds.CG)}, kinds
     cg = next(r for r in rows if r["kind"] == "cg")
     assert cg["error"] == pytest.approx(4.0 / 3.6 - 1, rel=1e-12), f"C_in from C_g against the rise C_in: {cg}"
+
+
+def test_a_fault_copy_says_it_is_planted(tmp_path):
+    """Every planted copy's first lines say that it is a deliberate planted fault, and the
+    copy still reads (the fault is a value, never a parse error)."""
+    from ensora.flows.faults import MARK, liberty_mark, plant_unit
+    from ensora.liberty.read import read_liberty
+
+    f = tmp_path / "unit.lib"
+    f.write_text(liberty_mark("time_unit 1ps") + plant_unit(TWO.read_text()))
+    first = f.read_text().splitlines()[0]
+    assert first.startswith("/* DELIBERATE PLANTED FAULT") and MARK in first, first
+    assert read_liberty(f)["cells"], "the marked copy reads"
+
+
+def test_the_same_faults_at_every_corner_and_group():
+    """Each corner and group of the sample names a length-fault cell that it characterizes,
+    so that the fixed list of faults (faults.FAULTS) runs in each."""
+    from ensora.flows.check import read_sample
+    from ensora.flows.faults import FAULTS
+
+    s = read_sample()
+    assert FAULTS == ("rise_fall_swapped", "time_unit_x1000", "timing_sense", "leakage_power_unit_x1000",
+                      "transistor_length_x2"), FAULTS
+    assert s.length_cell in s.cells, f"the corners' length cell {s.length_cell} is in the sample"
+    assert s.shift.length_cell in s.shift.cells, f"the shift group's length cell {s.shift.length_cell}"

@@ -144,8 +144,11 @@ def two_corners(tmp_path_factory):
 def test_two_corners_write_two_libraries_and_a_summary(two_corners):
     out = two_corners
     for name in (SHIPPED, UNSHIPPED):
-        for f in (f"ensora_{name}.lib", "results.json", "report.md"):
+        for f in ("results.json", "report.md", f"measured/ensora_{name}_measured.lib"):
             assert (out / name / f).is_file(), f"{out / name / f} missing"
+        gate = json.loads((out / name / "results.json").read_text())["gates"]
+        written = (out / name / f"ensora_{name}.lib").is_file()
+        assert written is not gate["corner_left_out"], f"{name}: a Liberty exactly when a cell passes: {gate}"
     summary = json.loads((out / "summary.json").read_text())
     rows = {r["corner"]: r for r in summary["corners"]}
     assert list(rows) == [SHIPPED, UNSHIPPED], f"one row per corner, in order: {list(rows)}"
@@ -177,7 +180,7 @@ def test_unshipped_results_and_report_have_no_shipped_values(two_corners):
 def test_unshipped_liberty_header_and_opensta(two_corners):
     from ensora.sta.run import read_liberty_log
 
-    lib = two_corners / UNSHIPPED / f"ensora_{UNSHIPPED}.lib"
+    lib = two_corners / UNSHIPPED / "measured" / f"ensora_{UNSHIPPED}_measured.lib"  # written whatever the gates
     text = lib.read_text()
     head = text[:text.index("cell (")]
     assert re.search(r"nom_voltage : 1\.2000000;", head), "nom_voltage is the corner's 1.20 V"

@@ -132,7 +132,9 @@ def test_scaled_table_fails_and_is_named(inv_lib, clean_run, tmp_path):
     wrong.write_text(_scale_table(inv_lib.read_text(), INV, "cell_fall", 1.2))
     p, res = _validate(wrong, tmp_path / "val")
     assert p.returncode == 1, f"validate passed a Liberty with cell_fall x 1.2:\n{p.stderr[-2000:]}"
-    assert f"{INV} A->Y cell_fall" in p.stderr, f"the scaled arc is not named:\n{p.stderr[-2000:]}"
+    assert "lpflow_clkinvkapwr_2: unseen gate, A->Y cell_fall" in p.stderr, \
+        f"the scaled arc is not named:\n{p.stderr[-2000:]}"
+    assert "left out without its row in UNMET.md" in p.stderr, p.stderr[-2000:]
     before = {(r["which"], r["slew"], r["load"]): r["error"] for r in clean["heldout"] if r["table"] == "cell_fall"}
     after = [r for r in res["heldout"] if r["table"] == "cell_fall"]
     assert after, "no held-out cell_fall rows"

@@ -61,7 +61,9 @@ def wires_run(kit, tmp_path_factory):
                         "--out", str(out)],
                        capture_output=True, text=True, timeout=1800)
     assert p.returncode == 0, p.stderr[-3000:]
-    p = subprocess.run([sys.executable, "-m", "ensora", "wires", "--lib", str(out / "ensora_ss_n40C_1v28.lib"),
+    # the measured set (every cell): the study needs both cells, whatever the gates kept
+    p = subprocess.run([sys.executable, "-m", "ensora", "wires", "--lib",
+                        str(out / "measured" / "ensora_ss_n40C_1v28_measured.lib"),
                         "--results", str(out / "results.json"), "--out", str(out), "-q"],
                        capture_output=True, text=True, timeout=1800)
     assert p.returncode == 0, p.stderr[-3000:]

@@ -23,10 +23,11 @@ from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
 from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
 from ensora.liberty.compare import shipped_errors
-from ensora.liberty.read import DELAY_TABLES
+from ensora.liberty.read import DELAY_TABLES, read_liberty
 from ensora.liberty.write import write_library
 from ensora.log import log
-from ensora.procedures import REGISTRY, constraint, delay, stimulus
+from ensora.flows import gates
+from ensora.procedures import REGISTRY, constraint, delay, heldout, stimulus
 from ensora.procedures.stimulus import DEFAULT as DEFAULT_STIMULUS, KINDS as STIMULI  # noqa: F401 (the CLI's)
 from ensora.procedures.common import NOT_SHIPPED, Context, shipped, supplies_text
 from ensora.procedures.refine import REFINE
@@ -94,6 +95,7 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
         section = getattr(proc, "report", None)
         if section is not None:
             lines += section(ctx, results) + [""]
+    lines += gates_section(results)
     kap = [c for c in ctx.cells.values() if "KAPWR" in c.pg_pins]
     if kap:
         lines += ["", "## KAPWR cells", ""]
@@ -103,6 +105,46 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
                          f"related_power_pin of {', '.join(c.pins)}: "
                          f"{sorted({p.related_power_pin for p in c.pins.values()})}")
     return "\n".join(lines) + "\n"
+
+
+def gates_section(results: dict) -> list[str]:
+    """report.md's section on the accuracy gates (results["gates"], ensora/flows/gates.py):
+    the cells written, every item left out with its gate, error and point, what was not
+    judged, and the worst unseen-point error per table type."""
+    g = results.get("gates")
+    if not g:
+        return []
+    lines = ["", "## Accuracy gates: what the written library holds", "",
+             "Each cell is judged at the specification's limits (ensora/bounds.py, ensora/flows/gates.py); a cell "
+             "that misses any gate is left out of the written Liberty (its tables stay in results.json and in "
+             "the measured set, measured/, for validation only):", ""]
+    lines += [f"- `{name}`: {text}" for name, text in g["gates"].items()]
+    kept = ", ".join(gates.short(n) for n in g["kept"]) or "none"
+    lines += ["", f"Written: {len(g['kept'])} cells ({kept})."
+              + (" No Liberty is written for this corner: no cell that a gate judged passes every gate."
+                 if g["corner_left_out"] else ""), ""]
+    if g["left_out"]:
+        lines += ["| item left out | gate | table or scope | error | limit | at |", "|---|---|---|---|---|---|"]
+        for it, misses in sorted(g["left_out"].items()):
+            lines += [f"| {it} | {m['gate']} | {m['what']} | {100 * m['error']:+.2f} % | {100 * m['bound']:g} % | "
+                      f"{m['point']} |" for m in misses]
+        lines.append("")
+    for it, why in sorted(g["not_judged"].items()):
+        lines.append(f"- not judged: {it}: " + "; ".join(f"{gate} ({w})" for gate, w in why.items()))
+    rows = results.get("unseen", {}).get("rows", [])
+    if rows:
+        kinds = {"delay and transition": lambda t: t in DELAY_TABLES,
+                 "internal energy": lambda t: t.endswith("_power"),
+                 "constraint": lambda t: t.endswith("constraint")}
+        lines += ["", f"Unseen points ({results['unseen']['per_table']} per table, seed {results['unseen']['seed']}):",
+                  "", "| table type | points | worst |", "|---|---|---|"]
+        for k, test in kinds.items():
+            errs = [r for r in rows if test(r["table"])]
+            if errs:
+                w = max(errs, key=lambda r: abs(r["error"]))
+                lines.append(f"| {k} | {len(errs)} | {100 * w['error']:+.2f} % ({gates.short(w['cell'])} {w['arc']} "
+                             f"{w['table']}) |")
+    return lines
 
 
 def merge(results: dict, collected: dict) -> None:
@@ -202,17 +244,101 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
     return ctx, results
 
 
-def write_models(out: Path, ctx: Context, results: dict) -> Path:
-    """results.json, report.md and the Liberty into `out` (each by temp + rename; the
-    Liberty last, so a library on disk always has its results beside it). Returns the Liberty."""
+def library_text(ctx: Context, results: dict, names, measured: bool = False) -> str:
+    """The Liberty text of the cells `names` (full names, in the context's order). `measured`:
+    the full measured set, library ensora_<corner>_measured, whose header says that it holds
+    the cells the accuracy gates left out and is for validation, not for use."""
     comment = "\n".join(describe(results["view"])) + "\n" if results.get("view") else ""
-    if any(c.get("constraints") for c in results["cells"].values()):
+    if measured:
+        comment = (MEASURED_NOTE + "\n") + comment
+    cells = [c for n, c in ctx.cells.items() if n in set(names)]
+    if any(results["cells"].get(c.name, {}).get("constraints") for c in cells):
         comment += "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
-    lib = write_library(ctx.corner, list(ctx.cells.values()), results["cells"], ctx.kit.lef, comment=comment,
-                        stimulus=ctx.stimulus)
+    return write_library(ctx.corner, cells, results["cells"], ctx.kit.lef, comment=comment, stimulus=ctx.stimulus,
+                         suffix="_measured" if measured else "")
+
+
+#: The first lines of a measured set's Liberty.
+MEASURED_NOTE = ("NOT FOR USE: every measured cell, with those that the accuracy gates left out of the\n"
+                 "written library (report.md and results.json name them with their gate and error).\n"
+                 "For validation (ensora validate, ensora check) only.")
+
+
+def measured_path(out: Path, corner_name: str) -> Path:
+    """Where the measured set's Liberty of a corner is written (beside results.json, in measured/)."""
+    return out / "measured" / f"ensora_{corner_name}_measured.lib"
+
+
+def write_measured(out: Path, ctx: Context, results: dict) -> Path:
+    """The full measured set's Liberty (every cell, left out or not) into OUT/measured/."""
+    return atomic_write(measured_path(out, ctx.corner.name), library_text(ctx, results, ctx.cells, measured=True))
+
+
+def write_models(out: Path, ctx: Context, results: dict, decision: gates.Decision | None = None) -> Path | None:
+    """results.json, report.md and the Liberty of the cells `decision` keeps (every cell when
+    None) into `out`, each by temp + rename, the Liberty last, so a library on disk always has
+    its results beside it. Returns the Liberty, or None when the corner is left out (no cell
+    passes): then no Liberty is written and one left by an earlier run at that path is removed,
+    so that no stale library stands beside these results. A library with no cell is never
+    written (an EnsoraError)."""
+    names = list(ctx.cells) if decision is None else list(decision.kept)
+    lib_path = out / f"ensora_{ctx.corner.name}.lib"
+    text = None
+    if decision is None or not decision.corner_left_out:
+        if not names:
+            raise EnsoraError(f"{ctx.corner.name}: a library with no cell is not written")
+        text = library_text(ctx, results, names)
     write_json(out / "results.json", results)
     atomic_write(out / "report.md", _report(ctx, results, results["ngspice"]))
-    return atomic_write(out / f"ensora_{ctx.corner.name}.lib", lib)
+    if text is None:
+        lib_path.unlink(missing_ok=True)
+        return None
+    return atomic_write(lib_path, text)
+
+
+def screen(ctx: Context, results: dict, runner: Runner, lib: dict, scope: str,
+           seed: int = heldout.SEED) -> gates.Judgement:
+    """The gates that `ensora characterize` judges before it writes: unseen points (drawn now,
+    after refinement, and run against `lib`, the measured set's Liberty read back from its
+    file) and the kit's tables (at a corner the kit ships). Their rows go into results
+    ("unseen"). A gate that applies and judges no point is an EnsoraError."""
+    j = gates.Judgement(scope, ctx.corner.name, list(ctx.cells))
+    runner.phase = "unseen points"
+    rows = heldout.unseen_errors(ctx, lib, runner, seed)
+    results["unseen"] = {"seed": seed, "per_table": heldout.RANDOM_PER_ARC, "rows": rows,
+                         "method": "seeded random points log-uniform inside each table's grid, drawn after "
+                                   "refinement (no fit or refinement point), direct ngspice runs against the "
+                                   "Liberty's interpolation read back from its file"}
+    gates.unseen(j, rows)
+    view = (results.get("view") or {}).get("name", DEFAULT_VIEW)
+    gates.kit(j, ctx.cells, lib, view, shipped(ctx), f"{NOT_SHIPPED}: no shipped table to compare with")
+    has_tables = any(c.get("arcs") or c.get("constraints") or c.get("input_power") for c in lib["cells"].values())
+    has_kit = shipped(ctx) and any(c.get("arcs") or c.get("capacitance") for c in lib["cells"].values())
+    empty = gates.empty_gates(j, [g for g, on in (("unseen", has_tables), ("kit", has_kit)) if on])
+    if empty:
+        raise EnsoraError(f"{ctx.corner.name}: the {' and '.join(empty)} gate judged no point")
+    runner.phase = ""
+    return j
+
+
+def judge_and_write(where: Path, ctx: Context, results: dict, runner: Runner, scope: str,
+                    extra=None) -> tuple[gates.Decision, Path | None, dict]:
+    """The measured set written and read back, the characterize gates (:func:`screen`), then
+    `extra(judgement, lib)` (the check's further gates) if given, the decision, and the
+    written library. Returns (decision, written Liberty or None, the measured set read back)."""
+    measured = write_measured(where, ctx, results)
+    lib = read_liberty(measured)
+    j = screen(ctx, results, runner, lib, scope)
+    if extra is not None:
+        extra(j, lib, measured)
+    decision = gates.decide(j)
+    results["gates"] = decision.as_dict()
+    return decision, write_models(where, ctx, results, decision), lib
+
+
+#: The scope of the items that `ensora characterize` (and `ensora validate` on its output)
+#: leaves out: UNMET.md ids lib.<corner>.<cell> (the check's are check.<corner>.<cell>).
+SCOPE = "lib"
 
 
 def pick_corners(kit: Kit, names, unshipped: tuple | None = None) -> list[Corner]:
@@ -254,13 +380,20 @@ def _abs_stats(errors: list[float]) -> dict | None:
     return {"median": statistics.median(a), "worst": max(a), "points": len(a)}
 
 
-def summary_row(ctx: Context, results: dict, lib: Path) -> dict:
+def summary_row(ctx: Context, results: dict, lib: Path | None, decision: gates.Decision | None = None) -> dict:
     """One corner's summary: median and worst |error| against the shipped tables (timing:
-    the four delay tables; pin capacitance) and the held-out worst (delay, constraint), as
-    fractions; None where there is nothing (no shipped corner, no refinement)."""
+    the four delay tables; pin capacitance) over every measured cell, the refinement's worst
+    at its grid-cell centres (delay, constraint), the worst unseen-point error, as fractions
+    (None where there is nothing: no shipped corner, no refinement), and the cells written
+    and left out."""
     row = {"corner": ctx.corner.name, "process": ctx.corner.process, "voltage_V": ctx.corner.voltage,
            "temperature_C": ctx.corner.temperature, "shipped": shipped(ctx),
-           "liberty": str(lib), "wall_s": results["ngspice"].get("wall_total_s")}
+           "liberty": str(lib) if lib else None, "wall_s": results["ngspice"].get("wall_total_s")}
+    if decision is not None:
+        row["kept"] = [gates.short(n) for n in decision.kept]
+        row["left_out"] = decision.left_out_items()
+    unseen = [abs(r["error"]) for r in results.get("unseen", {}).get("rows", [])]
+    row["unseen_worst"] = max(unseen) if unseen else None
     if row["shipped"]:
         errs = shipped_errors(ctx.cells, results)
         row["timing"] = _abs_stats([e for t in DELAY_TABLES for e in errs.get(t, [])])
@@ -284,11 +417,14 @@ def summary_text(rows: list[dict], quick: bool) -> str:
     """summary.md: one row per corner (errors as |ours - shipped| / shipped)."""
     lines = ["# Ensora characterization across corners", "",
              "Per corner: median and worst |error| against the shipped tables (timing: cell_rise, cell_fall, "
-             "rise_transition, fall_transition at our index points; pin capacitance), and the held-out worst "
-             "(direct runs at grid-cell centres against interpolation; delay / constraint)"
-             + (". Grid: quick (3x3), no refinement, so no held-out points." if quick else "."), "",
+             "rise_transition, fall_transition at our index points; pin capacitance) over every measured cell, "
+             "the refinement's worst at its grid-cell centres (delay / constraint), the worst at the unseen points "
+             "(seeded random points drawn after refinement, every table type), and the cells that the accuracy "
+             "gates (ensora/flows/gates.py) keep in the written library and leave out"
+             + (". Grid: quick (3x3), no refinement, so no centres." if quick else "."), "",
              "| corner | process | V | C | timing median / worst | pin capacitance median / worst | "
-             "held-out worst delay / constraint | Liberty |", "|---|---|---|---|---|---|---|---|"]
+             "refinement's centres worst delay / constraint | unseen worst | cells written / left out | Liberty |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         if r["shipped"]:
             timing = f"{_pct(r['timing'], 'median')} / {_pct(r['timing'], 'worst')}"
@@ -297,8 +433,10 @@ def summary_text(rows: list[dict], quick: bool) -> str:
             timing = caps = NOT_SHIPPED
         h = r["heldout_worst"]
         held = " / ".join(f"{100 * h[k]:.2f} %" if h[k] is not None else "n/a" for k in ("delay", "constraint"))
+        unseen = f"{100 * r['unseen_worst']:.2f} %" if r.get("unseen_worst") is not None else "n/a"
+        cells = f"{len(r.get('kept', []))} / {len([x for x in r.get('left_out', []) if x.count('.') > 1])}"
         lines.append(f"| {r['corner']} | {r['process']} | {r['voltage_V']:g} | {r['temperature_C']:g} | {timing} | "
-                     f"{caps} | {held} | {r['liberty']} |")
+                     f"{caps} | {held} | {unseen} | {cells} | {r['liberty'] or 'none (corner left out)'} |")
     unshipped = [r for r in rows if not r["shipped"]]
     if unshipped:
         lines += [""] + [f"- {r['corner']}: not a corner the kit ships; {r['structure']}." for r in unshipped]
@@ -309,8 +447,9 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
                  full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings | None = None,
                  unshipped: tuple | None = None, scheduler: str | None = None,
-                 stimulus_kind: str = DEFAULT_STIMULUS, supplies=()) -> list[Path]:
-    """`ensora characterize`: returns the Liberty files written. `corner_names` is a name,
+                 stimulus_kind: str = DEFAULT_STIMULUS, supplies=()) -> list[tuple[Path, Path | None]]:
+    """`ensora characterize`: returns (folder, the Liberty written or None when the gates left
+    every cell out) per corner. `corner_names` is a name,
     "lowest", "all" or a list of them (None: lowest, or only the corner of `unshipped`);
     `unshipped` is (process, temperature °C, voltage V) of a corner the kit does not ship.
     One corner writes into `out`; several write `out`/<corner>/ each, then summary.md and
@@ -335,7 +474,7 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
         picked = [with_supplies(c, supplies, bias) for c in picked]
     loaded = {c.name: load_cells(kit, c, names, view, netlist, settings, verbose) for c in picked[:1]}
     runner = Runner(kit, jobs=jobs, use_cache=use_cache, verbose=verbose, progress=not quiet, scheduler=scheduler)
-    libs, rows = [], []
+    libs, rows, decisions = [], [], []
     try:
         for k, corner in enumerate(picked, 1):
             if len(picked) > 1 and not quiet:
@@ -354,11 +493,18 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
             results["view"] = record
             results["time_scale"] = scale
             where = out if len(picked) == 1 else out / corner.name
-            lib = write_models(where, ctx, results)
-            libs.append(lib)
-            rows.append(summary_row(ctx, results, lib))
+            decision, lib, _ = judge_and_write(where, ctx, results, runner, SCOPE)
+            libs.append((where, lib))
+            decisions.append(decision)
+            rows.append(summary_row(ctx, results, lib, decision))
     finally:
         runner.close()
+    for d in decisions:  # the run's last lines: every item left out, with its gate, error and point
+        kept = ", ".join(gates.short(n) for n in d.kept) or "none"
+        log(f"[ensora] {d.corner}: written library holds {len(d.kept)} cells ({kept}); "
+            f"left out: {len(d.left_out_items())}")
+        for line in d.lines():
+            log(f"[ensora] left out: {line}")
     if len(picked) > 1:
         write_json(out / "summary.json", {"corners": rows, "quick": quick,
                                           "errors": "|ours - shipped| / shipped, fractions"})

@@ -323,9 +323,9 @@ def stage_point(pid: str, st: Stage, cells: dict, tstop: float, edge: str = "a r
     return Point(pid, text, ("d", "s"))
 
 
-def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path,
-               runner: Runner, verbose: bool) -> dict:
-    """SPEF, STA (report, dcalc, SDF; then write_path_spice) and ngspice for one design."""
+def _design_setup(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path) -> tuple:
+    """The design, its folder OUT/paths/<module>, its SPEF, and the environment of
+    validate_paths.tcl (every file it reads)."""
     sdc = verilog.with_suffix(".sdc")
     if not sdc.is_file():
         raise EnsoraError(f"design {verilog} has no SDC {sdc}")
@@ -338,10 +338,36 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     models = templates.render("val_models.sp", models=ctx.models_line(), section=ctx.corner.model_section,
                               temperature=ctx.corner.temperature, options=ctx.options)
     model_file = atomic_write(d / "models.sp", models)
-    view = atomic_write(d / "spice_view.lib", spice_view(lib_path.read_text()))
     env = {"ENSORA_VERILOG": str(verilog), "ENSORA_TOP": design.module, "ENSORA_SDC": str(sdc),
            "ENSORA_SPEF": str(spef_path), "ENSORA_OUT": str(d), "ENSORA_SUBCKT": str(subckt),
            "ENSORA_MODEL": str(model_file), "ENSORA_POWER": POWER, "ENSORA_GROUND": "VGND"}
+    return design, d, spef_path, sdc, models, env
+
+
+def design_cells(verilog: Path) -> set[str]:
+    """The cells a design instantiates (full names)."""
+    return {cell for _, cell, _ in spef.read_verilog(verilog).instances}
+
+
+def sta_report(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path, verbose: bool) -> dict:
+    """OpenSTA alone on one design with `lib_path` (SPEF, report_checks, report_dcalc, SDF
+    read back; no ngspice): {design, paths {n: {arrival s, ...}}, warnings, sdf_annotated}."""
+    design, d, _, _, _, env = _design_setup(ctx, lib_path, lib, verilog, out)
+    sta_log = run_script("validate_paths.tcl", {**env, "ENSORA_MODE": "report", "ENSORA_LIB": str(lib_path)},
+                         verbose=verbose)
+    atomic_write(d / "sta_report.log", sta_log)
+    paths, _ = parse_report(sta_log)
+    annotated = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", sta_log.split("ensora: read sdf")[-1], re.M)
+    return {"design": design.module, "paths": paths,
+            "warnings": [x for x in sta_log.splitlines() if re.search(r"\b(Warning|Error)\b", x)],
+            "sdf_annotated": annotated.groups() if annotated else None}
+
+
+def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path,
+               runner: Runner, verbose: bool) -> dict:
+    """SPEF, STA (report, dcalc, SDF; then write_path_spice) and ngspice for one design."""
+    design, d, spef_path, sdc, models, env = _design_setup(ctx, lib_path, lib, verilog, out)
+    view = atomic_write(d / "spice_view.lib", spice_view(lib_path.read_text()))
     sta_log = run_script("validate_paths.tcl", {**env, "ENSORA_MODE": "report", "ENSORA_LIB": str(lib_path)},
                          verbose=verbose)
     atomic_write(d / "sta_report.log", sta_log)

@@ -26,8 +26,9 @@ def bump(version: str, part: str) -> str:
 
 def refusal(rows: list[unmet.Row]) -> str:
     """Why a release is refused: every row of the list, with its line."""
-    return ("release refused: UNMET.md lists figures not yet met:\n"
-            + "\n".join(f"  line {r.line}: {r.id}: {r.figure} (bound {r.bound}, measured {r.measured})" for r in rows))
+    return ("release refused: UNMET.md holds rows (left out, not built, or figures not met):\n"
+            + "\n".join(f"  line {r.line}: {r.id} ({r.kind}): {r.figure} (bound {r.bound}, measured {r.measured})"
+                         for r in rows))
 
 
 def release(part: str, unmet_path: Path | None = None, root: Path = ROOT, dry_run: bool = False) -> str:

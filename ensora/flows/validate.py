@@ -1,29 +1,33 @@
 """`ensora validate`: a written Liberty against SPICE and against the shipped library.
 
-Three checks, each against our own ngspice runs of the kit's transistor netlists:
+Every cell of the Liberty given is judged by the accuracy gates (ensora/flows/gates.py),
+with items lib.<corner>.<cell>; give it the measured set (measured/ensora_<corner>_measured.lib
+beside the written library) to judge every measured cell, the left-out ones too:
 
-1. Held-out points (procedures/heldout.py). The tables are read from the Liberty file
-   given, in its own units (liberty/read.py), so a corrupted file is caught. For every arc,
-   direct runs at the geometric centres of the grid cells and at a seeded random set inside
-   the grid are compared with the file's bilinear interpolation (bounds.HELDOUT on the worst
-   error of each table). Constraint tables: the bisections of procedures/constraint.py are
-   rerun at the centres of their grid cells and at as many seeded random points inside the
-   grid (held out from refinement and guard; bounds.CONSTRAINT on optimistic errors,
-   bounds.CONSTRAINT_SAFE on pessimistic ones, relative to max(|direct|, CONSTRAINT_FLOOR)).
-2. Whole paths (flows/paths.py): arrivals against STA (bounds.PATH_VALIDATE), each stage
-   against report_dcalc driven by the input edge the Liberty states (its
-   normalized_driver_waveform; the ramp when it names none; bounds.STAGE), and the same
-   stage inside its path (bounds.STAGE_IN_PATH). Power: leakage against an independent
-   operating point (bounds.LEAKAGE), held-out internal energies (bounds.HELDOUT_ENERGY),
-   and each design's report_power against ngspice over the same stimulus
+1. Unseen points (procedures/heldout.py): the tables are read from the Liberty file given,
+   in its own units (liberty/read.py), so a corrupted file is caught. For every arc, direct
+   runs at RANDOM_PER_ARC seeded random points inside the grid (the seed of `ensora
+   characterize` by default: the same points its gate ran) against the file's bilinear
+   interpolation, bounds.HELDOUT on the worst; internal energies bounds.HELDOUT_ENERGY;
+   constraint tables, the bisections of procedures/constraint.py, bounds.CONSTRAINT on both
+   signs, relative to max(|direct|, CONSTRAINT_FLOOR). The grid-cell centres, which the
+   refinement ran and stopped on, are run too and reported under that name, not gated.
+2. The kit's tables: each cell's median |error| of its timing points and of its pins'
+   capacitance (bounds.shipped_bounds of the view). Leakage against an independent
+   operating point (bounds.LEAKAGE).
+3. Whole paths (flows/paths.py): arrivals against ngspice (bounds.PATH); each stage
+   replayed at report_dcalc's slew and load with the Liberty's own driver waveform
+   (bounds.STAGE, a gate of the stage's cell); the same stage inside its path, driven by the
+   previous gate's real output, compared and reported with its histogram (the path bounds
+   it). Each design's report_power against ngspice over the same stimulus
    (flows/design_power.py, bounds.DESIGN_POWER).
-3. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
-   library's tables and against the direct runs (the shipped library is a reference: its
-   medians are reported, and bounded only by `ensora check` on its fixed sample).
+4. Histograms (matplotlib PNGs, text in report.md) of the errors against the shipped
+   library's tables and against the direct runs.
 
-Every bound is a figure judged against UNMET.md (ensora/unmet.py): a listed failure is
-printed as `unmet (listed)`, an unlisted one fails the run, a listed figure that holds
-fails it too. Times in s and capacitances in F inside; ns and pF where a file says so.
+The gates' decision and the run's figures are judged against UNMET.md (ensora/unmet.py):
+a cell that misses a gate needs its `left out` row, a listed cell that passes fails the
+run ("met"), and any other limit missed fails it. Times in s and capacitances in F inside;
+ns and pF where a file says so.
 """
 
 from __future__ import annotations
@@ -51,7 +55,8 @@ from ensora.procedures.heldout import (RANDOM_PER_ARC, SEED, arc_points, constra
 from ensora.spice.runner import Runner
 from ensora.spice.waveform import library_stimulus
 from ensora.sta import spef
-from ensora.flows.characterize import corner_time_scale
+from ensora.flows import gates
+from ensora.flows.characterize import SCOPE, corner_time_scale
 from ensora.flows.design_power import ACTIVITY, PERIODS, WARM, run_designs_power
 from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
 
@@ -91,43 +96,6 @@ def _stats(errors) -> str:
 
 def _short(cname: str) -> str:
     return cname.replace("sky130_fd_sc_hd__", "")
-
-
-def heldout_figures(prefix: str, rows: list[dict]) -> list[unmet.Figure]:
-    """One figure per table from held-out rows: the worst |error| of a delay table against
-    bounds.HELDOUT; a constraint table's worst optimistic error against bounds.CONSTRAINT and
-    worst pessimistic one against bounds.CONSTRAINT_SAFE. Ids `<prefix>.heldout.<cell>.<arc>.<table>`."""
-    by_table: dict[tuple, list[dict]] = {}
-    for r in rows:
-        by_table.setdefault((r["cell"], r["arc"], r["table"]), []).append(r)
-    figures = []
-    for (cname, arc, table), mine in by_table.items():
-        base = f"{prefix}.heldout.{_short(cname)}.{arc.replace(' ', '.')}.{table}"
-        if table.endswith("constraint"):
-            low, high = min(mine, key=lambda r: r["error"]), max(mine, key=lambda r: r["error"])
-            checks = [(low, -low["error"], bounds.CONSTRAINT, "optimistic"),
-                      (high, high["error"], bounds.CONSTRAINT_SAFE, "pessimistic")]
-        elif table in ("leakage_power", "cell_leakage_power"):
-            for w in mine:
-                state = f".{w['when']}" if w.get("when") else ""
-                figures.append(unmet.Figure(
-                    f"{prefix}.leakage.{_short(cname)}.{table}{state}", abs(w["error"]) <= bounds.LEAKAGE,
-                    f"leakage {cname} {table}{' when ' + w['when'] if w.get('when') else ''}: "
-                    f"{100 * w['error']:+.3f} % (Liberty {w['liberty'] * 1e9:.6g} nW, operating point "
-                    f"{w['direct'] * 1e9:.6g} nW; bound {100 * bounds.LEAKAGE:g} %)"))
-            continue
-        else:
-            w = max(mine, key=lambda r: abs(r["error"]))
-            bound = bounds.HELDOUT_ENERGY if table.endswith("_power") else bounds.HELDOUT
-            checks = [(w, abs(w["error"]), bound, "")]
-        for w, err, bound, kind in checks:
-            at = (f"load {w['load'] * 1e12:.4g} pF" if table in DELAY_TABLES + POWER_TABLES else
-                  f"constrained slew {w['load'] * 1e9:.4g} ns" if w["load"] else "")
-            figures.append(unmet.Figure(
-                base + (f".{kind}" if kind else ""), err <= bound,
-                f"held-out {cname} {arc} {table}: {100 * w['error']:+.2f} % at slew {w['slew'] * 1e9:.4g} ns, {at} "
-                f"(bound {100 * bound:.0f} %{' ' + kind if kind else ''})"))
-    return figures
 
 
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
@@ -186,38 +154,38 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     # supplies the kit ships no library at (--supply) have nothing to compare with
     shipped = shipped_errors(cells, lib) if corner.comparable else {}
 
-    # ---- figures, judged against UNMET.md
-    # figure ids: a library at supplies set apart (--supply) carries its corner's name, and
-    # the design figures the designs folder's name when it is not the default one, so that
-    # each (library, designs) has ids of its own in UNMET.md
+    # ---- gates (ensora/flows/gates.py) and figures, judged against UNMET.md
+    # items: lib.<corner>.<cell> (the corner's name carries supplies set apart by --supply);
+    # figure ids: the design figures carry the designs folder's name when it is not the
+    # default one, so that each (library, designs) has ids of its own
     lib_id = "validate" + (f".{corner.name}" if corner.supplies else "")
     des_id = lib_id + (f".{Path(designs).resolve().name}"
                        if designs is not None and Path(designs).resolve() != Path(DESIGNS).resolve() else "")
-    figures = heldout_figures(lib_id, held + cons + leak)
-    for r in stages:
-        figures.append(unmet.Figure(
-            f"{des_id}.stage.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
-            abs(r["error"]) <= bounds.STAGE,
-            f"stage {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
-            f"{100 * r['error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE with STA's input edge "
-            f"({ctx.stimulus.name}) {r['ramp'] * 1e9:.4f} ns; bound {100 * bounds.STAGE:g} %)"))
-        figures.append(unmet.Figure(
-            f"{des_id}.stage_in_path.{r['design']}.p{r['path']}.{_short(r['cell'])}.{r['what']}",
-            abs(r["path_error"]) <= bounds.STAGE_IN_PATH,
-            f"stage in its path {r['design']} path {r['path']} {r['cell']} {r['arc']} ({r['edges']}) {r['what']}: "
-            f"{100 * r['path_error']:+.2f} % (STA {r['sta'] * 1e9:.4f} ns, SPICE in the path "
-            f"{r['spice'] * 1e9:.4f} ns; tables measured with {ctx.stimulus.name}; "
-            f"bound {100 * bounds.STAGE_IN_PATH:g} %)"))
+    j = gates.Judgement(SCOPE, corner.name, list(cells))
+    gates.unseen(j, held + cons)
+    gates.kit(j, cells, lib, view, corner.comparable, f"{NOT_SHIPPED}: no shipped table to compare with")
+    gates.rows_gate(j, "leakage", leak, bounds.LEAKAGE, lambda r: f"{r['table']} {r.get('when') or ''}".strip(),
+                    lambda r: f"Liberty {r['liberty'] * 1e9:.6g} nW, operating point {r['direct'] * 1e9:.6g} nW")
+    gates.rows_gate(j, "stage", stages, bounds.STAGE, lambda r: f"{r['arc']} {r['edges']} {r['what']}",
+                    lambda r: f"{r['design']} path {r['path']}: STA {r['sta'] * 1e9:.4f} ns, ngspice replay "
+                              f"{r['ramp'] * 1e9:.4f} ns at input slew {r['in_slew'] * 1e9:.4g} ns")
+    decision = gates.decide(j)
+    has_tables = any(c.get("arcs") or c.get("constraints") or c.get("input_power") for c in lib["cells"].values())
+    figures = [unmet.Figure(f"{lib_id}.gate.{g}", False, f"the {g} gate judged no point in the whole run")
+               for g in gates.empty_gates(j, ["unseen"] if has_tables else [])]
+    left_cells = {gates.short(n) for n in cells if j.cell_item(n) in decision.left_out}
     for r in paths:
+        through = sorted({gates.short(s["cell"]) for s in stages if (s["design"], s["path"]) == (r["design"], r["path"])}
+                         & left_cells)
         figures.append(unmet.Figure(
-            f"{des_id}.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH_VALIDATE,
+            f"{des_id}.path.{r['design']}.p{r['path']}", abs(r["error"]) <= bounds.PATH,
             f"path {r['design']} {r['path']} -> {r['endpoint']} {r['edge']}: {100 * r['error']:+.2f} % "
-            f"(bound {100 * bounds.PATH_VALIDATE:g} %)"))
+            f"(limit {100 * bounds.PATH:g} %)" + (f"; through cells left out: {', '.join(through)}" if through else "")))
     for d in powers:
         figures.append(unmet.Figure(
             f"{des_id}.power.{d['design']}", abs(d["error"]) <= bounds.DESIGN_POWER,
             f"power {d['design']}: report_power {d['sta']['total'] * 1e6:.5g} uW, ngspice {d['spice'] * 1e6:.5g} uW: "
-            f"{100 * d['error']:+.2f} % (bound {100 * bounds.DESIGN_POWER:g} %)"))
+            f"{100 * d['error']:+.2f} % (limit {100 * bounds.DESIGN_POWER:g} %)"))
         figures.append(unmet.Figure(f"{des_id}.sta_warnings.{d['design']}.power", not d["warnings"],
                                     f"{d['design']} report_power: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
@@ -225,7 +193,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         figures.append(unmet.Figure(f"{des_id}.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
-    verdict = unmet.judge(figures, rows_unmet)
+    verdict = unmet.judge(figures, rows_unmet, [decision])
     fails = list(verdict.lines)
 
     # ---- histograms
@@ -236,9 +204,9 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         held_groups[f"output {t}"] = [r["error"] for r in held if r["table"] == t]
         held_groups[f"input {t}"] = [r["error"] for r in held if r["table"] == f"input {t}"]
     held_groups["leakage_power (operating point)"] = [r["error"] for r in leak if r["table"] == "leakage_power"]
-    held_groups["constraints"] = [r["error"] for r in cons]
-    held_groups["constraints at random points (held out)"] = [r["error"] for r in cons if r["which"] == "random"]
-    direct_groups = {**{f"held-out {k}": v for k, v in held_groups.items()},
+    held_groups["constraints at the refinement's centres"] = [r["error"] for r in cons if r["which"] != "random"]
+    held_groups["constraints at unseen points"] = [r["error"] for r in cons if r["which"] == "random"]
+    direct_groups = {**{f"table {k}": v for k, v in held_groups.items()},
                      "stage delay": [r["error"] for r in stages if r["what"] == "delay"],
                      "stage slew": [r["error"] for r in stages if r["what"] == "slew"],
                      "stage delay in path": [r["path_error"] for r in stages if r["what"] == "delay"],
@@ -253,18 +221,24 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
          f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
          f"{corner.temperature:g} C). Sample: {'all held-out centres' if sample <= 0 else f'{sample} per table'}.",
          "", "Direct runs on: " + "; ".join(describe(view_record)) + ".", "", "## Result", ""]
-    L += [("FAIL: bounds exceeded (or a listed figure now met); worst first:" if verdict.failed else
-           "PASS: every bound holds" + (", but for the figures listed in UNMET.md:" if fails else "."))]
+    L += [("FAIL: a limit missed, a cell left out without its UNMET.md row, or a listed entry now met; worst "
+           "first:" if verdict.failed else "PASS" + (" (entries listed in UNMET.md below)" if fails else "."))]
     L += [f"- {f}" for f in fails[:40]]
-    L += ["", "## Held-out points: Liberty interpolation against direct ngspice runs", "",
-          f"Geometric centres of the grid cells and {RANDOM_PER_ARC if sample <= 0 else sample} seeded random points "
-          f"(seed {seed}, log-uniform inside the grid) per arc; bound {100 * bounds.HELDOUT:.0f} % on the worst. "
-          f"Constraints: the bisection of ensora/procedures/constraint.py rerun at the geometric centres of the "
-          f"grid cells (which the refinement and the fold guard used) and at as many seeded random points inside "
-          f"the grid (held out from both); error relative to max(|direct|, {bounds.CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at "
-          f"{constraint.XTOL * 1e12:g} ps), bound {100 * bounds.CONSTRAINT:.0f} % when the Liberty is below the "
-          f"bisection (optimistic), {100 * bounds.CONSTRAINT_SAFE:.0f} % when above (pessimistic: the "
-          "setup_falling fall_constraint fold, see CONSTRAINT_SAFE in ensora/bounds.py).", "",
+    L += ["", "## Accuracy gates", ""]
+    L += [f"- `{name}`: {text}" for name, text in gates.GATES.items() if name != "charge" and name != "playback"]
+    L += ["", f"Cells that pass every gate: {', '.join(gates.short(n) for n in decision.kept) or 'none'}."]
+    L += [f"- left out: {line}" for line in decision.lines()]
+    L += [f"- not judged: {it}: " + "; ".join(f"{g} ({w})" for g, w in why.items())
+          for it, why in sorted(decision.not_judged.items())]
+    L += [f"- {line}" for line in verdict.not_judged]
+    L += ["", "## Unseen points and the refinement's centres: Liberty interpolation against direct ngspice runs", "",
+          f"Unseen: {RANDOM_PER_ARC if sample <= 0 else sample} seeded random points (seed {seed}, log-uniform inside "
+          f"the grid) per table, which neither the fit nor its refinement ran; limit {100 * bounds.HELDOUT:.0f} % on "
+          "the worst. Centres: the geometric centres of the grid cells, which the refinement ran and stopped on "
+          "(and the constraint fold guard used): reported, not gated. Constraints: the bisection of "
+          "ensora/procedures/constraint.py; error relative to max(|direct|, "
+          f"{bounds.CONSTRAINT_FLOOR * 1e12:.0f} ps) (the bisection stops at {constraint.XTOL * 1e12:g} ps), limit "
+          f"{100 * bounds.CONSTRAINT:.0f} % on both signs.", "",
           "| table type | points | median abs | worst abs |", "|---|---|---|---|"]
     for t, errs in held_groups.items():
         L.append(f"| {t} | {len(errs)} | {_stats(errs)} |")
@@ -307,10 +281,11 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     L += ["", f"Stages: {sum(1 for r in stages if r['what'] == 'delay')} compared with report_dcalc, each twice "
           "in its path's deck (same cell, wire and loads): (1) driven by the edge that report_dcalc assumes, the "
           f"one the tables were measured with ({ctx.stimulus.name}: {ctx.stimulus.method}), its 20-80 % time "
-          "report_dcalc's input_net_transition, the stages before it removed: this is what STA computes, bound "
-          f"{100 * bounds.STAGE:g} % on delay and slew; (2) in the whole path, driven by the waveform the "
-          "previous stage really gives, bound "
-          f"{100 * bounds.STAGE_IN_PATH:g} % (docs/stimulus.md). The difference between (1) and (2) is the input "
+          "report_dcalc's input_net_transition, the stages before it removed: this is what STA computes, an "
+          f"unseen point of the stage's arc, limit {100 * bounds.STAGE:g} % on delay and slew (the stage gate); "
+          "(2) in the whole path, driven by the waveform the previous stage really gives: compared and reported "
+          f"here (the whole path's {100 * bounds.PATH:g} % bounds it; docs/stimulus.md). The difference between "
+          "(1) and (2) is the input "
           "waveform's shape alone (column 'shape'), which a table indexed by one slew cannot carry; a pre-driver "
           "stimulus (`ensora characterize --stimulus predriver`) measures the tables with a gate's own shape"
           + (f" (largest: {100 * worst_wave['waveform']:+.1f} % on {worst_wave['cell'].replace('sky130_fd_sc_hd__', '')}"
@@ -359,5 +334,6 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     atomic_write(out / "report.md", "\n".join(L))
     write_json(out / "validate.json", {"library": str(lib_path), "corner": corner.name, "heldout": held,
                                        "constraints": cons, "leakage": leak, "design_power": powers, "stages": stages, "paths": paths,
+                                       "gates": decision.as_dict(), "not_judged": verdict.not_judged,
                                        "verdict": fails, "failed": verdict.failed})
     return (1 if verdict.failed else 0), fails

@@ -159,15 +159,16 @@ def _driver_waveforms(w: "_W", stimulus: Stimulus, slews: list[float]) -> None:
 
 
 def write_library(corner: Corner, cells: list[Cell], results: dict, lef: Path,
-                  comment: str = "", stimulus: Stimulus | None = None) -> str:
-    """The Liberty text of library ensora_<corner> for `cells` with `results` (results.json);
-    `stimulus` (the tables' input edges) is written as normalized_driver_waveform groups and
-    the input pins' driver_waveform_rise / driver_waveform_fall when the tables have slews."""
+                  comment: str = "", stimulus: Stimulus | None = None, suffix: str = "") -> str:
+    """The Liberty text of library ensora_<corner><suffix> for `cells` with `results`
+    (results.json); `stimulus` (the tables' input edges) is written as
+    normalized_driver_waveform groups and the input pins' driver_waveform_rise /
+    driver_waveform_fall when the tables have slews."""
     sizes = lef_sizes(lef)
     slews = waveform_slews(results) if stimulus is not None else []
     waveforms = waveform_names(stimulus) if slews else {}
     w = _W()
-    w.open(f"library ({_q('ensora_' + corner.name)})")
+    w.open(f"library ({_q('ensora_' + corner.name + suffix)})")
     w(f"/* Written by Ensora {__version__} on {date.today().isoformat()} from ngspice runs at")
     w(f"   {corner.name} (models: section {corner.model_section}) of the netlists named below.")
     if not corner.shipped:

@@ -37,7 +37,8 @@ from ensora.procedures import constraint, delay, power
 from ensora.procedures.common import Context
 from ensora.spice.runner import Deck, Runner, deck_text, parse_points
 
-#: Seeded random held-out points per delay arc in a full validation, and the seed.
+#: Seeded random points per table (delay arc, constraint table, input energy table) that
+#: the unseen-point gate runs after refinement, and `ensora validate` with them; the seed.
 RANDOM_PER_ARC = 8
 SEED = 6
 
@@ -83,25 +84,38 @@ def random_points(index_1, index_2, n: int, seed_text: str, seed: int = SEED) ->
     return [(_log_uniform(rng, index_1), _log_uniform(rng, index_2) if index_2 else None) for _ in range(n)]
 
 
+def _arc_rng(arc: dict, seed: int, salt: str = ""):
+    return np.random.default_rng(seed + zlib.crc32(f"{arc['related_pin']}{arc['pin']}{arc['timing_type']}"
+                                                   f"{len(arc['index_1'])}{salt}".encode()))
+
+
+def unseen_arc_points(arc: dict, n: int = RANDOM_PER_ARC, seed: int = SEED) -> list[tuple[str, float, float]]:
+    """("random", slew s, load F): `n` points log-uniform inside a delay arc's grid, seeded by
+    `seed` and the arc (its pins, timing_type and first-axis size). Drawn after refinement,
+    they are points that neither the fit nor the refinement ran: the unseen-point gate's
+    (flows/gates.py), and `ensora validate`'s random points with the same seed."""
+    rng = _arc_rng(arc, seed)
+    s, c = arc["index_1"], arc["index_2"]
+    return [("random", _log_uniform(rng, s), _log_uniform(rng, c)) for _ in range(n)]
+
+
 def arc_points(arc: dict, sample: int, seed: int = SEED) -> list[tuple[str, float, float]]:
     """(kind, slew s, load F) held-out points of a delay arc for validation: every grid-cell
-    centre (or `sample` of them, chosen by a generator seeded by `seed`) and RANDOM_PER_ARC
-    (or `sample`) random points."""
-    rng = np.random.default_rng(seed + zlib.crc32(f"{arc['related_pin']}{arc['pin']}{arc['timing_type']}"
-                                                  f"{len(arc['index_1'])}".encode()))
+    centre, the refinement's own points (or `sample` of them, chosen by a generator seeded by
+    `seed`), and :func:`unseen_arc_points` (RANDOM_PER_ARC, or `sample`)."""
     cen = midpoints(arc["index_1"], arc["index_2"], "center")
     if 0 < sample < len(cen):
+        rng = _arc_rng(arc, seed, "centres")
         cen = [cen[k] for k in sorted(rng.choice(len(cen), size=sample, replace=False))]
-    s, c = arc["index_1"], arc["index_2"]
     n = sample if sample > 0 else RANDOM_PER_ARC
-    rand = [(_log_uniform(rng, s), _log_uniform(rng, c)) for _ in range(n)]
-    return [("center", x, y) for x, y in cen] + [("random", x, y) for x, y in rand]
+    return [("center", x, y) for x, y in cen] + unseen_arc_points(arc, n, seed)
 
 
 def constraint_points(c: dict, sample: int, which: str = "center",
                       seed: int = SEED) -> list[tuple[float, float | None]]:
     """(related slew s, constrained slew s or None) held-out points of a constraint table;
-    "random": as many as the grid has cells (`sample` when sample > 0), seeded by the table;
+    "random": RANDOM_PER_ARC points (`sample` when sample > 0) log-uniform inside the grid,
+    seeded by `seed` and the table (the unseen-point gate's, drawn after refinement);
     otherwise :func:`midpoints` (the first `sample` when sample > 0).
 
     >>> constraint_points({"index_1": [1e-11, 4e-11], "index_2": []}, 0)
@@ -109,7 +123,7 @@ def constraint_points(c: dict, sample: int, which: str = "center",
     """
     i1, i2 = c["index_1"], c["index_2"]
     if which == "random":
-        n = sample if sample > 0 else (len(i1) - 1) * max(1, len(i2) - 1)
+        n = sample if sample > 0 else RANDOM_PER_ARC
         return random_points(i1, i2, n, f"{c.get('pin')}{c.get('timing_type')}{c.get('table')}{len(i1)}{len(i2)}",
                              seed)
     pts = midpoints(i1, i2, which)
@@ -279,11 +293,13 @@ def leakage_errors(ctx: Context, lib: dict, runner: Runner) -> list[dict]:
     return rows
 
 
-def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0, seed: int = SEED) -> list[dict]:
-    """Every input internal_power table of `lib` at the geometric midpoints of its slews and
-    as many seeded random slews (`sample` of each when sample > 0), against direct runs of
-    power.input_point in the table's `when` state; error relative to max(|direct|,
-    energy_floor(the pin's capacitance in `lib`, its swing))."""
+def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0, seed: int = SEED,
+                       which=("center", "random")) -> list[dict]:
+    """Every input internal_power table of `lib` at the geometric midpoints of its slews
+    ("center") and RANDOM_PER_ARC seeded random slews ("random"; `sample` of each when
+    sample > 0), of the kinds in `which`, against direct runs of power.input_point in the
+    table's `when` state; error relative to max(|direct|, energy_floor(the pin's capacitance
+    in `lib`, its swing))."""
     plan, decks = [], []
     for cname, cell in ctx.cells.items():
         entry = lib["cells"].get(cname, {})
@@ -295,10 +311,12 @@ def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0,
                                   "in which the pin switches no output")
             st = quiet[0]
             mids = [s for s, _ in midpoints(x["index_1"], [], "center")]
-            rand = [s for s, _ in random_points(x["index_1"], [], len(mids), f"{x['pin']}{x.get('when')}", seed)]
+            rand = [s for s, _ in random_points(x["index_1"], [], RANDOM_PER_ARC, f"{x['pin']}{x.get('when')}", seed)]
             if sample > 0:
                 mids, rand = mids[:sample], rand[:sample]
             for kind, slews in (("center", mids), ("random", rand)):
+                if kind not in which:
+                    continue
                 for s in slews:
                     pid = f"{x['pin']}:{st.key()}:{kind}_{s:.6g}"
                     by_stored.setdefault(st.stored, []).append(power.input_point(ctx, cell, x["pin"], st, s, pid))
@@ -318,4 +336,16 @@ def input_power_errors(ctx: Context, lib: dict, runner: Runner, sample: int = 0,
             rows.append({"cell": cname, "arc": f"{x['pin']} when {x.get('when')}", "table": f"input {table}",
                          "which": kind, "slew": s, "load": None, "liberty": est, "direct": ref, "floor": floor,
                          "error": (est - ref) / max(abs(ref), floor)})
+    return rows
+
+
+def unseen_errors(ctx: Context, lib: dict, runner: Runner, seed: int = SEED, name: str = "unseen") -> list[dict]:
+    """The unseen-point gate's rows: every delay arc (timing and internal energy tables) at
+    its :func:`unseen_arc_points`, every constraint table at RANDOM_PER_ARC random points,
+    every input energy table at RANDOM_PER_ARC random slews; `lib` as read back from the
+    Liberty that would be written (read_liberty's shape, SI). Every row's "which" is "random"."""
+    rows = delay_errors(ctx, lib, runner, lambda _c, arc: unseen_arc_points(arc, RANDOM_PER_ARC, seed), name=name)
+    if any(lib["cells"].get(c, {}).get("constraints") for c in ctx.cells):
+        rows += constraint_errors(ctx, lib, runner, RANDOM_PER_ARC, ("random",), seed)
+    rows += input_power_errors(ctx, lib, runner, seed=seed, which=("random",))
     return rows

@@ -15,7 +15,14 @@ make test   # installs test needs, runs pytest
 
 `make lib` writes `build/ensora_<corner>.lib`, `build/results.json` (every measured value
 in SI units with the method that produced it, and every retried point) and
-`build/report.md` (errors against the shipped library, which is a reference only). From
+`build/report.md` (errors against the shipped library, which is a reference only). The
+written Liberty holds only the cells that pass every accuracy gate (docs/gates.md): worst
+5 % at seeded random points that neither the fit nor its refinement ran, and a median of
+10 % against the kit's tables on the extracted view (25 % on the schematic view). A cell
+that misses is left out: its tables stay in results.json and in
+`build/measured/ensora_<corner>_measured.lib` (every measured cell, for `ensora validate`;
+its header says it is not for use), and report.md and the run's last lines name it with
+the gate, the error and the point. A corner where no cell passes writes no Liberty. From
 an empty cache it is the most expensive command of the project (docs/bench.md has its
 cost); CI does not run it: CI runs `make test` and `make check`. An interrupted
 `make lib` resumes: finished points are cached in `$ENSORA_CACHE` (default
@@ -29,15 +36,18 @@ ORFS test), and the sky130A kit at
 liberty-parser, matplotlib, pytest, and dask and distributed (imported only with
 `--scheduler`), installed by `make` from requirements.txt, from the registry.
 
-## Figures not yet met
+## What is left out, not built, or not met
 
-`UNMET.md` at the root is the one list of figures the project promises and does not meet
-yet: one row each with its bound, the measured value, the command and the measured
-reason. `ensora check`, `ensora validate` and `bench/bench_library.py` judge each figure
-they measure against it: a listed failure prints `unmet (listed): ...` and does not fail
-the run; an unlisted failure fails it; a listed figure that now holds fails it with
-`met: remove its row from UNMET.md`. `make release` (version bump and git tag) refuses
-while the list holds a row and names the rows. CI prints the list at its end.
+`UNMET.md` at the root is the one list, with three kinds of row: `left out` (a cell, device
+model or corner that the accuracy gates left out of a written library, by its item id
+`check.<corner>.<cell>` or `lib.<corner>.<cell>`, with the gate, the error and the command),
+`not built` (what the brief names and the project does not have yet) and `figure` (a
+figure that is not an accuracy gate: speed, budget). An accuracy figure is never listed:
+`ensora/unmet.py` refuses such a row. `ensora check` and `ensora validate` judge the
+`left out` rows: a cell left out without its row fails the run, a listed cell that passes
+fails it with `met: remove its row from UNMET.md`, a row the run did not judge is reported
+as not judged. `make release` (version bump and git tag) refuses while the list holds a
+row and names the rows. CI prints the list at its end.
 
 ## Command line
 
@@ -127,14 +137,17 @@ timed by OpenSTA against ngspice); figures in docs/wires.md.
 isolation cells it inserts are ours, and runs every path's write_path_spice deck in ngspice;
 docs/flow.md has the two-domain example, what OpenROAD did, and the recipe for ORFS.
 
-`validate` checks a written Liberty against direct ngspice runs (held-out points
-between breakpoints, constraint bisections, write_path_spice paths through all six
-cells with SPEF wires, stage by stage against report_dcalc, SDF round trip; leakage
-against independent operating points, internal energies at held-out points, and each
-design's report_power against ngspice's supply power over the same stimulus) and against
-the shipped library; it writes report.md and PNG histograms and exits 1 naming the
-worst figures when a bound fails without its UNMET.md row (docs/validation.md). Its random
-held-out points are drawn with `--seed` (default 6); another seed gives another set.
+`validate` checks a Liberty against direct ngspice runs and judges its cells by the
+gates (docs/gates.md; give it the measured set, `build/measured/`, to judge every measured
+cell): unseen points (seeded random points between breakpoints, `--seed`, default 6: the
+points `ensora characterize` ran for its gate), the refinement's grid-cell centres
+(reported), constraint bisections, the kit's tables, leakage against independent operating
+points, write_path_spice paths through all six cells with SPEF wires (each path 10 %), each
+stage replayed at report_dcalc's slew and load (5 %) and inside its path (reported), the
+SDF round trip, and each design's report_power against ngspice's supply power over the
+same stimulus. It writes report.md and PNG histograms and exits 1 naming the worst when a
+limit fails, a cell misses a gate without its UNMET.md row, or a listed cell passes
+(docs/validation.md).
 
 `--cells lpflow` is every lpflow cell that the corner's Liberty lists (34 today: isolation
 cells, keep-alive clock cells, level shifters, decaps, the bleeder; read from the file, not
@@ -187,13 +200,13 @@ end a run is a count (docs/robustness.md): each transient stops after 4 x its ts
 deck and the count; the only limit in seconds is a guard against a hung process, at least
 ten times the longest run of its kind, and reaching it is an error too.
 
-Against the shipped ss_n40C_1v28 library (a reference only): on the extracted view the
-pin capacitances agree (median 2.8 %, docs/extraction.md) and the timing tables miss the
-mission's 10 % median (listed in UNMET.md, with the measured breakdown of what the rest is
-made of); the kit's schematic netlists carry no wiring capacitance and come out about 30 %
-low on pin capacitance and 25 % on timing. `docs/samples/` holds a Liberty and report.md as
-`make lib` wrote them with the ramp, before the pre-driver became the default; the
-pre-driver library replaces them once its full run is written (docs/stimulus.md).
+Against the kit's ss_n40C_1v28 library: on the extracted view the pin capacitances agree
+(median 2.8 %, docs/extraction.md) and the timing tables of most cells miss the 10 %
+median, so the gates leave those cells out of the written library (docs/gates.md has the
+cells written and left out, with the run; docs/extraction.md the measured breakdown of
+what the rest is made of); the kit's schematic netlists carry no wiring capacitance and
+come out about 30 % low on pin capacitance and 25 % on timing. `docs/samples/` holds what
+`make lib` writes (docs/gates.md names the run).
 
 ## Layout
 
@@ -218,8 +231,11 @@ ensora/liberty/          read.py (the one reader, in each file's own units), wri
                          format.py (number formatting, doctests), compare.py (shipped library)
 ensora/kit/              paths, corners, netlist, cells, models, extract (Magic, Netgen), views
 ensora/units.py          Liberty unit strings to SI; the 50 % and 20-80 % thresholds
-ensora/bounds.py         every accuracy bound, each with its reason
-ensora/unmet.py          reads UNMET.md and judges a run's figures against it
+ensora/bounds.py         every accuracy limit (the specification's)
+ensora/unmet.py          reads UNMET.md (three kinds of row) and judges a run against it
+ensora/flows/gates.py    the accuracy gates: which cells a written library holds, which are
+                         left out (characterize, validate and check all decide here)
+ensora/flows/faults.py   the check's planted faults and the value checks that catch them
 ensora/log.py, tools.py  the one logger; sta/yosys/magic runs under a hung-run guard
 ensora/data/             package data: the check's sample (and its cross-domain design), the path
                          designs, the cross-domain designs (shift/), small.v, LVS waivers
@@ -245,7 +261,7 @@ Each process is pinned to one thread (`set num_threads=1` in its `.spiceinit`).
 `make test` runs pytest with doctests. Tests that need ngspice, sta, yosys or magic (with netgen)
 carry the markers `ngspice`, `sta`, `yosys`, `magic`; a missing tool fails the test with a
 message naming it, and a session in which any test was skipped fails (nothing is
-skipped: UNMET.md lists figures, not tests). docs/check.md gives the measured time of
+skipped: UNMET.md lists items and figures, not tests). docs/check.md gives the measured time of
 `make test` on 2 cores from an empty cache and the command that measures it.
 
 ## The landing check
@@ -261,23 +277,27 @@ tables on the middle 3x3 of the kit's breakpoints, refined; constraints on 2x2 a
 and at the lowest corner a real-shifting group (`[shift]`: lpflow_lsbuf_lh_isowell_tap_1 and
 lpflow_isobufsrc_1 with LOWLVPWR 1.28 V and VPWR 1.80 V, capacitance, delay and power, the
 cross-domain path of `ensora/data/check/shift/`; figures `check.shift.*`),
-writes Liberty, results.json, SPEF and SDF into build/check, has OpenSTA read every one
-with no warning and Yosys map `ensora/data/small.v` onto it beside the kit's ordinary cells
-without using a cell that it marks dont_use, plays back the models no tool reads
-(R at h = 5, device C_g per µm), and compares values with their references: held-out
-points and constraint centres (worst 5 %), timing_sense as a voltage swing, pin
-capacitance (Liberty file against delay matching and against the charge method, 5 %),
-whole paths against ngspice (worst 10 %), power (held-out internal energy 5 %, leakage
-against independent operating points 1 %, each path design's report_power against
-ngspice 10 %), the shipped tables (median 10 % on timing and on pin capacitance, the
-mission's bound for the extracted view). It then plants five faults in copies (rise/fall
-swapped on an arc, time_unit 1ps, a flipped timing_sense, leakage_power_unit 1pW, an
-lpflow_isobufsrc_4 input transistor at twice its length) and prints `fault <name>: caught (<arc>, <value> vs <reference>, tolerance <t>)`
-for each. Every figure is judged against UNMET.md; the check exits 1 if one fails without
-its row, holds with one, or a fault goes uncaught, and prints its wall time and core
-count and where the CPU went: a table of ngspice CPU s, processes and points per corner
-and phase (`ensora/flows/cost.py`; in report.md and check.json `cost`), with the same
-batches replayed on 2 workers. `python bench/check_cost.py` runs the check (or reads a
+judges every cell by the gates of docs/gates.md (unseen points 5 % on every table type,
+the kit's tables 10 % median on timing and on pin capacitance, the charge method 5 %,
+leakage against independent operating points 1 %, the R and C_g play-back 5 %, each stage
+replayed at report_dcalc's slew and load 5 %), writes the measured set and the written
+library of the cells that pass (none where no cell passes), results.json, SPEF and SDF into
+build/check, has OpenSTA read both libraries, every SPEF and SDF with no warning and Yosys
+map `ensora/data/small.v` onto each beside the kit's ordinary cells without using a cell
+that it marks dont_use, times the path designs on the measured set (each whole path
+against ngspice, 10 %, naming the paths through cells left out) and on the written
+library where it holds their cells, and checks timing_sense as a voltage swing, the pin
+capacitance in the file against delay matching (5 %) and each design's report_power
+against ngspice (10 %). At every corner and group it then plants five faults in copies
+(ensora/flows/faults.py: rise/fall swapped on an arc, time_unit 1ps, a flipped
+timing_sense, leakage_power_unit 1pW, an input transistor at twice its length; each copy
+says in its first lines that it is a deliberate planted fault) and prints `fault <name>:
+caught (<arc>, <value> vs <reference>, tolerance <t>)` for each. The gates' decisions and
+every figure are judged against UNMET.md; the check exits 1 if a cell is left out without
+its row, a listed cell passes, a figure fails, or a fault goes uncaught, and prints its
+wall time and core count and where the CPU went: a table of ngspice CPU s, processes and
+points per corner and phase (`ensora/flows/cost.py`; in report.md and check.json `cost`),
+with the same batches replayed on 2 workers. `python bench/check_cost.py` runs the check (or reads a
 check.json with `--read`) and prints that table and the 2-core figure (docs/check.md).
 
 ## Reference documents

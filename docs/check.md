@@ -7,94 +7,81 @@ What every landing runs (`.ci/run` calls it after `make test`). Code:
 
 ## What it does
 
-The sample names its corners (`[corners]` of sample.toml; the lowest first). Steps 1-3 run
-at each, with the windows, steps and bisection allowances scaled by the corner's time scale
-(docs/corners.md); the planted faults at the lowest. The lowest corner's figures keep their
-ids (`check.heldout.delay`, ...), another corner's are `check.<corner>.*`, its models and
-decks in `build/check/<corner>/`. The landing check runs the lowest corner and the
-fastest but one (ff_n40C_1v95; ff_100C_1v95 is 1.9 % faster); `tests/cases/check/two_corners.toml`
-is the same sample at the same two corners. At ff_n40C_1v95 three figures miss their
-bounds and are listed in UNMET.md with their measured reasons (the shipped timing and pin
-capacitance medians, the devices' C_g play-back); docs/corners.md has the figures at both
-corners and how each of the five first misses there was measured.
+The sample names its corners (`[corners]` of sample.toml; the lowest first) and a
+real-shifting group (`[shift]`). Steps 1-4 run at each corner and in the group, with the
+windows, steps and bisection allowances scaled by the corner's time scale
+(docs/corners.md). The lowest corner's figures keep their ids (`check.timing_sense`, ...),
+another corner's are `check.<corner>.*`, the group's `check.shift.*`; their models and
+decks go into `build/check/<corner>/` and `build/check/shift/`. The landing check runs the
+lowest corner and the fastest but one (ff_n40C_1v95; ff_100C_1v95 is 1.9 % faster);
+`tests/cases/check/two_corners.toml` is the same sample at the same two corners.
 
 1. Characterizes the sample afresh on the layout-extracted view (Magic, checked by Netgen
    against the kit's schematic: docs/extraction.md), with every procedure as `ensora
    characterize` runs it but with the shipped ramp as every indexed input edge, by name
    (`ensora characterize`'s default is the pre-driver, docs/stimulus.md; the check's
-   figures, its point cache and its time budget are the ramp's) (capacitance by delay matching with the charge and small-signal methods beside it,
-   NLDM delay arcs, latch constraints, FO4/FO3 resistance, device C_g), on the sample's
+   figures, its point cache and its time budget are the ramp's), on the sample's
    breakpoints, refined as the full run refines: all six cells and a decap
-   (lpflow_decapkapwr_3: area, pg_pins, one leakage state), every arc type
-   (combinational positive and negative unate, the latch's rising_edge SLEEP_B->Q,
-   setup_falling, hold_falling, min_pulse_width), the KAPWR cells. Writes Liberty,
-   results.json and report.md into build/check/models, then a SPEF and an SDF per path
-   design (ensora/data/paths).
-   At the lowest corner's process and temperature it then runs the sample's real-shifting
-   group (`[shift]`): lpflow_lsbuf_lh_isowell_tap_1 and lpflow_isobufsrc_1 (one more drive
-   strength beside the sample's isobufsrc_4) with LOWLVPWR 1.28 V and VPWR 1.80 V (VPB
-   following VPWR; docs/family.md), by capacitance, delay and power on the same window,
-   into build/check/shift/, with the cross-domain design ensora/data/check/shift/shift1.v
-   (a 1.28 V input through the shifter into the 1.80 V buffer). Its figures are
-   `check.shift.*`: the same steps 2 and 3, less what the group has nothing for (no latch:
-   no constraints; no resistance or devices: no play-back; no shipped library at these
-   supplies: no shipped medians; the report lists each as "not judged for this group"),
-   plus `check.shift.liberty.level_shifter`: the shifter carries is_level_shifter,
-   level_shifter_type, the voltage ranges, level_shifter_data_pin and input_signal_level,
-   and the Liberty's voltage_map is the group's supplies.
-2. OpenSTA reads the Liberty, both SPEFs and both SDFs with no warning and no error;
-   Yosys maps ensora/data/small.v onto the Liberty beside the kit's ordinary cells (the
-   corner's Liberty without our cells and without the kit's isolation cells and level
-   shifters, a copy made in the cache) and uses no cell that our Liberty marks dont_use
-   (every isolation cell and level shifter: docs/family.md); small.v's gates go to the
-   kit's a211oi, its latch to the kit's dlxtp.
-3. Values against independent references (worst, not median, unless said; each bound is
-   a constant of ensora/bounds.py):
+   (lpflow_decapkapwr_3: area, pg_pins, leakage), every arc type (combinational positive
+   and negative unate, the latch's rising_edge SLEEP_B->Q, setup_falling, hold_falling,
+   min_pulse_width), the KAPWR cells. The real-shifting group: lpflow_lsbuf_lh_isowell_tap_1
+   and lpflow_isobufsrc_1 with LOWLVPWR 1.28 V and VPWR 1.80 V (VPB following VPWR;
+   docs/family.md), by capacitance, delay and power, with the cross-domain design
+   ensora/data/shift/shift2.v; what it has nothing for (no latch: no constraint tables; no
+   resistance or devices: no play-back; no shipped library at these supplies: no kit
+   gate) is reported as not judged, and `check.shift.liberty.level_shifter` holds the
+   shifter's attributes and the voltage_map.
+2. Writes the measured set (`models/measured/ensora_<corner>_measured.lib`, every cell) and
+   judges every cell by the gates of docs/gates.md (items `check.<corner>.<cell>`): the
+   unseen points and the kit's tables as `ensora characterize` judges them, then the
+   charge method, leakage against independent operating points, the R and C_g play-back,
+   and the stages of the path designs replayed at report_dcalc's slew and load. The
+   written library (`models/ensora_<corner>.lib`) holds the cells that pass; none is
+   written where no cell passes.
+3. Tools: OpenSTA reads the measured set and the written library, every SPEF and SDF with
+   no warning and no error; Yosys maps ensora/data/small.v onto each beside the kit's
+   ordinary cells (the corner's Liberty without our cells and without the kit's isolation
+   cells and level shifters, a copy made in the cache) and uses no cell that our Liberty
+   marks dont_use (every isolation cell and level shifter: docs/family.md). The path
+   designs are timed on the measured set (OpenSTA and ngspice), and by OpenSTA alone on
+   the written library where it holds all their cells (arrivals equal to the measured
+   set's); a design through a cell left out is named.
+4. Figures that are not per-cell gates, each failing the check when missed:
 
-| check | reference | bound |
+| check | reference | limit |
 |---|---|---|
-| held-out delay tables | direct ngspice runs at grid-cell centres and 8 seeded random points per arc | 5 % |
-| held-out constraints | bisections at the grid-cell centres | 5 % of max(|d|, 100 ps) |
 | timing_sense | the output's swing when the related pin rises: +VDD or -VDD | 10 % of VDD |
 | pin capacitance (Liberty file) | the run's delay matching (file round trip, units) | 5 % |
-| pin capacitance | the charge method, 0->50 % / 100->50 %, each pin ramped with its delay-matching driver's edges (the check's sample: worst -0.78 % at ss_n40C_1v28, +1.12 % at ff_n40C_1v95; with one 100 ps ramp the full library's worst was 2.2 %) | 5 % |
-| resistance play-back (`playback.resistance`) | R(h=5) predicted from the h=3/4 fit vs simulated, per cell and device | 5 % |
-| device C_g per µm (`playback.cg`) | predicts the chain inverter's delay-matched C_in (full library: -2.4 %; ff_n40C_1v95 +11.3 %, listed in UNMET.md) | 5 % |
-| path arrivals | write_path_spice decks in ngspice | 10 % |
-| shipped tables | median over every timing point of the sample, extracted view (listed in UNMET.md: 11.4 % at ss_n40C_1v28, with the measured breakdown of docs/extraction.md; 18.2 % at ff_n40C_1v95, docs/corners.md) | 10 % (25 % with `--view schematic`) |
-| shipped pin capacitance | median over every input pin of the sample, extracted view (ff_n40C_1v95: 13.7 %, listed in UNMET.md) | 10 % (25 % with `--view schematic`) |
-| held-out internal energy | rise_power / fall_power of every arc at its held-out points, and every input table at its slew midpoints and random slews, against direct runs; relative to max(\|direct\|, 0.5 C V^2) | 5 % |
-| leakage | every state's leakage_power and cell_leakage_power against an independent operating point; relative to max(\|direct\|, 5e-15 W) | 1 % |
+| path arrivals | write_path_spice decks in ngspice, on the measured set; each path through a cell left out is named | 10 % |
 | design power | report_power of each path design against ngspice's supply power over the same stimulus (docs/power.md) | 10 % |
+| a gate that judges no point | the gates that apply at the corner (unseen, kit, charge, leakage, play-back, stage) | each judges at least one point |
 
-The delay window is the middle 3x3 of the kit's 7x7 breakpoints. Against the shipped
-tables, on the extracted view, the full library's median is 12.1 % (12.3 % before the energy tables and the grid-cell centres joined the refinement), the library's points
-inside this window 11.6 %, the light-load window (positions 1..3 x 0..3) 10.7 %, and the
-check's own sample 11.4 %: the window is typical of the whole table. (On the kit's
-schematic netlists, which have no wiring capacitance, the light-load window was the worst:
-31.0 % against 23.6 %.)
+The stages inside their paths (driven by the previous gate's real output) are compared
+and reported (the report's line under each corner's table); the whole path bounds them.
 
-4. Five planted faults, each in a copy in build/check/faults/, each caught as a value
-   outside its tolerance (never as a parser or simulator error):
+5. Five planted faults (ensora/flows/faults.py), at every corner and in the group, each in
+   a copy in `faults/` whose first lines say that it is a deliberate planted fault, each
+   caught as a value outside its tolerance (never as a parser or simulator error):
 
 | fault | planted | caught by |
 |---|---|---|
-| rise_fall_swapped | cell_rise<->cell_fall and rise<->fall_transition on the arc whose rise and fall differ most | held-out comparison of that arc, 5 % |
-| time_unit_x1000 | `time_unit : "1ps"`, numbers unchanged | the Liberty is read in its own units; held-out comparison, 5 % |
+| rise_fall_swapped | cell_rise<->cell_fall and rise<->fall_transition on the arc whose rise and fall differ most, in a copy of the measured set | direct runs at that arc's unseen points, 5 % |
+| time_unit_x1000 | `time_unit : "1ps"`, numbers unchanged | the Liberty is read in its own units; direct runs at the unseen points, 5 % |
 | timing_sense | a negative_unate arc claimed positive_unate | the swing check, 10 % of VDD |
 | leakage_power_unit_x1000 | `leakage_power_unit : "1pW"`, numbers unchanged | the Liberty is read in its own units; leakage against the operating points, 1 % |
-| transistor_length_x2 | lpflow_isobufsrc_4: the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
+| transistor_length_x2 | the sample's length cell (lpflow_isobufsrc_4; lpflow_isobufsrc_1 in the group): the first transistor with its gate on A at 2 L (a netlist copy) | pin A re-measured by delay matching on that netlist against the Liberty, 5 % |
 
-It prints one line per fault, `fault <name>: caught (<arc>, <value> vs <reference>,
-tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, then where the CPU
+It prints one line per fault, `fault <name>[ at <corner>]: caught (<arc>, <value> vs
+<reference>, tolerance <t>)`, then `ensora check: PASS|FAIL in <s> s on <n> cores`, the
+cells each written library holds, every failure and listed item, then where the CPU
 went: ngspice CPU s, processes, points and the longest process per corner and phase
 (`ensora/flows/cost.py`: the procedure that built each deck of the first pool run, else
 the runner's phase), its time outside ngspice and the same batches replayed on 2 workers
-(also in report.md, with the longest run of each tool, and in check.json `cost`). Every bound and
-fault is a figure judged against UNMET.md (ensora/unmet.py): a listed figure that fails is
-printed as `unmet (listed)` and does not fail the check; an unlisted failure fails it; a
-listed figure that holds fails it with `met: remove its row from UNMET.md`. It exits 1
-when anything fails.
+(also in report.md, with the longest run of each tool, and in check.json `cost`). The
+gates' decisions and the figures are judged against UNMET.md (ensora/unmet.py): a cell
+left out needs its `left out` row, a listed cell that passes fails the check ("met: remove
+its row"), the rows it does not judge (the `lib.` rows) are counted and listed in
+report.md. It exits 1 when anything fails.
 
 ## Measured (from an empty cache)
 

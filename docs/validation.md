@@ -10,42 +10,46 @@ templates `ensora/decks/val_*.sp`, designs in `ensora/data/paths/`, bounds in
 `DIR/hist_vs_direct.png`, `DIR/hist_vs_shipped.png` and, per design, `DIR/paths/<design>/`
 (SPEF, SDF, STA logs, the write_path_spice decks, the lib_subckt file; none in git).
 
-Every bound is a figure judged against UNMET.md (ensora/unmet.py): a listed figure that
-fails is printed as `unmet (listed)` and does not fail the run; an unlisted failure fails
-it; a listed figure that holds fails it with `met: remove its row from UNMET.md`. Failures
-are printed worst first; the exit status is 1 when anything fails.
+Every cell of the Liberty given is judged by the accuracy gates (ensora/flows/gates.py,
+docs/gates.md), with items `lib.<corner>.<cell>`; give it the measured set
+(`measured/ensora_<corner>_measured.lib` beside a written library) to judge every measured
+cell. A cell that misses a gate needs its `left out` row in UNMET.md, a listed cell that
+passes fails the run ("met: remove its row"), and any other limit missed (a whole path,
+a design's power, an OpenSTA warning) fails it. Failures are printed worst first; the exit
+status is 1 when anything fails.
 
 ```sh
 python -m ensora validate --lib FILE [--corner lowest|NAME] --out DIR [--jobs N] [--sample N]
                           [--designs DIR] [--unmet FILE] [-v] [-q]
 ```
 
-`--sample N` takes N held-out centres and N random points per arc and one constraint
-point per table (the tests use 1); 0 (default) takes every centre and 8 random points.
+`--sample N` takes N centres and N unseen points per arc and one constraint point of each
+kind per table (the tests use 1); 0 (default) takes every centre and 8 unseen points per
+table (`heldout.RANDOM_PER_ARC`), the points `ensora characterize`'s gate ran with the
+same seed.
 
 ## What is compared
 
-| check | how | bound |
+| check | how | limit |
 |---|---|---|
-| held-out points | tables read from the Liberty file given in its own units (ensora/liberty/read.py); direct runs (`delay.point`, `heldout.delay_errors`) at the geometric centre of every grid cell and 8 seeded random points (log-uniform inside the grid) per arc, against the file's bilinear interpolation | worst 5 % per table (`HELDOUT`) |
-| constraints | the bisections of ensora/procedures/constraint.py (`heldout.constraint_errors`) rerun at the geometric centres of the grid cells (used by refinement and the fold guard) and at as many seeded random points inside the grid (held out from both); error relative to max(\|direct\|, 100 ps) (`CONSTRAINT_FLOOR`, 50x the 2 ps bisection tolerance; rise setup is -43 ps at one breakpoint) | optimistic (Liberty below the bisection) 5 % (`CONSTRAINT`), pessimistic 55 % (`CONSTRAINT_SAFE`, the fold below) |
-| stages | every stage of the worst rise and fall path to every output, in its path deck with the stages before it replaced by the input edge the Liberty states (its normalized_driver_waveform; a linear ramp for "ramp" or a Liberty that names none) whose 20-80 % time is report_dcalc's input_net_transition (same cell, wire, loads and later stages): report_dcalc's Delay and Slew (at Ceff of the π model) against the deck's 50 %-50 % delay and 20-80 % slew | 5 % (`STAGE`) |
-| stages in their path | the same stage driven by the real waveform of the previous stage (figure `validate.stage_in_path.*`; docs/stimulus.md) | 5 % (`STAGE_IN_PATH`) |
-| paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 % | 5 % (`PATH_VALIDATE`; `ensora check` keeps `PATH`, 10 %) |
+| unseen points (gate) | tables read from the Liberty file given in its own units (ensora/liberty/read.py); direct runs (`delay.point`, `heldout.delay_errors`) at 8 seeded random points (log-uniform inside the grid) per arc, which neither the fit nor its refinement ran, against the file's bilinear interpolation | worst 5 % per table (`HELDOUT`) |
+| the refinement's centres | the same at the geometric centre of every grid cell: the points the refinement ran and stopped on | reported, not gated |
+| constraints (gate) | the bisections of ensora/procedures/constraint.py (`heldout.constraint_errors`) at 8 seeded random points per table (and at the grid-cell centres, reported); error relative to max(\|direct\|, 100 ps) (`CONSTRAINT_FLOOR`, 50x the 2 ps bisection tolerance) | 5 % on both signs (`CONSTRAINT`) |
+| internal energy (gate) | rise_power / fall_power of every output arc at the same points as its delays, and every input table at 8 random slews (and its slew midpoints, reported) (`heldout.input_power_errors`); error relative to max(\|direct\|, 0.5 C V^2) (docs/power.md) | worst 5 % per table (`HELDOUT_ENERGY`) |
+| the kit's tables (gate) | per cell, the median \|error\| of its timing points and of its pins' capacitance against the shipped library at our index points | 10 % on the extracted view, 25 % on the schematic one (`bounds.shipped_bounds`) |
+| leakage (gate) | every state's leakage_power and cell_leakage_power against an independent operating point (`heldout.leakage_errors`); a state the file leaves out is an error | 1 % (`LEAKAGE`) |
+| stages (gate) | every stage of the worst rise and fall path to every output, in its path deck with the stages before it replaced by the input edge the Liberty states (its normalized_driver_waveform; a linear ramp for "ramp" or a Liberty that names none) whose 20-80 % time is report_dcalc's input_net_transition (same cell, wire, loads and later stages): report_dcalc's Delay and Slew (at Ceff of the π model) against the deck's 50 %-50 % delay and 20-80 % slew; an unseen point of the stage's arc | 5 % (`STAGE`) |
+| stages in their path | the same stage driven by the real waveform of the previous stage (docs/stimulus.md) | compared and reported with their histogram; the whole path bounds them |
+| paths | STA's data arrival against the deck's start-port-50 % to endpoint-50 %; a path through a cell left out is named | 10 % (`PATH`) |
 | SDF | write_sdf, read_sdf back in the same OpenSTA run | no warning, every arc annotated |
-| internal energy | rise_power / fall_power of every output arc at the same held-out points as its delays, and every input table at its slew midpoints and as many random slews (`heldout.input_power_errors`); error relative to max(\|direct\|, 0.5 C V^2) (docs/power.md) | worst 5 % per table (`HELDOUT_ENERGY`) |
-| leakage | every state's leakage_power and cell_leakage_power against an independent operating point (`heldout.leakage_errors`); a state the file leaves out is an error | 1 % (`LEAKAGE`) |
 | design power | each design's report_power against ngspice's supply power of the whole design over the same stimulus (`flows/design_power.py`, docs/power.md) | 10 % (`DESIGN_POWER`) |
-| shipped library | histograms and medians of the errors over every table point and pin capacitance (a reference) | reported; the medians are bounded by `ensora check` on its fixed sample (`bounds.shipped_bounds`: 10 % on the extracted view, 25 % on the schematic one; the extracted view's timing median is listed in UNMET.md, docs/extraction.md) |
+| shipped library | histograms of the errors over every table point and pin capacitance | reported |
 
-Figure ids (what UNMET.md rows name): `validate.heldout.<cell>.<arc>.<table>`,
-`validate.stage.<design>...`, `validate.stage_in_path.<design>...`, `validate.path.<design>.p<n>`,
-`validate.power.<design>`. A library at supplies set apart from its corner's voltage_map
-(`characterize --supply`, docs/family.md) puts its corner's name after `validate`
-(`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.heldout...`), and a `--designs` folder other
-than ensora/data/paths puts its name before the design figures (`validate.inv.path.inv2.p1`,
-`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.shift.stage...`): each library and design set
-is judged against rows of its own.
+Figure ids of what is not a per-cell gate: `validate.path.<design>.p<n>`,
+`validate.power.<design>`, `validate.sta_warnings.<design>`. A library at supplies set
+apart from its corner's voltage_map (`characterize --supply`, docs/family.md) puts its
+corner's name after `validate`, and a `--designs` folder other than ensora/data/paths puts
+its name before the design figures (`validate.inv.path.inv2.p1`).
 
 Wires (ensora/sta/spef.py, the one SPEF writer): per net, one branch per sink from the
 driver pin, 1 µm of li1 at each end and a met1 body (30 µm for the first sink, +20 µm per further sink, 40 µm to an

@@ -1,6 +1,9 @@
 # A list written for Ensora's tests
 
-| id | figure | bound | measured | command | reason |
-|---|---|---|---|---|---|
-| `validate.heldout.cellA.A->Y.cell_rise` | held-out cell_rise of cellA | 5 % | 9 % | `ensora validate` | a test row |
-| `check.shipped.*` | medians against the shipped tables | 25 % | 30 % | `make check` | a test row |
+| id | kind | figure | bound | measured | command | reason |
+|---|---|---|---|---|---|---|
+| `check.ss_n40C_1v28.cellA` | left out | cellA at the lowest corner | 10 % | 10.05 % | `make check` | a test row |
+| `bench.x.*` | figure | a speed figure | 5x | 1x | `python bench/x.py` | a test row |
+| `check.ss_n40C_1v28.cellC` | left out | cellC | 5 % | 6 % | `make check` | a test row |
+| `lib.ss_n40C_1v28.cellD` | left out | cellD in make lib's library | 5 % | 6 % | `make lib` | a test row |
+| `notbuilt.format.ccs` | not built | CCS | - | - | - | a test row |
