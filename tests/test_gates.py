@@ -219,3 +219,42 @@ def test_unseen_points_share_no_point_with_the_refinement():
     cons = {"index_1": final[0], "index_2": final[1], "pin": "D", "timing_type": "setup_falling", "table": "t"}
     for x, y in constraint_points(cons, 8, "random"):
         assert (x, y) not in refinement and x not in final[0] and y not in final[1], (x, y)
+
+
+def test_a_garbled_kit_table_is_an_error_not_a_pass(kit, corner):
+    """The kit's table of one arc removed (a copy of the cell's shipped data): the kit gate
+    cannot decide and says which table, never keeping the cell as passed."""
+    import copy
+    import dataclasses
+
+    cells = _cells(kit, corner, [PASS])
+    name = canonical_name(PASS)
+    res = _kit_tables(cells, {name: 1.0})
+    cell = cells[name]
+    data = copy.deepcopy(cell.lib)
+    timing = data.pins["Y"].timings[0]
+    del timing.tables["cell_fall"]
+    garbled = {name: dataclasses.replace(cell, lib=data)}
+    j = gates.Judgement("lib", corner.name, list(garbled))
+    with pytest.raises(EnsoraError, match=r"kit gate: .*lpflow_clkinvkapwr_2's A->Y combinational cell_fall"):
+        gates.kit(j, garbled, {"cells": res}, "extracted", True)
+    data.pins["A"].capacitance.pop("capacitance")
+    timing.tables["cell_fall"] = cell.lib.pins["Y"].timings[0].tables["cell_fall"]
+    with pytest.raises(EnsoraError, match=r"pin A capacitance"):
+        gates.kit(j, garbled, {"cells": res}, "extracted", True)
+
+
+def test_a_gate_that_applies_and_judges_no_point_stops_characterize(kit, corner, monkeypatch):
+    """The unseen points removed (the run returns no row): characterize's screen fails naming
+    the gate instead of writing a library that no unseen point judged."""
+    from ensora.flows import characterize
+    from ensora.procedures.common import Context
+
+    cells = _cells(kit, corner, [PASS])
+    res = _kit_tables(cells, {canonical_name(PASS): 1.0})
+    from types import SimpleNamespace
+
+    monkeypatch.setattr(characterize.heldout, "unseen_errors", lambda *a, **k: [])
+    with pytest.raises(EnsoraError, match="the unseen gate judged no point"):
+        characterize.screen(Context(kit, corner, cells), {"cells": res, "view": {"name": "extracted"}},
+                            SimpleNamespace(phase=""), {"cells": res}, "lib")

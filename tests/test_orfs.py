@@ -1,8 +1,8 @@
 """docs/flow.md's ORFS recipe, run: OpenROAD-flow-scripts' sky130hd platform on
 tests/cases/flow/iso2 (config.mk and its two floorplan hooks in tests/cases/flow/orfs/) up to
 `make floorplan`, in a temporary folder outside the repository, with
-docs/samples/ensora_ss_n40C_1v28.lib over the kit's ss_n40C_1v28 library (cells compared
-by name only: the sample is regenerated). About 20 s on this machine.
+tests/cases/libs/ensora_ss_n40C_1v28.lib (the six cells, test input: its README) over the
+kit's ss_n40C_1v28 library (cells compared by name only). About 20 s on this machine.
 """
 
 import os
@@ -15,7 +15,7 @@ import pytest
 from tests.conftest import CASES
 
 ROOT = Path(__file__).resolve().parents[1]
-LIB = ROOT / "docs" / "samples" / "ensora_ss_n40C_1v28.lib"
+LIB = ROOT / "tests" / "cases" / "libs" / "ensora_ss_n40C_1v28.lib"
 CONFIG = CASES / "flow" / "orfs" / "config.mk"
 ENSORA_CELLS = ["sky130_fd_sc_hd__lpflow_" + c for c in ("inputiso1p_1", "inputiso0n_1", "isobufsrc_4",
                                                          "clkbufkapwr_8", "clkinvkapwr_2", "inputisolatch_1")]

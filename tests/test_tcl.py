@@ -4,7 +4,7 @@ openroad) and its log, with the paths of its inputs written as $NAME, must equal
 
 libraries_over: read_libraries in the documented order; report_dcalc's delay of
 clkinvkapwr_2 at a breakpoint of Ensora's table is Ensora's value (0.1499817 ns, from
-docs/samples/ensora_ss_n40C_1v28.lib: regenerate the .ok files when the sample changes).
+tests/cases/libs/ensora_ss_n40C_1v28.lib, test input: regenerate the .ok files if it changes).
 libraries_split: the shipped library read last without the proc is caught (error 9204).
 libraries_corner: a shipped library of another corner is caught (error 9204).
 """
@@ -23,7 +23,7 @@ TCL = CASES / "tcl"
 
 def _env(kit) -> dict:
     return {"ENSORA_TCL": str(ROOT / "ensora" / "tcl" / "libraries.tcl"),
-            "ENSORA_LIB": str(ROOT / "docs" / "samples" / "ensora_ss_n40C_1v28.lib"),
+            "ENSORA_LIB": str(CASES / "libs" / "ensora_ss_n40C_1v28.lib"),
             "KIT_LIB": str(kit.lib_dir / "sky130_fd_sc_hd__ss_n40C_1v28.lib"),
             "KIT_OTHER_LIB": str(kit.lib_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib"),
             "TECH_LEF": str(kit.techlef), "CELL_LEF": str(kit.lef), "CASES": str(TCL)}

@@ -3,8 +3,8 @@ OpenROAD 26Q2 reads Ensora's Liberty over the kit's at the same corner, read_upf
 initialize_floorplan insert the isolation cells, and every path to an output (and from the
 isolation signal) is written by write_path_spice and run in ngspice.
 
-The library is docs/samples/ensora_ss_n40C_1v28.lib, compared by cell and library name only
-(it is regenerated): the arrivals are compared with ngspice on the netlist view that its
+The library is tests/cases/libs/ensora_ss_n40C_1v28.lib (the six cells, test input: its
+README), compared by cell and library name only: the arrivals are compared with ngspice on the netlist view that its
 header names (the extracted view needs Magic and Netgen, hence the magic marker).
 """
 
@@ -15,7 +15,7 @@ import pytest
 from tests.conftest import CASES
 
 ROOT = Path(__file__).resolve().parents[1]
-LIB = ROOT / "docs" / "samples" / "ensora_ss_n40C_1v28.lib"
+LIB = ROOT / "tests" / "cases" / "libs" / "ensora_ss_n40C_1v28.lib"
 FLOW = CASES / "flow"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 

@@ -38,7 +38,8 @@ import statistics
 from dataclasses import dataclass, field
 
 from ensora import bounds
-from ensora.liberty.compare import shipped_errors
+from ensora.errors import EnsoraError
+from ensora.liberty.compare import shipped_errors, shipped_table
 from ensora.liberty.read import DELAY_TABLES
 
 #: What each gate compares, for reports and UNMET.md rows.
@@ -172,10 +173,31 @@ def unseen(j: Judgement, rows: list[dict]) -> None:
     j.add("unseen", judged, misses)
 
 
+def kit_gaps(cell, entry: dict) -> list[str]:
+    """What of a cell's tables and pins (`entry`, results.json's shape) the kit's library has
+    nothing to compare with: a missing or garbled kit table leaves the kit gate undecided,
+    which is never a pass."""
+    gaps = []
+    for arc in entry.get("arcs", []):
+        for t in DELAY_TABLES:
+            if t in arc and shipped_table(cell, arc["pin"], arc["related_pin"], arc["timing_type"], t) is None:
+                gaps.append(f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']} {t}")
+    for pin, ours in entry.get("capacitance", {}).items():
+        kit_pin = cell.lib.pins.get(pin)
+        if "capacitance" in ours and not (kit_pin and kit_pin.capacitance.get("capacitance")):
+            gaps.append(f"pin {pin} capacitance")
+    return gaps
+
+
 def kit_medians(cells: dict, lib: dict) -> dict[str, dict[str, list[float]]]:
-    """{cell: {"timing": errors, "capacitance": errors}} against the shipped tables (relative)."""
+    """{cell: {"timing": errors, "capacitance": errors}} against the shipped tables (relative).
+    A table or pin that the kit's library lacks is an EnsoraError naming it (kit_gaps)."""
     out = {}
     for name, cell in cells.items():
+        gaps = kit_gaps(cell, lib["cells"].get(name, {}))
+        if gaps:
+            raise EnsoraError(f"kit gate: the kit's Liberty has nothing to compare {short(name)}'s "
+                              f"{', '.join(gaps[:4])} with; the gate cannot decide")
         errs = shipped_errors({name: cell}, lib)
         out[name] = {"timing": [e for t in DELAY_TABLES for e in errs.get(t, [])],
                      "capacitance": list(errs.get("capacitance", []))}

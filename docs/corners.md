@@ -191,11 +191,10 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    is not, C(n 1 µm, p 1 µm) - C_g,n - C_g,p, is -0.40 fF at ff and +0.06 fF at
    ss_n40C_1v28 (rise): with the stated 1 fF output load the inverter's output moves inside
    the driving edge at 1.95 V, and the Miller charge that adds depends on the P/N ratio.
-   With 4 fF the same prediction is +4.14 % at ff (-0.37 % at ss). Listed in UNMET.md
-   (`check.ff_n40C_1v95.playback.cg`); the 1 fF load is the method's stated condition,
-   and changing it would change the lowest corner's device decks. The check's play-back
-   figure is now two (`playback.resistance`, bounds.PLAYBACK; `playback.cg`, bounds.CG), so
-   that the row covers the C_g figure only; R at h = 5 holds at ff.
+   With 4 fF the same prediction is +4.14 % at ff (-0.37 % at ss). The play-back gate
+   leaves this device model out at ff (UNMET.md `check.ff_n40C_1v95.sky130_fd_pr__pfet_01v8_hvt`,
+   docs/gates.md); the 1 fF load is the method's stated condition, and changing it would
+   change the lowest corner's device decks. R at h = 5 holds at ff.
 4. **Median against the shipped timing tables**, 20.3 % (18.2 % over 512 points after
    item 1). A real difference, in the device models. On the kit's full breakpoints of the
    six cells (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants
@@ -209,7 +208,8 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    Every table is slower than the shipped one with the combined (continuous) models; the
    same netlists with the kit's original micro-binned models come to 4.6 %, as at
    tt_025C_1v80 (5.2 %, docs/extraction.md): the shipped ff tables are those of the binned
-   models. Listed in UNMET.md (`check.ff_n40C_1v95.shipped.timing_median`).
+   models. The kit gate leaves every cell of the sample but the decap out of the check's
+   written library at ff (UNMET.md `check.ff_n40C_1v95.<cell>`, docs/gates.md).
 5. **Median against the shipped pin capacitances**, 13.7 %, every pin low (-6.9 to
    -18.4 %). Not mainly the models (binned 11.5 %). The input edge: the charge method
    against the shipped values, for one ideal ramp on every pin:
@@ -224,11 +224,12 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    (signed medians, 0->50 % / 100->50 %). At 1.95 V the capacitance grows with the edge's
    length; the shipped ff values are reached only with edges slower than a kit gate gives
    (the delay-matching inv_1's are 23-177 ps), which our decks do not tune: the driver is
-   a kit cell at the corner. Listed in UNMET.md
-   (`check.ff_n40C_1v95.shipped.capacitance_median`).
+   a kit cell at the corner. Per cell, the kit gate's capacitance median misses at ff for
+   every cell of the sample (10.8 % to 17.2 %, docs/gates.md).
 
-The check with both corners (`python -m ensora check --out build/checkff --jobs 2`,
-2026-12-16, points of the earlier runs cached):
+The check with both corners before the accuracy gates (`python -m ensora check --out
+build/checkff --jobs 2`, 2026-12-16, points of the earlier runs cached; the figures of today's
+check, per cell, are in docs/gates.md):
 
 | figure | ss_n40C_1v28 worst | ff_n40C_1v95 worst | bound | ff holds |
 |---|---|---|---|---|
@@ -241,10 +242,10 @@ The check with both corners (`python -m ensora check --out build/checkff --jobs 
 | pin capacitance against delay matching | 0.00 % | 0.00 % | 5 % | yes |
 | pin capacitance against the charge method | isobufsrc_4 SLEEP rise: -0.78 % | isobufsrc_4 A fall: 1.9434 vs 1.9220 fF, +1.12 % | 5 % | yes |
 | play-back: R at h = 5 | inputiso0n_1 rise: -0.95 % | nfet_01v8: -1.60 % | 5 % | yes |
-| play-back: C_in from the devices' C_g per µm | nfet_01v8 fall: -2.38 % | pfet_01v8_hvt rise: 4.043 vs 3.633 fF, +11.29 % | 5 % | no (UNMET.md) |
+| play-back: C_in from the devices' C_g per µm | nfet_01v8 fall: -2.38 % | pfet_01v8_hvt rise: 4.043 vs 3.633 fF, +11.29 % | 5 % | no (the model left out) |
 | path arrivals | kapwr2 clk -> y fall: -5.32 % | chain6 in -> y2 rise: 0.6901 vs 0.7153 ns, -3.52 % | 10 % | yes |
-| median against the shipped timing tables | 11.4 % over 432 points (UNMET.md) | 18.2 % over 512 points | 10 % (extracted) | no (UNMET.md) |
-| median against the shipped pin capacitances | 2.8 % | 13.7 % over 10 pins | 10 % (extracted) | no (UNMET.md) |
+| median against the shipped timing tables | 11.4 % over 432 points | 18.2 % over 512 points | 10 % (extracted) | no (now judged per cell: docs/gates.md) |
+| median against the shipped pin capacitances | 2.8 % | 13.7 % over 10 pins | 10 % (extracted) | no (now judged per cell) |
 
 Exit status 0 (PASS, every fault caught at the lowest corner), 119 s wall with most points
 cached (188 CPU s of ngspice, 2 workers); from an empty cache on 2 cores (taskset) 2662 s wall and 4968 CPU s, inside the 60 minutes (docs/check.md).

@@ -123,8 +123,9 @@ What remains after the kept factors is a split by edge: our rising transitions a
 than the shipped ones (median +21.9 %) and our falling delays and transitions faster (-8.0
 %, -7.0 %). A factor that moves one edge against the other (the P/N strength ratio) is what
 is left; it moves with the corner and the model library (above), so it lies in the model
-cards at 1.28 V and -40 C, which are the kit's. The timing median of the extracted view stays above the mission's 10 % bound
-and is listed in UNMET.md with this breakdown; no bound is widened.
+cards at 1.28 V and -40 C, which are the kit's. The timing median of the extracted view stays above the mission's 10 % limit;
+judged per cell (docs/gates.md), the cells that miss it are left out of the written
+library and listed by name in UNMET.md with this breakdown; no limit is widened.
 
 ## The written library
 

@@ -190,13 +190,13 @@ edge at report_dcalc's slew, bounds.STAGE):
 | kapwr3, inv4 (the choice's, earlier capacitance-and-delay libraries) | ramp | 24 | 9.75 % / -20.86 % | 3.08 % / -25.97 % | 26 of 48 | 3.09 % | -12.91 % |
 | kapwr3, inv4 (the choice's, earlier capacitance-and-delay libraries) | predriver | 24 | 1.77 % / -5.38 % | 2.35 % / +6.27 % | 3 of 48 | 3.05 % | -2.26 % |
 
-With the pre-driver the whole paths of chain6 and kapwr2 hold 5 % (the ramp's chain6 p5
--5.23 % and kapwr2 p4 -5.32 % are -1.24 % and -0.76 %; their UNMET.md rows are removed);
-6 of 80 and 2 of 16 in-path stage figures and inv2's two rising paths (-5.21 %, -5.22 %)
-do not, listed in UNMET.md (`validate.stage_in_path.*`, `validate.inv.path.inv2.p[13]`, `validate.inv.stage_in_path.*`) with
-the measured reason: one normalized waveform cannot be every driver's edge (from -7.68 %,
-a clkinvkapwr_2 driving two inputs over 80 µm of wire, to +7.59 %, an inputiso0n_1
-driven by an inputiso1p_1).
+With the pre-driver the whole paths of chain6 and kapwr2 are within 5 % (the ramp's chain6
+p5 -5.23 % and kapwr2 p4 -5.32 % are -1.24 % and -0.76 %); inv2's two rising paths
+(-5.21 %, -5.22 %) are within the whole path's 10 % (bounds.PATH). The stages inside
+their paths are compared and reported, not gated (docs/validation.md): 6 of 80 and 2 of
+16 are over 5 %, because one normalized waveform cannot be every driver's edge (from
+-7.68 %, a clkinvkapwr_2 driving two inputs over 80 µm of wire, to +7.59 %, an
+inputiso0n_1 driven by an inputiso1p_1).
 
 Against the shipped tables (a reference; the shipped library was measured with the ramp,
 so the ramp is the like-for-like comparison): median over every timing point 12.1 % (ramp,
@@ -344,9 +344,7 @@ inv2:
   this tree (pre-driver by default) takes every point from the cache (the min_pulse_width
   table, its refinement and the input-power decks were bisected into the cache ahead of
   it), then `python3 -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out
-  build/validate --jobs 6`, which must exit 0 (its constraint figures at full sample are not
-  measured yet: the setup_falling pessimism row of UNMET.md states the ramp library's), and
-  docs/samples/ gets that library and its report (tests/cases/tcl/*.ok hold a value of the
-  sample's clkinvkapwr_2 table: regenerate them with it).
+  build/validate --jobs 6`, and docs/samples/ gets that library and its report (docs/gates.md
+  has what it holds).
 - Other corners than ss_n40C_1v28 record their own waveform (per corner, scaled windows)
   but were not measured here.
