@@ -191,13 +191,13 @@ def build_parser() -> argparse.ArgumentParser:
     ex.add_argument("-v", "--verbose", action="store_true", help="print every external command exactly as run")
     ex.set_defaults(func=cmd_extract)
 
-    va = sub.add_parser("validate", help="check a Liberty against ngspice (held-out points, STA paths)")
+    va = sub.add_parser("validate", help="check a Liberty against ngspice and judge its cells by the gates (unseen points, kit, paths)")
     va.add_argument("--lib", required=True, help="the Liberty to check")
     va.add_argument("--corner", default="lowest")
     va.add_argument("--out", required=True, help="folder for report.md, PNGs, decks")
-    va.add_argument("--sample", type=int, default=0, help="held-out points per table (0: every centre)")
+    va.add_argument("--sample", type=int, default=0, help="centres and unseen points per table (0: every centre, 8 unseen)")
     va.add_argument("--seed", type=int, default=6,
-                    help="seed of the random held-out points (default 6; another seed gives another set)")
+                    help="seed of the unseen points (default 6, characterize's; another seed gives another set)")
     va.add_argument("--view", choices=("extracted", "schematic"),
                     help="netlists of the direct runs (default: the view the Liberty's header names)")
     va.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")

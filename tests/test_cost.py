@@ -115,14 +115,15 @@ def test_bench_refuses_a_check_json_without_its_cost(tmp_path, capsys):
 @pytest.mark.parametrize("order", [1, -1])
 def test_longest_tool_run_is_the_greatest_in_either_order(order, monkeypatch):
     """tools.LONGEST (the guards' figures in the check's report) keeps each tool's longest run,
-    whichever comes first: a 0.4 s and a 0.02 s run of sh, given in both orders."""
+    whichever comes first: a 1.5 s and a 0 s run of sh, given in both orders (far apart, so
+    that a loaded machine's process start-up cannot swap them)."""
     from ensora import tools
 
     monkeypatch.setattr(tools, "LONGEST", {})
-    for seconds in (0.4, 0.02)[::order]:
+    for seconds in (1.5, 0)[::order]:
         tools.run("sh", ["-c", f"sleep {seconds}"], f"sleep {seconds}")
     took, what = tools.LONGEST["sh"]
-    assert what == "sleep 0.4" and 0.4 <= took < 5, tools.LONGEST
+    assert what == "sleep 1.5" and 1.5 <= took < 30, tools.LONGEST
 
 
 def test_budget_and_guards_are_the_specifications():

@@ -4,7 +4,7 @@ fewer cores.
 
 Phases: the procedure that built a deck of the first, shared pool run (Deck.kind:
 capacitance, delay tables, constraint bisections, devices, power) or the Runner's phase
-(resistance, refinement, held-out, paths, design power, faults, ...). CPU s are ngspice's
+(resistance, refinement, unseen points, paths, design power, faults, ...). CPU s are ngspice's
 own (the children's user + system time), wall s the client's wait per process summed.
 
 The projection to `cores` workers replays each pool round (a round's batches all finish
@@ -25,12 +25,13 @@ _PHASES = (
     ("reference gate", "reference gate"),
     ("refinement of arcs", "refinement (delay)"),
     ("tables of arcs", "refinement (delay)"),
-    ("held-out centres of the refined arcs", "refinement centres (delay)"),
+    ("centres of the refined arcs", "refinement centres (delay)"),
     ("refinement of constraints", "refinement (constraint)"),
     ("tables of constraints", "refinement (constraint)"),
-    ("held-out centres of the refined constraints", "refinement centres (constraint)"),
-    ("check: held-out points", "held-out"),
-    ("check: constraints", "held-out constraints"),
+    ("centres of the refined constraints", "refinement centres (constraint)"),
+    ("unseen points", "unseen points (gate)"),
+    ("check: leakage", "leakage"),
+    ("check: timing senses", "timing senses"),
     ("check: path designs", "paths"),
     ("check: design power", "design power"),
     ("check: planted faults", "faults"),

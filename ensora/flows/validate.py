@@ -134,15 +134,15 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     except MeasurementError as exc:
         raise LibertyError(f"{lib_path}: {exc}") from exc
     log(f"[ensora] validate: input edges {ctx.stimulus.name}")
-    log(f"[ensora] validate {lib_path} at {corner.name}: held-out points")
-    runner.phase = "held-out delay points"
+    log(f"[ensora] validate {lib_path} at {corner.name}: unseen points and the refinement's centres")
+    runner.phase = "unseen points and centres (delay)"
     held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample, seed))
     log("[ensora] constraint bisections at cell centres and random points")
-    runner.phase = "held-out constraint bisections"
+    runner.phase = "unseen points and centres (constraint)"
     cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"), seed)
     runner.phase = "leakage operating points"
     leak = leakage_errors(ctx, lib, runner)
-    runner.phase = "held-out input energies"
+    runner.phase = "unseen points and centres (input energy)"
     held += input_power_errors(ctx, lib, runner, sample, seed)
     runner.phase = "paths"
     runs = run_designs(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
@@ -219,7 +219,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     rc = spef.read_layer_rc(spef.set_rc_file())
     L = [f"# Ensora validation of {lib_path.name} at {corner.name}", "",
          f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
-         f"{corner.temperature:g} C). Sample: {'all held-out centres' if sample <= 0 else f'{sample} per table'}.",
+         f"{corner.temperature:g} C). Sample: {'every centre and 8 unseen points per table' if sample <= 0 else f'{sample} per table'}.",
          "", "Direct runs on: " + "; ".join(describe(view_record)) + ".", "", "## Result", ""]
     L += [("FAIL: a limit missed, a cell left out without its UNMET.md row, or a listed entry now met; worst "
            "first:" if verdict.failed else "PASS" + (" (entries listed in UNMET.md below)" if fails else "."))]

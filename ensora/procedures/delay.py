@@ -523,8 +523,10 @@ def report(ctx: Context, results: dict) -> list[str]:
     held = [(cell.short, a) for cell in ctx.cells.values()
             for a in results["cells"].get(cell.name, {}).get("arcs", []) if "heldout" in a]
     if held:
-        lines += ["", "### Held-out points: bilinear interpolation against direct runs", "",
-                  f"Direct runs at the geometric centre of every grid cell. Breakpoints were inserted where a "
+        lines += ["", "### The refinement's centres: bilinear interpolation against direct runs", "",
+                  f"Direct runs at the geometric centre of every grid cell of the final grid (the refinement's "
+                  f"points, reported; the gate's unseen points are in the section on the accuracy gates). "
+                  f"Breakpoints were inserted where a "
                   f"one-axis midpoint (on that axis) or a grid cell's centre (on both) missed by more than "
                   f"{100 * REFINE_AT:.0f} % (bound 5 %).", "",
                   "| cell | arc | grid | inserted slews (ns) | inserted loads (fF) | median | worst |",

@@ -588,9 +588,9 @@ def report(ctx: Context, results: dict) -> list[str]:
     held = [(cell.short, a) for cell in ctx.cells.values()
             for a in results["cells"].get(cell.name, {}).get("arcs", []) if "power_heldout" in a]
     if held:
-        lines += ["", "### Held-out internal energy: bilinear interpolation against direct runs", "",
-                  "The delay tables' grid-cell centres (the same runs); error relative to max(|direct|, "
-                  "0.5 x load x swing^2); bound 5 %.", "", "| cell | arc | median | worst |", "|---|---|---|---|"]
+        lines += ["", "### Internal energy at the refinement's centres: bilinear interpolation against direct runs",
+                  "", "The delay tables' grid-cell centres (the same runs; reported: the gate's unseen points are in "
+                  "the section on the accuracy gates); error relative to max(|direct|, 0.5 x load x swing^2).", "", "| cell | arc | median | worst |", "|---|---|---|---|"]
         lines += [f"| {s} | {a['related_pin']}->{a['pin']} | {100 * a['power_heldout']['median']:.2f} % | "
                   f"{100 * a['power_heldout']['worst']:.2f} % |" for s, a in held]
     return lines

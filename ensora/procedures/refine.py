@@ -101,7 +101,7 @@ def refine_delay(ctx: Context, runner, cells_results: dict) -> dict:
     """Refine the delay tables; each arc gets "heldout": {worst, median, points, rounds,
     inserted_slews, inserted_loads, worst_point} at the final grid-cell centres."""
     rounds, inserted = refine_tables(ctx, runner, DELAY, cells_results)
-    runner.phase = "held-out centres of the refined arcs"
+    runner.phase = "centres of the refined arcs"
     rows = heldout.midpoint_errors(ctx, {"cells": cells_results}, runner, ("center",))
     runner.phase = ""
     for cname, cres in cells_results.items():
@@ -129,7 +129,7 @@ def refine_constraint(ctx: Context, runner, cells_results: dict) -> dict:
     ({worst, median, points} at the final grid-cell centres, before the guard, which these
     centres set) and "guard"."""
     rounds, inserted = refine_tables(ctx, runner, CONSTRAINT, cells_results)
-    runner.phase = "held-out centres of the refined constraints"
+    runner.phase = "centres of the refined constraints"
     rows = heldout.constraint_errors(ctx, {"cells": cells_results}, runner, 0, ("center",))
     runner.phase = ""
     for cname, cres in cells_results.items():
