@@ -76,7 +76,7 @@ about 10 s.
 Those figures are of the kit's schematic netlists. On the extracted view (the default; wiring R and C make each transient dearer, about 30 % on the delay
 tables, docs/extraction.md) with the constraint axes filled to 3x and two constraint
 refinement rounds, `make lib` from an empty cache has not been measured in one run: the
-run that wrote docs/samples resumed (7662 points from the cache, 3 run) a run that had been
+run that wrote the ramp library (now tests/cases/libs/) resumed (7662 points from the cache, 3 run) a run that had been
 stopped in its third constraint round after about 80 minutes on 8 cores (the third round
 alone was to bisect 1651 centres and 1801 table points, which is why refinement stops after
 two). Not measured again since.

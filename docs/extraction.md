@@ -130,5 +130,6 @@ library and listed by name in UNMET.md with this breakdown; no limit is widened.
 ## The written library
 
 `make lib` (`python -m ensora characterize --out build`, extracted view, refined tables,
-constraints): medians against the shipped tables in build/report.md; a copy in
-docs/samples/report_ss_n40C_1v28.md.
+constraints): medians against the shipped tables in build/report.md; the ramp library's
+report before the accuracy gates is tests/cases/libs/report_ss_n40C_1v28.md, the current
+pre-driver library's is docs/samples/report_ss_n40C_1v28.md (docs/gates.md).

@@ -101,9 +101,10 @@ What OpenROAD 26Q2 did (seen here, 2026-12-16):
   with `-from iso` the pins were those of the path to the other output (report_checks
   reuses the path's memory), so it now takes them first.
 
-Measured (`python -m ensora upf --lib docs/samples/ensora_ss_n40C_1v28.lib --verilog
+Measured (`python -m ensora upf --lib tests/cases/libs/ensora_ss_n40C_1v28.lib --verilog
 tests/cases/flow/iso2.v --upf tests/cases/flow/iso2.upf --sdc tests/cases/flow/iso2.sdc --out
-build/upf`; the sample written by `make lib` on the extracted view, ngspice on the same view;
+build/upf`; the six cells as `make lib` wrote them with the ramp before the accuracy gates,
+the tool tests' input, on the extracted view, ngspice on the same view;
 no wire parasitics, as there is no placement at floorplan):
 
 | path | | stages | isolated | STA (ns) | ngspice (ns) | error |

@@ -113,8 +113,9 @@ for 1nW with every number unchanged: the leakage against the operating points is
 
 ## Figures
 
-Measured on 2026-12-16 on the six-cell library that `make lib` writes (extracted view,
-ss_n40C_1v28; docs/samples/ holds it and its report.md):
+Measured on 2026-12-16 on the six-cell library that `make lib` wrote then, with the ramp
+and before the accuracy gates (extracted view, ss_n40C_1v28; tests/cases/libs/ holds it and
+its report.md):
 
 ```sh
 make lib        # = python -m ensora characterize --out build

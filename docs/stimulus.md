@@ -10,8 +10,8 @@ time is the index slew. Which edge is `ensora characterize --stimulus`:
   commit's, kept in tests/cases/stimulus/), so the point cache of a ramp library stays valid.
   It is Context's default and what `ensora check` characterizes its sample with, by name
   (flows/check.py: its figures, cache and 60-minute budget are the ramp's).
-- `predriver` (the default of `ensora characterize`; docs/samples/ still holds
-  the ramp library until the full pre-driver run is written, see the end): a kit gate's real output edge, recorded once per edge and corner and scaled
+- `predriver` (the default of `ensora characterize`; the ramp library that
+  docs/samples/ held before is kept as the tool tests' input, tests/cases/libs/): a kit gate's real output edge, recorded once per edge and corner and scaled
   in time so that its 20-80 % time is the index slew (ensora/procedures/stimulus.py,
   ensora/spice/waveform.py, templates ensora/decks/stim_*.sp). The recording deck is a
   chain of four kit clkinv_2, each driving two clkinv_2 inputs (the next stage and a side
@@ -159,8 +159,8 @@ the recorded waveform within 2 % on delay and slew.
 
 ## Result: stages inside their paths, ramp and pre-driver side by side
 
-The ramp column is the library in docs/samples/ (written by `make lib` before the
-pre-driver became the default); the pre-driver column is the pre-driver library's
+The ramp column is the library now in tests/cases/libs/ensora_ss_n40C_1v28.lib (written by
+`make lib` before the pre-driver became the default, and before the accuracy gates); the pre-driver column is the pre-driver library's
 capacitance, delay and power tables (`--procedures capacitance delay power`, extracted view,
 ss_n40C_1v28): every one of its 3929 points came from the point cache of the full
 pre-driver run (`python -m ensora characterize --stimulus predriver --jobs 6`, started from
@@ -171,7 +171,7 @@ and paths are complete).
 
 ```sh
 python -m ensora characterize --procedures capacitance delay power --out build/pd_cdp --jobs 4
-python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28.lib --out build/validate_ramp --sample 1 --jobs 2
+python -m ensora validate --lib tests/cases/libs/ensora_ss_n40C_1v28.lib --out build/validate_ramp --sample 1 --jobs 2
 python -m ensora validate --lib build/pd_cdp/ensora_ss_n40C_1v28.lib --out build/validate_pd_cdp --sample 1 --jobs 3
 python -m ensora validate --lib <each> --out <each>_inv --designs ensora/data/paths/inv --sample 1 --jobs 3
 python bench/stimulus_table.py ramp=build/validate_ramp predriver=build/validate_pd_cdp
@@ -200,7 +200,7 @@ inputiso0n_1 driven by an inputiso1p_1).
 
 Against the shipped tables (a reference; the shipped library was measured with the ramp,
 so the ramp is the like-for-like comparison): median over every timing point 12.1 % (ramp,
-2668 points: docs/samples/report_ss_n40C_1v28.md) and 12.6 % (pre-driver, 2016 points:
+2668 points: tests/cases/libs/report_ss_n40C_1v28.md) and 12.6 % (pre-driver, 2016 points:
 build/pd_cdp/report.md; its refinement inserted fewer breakpoints); by table in validate's
 report.md, cell_rise / cell_fall / rise_transition / fall_transition 11.91 / 10.82 / 17.50 /
 9.10 % (ramp, 667 points each) and 12.47 / 8.72 / 22.36 / 12.50 % (pre-driver, 504 points
@@ -220,7 +220,7 @@ the cache; the shipped table, 0.003-0.004 ns, uses another criterion):
 
 | SLEEP_B slew (ns) | 0.01 | 0.0251 | 0.063 | 0.1581 | 0.3969 | 0.9961 | 2.5 | 5 |
 |---|---|---|---|---|---|---|---|---|
-| ramp (docs/samples) | 0.481 | 0.485 | 0.491 | 0.521 | 0.655 | 1.415 | 3.257 | 6.179 |
+| ramp (tests/cases/libs) | 0.481 | 0.485 | 0.491 | 0.521 | 0.655 | 1.415 | 3.257 | 6.179 |
 | pre-driver | 0.480 | 0.482 | 0.492 | 0.533 | 0.681 | 1.199 | 2.357 | 3.990 |
 | ramp: its pulse's width at 50 % (2 b_x - s / 0.6 where b_x < s / 0.6) | 0.481 | 0.485 | 0.491 | 0.521 | 0.648 | 1.169 | 2.348 | 4.024 |
 
