@@ -258,3 +258,24 @@ def test_a_gate_that_applies_and_judges_no_point_stops_characterize(kit, corner,
     with pytest.raises(EnsoraError, match="the unseen gate judged no point"):
         characterize.screen(Context(kit, corner, cells), {"cells": res, "view": {"name": "extracted"}},
                             SimpleNamespace(phase=""), {"cells": res}, "lib")
+
+
+def test_validate_takes_the_measured_set_beside_a_written_library(tmp_path):
+    """A written library with measured/<name>_measured.lib beside it is validated through the
+    measured set; one whose cells are not all in it is an error naming both; a Liberty with
+    nothing beside it is validated as given."""
+    from ensora.errors import LibertyError
+    from ensora.flows.validate import measured_beside
+    from tests.conftest import CASES
+
+    text = (CASES / "check" / "two_arcs.lib").read_text()
+    lib = tmp_path / "ensora_x.lib"
+    lib.write_text(text)
+    assert measured_beside(lib) == (lib, None)
+    (tmp_path / "measured").mkdir()
+    measured = tmp_path / "measured" / "ensora_x_measured.lib"
+    measured.write_text(text)
+    assert measured_beside(lib) == (measured, lib)
+    measured.write_text(text.replace('cell ("cellA")', 'cell ("cellZ")'))
+    with pytest.raises(LibertyError, match=r"cells \['cellA'\] are not in the measured set"):
+        measured_beside(lib)

@@ -1,8 +1,9 @@
 """`ensora validate`: a written Liberty against SPICE and against the shipped library.
 
 Every cell of the Liberty given is judged by the accuracy gates (ensora/flows/gates.py),
-with items lib.<corner>.<cell>; give it the measured set (measured/ensora_<corner>_measured.lib
-beside the written library) to judge every measured cell, the left-out ones too:
+with items lib.<corner>.<cell>; a written library's measured set beside it
+(measured/<name>_measured.lib) is what runs (:func:`measured_beside`), so that every
+measured cell is validated, the left-out ones too:
 
 1. Unseen points (procedures/heldout.py): the tables are read from the Liberty file given,
    in its own units (liberty/read.py), so a corrupted file is caught. For every arc, direct
@@ -98,6 +99,24 @@ def _short(cname: str) -> str:
     return cname.replace("sky130_fd_sc_hd__", "")
 
 
+def measured_beside(lib_path: Path) -> tuple[Path, Path | None]:
+    """(the Liberty to validate, the written library or None): a written library of `ensora
+    characterize` has its measured set beside it (measured/<name>_measured.lib, every measured
+    cell, flows/characterize.py); validation runs on that, so that every measured cell, left out
+    or not, is validated and the path designs find all their cells. The written library's
+    cells must be cells of the measured set (an error naming both otherwise)."""
+    measured = lib_path.parent / "measured" / f"{lib_path.stem}_measured.lib"
+    if not measured.is_file():
+        return lib_path, None
+    ours, full = read_liberty(lib_path)["cells"], read_liberty(measured)["cells"]
+    extra = sorted(set(ours) - set(full))
+    if extra:
+        raise LibertyError(f"{lib_path}: cells {extra} are not in the measured set beside it, {measured}")
+    log(f"[ensora] validate: the measured set {measured} ({len(full)} cells; the written library {lib_path.name} "
+        f"holds {len(ours)})")
+    return measured, lib_path
+
+
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None, view: str | None = None,
@@ -115,6 +134,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     rows_unmet = unmet.read(unmet_path)
     kit = Kit.from_env()
     corner = select_corner(kit, corner_name)
+    lib_path, written = measured_beside(lib_path)
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise LibertyError(f"{lib_path}: no cell")
@@ -218,6 +238,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     # ---- report
     rc = spef.read_layer_rc(spef.set_rc_file())
     L = [f"# Ensora validation of {lib_path.name} at {corner.name}", "",
+         *([f"The measured set beside the written library `{written}`: every measured cell, left out or not.", ""]
+           if written else []),
          f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
          f"{corner.temperature:g} C). Sample: {'every centre and 8 unseen points per table' if sample <= 0 else f'{sample} per table'}.",
          "", "Direct runs on: " + "; ".join(describe(view_record)) + ".", "", "## Result", ""]

@@ -138,8 +138,8 @@ isolation cells it inserts are ours, and runs every path's write_path_spice deck
 docs/flow.md has the two-domain example, what OpenROAD did, and the recipe for ORFS.
 
 `validate` checks a Liberty against direct ngspice runs and judges its cells by the
-gates (docs/gates.md; give it the measured set, `build/measured/`, to judge every measured
-cell): unseen points (seeded random points between breakpoints, `--seed`, default 6: the
+gates (docs/gates.md; given a library that `make lib` wrote, it runs on the measured set
+beside it, `build/measured/`, so that every measured cell is validated): unseen points (seeded random points between breakpoints, `--seed`, default 6: the
 points `ensora characterize` ran for its gate), the refinement's grid-cell centres
 (reported), constraint bisections, the kit's tables, leakage against independent operating
 points, write_path_spice paths through all six cells with SPEF wires (each path 10 %), each

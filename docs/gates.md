@@ -39,7 +39,8 @@ ship (or supplies set apart with `--supply`) is not judged by the kit gate.
   removed).
 - `OUT/measured/ensora_<corner>_measured.lib`: every measured cell, library
   `ensora_<corner>_measured`, whose first comment lines say it is not for use. `ensora
-  validate` and the check's tools, paths and faults run on it.
+  validate` (given the written library, it takes this file beside it) and the check's
+  tools, paths and faults run on it.
 - `OUT/results.json`: every cell's tables, `unseen` (the gate's rows, seed, points per
   table) and `gates` (kept cells, every item left out with its gate, error and point,
   what each gate judged, what it did not judge and why).

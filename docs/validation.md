@@ -11,9 +11,11 @@ templates `ensora/decks/val_*.sp`, designs in `ensora/data/paths/`, bounds in
 (SPEF, SDF, STA logs, the write_path_spice decks, the lib_subckt file; none in git).
 
 Every cell of the Liberty given is judged by the accuracy gates (ensora/flows/gates.py,
-docs/gates.md), with items `lib.<corner>.<cell>`; give it the measured set
-(`measured/ensora_<corner>_measured.lib` beside a written library) to judge every measured
-cell. A cell that misses a gate needs its `left out` row in UNMET.md, a listed cell that
+docs/gates.md), with items `lib.<corner>.<cell>`. Given a library that `ensora
+characterize` wrote, it runs on the measured set beside it
+(`measured/ensora_<corner>_measured.lib`, every measured cell, left out or not; the written
+library's cells must be among them), so that every measured cell is validated and the path
+designs find all their cells. A cell that misses a gate needs its `left out` row in UNMET.md, a listed cell that
 passes fails the run ("met: remove its row"), and any other limit missed (a whole path,
 a design's power, an OpenSTA warning) fails it. Failures are printed worst first; the exit
 status is 1 when anything fails.
