@@ -279,3 +279,15 @@ def test_validate_takes_the_measured_set_beside_a_written_library(tmp_path):
     measured.write_text(text.replace('cell ("cellA")', 'cell ("cellZ")'))
     with pytest.raises(LibertyError, match=r"cells \['cellA'\] are not in the measured set"):
         measured_beside(lib)
+
+
+def test_the_reports_worst_unseen_error_is_the_largest_magnitude_in_either_order():
+    from ensora.flows.characterize import gates_section
+
+    j = gates.Judgement("lib", "x", ["c"])
+    rows = [_row("c", "cell_rise", -0.031), _row("c", "cell_fall", 0.02)]
+    gates.unseen(j, rows)
+    for order in (rows, rows[::-1]):
+        text = "\n".join(gates_section({"gates": gates.decide(j).as_dict(),
+                                        "unseen": {"rows": order, "per_table": 8, "seed": 6}}))
+        assert "| delay and transition | 2 | -3.10 % (c A->X cell_rise) |" in text, text

@@ -31,7 +31,7 @@ The one list (ensora/unmet.py reads it; CI prints it). Each row is of one `kind`
 | `check.ss_n40C_1v28.lpflow_inputisolatch_1` | left out | lpflow_inputisolatch_1 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit median of 72 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +10.43 % | `make check` | The tables hold against our own ngspice runs (every unseen point within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept, the stimulus is the kit's ramp; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). Not closed: no model set of the kit brings this corner's median to 10 %. |
 | `check.ss_n40C_1v28.lpflow_isobufsrc_4` | left out | lpflow_isobufsrc_4 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit median of 116 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +11.04 % | `make check` | The tables hold against our own ngspice runs (every unseen point within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept, the stimulus is the kit's ramp; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). Not closed: no model set of the kit brings this corner's median to 10 %. |
 | `notbuilt.format.ccs` | not built | CCS (composite current source) timing and noise groups in the written Liberty | the brief's formats | NLDM only | - | Not started: every table is NLDM (delay and transition tables, internal energy, constraints). |
-| `notbuilt.family.library` | not built | the full lpflow family (34 cells, read from the kit's Liberty) characterized on the full refined grid, through the gates, and validated | every lpflow cell | `--cells lpflow` runs on the quick 3x3 grid only (docs/family.md); no refined family library and no validation of one | `python -m ensora characterize --cells lpflow --out build/family` | Not run on the full grid: the six-cell library alone takes about an hour of 8 cores from an empty cache (docs/bench.md). |
+| `notbuilt.family.library` | not built | the full lpflow family (34 cells, read from the kit's Liberty) characterized on the full refined grid, through the gates, and validated | every lpflow cell | `--cells lpflow` runs on the quick 3x3 grid only (docs/family.md: there, with the ramp, 9 of the 28 cells with timing arcs within 10 % of the kit's tables); no refined family library, no gates' decision on one and no validation of one | `python -m ensora characterize --cells lpflow --out build/family` | Not run on the full grid: the six-cell library alone takes about an hour of 8 cores from an empty cache (docs/bench.md). |
 | `notbuilt.corners.validated` | not built | tt_025C_1v80 and ff_n40C_1v95 fully validated (a library of the six cells through the gates and `ensora validate` at each) | three corners | the lowest corner only (`make lib`); the other two through the check's sample and the 18-corner benchmark (docs/bench.md) | `python -m ensora characterize --corner tt_025C_1v80 ff_n40C_1v95 --out build/corners` | Not run. |
 | `notbuilt.shifter.hl` | not built | the HL direction of the lsbuf_lh_hl_isowell_tap cells (input on VPWRIN above VPWR) with its own arcs and validation | both directions | LH only; the HL direction switched once on the quick grid (docs/family.md) | `python -m ensora characterize --cells lpflow_lsbuf_lh_hl_isowell_tap_1 --supply VPWRIN=1.80 --quick` | Not built: the Liberty carries the kit's arcs of one direction. |
 | `bench.library.naive_speedup` | figure | speed-up of the library run over one ngspice process per point, measured side by side | 5x | 0.1x | `python bench/bench_library.py` | The comparison samples 8 delay points (0.41 CPU s each, one process per point, with the trimmed model library) and scales them to all 9333 points of the library, most of whose CPU is constraint bisections (16 transients each): not like for like. And with models loading in 0.15 s instead of 5.5 s, a process per point costs little more than batching. The comparison has to sample every kind of point (the speed work of docs/bench.md). |
