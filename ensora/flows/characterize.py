@@ -252,6 +252,10 @@ def library_text(ctx: Context, results: dict, names, measured: bool = False) -> 
     if measured:
         comment = (MEASURED_NOTE + "\n") + comment
     cells = [c for n, c in ctx.cells.items() if n in set(names)]
+    out = [gates.short(n) for n in ctx.cells if n not in set(names)]
+    if not measured and out:
+        comment += ("Left out by the accuracy gates (ensora/flows/gates.py; report.md and results.json beside this "
+                    f"file name the gate and the error): {', '.join(out)}.\n")
     if any(results["cells"].get(c.name, {}).get("constraints") for c in cells):
         comment += "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
     return write_library(ctx.corner, cells, results["cells"], ctx.kit.lef, comment=comment, stimulus=ctx.stimulus,
