@@ -17,8 +17,8 @@ from pathlib import Path
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write, write_json
 from ensora.kit.cells import bias_nets, expand_names
-from ensora.kit.corners import (Corner, parse_supplies, select_corner, select_corners, unshipped_corner,
-                                with_supplies)
+from ensora.kit.corners import (MEASURED_SUFFIX, Corner, parse_supplies, select_corner, select_corners,
+                                unshipped_corner, with_supplies)
 from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
 from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
@@ -259,7 +259,7 @@ def library_text(ctx: Context, results: dict, names, measured: bool = False) -> 
     if any(results["cells"].get(c.name, {}).get("constraints") for c in cells):
         comment += "Constraints by bisection; pass criterion:\n" + constraint.CRITERION
     return write_library(ctx.corner, cells, results["cells"], ctx.kit.lef, comment=comment, stimulus=ctx.stimulus,
-                         suffix="_measured" if measured else "")
+                         suffix=MEASURED_SUFFIX if measured else "")
 
 
 #: The first lines of a measured set's Liberty.
@@ -270,7 +270,7 @@ MEASURED_NOTE = ("NOT FOR USE: every measured cell, with those that the accuracy
 
 def measured_path(out: Path, corner_name: str) -> Path:
     """Where the measured set's Liberty of a corner is written (beside results.json, in measured/)."""
-    return out / "measured" / f"ensora_{corner_name}_measured.lib"
+    return out / "measured" / f"ensora_{corner_name}{MEASURED_SUFFIX}.lib"
 
 
 def write_measured(out: Path, ctx: Context, results: dict) -> Path:

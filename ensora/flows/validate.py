@@ -44,7 +44,7 @@ from ensora.errors import LibertyError, MeasurementError
 from ensora.files import atomic_write, write_json
 from ensora.kit.views import describe, liberty_view, load_cells
 from ensora.kit.cells import bias_nets
-from ensora.kit.corners import library_supplies, select_corner, with_supplies
+from ensora.kit.corners import MEASURED_SUFFIX, library_supplies, select_corner, with_supplies
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES, POWER_TABLES, read_liberty
@@ -105,7 +105,7 @@ def measured_beside(lib_path: Path) -> tuple[Path, Path | None]:
     cell, flows/characterize.py); validation runs on that, so that every measured cell, left out
     or not, is validated and the path designs find all their cells. The written library's
     cells must be cells of the measured set (an error naming both otherwise)."""
-    measured = lib_path.parent / "measured" / f"{lib_path.stem}_measured.lib"
+    measured = lib_path.parent / "measured" / f"{lib_path.stem}{MEASURED_SUFFIX}.lib"
     if not measured.is_file():
         return lib_path, None
     ours, full = read_liberty(lib_path)["cells"], read_liberty(measured)["cells"]

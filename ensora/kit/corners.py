@@ -290,17 +290,27 @@ def with_supplies(corner: Corner, supplies, bias_of: dict[str, str] | None = Non
                                supplies=supplies, followed=tuple(followed))
 
 
+#: What the name of a measured set's library (flows/characterize.py) adds to its library's.
+MEASURED_SUFFIX = "_measured"
+
+
 def library_supplies(corner: Corner, library: str) -> tuple[tuple[str, float], ...]:
     """The supplies that a library of ours named `library` was characterized at apart from
     `corner`'s voltage_map, read back from its name (ensora_<corner>_<NET><v>_...:
     supplies_suffix); () for ensora_<corner> itself. A name of neither form is an error
     naming it (the library is not of this corner).
 
-    >>> library_supplies(Corner("ss_n40C_1v28", "", "ss", 1.28, -40, 1, "", {}, "", "", Path()),
-    ...                  "ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80")
+    A measured set's library (the same name with "_measured" after it) reads as its library.
+
+    >>> c = Corner("ss_n40C_1v28", "", "ss", 1.28, -40, 1, "", {}, "", "", Path())
+    >>> library_supplies(c, "ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80")
     (('LOWLVPWR', 1.28), ('VPWR', 1.8))
+    >>> library_supplies(c, "ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80_measured"), library_supplies(
+    ...     c, "ensora_ss_n40C_1v28_measured")
+    ((('LOWLVPWR', 1.28), ('VPWR', 1.8)), ())
     """
     base = f"ensora_{corner.name}"
+    library = library.removesuffix(MEASURED_SUFFIX)
     if library == base:
         return ()
     if not library.startswith(base + "_"):
