@@ -291,3 +291,32 @@ def test_the_reports_worst_unseen_error_is_the_largest_magnitude_in_either_order
         text = "\n".join(gates_section({"gates": gates.decide(j).as_dict(),
                                         "unseen": {"rows": order, "per_table": 8, "seed": 6}}))
         assert "| delay and transition | 2 | -3.10 % (c A->X cell_rise) |" in text, text
+
+
+def test_validate_writes_the_library_of_the_cells_that_pass(tmp_path):
+    """validate's library: the written library without what its gates left out, every other
+    cell byte for byte, the header naming what went; none when no cell passes; nothing for a
+    measured set given alone."""
+    from ensora.flows.validate import write_validated
+    from ensora.liberty.read import cell_block, read_liberty
+    from tests.conftest import CASES
+
+    lib = tmp_path / "in" / "ensora_x.lib"
+    lib.parent.mkdir()
+    text = (CASES / "check" / "two_arcs.lib").read_text()
+    second = cell_block(CASES / "check" / "two_arcs.lib", "cellA")[0].replace('cell ("cellA")', 'cell ("cellB")')
+    lib.write_text(text.replace(cell_block(CASES / "check" / "two_arcs.lib", "cellA")[0],
+                                cell_block(CASES / "check" / "two_arcs.lib", "cellA")[0] + "\n  " + second))
+    assert set(read_liberty(lib)["cells"]) == {"cellA", "cellB"}
+    j = gates.Judgement("lib", "x", ["cellA", "cellB"])
+    gates.unseen(j, [_row("cellA", "cell_rise", 0.0), _row("cellB", "cell_rise", 0.0505)])
+    out = write_validated(tmp_path, lib, gates.decide(j))
+    assert out == tmp_path / "ensora_x.lib" and list(read_liberty(out)["cells"]) == ["cellA"]
+    assert cell_block(out, "cellA")[0] == cell_block(lib, "cellA")[0], "the kept cell byte for byte"
+    assert "cells that its accuracy gates left out were removed from ensora_x.lib: cellB" in out.read_text()
+    j = gates.Judgement("lib", "x", ["cellA", "cellB"])
+    gates.unseen(j, [_row("cellA", "cell_rise", -0.06), _row("cellB", "cell_rise", 0.0505)])
+    assert write_validated(tmp_path, lib, gates.decide(j)) is None and not out.exists()
+    measured = tmp_path / "in" / "ensora_x_measured.lib"
+    measured.write_text(lib.read_text())
+    assert write_validated(tmp_path / "m", measured, gates.decide(j)) is None

@@ -48,6 +48,7 @@ from ensora.kit.corners import MEASURED_SUFFIX, library_supplies, select_corner,
 from ensora.kit.paths import Kit
 from ensora.liberty.compare import shipped_errors
 from ensora.liberty.read import DELAY_TABLES, POWER_TABLES, read_liberty
+from ensora.liberty.write import without_cells
 from ensora.log import log
 from ensora.procedures import constraint
 from ensora.procedures.common import NOT_SHIPPED, Context
@@ -115,6 +116,23 @@ def measured_beside(lib_path: Path) -> tuple[Path, Path | None]:
     log(f"[ensora] validate: the measured set {measured} ({len(full)} cells; the written library {lib_path.name} "
         f"holds {len(ours)})")
     return measured, lib_path
+
+
+def write_validated(out: Path, lib_path: Path, decision: gates.Decision) -> Path | None:
+    """OUT/<name of `lib_path`>: that library without the cells that validate's gates left out
+    (the stage and leakage gates judge what characterize's do not), every other byte as it
+    was, its header naming what went and why; None (and no file) when no cell passes."""
+    if lib_path.stem.endswith(MEASURED_SUFFIX):  # a measured set given alone: not for use, nothing to write
+        return None
+    target = out / lib_path.name
+    if decision.corner_left_out or not decision.kept:
+        target.unlink(missing_ok=True)
+        return None
+    drop = [n for n in read_liberty(lib_path)["cells"] if n not in decision.kept]
+    note = ("Validated by ensora validate: cells that its accuracy gates left out were removed from "
+            f"{lib_path.name}: {', '.join(gates.short(n) for n in drop) or 'none'} (validate's report.md "
+            "names each gate and error).")
+    return atomic_write(target, without_cells(lib_path, drop, note))
 
 
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
@@ -215,6 +233,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
     verdict = unmet.judge(figures, rows_unmet, [decision])
     fails = list(verdict.lines)
+    validated = write_validated(out, written or lib_path, decision)
 
     # ---- histograms
     edges = np.linspace(-10, 10, 21)
@@ -357,5 +376,6 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     write_json(out / "validate.json", {"library": str(lib_path), "corner": corner.name, "heldout": held,
                                        "constraints": cons, "leakage": leak, "design_power": powers, "stages": stages, "paths": paths,
                                        "gates": decision.as_dict(), "not_judged": verdict.not_judged,
+                                       "validated_library": str(validated) if validated else None,
                                        "verdict": fails, "failed": verdict.failed})
     return (1 if verdict.failed else 0), fails

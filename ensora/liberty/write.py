@@ -31,9 +31,10 @@ from datetime import date
 from pathlib import Path
 
 from ensora import __version__
-from ensora.errors import KitError
+from ensora.errors import KitError, LibertyError
 from ensora.kit.cells import Cell
 from ensora.kit.corners import Corner
+from ensora.liberty.read import cell_block
 from ensora.liberty.format import CAP_UNIT, ENERGY_UNIT, LEAKAGE_UNIT, TIME_UNIT, index, num, pf, sig, values
 from ensora.spice.waveform import Stimulus, edge_times
 from ensora.units import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
@@ -409,3 +410,23 @@ def _constraints(w: _W, tables: list[dict]) -> None:
                 w(f"values ({values([c['values']], TIME_UNIT, '')});")
             w.close()
         w.close()
+
+
+def without_cells(path: Path, drop: list[str], note: str) -> str:
+    """The text of the Liberty file `path` without the cell groups named in `drop` (full
+    names), every other byte as it was, and `note` added as the last lines of its first
+    comment. A cell of `drop` that the file does not hold is an error naming it."""
+    text = Path(path).read_text()
+    for name in drop:
+        block, _ = cell_block(path, name)
+        if not block:
+            raise LibertyError(f"{path}: no cell {name} to leave out")
+        start = text.index(block)
+        end = start + len(block)
+        line_start = text.rfind("\n", 0, start) + 1
+        text = text[:line_start] + text[end:].lstrip(" ").removeprefix("\n")
+    k = text.find("*/")
+    if k < 0:
+        raise LibertyError(f"{path}: no header comment to add the note to")
+    lines = "".join(f"   {line}\n" for line in note.splitlines())
+    return text[:k] + lines + text[k:]

@@ -46,6 +46,10 @@ ship (or supplies set apart with `--supply`) is not judged by the kit gate.
   what each gate judged, what it did not judge and why).
 - `OUT/report.md`: the section "Accuracy gates: what the written library holds"; the
   run's last lines name every item left out.
+- `ensora validate --lib OUT/ensora_<corner>.lib --out DIR` judges its gates on the
+  measured set beside it and writes `DIR/ensora_<corner>.lib`: the written library without
+  what its further gates (stages, leakage) left out, every other byte as it was. That is the
+  library to use; docs/samples/ holds it.
 
 ## The list
 

@@ -18,7 +18,10 @@ library's cells must be among them), so that every measured cell is validated an
 designs find all their cells. A cell that misses a gate needs its `left out` row in UNMET.md, a listed cell that
 passes fails the run ("met: remove its row"), and any other limit missed (a whole path,
 a design's power, an OpenSTA warning) fails it. Failures are printed worst first; the exit
-status is 1 when anything fails.
+status is 1 when anything fails. It writes `DIR/<the library's name>.lib`: the written library
+given without the cells that its gates left out (the stage and leakage gates judge what
+`ensora characterize`'s do not), every other byte as it was, its header naming what went;
+none when no cell passes, nor for a measured set given alone.
 
 ```sh
 python -m ensora validate --lib FILE [--corner lowest|NAME] --out DIR [--jobs N] [--sample N]
