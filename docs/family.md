@@ -104,34 +104,42 @@ report.md repeat. Netgen's summary for it is in report.md.
 
 The library `docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib` (and its report.md):
 the two LH shifter kinds and the two cells of the cross-domain design after them, extracted
-view, ramp stimulus, full grid refined; 50 min on 2 workers of a loaded 8-core machine
-(load 12) from an empty cache:
+view, ramp stimulus, full grid refined, then validated; the file is validate's library (the
+cells that pass every gate). Run on 2026-12-17 from 2bb4d1f's tree (characterize, 2 workers
+on the 8-core machine with a `make lib` on 6 beside it: 1106 s of ngspice wall, 3588 points
+run, 3275 from the cache of the same run's earlier phases) and validate from 35d72ff
+(2 workers):
 
 ```sh
 python -m ensora characterize --cells lpflow_lsbuf_lh_isowell_tap_1 lpflow_isobufsrc_1 lpflow_inputiso1p_1 \
     lpflow_lsbuf_lh_hl_isowell_tap_1 --supply LOWLVPWR=1.28 --supply VPWR=1.80 \
     --procedures capacitance delay power --stimulus ramp --out build/shift
-python -m ensora validate --lib docs/samples/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib \
+python -m ensora validate --lib build/shift/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib \
     --out build/validate_shift --designs ensora/data/shift
 ```
 
-validate exits 0 (7 min on 2 workers), two figures listed in UNMET.md with their measured
-reasons:
+characterize's gates (unseen points; no kit gate at supplies the kit ships no library for)
+keep all four cells. validate, on the measured set, keeps three: its stage gate leaves
+lpflow_isobufsrc_1 out (UNMET.md `lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_isobufsrc_1`,
+with the measured reason: the load pin, not the table):
 
-| figure | points | median | worst | bound |
+| figure | points | median | worst | limit |
 |---|---|---|---|---|
-| held-out cell_rise / cell_fall | 633 each | 0.27 % / 0.32 % | 3.66 % / **6.08 %** (UNMET: a 7 ps delay at a 4.7 ns edge) | 5 % |
-| held-out rise / fall_transition | 633 each | 0.03 % / 0.25 % | 1.89 % / 2.87 % | 5 % |
-| held-out output energy (rise / fall) | 789 each | 0.04 % / 0.08 % | 1.32 % / 3.13 % | 5 % |
-| held-out input energy (rise / fall) | 48 each | 0.04 % / 0.07 % | 1.23 % / 0.34 % | 5 % |
-| leakage against an independent operating point | 16 | 0.00 % | 0.01 % | 1 % |
-| cross-domain paths (ensora/data/shift/shift2.v), STA against ngspice | 4 | 1.11 % | 1.98 % | 10 % |
-| stages against report_dcalc with STA's ramp | 20 | | **-5.44 %** (UNMET: the load pin, not the table) | 5 % |
+| unseen cell_rise / cell_fall | 48 each | 0.36 % / 0.07 % | 3.44 % / 1.57 % | 5 % |
+| unseen rise / fall_transition | 48 each | 0.02 % / 0.08 % | 1.33 % / 2.87 % | 5 % |
+| unseen output energy (rise / fall) | 64 each | 0.03 % / 0.07 % | 1.15 % / 1.90 % | 5 % |
+| unseen input energy (rise / fall) | 32 each | 0.03 % / 0.03 % | 0.87 % / 0.23 % | 5 % |
+| the refinement's centres, cell_rise / cell_fall (reported) | 585 each | 0.24 % / 0.39 % | 3.66 % / 6.08 % | not gated |
+| leakage against an independent operating point | 20 | | -0.01 % | 1 % |
+| cross-domain paths (ensora/data/shift/shift2.v), STA against ngspice | 4 | | -1.98 % | 10 % |
+| stages replayed at report_dcalc's slew and load | 20 | | **-5.44 %** (isobufsrc_1 b1 slew: left out) | 5 % |
+| stages inside their paths (reported) | 20 | | -5.51 % | |
 | report_power against ngspice, shift2 | 1 | | -0.63 % | 10 % |
 
 The level shifters alone (A->X of both kinds, same layout but for the input supply's pin
-name, hence the same numbers): held-out worst 1.03 % (cell_rise), 0.32 % (transitions);
-inside the cross-domain paths delay within 0.13 % and slew within 4.14 % of report_dcalc.
+name, hence the same numbers): unseen points worst 0.88 % (cell_rise), 0.31 % (transitions);
+replayed stages and stages inside the cross-domain paths: delay within 0.13 % and slew
+within 4.14 % of report_dcalc.
 OpenSTA reads the library with no warning (validate's path runs, tests/test_liberty.py).
 
 Each path's input port swings on the supply of the pin it drives: write_path_spice drives
@@ -140,10 +148,10 @@ every input port at its -power net's voltage (VPWR, 1.80 V here), so `flows/path
 LOWLVPWR, 1.28 V); `flows/design_power.py` (port_swings) does the same for report_power's
 comparison, and a port that drives pins of two supplies is an error naming it.
 
-Figure ids: a library at supplies set apart carries its corner's name in validate's ids
-(`validate.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.heldout...`), and the design figures the
-designs folder's name when it is not the default (`....shift.stage...`), so that the rows of
-UNMET.md of one library and design set are not judged against another's.
+Item ids: a library at supplies set apart carries its corner's name
+(`lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.<cell>`), and validate's design figures the
+designs folder's name when it is not the default, so that no run judges another library's
+rows.
 
 ### The corner's own voltage_map (every supply 1.28 V), level shifters and the same design
 

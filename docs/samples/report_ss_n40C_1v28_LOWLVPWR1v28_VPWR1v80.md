@@ -19,7 +19,7 @@ Stimulus `ramp`: linear ramp, 20-80 % time stretched to the full swing (0-100 % 
 - sky130_fd_sc_hd__lpflow_inputiso1p_1: magic, 6 devices, 32 capacitors, 24 resistors; LVS: Circuits match uniquely.
 - sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: magic, 16 devices, 44 capacitors, 169 resistors; LVS: Circuits match uniquely.
 
-ngspice: 0 processes, 0 points run, 6863 from cache, 0 CPU s, 0 s wall.
+ngspice: 54 processes, 3588 points run, 3275 from cache, 1998 CPU s, 1106 s wall.
 
 ## Input capacitance by delay matching (against the shipped values, reference only)
 
@@ -27,26 +27,26 @@ Shipped pin capacitance: not shipped, no comparison (the kit ships ss_n40C_1v28 
 
 | cell | pin | driver | rise fF | fall fF | capacitance fF | shipped fF | error |
 |---|---|---|---|---|---|---|---|
-| lpflow_lsbuf_lh_isowell_tap_1 | A | sky130_fd_sc_hd__inv_1 | 4.346 | 5.293 | 4.819 | n/a | n/a |
+| lpflow_lsbuf_lh_isowell_tap_1 | A | sky130_fd_sc_hd__inv_2 | 4.326 | 5.312 | 4.819 | n/a | n/a |
 | lpflow_isobufsrc_1 | A | sky130_fd_sc_hd__inv_1 | 1.260 | 1.245 | 1.252 | n/a | n/a |
 | lpflow_isobufsrc_1 | SLEEP | sky130_fd_sc_hd__inv_1 | 2.080 | 1.836 | 1.958 | n/a | n/a |
 | lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__inv_1 | 1.245 | 1.245 | 1.245 | n/a | n/a |
 | lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__inv_1 | 1.230 | 1.211 | 1.221 | n/a | n/a |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | A | sky130_fd_sc_hd__inv_1 | 4.346 | 5.293 | 4.819 | n/a | n/a |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A | sky130_fd_sc_hd__inv_2 | 4.326 | 5.312 | 4.819 | n/a | n/a |
 
 ## Input capacitance: three methods side by side (comparison only, not in the Liberty)
 
-Charge: charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 (753.8 ps up, 141.6 ps down: the delay-matching driver's edges at the pin), Q = -integral of the source current (ngspice meas integ); rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full swing with 1 ns of settling. Small signal: Im(Y)/omega at 1e+09 Hz with the pin biased at VDD/2 (VDD = 1.28/1.8 V, the pin's own supply) and the other inputs at the same non-controlling values as for delay matching; also with the pin at 0 V and at VDD. Percentages are of the average.
+Charge: charge (Q = CV): the pin driven directly by an ideal ramp 0 -> VDD -> 0 (400.2 ps up, 182 ps down: the delay-matching driver's edges at the pin), Q = -integral of the source current (ngspice meas integ); rise = Q(0->50 %)/(VDD/2), fall = Q(100->50 %)/(VDD/2); also 20-80 % and the full swing with 1 ns of settling. Small signal: Im(Y)/omega at 1e+09 Hz with the pin biased at VDD/2 (VDD = 1.28/1.8 V, the pin's own supply) and the other inputs at the same non-controlling values as for delay matching; also with the pin at 0 V and at VDD. Percentages are of the average.
 
 ### lpflow_lsbuf_lh_isowell_tap_1 A
 
-Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_1.
+Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_2.
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 4.346 | 5.293 | 4.819 | +0.0 % | n/a |
-| charge, 0->50 % / 100->50 % | 4.366 | 5.317 | 4.841 | +0.5 % | n/a |
-| charge, 20-80 % | 5.432 | 4.660 | 5.046 | +4.7 % | n/a |
+| delay matching (Liberty) | 4.326 | 5.312 | 4.819 | +0.0 % | n/a |
+| charge, 0->50 % / 100->50 % | 4.342 | 5.355 | 4.848 | +0.6 % | n/a |
+| charge, 20-80 % | 5.161 | 4.656 | 4.908 | +1.8 % | n/a |
 | charge, full swing + settling | 6.338 | 6.335 | 6.337 | +31.5 % | n/a |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 4.182 | -13.2 % | n/a |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 4.782 | -0.8 % | n/a |
@@ -115,20 +115,20 @@ Sides: non-controlling for X = (A) | (SLEEP); output load: input of one sky130_f
 
 ### lpflow_lsbuf_lh_hl_isowell_tap_1 A
 
-Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_1.
+Sides: non-controlling for X = (A); output load: input of one sky130_fd_sc_hd__inv_1; delay-matching driver sky130_fd_sc_hd__inv_2.
 
 | method | rise fF | fall fF | average fF | average vs delay matching | average vs shipped |
 |---|---|---|---|---|---|
-| delay matching (Liberty) | 4.346 | 5.293 | 4.819 | +0.0 % | n/a |
-| charge, 0->50 % / 100->50 % | 4.366 | 5.317 | 4.841 | +0.5 % | n/a |
-| charge, 20-80 % | 5.432 | 4.660 | 5.046 | +4.7 % | n/a |
+| delay matching (Liberty) | 4.326 | 5.312 | 4.819 | +0.0 % | n/a |
+| charge, 0->50 % / 100->50 % | 4.342 | 5.355 | 4.848 | +0.6 % | n/a |
+| charge, 20-80 % | 5.161 | 4.656 | 4.908 | +1.8 % | n/a |
 | charge, full swing + settling | 6.338 | 6.335 | 6.337 | +31.5 % | n/a |
 | small signal, pin at 0.64 V, 1e+09 Hz | n/a | n/a | 4.182 | -13.2 % | n/a |
 | small signal, pin at 0 V, 1e+09 Hz | n/a | n/a | 4.782 | -0.8 % | n/a |
 | small signal, pin at 1.28 V, 1e+09 Hz | n/a | n/a | 6.045 | +25.4 % | n/a |
 | shipped Liberty (reference only) | n/a | n/a | n/a | n/a | n/a |
 
-Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.1 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives +2.6 % and the full swing with settling +26.2 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: +3.8 % at VDD/2, where at this corner (1.28/1.8 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +7.8 % at 0 V, +6.8 % at VDD, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. Each pin's ideal ramps are its delay-matching driver's edges at the match (29-754 ps, 0-100 %); the drivers' 20-80 % transitions at the match were 17-452 ps: the partial-window charges depend on the edge.
+Reading the tables (medians over these pins of each method against delay matching): the charge over 0->50 % / 100->50 % of an ideal ramp agrees with delay matching (-0.1 %): both count the charge that enters the pin up to its 50 % point, which includes the charge of the channels forming and the gate-drain (Miller) charge of the input stage's output moving the other way while the pin switches. The same ramp's 20-80 % window gives +2.2 % and the full swing with settling +26.2 %: the effective capacitance depends on which part of the swing is counted, and the charge that flows after the pin has crossed 50 % does not slow the driver's 50 % point. The small-signal value depends on where it is taken: +3.8 % at VDD/2, where at this corner (1.28/1.8 V, -40 C) the input stage's devices sit near threshold with little channel charge, and +7.8 % at 0 V, +6.8 % at VDD, with one channel fully formed and nothing switching. No single bias stands for the charge that a switching edge moves, the Miller part included; the twin-driver bisection sees exactly that charge as extra delay, which is why delay matching, not the small-signal figure, goes into the Liberty. Each pin's ideal ramps are its delay-matching driver's edges at the match (29-400 ps, 0-100 %); the drivers' 20-80 % transitions at the match were 17-240 ps: the partial-window charges depend on the edge.
 
 
 ## Timing arcs against the shipped library (reference only)
@@ -166,3 +166,28 @@ Leakage: (ours - shipped) / shipped per state (`when`). Internal energy: (ours -
 Shipped power: not shipped, no comparison (the kit ships ss_n40C_1v28 only at its voltage_map's supplies; here LOWLVPWR 1.28 V, VPWR 1.8 V; VPB follows VPWR (1.8 V)).
 
 
+
+## Accuracy gates: what the written library holds
+
+Each cell is judged at the specification's limits (ensora/bounds.py, ensora/flows/gates.py); a cell that misses any gate is left out of the written Liberty (its tables stay in results.json and in the measured set, measured/, for validation only):
+
+- `unseen`: worst |error| at seeded random points that neither the fit nor its refinement ran, against direct ngspice runs
+- `kit`: median |error| against the kit's shipped tables
+- `stage`: stage replayed at report_dcalc's slew and load with the Liberty's driver waveform, against ngspice
+- `charge`: pin capacitance against the charge method
+- `leakage`: leakage against an independent operating point
+- `playback`: R at h = 5 (or C_g per µm) predicted by the model, against ngspice
+
+Written: 4 cells (lpflow_lsbuf_lh_isowell_tap_1, lpflow_isobufsrc_1, lpflow_inputiso1p_1, lpflow_lsbuf_lh_hl_isowell_tap_1).
+
+- not judged: lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_inputiso1p_1: kit (not shipped, no comparison: no shipped table to compare with)
+- not judged: lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_isobufsrc_1: kit (not shipped, no comparison: no shipped table to compare with)
+- not judged: lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_lsbuf_lh_hl_isowell_tap_1: kit (not shipped, no comparison: no shipped table to compare with)
+- not judged: lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_lsbuf_lh_isowell_tap_1: kit (not shipped, no comparison: no shipped table to compare with)
+
+Unseen points (8 per table, seed 6):
+
+| table type | points | worst |
+|---|---|---|
+| delay and transition | 192 | -3.44 % (lpflow_inputiso1p_1 SLEEP->X cell_rise) |
+| internal energy | 192 | +1.90 % (lpflow_lsbuf_lh_isowell_tap_1 A->X fall_power) |
