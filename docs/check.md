@@ -87,37 +87,33 @@ report.md. It exits 1 when anything fails.
 
 | what | command | revision, date, cores | wall | ngspice CPU | result |
 |---|---|---|---|---|---|
-| `make check` on 2 cores | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python bench/check_cost.py --out /tmp/m2/check` (runs `python -m ensora check`) | 9c59cf5, 2026-12-17, 2 cores (cores 0-1 of the 8-core machine; a CI run on cores 2-7 beside it for its first 22 minutes) | 1954 s (32.6 min: 46 % of the 60 minutes to spare, against the 15 % asked) | 3393 CPU s in 455 processes (2296 points run, 728 from the run's own cache) | PASS, 5 faults caught, 4 figures unmet (listed), exit 0 |
-| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone | (`make test`, then `make check`) | 9c59cf5, 2026-12-17, 6 cores (`taskset -c 2-7`, beside the 2-core run) | 22.5 min: tests 356 s, check 981 s | check 3467 CPU s | 296 passed, none skipped; check PASS, exit 0, UNMET.md printed |
+| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, on 2 cores | `taskset -c 6,7` (a `make lib` on 6 workers on the other cores throughout) | 8670739, 2026-12-17, 2 cores | 2254 s in all: `make test` 332 s (pytest's count; 328 passed, none skipped), `make check` 1910 s (31.8 min: 47 % of the 60 minutes to spare, against the 15 % asked) | check 3249 CPU s in 470 processes (2162 points run) | PASS, exit 0; written libraries 2 of 7 cells at ss_n40C_1v28, 1 of 7 at ff_n40C_1v95, 2 of 2 in the real-shifting group; every item left out listed in UNMET.md; 15 faults caught (5 at each corner and in the group) |
+| `make check` on 2 cores, before the accuracy gates | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python bench/check_cost.py --out /tmp/m2/check` | 9c59cf5, 2026-12-17, 2 cores | 1954 s | 3393 CPU s | PASS (then with 4 accuracy figures listed) |
 
 The check's own table of where its CPU went (report.md, check.json `cost`;
-`python bench/check_cost.py --read <check.json>` prints it again), the 2-core run above,
-ngspice CPU s per corner and phase:
+`python bench/check_cost.py --read <check.json>` prints it again), the 2-core CI run of
+8670739 above, ngspice CPU s per corner and phase:
 
 | phase | ss_n40C_1v28 | ff_n40C_1v95 | real-shifting group |
 |---|---|---|---|
-| resistance (chains) | 791 | 771 | (not run) |
-| faults | 160 | (lowest corner only) | |
-| constraint bisections, refinement (constraint) | 148 + 152 | 72 + 82 | (no latch) |
-| held-out, held-out constraints | 124 + 1 | 140 + 2 | 22 + 0 |
-| capacitance (delay matching, charge, small signal) and its follow-up | 120 + 6 | 32 + 14 | 14 + 1 |
-| paths, design power | 118 + 62 | 37 + 39 | 2 + 5 |
-| delay tables, refinement (delay) | 28 + 70 | 30 + 119 | 8 + 27 |
-| power (leakage, input energies) | 67 | 81 | 10 |
-| devices | 24 | 10 | (not run) |
-| **all** | **1872** | **1431** | **91** |
+| resistance (chains) | 667 | 680 | (not run) |
+| unseen points (the gate: 8 per table, constraints included) | 236 | 183 | 19 |
+| faults (now at every corner and in the group) | 121 | 123 | 25 |
+| constraint bisections, refinement (constraint) | 126 + 128 | 66 + 74 | (no latch) |
+| paths, design power | 102 + 43 | 31 + 40 | 3 + 7 |
+| capacitance and its follow-up | 68 + 5 | 30 + 9 | 17 + 2 |
+| delay tables, refinement (delay) | 22 + 65 | 30 + 95 | 9 + 37 |
+| power (leakage tables, input energies) | 58 | 70 | 9 |
+| devices | 23 | 10 | (not run) |
+| leakage and timing-sense checks | 5 | 5 | 1 |
+| **all** | **1671** | **1447** | **130** |
 
-Outside ngspice (Magic, Netgen, OpenSTA, Yosys, Python): 52 s. The longest ngspice process
-took 181 s (lpflow_inputisolatch_1's resistance chains; 192 s in the CI run), the longest
-Magic extraction 0.6 s, Netgen 0.1 s, OpenSTA 0.1 s, Yosys 1.7 s: the guards against a hung
-run (ngspice 3600 s, sta and yosys 600 s, Magic 300 s, Netgen 120 s) are at least ten
-times these (docs/robustness.md). One retry: the device inverter's chains at
-ff_n40C_1v95, whose pulse scaled to 0.45 ns was widened once to 0.91 ns (a 1 CPU s deck).
-
-`make test` on 2 cores from an empty cache and an empty HOME
-(`HOME=<empty dir> ENSORA_CACHE=<empty dir> taskset -c 2,3 make test` in a fresh clone of
-9c59cf5, 2026-12-17, with the 2-core check on cores 0-1 for its first two minutes):
-368 s wall (6.1 min, inside its 8; pytest's own count 358 s), 296 passed, none skipped, exit 0.
+Outside ngspice (Magic, Netgen, OpenSTA, Yosys, Python): 51 s. The longest ngspice process
+took 182 s (lpflow_inputisolatch_1's resistance chains), the longest Magic extraction
+0.5 s: the guards against a hung run (ngspice 3600 s, sta and yosys 600 s, Magic 300 s,
+Netgen 120 s) are at least ten times these (docs/robustness.md). The grid-cell centres
+that the check ran before the gates as "held-out" points are the refinement's; it no
+longer reruns them, and runs the unseen points instead.
 
 ### Where the CPU had gone
 
@@ -151,22 +147,18 @@ slope check's ratio and loads factor) moved by at most 0.031 % at ss_n40C_1v28 a
 at ff_n40C_1v95 between that run and the 2-core run above; the devices' R_n and R_p are
 equal to the last digit.
 
-The planted-fault lines of the 2-core run, verbatim:
+The planted-fault lines at the lowest corner of the 2-core CI run above, verbatim (the same
+five follow at ff_n40C_1v95 and in the real-shifting group, each line naming where):
 
 ```
-fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.1028 ns, 13.77 fF, 0.8064 ns vs 0.05434 ns, tolerance 5 %)
-fault time_unit_x1000: caught (lpflow_inputisolatch_1 D->Q fall_transition at 0.0001332 ns, 4.413 fF, 0.0004341 ns vs 0.4428 ns, tolerance 5 %)
+fault rise_fall_swapped: caught (lpflow_isobufsrc_4 SLEEP->X fall_transition at 0.0802 ns, 10.23 fF, 0.6638 ns vs 0.04531 ns, tolerance 5 %)
+fault time_unit_x1000: caught (lpflow_inputisolatch_1 SLEEP_B->Q fall_transition at 0.0001837 ns, 3.858 fF, 0.0004265 ns vs 0.4342 ns, tolerance 5 %)
 fault timing_sense: caught (lpflow_isobufsrc_4 SLEEP->X positive_unate, swing -1.280 V vs +1.280 V, tolerance 10 %)
 fault leakage_power_unit_x1000: caught (lpflow_isobufsrc_4 leakage_power !A&!SLEEP 5.1974e-08 nW (Liberty) vs 5.19951e-05 nW (operating point), tolerance 1 %)
 fault transistor_length_x2: caught (lpflow_isobufsrc_4 pin A fall_capacitance 1.8066 fF (Liberty) vs 2.4805 fF measured with X12 at 2 L, tolerance 5 %)
-ensora check: PASS in 1954 s on 2 cores (3393 CPU s of ngspice); report /tmp/m2/check/report.md
-  unmet (listed): median vs shipped timing tables: median 11.4 % over 432 (bound 10 %)
-  unmet (listed): play-back: C_in from the devices' C_g per µm: sky130_fd_pr__pfet_01v8_hvt C_in from C_g/µm (rise): 4.043e-15 vs 3.633e-15 +11.29 % (bound 5 %)
-  unmet (listed): median vs shipped timing tables: median 18.2 % over 512 (bound 10 %)
-  unmet (listed): median vs shipped pin capacitance: median 13.7 % over 10 (bound 10 %)
 ```
 
 The length fault in the report: pin A rise_capacitance -11.8 %, fall -27.2 % against the
 Liberty (tolerance 5 %): FAILS, i.e. caught. The time_unit fault reads the file's
-breakpoints in ps, so its held-out points are 1000 times faster and its tables 1000
+breakpoints in ps, so its unseen points are 1000 times faster and its tables 1000
 times smaller than what ngspice gives there.
