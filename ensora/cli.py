@@ -60,7 +60,7 @@ def cmd_validate(args) -> int:
                              Path(args.designs) if args.designs else None, args.verbose, args.quiet,
                              Path(args.unmet) if args.unmet else None, args.view,
                              Path(args.netlist) if args.netlist else None, scheduler=args.scheduler,
-                             seed=args.seed)
+                             seed=args.seed, centres=not args.no_centres)
     print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
@@ -198,6 +198,9 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("--sample", type=int, default=0, help="centres and unseen points per table (0: every centre, 8 unseen)")
     va.add_argument("--seed", type=int, default=6,
                     help="seed of the unseen points (default 6, characterize's; another seed gives another set)")
+    va.add_argument("--no-centres", action="store_true",
+                    help="do not rerun the refinement's grid-cell centres (reported, not gated; characterize's "
+                         "report has them): the unseen points, stages, paths, leakage and power only")
     va.add_argument("--view", choices=("extracted", "schematic"),
                     help="netlists of the direct runs (default: the view the Liberty's header names)")
     va.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")

@@ -320,3 +320,11 @@ def test_validate_writes_the_library_of_the_cells_that_pass(tmp_path):
     measured = tmp_path / "in" / "ensora_x_measured.lib"
     measured.write_text(lib.read_text())
     assert write_validated(tmp_path / "m", measured, gates.decide(j)) is None
+
+
+def test_validate_can_leave_the_refinements_centres_out():
+    from ensora.cli import build_parser
+
+    args = build_parser().parse_args(["validate", "--lib", "x.lib", "--out", "o", "--no-centres"])
+    assert args.no_centres is True
+    assert build_parser().parse_args(["validate", "--lib", "x.lib", "--out", "o"]).no_centres is False

@@ -138,7 +138,8 @@ def write_validated(out: Path, lib_path: Path, decision: gates.Decision) -> Path
 def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int | None = None, sample: int = 0,
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None, view: str | None = None,
-             netlist: Path | None = None, scheduler: str | None = None, seed: int = SEED) -> tuple[int, list[str]]:
+             netlist: Path | None = None, scheduler: str | None = None, seed: int = SEED,
+             centres: bool = True) -> tuple[int, list[str]]:
     """Run all checks; write out/report.md, out/validate.json and the PNGs. The direct runs
     use the netlist view that the Liberty names in its header comment (or `view`), with
     `netlist` overriding the cells it defines.
@@ -174,14 +175,16 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     log(f"[ensora] validate: input edges {ctx.stimulus.name}")
     log(f"[ensora] validate {lib_path} at {corner.name}: unseen points and the refinement's centres")
     runner.phase = "unseen points and centres (delay)"
-    held = delay_errors(ctx, lib, runner, lambda _c, arc: arc_points(arc, sample, seed))
+    # the refinement's centres are reported, not gated: `centres=False` leaves them to characterize's report
+    kinds = ("center", "random") if centres else ("random",)
+    held = delay_errors(ctx, lib, runner, lambda _c, arc: [p for p in arc_points(arc, sample, seed) if p[0] in kinds])
     log("[ensora] constraint bisections at cell centres and random points")
     runner.phase = "unseen points and centres (constraint)"
-    cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, ("center", "random"), seed)
+    cons = constraint_errors(ctx, lib, runner, 1 if sample > 0 else 0, kinds, seed)
     runner.phase = "leakage operating points"
     leak = leakage_errors(ctx, lib, runner)
     runner.phase = "unseen points and centres (input energy)"
-    held += input_power_errors(ctx, lib, runner, sample, seed)
+    held += input_power_errors(ctx, lib, runner, sample, seed, which=kinds)
     runner.phase = "paths"
     runs = run_designs(ctx, lib_path, lib, Path(designs or DESIGNS), out, runner, verbose)
     runner.phase = "design power"
@@ -260,7 +263,8 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
          *([f"The measured set beside the written library `{written}`: every measured cell, left out or not.", ""]
            if written else []),
          f"Library `{lib_path}` (tables read from this file), corner {corner.name} ({corner.voltage:g} V, "
-         f"{corner.temperature:g} C). Sample: {'every centre and 8 unseen points per table' if sample <= 0 else f'{sample} per table'}.",
+         f"{corner.temperature:g} C). Sample: {'8 unseen points per table' if sample <= 0 else f'{sample} per table'}"
+         f"{', and every centre of the refinement' if centres and sample <= 0 else ', and as many centres' if centres else ' (the refinement centres not run: --no-centres)'}.",
          "", "Direct runs on: " + "; ".join(describe(view_record)) + ".", "", "## Result", ""]
     L += [("FAIL: a limit missed, a cell left out without its UNMET.md row, or a listed entry now met; worst "
            "first:" if verdict.failed else "PASS" + (" (entries listed in UNMET.md below)" if fails else "."))]

@@ -28,7 +28,10 @@ python -m ensora validate --lib FILE [--corner lowest|NAME] --out DIR [--jobs N]
                           [--designs DIR] [--unmet FILE] [-v] [-q]
 ```
 
-`--sample N` takes N centres and N unseen points per arc and one constraint point of each
+`--no-centres` leaves out the refinement's grid-cell centres (reported, not gated;
+characterize's report.md has them at full precision, where validate recomputes them from the
+file's rounded axes and so reruns them): unseen points, stages, paths, leakage and power
+only. `--sample N` takes N centres and N unseen points per arc and one constraint point of each
 kind per table (the tests use 1); 0 (default) takes every centre and 8 unseen points per
 table (`heldout.RANDOM_PER_ARC`), the points `ensora characterize`'s gate ran with the
 same seed.
