@@ -257,7 +257,7 @@ def test_a_gate_that_applies_and_judges_no_point_stops_characterize(kit, corner,
     monkeypatch.setattr(characterize.heldout, "unseen_errors", lambda *a, **k: [])
     with pytest.raises(EnsoraError, match="the unseen gate judged no point"):
         characterize.screen(Context(kit, corner, cells), {"cells": res, "view": {"name": "extracted"}},
-                            SimpleNamespace(phase=""), {"cells": res}, "lib")
+                            SimpleNamespace(phase="", stats=SimpleNamespace(as_dict=dict)), {"cells": res}, "lib")
 
 
 def test_validate_takes_the_measured_set_beside_a_written_library(tmp_path):

@@ -314,6 +314,8 @@ def screen(ctx: Context, results: dict, runner: Runner, lib: dict, scope: str,
                                    "refinement (no fit or refinement point), direct ngspice runs against the "
                                    "Liberty's interpolation read back from its file"}
     gates.unseen(j, rows)
+    # the corner's ngspice count includes the unseen points (runner.stats is the corner's own)
+    results["ngspice"] = {**results.get("ngspice", {}), **runner.stats.as_dict()}
     view = (results.get("view") or {}).get("name", DEFAULT_VIEW)
     gates.kit(j, ctx.cells, lib, view, shipped(ctx), f"{NOT_SHIPPED}: no shipped table to compare with")
     has_tables = any(c.get("arcs") or c.get("constraints") or c.get("input_power") for c in lib["cells"].values())
