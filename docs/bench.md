@@ -79,7 +79,12 @@ refinement rounds, `make lib` from an empty cache has not been measured in one r
 run that wrote the ramp library (now tests/cases/libs/) resumed (7662 points from the cache, 3 run) a run that had been
 stopped in its third constraint round after about 80 minutes on 8 cores (the third round
 alone was to bisect 1651 centres and 1801 table points, which is why refinement stops after
-two). Not measured again since.
+two). Measured since, with the pre-driver stimulus (`make lib OUT=/work/runs/lib JOBS=6`
+from an empty cache, ad50e6a, 2026-12-17, 6 workers of the 8-core machine with the check,
+another characterization and a 2-core CI run beside it at times): 5821 points run (2833
+more shared between phases through the cache) in 693 ngspice processes, 40963 CPU s,
+7458 s (124 min) of ngspice wall. The accuracy gates' 200 unseen points (docs/gates.md)
+came after, in a second run from that cache (8 workers, about 90 s wall).
 
 # Dask farm benchmark (bench/bench_farm.py)
 

@@ -1,9 +1,10 @@
-# Validation: held-out points, whole paths through OpenSTA, histograms
+# Validation: unseen points, whole paths through OpenSTA, histograms
 
 `ensora validate` checks a written Liberty against our own ngspice runs of the netlist
 view that its header names (the layout-extracted view by default, docs/extraction.md), and
 against the shipped library (a reference only). Code:
-`ensora/flows/validate.py`, held-out points `ensora/procedures/heldout.py`, paths
+`ensora/flows/validate.py`, unseen points and centres `ensora/procedures/heldout.py`, gates
+`ensora/flows/gates.py`, paths
 `ensora/flows/paths.py`, SPEF `ensora/sta/spef.py`, Tcl `ensora/tcl/validate_paths.tcl`,
 templates `ensora/decks/val_*.sp`, designs in `ensora/data/paths/`, bounds in
 `ensora/bounds.py`. It writes `DIR/report.md`, `DIR/validate.json`,
@@ -181,35 +182,40 @@ The delay decks' maximum time step is tied to a lower bound on the output transi
 cap on the step puts fall_transition 3.7 % above a converged run, 10 ps +1.0 %, 5 ps
 +0.3 %.
 
-## Result on build/ensora_ss_n40C_1v28.lib (extracted view)
+## Result on the library that `make lib` writes (extracted view, pre-driver)
 
 ```sh
-python -m ensora characterize --out build         # make lib
-python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate
+make lib                                                      # = python -m ensora characterize --out build
+python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres
 ```
 
-About 36 min on 8 cores with the library's cache (1319 constraint bisections); 8 s when
-every point is cached. Exit status 0: every bound holds but the figure listed in UNMET.md
-(the pessimism of the latch's setup_falling fall_constraint table beside the fold, below),
-which is printed as `unmet (listed)`. `--seed 7` draws another set of random points (775
-new bisections, about 9 min on 8 cores): same verdict. (That verdict is the ramp
-library's, docs/samples/, and predates the specification's bounds on the stages inside their paths
-and on paths at 5 %: with them the ramp library fails 17 of the 80 stage-in-path figures
-and 2 paths, -5.23 % and -5.32 %. `make lib` now writes the pre-driver library: its
-capacitance, delay and power tables, validated with `--sample 1`, exit 0 against UNMET.md
-(6 of 80 stage-in-path figures listed, every path of chain6 and kapwr2 within 5 %); its
-full validation with the constraint tables is still to be run: docs/stimulus.md.)
+Run on 2026-12-17 (the tables from an empty cache, the gates from 75bee53, validate from
+3116397 on 8 cores: docs/gates.md has the commands and the cost): validate runs on the
+measured set beside the library (all six cells) and exits 0, every cell it leaves out
+listed in UNMET.md: the same five cells as characterize's gates (the kit gate; the latch's
+hold_falling fall_constraint at an unseen point too), lpflow_clkbufkapwr_8 kept.
+`--no-centres`: the refinement's centres were run by characterize (its report.md) and not
+again. Errors against direct runs at the 8 unseen points per table (seed 6):
 
 | group | n | median abs | worst |
 |---|---|---|---|
-| held-out cell_rise / cell_fall | 482 / 482 | 0.07 % / 0.15 % | 1.81 % / 3.39 % |
-| held-out rise_transition / fall_transition | 482 / 482 | 0.01 % / 0.40 % | 4.03 % / 4.24 % |
-| constraints at centres (used by refinement and guard) | 775 | 0.27 % | optimistic -3.65 %, pessimistic +106.5 % (guarded cells beside the fold) |
-| constraints at random points (held out), seed 6 / seed 7 | 775 / 775 | 0.06 % | optimistic -4.49 % / -3.84 %, pessimistic +98.1 % / +102.7 % |
-| stage delay / slew (STA's ramp) | 40 / 40 | 0.15 % / 0.54 % | 1.45 % / 3.36 % |
-| stage delay / slew in path (not bounded) | 40 / 40 | 2.69 % / 0.67 % | 13.44 % / 21.93 % |
-| path arrival | 10 | 2.90 % | 5.32 % |
-| against the shipped tables (reference): cell_rise / cell_fall / rise_transition / fall_transition / pin C | 539 each / 10 | 12.5 % / 10.4 % / 21.4 % / 9.5 % / 2.8 % | |
+| cell_rise / cell_fall | 80 / 80 | 0.08 % / 0.20 % | 1.42 % / 2.02 % |
+| rise_transition / fall_transition | 80 / 80 | 0.01 % / 0.26 % | 0.59 % / 1.62 % |
+| output rise_power / fall_power | 80 / 80 | 0.02 % / 0.02 % | 0.15 % / 0.61 % |
+| input rise_power / fall_power | 80 / 80 | 0.01 % / 0.02 % | 0.28 % / 0.13 % |
+| constraints (both signs gated) | 40 | | -0.86 % to +31.89 % (hold_falling fall_constraint, pessimistic, beside the fold: the latch left out) |
+| leakage against an independent operating point | | | 0.67 % |
+| stages replayed at report_dcalc's slew and load | 80 | | -2.60 % (isobufsrc_4 slew) |
+| stages inside their paths (reported) | 80 | 1.01 % | +7.59 % |
+| path arrival | 10 | | +3.41 % (limit 10 %) |
+| report_power | 2 | | -1.57 % |
+
+Before the gates, the ramp library (tests/cases/libs/) was validated at every centre and 8
+random points per arc (about 36 min on 8 cores with its cache): the constraints at the
+refinement's centres were pessimistic by up to +106.5 % beside the fold (setup_falling
+fall_constraint), +98.1 % / +102.7 % at the random points of seeds 6 and 7, and optimistic
+by at most 4.49 %; the stages inside their paths reached 13.44 % on delay and 21.93 % on
+slew with the ramp.
 
 The constraint axes are the kit's 0.01 / 2.5 / 5 ns filled geometrically to steps of at
 most 3x (`constraint.MAX_RATIO`: 0.01, 0.025, 0.063, 0.158, 0.397, 0.996, 2.5, 5 ns) before
@@ -237,11 +243,12 @@ never more than 4.5 % optimistic (tests/test_fit.py: a synthetic fold is still c
 steep smooth surface is raised only by its misses). The step test was chosen looking at
 seed 6's points; seed 7's were drawn afterwards.
 
-setup_falling fall_constraint still fails the 55 % bound and is listed in UNMET.md: on the
-extracted latch the fold also crosses the steep band, where the setup time is itself below
-0.1 ns (SLEEP_B slew 2.228 ns, D slew 0.011 ns: bisection 0.203 ns, table 0.419 ns), so the
-cells it crosses are raised to their tops, about 0.2 ns above the low side: 9 of 276 centres
-and 2 and 3 of 276 random points above 55 %.
+The guard's pessimism is now gated like every error (5 % on both signs at unseen points):
+on the extracted latch the fold also crosses the steep band, where the setup time is
+itself below 0.1 ns, so the cells it crosses are raised to their tops, about 0.2 ns above
+the low side; at the pre-driver library's unseen points hold_falling fall_constraint is
++31.89 % (SLEEP_B slew 1.247 ns, D slew 0.023 ns: bisection -0.581 ns, table -0.395 ns),
+and the latch is left out of the written library (UNMET.md).
 
 ## Tests
 
@@ -252,8 +259,9 @@ characterization of clkinvkapwr_2 alone, about 70 s on 8 cores with an empty cac
 - the first stage i1, driven by the input port's ramp: in its path and in the ramp replay, delay and slew within 5 % of report_dcalc;
 - every stage driven by STA's ramp against report_dcalc within `bounds.STAGE`;
 - cell_fall of clkinvkapwr_2 scaled by 1.2 in a copy of the Liberty: `ensora validate`
-  exits 1, names `sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A->Y cell_fall`, every held-out
-  cell_fall error equals 1.2 x (1 + clean error) - 1 within 0.5 %, other tables stay within 5 %.
+  exits 1, names the cell's unseen gate on `A->Y cell_fall` as left out without its UNMET.md
+  row, every cell_fall error (centres and unseen points) equals 1.2 x (1 + clean error) - 1
+  within 0.5 %, other tables stay within 5 %.
 
 ```sh
 TMPDIR=/tmp python -m pytest -q tests/test_validation.py
