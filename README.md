@@ -63,7 +63,7 @@ python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/valida
                           [--view extracted|schematic] [--netlist FILE] [--designs DIR] [--unmet FILE]
                           [--scheduler tcp://HOST:PORT]
 python -m ensora check --out build/check [--jobs N] [--sample FILE] [--unmet FILE] [--scheduler tcp://HOST:PORT]
-python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json [--out build]
+python -m ensora wires --lib build/measured/ensora_ss_n40C_1v28_measured.lib --results build/results.json [--out build]
 python -m ensora upf --lib build/ensora_ss_n40C_1v28.lib --verilog D.v --upf D.upf --sdc D.sdc --out build/upf
 python -m ensora release [--part major|minor|patch] [--dry-run]     # = make release
 ```
