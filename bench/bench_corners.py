@@ -3,7 +3,7 @@ latch are characterized on the landing check's windows (sample.toml: a 3x3 windo
 kit's delay axes and explicit constraint axes, refined as `ensora characterize` refines,
 the windows and steps scaled by the corner's time scale), and one line is printed per
 corner: the median and worst |error| against the shipped timing tables (cell_rise,
-cell_fall, rise_transition, fall_transition at our points), the held-out worst (delay and
+cell_fall, rise_transition, fall_transition at our points), the worst at the refinement's grid-cell centres (delay and
 constraint tables at their final grid-cell centres, as refinement measures them), and the
 cost (ngspice CPU s, processes, wall s). A corner that fails is printed with its error,
 never with a number.
@@ -72,7 +72,7 @@ def line(r: dict) -> str:
     if "error" in r:
         return f"{r['corner']:24s} error: {r['error']}"
     return (f"{r['corner']:24s} {r['voltage_V']:5.2f} V {r['temperature_C']:5g} C  scale {r['time_scale']:6.3f}  "
-            f"shipped median {_pct(r['timing_median'])} worst {_pct(r['timing_worst'])}  held-out delay "
+            f"shipped median {_pct(r['timing_median'])} worst {_pct(r['timing_worst'])}  centres delay "
             f"{_pct(r['heldout_delay'])} constraint {_pct(r['heldout_constraint'])}  {r['cpu_s']:7.0f} CPU s "
             f"{r['processes']:4d} processes {r['wall_s']:6.0f} s wall")
 

@@ -165,7 +165,7 @@ Measured on 2026-12-16 with 3 ngspice workers (beside other work on the machine)
 2971 CPU s of ngspice. The two rows at 0 CPU s came whole from the point cache (the landing
 check's runs at those corners); the _ccsnoise files are run as corners of their own.
 
-| corner | V | C | time scale | median / worst vs shipped timing | held-out worst delay / constraint | CPU s | processes | wall s |
+| corner | V | C | time scale | median / worst vs shipped timing | the refinement's centres worst delay / constraint | CPU s | processes | wall s |
 |---|---|---|---|---|---|---|---|---|
 | ss_n40C_1v28 | 1.28 | -40 | 1.000 | 11.8 % / 32.4 % | 3.2 % / 0.4 % | 0 | 0 | 2 |
 | ss_n40C_1v35 | 1.35 | -40 | 0.739 | 10.8 % / 22.7 % | 4.5 % / 0.2 % | 232 | 30 | 98 |
@@ -186,7 +186,8 @@ check's runs at those corners); the _ccsnoise files are run as corners of their 
 | ff_n40C_1v95_ccsnoise | 1.95 | -40 | 0.227 | 21.9 % / 48.4 % | 6.1 % / 1.4 % | 145 | 35 | 72 |
 | ff_100C_1v95 | 1.95 | 100 | 0.222 | 20.8 % / 52.1 % | 4.4 % / 2.5 % | 145 | 37 | 67 |
 
-Every corner ran without an error. The held-out delay worst passes 5 % at six corner files (four PVTs)
+Every corner ran without an error (before the accuracy gates: these centres are the refinement's own points, not the
+unseen points the gates judge now). The centres' delay worst passes 5 % at six corner files (four PVTs)
 (ss_n40C_1v60 and its _ccsnoise file 5.6 %, ss_100C_1v60 5.9 %, ff_n40C_1v76 5.3 %, ff_n40C_1v95 and its
 _ccsnoise file 6.1 %): the refinement's 4 % trigger on one-axis midpoints leaves a grid-cell centre above 5 % where
 transitions are short (docs/corners.md, the check at ff_n40C_1v95). Against the shipped tables the ss and tt

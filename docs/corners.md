@@ -97,8 +97,8 @@ delay, the latch's constraints, resistance, devices). Both corners converged wit
 | ss_n40C_1v28 | 1 | 381 (61, 15 cached) | 26.5 % / 56.4 % | 28.7 % / 32.1 % | 189.0, 5827.0 |
 
 (Schematic view: no wiring capacitance, hence the pin capacitances some 30 % low at both.)
-The quick grid has no refinement, so no held-out figure: whether the refined tables hold
-the 5 % held-out bound at ff_n40C_1v95 is not measured here (a full run of the six cells at
+The quick grid has no refinement, so no figure at the refinement's centres: whether the
+refined tables hold 5 % at ff_n40C_1v95's unseen points is not measured here (a full run of the six cells at
 one more corner is the cost of `make lib`, docs/bench.md).
 
 The same two cells at a corner slower than the lowest, one the kit does not ship
@@ -166,11 +166,11 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    the same 25 points with a quarter of the scaled maximum step (1.55 ps there) move by at
    most 0.01 ps, and the centre's miss stays -6.08 %. Fixed: the delay refinement checks the centres too, a centre's miss
    inserting a breakpoint on both axes (procedures/refine.py DELAY, delay.REFINE_AT; test
-   tests/test_refine.py). At ff the worst held-out point is now +2.53 %. At the lowest
+   tests/test_refine.py). At ff the worst centre is now +2.53 %. At the lowest
    corner the decks are unchanged (tests/test_corners.py's hashes hold, every cached point
    stays valid), but its tables change: the centres insert three more breakpoints in the
    check's sample (clkinvkapwr_2 A->Y a load of 18.5 fF, isobufsrc_4 SLEEP->X 4.56 and
-   11.0 fF; 81 points more, 38 CPU s) and its worst held-out point goes from +3.17 % to
+   11.0 fF; 81 points more, 38 CPU s) and its worst centre goes from +3.17 % to
    +2.76 %. `make lib`'s six-cell library will get centre breakpoints too (not run here).
 2. **Pin capacitance against the charge method**, latch D rise: 1.5723 vs 1.6723 fF,
    -5.98 %. Cause: a window tuned at 1.28 V, one 100 ps ideal ramp (0-100 %) on every pin.
