@@ -1,4 +1,4 @@
-// Measurement design of docs/stimulus.md (issue 14): a path of fast stages only, four
+// Measurement design of docs/stimulus.md (the choice of the pre-driver): a path of fast stages only, four
 // clkinvkapwr_2 in a chain, the second driving a side load (fanout 2).
 module inv4 (input clk, output y, output z);
   wire n1, n2, n3;

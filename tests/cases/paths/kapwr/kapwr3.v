@@ -1,4 +1,4 @@
-// Measurement design of docs/stimulus.md (issue 14): the two KAPWR clock cells only, so that a
+// Measurement design of docs/stimulus.md (the choice of the pre-driver): the two KAPWR clock cells only, so that a
 // Liberty of those two suffices. clkinvkapwr_2 after clkbufkapwr_8 (i1, i3) and after itself
 // (i2): the stages that the ramp-characterized tables time too fast inside their paths.
 module kapwr3 (input clk, output y, output z);

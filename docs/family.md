@@ -264,8 +264,8 @@ the shipped value is 1.6e-12 W. It is written as measured.
 ### The full family library
 
 `python -m ensora characterize --cells lpflow` (full grid, refined, every procedure, the
-pre-driver) has not finished in one session: its tables, capacitances and the first
+pre-driver) has not been run to its end: its tables, capacitances and the first
 refinement rounds of the 33 cells other than the latch ran here (the 16x cells' tables cost
 about 18 s of ngspice per point on the extracted view), and the latch's constraint
-refinement is the six-cell pre-driver library's, which had not finished either. Every
+refinement is the six-cell pre-driver library's (since finished: docs/gates.md). Every
 finished point is in the cache, so a rerun resumes.
