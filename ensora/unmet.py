@@ -194,8 +194,9 @@ def judge(figures: list[Figure], rows: list[Row], decisions=()) -> Verdict:
     left: dict[str, list[str]] = {}
     for d in decisions:
         judged |= d.judged_items()
+        lines = d.lines()
         for it in d.left_out_items():
-            left[it] = [line for line in d.lines() if line.startswith(it + ":")]
+            left[it] = [line for line in lines if line.startswith(it + ":")]
     for it, texts in sorted(left.items()):
         text = "; ".join(texts) or it
         if _matches(it, left_rows):

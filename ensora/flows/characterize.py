@@ -251,8 +251,9 @@ def library_text(ctx: Context, results: dict, names, measured: bool = False) -> 
     comment = "\n".join(describe(results["view"])) + "\n" if results.get("view") else ""
     if measured:
         comment = (MEASURED_NOTE + "\n") + comment
-    cells = [c for n, c in ctx.cells.items() if n in set(names)]
-    out = [gates.short(n) for n in ctx.cells if n not in set(names)]
+    names = set(names)
+    cells = [c for n, c in ctx.cells.items() if n in names]
+    out = [gates.short(n) for n in ctx.cells if n not in names]
     if not measured and out:
         comment += ("Left out by the accuracy gates (ensora/flows/gates.py; report.md and results.json beside this "
                     f"file name the gate and the error): {', '.join(out)}.\n")
@@ -327,19 +328,14 @@ def screen(ctx: Context, results: dict, runner: Runner, lib: dict, scope: str,
     return j
 
 
-def judge_and_write(where: Path, ctx: Context, results: dict, runner: Runner, scope: str,
-                    extra=None) -> tuple[gates.Decision, Path | None, dict]:
-    """The measured set written and read back, the characterize gates (:func:`screen`), then
-    `extra(judgement, lib)` (the check's further gates) if given, the decision, and the
-    written library. Returns (decision, written Liberty or None, the measured set read back)."""
-    measured = write_measured(where, ctx, results)
-    lib = read_liberty(measured)
-    j = screen(ctx, results, runner, lib, scope)
-    if extra is not None:
-        extra(j, lib, measured)
-    decision = gates.decide(j)
+def judge_and_write(where: Path, ctx: Context, results: dict, runner: Runner,
+                    scope: str) -> tuple[gates.Decision, Path | None]:
+    """The measured set written and read back, the characterize gates (:func:`screen`), the
+    decision, and the written library. Returns (decision, written Liberty or None)."""
+    lib = read_liberty(write_measured(where, ctx, results))
+    decision = gates.decide(screen(ctx, results, runner, lib, scope))
     results["gates"] = decision.as_dict()
-    return decision, write_models(where, ctx, results, decision), lib
+    return decision, write_models(where, ctx, results, decision)
 
 
 #: The scope of the items that `ensora characterize` (and `ensora validate` on its output)
@@ -499,7 +495,7 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
             results["view"] = record
             results["time_scale"] = scale
             where = out if len(picked) == 1 else out / corner.name
-            decision, lib, _ = judge_and_write(where, ctx, results, runner, SCOPE)
+            decision, lib = judge_and_write(where, ctx, results, runner, SCOPE)
             libs.append((where, lib))
             decisions.append(decision)
             rows.append(summary_row(ctx, results, lib, decision))

@@ -53,7 +53,7 @@ from ensora.files import atomic_write, write_json
 from ensora.flows import cost, gates
 from ensora.flows.characterize import characterize_cells, corner_time_scale, screen, write_measured, write_models
 from ensora.flows.design_power import run_designs_power
-from ensora.flows.faults import cap_rows, run_faults, sense_rows
+from ensora.flows.faults import cap_rows, run_faults, sense_rows, worst
 from ensora.flows.paths import design_cells, run_designs, sta_report
 from ensora.kit.cells import bias_nets
 from ensora.kit.corners import parse_supplies, select_corner, with_supplies
@@ -203,14 +203,6 @@ def playback_rows(results: dict) -> list[dict]:
 
 #: The scope of the check's items in UNMET.md: check.<corner>.<cell>.
 SCOPE = "check"
-
-
-def _worst(rows: list[dict], key: str = "error") -> dict:
-    return max(rows, key=lambda r: abs(r[key]))
-
-
-def _short(name: str) -> str:
-    return gates.short(name)
 
 
 @dataclass
@@ -374,7 +366,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
                need_dont_use=False)
         written = read_liberty(lib_path)
         for v in sorted(Path(sample.designs).glob("*.v")):
-            missing = sorted(_short(c) for c in design_cells(v) - set(decision.kept))
+            missing = sorted(gates.short(c) for c in design_cells(v) - set(decision.kept))
             if missing:
                 tool_lines.append(f"{v.stem}: not timed on the written library (its cells left out: "
                                   f"{', '.join(missing)})")
@@ -395,7 +387,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
         missing = [(n, a) for n in shifters for a in LEVEL_SHIFTER_ATTRIBUTES if a not in cell_block(measured, n)[0]]
         vmap = dict(re.findall(r'voltage_map \("(\w+)", ([0-9.eE+-]+)\);', text))
         wrong = {k: v for k, v in corner.voltage_map.items() if float(vmap.get(k, "nan")) != v}
-        tool_lines.append(f"level shifters {[_short(n) for n in shifters]}: "
+        tool_lines.append(f"level shifters {[gates.short(n) for n in shifters]}: "
                           f"attributes missing {missing or 'none'}; voltage_map against the corner's supplies: "
                           f"{wrong or 'equal'}")
         figures.append(unmet.Figure(f"{prefix}.liberty.level_shifter", not missing and not wrong,
@@ -409,23 +401,23 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
     def add(fid: str, name: str, rows: list[dict], bound: float, describe, note=lambda w: "") -> None:
         if not rows:
             raise EnsoraError(f"check {name} at {corner.name}: no rows (the sample touches nothing?)")
-        w = _worst(rows)
+        w = worst(rows)
         ok = abs(w["error"]) <= bound
         checks.append((name, len(rows), describe(w), w["error"], bound, ok))
         figures.append(unmet.Figure(fid, ok, f"{name}: {describe(w)} {100 * w['error']:+.2f} % "
                                              f"(limit {100 * bound:g} %){note(w)}"))
 
-    left_cells = {_short(n) for n in cells if j.cell_item(n) in decision.left_out}
+    left_cells = {gates.short(n) for n in cells if j.cell_item(n) in decision.left_out}
 
     def through(w: dict) -> str:
-        mine = sorted({_short(s["cell"]) for s in stages if (s["design"], s["path"]) == (w["design"], w["path"])}
+        mine = sorted({gates.short(s["cell"]) for s in stages if (s["design"], s["path"]) == (w["design"], w["path"])}
                       & left_cells)
         return f"; through cells left out: {', '.join(mine)}" if mine else ""
 
     add(f"{prefix}.timing_sense", "timing_sense (swing / VDD)", senses, bounds.SENSE,
-        lambda w: f"{_short(w['cell'])} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
+        lambda w: f"{gates.short(w['cell'])} {w['arc']} {w['claimed']}: {w['swing']:+.3f} V vs {w['reference']:+.3f} V")
     add(f"{prefix}.capacitance.delay_matching", "pin capacitance in the file vs delay matching", caps, bounds.CAP,
-        lambda w: f"{_short(w['cell'])} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs "
+        lambda w: f"{gates.short(w['cell'])} {w['pin']} {w['edge']}: {w['liberty'] * 1e15:.4f} vs "
                   f"{w['reference'] * 1e15:.4f} fF")
     for p in paths:
         figures.append(unmet.Figure(
@@ -434,7 +426,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
             f"STA {p['sta'] * 1e9:.4f} vs ngspice {p['spice'] * 1e9:.4f} ns {100 * p['error']:+.2f} % "
             f"(limit {100 * bounds.PATH:g} %){through(p)}"))
     if paths:
-        w = _worst(paths)
+        w = worst(paths)
         checks.append(("path arrivals (measured set)", len(paths), f"{w['design']} path {w['path']}{through(w)}",
                        w["error"], bounds.PATH, all(abs(p["error"]) <= bounds.PATH for p in paths)))
     add(f"{prefix}.power.designs", "design report_power vs ngspice", powers, bounds.DESIGN_POWER,
@@ -453,18 +445,18 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
             ("play-back: C_in from C_g per µm", [r for r in plays if r["kind"] == "cg"], bounds.CG),
             ("stages replayed at report_dcalc's slew and load", stages, bounds.STAGE)):
         if rows:
-            w = _worst(rows)
-            who = _short(w.get("cell", "")) + " " + str(w.get("arc", w.get("what", "")))
+            w = worst(rows)
+            who = gates.short(w.get("cell", "")) + " " + str(w.get("arc", w.get("what", "")))
             checks.append((f"gate: {name}", len(rows), who, w["error"], bound_of,
                            all(abs(r["error"]) <= bound_of for r in rows)))
     in_path = [r["path_error"] for r in stages]
-    kit_rows = gates.kit_medians(cells, lib) if corner.comparable else {}
+    kit_rows = j.kit_medians  # the kit gate's own errors ({} where it judged nothing)
     b_timing, b_cap = bounds.shipped_bounds(view["name"])
     for cname, errs in kit_rows.items():
         for key, bound in (("timing", b_timing), ("capacitance", b_cap)):
             if errs[key]:
                 med = statistics.median(abs(e) for e in errs[key])
-                checks.append((f"gate: kit median {key}", len(errs[key]), _short(cname), med, bound, med <= bound))
+                checks.append((f"gate: kit median {key}", len(errs[key]), gates.short(cname), med, bound, med <= bound))
 
     # ---- 4. planted faults, in copies of the measured set
     log(f"[ensora] check: planted faults at {corner.name}")
@@ -537,7 +529,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
     for cc in done:
         d = cc.decision
         L.append(f"- {cc.corner.name}: written {len(d.kept)} of {len(cc.cells)} cells "
-                 f"({', '.join(_short(n) for n in d.kept) or 'none'})"
+                 f"({', '.join(gates.short(n) for n in d.kept) or 'none'})"
                  + (f", {cc.lib_path}" if cc.lib_path else "; no Liberty written (corner left out)"))
         L += [f"  - left out: {line}" for line in d.lines()]
         L += [f"  - not judged: {it}: " + "; ".join(f"{g} ({w})" for g, w in why.items())
@@ -564,7 +556,7 @@ def check(out: Path, jobs: int | None = None, sample_path: Path = SAMPLE, verbos
           "| cell | pin | edge | Liberty (fF) | measured on the faulty netlist (fF) | error | tolerance | result |",
           "|---|---|---|---|---|---|---|---|"]
     for r in first.length_rows:
-        L.append(f"| {_short(r['cell'])} | {r['pin']} | {r['edge']} | "
+        L.append(f"| {gates.short(r['cell'])} | {r['pin']} | {r['edge']} | "
                  f"{r['liberty'] * 1e15:.4f} | {r['reference'] * 1e15:.4f} | {100 * r['error']:+.2f} % | "
                  f"{100 * bounds.CAP:g} % | {'FAILS (fault caught)' if abs(r['error']) > bounds.CAP else 'passes'} |")
     L += ["", f"ngspice: {st['processes']} processes, {st['points_run']} points run, {st['points_cached']} "

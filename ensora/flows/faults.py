@@ -24,6 +24,7 @@ import re
 
 from ensora import bounds
 from ensora.errors import EnsoraError, LibertyError
+from ensora.flows.gates import short
 from ensora.files import atomic_write
 from ensora.kit.cells import canonical_name, load_cell
 from ensora.liberty.read import DELAY_TABLES, read_liberty
@@ -192,12 +193,9 @@ def plant_length(subckt_text: str, pin: str) -> tuple[str, str]:
 
 
 
-def _worst(rows: list[dict]) -> dict:
+def worst(rows: list[dict]) -> dict:
+    """The row of largest |error| (the first of equals)."""
     return max(rows, key=lambda r: abs(r["error"]))
-
-
-def _short(name: str) -> str:
-    return name.replace("sky130_fd_sc_hd__", "")
 
 
 def run_faults(kit, ctx: Context, lib: dict, text: str, runner: Runner, fdir, points_of, length_cell: str,
@@ -216,13 +214,13 @@ def run_faults(kit, ctx: Context, lib: dict, text: str, runner: Runner, fdir, po
             raise EnsoraError(f"fault {name}{at}: its check ran on no point")
         bad = [r for r in rows if abs(r["error"]) > bound]
         if bad:
-            line = f"fault {name}{at}: caught ({describe(_worst(bad))}, tolerance {100 * bound:g} %)"
+            line = f"fault {name}{at}: caught ({describe(worst(bad))}, tolerance {100 * bound:g} %)"
         else:
-            line = f"fault {name}{at}: NOT caught (worst {describe(_worst(rows))}, tolerance {100 * bound:g} %)"
+            line = f"fault {name}{at}: NOT caught (worst {describe(worst(rows))}, tolerance {100 * bound:g} %)"
         faults.append({"name": name, "caught": bool(bad), "line": line, "where": where})
         print(line, flush=True)
 
-    delay_desc = (lambda w: f"{_short(w['cell'])} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, "
+    delay_desc = (lambda w: f"{short(w['cell'])} {w['arc']} {w['table']} at {w['slew'] * 1e9:.4g} ns, "
                             f"{w['load'] * 1e15:.4g} fF, {w['liberty'] * 1e9:.4g} ns vs {w['direct'] * 1e9:.4g} ns")
     # 1: rise and fall swapped on the arc where they differ most at its table's middle
     diffs = []
@@ -238,7 +236,7 @@ def run_faults(kit, ctx: Context, lib: dict, text: str, runner: Runner, fdir, po
     if diff <= bounds.HELDOUT:
         raise EnsoraError(f"fault rise_fall_swapped{at}: no arc whose rise and fall differ by more than "
                           f"{100 * bounds.HELDOUT:g} %")
-    what = f"cell_rise/cell_fall and rise/fall_transition swapped on {_short(cname)} {arc['related_pin']}->{arc['pin']}"
+    what = f"cell_rise/cell_fall and rise/fall_transition swapped on {short(cname)} {arc['related_pin']}->{arc['pin']}"
     swapped = atomic_write(fdir / "swap.lib", liberty_mark(what) + plant_swap(text, cname, arc["pin"],
                                                                                 arc["related_pin"]))
     lib_f = read_liberty(swapped)
@@ -255,19 +253,19 @@ def run_faults(kit, ctx: Context, lib: dict, text: str, runner: Runner, fdir, po
     if not unate:
         raise EnsoraError(f"fault timing_sense{at}: no combinational arc")
     cn, a = next(((cn, a) for cn, a in unate if a["timing_sense"] == "negative_unate"), unate[0])
-    what = f"timing_sense of {_short(cn)} {a['related_pin']}->{a['pin']} flipped"
+    what = f"timing_sense of {short(cn)} {a['related_pin']}->{a['pin']} flipped"
     lib_f = read_liberty(atomic_write(fdir / "sense.lib", liberty_mark(what)
                                       + plant_sense(text, cn, a["pin"], a["related_pin"])))
     rows = sense_rows(ctx, {"cells": {cn: lib_f["cells"][cn]}}, runner)
     caught_by("timing_sense", rows, bounds.SENSE,
-              lambda w: f"{_short(w['cell'])} {w['arc']} {w['claimed']}, swing {w['swing']:+.3f} V vs "
+              lambda w: f"{short(w['cell'])} {w['arc']} {w['claimed']}, swing {w['swing']:+.3f} V vs "
                         f"{w['reference']:+.3f} V")
     # 4: leakage_power_unit 1pW instead of 1nW, every number unchanged
     lib_f = read_liberty(atomic_write(fdir / "leakage_unit.lib", liberty_mark(
         "leakage_power_unit 1pW, every number unchanged") + plant_leakage_unit(text)))
     rows = leakage_errors(ctx, lib_f, runner)
     caught_by("leakage_power_unit_x1000", rows, bounds.LEAKAGE,
-              lambda w: f"{_short(w['cell'])} {w['table']} {w.get('when') or ''} {w['liberty'] * 1e9:.6g} nW "
+              lambda w: f"{short(w['cell'])} {w['table']} {w.get('when') or ''} {w['liberty'] * 1e9:.6g} nW "
                         f"(Liberty) vs {w['direct'] * 1e9:.6g} nW (operating point)")
     # 5: one input transistor of the length cell at twice its length: re-measure its pin
     name = canonical_name(length_cell)
@@ -286,7 +284,7 @@ def run_faults(kit, ctx: Context, lib: dict, text: str, runner: Runner, fdir, po
         for e in capacitance.EDGES}}}
     length_rows = cap_rows(lib, fmeas, f"delay matching on {netlist.name}")
     caught_by("transistor_length_x2", length_rows, bounds.CAP,
-              lambda w: f"{_short(w['cell'])} pin {w['pin']} {w['edge']}_capacitance {w['liberty'] * 1e15:.4f} fF "
+              lambda w: f"{short(w['cell'])} pin {w['pin']} {w['edge']}_capacitance {w['liberty'] * 1e15:.4f} fF "
                         f"(Liberty) vs {w['reference'] * 1e15:.4f} fF measured with {inst} at 2 L")
     if [f["name"] for f in faults] != list(FAULTS):
         raise EnsoraError(f"faults{at}: ran {[f['name'] for f in faults]}, not {list(FAULTS)}")

@@ -39,6 +39,7 @@ from dataclasses import dataclass, field
 
 from ensora import bounds
 from ensora.errors import EnsoraError
+from ensora.kit.paths import PREFIX
 from ensora.liberty.compare import shipped_errors, shipped_table
 from ensora.liberty.read import DELAY_TABLES
 
@@ -53,12 +54,15 @@ GATES = {
     "leakage": "leakage against an independent operating point",
     "playback": "R at h = 5 (or C_g per µm) predicted by the model, against ngspice",
 }
-KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
 def short(name: str) -> str:
-    """A cell's name without the kit's prefix."""
-    return name.replace(KIT_PREFIX, "")
+    """A cell's name without the kit's prefix (as Cell.short).
+
+    >>> short("sky130_fd_sc_hd__lpflow_isobufsrc_4"), short("sky130_fd_pr__nfet_01v8")
+    ('lpflow_isobufsrc_4', 'sky130_fd_pr__nfet_01v8')
+    """
+    return name.removeprefix(PREFIX)
 
 
 def item(scope: str, corner: str, name: str | None = None) -> str:
@@ -103,7 +107,7 @@ class Judgement:
     judged: dict[str, dict[str, int]] = field(default_factory=dict)  # item -> gate -> points
     misses: list[Miss] = field(default_factory=list)
     not_judged: dict[str, dict[str, str]] = field(default_factory=dict)  # item -> gate -> why
-    devices: list[str] = field(default_factory=list)  # device model items
+    kit_medians: dict = field(default_factory=dict)  # cell -> {"timing", "capacitance": errors}, the kit gate's
 
     def cell_item(self, name: str) -> str:
         return item(self.scope, self.corner, name)
@@ -214,7 +218,8 @@ def kit(j: Judgement, cells: dict, lib: dict, view: str, shipped: bool, why_not:
         return
     b_timing, b_cap = bounds.shipped_bounds(view)
     judged, misses = {}, []
-    for name, errs in kit_medians(cells, lib).items():
+    j.kit_medians = kit_medians(cells, lib)
+    for name, errs in j.kit_medians.items():
         it = j.cell_item(name)
         n = 0
         for key, bound in (("timing", b_timing), ("capacitance", b_cap)):
@@ -234,20 +239,19 @@ def kit(j: Judgement, cells: dict, lib: dict, view: str, shipped: bool, why_not:
     j.add("kit", judged, misses)
 
 
-def rows_gate(j: Judgement, gate: str, rows: list[dict], bound: float, what, where,
-              key: str = "cell", error: str = "error") -> None:
-    """A gate over rows that each name a cell (or a device model in `key`) with a relative
-    `error`: the worst |error| per (item, what(row)) against `bound`."""
+def rows_gate(j: Judgement, gate: str, rows: list[dict], bound: float, what, where) -> None:
+    """A gate over rows that each name a cell (or a device model) in "cell" with a relative
+    "error": the worst |error| per (item, what(row)) against `bound`."""
     judged: dict[str, int] = {}
     worst: dict[tuple, dict] = {}
     for r in rows:
-        it = j.cell_item(r[key])
+        it = j.cell_item(r["cell"])
         judged[it] = judged.get(it, 0) + 1
         k = (it, what(r))
-        if k not in worst or abs(r[error]) > abs(worst[k][error]):
+        if k not in worst or abs(r["error"]) > abs(worst[k]["error"]):
             worst[k] = r
-    misses = [Miss(it, gate, w, r[error], bound, where(r)) for (it, w), r in sorted(worst.items())
-              if abs(r[error]) > bound]
+    misses = [Miss(it, gate, w, r["error"], bound, where(r)) for (it, w), r in sorted(worst.items())
+              if abs(r["error"]) > bound]
     j.add(gate, judged, misses)
 
 

@@ -344,6 +344,18 @@ def _design_setup(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: P
     return design, d, spef_path, sdc, models, env
 
 
+def sta_warnings(log: str) -> list[str]:
+    """OpenSTA's warning and error lines of a log."""
+    return [line for line in log.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+
+
+def sdf_annotated(log: str) -> tuple | None:
+    """The three counts of the SDF annotation table that validate_paths.tcl prints after its
+    "ensora: read sdf" line, or None when the log has no such table."""
+    m = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", log.split("ensora: read sdf")[-1], re.M)
+    return m.groups() if m else None
+
+
 def design_cells(verilog: Path) -> set[str]:
     """The cells a design instantiates (full names)."""
     return {cell for _, cell, _ in spef.read_verilog(verilog).instances}
@@ -357,10 +369,8 @@ def sta_report(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
                          verbose=verbose)
     atomic_write(d / "sta_report.log", sta_log)
     paths, _ = parse_report(sta_log)
-    annotated = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", sta_log.split("ensora: read sdf")[-1], re.M)
-    return {"design": design.module, "paths": paths,
-            "warnings": [x for x in sta_log.splitlines() if re.search(r"\b(Warning|Error)\b", x)],
-            "sdf_annotated": annotated.groups() if annotated else None}
+    return {"design": design.module, "paths": paths, "warnings": sta_warnings(sta_log),
+            "sdf_annotated": sdf_annotated(sta_log)}
 
 
 def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path,
@@ -374,7 +384,7 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
     log2 = run_script("validate_paths.tcl", {**env, "ENSORA_MODE": "spice", "ENSORA_LIB": str(view)},
                       verbose=verbose)
     atomic_write(d / "sta_spice.log", log2)
-    warnings = [l for l in (sta_log + log2).splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    warnings = sta_warnings(sta_log + log2)
     paths, stages = parse_report(sta_log)
     paths2, _ = parse_report(log2)
     for n, p in paths.items():
@@ -414,10 +424,9 @@ def run_design(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path
                           "edge": p["edge"], "stages": sum(1 for s in stages if s.path == n),
                           "sta": p["arrival"], "spice": r["arrival"],
                           "error": (p["arrival"] - r["arrival"]) / r["arrival"]})
-    annotated = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", sta_log.split("ensora: read sdf")[-1], re.M)
     return {"design": design.module, "stages": stage_rows, "paths": path_rows, "warnings": warnings,
             "spef": str(spef_path), "sdf": str(d / f"{design.module}.sdf"),
-            "sdf_annotated": annotated.groups() if annotated else None}
+            "sdf_annotated": sdf_annotated(sta_log)}
 
 
 def run_designs(ctx: Context, lib_path: Path, lib: dict, folder: Path, out: Path,

@@ -96,10 +96,6 @@ def _stats(errors) -> str:
     return f"{100 * statistics.median(a):.2f} % | {100 * max(a):.2f} %" if a else "n/a | n/a"
 
 
-def _short(cname: str) -> str:
-    return cname.replace("sky130_fd_sc_hd__", "")
-
-
 def measured_beside(lib_path: Path) -> tuple[Path, Path | None]:
     """(the Liberty to validate, the written library or None): a written library of `ensora
     characterize` has its measured set beside it (measured/<name>_measured.lib, every measured
