@@ -143,7 +143,7 @@ def main() -> int:
     for name in args.variants:
         t0 = time.monotonic()
         netlist = variant_netlist(kit, name, out, names)
-        vkit = Kit(kit.root, models="ngspice") if name == "binned" else kit
+        vkit = Kit(kit.root, models="binned") if name == "binned" else kit
         cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in names}
         runner = Runner(vkit, jobs=args.jobs, progress=False)
         _, results = characterize_cells(vkit, corner, cells, runner, refine=False, quick=args.quick,

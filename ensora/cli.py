@@ -17,7 +17,7 @@ from ensora.errors import EnsoraError
 def cmd_corner(args) -> int:
     from ensora.flows.characterize import corner_lines
 
-    print("\n".join(corner_lines(args.corner)))
+    print("\n".join(corner_lines(args.corner, args.models)))
     return 0
 
 
@@ -35,7 +35,7 @@ def cmd_characterize(args) -> int:
                          not args.no_cache, args.quick, args.verbose, args.quiet, args.procedures,
                          args.full_models, args.view, Settings(resistance=args.resistance == "on"),
                          unshipped=unshipped, scheduler=args.scheduler, stimulus_kind=args.stimulus,
-                         supplies=args.supply or ())
+                         supplies=args.supply or (), models=args.models)
     for where, path in paths:
         lib = path if path is not None else "no Liberty (every cell left out by the gates: report.md names them)"
         print(f"wrote {lib}, {where / 'results.json'}, {where / 'report.md'}")
@@ -60,7 +60,7 @@ def cmd_validate(args) -> int:
                              Path(args.designs) if args.designs else None, args.verbose, args.quiet,
                              Path(args.unmet) if args.unmet else None, args.view,
                              Path(args.netlist) if args.netlist else None, scheduler=args.scheduler,
-                             seed=args.seed, centres=not args.no_centres)
+                             seed=args.seed, centres=not args.no_centres, models=args.models)
     print(f"wrote {Path(args.out) / 'report.md'}, hist_vs_direct.png, hist_vs_shipped.png")
     for line in lines[:20]:
         print(f"  {line}", file=sys.stderr if status else sys.stdout)
@@ -130,12 +130,23 @@ def _resistance_option(p: argparse.ArgumentParser) -> None:
                    help="extracted view: Magic's wiring resistance (default on; docs/extraction.md measures it)")
 
 
+def _models_option(p: argparse.ArgumentParser, default: str | None) -> None:
+    from ensora.kit.paths import MODEL_SETS
+
+    p.add_argument("--models", choices=tuple(MODEL_SETS), default=default,
+                   help="the kit's SPICE model set: binned (libs.tech/ngspice, the original micro-binned models) or "
+                        "combined (libs.tech/combined, their continuous re-fit); "
+                        + (f"default {default} (docs/extraction.md measures both)" if default
+                           else "default: the set the Liberty's header names"))
+
+
 def _unmet_option(p: argparse.ArgumentParser) -> None:
     p.add_argument("--unmet", help="the list of figures not yet met (default: UNMET.md of the repository)")
 
 
 def build_parser() -> argparse.ArgumentParser:
     from ensora.flows.characterize import DEFAULT_STIMULUS, STIMULI
+    from ensora.kit.paths import DEFAULT_MODELS
 
     p = argparse.ArgumentParser(prog="ensora", description=__doc__.splitlines()[0])
     p.add_argument("--version", action="version", version=f"ensora {__version__}")
@@ -143,6 +154,7 @@ def build_parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("corner", help="print the corner read from the kit's Liberty headers")
     c.add_argument("--corner", default="lowest", help="lowest (default), a corner name, or all (one line each)")
+    _models_option(c, DEFAULT_MODELS)
     c.set_defaults(func=cmd_corner)
 
     ch = sub.add_parser("characterize", help="characterize cells into a Liberty, results.json, report.md")
@@ -173,6 +185,7 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--quick", action="store_true", help="3x3 corners of each table only")
     ch.add_argument("--full-models", action="store_true",
                     help="load the kit's whole model library (default: trimmed to the cells' devices)")
+    _models_option(ch, DEFAULT_MODELS)
     ch.add_argument("--stimulus", choices=STIMULI, default=DEFAULT_STIMULUS,
                     help="shape of every indexed input edge: a kit gate's recorded output waveform scaled to the "
                          "index slew (predriver), or the shipped library's linear ramp (ramp); default "
@@ -204,6 +217,7 @@ def build_parser() -> argparse.ArgumentParser:
     va.add_argument("--view", choices=("extracted", "schematic"),
                     help="netlists of the direct runs (default: the view the Liberty's header names)")
     va.add_argument("--netlist", help="SPICE file whose subckts replace the view's for the cells it defines")
+    _models_option(va, None)
     va.add_argument("--designs", help="folder of Verilog designs with .sdc (default ensora/data/paths)")
     _unmet_option(va)
     _run_options(va)

@@ -4,6 +4,8 @@ procedure name is an error listing the known ones."""
 
 from types import SimpleNamespace
 
+from pathlib import Path
+
 import pytest
 
 from ensora.errors import EnsoraError
@@ -42,7 +44,9 @@ def test_shared_and_later_runs_reach_their_own_procedures(monkeypatch):
     registry = {"a": _proc("a", True, seen), "b": _proc("b", False, seen), "c": _proc("c", True, seen)}
     monkeypatch.setattr(flow, "REGISTRY", registry)
     runner = _Runner()
-    flow.characterize_cells(None, SimpleNamespace(name="x", voltage=1.0, temperature=25.0), {}, runner)
+    kit = SimpleNamespace(models="combined", model_lib=Path("sky130.lib.spice"))
+    flow.characterize_cells(kit, SimpleNamespace(name="x", voltage=1.0, temperature=25.0, model_section="tt"), {},
+                            runner)
     assert runner.runs == [["a", "c"], ["b"]], f"one shared run for a and c, then b: {runner.runs}"
     assert seen == {"a": ["a", "c"], "b": ["b"], "c": ["a", "c"]}, f"each collects its own run: {seen}"
 

@@ -42,16 +42,20 @@ def test_kit_devices(kit):
 
 
 @pytest.mark.ngspice
-def test_full_and_trimmed_libraries_agree(kit, corner):
+@pytest.mark.parametrize("models", ["combined", "binned"])
+def test_full_and_trimmed_libraries_agree(kit, corner, models):
     """A delay point of isobufsrc_4 and a capacitance bisection of its pin A: every
-    measurement equal to 1e-6 relative with the full and the trimmed library."""
+    measurement equal to 1e-6 relative with the full and the trimmed library, for each of
+    the kit's model sets (the binned one trimmed to its bins of the cells' sizes too)."""
     from dataclasses import replace
 
     from ensora.kit.cells import load_cell
+    from ensora.kit.paths import Kit
     from ensora.procedures import capacitance, delay
     from ensora.procedures.common import Context
     from ensora.spice.runner import Deck, Runner
 
+    kit = Kit(kit.root, models)
     cell = load_cell(kit, corner, "lpflow_isobufsrc_4")
     got = {}
     for full in (False, True):
@@ -64,3 +68,30 @@ def test_full_and_trimmed_libraries_agree(kit, corner):
     for key, values in got[True].items():
         for m, v in values.items():
             assert got[False][key][m] == pytest.approx(v, rel=1e-6, abs=1e-30), f"{key} {m}: trimmed vs full"
+
+
+def test_binned_trim_keeps_the_bins_of_the_sizes(tmp_path):
+    """In a library with numbered bins, only the cards whose bin holds an instance size of
+    the device (or of a wrapper subckt that instantiates it) stay; the top-level parameters
+    that nothing kept uses go; a size that no bin holds is an error naming it."""
+    from ensora.kit.models import trim
+
+    lines = (CASES / "models" / "binned.spice").read_text().splitlines()
+    out, kept = trim(lines, ["dev_wrap"], {"dev_wrap": {(0.5e-6, 0.15e-6)}})
+    text = "\n".join(out)
+    assert kept == {"dev_wrap", "dev_core"}, kept
+    assert "dev_core__model.0" in text and "dev_core__model.1" not in text, "the wrapper's size reaches the core"
+    assert "+ p_used = 2" in text and "p_core = 'p_used * 3'" in text, "parameters the card uses, transitively"
+    assert "p_unused" not in text and "unused_model" not in text, "unreached parameters and models go"
+    with pytest.raises(KitError, match=r"dev_core: no model bin holds the instance size w=2e-06 l=1.5e-07"):
+        trim(lines, ["dev_wrap"], {"dev_wrap": {(2e-6, 0.15e-6)}})
+
+
+def test_kit_sizes_reads_both_netlist_styles():
+    from ensora.kit.models import _x_sizes
+
+    got = _x_sizes("X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+                   "X1 a b c d sky130_fd_pr__pfet_01v8_hvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15\n"
+                   "X2 a b c d sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2\n")
+    assert got == {"sky130_fd_pr__nfet_01v8": {(0.42, 0.15), (1.3, 0.15), (0.65, 0.15)},
+                   "sky130_fd_pr__pfet_01v8_hvt": {(1.0, 0.15)}}, got

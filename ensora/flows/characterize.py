@@ -21,8 +21,10 @@ from ensora.kit.corners import (MEASURED_SUFFIX, Corner, parse_supplies, select_
                                 unshipped_corner, with_supplies)
 from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
-from ensora.kit.views import DEFAULT_VIEW, describe, load_cells
-from ensora.liberty.compare import shipped_errors
+from ensora.kit.views import DEFAULT_VIEW, describe, load_cells, models_line, models_record
+import numpy as np
+
+from ensora.liberty.compare import bilinear, shipped_errors
 from ensora.liberty.read import DELAY_TABLES, read_liberty
 from ensora.liberty.write import write_library
 from ensora.log import log
@@ -32,13 +34,13 @@ from ensora.procedures.stimulus import DEFAULT as DEFAULT_STIMULUS, KINDS as STI
 from ensora.procedures.common import NOT_SHIPPED, Context, shipped, supplies_text
 from ensora.procedures.refine import REFINE
 from ensora.spice.runner import Runner, RunStats
-from ensora.spice.waveform import Stimulus
+from ensora.spice.waveform import RAMP, Stimulus, ramp
 
 
-def corner_lines(which: str) -> list[str]:
+def corner_lines(which: str, models: str | None = None) -> list[str]:
     """What `ensora corner` prints: the corner read from the kit's headers; for `all`, one
     line per corner that `--corner all` characterizes."""
-    kit = Kit.from_env()
+    kit = Kit.from_env(models=models)
     if which == "all":
         return [f"{c.name:16s} {c.voltage:5.2f} V {c.temperature:6g} C  process {c.process}  {c.liberty.name}"
                 for c in select_corners(kit, ["all"])]
@@ -46,7 +48,7 @@ def corner_lines(which: str) -> list[str]:
     return [f"corner        {c.name}", f"library       {c.library}", f"process       {c.process}",
             f"voltage       {c.voltage:g} V", f"temperature   {c.temperature:g} C",
             f"operating_conditions {c.operating_conditions}", f"liberty       {c.liberty}",
-            f"models        .lib {kit.model_lib} {c.model_section} (trimmed to the cells' devices: "
+            f"models        {kit.models}: .lib {kit.model_lib} {c.model_section} (trimmed to the cells' devices: "
             "ensora/kit/models.py)"]
 
 
@@ -54,6 +56,7 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
     lines = [f"# Ensora characterization at {ctx.corner.name}", "",
              f"Corner {ctx.corner.name}: {ctx.corner.voltage:g} V, {ctx.corner.temperature:g} C, "
              f"models section `{ctx.corner.model_section}`. Grid: {'quick (3x3)' if ctx.quick else 'full'}.",
+             "", models_line(results.get("models") or models_record(ctx.kit, ctx.corner)) + ".",
              ""]
     scale = results.get("time_scale")
     if scale and scale["scale"] != 1.0:
@@ -96,6 +99,7 @@ def _report(ctx: Context, results: dict, stats: dict) -> str:
         if section is not None:
             lines += section(ctx, results) + [""]
     lines += gates_section(results)
+    lines += kit_section(results)
     kap = [c for c in ctx.cells.values() if "KAPWR" in c.pg_pins]
     if kap:
         lines += ["", "## KAPWR cells", ""]
@@ -144,6 +148,34 @@ def gates_section(results: dict) -> list[str]:
                 w = max(errs, key=lambda r: abs(r["error"]))
                 lines.append(f"| {k} | {len(errs)} | {100 * w['error']:+.2f} % ({gates.short(w['cell'])} {w['arc']} "
                              f"{w['table']}) |")
+    return lines
+
+
+def kit_section(results: dict) -> list[str]:
+    """report.md's table of each cell's medians against the kit's tables (what the kit gate
+    judged, results["kit_tables"]) and, where the written tables are not the ramp's, how far
+    they sit from the ramp tables."""
+    k = results.get("kit_tables") or {}
+    meds = k.get("medians")
+    if not meds:
+        return []
+    pct = lambda v, sign="": "" if v is None else f"{100 * v:{sign}.1f} %"  # noqa: E731
+    what = ("tables measured with the shipped library's ramp at the kit's breakpoints"
+            if k.get("tables") == "ramp" else f"the written tables (stimulus {k.get('stimulus')})")
+    lines = ["", "## Against the kit's tables", "",
+             f"Judged by the kit gate on {what}; timing and pin C are median |error|, the table types signed "
+             "medians (ours above the shipped value is positive).", "",
+             "| cell | timing | pin C | " + " | ".join(DELAY_TABLES) + " |", "|" + "---|" * (3 + len(DELAY_TABLES))]
+    for n, m in meds.items():
+        lines.append(f"| {gates.short(n)} | {pct(m['timing'])} | {pct(m['capacitance'])} | "
+                     + " | ".join(pct(m.get(t), "+") for t in DELAY_TABLES) + " |")
+    dist = k.get("written_vs_ramp")
+    if dist:
+        lines += ["", f"The written ({k.get('written_stimulus')}) tables against those ramp tables, median "
+                  "|written / ramp - 1| at the kit's points:", "",
+                  "| cell | " + " | ".join(DELAY_TABLES) + " |", "|" + "---|" * (1 + len(DELAY_TABLES))]
+        for n, d in dist.items():
+            lines.append(f"| {gates.short(n)} | " + " | ".join(pct(d.get(t)) for t in DELAY_TABLES) + " |")
     return lines
 
 
@@ -209,7 +241,7 @@ def characterize_cells(kit, corner, cells: dict, runner: Runner, quick: bool = F
         ctx.stimulus = stimulus_used
     t0 = time.monotonic()
     results = {"corner": corner.name, "voltage_V": corner.voltage, "temperature_C": corner.temperature,
-               "units": "SI: s, F, V, ohm", "cells": {}}
+               "units": "SI: s, F, V, ohm", "cells": {}, "models": models_record(kit, corner)}
     results["stimulus"] = stimulus_record or ctx.stimulus.as_dict()
     if procedures:
         results["procedures"] = list(registry)
@@ -249,6 +281,8 @@ def library_text(ctx: Context, results: dict, names, measured: bool = False) -> 
     the full measured set, library ensora_<corner>_measured, whose header says that it holds
     the cells the accuracy gates left out and is for validation, not for use."""
     comment = "\n".join(describe(results["view"])) + "\n" if results.get("view") else ""
+    if results.get("models"):
+        comment = models_line(results["models"]) + "\n" + comment
     if measured:
         comment = (MEASURED_NOTE + "\n") + comment
     names = set(names)
@@ -301,6 +335,69 @@ def write_models(out: Path, ctx: Context, results: dict, decision: gates.Decisio
     return atomic_write(lib_path, text)
 
 
+def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
+    """The tables that the kit gate judges, like with like with the kit's (whose header names
+    an ideal ramp, the 20-80 % time stretched to the full swing): `lib` itself when its tables
+    were measured with that ramp; otherwise the delay procedure once more with the ramp, on
+    the same netlists and models, at the kit's own breakpoints only (3x3 corners of them
+    with --quick), unrefined: the points the gate compares and no other. Pin capacitance has
+    its own input edge (procedures/capacitance.py) and is taken from `lib`. Returns (the
+    tables in `lib`'s shape, results.json's "kit_tables" record: which tables, and per cell
+    and table type the median |written / ramp - 1| at the kit's points)."""
+    if ctx.stimulus.is_ramp or not shipped(ctx):
+        return lib, {"tables": "written", "stimulus": ctx.stimulus.name}
+    cells = {n: c for n, c in ctx.cells.items() if lib["cells"].get(n, {}).get("arcs")}
+    if not cells:
+        return lib, {"tables": "written", "stimulus": ctx.stimulus.name, "why": "no timing table"}
+    phase = runner.phase
+    _, res = characterize_cells(ctx.kit, ctx.corner, cells, runner, quick=ctx.quick, refine=False,
+                                procedures=["delay"], full_models=ctx.full_models, time_scale=ctx.time_scale,
+                                stimulus_used=ramp())
+    runner.phase = phase
+    out = {"cells": {n: dict(e) for n, e in lib["cells"].items()}}
+    distance = {}
+    for n in cells:
+        ramp_arcs = res["cells"].get(n, {}).get("arcs", [])
+        out["cells"][n]["arcs"] = ramp_arcs
+        distance[n] = written_vs_ramp(lib["cells"][n]["arcs"], ramp_arcs)
+    return out, {"tables": "ramp", "stimulus": RAMP, "written_stimulus": ctx.stimulus.name,
+                 "points": "the kit's breakpoints" + (" (3x3 corners)" if ctx.quick else ""),
+                 "cells": {n: res["cells"].get(n, {}) for n in cells}, "written_vs_ramp": distance}
+
+
+def written_vs_ramp(written: list[dict], ramps: list[dict]) -> dict[str, float]:
+    """Per table type, the median |written / ramp - 1| over the ramp tables' points (the
+    written table interpolated there, flows/../liberty/compare.bilinear)."""
+    errs: dict[str, list[float]] = {}
+    key = lambda a: (a["pin"], a["related_pin"], a["timing_type"], a.get("when") or "")  # noqa: E731
+    by = {key(a): a for a in written}
+    for r in ramps:
+        w = by.get(key(r))
+        if w is None:
+            raise EnsoraError(f"ramp table {r['related_pin']}->{r['pin']} {r['timing_type']} has no written twin")
+        for t in DELAY_TABLES:
+            if t in r and t in w:
+                for a, x in enumerate(r["index_1"]):
+                    for b, y in enumerate(r["index_2"]):
+                        v = bilinear(np.array(w["index_1"]), np.array(w["index_2"]), np.array(w[t]), x, y)
+                        errs.setdefault(t, []).append(v / r[t][a][b] - 1)
+    return {t: statistics.median(abs(e) for e in v) for t, v in errs.items()}
+
+
+def kit_figures(cells: dict, lib: dict) -> dict:
+    """Per cell, the medians the kit gate judges (timing |error|, pin C |error|) and the
+    signed median per table type, against the shipped tables (relative)."""
+    out = {}
+    for n, cell in cells.items():
+        errs = shipped_errors({n: cell}, lib)
+        timing = [e for t in DELAY_TABLES for e in errs.get(t, [])]
+        caps = errs.get("capacitance", [])
+        out[n] = {"timing": statistics.median(abs(e) for e in timing) if timing else None,
+                  "capacitance": statistics.median(abs(e) for e in caps) if caps else None,
+                  **{t: statistics.median(errs[t]) for t in DELAY_TABLES if errs.get(t)}}
+    return out
+
+
 def screen(ctx: Context, results: dict, runner: Runner, lib: dict, scope: str,
            seed: int = heldout.SEED) -> gates.Judgement:
     """The gates that `ensora characterize` judges before it writes: unseen points (drawn now,
@@ -318,7 +415,12 @@ def screen(ctx: Context, results: dict, runner: Runner, lib: dict, scope: str,
     # the corner's ngspice count includes the unseen points (runner.stats is the corner's own)
     results["ngspice"] = {**results.get("ngspice", {}), **runner.stats.as_dict()}
     view = (results.get("view") or {}).get("name", DEFAULT_VIEW)
-    gates.kit(j, ctx.cells, lib, view, shipped(ctx), f"{NOT_SHIPPED}: no shipped table to compare with")
+    runner.phase = "kit gate: ramp tables"
+    kit_lib, results["kit_tables"] = ramp_tables(ctx, runner, lib)
+    results["ngspice"] = {**results.get("ngspice", {}), **runner.stats.as_dict()}
+    gates.kit(j, ctx.cells, kit_lib, view, shipped(ctx), f"{NOT_SHIPPED}: no shipped table to compare with")
+    if shipped(ctx):
+        results["kit_tables"]["medians"] = kit_figures(ctx.cells, kit_lib)
     has_tables = any(c.get("arcs") or c.get("constraints") or c.get("input_power") for c in lib["cells"].values())
     has_kit = shipped(ctx) and any(c.get("arcs") or c.get("capacitance") for c in lib["cells"].values())
     empty = gates.empty_gates(j, [g for g, on in (("unseen", has_tables), ("kit", has_kit)) if on])
@@ -449,7 +551,8 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
                  use_cache: bool, quick: bool, verbose: bool, quiet: bool, procedures=None,
                  full_models: bool = False, view: str = DEFAULT_VIEW, settings: Settings | None = None,
                  unshipped: tuple | None = None, scheduler: str | None = None,
-                 stimulus_kind: str = DEFAULT_STIMULUS, supplies=()) -> list[tuple[Path, Path | None]]:
+                 stimulus_kind: str = DEFAULT_STIMULUS, supplies=(),
+                 models: str | None = None) -> list[tuple[Path, Path | None]]:
     """`ensora characterize`: returns (folder, the Liberty written or None when the gates left
     every cell out) per corner. `corner_names` is a name,
     "lowest", "all" or a list of them (None: lowest, or only the corner of `unshipped`);
@@ -462,11 +565,12 @@ def characterize(cells: list[str] | None, corner_names, netlist: Path | None, ou
     edge (procedures/stimulus.py); the pre-driver waveform is recorded at each corner.
     `supplies` (`--supply` NAME=VOLTS strings, or (net, V) pairs) sets those voltage_map entries apart from each
     corner's header (real level shifting; kit/corners.with_supplies), the bias nets
-    following their power nets; the names gain the supplies."""
+    following their power nets; the names gain the supplies. `models` names the model set
+    (kit/paths.MODEL_SETS; None: DEFAULT_MODELS)."""
     select_procedures(procedures)  # an unknown name fails before any work
     if stimulus_kind not in STIMULI:
         raise EnsoraError(f"unknown stimulus {stimulus_kind!r}; known: {', '.join(STIMULI)}")
-    kit = Kit.from_env()
+    kit = Kit.from_env(models=models)
     picked = pick_corners(kit, corner_names, unshipped)  # a bad corner fails before any work
     lowest = select_corner(kit, "lowest")
     names = expand_names(picked[0].liberty, cells)  # family selectors (lpflow, six) read from the Liberty

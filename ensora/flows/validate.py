@@ -42,7 +42,7 @@ import numpy as np
 from ensora import bounds, unmet
 from ensora.errors import LibertyError, MeasurementError
 from ensora.files import atomic_write, write_json
-from ensora.kit.views import describe, liberty_view, load_cells
+from ensora.kit.views import describe, liberty_models, liberty_view, load_cells
 from ensora.kit.cells import bias_nets
 from ensora.kit.corners import MEASURED_SUFFIX, library_supplies, select_corner, with_supplies
 from ensora.kit.paths import Kit
@@ -58,7 +58,7 @@ from ensora.spice.runner import Runner
 from ensora.spice.waveform import library_stimulus
 from ensora.sta import spef
 from ensora.flows import gates
-from ensora.flows.characterize import SCOPE, corner_time_scale
+from ensora.flows.characterize import SCOPE, corner_time_scale, ramp_tables
 from ensora.flows.design_power import ACTIVITY, PERIODS, WARM, run_designs_power
 from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
 
@@ -135,10 +135,10 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
              designs: Path | None = None, verbose: bool = False, quiet: bool = False,
              unmet_path: Path | None = None, view: str | None = None,
              netlist: Path | None = None, scheduler: str | None = None, seed: int = SEED,
-             centres: bool = True) -> tuple[int, list[str]]:
+             centres: bool = True, models: str | None = None) -> tuple[int, list[str]]:
     """Run all checks; write out/report.md, out/validate.json and the PNGs. The direct runs
-    use the netlist view that the Liberty names in its header comment (or `view`), with
-    `netlist` overriding the cells it defines.
+    use the netlist view and the model set that the Liberty names in its header comment (or
+    `view`, `models`), with `netlist` overriding the cells it defines.
 
     Returns (exit status: 0 when every bound holds or fails with its UNMET.md row, 1
     otherwise; the verdict's lines, worst news first)."""
@@ -147,18 +147,19 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     rows_unmet = unmet.read(unmet_path)
-    kit = Kit.from_env()
-    corner = select_corner(kit, corner_name)
     lib_path, written = measured_beside(lib_path)
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise LibertyError(f"{lib_path}: no cell")
+    models = liberty_models(lib_path.read_text(errors="replace"), lib_path, models)
+    kit = Kit.from_env(models=models)
+    corner = select_corner(kit, corner_name)
     supplies = library_supplies(corner, lib["library"])  # real level shifting: --supply of characterize
     if supplies:
         corner = with_supplies(corner, supplies, bias_nets(corner.liberty, list(lib["cells"])))
     view, settings = liberty_view(lib_path.read_text(errors="replace"), lib_path, view)
     cells, view_record = load_cells(kit, corner, list(lib["cells"]), view, netlist, settings, verbose=verbose)
-    log(f"[ensora] validate: netlist view {view}")
+    log(f"[ensora] validate: netlist view {view}, model set {models}")
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet, scheduler=scheduler)
     # the direct runs take the windows and steps of the characterization at this corner
     scale = corner_time_scale(kit, corner, select_corner(kit, "lowest"), runner)["scale"]
@@ -200,7 +201,10 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
                        if designs is not None and Path(designs).resolve() != Path(DESIGNS).resolve() else "")
     j = gates.Judgement(SCOPE, corner.name, list(cells))
     gates.unseen(j, held + cons)
-    gates.kit(j, cells, lib, view, corner.comparable, f"{NOT_SHIPPED}: no shipped table to compare with")
+    runner.phase = "kit gate: ramp tables"
+    kit_lib, kit_record = ramp_tables(ctx, runner, lib)
+    runner.phase = ""
+    gates.kit(j, cells, kit_lib, view, corner.comparable, f"{NOT_SHIPPED}: no shipped table to compare with")
     gates.rows_gate(j, "leakage", leak, bounds.LEAKAGE, lambda r: f"{r['table']} {r.get('when') or ''}".strip(),
                     lambda r: f"Liberty {r['liberty'] * 1e9:.6g} nW, operating point {r['direct'] * 1e9:.6g} nW")
     gates.rows_gate(j, "stage", stages, bounds.STAGE, lambda r: f"{r['arc']} {r['edges']} {r['what']}",
@@ -376,6 +380,7 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
     write_json(out / "validate.json", {"library": str(lib_path), "corner": corner.name, "heldout": held,
                                        "constraints": cons, "leakage": leak, "design_power": powers, "stages": stages, "paths": paths,
                                        "gates": decision.as_dict(), "not_judged": verdict.not_judged,
+                                       "kit_tables": {k: v for k, v in kit_record.items() if k != "cells"},
                                        "validated_library": str(validated) if validated else None,
                                        "verdict": fails, "failed": verdict.failed})
     return (1 if verdict.failed else 0), fails

@@ -14,6 +14,15 @@ from ensora.errors import KitError
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
+#: The kit's two SPICE model libraries, by the name `--models` takes, and the folder of
+#: libs.tech whose sky130.lib.spice and spinit the decks load: "binned", the original
+#: micro-binned SkyWater models (libs.tech/ngspice), and "combined", the continuous re-fit
+#: that libs.tech/combined/README says replaces them.
+MODEL_SETS = {"binned": "ngspice", "combined": "combined"}
+#: The default model set: the one whose tables agree best with the kit's own at the three
+#: corners measured in docs/extraction.md (bench/model_sets.py).
+DEFAULT_MODELS = "combined"
+
 
 def cache_dir(environ: dict | None = None) -> Path:
     """The folder of everything cached outside git: $ENSORA_CACHE; else
@@ -40,20 +49,23 @@ class Kit:
     """Paths of one installed kit (sky130A under PDK_ROOT)."""
 
     root: Path  # $PDK_ROOT/$PDK
-    #: The folder of libs.tech whose sky130.lib.spice and spinit the decks load: "combined"
-    #: (the kit's current models); "ngspice" holds the original micro-binned ones, which
-    #: bench/extraction_factors.py compares.
-    models: str = "combined"
+    #: The model set the decks load: a key of MODEL_SETS.
+    models: str = DEFAULT_MODELS
+
+    def __post_init__(self):
+        if self.models not in MODEL_SETS:
+            raise KitError(f"unknown model set {self.models!r}; known: {', '.join(MODEL_SETS)}")
 
     @classmethod
-    def from_env(cls, environ: dict | None = None) -> "Kit":
-        """The kit named by $PDK_ROOT and $PDK (default sky130A); errors if it is not there."""
+    def from_env(cls, environ: dict | None = None, models: str | None = None) -> "Kit":
+        """The kit named by $PDK_ROOT and $PDK (default sky130A) with the model set `models`
+        (None: DEFAULT_MODELS); errors if it is not there."""
         env = os.environ if environ is None else environ
         pdk_root = env.get("PDK_ROOT")
         if not pdk_root:
             raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A")
         root = Path(pdk_root) / env.get("PDK", "sky130A")
-        kit = cls(root)
+        kit = cls(root, models or DEFAULT_MODELS)
         for p in (kit.lib_dir, kit.spice_netlist, kit.model_lib, kit.spinit):
             if not p.exists():
                 raise KitError(f"kit file missing: {p} (PDK_ROOT={pdk_root})")
@@ -77,11 +89,11 @@ class Kit:
 
     @property
     def model_lib(self) -> Path:
-        return self.root / "libs.tech" / self.models / "sky130.lib.spice"
+        return self.root / "libs.tech" / MODEL_SETS[self.models] / "sky130.lib.spice"
 
     @property
     def spinit(self) -> Path:
-        return self.root / "libs.tech" / self.models / "spinit"
+        return self.root / "libs.tech" / MODEL_SETS[self.models] / "spinit"
 
     def liberty_files(self) -> list[Path]:
         files = sorted(self.lib_dir.glob(f"{LIBRARY}__*.lib"))

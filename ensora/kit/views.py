@@ -17,12 +17,56 @@ from ensora.kit.cells import Cell, canonical_name, load_cell
 from ensora.kit.corners import Corner
 from ensora.kit.extract import Settings, extract_cells
 from ensora.kit.netlist import read_subckts
-from ensora.kit.paths import Kit
+from ensora.kit.paths import MODEL_SETS, Kit
 
 VIEWS = ("extracted", "schematic")
 DEFAULT_VIEW = "extracted"
 #: The Liberty comment line that names the view (written by describe(), read by liberty_view()).
 COMMENT_TAG = "Netlist view:"
+#: The Liberty comment line that names the model set (models_record(), liberty_models()).
+MODELS_TAG = "Model set:"
+#: The model set of every Ensora library whose header names none: the only set the decks
+#: loaded before the model set became a choice.
+EARLIER_MODELS = "combined"
+
+
+def models_record(kit: Kit, corner: Corner) -> dict:
+    """results.json's "models": the model set, its library file and section."""
+    return {"set": kit.models, "library": str(kit.model_lib), "section": corner.model_section}
+
+
+def models_line(record: dict) -> str:
+    """The Liberty comment's and report.md's line naming the model set."""
+    return f"{MODELS_TAG} {record['set']} ({record['library']}, section {record['section']})"
+
+
+def liberty_models(text: str, path: Path, models: str | None = None) -> str:
+    """The model set to simulate a Liberty's cells with: `models` when given, else the one
+    its header comment names; an Ensora header that names none was written when every deck
+    loaded EARLIER_MODELS; any other header that names none is an error naming the file.
+
+    >>> liberty_models("/* Model set: binned (x, section ss) */", Path("x.lib"))
+    'binned'
+    >>> liberty_models("/* Written by Ensora 0.3 */", Path("x.lib"))
+    'combined'
+    >>> liberty_models("/* Written by someone else */", Path("x.lib"))
+    Traceback (most recent call last):
+    ensora.errors.EnsoraError: x.lib: its header comment names no model set (Model set: binned|combined); give --models
+    """
+    if models is not None:
+        if models not in MODEL_SETS:
+            raise EnsoraError(f"unknown model set {models!r}; known: {', '.join(MODEL_SETS)}")
+        return models
+    head = text[:20000]
+    m = re.search(re.escape(MODELS_TAG) + r"\s*(\w+)", head)
+    if m and m.group(1) in MODEL_SETS:
+        return m.group(1)
+    if m:
+        raise EnsoraError(f"{path}: its header names an unknown model set {m.group(1)!r}; known: {', '.join(MODEL_SETS)}")
+    if "Written by Ensora" in head:
+        return EARLIER_MODELS
+    raise EnsoraError(f"{path}: its header comment names no model set ({MODELS_TAG} {'|'.join(MODEL_SETS)}); "
+                      "give --models")
 
 
 def load_cells(kit: Kit, corner: Corner, names, view: str = DEFAULT_VIEW, netlist: Path | None = None,

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from ensora.errors import EnsoraError
 from ensora.kit.cells import Cell
 from ensora.kit.corners import Corner
-from ensora.kit.models import kit_devices, subckt_devices, trimmed_models
+from ensora.kit.models import kit_devices, kit_sizes, merge_sizes, subckt_devices, subckt_sizes, trimmed_models
 from ensora.kit.paths import Kit
 from ensora.spice import templates
 from ensora.spice.cache import default_dir
@@ -46,13 +46,18 @@ class Context:
 
     def models_line(self) -> str:
         """The deck line that loads the corner's models: `.include` of the trimmed library
-        (kit/models.py: the devices of every kit cell and of the cells under test), or the
-        kit's `.lib` line with full_models."""
+        (kit/models.py: the devices of every kit cell and of the cells under test, and in a
+        binned library the bins of their sizes), or the kit's `.lib` line with full_models."""
         if self.full_models:
             return f'.lib "{self.kit.model_lib}" {self.corner.model_section}'
         if not self._models:
-            devices = kit_devices(self.kit.spice_netlist) | subckt_devices(c.subckt for c in self.cells.values())
-            path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir())
+            subckts = [c.subckt for c in self.cells.values()]
+            devices = kit_devices(self.kit.spice_netlist) | subckt_devices(subckts)
+            # bins are trimmed in the binned set only: the combined library's trimmed file
+            # stays the one it was (its few bins load fast), and with it the point cache
+            sizes = (merge_sizes(kit_sizes(self.kit.spice_netlist), subckt_sizes(subckts))
+                     if self.kit.models == "binned" else None)
+            path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir(), sizes)
             self._models = f'.include "{path}"'
         return self._models
 
