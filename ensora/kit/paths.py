@@ -21,7 +21,7 @@ PREFIX = LIBRARY + "__"
 MODEL_SETS = {"binned": "ngspice", "combined": "combined"}
 #: The default model set: the one whose tables agree best with the kit's own at the three
 #: corners measured in docs/extraction.md (bench/model_sets.py).
-DEFAULT_MODELS = "combined"
+DEFAULT_MODELS = "binned"
 
 
 def cache_dir(environ: dict | None = None) -> Path:

@@ -621,7 +621,7 @@ DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p",
            "sky130_fd_pr__special_nfet_01v8": "n"}
 PARTNER = {"n": "sky130_fd_pr__pfet_01v8_hvt", "p": "sky130_fd_pr__nfet_01v8"}
 #: Width (µm) of one device under study: special_nfet_01v8 has model bins only near the
-#: kit's own 0.36 µm. The device is instantiated with multiplier m in DEVICE_MULT.
+#: kit's own 0.36 µm. The device is instantiated as m parallel copies, m in DEVICE_MULT.
 DEVICE_W = {"sky130_fd_pr__nfet_01v8": 1.0, "sky130_fd_pr__pfet_01v8_hvt": 1.0,
             "sky130_fd_pr__special_nfet_01v8": 0.36}
 DEVICE_MULT = (1, 2)
@@ -644,8 +644,13 @@ def device_decks(ctx: Context) -> list[Deck]:
             n, p = (model, PARTNER[kind]) if kind == "n" else (PARTNER[kind], model)
             wn, wp = (DEVICE_W[model], PARTNER_W) if kind == "n" else (PARTNER_W, DEVICE_W[model])
             mn, mp = (m, 1) if kind == "n" else (1, m)
-            dut = templates.render("cap_dut_inverter.sp", vdd=helper_supply(ctx), nmodel=n, pmodel=p,
-                               wn=float(wn), wp=float(wp), mn=mn, mp=mp, l=DEVICE_L, load=DEVICE_LOAD)
+            # parallel copies, not an instance multiplier: the binned set's special_nfet_01v8 is
+            # a subckt that wraps nfet_01v8, and ngspice does not carry `m` into the inner instance
+            copies = [("n", k, "0", n, wn) for k in range(mn)] + [("p", k, "dut_vdd", p, wp) for k in range(mp)]
+            devices = "".join(templates.render("cap_dut_device.sp", inst=f"{kind}{k}", rail=rail, model=mod,
+                                               w=float(w), l=DEVICE_L) for kind, k, rail, mod, w in copies)
+            dut = templates.render("cap_dut_inverter.sp", vdd=helper_supply(ctx), devices=devices.rstrip("\n"),
+                                   load=DEVICE_LOAD)
             out.append(match_deck_both_edges(ctx, device_deck_name(model, m), dut))
     return out
 

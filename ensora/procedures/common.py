@@ -55,11 +55,29 @@ class Context:
             devices = kit_devices(self.kit.spice_netlist) | subckt_devices(subckts)
             # bins are trimmed in the binned set only: the combined library's trimmed file
             # stays the one it was (its few bins load fast), and with it the point cache
-            sizes = (merge_sizes(kit_sizes(self.kit.spice_netlist), subckt_sizes(subckts))
+            sizes = (merge_sizes(kit_sizes(self.kit.spice_netlist), subckt_sizes(subckts), deck_sizes())
                      if self.kit.models == "binned" else None)
             path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir(), sizes)
             self._models = f'.include "{path}"'
         return self._models
+
+
+def deck_sizes() -> dict[str, set[tuple[float, float]]]:
+    """Device -> (w, l) in µm of the devices that the project's own decks instantiate
+    besides the cells: the resistance procedure's device inverter and the capacitance
+    procedure's device decks. A deck that instantiates a size not listed here fails in
+    ngspice ("could not find a valid modelname") with the binned set; it never picks
+    another bin."""
+    from ensora.procedures import capacitance, resistance
+
+    out: dict[str, set[tuple[float, float]]] = {}
+    for model, w in capacitance.DEVICE_W.items():
+        out.setdefault(model, set()).add((w, capacitance.DEVICE_L))
+    for model in capacitance.PARTNER.values():
+        out.setdefault(model, set()).add((capacitance.PARTNER_W, capacitance.DEVICE_L))
+    out.setdefault(resistance.NMOS, set()).add((resistance.WN, resistance.LDEV))
+    out.setdefault(resistance.PMOS, set()).add((resistance.WP, resistance.LDEV))
+    return out
 
 
 NOT_SHIPPED = "not shipped, no comparison"
