@@ -328,3 +328,86 @@ def test_validate_can_leave_the_refinements_centres_out():
     args = build_parser().parse_args(["validate", "--lib", "x.lib", "--out", "o", "--no-centres"])
     assert args.no_centres is True
     assert build_parser().parse_args(["validate", "--lib", "x.lib", "--out", "o"]).no_centres is False
+
+
+def _predriver():
+    from ensora.spice.waveform import Stimulus
+
+    return Stimulus("predriver_test", (0.0, 0.5, 1.0), (0.0, 0.7, 1.9), (0.0, 0.7, 1.9), "a made-up recorded edge")
+
+
+def test_the_kit_gate_judges_the_ramp_tables_not_the_written_ones(kit, corner, monkeypatch):
+    """Written (pre-driver) tables 20 % above the kit's, ramp tables 4 % below: the gate
+    passes the cell. Swapped (written 4 % below, ramp 20 % above): it leaves the cell out.
+    The written-vs-ramp distance is 1.20 / 0.96 - 1 (and its inverse) at every table type."""
+    from types import SimpleNamespace
+
+    from ensora.flows import characterize
+    from ensora.procedures.common import Context
+
+    cells = _cells(kit, corner, [PASS])
+    name = canonical_name(PASS)
+    ctx = Context(kit, corner, cells)
+    ctx.stimulus = _predriver()
+    runner = SimpleNamespace(phase="", stats=SimpleNamespace(as_dict=dict))
+    for written, ramp_f, kept in ((1.20, 0.96, True), (0.96, 1.20, False)):
+        lib = {"cells": _kit_tables(cells, {name: written})}
+        ramp_res = {"cells": _kit_tables(cells, {name: ramp_f})}
+        seen = {}
+
+        def fake(kit_, corner_, cells_, runner_, **kw):
+            seen.update(kw)
+            return None, ramp_res
+
+        monkeypatch.setattr(characterize, "characterize_cells", fake)
+        kit_lib, record = characterize.ramp_tables(ctx, runner, lib)
+        assert seen["stimulus_used"].is_ramp and seen["refine"] is False and seen["procedures"] == ["delay"], seen
+        assert record["tables"] == "ramp", record
+        for t, d in record["written_vs_ramp"][name].items():
+            assert d == pytest.approx(abs(written / ramp_f - 1), rel=1e-9), (t, d)
+        j = gates.Judgement("lib", corner.name, list(cells))
+        gates.kit(j, cells, kit_lib, "extracted", True)
+        assert gates.decide(j).kept == ((name,) if kept else ()), (written, ramp_f)
+
+
+def test_ramp_tables_are_the_written_ones_when_the_stimulus_is_the_ramp(kit, corner, monkeypatch):
+    """No second run when the written tables are the ramp's, nor at a corner the kit does
+    not ship (no kit table to judge)."""
+    import dataclasses
+    from types import SimpleNamespace
+
+    from ensora.flows import characterize
+    from ensora.procedures.common import Context
+
+    cells = _cells(kit, corner, [PASS])
+    lib = {"cells": _kit_tables(cells, {canonical_name(PASS): 1.0})}
+    monkeypatch.setattr(characterize, "characterize_cells", lambda *a, **k: pytest.fail("no second run"))
+    runner = SimpleNamespace(phase="")
+    got, record = characterize.ramp_tables(Context(kit, corner, cells), runner, lib)
+    assert got is lib and record["tables"] == "written", record
+    ctx = Context(kit, dataclasses.replace(corner, shipped=False), cells)
+    ctx.stimulus = _predriver()
+    got, record = characterize.ramp_tables(ctx, runner, lib)
+    assert got is lib and record["tables"] == "written", record
+
+
+def test_written_vs_ramp_interpolates_off_the_grid_in_both_axes():
+    """A 3 x 4 written table, bilinear in slew and load with unequal slopes (no two corners
+    equal), read at ramp points off its grid in both axes and inside the last interval of
+    each: written / ramp - 1 is exactly the planted 10 %; a transposed read would not be."""
+    from ensora.flows.characterize import written_vs_ramp
+
+    s, c = [1e-11, 5e-11, 3e-10], [1e-15, 4e-15, 9e-15, 2e-14]
+    f = lambda x, y: 1e-11 + 0.7 * x + 3e3 * y + 2e13 * x * y  # noqa: E731
+    written = [{"pin": "Y", "related_pin": "A", "timing_type": "combinational", "index_1": s, "index_2": c,
+                **{t: [[f(x, y) for y in c] for x in s] for t in ("cell_rise", "cell_fall")}}]
+    rs, rc = [3e-11, 2e-10], [2e-15, 1.5e-14]  # off the grid; 2e-10 and 1.5e-14 in the last intervals
+    ramp_arc = {"pin": "Y", "related_pin": "A", "timing_type": "combinational", "index_1": rs, "index_2": rc,
+                **{t: [[f(x, y) / 1.1 for y in rc] for x in rs] for t in ("cell_rise", "cell_fall")}}
+    got = written_vs_ramp(written, [ramp_arc])
+    assert got == {"cell_rise": pytest.approx(0.1, rel=1e-9), "cell_fall": pytest.approx(0.1, rel=1e-9)}, got
+    swapped = dict(written[0], index_1=c, index_2=s, cell_rise=[list(r) for r in zip(*written[0]["cell_rise"])],
+                   cell_fall=[list(r) for r in zip(*written[0]["cell_fall"])])
+    assert abs(written_vs_ramp([swapped], [ramp_arc])["cell_rise"] - 0.1) > 0.01, "a transposed read is caught"
+    with pytest.raises(EnsoraError, match="no written twin"):
+        written_vs_ramp([], [ramp_arc])

@@ -121,3 +121,18 @@ def test_cache_default_needs_no_writable_home(tmp_path):
     blocked = tmp_path / "file"
     blocked.write_text("not a folder")
     assert cache_dir({"HOME": str(blocked)}) == fallback, "a HOME that cannot hold ~/.cache"
+
+
+def test_model_sets_are_the_kits_two_folders(kit):
+    """binned -> libs.tech/ngspice, combined -> libs.tech/combined, each with its own spinit;
+    an unknown set is an error naming the known ones."""
+    from ensora.kit.paths import DEFAULT_MODELS, MODEL_SETS
+
+    assert MODEL_SETS == {"binned": "ngspice", "combined": "combined"}
+    assert DEFAULT_MODELS == "binned", "the default the measured table chose (docs/extraction.md)"
+    for name, folder in MODEL_SETS.items():
+        k = Kit(kit.root, name)
+        assert k.model_lib == kit.root / "libs.tech" / folder / "sky130.lib.spice" and k.model_lib.is_file()
+        assert k.spinit == kit.root / "libs.tech" / folder / "spinit" and k.spinit.is_file()
+    with pytest.raises(KitError, match="unknown model set 'nokit'; known: binned, combined"):
+        Kit(kit.root, "nokit")

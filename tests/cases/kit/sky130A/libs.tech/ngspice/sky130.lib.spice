@@ -1,0 +1,6 @@
+* model library stub for tests: sections only
+.lib tt
+.endl tt
+
+.lib ss
+.endl ss
