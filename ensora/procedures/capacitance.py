@@ -45,7 +45,7 @@ from ensora.kit.cells import Cell, load_cell
 from ensora.kit.netlist import port_of
 from ensora.kit.paths import PREFIX
 from ensora.spice.runner import Deck, Point
-from ensora.procedures.common import (Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
+from ensora.procedures.common import (DECK_SIZES, Context, dc_sources, not_shipped_lines, ports, preamble, sensitize,
                                       shipped)
 from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
 
@@ -628,6 +628,10 @@ DEVICE_MULT = (1, 2)
 PARTNER_W = 1.0  # µm
 DEVICE_L = 0.15  # µm
 DEVICE_LOAD = 1e-15  # F on the inverter's output
+for _model, _w in DEVICE_W.items():
+    DECK_SIZES.setdefault(_model, set()).add((_w, DEVICE_L))
+for _model in PARTNER.values():
+    DECK_SIZES.setdefault(_model, set()).add((PARTNER_W, DEVICE_L))
 
 
 def device_deck_name(model: str, mult: int) -> str:

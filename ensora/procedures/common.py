@@ -62,22 +62,17 @@ class Context:
         return self._models
 
 
-def deck_sizes() -> dict[str, set[tuple[float, float]]]:
-    """Device -> (w, l) in µm of the devices that the project's own decks instantiate
-    besides the cells: the resistance procedure's device inverter and the capacitance
-    procedure's device decks. A deck that instantiates a size not listed here fails in
-    ngspice ("could not find a valid modelname") with the binned set; it never picks
-    another bin."""
-    from ensora.procedures import capacitance, resistance
+#: Device -> (w, l) in µm of the devices that the project's own decks instantiate besides
+#: the cells; each procedure adds its own where it sets them (capacitance's device decks,
+#: resistance's device inverter). With the binned set, a deck that instantiates a size not
+#: listed here fails in ngspice ("could not find a valid modelname"); it never picks
+#: another bin.
+DECK_SIZES: dict[str, set[tuple[float, float]]] = {}
 
-    out: dict[str, set[tuple[float, float]]] = {}
-    for model, w in capacitance.DEVICE_W.items():
-        out.setdefault(model, set()).add((w, capacitance.DEVICE_L))
-    for model in capacitance.PARTNER.values():
-        out.setdefault(model, set()).add((capacitance.PARTNER_W, capacitance.DEVICE_L))
-    out.setdefault(resistance.NMOS, set()).add((resistance.WN, resistance.LDEV))
-    out.setdefault(resistance.PMOS, set()).add((resistance.WP, resistance.LDEV))
-    return out
+
+def deck_sizes() -> dict[str, set[tuple[float, float]]]:
+    """A copy of DECK_SIZES."""
+    return {d: set(v) for d, v in DECK_SIZES.items()}
 
 
 NOT_SHIPPED = "not shipped, no comparison"

@@ -59,7 +59,7 @@ from ensora.kit.cells import Cell, load_cell
 from ensora.spice.runner import Deck, Point
 from ensora.units import SLEW_FRACTION
 from ensora.procedures import capacitance
-from ensora.procedures.common import Context, dc_sources, ports, preamble
+from ensora.procedures.common import DECK_SIZES, Context, dc_sources, ports, preamble
 
 #: Fanouts in the one circuit: 3 and 4 give R; 2 and 5 are played back.
 H_LOW, H_HIGH = 3, 4
@@ -103,6 +103,8 @@ PMOS = "sky130_fd_pr__pfet_01v8_hvt"
 WN = 1.0
 WP = 2.0
 LDEV = 0.15
+DECK_SIZES.setdefault(NMOS, set()).add((WN, LDEV))
+DECK_SIZES.setdefault(PMOS, set()).add((WP, LDEV))
 DEVICE_LOAD = 1e-15  # F on every device inverter copy that drives no further stage
 DEVICE_PW = 2e-9  # s
 DEVICE_NAME = "device inverter"
