@@ -76,7 +76,7 @@ every corner but those variants: the 16 PVT corners (`ensora corner --corner all
 them); a variant is still valid by its own name. `--corner` takes several names (and
 `lowest`); an unknown name is an error naming it with its near names (exit status 2).
 `--process P --temperature T --voltage V` adds a corner the kit does not ship: P any section
-of the kit's model library (`libs.tech/combined/sky130.lib.spice`: tt, ss, ff, sf, fs, ll,
+of the kit's model library (`libs.tech/ngspice/sky130.lib.spice` or `libs.tech/combined/...`: tt, ss, ff, sf, fs, ll,
 hh, ... — an error lists them), T in °C, V > 0; named by the kit's pattern (`ss_n40C_1v20`,
 `tt_025C_1v80`, `ff_100C_1v95`: `ensora/kit/corners.py` corner_name), every supply of its
 voltage_map at V and the ground nets at 0 V; its cells' pins and arcs come from the shipped
@@ -176,7 +176,7 @@ tool) is an error naming the file, line or deck: `ensora: error: ...`, exit stat
 | what | how | where |
 |---|---|---|
 | netlists | Magic extraction of the kit's layout (areas, perimeters, coupling C, wiring R), Netgen LVS against the kit's schematic, ports in the schematic's order; or the kit's schematic (`--view schematic`) | `ensora/kit/extract.py`, `views.py`, `ensora/tcl/magic_extract.tcl`, `netgen_lvs.tcl` |
-| corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers (or named, all, or not shipped: P/T/V); the process letters select the `.lib` section of `libs.tech/combined/sky130.lib.spice` | `ensora/kit/corners.py` |
+| corner | lowest `nom_voltage` over the kit's sky130_fd_sc_hd Liberty headers (or named, all, or not shipped: P/T/V); the process letters select the `.lib` section of the model set's library (`--models binned`, the default: `libs.tech/ngspice/sky130.lib.spice`; `--models combined`: `libs.tech/combined/sky130.lib.spice`) | `ensora/kit/corners.py`, `ensora/kit/paths.py` |
 | pins, pg pins, supplies | Liberty pin classes and the subckt's devices; every stimulus, threshold and supply from the pin's own related_power_pin and the corner's voltage_map; KAPWR cells: PMOS sources on KAPWR (backup_power), VPWR unconnected | `ensora/kit/cells.py` |
 | rise/fall input capacitance (Liberty) | delay matching: twin drivers from one shaped edge, the load capacitor bisected in ngspice's control language until the delays match (0.1 % or 1 aF) | `ensora/procedures/capacitance.py`, `ensora/decks/cap_*.sp` |
 | capacitance, for comparison | charge (Q = CV, an ideal ramp as long as the pin's delay-matching driver edge) and small signal (Im(Y)/ω) beside delay matching | same |
@@ -246,12 +246,18 @@ docs/references/         the reference documents, copied by `make refs`
 
 ## Batching and model loading
 
-Every deck loads the corner's section of the kit's combined model library trimmed to the
-devices that the cells instantiate (`ensora/kit/models.py`: built by command from the
-kit's own files into the cache, every kept line the kit's; `--full-models` loads the
-whole library). A load-only ngspice process takes about 0.1 s with it against 4-5 s with
-the whole library (docs/bench.md); tests/test_models.py checks that both give the same
-numbers. A deck runs a batch of points in one process: the `.control` block `alter`s the input source and
+Every deck loads the corner's section of one of the kit's two model sets (`--models`):
+`binned`, the kit's original micro-binned SkyWater models (libs.tech/ngspice, the default:
+docs/extraction.md measures both sets against the kit's tables at three corners and chose
+it), or `combined`, their continuous re-fit (libs.tech/combined). The library is trimmed to
+the devices that the cells instantiate (`ensora/kit/models.py`: built by command from the
+kit's own files into the cache, every kept line the kit's; `--full-models` loads the whole
+library); in the binned set also to the model bins that hold the cells' and the decks'
+device sizes, and to the top-level parameters and models those reach. A load-only ngspice
+process takes 0.04 s with the trimmed binned library against 16 s with the whole one (0.08
+s and 4-5 s for the combined set; docs/bench.md); tests/test_models.py checks that each
+set gives the same numbers trimmed and whole (1e-6 relative). The Liberty's header, results.json and
+report.md name the model set; `ensora validate` reads it back from the header. A deck runs a batch of points in one process: the `.control` block `alter`s the input source and
 the load capacitor and reruns `tran`, with no `reset`. `bench/bench_batching.py`
 measures the loading share for a 7x7 table; see `docs/bench.md` for the figures.
 Each process is pinned to one thread (`set num_threads=1` in its `.spiceinit`).
