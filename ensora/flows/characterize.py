@@ -169,6 +169,10 @@ def kit_section(results: dict) -> list[str]:
     for n, m in meds.items():
         lines.append(f"| {gates.short(n)} | {pct(m['timing'])} | {pct(m['capacitance'])} | "
                      + " | ".join(pct(m.get(t), "+") for t in DELAY_TABLES) + " |")
+    cost = k.get("cost")
+    if cost:
+        lines += ["", f"The ramp tables cost {cost['points_run']} points run ({cost['points_cached']} from the cache), "
+                      f"{cost['cpu_s']:.0f} CPU s of ngspice (results.json \"ngspice\" counts them)."]
     dist = k.get("written_vs_ramp")
     if dist:
         lines += ["", f"The written ({k.get('written_stimulus')}) tables against those ramp tables, median "
@@ -349,11 +353,13 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
     cells = {n: c for n, c in ctx.cells.items() if lib["cells"].get(n, {}).get("arcs")}
     if not cells:
         return lib, {"tables": "written", "stimulus": ctx.stimulus.name, "why": "no timing table"}
-    phase = runner.phase
+    phase, before = runner.phase, dict(runner.stats.as_dict())
     _, res = characterize_cells(ctx.kit, ctx.corner, cells, runner, quick=ctx.quick, refine=False,
                                 procedures=["delay"], full_models=ctx.full_models, time_scale=ctx.time_scale,
                                 stimulus_used=ramp())
     runner.phase = phase
+    after = runner.stats.as_dict()
+    cost = {k: after.get(k, 0) - before.get(k, 0) for k in ("points_run", "points_cached", "cpu_s")}
     out = {"cells": {n: dict(e) for n, e in lib["cells"].items()}}
     distance = {}
     for n in cells:
@@ -361,7 +367,7 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
         out["cells"][n]["arcs"] = ramp_arcs
         distance[n] = written_vs_ramp(lib["cells"][n]["arcs"], ramp_arcs)
     return out, {"tables": "ramp", "stimulus": RAMP, "written_stimulus": ctx.stimulus.name,
-                 "points": "the kit's breakpoints" + (" (3x3 corners)" if ctx.quick else ""),
+                 "points": "the kit's breakpoints" + (" (3x3 corners)" if ctx.quick else ""), "cost": cost,
                  "cells": {n: res["cells"].get(n, {}) for n in cells}, "written_vs_ramp": distance}
 
 

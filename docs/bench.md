@@ -2,15 +2,21 @@
 
 `python bench/model_loading.py`: the CPU that one ngspice process spends before its first
 analysis (models and the cell of a delay deck of lpflow_isobufsrc_4, ss_n40C_1v28),
-minimum of three load-only runs each, measured on an 8-core machine with other jobs:
+minimum of three load-only runs each, for each model set. Run at c64944c on 2026-12-17, on
+an 8-core machine with `make lib` using 6 of its cores:
 
 ```
-whole library      load-only process:   5.31 CPU s
-trimmed library    load-only process:   0.14 CPU s
+binned   whole library    load-only process:  15.11 CPU s (min of 3: 15.11, 16.17, 17.22)
+binned   trimmed library  load-only process:   0.04 CPU s (min of 3: 0.04, 0.04, 0.04)
+combined whole library    load-only process:   4.81 CPU s (min of 3: 4.81, 5.11, 4.87)
+combined trimmed library  load-only process:   0.20 CPU s (min of 3: 0.20, 0.20, 0.20)
 ```
 
-Every deck loads the trimmed library (ensora/kit/models.py); `--full-models` the whole one.
-The figures below that name a load-only time of 2-4 s were measured with the whole library.
+Every deck loads the trimmed library of its model set (ensora/kit/models.py; the binned
+set's keeps only the model bins that hold the cells' and decks' device sizes and the
+top-level parameters they reach); `--full-models` the whole one. The figures on the rest of
+this page were measured with the combined set (`--models combined`); those that name a
+load-only time of 2-4 s with its whole library.
 
 # Batching benchmark (bench/bench_batching.py)
 
