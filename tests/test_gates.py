@@ -411,3 +411,20 @@ def test_written_vs_ramp_interpolates_off_the_grid_in_both_axes():
     assert abs(written_vs_ramp([swapped], [ramp_arc])["cell_rise"] - 0.1) > 0.01, "a transposed read is caught"
     with pytest.raises(EnsoraError, match="no written twin"):
         written_vs_ramp([], [ramp_arc])
+
+
+def test_the_ramp_tables_take_the_kits_breakpoints_inside_the_written_range(kit, corner):
+    """A window of the kit's axes (positions 2..4, as the check's sample) refined with a
+    point between two breakpoints: the ramp tables run the kit's breakpoints 2..4 only, not
+    the refined point; an arc the context has no axes for keeps the kit's own (none here)."""
+    from ensora.flows.characterize import kit_points
+    from ensora.procedures import delay
+    from ensora.procedures.common import Context
+
+    cells = _cells(kit, corner, [PASS])
+    arc = delay.arcs(next(iter(cells.values())))[0]
+    s, c = list(arc.slews[2:5]), list(arc.loads[2:5])
+    refined = (sorted(s + [(s[0] + s[1]) / 2]), sorted(c + [(c[1] + c[2]) / 2]))
+    got = kit_points(Context(kit, corner, cells, axes={arc.name: refined}), cells)
+    assert got == {arc.name: (tuple(s), tuple(c))}, got
+    assert kit_points(Context(kit, corner, cells), cells) == {}

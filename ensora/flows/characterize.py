@@ -343,8 +343,9 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
     """The tables that the kit gate judges, like with like with the kit's (whose header names
     an ideal ramp, the 20-80 % time stretched to the full swing): `lib` itself when its tables
     were measured with that ramp; otherwise the delay procedure once more with the ramp, on
-    the same netlists and models, at the kit's own breakpoints only (3x3 corners of them
-    with --quick), unrefined: the points the gate compares and no other. Pin capacitance has
+    the same netlists and models, at the kit's own breakpoints only (inside the range of
+    the written tables: :func:`kit_points`; 3x3 corners of them with --quick), unrefined:
+    the points the gate compares and no other. Pin capacitance has
     its own input edge (procedures/capacitance.py) and is taken from `lib`. Returns (the
     tables in `lib`'s shape, results.json's "kit_tables" record: which tables, and per cell
     and table type the median |written / ramp - 1| at the kit's points)."""
@@ -355,8 +356,8 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
         return lib, {"tables": "written", "stimulus": ctx.stimulus.name, "why": "no timing table"}
     phase, before = runner.phase, dict(runner.stats.as_dict())
     _, res = characterize_cells(ctx.kit, ctx.corner, cells, runner, quick=ctx.quick, refine=False,
-                                procedures=["delay"], full_models=ctx.full_models, time_scale=ctx.time_scale,
-                                stimulus_used=ramp())
+                                axes=kit_points(ctx, cells), procedures=["delay"], full_models=ctx.full_models,
+                                time_scale=ctx.time_scale, stimulus_used=ramp())
     runner.phase = phase
     after = runner.stats.as_dict()
     cost = {k: after.get(k, 0) - before.get(k, 0) for k in ("points_run", "points_cached", "cpu_s")}
@@ -369,6 +370,22 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
     return out, {"tables": "ramp", "stimulus": RAMP, "written_stimulus": ctx.stimulus.name,
                  "points": "the kit's breakpoints" + (" (3x3 corners)" if ctx.quick else ""), "cost": cost,
                  "cells": {n: res["cells"].get(n, {}) for n in cells}, "written_vs_ramp": distance}
+
+
+def kit_points(ctx: Context, cells: dict) -> dict:
+    """{arc name: (slews, loads)}: the kit's breakpoints of each delay arc that lie inside the
+    range of the context's axes for it (a window of the check's sample, or the refined full
+    range), so that the ramp tables cover what the written ones cover at the kit's points
+    only. An arc without axes in the context keeps the kit's own."""
+    out = {}
+    for c in cells.values():
+        for a in delay.arcs(c):
+            if a.name not in ctx.axes:
+                continue
+            s_ax, l_ax = ctx.axes[a.name]
+            inside = lambda v, ax: min(ax) * (1 - 1e-9) <= v <= max(ax) * (1 + 1e-9)  # noqa: E731
+            out[a.name] = (tuple(x for x in a.slews if inside(x, s_ax)), tuple(y for y in a.loads if inside(y, l_ax)))
+    return out
 
 
 def written_vs_ramp(written: list[dict], ramps: list[dict]) -> dict[str, float]:
