@@ -1,7 +1,9 @@
-# Extracted netlists: the default view, and what its error against the shipped tables is made of
+# Extracted netlists and the model set: the defaults, and what the error against the shipped tables is made of
 
 `ensora characterize` runs, by default, on netlists extracted from the kit's layouts
-(`--view extracted`); the kit's transistor netlists stay one flag away (`--view schematic`).
+(`--view extracted`; the kit's transistor netlists stay one flag away, `--view schematic`)
+with the kit's original micro-binned models (`--models binned`; the combined set stays one
+flag away, `--models combined`).
 The shipped ss_n40C_1v28 tables are a reference, not truth.
 
 ## How a cell is extracted (`ensora extract`, ensora/kit/extract.py)
@@ -44,12 +46,136 @@ plain extraction's. So the netlist takes extresist's devices and resistors and t
 extraction's capacitors, each on the net's own node (which extresist keeps; a node it does
 not keep is an error, not a guess).
 
-## What the remaining error is made of, one factor at a time
+## The model set: binned, by measured agreement at three corners
+
+The kit has two SPICE model sets: `libs.tech/ngspice/sky130.lib.spice`, the original
+micro-binned SkyWater models (`--models binned`), and `libs.tech/combined/sky130.lib.spice`,
+their continuous re-fit (`--models combined`). The default is the one whose tables agree
+with the kit's own on the six cells' full tables at ss_n40C_1v28, tt_025C_1v80 and
+ff_n40C_1v95: the extracted view, the shipped ramp (the stimulus the kit's header names),
+the kit's breakpoints (no refinement, so every point is one of the shipped table's own),
+per cell and per table type. `python bench/model_sets.py --jobs 7 --out build/model_sets`
+at 5b01f41, 2026-12-17, 8 cores (7 workers), 1811 CPU s of ngspice in all:
+
+| corner | models | six cells pass | controls pass | six timing | controls timing | CPU s |
+|---|---|---|---|---|---|---|
+| ss_n40C_1v28 | binned | 2 of 6 | 0 of 3 | 10.9 % | 18.6 % | 384 |
+| ss_n40C_1v28 | combined | 1 of 6 | 0 of 3 | 12.4 % | 19.6 % | 312 |
+| tt_025C_1v80 | binned | 4 of 6 | 2 of 3 | 5.1 % | 8.8 % | 271 |
+| tt_025C_1v80 | combined | 0 of 6 | 0 of 3 | 9.3 % | 13.5 % | 273 |
+| ff_n40C_1v95 | binned | 4 of 6 | 0 of 3 | 4.6 % | 9.0 % | 329 |
+| ff_n40C_1v95 | combined | 0 of 6 | 0 of 3 | 20.6 % | 24.6 % | 242 |
+
+The rule: the set under which more of the six cells pass the kit gate (timing median and
+pin-capacitance median each within 10 %, flows/gates.py, on the extracted view) summed over
+the three corners, and on a tie the lower pooled timing median. The binned set: 10 of 18
+cell-corners against 1 of 18, and the lower pooled timing median at every corner (10.9 %
+against 12.4 %, 5.1 % against 9.3 %, 4.6 % against 20.6 %). `make lib`, `ensora check` and
+every command default to it; the Liberty's header comment, results.json (`models`) and
+report.md name the set, and `ensora validate` reads it back from the header.
+
+Per cell (timing and pin C: median |error|; table types: signed median, ours above the
+shipped value positive; pass: the kit gate's two bounds; the six cells and the controls
+pooled in the bold rows):
+
+| corner | models | cell | timing | pin C | cell_rise | rise_transition | cell_fall | fall_transition | pass |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_n40C_1v28 | binned | lpflow_inputiso1p_1 | 19.0 % | 1.8 % | +28.4 % | +51.8 % | +14.4 % | +11.0 % | no |
+| ss_n40C_1v28 | binned | lpflow_inputiso0n_1 | 11.7 % | 3.1 % | +13.8 % | +34.9 % | +4.0 % | -1.6 % | no |
+| ss_n40C_1v28 | binned | lpflow_isobufsrc_4 | 2.9 % | 3.0 % | -3.1 % | +1.0 % | +9.2 % | +9.6 % | yes |
+| ss_n40C_1v28 | binned | lpflow_clkbufkapwr_8 | 5.3 % | 6.2 % | -0.5 % | -2.5 % | +11.1 % | +12.8 % | yes |
+| ss_n40C_1v28 | binned | lpflow_clkinvkapwr_2 | 10.2 % | 2.2 % | +22.0 % | +29.3 % | -5.4 % | -7.1 % | no |
+| ss_n40C_1v28 | binned | lpflow_inputisolatch_1 | 12.6 % | 8.9 % | +20.5 % | +43.9 % | +8.4 % | +8.7 % | no |
+| ss_n40C_1v28 | binned | inv_1 | 18.7 % | 2.1 % | +65.2 % | +86.1 % | -10.7 % | -13.8 % | no |
+| ss_n40C_1v28 | binned | inv_2 | 10.6 % | 0.7 % | +36.9 % | +48.7 % | -5.2 % | -5.0 % | no |
+| ss_n40C_1v28 | binned | buf_1 | 26.8 % | 0.0 % | +27.9 % | +46.8 % | +18.7 % | +2.0 % | no |
+| ss_n40C_1v28 | binned | **six cells** | 10.9 % | 3.1 % | +11.7 % | +35.1 % | +8.4 % | +4.3 % | 2 of 6 |
+| ss_n40C_1v28 | binned | **controls** | 18.6 % | 0.7 % | +35.0 % | +49.1 % | -5.2 % | -4.7 % | 0 of 3 |
+| ss_n40C_1v28 | combined | lpflow_inputiso1p_1 | 12.2 % | 0.9 % | +14.7 % | +36.8 % | -7.7 % | -7.0 % | no |
+| ss_n40C_1v28 | combined | lpflow_inputiso0n_1 | 15.6 % | 1.8 % | +1.3 % | +21.7 % | -8.2 % | -17.4 % | no |
+| ss_n40C_1v28 | combined | lpflow_isobufsrc_4 | 12.7 % | 6.3 % | -14.2 % | -9.5 % | +1.2 % | +5.3 % | no |
+| ss_n40C_1v28 | combined | lpflow_clkbufkapwr_8 | 8.3 % | 4.0 % | -12.2 % | -10.5 % | -4.6 % | +0.8 % | yes |
+| ss_n40C_1v28 | combined | lpflow_clkinvkapwr_2 | 15.4 % | 9.0 % | +12.3 % | +16.5 % | -15.0 % | -15.9 % | no |
+| ss_n40C_1v28 | combined | lpflow_inputisolatch_1 | 11.2 % | 2.8 % | +14.7 % | +30.3 % | -9.9 % | -4.4 % | no |
+| ss_n40C_1v28 | combined | inv_1 | 28.9 % | 7.1 % | +51.8 % | +67.3 % | -24.0 % | -23.8 % | no |
+| ss_n40C_1v28 | combined | inv_2 | 20.9 % | 8.5 % | +25.2 % | +33.7 % | -18.9 % | -10.9 % | no |
+| ss_n40C_1v28 | combined | buf_1 | 11.6 % | 7.2 % | +4.1 % | +18.5 % | +4.2 % | -14.2 % | no |
+| ss_n40C_1v28 | combined | **six cells** | 12.4 % | 2.8 % | +3.0 % | +21.9 % | -8.0 % | -7.0 % | 1 of 6 |
+| ss_n40C_1v28 | combined | **controls** | 19.6 % | 7.2 % | +19.1 % | +32.8 % | -17.1 % | -14.5 % | 0 of 3 |
+| tt_025C_1v80 | binned | lpflow_inputiso1p_1 | 5.4 % | 10.8 % | +6.8 % | +14.6 % | +3.6 % | -0.8 % | no |
+| tt_025C_1v80 | binned | lpflow_inputiso0n_1 | 4.2 % | 10.0 % | +3.3 % | +9.9 % | +0.5 % | -3.4 % | no |
+| tt_025C_1v80 | binned | lpflow_isobufsrc_4 | 6.5 % | 7.5 % | -7.7 % | -6.4 % | +6.2 % | +1.7 % | yes |
+| tt_025C_1v80 | binned | lpflow_clkbufkapwr_8 | 2.2 % | 5.4 % | -0.1 % | -0.7 % | +3.4 % | +1.7 % | yes |
+| tt_025C_1v80 | binned | lpflow_clkinvkapwr_2 | 5.5 % | 8.3 % | +8.3 % | +7.1 % | -4.7 % | -2.1 % | yes |
+| tt_025C_1v80 | binned | lpflow_inputisolatch_1 | 5.8 % | 7.0 % | +5.3 % | +11.3 % | +0.8 % | +1.9 % | yes |
+| tt_025C_1v80 | binned | inv_1 | 9.3 % | 7.5 % | +24.0 % | +24.2 % | -7.7 % | -3.4 % | yes |
+| tt_025C_1v80 | binned | inv_2 | 6.6 % | 10.0 % | +14.6 % | +13.6 % | -3.8 % | -0.9 % | yes |
+| tt_025C_1v80 | binned | buf_1 | 8.3 % | 15.0 % | +7.7 % | +14.3 % | +8.9 % | -1.8 % | no |
+| tt_025C_1v80 | binned | **six cells** | 5.1 % | 8.5 % | +3.0 % | +8.5 % | +1.5 % | -0.5 % | 4 of 6 |
+| tt_025C_1v80 | binned | **controls** | 8.8 % | 10.0 % | +14.6 % | +14.3 % | -3.8 % | -2.0 % | 2 of 3 |
+| tt_025C_1v80 | combined | lpflow_inputiso1p_1 | 12.7 % | 13.8 % | +12.6 % | +27.4 % | +10.9 % | +9.4 % | no |
+| tt_025C_1v80 | combined | lpflow_inputiso0n_1 | 9.2 % | 13.0 % | +9.5 % | +22.0 % | +8.0 % | +7.6 % | no |
+| tt_025C_1v80 | combined | lpflow_isobufsrc_4 | 6.1 % | 12.9 % | -1.1 % | +3.5 % | +16.7 % | +12.1 % | no |
+| tt_025C_1v80 | combined | lpflow_clkbufkapwr_8 | 5.2 % | 11.6 % | +1.4 % | +7.2 % | +5.0 % | +8.6 % | no |
+| tt_025C_1v80 | combined | lpflow_clkinvkapwr_2 | 5.8 % | 15.3 % | +14.7 % | +17.5 % | -0.3 % | +1.6 % | no |
+| tt_025C_1v80 | combined | lpflow_inputisolatch_1 | 12.1 % | 11.0 % | +9.9 % | +22.2 % | +9.1 % | +13.4 % | no |
+| tt_025C_1v80 | combined | inv_1 | 11.5 % | 13.0 % | +32.9 % | +38.8 % | +1.7 % | +4.2 % | no |
+| tt_025C_1v80 | combined | inv_2 | 10.5 % | 15.2 % | +22.1 % | +26.5 % | +5.5 % | +8.5 % | no |
+| tt_025C_1v80 | combined | buf_1 | 15.8 % | 20.1 % | +17.9 % | +24.8 % | +13.8 % | +9.2 % | no |
+| tt_025C_1v80 | combined | **six cells** | 9.3 % | 12.9 % | +7.2 % | +18.7 % | +8.6 % | +9.0 % | 0 of 6 |
+| tt_025C_1v80 | combined | **controls** | 13.5 % | 15.2 % | +23.2 % | +25.3 % | +5.5 % | +8.2 % | 0 of 3 |
+| ff_n40C_1v95 | binned | lpflow_inputiso1p_1 | 5.2 % | 14.4 % | +8.2 % | +13.3 % | +3.7 % | -0.1 % | no |
+| ff_n40C_1v95 | binned | lpflow_inputiso0n_1 | 3.0 % | 13.5 % | +3.9 % | +9.2 % | +0.9 % | -1.5 % | no |
+| ff_n40C_1v95 | binned | lpflow_isobufsrc_4 | 7.4 % | 9.2 % | -8.8 % | -9.0 % | +3.1 % | +1.2 % | yes |
+| ff_n40C_1v95 | binned | lpflow_clkbufkapwr_8 | 2.1 % | 8.2 % | -0.4 % | -0.9 % | +3.2 % | +0.3 % | yes |
+| ff_n40C_1v95 | binned | lpflow_clkinvkapwr_2 | 4.1 % | 9.3 % | +8.1 % | +5.8 % | -3.0 % | -1.4 % | yes |
+| ff_n40C_1v95 | binned | lpflow_inputisolatch_1 | 6.0 % | 9.9 % | +4.9 % | +11.4 % | +0.2 % | +2.6 % | yes |
+| ff_n40C_1v95 | binned | inv_1 | 10.8 % | 8.4 % | +22.2 % | +19.9 % | -4.8 % | -2.1 % | no |
+| ff_n40C_1v95 | binned | inv_2 | 8.1 % | 10.7 % | +13.7 % | +11.5 % | -1.8 % | -0.9 % | no |
+| ff_n40C_1v95 | binned | buf_1 | 9.2 % | 17.6 % | +9.4 % | +12.9 % | +9.0 % | +0.2 % | no |
+| ff_n40C_1v95 | binned | **six cells** | 4.6 % | 11.5 % | +3.4 % | +7.6 % | +1.7 % | +0.1 % | 4 of 6 |
+| ff_n40C_1v95 | binned | **controls** | 9.0 % | 10.7 % | +14.0 % | +13.1 % | -1.7 % | -1.2 % | 0 of 3 |
+| ff_n40C_1v95 | combined | lpflow_inputiso1p_1 | 25.4 % | 17.2 % | +40.5 % | +49.8 % | +20.2 % | +15.2 % | no |
+| ff_n40C_1v95 | combined | lpflow_inputiso0n_1 | 19.9 % | 16.5 % | +36.4 % | +43.8 % | +16.1 % | +12.7 % | no |
+| ff_n40C_1v95 | combined | lpflow_isobufsrc_4 | 15.5 % | 11.1 % | +11.6 % | +15.4 % | +27.9 % | +15.8 % | no |
+| ff_n40C_1v95 | combined | lpflow_clkbufkapwr_8 | 17.4 % | 10.8 % | +14.9 % | +22.3 % | +12.0 % | +15.8 % | no |
+| ff_n40C_1v95 | combined | lpflow_clkinvkapwr_2 | 14.3 % | 12.3 % | +19.4 % | +32.1 % | +4.2 % | +4.4 % | no |
+| ff_n40C_1v95 | combined | lpflow_inputisolatch_1 | 25.0 % | 12.8 % | +24.0 % | +44.8 % | +23.2 % | +20.8 % | no |
+| ff_n40C_1v95 | combined | inv_1 | 26.5 % | 10.7 % | +37.2 % | +56.9 % | +11.0 % | +6.8 % | no |
+| ff_n40C_1v95 | combined | inv_2 | 21.8 % | 12.8 % | +26.9 % | +44.1 % | +13.2 % | +8.1 % | no |
+| ff_n40C_1v95 | combined | buf_1 | 28.8 % | 20.6 % | +39.3 % | +39.7 % | +17.9 % | +16.9 % | no |
+| ff_n40C_1v95 | combined | **six cells** | 20.6 % | 13.7 % | +23.1 % | +35.9 % | +19.2 % | +13.4 % | 0 of 6 |
+| ff_n40C_1v95 | combined | **controls** | 24.6 % | 12.8 % | +37.4 % | +40.1 % | +15.0 % | +10.8 % | 0 of 3 |
+
+What the table says:
+
+- **Controls.** inv_1, inv_2 and buf_1 (plain cells of the same nfet_01v8 and
+  pfet_01v8_hvt devices, extracted the same way) move with the model set as the lpflow
+  cells do (ff_n40C_1v95: controls 24.6 % -> 9.0 %, six cells 20.6 % -> 4.6 %), and at
+  ss_n40C_1v28 they sit further from the kit's tables than the lpflow cells under either
+  set (18.6 % and 19.6 %). A factor that moves the controls as much as the lpflow cells lies
+  in the devices, not in the lpflow netlists.
+- **The rising output at the lowest corner.** With the binned set, cell_fall and
+  fall_transition are within a few per cent of the shipped tables at every corner; the
+  rising output is slower than the shipped one at ss_n40C_1v28 (rise_transition +35.1 %
+  over the six cells, +49.1 % over the controls, +86.1 % on inv_1), less so at tt_025C_1v80
+  (+8.5 %) and ff_n40C_1v95 (+7.6 %). The cells whose rise_transition is within a few per
+  cent at the lowest corner pass (isobufsrc_4 +1.0 %, clkbufkapwr_8 -2.5 %); those at
+  +29 % to +52 % miss (inputiso1p_1, inputiso0n_1, the latch, clkinvkapwr_2 at 10.2 %).
+  The next section measures the candidate causes one at a time.
+- **Pin capacitance at tt and ff.** With the binned set the pin-capacitance median is 8.5 %
+  at tt_025C_1v80 and 11.5 % at ff_n40C_1v95: it, not timing, leaves inputiso1p_1 and
+  inputiso0n_1 out at those corners (docs/corners.md measures the pin capacitance at
+  1.95 V).
+
+## The netlist's factors, one at a time (measured with the combined set)
 
 `python bench/extraction_factors.py` runs the capacitance and delay procedures on the kit's
 breakpoints (no refinement, so every variant has the same points) for six variants of the
-six cells' netlists and prints the medians against the shipped ss_n40C_1v28 tables. Output
-(8 cores, 2026-12-16):
+six cells' netlists and prints the medians against the shipped ss_n40C_1v28 tables. These
+rows were measured with the combined set, the default of the revision that ran them (the
+`binned` row is the same extracted netlists with the binned set). Output (8 cores,
+2026-12-16):
 
 ```
 | variant | timing |err| | pin C |err| | pin C | cell_rise | rise_transition | cell_fall | fall_transition | CPU s |
@@ -76,7 +202,7 @@ shipped value is positive). CPU s are ngspice's, partly from the point cache.
 | coupling capacitance to supply and bulk nets (extracted -> no-supply-C) | pin C 2.8 -> 18.8 % low, timing 12.4 -> 15.3 %: about 16 % of a pin's capacitance is to the rails and wells | yes: it is real load |
 | input waveform | none: the shipped header's `normalized_driver_waveform` "ramp" stretches the 20-80 % time linearly to the full swing, which is the ramp that every delay deck already applies (ensora/decks/arc.sp, tramp = slew / 0.6) | (same stimulus) |
 | layout-dependent effects (extracted -> lde) | timing 12.4 -> 24.9 %; every table 19-28 % faster | no |
-| model library (extracted -> binned) | the kit's original micro-binned SkyWater models (libs.tech/ngspice/sky130.lib.spice, same `ss` section) instead of the combined library's continuous re-fit: timing 12.4 -> 10.9 %, but every table slower (rise_transition +21.9 -> +35.1 %, cell_fall -8.0 -> +8.4 %) | no: the combined library is the kit's current model set (libs.tech/combined/README: its models replace the original ones) |
+| model library (extracted -> binned) | the kit's original micro-binned SkyWater models (libs.tech/ngspice/sky130.lib.spice, same `ss` section) instead of the combined library's continuous re-fit: timing 12.4 -> 10.9 %, but every table slower (rise_transition +21.9 -> +35.1 %, cell_fall -8.0 -> +8.4 %) | yes: the default model set, chosen by the measured table above at three corners (libs.tech/combined/README says its models replace the original ones; the kit's tables agree with the original ones) |
 
 Layout-dependent effects: the kit's model (`sky130_fd_pr__nfet_01v8`, `..._pfet_01v8_hvt`
 in libs.tech/combined/continuous/models_fet.spice) takes `sa`, `sb`, `sd` and `nf` as
@@ -123,9 +249,10 @@ What remains after the kept factors is a split by edge: our rising transitions a
 than the shipped ones (median +21.9 %) and our falling delays and transitions faster (-8.0
 %, -7.0 %). A factor that moves one edge against the other (the P/N strength ratio) is what
 is left; it moves with the corner and the model library (above), so it lies in the model
-cards at 1.28 V and -40 C, which are the kit's. The timing median of the extracted view stays above the mission's 10 % limit;
-judged per cell (docs/gates.md), the cells that miss it are left out of the written
-library and listed by name in UNMET.md with this breakdown; no limit is widened.
+cards at 1.28 V and -40 C, which are the kit's. With the binned set the split is the rising
+output alone (above); the section "What is left at the lowest corner" measures the
+candidates one at a time. Judged per cell (docs/gates.md), the cells that miss the kit gate
+are left out of the written library and listed by name in UNMET.md; no limit is widened.
 
 ## The written library
 

@@ -13,7 +13,7 @@ passes writes no Liberty.
 | gate | what is compared | limit | judged by |
 |---|---|---|---|
 | unseen points | every table type (cell_rise, cell_fall, rise_transition, fall_transition, internal energy of outputs and inputs, every constraint table on both signs) at 8 seeded random points per table, log-uniform inside its grid, drawn after refinement (`heldout.unseen_arc_points`, `constraint_points(..., "random")`), against direct ngspice runs; the Liberty read back from its file | 5 %; energy relative to max(\|direct\|, 0.5 C V^2), constraints to max(\|direct\|, 100 ps) (the floors of bounds.py, each measured and stated there) | characterize, validate, check |
-| kit tables | per cell, the median \|error\| of its timing points (the four delay tables at our index points) and, separately, of its pins' capacitance against the kit's shipped library | 10 % on the extracted view, 25 % on the schematic view | characterize, validate, check, at a corner the kit ships |
+| kit tables | per cell, the median \|error\| of its timing points (the four delay tables) and, separately, of its pins' capacitance against the kit's shipped library; like with like: the timing points are measured with the shipped ramp (the stimulus the kit's header names) on the same netlists and models at the kit's own breakpoints inside the written tables' range: when the written tables are the pre-driver's, the delay procedure runs once more for those points only (`characterize.ramp_tables`; report.md gives the cost and how far the written tables sit from the ramp's) | 10 % on the extracted view, 25 % on the schematic view | characterize, validate, check, at a corner the kit ships |
 | stage | each stage of the path designs replayed at report_dcalc's slew and load with the Liberty's own driver waveform (an unseen point of the stage's arc) | 5 % on delay and slew | validate, check |
 | charge | each pin's rise/fall capacitance against the charge method (0->50 % / 100->50 %) | 5 % | check |
 | leakage | every state's leakage_power and cell_leakage_power against an independent operating point | 1 % of max(\|direct\|, 5e-15 W) | validate, check |
