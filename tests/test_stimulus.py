@@ -257,6 +257,36 @@ def test_liberty_states_the_waveform(kit, corner, runner, predriver, tmp_path):
             assert err <= 1e-6, f"{kind} {e}: read back off the written shape by {err:.3g} (tolerance 1e-6)"
 
 
+def _runt_peak(stim, slew: float, b_x: float, v: float) -> float:
+    """max over t of min(R, F), the enable pulse of constraint._mpw_driver_step: R the
+    stimulus's rising edge scaled to `slew`, F its falling edge whose 50 % point is b_x
+    after R's (V)."""
+    import numpy as np
+
+    from ensora.spice.waveform import at_level, edge_times
+
+    tr = edge_times(stim, "rise", slew)
+    tf = edge_times(stim, "fall", slew) + slew * at_level(stim, "rise", 0.5) + b_x - slew * at_level(stim, "fall", 0.5)
+    t = np.linspace(min(tr[0], tf[0]), max(tr[-1], tf[-1]), 200001)
+    lv = np.asarray(stim.levels, float)
+    r = v * np.interp(t, tr, lv, left=0.0, right=1.0)
+    f = v * (1 - np.interp(t, tf, lv, left=0.0, right=1.0))
+    return float(np.max(np.minimum(r, f)))
+
+
+def test_runt_peak_of_a_ramp_is_the_triangles():
+    """The helper on the ramp, by hand: R = t / T, F = 1 - (t - b_x) / T (T the 0-100 % time,
+    50 % points b_x apart) cross at level 1/2 + b_x / (2 T) while b_x < T; a pulse of b_x
+    above T reaches the swing."""
+    from ensora.spice.waveform import ramp
+
+    slew, v = 1e-10, 1.28
+    full = slew / 0.6
+    assert _runt_peak(ramp(), slew, 0.5 * full, v) == pytest.approx(0.75 * v, rel=1e-4)
+    assert _runt_peak(ramp(), slew, 0.2 * full, v) == pytest.approx(0.6 * v, rel=1e-4)
+    assert _runt_peak(ramp(), slew, 2 * full, v) == pytest.approx(v, rel=1e-9)
+
+
 @pytest.mark.ngspice
 def test_predriver_pulse_width_is_its_width_at_50_percent(kit, corner, runner, predriver):
     """min_pulse_width with the pre-driver: the enable pulse of the bisection's step, at a
@@ -291,9 +321,11 @@ def test_predriver_pulse_width_is_its_width_at_50_percent(kit, corner, runner, p
         assert width == pytest.approx(b_x, rel=0.005, abs=1e-12), \
             f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: the pulse is {width:.5g} s wide at 50 % (tolerance 0.5 %, 1 ps)"
         if runt:
-            assert 0.5 * v < r["peak"] < 0.995 * v, \
-                f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: a runt should peak between 50 % and 99.5 % of " \
-                f"{v} V, peaked at {r['peak']:.4g} V"
+            want = _runt_peak(stim, t.index_1[i], b_x, v)
+            assert 0.5 * v < want < v * (1 - 1e-4), f"case {pid}: not a runt of this stimulus ({want:.6g} V)"
+            assert r["peak"] == pytest.approx(want, abs=0.005 * v), \
+                f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: a runt should peak where the rising and the falling " \
+                f"edge cross, {want:.5g} V (tolerance 0.5 % of {v} V), peaked at {r['peak']:.5g} V"
         else:
             assert r["peak"] == pytest.approx(v, rel=0.005), \
                 f"slew {t.index_1[i]:.4g} s, b_x {b_x:.4g} s: a full pulse peaks at {r['peak']:.4g} V, not {v} V " \
