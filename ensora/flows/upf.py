@@ -30,7 +30,7 @@ from ensora.files import atomic_write
 from ensora.flows.paths import POWER, lib_subckt_text, parse_report, sdc_loads, written_path_deck
 from ensora.kit.corners import select_corner
 from ensora.kit.paths import PREFIX, Kit
-from ensora.kit.views import liberty_view, load_cells
+from ensora.kit.views import liberty_models, liberty_view, load_cells
 from ensora.liberty.read import read_liberty
 from ensora.log import log
 from ensora.procedures.common import Context
@@ -122,14 +122,14 @@ def upf_paths(lib_path: Path, verilog: Path, upf: Path, sdc: Path, out: Path, to
     verilog, upf, sdc = Path(verilog).resolve(), Path(upf).resolve(), Path(sdc).resolve()
     check_inputs({"Liberty": lib_path, "Verilog": verilog, "UPF": upf, "SDC": sdc})
     top = top or verilog.stem
-    kit = Kit.from_env()
-    corner = select_corner(kit, corner_name)
-    base = kit.lib_dir / f"{PREFIX}{corner.name}.lib"
-    check_inputs({"the kit's Liberty": base, "the kit's technology LEF": kit.techlef, "the kit's cell LEF": kit.lef})
     lib = read_liberty(lib_path)
     if not lib["cells"]:
         raise EnsoraError(f"{lib_path}: no cell")
     text = lib_path.read_text(errors="replace")
+    kit = Kit.from_env(models=liberty_models(text, lib_path))  # ngspice on the library's own model set
+    corner = select_corner(kit, corner_name)
+    base = kit.lib_dir / f"{PREFIX}{corner.name}.lib"
+    check_inputs({"the kit's Liberty": base, "the kit's technology LEF": kit.techlef, "the kit's cell LEF": kit.lef})
     view, settings = liberty_view(text, lib_path, view)
     try:
         over = library_name(text)

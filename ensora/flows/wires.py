@@ -36,7 +36,7 @@ from ensora.elmore import Node, elmore, ladder, pi_model, pi_tree
 from ensora.errors import EnsoraError, KitError
 from ensora.files import atomic_write
 from ensora.kit.cells import canonical_name
-from ensora.kit.views import liberty_view, load_cells
+from ensora.kit.views import liberty_models, liberty_view, load_cells
 from ensora.kit.paths import Kit
 from ensora.procedures.common import Context, dc_sources, ports, preamble
 from ensora.spice import templates
@@ -457,8 +457,6 @@ def wires(lib: Path, results_path: Path, corner_name: str, out: Path, jobs: int 
     from ensora.files import write_json
     from ensora.kit.corners import select_corner
 
-    kit = Kit.from_env()
-    corner = select_corner(kit, corner_name)
     try:
         results = json.loads(Path(results_path).read_text())
     except (OSError, ValueError) as exc:
@@ -466,6 +464,8 @@ def wires(lib: Path, results_path: Path, corner_name: str, out: Path, jobs: int 
     lib = Path(lib).resolve()
     if not lib.is_file():
         raise EnsoraError(f"Liberty {lib} does not exist")
+    kit = Kit.from_env(models=liberty_models(lib.read_text(errors="replace"), lib))  # the library's model set
+    corner = select_corner(kit, corner_name)
     out = Path(out).resolve()
     runner = Runner(kit, jobs=jobs, verbose=verbose, progress=not quiet)
     res = run(kit, corner, results, lib, out, runner, verbose)
