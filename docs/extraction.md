@@ -168,6 +168,105 @@ What the table says:
   inputiso0n_1 out at those corners (docs/corners.md measures the pin capacitance at
   1.95 V).
 
+## What is left at the lowest corner, one condition at a time
+
+Diagnoses, not changes: the product keeps the kit's own conditions (the corner's section,
+temperature and supplies, the layout's devices as Magic writes them). `python
+bench/diagnoses.py --jobs 2 --out build/diag` (as committed in ee5294d; 2026-12-17, 2 of 8
+cores, a `make lib` on the other six), binned set, extracted view, shipped ramp, the kit's
+breakpoints at ss_n40C_1v28; each variant changes one condition:
+
+- `temperature`: the corner's -40 C raised by 20 C;
+- `supply`: every supply of the voltage_map 5 % higher (the bias nets follow);
+- `pmos-tt`: the PMOS card (pfet_01v8_hvt) of the `tt` section, every other device the
+  `ss` section's (a copy of the section's corner file outside git);
+- `nrd-nrs`: each device with nrd = ad / w^2 and nrs = as / w^2, its drain and source
+  diffusion in squares (the models' default 0);
+- `sa-sb`: each device with sa/sb from the layout, estimated as the diffusion length Magic
+  assigns to each terminal (area / width, as the `lde` variant above);
+- `bias-nets`: the well and substrate nets (VPB, VNB) joined into one node each inside the
+  cell (extresist's resistors between their sub-nodes taken out).
+
+Timing: median |error|; per table type: signed median against the shipped ss_n40C_1v28
+tables (ours above positive):
+
+**six cells**
+
+| variant | timing | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|
+| base | 10.9 % | +11.7 % | +35.1 % | +8.4 % | +4.3 % |
+| temperature | 7.5 % | +3.8 % | +12.1 % | -0.8 % | -0.5 % |
+| supply | 13.8 % | -9.5 % | -4.9 % | -15.6 % | -18.7 % |
+| pmos-tt | 23.5 % | -18.6 % | -28.5 % | -28.4 % | -22.2 % |
+| nrd-nrs | 10.9 % | +11.7 % | +35.1 % | +8.4 % | +4.3 % |
+| sa-sb | 16.5 % | -9.6 % | -17.9 % | -15.5 % | -4.4 % |
+| bias-nets | 10.2 % | +11.3 % | +34.8 % | +8.1 % | +3.2 % |
+
+**controls (inv_1, inv_2, buf_1)**
+
+| variant | timing | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|
+| base | 18.6 % | +35.0 % | +49.1 % | -5.2 % | -4.7 % |
+| temperature | 12.8 % | +17.5 % | +23.1 % | -6.0 % | -2.5 % |
+| supply | 10.0 % | +3.7 % | +4.8 % | -14.8 % | -17.4 % |
+| pmos-tt | 11.4 % | -10.9 % | -21.1 % | -10.7 % | -10.7 % |
+| nrd-nrs | 18.6 % | +35.0 % | +49.1 % | -5.2 % | -4.7 % |
+| sa-sb | 7.6 % | -7.4 % | -16.5 % | -1.8 % | +1.4 % |
+| bias-nets | 18.6 % | +34.9 % | +49.0 % | -5.2 % | -4.8 % |
+
+**inv_1**
+
+| variant | timing | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|
+| base | 18.7 % | +65.2 % | +86.1 % | -10.7 % | -13.8 % |
+| temperature | 15.9 % | +40.9 % | +53.3 % | -11.0 % | -11.1 % |
+| supply | 25.7 % | +23.3 % | +30.2 % | -20.9 % | -25.2 % |
+| pmos-tt | 6.1 % | -4.5 % | -4.3 % | -10.8 % | -14.0 % |
+| nrd-nrs | 18.7 % | +65.2 % | +86.1 % | -10.7 % | -13.8 % |
+| sa-sb | 6.6 % | +11.8 % | +13.3 % | -2.2 % | -4.8 % |
+| bias-nets | 18.7 % | +65.2 % | +86.1 % | -10.8 % | -13.9 % |
+
+**lpflow_clkinvkapwr_2**
+
+| variant | timing | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|
+| base | 10.2 % | +22.0 % | +29.3 % | -5.4 % | -7.1 % |
+| temperature | 6.4 % | +5.9 % | +6.8 % | -6.3 % | -5.3 % |
+| supply | 8.9 % | -4.8 % | -7.3 % | -17.5 % | -21.7 % |
+| pmos-tt | 10.6 % | -24.2 % | -31.5 % | -6.3 % | -8.2 % |
+| nrd-nrs | 10.2 % | +22.0 % | +29.3 % | -5.4 % | -7.1 % |
+| sa-sb | 9.3 % | -23.5 % | -32.3 % | +5.7 % | +5.4 % |
+| bias-nets | 10.3 % | +21.9 % | +29.3 % | -5.6 % | -7.9 % |
+
+Per edge:
+
+- **Temperature** moves the rising output most: +20 C takes the six cells' rise_transition
+  from +35.1 % to +12.1 % and their timing median from 10.9 % to 7.5 %, and leaves the
+  falling output within a per cent. It does not bring inv_1 in (15.9 %, rise still +53 %),
+  and clkinvkapwr_2 needs less of it than inv_1.
+- **Supply** +5 % speeds both edges and overshoots the falls (six cells' fall_transition
+  -18.7 %); the six cells' median gets worse (13.8 %).
+- **The PMOS card of tt** brings inv_1 to 6.1 % (rise -4.3 %) but overshoots clkinvkapwr_2
+  (rise_transition -31.5 %) and the six cells (23.5 %). The shipped tables do not agree with
+  one PMOS card across these cells: the pull-up resistance that their cell_rise tables
+  imply (the slope over the last load interval at the fourth slew) is 30.5, 19.0 and
+  14.9 kOhm for inv_1, inv_2 and clkinvkapwr_2, whose PMOS are 1, 2 and 3 um wide: R x W
+  30.5, 38.1 and 44.8 kOhm um, where one device card gives one value; their pull-downs give
+  6.4, 5.8 and 6.8 kOhm um (0.65, 1.30, 0.84 um).
+- **nrd/nrs** change nothing to 0.1 % on any edge: the binned cards' drain and source
+  resistance does not come from the sheet resistance times squares.
+- **sa/sb from the layout** make every edge faster (the stress effect of short diffusions),
+  inv_1 to 6.6 % but the six cells to 16.5 % with every table type below the shipped one;
+  the kit's extraction writes no sa/sb either.
+- **The bias nets** change every figure by under 1 %: the well and substrate resistance
+  inside a cell is not what is left.
+
+So no single condition of the kit takes both inv_1 and the lpflow cells to the shipped
+rise tables at this corner: temperature helps every cell but leaves inv_1 far off, the
+PMOS card of another section fits inv_1 and overshoots the rest. The cells that miss the kit
+gate stay out of the written library, each listed in UNMET.md with its measured error and
+this diagnosis.
+
 ## The netlist's factors, one at a time (measured with the combined set)
 
 `python bench/extraction_factors.py` runs the capacitance and delay procedures on the kit's
