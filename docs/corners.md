@@ -1,5 +1,8 @@
 # Corners: what `--corner` means, and the constants tuned at the lowest corner
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 ## Corner names
 
 Every `sky130_fd_sc_hd__NAME.lib` of the kit is a corner named NAME, read from its header
@@ -12,7 +15,9 @@ and the variant is asked for by its own name. `--corner all` is the 16 PVT corne
 variants would repeat a PVT). `ensora corner --corner all` prints them.
 
 A corner the kit does not ship, `--process P --temperature T --voltage V`: P is any section
-of `libs.tech/combined/sky130.lib.spice` (tt sf ff ss fs ll hh hl lh, their `_mm` forms, mc),
+of the model set's library (`libs.tech/ngspice/sky130.lib.spice` with `--models binned`, the
+default, `libs.tech/combined/sky130.lib.spice` with `--models combined`; both have tt sf ff
+ss fs ll hh hl lh, their `_mm` forms, mc),
 named by the kit's pattern (`corner_name`: `n40C`, `025C`, `100C`; `1v28`, `1v80`; a
 fraction as `p`). Its voltage_map puts every net that is not at 0 V in the kit's header at V
 (the kit does so for its one-supply corners: KAPWR, LOWLVPWR, VPB, VPWR, VPWRIN), the others

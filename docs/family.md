@@ -1,5 +1,8 @@
 # The lpflow family
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 `python -m ensora characterize --cells lpflow` characterizes every lpflow cell that the
 corner's Liberty lists (read from the file, never typed: `ensora/kit/cells.py` FAMILIES and
 `expand_names`; 34 today), on the extracted view by default. `make lib` keeps writing the

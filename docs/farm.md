@@ -1,5 +1,8 @@
 # Beyond one machine: the Dask farm (`--scheduler`)
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 `ensora characterize`, `check` and `validate` take `--scheduler tcp://HOST:PORT`: the
 ngspice batches go to the workers of a running [Dask](https://distributed.dask.org)
 cluster instead of the local process pool. Without it nothing changes: the local pool is

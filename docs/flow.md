@@ -1,5 +1,8 @@
 # Ensora's library beside the shipped one (OpenSTA, OpenROAD)
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 A designer reads Ensora's Liberty for the characterized cells and the kit's library for
 the other 400-odd. Measured with OpenSTA 3.1.0 (`tests/cases/tcl/`, `python -m pytest
 tests/test_tcl.py`): when two libraries define the same cell, name look-ups

@@ -1,5 +1,8 @@
 # Power: leakage and internal power
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 Every cell of the library carries `leakage_power` for every state, `cell_leakage_power`,
 and `internal_power` on every output arc and on every input edge that switches no output.
 All of it comes from our own ngspice runs of the cell's netlist view (the extracted one by

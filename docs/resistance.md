@@ -1,5 +1,8 @@
 # Effective resistance from fanout-h chains
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 `ensora/procedures/resistance.py`, templates `ensora/decks/res_*.sp`, tests
 `tests/test_resistance.py`. Registered last in `REGISTRY` (after `capacitance` and `delay`):
 it reads the delay-matched pin capacitances and the transition tables from `ctx.results`

@@ -1,5 +1,8 @@
 # Windows, retries and limits by count
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 Nothing in a deck is a constant tuned for one cell or one corner that a user would have to
 edit. Code: `ensora/spice/runner.py` (retries, step limits, the hung-process guard), `ensora/procedures/delay.py`
 (`settled`, `widener`), `ensora/procedures/constraint.py` (`widener`), `ensora/tools.py`

@@ -1,5 +1,8 @@
 # Input edges: the shipped ramp and a pre-driver waveform
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 Every delay, transition and constraint table is measured with an input edge whose 20-80 %
 time is the index slew. Which edge is `ensora characterize --stimulus`:
 

@@ -1,5 +1,8 @@
 # Validation: unseen points, whole paths through OpenSTA, histograms
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 `ensora validate` checks a written Liberty against our own ngspice runs of the netlist
 view that its header names (the layout-extracted view by default, docs/extraction.md), and
 against the shipped library (a reference only). Code:
@@ -94,7 +97,8 @@ tests use `ensora/data/paths/inv/inv2.v` (clkinvkapwr_2 only).
   at the port (template val_port_load.sp).
 - The deck's `.tran 1e-13 ...` (0.1 ps step) and `.print` are replaced by a control block
   (val_path_point.sp) with a 2 ps maximum step and a `meas` per stage; -model_file is a
-  file doing `.lib <kit>/libs.tech/combined/sky130.lib.spice ss` with `.temp -40` and the
+  file loading the corner's models as every deck does (the model set's trimmed library,
+  ensora/kit/models.py) with `.temp -40` and the
   characterization's options, inlined into the deck so that the cache key covers it. A
   6-stage path then takes about 3-4 s of ngspice.
 

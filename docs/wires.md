@@ -1,5 +1,8 @@
 # Wires and drivers
 
+The figures on this page were measured with the combined model set (`--models combined`,
+libs.tech/combined) unless a figure names the binned set, the default now (docs/extraction.md).
+
 Written by `python -m ensora wires --lib build/ensora_ss_n40C_1v28.lib --results build/results.json --out build` on the six-cell ramp library that `make lib` wrote before the accuracy gates (now tests/cases/libs/) (code `ensora/flows/wires.py`, `ensora/elmore.py`, SPEF by `ensora/sta/spef.py`, decks `ensora/decks/wire_*`, Tcl `ensora/tcl/wires.tcl`). Not rerun since: today's `make lib` leaves the study's sink cell, lpflow_clkinvkapwr_2, out of the written library (docs/gates.md), so the study takes the measured set, `--lib build/measured/ensora_ss_n40C_1v28_measured.lib`, which holds both cells; the SPEF files are in docs/samples/wires/. Verbatim from build/wires/report.md:
 
 ## Wires and drivers (Lab2: RC Dominated Wires and Models) at ss_n40C_1v28
