@@ -201,6 +201,11 @@ their paths are compared and reported, not gated (docs/validation.md): 6 of 80 a
 -7.68 %, a clkinvkapwr_2 driving two inputs over 80 µm of wire, to +7.59 %, an
 inputiso0n_1 driven by an inputiso1p_1).
 
+The kit gate judges like with like: when the written tables are the pre-driver's,
+`ensora characterize` measures the delay tables once more with the ramp at the kit's own
+breakpoints and judges those (docs/gates.md; report.md's "Against the kit's tables" gives
+each cell's medians, the cost, and how far the written tables sit from the ramp's).
+
 Against the shipped tables (a reference; the shipped library was measured with the ramp,
 so the ramp is the like-for-like comparison): median over every timing point 12.1 % (ramp,
 2668 points: tests/cases/libs/report_ss_n40C_1v28.md) and 12.6 % (pre-driver, 2016 points:
