@@ -20,6 +20,30 @@ def test_corner_prints_lowest(kit):
     assert "sky130.lib.spice ss" in p.stdout, "the model section that will be loaded"
 
 
+def test_corner_names_the_model_set(kit):
+    """The default set (binned: libs.tech/ngspice) and --models combined; an unknown set is
+    refused by the command line, exit status 2, naming the choices."""
+    p = run("corner")
+    assert "models        binned: .lib" in p.stdout and "libs.tech/ngspice/sky130.lib.spice ss" in p.stdout, p.stdout
+    p = run("corner", "--models", "combined")
+    assert p.returncode == 0 and "combined: .lib" in p.stdout and "libs.tech/combined/sky130.lib.spice" in p.stdout, \
+        p.stdout + p.stderr
+    p = run("characterize", "--models", "nokit", "--out", "build/never")
+    assert p.returncode == 2 and "binned" in p.stderr and "combined" in p.stderr, p.stderr
+
+
+def test_validate_takes_the_model_set_of_the_librarys_header(tmp_path):
+    """A Liberty whose header names a model set that is not the kit's: an error naming the
+    file, before any run."""
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (x) {\n/* Written by Ensora\n   Model set: nokit (y, section ss)\n*/\n'
+                   'time_unit : "1ns";\ncapacitive_load_unit (1, pf);\n'
+                   'cell (sky130_fd_sc_hd__lpflow_isobufsrc_4) { area : 1; }\n}\n')
+    p = run("validate", "--lib", str(lib), "--out", str(tmp_path / "v"))
+    assert p.returncode == 2 and f"{lib}: its header names an unknown model set 'nokit'" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr
+
+
 def test_unknown_cell_is_named(kit):
     p = run("characterize", "--cells", "lpflow_isobufsrc_3", "--out", "build/never")
     assert p.returncode == 2, f"exit {p.returncode}"
