@@ -173,3 +173,30 @@ def test_input_ports_swing_on_the_supply_of_the_pins_they_drive(kit, corner):
     real = with_supplies(corner, (("LOWLVPWR", 1.28), ("VPWR", 1.8)), bias_nets(corner.liberty, names))
     ctx = Context(kit, real, {n: load_cell(kit, real, n) for n in names})
     assert port_swings(ctx, design) == {"in_a": 1.28, "in_b": 1.28, "sleep": 1.8}, port_swings(ctx, design)
+
+
+def test_the_latchs_internal_nodes_start_at_their_state(kit, corner):
+    """Switch-level start of the latch's nodes (power.logic_volts) on the kit's schematic:
+    Q at the stored value, the storage node behind the output stage at the other rail, the
+    inputs at theirs; every transistor that is on joins two nodes at one voltage; the two
+    stored values give opposite Q and storage node; the nodesets name every node reached."""
+    from ensora.procedures import power
+
+    cell = load_cell(kit, corner, "lpflow_inputisolatch_1")
+    v = cell.pin_voltage("Q")
+    got = {s: power.logic_volts(cell, {"D": 0, "SLEEP_B": 0}, s) for s in (0, 1)}
+    top = max(cell.supply_voltages().values())
+    for s, vals in got.items():
+        assert vals["Q"] == pytest.approx(s * v) and vals["D"] == 0.0 and vals["SLEEP_B"] == 0.0, vals
+        for d in power.dc_cell(cell).subckt.devices():
+            g = vals.get(d.gate)
+            on = g is not None and (g > 0.5 * top if "nfet" in d.model else g < 0.5 * top)
+            if on and d.drain in vals and d.source in vals:
+                assert vals[d.drain] == vals[d.source], f"stored {s}: {d.name} is on between unequal nodes"
+        internal = [n for n in vals if n not in cell.pins and n not in cell.pg_pins]
+        assert len(internal) >= 4, f"stored {s}: only {internal} reached"
+        text = power._nodesets(cell, s, {"D": 0, "SLEEP_B": 0})
+        assert all(f"v(xdut.{n})=" in text for n in internal), text
+    storage = [n for n in got[0] if got[0][n] != got[1][n] and n not in cell.pins]
+    assert storage, "some internal node holds the stored value"
+    assert power._nodesets(cell, None) == "* (none: no stored state)"

@@ -197,10 +197,60 @@ def check_states(cell: Cell, whens) -> None:
 # --------------------------------------------------------------------------- decks
 
 
-def _nodesets(cell: Cell, stored: int | None) -> str:
-    """.nodeset lines holding a latch's outputs at `stored`'s values (V)."""
+def logic_volts(cell: Cell, inputs: dict[str, int], stored: int) -> dict[str, float]:
+    """The DC view's nodes (:func:`dc_cell`) of a latch at a state, by switch-level logic
+    (V): the supplies at the voltage_map's values, the inputs at their pins' swings, the
+    outputs at `stored`'s values and the storage node behind each output stage at the
+    opposite rail; then, until nothing changes, a node joined to a known one through a
+    transistor that is on (an NMOS whose gate is above half the highest supply, a PMOS
+    whose gate is below it) takes that node's voltage. A node that no conducting path
+    reaches (between two transistors that are off) is not in the result."""
+    sub = dc_cell(cell).subckt
+    vals: dict[str, float] = dict(cell.supply_voltages())
+    vals.update({p: v * cell.pin_voltage(p) for p, v in inputs.items()})
+    top = max(vals.values()) if vals else 0.0
+    names = _state_names(cell)
+    devices = sub.devices()
+    for p in cell.outputs:
+        if (cell.pins[p].function or "").strip("() ") in names:
+            v = outputs_of(cell, {i: 0 for i in cell.inputs}, stored)[p] * cell.pin_voltage(p)
+            vals[p] = v
+            for d in devices:
+                if p in (d.drain, d.source) and d.gate not in cell.pins and d.gate not in cell.pg_pins:
+                    vals.setdefault(d.gate, cell.pin_voltage(p) - v)
+    changed = True
+    while changed:
+        changed = False
+        for d in devices:
+            g = vals.get(d.gate)
+            if g is None:
+                continue
+            on = g > 0.5 * top if "nfet" in d.model else g < 0.5 * top
+            if not on:
+                continue
+            for a, b in ((d.drain, d.source), (d.source, d.drain)):
+                if a in vals and b not in vals:
+                    vals[b] = vals[a]
+                    changed = True
+    return vals
+
+
+def _nodesets(cell: Cell, stored: int | None, inputs: dict[str, int] | None = None) -> str:
+    """.nodeset lines holding a latch's outputs at `stored`'s values (V); with the state's
+    `inputs`, every internal node that switch-level logic reaches (:func:`logic_volts`) as
+    well. With the binned set at ff_n40C_1v95 the latch's operating point does not converge
+    from the outputs' nodesets alone; the simulator's gmin stepping then drops the nodesets
+    and settles in whichever state the circuit favours, so the other internal nodes are
+    started at their state too."""
     if stored is None:
         return "* (none: no stored state)"
+    if inputs is not None:
+        vals = logic_volts(cell, inputs, stored)
+        ports = set(cell.pins) | set(cell.pg_pins)
+        lines = [templates.render("nodeset.sp", node=p, volts=vals[p]).rstrip("\n") for p in cell.outputs if p in vals]
+        lines += [templates.render("nodeset.sp", node=f"xdut.{n}", volts=v).rstrip("\n")
+                  for n, v in sorted(vals.items()) if n not in ports]
+        return "\n".join(lines)
     lines = []
     names = _state_names(cell)
     for p in cell.outputs:
@@ -252,21 +302,29 @@ def leak_circuit(ctx: Context, cell: Cell, stored: int | None, options: str, inp
     return preamble(lctx, f"{cell.name} leakage at {ctx.corner.name}"
                     + (f", stored {stored}" if stored is not None else ""), [cell]) + templates.render(
         "leak.sp", supplies=dc_sources(cell.supply_voltages()), sources=dc_sources(volts),
-        nodesets=_nodesets(cell, stored), ports=ports(cell), cell=cell.name)
+        nodesets=_nodesets(cell, stored, inputs), ports=ports(cell), cell=cell.name)
 
 
 def leak_deck_name(cell: Cell, stored: int | None) -> str:
     return f"{cell.name} leakage" + (f" stored {stored}" if stored is not None else "")
 
 
+def leak_deck_key(cell: Cell, st: State) -> str:
+    """The name of the leakage deck that holds state `st`'s point (leak_decks)."""
+    return leak_deck_name(cell, None) if st.stored is None else f"{leak_deck_name(cell, st.stored)} {st.key()}"
+
+
 def leak_decks(ctx: Context, cell: Cell) -> list[Deck]:
-    """One deck per stored value (one for a combinational cell), a point per state."""
-    by_stored: dict = {}
-    for st in leakage_states(cell):
-        by_stored.setdefault(st.stored, []).append(st)
-    return [Deck(leak_deck_name(cell, s), leak_circuit(ctx, cell, s, LEAK_OPTIONS),
-                 tuple(_leak_point(cell, st, st.key()) for st in sts))
-            for s, sts in by_stored.items()]
+    """One deck for a combinational cell, a point per state; a latch gets one deck per state,
+    its sources written at the state's values and every internal node started there
+    (:func:`_nodesets`)."""
+    states = leakage_states(cell)
+    if all(st.stored is None for st in states):
+        return [Deck(leak_deck_name(cell, None), leak_circuit(ctx, cell, None, LEAK_OPTIONS),
+                     tuple(_leak_point(cell, st, st.key()) for st in states))]
+    return [Deck(leak_deck_key(cell, st),
+                 leak_circuit(ctx, cell, st.stored, LEAK_OPTIONS, dict(st.inputs)),
+                 (_leak_point(cell, st, st.key(), alter=False),)) for st in states]
 
 
 def check_leak_deck(ctx: Context, cell: Cell, state: State) -> Deck:
@@ -526,7 +584,7 @@ def collect(ctx: Context, results: dict) -> dict:
     for cell in ctx.cells.values():
         leak, totals = [], []
         for st in leakage_states(cell):
-            r = results[(leak_deck_name(cell, st.stored), st.key())]
+            r = results[(leak_deck_key(cell, st), st.key())]
             groups, per_supply = state_power(cell, r)
             totals.append(sum(groups.values()))
             for g, w in groups.items():
