@@ -428,3 +428,21 @@ def test_the_ramp_tables_take_the_kits_breakpoints_inside_the_written_range(kit,
     got = kit_points(Context(kit, corner, cells, axes={arc.name: refined}), cells)
     assert got == {arc.name: (tuple(s), tuple(c))}, got
     assert kit_points(Context(kit, corner, cells), cells) == {}
+
+
+def test_a_ramp_run_without_the_written_arcs_stops_the_kit_gate(kit, corner, monkeypatch):
+    """The ramp run returns no timing arc for a cell that has written ones: an error naming
+    the cell, never a kit gate judged on nothing."""
+    from types import SimpleNamespace
+
+    from ensora.flows import characterize
+    from ensora.procedures.common import Context
+
+    cells = _cells(kit, corner, [PASS])
+    ctx = Context(kit, corner, cells)
+    ctx.stimulus = _predriver()
+    lib = {"cells": _kit_tables(cells, {canonical_name(PASS): 1.0})}
+    monkeypatch.setattr(characterize, "characterize_cells", lambda *a, **k: (None, {"cells": {}}))
+    runner = SimpleNamespace(phase="", stats=SimpleNamespace(as_dict=dict))
+    with pytest.raises(EnsoraError, match=f"{PASS}: the ramp run gave 0 timing arcs"):
+        characterize.ramp_tables(ctx, runner, lib)

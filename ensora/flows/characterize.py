@@ -14,6 +14,8 @@ import statistics
 import time
 from pathlib import Path
 
+import numpy as np
+
 from ensora.errors import EnsoraError
 from ensora.files import atomic_write, write_json
 from ensora.kit.cells import bias_nets, expand_names
@@ -22,8 +24,6 @@ from ensora.kit.corners import (MEASURED_SUFFIX, Corner, parse_supplies, select_
 from ensora.kit.extract import Settings
 from ensora.kit.paths import Kit
 from ensora.kit.views import DEFAULT_VIEW, describe, load_cells, models_line, models_record
-import numpy as np
-
 from ensora.liberty.compare import bilinear, shipped_errors
 from ensora.liberty.read import DELAY_TABLES, read_liberty
 from ensora.liberty.write import write_library
@@ -364,7 +364,10 @@ def ramp_tables(ctx: Context, runner: Runner, lib: dict) -> tuple[dict, dict]:
     out = {"cells": {n: dict(e) for n, e in lib["cells"].items()}}
     distance = {}
     for n in cells:
-        ramp_arcs = res["cells"].get(n, {}).get("arcs", [])
+        ramp_arcs = res["cells"].get(n, {}).get("arcs")
+        if not ramp_arcs or len(ramp_arcs) != len(lib["cells"][n]["arcs"]):
+            raise EnsoraError(f"{gates.short(n)}: the ramp run gave {len(ramp_arcs or [])} timing arcs for the "
+                              f"written {len(lib['cells'][n]['arcs'])}; the kit gate cannot judge like with like")
         out["cells"][n]["arcs"] = ramp_arcs
         distance[n] = written_vs_ramp(lib["cells"][n]["arcs"], ramp_arcs)
     return out, {"tables": "ramp", "stimulus": RAMP, "written_stimulus": ctx.stimulus.name,
