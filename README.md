@@ -18,7 +18,9 @@ in SI units with the method that produced it, and every retried point) and
 `build/report.md` (errors against the shipped library, which is a reference only). The
 written Liberty holds only the cells that pass every accuracy gate (docs/gates.md): worst
 5 % at seeded random points that neither the fit nor its refinement ran, and a median of
-10 % against the kit's tables on the extracted view (25 % on the schematic view). A cell
+10 % against the kit's tables on the extracted view (25 % on the schematic view), judged
+like with like: on tables measured with the kit's ramp at the kit's breakpoints, with the
+binned model set that the kit's tables agree with (docs/extraction.md). A cell
 that misses is left out: its tables stay in results.json and in
 `build/measured/ensora_<corner>_measured.lib` (every measured cell, for `ensora validate`;
 its header says it is not for use), and report.md and the run's last lines name it with
