@@ -101,37 +101,38 @@ leakage 0.67 %, report_power -1.57 % (both designs).
 
 ### The check's sample
 
-`python -m ensora check --out /work/runs/check --jobs 4`, from the working tree committed
-as 2bb4d1f, 2026-12-17, 8-core machine (a `make lib` on 6 workers beside it): FAIL only for
-the items then without their UNMET.md rows (added in the next commit); 1116 s wall, 2819
-CPU s of ngspice, the same batches replayed on 2 workers 1514 s.
+`python -m ensora check --out /work/runs/check_binned --jobs 2`, at d6634b0 (binned model
+set), 2026-12-17, on 2 workers of an 8-core machine with a `make lib` on the other six and
+part of its points from an earlier run's cache: FAIL only for the UNMET.md rows that the
+binned set changed (updated in ddf629f); 731 s wall, 1124 CPU s of ngspice for the
+991 points run.
 
 Per cell, the kit gate's medians (timing points / pin capacitance; limit 10 % / 10 %,
-extracted view), in the check's refined 3x3 windows:
+extracted view), on the check's ramp tables in its refined 3x3 windows:
 
 | cell | ss_n40C_1v28 | ff_n40C_1v95 |
 |---|---|---|
-| lpflow_clkbufkapwr_8 | 6.61 % / 4.02 % (written) | 15.23 % / 10.81 % (left out) |
-| lpflow_clkinvkapwr_2 | 14.42 % / 9.03 % (left out) | 15.28 % / 12.25 % (left out) |
-| lpflow_inputiso0n_1 | 14.39 % / 1.80 % (left out) | 20.69 % / 16.47 % (left out) |
-| lpflow_inputiso1p_1 | 12.45 % / 0.90 % (left out) | 24.34 % / 17.23 % (left out) |
-| lpflow_inputisolatch_1 | 10.43 % / 2.79 % (left out) | 24.49 % / 12.75 % (left out) |
-| lpflow_isobufsrc_4 | 11.04 % / 6.32 % (left out) | 15.61 % / 11.10 % (left out) |
+| lpflow_clkbufkapwr_8 | 6.86 % / 6.20 % (written) | 1.23 % / 8.22 % (left out: stage) |
+| lpflow_clkinvkapwr_2 | 10.87 % / 2.19 % (left out; and stage) | 3.66 % / 9.32 % (left out: stage) |
+| lpflow_inputiso0n_1 | 12.95 % / 3.10 % (left out) | 2.96 % / 13.52 % (left out) |
+| lpflow_inputiso1p_1 | 18.05 % / 1.83 % (left out) | 4.90 % / 14.41 % (left out) |
+| lpflow_inputisolatch_1 | 12.18 % / 8.87 % (left out) | 4.77 % / 9.89 % (written) |
+| lpflow_isobufsrc_4 | 2.56 % / 3.02 % (written) | 5.61 % / 9.21 % (left out: stage) |
 | lpflow_decapkapwr_3 | not judged (no table, no pin); leakage within 1 % (written) | the same (written) |
 
 Every other gate, worst over the sample:
 
 | gate | ss_n40C_1v28 | ff_n40C_1v95 | real-shifting group |
 |---|---|---|---|
-| unseen points, delay and transition (320 / 320 / 96) | +2.56 % (clkinvkapwr_2 A->Y fall_transition) | +2.53 % (inputiso0n_1 SLEEP_B->X fall_transition) | -1.13 % (isobufsrc_1 SLEEP->X cell_fall) |
-| unseen points, internal energy | +0.43 % | +1.52 % | -1.12 % |
-| unseen points, constraints (40 each) | +0.29 % (latch hold_falling rise_constraint) | +1.60 % (latch min_pulse_width) | no latch |
-| stages replayed at report_dcalc's slew and load (80 / 80 / 8) | -4.54 % (clkinvkapwr_2 slew) | -6.94 % (clkbufkapwr_8 slew; clkbufkapwr_8, clkinvkapwr_2 and isobufsrc_4 miss) | -4.12 % |
-| play-back, C_g per µm | -2.38 % | +11.29 % (pfet_01v8_hvt: the model left out) | not run |
+| unseen points, delay and transition (320 / 320 / 96) | +2.05 % (clkinvkapwr_2 A->Y fall_transition) | +3.13 % (isobufsrc_4 A->X fall_transition) | +2.82 % (isobufsrc_1 A->X fall_transition) |
+| unseen points, internal energy | +0.41 % | +1.70 % | +0.94 % |
+| unseen points, constraints (40 each) | +0.43 % (latch min_pulse_width) | +1.10 % (latch hold_falling rise_constraint) | no latch |
+| stages replayed at report_dcalc's slew and load (80 / 80 / 8) | -12.18 % (clkinvkapwr_2 slew at 1.27 ns input slew: the cell misses) | -10.20 % (clkinvkapwr_2 slew; clkbufkapwr_8, clkinvkapwr_2 and isobufsrc_4 miss) | -3.54 % |
+| play-back, C_g per µm | -3.49 % | +12.13 % (pfet_01v8_hvt: the model left out) | not run |
 
-So the check writes 2 of 7 cells at ss_n40C_1v28 (lpflow_clkbufkapwr_8 and the decap), 1
-of 7 at ff_n40C_1v95 (the decap) and both cells of the real-shifting group. The whole
-paths, judged on the measured set, hold 10 % everywhere (worst -5.38 %, kapwr2 path 4,
-through clkinvkapwr_2, a cell left out); the stages inside their paths, reported, reach
--21.96 % at ss_n40C_1v28 (the input waveform's shape: docs/stimulus.md). Every planted
-fault is caught at each of the three.
+So the check writes 3 of 7 cells at ss_n40C_1v28 (isobufsrc_4, clkbufkapwr_8 and the
+decap), 2 of 7 at ff_n40C_1v95 (the latch and the decap) and both cells of the
+real-shifting group. The whole paths, judged on the measured set, hold 10 % everywhere
+(worst -6.06 %, kapwr2 path 4 at ss_n40C_1v28, through clkinvkapwr_2, a cell left out);
+the stages inside their paths, reported, reach -29.75 % at ss_n40C_1v28 (the input
+waveform's shape: docs/stimulus.md). Every planted fault is caught at each of the three.
