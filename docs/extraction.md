@@ -168,6 +168,24 @@ What the table says:
   inputiso0n_1 out at those corners (docs/corners.md measures the pin capacitance at
   1.95 V).
 
+## Like with like on the stimulus: the kit gate's ramp tables
+
+The kit's tables were measured with an ideal ramp (its header's `normalized_driver_waveform`
+"ramp"); `make lib` writes pre-driver tables (docs/stimulus.md). The kit gate therefore
+judges tables measured with the ramp on the same netlists and models: when the written
+tables are the pre-driver's, `characterize.ramp_tables` runs the delay procedure once more
+with the ramp at the kit's own breakpoints inside the written tables' range (the check's
+window in `ensora check`, which writes ramp tables itself), unrefined: the points the gate
+compares and no other. Pin capacitance has its own input edge and is the written one.
+report.md ("Against the kit's tables") gives per cell the medians by table type, the ramp
+tables' cost, and how far the written tables sit from the ramp's at the kit's points.
+
+Cost at `make lib`'s scope, measured on its own without the cache (the six cells, the
+kit's full breakpoints, the delay procedure with the ramp; a one-off script at 15c1a9d,
+2026-12-17, 2 workers of an 8-core machine beside a `make lib`): 491 points in 8 ngspice
+processes, 285 CPU s, against tens of thousands of CPU s for the library itself
+(docs/bench.md).
+
 ## What is left at the lowest corner, one condition at a time
 
 Diagnoses, not changes: the product keeps the kit's own conditions (the corner's section,
