@@ -181,8 +181,9 @@ report.md ("Against the kit's tables") gives per cell the medians by table type,
 tables' cost, and how far the written tables sit from the ramp's at the kit's points.
 
 Cost at `make lib`'s scope, measured on its own without the cache (the six cells, the
-kit's full breakpoints, the delay procedure with the ramp; a one-off script at 15c1a9d,
-2026-12-17, 2 workers of an 8-core machine beside a `make lib`): 491 points in 8 ngspice
+kit's full breakpoints, the delay procedure with the ramp; `python bench/ramp_tables_cost.py 2`,
+the script as committed with this page, run at 15c1a9d on 2026-12-17, 2 workers of an
+8-core machine beside a `make lib`): 491 points in 8 ngspice
 processes, 285 CPU s, against tens of thousands of CPU s for the library itself
 (docs/bench.md).
 
