@@ -16,16 +16,20 @@ capacitance, and per table type. Variants:
                    length that Magic assigns to each terminal (area / width): exact at the
                    end of a diffusion strip, half the shared region inside one, so an
                    estimate from the strong side of the layout-dependent (stress) effect
-  binned           `extracted` with the kit's other model library, the original
-                   micro-binned SkyWater models (libs.tech/ngspice/sky130.lib.spice, same
-                   section), instead of the combined library's re-fitted continuous models
+  binned           `extracted` with the binned model set (libs.tech/ngspice, the original
+                   micro-binned SkyWater models)
+  combined         `extracted` with the combined model set (libs.tech/combined, their
+                   continuous re-fit)
+
+Every other variant runs on the model set of `--models` (default: the project's default,
+kit/paths.DEFAULT_MODELS); docs/extraction.md's factor table was run with `--models combined`.
 
 The input waveform is not a variant: the shipped library's header names the ramp (the
 20-80 % time stretched linearly to the full swing), which is what every delay deck of
 ensora/decks/arc.sp already applies (tramp = slew / 0.6).
 
-Run: python bench/extraction_factors.py [--variants NAME ...] [--corner NAME] [--cells NAME|lpflow ...]
-     [--quick] [--jobs N] [--out DIR]
+Run: python bench/extraction_factors.py [--models binned|combined] [--variants NAME ...] [--corner NAME]
+     [--cells NAME|lpflow ...] [--quick] [--jobs N] [--out DIR]
 (about 2 minutes per variant on 8 cores without cache; errors in %)
 """
 
@@ -46,13 +50,13 @@ from ensora.kit.cells import DEFAULT_CELLS, canonical_name, expand_names, load_c
 from ensora.kit.corners import select_corner
 from ensora.kit.extract import Settings, extract_cell, load_waivers
 from ensora.kit.netlist import read_subckts
-from ensora.kit.paths import Kit
+from ensora.kit.paths import DEFAULT_MODELS, MODEL_SETS, Kit
 from ensora.liberty.compare import arc_errors
 from ensora.liberty.write import TABLES
 from ensora.spice.runner import Runner
 
 REPO = Path(__file__).resolve().parent.parent
-VARIANTS = ("schematic", "extracted-noR", "extracted", "extresist-caps", "no-supply-C", "lde", "binned")
+VARIANTS = ("schematic", "extracted-noR", "extracted", "extresist-caps", "no-supply-C", "lde", "binned", "combined")
 SUPPLIES = {"VGND", "VPWR", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN"}
 
 
@@ -95,7 +99,7 @@ def variant_netlist(kit: Kit, name: str, out: Path, names=DEFAULT_CELLS) -> Path
         elif name == "no-supply-C":
             text = drop_supply_caps(text)
         elif name == "lde":
-            text = add_lde(text)  # "binned" keeps the extracted netlist: only the models change
+            text = add_lde(text)  # "binned" and "combined" keep the extracted netlist: only the models change
         parts.append(text)
     return atomic_write(out / f"{name}.spice", "\n".join(parts))
 
@@ -124,7 +128,9 @@ def figures(cells: dict, results: dict) -> dict:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=VARIANTS)
+    ap.add_argument("--variants", nargs="+", default=[v for v in VARIANTS if v != "combined"], choices=VARIANTS)
+    ap.add_argument("--models", default=DEFAULT_MODELS, choices=list(MODEL_SETS),
+                    help="the model set of every variant but binned and combined")
     ap.add_argument("--corner", default="lowest", help="a kit corner name, or lowest (default)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--out", default=str(REPO / "build" / "extraction_factors"))
@@ -132,18 +138,18 @@ def main() -> int:
                     help="cells or a family (lpflow); default the six cells")
     ap.add_argument("--quick", action="store_true", help="the 3x3 corners of each table only")
     args = ap.parse_args()
-    kit = Kit.from_env()
+    kit = Kit.from_env(models=args.models)
     corner = select_corner(kit, args.corner)
     names = tuple(expand_names(corner.liberty, args.cells))
     out = Path(args.out).resolve()
     # the corner's time scale (1.0 at the lowest corner): the windows and steps of the
-    # combined models' decks at this corner, the same for every variant
+    # --models set's decks at this corner, the same for every variant
     scale = corner_time_scale(kit, corner, select_corner(kit, "lowest"), Runner(kit, jobs=args.jobs, progress=False))
     rows = []
     for name in args.variants:
         t0 = time.monotonic()
         netlist = variant_netlist(kit, name, out, names)
-        vkit = Kit(kit.root, models="binned") if name == "binned" else kit
+        vkit = Kit(kit.root, models=name) if name in MODEL_SETS else kit
         cells = {canonical_name(n): load_cell(vkit, corner, n, netlist) for n in names}
         runner = Runner(vkit, jobs=args.jobs, progress=False)
         _, results = characterize_cells(vkit, corner, cells, runner, refine=False, quick=args.quick,
@@ -154,7 +160,7 @@ def main() -> int:
         print(f"{name}: timing {100 * f['timing']:.1f} %, capacitance {100 * f['capacitance']:.1f} % "
               f"({st['cpu_s']:.0f} CPU s)", file=sys.stderr, flush=True)
     print()
-    print(f"corner {corner.name} (time scale {scale['scale']:.4g}); capacitance and delay procedures on the kit's breakpoints (no refinement); "
+    print(f"corner {corner.name}, model set {args.models} (time scale {scale['scale']:.4g}); capacitance and delay procedures on the kit's breakpoints (no refinement); "
           "median |error| against the shipped tables, signed medians per table type")
     head = ["variant", "timing |err|", "pin C |err|", "pin C", *TABLES, "CPU s"]
     print("| " + " | ".join(head) + " |")

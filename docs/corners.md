@@ -202,7 +202,7 @@ missed five at ff_n40C_1v95. Each miss, measured one factor at a time:
    change the lowest corner's device decks. R at h = 5 holds at ff.
 4. **Median against the shipped timing tables**, 20.3 % (18.2 % over 512 points after
    item 1). A real difference, in the device models. On the kit's full breakpoints of the
-   six cells (`python bench/extraction_factors.py --corner ff_n40C_1v95 --variants
+   six cells (`python bench/extraction_factors.py --models combined --corner ff_n40C_1v95 --variants
    extracted binned`, now at the corner's time scale, 2 cores):
 
    | variant | timing \|err\| | pin C \|err\| | pin C | cell_rise | rise_transition | cell_fall | fall_transition | CPU s |

@@ -29,7 +29,7 @@ Every command is printed exactly as run with `-v`. Six cells extract in about 2 
 
 ## Resistance: kept
 
-Measured (`python bench/extraction_factors.py`, table below): Magic's wiring resistance
+Measured (`python bench/extraction_factors.py --models combined`, table below): Magic's wiring resistance
 changes figures by far more than 1 % (the six cells' timing median against the shipped
 tables moves from 14.1 % to 12.4 %; on the 3x3 corner grid the largest single change is
 +19.7 % on lpflow_isobufsrc_4 SLEEP->X fall_transition, the contacts and local
@@ -288,12 +288,12 @@ this diagnosis.
 
 ## The netlist's factors, one at a time (measured with the combined set)
 
-`python bench/extraction_factors.py` runs the capacitance and delay procedures on the kit's
-breakpoints (no refinement, so every variant has the same points) for six variants of the
-six cells' netlists and prints the medians against the shipped ss_n40C_1v28 tables. These
-rows were measured with the combined set, the default of the revision that ran them (the
-`binned` row is the same extracted netlists with the binned set). Output (8 cores,
-2026-12-16):
+`python bench/extraction_factors.py --models combined` runs the capacitance and delay
+procedures on the kit's breakpoints (no refinement, so every variant has the same points)
+for six variants of the six cells' netlists and prints the medians against the shipped
+ss_n40C_1v28 tables. These rows were measured with the combined set (then the bench's only
+set; `--models combined` runs the same today), the `binned` row with the same extracted
+netlists and the binned set. Output (8 cores, 2026-12-16):
 
 ```
 | variant | timing |err| | pin C |err| | pin C | cell_rise | rise_transition | cell_fall | fall_transition | CPU s |
@@ -342,7 +342,7 @@ shipped values at once.
 
 The remaining error is not the same at every corner, which points at the device models
 rather than the netlists (a missing netlist capacitance or resistance would make every
-corner slower in the same way). `python bench/extraction_factors.py --corner tt_025C_1v80
+corner slower in the same way). `python bench/extraction_factors.py --models combined --corner tt_025C_1v80
 --variants extracted binned` (2026-12-16, 8 cores shared with another run):
 
 ```

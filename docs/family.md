@@ -246,7 +246,7 @@ ff_n40C_1v95 the kit's original micro-binned models do not close it on those fou
 against 20.3 %):
 
 ```sh
-python bench/extraction_factors.py --cells lpflow_isobufsrc_16 lpflow_clkinvkapwr_1 lpflow_inputiso1n_1 \
+python bench/extraction_factors.py --models combined --cells lpflow_isobufsrc_16 lpflow_clkinvkapwr_1 lpflow_inputiso1n_1 \
     lpflow_lsbuf_lh_isowell_tap_1 --variants extracted binned --quick --jobs 3
 ```
 
