@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import re
 
-from ensora.errors import LibertyError
+from ensora.errors import EnsoraError, LibertyError
 
 #: Slew thresholds as fractions of the pin's own supply (the kit's 20 / 80 %).
 SLEW_LOWER = 0.2
@@ -48,6 +48,23 @@ def parse_unit(text: str, kind: str, where: str = "Liberty") -> float:
     if not m:
         raise LibertyError(f"{where}: {kind} unit {text!r} is not a number, a scale (f p n u m k meg) and {base}")
     return float(m.group(1)) * _SCALE[m.group(2)]
+
+
+def number(text: str, where: str) -> float:
+    """float(text), or an EnsoraError naming `where` and the text (a tool's output or an
+    input file read by pattern: a garbled number is never a raw ValueError).
+
+    >>> number("0.0065", "x.sdc: set_load of y2")
+    0.0065
+    >>> number("0.0O65", "x.sdc: set_load of y2")
+    Traceback (most recent call last):
+    ...
+    ensora.errors.EnsoraError: x.sdc: set_load of y2: '0.0O65' is not a number
+    """
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise EnsoraError(f"{where}: {text!r} is not a number") from None
 
 
 def ramp_time(slew: float) -> float:

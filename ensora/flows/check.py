@@ -54,7 +54,7 @@ from ensora.flows import cost, gates
 from ensora.flows.characterize import characterize_cells, corner_time_scale, screen, write_measured, write_models
 from ensora.flows.design_power import run_designs_power
 from ensora.flows.faults import cap_rows, run_faults, sense_rows, worst
-from ensora.flows.paths import design_cells, run_designs, sta_report
+from ensora.flows.paths import design_cells, run_designs, sdf_complete, sta_report
 from ensora.kit.cells import bias_nets
 from ensora.kit.corners import parse_supplies, select_corner, with_supplies
 from ensora.kit.paths import Kit
@@ -228,12 +228,63 @@ class CornerCheck:
     prefix: str = "check"
 
 
+#: Level-shifter attributes whose values the kit's Liberty states, per cell and per pin.
+SHIFTER_CELL_VALUES = ("is_level_shifter", "level_shifter_type")
+SHIFTER_PIN_VALUES = ("input_signal_level", "level_shifter_data_pin")
+
+
+def _attr(block: str, name: str) -> str | None:
+    m = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]*)\"?\s*;", block, re.M)
+    return m.group(1).strip() if m else None
+
+
+def shifter_values(block: str, cell) -> list[tuple[str, str | None, str]]:
+    """(attribute, our value, the kit's) for each level-shifter attribute whose value the
+    kit's cell states (cell `cell` as load_cell gives it): is_level_shifter and
+    level_shifter_type of the cell, input_signal_level and level_shifter_data_pin of each
+    pin, read from our cell group `block` (None where ours lacks it)."""
+    out = []
+    for a in SHIFTER_CELL_VALUES:
+        kit = cell.attributes.get(a)
+        if kit is not None:
+            inside = re.sub(r"\bpin\s*\(.*", "", block, flags=re.S)  # the cell's own lines, before its pins
+            out.append((a, _attr(inside, a), str(kit).strip('"')))
+    for pin, data in cell.pins.items():
+        m = re.search(rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)\s*\{{(.*?)\n\s*\}}', block, re.S)
+        for a in SHIFTER_PIN_VALUES:
+            kit = data.attributes.get(a)
+            if kit is not None:
+                out.append((f"{pin} {a}", _attr(m.group(1), a) if m else None, str(kit).strip('"')))
+    return out
+
+
+def _same_volts(text: str | None, volts: float) -> bool:
+    """True when a voltage_map value `text` reads as `volts` (a garbled value never does)."""
+    try:
+        return text is not None and float(text) == volts
+    except ValueError:
+        return False
+
+
 def _sta_read(fid: str, lib_path: Path, figures: list, tool_lines: list, verbose: bool) -> None:
+    """OpenSTA reads `lib_path` (tcl/read_liberty.tcl): no Warning or Error line, the
+    script's `ensora: read` line for the file, and at least one cell read. A log without
+    those (the script cut short, a library of no cell) fails the figure: no warning is not
+    the same as read."""
     sta_log = read_liberty_log([lib_path], verbose=verbose)
     warned = re.findall(r"\b(?:Warning|Error)\b.*", sta_log)
+    read = re.search(rf"^ensora: read \S*{re.escape(lib_path.name)}\s*$", sta_log, re.M)
+    cells = re.search(r"^ensora: cells (\d+)\s*$", sta_log, re.M)
+    n = int(cells.group(1)) if cells else 0
     tool_lines.append(f"OpenSTA read_liberty {lib_path.name}: {len(warned)} warnings/errors")
-    figures.append(unmet.Figure(fid, not warned, f"OpenSTA warns reading {lib_path}: {warned[:3]}" if warned else
-                                f"OpenSTA reads {lib_path.name} with no warning"))
+    if warned:
+        text = f"OpenSTA warns reading {lib_path}: {warned[:3]}"
+    elif not read or not cells or n == 0:
+        text = (f"OpenSTA did not read {lib_path}: " + ("no `ensora: read` line" if not read else
+                                                         "no `ensora: cells` line" if not cells else "0 cells"))
+    else:
+        text = f"OpenSTA reads {lib_path.name} with no warning"
+    figures.append(unmet.Figure(fid, not warned and bool(read) and n > 0, text))
 
 
 def _yosys(fid: str, lib_path: Path, corner, names: list[str], figures: list, tool_lines: list, verbose: bool,
@@ -305,7 +356,7 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
                           f"{d['sdf_annotated'][0] if d['sdf_annotated'] else '?'} arcs, "
                           f"{len(d['warnings'])} warnings/errors")
         figures.append(unmet.Figure(f"{prefix}.tools.sta_paths.{d['design']}",
-                                    not d["warnings"] and bool(d["sdf_annotated"]),
+                                    not d["warnings"] and sdf_complete(d["sdf_annotated"]),
                                     f"{d['design']}: OpenSTA warnings {d['warnings'][:3]}, SDF annotated "
                                     f"{d['sdf_annotated']}"))
 
@@ -373,27 +424,37 @@ def check_corner(kit: Kit, corner, lowest, sample: Sample, runner: Runner, out: 
                 continue
             rep = sta_report(ctx, lib_path, written, v, out / "written", verbose)
             full = next(d for d in runs if d["design"] == rep["design"])
-            same = all(abs(rep["paths"][n]["arrival"] - p["sta"]) <= 1e-15 for n, p in
-                       ((r["path"], r) for r in full["paths"]))
+            lost = sorted({r["path"] for r in full["paths"]} ^ set(rep["paths"]))
+            differ = sorted(r["path"] for r in full["paths"] if r["path"] in rep["paths"]
+                            and abs(rep["paths"][r["path"]]["arrival"] - r["sta"]) > 1e-15)
+            same = not lost and not differ
             tool_lines.append(f"{v.stem} on the written library: {len(rep['warnings'])} OpenSTA warnings/errors, "
                               f"arrivals {'equal to' if same else 'DIFFERENT from'} the measured set's")
             figures.append(unmet.Figure(f"{prefix}.tools.sta_paths_written.{rep['design']}",
-                                        not rep["warnings"] and same and bool(rep["sdf_annotated"]),
+                                        not rep["warnings"] and same and sdf_complete(rep["sdf_annotated"]),
                                         f"{rep['design']} on the written library: warnings {rep['warnings'][:3]}, "
-                                        f"arrivals equal to the measured set's: {same}"))
+                                        f"arrivals equal to the measured set's: {same}"
+                                        + (f" (in one report only: {', '.join(f'path {n}' for n in lost) or 'none'}; "
+                                           f"arrivals differ: {', '.join(f'path {n}' for n in differ) or 'none'})"
+                                           if not same else "")))
     tool_lines += [f"not judged for this group: {u}" for u in unjudged]
     shifters = [n for n, c in cells.items() if c.attributes.get("is_level_shifter") == "true"]
     if shifters:
-        missing = [(n, a) for n in shifters for a in LEVEL_SHIFTER_ATTRIBUTES if a not in cell_block(measured, n)[0]]
-        vmap = dict(re.findall(r'voltage_map \("(\w+)", ([0-9.eE+-]+)\);', text))
-        wrong = {k: v for k, v in corner.voltage_map.items() if float(vmap.get(k, "nan")) != v}
+        blocks = {n: cell_block(measured, n)[0] for n in shifters}
+        missing = [(n, a) for n in shifters for a in LEVEL_SHIFTER_ATTRIBUTES if a not in blocks[n]]
+        values = [(n, a, ours, kit) for n in shifters for a, ours, kit in shifter_values(blocks[n], cells[n])
+                  if ours is not None and ours != kit]  # a missing one is named as missing
+        vmap = dict(re.findall(r'voltage_map \("(\w+)", ([^)]*)\);', text))
+        wrong = {k: v for k, v in corner.voltage_map.items() if not _same_volts(vmap.get(k), v)}
+        also = f", values not the kit's (cell, attribute, ours, kit's) {values}" if values else ""
         tool_lines.append(f"level shifters {[gates.short(n) for n in shifters]}: "
-                          f"attributes missing {missing or 'none'}; voltage_map against the corner's supplies: "
+                          f"attributes missing {missing or 'none'}{also}; voltage_map against the corner's supplies: "
                           f"{wrong or 'equal'}")
-        figures.append(unmet.Figure(f"{prefix}.liberty.level_shifter", not missing and not wrong,
-                                    f"level shifter attributes missing {missing}, voltage_map differs {wrong}"
-                                    if missing or wrong else "level shifters carry their attributes and the "
-                                                             "voltage_map the supplies"))
+        bad = missing or values or wrong
+        figures.append(unmet.Figure(f"{prefix}.liberty.level_shifter", not bad,
+                                    f"level shifter attributes missing {missing}{also}, voltage_map differs {wrong}"
+                                    if bad else "level shifters carry their attributes and the "
+                                                "voltage_map the supplies"))
 
     # ---- the figures that are not per-cell gates: each fails the run when missed
     checks = []  # (name, n, worst row description, worst value, limit, ok)

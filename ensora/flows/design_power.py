@@ -31,7 +31,7 @@ from ensora.spice import templates
 from ensora.spice.runner import Deck, Point, Runner
 from ensora.sta import spef
 from ensora.sta.run import run_script
-from ensora.units import SLEW_FRACTION
+from ensora.units import SLEW_FRACTION, number
 
 #: Transitions per clock period of every toggled input (a rise and a fall).
 ACTIVITY = 2
@@ -55,7 +55,8 @@ def read_sdc(sdc: Path) -> dict:
     for m in re.finditer(r"set_case_analysis\s+([01])\s+\[get_ports\s+\{?([^}\]]+)\}?\]", text):
         for port in m.group(2).split():
             case[port] = int(m.group(1))
-    return {"period": float(period.group(1)) * 1e-9, "transition": float(trans.group(1)) * 1e-9,
+    return {"period": number(period.group(1), f"{sdc}: create_clock -period") * 1e-9,
+            "transition": number(trans.group(1), f"{sdc}: set_input_transition") * 1e-9,
             "case": case, "loads": sdc_loads(Path(sdc))}
 
 
@@ -155,20 +156,21 @@ def parse_sta(log: str, design: str) -> dict:
     m = re.search(r"^\s*Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.M)
     if not m:
         raise EnsoraError(f"{design}: OpenSTA's report_power has no Total line (tcl/design_power.tcl)\n{log[-2000:]}")
-    out: dict = dict(zip(("internal", "switching", "leakage", "total"), (float(x) for x in m.groups())))
+    out: dict = dict(zip(("internal", "switching", "leakage", "total"),
+                         (number(x, f"{design}: report_power's Total line") for x in m.groups())))
     tail = log.split("ensora: report_power instances", 1)[-1]
-    out["instances"] = {name: float(total) for *_, total, name in
-                        re.findall(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s+(\S+)\s*$", tail, re.M)
-                        if _is_number(total)}
+    rows = tail.split("\n")
+    dash = next((i for i, line in enumerate(rows) if line.strip().startswith("---")), None)
+    out["instances"] = {}
+    for line in rows[dash + 1:] if dash is not None else []:
+        tok = line.split()
+        if not tok or line.startswith("ensora:"):
+            break
+        if len(tok) != 5:
+            raise EnsoraError(f"{design}: report_power -instances line {line.strip()!r} is not four powers and an "
+                              "instance")
+        out["instances"][tok[4]] = number(tok[3], f"{design}: report_power -instances total of {tok[4]}")
     return out
-
-
-def _is_number(s: str) -> bool:
-    try:
-        float(s)
-    except ValueError:
-        return False
-    return True
 
 
 def run_design_power(ctx: Context, lib_path: Path, lib: dict, verilog: Path, out: Path, runner: Runner,

@@ -29,7 +29,7 @@ from ensora.spice.runner import Deck, Point, Runner
 from ensora.spice.waveform import Stimulus, edge_points
 from ensora.sta import spef
 from ensora.sta.run import run_script
-from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER
+from ensora.units import SLEW_FRACTION, SLEW_LOWER, SLEW_UPPER, number
 
 #: The path designs shipped with the package (each .v with its .sdc).
 DESIGNS = Path(__file__).resolve().parents[1] / "data" / "paths"
@@ -104,9 +104,19 @@ class Stage:
     sta_in_slew: float  # report_dcalc's input_net_transition (s): the ramp STA assumes
 
 
+def _number(text: str, what: str) -> float:
+    """float(text), or a SimulationError naming `what` and the text."""
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"STA log: {what}: {text!r} is not a number") from None
+
+
 def parse_report(text: str) -> tuple[dict, list[Stage]]:
     """Paths {n: {endpoint, edge, start, pins: [(pin, edge, time s, cell)], arrival s}} and
-    stages with report_dcalc's values, from the log of validate_paths.tcl."""
+    stages with report_dcalc's values, from the log of validate_paths.tcl. A log with no
+    path, a garbled number, or a report_dcalc block that does not match its path is a
+    SimulationError naming what is wrong."""
     paths: dict = {}
     stages: list[Stage] = []
     cur = None
@@ -124,7 +134,15 @@ def parse_report(text: str) -> tuple[dict, list[Stage]]:
                      "in_slew": {}}
             continue
         if line.startswith("ensora: end dcalc"):
+            if dcalc is None:
+                raise SimulationError(f"STA log: an `ensora: end dcalc` without its `ensora: dcalc` line: {line!r}")
+            if dcalc["path"] not in paths:
+                raise SimulationError(f"STA log: report_dcalc of path {dcalc['path']}, which the log does not have")
             pins = {p: (e, cell) for p, e, _, cell in paths[dcalc["path"]]["pins"]}
+            for pin in (dcalc["from"], dcalc["to"]):
+                if pin not in pins:
+                    raise SimulationError(f"STA log: report_dcalc {dcalc['from']} -> {dcalc['to']}: {pin} is not "
+                                          f"a pin of path {dcalc['path']}")
             fe, cell = pins[dcalc["from"]]
             te = pins[dcalc["to"]][0]
             key = (fe, te)
@@ -144,11 +162,11 @@ def parse_report(text: str) -> tuple[dict, list[Stage]]:
                 continue
             m = re.search(r"input_net_transition = ([-0-9.eE+]+)", line)
             if m and dcalc["key"] is not None:
-                dcalc["in_slew"].setdefault(dcalc["key"], float(m.group(1)))
+                dcalc["in_slew"].setdefault(dcalc["key"], _number(m.group(1), "input_net_transition"))
                 continue
             m = re.match(r"(Delay|Slew) = ([-0-9.eE+]+)", line.strip())
             if m and dcalc["key"] is not None:
-                dcalc["edges"][dcalc["key"]].append(float(m.group(2)))
+                dcalc["edges"][dcalc["key"]].append(_number(m.group(2), m.group(1)))
             continue
         if cur is None:
             continue
@@ -156,11 +174,13 @@ def parse_report(text: str) -> tuple[dict, list[Stage]]:
         if m:
             nums = m.group(1).split()
             paths[cur]["pins"].append((m.group(3), "rise" if m.group(2) == "^" else "fall",
-                                       float(nums[-1]) * 1e-9, m.group(4)))
+                                       _number(nums[-1], f"path {cur} pin {m.group(3)}") * 1e-9, m.group(4)))
             continue
         m = re.match(r"\s*([-0-9.]+)\s+data arrival time", line)
         if m and "arrival" not in paths[cur]:
-            paths[cur]["arrival"] = float(m.group(1)) * 1e-9
+            paths[cur]["arrival"] = _number(m.group(1), f"path {cur} data arrival time") * 1e-9
+    if not paths:
+        raise SimulationError("STA log: no path (no `ensora: path` line)")
     for n, p in paths.items():
         if "arrival" not in p or not p["pins"]:
             raise SimulationError(f"STA log: path {n} to {p['endpoint']} has no arrival or no pins")
@@ -169,11 +189,15 @@ def parse_report(text: str) -> tuple[dict, list[Stage]]:
 
 
 def sdc_loads(sdc: Path) -> dict[str, float]:
-    """Output port -> set_load (F) from an SDC written as `set_load C [get_ports {a b}]` (pF)."""
+    """Output port -> set_load (F) from an SDC written as `set_load C [get_ports {a b}]` (pF).
+    An SDC with no set_load, or a garbled one, is an error naming the file (a port's load is
+    never silently zero)."""
     out = {}
     for m in re.finditer(r"set_load\s+(\S+)\s+\[get_ports\s+\{?([^}\]]+)\}?\]", sdc.read_text()):
         for port in m.group(2).split():
-            out[port] = float(m.group(1)) * 1e-12
+            out[port] = number(m.group(1), f"{sdc}: set_load of {port}") * 1e-12
+    if not out:
+        raise EnsoraError(f"{sdc}: no set_load [get_ports ...] line (the designs' outputs are loaded)")
     return out
 
 
@@ -354,6 +378,19 @@ def sdf_annotated(log: str) -> tuple | None:
     "ensora: read sdf" line, or None when the log has no such table."""
     m = re.search(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", log.split("ensora: read sdf")[-1], re.M)
     return m.groups() if m else None
+
+
+def sdf_complete(counts: tuple | None) -> bool:
+    """True when an SDF annotation table (:func:`sdf_annotated`: total, annotated, not
+    annotated) annotates every arc of a design that has arcs.
+
+    >>> sdf_complete(("3", "3", "0")), sdf_complete(("3", "2", "1")), sdf_complete(None)
+    (True, False, False)
+    """
+    if not counts:
+        return False
+    total, done, left = (int(x) for x in counts)
+    return total > 0 and done == total and left == 0
 
 
 def design_cells(verilog: Path) -> set[str]:

@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ensora.errors import EnsoraError
+from ensora.units import number
 
 #: Pin-access stub at each end of a branch (µm of li1).
 STUB_UM = 1.0
@@ -58,7 +59,8 @@ def read_layer_rc(path: Path, layers=("li1", "met1")) -> dict[str, LayerRC]:
     for line in Path(path).read_text().splitlines():
         m = re.match(r"\s*set_layer_rc\s+-layer\s+(\S+)\s+-capacitance\s+(\S+)\s+-resistance\s+(\S+)", line)
         if m and m.group(1) in layers:
-            out[m.group(1)] = LayerRC(m.group(1), float(m.group(3)) * 1e3, float(m.group(2)) * 1e-12,
+            out[m.group(1)] = LayerRC(m.group(1), number(m.group(3), f"{path}: {m.group(1)} resistance") * 1e3,
+                                      number(m.group(2), f"{path}: {m.group(1)} capacitance") * 1e-12,
                                       f"{path}: {line.strip()}")
     missing = [l for l in layers if l not in out]
     if missing:

@@ -93,8 +93,32 @@ def map_design(lib: Path, verilog: Path, top: str, verbose: bool = False,
     marker = f"=== {top} ==="
     if marker not in log:
         raise SimulationError(f"yosys on {verilog}: no statistics for {top} in its log")
-    stat = log[log.rfind(marker):]
-    counts = {m.group(2): int(m.group(1))
-              for m in re.finditer(r"^\s+(\d+)\s+[0-9.]+\s+(\S+)\s*$", stat, re.M)}
-    counts.pop("cells", None)
-    return counts, log
+    return stat_counts(log[log.rfind(marker):], f"yosys on {verilog}"), log
+
+
+def stat_counts(stat: str, what: str) -> dict[str, int]:
+    r"""Cell type -> count from Yosys's `stat` block of one module: the lines after its
+    `cells` total (count, the area or `-` for a cell no library holds, the type) up to the
+    first blank line. A line that does not read, or counts that do not add up to the total,
+    is an error naming `what` (a cell is never dropped silently).
+
+    >>> stat_counts("  3  9.0 cells\n  2  6.0 sky130_fd_sc_hd__inv_1\n  1  -  $_DLATCH_P_\n\n", "x")
+    {'sky130_fd_sc_hd__inv_1': 2, '$_DLATCH_P_': 1}
+    """
+    lines = stat.split("\n")
+    at = next((i for i, line in enumerate(lines) if re.match(r"^\s+\d+\s+(?:\S+\s+)?cells\s*$", line)), None)
+    if at is None:
+        raise SimulationError(f"{what}: its statistics have no `cells` total")
+    total = int(lines[at].split()[0])
+    counts: dict[str, int] = {}
+    for line in lines[at + 1:]:
+        if not line.strip():
+            break
+        m = re.match(r"^\s+(\d+)\s+(?:[0-9.eE+-]+\s+|-\s+)?(\S+)\s*$", line)
+        if not m:
+            raise SimulationError(f"{what}: statistics line {line.strip()!r} is not a count, an area and a cell type")
+        counts[m.group(2)] = counts.get(m.group(2), 0) + int(m.group(1))
+    if sum(counts.values()) != total:
+        raise SimulationError(f"{what}: the statistics' cell lines add up to {sum(counts.values())}, "
+                              f"not the {total} cells of its total")
+    return counts
