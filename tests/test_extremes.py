@@ -260,10 +260,6 @@ def test_an_unshipped_corner_takes_the_nearest_shipped_structure(case_kit):
         assert f"shipped {base} Liberty" in c.structure, (temp, c.structure)
 
 
-@pytest.mark.xfail(strict=True, reason="measured: at 1.325 V and 0 C the structure comes from ss_100C_1v30, not "
-                                       "ss_n40C_1v35: |1.30 - 1.325| = 0.02499999999999991 and |1.35 - 1.325| = "
-                                       "0.025000000000000133 in floating point, so the documented temperature "
-                                       "tie-break never applies at a decimal midpoint")
 def test_an_unshipped_corner_at_a_decimal_midpoint_takes_the_nearer_temperature(case_kit):
     """1.325 V is as near 1.30 V as 1.35 V: the docstring's next key, temperature, decides
     (0 C: ss_n40C_1v35, 40 C off, over ss_100C_1v30, 100 C off)."""

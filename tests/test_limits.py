@@ -5,11 +5,11 @@ test plants).
 For every limit that some code judges: an error just past it (the limit + 0.05 percentage
 points) fails and one just inside (the limit - 0.05 points) passes, on each side that applies;
 where an error is relative to max(|direct|, a floor), both where the floor governs and where
-the value does; a gate's input removed or garbled fails naming it; and among several items
-(cells, pins, designs, paths) exactly the one planted past the limit is left out or fails.
+the value does; a gate's input removed or garbled fails naming it (the cases where the code
+does not yet are marked xfail with what was measured); and among several items (cells, pins,
+device models, corners, designs, paths) exactly the one planted past the limit is left out or
+fails. Limits that no code judges (only a simulator run's test does) are not here.
 """
-
-from __future__ import annotations
 
 import math
 from pathlib import Path
@@ -23,11 +23,12 @@ from ensora.flows import gates
 from ensora.kit.cells import canonical_name, load_cell
 from ensora.spice.runner import Deck, Point
 from tests.test_gates import _kit_tables
-from tests.test_liberty import _synthetic_results
 
 #: Just past / just inside a limit: 0.05 percentage points either way (5.05 % and 4.95 % of a 5 % limit).
 STEP = 0.0005
 SIDES = (1, -1)
+#: UNMET.md's table header.
+HEADER = "| id | kind | figure | bound | measured | command | reason |\n|---|---|---|---|---|---|---|\n"
 INV, BUF, ISO, LATCH = "lpflow_clkinvkapwr_2", "lpflow_clkbufkapwr_8", "lpflow_isobufsrc_4", "lpflow_inputisolatch_1"
 
 
@@ -249,8 +250,6 @@ def test_the_unseen_gate_keeps_each_power_group_apart():
     assert [m.what for m in d.left_out["lib.x.c"]] == ["A->X rise_power (KAPWR)"], d.left_out
 
 
-@pytest.mark.xfail(strict=True, reason="measured: gates.unseen raises a bare KeyError('error') from "
-                                       "worst_by_table (a traceback), not an EnsoraError naming the row")
 def test_an_unseen_row_without_its_error_is_an_error_naming_it():
     """A held-out row that lost its "error" key: the gate cannot judge it and must say so."""
     rows = _unseen_rows("c", {"cell_rise": 0.0})
@@ -260,9 +259,6 @@ def test_an_unseen_row_without_its_error_is_an_error_naming_it():
         gates.unseen(j, rows)
 
 
-@pytest.mark.xfail(strict=True, reason="measured: an unseen row whose error is NaN (a garbled Liberty value or "
-                                       "a failed direct run) passes: abs(nan) > bound is False, the cell is kept "
-                                       "and nothing is raised")
 def test_an_unseen_row_with_a_nan_error_is_never_a_pass():
     """A NaN error is no measurement: the cell is left out or the gate raises, never kept."""
     rows = _unseen_rows("c", {"cell_rise": math.nan}) + _unseen_rows("d", {"cell_rise": 0.0})
@@ -362,9 +358,6 @@ def test_a_kit_liberty_without_a_timing_table_is_an_error_naming_it(kit, corner,
     assert not j.judged and not j.misses, (j.judged, j.misses)
 
 
-@pytest.mark.xfail(strict=True, reason="measured: gates.kit with a results dict that has no \"cells\" section "
-                                       "raises a bare KeyError('cells') from kit_medians (a traceback), not an "
-                                       "EnsoraError naming the section")
 def test_results_without_their_cells_section_are_an_error_naming_it(kit, corner):
     """results.json's shape without "cells": the kit gate cannot judge and says what is missing."""
     cells = _cells(kit, corner, [INV])
@@ -373,9 +366,6 @@ def test_results_without_their_cells_section_are_an_error_naming_it(kit, corner)
         gates.kit(j, cells, {}, "extracted", True)
 
 
-@pytest.mark.xfail(strict=True, reason="measured: a cell that the kit ships tables for but whose entry is missing "
-                                       "from the results is skipped as 'no timing table and no input pin to "
-                                       "compare' and kept by decide(); no error names it")
 def test_a_cell_missing_from_the_results_is_not_passed_by_the_kit_gate(kit, corner):
     """Two cells, the results holding one: the other, which the kit has tables for, is
     named as missing (EnsoraError) or left out, never kept."""
@@ -512,7 +502,8 @@ class Flow:
         measured.write_text(f"library ({self.lib['library']}) {{ }}\n")
         mp.setattr(check, "load_cells", lambda *a, **k: (cells, {"name": "extracted", "cells": {}}))
         mp.setattr(check, "corner_time_scale", lambda *a, **k: {"scale": 1.0})
-        mp.setattr(check, "characterize_cells", lambda kit, corner, cs, runner, **k: (Context(kit, corner, cs), results))
+        mp.setattr(check, "characterize_cells",
+                   lambda kit, corner, cs, runner, **k: (Context(kit, corner, cs), results))
         mp.setattr(check, "write_measured", lambda *a, **k: measured)
         mp.setattr(check, "read_liberty", lambda p: self.lib)
         mp.setattr(characterize.heldout, "unseen_errors", lambda *a, **k: self.unseen)
@@ -520,7 +511,7 @@ class Flow:
         mp.setattr(check, "_yosys", lambda *a, **k: None)
         mp.setattr(check, "read_library", lambda p: SimpleNamespace(cells={n: c.lib for n, c in cells.items()}))
         mp.setattr(check, "run_designs", lambda *a, **k: [{"design": "d1", "stages": self.stages, "paths": self.paths,
-                                                           "warnings": [], "sdf_annotated": (4, 4)}])
+                                                           "warnings": [], "sdf_annotated": ("4", "4", "0")}])
         mp.setattr(check, "leakage_errors", lambda *a, **k: self.leak)
         mp.setattr(check, "run_designs_power", lambda *a, **k: self.powers)
         mp.setattr(check, "sense_rows", lambda *a, **k: self.senses)
@@ -541,8 +532,7 @@ class Flow:
         lib_path = self.tmp / f"ensora_{self.corner.name}.lib"
         lib_path.write_text(f"/* Model set: {self.kit.models} */\nlibrary ({self.lib['library']}) {{ }}\n")
         listing = self.tmp / "UNMET.md"
-        listing.write_text("| id | kind | figure | bound | measured | command | reason |\n|---|---|---|---|---|---|---|\n"
-                           + unmet_text)
+        listing.write_text(HEADER + unmet_text)
         mp.setattr(val, "Kit", SimpleNamespace(from_env=lambda models=None: self.kit))
         mp.setattr(val, "read_liberty", lambda p: self.lib)
         mp.setattr(val, "load_cells", lambda *a, **k: (cells, {"name": "schematic", "cells": {}}))
@@ -554,7 +544,7 @@ class Flow:
         mp.setattr(val, "leakage_errors", lambda *a, **k: self.leak)
         mp.setattr(val, "run_designs", lambda *a, **k: [{"design": "d1", "stages": self.stages, "paths": self.paths,
                                                          "warnings": [], "spef": "d1.spef", "sdf": "d1.sdf",
-                                                         "sdf_annotated": (4, 4)}])
+                                                         "sdf_annotated": ("4", "4", "0")}])
         mp.setattr(val, "run_designs_power", lambda *a, **k: self.powers)
         mp.setattr(val, "_png", lambda *a, **k: None)
         mp.setattr(val, "write_validated", lambda *a, **k: None)
@@ -828,8 +818,6 @@ def test_a_nan_path_error_fails_its_figure(flow):
     assert not _figure(figures, "check.path.d1.p2").ok and _figure(figures, "check.path.d1.p1").ok
 
 
-@pytest.mark.xfail(strict=True, reason="measured: a stage row whose error is NaN passes the stage gate "
-                                       "(rows_gate: abs(nan) > bound is False); its cell is kept")
 def test_a_nan_stage_error_is_never_a_pass(flow):
     """A stage whose replay gave NaN: its cell is left out (or the check raises), never kept."""
     flow.stages[0]["error"] = math.nan
@@ -840,9 +828,8 @@ def test_a_nan_stage_error_is_never_a_pass(flow):
     assert flow.item(flow.stages[0]["cell"]) in cc.decision.left_out, cc.decision.kept
 
 
-@pytest.mark.xfail(strict=True, reason="measured: a stage row without its \"error\" key makes rows_gate raise a "
-                                       "bare KeyError('error') (a traceback), not an EnsoraError naming the row")
 def test_a_stage_row_without_its_error_is_an_error_naming_it(flow):
+    """A stage row that lost its "error" key: the check raises an EnsoraError naming it."""
     del flow.stages[0]["error"]
     with pytest.raises(EnsoraError, match="error"):
         flow.check()
@@ -1082,7 +1069,8 @@ def test_each_fault_is_caught_just_past_its_tolerance_and_not_just_inside(monkey
     and no other fault is caught; with the planted row just inside too it reports the fault
     NOT caught (a figure that fails the check)."""
     name = canonical_name("cellA")
-    make = {"swap": lambda e: _delay_row(e, table="cell_fall"), "unit": lambda e: _delay_row(e, table="fall_transition"),
+    make = {"swap": lambda e: _delay_row(e, table="cell_fall"),
+            "unit": lambda e: _delay_row(e, table="fall_transition"),
             "sense": lambda e: _sense(name, e, "A->X"), "leak": lambda e: _leak(name, e, "!A")}[key]
     for sign in SIDES:
         for err, caught in ((past(bound), True), (inside(bound), False)):
@@ -1120,7 +1108,8 @@ def test_the_length_fault_at_the_capacitance_tolerance(monkeypatch, tmp_path, co
     other = "fall" if edge == "rise" else "rise"
     for sign in SIDES:
         for err, caught in ((past(bounds.CAP), True), (inside(bounds.CAP), False)):
-            got = _run_faults(monkeypatch, tmp_path, corner, CLEAN, {edge: sign * err, other: -sign * inside(bounds.CAP)})
+            length = {edge: sign * err, other: -sign * inside(bounds.CAP)}
+            got = _run_faults(monkeypatch, tmp_path, corner, CLEAN, length)
             f = got["transistor_length_x2"]
             assert f["caught"] is caught, (edge, sign, err, f["line"])
             if caught:
@@ -1154,7 +1143,8 @@ def test_upf_paths_fail_exactly_the_planted_path(monkeypatch, tmp_path):
                                               tmp_path / "x.sdc", tmp_path)
                 assert status == (0 if ok else 1), (planted, sign, err, lines)
                 failing = [line for line in lines if "FAILS" in line]
-                assert failing == ([] if ok else [next(line for line in lines if line.startswith(f"path {planted} "))]), lines
+                mine = [line for line in lines if line.startswith(f"path {planted} ")]
+                assert failing == ([] if ok else mine) and len(mine) == 1, lines
                 if not ok:
                     assert f"{100 * sign * err:+.2f} % (bound 10 %: FAILS)" in failing[0], failing
 
@@ -1162,7 +1152,6 @@ def test_upf_paths_fail_exactly_the_planted_path(monkeypatch, tmp_path):
 # --------------------------------------------------------------------------- listable figures: the benchmarks
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
-HEADER = "| id | kind | figure | bound | measured | command | reason |\n|---|---|---|---|---|---|---|\n"
 
 
 def _bench_module(name: str):
@@ -1223,7 +1212,8 @@ def _bench_library(monkeypatch, tmp_path, capsys, kit, ratio: float, speedup: fl
     return exc.value.code, [line for line in printed if line.startswith(("unmet", "met", "wall x cores /", "speed-up"))]
 
 
-SPEED_ROW = "| `bench.library.*` | figure | library speed | 1.5 / 5x | 2 / 3x | `python bench/bench_library.py` | a test row |\n"
+SPEED_ROW = ("| `bench.library.*` | figure | library speed | 1.5 / 5x | 2 / 3x | `python bench/bench_library.py` | "
+             "a test row |\n")
 
 
 @pytest.mark.parametrize("figure", ["speed_ratio", "naive_speedup"])
@@ -1280,7 +1270,8 @@ def _model_loading(monkeypatch, capsys, kit, trimmed_cpu: float) -> tuple[int, l
 def test_the_model_loading_figure_at_its_bound(kit, monkeypatch, tmp_path, capsys):
     """bench/model_loading.py (MODEL_LOAD_CPU, 0.5 s, one-sided): 0.505 s fails unlisted and
     is `unmet (listed)` with its row; 0.495 s passes unlisted and fails as `met` with it."""
-    row = "| `bench.models.*` | figure | model loading | 0.5 s | 0.6 s | `python bench/model_loading.py` | a test row |\n"
+    row = ("| `bench.models.*` | figure | model loading | 0.5 s | 0.6 s | `python bench/model_loading.py` | "
+           "a test row |\n")
     for cpu, holds in ((bounds.MODEL_LOAD_CPU * 1.01, False), (bounds.MODEL_LOAD_CPU * 0.99, True)):
         for listed in (False, True):
             _listing(monkeypatch, tmp_path, row if listed else "")

@@ -34,6 +34,7 @@ Errors are relative; a :class:`Miss` keeps the point where its gate's worst erro
 
 from __future__ import annotations
 
+import math
 import statistics
 from dataclasses import dataclass, field
 
@@ -145,6 +146,25 @@ def _at(r: dict) -> str:
             f"{unit}, direct {r['direct'] * scale:.5g} {unit})")
 
 
+def error_of(r: dict, gate: str) -> float:
+    """A row's relative error for `gate`: a row without one is an EnsoraError naming the row
+    (a gate never guesses); a NaN or infinite one stays as it is and counts as larger than
+    every bound (:func:`magnitude`)."""
+    if "error" not in r or r["error"] is None:
+        where = ", ".join(f"{k} {r[k]}" for k in ("cell", "arc", "table", "what") if r.get(k) is not None)
+        raise EnsoraError(f"{gate} gate: a row without its error ({where or r}); the gate cannot judge it")
+    return float(r["error"])
+
+
+def magnitude(e: float) -> float:
+    """|e|, and infinity for a NaN: no measurement is never within a bound.
+
+    >>> magnitude(-0.07), magnitude(float("nan"))
+    (0.07, inf)
+    """
+    return abs(e) if not math.isnan(e) else math.inf
+
+
 def worst_by_table(rows: list[dict]) -> dict[tuple, dict]:
     """{(cell, arc, table[, related_pg_pin]): the row of largest |error|} over `rows`.
 
@@ -155,7 +175,7 @@ def worst_by_table(rows: list[dict]) -> dict[tuple, dict]:
     out: dict[tuple, dict] = {}
     for r in rows:
         key = (r["cell"], r["arc"], r["table"], r.get("related_pg_pin"))
-        if key not in out or abs(r["error"]) > abs(out[key]["error"]):
+        if key not in out or magnitude(error_of(r, "unseen")) > magnitude(error_of(out[key], "unseen")):
             out[key] = r
     return out
 
@@ -171,7 +191,7 @@ def unseen(j: Judgement, rows: list[dict]) -> None:
     misses = []
     for (cell, arc, table, pg), w in sorted(worst_by_table(mine).items(), key=lambda kv: str(kv[0])):
         bound = _bound_of(table)
-        if abs(w["error"]) > bound:
+        if magnitude(error_of(w, "unseen")) > bound:
             what = f"{arc} {table}" + (f" ({pg})" if pg else "")
             misses.append(Miss(j.cell_item(cell), "unseen", what, w["error"], bound, _at(w)))
     j.add("unseen", judged, misses)
@@ -193,11 +213,22 @@ def kit_gaps(cell, entry: dict) -> list[str]:
     return gaps
 
 
+def _kit_has(cell) -> bool:
+    """True when the kit's Liberty gives `cell` a timing table or an input pin capacitance."""
+    pins = getattr(getattr(cell, "lib", None), "pins", {}) or {}
+    return any(p.timings or p.capacitance.get("capacitance") for p in pins.values())
+
+
 def kit_medians(cells: dict, lib: dict) -> dict[str, dict[str, list[float]]]:
     """{cell: {"timing": errors, "capacitance": errors}} against the shipped tables (relative).
     A table or pin that the kit's library lacks is an EnsoraError naming it (kit_gaps)."""
+    if "cells" not in lib:
+        raise EnsoraError("kit gate: the results have no \"cells\" section; the gate cannot decide")
     out = {}
     for name, cell in cells.items():
+        if name not in lib["cells"] and _kit_has(cell):
+            raise EnsoraError(f"kit gate: the results hold no entry for {short(name)}, whose tables and pins the "
+                              "kit's Liberty has; the gate cannot decide")
         gaps = kit_gaps(cell, lib["cells"].get(name, {}))
         if gaps:
             raise EnsoraError(f"kit gate: the kit's Liberty has nothing to compare {short(name)}'s "
@@ -248,10 +279,10 @@ def rows_gate(j: Judgement, gate: str, rows: list[dict], bound: float, what, whe
         it = j.cell_item(r["cell"])
         judged[it] = judged.get(it, 0) + 1
         k = (it, what(r))
-        if k not in worst or abs(r["error"]) > abs(worst[k]["error"]):
+        if k not in worst or magnitude(error_of(r, gate)) > magnitude(error_of(worst[k], gate)):
             worst[k] = r
     misses = [Miss(it, gate, w, r["error"], bound, where(r)) for (it, w), r in sorted(worst.items())
-              if abs(r["error"]) > bound]
+              if magnitude(error_of(r, gate)) > bound]
     j.add(gate, judged, misses)
 
 

@@ -217,7 +217,8 @@ def unshipped_corner(kit: Kit, process: str, temperature: float, voltage: float)
             return _with_section(kit, c)
     same = [c for c in plain if c.process == process]
     if same:
-        base = min(same, key=lambda c: (abs(c.voltage - v), abs(c.temperature - t), c.name))
+        # distances rounded to 1 uV and 1 uC: a decimal midpoint (1.325 V between 1.30 and 1.35) is a tie
+        base = min(same, key=lambda c: (round(abs(c.voltage - v), 6), round(abs(c.temperature - t), 6), c.name))
         why = f"pins and arcs from the shipped {base.name} Liberty (same process letters {process!r})"
     else:
         base = _lowest(found)
