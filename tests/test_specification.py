@@ -184,25 +184,18 @@ def _limit_of(limits: dict, command: str):
     return next((s for cmd, s in limits.items() if cmd == command or cmd.startswith(command + " ")), None)
 
 
-@pytest.mark.xfail(strict=True, reason="the project encodes no time limit for `make check`: .ci/run runs it "
-                                       "with no timeout (measured: none); the 60 minutes on 2 cores stand only "
-                                       "in docs/check.md's prose")
 def test_make_check_is_limited_to_60_minutes():
     """CI stops `make check` after the specification's 60 minutes (3600 s, on 2 cores)."""
     got = _limit_of(_ci_limits(), "make check")
     assert got == CHECK_LIMIT_S, f".ci/run limits `make check` to {got} s, not {CHECK_LIMIT_S} s"
 
 
-@pytest.mark.xfail(strict=True, reason="the project encodes no time limit for `make test`: .ci/run runs it "
-                                       "with no timeout (measured: none)")
 def test_make_test_is_limited_to_8_minutes():
     """CI stops `make test` after the specification's 8 minutes (480 s)."""
     got = _limit_of(_ci_limits(), "make test")
     assert got == TEST_LIMIT_S, f".ci/run limits `make test` to {got} s, not {TEST_LIMIT_S} s"
 
 
-@pytest.mark.xfail(strict=True, reason="the project encodes no limit on the whole CI: .ci/run applies no "
-                                       "timeout to itself or any command (measured: none)")
 def test_the_whole_ci_is_limited_to_120_minutes():
     """The whole CI (.ci/run) stops after the specification's 120 minutes (7200 s)."""
     got = _ci_limits().get("ci")
@@ -345,10 +338,6 @@ def test_the_sdc_of_each_design(design):
     assert read["case"] == DOC_CASES[design], f"design_power.read_sdc({where}) case {read['case']}"
 
 
-@pytest.mark.xfail(strict=True, reason="docs/check.md (What it does, step 1) names the check's cross-domain "
-                                       "design ensora/data/shift/shift2.v; sample.toml [shift] designs = "
-                                       "\"shift\" resolves to ensora/data/check/shift, which holds shift1.v "
-                                       "(README.md names ensora/data/check/shift/)")
 def test_docs_check_names_the_checks_cross_domain_design():
     """The cross-domain design that docs/check.md names for the check's real-shifting group
     is the one in the folder that the sample's [shift] designs name."""

@@ -27,7 +27,7 @@ lowest corner and the fastest but one (ff_n40C_1v95; ff_100C_1v95 is 1.9 % faste
    min_pulse_width), the KAPWR cells. The real-shifting group: lpflow_lsbuf_lh_isowell_tap_1
    and lpflow_isobufsrc_1 with LOWLVPWR 1.28 V and VPWR 1.80 V (VPB following VPWR;
    docs/family.md), by capacitance, delay and power, with the cross-domain design
-   ensora/data/shift/shift2.v; what it has nothing for (no latch: no constraint tables; no
+   ensora/data/check/shift/shift1.v; what it has nothing for (no latch: no constraint tables; no
    resistance or devices: no play-back; no shipped library at these supplies: no kit
    gate) is reported as not judged, and `check.shift.liberty.level_shifter` holds the
    shifter's attributes and the voltage_map.
