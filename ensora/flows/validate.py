@@ -60,7 +60,7 @@ from ensora.sta import spef
 from ensora.flows import gates
 from ensora.flows.characterize import SCOPE, corner_time_scale, ramp_tables
 from ensora.flows.design_power import ACTIVITY, PERIODS, WARM, run_designs_power
-from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs
+from ensora.flows.paths import DESIGNS, PATH_TMAX, run_designs, sdf_complete
 
 
 def _hist_text(errors: list[float], edges) -> list[str]:
@@ -234,6 +234,10 @@ def validate(lib_path: Path, out: Path, corner_name: str = "lowest", jobs: int |
         figures.append(unmet.Figure(f"{des_id}.sta_warnings.{d['design']}", not d["warnings"],
                                     f"{d['design']}: OpenSTA printed {len(d['warnings'])} warnings/errors"
                                     + (": " + "; ".join(d["warnings"][:3]) if d["warnings"] else "")))
+        figures.append(unmet.Figure(f"{des_id}.sdf.{d['design']}", sdf_complete(d["sdf_annotated"]),
+                                    f"{d['design']}: the SDF written from the Liberty annotates "
+                                    + (f"{d['sdf_annotated'][1]} of {d['sdf_annotated'][0]} arcs"
+                                       if d["sdf_annotated"] else "no arc (no annotation table in OpenSTA's log)")))
     verdict = unmet.judge(figures, rows_unmet, [decision])
     fails = list(verdict.lines)
     validated = write_validated(out, written or lib_path, decision)
