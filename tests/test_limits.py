@@ -544,7 +544,7 @@ class Flow:
         mp.setattr(val, "leakage_errors", lambda *a, **k: self.leak)
         mp.setattr(val, "run_designs", lambda *a, **k: [{"design": "d1", "stages": self.stages, "paths": self.paths,
                                                          "warnings": [], "spef": "d1.spef", "sdf": "d1.sdf",
-                                                         "sdf_annotated": ("4", "4", "0")}])
+                                                         "sdf_annotated": getattr(self, "sdf", ("4", "4", "0"))}])
         mp.setattr(val, "run_designs_power", lambda *a, **k: self.powers)
         mp.setattr(val, "_png", lambda *a, **k: None)
         mp.setattr(val, "write_validated", lambda *a, **k: None)
@@ -969,6 +969,17 @@ def test_the_path_figures_in_validate_fail_exactly_the_planted_path(flow):
                 assert status == (0 if ok else 1) and not data["gates"]["left_out"], (planted, sign, err, fails)
                 assert fails == ([] if ok else [f"path d1 {planted} -> y rise: {100 * sign * err:+.2f} % "
                                                 "(limit 10 %)"]), fails
+
+
+def test_validate_fails_a_design_whose_sdf_misses_an_arc(flow):
+    """The SDF written from the Liberty annotates 3 of the design's 4 arcs (one unannotated),
+    or OpenSTA printed no annotation table: validate fails naming the design; 4 of 4 passes."""
+    for sdf, ok in ((("4", "4", "0"), True), (("4", "3", "1"), False), (None, False)):
+        flow.sdf = sdf
+        status, fails, _ = flow.validate()
+        assert status == (0 if ok else 1), (sdf, fails)
+        assert fails == ([] if ok else [f"d1: the SDF written from the Liberty annotates "
+                                        + ("3 of 4 arcs" if sdf else "no arc (no annotation table in OpenSTA's log)")]), fails
 
 
 def test_the_design_power_figures_in_validate_fail_exactly_the_planted_design(flow):
