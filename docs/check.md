@@ -83,6 +83,10 @@ left out needs its `left out` row, a listed cell that passes fails the check ("m
 its row"), the rows it does not judge (the `lib.` rows) are counted and listed in
 report.md. It exits 1 when anything fails.
 
+The specification's time limits are enforced by `.ci/run`: the whole run under `timeout
+120m`, `make test` under `timeout 8m` and `make check` under `timeout 60m`; a run past one
+is stopped and fails (tests/test_specification.py reads them back from the script).
+
 ## Measured (from an empty cache)
 
 | what | command | revision, date, cores | wall | ngspice CPU | result |
