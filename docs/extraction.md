@@ -374,7 +374,27 @@ are left out of the written library and listed by name in UNMET.md; no limit is 
 
 ## The written library
 
-`make lib` (`python -m ensora characterize --out build`, extracted view, refined tables,
-constraints): medians against the shipped tables in build/report.md; the ramp library's
-report before the accuracy gates is tests/cases/libs/report_ss_n40C_1v28.md, the current
-pre-driver library's is docs/samples/report_ss_n40C_1v28.md (docs/gates.md).
+`make lib` (`python -m ensora characterize --out build`: extracted view, binned set,
+pre-driver tables, refined, constraints) at ss_n40C_1v28, from an empty cache of the binned
+set: started at bd8bd7c with 6 workers (`--out /work/runs/lib_binned --jobs 6`), stopped
+during the latch's constraint refinement and resumed at 299c65b with 8 workers (the first
+run's points from the cache; the first run's CPU was not recorded); 2026-12-17, 8-core
+machine with other runs beside it. The resumed run: 2929 points run, 5016 from the cache,
+40674 CPU s of ngspice, 98 min wall. Its report.md (docs/samples/report_ss_n40C_1v28.md),
+the kit gate's medians on the ramp tables, per cell:
+
+| cell | timing | pin C | cell_rise | cell_fall | rise_transition | fall_transition | written |
+|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_4 | 2.9 % | 3.0 % | -3.1 % | +9.2 % | +1.0 % | +9.6 % | yes |
+| lpflow_clkbufkapwr_8 | 5.3 % | 6.2 % | -0.5 % | +11.1 % | -2.5 % | +12.8 % | yes |
+| lpflow_clkinvkapwr_2 | 10.2 % | 2.2 % | +22.0 % | -5.4 % | +29.3 % | -7.1 % | no: kit gate |
+| lpflow_inputiso0n_1 | 11.7 % | 3.1 % | +13.8 % | +4.0 % | +34.9 % | -1.6 % | no: kit gate |
+| lpflow_inputisolatch_1 | 12.6 % | 8.9 % | +20.5 % | +8.4 % | +43.9 % | +8.7 % | no: kit gate; unseen constraints |
+| lpflow_inputiso1p_1 | 19.0 % | 1.8 % | +28.4 % | +14.4 % | +51.8 % | +11.0 % | no: kit gate |
+
+The written pre-driver tables against the ramp tables at the kit's points (median
+|written / ramp - 1|): cell_rise 1.6-6.7 %, cell_fall 1.4-6.8 %, rise_transition 0.0-4.8 %,
+fall_transition 0.0-6.3 % (clkinvkapwr_2 the furthest); report.md gives each cell's.
+
+The cells that miss stand in UNMET.md by name with their measured error and the diagnosis
+above; docs/gates.md has the unseen points and what validate adds.
