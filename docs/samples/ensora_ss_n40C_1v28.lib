@@ -1,9 +1,10 @@
 library ("ensora_ss_n40C_1v28") {
     /* Written by Ensora 0.1.0 on 2026-12-17 from ngspice runs at
        ss_n40C_1v28 (models: section ss) of the netlists named below.
+       Model set: binned (/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice, section ss)
        Netlist view: extracted
        Extraction: Magic 8.3.629; Magic ext2spice: device ad/as/pd/ps, every ground and coupling capacitance (cthresh 0), wiring resistance of extresist (tolerance 1) with the capacitances of the plain extraction; LVS by Netgen against the kit's schematic netlist
-       Left out by the accuracy gates (ensora/flows/gates.py; report.md and results.json beside this file name the gate and the error): lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_isobufsrc_4, lpflow_clkinvkapwr_2, lpflow_inputisolatch_1.
+       Left out by the accuracy gates (ensora/flows/gates.py; report.md and results.json beside this file name the gate and the error): lpflow_inputiso1p_1, lpflow_inputiso0n_1, lpflow_clkinvkapwr_2, lpflow_inputisolatch_1.
        Power: leakage_power per state from an ngspice operating point (each supply's DC current x
        its voltage, summed per related_pg_pin); cell_leakage_power the mean over the states.
        internal_power: each supply's energy over an edge's window (edge start to next edge
@@ -65,55 +66,311 @@ library ("ensora_ss_n40C_1v28") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("ensora_driver_waveform_9_29") {
+    power_lut_template ("ensora_power_in_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("ensora_driver_waveform_7_29") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29");
     }
-    normalized_driver_waveform ("ensora_driver_waveform_9_29") {
+    normalized_driver_waveform ("ensora_driver_waveform_7_29") {
         driver_waveform_name : "predriver_clkinv_2_fo2_5ff_rise";
-        index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.0573722, 1.7747700, 2.9789008, 5.0000000");
+        index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
         index_2 ("0.0000000, 0.0020000, 0.0050000, 0.0100000, 0.0200000, 0.0500000, 0.1000000, 0.1500000, 0.2000000, 0.2500000, 0.3000000, 0.3500000, 0.4000000, 0.4500000, 0.5000000, 0.5500000, 0.6000000, 0.6500000, 0.7000000, 0.7500000, 0.8000000, 0.8500000, 0.9000000, 0.9500000, 0.9800000, 0.9900000, 0.9950000, 0.9980000, 1.0000000");
-        values ("0.0000000, 0.0000508, 0.0001270, 0.0002484, 0.0004774, 0.0010972, 0.0020234, 0.0028917, 0.0037263, 0.0045324, 0.0053143, 0.0060791, 0.0068344, 0.0075880, 0.0083506, 0.0091351, 0.0099491, 0.0107976, 0.0116915, 0.0126550, 0.0137263, 0.0149828, 0.0166665, 0.0197093, 0.0225058, 0.0242131, 0.0258613, 0.0280153, 0.0294512", \
-                "0.0000000, 0.0001431, 0.0003578, 0.0006998, 0.0013451, 0.0030911, 0.0057006, 0.0081468, 0.0104979, 0.0127691, 0.0149718, 0.0171265, 0.0192543, 0.0213773, 0.0235259, 0.0257361, 0.0280294, 0.0304197, 0.0329380, 0.0356525, 0.0386706, 0.0422105, 0.0469540, 0.0555264, 0.0634050, 0.0682147, 0.0728584, 0.0789266, 0.0829720", \
-                "0.0000000, 0.0004032, 0.0010080, 0.0019715, 0.0037895, 0.0087086, 0.0160601, 0.0229517, 0.0295754, 0.0359740, 0.0421797, 0.0482500, 0.0542447, 0.0602256, 0.0662788, 0.0725055, 0.0789663, 0.0857006, 0.0927953, 0.1004426, 0.1089455, 0.1189183, 0.1322822, 0.1564330, 0.1786290, 0.1921794, 0.2052618, 0.2223574, 0.2337545", \
-                "0.0000000, 0.0011359, 0.0028397, 0.0055541, 0.0106759, 0.0245345, 0.0452456, 0.0646612, 0.0833218, 0.1013485, 0.1188316, 0.1359332, 0.1528219, 0.1696719, 0.1867252, 0.2042676, 0.2224693, 0.2414417, 0.2614295, 0.2829739, 0.3069288, 0.3350250, 0.3726746, 0.4407139, 0.5032460, 0.5414211, 0.5782779, 0.6264409, 0.6585497", \
-                "0.0000000, 0.0032001, 0.0080002, 0.0156475, 0.0300769, 0.0691202, 0.1274689, 0.1821678, 0.2347398, 0.2855260, 0.3347805, 0.3829603, 0.4305404, 0.4780113, 0.5260551, 0.5754768, 0.6267557, 0.6802061, 0.7365170, 0.7972134, 0.8647008, 0.9438554, 1.0499246, 1.2416095, 1.4177792, 1.5253288, 1.6291641, 1.7648525, 1.8553114", \
-                "0.0000000, 0.0053713, 0.0134282, 0.0262639, 0.0504833, 0.1160164, 0.2139530, 0.3057637, 0.3940043, 0.4792475, 0.5619198, 0.6427883, 0.7226502, 0.8023288, 0.8829690, 0.9659220, 1.0519921, 1.1417072, 1.2362235, 1.3381007, 1.4513765, 1.5842352, 1.7622695, 2.0840073, 2.3797033, 2.5602224, 2.7345070, 2.9622562, 3.1140890", \
-                "0.0000000, 0.0090155, 0.0225389, 0.0440832, 0.0847348, 0.1947303, 0.3591142, 0.5132159, 0.6613254, 0.8044037, 0.9431668, 1.0789025, 1.2129485, 1.3466867, 1.4820392, 1.6212734, 1.7657398, 1.9163241, 2.0749670, 2.2459650, 2.4360954, 2.6590950, 2.9579207, 3.4979487, 3.9942663, 4.2972626, 4.5897946, 4.9720653, 5.2269124", \
-                "0.0000000, 0.0151323, 0.0378308, 0.0739924, 0.1422249, 0.3268492, 0.6027630, 0.8614183, 1.1100158, 1.3501687, 1.5830786, 1.8109070, 2.0358994, 2.2603752, 2.4875604, 2.7212611, 2.9637439, 3.2164953, 3.4827730, 3.7697882, 4.0889166, 4.4632151, 4.9647855, 5.8712071, 6.7042620, 7.2128327, 7.7038392, 8.3454697, 8.7732233", \
-                "0.0000000, 0.0253992, 0.0634980, 0.1241941, 0.2387205, 0.5486071, 1.0117204, 1.4458660, 1.8631299, 2.2662196, 2.6571523, 3.0395557, 3.4171990, 3.7939752, 4.1752992, 4.5675591, 4.9745595, 5.3987955, 5.8457350, 6.3274820, 6.8631299, 7.4913793, 8.3332508, 9.8546537, 11.2529124, 12.1065338, 12.9306743, 14.0076327, 14.7256050");
+        values ("0.0000000, 0.0000496, 0.0001241, 0.0002442, 0.0004710, 0.0010866, 0.0020102, 0.0028788, 0.0037164, 0.0045274, 0.0053150, 0.0060864, 0.0068504, 0.0076161, 0.0083937, 0.0091887, 0.0100050, 0.0108489, 0.0117317, 0.0126742, 0.0137164, 0.0149391, 0.0166198, 0.0198264, 0.0228126, 0.0245858, 0.0262895, 0.0284883, 0.0299542", \
+                "0.0000000, 0.0001399, 0.0003497, 0.0006880, 0.0013269, 0.0030612, 0.0056632, 0.0081102, 0.0104700, 0.0127550, 0.0149737, 0.0171470, 0.0192995, 0.0214566, 0.0236473, 0.0258872, 0.0281868, 0.0305643, 0.0330513, 0.0357067, 0.0386427, 0.0420875, 0.0468224, 0.0558563, 0.0642694, 0.0692647, 0.0740647, 0.0802593, 0.0843889", \
+                "0.0000000, 0.0003941, 0.0009852, 0.0019382, 0.0037383, 0.0086243, 0.0159548, 0.0228488, 0.0294969, 0.0359344, 0.0421848, 0.0483078, 0.0543720, 0.0604489, 0.0666207, 0.0729311, 0.0794098, 0.0861078, 0.0931143, 0.1005953, 0.1088670, 0.1185719, 0.1319114, 0.1573624, 0.1810642, 0.1951375, 0.2086604, 0.2261120, 0.2377464", \
+                "0.0000000, 0.0011102, 0.0027755, 0.0054604, 0.0105318, 0.0242969, 0.0449490, 0.0643711, 0.0831008, 0.1012369, 0.1188461, 0.1360961, 0.1531805, 0.1703010, 0.1876885, 0.2054667, 0.2237190, 0.2425889, 0.2623281, 0.2834042, 0.3067078, 0.3340491, 0.3716300, 0.4433323, 0.5101068, 0.5497549, 0.5878526, 0.6370185, 0.6697958", \
+                "0.0000000, 0.0031277, 0.0078194, 0.0153835, 0.0296709, 0.0684510, 0.1266334, 0.1813507, 0.2341173, 0.2852115, 0.3348214, 0.3834193, 0.4315507, 0.4797836, 0.5287690, 0.5788549, 0.6302764, 0.6834380, 0.7390488, 0.7984258, 0.8640783, 0.9411061, 1.0469816, 1.2489862, 1.4371078, 1.5488074, 1.6561388, 1.7946524, 1.8869948", \
+                "0.0000000, 0.0088117, 0.0220292, 0.0433395, 0.0835910, 0.1928450, 0.3567605, 0.5109139, 0.6595715, 0.8035176, 0.9432822, 1.0801955, 1.2157946, 1.3516798, 1.4896849, 1.6307903, 1.7756586, 1.9254291, 2.0820999, 2.2493807, 2.4343415, 2.6513497, 2.9496294, 3.5187309, 4.0487203, 4.3634080, 4.6657896, 5.0560197, 5.3161731", \
+                "0.0000000, 0.0248249, 0.0620622, 0.1220988, 0.2354980, 0.5432957, 1.0050894, 1.4393806, 1.8581886, 2.2637231, 2.6574773, 3.0431987, 3.4252173, 3.8080421, 4.1968393, 4.5943709, 5.0025034, 5.4244468, 5.8658301, 6.3371048, 6.8581886, 7.4695587, 8.3098920, 9.9132025, 11.4063239, 12.2928829, 13.1447727, 14.2441549, 14.9770763");
     }
-    normalized_driver_waveform ("ensora_driver_waveform_9_29") {
+    normalized_driver_waveform ("ensora_driver_waveform_7_29") {
         driver_waveform_name : "predriver_clkinv_2_fo2_5ff_fall";
-        index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.0573722, 1.7747700, 2.9789008, 5.0000000");
+        index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
         index_2 ("0.0000000, 0.0020000, 0.0050000, 0.0100000, 0.0200000, 0.0500000, 0.1000000, 0.1500000, 0.2000000, 0.2500000, 0.3000000, 0.3500000, 0.4000000, 0.4500000, 0.5000000, 0.5500000, 0.6000000, 0.6500000, 0.7000000, 0.7500000, 0.8000000, 0.8500000, 0.9000000, 0.9500000, 0.9800000, 0.9900000, 0.9950000, 0.9980000, 1.0000000");
-        values ("0.0000000, 0.0000894, 0.0002234, 0.0004390, 0.0008407, 0.0018801, 0.0032867, 0.0044724, 0.0055275, 0.0064957, 0.0074020, 0.0082611, 0.0090829, 0.0098747, 0.0106456, 0.0114069, 0.0121711, 0.0129510, 0.0137597, 0.0146126, 0.0155275, 0.0165509, 0.0178151, 0.0197927, 0.0225541, 0.0256405, 0.0430911, 0.0538983, 0.0611031", \
-                "0.0000000, 0.0002517, 0.0006293, 0.0012368, 0.0023684, 0.0052967, 0.0092596, 0.0126000, 0.0155724, 0.0183002, 0.0208534, 0.0232737, 0.0255891, 0.0278197, 0.0299914, 0.0321362, 0.0342891, 0.0364866, 0.0387649, 0.0411675, 0.0437451, 0.0466284, 0.0501900, 0.0557613, 0.0635409, 0.0722363, 0.1213994, 0.1518461, 0.1721439", \
-                "0.0000000, 0.0007092, 0.0017730, 0.0034844, 0.0066726, 0.0149223, 0.0260867, 0.0354975, 0.0438716, 0.0515567, 0.0587497, 0.0655682, 0.0720914, 0.0783755, 0.0844940, 0.0905364, 0.0966018, 0.1027925, 0.1092111, 0.1159800, 0.1232417, 0.1313647, 0.1413987, 0.1570945, 0.1790118, 0.2035092, 0.3420148, 0.4277914, 0.4849759", \
-                "0.0000000, 0.0019980, 0.0049949, 0.0098166, 0.0187984, 0.0420403, 0.0734933, 0.1000061, 0.1235981, 0.1452492, 0.1655139, 0.1847232, 0.2031008, 0.2208051, 0.2380423, 0.2550654, 0.2721533, 0.2895941, 0.3076772, 0.3267470, 0.3472051, 0.3700899, 0.3983584, 0.4425777, 0.5043247, 0.5733404, 0.9635479, 1.2052040, 1.3663081", \
-                "0.0000000, 0.0056288, 0.0140720, 0.0276559, 0.0529601, 0.1184388, 0.2070504, 0.2817441, 0.3482089, 0.4092061, 0.4662971, 0.5204150, 0.5721896, 0.6220672, 0.6706292, 0.7185877, 0.7667290, 0.8158645, 0.8668093, 0.9205342, 0.9781699, 1.0426426, 1.1222828, 1.2468602, 1.4208181, 1.6152539, 2.7145733, 3.3953835, 3.8492570", \
-                "0.0000000, 0.0094478, 0.0236195, 0.0464197, 0.0888921, 0.1987962, 0.3475284, 0.4728997, 0.5844591, 0.6868411, 0.7826669, 0.8735022, 0.9604044, 1.0441226, 1.1256327, 1.2061296, 1.2869335, 1.3694060, 1.4549156, 1.5450912, 1.6418312, 1.7500468, 1.8837207, 2.0928204, 2.3848040, 2.7111591, 4.5563364, 5.6990575, 6.4608716", \
-                "0.0000000, 0.0158579, 0.0396447, 0.0779142, 0.1492030, 0.3336740, 0.5833168, 0.7937490, 0.9809984, 1.1528439, 1.3136847, 1.4661493, 1.6120123, 1.7525310, 1.8893434, 2.0244553, 2.1600823, 2.2985102, 2.4420356, 2.5933930, 2.7557684, 2.9374053, 3.1617732, 3.5127414, 4.0028277, 4.5506057, 7.6476850, 9.5657109, 10.8443948", \
-                "0.0000000, 0.0266170, 0.0665425, 0.1307767, 0.2504329, 0.5600622, 0.9790806, 1.3322851, 1.6465778, 1.9350156, 2.2049823, 2.4608897, 2.7057167, 2.9415733, 3.1712090, 3.3979905, 3.6256365, 3.8579838, 4.0988871, 4.3529362, 4.6254786, 4.9303510, 5.3069461, 5.8960362, 6.7186321, 7.6380618, 12.8364210, 16.0557727, 18.2020072", \
-                "0.0000000, 0.0446759, 0.1116897, 0.2195050, 0.4203445, 0.9400485, 1.6433589, 2.2362025, 2.7637339, 3.2478685, 3.7010000, 4.1305332, 4.5414682, 4.9373468, 5.3227838, 5.7034301, 6.0855274, 6.4755158, 6.8798650, 7.3062792, 7.7637339, 8.2754534, 8.9075577, 9.8963285, 11.2770323, 12.8202688, 21.5455663, 26.9491564, 30.5515498");
+        values ("0.0000000, 0.0238807, 0.0597018, 0.0599089, 0.0602957, 0.0613009, 0.0626731, 0.0638353, 0.0648726, 0.0658274, 0.0667226, 0.0675726, 0.0683868, 0.0691742, 0.0699449, 0.0707102, 0.0714815, 0.0722716, 0.0730925, 0.0739542, 0.0748726, 0.0758941, 0.0771516, 0.0790967, 0.0817301, 0.0843884, 0.1004767, 0.1111933, 0.1183377", \
+                "0.0000000, 0.0672784, 0.1681960, 0.1687794, 0.1698692, 0.1727011, 0.1765669, 0.1798412, 0.1827636, 0.1854535, 0.1879755, 0.1903702, 0.1926641, 0.1948824, 0.1970538, 0.1992097, 0.2013828, 0.2036087, 0.2059213, 0.2083489, 0.2109363, 0.2138141, 0.2173570, 0.2228368, 0.2302558, 0.2377450, 0.2830699, 0.3132615, 0.3333893", \
+                "0.0000000, 0.1895415, 0.4738537, 0.4754972, 0.4785675, 0.4865457, 0.4974367, 0.5066613, 0.5148943, 0.5224727, 0.5295777, 0.5363244, 0.5427867, 0.5490363, 0.5551536, 0.5612275, 0.5673498, 0.5736206, 0.5801357, 0.5869752, 0.5942644, 0.6023719, 0.6123532, 0.6277914, 0.6486928, 0.6697917, 0.7974843, 0.8825423, 0.9392476", \
+                "0.0000000, 0.5339895, 1.3349737, 1.3396041, 1.3482538, 1.3707306, 1.4014136, 1.4274018, 1.4505961, 1.4719465, 1.4919633, 1.5109705, 1.5291767, 1.5467835, 1.5640176, 1.5811294, 1.5983774, 1.6160440, 1.6343990, 1.6536676, 1.6742031, 1.6970443, 1.7251643, 1.7686578, 1.8275428, 1.8869841, 2.2467286, 2.4863598, 2.6461140", \
+                "0.0000000, 1.5043918, 3.7609795, 3.7740246, 3.7983933, 3.8617165, 3.9481586, 4.0213743, 4.0867191, 4.1468689, 4.2032616, 4.2568099, 4.3081016, 4.3577048, 4.4062579, 4.4544663, 4.5030587, 4.5528303, 4.6045412, 4.6588261, 4.7166801, 4.7810298, 4.8602514, 4.9827842, 5.1486791, 5.3161411, 6.3296380, 7.0047437, 7.4548142", \
+                "0.0000000, 4.2382774, 10.5956935, 10.6324450, 10.7010980, 10.8794966, 11.1230274, 11.3292956, 11.5133896, 11.6828479, 11.8417212, 11.9925814, 12.1370839, 12.2768293, 12.4136167, 12.5494328, 12.6863305, 12.8265505, 12.9722341, 13.1251693, 13.2881596, 13.4694500, 13.6926387, 14.0378466, 14.5052173, 14.9770029, 17.8322971, 19.7342518, 21.0022217", \
+                "0.0000000, 11.9403568, 29.8508919, 29.9544306, 30.1478446, 30.6504410, 31.3365320, 31.9176446, 32.4362864, 32.9136955, 33.3612840, 33.7862973, 34.1933995, 34.5870995, 34.9724660, 35.3550960, 35.7407734, 36.1358106, 36.5462400, 36.9770992, 37.4362864, 37.9470299, 38.5758119, 39.5483545, 40.8650621, 42.1942079, 50.2383325, 55.5966458, 59.1688548");
+    }
+
+    cell ("sky130_fd_sc_hd__lpflow_isobufsrc_4") {
+        area : 13.7632000;
+        is_isolation_cell : "true";
+        cell_footprint : "sky130_fd_sc_hd__isobufsrc";
+        dont_use : true;
+        cell_leakage_power : 0.0000148938;
+        leakage_power () {
+            when : "!A&!SLEEP";
+            related_pg_pin : "VPWR";
+            value : 0.0000237437;
+        }
+        leakage_power () {
+            when : "!A&SLEEP";
+            related_pg_pin : "VPWR";
+            value : 0.0000234778;
+        }
+        leakage_power () {
+            when : "A&!SLEEP";
+            related_pg_pin : "VPWR";
+            value : 0.00000590548;
+        }
+        leakage_power () {
+            when : "A&SLEEP";
+            related_pg_pin : "VPWR";
+            value : 0.00000644819;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("A") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            isolation_cell_data_pin : "true";
+            clock : "false";
+            capacitance : 0.0019922;
+            rise_capacitance : 0.0020313;
+            fall_capacitance : 0.0019531;
+            driver_waveform_rise : "predriver_clkinv_2_fo2_5ff_rise";
+            driver_waveform_fall : "predriver_clkinv_2_fo2_5ff_fall";
+            max_transition : 5.0000000;
+            internal_power () {
+                when : "SLEEP";
+                related_pg_pin : "VPWR";
+                rise_power ("ensora_power_in_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    values ("0.00426947, 0.00425802, 0.00423489, 0.00419032, 0.00411501, 0.00401298, 0.00391123");
+                }
+                fall_power ("ensora_power_in_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    values ("0.0104657, 0.0104301, 0.0103846, 0.0103382, 0.0102979, 0.0102511, 0.0101935");
+                }
+            }
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            isolation_cell_enable_pin : "true";
+            clock : "false";
+            capacitance : 0.0073438;
+            rise_capacitance : 0.0075000;
+            fall_capacitance : 0.0071875;
+            driver_waveform_rise : "predriver_clkinv_2_fo2_5ff_rise";
+            driver_waveform_fall : "predriver_clkinv_2_fo2_5ff_fall";
+            max_transition : 5.0000000;
+            internal_power () {
+                when : "!A";
+                related_pg_pin : "VPWR";
+                rise_power ("ensora_power_in_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    values ("-0.00659398, -0.00660335, -0.00662783, -0.00666488, -0.00670118, -0.00673134, -0.00675489");
+                }
+                fall_power ("ensora_power_in_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    values ("0.00658548, 0.00659063, 0.00661789, 0.00666053, 0.00670034, 0.00673105, 0.00675546");
+                }
+            }
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A&!SLEEP)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            power_down_function : "(!VPWR+VGND)";
+            max_capacitance : 0.1007180;
+            internal_power () {
+                related_pin : "A";
+                related_pg_pin : "VPWR";
+                rise_power ("ensora_power_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.0154931, 0.0161138, 0.0176064, 0.0211813, 0.0296946, 0.0499368, 0.0984975", \
+                            "0.0154764, 0.0160954, 0.0175844, 0.0211519, 0.0296607, 0.0499218, 0.0985000", \
+                            "0.0154374, 0.0160529, 0.0175325, 0.0210781, 0.0295575, 0.0498251, 0.0984554", \
+                            "0.0153474, 0.0159581, 0.0174277, 0.0209542, 0.0294043, 0.0496609, 0.0983415", \
+                            "0.0152261, 0.0158322, 0.0172919, 0.0207982, 0.0292147, 0.0494375, 0.0981323", \
+                            "0.0150560, 0.0156581, 0.0171089, 0.0205981, 0.0289861, 0.0491754, 0.0978489", \
+                            "0.0148730, 0.0154718, 0.0169157, 0.0203917, 0.0287557, 0.0489067, 0.0975356");
+                }
+                fall_power ("ensora_power_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.0146941, 0.0141674, 0.0128743, 0.00966891, 0.00167285, -0.0181170, -0.0664314", \
+                            "0.0146550, 0.0141287, 0.0128366, 0.00963368, 0.00164404, -0.0181411, -0.0664552", \
+                            "0.0145936, 0.0140658, 0.0127725, 0.00956989, 0.00158723, -0.0181874, -0.0664988", \
+                            "0.0145097, 0.0139806, 0.0126837, 0.00947831, 0.00150200, -0.0182565, -0.0665601", \
+                            "0.0144078, 0.0138735, 0.0125653, 0.00934191, 0.00136035, -0.0183696, -0.0666351", \
+                            "0.0142484, 0.0137058, 0.0123803, 0.00912750, 0.00112264, -0.0185693, -0.0667558", \
+                            "0.0140639, 0.0135136, 0.0121716, 0.00888751, 0.000840379, -0.0188615, -0.0669749");
+                }
+            }
+            internal_power () {
+                related_pin : "SLEEP";
+                related_pg_pin : "VPWR";
+                rise_power ("ensora_power_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.0182056, 0.0188299, 0.0203162, 0.0238378, 0.0322196, 0.0523349, 0.1008636", \
+                            "0.0179945, 0.0186179, 0.0201104, 0.0236584, 0.0320963, 0.0522622, 0.1008219", \
+                            "0.0178405, 0.0184513, 0.0199245, 0.0234565, 0.0319081, 0.0521337, 0.1007492", \
+                            "0.0177661, 0.0183678, 0.0198189, 0.0233134, 0.0317188, 0.0519386, 0.1006155", \
+                            "0.0177498, 0.0183452, 0.0197826, 0.0232484, 0.0316029, 0.0517562, 0.1004100", \
+                            "0.0177534, 0.0183456, 0.0197765, 0.0232286, 0.0315541, 0.0516522, 0.1002249", \
+                            "0.0177483, 0.0183391, 0.0197666, 0.0232124, 0.0315265, 0.0516006, 0.1001258");
+                }
+                fall_power ("ensora_power_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("-0.000555738, -0.00112471, -0.00250574, -0.00586306, -0.0140334, -0.0339088, -0.0821885", \
+                            "-0.000619149, -0.00118744, -0.00256115, -0.00591515, -0.0140844, -0.0339544, -0.0822314", \
+                            "-0.000672422, -0.00123939, -0.00262194, -0.00597486, -0.0141557, -0.0340278, -0.0823120", \
+                            "-0.000800410, -0.00136608, -0.00274010, -0.00608327, -0.0142406, -0.0341106, -0.0823809", \
+                            "-0.000958285, -0.00152384, -0.00289298, -0.00622750, -0.0143634, -0.0342051, -0.0824584", \
+                            "-0.00113379, -0.00170014, -0.00307425, -0.00641036, -0.0145331, -0.0343335, -0.0825452", \
+                            "-0.00123981, -0.00181069, -0.00319423, -0.00655019, -0.0147004, -0.0345133, -0.0826893");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.4952818, 0.5221607, 0.5865811, 0.7402032, 1.1048720, 1.9709990, 4.0482780", \
+                            "0.5103860, 0.5372092, 0.6014908, 0.7548242, 1.1193190, 1.9861990, 4.0641780", \
+                            "0.5527328, 0.5794073, 0.6433198, 0.7958167, 1.1592540, 2.0266290, 4.1066530", \
+                            "0.6681845, 0.6946784, 0.7582043, 0.9099124, 1.2720360, 2.1386950, 4.2208190", \
+                            "0.9410527, 0.9673437, 1.0304470, 1.1812650, 1.5419020, 2.4071730, 4.4897740", \
+                            "1.5675470, 1.5936800, 1.6564320, 1.8066030, 2.1660430, 3.0294940, 5.1104920", \
+                            "3.0182930, 3.0443020, 3.1067060, 3.2560580, 3.6139150, 4.4749520, 6.5532940");
+                }
+                rise_transition ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.3019945, 0.3341779, 0.4120854, 0.6006869, 1.0573270, 2.1629370, 4.8397050", \
+                            "0.3020038, 0.3341848, 0.4120897, 0.6006920, 1.0573300, 2.1629360, 4.8397050", \
+                            "0.3019993, 0.3341792, 0.4120929, 0.6006950, 1.0573370, 2.1629410, 4.8397050", \
+                            "0.3019705, 0.3341585, 0.4120792, 0.6006935, 1.0573380, 2.1629470, 4.8397100", \
+                            "0.3030792, 0.3351835, 0.4129226, 0.6012275, 1.0575010, 2.1629450, 4.8397090", \
+                            "0.3067717, 0.3387965, 0.4163984, 0.6044282, 1.0600330, 2.1641310, 4.8398970", \
+                            "0.3181241, 0.3494573, 0.4258163, 0.6122004, 1.0662420, 2.1687430, 4.8424460");
+                }
+                cell_fall ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.9767325, 0.9838674, 0.9993218, 1.0298990, 1.0847330, 1.1780190, 1.3427250", \
+                            "0.9933162, 1.0004820, 1.0160010, 1.0466810, 1.1016040, 1.1949420, 1.3596710", \
+                            "1.0419180, 1.0490780, 1.0645980, 1.0953120, 1.1503330, 1.2437700, 1.4085710", \
+                            "1.1850840, 1.1922190, 1.2076940, 1.2383740, 1.2933850, 1.3868310, 1.5516690", \
+                            "1.5493550, 1.5567990, 1.5729350, 1.6048950, 1.6620640, 1.7582160, 1.9255420", \
+                            "2.5079870, 2.5157240, 2.5324750, 2.5655700, 2.6244940, 2.7229140, 2.8923390", \
+                            "4.9704700, 4.9803090, 5.0014820, 5.0428180, 5.1149760, 5.2310520, 5.4174450");
+                }
+                fall_transition ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.1627676, 0.1655657, 0.1720068, 0.1861623, 0.2158209, 0.2784528, 0.4238473", \
+                            "0.1627785, 0.1655774, 0.1720283, 0.1861794, 0.2158356, 0.2784715, 0.4238647", \
+                            "0.1628230, 0.1656298, 0.1720835, 0.1862495, 0.2159602, 0.2787921, 0.4241322", \
+                            "0.1632540, 0.1660409, 0.1724691, 0.1865671, 0.2161317, 0.2789026, 0.4244706", \
+                            "0.1728870, 0.1757601, 0.1823470, 0.1966709, 0.2262971, 0.2884003, 0.4318387", \
+                            "0.1821599, 0.1850007, 0.1914898, 0.2055811, 0.2346150, 0.2954976, 0.4376415", \
+                            "0.2431450, 0.2462633, 0.2533242, 0.2683505, 0.2981822, 0.3564083, 0.4861025");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_type : "combinational";
+                timing_sense : "negative_unate";
+                cell_rise ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.4350744, 0.4619836, 0.5259761, 0.6773920, 1.0371090, 1.8990100, 3.9763260", \
+                            "0.4457065, 0.4726003, 0.5368892, 0.6895298, 1.0514250, 1.9153780, 3.9940200", \
+                            "0.4886113, 0.5151015, 0.5787064, 0.7307785, 1.0934620, 1.9598250, 4.0408900", \
+                            "0.6123775, 0.6392082, 0.7036128, 0.8572492, 1.2208570, 2.0875350, 4.1712070", \
+                            "0.9418605, 0.9689661, 1.0339370, 1.1894650, 1.5609410, 2.4434920, 4.5320000", \
+                            "1.7875960, 1.8197560, 1.8955820, 2.0696500, 2.4593030, 3.3592810, 5.5006930", \
+                            "3.9072660, 3.9548120, 4.0642050, 4.3036790, 4.7951760, 5.8221980, 8.0348630");
+                }
+                rise_transition ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.3021597, 0.3342982, 0.4121428, 0.6006981, 1.0573270, 2.1629370, 4.8397050", \
+                            "0.3021584, 0.3343011, 0.4121462, 0.6007024, 1.0573300, 2.1629360, 4.8397050", \
+                            "0.3029766, 0.3349441, 0.4124439, 0.6007339, 1.0573390, 2.1629440, 4.8397060", \
+                            "0.3101355, 0.3426931, 0.4212104, 0.6093896, 1.0623130, 2.1631730, 4.8397100", \
+                            "0.3187131, 0.3513683, 0.4305611, 0.6224984, 1.0865900, 2.1895950, 4.8470370", \
+                            "0.3747601, 0.4090741, 0.4901485, 0.6805117, 1.1313070, 2.2425980, 4.9340940", \
+                            "0.5444871, 0.5874104, 0.6858275, 0.8990033, 1.3710940, 2.4433830, 5.0741010");
+                }
+                cell_fall ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.0324727, 0.0344869, 0.0391659, 0.0497664, 0.0735861, 0.1282832, 0.2577200", \
+                            "0.0483708, 0.0503322, 0.0548888, 0.0652717, 0.0888997, 0.1435144, 0.2729224", \
+                            "0.0860338, 0.0884889, 0.0940124, 0.1061107, 0.1313593, 0.1863116, 0.3156068", \
+                            "0.1697962, 0.1732233, 0.1809439, 0.1974765, 0.2321373, 0.2999923, 0.4360288", \
+                            "0.3602805, 0.3661052, 0.3791706, 0.4064582, 0.4593646, 0.5566257, 0.7390218", \
+                            "0.7913802, 0.8028486, 0.8284527, 0.8812756, 0.9789813, 1.1456280, 1.4203870", \
+                            "1.7601790, 1.7854550, 1.8414970, 1.9554080, 2.1597700, 2.4891000, 2.9842120");
+                }
+                fall_transition ("ensora_del_7_7") {
+                    index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
+                    index_2 ("0.0005000, 0.0012106, 0.0029310, 0.0070964, 0.0171815, 0.0415991, 0.1007180");
+                    values ("0.0251915, 0.0273439, 0.0325021, 0.0447001, 0.0735775, 0.1430811, 0.3119936", \
+                            "0.0262359, 0.0282593, 0.0331321, 0.0447722, 0.0733612, 0.1429970, 0.3119918", \
+                            "0.0340172, 0.0361722, 0.0410454, 0.0520430, 0.0781077, 0.1444811, 0.3121079", \
+                            "0.0485824, 0.0513649, 0.0579453, 0.0727637, 0.1037441, 0.1690784, 0.3229917", \
+                            "0.0841760, 0.0883984, 0.0977030, 0.1179933, 0.1579801, 0.2406814, 0.4056507", \
+                            "0.1709852, 0.1788238, 0.1959183, 0.2297972, 0.2919717, 0.3995869, 0.6010338", \
+                            "0.3906254, 0.4073506, 0.4428458, 0.5095830, 0.6209296, 0.7894748, 1.0603230");
+                }
+            }
+        }
     }
 
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8") {
         area : 13.7632000;
         always_on : "true";
         cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
-        cell_leakage_power : 0.0000647138;
+        cell_leakage_power : 0.0000300252;
         leakage_power () {
             when : "!A";
             related_pg_pin : "KAPWR";
-            value : 0.000103175;
+            value : 0.0000473064;
         }
         leakage_power () {
             when : "A";
             related_pg_pin : "KAPWR";
-            value : 0.0000262523;
+            value : 0.0000127440;
         }
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
@@ -144,9 +401,9 @@ library ("ensora_ss_n40C_1v28") {
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0030273;
-            rise_capacitance : 0.0031641;
-            fall_capacitance : 0.0028906;
+            capacitance : 0.0033496;
+            rise_capacitance : 0.0035352;
+            fall_capacitance : 0.0031641;
             driver_waveform_rise : "predriver_clkinv_2_fo2_5ff_rise";
             driver_waveform_fall : "predriver_clkinv_2_fo2_5ff_fall";
             max_transition : 5.0000000;
@@ -164,24 +421,24 @@ library ("ensora_ss_n40C_1v28") {
                 rise_power ("ensora_power_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.0191017, 0.0200307, 0.0228735, 0.0315377, 0.0578351, 0.1382529, 0.3870795", \
-                            "0.0190912, 0.0200194, 0.0228606, 0.0315190, 0.0578275, 0.1382645, 0.3870849", \
-                            "0.0190604, 0.0199858, 0.0228156, 0.0314402, 0.0577314, 0.1382313, 0.3870734", \
-                            "0.0189431, 0.0198606, 0.0226706, 0.0312507, 0.0574803, 0.1380714, 0.3870143", \
-                            "0.0187548, 0.0196649, 0.0224551, 0.0309911, 0.0571469, 0.1377369, 0.3868163", \
-                            "0.0184950, 0.0193974, 0.0221710, 0.0306716, 0.0568039, 0.1373669, 0.3865420", \
-                            "0.0182316, 0.0191285, 0.0218874, 0.0303557, 0.0564070, 0.1368821, 0.3860607");
+                    values ("0.0208330, 0.0217620, 0.0246024, 0.0332577, 0.0595519, 0.1399710, 0.3887938", \
+                            "0.0208231, 0.0217514, 0.0245910, 0.0332420, 0.0595469, 0.1399863, 0.3888015", \
+                            "0.0207975, 0.0217243, 0.0245555, 0.0331775, 0.0594612, 0.1399599, 0.3887956", \
+                            "0.0206888, 0.0216078, 0.0244194, 0.0330015, 0.0592556, 0.1398340, 0.3887632", \
+                            "0.0205039, 0.0214158, 0.0242105, 0.0327500, 0.0589242, 0.1395142, 0.3885815", \
+                            "0.0202316, 0.0211362, 0.0239129, 0.0324168, 0.0585204, 0.1390512, 0.3882127", \
+                            "0.0199426, 0.0208411, 0.0236036, 0.0320780, 0.0581416, 0.1386132, 0.3877789");
                 }
                 fall_power ("ensora_power_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.0236921, 0.0229069, 0.0204264, 0.0125147, -0.0127747, -0.0925781, -0.3411853", \
-                            "0.0236495, 0.0228640, 0.0203818, 0.0124716, -0.0128061, -0.0926034, -0.3412160", \
-                            "0.0235620, 0.0227734, 0.0202844, 0.0123663, -0.0128911, -0.0926604, -0.3412762", \
-                            "0.0234368, 0.0226471, 0.0201519, 0.0122163, -0.0130504, -0.0927702, -0.3413735", \
-                            "0.0232642, 0.0224670, 0.0199515, 0.0119691, -0.0133274, -0.0929651, -0.3414904", \
-                            "0.0230348, 0.0222287, 0.0196906, 0.0116606, -0.0136872, -0.0932701, -0.3416447", \
-                            "0.0227757, 0.0219623, 0.0194059, 0.0113359, -0.0140768, -0.0936734, -0.3419124");
+                    values ("0.0243839, 0.0236084, 0.0211514, 0.0132889, -0.0119149, -0.0916470, -0.3402233", \
+                            "0.0243480, 0.0235723, 0.0211139, 0.0132541, -0.0119396, -0.0916654, -0.3402477", \
+                            "0.0242819, 0.0235033, 0.0210385, 0.0131690, -0.0120061, -0.0917077, -0.3402927", \
+                            "0.0241680, 0.0233883, 0.0209184, 0.0130358, -0.0121387, -0.0917925, -0.3403701", \
+                            "0.0240121, 0.0232257, 0.0207368, 0.0128075, -0.0124077, -0.0919812, -0.3404836", \
+                            "0.0237753, 0.0229791, 0.0204654, 0.0124796, -0.0127935, -0.0922970, -0.3406391", \
+                            "0.0234973, 0.0226923, 0.0201561, 0.0121273, -0.0132168, -0.0927280, -0.3409103");
                 }
             }
             timing () {
@@ -191,46 +448,46 @@ library ("ensora_ss_n40C_1v28") {
                 cell_rise ("ensora_del_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.3082040, 0.3168636, 0.3425655, 0.4174907, 0.6386678, 1.3104880, 3.3870880", \
-                            "0.3224973, 0.3311497, 0.3568375, 0.4317145, 0.6529770, 1.3249400, 3.4014920", \
-                            "0.3630340, 0.3716609, 0.3972557, 0.4718534, 0.6929032, 1.3653270, 3.4420360", \
-                            "0.4763162, 0.4849267, 0.5104460, 0.5848005, 0.8055655, 1.4786860, 3.5561620", \
-                            "0.7503553, 0.7591797, 0.7851662, 0.8600085, 1.0805050, 1.7531860, 3.8314200", \
-                            "1.3732740, 1.3826410, 1.4098760, 1.4864100, 1.7075190, 2.3796220, 4.4568670", \
-                            "2.8046310, 2.8153710, 2.8458430, 2.9274000, 3.1508810, 3.8207900, 5.8953590");
+                    values ("0.3584082, 0.3680671, 0.3965795, 0.4791417, 0.7222514, 1.4604940, 3.7422320", \
+                            "0.3737605, 0.3834135, 0.4119161, 0.4944366, 0.7376353, 1.4760410, 3.7577190", \
+                            "0.4172296, 0.4268662, 0.4552975, 0.5375647, 0.7805369, 1.5194140, 3.8012490", \
+                            "0.5393075, 0.5489075, 0.5772264, 0.6592337, 0.9019757, 1.6415030, 3.9240910", \
+                            "0.8432448, 0.8530949, 0.8819446, 0.9644287, 1.2067010, 1.9458850, 4.2294300", \
+                            "1.5322090, 1.5426640, 1.5729320, 1.6574820, 1.9007010, 2.6392330, 4.9218450", \
+                            "3.1341590, 3.1461220, 3.1799570, 3.2700410, 3.5160780, 4.2533600, 6.5341250");
                 }
                 rise_transition ("ensora_del_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.1042070, 0.1136695, 0.1431348, 0.2354224, 0.5254113, 1.4295360, 4.2374660", \
-                            "0.1042228, 0.1136806, 0.1431441, 0.2354221, 0.5254135, 1.4295380, 4.2374670", \
-                            "0.1042159, 0.1136878, 0.1431553, 0.2354379, 0.5254102, 1.4295480, 4.2374720", \
-                            "0.1045403, 0.1139780, 0.1433977, 0.2355625, 0.5254392, 1.4295730, 4.2374720", \
-                            "0.1101083, 0.1193899, 0.1483101, 0.2391640, 0.5269763, 1.4297520, 4.2374730", \
-                            "0.1244603, 0.1334483, 0.1614972, 0.2499559, 0.5342247, 1.4335500, 4.2380630", \
-                            "0.1663921, 0.1744049, 0.1997545, 0.2816828, 0.5542246, 1.4446040, 4.2436910");
+                    values ("0.1125069, 0.1228765, 0.1552190, 0.2567631, 0.5767778, 1.5756000, 4.6777420", \
+                            "0.1125232, 0.1228888, 0.1552277, 0.2567650, 0.5767792, 1.5756020, 4.6777430", \
+                            "0.1125192, 0.1228976, 0.1552278, 0.2567697, 0.5767935, 1.5756110, 4.6777470", \
+                            "0.1126875, 0.1230386, 0.1553625, 0.2568556, 0.5768055, 1.5756110, 4.6777480", \
+                            "0.1178953, 0.1281024, 0.1598757, 0.2599391, 0.5778751, 1.5757300, 4.6777510", \
+                            "0.1313044, 0.1413136, 0.1724975, 0.2707297, 0.5849843, 1.5789290, 4.6781400", \
+                            "0.1694661, 0.1786036, 0.2073623, 0.2991562, 0.6025110, 1.5889030, 4.6831230");
                 }
                 cell_fall ("ensora_del_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.6807493, 0.6865973, 0.7025217, 0.7406469, 0.8222487, 1.0066790, 1.5169730", \
-                            "0.6987399, 0.7045866, 0.7205239, 0.7586951, 0.8403847, 1.0248570, 1.5350740", \
-                            "0.7507418, 0.7565681, 0.7724587, 0.8105898, 0.8923783, 1.0769450, 1.5872060", \
-                            "0.8959320, 0.9018693, 0.9180282, 0.9566567, 1.0390890, 1.2241700, 1.7342610", \
-                            "1.2516600, 1.2577870, 1.2744540, 1.3142360, 1.3986200, 1.5856730, 2.0962030", \
-                            "2.2026640, 2.2092750, 2.2271800, 2.2695140, 2.3577790, 2.5476790, 3.0582490", \
-                            "4.5755650, 4.5842680, 4.6074670, 4.6607690, 4.7670070, 4.9740620, 5.4870710");
+                    values ("0.8399448, 0.8469645, 0.8659203, 0.9107519, 1.0060060, 1.2186120, 1.7935720", \
+                            "0.8572694, 0.8642957, 0.8832769, 0.9281624, 1.0234960, 1.2361290, 1.8110050", \
+                            "0.9073156, 0.9143185, 0.9332567, 0.9781198, 1.0735800, 1.2863290, 1.8612050", \
+                            "1.0510730, 1.0581120, 1.0771190, 1.1220220, 1.2175180, 1.4304420, 2.0052580", \
+                            "1.4081460, 1.4154670, 1.4351970, 1.4816970, 1.5795910, 1.7949360, 2.3704850", \
+                            "2.3596740, 2.3673880, 2.3881450, 2.4366600, 2.5372950, 2.7546330, 3.3308330", \
+                            "4.7744250, 4.7843270, 4.8106840, 4.8708980, 4.9896330, 5.2234360, 5.8039010");
                 }
                 fall_transition ("ensora_del_7_7") {
                     index_1 ("0.0100000, 0.0281727, 0.0793701, 0.2236070, 0.6299610, 1.7747700, 5.0000000");
                     index_2 ("0.0005000, 0.0015524, 0.0048198, 0.0149642, 0.0464603, 0.1442480, 0.4478550");
-                    values ("0.1223491, 0.1250861, 0.1330674, 0.1548303, 0.2145319, 0.4049517, 1.0567010", \
-                            "0.1223637, 0.1251096, 0.1330953, 0.1548803, 0.2145684, 0.4049737, 1.0567040", \
-                            "0.1224102, 0.1251518, 0.1331735, 0.1550509, 0.2149873, 0.4051872, 1.0567330", \
-                            "0.1260410, 0.1287685, 0.1367218, 0.1583808, 0.2176881, 0.4065852, 1.0568740", \
-                            "0.1317749, 0.1346084, 0.1428290, 0.1650088, 0.2244516, 0.4112718, 1.0588850", \
-                            "0.1458743, 0.1486969, 0.1568971, 0.1789197, 0.2367257, 0.4183908, 1.0608550", \
-                            "0.2073349, 0.2101893, 0.2184996, 0.2408282, 0.2969797, 0.4605705, 1.0753360");
+                    values ("0.1374027, 0.1406170, 0.1499381, 0.1752973, 0.2448615, 0.4587735, 1.1768060", \
+                            "0.1374172, 0.1406313, 0.1499575, 0.1753355, 0.2448895, 0.4587848, 1.1768100", \
+                            "0.1374533, 0.1406716, 0.1500228, 0.1755010, 0.2452191, 0.4589644, 1.1768380", \
+                            "0.1389276, 0.1421046, 0.1513262, 0.1764753, 0.2460313, 0.4594375, 1.1768950", \
+                            "0.1465572, 0.1498536, 0.1593788, 0.1849741, 0.2540846, 0.4649190, 1.1790870", \
+                            "0.1573589, 0.1606590, 0.1701450, 0.1953142, 0.2623500, 0.4697508, 1.1812070", \
+                            "0.2144162, 0.2180409, 0.2283359, 0.2547499, 0.3188764, 0.5096520, 1.1957320");
                 }
             }
         }

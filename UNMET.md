@@ -28,11 +28,10 @@ The one list (ensora/unmet.py reads it; CI prints it). Each row is of one `kind`
 | `check.ss_n40C_1v28.lpflow_inputiso0n_1` | left out | lpflow_inputiso0n_1 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 72 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +12.95 % at extracted view, worst point +35.9 % | `make check` | Against the kit's tables (binned model set, the kit's ramp: the check's tables are the ramp's) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. The tables hold against our own ngspice runs (every unseen point of the cell within 5 %). |
 | `check.ss_n40C_1v28.lpflow_inputiso1p_1` | left out | lpflow_inputiso1p_1 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 72 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +18.05 % at extracted view, worst point +54.1 % | `make check` | Against the kit's tables (binned model set, the kit's ramp: the check's tables are the ramp's) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. The tables hold against our own ngspice runs (every unseen point of the cell within 5 %). |
 | `check.ss_n40C_1v28.lpflow_inputisolatch_1` | left out | lpflow_inputisolatch_1 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 72 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +12.18 % at extracted view, worst point +47.0 % | `make check` | Against the kit's tables (binned model set, the kit's ramp: the check's tables are the ramp's) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. The tables hold against our own ngspice runs (every unseen point of the cell within 5 %). |
-| `lib.ss_n40C_1v28.lpflow_clkinvkapwr_2` | left out | lpflow_clkinvkapwr_2 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit median of 196 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +17.52 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | The tables hold against our own ngspice runs (every unseen point of the cell within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). The tables here are the pre-driver's, the kit's the ramp's (docs/stimulus.md: over the six cells 12.6 % against 12.1 % with the ramp). Not closed: no model set of the kit brings this corner's median to 10 %. |
-| `lib.ss_n40C_1v28.lpflow_inputiso0n_1` | left out | lpflow_inputiso0n_1 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +14.57 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | The tables hold against our own ngspice runs (every unseen point of the cell within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). The tables here are the pre-driver's, the kit's the ramp's (docs/stimulus.md: over the six cells 12.6 % against 12.1 % with the ramp). Not closed: no model set of the kit brings this corner's median to 10 %. |
-| `lib.ss_n40C_1v28.lpflow_inputiso1p_1` | left out | lpflow_inputiso1p_1 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +14.02 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | The tables hold against our own ngspice runs (every unseen point of the cell within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). The tables here are the pre-driver's, the kit's the ramp's (docs/stimulus.md: over the six cells 12.6 % against 12.1 % with the ramp). Not closed: no model set of the kit brings this corner's median to 10 %. |
-| `lib.ss_n40C_1v28.lpflow_inputisolatch_1` | left out | lpflow_inputisolatch_1 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view); 5 % | unseen SLEEP_B->D hold_falling fall_constraint: +31.89 % at related slew 1.247 ns, constrained slew 0.02288 ns (Liberty -0.3954 ns, direct -0.5806 ns); kit median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +10.96 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | Unseen gate: the constraint table is pessimistic (the Liberty asks for more hold than the latch needs) at a random point beside the fold that the fold guard covers: where a grid cell's centre bisection misses by a jump, the guard raises the cell's corners to its top (docs/validation.md, ensora/fit.py), so points on the fold's low side inside such cells are above their bisection; the table is never optimistic beyond -0.86 % at the 40 unseen points. Kit gate as the other cells (docs/extraction.md). |
-| `lib.ss_n40C_1v28.lpflow_isobufsrc_4` | left out | lpflow_isobufsrc_4 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit median of 448 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +12.17 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | The tables hold against our own ngspice runs (every unseen point of the cell within 5 %); against the kit's tables the cell's points split by edge (rise_transition high, cell_fall low), measured one factor at a time in docs/extraction.md: the layout's capacitance, wiring resistance and rail coupling are kept; with the kit's original micro-binned models instead of the combined library's the same netlists give 10.9 % over the six cells' full tables at this corner (5.2 % at tt_025C_1v80). The tables here are the pre-driver's, the kit's the ramp's (docs/stimulus.md: over the six cells 12.6 % against 12.1 % with the ramp). Not closed: no model set of the kit brings this corner's median to 10 %. |
+| `lib.ss_n40C_1v28.lpflow_clkinvkapwr_2` | left out | lpflow_clkinvkapwr_2 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit gate, median of 196 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +10.19 % at extracted view, worst point +41.0 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | Against the kit's tables (binned model set; tables measured with the kit's ramp at its breakpoints, report.md) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. Every unseen point of the cell within 5 %. |
+| `lib.ss_n40C_1v28.lpflow_inputiso0n_1` | left out | lpflow_inputiso0n_1 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit gate, median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +11.74 % at extracted view, worst point +36.2 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | Against the kit's tables (binned model set; tables measured with the kit's ramp at its breakpoints, report.md) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. Every unseen point of the cell within 5 %. |
+| `lib.ss_n40C_1v28.lpflow_inputiso1p_1` | left out | lpflow_inputiso1p_1 in the six-cell library that `make lib` writes (docs/samples) | 10 % median (extracted view) | kit gate, median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +18.99 % at extracted view, worst point +56.5 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | Against the kit's tables (binned model set; tables measured with the kit's ramp at its breakpoints, report.md) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. Every unseen point of the cell within 5 %. |
+| `lib.ss_n40C_1v28.lpflow_inputisolatch_1` | left out | lpflow_inputisolatch_1 in the six-cell library that `make lib` writes (docs/samples) | 5 %; 10 % median (extracted view) | unseen gate, SLEEP_B->D hold_falling fall_constraint: +12.69 % at related slew 1.876 ns, constrained slew 0.02639 ns (Liberty -0.5668 ns, direct -0.6492 ns); unseen gate, SLEEP_B->D setup_falling fall_constraint: +9.37 % at related slew 3.149 ns, constrained slew 0.136 ns (Liberty 0.3284 ns, direct 0.3003 ns); kit gate, median of 392 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +12.64 % at extracted view, worst point +47.6 % | `make lib` then `python -m ensora validate --lib build/ensora_ss_n40C_1v28.lib --out build/validate --no-centres` | Against the kit's tables (binned model set; tables measured with the kit's ramp at its breakpoints, report.md) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. Unseen gate: the constraint table is pessimistic at a random point beside the fold that the fold guard covers (docs/validation.md, ensora/fit.py): where a grid cell's centre bisection misses by a jump, the guard raises the cell's corners to its top, so points on the fold's low side inside such cells are above their bisection. |
 | `lib.ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lpflow_isobufsrc_1` | left out | lpflow_isobufsrc_1 in the real-shifting library (LOWLVPWR 1.28 V, VPWR 1.80 V; docs/samples): left out of the validated library by the stage gate | 5 % | stage gate, b1/A->b1/X rise->rise slew: -5.44 % at shift2 path 1 (STA 0.2496 ns, ngspice replay 0.2640 ns at input slew 0.1498 ns); every unseen point of the cell within 2.87 % (128 points) | `python -m ensora characterize --models combined --cells lpflow_lsbuf_lh_isowell_tap_1 lpflow_isobufsrc_1 lpflow_inputiso1p_1 lpflow_lsbuf_lh_hl_isowell_tap_1 --supply LOWLVPWR=1.28 --supply VPWR=1.80 --procedures capacitance delay power --stimulus ramp --out build/shift && python -m ensora validate --lib build/shift/ensora_ss_n40C_1v28_LOWLVPWR1v28_VPWR1v80.lib --out build/validate_shift --designs ensora/data/shift` | Measured with the combined set (the command names it; not rerun with the binned set). Not the cell's table: a direct run of the same arc at report_dcalc's input slew (0.1498 ns) and Ceff (6.70 fF) into a linear capacitor gives 0.2496 ns, the table's value to 0.00 % (measured on the earlier run of the same tables, whose STA and replay values were these to four digits). The rest is the load: the wire ends on lpflow_inputiso1p_1's A at 1.80 V, driven by this 0.25 ns edge, whose charge is not that of a linear capacitor of its delay-matched value (measured with an inv_1 driver's 20-170 ps edges): the edge-length dependence that docs/corners.md measures at 1.95 V. The gate blames the stage's cell; the load pin's model is what misses. |
 | `notbuilt.format.ccs` | not built | CCS (composite current source) timing and noise groups in the written Liberty | the brief's formats | NLDM only | - | Not started: every table is NLDM (delay and transition tables, internal energy, constraints). |
 | `notbuilt.family.library` | not built | the full lpflow family (34 cells, read from the kit's Liberty) characterized on the full refined grid, through the gates, and validated | every lpflow cell | `--cells lpflow` runs on the quick 3x3 grid only (docs/family.md: there, with the ramp, 9 of the 28 cells with timing arcs within 10 % of the kit's tables); no refined family library, no gates' decision on one and no validation of one | `python -m ensora characterize --cells lpflow --out build/family` | Not run on the full grid: the six-cell library alone takes about an hour of 8 cores from an empty cache (docs/bench.md). |

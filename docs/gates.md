@@ -66,38 +66,33 @@ corner). A row that names an accuracy figure is refused when the list is read.
 
 ### The six-cell library (`make lib`, docs/samples)
 
-Tables: `make lib OUT=/work/runs/lib JOBS=6` from an empty cache, started from ad50e6a
-(before the gates; the decks are those of today), 2026-12-17, 8-core machine with the check,
-the real-shifting library and a 2-core CI run beside it at times: 5821 points run (2833
-more shared between phases through the cache) in 693 ngspice processes, 40963 CPU s, 7458 s
-wall. Gates: `make lib OUT=/work/runs/lib2 JOBS=8` from 75bee53, every table point from
-that cache, the 200 unseen points run (8 per table: 10 delay arcs with their energies, 5
-constraint tables, 10 input energy tables). Then `python -m ensora validate --lib
-/work/runs/lib2/ensora_ss_n40C_1v28.lib --out /work/runs/validate_lib --no-centres --jobs 8`
-from 3116397 (the measured set beside it; unseen points, stages, paths, leakage, power):
-exit 0 with the rows below. docs/samples/ensora_ss_n40C_1v28.lib is validate's library,
+`make lib`'s tables with the binned set (docs/extraction.md, "The written library", names
+the run: started at bd8bd7c, resumed at 299c65b, 2026-12-17, 8-core machine), then
+`python -m ensora validate --lib /work/runs/lib_binned/ensora_ss_n40C_1v28.lib --out
+/work/runs/validate_binned --no-centres --jobs 6` at 155e6ce on 6 cores (the measured set
+beside it; unseen points, the kit gate on ramp tables, stages, paths, leakage, power): exit
+1 only for the UNMET.md row of isobufsrc_4, which now passes (removed in the next commit).
+docs/samples/ensora_ss_n40C_1v28.lib is validate's library,
 docs/samples/report_ss_n40C_1v28.md characterize's report.
 
-The written library holds one cell of six, lpflow_clkbufkapwr_8 (before the gates it held
-all six, docs/samples' former file, now tests/cases/libs/). Why the other five are left
-out, per cell (kit medians over every point of the full refined tables, pre-driver
-stimulus, extracted view):
+The written library holds two cells of six, lpflow_isobufsrc_4 and lpflow_clkbufkapwr_8.
+Per cell (kit medians on the ramp tables at the kit's breakpoints, extracted view, binned
+set):
 
 | cell | kit median timing / pin C | unseen worst | verdict |
 |---|---|---|---|
-| lpflow_clkbufkapwr_8 | 8.56 % / 4.02 % | within 5 % | written |
-| lpflow_inputisolatch_1 | 10.96 % / 2.79 % | hold_falling fall_constraint +31.89 % (the fold guard's pessimism) | left out |
-| lpflow_isobufsrc_4 | 12.17 % / 6.32 % | within 5 % | left out |
-| lpflow_inputiso1p_1 | 14.02 % / 0.90 % | within 5 % | left out |
-| lpflow_inputiso0n_1 | 14.57 % / 1.80 % | within 5 % | left out |
-| lpflow_clkinvkapwr_2 | 17.52 % / 9.03 % | within 5 % | left out |
+| lpflow_isobufsrc_4 | 2.9 % / 3.0 % | within 5 % | written |
+| lpflow_clkbufkapwr_8 | 5.3 % / 6.2 % | within 5 % | written |
+| lpflow_clkinvkapwr_2 | 10.19 % / 2.2 % | within 5 % | left out |
+| lpflow_inputiso0n_1 | 11.74 % / 3.1 % | within 5 % | left out |
+| lpflow_inputisolatch_1 | 12.64 % / 8.9 % | hold_falling fall_constraint +12.69 %, setup_falling fall_constraint +9.37 % (the fold guard's pessimism) | left out |
+| lpflow_inputiso1p_1 | 18.99 % / 1.8 % | within 5 % | left out |
 
-Every unseen point but the latch's constraint: delay and transition worst 2.02 %
-(clkinvkapwr_2 A->Y cell_fall, 320 points), energies 0.61 % (320 output, 160 input
-points), constraints -0.86 % to +31.89 % (40 points). validate on the measured set:
-stages replayed at report_dcalc's slew and load worst -2.60 % (isobufsrc_4 slew, 80), the
-stages inside their paths up to +7.59 % (reported), whole paths -1.26 % to +3.41 % (10),
-leakage 0.67 %, report_power -1.57 % (both designs).
+Every unseen point but the latch's constraints: delay and transition worst -2.08 %
+(isobufsrc_4 SLEEP->X cell_fall, 320 points), energies +1.58 % (320 output, 160 input
+points), constraints -1.13 % to +12.69 % (40 points). validate on the measured set:
+stages replayed at report_dcalc's slew and load worst -2.31 % (clkinvkapwr_2 delay, 80),
+whole paths -0.97 % to +2.95 % (10), leakage 0.04 %, report_power -1.47 % and -1.46 %.
 
 ### The check's sample
 
