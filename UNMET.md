@@ -20,8 +20,8 @@ The one list (ensora/unmet.py reads it; CI prints it). Each row is of one `kind`
 |---|---|---|---|---|---|---|
 | `check.ff_n40C_1v95.lpflow_clkbufkapwr_8` | left out | lpflow_clkbufkapwr_8 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 5 % | stage gate, b1/A->b1/X fall->fall slew: -6.93 % at kapwr2 path 3: STA 0.0323 ns, ngspice replay 0.0347 ns at input slew 0.08142 ns; stage gate, b1/A->b1/X rise->rise slew: -7.30 % at kapwr2 path 2: STA 0.0418 ns, ngspice replay 0.0451 ns at input slew 0.08159 ns; stage gate, u4/A->u4/X fall->fall slew: -5.27 % at chain6 path 6: STA 0.0306 ns, ngspice replay 0.0323 ns at input slew 0.03872 ns; stage gate, u4/A->u4/X rise->rise slew: -6.33 % at chain6 path 5: STA 0.0385 ns, ngspice replay 0.0411 ns at input slew 0.1102 ns | `make check` | The stage misses (the slew STA takes from the table below the ngspice replay of the stage, so STA is optimistic) are not explained yet: the same arcs pass their unseen points into a lumped capacitor; the replay drives the stage's real wire and loads with the Liberty's own driver waveform. |
 | `check.ff_n40C_1v95.lpflow_clkinvkapwr_2` | left out | lpflow_clkinvkapwr_2 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 5 % | stage gate, i1/A->i1/Y fall->rise slew: -9.35 % at kapwr2 path 1: STA 0.0258 ns, ngspice replay 0.0284 ns at input slew 0.03209 ns; stage gate, i2/A->i2/Y fall->rise slew: -8.40 % at kapwr2 path 3: STA 0.0359 ns, ngspice replay 0.0392 ns at input slew 0.03215 ns; stage gate, i2/A->i2/Y rise->fall slew: -5.19 % at kapwr2 path 4: STA 0.0331 ns, ngspice replay 0.0349 ns at input slew 0.04122 ns; stage gate, u5/A->u5/Y fall->rise slew: -10.20 % at chain6 path 1: STA 0.0253 ns, ngspice replay 0.0282 ns at input slew 0.03016 ns; stage gate, u7/A->u7/Y fall->rise slew: -5.86 % at chain6 path 3: STA 0.0371 ns, ngspice replay 0.0394 ns at input slew 0.03879 ns | `make check` | The stage misses (the slew STA takes from the table below the ngspice replay of the stage, so STA is optimistic) are not explained yet: the same arcs pass their unseen points into a lumped capacitor; the replay drives the stage's real wire and loads with the Liberty's own driver waveform. |
-| `check.ff_n40C_1v95.lpflow_inputiso0n_1` | left out | lpflow_inputiso0n_1 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 2 pin capacitance: +13.52 % at extracted view, worst point -15.4 % | `make check` | The cell's pin capacitance is below the kit's at 1.95 V; timing passes. Measured in docs/corners.md (with the combined set): at 1.95 V a pin's capacitance depends on the driving edge (the charge method against the kit's values: -17.0 % with 25 ps ramps, -3.8 % with 1 ns; delay matching drives each pin with a kit inv_1 at the corner), so the kit's single value per pin is not the one our pre-driver edge sees. |
-| `check.ff_n40C_1v95.lpflow_inputiso1p_1` | left out | lpflow_inputiso1p_1 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 2 pin capacitance: +14.41 % at extracted view, worst point -15.2 % | `make check` | The cell's pin capacitance is below the kit's at 1.95 V; timing passes. Measured in docs/corners.md (with the combined set): at 1.95 V a pin's capacitance depends on the driving edge (the charge method against the kit's values: -17.0 % with 25 ps ramps, -3.8 % with 1 ns; delay matching drives each pin with a kit inv_1 at the corner), so the kit's single value per pin is not the one our pre-driver edge sees. |
+| `check.ff_n40C_1v95.lpflow_inputiso0n_1` | left out | lpflow_inputiso0n_1 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 2 pin capacitance: +13.52 % at extracted view, worst point -15.4 % | `make check` | The cell's pin capacitance is below the kit's at 1.95 V; timing passes. Measured in docs/corners.md (with the combined set): at 1.95 V a pin's capacitance depends on the driving edge (the charge method against the kit's values: -17.0 % with 25 ps ramps, -3.8 % with 1 ns; delay matching drives each pin with a kit inv_1 at the corner), so the kit's single value per pin is not the one the delay-matching driver's edge sees. |
+| `check.ff_n40C_1v95.lpflow_inputiso1p_1` | left out | lpflow_inputiso1p_1 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 10 % median (extracted view) | kit gate, median of 2 pin capacitance: +14.41 % at extracted view, worst point -15.2 % | `make check` | The cell's pin capacitance is below the kit's at 1.95 V; timing passes. Measured in docs/corners.md (with the combined set): at 1.95 V a pin's capacitance depends on the driving edge (the charge method against the kit's values: -17.0 % with 25 ps ramps, -3.8 % with 1 ns; delay matching drives each pin with a kit inv_1 at the corner), so the kit's single value per pin is not the one the delay-matching driver's edge sees. |
 | `check.ff_n40C_1v95.lpflow_isobufsrc_4` | left out | lpflow_isobufsrc_4 at ff_n40C_1v95, the check's sample: left out of build/check's written library | 5 % | stage gate, u3/A->u3/X fall->fall slew: -6.70 % at chain6 path 1: STA 0.0374 ns, ngspice replay 0.0401 ns at input slew 0.03792 ns; stage gate, u3/A->u3/X rise->rise slew: -6.70 % at chain6 path 2: STA 0.1121 ns, ngspice replay 0.1201 ns at input slew 0.07166 ns | `make check` | The stage misses (the slew STA takes from the table below the ngspice replay of the stage, so STA is optimistic) are not explained yet: the same arcs pass their unseen points into a lumped capacitor; the replay drives the stage's real wire and loads with the Liberty's own driver waveform. |
 | `check.ff_n40C_1v95.sky130_fd_pr__pfet_01v8_hvt` | left out | device model sky130_fd_pr__pfet_01v8_hvt (C_g per µm) at ff_n40C_1v95, the check's sample | 5 % | playback gate, C_in from C_g/µm (rise): +12.13 % at model 4.063e-15, ngspice 3.623e-15 | `make check` | Measured in docs/corners.md (with the combined set): not a window of the decks (the matching transient's ramp and step scaled to the corner leave every value unchanged to four digits). The prediction assumes the delay-matched C_in is linear in the device widths; at 1.95 V with the method's 1 fF load the light-loaded inverter's output moves inside the driving edge and the Miller charge depends on the P/N ratio. The device model is in results.json only; no Liberty carries it. |
 | `check.ss_n40C_1v28.lpflow_clkinvkapwr_2` | left out | lpflow_clkinvkapwr_2 at ss_n40C_1v28, the check's sample: left out of build/check's written library | 10 % median (extracted view); 5 % | kit gate, median of 64 timing points (cell_rise, cell_fall, rise_transition, fall_transition): +10.87 % at extracted view, worst point +34.4 %; stage gate, u7/A->u7/Y rise->fall slew: -12.18 % at chain6 path 4: STA 0.2202 ns, ngspice replay 0.2507 ns at input slew 1.269 ns | `make check` | Against the kit's tables (binned model set, the kit's ramp: the check's tables are the ramp's) the cell's rising output is slower than the shipped one (rise_transition high); measured one condition at a time in docs/extraction.md (What is left at the lowest corner): no single condition of the kit (temperature, supply, the PMOS card of another section, nrd/nrs, sa/sb, the bias nets) takes inv_1 and the lpflow cells to the shipped rise tables together, and the shipped tables' own pull-ups disagree with the cells' widths; the product keeps the kit's conditions. The tables hold against our own ngspice runs (every unseen point of the cell within 5 %). The stage misses (the slew STA takes from the table below the ngspice replay of the stage, so STA is optimistic) are not explained yet: the same arcs pass their unseen points into a lumped capacitor; the replay drives the stage's real wire and loads with the Liberty's own driver waveform. |
