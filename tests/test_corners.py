@@ -129,12 +129,14 @@ SHIPPED, UNSHIPPED = "ss_n40C_1v28", "ss_n40C_1v20"
 @pytest.fixture(scope="module")
 def two_corners(tmp_path_factory):
     """One run from an empty cache: the lowest corner and ss at -40 C, 1.20 V (not shipped),
-    one cell, quick grid, capacitance and delay, 2 ngspice processes at once."""
+    one cell, quick grid, capacitance and delay, 2 ngspice processes at once; the shipped
+    ramp as every input edge (no pre-driver to record, no second set of ramp tables)."""
     tmp = tmp_path_factory.mktemp("corners")
     out = tmp / "out"
     env = dict(os.environ, ENSORA_CACHE=str(tmp / "cache"))
     p = run("characterize", "--cells", CELL, "--view", "schematic", "--quick", "--procedures", "capacitance",
-            "delay", "--jobs", "2", "-q", "--corner", SHIPPED, "--process", "ss", "--temperature", "-40",
+            "delay", "--stimulus", "ramp", "--jobs", "2", "-q", "--corner", SHIPPED, "--process", "ss",
+            "--temperature", "-40",
             "--voltage", "1.20", "--out", str(out), env=env, timeout=600)
     assert p.returncode == 0, f"the two-corner run failed:\n{p.stderr}"
     return out

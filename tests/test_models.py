@@ -44,9 +44,10 @@ def test_kit_devices(kit):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("models", ["combined", "binned"])
 def test_full_and_trimmed_libraries_agree(kit, corner, models):
-    """A delay point of isobufsrc_4 and a capacitance bisection of its pin A: every
-    measurement equal to 1e-6 relative with the full and the trimmed library, for each of
-    the kit's model sets (the binned one trimmed to its bins of the cells' sizes too)."""
+    """A delay point of isobufsrc_4 (and, with the combined set, a capacitance bisection of
+    its pin A): every measurement equal to 1e-6 relative with the full and the trimmed
+    library, for each of the kit's model sets (the binned one trimmed to its bins of the
+    cells' sizes too)."""
     from dataclasses import replace
 
     from ensora.kit.cells import load_cell
@@ -62,7 +63,8 @@ def test_full_and_trimmed_libraries_agree(kit, corner, models):
         ctx = Context(kit, corner, {cell.name: cell}, full_models=full)
         arc = [a for a in delay.arcs(cell) if a.related == "A"][0]
         decks = [Deck("point", delay.circuit(ctx, arc), (delay.point(arc, cell, arc.slews[2], arc.loads[3], "p"),))]
-        decks += [d for d in capacitance.cell_decks(ctx) if d.name.endswith("A rise capacitance")]
+        if models == "combined":  # the binned set's whole library loads in about 15 s a process: one table point
+            decks += [d for d in capacitance.cell_decks(ctx) if d.name.endswith("A rise capacitance")]
         assert (".lib" if full else ".include") in decks[0].circuit, "the library asked for is the one loaded"
         got[full] = Runner(kit, use_cache=False, progress=False).run([replace(d, name=d.name) for d in decks])
     for key, values in got[True].items():

@@ -52,12 +52,15 @@ def test_met5_from_the_kit_lef(kit):
 @pytest.fixture(scope="session")
 def wires_run(kit, tmp_path_factory):
     """Driver and sink characterized by the CLI (the capacitance and delay procedures that
-    the study reads, delay on the 3x3 corners of the kit's axes: --quick), then `ensora
-    wires` on them. Measured: with --quick the worst OpenSTA arrival is 0.29 % off ngspice
+    the study reads, delay on the 3x3 corners of the kit's axes: --quick; the shipped ramp as
+    every input edge, so no pre-driver is recorded and no second set of ramp tables is run
+    for the kit gate: half the fixture's time from an empty cache), then `ensora wires` on
+    them. Measured: with --quick the worst OpenSTA arrival is 0.29 % off ngspice
     (0.05 % with refined tables), inside WIRE_STA's 1 %; Elmore does not read the tables."""
     out = tmp_path_factory.mktemp("wires")
     p = subprocess.run([sys.executable, "-m", "ensora", "characterize", "--cells", "lpflow_clkbufkapwr_8",
-                        "lpflow_clkinvkapwr_2", "--procedures", "capacitance", "delay", "--quick", "-q",
+                        "lpflow_clkinvkapwr_2", "--procedures", "capacitance", "delay", "--quick", "--stimulus",
+                        "ramp", "-q",
                         "--out", str(out)],
                        capture_output=True, text=True, timeout=1800)
     assert p.returncode == 0, p.stderr[-3000:]
