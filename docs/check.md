@@ -93,7 +93,8 @@ is stopped and fails (tests/test_specification.py reads them back from the scrip
 |---|---|---|---|---|---|
 | `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, on 2 cores, binned set | `taskset -c 0,1` (a `make lib`, then a validate, on the other 6 cores throughout) | 155e6ce, 2026-12-17, 2 cores | 1920 s in all (20:54 to 21:26, to the minute): `make test` 431 s (pytest's count; 537 passed, none skipped; the 8 minutes cover the install as well), `make check` 1464 s (24.4 min: 59 % of the 60 minutes to spare, against the 15 % asked) | check 2445 CPU s in 471 processes (2068 points run) | PASS, exit 0; written libraries 3 of 7 cells at ss_n40C_1v28, 2 of 7 at ff_n40C_1v95, 2 of 2 in the real-shifting group; every item left out listed in UNMET.md; 15 faults caught |
 | `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, on 2 cores, combined set | `taskset -c 6,7` (a `make lib` on 6 workers on the other cores throughout) | 8670739, 2026-12-17, 2 cores | 2254 s in all: `make test` 332 s (pytest's count; 328 passed, none skipped), `make check` 1910 s (31.8 min: 47 % of the 60 minutes to spare, against the 15 % asked) | check 3249 CPU s in 470 processes (2162 points run) | PASS, exit 0; written libraries 2 of 7 cells at ss_n40C_1v28, 1 of 7 at ff_n40C_1v95, 2 of 2 in the real-shifting group; every item left out listed in UNMET.md; 15 faults caught (5 at each corner and in the group) |
-| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, 8 cores | (nothing else running) | 6cef317, 2026-12-17, 8 cores | 926 s in all: `make test` 258 s (329 passed, none skipped), `make check` 658 s | check 2531 CPU s; the same batches replayed on 2 workers 1367 s | PASS, exit 0, UNMET.md printed |
+| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, 8 cores, binned set | (nothing else running) | d108e62, 2026-12-17, 8 cores | about 920 s in all (21:58:20 to 22:13:35): `make test` 317 s (537 passed, none skipped), `make check` 589 s | check 2128 CPU s | PASS, exit 0, UNMET.md printed |
+| `HOME=<empty dir> CI=true bash .ci/run` in a fresh clone, 8 cores, combined set | (nothing else running) | 6cef317, 2026-12-17, 8 cores | 926 s in all: `make test` 258 s (329 passed, none skipped), `make check` 658 s | check 2531 CPU s; the same batches replayed on 2 workers 1367 s | PASS, exit 0, UNMET.md printed |
 | `make check` on 2 cores, before the accuracy gates | `ENSORA_CACHE=<empty dir> taskset -c 0,1 python bench/check_cost.py --out /tmp/m2/check` | 9c59cf5, 2026-12-17, 2 cores | 1954 s | 3393 CPU s | PASS (then with 4 accuracy figures listed) |
 
 The check's own table of where its CPU went (report.md, check.json `cost`;
