@@ -50,9 +50,10 @@ def parse_unit(text: str, kind: str, where: str = "Liberty") -> float:
     return float(m.group(1)) * _SCALE[m.group(2)]
 
 
-def number(text: str, where: str) -> float:
-    """float(text), or an EnsoraError naming `where` and the text (a tool's output or an
-    input file read by pattern: a garbled number is never a raw ValueError).
+def number(text: str, where: str, error: type[EnsoraError] = EnsoraError) -> float:
+    """float(text), or an `error` (EnsoraError or a subclass) naming `where` and the text (a
+    tool's output or an input file read by pattern: a garbled number is never a raw
+    ValueError).
 
     >>> number("0.0065", "x.sdc: set_load of y2")
     0.0065
@@ -64,7 +65,7 @@ def number(text: str, where: str) -> float:
     try:
         return float(text)
     except (TypeError, ValueError):
-        raise EnsoraError(f"{where}: {text!r} is not a number") from None
+        raise error(f"{where}: {text!r} is not a number") from None
 
 
 def ramp_time(slew: float) -> float:

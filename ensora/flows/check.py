@@ -244,11 +244,11 @@ def shifter_values(block: str, cell) -> list[tuple[str, str | None, str]]:
     level_shifter_type of the cell, input_signal_level and level_shifter_data_pin of each
     pin, read from our cell group `block` (None where ours lacks it)."""
     out = []
+    own = re.sub(r"\bpin\s*\(.*", "", block, flags=re.S)  # the cell's own lines, before its pins
     for a in SHIFTER_CELL_VALUES:
         kit = cell.attributes.get(a)
         if kit is not None:
-            inside = re.sub(r"\bpin\s*\(.*", "", block, flags=re.S)  # the cell's own lines, before its pins
-            out.append((a, _attr(inside, a), str(kit).strip('"')))
+            out.append((a, _attr(own, a), str(kit).strip('"')))
     for pin, data in cell.pins.items():
         m = re.search(rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)\s*\{{(.*?)\n\s*\}}', block, re.S)
         for a in SHIFTER_PIN_VALUES:

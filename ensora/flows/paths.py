@@ -105,11 +105,8 @@ class Stage:
 
 
 def _number(text: str, what: str) -> float:
-    """float(text), or a SimulationError naming `what` and the text."""
-    try:
-        return float(text)
-    except ValueError:
-        raise SimulationError(f"STA log: {what}: {text!r} is not a number") from None
+    """float(text), or a SimulationError naming the STA log's `what` and the text."""
+    return number(text, f"STA log: {what}", SimulationError)
 
 
 def parse_report(text: str) -> tuple[dict, list[Stage]]:

@@ -33,6 +33,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ensora.errors import KitError
+from ensora.kit.netlist import spice_number
 
 TRIM_VERSION = "1"
 #: Bumped when the trimming of bins and of the top-level lines (binned libraries only) changes.
@@ -356,15 +357,6 @@ def _x_devices(text: str) -> set[str]:
 
 
 _SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def _number(value: str, suffix: str) -> float:
-    s = suffix.lower()
-    return float(value) * next((f for k, f in sorted(_SUFFIX.items(), key=lambda kv: -len(kv[0]))
-                                if s.startswith(k)), 1.0)
-
-
 def _x_sizes(text: str) -> dict[str, set[tuple[float, float]]]:
     """Device -> (w, l) as written (before the library's scale) of every device X line of a
     netlist text, and (w / nf, l) where a line has nf above 1 (a per-finger bin)."""
@@ -380,7 +372,7 @@ def _x_sizes(text: str) -> dict[str, set[tuple[float, float]]]:
             if not nxt.lstrip().startswith("+"):
                 break
             full += " " + nxt.lstrip()[1:]
-        vals = {k.lower(): _number(v, u) for k, v, u in _SIZE.findall(full)}
+        vals = {k.lower(): spice_number(v + u) for k, v, u in _SIZE.findall(full)}
         nf = re.search(r"\bnf\s*=\s*([0-9.]+)", full)
         if "w" in vals and "l" in vals:
             got.add((round(vals["w"], 12), round(vals["l"], 12)))

@@ -55,7 +55,7 @@ class Context:
             devices = kit_devices(self.kit.spice_netlist) | subckt_devices(subckts)
             # bins are trimmed in the binned set only: the combined library's trimmed file
             # stays the one it was (its few bins load fast), and with it the point cache
-            sizes = (merge_sizes(kit_sizes(self.kit.spice_netlist), subckt_sizes(subckts), deck_sizes())
+            sizes = (merge_sizes(kit_sizes(self.kit.spice_netlist), subckt_sizes(subckts), DECK_SIZES)
                      if self.kit.models == "binned" else None)
             path = trimmed_models(self.kit.model_lib, self.corner.model_section, devices, default_dir(), sizes)
             self._models = f'.include "{path}"'
@@ -68,11 +68,6 @@ class Context:
 #: listed here fails in ngspice ("could not find a valid modelname"); it never picks
 #: another bin.
 DECK_SIZES: dict[str, set[tuple[float, float]]] = {}
-
-
-def deck_sizes() -> dict[str, set[tuple[float, float]]]:
-    """A copy of DECK_SIZES."""
-    return {d: set(v) for d, v in DECK_SIZES.items()}
 
 
 NOT_SHIPPED = "not shipped, no comparison"
